@@ -1,0 +1,36 @@
+# BONIQ: netlists, the loop bench and the tests.
+#   make netlists   xschem leaves -> build/netlists/NAME.spice (.subckt NAME ...)
+#   make loop       the whole transistor loop at tt, through signoff sim
+#   make test       the behavioural loop test, then signoff run (what .ci/run calls)
+SHELL     := /bin/bash
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
+
+.PHONY: netlists loop behavioural test clean
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt and .ends; they are restored so that
+# benches and the SPICE above the leaves can .include a leaf as it is.
+build/netlists/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $(@D)/$*.raw.spice > $@
+	rm -f $(@D)/$*.raw.spice
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# The whole transistor loop at the typical corner, with its figures (the main job).
+loop: netlists
+	signoff sim signoff/boniq.toml loop --corner tt
+
+# The behavioural loop: the real pi_filter and mash111 in an ideal PLL (d_cosim).
+behavioural:
+	python3 benches/loop_behavioural.py
+
+# What .ci/run calls: the behavioural loop, then the whole sign-off run.
+test: netlists behavioural
+	signoff run signoff/boniq.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,106 @@
+"""Small helpers the command benches share: run ngspice, read its binary raw file, and walk a
+SPICE netlist down to the kit's devices (for the thin-oxide and HBT stress figures).
+
+Nothing here judges a figure; the benches do.
+"""
+
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+# The kit's device subcircuits: the walk stops at these.
+THIN = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_lv_rf_nmos", "sg13_lv_rf_pmos"}
+THICK = {"sg13_hv_nmos", "sg13_hv_pmos"}
+HBT = {"npn13g2", "npn13g2l", "npn13g2v"}
+PASSIVE = {"cap_cmim", "rppd", "rsil", "rhigh", "cap_rfcmim"}
+
+
+class SimulationFailed(RuntimeError):
+    """ngspice did not finish, or printed an error."""
+
+
+def run(deck, folder, name, timeout_s=None):
+    """Write deck to folder/name.sp, run ngspice in batch mode there, and return the log text.
+
+    The raw file goes to folder/name.raw. A non-zero exit, a time-out, or an error line in the log
+    raises SimulationFailed: a run that did not finish is never read as a result.
+    """
+    folder = pathlib.Path(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", "-r", f"{name}.raw", f"{name}.sp"], cwd=folder,
+                              stdout=open(log, "w"), stderr=subprocess.STDOUT, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SimulationFailed(f"{name}: ngspice timed out after {timeout_s} s") from None
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                        r"no such vector|Unable to open|mismatched", line)]
+    if done.returncode != 0 or bad:
+        raise SimulationFailed(f"{name}: ngspice exit {done.returncode}: {' | '.join(bad[:3])} (see {log})")
+    return text
+
+
+def read_raw(path):
+    """{vector name: numpy array} from an ngspice binary raw file of one real analysis."""
+    data = pathlib.Path(path).read_bytes()
+    head_end = data.index(b"Binary:\n") + len(b"Binary:\n")
+    head = data[:head_end].decode(errors="replace")
+    count = int(re.search(r"No\. Variables:\s*(\d+)", head)[1])
+    points = int(re.search(r"No\. Points:\s*(\d+)", head)[1])
+    block = head.split("Variables:\n", 1)[1].split("Binary:", 1)[0]
+    names = [line.split()[1].lower() for line in block.strip().splitlines()[:count]]
+    values = np.frombuffer(data, dtype=np.float64, count=points * count, offset=head_end)
+    values = values.reshape(points, count)
+    return {name: values[:, k] for k, name in enumerate(names)}
+
+
+def subcircuits(text):
+    """{name: (ports, [instance lines])} of every .subckt in a netlist text (lower case)."""
+    found, current = {}, None
+    lines = re.sub(r"\n\+", " ", text.lower()).splitlines()
+    for line in lines:
+        line = line.split(";")[0].strip()
+        if not line or line[0] == "*":
+            continue
+        words = line.split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            current = found.setdefault(words[1], (ports, []))
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0][0] == "x":
+            plain = [word for word in words if "=" not in word]
+            current[1].append((plain[0], plain[1:-1], plain[-1]))
+    return found
+
+
+def devices(subckts, name, nodes, cell, prefix=""):
+    """Yield (kind, path, nodes) for each kit device under the instance name (nodes) of cell.
+
+    Node names follow ngspice: a subcircuit's inner node n of instance path p is p.n.
+    """
+    path = prefix + name
+    if cell in THIN | THICK | HBT | PASSIVE:
+        yield cell, path, nodes
+        return
+    if cell not in subckts:
+        raise KeyError(f"{path}: subcircuit {cell} is not defined")
+    ports, body = subckts[cell]
+    if len(ports) != len(nodes):
+        raise ValueError(f"{path}: {cell} has {len(ports)} ports, the instance gives {len(nodes)}")
+    mapping = dict(zip(ports, nodes))
+    for inner_name, inner_nodes, inner_cell in body:
+        inner = [mapping.get(node, node if node in ("0", "gnd") else f"{path}.{node}") for node in inner_nodes]
+        yield from devices(subckts, inner_name, inner, inner_cell, path + ".")
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level (rising or falling), linearly interpolated."""
+    above = v > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])

@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+"""Draw the lock transient of the whole transistor loop: fb minus ref at each reference edge, and the
+tib code, against time. Reads phase_error.csv and tib_code.csv that benches/loop.py leaves in its run
+folder, and writes docs/lock_tt.png (the committed plot is made by this script).
+
+    python3 tools/plot_lock.py build/signoff/boniq.sim.loop/spec/loop/tt [docs/lock_tt.png] [run name]
+"""
+
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def main():
+    folder = pathlib.Path(sys.argv[1])
+    out = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else "docs/lock_tt.png")
+    run = sys.argv[3] if len(sys.argv) > 3 else str(folder)
+    phase = np.loadtxt(folder / "phase_error.csv", delimiter=",", skiprows=1, ndmin=2)
+    tib = np.loadtxt(folder / "tib_code.csv", delimiter=",", skiprows=1, ndmin=2)
+    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
+    top.plot(phase[:, 0], phase[:, 1], ".-", lw=0.8, ms=3)
+    top.axhspan(-10, 10, color="0.9", zorder=0)
+    top.axvline(phase[-40, 0], color="0.5", lw=0.8, ls="--")
+    top.set_ylabel("fb - ref (ps)")
+    top.set_title(f"BONIQ whole transistor loop at tt, 250 MHz reference ({run})", fontsize=8)
+    bottom.step(tib[:, 0], tib[:, 1], where="post", lw=0.8)
+    bottom.set_ylabel("tib code")
+    bottom.set_xlabel("time (ns)")
+    for axis in (top, bottom):
+        axis.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()
