@@ -11,12 +11,14 @@ NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 .PHONY: netlists loop behavioural test clean
 netlists: $(NETLISTS)
 
-# xschem comments out the top cell's .subckt and .ends; they are restored so that
-# benches and the SPICE above the leaves can .include a leaf as it is.
+# xschem comments out the top cell's .subckt line (with its '*+' continuation lines, as it
+# wraps lines past 130 characters) and its .ends; they are restored so that benches and the
+# SPICE above the leaves can .include a leaf as it is.
 build/netlists/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $*.raw.spice $<
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $(@D)/$*.raw.spice > $@
+	awk '/^\*\*\.subckt /{sub(/^\*\*/,""); head=1; print; next} head && /^\*\+/{sub(/^\*/,""); print; next} \
+	     {head=0} /^\*\*\.ends/{sub(/^\*\*/,"")} {print}' $(@D)/$*.raw.spice > $@
 	rm -f $(@D)/$*.raw.spice
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
@@ -26,7 +28,7 @@ loop: netlists
 
 # The behavioural loop: the real pi_filter and mash111 in an ideal PLL (d_cosim).
 behavioural:
-	python3 benches/loop_behavioural.py
+	python3 benches/loop_behavioural.py --out build/behavioural
 
 # What .ci/run calls: the behavioural loop, then the whole sign-off run.
 test: netlists behavioural

@@ -34,10 +34,10 @@ TMAX = 2.5e-12          # the pinned maximum step of every bench that carries th
 F_REF = 250e6           # the reference of this bench
 N_DIV = 32              # DCO / fb
 T_REF = 1 / F_REF
-T_EN = 14e-9            # div8's en rises here, mid-way in a reference period ...
-T_REL = 16e-9           # ... so that the ref edge at 16 ns releases div8
+T_EN = 6e-9             # div8's en rises here, mid-way in a reference period ...
+T_REL = 8e-9            # ... so that the ref edge at 8 ns releases div8 (the DCO settles in about 2 ns)
 T_RST = T_REL + T_REF   # the logic leaves reset one reference period after the release
-CYCLES = int(os.environ.get("BONIQ_LOOP_CYCLES", "80"))   # closed-loop reference cycles after release
+CYCLES = int(os.environ.get("BONIQ_LOOP_CYCLES", "60"))   # closed-loop reference cycles after release
 JUDGED = 40             # lock is judged over the last 40 of them
 LOCK_PS = 10.0          # +-10 ps
 DRIFT_PS = 5.0          # fitted drift over the judged cycles
@@ -62,8 +62,8 @@ def top_line():
     a = " ".join(f"a{k}" for k in range(64))
     t = " ".join(f"t{k}" for k in range(64))
     f = " ".join(f"f{k}" for k in range(8))
-    return (f"Xtop ref en iref ip in qp qn clk_log bb1 bb0 refok s3 s2 s1 s0 amp3 amp2 amp1 amp0 "
-            f"p5 p4 p3 p2 p1 p0 {a} {t} {f} chop_d chop_q ck_cmp cmp_di cmp_dq cmp_iq rst_n vcc vdd 0 boniq")
+    return (f"Xtop vcc vdd 0 ref en iref ip in qp qn clk_log bb1 bb0 refok s3 s2 s1 s0 amp3 amp2 amp1 amp0 "
+            f"p5 p4 p3 p2 p1 p0 {a} {t} {f} chop_d chop_q ck_cmp cmp_di cmp_dq cmp_iq rst_n boniq")
 
 
 def common(delay=0.0):
@@ -84,6 +84,8 @@ def common(delay=0.0):
         "* each 4 GHz phase drives 30 fF of serializer input and wire",
         "Cli ip 0 30f", "Clin in 0 30f", "Clq qp 0 30f", "Clqn qn 0 30f",
         top_line(),
+        "* start-up: the simulated tank is symmetric and has no noise, so a 40 ps, 2 mA kick into tp starts it",
+        "Ikick 0 xtop.tp pulse(0 2m 50p 10p 10p 40p 1)",
     ]
     return lines
 
@@ -104,8 +106,29 @@ def tran(stop, saves):
             ".control", "set num_threads=1", "run", "rusage totiter traniter tranpoints trantime", ".endc", ".end"]
 
 
+def dc_seed(name, body):
+    """.nodeset lines for every node of the deck body, from a DC sweep of vdd from 0 to the corner's vdd.
+
+    The whole top's operating point does not converge from ngspice's own start (gmin and source
+    stepping fail on the HBT self-heating once the CMOS latches are in; docs/failures.md); the
+    sweep walks the CMOS supply up from off, each point starting from the last, and its last point
+    seeds the run that follows.
+    """
+    deck = [f"* BONIQ loop bench, DC seed for {name}", *body, f".dc Vvdd 0 {VDD:.4f} {VDD / 24:.5f}",
+            ".control", "set num_threads=1", "run", ".endc", ".end"]
+    ngspice.run("\n".join(deck) + "\n", DIR, f"{name}_dc")
+    sweep = ngspice.read_raw(DIR / f"{name}_dc.raw")
+    last = {key[2:-1]: float(value[-1]) for key, value in sweep.items()
+            if key.startswith("v(") and "#" not in key and key != "v(v-sweep)"}
+    if abs(last.get("vdd", 0.0) - VDD) > 1e-6:
+        raise RuntimeError(f"{name}: the DC sweep did not reach vdd = {VDD} V")
+    items = [f"v({node})={volts:.6g}" for node, volts in sorted(last.items())]
+    return [".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+
+
 def open_loop(name, pvt, acq, tib, stop):
-    deck = [f"* BONIQ loop bench, open loop: pvt {pvt} acq {acq} tib {tib}", *common(), *code_sources(pvt, acq, tib)]
+    body = [*common(), *code_sources(pvt, acq, tib)]
+    deck = [f"* BONIQ loop bench, open loop: pvt {pvt} acq {acq} tib {tib}", *body, *dc_seed(name, body)]
     deck += tran(stop, ["xtop.tp", "xtop.tn", "ref", "xtop.fb", "xtop.ck2g"])
     text = ngspice.run("\n".join(deck) + "\n", DIR, name)
     speed(name, text)
@@ -114,7 +137,7 @@ def open_loop(name, pvt, acq, tib, stop):
 
 def speed(name, text):
     points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)
-    seconds = re.search(r"(?i)transient time\s*=\s*([\d.]+)", text)
+    seconds = re.search(r"(?i)transient analysis time\s*=\s*([\d.]+)", text)
     if points and seconds:
         print(f"note {name}: {points[1]} timepoints in {float(seconds[1]):.0f} s, "
               f"{int(points[1]) / max(float(seconds[1]), 1e-9):.0f} a second", flush=True)
@@ -158,10 +181,26 @@ def pool_map(function, jobs):
         return list(pool.map(lambda job: function(*job), jobs))
 
 
+def measure_speed():
+    """R6: timepoints a second of the whole top on a 5 ns run at mid codes (BONIQ_LOOP_SPEED=1)."""
+    name = "speed_5ns"
+    body = [*common(), *code_sources(32, 32, 32)]
+    deck = ["* BONIQ loop bench, 5 ns speed run at mid codes", *body, *dc_seed(name, body)]
+    deck += tran(5e-9, ["xtop.tp", "xtop.tn"])
+    text = ngspice.run("\n".join(deck) + "\n", DIR, name)
+    points = int(re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)[1])
+    seconds = float(re.search(r"(?i)transient analysis time\s*=\s*([\d.]+)", text)[1])
+    print(f"loop.speed_timepoints = {points}")
+    print(f"loop.speed_seconds = {seconds:.1f}")
+    print(f"loop.speed_tp_per_s = {points / seconds:.1f}")
+
+
 def main():
+    if os.environ.get("BONIQ_LOOP_SPEED"):
+        return measure_speed()
     target = N_DIV * F_REF
-    stop_open = 12e-9
-    window = (6e-9, stop_open)
+    stop_open = 9e-9
+    window = (4e-9, stop_open)
     print(f"note: corner {os.environ.get('SIGNOFF_CORNER')}, target {target / 1e9:.4f} GHz, max step {TMAX * 1e12:.2f} ps", flush=True)
 
     # 1. pvt: two codes, with acq and tib at mid code
@@ -183,12 +222,12 @@ def main():
     acq = int(min(64, max(0, round(acq_exact))))
 
     # 3. tib: two codes at those pvt and acq, run past div8's release to see where fb lands
-    stop_rel = T_REL + 4 * T_REF
+    stop_rel = T_REL + 2.5 * T_REF
     trial = [(pvt, acq, 20), (pvt, acq, 44)]
     waves = pool_map(lambda p, a, t: open_loop(f"open_p{p}_a{a}_t{t}", p, a, t, stop_rel), trial)
     found, landing = [], []
     for code, wave in zip(trial, waves):
-        f, amplitude = frequency(wave, 6e-9, T_REL)
+        f, amplitude = frequency(wave, 4e-9, T_REL + 2 * T_REF)
         found.append((code[2], f))
         errors = phase_errors(wave, T_REL + T_REF / 2)
         if len(errors) < 2:
@@ -249,17 +288,18 @@ def closed(pvt, acq, tib_exact, delay):
     nodes = {node for _, terminals in thin + hbts for node in terminals if node not in ("0", "gnd")}
     saves = sorted(nodes | {"ref", "xtop.fb", "xtop.tp", "xtop.tn", "clk_log", "bb1", "bb0"}
                    | {f"t{k}" for k in range(64)} | {f"f{k}" for k in range(8)})
+    seed = dc_seed("closed", [*common(delay), *code_sources(pvt, acq, preset, FIXED_TFB)])
     deck = [f"* BONIQ loop bench, closed loop: pvt {pvt} acq {acq} tib preset {preset} + {frac}/65536",
-            *common(delay), *code_sources(pvt, acq)]
+            *common(delay), *code_sources(pvt, acq), *seed]
     t_bits = " ".join(f"t{k}_d" for k in reversed(range(64)))
     f_bits = " ".join(f"f{k}_d" for k in reversed(range(8)))
     deck += [
         "* the logic: pi_filter and mash111 (the RTL) through d_cosim, in_i = {clk_log rst_n bb1 bb0 cnt_mode s3 s2 s1 s0}",
         "Vcnt cnt_mode 0 0",
         ".model toD adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
-        ".model toA dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
+        ".model toA dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p)",
         "Ain [clk_log rst_n bb1 bb0 cnt_mode s3 s2 s1 s0] [clk_log_d rst_n_d bb1_d bb0_d cnt_mode_d s3_d s2_d s1_d s0_d] toD",
-        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"./{vvp}\"]",
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"./{vvp}\"] delay=10p",
         f"Alogic [clk_log_d rst_n_d bb1_d bb0_d cnt_mode_d s3_d s2_d s1_d s0_d] [{t_bits} {f_bits}] logic",
         f"Aout [{' '.join(f't{k}_d' for k in range(64))} {' '.join(f'f{k}_d' for k in range(8))}] "
         f"[{' '.join(f't{k}' for k in range(64))} {' '.join(f'f{k}' for k in range(8))}] toA",
