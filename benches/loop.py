@@ -34,10 +34,11 @@ TMAX = 2.5e-12          # the pinned maximum step of every bench that carries th
 F_REF = 250e6           # the reference of this bench
 N_DIV = 32              # DCO / fb
 T_REF = 1 / F_REF
-T_EN = 6e-9             # div8's en rises here, mid-way in a reference period ...
-T_REL = 8e-9            # ... so that the ref edge at 8 ns releases div8 (the DCO settles in about 2 ns)
+T_EN = 36e-9            # div8's en rises here, mid-way between ref rising edges (at 2 + 4k ns) ...
+T_REL = 38e-9           # ... so that the ref edge at 38 ns releases div8, once the oscillator's
+                        # tail bias has settled under oscillation (about 25 ns; docs/failures.md)
 T_RST = T_REL + T_REF   # the logic leaves reset one reference period after the release
-CYCLES = int(os.environ.get("BONIQ_LOOP_CYCLES", "60"))   # closed-loop reference cycles after release
+CYCLES = int(os.environ.get("BONIQ_LOOP_CYCLES", "50"))   # closed-loop reference cycles after release
 JUDGED = 40             # lock is judged over the last 40 of them
 LOCK_PS = 10.0          # +-10 ps
 DRIFT_PS = 5.0          # fitted drift over the judged cycles
@@ -99,11 +100,12 @@ def code_sources(pvt, acq, tib=None, tfb=FIXED_TFB):
     return lines
 
 
-def tran(stop, saves):
+def tran(name, stop, saves):
     return [".options method=trap",
             ".save " + " ".join(f"v({node})" for node in saves) + " i(vvcc) i(vvdd)",
             f".tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}",
-            ".control", "set num_threads=1", "run", "rusage totiter traniter tranpoints trantime", ".endc", ".end"]
+            ".control", "set num_threads=1", "run", f"write {name}.raw", "rusage totiter traniter tranpoints trantime",
+            ".endc", ".end"]
 
 
 def dc_seed(name, body):
@@ -115,7 +117,7 @@ def dc_seed(name, body):
     seeds the run that follows.
     """
     deck = [f"* BONIQ loop bench, DC seed for {name}", *body, f".dc Vvdd 0 {VDD:.4f} {VDD / 24:.5f}",
-            ".control", "set num_threads=1", "run", ".endc", ".end"]
+            ".control", "set num_threads=1", "run", f"write {name}_dc.raw", ".endc", ".end"]
     ngspice.run("\n".join(deck) + "\n", DIR, f"{name}_dc")
     sweep = ngspice.read_raw(DIR / f"{name}_dc.raw")
     last = {key[2:-1]: float(value[-1]) for key, value in sweep.items()
@@ -129,7 +131,7 @@ def dc_seed(name, body):
 def open_loop(name, pvt, acq, tib, stop):
     body = [*common(), *code_sources(pvt, acq, tib)]
     deck = [f"* BONIQ loop bench, open loop: pvt {pvt} acq {acq} tib {tib}", *body, *dc_seed(name, body)]
-    deck += tran(stop, ["xtop.tp", "xtop.tn", "ref", "xtop.fb", "xtop.ck2g"])
+    deck += tran(name, stop, ["xtop.tp", "xtop.tn", "ref", "xtop.fb", "xtop.ck2g"])
     text = ngspice.run("\n".join(deck) + "\n", DIR, name)
     speed(name, text)
     return ngspice.read_raw(DIR / f"{name}.raw")
@@ -186,7 +188,7 @@ def measure_speed():
     name = "speed_5ns"
     body = [*common(), *code_sources(32, 32, 32)]
     deck = ["* BONIQ loop bench, 5 ns speed run at mid codes", *body, *dc_seed(name, body)]
-    deck += tran(5e-9, ["xtop.tp", "xtop.tn"])
+    deck += tran(name, 5e-9, ["xtop.tp", "xtop.tn"])
     text = ngspice.run("\n".join(deck) + "\n", DIR, name)
     points = int(re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)[1])
     seconds = float(re.search(r"(?i)transient analysis time\s*=\s*([\d.]+)", text)[1])
@@ -223,11 +225,12 @@ def main():
 
     # 3. tib: two codes at those pvt and acq, run past div8's release to see where fb lands
     stop_rel = T_REL + 2.5 * T_REF
-    trial = [(pvt, acq, 20), (pvt, acq, 44)]
+    # tib around the middle less the settling drift (about -3 MHz, 13 codes, after the early windows)
+    trial = [(pvt, acq, 10), (pvt, acq, 34)]
     waves = pool_map(lambda p, a, t: open_loop(f"open_p{p}_a{a}_t{t}", p, a, t, stop_rel), trial)
     found, landing = [], []
     for code, wave in zip(trial, waves):
-        f, amplitude = frequency(wave, 4e-9, T_REL + 2 * T_REF)
+        f, amplitude = frequency(wave, T_REL - 12e-9, T_REL + 2 * T_REF)
         found.append((code[2], f))
         errors = phase_errors(wave, T_REL + T_REF / 2)
         if len(errors) < 2:
@@ -304,7 +307,7 @@ def closed(pvt, acq, tib_exact, delay):
         f"Aout [{' '.join(f't{k}_d' for k in range(64))} {' '.join(f'f{k}_d' for k in range(8))}] "
         f"[{' '.join(f't{k}' for k in range(64))} {' '.join(f'f{k}' for k in range(8))}] toA",
     ]
-    deck += tran(stop, saves)
+    deck += tran("closed", stop, saves)
     text = ngspice.run("\n".join(deck) + "\n", DIR, "closed")
     speed("closed", text)
     wave = ngspice.read_raw(DIR / "closed.raw")

@@ -60,10 +60,10 @@ C {lab_pin.sym} 880 300 0 0 {name=l123 lab=ib}
 C {lab_pin.sym} 920 330 0 0 {name=l124 lab=vss}
 C {lab_pin.sym} 920 300 0 0 {name=l125 lab=vss}
 T {reference 11 um: 50 uA at 0.82 V; 11 not 10 um because the tails sit at Vds 1.2 V and run 10 % above the 1:80 ratio} 880 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R5 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R5 w=0.5e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 270 0 0 {name=l126 lab=ib}
 C {lab_pin.sym} 1200 330 0 0 {name=l127 lab=ng}
-T {10 k and 2 pF: 8 MHz pole on the mirror noise} 1180 350 0 0 0.2 0.2 {}
+T {1 k and 2 pF: 80 MHz pole on the mirror noise; ng settles its 15 mV fall under oscillation in about 25 ns (10 k took over 100 ns)} 1180 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=C4 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 0 {name=l128 lab=ng}
 C {lab_pin.sym} 1500 330 0 0 {name=l129 lab=vss}

@@ -26,6 +26,35 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   count pull-in parks the DCO/4 edges at the clk_log sampling instant. Fix: each case starts div8's
   state a different number of DCO/4 cycles late, so fb lands from -222 to +195 ps after release.
 
+- **The whole top's operating point did not converge** (gmin stepping, source stepping and
+  ngspice's transient operating point all failed; "temperature limiting function received NaN" in
+  the HBT self-heating). Each part converged alone (oscillator with bias, CML chain, CMOS parts);
+  the whole failed once the CMOS latches joined. Fix: the loop bench first sweeps vdd from 0 to its
+  corner value in a DC analysis (each point starting from the last) and seeds the run's operating
+  point with the last point's node voltages as .nodeset; it then converges in about 12 iterations.
+
+## Oscillator (dco_core, banks, bias)
+
+- **pvt cannot be m-multiples of the acq unit.** The smallest cmim (about 2 fF) limits the acq
+  unit's on/off ratio to about 1.6; 63 such units would leave about 1.3 pF a side switched off and
+  the top of the range below 8 GHz. Fix: a 40 MHz pvt step cell (26 fF cmim, 31 um switch, 20 kohm)
+  of the same form as swcap, scaled by m = 1 to 32 in pvt_bank.
+- **acq step 1.3 MHz, not 2.5.** Cause: the 50 kohm bias rppd (97 um) put about 4.7 fF on the
+  switch node. Fix: 20 kohm (1.8 fF) and a 1.6 um switch: 2.35 MHz.
+- **tfb had the same resistor loss of coupling** (0.71 to 0.58). Fix: 20 kohm and a 3.5 um cmim
+  (by calculation; the tfb step is not yet measured).
+- **First range 7.04-10.0 GHz** (less fixed capacitance than estimated). Fix: pvt switch 24 to 31 um:
+  6.81-9.58 GHz at tt.
+- **Tail 11 % high** (4.44 mA at code 8). Fix: the reference diode widened to 11 um: 4.09 mA.
+- **Vce reached 1.72 V at 8 GHz.** Fix: base bias vb from 1.88 to 1.96 V: Vce at most 1.615 V,
+  forward Vbc 0.217 V.
+- **Overstress at the top of the range at amp code 8** (1.396 V thin-oxide, 0.549 V forward Vbc,
+  1.726 V Vce with every bank off, 9.58 GHz): the coil's series loss makes the swing grow with
+  frequency. Not fixed in the circuit: amp 4 meets the limits there; the band search must lower
+  amp at low pvt codes (pending with band_search).
+- **Tank Q 7.6 at 8 GHz against the 8 target** (pvt switch on-resistance with its off capacitance,
+  and the bias resistors). Not fixed; open.
+
 ## CML chain (dco_buf, qdiv, div2, cml2cmos)
 
 - **Operating point failed in the chain bench** ("temperature limiting function received NaN",
@@ -52,9 +81,17 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   on, so the sampler was too slow to decide. Fix: vref 0.75 V.
 - **retime paired 20 of 22 decisions wrongly.** Cause: a flop's inner node and its output had the
   same net name. Fix: outputs renamed.
-- **bbpd decided 47.5 ps late** (fb's crossing had to lead by 47.5 ps less than ref's for a 0): a
-  static skew the loop would hold in lock. Cause: the StrongARM's sampling instant lags ref's
-  crossing by its clock-path and evaluation delay. Fix: see the bbpd leaf.
+- **bbpd decided 47.5 ps late** (bb flipped with fb's crossing 47.5 ps after ref's): a static skew
+  the loop would hold in lock. Cause: the StrongARM's sampling instant lags ref's crossing by its
+  clock-path and evaluation delay. Fix: fb passes two inverters to the input device (fb -> fbn ->
+  fbd) whose delay makes up the lag: -0.4 ps at tt with div8's own output edge, -11.5 ps at ss,
+  +0.2 ps at ff (bbpd bench with a copy of div8's output inverter; not yet in the project).
+- **bbpd offset fix tuned on the wrong edge.** Cause: the first bench drove fb with 30 ps edges,
+  div8 gives about 100 ps, and both the sampler's offset and the inverter pair's delay depend on
+  the edge rate (a fix tuned at 30 ps read -20 ps with the real edge). Fix: tune and judge with
+  div8's edge.
+- **A one-inverter offset fix overstressed its output** (1.42 V, above the 1.32 V thin-oxide
+  limit, as fb's edge kicked a weak inverter). Fix: the two-inverter delay.
 
 ## Trim detectors (duty_det, iq_det, cmp)
 

@@ -1,0 +1,70 @@
+# BONIQ design notes
+
+Why BONIQ departs from the oscillator it is carried from (the oscillator paper, "A Noise Reduced
+Digitally Controlled Oscillator Using Complementary Varactor Pairs"), and why its duty trim is a
+current DAC. Figures marked "computed" come from the equations shown; figures marked with a run
+come from that run (the first-cut benches named in each leaf's notes, tt unless stated).
+
+## 1. An npn13G2 cross-coupled core with an sg13_hv tail
+
+The paper's core is a complementary NMOS-PMOS pair on 1.8 V. BONIQ runs at 8 GHz from a tank that
+sits at vcc = 2.5 V.
+
+- **Swing.** The tank must swing 0.4-0.5 V a side for low phase noise and to drive dco_buf. A
+  complementary MOS core on the 1.2 V thin-oxide devices is limited to a swing inside 1.2 V and
+  could not sit on a 2.5 V tank at all (1.32 V thin-oxide limit). The HBT pair's collectors ride
+  on the tank at 2.5 V; its bases are AC-coupled (cap_cmim, rppd to vb = 1.96 V) so the collector
+  can swing below the base without saturating: forward Vbc 0.217 V at the p28 code, Vce
+  0.77-1.62 V (oscillator runs of the dco helper, tt, amp code 8).
+- **Gain.** Computed: a Q = 10 coil of 0.6 nH at 8 GHz has Rp = Q ω L = 302 ohm differential; the
+  pair needs gm > 2/Rp = 6.6 mS. At 4 mA the HBTs give gm = I/(2 VT) = 77 mS each, a start-up
+  margin of about 12, where a MOS pair in moderate inversion (gm/I about 10-15 /V) would give 3-4
+  times less for the same current.
+- **Amplitude.** Computed: a current-switching pair puts (2/π) I Rp on the tank: 0.77 V
+  differential, 0.38 V a side at 4 mA. The oscillator run gives 0.389 V a side at 4.09 mA with
+  the banks' loss (tank Q 7.6 with the banks, AC run of the same helper).
+- **Noise.** The HBT's 1/f noise corner is far below a MOS pair's, so less flicker is
+  up-converted; the tail is a thick-oxide sg13_hv_nmos of L = 0.5 um (long for low 1/f noise) that
+  also stands the tail node's swing on a 2.5 V supply. The tail reference is filtered by 10 kohm
+  and 2 pF.
+
+## 2. The coil as a Q = 10 pi model outside the drawn block
+
+The coil is `spice/coil_pi.sp`: 0.6 nH differential as two 0.3 nH halves with a centre tap to
+vcc, series R for Q = 10 at 8 GHz (computed: R = ω L / Q = 3.0 ohm in all, 1.51 ohm a half), and
+20 fF with 100 ohm to vss at each end for the substrate. It stays outside every drawn cell
+because no electromagnetic solver is on this machine to extract a drawn spiral, and a drawn coil
+extracted as capacitance only would lose its inductance and loss. A Q of 10 is a conservative
+figure for a 0.6 nH coil at 8 GHz on the kit's thick top metals; the tank Q with the banks is 7.6
+(oscillator AC run, tt), under the architecture's target of 8 (open: the pending list).
+
+## 3. The tfb dither at 125 MHz
+
+The paper dithers its fractional bank at about 250 MHz. BONIQ's logic runs on clk_log = ref/2 =
+125 MHz (the retimed, 2:1 split decisions), so the MASH 1-1-1 runs at 125 MHz: no second clock
+domain, and no clock faster than the logic's.
+
+Computed with the paper's dither equation (Section IV.A), L(Δf) = (1/12) (Δf_res/Δf)^2 (1/f_dth)
+(2 sin(π Δf / f_dth))^(2n), with Δf_res = 250 kHz, f_dth = 125 MHz and n = 3, integrated from
+10 kHz to 100 MHz (twice the single-sided density): 0.162 ps rms at the 8 GHz carrier, the same
+in time at the 4 GHz phases, against the architecture's 0.17 ps budget line. At 250 MHz the same
+equation gives about 0.034 ps: the lower rate costs 0.13 ps of a 1.5 ps limit. The measured tib
+step near 8 GHz is 234-235 kHz (oscillator runs, tt), so the budget holds with that step; the
+Python budget that applies the equation to each corner's measured step is not written yet (pending).
+
+## 4. Duty trim by a current DAC (design review R2)
+
+A capacitor on one leg of a resistively loaded CML output delays both differential crossings
+alike and leaves the duty unchanged (review R2: 250 ohm, 80 to 120 fF moves both crossings by
+3.06 ps and the duty by nothing). A differential offset does move duty: an offset current ΔI
+across the load pair shifts the differential zero by ΔV = ΔI R, which moves the rising crossing
+one way and the falling one the other. Computed: for a differential slope S at the crossing and a
+period T, Δduty = 2 ΔV / (S T); with 0.34 V a side at 4 GHz (S about 2π f A = 17 V/ns
+differential), 0.1 % needs ΔV of about 2 mV, so a few uA on 270 ohm. qdiv's first cut uses gated
+sg13_hv_nmos sinks of 0.3/0.65 um on each output, m = 1, 2, 4 (3 bits a side, the side choosing
+the sign): 0.108 % a step, linear to 4 steps (chain bench of the CML helper, 8 GHz, tt). The
+cap_cmim loads stay, for skew only: 0.152 / 0.293 / 0.591 degrees a bit.
+
+The first cut's trim ranges (about +-1.06 degrees of skew and +-0.75 % of duty) are far short of
+the architecture's +-8 degrees and +-4 %; both trims are held at mid code until trim_seq exists
+(pending).
