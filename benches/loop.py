@@ -8,7 +8,8 @@ In one run at the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NE
     32 x 250 MHz, and, from the same runs, where fb lands against ref when div8 is released;
  3. runs the whole transistor loop, with pi_filter and mash111 (the real RTL) through d_cosim:
     div8 released on a ref edge (R4), then bang-bang tracking, for at most 150 reference cycles;
- 4. prints, from the waveforms: loop.locked (1 only when the fb edges hold within +-10 ps of the
+ 4. prints, from the waveforms, as "name = value" lines that signoff reads as the figures loop.NAME:
+    loop.locked (1 only when the fb edges hold within +-10 ps of the
     ref edges over the last 40 reference cycles with no drift), loop.power_mw, loop.thin_ox_vmax_v
     (every terminal pair of every thin-oxide device over the whole closed-loop run), and the
     largest forward Vbc and the least and largest Vce of any HBT (R7).
@@ -36,7 +37,7 @@ N_DIV = 32              # DCO / fb
 T_REF = 1 / F_REF
 T_EN = 36e-9            # div8's en rises here, mid-way between ref rising edges (at 2 + 4k ns) ...
 T_REL = 38e-9           # ... so that the ref edge at 38 ns releases div8, once the oscillator's
-                        # tail bias has settled under oscillation (about 25 ns; docs/failures.md)
+                        # tail bias has settled under oscillation (about 25 ns; Design failures, the whole transistor loop)
 T_RST = T_REL + T_REF   # the logic leaves reset one reference period after the release
 CYCLES = int(os.environ.get("BONIQ_LOOP_CYCLES", "50"))   # closed-loop reference cycles after release
 JUDGED = 40             # lock is judged over the last 40 of them
@@ -112,7 +113,7 @@ def dc_seed(name, body):
     """.nodeset lines for every node of the deck body, from a DC sweep of vdd from 0 to the corner's vdd.
 
     The whole top's operating point does not converge from ngspice's own start (gmin and source
-    stepping fail on the HBT self-heating once the CMOS latches are in; docs/failures.md); the
+    stepping fail on the HBT self-heating once the CMOS latches are in; Design failures, tools and flow); the
     sweep walks the CMOS supply up from off, each point starting from the last, and its last point
     seeds the run that follows.
     """
@@ -192,9 +193,9 @@ def measure_speed():
     text = ngspice.run("\n".join(deck) + "\n", DIR, name)
     points = int(re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)[1])
     seconds = float(re.search(r"(?i)transient analysis time\s*=\s*([\d.]+)", text)[1])
-    print(f"loop.speed_timepoints = {points}")
-    print(f"loop.speed_seconds = {seconds:.1f}")
-    print(f"loop.speed_tp_per_s = {points / seconds:.1f}")
+    print(f"speed_timepoints = {points}")
+    print(f"speed_seconds = {seconds:.1f}")
+    print(f"speed_tp_per_s = {points / seconds:.1f}")
 
 
 def main():
@@ -241,11 +242,11 @@ def main():
     tib_exact, tib_slope = fit_code(found, target)
     (t0, fa), (t1, fb_) = found
     step_khz = (fb_ - fa) / (t1 - t0) / 1e3
-    print(f"loop.open_tib_step_khz = {abs(step_khz):.2f}")
-    print(f"loop.open_acq_step_mhz = {abs(acq_slope / (-2 * target ** -3)) / 1e6:.3f}")
-    print(f"loop.pvt_code = {pvt}")
-    print(f"loop.acq_code = {acq}")
-    print(f"loop.tib_preset = {tib_exact:.3f}")
+    print(f"open_tib_step_khz = {abs(step_khz):.2f}")
+    print(f"open_acq_step_mhz = {abs(acq_slope / (-2 * target ** -3)) / 1e6:.3f}")
+    print(f"pvt_code = {pvt}")
+    print(f"acq_code = {acq}")
+    print(f"tib_preset = {tib_exact:.3f}")
     if not 4 <= tib_exact <= 60:
         raise RuntimeError(f"the tib preset {tib_exact:.2f} lies outside 4..60: the acq step or the fit is wrong")
     # Where fb lands at the preset: linear in tib between the two runs (the codes differ before release
@@ -326,15 +327,15 @@ def judge(wave, thin, hbts, delay):
     worst = float(np.max(abs(err_ps)))
     locked = int(worst <= LOCK_PS and drift <= DRIFT_PS)
     inside = np.nonzero(abs(errors[:, 1] * 1e12) > LOCK_PS)[0]
-    print(f"loop.phase_err_max_ps = {worst:.2f}")
-    print(f"loop.phase_err_mean_ps = {float(np.mean(err_ps)):.2f}")
-    print(f"loop.phase_drift_ps = {drift:.2f}")
-    print(f"loop.first_err_ps = {errors[0, 1] * 1e12:.2f}")
-    print(f"loop.last_outside_cycle = {int(inside[-1]) + 1 if len(inside) else 0}")
+    print(f"phase_err_max_ps = {worst:.2f}")
+    print(f"phase_err_mean_ps = {float(np.mean(err_ps)):.2f}")
+    print(f"phase_drift_ps = {drift:.2f}")
+    print(f"first_err_ps = {errors[0, 1] * 1e12:.2f}")
+    print(f"last_outside_cycle = {int(inside[-1]) + 1 if len(inside) else 0}")
     codes = sum((wave[f"v(t{k})"] > VDD / 2).astype(int) for k in range(64))
     after = t > T_REL + delay
-    print(f"loop.tib_min = {int(codes[after].min())}")
-    print(f"loop.tib_max = {int(codes[after].max())}")
+    print(f"tib_min = {int(codes[after].min())}")
+    print(f"tib_max = {int(codes[after].max())}")
     np.savetxt(DIR / "phase_error.csv", np.column_stack([errors[:, 0] * 1e9, errors[:, 1] * 1e12]),
                delimiter=",", header="ref_edge_ns,fb_minus_ref_ps", comments="")
     tib_trace = np.column_stack([t[after][::200] * 1e9, codes[after][::200]])
@@ -348,7 +349,7 @@ def judge(wave, thin, hbts, delay):
             raise RuntimeError(f"{source} was not saved")
         current = wave[source]
         power += -np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0]) * volts
-    print(f"loop.power_mw = {power * 1e3:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
 
     vmax, where = 0.0, ""
     for path, terminals in thin:
@@ -359,7 +360,7 @@ def judge(wave, thin, hbts, delay):
             peak = float(np.max(abs(a - b)))
             if peak > vmax:
                 vmax, where = peak, path
-    print(f"loop.thin_ox_vmax_v = {vmax:.4f}")
+    print(f"thin_ox_vmax_v = {vmax:.4f}")
     print(f"note: the largest thin-oxide stress is on {where}")
     vbc, vce_min, vce_max, at = -9.0, 9.0, 0.0, ""
     for path, (c, b, e) in hbts:
@@ -368,11 +369,11 @@ def judge(wave, thin, hbts, delay):
             vbc, at = float(np.max(vb - vc)), path
         vce_min = min(vce_min, float(np.min((vc - ve)[after])))
         vce_max = max(vce_max, float(np.max(vc - ve)))
-    print(f"loop.hbt_vbc_max_v = {vbc:.4f}")
+    print(f"hbt_vbc_max_v = {vbc:.4f}")
     print(f"note: the largest forward Vbc is on {at}")
-    print(f"loop.hbt_vce_min_v = {vce_min:.4f}")
-    print(f"loop.hbt_vce_max_v = {vce_max:.4f}")
-    print(f"loop.locked = {locked}")
+    print(f"hbt_vce_min_v = {vce_min:.4f}")
+    print(f"hbt_vce_max_v = {vce_max:.4f}")
+    print(f"locked = {locked}")
 
 
 if __name__ == "__main__":

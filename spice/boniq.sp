@@ -6,7 +6,7 @@
 * Wire loads (architecture, the top): 2 fF on a local net, 10 fF on a long one.
 * Trim of qdiv is held at mid code here until trim_seq exists (design review R2).
 * Supplies come first on every long port list: ngspice 45 reads a node named like a .param
-* (vdd, vcc) far along a long X line as that parameter (see docs/failures.md).
+* (vdd, vcc) far along a long X line as that parameter (Design failures, tools and flow).
 .subckt boniq vcc vdd vss ref en iref ip in qp qn clk_log bb1 bb0 refok s3 s2 s1 s0  amp3 amp2 amp1
 + amp0 p5 p4 p3 p2 p1 p0  a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20
 + a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 a32 a33 a34 a35 a36 a37 a38 a39 a40 a41 a42 a43 a44

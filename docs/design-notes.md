@@ -25,8 +25,8 @@ sits at vcc = 2.5 V.
   the banks' loss (tank Q 7.6 with the banks, AC run of the same helper).
 - **Noise.** The HBT's 1/f noise corner is far below a MOS pair's, so less flicker is
   up-converted; the tail is a thick-oxide sg13_hv_nmos of L = 0.5 um (long for low 1/f noise) that
-  also stands the tail node's swing on a 2.5 V supply. The tail reference is filtered by 10 kohm
-  and 2 pF.
+  also stands the tail node's swing on a 2.5 V supply. The tail reference is filtered by 1 kohm
+  and 2 pF (80 MHz; 10 kohm settled too slowly after start-up, see the failures notes).
 
 ## 2. The coil as a Q = 10 pi model outside the drawn block
 

@@ -33,6 +33,29 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   corner value in a DC analysis (each point starting from the last) and seeds the run's operating
   point with the last point's node voltages as .nodeset; it then converges in about 12 iterations.
 
+- **ngspice's -r raw file slowed every run by about 40 ms a timepoint** (a 9 ns run took 256 s
+  against 124 s of transient analysis). Fix: the benches' decks write their raw files themselves
+  (`write` in the control block) and ngspice runs without -r.
+
+## The whole transistor loop (loop bench at tt)
+
+- **Attempt 1: the DCO drifted 3 MHz slow within 100 ns of start-up** (dev run before commit
+  3fd6186: fb walked 64 ps late in 60 cycles while tib fell from 27 to 20). Cause: under
+  oscillation the core's tail gate ng falls about 15 mV below its DC value (the tail's drain swings
+  at twice f0), the tail current drops 10 % and the swing from 0.402 to 0.344 V a side; through the
+  10 kohm, 2 pF tail filter this took over 100 ns, while the bench measured the frequency for its
+  presets in the first 9 ns. Fix: the filter resistor is 1 kohm (ng settles in about 25 ns), div8 is
+  released at 38 ns, and the tib preset comes from the frequency measured over 26-46 ns.
+- **Attempt 2: the loop walks to -15.5 ps** (CI run of commit 3fd6186: fb lands 1.0 ps early at
+  release, then drifts to 16 ps early before bb turns; not locked). Cause: in the loop, with div8's
+  real fb edge and the loaded ref, bbpd decides at about fb - ref = -15.5 ps, against -0.4 ps on its
+  own bench. Not fixed yet: bbpd's fb delay must be set on the loop's own ref and fb edges.
+
+- **The CI run of 3fd6186 judged every loop row as not measured.** Cause: the loop bench printed
+  `loop.locked = 0`; signoff reads a figure line as `NAME = value` and takes the bench's name from
+  the row, so it found no line. Fix: the bench prints `locked = 0` and the rest likewise (checked
+  with signoff sim on the bench's 5 ns speed run).
+
 ## Oscillator (dco_core, banks, bias)
 
 - **pvt cannot be m-multiples of the acq unit.** The smallest cmim (about 2 fF) limits the acq
