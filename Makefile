@@ -30,8 +30,9 @@ loop: netlists
 behavioural:
 	python3 benches/loop_behavioural.py --out build/behavioural
 
-# What .ci/run calls: the behavioural loop, then the whole sign-off run.
+# What .ci/run calls: the open items, the behavioural loop, then the whole sign-off run.
 test: netlists behavioural
+	@echo "== open items (signoff/pending) =="; grep -v '^#' signoff/pending | grep -v '^$$'
 	signoff run signoff/boniq.toml
 
 clean:
