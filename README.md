@@ -83,5 +83,5 @@ means that everything that failed is on the pending list, and is not a sign-off.
 | `rtl/` | pi_filter, mash111, and boniq_cosim (their wrapper for ngspice's d_cosim) |
 | `benches/` | loop.py (the whole transistor loop), loop_behavioural.sp and .py (the ideal loop around the real RTL), ngspice.py (shared helpers) |
 | `signoff/` | boniq.toml (cells and benches), boniq.limits.toml (locked), pending (open items) |
-| `docs/` | design-notes.md, failures.md, review.md, ci-time.md, and the lock plot |
+| `docs/` | datasheet.md, design-notes.md, failures.md, review.md, ci-time.md, and the lock plot |
 | `tools/` | plot_lock.py, the generator of `docs/lock_tt.png` |
