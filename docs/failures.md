@@ -47,9 +47,17 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   presets in the first 9 ns. Fix: the filter resistor is 1 kohm (ng settles in about 25 ns), div8 is
   released at 38 ns, and the tib preset comes from the frequency measured over 26-46 ns.
 - **Attempt 2: the loop walks to -15.5 ps** (CI run of commit 3fd6186: fb lands 1.0 ps early at
-  release, then drifts to 16 ps early before bb turns; not locked). Cause: in the loop, with div8's
-  real fb edge and the loaded ref, bbpd decides at about fb - ref = -15.5 ps, against -0.4 ps on its
-  own bench. Not fixed yet: bbpd's fb delay must be set on the loop's own ref and fb edges.
+  release, then drifts to 16 ps early before bb turns; not locked). Cause, found afterwards on a
+  bbpd bench driven by copies of the loop's own ref and fb edges (deck outside the repository):
+  div8's fb edge is slow, 205 ps from 10 to 90 %, because the input of div8's output inverter (n2)
+  falls only to 0.11 V and creeps back to 0.25 V, so its PMOS is never fully on; bbpd's skewed fb
+  inverter then fires late, and bbpd decides between -15.5 and -10.5 ps (5 ps of hysteresis), where
+  its own fast-edge bench gave -0.4 ps. Not fixed yet. Fix at the source: give div8's output stage a
+  full-swing input; widening bbpd's MD1N from 1.8 to 3.3 um centres the band on 0 with today's slow
+  edge but would put the fast-edge point at +5.5 ps.
+- **bbpd's StrongARM node pi rises to 1.50 V in the loop** (1.53-1.58 V on the benches; on and op to
+  1.32-1.34 V): ref's edge couples it past vdd through the precharge devices, over the 1.32 V
+  thin-oxide limit. Not fixed yet.
 
 - **The CI run of 3fd6186 judged every loop row as not measured.** Cause: the loop bench printed
   `loop.locked = 0`; signoff reads a figure line as `NAME = value` and takes the bench's name from
