@@ -8,7 +8,8 @@ exists as transistors and the whole transistor loop runs at the typical corner; 
 sequencer, band search and trim, the phase-domain model, the other corners and the drawn divider
 come next (see the pending list). The first milestone is not met yet: the whole transistor loop
 runs at typical but walks to the bang-bang sampler's in-loop decision point, 15.5 ps from the
-reference, and does not hold within +-10 ps (Design failures, "The whole transistor loop").
+reference (div8's fb edge is too slow for the sampler's delay match), and does not hold within
++-10 ps (Design failures, "The whole transistor loop").
 
 ```
  ref 250M ─┬────────────────────────────────────┐
