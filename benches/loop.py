@@ -206,23 +206,18 @@ def main():
     window = (4e-9, stop_open)
     print(f"note: corner {os.environ.get('SIGNOFF_CORNER')}, target {target / 1e9:.4f} GHz, max step {TMAX * 1e12:.2f} ps", flush=True)
 
-    # 1. pvt: two codes, with acq and tib at mid code
-    trial = [(24, 32, 32), (40, 32, 32)]
-    waves = pool_map(lambda p, a, t: open_loop(f"open_p{p}_a{a}_t{t}", p, a, t, stop_open), trial)
-    found = [(code[0], frequency(w, *window)[0]) for code, w in zip(trial, waves)]
-    for (p, f) in found:
-        print(f"note open loop pvt {p} acq 32 tib 32: {f / 1e9:.5f} GHz", flush=True)
-    pvt_exact, _ = fit_code(found, target)
-    pvt = int(min(63, max(0, round(pvt_exact))))
+    def search(trial, bank, top):
+        """Two open-loop runs that differ in one bank's code: (the code at the target, 1/f^2 a code)."""
+        waves = pool_map(lambda p, a, t: open_loop(f"open_p{p}_a{a}_t{t}", p, a, t, stop_open), trial)
+        found = [(code[bank], frequency(w, *window)[0]) for code, w in zip(trial, waves)]
+        for code, (_, f) in zip(trial, found):
+            print(f"note open loop pvt {code[0]} acq {code[1]} tib {code[2]}: {f / 1e9:.5f} GHz", flush=True)
+        exact, slope = fit_code(found, target)
+        return int(min(top, max(0, round(exact)))), slope
 
-    # 2. acq: two codes at that pvt
-    trial = [(pvt, 16, 32), (pvt, 48, 32)]
-    waves = pool_map(lambda p, a, t: open_loop(f"open_p{p}_a{a}_t{t}", p, a, t, stop_open), trial)
-    found = [(code[1], frequency(w, *window)[0]) for code, w in zip(trial, waves)]
-    for (a, f) in found:
-        print(f"note open loop pvt {pvt} acq {a} tib 32: {f / 1e9:.5f} GHz", flush=True)
-    acq_exact, acq_slope = fit_code(found, target)
-    acq = int(min(64, max(0, round(acq_exact))))
+    # 1. pvt: two codes, with acq and tib at mid code; 2. acq: two codes at that pvt
+    pvt, _ = search([(24, 32, 32), (40, 32, 32)], 0, 63)
+    acq, acq_slope = search([(pvt, 16, 32), (pvt, 48, 32)], 1, 64)
 
     # 3. tib: two codes at those pvt and acq, run past div8's release to see where fb lands
     stop_rel = T_REL + 2.5 * T_REF

@@ -70,13 +70,6 @@ def set_param(text, name, value):
     return text
 
 
-def rising(t, v, level):
-    """Times where v crosses level upward, linearly interpolated."""
-    below = v < level
-    k = np.nonzero(below[:-1] & ~below[1:])[0]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-
-
 def run_case(out, vvp, name, dfe, tph, jofs):
     folder = out / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -91,29 +84,19 @@ def run_case(out, vvp, name, dfe, tph, jofs):
     deck, count = re.subn(r"^tran 20p \S+", f"tran 20p {stop:.6g}", deck, flags=re.M)
     if count != 1:
         raise RuntimeError("the deck has no single `tran 20p` line")
-    (folder / "loop_behavioural.sp").write_text(deck)
-    (folder / "loop_behavioural.raw").unlink(missing_ok=True)
     start = time.monotonic()
-    with open(folder / "loop_behavioural.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "loop_behavioural.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
+    ngspice.run(deck, folder, "loop_behavioural")
     wall = time.monotonic() - start
-    text = (folder / "loop_behavioural.log").read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                        r"no such vector|Unable to open|mismatched|Icarus shim failed", line)]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice exit {done.returncode}: {' | '.join(bad[:3])} (see {folder}/loop_behavioural.log)")
     wave = ngspice.read_raw(folder / "loop_behavioural.raw")
     return judge(name, wave, t_rel, wall)
 
 
 def judge(name, wave, t_rel, wall):
     t, vref, vfb, ntib = wave["time"], wave["v(ref)"], wave["v(fbw)"], wave["v(ntib)"]
-    refs = rising(t, vref, 0.6)
+    refs = ngspice.crossings(t, vref, 0.6)
     refs = refs[refs > t_rel + T_REF / 2]
     after = t > t_rel + 1e-12
-    fbs = rising(t[after], vfb[after], 0.0)
+    fbs = ngspice.crossings(t[after], vfb[after], 0.0)
     if len(refs) < JUDGED + 10 or len(fbs) < JUDGED + 10:
         raise RuntimeError(f"{name}: only {len(refs)} ref and {len(fbs)} fb edges after the release")
     nearest = np.clip(np.searchsorted(fbs, refs), 1, len(fbs) - 1)

@@ -40,7 +40,7 @@ def run(deck, folder, name, timeout_s=None):
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                        r"no such vector|Unable to open|mismatched", line)]
+                        r"no such vector|Unable to open|mismatched|Icarus shim failed", line)]
     if done.returncode != 0 or bad or not (folder / f"{name}.raw").is_file():
         raise SimulationFailed(f"{name}: ngspice exit {done.returncode}: {' | '.join(bad[:3]) or 'no raw file'} (see {log})")
     return text
