@@ -9,7 +9,7 @@ T {Flop k stores n_k (inverting flop: n_k = not D_k); s_k = not n_k is the stati
 T {D_k+1 = s_k, so n_k+1 <= n_k; D0 = nand(s3, run), so n0 <= not n3 while run: 8 states, one bit a step.} -400 -140 0 0 0.25 0.25 {}
 T {Held (run = 0): n = 0000, s3..s0 = 1111; then s counts 1110 1100 1000 0000 0001 0011 0111 1111.} -400 -110 0 0 0.25 0.25 {}
 T {Release (R4): en sampled on ref rise (flop R), retimed by one ck flop (C); inverters make en_r and run static.} -400 -80 0 0 0.25 0.25 {}
-T {fb = not n2 rises on the 7th counted ck edge: 4 ns after the releasing ref edge within the ck grid.} -400 -50 0 0 0.25 0.25 {}
+T {fb = s2 through two inverters (fbx, fb) rises on the 7th counted ck edge: 4 ns after the releasing ref edge within the ck grid.} -400 -50 0 0 0.25 0.25 {}
 T {Simulated at tt 27 C 1.2 V, ck 2.0 and 2.35 GHz; at ss 125 C 1.14 V with ck 2.35 GHz (run folder deck div8_tb).} -400 -20 0 0 0.25 0.25 {}
 C {ipin.sym} -800 0 0 0 {name=p1000 lab=ck}
 C {ipin.sym} -800 60 0 0 {name=p1001 lab=ref}
@@ -270,15 +270,15 @@ C {lab_pin.sym} 2820 930 0 0 {name=l188 lab=g0_m}
 C {lab_pin.sym} 2780 960 0 0 {name=l189 lab=run}
 C {lab_pin.sym} 2820 990 0 0 {name=l190 lab=vss}
 C {lab_pin.sym} 2820 960 0 0 {name=l191 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 960 0 0 {name=MIFp l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 960 0 0 {name=MIFp l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 990 0 0 {name=l192 lab=fb}
-C {lab_pin.sym} 3180 960 0 0 {name=l193 lab=n2}
+C {lab_pin.sym} 3180 960 0 0 {name=l193 lab=fbx}
 C {lab_pin.sym} 3220 930 0 0 {name=l194 lab=vdd}
 C {lab_pin.sym} 3220 960 0 0 {name=l195 lab=vdd}
-T {fb driver straight from flop 2 (one gate after the ck edge): 10 fF wire plus the sampler gate} 3260 870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 960 0 0 {name=MIFn l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fb driver 3.2/1.6 um: a full-swing edge into the 10 fF wire, bbpd and retime, fed from fbx} 3260 870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 960 0 0 {name=MIFn l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 930 0 0 {name=l196 lab=fb}
-C {lab_pin.sym} 3580 960 0 0 {name=l197 lab=n2}
+C {lab_pin.sym} 3580 960 0 0 {name=l197 lab=fbx}
 C {lab_pin.sym} 3620 990 0 0 {name=l198 lab=vss}
 C {lab_pin.sym} 3620 960 0 0 {name=l199 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MR1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -395,3 +395,14 @@ C {lab_pin.sym} 420 1650 0 0 {name=l284 lab=run}
 C {lab_pin.sym} 380 1680 0 0 {name=l285 lab=run_b}
 C {lab_pin.sym} 420 1710 0 0 {name=l286 lab=vss}
 C {lab_pin.sym} 420 1680 0 0 {name=l287 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1680 0 0 {name=MIBp l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1710 0 0 {name=l288 lab=fbx}
+C {lab_pin.sym} 780 1680 0 0 {name=l289 lab=s2}
+C {lab_pin.sym} 820 1650 0 0 {name=l290 lab=vdd}
+C {lab_pin.sym} 820 1680 0 0 {name=l291 lab=vdd}
+T {fb predriver 1.2/0.6 um from s2, the static state: n2 is dynamic and falls only to about 0.1 V, which gave fb a 180 ps edge} 860 1590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1680 0 0 {name=MIBn l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1650 0 0 {name=l292 lab=fbx}
+C {lab_pin.sym} 1180 1680 0 0 {name=l293 lab=s2}
+C {lab_pin.sym} 1220 1710 0 0 {name=l294 lab=vss}
+C {lab_pin.sym} 1220 1680 0 0 {name=l295 lab=vss}
