@@ -2,8 +2,10 @@
 """Bench `loop`: the whole transistor loop of BONIQ at one corner (a signoff command bench).
 
 In one run at the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NETLIST:
- 1. measures the oscillator open loop, inside the whole top (spice/boniq.sp) with its codes held,
-    at a few pvt, acq and tib codes; every run at the one pinned maximum time step (design review R6);
+ 1. measures the oscillator open loop with its codes held, at a few pvt, acq and tib codes: the pvt
+    and acq search on the oscillator with its buffer and the buffer's load alone (the search top),
+    the tib runs inside the whole top (spice/boniq.sp); every run at the one pinned maximum time
+    step (design review R6);
  2. picks the pvt and acq codes and the tib preset (integer and fraction) that put the DCO at
     32 x 250 MHz, and, from the same runs, where fb lands against ref when div8 is released;
  3. runs the whole transistor loop, with pi_filter and mash111 (the real RTL) through d_cosim:
@@ -13,7 +15,15 @@ In one run at the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NE
     ref edges over the last 40 reference cycles with no drift), loop.power_mw, loop.thin_ox_vmax_v
     (every terminal pair of every thin-oxide device over the whole closed-loop run), and the
     largest forward Vbc and the least and largest Vce of any HBT (R7).
-It exits non-zero when any simulation fails or a figure cannot be formed.
+Banks whose bits cannot move during a run are simulated as m-scaled groups of identical units
+(design review R15): a fixed code as two groups a bank, and in the closed loop tib outside LIVE
+units round the preset as two groups with their drivers; exact without mismatch, and this bench
+runs without mismatch samples. The closed loop fails if tib leaves its live window. On the 5 ns
+mid-code run at tt (two runs of 2026-12-20) the closed loop's grouping ran 39.3 and 35.1 timepoints
+a second against the whole top's 20.6 and 21.9, with tp - tn within 0.14 uV of it.
+BONIQ_LOOP_SPEED=1 instead runs the 5 ns mid-code run in every form (whole top, grouped, search
+top) and prints each one's speed and its tp - tn difference from the whole top.
+It exits non-zero when any simulation fails, a check cannot run, or a figure cannot be formed.
 """
 
 import concurrent.futures
@@ -46,6 +56,16 @@ DRIFT_PS = 5.0          # fitted drift over the judged cycles
 LEAF_SPICE = ["coil_pi", "pvt_bank", "acq_bank", "tib_bank", "tfb_bank", "bank_drv", "dco", "boniq"]
 FIXED_TFB = 3           # mash111's zero output is tfb code 3
 PARALLEL = 2            # open-loop runs at once (each single-threaded)
+LIVE = 16               # tib units that keep their own bits and drivers round the preset in the closed loop (R15)
+GROUPED = ["acq_bank", "tib_bank", "tfb_bank", "bank_drv"]   # spice/ files whose unit instances can be grouped
+UNIT_CELLS = {"swcap", "varpair", "sg13g2_inv_1"}           # the cells of those units
+# The search top leaves out everything that hangs off qdiv's outputs, and the wire loads of the nets
+# that only those blocks use. dco_buf keeps its real load (qdiv's clock inputs and 2 fF of wire) and
+# qdiv its 30 fF loads, so the tank sees the same buffer input; the blocks left out reach the tank only
+# through qdiv's input transistors and dco_buf's emitter followers: -7.5 kHz against the whole top on
+# the 5 ns mid-code run at tt (measure_speed), 0.3 % of an acq step.
+SEARCH_LEFT_OUT = ["xdiv2", "xc2c", "xdiv8", "xbbpd", "xret", "xddi", "xddq", "xiq", "xcdi", "xcdq", "xciq",
+                   "cw_fb", "cw_ck2g", "cw_d2p", "cw_d2n", "cw_bb"]
 
 
 def env(name):
@@ -68,10 +88,21 @@ def top_line():
             f"p5 p4 p3 p2 p1 p0 {a} {t} {f} chop_d chop_q ck_cmp cmp_di cmp_dq cmp_iq rst_n boniq")
 
 
-def common(delay=0.0):
+def spice_files(banks=None, top=None):
+    """The SPICE files above the leaves that a deck includes: spice/*.sp as they are, or with the
+    four bank files replaced by a grouped text (grouped_banks) and boniq.sp by the search top."""
+    files = [ROOT / "spice" / f"{name}.sp" for name in LEAF_SPICE]
+    if banks:
+        files = [path for path in files if path.stem not in GROUPED] + [banks]
+    if top:
+        files = [top if path.stem == "boniq" else path for path in files]
+    return files
+
+
+def common(files, delay=0.0):
     """The part of every deck that is the same: models, cells, supplies, reference, loads."""
     lines = [f".include \"{HEADER}\"", f".include \"{NETLIST}\""]
-    lines += [f".include \"{ROOT}/spice/{name}.sp\"" for name in LEAF_SPICE]
+    lines += [f".include \"{path}\"" for path in files]
     lines += [
         "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}",
         "* the chip's bias sinks 50 uA out of iref",
@@ -99,6 +130,94 @@ def code_sources(pvt, acq, tib=None, tfb=FIXED_TFB):
         lines += [f"Vt{k} t{k} 0 {'{vdd}' if k < tib else 0}" for k in range(64)]
         lines += [f"Vf{k} f{k} 0 {'{vdd}' if k < tfb else 0}" for k in range(8)]
     return lines
+
+
+def group_units(text, spans):
+    """The bank file text with the unit instances of each held group merged into one m-scaled instance.
+
+    spans maps the instance-name prefix of a kind of unit (X<prefix><k>: "" for the bank units, "t"
+    and "f" for the tib and tfb drivers) to (lo, hi): unit k < lo has its bit at 1 for the whole run,
+    k >= hi at 0, and the units in between are live and stay as they are. A merged instance is the
+    group's first unit on that unit's own nodes (bit, driver output), named X<prefix><first>_<last>,
+    with m = the group's size; the other bits of the group drive nothing (they are not connected to
+    any unit), so the group stands for them only while they equal the first: held codes are DC
+    sources set from the same code, and the closed loop checks its tib bits (check_window).
+    ngspice's m= on an X line scales every device inside, the kit's PSP MOS, cap_cmim and rppd
+    included: 4 swcap, 3 varpair and 3 sg13g2_inv_1 against m=4 and m=3 gave the same terminal
+    currents to 1e-13 A of 3e-4 A (1 ns at tt, 8 GHz drive on tp, tn and the gates; a deck outside
+    the repository). The speed run compares the grouped top with the whole top (measure_speed).
+    """
+    out, groups = [], {}
+    for line in text.splitlines():
+        match = re.match(r"(?i)x([a-z]*)(\d+)\s", line)
+        words = line.split()
+        if not (match and words[-1].lower() in UNIT_CELLS and match[1].lower() in spans):
+            out.append(line)
+            continue
+        prefix, k = match[1].lower(), int(match[2])
+        lo, hi = spans[prefix]
+        if lo <= k < hi:
+            out.append(line)
+            continue
+        key = (prefix, k < lo)
+        if key not in groups:
+            groups[key] = [len(out), words, k, 0]
+            out.append(None)
+        groups[key][2:] = [k, groups[key][3] + 1]
+    for (prefix, high), (at, words, last, count) in groups.items():
+        first = int(re.match(r"(?i)x[a-z]*(\d+)", words[0])[1])
+        name = f"X{prefix}{first}_{last}" if count > 1 else words[0]
+        out[at] = (f"* units {first}-{last}, bits held at {int(high)}: one instance of m={count}\n"
+                   + " ".join([name, *words[1:], f"m={count}"]))
+    return "\n".join(out) + "\n"
+
+
+def grouped_banks(name, acq, tib, tfb):
+    """Writes name_banks.sp to the run folder: acq_bank, tib_bank, tfb_bank and bank_drv with the same
+    ports, each unit group held by its code merged (group_units). acq, tib, tfb are spans (lo, hi);
+    a fixed code c is (c, c). Returns the file's path."""
+    spans = {"acq_bank": {"": acq}, "tib_bank": {"": tib}, "tfb_bank": {"": tfb}, "bank_drv": {"t": tib, "f": tfb}}
+    held = [f"{bank} code {lo} held" if lo == hi else f"{bank} units {lo}..{hi - 1} live"
+            for bank, (lo, hi) in (("acq", acq), ("tib", tib), ("tfb", tfb))]
+    text = [f"* The banks of the DCO for the run {name}, grouped by the loop bench (design review R15):",
+            f"* {', '.join(held)}; the units below at 1 and above at 0",
+            "* as one m-scaled instance each, on the nodes of the group's first unit."]
+    text += [group_units((ROOT / "spice" / f"{bank}.sp").read_text(), by_prefix) for bank, by_prefix in spans.items()]
+    path = DIR / f"{name}_banks.sp"
+    path.write_text("\n".join(text))
+    return path
+
+
+def search_top(name):
+    """Writes name_top.sp to the run folder: boniq (same name and ports) without SEARCH_LEFT_OUT, the
+    pvt and acq search's top. Returns its path."""
+    out, dropping, found = [], False, set()
+    for line in (ROOT / "spice" / "boniq.sp").read_text().splitlines():
+        if line.startswith("+"):
+            if not dropping:
+                out.append(line)
+            continue
+        words = line.lower().split()
+        dropping = bool(words) and words[0] in SEARCH_LEFT_OUT
+        if dropping:
+            found.add(words[0])
+        else:
+            out.append(line)
+    missing = set(SEARCH_LEFT_OUT) - found
+    if missing:
+        raise RuntimeError(f"spice/boniq.sp has no {', '.join(sorted(missing))}: the search top's list is out of date")
+    head = [f"* The search top for the run {name}, written by the loop bench from spice/boniq.sp: bias, dco,",
+            "* dco_buf and qdiv (dco_buf's real load) with their wire loads; left out:",
+            "* " + " ".join(SEARCH_LEFT_OUT)]
+    path = DIR / f"{name}_top.sp"
+    path.write_text("\n".join(head + out) + "\n")
+    return path
+
+
+def live_window(preset):
+    """The tib span (lo, hi) of the closed loop: LIVE units round the preset, inside 0..64."""
+    lo = min(max(preset - LIVE // 2, 0), 64 - LIVE)
+    return lo, lo + LIVE
 
 
 def tran(name, stop, saves):
@@ -129,10 +248,13 @@ def dc_seed(name, body):
     return [".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
 
 
-def open_loop(name, pvt, acq, tib, stop):
-    body = [*common(), *code_sources(pvt, acq, tib)]
-    deck = [f"* BONIQ loop bench, open loop: pvt {pvt} acq {acq} tib {tib}", *body, *dc_seed(name, body)]
-    deck += tran(name, stop, ["xtop.tp", "xtop.tn", "ref", "xtop.fb", "xtop.ck2g"])
+def open_loop(name, pvt, acq, tib, stop, search=False):
+    """One open-loop run with every code held and every bank grouped, on the search top or the whole top."""
+    fixed = grouped_banks(name, (acq, acq), (tib, tib), (FIXED_TFB, FIXED_TFB))
+    body = [*common(spice_files(fixed, search_top(name) if search else None)), *code_sources(pvt, acq, tib)]
+    deck = [f"* BONIQ loop bench, open loop{' on the search top' if search else ''}: pvt {pvt} acq {acq} tib {tib}",
+            *body, *dc_seed(name, body)]
+    deck += tran(name, stop, ["xtop.tp", "xtop.tn"] + ([] if search else ["ref", "xtop.fb", "xtop.ck2g"]))
     text = ngspice.run("\n".join(deck) + "\n", DIR, name)
     speed(name, text)
     return ngspice.read_raw(DIR / f"{name}.raw")
@@ -184,18 +306,47 @@ def pool_map(function, jobs):
         return list(pool.map(lambda job: function(*job), jobs))
 
 
-def measure_speed():
-    """R6: timepoints a second of the whole top on a 5 ns run at mid codes (BONIQ_LOOP_SPEED=1)."""
-    name = "speed_5ns"
-    body = [*common(), *code_sources(32, 32, 32)]
-    deck = ["* BONIQ loop bench, 5 ns speed run at mid codes", *body, *dc_seed(name, body)]
+def speed_run(name, files):
+    """One 5 ns run at mid codes (pvt 32, acq 32, tib 32, tfb 3) on files: (timepoints, seconds, wave)."""
+    body = [*common(files), *code_sources(32, 32, 32)]
+    deck = [f"* BONIQ loop bench, 5 ns speed run at mid codes: {name}", *body, *dc_seed(name, body)]
     deck += tran(name, 5e-9, ["xtop.tp", "xtop.tn"])
     text = ngspice.run("\n".join(deck) + "\n", DIR, name)
     points = int(re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)[1])
     seconds = float(re.search(r"(?i)transient analysis time\s*=\s*([\d.]+)", text)[1])
-    print(f"speed_timepoints = {points}")
-    print(f"speed_seconds = {seconds:.1f}")
-    print(f"speed_tp_per_s = {points / seconds:.1f}")
+    return points, seconds, ngspice.read_raw(DIR / f"{name}.raw")
+
+
+def measure_speed():
+    """R6 and R15 (BONIQ_LOOP_SPEED=1): the 5 ns run at mid codes in each form the bench simulates.
+
+    speed: the whole top as it is; grouped: as the closed loop groups it (acq in two groups, tib
+    outside LIVE units round 32 in two with their drivers, tfb live); fixed: every bank in two groups
+    (the tib runs); search: the search top with every bank grouped (the pvt and acq search). Prints
+    each form's timepoints a second and, against the whole top, the largest difference of its
+    tp - tn (on the whole top's time grid) and of its frequency over 2-5 ns.
+    """
+    mid = (32, 32)
+    forms = [("speed", "speed_5ns", spice_files()),
+             ("speed_grouped", "speed_grouped", spice_files(grouped_banks("speed_grouped", mid, live_window(32), (0, 8)))),
+             ("speed_fixed", "speed_fixed", spice_files(grouped_banks("speed_fixed", mid, mid, (FIXED_TFB, FIXED_TFB)))),
+             ("speed_search", "speed_search", spice_files(grouped_banks("speed_search", mid, mid, (FIXED_TFB, FIXED_TFB)),
+                                                          search_top("speed_search")))]
+    runs = pool_map(speed_run, [(name, files) for _, name, files in forms])
+    t0, v0 = runs[0][2]["time"], runs[0][2]["v(xtop.tp)"] - runs[0][2]["v(xtop.tn)"]
+    f0 = frequency(runs[0][2], 2e-9, 5e-9)[0]
+    for (figure, name, _), (points, seconds, wave) in zip(forms, runs):
+        print(f"{figure}_timepoints = {points}")
+        print(f"{figure}_seconds = {seconds:.1f}")
+        print(f"{figure}_tp_per_s = {points / seconds:.1f}")
+        if figure == "speed":
+            continue
+        t, v = wave["time"], wave["v(xtop.tp)"] - wave["v(xtop.tn)"]
+        same = len(t) == len(t0) and bool(np.all(t == t0))
+        print(f"{figure}_dv_max_uv = {float(np.max(abs(np.interp(t0, t, v) - v0))) * 1e6:.4g}")
+        print(f"{figure}_df_khz = {(frequency(wave, 2e-9, 5e-9)[0] - f0) / 1e3:.4g}")
+        print(f"note {name}: {'the same time grid as' if same else 'another time grid than'} the whole top's "
+              f"({len(t)} against {len(t0)} points){'' if same else ': the difference includes linear interpolation'}")
 
 
 def main():
@@ -208,18 +359,18 @@ def main():
 
     def search(trial, bank, top):
         """Two open-loop runs that differ in one bank's code: (the code at the target, 1/f^2 a code)."""
-        waves = pool_map(lambda p, a, t: open_loop(f"open_p{p}_a{a}_t{t}", p, a, t, stop_open), trial)
+        waves = pool_map(lambda p, a, t: open_loop(f"open_p{p}_a{a}_t{t}", p, a, t, stop_open, search=True), trial)
         found = [(code[bank], frequency(w, *window)[0]) for code, w in zip(trial, waves)]
         for code, (_, f) in zip(trial, found):
             print(f"note open loop pvt {code[0]} acq {code[1]} tib {code[2]}: {f / 1e9:.5f} GHz", flush=True)
         exact, slope = fit_code(found, target)
         return int(min(top, max(0, round(exact)))), slope
 
-    # 1. pvt: two codes, with acq and tib at mid code; 2. acq: two codes at that pvt
+    # 1. pvt: two codes, with acq and tib at mid code; 2. acq: two codes at that pvt (both on the search top)
     pvt, _ = search([(24, 32, 32), (40, 32, 32)], 0, 63)
     acq, acq_slope = search([(pvt, 16, 32), (pvt, 48, 32)], 1, 64)
 
-    # 3. tib: two codes at those pvt and acq, run past div8's release to see where fb lands
+    # 3. tib: two codes at those pvt and acq, run past div8's release to see where fb lands (the whole top)
     stop_rel = T_REL + 2.5 * T_REF
     # tib around the middle less the settling drift (about -3 MHz, 13 codes, after the early windows)
     trial = [(pvt, acq, 10), (pvt, acq, 34)]
@@ -269,9 +420,11 @@ def compile_logic(tib_exact):
     return vvp.name, preset, frac
 
 
-def stress_nodes():
-    """The thin-oxide devices and HBTs of the top, with their terminal nodes (ngspice names)."""
-    texts = [pathlib.Path(NETLIST).read_text()] + [(ROOT / "spice" / f"{name}.sp").read_text() for name in LEAF_SPICE]
+def stress_nodes(files):
+    """The thin-oxide devices and HBTs of the top as simulated (the cells and files, grouped or not),
+    with their terminal nodes (ngspice names). A grouped instance is one path: its units are identical
+    and see identical voltages, so its stress is theirs."""
+    texts = [pathlib.Path(NETLIST).read_text()] + [pathlib.Path(path).read_text() for path in files]
     subckts = ngspice.subcircuits("\n".join(texts))
     ports = top_line().lower().split()[1:-1]
     found = list(ngspice.devices(subckts, "xtop", ports, "boniq"))
@@ -283,13 +436,19 @@ def stress_nodes():
 def closed(pvt, acq, tib_exact, delay):
     vvp, preset, frac = compile_logic(tib_exact)
     stop = T_REL + delay + CYCLES * T_REF + T_REF / 4
-    thin, hbts = stress_nodes()
+    # acq is held by DC sources (two groups); tib keeps LIVE units with their own bits and drivers round
+    # the preset, the units below and above as one group each on its first unit's bit. The logic still
+    # drives all 64 bits; the bits outside the window are connected to no unit, saved, and checked to
+    # have stayed equal to their group's bit at its level (check_window). tfb dithers: all 8 units live.
+    live = live_window(preset)
+    files = spice_files(grouped_banks("closed", (acq, acq), live, (0, 8)))
+    thin, hbts = stress_nodes(files)
     nodes = {node for _, terminals in thin + hbts for node in terminals if node not in ("0", "gnd")}
     saves = sorted(nodes | {"ref", "xtop.fb", "xtop.tp", "xtop.tn", "clk_log", "bb1", "bb0"}
                    | {f"t{k}" for k in range(64)} | {f"f{k}" for k in range(8)})
-    seed = dc_seed("closed", [*common(delay), *code_sources(pvt, acq, preset, FIXED_TFB)])
-    deck = [f"* BONIQ loop bench, closed loop: pvt {pvt} acq {acq} tib preset {preset} + {frac}/65536",
-            *common(delay), *code_sources(pvt, acq), *seed]
+    seed = dc_seed("closed", [*common(files, delay), *code_sources(pvt, acq, preset, FIXED_TFB)])
+    deck = [f"* BONIQ loop bench, closed loop: pvt {pvt} acq {acq} tib preset {preset} + {frac}/65536, "
+            f"tib units {live[0]}..{live[1] - 1} live", *common(files, delay), *code_sources(pvt, acq), *seed]
     t_bits = " ".join(f"t{k}_d" for k in reversed(range(64)))
     f_bits = " ".join(f"f{k}_d" for k in reversed(range(8)))
     deck += [
@@ -307,11 +466,51 @@ def closed(pvt, acq, tib_exact, delay):
     text = ngspice.run("\n".join(deck) + "\n", DIR, "closed")
     speed("closed", text)
     wave = ngspice.read_raw(DIR / "closed.raw")
-    judge(wave, thin, hbts, delay)
+    judge(wave, thin, hbts, delay, live)
 
 
-def judge(wave, thin, hbts, delay):
+def check_window(wave, live):
+    """Fails unless the tib code stayed inside its live window and each bit outside it equalled its
+    group's bit (the one its units hang on) to 1 uV at every point of the run: only then do the grouped
+    units stand for their bits. The bridges start every bit at 0 and the logic's reset raises bits
+    0..preset-1 together within the first 25 ps (measured at tt), so the bits below the window are
+    held at 1 from the point at which t0 first rises; they equal t0 before it too. A bit that was not
+    saved fails the check, and so does a t0 that never rises."""
+    lo, hi = live
     t = wave["time"]
+    missing = [k for k in range(64) if f"v(t{k})" not in wave]
+    if missing:
+        raise RuntimeError(f"the tib window check cannot run: t{missing[0]} and {len(missing) - 1} more were not saved")
+    start = 0
+    if lo:
+        up = np.nonzero(wave["v(t0)"] > VDD / 2)[0]
+        if not len(up):
+            raise RuntimeError("the tib window check cannot run: t0 never rose, the logic did not load its preset")
+        start = up[0]
+    left = []
+    for k in [*range(lo), *range(hi, 64)]:
+        v, first = wave[f"v(t{k})"], wave[f"v(t{0 if k < lo else hi})"]
+        moved = (v <= VDD / 2) if k < lo else (v >= VDD / 2)
+        moved[:start] = False
+        moved |= abs(v - first) > 1e-6
+        if np.any(moved):
+            left.append((k, float(t[np.argmax(moved)])))
+    if left:
+        k, when = min(left, key=lambda item: item[1])
+        raise RuntimeError(f"the tib code left its live window {lo}..{hi} (units {lo}..{hi - 1} live): bit t{k} "
+                           f"moved at {when * 1e9:.3f} ns, {len(left)} bits in all; the grouped tib units no longer "
+                           "stand for their bits, so this run gives no figure")
+    print(f"note: tib stayed inside its live window {lo}..{hi} from {t[start] * 1e12:.0f} ps to the end of the run")
+
+
+def judge(wave, thin, hbts, delay, live):
+    t = wave["time"]
+    check_window(wave, live)
+    unsaved = [path for path, terminals in thin + hbts
+               if any(f"v({node})" not in wave for node in terminals if node not in ("0", "gnd"))]
+    if unsaved:
+        raise RuntimeError(f"{unsaved[0]} and {len(unsaved) - 1} more devices: a terminal was not saved")
+    print(f"note: every terminal of the {len(thin)} thin-oxide devices and {len(hbts)} HBTs as simulated was saved")
     errors = phase_errors(wave, T_REL + delay + T_REF / 2)
     if len(errors) < JUDGED + 5:
         raise RuntimeError(f"only {len(errors)} ref edges had an fb edge near them after release")

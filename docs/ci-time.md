@@ -35,6 +35,68 @@ minutes, against the 58 and 80 measured in CI (the CI machine ran up to six ngsp
 The step is capped, so a run takes about 405 timepoints a nanosecond whatever the corner (3644 in a
 9 ns open-loop run, 7268 in 18 ns, 4902 in 12 ns of the closed loop with d_cosim).
 
+## Grouped banks (design review R15)
+
+The figures above are of the first cut, which simulated the whole top in every run. Since branch
+group the bench simulates a bank whose bits cannot move during a run as m-scaled groups of
+identical units, exact without mismatch (the bench runs no mismatch samples):
+
+| runs | what is simulated | kit devices |
+|---|---|---|
+| pvt and acq search, four 9 ns open-loop runs | the search top: bias, dco, dco_buf and qdiv (dco_buf's load) with their wire loads; div2, cml2cmos, div8, bbpd, retime, the detectors and comparators left out; every bank in two groups | 191 |
+| tib, two 48 ns open-loop runs | the whole top, every bank in two groups (bits at 1, bits at 0) | 585 |
+| closed loop | the whole top, acq in two groups, tib's 16 units round the preset live and the units below and above as one group each with its drivers, tfb (which dithers) live; the bench fails, with no figure, if a tib bit outside the live window moves | 717 |
+
+(An m-scaled instance counts as one device; the whole top has 1365.)
+
+The 5 ns run at mid codes (pvt 32, acq 32, tib 32, tfb 3) in each form, from two
+`BONIQ_LOOP_SPEED=1 signoff sim` runs of the loop bench at tt, branch group, runs of 2026-12-20
+(the second on the code as committed), on a machine of 8 cores shared with another bench's two to
+four ngspice runs, the bench's own four runs two at a time:
+
+| form | timepoints | first run | second run | largest difference of tp - tn from the whole top | frequency over 2-5 ns against the whole top |
+|---|---|---|---|---|---|
+| whole top as it is | 2032 | 98.7 s, 20.6 a second | 92.8 s, 21.9 | | |
+| closed-loop grouping (tib units 24..39 live) | 2032 | 51.6 s, 39.3 | 57.9 s, 35.1 | 0.14 uV | +0.009 kHz |
+| every bank grouped (the tib runs) | 2032 | 43.8 s, 46.4 | 45.3 s, 44.9 | 0.14 uV | +0.008 kHz |
+| search top, every bank grouped | 2032 | 8.7 s, 234 | 8.4 s, 242 | 158 uV | -7.5 kHz |
+
+The differences were the same in both runs. The grouped runs took the same 2032 time points as the
+whole top, so their difference (tp - tn swings 1.5 V peak to peak) is the solver's own. The search
+top is not exact: what it leaves out moves the frequency by 7.5 kHz, 0.3 % of an acq step
+(2.3 MHz), and the tib runs, on the whole top, take up any such error in the preset. The
+closed-loop grouping ran 1.9 and 1.6 times as fast as the whole top; the spread is the shared
+machine's.
+
+A loop bench run with `BONIQ_LOOP_CYCLES=6` (signoff sim at tt, branch group, same date, same
+machine) ran every stage of the bench in its grouped form; 6 cycles cannot give the lock figure,
+and the bench stopped there as it should ("only 6 ref edges"):
+
+| stage | timepoints | transient time | a second |
+|---|---|---|---|
+| pvt and acq search, two pairs on the search top | 3644 each | 18-20 s | 187-208 |
+| tib runs, one pair on the whole top | 19358 each | 437 and 441 s | 44 |
+| closed loop, 6 cycles (preset 20.742, tib units 12..27 live) | 25421 | 774 s | 32.8 |
+
+In it tib moved between 16 and 24, inside its window, the window check passed, and every terminal
+of the 463 thin-oxide devices and 64 HBTs of the grouped netlist was saved. DC seeds took 1-12 s.
+The search picked pvt 28 and acq 33 (acq step 2.315 MHz), and the tib runs gave 8.00256 GHz at tib
+10, a tib step of 237.98 kHz and the preset 20.742: the codes and figures of the whole-top runs in
+the CI run of 3fd6186.
+
+Expected loop bench time at tt on this machine: the open-loop stage about 9 minutes (two pairs of
+search runs, 40 s; a pair of tib runs, 7.4 minutes; seven DC seeds, about 1 minute) and the closed
+loop of about 96500 points at 32.8 a second 49 minutes: about 58 minutes. The whole top, at 20.6 a
+second on the 5 ns run and so about 17 in the closed loop, would take about 95 minutes for the closed
+loop and 22 for the open-loop stage, about 115 in all: the grouped bench takes about half as long,
+within the spread of the two speed runs (1.6 and 1.9 times as fast). Not run
+yet: the 50-cycle loop in its grouped form, any run at ss_hot or ff_cold, and a CI run. In the wide
+gear tib moves 4 codes with each decision and its integral at most 1/8 code a cycle, so a loop that
+keeps deciding one way for more than about 25 to 30 of its 50 cycles takes tib out of its window (8 codes
+each side of the preset). The loops of the CI run of 3fd6186 that were not pulled in (ss_hot, fb
+near +238 ps, and ff_cold) may do so; the bench then fails with no figure, where it printed
+`locked = 0` before.
+
 ## Split
 
 Measured in the CI run of 3fd6186 (`.ci/run` on a clean clone, 8 cores):
@@ -49,4 +111,5 @@ Measured in the CI run of 3fd6186 (`.ci/run` on a clean clone, 8 cores):
 
 The split leaves no room for the benches still to come (osc, varpair, qdiv, model): they must take
 their corners from the cores the loop leaves idle, and the loop's closed run (about 40 of its 58
-minutes at tt) is the first thing to shorten.
+minutes at tt) is the first thing to shorten. The grouped banks (above) shorten it by about half;
+the split has not been measured again in CI since.

@@ -37,6 +37,13 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   against 124 s of transient analysis). Fix: the benches' decks write their raw files themselves
   (`write` in the control block) and ngspice runs without -r.
 
+- **The first tib window check of the grouped closed loop failed at 0 ps** (`BONIQ_LOOP_CYCLES=6`
+  run at tt, branch group, 2026-12-20). Cause: the bridges start every tib bit at 0 and the logic's
+  reset raises bits 0..preset-1 together 21 ps later, while the check held the bits below the live
+  window at 1 from time 0. They equal their group's bit throughout, so the grouped run was exact.
+  Fix: each bit outside the window must equal its group's bit at every point, and the bits below it
+  must be at 1 from t0's first rise on.
+
 ## The whole transistor loop (loop bench at tt)
 
 - **Attempt 1: the DCO drifted 3 MHz slow within 100 ns of start-up** (dev run before commit
