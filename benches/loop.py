@@ -56,7 +56,10 @@ DRIFT_PS = 5.0          # fitted drift over the judged cycles
 LEAF_SPICE = ["coil_pi", "pvt_bank", "acq_bank", "tib_bank", "tfb_bank", "bank_drv", "dco", "boniq"]
 FIXED_TFB = 3           # mash111's zero output is tfb code 3
 PARALLEL = 2            # open-loop runs at once (each single-threaded)
-LIVE = 16               # tib units that keep their own bits and drivers round the preset in the closed loop (R15)
+# tib units that keep their own bits and drivers round the preset in the closed loop (R15). In the wide
+# gear one decision pair moves tib by the proportional 4 codes and the integral by 1/8 code a clk_log,
+# so 50 reference cycles (25 clk_log) of one decision move it at most 4 + 25/8 = 7.1 codes: 12 a side.
+LIVE = 24
 GROUPED = ["acq_bank", "tib_bank", "tfb_bank", "bank_drv"]   # spice/ files whose unit instances can be grouped
 UNIT_CELLS = {"swcap", "varpair", "sg13g2_inv_1"}           # the cells of those units
 # The search top leaves out everything that hangs off qdiv's outputs, and the wire loads of the nets
