@@ -1,6 +1,7 @@
 # BONIQ: netlists, the loop bench and the tests.
 #   make netlists   xschem leaves -> build/netlists/NAME.spice (.subckt NAME ...)
 #   make loop       the whole transistor loop at tt, through signoff sim
+#   make sampler    where bbpd decides on div8's own fb edge, at tt, through signoff sim
 #   make test       the behavioural loop test, then signoff run (what .ci/run calls)
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
@@ -8,7 +9,7 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: netlists loop behavioural test clean
+.PHONY: netlists loop sampler behavioural test clean
 netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt line (with its '*+' continuation lines, as it
@@ -25,6 +26,10 @@ build/netlists/%.spice: xschem/%.sch
 # The whole transistor loop at the typical corner, with its figures (the main job).
 loop: netlists
 	signoff sim signoff/boniq.toml loop --corner tt
+
+# Where bbpd decides on div8's own fb edge (offset and hysteresis), at the typical corner.
+sampler: netlists
+	signoff sim signoff/boniq.toml sampler --corner tt
 
 # The behavioural loop: the real pi_filter and mash111 in an ideal PLL (d_cosim).
 behavioural:

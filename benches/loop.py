@@ -71,16 +71,9 @@ SEARCH_LEFT_OUT = ["xdiv2", "xc2c", "xdiv8", "xbbpd", "xret", "xddi", "xddq", "x
                    "cw_fb", "cw_ck2g", "cw_d2p", "cw_d2n", "cw_bb"]
 
 
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"loop: ${name} is not set; run this through signoff (make loop)")
-    return value
-
-
-HEADER, NETLIST, DIR = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), pathlib.Path(env("SIGNOFF_DIR"))
-VDD = float(env("SIGNOFF_VDD"))
-VCC = float(env("SIGNOFF_VCC"))
+HEADER, NETLIST, DIR, VDD, VCC = ngspice.signoff_env("loop", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                                    "SIGNOFF_VDD", "SIGNOFF_VCC")
+DIR, VDD, VCC = pathlib.Path(DIR), float(VDD), float(VCC)
 
 
 def top_line():
@@ -574,8 +567,4 @@ def judge(wave, thin, hbts, delay, live):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ngspice.SimulationFailed, KeyError, ValueError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main("loop", main)

@@ -1,12 +1,15 @@
-"""Small helpers the command benches share: run ngspice, read its binary raw file, and walk a
-SPICE netlist down to the kit's devices (for the thin-oxide and HBT stress figures).
+"""Small helpers the command benches share: read signoff's environment, run ngspice, read its binary
+raw file, walk a SPICE netlist down to the kit's devices (for the thin-oxide and HBT stress figures),
+and end a bench with a non-zero exit when it fails.
 
 Nothing here judges a figure; the benches do.
 """
 
+import os
 import pathlib
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -19,6 +22,23 @@ PASSIVE = {"cap_cmim", "rppd", "rsil", "rhigh", "cap_rfcmim"}
 
 class SimulationFailed(RuntimeError):
     """ngspice did not finish, or printed an error."""
+
+
+def signoff_env(bench, *names):
+    """The values of signoff's $SIGNOFF_* variables; a bench run outside signoff stops here."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"{bench}: ${missing[0]} is not set; run this through signoff (signoff sim signoff/boniq.toml {bench})")
+    return [os.environ[name] for name in names]
+
+
+def bench_main(bench, main):
+    """Run a bench's main(); a failed simulation or a figure that cannot be formed exits with 1."""
+    try:
+        main()
+    except (RuntimeError, SimulationFailed, KeyError, ValueError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def run(deck, folder, name, timeout_s=None):

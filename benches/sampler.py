@@ -35,15 +35,8 @@ SLIDE_PS = 1.0          # ... and fb moves by this much a reference cycle
 CYCLES = 42             # reference cycles of a sweep after the release: 42 ps of travel
 
 
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"sampler: ${name} is not set; run this through signoff (signoff sim ... sampler)")
-    return value
-
-
-HEADER, NETLIST, DIR = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), pathlib.Path(env("SIGNOFF_DIR"))
-VDD = float(env("SIGNOFF_VDD"))
+HEADER, NETLIST, DIR, VDD = ngspice.signoff_env("sampler", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+DIR, VDD = pathlib.Path(DIR), float(VDD)
 
 
 def deck(name, ck_delay, slide, stop):
@@ -146,8 +139,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ngspice.SimulationFailed, KeyError, ValueError) as error:
-        print(f"sampler: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main("sampler", main)
