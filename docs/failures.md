@@ -44,6 +44,13 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   Fix: each bit outside the window must equal its group's bit at every point, and the bits below it
   must be at 1 from t0's first rise on.
 
+- **The loop bench at tt ran past its 90-minute slot** (`make loop` of commit ec80d5f, the whole top in
+  every run, on a machine that gave the whole top's 5 ns run 21 timepoints a second, against 41 and
+  27 on the machines of the first cut; signoff stopped it in its closed loop). Cause: 1365 devices
+  evaluated at about 405 timepoints a nanosecond. Fix: the grouped banks and the search top of
+  commit bdc3846 (design review R15); the same bench at eef3632 took 58 minutes at tt with three
+  other runs of the loop bench beside it (the ungrouped tt, ss_hot and ff_cold).
+
 ## The whole transistor loop (loop bench at tt)
 
 - **Attempt 1: the DCO drifted 3 MHz slow within 100 ns of start-up** (dev run before commit
@@ -59,9 +66,24 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   div8's fb edge is slow, 205 ps from 10 to 90 %, because the input of div8's output inverter (n2)
   falls only to 0.11 V and creeps back to 0.25 V, so its PMOS is never fully on; bbpd's skewed fb
   inverter then fires late, and bbpd decides between -15.5 and -10.5 ps (5 ps of hysteresis), where
-  its own fast-edge bench gave -0.4 ps. Not fixed yet. Fix at the source: give div8's output stage a
-  full-swing input; widening bbpd's MD1N from 1.8 to 3.3 um centres the band on 0 with today's slow
-  edge but would put the fast-edge point at +5.5 ps.
+  its own fast-edge bench gave -0.4 ps. Fixed in attempt 3, at the source (div8's output stage);
+  widening bbpd's MD1N from 1.8 to 3.3 um instead would have centred the band on 0 with the slow edge
+  but put the fast-edge point at +5.5 ps.
+- **Attempt 3: div8's fb driven from its static state** (commit ec80d5f). The fb inverter sat on the
+  dynamic TSPC node n2, which falls only to about 0.1 V and also carries the s2 inverter. fb now
+  comes from s2 (the static, buffered state, the same logic level) through a 1.2/0.6 um predriver and
+  a 3.2/1.6 um driver into the 10 fF wire, bbpd and the 17 fb gates of retime's watchdog. Sampler
+  bench at tt (`make sampler`, commit ec80d5f): fb rises in 87.9 ps and falls in 76.2 ps (10-90 %);
+  bbpd decides at +3.69 ps on the rising sweep and at -1.07 ps on the falling one (offset +1.31 ps,
+  hysteresis 4.76 ps); a run of the same chain before the change, on an earlier form of the bench,
+  gave a 180 ps rise and a decision at -13.7 ps on the falling sweep. The whole loop then locks at tt
+  (loop bench, `make loop` of commit eef3632): fb lands 0.96 ps early at release and stays within
+  5.91 ps of ref over the last 40 of 50 cycles (mean +1.54 ps, fitted drift 3.76 ps), turning
+  between -2.7 and +5.9 ps, just outside the sampler's decision band, as the tib code swings
+  15 to 25. A sharper edge was not chosen: bbpd's inverter pair was sized for div8's edge of about
+  95 ps, and an edge near 30 ps moves its decision about 20 ps late (bbpd's first-cut notes, from a
+  deck that was not kept);
+  the differential sampler of design review R13 removes that dependence (pending).
 - **bbpd's StrongARM node pi rises to 1.50 V in the loop** (1.53-1.58 V on the benches; on and op to
   1.32-1.34 V): ref's edge couples it past vdd through the precharge devices, over the 1.32 V
   thin-oxide limit. Not fixed yet.
