@@ -37,21 +37,21 @@ The step is capped, so a run takes about 405 timepoints a nanosecond whatever th
 
 ## Grouped banks (design review R15)
 
-The figures above are of the first cut, which simulated the whole top in every run. Since branch
-group the bench simulates a bank whose bits cannot move during a run as m-scaled groups of
+The figures above are of the first cut, which simulated the whole top in every run. Since commit
+bdc3846 the bench simulates a bank whose bits cannot move during a run as m-scaled groups of
 identical units, exact without mismatch (the bench runs no mismatch samples):
 
 | runs | what is simulated | kit devices |
 |---|---|---|
 | pvt and acq search, four 9 ns open-loop runs | the search top: bias, dco, dco_buf and qdiv (dco_buf's load) with their wire loads; div2, cml2cmos, div8, bbpd, retime, the detectors and comparators left out; every bank in two groups | 191 |
 | tib, two 48 ns open-loop runs | the whole top, every bank in two groups (bits at 1, bits at 0) | 585 |
-| closed loop | the whole top, acq in two groups, tib's 16 units round the preset live and the units below and above as one group each with its drivers, tfb (which dithers) live; the bench fails, with no figure, if a tib bit outside the live window moves | 717 |
+| closed loop | the whole top, acq in two groups, tib's units round the preset live (16 in bdc3846, 24 since eef3632) and the units below and above as one group each with its drivers, tfb (which dithers) live; the bench fails, with no figure, if a tib bit outside the live window moves | 717 with 16 live units |
 
 (An m-scaled instance counts as one device; the whole top has 1365.)
 
 The 5 ns run at mid codes (pvt 32, acq 32, tib 32, tfb 3) in each form, from two
-`BONIQ_LOOP_SPEED=1 signoff sim` runs of the loop bench at tt, branch group, runs of 2026-12-20
-(the second on the code as committed), on a machine of 8 cores shared with another bench's two to
+`BONIQ_LOOP_SPEED=1 signoff sim` runs of the loop bench at tt before and at commit bdc3846, runs
+of 2026-12-20 and 21 (the second on the code as committed), with 16 live tib units, on a machine of 8 cores shared with another bench's two to
 four ngspice runs, the bench's own four runs two at a time:
 
 | form | timepoints | first run | second run | largest difference of tp - tn from the whole top | frequency over 2-5 ns against the whole top |
@@ -68,8 +68,7 @@ top is not exact: what it leaves out moves the frequency by 7.5 kHz, 0.3 % of an
 closed-loop grouping ran 1.9 and 1.6 times as fast as the whole top; the spread is the shared
 machine's.
 
-A loop bench run with `BONIQ_LOOP_CYCLES=6` (signoff sim at tt, branch group, same date, same
-machine) ran every stage of the bench in its grouped form; 6 cycles cannot give the lock figure,
+A loop bench run with `BONIQ_LOOP_CYCLES=6` (signoff sim at tt, commit bdc3846, same machine) ran every stage of the bench in its grouped form; 6 cycles cannot give the lock figure,
 and the bench stopped there as it should ("only 6 ref edges"):
 
 | stage | timepoints | transient time | a second |
@@ -84,18 +83,26 @@ The search picked pvt 28 and acq 33 (acq step 2.315 MHz), and the tib runs gave 
 10, a tib step of 237.98 kHz and the preset 20.742: the codes and figures of the whole-top runs in
 the CI run of 3fd6186.
 
-Expected loop bench time at tt on this machine: the open-loop stage about 9 minutes (two pairs of
-search runs, 40 s; a pair of tib runs, 7.4 minutes; seven DC seeds, about 1 minute) and the closed
-loop of about 96500 points at 32.8 a second 49 minutes: about 58 minutes. The whole top, at 20.6 a
-second on the 5 ns run and so about 17 in the closed loop, would take about 95 minutes for the closed
-loop and 22 for the open-loop stage, about 115 in all: the grouped bench takes about half as long,
-within the spread of the two speed runs (1.6 and 1.9 times as fast). Not run
-yet: the 50-cycle loop in its grouped form, any run at ss_hot or ff_cold, and a CI run. In the wide
-gear tib moves 4 codes with each decision and its integral at most 1/8 code a cycle, so a loop that
-keeps deciding one way for more than about 25 to 30 of its 50 cycles takes tib out of its window (8 codes
-each side of the preset). The loops of the CI run of 3fd6186 that were not pulled in (ss_hot, fb
-near +238 ps, and ff_cold) may do so; the bench then fails with no figure, where it printed
-`locked = 0` before.
+With 16 live units, a loop that keeps deciding one way for more than about 25 of its 50 cycles
+could take tib out of its window; since eef3632 the window is 24 units, 12 a side, past the 7.1
+codes that the wide gear can move tib in 50 cycles of one decision.
+
+## The loop bench at eef3632, each corner
+
+`signoff sim` of the loop bench at commit eef3632, one run a corner, the three corners and a fourth
+run of the bench (the whole top ungrouped, at tt, stopped by its 90-minute slot) side by side on 8
+cores, each ngspice single-threaded; times from the run logs:
+
+| corner | open-loop stage (four search runs, two tib runs, seven DC seeds) | closed loop, about 96500 points | whole bench |
+|---|---|---|---|
+| tt | 8.5 minutes (search 17-18 s a run, tib 443-453 s, 43-44 a second) | 2966 s, 33 a second | 58.4 minutes |
+| ss_hot | 9.6 minutes (tib 440-454 s) | 2993 s, 32 a second | 60.8 minutes |
+| ff_cold | 13.3 minutes (tib 603-614 s, 32 a second) | 4188 s, 23 a second | 83.9 minutes |
+
+ff_cold sets the CI time: 84 of the bench's 90-minute slot and above design review R15's 60 minutes
+for the loop bench. The rest of R15 (the lock run and the 10 ps step run side by side from one
+preset, and the tail bias seeded at its oscillating value so that div8 is released sooner) is not
+built yet (issue "Logic, model and every corner").
 
 ## Split
 

@@ -79,7 +79,7 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   gave a 180 ps rise and a decision at -13.7 ps on the falling sweep. The whole loop then locks at tt
   (loop bench, `make loop` of commit eef3632): fb lands 0.96 ps early at release and stays within
   5.91 ps of ref over the last 40 of 50 cycles (mean +1.54 ps, fitted drift 3.76 ps), turning
-  between -2.7 and +5.9 ps, just outside the sampler's decision band, as the tib code swings
+  between -2.8 and +5.9 ps, just outside the sampler's decision band, as the tib code swings
   15 to 25. A sharper edge was not chosen: bbpd's inverter pair was sized for div8's edge of about
   95 ps, and an edge near 30 ps moves its decision about 20 ps late (bbpd's first-cut notes, from a
   deck that was not kept);
