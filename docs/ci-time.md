@@ -104,6 +104,10 @@ for the loop bench. The rest of R15 (the lock run and the 10 ps step run side by
 preset, and the tail bias seeded at its oscillating value so that div8 is released sooner) is not
 built yet (issue "Logic, model and every corner").
 
+The sampler bench (`make sampler`) is not run by CI: no row reads it yet (signoff notes "not run,
+as no row uses them: sampler"). At tt it took 9.4 minutes (signoff sim at commit ec80d5f: an 18 ns
+run, then two 182 ns sweeps side by side, on the 193 devices of div8, bbpd and retime).
+
 ## Split
 
 Measured in the CI run of 3fd6186 (`.ci/run` on a clean clone, 8 cores):
