@@ -30,13 +30,16 @@ corners and the drawn divider come next (see the pending list).
 Every figure below names the run that made it. `loop` is the loop bench (`benches/loop.py`,
 `make loop`), `sampler` the sampler bench (`benches/sampler.py`, `make sampler`), each run by
 `signoff sim` at one corner; `signoff run signoff/boniq.toml` in CI runs the loop bench at tt,
-ss_hot and ff_cold.
+ss_hot and ff_cold. The CI run of 728db63 (`.ci/run` on a clean clone, 91 minutes) ended SIGNOFF
+OPEN with loop_lock_tt and power met and the same tt and ss_hot figures as the signoff sim runs
+below; its ff_cold run was stopped by the bench's 90-minute slot, so the ff_cold figures come from
+signoff sim (CI time split).
 
 | row | limit | status | figure | run |
 |---|---|---|---|---|
-| loop_lock_tt | locked at tt | **met** | 1: fb within 5.91 ps of ref over the last 40 of 50 cycles (mean +1.54 ps, fitted drift 3.76 ps) | loop tt, commit eef3632 |
+| loop_lock_tt | locked at tt | **met** | 1: fb within 5.91 ps of ref over the last 40 of 50 cycles (mean +1.54 ps, fitted drift 3.76 ps) | CI run of 728db63; loop tt, commit eef3632 |
 | loop_lock | locked at every corner | missed | 1 at tt; 0 at ss_hot (fb lands +249.3 ps from ref after div8's release and stays near +238 ps) and at ff_cold (fb lands -120.5 ps from ref and is pulled in only to about -100 ps in 50 cycles): the bench's prediction of where fb lands fails at both | loop tt, ss_hot, ff_cold, commit eef3632 |
-| power | <= 40 mW at tt | met | 22.73 mW from vcc and vdd over the last 40 reference cycles (the logic, in d_cosim, not counted) | loop tt, commit eef3632 |
+| power | <= 40 mW at tt | met | 22.73 mW from vcc and vdd over the last 40 reference cycles (the logic, in d_cosim, not counted) | CI run of 728db63; loop tt, commit eef3632 |
 | thin_oxide_loop | <= 1.32 V | missed | 1.557 V at tt, 1.464 V at ss_hot, 1.623 V at ff_cold (retime's TSPC nodes) | loop tt, ss_hot, ff_cold, commit eef3632 |
 | recovery_slope | <= 20 % | not built | the 10 ps step and the model are pending | - |
 | range_low, range_high, band_overlap, track_covers_acq, thin_oxide | limit 1, tank | not built | the oscillator bench is pending | - |

@@ -99,8 +99,8 @@ cores, each ngspice single-threaded; times from the run logs:
 | ss_hot | 9.6 minutes (tib 440-454 s) | 2993 s, 32 a second | 60.8 minutes |
 | ff_cold | 13.3 minutes (tib 603-614 s, 32 a second) | 4188 s, 23 a second | 83.9 minutes |
 
-ff_cold sets the CI time: 84 of the bench's 90-minute slot and above design review R15's 60 minutes
-for the loop bench. The rest of R15 (the lock run and the 10 ps step run side by side from one
+ff_cold sets the CI time: 84 of the bench's 90-minute slot here, more than that in CI (Split,
+below), and above design review R15's 60 minutes for the loop bench. The rest of R15 (the lock run and the 10 ps step run side by side from one
 preset, and the tail bias seeded at its oscillating value so that div8 is released sooner) is not
 built yet (issue "Logic, model and every corner").
 
@@ -110,17 +110,20 @@ run, then two 182 ns sweeps side by side, on the 193 devices of div8, bbpd and r
 
 ## Split
 
-Measured in the CI run of 3fd6186 (`.ci/run` on a clean clone, 8 cores):
+Measured in the CI run of 728db63 (`.ci/run` on a clean clone, empty HOME, 8 cores, the same
+machine as the runs above, nothing else running on it), times from the run folders' logs:
 
 | stage | wall time |
 |---|---|
-| netlists and the behavioural loop (four cases, two at a time) | about 2 minutes |
-| loop bench at tt: six open-loop runs in three pairs, six DC seeds, the closed loop | 58 minutes |
-| loop bench at ss_hot, side by side with tt | 61 minutes |
-| loop bench at ff_cold, side by side | 80 minutes (the bench's slot is 90) |
-| whole CI run | 83 minutes |
+| netlists and the behavioural loop (four cases, two at a time) | about 1 minute |
+| loop bench at tt: search and tib runs (tib 566 s each, 34 a second), seven DC seeds, the closed loop (3434 s, 28 a second) | 68.2 minutes |
+| loop bench at ss_hot, side by side with tt (closed loop 3363 s, 29 a second) | 69.3 minutes |
+| loop bench at ff_cold, side by side: open-loop stage 16.2 minutes (tib 746-749 s, 26 a second), then the closed loop | stopped by the bench's 90-minute slot before its closed loop ended: its figures are not in this run |
+| whole CI run | 91.1 minutes, SIGNOFF OPEN (loop_lock_tt and power met; every failure on the pending list) |
 
-The split leaves no room for the benches still to come (osc, varpair, qdiv, model): they must take
-their corners from the cores the loop leaves idle, and the loop's closed run (about 40 of its 58
-minutes at tt) is the first thing to shorten. The grouped banks (above) shorten it by about half;
-the split has not been measured again in CI since.
+The ff_cold run does not fit: its closed loop needs about 70 minutes (4188 s in the signoff sim run
+at eef3632 above) after an open-loop stage of 13-16 minutes, against the 90-minute slot, which
+stays at 90 so that CI stays within 100 minutes. Its rows (loop_lock, thin_oxide_loop,
+recovery_slope) are on the pending list, which says so, and their ff_cold figures come from that
+signoff sim run. The next step is the rest of design review R15 (above), which also makes room for
+the benches still to come (osc, varpair, qdiv, model).
