@@ -15,7 +15,7 @@ sits at vcc = 2.5 V.
   could not sit on a 2.5 V tank at all (1.32 V thin-oxide limit). The HBT pair's collectors ride
   on the tank at 2.5 V; its bases are AC-coupled (cap_cmim, rppd to vb = 1.96 V) so the collector
   can swing below the base without saturating: forward Vbc 0.217 V at the p28 code, Vce
-  0.77-1.62 V (first-cut oscillator runs, decks outside the repository, tt, amp code 8).
+  0.77-1.62 V (first-cut oscillator runs, decks that were not kept, tt, amp code 8).
 - **Gain.** Computed: a Q = 10 coil of 0.6 nH at 8 GHz has Rp = Q ω L = 302 ohm differential; the
   pair needs gm > 2/Rp = 6.6 mS. At 4 mA the HBTs give gm = I/(2 VT) = 77 mS each, a start-up
   margin of about 12, where a MOS pair in moderate inversion (gm/I about 10-15 /V) would give 3-4
@@ -62,7 +62,7 @@ one way and the falling one the other. Computed: for a differential slope S at t
 period T, Δduty = 2 ΔV / (S T); with 0.34 V a side at 4 GHz (S about 2π f A = 17 V/ns
 differential), 0.1 % needs ΔV of about 2 mV, so a few uA on 270 ohm. qdiv's first cut uses gated
 sg13_hv_nmos sinks of 0.3/0.65 um on each output, m = 1, 2, 4 (3 bits a side, the side choosing
-the sign): 0.108 % a step, linear to 4 steps (first-cut CML chain bench, deck outside the repository, 8 GHz, tt). The
+the sign): 0.108 % a step, linear to 4 steps (first-cut CML chain bench, deck that was not kept, 8 GHz, tt). The
 cap_cmim loads stay, for skew only: 0.152 / 0.293 / 0.591 degrees a bit.
 
 The first cut's trim ranges (about +-1.06 degrees of skew and +-0.75 % of duty) are far short of

@@ -62,7 +62,8 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   released at 38 ns, and the tib preset comes from the frequency measured over 26-46 ns.
 - **Attempt 2: the loop walks to -15.5 ps** (CI run of commit 3fd6186: fb lands 1.0 ps early at
   release, then drifts to 16 ps early before bb turns; not locked). Cause, found afterwards on a
-  bbpd bench driven by copies of the loop's own ref and fb edges (deck outside the repository):
+  bbpd bench driven by copies of the loop's own ref and fb edges (a deck that was not kept; the
+  sampler bench, committed since, measures bbpd on div8's own fb edge):
   div8's fb edge is slow, 205 ps from 10 to 90 %, because the input of div8's output inverter (n2)
   falls only to 0.11 V and creeps back to 0.25 V, so its PMOS is never fully on; bbpd's skewed fb
   inverter then fires late, and bbpd decides between -15.5 and -10.5 ps (5 ps of hysteresis), where

@@ -6,15 +6,15 @@ that covers it, or the pending row or item (`signoff/pending`) that says it is n
 
 | finding | fix in the design | covered by | not covered yet (pending) |
 |---|---|---|---|
-| R1 I-Q detector asymmetry | built: iq_det has two Gilbert XORs with I and Q swapped between ports, summed, chopped by swapping q_p/q_n ahead of them | nothing judged yet; the detectors' first-cut runs (decks outside the repository) (iq gain 2.19 mV a degree in both chop states, trip points +0.111 and +0.043 degrees) are notes in the leaf | `detector_bench`, `qdiv_bench`, `trim_seq` |
+| R1 I-Q detector asymmetry | built: iq_det has two Gilbert XORs with I and Q swapped between ports, summed, chopped by swapping q_p/q_n ahead of them | nothing judged yet; the detectors' first-cut runs (decks that were not kept) (iq gain 2.19 mV a degree in both chop states, trip points +0.111 and +0.043 degrees) are notes in the leaf | `detector_bench`, `qdiv_bench`, `trim_seq` |
 | R2 cap_cmim loads cannot trim duty | built: qdiv has a differential current DAC across each output pair for duty and cap_cmim loads for skew, both held at mid code | nothing judged yet | `qdiv_bench` (every duty and skew code, planted duty error), `trim_seq`, `boniq:spec:duty_low`, `boniq:spec:duty_high` |
 | R3 duty error leaks into edge spacing | not built: needs trim_seq (duty first) and quad_err judged on both edges | nothing | `trim_seq`, `qdiv_bench`, `boniq:spec:quad_err` |
-| R4 bang-bang cannot pull in after band search | built: div8 releases on a ref edge (measured window 3750-4250 ps after the releasing edge at tt in the first-cut CMOS bench, deck outside the repository); pi_filter has count pull-in and wide and narrow gears | the behavioural loop test (`make behavioural`: count pull-in, release, bang-bang, four cases, all locked in the CI run of 3fd6186) and the loop bench (div8 released on a ref edge in the whole transistor loop: fb landed 1.0 ps early at tt, +249 ps late at ss_hot, CI run of 3fd6186; `loop_lock_tt` is not met yet) | `model` (lock_time over 3 references x 3 corners x 16 start phases), `band_search`, `seq`, `boniq:spec:lock_time` |
+| R4 bang-bang cannot pull in after band search | built: div8 releases on a ref edge (measured window 3750-4250 ps after the releasing edge at tt in the first-cut CMOS bench, deck that was not kept); pi_filter has count pull-in and wide and narrow gears | the behavioural loop test (`make behavioural`: count pull-in, release, bang-bang, four cases, all locked in the CI run of 3fd6186) and the loop bench (div8 released on a ref edge in the whole transistor loop: fb landed 1.0 ps early at tt, +249 ps late at ss_hot, CI run of 3fd6186; `loop_lock_tt` is not met yet) | `model` (lock_time over 3 references x 3 corners x 16 start phases), `band_search`, `seq`, `boniq:spec:lock_time` |
 | R5 re-centring slips phase | not built | nothing | `recentre`, `model` (drift ramp) |
 | R6 loop runtime and time-step dependence | built: one pinned maximum step of 2.5 ps (50 a cycle at 8 GHz) in the loop bench, which measures its own codes in the same run, starts near lock and runs 50 reference cycles after release | the loop bench (CI run of 3fd6186: 96451 closed-loop timepoints in 2631 s at tt); the CI time split (CI time split) | the half-step rerun (locked code within 1, slope within 2 %) waits for the recovery-slope bench: `boniq:spec:recovery_slope` |
 | R7 tank cannot drive a DC-coupled buffer | built: dco_buf is AC-coupled by cap_cmim with rppd base bias | the loop bench prints the largest forward Vbc and the least and largest Vce of every HBT in the whole loop (`loop.hbt_vbc_max_v`, `loop.hbt_vce_min_v`, `loop.hbt_vce_max_v`; printed, no row): forward Vbc at most 0.3275 V, Vce 0.387-1.606 V at tt, CI run of 3fd6186 | `osc_bench` and `qdiv_bench` at every corner |
 | R8 band search trusts every count; divider chain untested where the search goes | not built | nothing | `band_search`, `divchain_bench` |
-| R9 losing the reference leaves lock high | built: retime's fb-clocked watchdog drives refok low (10.2 ns after the last ref edge in the first-cut CMOS bench, deck outside the repository) | nothing judged yet | `lock_det`, `seq`, `boniq:spec:logic_bench`, `model` (reference stop) |
+| R9 losing the reference leaves lock high | built: retime's fb-clocked watchdog drives refok low (10.2 ns after the last ref edge in the first-cut CMOS bench, deck that was not kept) | nothing judged yet | `lock_det`, `seq`, `boniq:spec:logic_bench`, `model` (reference stop) |
 | R10 a cmim and rppd per unit swamps step, range and Q | built: one cap_cmim and one rppd per tib and tfb bank side; pvt as 6 scaled cells; acq bias resistors in the fixed capacitance and loss | nothing judged yet (the first-cut oscillator runs give tank Q 7.6 at 8 GHz, short of 8) | `osc_bench`, `varpair_bench`, `boniq:spec:tib_step`, `boniq:spec:tib_monotonic` |
 | R11 averaging the CML waveform reads swing as duty | built: duty_det squares each phase in a limiter, chopped ahead of the limiter | nothing judged yet | `qdiv_bench` (one load 2.5 % high), `trim_seq` |
 
