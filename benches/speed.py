@@ -104,9 +104,10 @@ def forms():
 
 
 def run(form, body):
-    """One 5 ns run: (timepoints, seconds). The loop's forms take the loop bench's DC seed."""
+    """One 5 ns run: (timepoints, seconds), each from the loop bench's DC seed (a sweep of vdd from 0:
+    the divider chain's operating point at ss_hot does not converge from ngspice's own start)."""
     name = f"speed_{form}"
-    seed = loop.dc_seed(name, body) if form in ("whole", "grouped", "osc") else []
+    seed = loop.dc_seed(name, body)
     deck = [*body, *seed, ".options method=trap", ".save v(vdd)",
             f".tran {TMAX:.3e} {STOP:.3e} 0 {TMAX:.3e}",
             ".control", "set num_threads=1", "run", f"write {name}.raw", "rusage tranpoints trantime", ".endc", ".end"]
