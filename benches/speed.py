@@ -13,6 +13,8 @@ The forms:
   grouped   the whole top as the loop bench's closed loop groups it (loop bench, R15)
   osc       the search top (bias, dco, dco_buf, qdiv) with every bank unit its own instance: the
             oscillator and varpair benches, which run mismatch samples and so cannot group units
+  varpair   the tib bank alone (64 pairs, their coupling cmim and gate rppd) from an ideal 8 GHz
+            tank, its d and db bits from ideal sources: the varpair bench's capacitance runs
   qdiv      bias, dco_buf, qdiv, both duty detectors, the I-Q detector and three comparators, from
             an ideal 8 GHz tank (2.5 V centre, 0.4 V a side): the qdiv bench's trim run
   detector  both duty detectors, the I-Q detector and three comparators from ideal 4 GHz CML
@@ -38,7 +40,7 @@ import loop     # noqa: E402  (reads the same $SIGNOFF_* variables)
 STOP = 5e-9
 TMAX = loop.TMAX
 VDD = loop.VDD
-FORMS = os.environ.get("BONIQ_SPEED_FORMS", "whole grouped osc qdiv detector divchain sampler retime").split()
+FORMS = os.environ.get("BONIQ_SPEED_FORMS", "whole grouped osc varpair qdiv detector divchain sampler retime").split()
 
 # Ideal sources of the blocks' inputs.
 BIAS = ["Iiref iref 0 50u",
@@ -82,6 +84,12 @@ def forms():
         found["grouped"] = [*loop.common(loop.spice_files(banks)), *loop.code_sources(32, 32, 32)]
     if "osc" in FORMS:
         found["osc"] = [*loop.common(loop.spice_files(top=loop.search_top("speed_osc"))), *loop.code_sources(32, 32, 32)]
+    if "varpair" in FORMS:
+        bits = [f"Vd{k} d{k} 0 {{vdd}}" if k < 32 else f"Vd{k} d{k} 0 0" for k in range(64)]
+        bits += [f"Vdb{k} db{k} 0 0" if k < 32 else f"Vdb{k} db{k} 0 {{vdd}}" for k in range(64)]
+        ports = " ".join([f"d{k}" for k in range(64)] + [f"db{k}" for k in range(64)])
+        found["varpair"] = block_deck("varpair", [*BIAS, *TANK, *bits, f"Xtib vdd 0 tp tn vg {ports} tib_bank",
+                                                  f".include \"{loop.ROOT / 'spice' / 'tib_bank.sp'}\""])
     if "qdiv" in FORMS:
         found["qdiv"] = block_deck("qdiv", [*BIAS, *TANK, "Xbuf tp tn ckp ckn ib_buf vcc 0 dco_buf",
                                             "Cw_ckp ckp 0 2f", "Cw_ckn ckn 0 2f", *QDIV, *DETECTORS])
