@@ -12,7 +12,8 @@ The forms:
   whole     the whole top (spice/boniq.sp) as it is: the transistor loop without grouping
   grouped   the whole top as the loop bench's closed loop groups it (loop bench, R15)
   osc       the search top (bias, dco, dco_buf, qdiv) with every bank unit its own instance: the
-            oscillator and varpair benches, which run mismatch samples and so cannot group units
+            oscillator and varpair benches, which run mismatch samples (grouping is exact only
+            without mismatch)
   varpair   the tib bank alone (64 pairs, their coupling cmim and gate rppd) from an ideal 8 GHz
             tank, its d and db bits from ideal sources: the varpair bench's capacitance runs
   qdiv      bias, dco_buf, qdiv, both duty detectors, the I-Q detector and three comparators, from

@@ -7,6 +7,86 @@ The loop bench runs once for each corner that a row asks of it (tt for `loop_loc
 tt, ss_hot and ff_cold for `loop_lock`, `thin_oxide_loop` and `recovery_slope`), and signoff runs
 the three corners side by side, each ngspice single-threaded, two at a time within a corner.
 
+## CPU table (design review R15)
+
+R15 asks for this table before the benches still to come are written: for each bench, its
+simulated time x 405 timepoints a ns (the pinned 2.5 ps step) / its own deck's timepoints a second
+(a 5 ns run) x corners x samples, closed within 100 minutes on 8 cores at the slower of the speeds
+seen, never by dropping a sample or a corner.
+
+### Each deck's speed
+
+The speed bench (`benches/speed.py`, bench `speed`, no row) runs each bench's deck for 5 ns at the
+pinned step, from the same DC seed as the loop bench, and prints its timepoints a second. Runs:
+`signoff sim signoff/boniq.toml speed` at commit 220c0bb for tt and ff_cold (every form), at
+ss_hot for the three loop forms (the block forms failed there: the divider chain's operating
+point did not converge from ngspice's own start) and at ad18d1e for ss_hot's block forms (every
+form from the DC seed), and the varpair form at a39c947, one corner after the other, two runs at a
+time, on this 8-core machine while up to five other ngspice runs shared it (load 4 to 7). The
+blocks are the first cut's: bbpd, div8 and retime change under R13 and R14, and their forms are
+to be measured again then.
+
+| form (the bench it stands for) | kit devices | tt | ss_hot | ff_cold | slowest seen |
+|---|---|---|---|---|---|
+| whole: the whole top as it is | 1365 | 27.3 | 20.4 | 15.7 | 15.7 |
+| grouped: the loop bench's closed loop (24 live tib units) | about 770 | 45.4 | 34.2 | 26.4 | 23 (closed loop at ff_cold, signoff sim at eef3632) |
+| osc: search top, every bank unit its own instance (osc, varpair's df/dC) | 971 | 42.2 | 34.4 | 25.6 | 25.6 |
+| varpair: the tib bank alone from an ideal tank | 272 | 108.8 | - | 123.0 | 108.8 |
+| qdiv: bias, dco_buf, qdiv, detectors, comparators, ideal tank | 254 | 164.4 | 103.0 | 94.6 | 94.6 |
+| detector: detectors and comparators, ideal 4 GHz phases | 176 | 247.3 | 169.6 | 167.2 | 167.2 |
+| divchain: div2, cml2cmos, div8, ideal 4 GHz phases | 125 | 311.6 | 230.6 | 220.5 | 220.5 |
+| sampler: div8, bbpd, retime, ideal 2 GHz clock | 193 | 188.3 | 153.8 | 213.3 | 153.8 |
+| retime: retime alone | 93 | 503.0 | 472.2 | 677.5 | 472.2 |
+
+Timepoints a second; a 5 ns run takes 2008 to 2485 timepoints. The loop bench's own closed loops
+ran at 28 (tt), 29 (ss_hot) and 23 (ff_cold) timepoints a second in the CI run of 728db63 and in
+signoff sim at eef3632, its tib runs at 34 (tt) and 26 (ff_cold): those are used for the loop.
+
+### The benches as sketched, at those speeds
+
+CPU-minutes = simulated ns x 405 / timepoints a second / 60, at the slowest speed seen for the
+form. The simulated time of a bench not yet written is its sketch in the architecture and the
+issue: what it must measure, one run a corner and sample.
+
+| bench | runs (corners x samples) | simulated a run | form | CPU-min a run | CPU-min |
+|---|---|---|---|---|---|
+| loop tt | 1 | search 36 ns, tib 96 ns, lock 238 ns, step 238 ns | search, grouped | 135 | 135 |
+| loop ss_hot | 1 | the same | the same | 131 | 131 |
+| loop ff_cold | 1 | the same | the same | 166 | 166 |
+| osc | 3 x 4 | one settling of 40 ns, then about 30 code states of 3 ns (range, overlap at each pvt code in reach, tib span, every bank off): 130 ns | osc | 34 | 411 |
+| varpair | 3 x 8 | 64 codes of 1 ns on the bank, 46 ns of oscillator for df/dC | varpair, osc | 16 | 387 |
+| qdiv | 3 x 8 | the trim run: about 40 decisions of 20 ns (design review R15: 0.6-1.3 us) | qdiv | 57 | 1370 |
+| detector | 3 x 8 | trip point in each chop state by bisection: 12 decisions of 20 ns | detector | 9.7 | 233 |
+| divchain | 3 x 8 | 6 frequencies over 6.9-9.4 GHz, 16 ns each | divchain | 2.9 | 71 |
+| sampler | 3 x 8 | (the bench's budget) | sampler | 3 | 72 |
+| retime | 3 | ref stopped for 1 us: 1.5 us | retime | 21 | 64 |
+| model, logic, netlists, the flow | | | | | about 100 |
+| all | | | | | about 3,150 |
+
+8 cores for 95 minutes give 760 CPU-minutes. The sketch needs about four times that, so it does
+not close: the table asks each bench for the budget below before it is written, and says where
+the sketch must shed. The loop's wall time is its own limit too: at ff_cold its search and tib
+runs take about 12.5 minutes and its lock and step runs, side by side, about 70, so 82 minutes
+against R15's 60.
+
+| bench | budget, CPU-min | a run | where the sketch must shed |
+|---|---|---|---|
+| netlists, behavioural loop, logic | 5 | | measured about 1 minute of wall time in the CI run of 728db63 |
+| flow (issue "OpenROAD flow") | 40 | | a reserve until it is measured |
+| loop | 360 | 120 a corner, 60 minutes of wall time | the closed loop at 23 timepoints a second fits about 177 ns in 52 minutes, against 238 today: a shorter start before div8's release, or fewer devices in the closed loop (bbpd, div8 and retime at 193 devices run at every timepoint of the 8 GHz step) |
+| model | 60 | 20 a corner | phase-domain: no 8 GHz carrier, so it is not held to 405 timepoints a ns |
+| osc | 96 | 8 | 4.3 times: 30 ns of the osc form; banks cannot be grouped exactly under mismatch, so either fewer and shorter code states or a grouping whose mismatch is shown (the kit scales MOS threshold mismatch by 1/sqrt(m w l), so an m-scaled group draws one sample for all its units) |
+| varpair | 48 | 2 | 8 times: one code a quarter of a nanosecond (two cycles) on the bank alone, df/dC from two code states on the oscillator |
+| qdiv | 72 | 3 | 19 times: 42 ns of the qdiv form a sample cannot hold a trim run of 40 decisions at the detectors' 3 ns poles; the trim run must be shorter (decisions that wait only for the step they resolve; I and Q searches side by side only move the minutes, not the CPU) or the deck smaller |
+| detector | 24 | 1 | 10 times: 25 ns a sample |
+| divchain | 12 | 0.5 | 6 times: fewer frequencies, or the samples on one run each at the range's ends |
+| sampler | 36 | 1.5 | 2 times, once the R13 sampler's deck is measured |
+| retime | 6 | 2 | 10 times: retime carries no tank, so R6's pinned step does not bind it; at a 10 ps step its 1.5 us take about 5 CPU-minutes |
+| all | 759 | | |
+
+A bench is written to its budget line, measured, and the table updated from the CI run that
+first runs it.
+
 ## Measured speed
 
 Every figure is timepoints of the whole top (`spice/boniq.sp`, 1365 kit devices: 863 thin MOS,
