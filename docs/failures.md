@@ -89,6 +89,20 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   1.32-1.34 V): ref's edge couples it past vdd through the precharge devices, over the 1.32 V
   thin-oxide limit. Not fixed yet.
 
+- **Design review R15: seeding the slow nodes did not shorten the start.** R15 asks for the tail
+  bias seeded at its oscillating value, so that div8 could be released sooner than 38 ns. Tried on
+  the search top at tt (pvt 28, acq 33, tib 20; two 60 ns runs, a deck that was not kept): the 35
+  nodes whose mean moved more than 5 mV between 9-10 ns and the end of a first run were seeded with
+  `.ic` at their final means in a second. The DCO still fell from 8.0033 GHz at 6 ns to 7.9999 at
+  42 ns (the first run: 8.0043 at 2 ns to 7.9999 at 44 ns), and its swing from 1.60 to 1.39 V peak
+  to peak over 2-30 ns, in both runs. Cause: within the first nanosecond the oscillation pumps the
+  tail gate ng from its seeded 0.826 V to 0.837 V through the tail devices' gate-drain capacitance
+  (the tail drain swings at twice f0), and ng then relaxes through its 1 kohm, 2 pF filter and the
+  diode's resistance to 0.821 V over about 40 ns; the HBTs' thermal nodes (5 ns) follow the
+  dissipation. A node voltage cannot seed that. Not fixed; a fix in the circuit (a start-up switch
+  across the tail filter, closed by the sequencer for the first few nanoseconds) is on the pending
+  list under review_r15_ci_time.
+
 - **The CI run of 3fd6186 judged every loop row as not measured.** Cause: the loop bench printed
   `loop.locked = 0`; signoff reads a figure line as `NAME = value` and takes the bench's name from
   the row, so it found no line. Fix: the bench prints `locked = 0` and the rest likewise (checked
