@@ -4,77 +4,101 @@ K {}
 V {}
 S {}
 E {}
-T {cml2cmos: 2 GHz CML (to 2.35 GHz) to a 1.2 V CMOS square wave. ip is AC-coupled into an inverter biased} -600 -200 0 0 0.25 0.25 {}
-T {at the trip point of a self-shorted replica inverter (same ratio), so the duty is set by the crossing,} -600 -180 0 0 0.25 0.25 {}
-T {not by the CML common mode; two more inverters drive the divide-by-8 (10 fF). in carries a matching} -600 -160 0 0 0.25 0.25 {}
-T {cmim to vss. ib: terminated in a diode; this cut needs no bias current from it.} -600 -140 0 0 0.25 0.25 {}
-T {Run: chain bench (tank-level sine -> dco_buf -> qdiv -> div2 -> cml2cmos) at tt, ss_hot, ff_cold, 6.9/8/9.4 GHz, trims at mid code; duty and skew steps at tt only. Not run: full trim sweeps, mismatch, noise, layout.} -600 -120 0 0 0.25 0.25 {}
-C {ipin.sym} -800 0 0 0 {name=p0 lab=ip}
-C {ipin.sym} -800 40 0 0 {name=p1 lab=in}
-C {opin.sym} -800 80 0 0 {name=p2 lab=o}
-C {ipin.sym} -800 120 0 0 {name=p3 lab=ib}
-C {iopin.sym} -800 160 0 0 {name=p4 lab=vcc}
-C {iopin.sym} -800 200 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -800 240 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C1 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l100 lab=ip}
-C {lab_pin.sym} 0 430 0 0 {name=l101 lab=a}
-T {coupling into about 3 fF of gate} 40 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=C2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 370 0 0 {name=l102 lab=in}
-C {lab_pin.sym} 400 430 0 0 {name=l103 lab=vss}
-T {in sees the load of ip} 440 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=R1 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 370 0 0 {name=l104 lab=vt}
-C {lab_pin.sym} 800 430 0 0 {name=l105 lab=a}
-T {bias from the replica; corner well below 2 GHz} 840 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 0 {name=l106 lab=vdd}
-C {lab_pin.sym} 1180 400 0 0 {name=l107 lab=vt}
-C {lab_pin.sym} 1220 430 0 0 {name=l108 lab=vt}
-C {lab_pin.sym} 1220 400 0 0 {name=l109 lab=vdd}
-T {replica: vt = trip point of M1/M2} 1240 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 370 0 0 {name=l110 lab=vt}
-C {lab_pin.sym} 1580 400 0 0 {name=l111 lab=vt}
-C {lab_pin.sym} 1620 430 0 0 {name=l112 lab=vss}
-C {lab_pin.sym} 1620 400 0 0 {name=l113 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 370 0 0 {name=l114 lab=vdd}
-C {lab_pin.sym} 1980 400 0 0 {name=l115 lab=a}
-C {lab_pin.sym} 2020 430 0 0 {name=l116 lab=x}
-C {lab_pin.sym} 2020 400 0 0 {name=l117 lab=vdd}
-T {first inverter, open loop} 2040 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 670 0 0 {name=l118 lab=x}
-C {lab_pin.sym} -20 700 0 0 {name=l119 lab=a}
-C {lab_pin.sym} 20 730 0 0 {name=l120 lab=vss}
-C {lab_pin.sym} 20 700 0 0 {name=l121 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 670 0 0 {name=l122 lab=vdd}
-C {lab_pin.sym} 380 700 0 0 {name=l123 lab=x}
-C {lab_pin.sym} 420 730 0 0 {name=l124 lab=y}
-C {lab_pin.sym} 420 700 0 0 {name=l125 lab=vdd}
-T {second inverter: squares x} 440 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 670 0 0 {name=l126 lab=y}
-C {lab_pin.sym} 780 700 0 0 {name=l127 lab=x}
-C {lab_pin.sym} 820 730 0 0 {name=l128 lab=vss}
-C {lab_pin.sym} 820 700 0 0 {name=l129 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 700 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 670 0 0 {name=l130 lab=vdd}
-C {lab_pin.sym} 1180 700 0 0 {name=l131 lab=y}
-C {lab_pin.sym} 1220 730 0 0 {name=l132 lab=o}
-C {lab_pin.sym} 1220 700 0 0 {name=l133 lab=vdd}
-T {output inverter: 10 fF in about 15 ps} 1240 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 670 0 0 {name=l134 lab=o}
-C {lab_pin.sym} 1580 700 0 0 {name=l135 lab=y}
-C {lab_pin.sym} 1620 730 0 0 {name=l136 lab=vss}
-C {lab_pin.sym} 1620 700 0 0 {name=l137 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=M7 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 670 0 0 {name=l138 lab=ib}
-C {lab_pin.sym} 1980 700 0 0 {name=l139 lab=ib}
-C {lab_pin.sym} 2020 730 0 0 {name=l140 lab=vss}
-C {lab_pin.sym} 2020 700 0 0 {name=l141 lab=vss}
-T {ib termination} 2040 620 0 0 0.2 0.2 {}
+T {cml2cmos: the 2 GHz CML clock to a 1.2 V CMOS square wave for div8. ip is AC-coupled into an
+inverter biased at the trip point of a self-shorted replica, so the duty follows the crossing,
+not the CML common mode; two more inverters square it and drive div8.
+Ports: ip, in (CML in; in only carries a matching load), o (CMOS out), ib (terminated, not used
+in this cut), vcc (not used), vdd, vss.} -760 -420 0 0 0.3 0.3 {}
+N -760 -200 1040 -200 {lab=vdd}
+N -760 200 1040 200 {lab=vss}
+N 20 -90 20 -200 {lab=vdd}
+N 20 -60 40 -60 {lab=vdd}
+N 40 -60 40 -200 {lab=vdd}
+N 20 90 20 200 {lab=vss}
+N 20 60 40 60 {lab=vss}
+N 40 60 40 200 {lab=vss}
+N -20 -60 -40 -60 {lab=vt}
+N -40 -60 -40 60 {lab=vt}
+N -40 60 -20 60 {lab=vt}
+N 20 -30 20 30 {lab=vt}
+N -40 0 20 0 {lab=vt}
+N 20 0 100 0 {lab=vt}
+N 160 0 360 0 {lab=a}
+N 100 -120 260 -120 {lab=ip}
+N 260 -60 260 0 {lab=a}
+N -400 110 -200 110 {lab=in}
+N -200 170 -200 200 {lab=vss}
+N -760 40 -580 40 {lab=ib}
+N -580 40 -580 90 {lab=ib}
+N -620 120 -640 120 {lab=ib}
+N -640 120 -640 60 {lab=ib}
+N -640 60 -580 60 {lab=ib}
+N -580 150 -580 200 {lab=vss}
+N -580 120 -560 120 {lab=vss}
+N -560 120 -560 200 {lab=vss}
+N 420 -90 420 -200 {lab=vdd}
+N 420 -60 440 -60 {lab=vdd}
+N 440 -60 440 -200 {lab=vdd}
+N 420 90 420 200 {lab=vss}
+N 420 60 440 60 {lab=vss}
+N 440 60 440 200 {lab=vss}
+N 380 -60 360 -60 {lab=a}
+N 360 -60 360 60 {lab=a}
+N 360 60 380 60 {lab=a}
+N 420 -30 420 30 {lab=x}
+N 420 0 660 0 {lab=x}
+N 720 -90 720 -200 {lab=vdd}
+N 720 -60 740 -60 {lab=vdd}
+N 740 -60 740 -200 {lab=vdd}
+N 720 90 720 200 {lab=vss}
+N 720 60 740 60 {lab=vss}
+N 740 60 740 200 {lab=vss}
+N 680 -60 660 -60 {lab=x}
+N 660 -60 660 60 {lab=x}
+N 660 60 680 60 {lab=x}
+N 720 -30 720 30 {lab=y}
+N 720 0 960 0 {lab=y}
+N 1020 -90 1020 -200 {lab=vdd}
+N 1020 -60 1040 -60 {lab=vdd}
+N 1040 -60 1040 -200 {lab=vdd}
+N 1020 90 1020 200 {lab=vss}
+N 1020 60 1040 60 {lab=vss}
+N 1040 60 1040 200 {lab=vss}
+N 980 -60 960 -60 {lab=y}
+N 960 -60 960 60 {lab=y}
+N 960 60 980 60 {lab=y}
+N 1020 -30 1020 30 {lab=o}
+N 1020 0 1160 0 {lab=o}
+C {ipin.sym} 100 -120 0 0 {name=p0 lab=ip}
+C {ipin.sym} -400 110 0 0 {name=p1 lab=in}
+C {opin.sym} 1160 0 0 0 {name=p2 lab=o}
+C {ipin.sym} -760 40 0 0 {name=p3 lab=ib}
+C {iopin.sym} 1040 -300 0 0 {name=p4 lab=vcc}
+C {iopin.sym} -760 -200 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -760 200 0 1 {name=p6 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 260 -90 0 0 {name=C1 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
+T {coupling into about
+3 fF of gate} 280 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 140 0 0 {name=C2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+T {in sees the load of ip} -280 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 130 0 3 0 {name=R1 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {bias from the replica;
+corner well below 2 GHz} 195 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica: vt = trip
+point of M1/M2} -160 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {first inverter,
+open loop} 470 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -60 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second inverter: squares
+the first one's output} 770 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -60 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output inverter: 10 fF in about 15 ps
+(first cut; deck not kept)} 1070 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 120 0 0 {name=M7 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ib termination} -640 220 0 0 0.2 0.2 {}
