@@ -4,94 +4,114 @@ K {}
 V {}
 S {}
 E {}
-T {cmp: StrongARM, two inverters and a NOR SR latch on vdd; out = 1 if inp > inn at the rising clk edge, held until the next} -400 -300 0 0 0.3 0.3 {}
-C {ipin.sym} -400 -200 0 0 {name=p900 lab=inp}
-C {ipin.sym} -400 -160 0 0 {name=p901 lab=inn}
-C {ipin.sym} -400 -120 0 0 {name=p902 lab=clk}
-C {opin.sym} -400 -80 0 0 {name=p903 lab=out}
-C {iopin.sym} -400 -40 0 0 {name=p904 lab=vdd}
-C {iopin.sym} -400 0 0 0 {name=p905 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clocked tail} 70 -60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l0 lab=tl}
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=clk}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {input pair: 12 um2 (about 1.1 mV a device) at short L for gm, so the latch offset is divided down} 470 -60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 -30 0 0 {name=l4 lab=dp}
-C {lab_pin.sym} 380 0 0 0 {name=l5 lab=inp}
-C {lab_pin.sym} 420 30 0 0 {name=l6 lab=tl}
-C {lab_pin.sym} 420 0 0 0 {name=l7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M2 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {input pair} 870 -60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -30 0 0 {name=l8 lab=dn}
-C {lab_pin.sym} 780 0 0 0 {name=l9 lab=inn}
-C {lab_pin.sym} 820 30 0 0 {name=l10 lab=tl}
-C {lab_pin.sym} 820 0 0 0 {name=l11 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {latch nmos: 1 um2, its offset divided by the pair gain} 1270 -60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 -30 0 0 {name=l12 lab=a}
-C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=b}
-C {lab_pin.sym} 1220 30 0 0 {name=l14 lab=dp}
-C {lab_pin.sym} 1220 0 0 0 {name=l15 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {latch nmos: 1 um2, its offset divided by the pair gain} 1670 -60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 -30 0 0 {name=l16 lab=b}
-C {lab_pin.sym} 1580 0 0 0 {name=l17 lab=a}
-C {lab_pin.sym} 1620 30 0 0 {name=l18 lab=dn}
-C {lab_pin.sym} 1620 0 0 0 {name=l19 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {latch pmos: 1 um2} 2070 -60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2020 -30 0 0 {name=l20 lab=vdd}
-C {lab_pin.sym} 1980 0 0 0 {name=l21 lab=b}
-C {lab_pin.sym} 2020 30 0 0 {name=l22 lab=a}
-C {lab_pin.sym} 2020 0 0 0 {name=l23 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {latch pmos: 1 um2} 70 240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 270 0 0 {name=l24 lab=vdd}
-C {lab_pin.sym} -20 300 0 0 {name=l25 lab=a}
-C {lab_pin.sym} 20 330 0 0 {name=l26 lab=b}
-C {lab_pin.sym} 20 300 0 0 {name=l27 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reset high while clk=0} 470 240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 270 0 0 {name=l28 lab=vdd}
-C {lab_pin.sym} 380 300 0 0 {name=l29 lab=clk}
-C {lab_pin.sym} 420 330 0 0 {name=l30 lab=a}
-C {lab_pin.sym} 420 300 0 0 {name=l31 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reset} 870 240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 270 0 0 {name=l32 lab=vdd}
-C {lab_pin.sym} 780 300 0 0 {name=l33 lab=clk}
-C {lab_pin.sym} 820 330 0 0 {name=l34 lab=b}
-C {lab_pin.sym} 820 300 0 0 {name=l35 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reset of the pair drains: no memory of the last decision} 1270 240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 270 0 0 {name=l36 lab=vdd}
-C {lab_pin.sym} 1180 300 0 0 {name=l37 lab=clk}
-C {lab_pin.sym} 1220 330 0 0 {name=l38 lab=dp}
-C {lab_pin.sym} 1220 300 0 0 {name=l39 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reset} 1670 240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 270 0 0 {name=l40 lab=vdd}
-C {lab_pin.sym} 1580 300 0 0 {name=l41 lab=clk}
-C {lab_pin.sym} 1620 330 0 0 {name=l42 lab=dn}
-C {lab_pin.sym} 1620 300 0 0 {name=l43 lab=vdd}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 300 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
-T {buffer: the latch input cap depends on its state; unbuffered it gave over 8 mV of hysteresis} 2070 240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1960 300 0 0 {name=l44 lab=a}
-C {lab_pin.sym} 2040 300 0 0 {name=l45 lab=sa}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 600 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
-T {buffer, same load on a and b} 70 540 0 0 0.15 0.15 {}
-C {lab_pin.sym} -40 600 0 0 {name=l46 lab=b}
-C {lab_pin.sym} 40 600 0 0 {name=l47 lab=sb}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 600 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
-T {NOR SR latch: sa high (a fell, inp > inn) sets out = 1} 470 540 0 0 0.15 0.15 {}
-C {lab_pin.sym} 340 580 0 0 {name=l48 lab=sb}
-C {lab_pin.sym} 340 620 0 0 {name=l49 lab=outb}
-C {lab_pin.sym} 460 600 0 0 {name=l50 lab=out}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 800 600 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
-T {SR latch holds through the reset phase} 870 540 0 0 0.15 0.15 {}
-C {lab_pin.sym} 740 580 0 0 {name=l51 lab=sa}
-C {lab_pin.sym} 740 620 0 0 {name=l52 lab=out}
-C {lab_pin.sym} 860 600 0 0 {name=l53 lab=outb}
+T {cmp: StrongARM comparator with an SR latch on vdd. out = 1 if inp > inn at the rising clk edge, held until the next.} -700 -300 0 0 0.3 0.3 {}
+T {ports: inp inn clk out vdd vss} -700 -260 0 0 0.3 0.3 {}
+N -700 -180 540 -180 {lab=vdd}
+N -700 300 0 300 {lab=vss}
+N -540 -180 -540 -130 {lab=vdd}
+N -540 -130 -540 -100 {lab=vdd}
+N -340 -180 -340 -130 {lab=vdd}
+N -340 -130 -340 -100 {lab=vdd}
+N -120 -180 -120 -130 {lab=vdd}
+N -120 -130 -120 -100 {lab=vdd}
+N 120 -180 120 -130 {lab=vdd}
+N 120 -130 120 -100 {lab=vdd}
+N 340 -180 340 -130 {lab=vdd}
+N 340 -130 340 -100 {lab=vdd}
+N 540 -180 540 -130 {lab=vdd}
+N 540 -130 540 -100 {lab=vdd}
+N -120 -70 -120 -10 {lab=a}
+N 120 -70 120 -10 {lab=b}
+N -340 -70 -340 -40 {lab=a}
+N -340 -40 -120 -40 {lab=a}
+N 340 -70 340 -40 {lab=b}
+N 340 -40 120 -40 {lab=b}
+N -80 -100 -80 20 {lab=b}
+N 80 -100 80 20 {lab=a}
+N -80 -60 120 -25 {lab=b}
+N 80 -60 -120 -25 {lab=a}
+N -120 50 -120 110 {lab=#net1}
+N 120 50 120 110 {lab=#net2}
+N -540 -70 -540 80 {lab=#net1}
+N -540 80 -120 80 {lab=#net1}
+N 540 -70 540 80 {lab=#net2}
+N 540 80 120 80 {lab=#net2}
+N -120 20 -190 20 {lab=vss}
+N 120 20 190 20 {lab=vss}
+N -120 140 -50 140 {lab=vss}
+N 120 140 50 140 {lab=vss}
+N -120 170 -120 190 {lab=#net3}
+N -120 190 120 190 {lab=#net3}
+N 120 190 120 170 {lab=#net3}
+N 0 190 0 210 {lab=#net3}
+N 0 240 0 270 {lab=vss}
+N 0 270 0 300 {lab=vss}
+N -700 140 -160 140 {lab=inp}
+N 160 140 240 140 {lab=inn}
+N -700 240 -40 240 {lab=clk}
+N 860 -80 940 -80 {lab=#net4}
+N 860 40 940 40 {lab=#net5}
+N 1060 -60 1160 -60 {lab=out}
+N 1080 -60 1080 10 {lab=out}
+N 1080 10 920 10 {lab=out}
+N 920 10 920 80 {lab=out}
+N 920 80 940 80 {lab=out}
+N 1060 60 1100 60 {lab=#net6}
+N 1100 60 1100 -10 {lab=#net6}
+N 1100 -10 900 -10 {lab=#net6}
+N 900 -10 900 -40 {lab=#net6}
+N 900 -40 940 -40 {lab=#net6}
+C {ipin.sym} -700 140 0 0 {name=p900 lab=inp}
+C {ipin.sym} 240 140 2 0 {name=p901 lab=inn}
+C {ipin.sym} -700 240 0 0 {name=p902 lab=clk}
+C {opin.sym} 1160 -60 0 0 {name=p903 lab=out}
+C {iopin.sym} -700 -180 0 1 {name=p904 lab=vdd}
+C {iopin.sym} -700 300 0 1 {name=p905 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 -100 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 -100 0 0 {name=l37 lab=clk}
+T {reset of the pair drains:
+no memory of the last decision} -640 -30 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -360 -100 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -100 0 0 {name=l29 lab=clk}
+T {reset a high while clk = 0} -420 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -100 0 1 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch pmos: 1 um2} -250 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch pmos: 1 um2} 160 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -100 0 1 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -100 0 1 {name=l33 lab=clk}
+T {reset b} 280 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -100 0 1 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -100 0 1 {name=l41 lab=clk}
+T {reset dn} 560 -30 0 0 0.15 0.15 {}
+C {lab_wire.sym} -120 -55 0 0 {name=l50 lab=a}
+C {lab_wire.sym} 120 -55 0 1 {name=l51 lab=b}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 20 0 1 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -190 20 0 0 {name=l15 lab=vss}
+T {latch nmos: 1 um2, its offset
+divided by the pair gain} -400 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 20 0 0 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 190 20 0 1 {name=l19 lab=vss}
+T {latch nmos: 1 um2} 250 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 140 0 0 {name=M1 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -50 140 0 1 {name=l7 lab=vss}
+T {input pair: 12 um2, about 1.1 mV a device
+(first cut; deck not kept), so the latch
+offset is divided down} -430 150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 140 0 1 {name=M2 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 50 140 0 0 {name=l11 lab=vss}
+T {input pair} 200 160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 240 0 0 {name=M0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clocked tail} 90 240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 780 -80 0 0 {name=l46 lab=b}
+C {lab_pin.sym} 780 40 0 0 {name=l44 lab=a}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 820 -80 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
+T {buffers, the same load on a and b:
+the latch input cap depends on its state;
+unbuffered it gave over 8 mV of hysteresis
+(first cut; deck not kept)} 700 120 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 820 40 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1000 -60 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1000 60 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
+T {NOR SR latch: sa high (a fell, inp > inn)
+sets out = 1; it holds through the reset phase} 940 120 0 0 0.15 0.15 {}
