@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""The post script of bench `retime` (benches/retime.sp): figures that need the whole waveforms.
+
+Reads $SIGNOFF_DIR/retime.raw (every node of the run) and $SIGNOFF_NETLIST (retime and the kit
+cells under it, as simulated) and prints, as "name = number":
+  refok_drops_in_lock   refok's falls (50 % of vdd) between its first rise and ref's stop, and
+                        between its return and the end of the run: 0 when the watchdog is quiet
+                        while ref runs
+  retime_errors         clk_log rising edges, while ref runs (after its first 4 cycles, and from
+                        the 4th cycle after the restart), at which (bb1, bb0) is not (decision of
+                        the ref rising edge two before, decision of the one before), plus every
+                        ref cycle in those windows in which clk_log did not rise exactly once a
+                        second cycle (clk_log = ref/2)
+  retime_margin_ns      the least time between a change of bb1 or bb0 and a clk_log rising edge
+                        in those windows (the window within which the logic's flops must sample)
+  thin_ox_vmax_v        the largest |v(a) - v(b)| over every terminal pair (d, g, s, b) of every
+                        thin-oxide device in retime, over the whole run
+The bench's timing (tfirst, tref, tlast, tback) is read from the deck's .param lines.
+Exits non-zero when a file, node or edge it needs is missing.
+"""
+
+import itertools
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).parent))
+import ngspice  # noqa: E402
+
+DECK = pathlib.Path(__file__).with_name("retime.sp")
+PORTS = "ref fb bb rst_n bb1 bb0 clk_log refok vdd 0".split()
+
+
+def deck_param(name):
+    match = re.search(rf"(?m)^\.param\s+{name}\s*=\s*([\d.]+)([np]?)", DECK.read_text())
+    if not match:
+        raise KeyError(f"{DECK.name} has no .param {name}")
+    return float(match[1]) * {"n": 1e-9, "p": 1e-12, "": 1.0}[match[2]]
+
+
+def main():
+    folder, netlist, vdd = ngspice.signoff_env("retime", "SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    vdd = float(vdd)
+    wave = ngspice.read_raw(pathlib.Path(folder) / "retime.raw")
+    t = wave["time"]
+    tref, tfirst, tlast, tback = (deck_param(name) for name in ("tref", "tfirst", "tlast", "tback"))
+    half = vdd / 2
+
+    def v(node):
+        return np.zeros_like(t) if node in ("0", "gnd") else wave[f"v({node})"]
+
+    # The windows in which ref runs and the watchdog must be quiet: from refok's first rise to the
+    # stop, and from refok's return to the end.
+    refok = v("refok")
+    rises = ngspice.crossings(t, refok, half, rising=True)
+    falls = ngspice.crossings(t, refok, half, rising=False)
+    if not len(rises):
+        raise ValueError("refok never rises")
+    first_rise = rises[0]
+    returns = rises[rises > tback]
+    if not len(returns):
+        raise ValueError("refok does not return after ref does")
+    quiet = [(first_rise, tlast), (returns[0], t[-1])]
+    drops = sum(int(np.sum((falls > a) & (falls < b))) for a, b in quiet)
+    print(f"refok_drops_in_lock = {drops}")
+
+    # Retiming: the decision of each ref rising edge is bb 1 ns after it (bb changes 250 ps after).
+    ref_up = ngspice.crossings(t, v("ref"), half, rising=True)
+    clk_up = ngspice.crossings(t, v("clk_log"), half, rising=True)
+    changes = np.sort(np.concatenate([ngspice.crossings(t, v(n), half, rising=r)
+                                      for n in ("bb1", "bb0") for r in (True, False)]))
+    windows = [(tfirst + 4 * tref, tlast), (tback + 4 * tref, t[-1] - tref)]
+    errors, margin, checked = 0, np.inf, 0
+    for start, end in windows:
+        edges = ref_up[(ref_up > start - 3 * tref) & (ref_up < end)]
+        for k in range(2, len(edges)):
+            if edges[k] < start:
+                continue
+            ups = clk_up[(clk_up > edges[k] - tref / 2) & (clk_up < edges[k] + tref / 2)]
+            if len(ups) > 1:
+                errors += 1
+                continue
+            if not len(ups):
+                continue
+            checked += 1
+            at = ups[0]
+            want = [np.interp(edges[j] + 1e-9, t, v("bb")) > half for j in (k - 2, k - 1)]
+            got = [np.interp(at, t, v(n)) > half for n in ("bb1", "bb0")]
+            errors += int(want != got)
+            near = changes[(changes > start - tref) & (changes < end + tref)]
+            if len(near):
+                margin = min(margin, float(np.min(np.abs(near - at))))
+        # clk_log = ref/2: in every pair of ref cycles of the window it rises exactly once
+        inside = edges[edges >= start]
+        for a, b in zip(inside[:-2:2], inside[2::2]):
+            errors += int(np.sum((clk_up >= a - tref / 2) & (clk_up < b - tref / 2)) != 1)
+    if checked < 40:
+        raise ValueError(f"only {checked} clk_log edges could be checked")
+    print(f"retime_errors = {errors}")
+    print(f"retime_margin_ns = {margin * 1e9:.4f}")
+
+    # Thin oxide: every terminal pair of every thin-oxide device of retime.
+    subckts = ngspice.subcircuits(pathlib.Path(netlist).read_text())
+    found = list(ngspice.devices(subckts, "xret", PORTS[:-2] + ["vdd", "0"], "retime"))
+    thin = [(path, nodes[:4]) for kind, path, nodes in found if kind in ngspice.THIN]
+    if not thin:
+        raise ValueError("no thin-oxide device found under xret")
+    worst, where = 0.0, ""
+    for path, nodes in thin:
+        for a, b in itertools.combinations(nodes, 2):
+            if a == b:
+                continue
+            peak = float(np.max(np.abs(v(a) - v(b))))
+            if peak > worst:
+                worst, where = peak, f"{path} {a}-{b}"
+    print(f"thin_ox_vmax_v = {worst:.4f}")
+    print(f"note: {len(thin)} thin-oxide devices; the largest stress is on {where}")
+
+
+if __name__ == "__main__":
+    ngspice.bench_main("retime", main)

@@ -163,3 +163,20 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   moved when the input pair grew from 1 to 12 um2. Not fixed: open (see the pending list).
 - **Slow return from chop = 1.** Cause: the chop shifter's pull-up (hv pmos 0.3/10 um) took 41 ns.
   Fix: L = 4 um; 14.6 ns, settling 26.5 ns.
+
+## retime: static flops and the watchdog bench (design review R14, R18)
+
+- **The first retime bench would not finish in 10 minutes.** Cause: the deck gave a 2 ps print
+  step and a 10 ps maximum step over 1.6 us, and its `run` in the control block plus the `.tran`
+  card ran the transient twice in batch mode. Fix: `tran 10p 1402n 0 100p` in the control block
+  alone (the step follows the edges), 50 lock cycles instead of 100; 4.2 minutes at tt.
+- **Its refok figures read "failed" though they were measured.** Cause: `.meas ... param=` cards
+  were evaluated a second time after the control block's transient and failed there. Fix: the
+  figures are measured and printed in the control block (`meas`, `let`, `print`).
+- **Kit flops still overstress thin oxide: 1.4917 V at tt** (retime bench, tt), against 1.708 V for
+  the TSPC first cut in the same bench. Cause: sg13g2_dfrbp_1 (like every sequential cell of the
+  kit) keeps state in clocked inverters, whose stack nodes between the clock and data devices
+  float while both are off; the cell's own clock edges couple them to -0.31 V and +1.50 V
+  (xret.xw3.net9, xret.xw1.net3), and the stress is drain to source and gate to source of the
+  clock device. Not fixed: open (pending row retime_thin_oxide); the fix needs flops without
+  floating stack nodes (transmission-gate latches, driven on both sides).
