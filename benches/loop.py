@@ -62,6 +62,11 @@ PARALLEL = 2            # open-loop runs at once (each single-threaded)
 LIVE = 24
 GROUPED = ["acq_bank", "tib_bank", "tfb_bank", "bank_drv"]   # spice/ files whose unit instances can be grouped
 UNIT_CELLS = {"swcap", "varpair", "sg13g2_inv_1"}           # the cells of those units
+# A kit cell that more than one leaf uses stands twice in $SIGNOFF_NETLIST (after each leaf), and
+# ngspice 45 then refuses m= on any instance that holds it ("Mismatch: 0 formal but 1 actual
+# params"; Design failures, tools and flow). A grouped driver is therefore an instance of a copy of
+# the kit cell under its own name, its devices as the kit's netlist gives them (kit_copies).
+KIT_COPIES = {"sg13g2_inv_1": "bank_inv_1"}
 # The search top leaves out everything that hangs off qdiv's outputs, and the wire loads of the nets
 # that only those blocks use. dco_buf keeps its real load (qdiv's clock inputs and 2 fF of wire) and
 # qdiv its 30 fF loads, so the tank sees the same buffer input; the blocks left out reach the tank only
@@ -163,8 +168,9 @@ def group_units(text, spans):
     for (prefix, high), (at, words, last, count) in groups.items():
         first = int(re.match(r"(?i)x[a-z]*(\d+)", words[0])[1])
         name = f"X{prefix}{first}_{last}" if count > 1 else words[0]
+        cell = KIT_COPIES.get(words[-1].lower(), words[-1])
         out[at] = (f"* units {first}-{last}, bits held at {int(high)}: one instance of m={count}\n"
-                   + " ".join([name, *words[1:], f"m={count}"]))
+                   + " ".join([name, *words[1:-1], cell, f"m={count}"]))
     return "\n".join(out) + "\n"
 
 
@@ -178,10 +184,26 @@ def grouped_banks(name, acq, tib, tfb):
     text = [f"* The banks of the DCO for the run {name}, grouped by the loop bench (design review R15):",
             f"* {', '.join(held)}; the units below at 1 and above at 0",
             "* as one m-scaled instance each, on the nodes of the group's first unit."]
+    text += kit_copies()
     text += [group_units((ROOT / "spice" / f"{bank}.sp").read_text(), by_prefix) for bank, by_prefix in spans.items()]
     path = DIR / f"{name}_banks.sp"
     path.write_text("\n".join(text))
     return path
+
+
+def kit_copies():
+    """The lines of each KIT_COPIES cell: the kit cell's first definition in $SIGNOFF_NETLIST, renamed."""
+    netlist = pathlib.Path(NETLIST).read_text()
+    lines = []
+    for cell, copy in KIT_COPIES.items():
+        found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*", netlist)
+        if not found:
+            raise RuntimeError(f"$SIGNOFF_NETLIST has no .subckt {cell}: the grouped drivers cannot be written")
+        body = found[0].splitlines()
+        head = body[0].split()
+        lines += [f"* {copy}: the kit's {cell} as $SIGNOFF_NETLIST gives it, under its own name (KIT_COPIES)",
+                  " ".join([head[0], copy, *head[2:]]), *body[1:-1], f".ends {copy}"]
+    return lines
 
 
 def search_top(name):
