@@ -95,8 +95,14 @@ module boniq_cosim #(
     .narrow_i    (narrow),
     .bb_i        (bb),
     .cnt_state_i (cnt_state),
+    .hold_i      (1'b0),          // no sequencer here: never held
+    .load_i      (1'b0),          // nor loaded
+    .load_word_i ('0),
     .tib_o       (tib),
-    .frac_o      (frac)
+    .frac_o      (frac),
+    .integ_o     (),              // read by boniq_ctrl only
+    .cnt_step_o  (),
+    .cnt_err_o   ()
   );
 
   mash111 u_mash111 (

@@ -18,6 +18,12 @@
 // In bang-bang the proportional step is KP for two equal decisions and 0 for two unequal ones;
 // the integral moves 2^-SHIFT a decision. narrow_i picks the narrow (tracking) gear.
 // Latency: the decisions present at a clk_log edge set tib_o at that same edge (one register).
+// Control from the sequencer (boniq_ctrl; boniq_cosim ties them off): hold_i freezes the integral
+// and puts out the integral alone (no proportional term), so the codes hold; load_i replaces the
+// integral by load_word_i in this cycle (this cycle's integral step and proportional term are
+// still added), for a fresh start at mid code and for the re-centre of recentre. The count path
+// runs in every mode: cnt_step_o is the synchronised state step of this cycle mod 8 (unsigned,
+// 0 until the synchroniser holds real states), for the band search and the lock detector.
 
 module pi_filter #(
   parameter int unsigned TIB_PRESET      = 32,      // integral integer after reset
@@ -37,8 +43,14 @@ module pi_filter #(
   input  logic                 narrow_i,     // bang-bang gear: 1 narrow, 0 wide
   input  logic [1:0]           bb_i,         // [1] earlier decision, [0] later decision
   input  logic [3:0]           cnt_state_i,  // div8 Johnson state, asynchronous to clk_i
+  input  logic                 hold_i,       // 1: integral frozen, output = integral
+  input  logic                 load_i,       // 1: integral := load_word_i (+ this cycle's step)
+  input  logic [TibW+FracW-1:0] load_word_i, // integral word to load (Q.16 tib steps)
   output logic [TibW-1:0]      tib_o,        // 0..64
-  output logic [FracW-1:0]     frac_o        // to mash111
+  output logic [FracW-1:0]     frac_o,       // to mash111
+  output logic [TibW+FracW-1:0] integ_o,     // integral word (Q.16 tib steps)
+  output logic [2:0]           cnt_step_o,   // synchronised state step mod 8 this cycle
+  output logic signed [15:0]   cnt_err_o     // unwrapped count error of this count pull-in
 );
 
   // Internal arithmetic: signed, wide enough for the clamped integral, the largest proportional
@@ -155,21 +167,46 @@ module pi_filter #(
     end
   endfunction
 
-  assign integ_d = clamp_word(integ_q + int_step);
-  assign sum     = clamp_word(integ_d + prop);
+  logic signed [AccW-1:0] integ_base;
+
+  always_comb begin
+    if (load_i) begin
+      integ_base = AccW'(load_word_i);
+    end else begin
+      integ_base = integ_q;
+    end
+  end
+
+  always_comb begin
+    if (hold_i) begin
+      integ_d = integ_base;
+      sum     = integ_base;
+    end else begin
+      integ_d = clamp_word(integ_base + int_step);
+      sum     = clamp_word(integ_d + prop);
+    end
+  end
+
   assign word_d  = sum[TibW+FracW-1:0];
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       integ_q <= (AccW'(TIB_PRESET) <<< FracW) + AccW'(FRAC_PRESET);
-      word_q  <= (AccW'(TIB_PRESET) <<< FracW) + AccW'(FRAC_PRESET);
+      word_q  <= (TibW+FracW)'((AccW'(TIB_PRESET) <<< FracW) + AccW'(FRAC_PRESET));
     end else begin
       integ_q <= integ_d;
       word_q  <= word_d;
     end
   end
 
-  assign tib_o  = word_q[TibW+FracW-1:FracW];
-  assign frac_o = word_q[FracW-1:0];
+  assign tib_o      = word_q[TibW+FracW-1:FracW];
+  assign frac_o     = word_q[FracW-1:0];
+  assign integ_o    = integ_q[TibW+FracW-1:0];
+  assign cnt_step_o = vld_q[SyncN] ? (pos_d - pos_q) : '0;
+  assign cnt_err_o  = cnt_err_q;
+
+  // The clamped sum never exceeds 64.0, so its upper bits are always zero.
+  logic unused_sum;
+  assign unused_sum = ^sum[AccW-1:TibW+FracW];
 
 endmodule
