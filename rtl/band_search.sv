@@ -14,7 +14,8 @@
 //  - range: the count lies within RANGE_LO_Q4..RANGE_HI_Q4 edges a clk_log (the range the
 //    oscillator bench measured, a parameter);
 //  - direction: from one pvt trial to the next, the count moves against the code, by at least
-//    DIR_MIN_Q4/16 edges a pvt code over the window, for code steps of DIR_CHECK_CODES or more.
+//    DIR_MIN_Q8/256 edges a pvt code and a clk_log (a third of the smallest step the oscillator
+//    runs gave at the bottom of the range), for code steps of DIR_CHECK_CODES or more.
 //    A dead oscillator behind a free-running divider gives a plausible count that does not move
 //    with the code; a divider that drops edges at the top of the range reads low where it is fast.
 // A failed check raises amp one code (amp_boost), sets retry_o, and restarts the pvt search;
@@ -38,7 +39,7 @@ module band_search #(
   parameter int unsigned RANGE_LO_Q4     = 213,   // 13.3 edges a clk_log: below 6.9 GHz at 256.25 MHz
   parameter int unsigned RANGE_HI_Q4     = 312,   // 19.5 edges a clk_log: above 9.4 GHz at 243.75 MHz
   parameter int unsigned DIR_CHECK_CODES = 4,     // pvt code steps checked for direction
-  parameter int unsigned DIR_MIN_Q4      = 4,     // least count move: 0.25 edges a pvt code a window
+  parameter int unsigned DIR_MIN_Q8      = 6,     // least count move: 0.023 edges a pvt code a clk_log
   parameter int unsigned MAX_RETRY       = 4,     // amplitude retries before fail_o
   parameter int unsigned AMP_MAX         = 15,    // largest amp code
   // amp code by pvt[5:3], entry k at bits [4k+3:4k]: 6 at the top of the range up to 8
@@ -72,6 +73,7 @@ module band_search #(
   localparam int unsigned TimerW    = 8;
   localparam int unsigned EdgesQ4   = 256;               // 16 edges a clk_log in Q4
   localparam int unsigned Q4Shift   = 4;
+  localparam int unsigned Q8ToQ4    = 4;
   localparam int unsigned StepMod   = 8;
 
   typedef enum logic [2:0] {
@@ -135,7 +137,7 @@ module band_search #(
     dpvt_abs = dpvt[PvtW] ? PvtW'(-dpvt) : PvtW'(dpvt);
     // a code step up must lower the count: the move against the code, in 1/16 edges
     dir_move = dpvt[PvtW] ? ((cnt_s - prev_s) <<< Q4Shift) : ((prev_s - cnt_s) <<< Q4Shift);
-    dir_need = win_s * $signed(ChkW'(dpvt_abs)) * $signed(ChkW'(DIR_MIN_Q4));
+    dir_need = (win_s * $signed(ChkW'(dpvt_abs)) * $signed(ChkW'(DIR_MIN_Q8))) >>> Q8ToQ4;
     dir_checked = !acq_phase_q && have_prev_q && (dpvt_abs >= PvtW'(DIR_CHECK_CODES));
     dir_ok   = !dir_checked || (dir_move >= dir_need);
   end
@@ -239,6 +241,9 @@ module band_search #(
       default: state_d = StIdle;
     endcase
 
+    if (clr_boost_i) begin
+      state_d = StIdle;        // en low also leaves the failed state
+    end
     if (start_i) begin
       acq_phase_d = 1'b0;
       bit_d       = 3'd5;
@@ -249,9 +254,6 @@ module band_search #(
       state_d     = StSettle;
     end else if (abort_i && (state_q != StFail)) begin
       state_d = StIdle;
-    end
-    if (clr_boost_i) begin
-      state_d = StIdle;        // en low also leaves the failed state
     end
   end
 

@@ -6,17 +6,18 @@
 //  - the run of equal bang-bang decisions (two a clk_log, bb_i[1] first);
 //  - over each window of LOCK_WIN clk_log cycles: the longest run, the tib codes seen, and
 //    whether the count stayed within +-LOCK_CNT.
-// lock_ok_o: the last whole window, in the narrow gear, had runs of at most RUN_LOCK decisions
-// (the phase then sits within a few tib steps' worth of time of ref: |phase| well under 10 ps
-// at a 250 kHz step), a tib span of at most SETTLE_CODES (the integral settled) and the count
-// within +-LOCK_CNT.
+// lock_ok_o: the last whole window, in the narrow gear, had runs of at most RUN_LOCK decisions,
+// a tib span of at most SETTLE_CODES (the integral settled) and the count within +-LOCK_CNT.
+// The logic cannot see picoseconds: a run of n equal decisions at the narrow gear's proportional
+// step (one tib step, 250 kHz: 0.125 ps a reference cycle) walks the phase about n x 0.125 ps
+// plus the integral's ramp, so 24 decisions bound |phase| to a few ps, inside the 10 ps of lock.
 // lol_o (loss of lock), any of: the count leaves +-LOL_CNT; a run of equal decisions longer than
 // run_max_i (narrow gear only: the wide gear runs long while it pulls in); tib within
 // EDGE_CODES of an end. The reference watchdog is seq's (refok).
 
 module lock_det #(
   parameter int unsigned LOCK_WIN     = 128,   // clk_log cycles a lock window (1 us)
-  parameter int unsigned RUN_LOCK     = 6,     // longest run of equal decisions in lock
+  parameter int unsigned RUN_LOCK     = 24,    // longest run of equal decisions in lock
   parameter int unsigned SETTLE_CODES = 2,     // tib span over a window in lock
   parameter int unsigned LOCK_CNT     = 1,     // count within +-1 in lock
   parameter int unsigned LOL_CNT      = 2,     // loss of lock past +-2 counts
@@ -43,11 +44,16 @@ module lock_det #(
   localparam int unsigned StepMod = 8;
   localparam int unsigned StepHi  = 3;    // steps read -4..+3
 
+  localparam logic signed [CntW-1:0] StepHiS = CntW'(StepHi);
+  localparam logic signed [CntW-1:0] StepModS = CntW'(StepMod);
+  localparam logic signed [CntW-1:0] AccSat  = CntW'(64);      // acc saturates past +-64
+  localparam logic signed [CntW-1:0] LockCnt = CntW'(LOCK_CNT);
+  localparam logic signed [CntW-1:0] LolCnt  = CntW'(LOL_CNT);
   logic signed [CntW-1:0] step_err;
   always_comb begin
     step_err = CntW'($signed({1'b0, cnt_step_i}));
-    if (step_err > CntW'(StepHi)) begin
-      step_err = step_err - CntW'(StepMod);
+    if (step_err > StepHiS) begin
+      step_err = step_err - StepModS;
     end
   end
 
@@ -67,7 +73,7 @@ module lock_det #(
     // acc saturates well past the loss-of-lock bound
     acc_d = acc_q;
     if (active_i) begin
-      if ((acc_q < CntW'(64)) && (acc_q > -CntW'(64))) begin
+      if ((acc_q < AccSat) && (acc_q > -AccSat)) begin
         acc_d = acc_q + step_err;
       end
     end else begin
@@ -112,7 +118,7 @@ module lock_det #(
       if (tib_i > tmax_q) begin
         tmax_d = tib_i;
       end
-      if ((acc_d > CntW'(LOCK_CNT)) || (acc_d < -CntW'(LOCK_CNT))) begin
+      if ((acc_d > LockCnt) || (acc_d < -LockCnt)) begin
         cnt_in_d = 1'b0;
       end
     end
@@ -142,7 +148,7 @@ module lock_det #(
     end
   end
 
-  assign lol_why_o[0] = active_i && ((acc_q > CntW'(LOL_CNT)) || (acc_q < -CntW'(LOL_CNT)));
+  assign lol_why_o[0] = active_i && ((acc_q > LolCnt) || (acc_q < -LolCnt));
   assign lol_why_o[1] = active_i && narrow_i && (run_q > run_max_i);
   assign lol_why_o[2] = active_i && ((tib_i < TibW'(EDGE_CODES))
                                      || (tib_i > TibW'(TibMax - EDGE_CODES)));

@@ -1,7 +1,8 @@
 // BONIQ recentre: the acq unit measured in tib codes, and the tracking re-centre (review R5).
 //
 // Measurement (meas_i, once a lock from the band search, in the wide gear): wait MEAS_SETTLE
-// clk_log, average the integral over 2^AVG_LOG2 clk_log, step acq one unit toward its middle,
+// clk_log, average the integral over 2^AVG_LOG2 clk_log, step acq one unit the way that moves
+// tib toward its middle (up when tib sits above it),
 // wait MEAS_SETTLE, average again. The ratio is the difference of the averages (Q.16 tib codes
 // an acq unit; an acq unit up lowers the frequency, so the integral falls by the ratio). A ratio
 // outside RATIO_MIN..RATIO_MAX tib codes sets ratio_err_o and RATIO_NOM is used instead.
@@ -11,8 +12,8 @@
 // frequency does not jump and the phase does not slip; then HOLDOFF clk_log before the next.
 
 module recentre #(
-  parameter int unsigned MEAS_SETTLE = 256,   // clk_log to settle in the wide gear (2 us)
-  parameter int unsigned AVG_LOG2    = 7,     // average over 128 clk_log
+  parameter int unsigned MEAS_SETTLE = 128,   // clk_log to settle in the wide gear (1 us)
+  parameter int unsigned AVG_LOG2    = 6,     // average over 64 clk_log
   parameter int unsigned RATIO_MIN   = 4,     // tib codes an acq unit, plausible range
   parameter int unsigned RATIO_MAX   = 24,
   parameter int unsigned RATIO_NOM   = 10,    // used when the measurement is implausible
@@ -43,7 +44,7 @@ module recentre #(
 
   localparam int unsigned TibMax  = 64;
   localparam int unsigned AcqMax  = 64;
-  localparam int unsigned AcqMid  = 32;
+  localparam int unsigned TibMid  = 32;
   localparam int unsigned TimerW  = 9;
   localparam int unsigned SumW    = WordW + AVG_LOG2 + 1;
 
@@ -90,7 +91,11 @@ module recentre #(
         sum_d = '0;
         if (timer_q == '0) begin
           timer_d = TimerW'((1 << AVG_LOG2) - 1);
-          st_d    = (st_q == MSettle1) ? MAvg1 : MAvg2;
+          if (st_q == MSettle1) begin
+            st_d = MAvg1;
+          end else begin
+            st_d = MAvg2;
+          end
         end else begin
           timer_d = timer_q - 1'b1;
         end
@@ -109,9 +114,10 @@ module recentre #(
         end
       end
       MStep: begin
-        up_d     = (acq_i < AcqW'(AcqMid));
-        acq_up_o = (acq_i < AcqW'(AcqMid));
-        acq_dn_o = !(acq_i < AcqW'(AcqMid));
+        // acq up lowers the frequency and the integral falls: up when tib sits high, or acq is at 0
+        up_d     = ((tib_i >= TibW'(TibMid)) && (acq_i < AcqW'(AcqMax))) || (acq_i == '0);
+        acq_up_o = ((tib_i >= TibW'(TibMid)) && (acq_i < AcqW'(AcqMax))) || (acq_i == '0);
+        acq_dn_o = !(((tib_i >= TibW'(TibMid)) && (acq_i < AcqW'(AcqMax))) || (acq_i == '0));
         timer_d  = TimerW'(MEAS_SETTLE - 1);
         st_d     = MSettle2;
       end

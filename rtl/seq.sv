@@ -109,6 +109,7 @@ module seq #(
   logic              ref_lost_q, ref_lost_clr;
   logic [1:0]        lost_sync_q;          // ref_lost_q into the clocked logic
   logic              lost;
+  logic              pull_step;            // an acq step of the pull-in this cycle
 
   // Asynchronous capture of a reference loss (see the header).
   always_ff @(posedge clk_i or negedge refok_i) begin
@@ -131,7 +132,8 @@ module seq #(
   assign lost = lost_sync_q[1];
 
   logic cnt_in_tol;
-  assign cnt_in_tol = (cnt_err_i <= 16'(PULL_TOL)) && (cnt_err_i >= -16'(PULL_TOL));
+  localparam logic signed [15:0] PullTol = 16'(PULL_TOL);
+  assign cnt_in_tol = (cnt_err_i <= PullTol) && (cnt_err_i >= -PullTol);
 
   function automatic logic [TimerW-1:0] inc(input logic [TimerW-1:0] v);
     return (v == '1) ? v : v + 1'b1;
@@ -154,6 +156,7 @@ module seq #(
     rc_clear_o   = 1'b0;
     trim_start_o = 1'b0;
     evt_o        = '0;
+    pull_step    = 1'b0;
 
     unique case (st_q)
       SIdle: begin
@@ -174,7 +177,9 @@ module seq #(
         end
       end
       SPullin: begin
-        hold_d = cnt_in_tol ? inc(hold_q) : '0;
+        // the count held within tolerance, and the integral clear of tib's ends (case 4)
+        hold_d = (cnt_in_tol && (integ_tib_i > TibW'(ACQ_EDGE))
+                  && (integ_tib_i < TibW'(TibMax - ACQ_EDGE))) ? inc(hold_q) : '0;
         if (hold_q == TimerW'(PULL_HOLD)) begin
           st_d = SRelLow;
         end else if (timer_q == TimerW'(PULL_MAX)) begin
@@ -184,7 +189,9 @@ module seq #(
           if (integ_tib_i >= TibW'(TibMax - ACQ_EDGE)) begin
             if (acq_i < AcqW'(AcqMax)) begin
               acq_up_o     = 1'b1;
+              pull_step    = 1'b1;
               astep_d      = '0;
+              hold_d       = '0;
               evt_o[EvAcq] = 1'b1;
             end else begin
               evt_o[EvPvt] = 1'b1;
@@ -193,7 +200,9 @@ module seq #(
           end else if (integ_tib_i <= TibW'(ACQ_EDGE)) begin
             if (acq_i != '0) begin
               acq_dn_o     = 1'b1;
+              pull_step    = 1'b1;
               astep_d      = '0;
+              hold_d       = '0;
               evt_o[EvAcq] = 1'b1;
             end else begin
               evt_o[EvPvt] = 1'b1;
@@ -243,7 +252,11 @@ module seq #(
         ref_lost_clr = 1'b1;
         hold_d       = lost ? '0 : inc(hold_q);
         if (hold_q == TimerW'(REFOK_WAIT)) begin
-          st_d = band_ok_q ? SPullin : SSearch;
+          if (band_ok_q) begin
+            st_d = SPullin;
+          end else begin
+            st_d = SSearch;
+          end
         end
       end
       SFail: begin
@@ -300,10 +313,12 @@ module seq #(
     end
   end
 
-  assign cnt_mode_o  = (st_q == SPullin);
+  // With an acq step the count of the pull-in restarts: pi_filter holds for that cycle, out of
+  // count mode, which clears its count error (the old count is of the old acq code).
+  assign cnt_mode_o  = (st_q == SPullin) && !pull_step;
   assign narrow_o    = (st_q == SNarrow) || (st_q == SLocked);
-  assign hold_o      = !((st_q == SPullin) || (st_q == SWide) || (st_q == SNarrow)
-                         || (st_q == SLocked));
+  assign hold_o      = pull_step || !((st_q == SPullin) || (st_q == SWide) || (st_q == SNarrow)
+                                      || (st_q == SLocked));
   assign div8_en_o   = (st_q != SIdle) && (st_q != SRelLow);
   assign ld_active_o = (st_q == SWide) || (st_q == SNarrow) || (st_q == SLocked);
   assign meas_o      = (st_q == SWide) && !meas_done_i;

@@ -17,13 +17,15 @@
 // code is too high when cmp XOR chop; the trial bit is then cleared.
 // Timing: after a chop or code change SETTLE clk_log (the RC average settles in 20-27 ns, at
 // least 4 clk_log); then ck_cmp_o is high for one clk_log, and the comparator outputs are read
-// through two flops CMP_WAIT clk_log later.
+// through two flops CMP_WAIT clk_log later. Each trial takes the majority of NVOTE decisions, so
+// that the comparator's noise moves a flip code less.
 
 module trim_seq #(
   parameter int unsigned DUTY_W   = 3,    // duty DAC magnitude bits a side (qdiv: pi/ni/pq/nq 0..2)
   parameter int unsigned SKEW_W   = 3,    // skew load bits a phase (qdiv: si/sq 0..2)
   parameter int unsigned SETTLE   = 8,    // clk_log after a change (64 ns)
   parameter int unsigned CMP_WAIT = 3,    // clk_log from ck_cmp rising to the read
+  parameter int unsigned NVOTE    = 3,    // decisions a trial (odd)
   localparam int unsigned DutyCw  = DUTY_W + 1,
   localparam int unsigned SkewCw  = SKEW_W + 1
 ) (
@@ -63,6 +65,8 @@ module trim_seq #(
   logic              done_d, done_q;
   logic [1:0]        sdi_q, sdq_q, siq_q;      // comparator synchronisers
   logic              ck_q;                     // comparator clock, from a flop
+  localparam int unsigned VoteW = $clog2(NVOTE + 1);
+  logic [VoteW-1:0]  nv_d, nv_q, vi_d, vi_q, vq_d, vq_q;   // decisions taken, too-high votes
 
   // Offset-binary word to a signed code, the lowest word clipped to the range.
   function automatic logic signed [DutyCw-1:0] to_duty(input logic [UW-1:0] u);
@@ -83,9 +87,13 @@ module trim_seq #(
     return c[SkewCw-1:0];
   endfunction
 
-  // Mean of two flip words, rounded.
+  // Mean of two flip words: each crossing lies in [u, u+1), so the estimate is (a+b+1)/2,
+  // rounded to the nearest code (half up).
+  localparam int unsigned UMax = (1 << UW) - 1;
   function automatic logic [UW-1:0] mean(input logic [UW-1:0] a, input logic [UW-1:0] b);
-    return UW'((32'(a) + 32'(b) + 32'd1) >> 1);
+    int unsigned m;
+    m = (32'(a) + 32'(b) + 32'd2) >> 1;
+    return (m > UMax) ? UW'(UMax) : UW'(m);
   endfunction
 
   logic [BitW-1:0] top_bit;
@@ -109,6 +117,9 @@ module trim_seq #(
     dq_d      = dq_q;
     sk_d      = sk_q;
     done_d    = done_q;
+    nv_d      = nv_q;
+    vi_d      = vi_q;
+    vq_d      = vq_q;
 
     unique case (st_q)
       TIdle, TDone: begin
@@ -126,16 +137,26 @@ module trim_seq #(
       end
       TWait: begin
         if (timer_q == '0) begin
-          st_d = TDecide;
+          vi_d = vi_q + VoteW'(too_hi_i);
+          vq_d = vq_q + VoteW'(too_hi_q);
+          nv_d = nv_q + 1'b1;
+          if (nv_q == VoteW'(NVOTE - 1)) begin
+            st_d = TDecide;
+          end else begin
+            st_d = TClock;
+          end
         end else begin
           timer_d = timer_q - 1'b1;
         end
       end
       TDecide: begin
-        if (too_hi_i) begin
+        nv_d = '0;
+        vi_d = '0;
+        vq_d = '0;
+        if (32'(vi_q) * 2 > NVOTE) begin
           ui_d[bit_q] = 1'b0;
         end
-        if (too_hi_q) begin
+        if (32'(vq_q) * 2 > NVOTE) begin
           uq_d[bit_q] = 1'b0;
         end
         timer_d = TimerW'(SETTLE - 1);
@@ -181,6 +202,9 @@ module trim_seq #(
       dq_d      = '0;
       sk_d      = '0;
       done_d    = 1'b0;
+      nv_d      = '0;
+      vi_d      = '0;
+      vq_d      = '0;
       timer_d   = TimerW'(SETTLE - 1);
       st_d      = TSettle;
     end
@@ -205,6 +229,9 @@ module trim_seq #(
       sdq_q     <= '0;
       siq_q     <= '0;
       ck_q      <= 1'b0;
+      nv_q      <= '0;
+      vi_q      <= '0;
+      vq_q      <= '0;
     end else begin
       st_q      <= st_d;
       skew_ph_q <= skew_ph_d;
@@ -223,6 +250,9 @@ module trim_seq #(
       sdq_q     <= {sdq_q[0], cmp_dq_i};
       siq_q     <= {siq_q[0], cmp_iq_i};
       ck_q      <= (st_d == TClock);
+      nv_q      <= nv_d;
+      vi_q      <= vi_d;
+      vq_q      <= vq_d;
     end
   end
 

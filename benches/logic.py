@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+"""Bench `logic`: boniq_ctrl's RTL bench, its lint and its synthesis.
+
+1. verilator --lint-only -Wall on the RTL of boniq_ctrl: each warning or error is a failure.
+2. yosys: read_slang, synth -top boniq_ctrl, stat: each latch is a failure, as is an error or a
+   problem found by yosys's check.
+3. Icarus (iverilog -g2012): benches/logic/tb_boniq.sv runs boniq_ctrl against a behavioural
+   macro (DCO and dividers in the phase domain, sampler, retime, qdiv, detectors, comparators),
+   one case a run, directed and fixed-seed random. Each case prints one RESULT line: pass or fail
+   and why. A case that fails stays in and counts; a case that prints no RESULT line fails.
+It prints one line a check and a case, then `failures = N`, and exits non-zero when anything
+fails or cannot run (a missing tool, a compile error, an output it cannot parse).
+
+Usage: python3 benches/logic.py [--out DIR] [--only CASE ...]   (from the repository root;
+under signoff the run folder is $SIGNOFF_DIR)
+"""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl" / f"{name}.sv" for name in (
+    "pi_filter", "mash111", "band_search", "lock_det", "recentre", "trim_seq", "regs", "seq",
+    "boniq_ctrl")]
+TB = ROOT / "benches" / "logic" / "tb_boniq.sv"
+TOP = "boniq_ctrl"
+PARALLEL = 4            # simulations at once, one core each
+RANDOM_SEEDS = [11, 23, 37, 41, 53, 67]
+
+# name, seed, build ("" or "slow_trim": trim_seq's settling made longer than the acquisition)
+CASES = [
+    ("handoff", 1, ""),
+    *[(f"random_{k}", seed, "") for k, seed in enumerate(RANDOM_SEEDS)],
+    ("dead_dco", 2, ""),
+    ("dead_then_start", 3, ""),
+    ("drop_edges", 4, ""),
+    ("drop_edges_always", 5, ""),
+    ("ref_stop", 6, ""),
+    ("restart_pvt", 7, ""),
+    ("acq_window", 8, ""),
+    ("lock_after_trim", 9, "slow_trim"),
+    ("chop_deadzone", 10, ""),
+    ("recentre", 12, ""),
+    ("regs", 13, ""),
+]
+
+
+def need(tool):
+    if shutil.which(tool) is None:
+        raise RuntimeError(f"{tool} is not on PATH")
+
+
+def lint(out):
+    need("verilator")
+    cmd = ["verilator", "--lint-only", "-Wall", "--top-module", TOP, *map(str, RTL)]
+    done = subprocess.run(cmd, capture_output=True, text=True, cwd=out)
+    (out / "lint.log").write_text(done.stdout + done.stderr)
+    issues = [line for line in (done.stdout + done.stderr).splitlines()
+              if re.match(r"%(Warning|Error)", line) and not line.startswith("%Error: Exiting")]
+    if done.returncode and not issues:
+        raise RuntimeError(f"verilator exited {done.returncode} with no warning listed")
+    text = "clean" if not issues else "; ".join(i[:160] for i in issues[:5])
+    return len(issues), f"verilator --lint-only -Wall: {len(issues)} warnings or errors ({text})"
+
+
+def synth(out):
+    need("yosys")
+    script = (f"read_slang {' '.join(map(str, RTL))} --top {TOP}; synth -top {TOP}; "
+              f"check -assert; stat")
+    done = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, cwd=out)
+    log = done.stdout + done.stderr
+    (out / "yosys.log").write_text(log)
+    if done.returncode:
+        tail = " | ".join(log.strip().splitlines()[-3:])
+        return 1, f"yosys synthesis: failed (exit {done.returncode}): {tail[:300]}"
+    stat = log[log.rfind("Printing statistics"):]
+    cells = re.search(r"^\s*(\d+)\s+cells\s*$", stat, re.M)
+    flops = sum(int(n) for n, kind in re.findall(r"^\s*(\d+)\s+\$_(S?DFF\w*)\s*$", stat, re.M))
+    if not cells:
+        raise RuntimeError("yosys stat: no cell count found")
+    latches = sum(int(n) for n, kind in re.findall(r"^\s*(\d+)\s+\$(\S*)\s*$", stat, re.M)
+                  if "latch" in kind.lower())
+    inferred = len(re.findall(r"Latch inferred", log))
+    bad = latches + inferred
+    return bad, (f"yosys read_slang + synth -top {TOP}: {cells.group(1)} cells, {flops} flops, "
+                 f"{latches} latch cells, {inferred} 'Latch inferred' messages")
+
+
+def compile_tb(out, build):
+    need("iverilog")
+    vvp = out / f"tb_{build or 'base'}.vvp"
+    defines = ["-DSLOW_TRIM"] if build == "slow_trim" else []
+    cmd = ["iverilog", "-g2012", *defines, "-o", str(vvp), "-s", "tb_boniq", *map(str, RTL), str(TB)]
+    done = subprocess.run(cmd, capture_output=True, text=True)
+    errors = [line for line in done.stderr.splitlines() if "error" in line.lower()]
+    if done.returncode or errors:
+        raise RuntimeError(f"iverilog ({build or 'base'}) failed: {' | '.join(errors)[:400]}")
+    return vvp
+
+
+def run_case(out, vvp, name, seed):
+    need("vvp")
+    start = time.monotonic()
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+case={name}", f"+seed={seed}"],
+                          capture_output=True, text=True, cwd=out)
+    wall = time.monotonic() - start
+    (out / f"{name}.log").write_text(done.stdout + done.stderr)
+    results = [m for m in re.finditer(r"^RESULT (\S+) (pass|fail) (.*)$", done.stdout, re.M)]
+    if done.returncode or len(results) != 1 or results[0].group(1) != name:
+        raise RuntimeError(f"vvp exit {done.returncode}, {len(results)} RESULT lines "
+                           f"(see {name}.log)")
+    ok = results[0].group(2) == "pass"
+    return ok, results[0].group(3), wall
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
+    parser.add_argument("--only", nargs="*", help="run these cases only (lint and synthesis too)")
+    args = parser.parse_args()
+    out = pathlib.Path(args.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    cases = [c for c in CASES if not args.only or c[0] in args.only]
+    failures = 0
+    broken = False
+    begin = time.monotonic()
+
+    for label, check in (("lint", lint), ("synthesis", synth)):
+        try:
+            bad, text = check(out)
+        except Exception as fault:      # a tool that cannot run is a failure, never a pass
+            bad, text, broken = 1, f"{label}: cannot run: {fault}", True
+        failures += bad
+        print(f"check {label}: {'pass' if bad == 0 else 'FAIL'} {text}", flush=True)
+
+    vvps = {}
+    for build in sorted({c[2] for c in cases}):
+        try:
+            vvps[build] = compile_tb(out, build)
+        except Exception as fault:
+            broken = True
+            print(f"compile {build or 'base'}: FAIL {fault}", flush=True)
+
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        jobs = [(name, pool.submit(run_case, out, vvps[build], name, seed))
+                for name, seed, build in cases if build in vvps]
+        missing = [name for name, seed, build in cases if build not in vvps]
+        for name, job in jobs:
+            try:
+                ok, why, wall = job.result()
+                line = f"case {name}: {'pass' if ok else 'FAIL'} ({wall:.0f} s) {why}"
+            except Exception as fault:  # no result line, a crash: a failure and a broken run
+                ok, broken = False, True
+                line = f"case {name}: FAIL cannot judge: {fault}"
+            failures += 0 if ok else 1
+            print(line, flush=True)
+        for name in missing:
+            failures += 1
+            print(f"case {name}: FAIL not run (its testbench did not compile)", flush=True)
+
+    print(f"logic bench: {len(cases)} cases, wall {time.monotonic() - begin:.0f} s")
+    print(f"failures = {failures}")
+    return 1 if (failures or broken) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

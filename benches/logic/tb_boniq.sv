@@ -1,0 +1,758 @@
+// BONIQ logic bench: boniq_ctrl against a behavioural macro (benches/logic.py runs it).
+//
+// The macro model, in the phase domain (no carrier):
+//  - DCO: f = 1 / (2 pi sqrt(L (C0 + C))), C from the codes (pvt binary 6.6 fF a code, acq
+//    414 aF a unit, tib and tfb 41.4 aF a pair): 9.6 GHz with every bank off, 40 MHz a pvt code,
+//    2.5 MHz an acq unit and 250 kHz a tib pair near 8 GHz (the architecture's frequency plan);
+//    C0 scaled by the case's process offset; a drift term; white frequency noise each ns.
+//    theta counts DCO/4 cycles (the divider chain's clock): it advances at f/4.
+//  - Dead DCO (amp below amp_start): the tank does not oscillate and the CML divider free-runs
+//    at f_self, whatever the codes (design review R8). Edge dropping: above f_drop(amp) the
+//    divider counts only 3 of 4 DCO/4 edges.
+//  - div8: free-running Johnson counter on theta while en; en sampled on a ref rise: held at
+//    s = 1111 while low; after the releasing ref edge the first ck edge is swallowed by the
+//    retime flop, and fb rises on the 7th counted edge (4 ns after ref at 8 GHz).
+//  - bbpd and retime: at each ref rise, d = fb early (the wrapped phase of fb against ref plus
+//    sampler noise); at ref fall bb1 <= bb0, bb0 <= d; clk_log = ref/2; refok falls when no ref
+//    edge came for REFOK_LOSS_PS and rises after three ref edges.
+//  - qdiv, duty_det, iq_det, cmp: duty of I and Q (0.1 % a code), Q lag (0.15 degree a code),
+//    detector gains 6 mV a % and 2.19 mV a degree, sign flipped by chop, a first-order average
+//    (6 ns), comparator offsets planted by the case, 0.3 mV rms comparator noise.
+// Every case is chosen by +case=NAME, its random draws by +seed=N (fixed by logic.py).
+// The bench prints lines "RESULT name pass|fail why" and "INFO ..." that logic.py parses.
+
+`timescale 1ps / 1fs
+
+module tb_boniq;
+
+  // ---------------------------------------------------------------------------------------------
+  // Case set-up
+  string  case_name;
+  integer seed;
+  real    t_ref_ps;            // reference period
+  real    proc_ofs;            // relative C0 offset (process)
+  real    f_drift;             // Hz, added to the DCO (drift and injected steps)
+  real    drift_rate;          // Hz a ns
+  integer amp_start;           // amp code at which the DCO starts (0: always)
+  real    f_self;              // Hz at DCO/4, the free-running divider of a dead DCO
+  real    f_drop0;             // Hz at DCO/4 above which the divider drops edges, at amp 6
+  real    f_drop_step;         // Hz a code of amp
+  real    duty_i0, duty_q0, skew0;        // divider errors: %, %, degrees
+  real    off_di, off_dq, off_iq;         // comparator offsets, mV
+  real    samp_off_ps;                    // sampler offset
+
+  // ---------------------------------------------------------------------------------------------
+  // DUT
+  logic        clk_log, rst_n, en, ref_clk;
+  logic [4:0]  reg_addr;
+  logic [15:0] reg_wdata, reg_rdata;
+  logic        reg_we;
+  logic [1:0]  bb;
+  logic        refok;
+  logic [3:0]  s_state;
+  logic        cmp_di, cmp_dq, cmp_iq;
+  logic        div8_en, lock;
+  logic [3:0]  amp;
+  logic [5:0]  pvt;
+  logic [63:0] acq_t, tib_t;
+  logic [7:0]  tfb_t;
+  logic        chop_d, chop_q, ck_cmp;
+  logic [2:0]  si, sq, pi, ni, pq, nq;
+
+  boniq_ctrl dut (
+    .clk_i       (clk_log),
+    .rst_ni      (rst_n),
+    .en_i        (en),
+    .lock_o      (lock),
+    .reg_addr_i  (reg_addr),
+    .reg_wdata_i (reg_wdata),
+    .reg_we_i    (reg_we),
+    .reg_rdata_o (reg_rdata),
+    .bb_i        (bb),
+    .refok_i     (refok),
+    .cnt_state_i (s_state),
+    .cmp_di_i    (cmp_di),
+    .cmp_dq_i    (cmp_dq),
+    .cmp_iq_i    (cmp_iq),
+    .div8_en_o   (div8_en),
+    .amp_o       (amp),
+    .pvt_o       (pvt),
+    .acq_o       (acq_t),
+    .tib_o       (tib_t),
+    .tfb_o       (tfb_t),
+    .chop_d_o    (chop_d),
+    .chop_q_o    (chop_q),
+    .ck_cmp_o    (ck_cmp),
+    .si_o        (si),
+    .sq_o        (sq),
+    .pi_o        (pi),
+    .ni_o        (ni),
+    .pq_o        (pq),
+    .nq_o        (nq)
+  );
+
+  // ---------------------------------------------------------------------------------------------
+  // Oscillator and divider model
+  localparam real PI      = 3.141592653589793;
+  localparam real C_ALL0  = 0.46e-12;          // tank with every bank off
+  localparam real L_TANK  = 1.0 / ((2.0 * PI * 9.6e9) ** 2 * C_ALL0);
+  localparam real C_PVT   = 6.6e-15;
+  localparam real C_ACQ   = 414.0e-18;
+  localparam real C_TIB   = 41.4e-18;
+  localparam real JIT_PS  = 0.05;              // white FM: rms time step a ns
+  localparam real SAMP_RMS_PS = 0.3;
+  localparam real REFOK_LOSS_PS = 12000.0;     // watchdog: 3 fb cycles without ref
+
+  real    theta;          // counted DCO/4 cycles (what the divider sees)
+  real    theta_true;     // the tank's DCO/4 cycles
+  real    rate_div;       // counted cycles a ps
+  real    rate_true;
+  real    t_last;         // ps
+  real    f_dco;          // tank frequency, Hz (0 when dead)
+  bit     released;       // div8 running since a release
+  bit     held;           // div8 held (en low seen on a ref rise)
+  real    theta_rel;      // floor(theta) at the releasing edge + 1
+  real    t_rel;          // ps, the releasing ref edge
+  integer k_ref;          // ref edges since the release
+  bit     dead, dropping;
+
+  function automatic integer count_bits(input logic [63:0] v);
+    integer n;
+    n = 0;
+    for (int i = 0; i < 64; i++) n += v[i];
+    return n;
+  endfunction
+
+  function automatic real cap_now();
+    return pvt * C_PVT + count_bits(acq_t) * C_ACQ
+           + (count_bits(tib_t) + count_bits({56'd0, tfb_t})) * C_TIB;
+  endfunction
+
+  task automatic advance(input real t);
+    theta      += rate_div  * (t - t_last);
+    theta_true += rate_true * (t - t_last);
+    t_last      = t;
+  endtask
+
+  task automatic set_rates();
+    real f4;
+    f_dco = 1.0 / (2.0 * PI * $sqrt(L_TANK * (C_ALL0 * (1.0 + proc_ofs) + cap_now()))) + f_drift;
+    dead  = (amp < amp_start);
+    f4    = f_dco / 4.0;
+    if (dead) begin
+      rate_true = 0.0;
+      rate_div  = f_self * 1e-12;
+      dropping  = 1'b0;
+    end else begin
+      rate_true = f4 * 1e-12;
+      dropping  = (f4 > f_drop0 + (amp - 6) * f_drop_step);
+      rate_div  = dropping ? 0.75 * rate_true : rate_true;
+    end
+  endtask
+
+  always @(amp or pvt or acq_t or tib_t or tfb_t) begin
+    advance($realtime);
+    set_rates();
+  end
+
+  // Noise and drift, every ns.
+  real gauss;
+  initial begin
+    #1000;
+    forever begin
+      advance($realtime);
+      gauss  = $dist_normal(seed, 0, 1000000) / 1.0e6;
+      theta += JIT_PS * gauss * rate_div;
+      theta_true += JIT_PS * gauss * rate_true;
+      f_drift += drift_rate;
+      set_rates();
+      #1000;
+    end
+  end
+
+  // The tank's mean frequency over the last microsecond (the tfb dither moves it each clk_log).
+  real f_avg, th_1us;
+  initial begin
+    f_avg = 0; th_1us = 0;
+    forever begin
+      #1.0e6;
+      advance($realtime);
+      f_avg  = (theta_true - th_1us) * 4.0 * 1.0e6;
+      th_1us = theta_true;
+    end
+  end
+
+  // Johnson state of a position 0..7.
+  function automatic logic [3:0] johnson(input integer p);
+    case (p)
+      0: return 4'b0000;
+      1: return 4'b0001;
+      2: return 4'b0011;
+      3: return 4'b0111;
+      4: return 4'b1111;
+      5: return 4'b1110;
+      6: return 4'b1100;
+      default: return 4'b1000;
+    endcase
+  endfunction
+
+  function automatic integer pmod8(input real x);
+    real f;
+    f = $floor(x);
+    return int'(f - 8.0 * $floor(f / 8.0));
+  endfunction
+
+  // ---------------------------------------------------------------------------------------------
+  // Reference, retime, bbpd, div8
+  bit     ref_run;
+  real    ref_last_edge;       // ps
+  integer ref_edges_back;      // ref edges since a stop
+  bit     d_now, bb0, bb1;
+  real    e_ps;                // fb minus ref (+ = fb early), wrapped, at the last ref edge
+  real    e_raw;               // unwrapped, fb cycles
+  bit     e_valid;
+  real    worst_after_lock;
+  bit     slipped;
+
+  assign bb = {bb1, bb0};
+
+  task automatic ref_pre(input real t_edge);
+    real phi, n;
+    advance($realtime);
+    // fb phase and the sampler's decision at t_edge (codes do not change before it)
+    theta      += rate_div  * (t_edge - t_last);
+    theta_true += rate_true * (t_edge - t_last);
+    t_last      = t_edge;
+    // div8 enable, sampled on this ref rise
+    if (!div8_en) begin
+      held     = 1'b1;
+      released = 1'b0;
+    end else if (held) begin
+      held      = 1'b0;
+      released  = 1'b1;
+      theta_rel = $floor(theta) + 1.0;
+      t_rel     = t_edge;
+      k_ref     = -2;                             // the releasing edge becomes -1
+    end
+    if (released) begin
+      k_ref += 1;
+      n      = theta - theta_rel;                  // counted edges since the release
+      // fb rises half a ck cycle after the 7th counted edge: 3.75-4.25 ns after the releasing
+      // ref edge at 8 GHz, div8's +-250 ps release window
+      phi    = (n - 7.5) / 8.0;                    // fb phase, fb cycles (edge at integers)
+      e_raw  = phi - k_ref;                        // ref edge k_ref after the release
+      e_ps   = (e_raw - $floor(e_raw + 0.5)) * t_ref_ps;
+      e_valid = (k_ref > 1);
+      if (lock && (e_raw > 0.5 || e_raw < -0.5)) slipped = 1'b1;
+      d_now  = (e_ps + samp_off_ps + SAMP_RMS_PS * $dist_normal(seed, 0, 1000000) / 1.0e6) > 0.0;
+      s_state = (n < 0.0) ? 4'b1111 : johnson((pmod8(n) + 4) % 8);
+    end else begin
+      e_valid = 1'b0;
+      d_now   = $random(seed);
+      s_state = held ? 4'b1111 : johnson(pmod8(theta));
+    end
+  endtask
+
+  initial begin
+    ref_clk = 0; clk_log = 0; bb0 = 0; bb1 = 0; refok = 0; held = 1; released = 0;
+    ref_edges_back = 0;
+    wait (ref_run);
+    forever begin
+      if (ref_run) begin
+        #(t_ref_ps / 2.0 - 1.0);
+        ref_pre($realtime + 1.0);
+        #1.0;
+        ref_clk = 1;
+        clk_log = ~clk_log;
+        ref_last_edge = $realtime;
+        ref_edges_back += 1;
+        if (ref_edges_back >= 3 && rst_n) refok = 1;
+        #(t_ref_ps / 2.0);
+        ref_clk = 0;
+        bb1 = bb0;
+        bb0 = d_now;
+      end else begin
+        #1000.0;
+      end
+    end
+  end
+
+  // Watchdog of retime: refok low REFOK_LOSS_PS after the last ref edge, and while rst_n is low.
+  initial begin
+    forever begin
+      #1000.0;
+      if (!rst_n || ($realtime - ref_last_edge > REFOK_LOSS_PS)) begin
+        refok = 0;
+        ref_edges_back = 0;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------------------------
+  // qdiv, detectors and comparators
+  real v_di, v_dq, v_iq;
+  real duty_i_now, duty_q_now, skew_now;
+
+  function automatic real tgt_di();
+    return (chop_d ? -6.0 : 6.0) * (duty_i0 + 0.1 * ($signed({1'b0, ni}) - $signed({1'b0, pi})));
+  endfunction
+  function automatic real tgt_dq();
+    return (chop_d ? -6.0 : 6.0) * (duty_q0 + 0.1 * ($signed({1'b0, nq}) - $signed({1'b0, pq})));
+  endfunction
+  function automatic real tgt_iq();
+    return (chop_q ? -2.19 : 2.19) * (skew0 + 0.15 * ($signed({1'b0, sq}) - $signed({1'b0, si})));
+  endfunction
+
+  initial begin
+    v_di = 0; v_dq = 0; v_iq = 0; cmp_di = 0; cmp_dq = 0; cmp_iq = 0;
+    forever begin
+      #1000.0;
+      v_di += (tgt_di() - v_di) * 0.1535;      // 1 - exp(-1/6)
+      v_dq += (tgt_dq() - v_dq) * 0.1535;
+      v_iq += (tgt_iq() - v_iq) * 0.1535;
+    end
+  end
+
+  always @(posedge ck_cmp) begin
+    cmp_di <= (v_di + off_di + 0.3 * $dist_normal(seed, 0, 1000000) / 1.0e6) > 0.0;
+    cmp_dq <= (v_dq + off_dq + 0.3 * $dist_normal(seed, 0, 1000000) / 1.0e6) > 0.0;
+    cmp_iq <= (v_iq + off_iq + 0.3 * $dist_normal(seed, 0, 1000000) / 1.0e6) > 0.0;
+  end
+
+  always @* begin
+    duty_i_now = duty_i0 + 0.1 * ($signed({1'b0, ni}) - $signed({1'b0, pi}));
+    duty_q_now = duty_q0 + 0.1 * ($signed({1'b0, nq}) - $signed({1'b0, pq}));
+    skew_now   = skew0 + 0.15 * ($signed({1'b0, sq}) - $signed({1'b0, si}));
+  end
+
+  // ---------------------------------------------------------------------------------------------
+  // Observers
+  real    t_en, t_lock_first, t_lock_fall, t_lock_rise_last;
+  integer lock_rises, lock_falls;
+  real    t_trim_done, t_meas_done, t_last_trim_change, t_last_acq_change_before_lock;
+  integer recentres_up, recentres_dn;
+  real    t_last_recentre;
+  bit     phase_bad_after_rc;
+  real    worst_window;
+  integer acq_pull_steps;
+
+  initial begin
+    t_lock_first = -1; t_lock_fall = -1; lock_rises = 0; lock_falls = 0;
+    t_trim_done = -1; t_meas_done = -1; t_last_trim_change = -1;
+    recentres_up = 0; recentres_dn = 0; t_last_recentre = -1; slipped = 0;
+    worst_after_lock = 0; acq_pull_steps = 0;
+  end
+
+  always @(posedge lock) begin
+    lock_rises += 1;
+    t_lock_rise_last = $realtime;
+    if (t_lock_first < 0) t_lock_first = $realtime;
+  end
+  always @(negedge lock) if (lock_rises > 0) begin
+    lock_falls += 1;
+    t_lock_fall = $realtime;
+  end
+  always @(posedge dut.trim_done) t_trim_done = $realtime;
+  always @(posedge dut.rc_done) t_meas_done = $realtime;
+  always @(si or sq or pi or ni or pq or nq) t_last_trim_change = $realtime;
+  always @(posedge clk_log) begin
+    if (dut.rc_event) begin
+      if (dut.rc_up) recentres_up += 1;
+      else recentres_dn += 1;
+      t_last_recentre = $realtime;
+    end
+    if (dut.pull_up || dut.pull_dn) acq_pull_steps += 1;
+  end
+  // worst |e| while lock is high
+  always @(posedge ref_clk) begin
+    if (lock && e_valid) begin
+      if ((e_ps > 0 ? e_ps : -e_ps) > worst_after_lock) worst_after_lock = (e_ps > 0 ? e_ps : -e_ps);
+    end
+  end
+
+  // ---------------------------------------------------------------------------------------------
+  // Register port
+  task automatic reg_write(input logic [4:0] a, input logic [15:0] d);
+    @(negedge clk_log);
+    reg_addr = a; reg_wdata = d; reg_we = 1;
+    @(negedge clk_log);
+    reg_we = 0;
+  endtask
+
+  task automatic reg_read(input logic [4:0] a, output logic [15:0] d);
+    @(negedge clk_log);
+    reg_addr = a; reg_we = 0;
+    @(negedge clk_log);
+    d = reg_rdata;
+  endtask
+
+  task automatic run_us(input real us);
+    #(us * 1.0e6);
+  endtask
+
+  // ---------------------------------------------------------------------------------------------
+  // Results
+  integer fails;
+  string  why;
+  string  bad;             // the regs case's findings
+  integer nbad;
+
+  task automatic result(input string name, input bit ok, input string text);
+    $display("RESULT %s %s %s", name, ok ? "pass" : "fail", text);
+    if (!ok) fails += 1;
+  endtask
+
+  function automatic real urand(input real lo, input real hi);
+    return lo + (hi - lo) * (($random(seed) & 32'h7fffffff) / 2147483648.0);
+  endfunction
+
+  function automatic real absr(input real x);
+    return x < 0 ? -x : x;
+  endfunction
+
+  function automatic real f_target();
+    return 32.0e12 / t_ref_ps;
+  endfunction
+
+  // Lock judged from the model: lock high, fb within 10 ps of ref since it rose, no slip, and
+  // the tank at the target frequency.
+  task automatic judge_lock(input string name, input real t_limit_us, output bit ok,
+                            output string text);
+    real t_lock_us, ferr;
+    ferr = f_avg - f_target();
+    t_lock_us = (t_lock_first - t_en) / 1.0e6;
+    ok = lock && (t_lock_first >= 0) && (t_lock_us <= t_limit_us) && (worst_after_lock < 10.0)
+         && !slipped && (absr(ferr) < 0.1e6) && !dead && !dropping;
+    $sformat(text, "lock %0d at %.2f us from en (limit %.1f), worst |fb-ref| in lock %.2f ps, mean f - target over the last us %.4f MHz, pvt %0d acq %0d tib %0d amp %0d, slip %0d",
+             lock, t_lock_us, t_limit_us, worst_after_lock, ferr / 1e6, pvt, count_bits(acq_t),
+             count_bits(tib_t), amp, slipped);
+  endtask
+
+  // trim residuals: within 1.5 steps of the null (0.15 %, 0.225 degree): the mean of two flip
+  // codes lies within a step of the null, and the comparator's noise (0.3 mV rms, 0.05 % or
+  // 0.14 degree) can move a flip code by one more
+  task automatic judge_trim(output bit ok, output string text);
+    ok = dut.trim_done && (absr(duty_i_now) <= 0.15) && (absr(duty_q_now) <= 0.15)
+         && (absr(skew_now) <= 0.225);
+    $sformat(text, "trim residuals duty I %.3f %%, duty Q %.3f %%, skew %.3f deg (planted %.2f %%, %.2f %%, %.2f deg; comparator offsets %.2f, %.2f, %.2f mV)",
+             duty_i_now, duty_q_now, skew_now, duty_i0, duty_q0, skew0, off_di, off_dq, off_iq);
+  endtask
+
+  // Lock ordering (case 3): lock rose after trim and the measurement, and nothing moved after.
+  task automatic judge_order(output bit ok, output string text);
+    ok = (t_lock_first >= 0) && (t_trim_done >= 0) && (t_meas_done >= 0)
+         && (t_lock_first > t_trim_done) && (t_lock_first > t_meas_done)
+         && (t_last_trim_change < t_lock_first);
+    $sformat(text, "trim done %.2f us, acq measured %.2f us, lock %.2f us, last trim code change %.2f us (from en)",
+             (t_trim_done - t_en) / 1e6, (t_meas_done - t_en) / 1e6, (t_lock_first - t_en) / 1e6,
+             (t_last_trim_change - t_en) / 1e6);
+  endtask
+
+  task automatic start(input real ref_mhz);
+    t_ref_ps = 1.0e6 / ref_mhz;
+    en = 0; rst_n = 0; reg_we = 0; reg_addr = 0; reg_wdata = 0;
+    ref_run = 1;
+    #20000.0;
+    rst_n = 1;
+    #50000.0;
+    en = 1;
+    t_en = $realtime;
+  endtask
+
+  // ---------------------------------------------------------------------------------------------
+  // Helpers of the ref_stop and recentre cases
+  real t_slip_first;
+  initial t_slip_first = -1;
+  always @(posedge slipped) t_slip_first = $realtime;
+  function automatic bit slipped_since(input real t);
+    return slipped && (t_slip_first >= t);
+  endfunction
+
+  // |fb - ref| from 1 us after each re-centre until the next one
+  real worst_rc_ps;
+  initial worst_rc_ps = 0;
+  always @(posedge ref_clk) begin
+    if (lock && e_valid && (t_last_recentre > 0) && ($realtime - t_last_recentre > 1.0e6)) begin
+      if (absr(e_ps) > worst_rc_ps) worst_rc_ps = absr(e_ps);
+    end
+  end
+
+
+`ifdef SLOW_TRIM
+  defparam dut.u_trim_seq.SETTLE = 200;   // case 3: a trim slower than the acquisition
+`endif
+
+  // ---------------------------------------------------------------------------------------------
+  initial begin
+    bit ok, ok2, ok3;
+    string t1, t2, t3;
+    logic [15:0] rd, rd2;
+    logic [15:0] reg_before [0:15];
+    logic [15:0] reg_after  [0:15];
+    fails = 0;
+    if (!$value$plusargs("case=%s", case_name)) case_name = "handoff";
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    // $random's first draws from a small seed are small: stir the seed first
+    seed = seed * 69069 + 1013904223;
+    repeat (4) gauss = $random(seed);
+    // defaults: a healthy macro
+    proc_ofs = 0.0; f_drift = 0.0; drift_rate = 0.0; amp_start = 0; f_self = 1.93e9;
+    f_drop0 = 3.0e9; f_drop_step = 0.05e9; samp_off_ps = 0.0;
+    duty_i0 = 0.25; duty_q0 = -0.18; skew0 = 0.31; off_di = 1.1; off_dq = -0.8; off_iq = 0.7;
+    theta = 0; theta_true = 0; t_last = 0; rate_div = 0; rate_true = 0; f_dco = 8e9;
+    reg_addr = 0; reg_wdata = 0; reg_we = 0; en = 0; rst_n = 0; ref_run = 0;
+
+    if (case_name == "handoff") begin
+      start(250.0);
+      run_us(30);
+      judge_lock("handoff", 20.0, ok, t1);
+      judge_trim(ok2, t2);
+      judge_order(ok3, t3);
+      result("handoff", ok && ok2 && ok3 && lock_falls == 0,
+             $sformatf("%s | %s | %s | lock falls %0d", t1, t2, t3, lock_falls));
+
+    end else if (case_name.substr(0, 6) == "random_") begin
+      real ref_mhz;
+      ref_mhz = urand(243.75, 256.25);
+      proc_ofs = urand(-0.03, 0.03);
+      samp_off_ps = urand(-2.0, 2.0);
+      duty_i0 = urand(-0.4, 0.4); duty_q0 = urand(-0.4, 0.4); skew0 = urand(-0.5, 0.5);
+      off_di = urand(-1.5, 1.5); off_dq = urand(-1.5, 1.5); off_iq = urand(-0.6, 0.6);
+      start(ref_mhz);
+      run_us(30);
+      judge_lock(case_name, 20.0, ok, t1);
+      judge_trim(ok2, t2);
+      judge_order(ok3, t3);
+      result(case_name, ok && ok2 && ok3 && lock_falls == 0,
+             $sformatf("ref %.3f MHz, process %+.2f %% | %s | %s | %s", 1e6 / t_ref_ps,
+                       proc_ofs * 100, t1, t2, t3));
+
+    end else if (case_name == "dead_dco") begin
+      // R8: the tank never starts; the CML divider free-runs at a plausible rate.
+      amp_start = 99;
+      start(250.0);
+      run_us(40);
+      reg_read(5'h02, rd);
+      reg_read(5'h0E, rd2);
+      result("dead_dco", (lock_rises == 0) && dut.bs_fail && rd[1] && rd[2] && (rd2 == 4),
+             $sformatf("lock rises %0d, band search failed %0d, ERR 0x%04h (amp_retry %0d, dco_fail %0d), boost %0d, amp %0d",
+                       lock_rises, dut.bs_fail, rd, rd[1], rd[2], rd2, amp));
+
+    end else if (case_name == "dead_then_start") begin
+      // R8: the tank starts only two amplitude codes above the table's.
+      amp_start = 9;
+      start(250.0);
+      run_us(40);
+      judge_lock("dead_then_start", 40.0, ok, t1);
+      reg_read(5'h02, rd);
+      result("dead_then_start", ok && rd[1] && !rd[2],
+             $sformatf("%s | ERR 0x%04h (amp_retry %0d)", t1, rd, rd[1]));
+
+    end else if (case_name == "drop_edges") begin
+      // R8: the divider drops one DCO/4 edge in four above 2.0 GHz at amp 6 (8 GHz at the
+      // tank), 50 MHz higher an amp code: the pvt trial at 8.55 GHz reads 6.4 GHz.
+      f_drop0 = 2.0e9; f_drop_step = 0.05e9;
+      start(250.0);
+      run_us(40);
+      judge_lock("drop_edges", 40.0, ok, t1);
+      reg_read(5'h02, rd);
+      result("drop_edges", ok && rd[1],
+             $sformatf("%s | ERR 0x%04h (amp_retry %0d), boost %0d", t1, rd, rd[1], dut.boost));
+
+    end else if (case_name == "drop_edges_always") begin
+      // R8: the divider drops edges above 2.1 GHz at every amplitude: never locked onto.
+      f_drop0 = 2.1e9; f_drop_step = 0.0;
+      start(250.0);
+      run_us(40);
+      reg_read(5'h02, rd);
+      result("drop_edges_always", (lock_rises == 0) && dut.bs_fail && rd[2],
+             $sformatf("lock rises %0d, band search failed %0d, ERR 0x%04h", lock_rises,
+                       dut.bs_fail, rd));
+
+    end else if (case_name == "ref_stop") begin
+      // R9: the reference stops for 1 us while locked, then returns at another phase.
+      real t_stop, t_back, fall_us, back_us;
+      start(250.0);
+      run_us(25);
+      judge_lock("ref_stop", 20.0, ok, t1);
+      t_stop = $realtime;
+      ref_run = 0;
+      run_us(1.0);
+      #(urand(0.0, t_ref_ps));
+      ref_run = 1;
+      t_back = $realtime;
+      worst_after_lock = 0;
+      wait (lock == 1 || ($realtime - t_back) > 25.0e6);
+      run_us(25.0 - ($realtime - t_back) / 1.0e6);
+      fall_us = (t_lock_fall - t_stop) / 1e6;
+      back_us = (t_lock_rise_last - t_back) / 1e6;
+      reg_read(5'h02, rd);
+      result("ref_stop", ok && (t_lock_fall > t_stop) && (fall_us <= 0.3) && (lock_rises == 2)
+             && (back_us <= 20.0) && lock && (worst_after_lock < 10.0) && rd[6] && !slipped_since(t_back),
+             $sformatf("%s | stop: lock fell %.3f us after (limit 0.3) | return: lock back %.2f us after (limit 20), worst |fb-ref| in lock %.2f ps, ERR 0x%04h (ref_lost %0d)",
+                       t1, fall_us, back_us, worst_after_lock, rd, rd[6]));
+
+    end else if (case_name == "restart_pvt") begin
+      // Case 1: the reference moves 2.5 % (200 MHz at the DCO, beyond acq's 160 MHz): tib and acq
+      // cannot reach, and acquisition restarts from the pvt search.
+      real t_step, back_us;
+      integer pvt_before;
+      start(250.0);
+      run_us(25);
+      judge_lock("restart_pvt", 20.0, ok, t1);
+      pvt_before = pvt;
+      t_step = $realtime;
+      t_ref_ps = 1.0e6 / 256.25;
+      wait (lock == 0 || ($realtime - t_step) > 5.0e6);
+      wait (lock == 1 || ($realtime - t_step) > 45.0e6);
+      worst_after_lock = 0;
+      slipped = 0;
+      back_us = (t_lock_rise_last - t_step) / 1e6;
+      run_us(3);
+      reg_read(5'h02, rd);
+      judge_lock("restart_pvt", 99.0, ok2, t2);
+      result("restart_pvt", ok && ok2 && rd[5] && rd[4] && (lock_rises == 2) && (pvt != pvt_before),
+             $sformatf("before: %s | after the step to 256.25 MHz: lock back %.2f us later, pvt %0d -> %0d, ERR 0x%04h (loss_of_lock %0d, pvt_restart %0d) | %s",
+                       t1, back_us, pvt_before, pvt, rd, rd[4], rd[5], t2));
+
+    end else if (case_name == "acq_window") begin
+      // Case 4: the DCO stands 12 MHz fast when the band search ends (its short early windows
+      // took the wrong half, or a drift), beyond tib's +-8 MHz: count pull-in steps acq.
+      integer acq_after_search;
+      start(250.0);
+      wait (dut.bs_done == 1);
+      @(posedge clk_log);
+      acq_after_search = count_bits(acq_t);
+      f_drift = 12.0e6;
+      set_rates();
+      run_us(30);
+      judge_lock("acq_window", 30.0, ok, t1);
+      reg_read(5'h02, rd);
+      result("acq_window", ok && rd[7] && !rd[5] && (acq_pull_steps >= 2),
+             $sformatf("%s | acq after the search %0d, pull-in acq steps %0d, ERR 0x%04h (acq_pull %0d, pvt_restart %0d)",
+                       t1, acq_after_search, acq_pull_steps, rd, rd[7], rd[5]));
+
+    end else if (case_name == "lock_after_trim") begin
+      // Case 3: a slow trim (SETTLE of 200 clk_log a decision, compiled in by logic.py): lock
+      // waits for it, and no trim code or acq moves once lock is high.
+      start(250.0);
+      run_us(45);
+      judge_lock("lock_after_trim", 45.0, ok, t1);
+      judge_order(ok2, t2);
+      judge_trim(ok3, t3);
+      result("lock_after_trim", ok && ok2 && ok3 && (t_lock_first - t_en > 25.0e6),
+             $sformatf("%s | %s | %s", t1, t2, t3));
+
+    end else if (case_name == "chop_deadzone") begin
+      // Case 2: comparator offsets larger than the divider's errors (a chopped decision sum would
+      // tie anywhere within +-offset): 0.40 % duty and 0.55 degree of skew planted as offset.
+      duty_i0 = 0.12; off_di = 2.4;       // 2.4 mV = 0.40 %
+      duty_q0 = -0.15; off_dq = -2.4;
+      skew0 = 0.20; off_iq = 1.2;         // 1.2 mV = 0.55 degree
+      start(250.0);
+      run_us(20);
+      judge_trim(ok, t1);
+      result("chop_deadzone", ok, $sformatf("%s | a chopped decision sum would tie anywhere within +-0.40 %% of duty and +-0.55 degree of skew around the null", t1));
+
+    end else if (case_name == "recentre") begin
+      // R5: a drift ramp after lock forces re-centres each way; lock stays high, no slip.
+      real t_d0;
+      bit  ph_ok;
+      start(250.0);
+      run_us(22);
+      judge_lock("recentre", 20.0, ok, t1);
+      t_d0 = $realtime;
+      worst_after_lock = 0;
+      drift_rate = 0.15e6 / 1000.0;       // +0.15 MHz a us (0.6 tib code a us)
+      run_us(90);
+      drift_rate = -0.15e6 / 1000.0;
+      run_us(180);
+      drift_rate = 0.0;
+      run_us(3);
+      result("recentre", ok && (lock_falls == 0) && lock && !slipped && (recentres_up >= 3)
+             && (recentres_dn >= 3) && (worst_rc_ps < 10.0),
+             $sformatf("%s | drift +-0.15 MHz/us: re-centres up %0d, down %0d, lock falls %0d, slip %0d, worst |fb-ref| from 1 us after each re-centre %.2f ps, worst in the whole ramp %.2f ps, ratio %.2f tib codes an acq unit",
+                       t1, recentres_up, recentres_dn, lock_falls, slipped, worst_rc_ps,
+                       worst_after_lock, dut.ratio / 65536.0));
+
+    end else if (case_name == "regs") begin
+      bad = ""; nbad = 0;
+      start(250.0);
+      en = 0;                      // the loop idle while the map is written
+      run_us(1);
+      reg_read(5'h0F, rd);
+      if (rd != 16'hB010) begin nbad += 1; bad = {bad, $sformatf(" ID 0x%04h;", rd)}; end
+      // read-write registers take and return their fields
+      reg_write(5'h0B, 16'hFABC);  reg_read(5'h0B, rd);
+      if (rd != 16'h0ABC) begin nbad += 1; bad = {bad, $sformatf(" GEAR 0x%04h;", rd)}; end
+      reg_write(5'h0B, 16'd512);
+      reg_write(5'h0C, 16'h1234);  reg_read(5'h0C, rd);
+      if (rd != 16'h0034) begin nbad += 1; bad = {bad, $sformatf(" RUNMAX 0x%04h;", rd)}; end
+      reg_write(5'h0C, 16'd32);
+      reg_write(5'h08, 16'hFFFF);  reg_read(5'h08, rd);
+      if (rd != 16'h7F3F) begin nbad += 1; bad = {bad, $sformatf(" OVR_BAND 0x%04h;", rd)}; end
+      reg_write(5'h0A, 16'h0321);  reg_read(5'h0A, rd);
+      if (rd != 16'h0321) begin nbad += 1; bad = {bad, $sformatf(" OVR_TRIM 0x%04h;", rd)}; end
+      // the override drives the port
+      reg_write(5'h08, 16'h1505);
+      reg_write(5'h00, 16'h0007);
+      @(negedge clk_log); @(negedge clk_log);
+      if (pvt != 6'd5 || count_bits(acq_t) != 21) begin
+        nbad += 1; bad = {bad, $sformatf(" override pvt %0d acq %0d;", pvt, count_bits(acq_t))};
+      end
+      reg_write(5'h00, 16'h0003);
+      reg_read(5'h02, rd);
+      if (rd[0]) begin nbad += 1; bad = {bad, " ERR.bad_write set by valid writes;"}; end
+      // bad writes: read-only and unknown addresses change nothing and set ERR.bad_write
+      for (int a = 0; a < 16; a++) begin
+        if (a != 1 && a != 2 && a != 3 && a != 4 && a != 5 && a != 6 && a != 7 && a != 14) reg_read(5'(a), reg_before[a]);
+      end
+      reg_write(5'h01, 16'hFFFF);   // STATUS, read-only
+      reg_write(5'h0F, 16'h0000);   // ID, read-only
+      reg_write(5'h0D, 16'hFFFF);   // GAINS, read-only
+      reg_write(5'h10, 16'hFFFF);   // unknown
+      reg_write(5'h1F, 16'hFFFF);   // unknown
+      for (int a = 0; a < 16; a++) begin
+        if (a != 1 && a != 2 && a != 3 && a != 4 && a != 5 && a != 6 && a != 7 && a != 14) begin
+          reg_read(5'(a), reg_after[a]);
+          if (reg_after[a] != reg_before[a]) begin
+            nbad += 1; bad = {bad, $sformatf(" 0x%02h changed 0x%04h -> 0x%04h;", a, reg_before[a], reg_after[a])};
+          end
+        end
+      end
+      reg_read(5'h02, rd);
+      if (!rd[0]) begin nbad += 1; bad = {bad, " ERR.bad_write not set;"}; end
+      reg_read(5'h10, rd2);
+      if (rd2 != 0) begin nbad += 1; bad = {bad, " unknown address reads non-zero;"}; end
+      reg_write(5'h02, 16'h0001);   // write 1 clears
+      reg_read(5'h02, rd2);
+      if (rd2[0]) begin nbad += 1; bad = {bad, " ERR.bad_write not cleared;"}; end
+      // then en: the loop locks; CTRL.restart drops lock and it locks again
+      en = 1;
+      t_en = $realtime;
+      run_us(25);
+      judge_lock("regs", 20.0, ok, t1);
+      if (!ok) begin nbad += 1; bad = {bad, $sformatf(" after en: %s;", t1)}; end
+      reg_write(5'h00, 16'h0023);
+      @(negedge clk_log); @(negedge clk_log);
+      if (lock) begin nbad += 1; bad = {bad, " lock still high after CTRL.restart;"}; end
+      run_us(25);
+      if (!lock || lock_rises != 2) begin
+        nbad += 1; bad = {bad, $sformatf(" after CTRL.restart: lock %0d, rises %0d;", lock, lock_rises)};
+      end
+      if (nbad == 0) begin
+        why = $sformatf("ID, RW fields, override to the port, bad writes to 0x01 0x0F 0x0D 0x10 0x1F (no register changed, ERR.bad_write set, then cleared by writing 1), en then lock (%s), CTRL.restart drops lock and it returns", t1);
+      end else begin
+        why = bad;
+      end
+      result("regs", nbad == 0, why);
+
+    end else begin
+      $display("RESULT %s fail unknown case", case_name);
+      fails += 1;
+    end
+    $display("INFO case %s t_end %.2f us", case_name, $realtime / 1e6);
+    $finish;
+  end
+
+endmodule
