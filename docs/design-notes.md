@@ -68,3 +68,73 @@ cap_cmim loads stay, for skew only: 0.152 / 0.293 / 0.591 degrees a bit.
 The first cut's trim ranges (about +-1.06 degrees of skew and +-0.75 % of duty) are far short of
 the architecture's +-8 degrees and +-4 %; both trims are held at mid code until trim_seq exists
 (pending).
+
+## 5. The logic (boniq_ctrl)
+
+boniq_ctrl is one clk_log domain (ref/2) of ten files in lowRISC's style: `seq` (the sequencer),
+`band_search`, `pi_filter`, `mash111`, `lock_det`, `recentre`, `trim_seq`, `regs` and the top.
+
+**Crossings.** div8's state s3..s0 is a Johnson code: one bit changes a DCO/4 edge, so it is a
+Gray code of the position 0..7 and a flop that samples it mid-change returns the old or the new
+state. pi_filter holds the one two-flop synchroniser; every count (band search, count pull-in,
+lock detector) comes from its `cnt_step_o`, the step of the state over a clk_log, mod 8. A
+clk_log holds 16 DCO/4 edges at target, 0 mod 8, so that step read signed is the count error of
+the cycle. The band search reads it in -3..+4 (13 to 20 edges a clk_log: the oscillator's 6.9 to
+9.4 GHz over 243.75 to 256.25 MHz is 13.5 to 19.3), pull-in and the lock detector in -4..+3.
+en and the comparators pass two flops. refok sets a flag asynchronously: when ref stops,
+clk_log stops too, so no clocked logic could see it; `lock` is the lock flop and not that flag.
+
+**Acquisition.** pvt: six trials, MSB first, 0.13 us each; acq: six trials with windows 0.13,
+0.25, 0.5, 1, 1, 1 us. Every count is checked against the range (13.3 to 19.5 edges a clk_log,
+parameters to be set from the oscillator bench) and, between pvt trials four or more codes apart,
+for its direction: the count must move against the code by at least 0.023 edges a code a clk_log,
+a third of the smallest step the frequency plan gives at the bottom of the range. A dead tank
+behind a free-running CML divider counts a plausible rate that does not move with the code; a
+divider that drops edges at the top reads low where the tank is fast. Either way amp rises one
+code and the search restarts (ERR.amp_retry); after four retries ERR.dco_fail and nothing is
+locked until en falls. The amplitude follows the pvt code by a table (amp 6 at the top eighth of
+the range up to 8 below the middle, a parameter; the values wait for the oscillator bench, pending
+`amp_by_pvt`). Count pull-in ends when the count has held within +-1 for 1 us and the integral is
+more than 12 codes from either tib end; while the integral is within 12 codes of an end, acq
+steps one unit toward the target at most every 64 clk_log, and the count restarts with the step
+(case 4). When acq is at its end too, or pull-in passes 16 us, acquisition restarts from the pvt
+search (case 1). div8 is then held two clk_log and released on a ref edge.
+
+**Lock.** After the release: the wide gear for GEAR clk_log (512, 4.1 us) and until the acq unit
+is measured, then the narrow gear. `lock` rises when a 1 us window in the narrow gear had runs of
+at most 24 equal decisions, a tib span of at most 2 codes and the count within +-1, and trim and
+the acq measurement are done (case 3; trim runs during acquisition, from the start of count
+pull-in). Loss of lock: the count since the release leaves +-2, a run longer than RUNMAX (224
+decisions) in the narrow gear, tib within 4 codes of an end, or refok low: lock falls, the codes
+hold (pi_filter's hold puts out the integral alone) and acquisition restarts from count pull-in.
+The run bound was first 64: in the drift ramp of the logic bench the narrow gear's own recovery
+after each re-centre ran 67 to 190 equal decisions (the acq unit measured 2.8 % large), with fb
+within 4.1 ps of ref throughout, so the bound is set where a run means the narrow gear cannot
+follow (its integral moves 2^-8 tib step a decision: 224 decisions are 0.9 step).
+
+**Re-centre (R5).** Once a lock, in the wide gear: settle 1 us, average the integral over
+64 clk_log, step acq one unit the way that moves tib toward its middle, settle, average; the
+difference is the acq unit in tib codes (4 to 24 accepted, else 10 and ERR.ratio_err). In lock,
+when tib comes within 12 codes of an end, acq steps one unit and pi_filter loads the integral
+moved by the ratio at the same clk_log edge, then 64 clk_log pass before the next.
+
+**Trim (R2, R16, case 2).** Duty of I and of Q side by side, then skew, each by successive
+approximation over an offset-binary word, once in each chop state; the result is the mean of the
+two flip codes, rounded. Each trial waits 8 clk_log after a change (the detectors' average
+settles in 20 to 27 ns) and takes the majority of three comparator decisions. Summing decisions
+of both chop states instead would tie for every error smaller than the offset.
+
+**pi_filter** gained `hold_i`, `load_i` and `load_word_i` and exports its integral, its count
+step and its count error; boniq_cosim ties the new inputs off, and `make behavioural` still locks
+all four cases (see the commit of boniq_ctrl).
+
+**What the logic bench shows and does not.** The bench (`logic`) runs the RTL against a
+behavioural macro written in its testbench: the DCO from the frequency plan's steps, div8's
+release as drawn, retime's pairing of decisions, and detectors with the gains of their leaves. It
+shows the sequence and its checks; it is not the macro's timing (lock times there are not the
+`lock_time` row, which is the model bench's). The range, direction and amplitude parameters are
+the frequency plan's until the oscillator and divider-chain benches measure them.
+
+Run: `signoff sim signoff/boniq.toml logic` at commit 36057d2 (run folder
+build/signoff/boniq.sim.logic): lint clean, synthesis 4742 cells with 622 flops and no latch,
+18 cases passed (`failures = 0`), 5.0 minutes wall and 11.2 CPU-minutes.

@@ -163,3 +163,32 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   moved when the input pair grew from 1 to 12 um2. Not fixed: open (see the pending list).
 - **Slow return from chop = 1.** Cause: the chop shifter's pull-up (hv pmos 0.3/10 um) took 41 ns.
   Fix: L = 4 um; 14.6 ns, settling 26.5 ns.
+
+## Logic (boniq_ctrl, logic bench)
+
+- **The band search never started.** Cause: seq holds band_search's amplitude-boost clear in
+  Idle, and the clear also returned band_search to its idle state in the very cycle of the start.
+  Fix: the start overrides the clear.
+- **Count pull-in never ended, and the loss-of-lock count never tripped.** Cause: signed count
+  errors compared with a size cast of an unsigned parameter, so the compare was unsigned (-1 read
+  as 65535). Fix: signed local parameters for every such bound.
+- **Every healthy pvt search failed its direction check.** Cause: the least count move was scaled
+  by the window twice (64 edges asked of a 16-code step that moves 22). Fix: the bound in edges a
+  code and a clk_log, a third of the smallest step of the frequency plan.
+- **The wide gear lost lock at once after the hand-off.** Cause: count pull-in ended with the
+  integral 7 codes from tib's top, where the pull-in's acq step (12 codes) had fired, but the count
+  held and ended it; the bang-bang swing then crossed the 4-code guard. Fix: pull-in ends only with
+  the integral more than 12 codes from either end, and an acq step restarts the count and the hold.
+- **The acq measurement pushed tib toward an end.** Cause: it stepped acq toward acq's middle.
+  Fix: it steps the way that moves tib toward tib's middle.
+- **Trim landed 1.3 codes off with a planted offset** (skew 0.20 degrees left of 0.20 planted).
+  Cause: one comparator decision a trial, and the mean of the two flip codes rounded down. Fix:
+  the majority of three decisions a trial, and the mean rounded to the nearest code.
+- **Lock fell after every re-centre in the drift ramp.** Cause: the acq unit measured 10.28 tib
+  codes against the bench model's 10.0, and the narrow gear's recovery from the 0.28-code step ran
+  67 to 190 equal decisions, past the run bound of 64 (then 160), while fb stayed within 4.1 ps of
+  ref. Fix: run bound 224 decisions (RUNMAX), the narrow gear's slew over about one tib step.
+- **Icarus 13 refused parts of the first testbench and RTL**: an enum assigned from a conditional
+  expression (needs an if), `before` as a name (a keyword), and strings built in a block's own
+  variables (the run stopped with "Net arg not a signal"). Fix: if statements, other names,
+  module-level strings.
