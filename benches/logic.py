@@ -44,6 +44,7 @@ CASES = [
     ("drop_edges_always", 5, ""),
     ("ref_stop", 6, ""),
     ("restart_pvt", 7, ""),
+    ("lol_pullin", 14, ""),
     ("acq_window", 8, ""),
     ("lock_after_trim", 9, "slow_trim"),
     ("chop_deadzone", 10, ""),

@@ -615,6 +615,33 @@ module tb_boniq;
              $sformatf("before: %s | after the step to 256.25 MHz: lock back %.2f us later, pvt %0d -> %0d, ERR 0x%04h (loss_of_lock %0d, pvt_restart %0d) | %s",
                        t1, back_us, pvt_before, pvt, rd, rd[4], rd[5], t2));
 
+    end else if (case_name == "lol_pullin") begin
+      // Loss of lock that acq can reach: the reference moves +0.15 % (12 MHz at the DCO, past
+      // tib's reach from where it stands): lock falls, the codes hold, and acquisition restarts
+      // from count pull-in (acq steps there), not from the pvt search.
+      real t_step, back_us;
+      integer pvt_before, acq_before;
+      start(250.0);
+      run_us(25);
+      judge_lock("lol_pullin", 20.0, ok, t1);
+      pvt_before = pvt;
+      acq_before = count_bits(acq_t);
+      t_step = $realtime;
+      t_ref_ps = 1.0e6 / 250.375;
+      wait (lock == 0 || ($realtime - t_step) > 5.0e6);
+      wait (lock == 1 || ($realtime - t_step) > 25.0e6);
+      worst_after_lock = 0;
+      slipped = 0;
+      back_us = (t_lock_rise_last - t_step) / 1e6;
+      run_us(3);
+      reg_read(5'h02, rd);
+      judge_lock("lol_pullin", 99.0, ok2, t2);
+      result("lol_pullin", ok && ok2 && rd[4] && !rd[5] && (lock_rises == 2) && (back_us <= 20.0)
+             && (pvt == pvt_before),
+             $sformatf("before: %s | after the step to 250.375 MHz: lock back %.2f us later (limit 20), pvt %0d -> %0d, acq %0d -> %0d, ERR 0x%04h (loss_of_lock %0d, pvt_restart %0d) | %s",
+                       t1, back_us, pvt_before, pvt, acq_before, count_bits(acq_t), rd, rd[4],
+                       rd[5], t2));
+
     end else if (case_name == "acq_window") begin
       // Case 4: the DCO stands 12 MHz fast when the band search ends (its short early windows
       // took the wrong half, or a drift), beyond tib's +-8 MHz: count pull-in steps acq.
