@@ -45,6 +45,7 @@ CASES = [
     ("ref_stop", 6, ""),
     ("restart_pvt", 7, ""),
     ("lol_pullin", 14, ""),
+    ("run_bound", 15, ""),
     ("acq_window", 8, ""),
     ("lock_after_trim", 9, "slow_trim"),
     ("chop_deadzone", 10, ""),

@@ -109,7 +109,7 @@ module boniq_ctrl #(
   logic [TfbW-1:0]  tfb;
   logic             lock_ok, lol;
   logic [2:0]       lol_why;
-  logic             rc_up, rc_dn, rc_load, rc_done, rc_err, rc_event;
+  logic             rc_up, rc_dn, rc_load, rc_done, rc_err, rc_event, rc_guard;
   logic [WordW-1:0] rc_word, ratio;
   logic             trim_busy, trim_done;
   logic signed [CodeW-1:0] duty_i, duty_q, skew;
@@ -214,6 +214,7 @@ module boniq_ctrl #(
     .cnt_step_i (cnt_step),
     .tib_i      (tib),
     .run_max_i  (run_max),
+    .run_guard_i(rc_guard),
     .lock_ok_o  (lock_ok),
     .lol_o      (lol),
     .lol_why_o  (lol_why)
@@ -235,7 +236,8 @@ module boniq_ctrl #(
     .done_o      (rc_done),
     .ratio_err_o (rc_err),
     .ratio_o     (ratio),
-    .event_o     (rc_event)
+    .event_o     (rc_event),
+    .guard_o     (rc_guard)
   );
 
   trim_seq #(

@@ -12,7 +12,8 @@
 // step (one tib step, 250 kHz: 0.125 ps a reference cycle) walks the phase about n x 0.125 ps
 // plus the integral's ramp, so 24 decisions bound |phase| to a few ps, inside the 10 ps of lock.
 // lol_o (loss of lock), any of: the count leaves +-LOL_CNT; a run of equal decisions longer than
-// run_max_i (narrow gear only: the wide gear runs long while it pulls in); tib within
+// run_max_i (narrow gear only, the wide gear runs long while it pulls in, and not while
+// run_guard_i: after a re-centre); tib within
 // EDGE_CODES of an end. The reference watchdog is seq's (refok).
 
 module lock_det #(
@@ -33,6 +34,7 @@ module lock_det #(
   input  logic [2:0]      cnt_step_i,   // synchronised Johnson state step mod 8
   input  logic [TibW-1:0] tib_i,
   input  logic [RunW-1:0] run_max_i,    // run bound of loss of lock (register)
+  input  logic            run_guard_i,  // the run check rests (after a re-centre)
   output logic            lock_ok_o,
   output logic            lol_o,
   output logic [2:0]      lol_why_o     // [2] tib near an end, [1] run, [0] count
@@ -149,7 +151,7 @@ module lock_det #(
   end
 
   assign lol_why_o[0] = active_i && ((acc_q > LolCnt) || (acc_q < -LolCnt));
-  assign lol_why_o[1] = active_i && narrow_i && (run_q > run_max_i);
+  assign lol_why_o[1] = active_i && narrow_i && !run_guard_i && (run_q > run_max_i);
   assign lol_why_o[2] = active_i && ((tib_i < TibW'(EDGE_CODES))
                                      || (tib_i > TibW'(TibMax - EDGE_CODES)));
   assign lol_o        = |lol_why_o;

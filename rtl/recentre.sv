@@ -10,6 +10,9 @@
 // steps one unit toward the end that frees tib and the integral moves by the ratio, both at the
 // same clk_log edge (the load of pi_filter and the acq register of band_search), so the
 // frequency does not jump and the phase does not slip; then HOLDOFF clk_log before the next.
+// guard_o stays high RUN_GUARD clk_log after a re-centre: the narrow gear's integral then takes up
+// the error of the measured ratio in one long run of equal decisions, which is not a loss of lock
+// (lock_det's run check rests meanwhile; its count and tib checks do not).
 
 module recentre #(
   parameter int unsigned MEAS_SETTLE = 128,   // clk_log to settle in the wide gear (1 us)
@@ -19,6 +22,7 @@ module recentre #(
   parameter int unsigned RATIO_NOM   = 10,    // used when the measurement is implausible
   parameter int unsigned EDGE_CODES  = 12,    // re-centre within 12 codes of a tib end
   parameter int unsigned HOLDOFF     = 64,    // clk_log between re-centres
+  parameter int unsigned RUN_GUARD   = 256,   // clk_log without the run check after a re-centre
   localparam int unsigned TibW       = 7,
   localparam int unsigned FracW      = 16,
   localparam int unsigned WordW      = TibW + FracW,
@@ -39,7 +43,8 @@ module recentre #(
   output logic             done_o,        // the ratio is measured (or the nominal one is used)
   output logic             ratio_err_o,   // sticky until clear_i: measurement implausible
   output logic [WordW-1:0] ratio_o,       // tib codes an acq unit, Q.16
-  output logic             event_o        // pulse: a tracking re-centre
+  output logic             event_o,       // pulse: a tracking re-centre
+  output logic             guard_o        // the run check rests (after a re-centre)
 );
 
   localparam int unsigned TibMax  = 64;
@@ -59,6 +64,7 @@ module recentre #(
   logic [WordW-1:0]      ratio_d, ratio_q;
   logic                  rerr_d, rerr_q;
   logic [TimerW-1:0]     hold_d, hold_q;
+  logic [TimerW-1:0]     guard_d, guard_q;
 
   // ratio = (avg1 - avg2) for a step up, (avg2 - avg1) for a step down; sums of 2^AVG_LOG2
   logic signed [SumW:0]  diff, r_meas;
@@ -74,6 +80,7 @@ module recentre #(
     ratio_d     = ratio_q;
     rerr_d      = rerr_q;
     hold_d      = (hold_q == '0) ? hold_q : hold_q - 1'b1;
+    guard_d     = (guard_q == '0) ? guard_q : guard_q - 1'b1;
     acq_up_o    = 1'b0;
     acq_dn_o    = 1'b0;
     load_o      = 1'b0;
@@ -143,12 +150,14 @@ module recentre #(
         load_o      = 1'b1;
         load_word_o = integ_i - ratio_q;
         hold_d      = TimerW'(HOLDOFF);
+        guard_d     = TimerW'(RUN_GUARD);
         event_o     = 1'b1;
       end else if ((tib_i <= TibW'(EDGE_CODES)) && (acq_i != '0)) begin
         acq_dn_o    = 1'b1;
         load_o      = 1'b1;
         load_word_o = integ_i + ratio_q;
         hold_d      = TimerW'(HOLDOFF);
+        guard_d     = TimerW'(RUN_GUARD);
         event_o     = 1'b1;
       end
     end
@@ -184,6 +193,7 @@ module recentre #(
       ratio_q <= WordW'(RATIO_NOM) << FracW;
       rerr_q  <= 1'b0;
       hold_q  <= '0;
+      guard_q <= '0;
       done_q  <= 1'b0;
     end else begin
       st_q    <= st_d;
@@ -194,6 +204,7 @@ module recentre #(
       ratio_q <= ratio_d;
       rerr_q  <= rerr_d;
       hold_q  <= hold_d;
+      guard_q <= guard_d;
       done_q  <= done_d;
     end
   end
@@ -201,5 +212,6 @@ module recentre #(
   assign done_o      = done_q;
   assign ratio_err_o = rerr_q;
   assign ratio_o     = ratio_q;
+  assign guard_o     = (guard_q != '0);
 
 endmodule

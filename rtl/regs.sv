@@ -26,7 +26,7 @@
 module regs #(
   parameter logic [15:0] ID_VALUE        = 16'hB010,
   parameter logic [15:0] GEAR_RESET      = 16'd512,
-  parameter logic [15:0] RUNMAX_RESET    = 16'd224,
+  parameter logic [15:0] RUNMAX_RESET    = 16'd80,
   parameter logic [15:0] GAINS_VALUE     = 16'h4808,
   localparam int unsigned AddrW          = 5,
   localparam int unsigned DataW          = 16,

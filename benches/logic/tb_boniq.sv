@@ -468,6 +468,13 @@ module tb_boniq;
     return slipped && (t_slip_first >= t);
   endfunction
 
+  // the first reference edge, with lock high, where fb is 10 ps or more from ref
+  real t_cross10;
+  initial t_cross10 = -1;
+  always @(posedge ref_clk) begin
+    if (lock && e_valid && (absr(e_ps) >= 10.0) && (t_cross10 < 0)) t_cross10 = $realtime;
+  end
+
   // |fb - ref| from 1 us after each re-centre until the next one
   real worst_rc_ps;
   initial worst_rc_ps = 0;
@@ -641,6 +648,34 @@ module tb_boniq;
              $sformatf("before: %s | after the step to 250.375 MHz: lock back %.2f us later (limit 20), pvt %0d -> %0d, acq %0d -> %0d, ERR 0x%04h (loss_of_lock %0d, pvt_restart %0d) | %s",
                        t1, back_us, pvt_before, pvt, acq_before, count_bits(acq_t), rd, rd[4],
                        rd[5], t2));
+
+    end else if (case_name == "run_bound") begin
+      // A 1 MHz step of the DCO in lock (4 tib steps): the narrow gear's integral needs about a
+      // thousand decisions to follow, while the count stays within +-2; the run bound must drop
+      // lock within 0.3 us of fb first leaving ref by 10 ps (as for a reference loss, R9), and
+      // acquisition restarts from count pull-in.
+      real t_step, back_us, worst_before_fall, late_us;
+      start(250.0);
+      run_us(25);
+      judge_lock("run_bound", 20.0, ok, t1);
+      t_step = $realtime;
+      worst_after_lock = 0;
+      t_cross10 = -1;
+      f_drift = 1.0e6;
+      set_rates();
+      wait (lock == 0 || ($realtime - t_step) > 10.0e6);
+      worst_before_fall = worst_after_lock;
+      late_us = (t_cross10 < 0) ? 0.0 : (t_lock_fall - t_cross10) / 1e6;
+      reg_read(5'h02, rd);
+      wait (lock == 1 || ($realtime - t_step) > 25.0e6);
+      back_us = (t_lock_rise_last - t_step) / 1e6;
+      worst_after_lock = 0;
+      run_us(3);
+      judge_lock("run_bound", 99.0, ok2, t2);
+      result("run_bound", ok && ok2 && rd[4] && (lock_falls == 1) && (lock_rises == 2)
+             && (late_us <= 0.3) && (back_us <= 20.0),
+             $sformatf("before: %s | DCO +1 MHz: lock fell %.3f us after the step and %.3f us after fb first left ref by 10 ps (limit 0.3), worst |fb-ref| while lock was high %.2f ps, ERR 0x%04h, lock back %.2f us after the step (limit 20) | %s",
+                       t1, (t_lock_fall - t_step) / 1e6, late_us, worst_before_fall, rd, back_us, t2));
 
     end else if (case_name == "acq_window") begin
       // Case 4: the DCO stands 12 MHz fast when the band search ends (its short early windows

@@ -71,7 +71,7 @@ those after `rst_n`.
 | 0x09 | OVR_FINE | rw | 0x0000 | [6:0] tib; [10:8] tfb; [15:12] amp |
 | 0x0A | OVR_TRIM | rw | 0x0000 | as TRIM |
 | 0x0B | GEAR | rw | 0x0200 | [11:0] wide-gear clk_log cycles after div8's release (the wide gear also lasts until the acq unit is measured) |
-| 0x0C | RUNMAX | rw | 0x00E0 | [7:0] run of equal bang-bang decisions that counts as loss of lock in the narrow gear |
+| 0x0C | RUNMAX | rw | 0x0050 | [7:0] run of equal bang-bang decisions that counts as loss of lock in the narrow gear (not checked for 2 us after a re-centre) |
 | 0x0D | GAINS | ro | 0x4808 | [7:0] narrow-gear proportional step in eighths of a tib step; [11:8] narrow-gear integral shift (2^-n tib steps a decision); [15:12] wide-gear integral shift |
 | 0x0E | BOOST | ro | | [2:0] amplitude codes added by retries since en rose |
 | 0x0F | ID | ro | 0xB010 | identification |

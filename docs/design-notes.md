@@ -107,10 +107,13 @@ the acq measurement are done (case 3; trim runs during acquisition, from the sta
 pull-in). Loss of lock: the count since the release leaves +-2, a run longer than RUNMAX (224
 decisions) in the narrow gear, tib within 4 codes of an end, or refok low: lock falls, the codes
 hold (pi_filter's hold puts out the integral alone) and acquisition restarts from count pull-in.
-The run bound was first 64: in the drift ramp of the logic bench the narrow gear's own recovery
-after each re-centre ran 67 to 190 equal decisions (the acq unit measured 2.8 % large), with fb
-within 4.1 ps of ref throughout, so the bound is set where a run means the narrow gear cannot
-follow (its integral moves 2^-8 tib step a decision: 224 decisions are 0.9 step).
+The run bound sits between two runs of the logic bench: in its drift ramp (0.15 MHz a us) the
+narrow gear tracks with runs of up to 52 equal decisions and fb within 4.1 ps of ref, while after
+a 1 MHz step of the DCO fb first leaves ref by 10 ps about 27 decisions in; 80 decisions keep
+the ramp in lock and drop lock 0.22 us after the 10 ps are passed (the reference watchdog's
+0.3 us). After a re-centre the run check rests for 2 us: the narrow gear's integral then takes up
+the error of the measured ratio (2.8 % in the bench) in one run of up to 190 decisions, with fb
+within 4.1 ps of ref; the count and tib checks go on.
 
 **Re-centre (R5).** Once a lock, in the wide gear: settle 1 us, average the integral over
 64 clk_log, step acq one unit the way that moves tib toward its middle, settle, average; the
@@ -135,6 +138,4 @@ shows the sequence and its checks; it is not the macro's timing (lock times ther
 `lock_time` row, which is the model bench's). The range, direction and amplitude parameters are
 the frequency plan's until the oscillator and divider-chain benches measure them.
 
-Run: `signoff sim signoff/boniq.toml logic` at commit 36057d2 (run folder
-build/signoff/boniq.sim.logic): lint clean, synthesis 4742 cells with 622 flops and no latch,
-18 cases passed (`failures = 0`), 5.0 minutes wall and 11.2 CPU-minutes.
+RUNCOMMIT_PLACEHOLDER

@@ -187,7 +187,10 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
 - **Lock fell after every re-centre in the drift ramp.** Cause: the acq unit measured 10.28 tib
   codes against the bench model's 10.0, and the narrow gear's recovery from the 0.28-code step ran
   67 to 190 equal decisions, past the run bound of 64 (then 160), while fb stayed within 4.1 ps of
-  ref. Fix: run bound 224 decisions (RUNMAX), the narrow gear's slew over about one tib step.
+  ref. First fix, a bound of 224 decisions, let fb run 73.7 ps from ref with lock high for 0.9 us
+  after a 1 MHz step of the DCO (case run_bound). Fix: the run check rests for 2 us after a
+  re-centre, and the bound is 80 decisions (the ramp's own runs reach 52; lock now falls 0.22 us
+  after fb passes 10 ps).
 - **Icarus 13 refused parts of the first testbench and RTL**: an enum assigned from a conditional
   expression (needs an if), `before` as a name (a keyword), and strings built in a block's own
   variables (the run stopped with "Net arg not a signal"). Fix: if statements, other names,
