@@ -104,12 +104,12 @@ search (case 1). div8 is then held two clk_log and released on a ref edge.
 is measured, then the narrow gear. `lock` rises when a 1 us window in the narrow gear had runs of
 at most 24 equal decisions, a tib span of at most 2 codes and the count within +-1, and trim and
 the acq measurement are done (case 3; trim runs during acquisition, from the start of count
-pull-in). Loss of lock: the count since the release leaves +-2, a run longer than RUNMAX (224
+pull-in). Loss of lock: the count since the release leaves +-2, a run longer than RUNMAX (80
 decisions) in the narrow gear, tib within 4 codes of an end, or refok low: lock falls, the codes
 hold (pi_filter's hold puts out the integral alone) and acquisition restarts from count pull-in.
 The run bound sits between two runs of the logic bench: in its drift ramp (0.15 MHz a us) the
 narrow gear tracks with runs of up to 52 equal decisions and fb within 4.1 ps of ref, while after
-a 1 MHz step of the DCO fb first leaves ref by 10 ps about 27 decisions in; 80 decisions keep
+a 1 MHz step of the DCO fb first leaves ref by 10 ps 0.11 us (28 reference cycles) later; 80 decisions keep
 the ramp in lock and drop lock 0.22 us after the 10 ps are passed (the reference watchdog's
 0.3 us). After a re-centre the run check rests for 2 us: the narrow gear's integral then takes up
 the error of the measured ratio (2.8 % in the bench) in one run of up to 190 decisions, with fb
@@ -138,4 +138,6 @@ shows the sequence and its checks; it is not the macro's timing (lock times ther
 `lock_time` row, which is the model bench's). The range, direction and amplitude parameters are
 the frequency plan's until the oscillator and divider-chain benches measure them.
 
-RUNCOMMIT_PLACEHOLDER
+Run: `signoff sim signoff/boniq.toml logic` at commit 90b4a57 (run folder
+build/signoff/boniq.sim.logic): lint clean, synthesis 4761 cells with 631 flops and no latch,
+20 cases passed (`failures = 0`, row logic_bench met), 5.4 minutes wall and 11.7 CPU-minutes.
