@@ -11,18 +11,20 @@
 // (6 trials, windows ACQ_WIN0..5: 0.13, 0.25, 0.5, 1, 1, 1 us). A bank bit at 1 adds capacitance
 // (lowers the frequency), so a trial bit is kept when the count is high (the DCO fast).
 // Checks, on every count (R8):
-//  - range: the count lies within RANGE_LO_Q4..RANGE_HI_Q4 edges a clk_log (the range the
-//    oscillator bench measured, a parameter);
+//  - range: the count lies within RANGE_LO_Q4..RANGE_HI_Q4 edges a clk_log (a parameter for the
+//    range the oscillator bench measures; until that bench exists, the frequency plan's
+//    6.9-9.4 GHz with a little margin);
 //  - direction: from one pvt trial to the next, the count moves against the code, by at least
-//    DIR_MIN_Q8/256 edges a pvt code and a clk_log (a third of the smallest step the oscillator
-//    runs gave at the bottom of the range), for code steps of DIR_CHECK_CODES or more.
+//    DIR_MIN_Q8/256 edges a pvt code and a clk_log (a third of the frequency plan's pvt step at
+//    the bottom of the range), for code steps of DIR_CHECK_CODES or more.
 //    A dead oscillator behind a free-running divider gives a plausible count that does not move
 //    with the code; a divider that drops edges at the top of the range reads low where it is fast.
 // A failed check raises amp one code (amp_boost), sets retry_o, and restarts the pvt search;
 // after MAX_RETRY retries fail_o rises and the search stops: no count is ever trusted after that.
 // Amplitude: AMP_BY_PVT gives the amp code of each eighth of the pvt range (index pvt[5:3]), lower
-// at low pvt codes (the top of the range), so the top never overstresses (pending amp_by_pvt);
-// the retry boost adds to it, up to the largest amp code.
+// at low pvt codes (the top of the range), where amp 8 overstressed in the first cut's oscillator
+// runs; the table's values wait for the oscillator bench (pending amp_by_pvt). The retry boost
+// adds to it, up to the largest amp code.
 // After the search, acq moves by acq_up_i / acq_dn_i (count pull-in toward the target, case 4 of
 // the second review, and the re-centre of recentre), saturating at 0 and AcqMax.
 
