@@ -3,6 +3,7 @@
 #   make loop       the whole transistor loop at tt, through signoff sim
 #   make sampler    where bbpd decides on div8's own fb edge, at tt, through signoff sim
 #   make retime     retime's reference watchdog, retiming and thin oxide, at tt, through signoff sim
+#   make logic      boniq_ctrl's RTL bench (lint, synthesis, Icarus cases), through signoff sim
 #   make test       the behavioural loop test, then signoff run (what .ci/run calls)
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
@@ -10,7 +11,7 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: netlists loop sampler retime behavioural test clean
+.PHONY: netlists loop sampler retime logic behavioural test clean
 netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt line (with its '*+' continuation lines, as it
@@ -35,6 +36,9 @@ sampler: netlists
 # retime alone: ref stopped for 1 us and restarted (watchdog), the retimed pairs, thin oxide; at tt.
 retime: netlists
 	signoff sim signoff/boniq.toml retime --corner tt
+# boniq_ctrl: verilator lint, yosys synthesis, and the Icarus cases of benches/logic.py.
+logic:
+	signoff sim signoff/boniq.toml logic
 
 # The behavioural loop: the real pi_filter and mash111 in an ideal PLL (d_cosim).
 behavioural:
