@@ -36,6 +36,7 @@ sampler: netlists
 # retime alone: ref stopped for 1 us and restarted (watchdog), the retimed pairs, thin oxide; at tt.
 retime: netlists
 	signoff sim signoff/boniq.toml retime --corner tt
+
 # boniq_ctrl: verilator lint, yosys synthesis, and the Icarus cases of benches/logic.py.
 logic:
 	signoff sim signoff/boniq.toml logic
