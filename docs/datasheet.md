@@ -39,9 +39,13 @@ netlists, one 2.5 ps maximum time step. "Run" names the run that gave the figure
 | iref | 50 uA drawn out of the pin by the chip's bias |
 | ip in qp qn | the four 4 GHz CML phases, each into 30 fF |
 | clk_log | ref/2, the logic's clock |
+| lock | high once the loop holds lock, after trim and the acq measurement have settled (boniq_ctrl) |
+| reg_addr[4:0] reg_wdata[15:0] reg_we reg_rdata[15:0] | register port, synchronous to clk_log (Register map, below) |
 | vcc, vdd, vss | 2.5 V (HBT and CML), 1.2 V (CMOS, banks), ground |
 
-The register port and `lock` belong to the logic that is not written yet (pending).
+`lock` and the register port are boniq_ctrl's (rtl/boniq_ctrl.sv). The logic bench runs it against a
+behavioural macro (logic bench, commit 90b4a57: 20 cases, failures = 0); the transistor loop bench
+still closes the loop through pi_filter and mash111 alone (rtl/boniq_cosim.sv), from a preset.
 
 ## Plots
 
