@@ -10,22 +10,22 @@ that covers it, or the pending row or item (`signoff/pending`) that says it is n
 | R2 cap_cmim loads cannot trim duty | built: qdiv has a differential current DAC across each output pair for duty and cap_cmim loads for skew, both held at mid code | nothing judged yet | `qdiv_bench` (every duty and skew code, planted duty error), `trim_seq`, `boniq:spec:duty_low`, `boniq:spec:duty_high` |
 | R3 duty error leaks into edge spacing | not built: needs trim_seq (duty first) and quad_err judged on both edges | nothing | `trim_seq`, `qdiv_bench`, `boniq:spec:quad_err` |
 | R4 bang-bang cannot pull in after band search | built: div8 releases on a ref edge (measured window 3750-4250 ps after the releasing edge at tt in the first-cut CMOS bench, deck that was not kept); pi_filter has count pull-in and wide and narrow gears | the behavioural loop test (`make behavioural`: count pull-in, release, bang-bang, four cases, all locked in the CI run of 3fd6186) and the loop bench (div8 released on a ref edge in the whole transistor loop: fb landed 1.0 ps early at tt, +249 ps late at ss_hot, CI run of 3fd6186; `loop_lock_tt` is not met yet) | `model` (lock_time over 3 references x 3 corners x 16 start phases), `band_search`, `seq`, `boniq:spec:lock_time` |
-| R5 re-centring slips phase | not built | nothing | `recentre`, `model` (drift ramp) |
+| R5 re-centring slips phase | built: recentre measures the acq unit in tib codes once a lock, steps acq and moves the integral by the measured ratio in the same clk_log cycle (design notes, the logic) | the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: 13 re-centres in a drift ramp, lock never fell, no slip, fb within 4.08 ps | `model` (drift ramp through re-centres on the fitted loop) |
 | R6 loop runtime and time-step dependence | built: one pinned maximum step of 2.5 ps (50 a cycle at 8 GHz) in the loop bench, which measures its own codes in the same run, starts near lock and runs 50 reference cycles after release | the loop bench (CI run of 3fd6186: 96451 closed-loop timepoints in 2631 s at tt); the CI time split (CI time split) | the half-step rerun (locked code within 1, slope within 2 %) waits for the recovery-slope bench: `boniq:spec:recovery_slope` |
 | R7 tank cannot drive a DC-coupled buffer | built: dco_buf is AC-coupled by cap_cmim with rppd base bias | the loop bench prints the largest forward Vbc and the least and largest Vce of every HBT in the whole loop (`loop.hbt_vbc_max_v`, `loop.hbt_vce_min_v`, `loop.hbt_vce_max_v`; printed, no row): forward Vbc at most 0.3275 V, Vce 0.387-1.606 V at tt, CI run of 3fd6186 | `osc_bench` and `qdiv_bench` at every corner |
-| R8 band search trusts every count; divider chain untested where the search goes | not built | nothing | `band_search`, `divchain_bench` |
-| R9 losing the reference leaves lock high | built: retime's fb-clocked watchdog drives refok low (10.2 ns after the last ref edge in the first-cut CMOS bench, deck that was not kept) | nothing judged yet | `lock_det`, `seq`, `boniq:spec:logic_bench`, `model` (reference stop) |
+| R8 band search trusts every count; divider chain untested where the search goes | built: band_search checks each count against the oscillator's range and each pvt step's direction; a failed check raises amp, retries and sets a status bit | the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: a dead DCO and one that drops edges at every amplitude are never locked onto (dco_fail); one that starts at a higher amplitude locks after retries | the range check's values wait for `osc_bench`; `divchain_bench` |
+| R9 losing the reference leaves lock high | built: retime's fb-clocked watchdog drives refok low (static kit flops since this issue); lock_det drops lock on refok without a clk_log edge | the retime bench (`make retime`, commit 711daf9, tt): refok falls 3.07 fb cycles after ref's last edge, never while ref runs, returns 6.29 ns after ref; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: lock fell 0.013 us after ref stopped and returned 7.35 us after it came back | the retime bench at ss_hot and ff_cold; `model` (reference stop) |
 | R10 a cmim and rppd per unit swamps step, range and Q | built: one cap_cmim and one rppd per tib and tfb bank side; pvt as 6 scaled cells; acq bias resistors in the fixed capacitance and loss | nothing judged yet (the first-cut oscillator runs give tank Q 7.6 at 8 GHz, short of 8) | `osc_bench`, `varpair_bench`, `boniq:spec:tib_step`, `boniq:spec:tib_monotonic` |
 | R11 averaging the CML waveform reads swing as duty | built: duty_det squares each phase in a limiter, chopped ahead of the limiter | nothing judged yet | `qdiv_bench` (one load 2.5 % high), `trim_seq` |
 
 ## Cases of the second review (the issue "Cases from a second review of the plan")
 
-Each case below held on reading the plan; none concerns a part built yet. Its rule goes into the
-description of the part on the pending list.
+Each case below held on reading the plan. Its rule is built in the logic, and the last column names
+the run that covers it.
 
 | case | what holds | rule for the part | pending |
 |---|---|---|---|
-| 1 loss of lock never returns to band search | restart holds pvt and acq and moves only tib (16 MHz); a 200 MHz reference change or drift past acq's reach leaves count pull-in at a tib end for good | when count pull-in times out, or tib or acq reaches an end, restart from the pvt search with its amplitude and direction checks | `seq`, `case_restart` |
-| 2 chopped one-bit decisions leave a dead zone as wide as the offset | summing equal counts of sign(x + o) and sign(-x + o) ties for every \|x\| < \|o\|; the detectors' first-cut runs measured the comparator's offset at 7.8 mV rms under the kit's mismatch models, 3.6 degrees of skew | search the code where the comparator flips in each chop state separately and take the mean of the two codes; hold each chop state long enough for the RC average to settle (20-27 ns measured, 4 clk_log cycles or more) | `trim_seq`, `cmp_offset`, `case_chop_deadzone` |
-| 3 lock rises before trim and the acq measurement | nothing in the plan orders trim before `lock`; trim and the deliberate acq step would then disturb live data | raise `lock` only after trim and the acq measurement are done and the loop has settled again; run trim during acquisition; time lock_us to the `lock` port | `seq`, `case_lock_after_trim` |
-| 4 short early windows send the acq search the wrong way | a 0.13 us first window counts in 31 MHz steps, so a DCO 15 MHz from target can take the wrong half and end beyond tib's +-8 MHz | during count pull-in, step acq one unit toward the target whenever tib comes within 12 codes of an end, until tib is clear | `band_search`, `case_acq_window` |
+| 1 loss of lock never returns to band search | restart holds pvt and acq and moves only tib (16 MHz); a 200 MHz reference change or drift past acq's reach leaves count pull-in at a tib end for good | when count pull-in times out, or tib or acq reaches an end, restart from the pvt search with its amplitude and direction checks | built in seq and band_search; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: after a jump to 256.25 MHz acquisition restarted from the pvt search and relocked 33.2 us later |
+| 2 chopped one-bit decisions leave a dead zone as wide as the offset | summing equal counts of sign(x + o) and sign(-x + o) ties for every \|x\| < \|o\|; the detectors' first-cut runs measured the comparator's offset at 7.8 mV rms under the kit's mismatch models, 3.6 degrees of skew | search the code where the comparator flips in each chop state separately and take the mean of the two codes; hold each chop state long enough for the RC average to settle (20-27 ns measured, 4 clk_log cycles or more) | built in trim_seq (flip code in each chop state, the mean; majority of three decisions a trial); the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: with planted offsets of 0.40 % duty and 0.55 degrees of skew the residuals were 0.12 %, 0.05 % and 0.05 degrees; the transistor trim run and the comparator's own offset (`cmp_offset`) are not covered (`qdiv_bench`) |
+| 3 lock rises before trim and the acq measurement | nothing in the plan orders trim before `lock`; trim and the deliberate acq step would then disturb live data | raise `lock` only after trim and the acq measurement are done and the loop has settled again; run trim during acquisition; time lock_us to the `lock` port | built in seq; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: with a slow trim, lock rose at 34.1 us, after trim ended at 32.6 us |
+| 4 short early windows send the acq search the wrong way | a 0.13 us first window counts in 31 MHz steps, so a DCO 15 MHz from target can take the wrong half and end beyond tib's +-8 MHz | during count pull-in, step acq one unit toward the target whenever tib comes within 12 codes of an end, until tib is clear | built in band_search; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: count pull-in stepped acq 6 times with no pvt restart |
