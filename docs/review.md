@@ -23,7 +23,7 @@ that covers it, or the pending row or item (`signoff/pending`) that says it is n
 Each case below held on reading the plan. Its rule is built in the logic, and the last column names
 the run that covers it.
 
-| case | what holds | rule for the part | pending |
+| case | what holds | rule for the part | built, and covered by |
 |---|---|---|---|
 | 1 loss of lock never returns to band search | restart holds pvt and acq and moves only tib (16 MHz); a 200 MHz reference change or drift past acq's reach leaves count pull-in at a tib end for good | when count pull-in times out, or tib or acq reaches an end, restart from the pvt search with its amplitude and direction checks | built in seq and band_search; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: after a jump to 256.25 MHz acquisition restarted from the pvt search and relocked 33.2 us later |
 | 2 chopped one-bit decisions leave a dead zone as wide as the offset | summing equal counts of sign(x + o) and sign(-x + o) ties for every \|x\| < \|o\|; the detectors' first-cut runs measured the comparator's offset at 7.8 mV rms under the kit's mismatch models, 3.6 degrees of skew | search the code where the comparator flips in each chop state separately and take the mean of the two codes; hold each chop state long enough for the RC average to settle (20-27 ns measured, 4 clk_log cycles or more) | built in trim_seq (flip code in each chop state, the mean; majority of three decisions a trial); the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: with planted offsets of 0.40 % duty and 0.55 degrees of skew the residuals were 0.12 %, 0.05 % and 0.05 degrees; the transistor trim run and the comparator's own offset (`cmp_offset`) are not covered (`qdiv_bench`) |
