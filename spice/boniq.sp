@@ -37,10 +37,10 @@ Xqdiv ckp ckn ip in qp qn ib_qdiv vcc vdd vss vss vss vdd vss vss vdd  vss vss v
 * feedback divider: I -> div2 (Q into the equal dummy) -> CML to CMOS -> div8
 Xdiv2 ip in qp qn d2p d2n ib_div2 vcc vss div2
 Xc2c d2p d2n ck2g ib_c2c vcc vdd vss cml2cmos
-Xdiv8 ck2g ref en fb s3 s2 s1 s0 vdd vss div8
+Xdiv8 ck2g ref en fb s3 s2 s1 s0 vdd vss fbb div8
 
 * bang-bang sampler and retime
-Xbbpd ref fb bb vdd vss bbpd
+Xbbpd ref fb bb vdd vss fbb bbpd
 Xret ref fb bb rst_n bb1 bb0 clk_log refok vdd vss retime
 
 * duty and I-Q detectors with their comparators (the trim loop; idle until trim_seq)
@@ -51,9 +51,10 @@ Xcdi ddi_p ddi_n ck_cmp cmp_di vdd vss cmp
 Xcdq ddq_p ddq_n ck_cmp cmp_dq vdd vss cmp
 Xciq iq_p iq_n ck_cmp cmp_iq vdd vss cmp
 
-* wire loads: long nets 10 fF (ref, fb and the 2 GHz clock run across the macro)
+* wire loads: long nets 10 fF (ref, fb, fbb and the 2 GHz clock run across the macro)
 Cw_ref ref vss 10f
 Cw_fb fb vss 10f
+Cw_fbb fbb vss 10f
 Cw_ck2g ck2g vss 10f
 * local nets 2 fF
 Cw_ckp ckp vss 2f

@@ -68,3 +68,35 @@ cap_cmim loads stay, for skew only: 0.152 / 0.293 / 0.591 degrees a bit.
 The first cut's trim ranges (about +-1.06 degrees of skew and +-0.75 % of duty) are far short of
 the architecture's +-8 degrees and +-4 %; both trims are held at mid code until trim_seq exists
 (pending).
+
+## 5. The sampler and the fb path (design review R13, R14)
+
+The first cut's bbpd compared fb, delayed by a skewed inverter pair, with a 0.75 V reference, so
+its decision instant moved with fb's edge rate, the reference and the corner. bbpd is now a
+StrongARM that compares fb with its complement fbb: the input pair sees fb and fbb through two
+identical four-inverter chains, so the decision falls where the two cross. A StrongARM samples a
+little after its clock: its input pair integrates from the tail's turn-on until the cross-coupled
+pair takes over, a few tens of ps. ref therefore reaches the tail and the precharge devices
+through a two-inverter chain whose first stage is sized so that, at tt, the chains' difference
+equals that lag and bb turns over where fb and ref cross. pi and ni are not precharged to vdd (they
+settle below it through the cross-coupled nmos), which removes the first cut's spike on pi; on and
+op each load one inverter, and the inverted outputs set and reset a cross-coupled inverter pair
+through 1 um nmos, so the latch has no series node left to float. bb keeps its meaning: 1 when fb
+was already high at ref's rising edge, held until the next decision.
+
+div8 is a Johnson counter of static master-slave flops (a transmission gate into an inverter held
+by a 0.15/0.5 um keeper, no floating node) in place of TSPC. fb and fbb come from twin flops A and
+B, which take s0 and not s0 on the same ck edge as flop 1, then through identical two-stage
+drivers (2.4/1.2 then 6.4/3.2 um) into the top's 10 fF wire on each. Two things decide whether
+the twins really switch together. First, a flop's 1 and 0 must pass equally fast: the slave gate
+is 0.4/2.0 um and the output inverter 1.2/1.6 um, because a 1 passes through the gate's pmos and
+a falling output needs its nmos. Second, ckn and ckp must cross together: ckn comes from the
+first clock inverter through an always-on transmission gate whose delay stands for ckp's
+inverter. The release flop C takes the release on ck's falling edge. The strong drivers keep
+retime's gate load on fb (fbb has none) from slowing fb much; the rest of that load shows as
+fbb_skew_ps.
+
+The sampler bench (benches/sampler.py) measures all of this at one corner and one mismatch
+sample a run: the chain with retime for fb's edges, the kickback and the landing; div8 alone to
+bisect the release boundary; div8's last stage and bbpd for the decision point after a 1 and
+after a 0. Its figures, corner by corner, are in the pending list (each with its run).

@@ -163,3 +163,30 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   moved when the input pair grew from 1 to 12 um2. Not fixed: open (see the pending list).
 - **Slow return from chop = 1.** Cause: the chop shifter's pull-up (hv pmos 0.3/10 um) took 41 ns.
   Fix: L = 4 um; 14.6 ns, settling 26.5 ns.
+
+## Sampler and fb path, second cut (design review R13, R14)
+
+- **The StrongARM decided 33 ps after ref** with fb and fbb straight on its input pair (dev deck,
+  not kept, tt). Cause: the pair integrates from the tail's turn-on until the latch takes over.
+  Fix: fb and fbb through matched four-inverter chains, ref through two, the first ref stage sized
+  on the sampler bench's decision runs at tt.
+- **Inverter-chain compensation drifts with the corner** (dev deck, not kept: -7.6 ps at tt,
+  -15.6 ps at ss, -3.6 ps at ff for one sizing): the chains' delay and the sampler's lag scale
+  differently. Not fixed; the bench's three corners give the figures.
+- **The first latch (NAND pair) and the StrongARM's inner nodes were kicked to -0.25 V and
+  1.54 V** (dev deck, not kept, tt). Cause: series nodes left floating and pi precharged to vdd.
+  Fix: pi and ni no longer precharged; an inverter on each of on and op sets or resets a
+  cross-coupled pair through one nmos, no series node.
+- **div8 divided by 9 and 10 at ss_hot with a 2.35 GHz clock** (dev deck, not kept). Cause: a NOR
+  with stacked pmos in the feedback and small transmission gates. Fix: nand(s3, run) feedback and
+  0.6/1.0 um gates.
+- **fbb lagged fb by 57 ps, then missed whole edges.** Cause: flop B took not s1 from an inverter
+  too late for a half-period retime, a flop passed a 1 more slowly than a 0, and ckp lagged ckn by
+  45 ps. Fix: twins retimed a full period (from s0), slave gate 0.4/2.0 um and output 1.2/1.6 um,
+  and ckn through an always-on gate that stands for ckp's inverter (dev decks, not kept: 59 to
+  -8 ps at tt).
+- **Connecting flop B to flop 1's slave node broke the count** (divide by 9 at tt; dev deck, not
+  kept). Cause: charge sharing between B's master and the weakly held slave node when both gates
+  opened. Fix: B takes not s0 from an inverter.
+- **retime's gate load on fb made fb 79 ps against fbb's 45 ps** (sampler bench, tt). Fix: drivers
+  doubled (2.4/1.2, 6.4/3.2 um); the rest remains as fbb_skew_ps.
