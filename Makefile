@@ -1,7 +1,7 @@
 # BONIQ: netlists, the loop bench and the tests.
 #   make netlists   xschem leaves -> build/netlists/NAME.spice (.subckt NAME ...)
 #   make loop       the whole transistor loop at tt, through signoff sim
-#   make sampler    where bbpd decides on div8's own fb edge, at tt, through signoff sim
+#   make sampler    the sampler bench (bbpd on div8's fb and fbb), at tt without mismatch, through signoff sim
 #   make test       the behavioural loop test, then signoff run (what .ci/run calls)
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
@@ -27,9 +27,10 @@ build/netlists/%.spice: xschem/%.sch
 loop: netlists
 	signoff sim signoff/boniq.toml loop --corner tt
 
-# Where bbpd decides on div8's own fb edge (offset and hysteresis), at the typical corner.
+# The sampler bench at the typical corner, one run without mismatch on one core (its rows take
+# 8 samples a corner: signoff sim signoff/boniq.toml sampler --corner C --samples 8 -j 3).
 sampler: netlists
-	signoff sim signoff/boniq.toml sampler --corner tt
+	signoff sim signoff/boniq.toml sampler --corner tt --samples 0 -j 1
 
 # The behavioural loop: the real pi_filter and mash111 in an ideal PLL (d_cosim).
 behavioural:

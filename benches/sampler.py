@@ -9,7 +9,7 @@ The 2 GHz clock is an ideal 25 ps-edge source (cml2cmos gives a rail-to-rail edg
     fb's and fbb's 10-90 % edges, their crossing against fb's 50 % point (fbb_skew_ps), and the
     kickback: the largest move of fb and of fbb within 300 ps of ref's rising edge at 3.5 ns and its
     falling edge at 4.0 ns, while div8 holds and fb and fbb stand still.
- 2. `rel_k`: div8 alone, seven runs of about 2 ns, bisect the ck phase at which flop C first takes the
+ 2. `rel_k`: div8 alone, seven runs of about 1.5 ns, bisect the ck phase at which flop C first takes the
     release on ck's falling edge (that edge must come at least d_rel after the releasing ref edge). With `land`, that
     gives the release window: over all phases of a 2 GHz ck, fb's first rising edge lands between
     release_lo_ps and release_hi_ps of ref (a window one ck period wide); release_ps is the larger of
@@ -212,13 +212,12 @@ def release_taken(x, k):
     fall_delay = (REL_R + x - T_CK / 2 - 12.5e-12) % T_CK      # ck's falling edge crosses vdd/2 at REL_R + x
     body = chain_body(fall_delay, land_ref([REL_R], pulses=((0.1e-9, 0.35e-9),)), 0.6e-9) + [
         "Xdiv8 ck ref en fb s3 s2 s1 s0 vdd 0 fbb div8"]
+    # taken on this edge, the count starts on the next rising edge, half a period later: s0 falls
+    # (held at 1) within 0.35 ns of that edge; otherwise not before the rising edge after it
     w = simulate(name, body, [("xdiv8", "ck ref en fb s3 s2 s1 s0 vdd 0 fbb".split(), "div8")],
-                 REL_R + x + T_CK + 0.3e-9, ["ck", "xdiv8.run"])
-    run_up = ngspice.crossings(w["time"], w["v(xdiv8.run)"], VDD / 2)
-    run_up = run_up[run_up > REL_R]
-    if not len(run_up):
-        raise RuntimeError(f"{name}: run did not rise")
-    return run_up[0] - (REL_R + x) < T_CK / 2
+                 REL_R + x + T_CK / 2 + 0.35e-9, ["ck", "s0"])
+    s0_down = ngspice.crossings(w["time"], w["v(s0)"], VDD / 2, rising=False)
+    return bool(np.any(s0_down > REL_R + x))
 
 
 def release_boundary():
@@ -260,13 +259,12 @@ def decision_instances():
 
 def fb_rises_probe():
     """fb's rising edges with the ideal s0 (the decision runs' fb, before any test)."""
-    rises = [2.6e-9 + k * T_REF for k in range(2)]
-    w = simulate("dec_probe", decision_body(ref_source(rises)), decision_instances(), 2 * T_REF + 1e-9, ["ref", "fb", "fbb", "bb"])
+    w = simulate("dec_probe", decision_body(ref_source([2.9e-9])), decision_instances(), 3.4e-9, ["ref", "fb", "fbb", "bb"])
     up = ngspice.crossings(w["time"], w["v(fb)"], VDD / 2)
     up = up[up > 1e-9]
-    if len(up) < 2 or abs(up[1] - up[0] - T_REF) > 1e-12:
-        raise RuntimeError(f"dec_probe: fb's rising edges are not 4 ns apart ({up})")
-    return up[0]
+    if len(up) != 1:
+        raise RuntimeError(f"dec_probe: fb rose {len(up)} times after 1 ns")
+    return up[0]      # the decision runs check every later edge against first + k * 4 ns
 
 
 def decide(k, first, errors):
