@@ -73,7 +73,7 @@ KIT_COPIES = {"sg13g2_inv_1": "bank_inv_1"}
 # through qdiv's input transistors and dco_buf's emitter followers: -7.5 kHz against the whole top on
 # the 5 ns mid-code run at tt (measure_speed), 0.3 % of an acq step.
 SEARCH_LEFT_OUT = ["xdiv2", "xc2c", "xdiv8", "xbbpd", "xret", "xddi", "xddq", "xiq", "xcdi", "xcdq", "xciq",
-                   "cw_fb", "cw_ck2g", "cw_d2p", "cw_d2n", "cw_bb"]
+                   "cw_fb", "cw_fbb", "cw_ck2g", "cw_d2p", "cw_d2n", "cw_bb"]
 
 
 HEADER, NETLIST, DIR, VDD, VCC = ngspice.signoff_env("loop", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",

@@ -63,7 +63,8 @@ DETECTORS = ["Xddi ip in 0 ddi_p ddi_n ib_ddi vcc vdd 0 duty_det",
 QDIV = ["* qdiv trim at mid code, as in spice/boniq.sp",
         "Xqdiv ckp ckn ip in qp qn ib_qdiv vcc vdd 0 0 0 vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 qdiv",
         "Cli ip 0 30f", "Clin in 0 30f", "Clq qp 0 30f", "Clqn qn 0 30f"]
-DIV8 = ["Ven en 0 pwl(0 0 1n 0 1.02n {vdd})", "Xdiv8 ck2g ref en fb s3 s2 s1 s0 vdd 0 div8", "Cw_fb fb 0 10f"]
+DIV8 = ["Ven en 0 pwl(0 0 1n 0 1.02n {vdd})", "Xdiv8 ck2g ref en fb s3 s2 s1 s0 vdd 0 fbb div8", "Cw_fb fb 0 10f",
+        "Cw_fbb fbb 0 10f"]
 RETIME = ["Vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd})",
           "Xret ref fb bb rst_n bb1 bb0 clk_log refok vdd 0 retime"]
 
@@ -102,7 +103,7 @@ def forms():
                                                     *DIV8])
     if "sampler" in FORMS:
         found["sampler"] = block_deck("sampler", [REF, "Vck ck2g 0 pulse(0 {vdd} 0.1n 25p 25p 225p 500p)", *DIV8,
-                                                  "Xbbpd ref fb bb vdd 0 bbpd", *RETIME, "Cw_bb bb 0 2f"])
+                                                  "Xbbpd ref fb bb vdd 0 fbb bbpd", *RETIME, "Cw_bb bb 0 2f"])
     if "retime" in FORMS:
         found["retime"] = block_deck("retime", [REF, "Vfb fb 0 pulse(0 {vdd} 2n 40p 40p 1.96n 4n)",
                                                 "Vbb bb 0 pulse(0 {vdd} 2.5n 40p 40p 3.96n 8n)", *RETIME])
