@@ -68,3 +68,51 @@ cap_cmim loads stay, for skew only: 0.152 / 0.293 / 0.591 degrees a bit.
 The first cut's trim ranges (about +-1.06 degrees of skew and +-0.75 % of duty) are far short of
 the architecture's +-8 degrees and +-4 %; both trims are held at mid code until trim_seq exists
 (pending).
+
+## 5. retime on static kit flops, and its watchdog (design review R12, R14, R18)
+
+retime keeps its ports, their order and their timing: clk_log = ref/2 toggles on ref's rising
+edge; bb0 takes bbpd's decision on ref's falling edge, 2 ns after the decision on the rising
+edge, and bb1 takes bb0 on the same edge, so at a clk_log rising edge (bb1, bb0) holds the
+decisions of the two ref edges before it; the watchdog samples clk_log on fb's falling edge. The
+first cut's TSPC flops are replaced by the kit's sg13g2_dfrbp_1, a master-slave flop whose
+latches hold their state in clocked inverters: every storage node is driven in both clock phases,
+so no state rests on a node's charge at 250 MHz and below (the architecture's blocks table allows
+kit cells). The sheet is drawn with wires, signal left to right; it replaced the TSPC circuit at
+once, so the two were compared in the new bench instead of by netgen.
+
+The watchdog: q1, q2, q3 are the last three samples of clk_log, one an fb cycle. While ref runs,
+clk_log changes every fb cycle; refok falls, registered on fb, when the three samples are equal,
+that is when no clk_log edge came within two fb cycles, and rst_n clears it. By construction (not
+simulated) it does not fire for an fb up to twice ref, where two samples always straddle an edge;
+the first cut's condition (every pair of samples alternates) fired on any two equal samples.
+
+Bench retime (benches/retime.sp, post benches/retime_post.py): ref stopped for 1 us and
+restarted, fb an ideal 250 MHz clock locked to ref, bb an ideal decision 250 ps after ref. signoff
+sim at commit 711daf9, one run a corner:
+
+| figure | tt | ss_hot | ff_cold | row, limit |
+|---|---|---|---|---|
+| refok_fall_fb_cycles | 3.066 | 3.095 | 3.050 | watchdog_fall, at most 64 |
+| refok_drops_in_lock | 0 | 0 | 0 | watchdog_quiet, 0 |
+| refok_return_ns | 6.29 | 6.39 | 6.21 | |
+| refok_return_fb_cycles | 1.573 | 1.598 | 1.552 | watchdog_return, 0 to 64 |
+| retime_errors | 0 | 0 | 0 | retime_pairs, 0 |
+| retime_margin_ns | 1.96 | 1.93 | 1.97 | |
+| thin_ox_vmax_v | 1.4917 | 1.3998 | 1.5429 | retime_thin_oxide, at most 1.32: missed |
+| CPU (ngspice and post) | 4 min 12 s | 3 min 50 s | 4 min 42 s | |
+
+The first cut's TSPC retime (netlist of 62d5864) in the same deck at tt, run by hand: refok fell
+2.03 fb cycles after ref's last edge and returned 10.17 ns after ref, no drop in lock, no wrong
+pair, margin 1.97 ns, thin_ox_vmax_v 1.708 V.
+
+Thin oxide is not met. At every corner the worst devices are the clock devices of the kit flop's
+clocked inverters: the stack node between the clock and data devices floats while both are off,
+and the cell's own clock edges couple it to -0.31 V and +1.50 V (tt). At ff_cold the rest of the
+logic misses too: the inverter on ref reaches 1.344 V and the gates with stacks 1.36 to 1.42 V
+(207 of retime's 260 thin-oxide devices above 1.32 V), from the Miller kick of edges of a few tens
+of ps on nodes of a few fF; vdd is 1.26 V there, so 60 mV of overshoot is all there is. A
+transmission-gate master-slave flop, whose nodes are all driven from both sides, still swung its
+storage node to 1.37 V and -0.12 V at ff_cold, -40 C, with its clock buffered to slower edges (a
+feasibility deck that was not kept). Static flops alone do not bring a logic block under 1.32 V at
+ff_cold as the figure is measured (the peak over every terminal pair at every time point).
