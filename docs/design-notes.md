@@ -83,9 +83,11 @@ once, so the two were compared in the new bench instead of by netgen.
 
 The watchdog: q1, q2, q3 are the last three samples of clk_log, one an fb cycle. While ref runs,
 clk_log changes every fb cycle; refok falls, registered on fb, when the three samples are equal,
-that is when no clk_log edge came within two fb cycles, and rst_n clears it. By construction (not
-simulated) it does not fire for an fb up to twice ref, where two samples always straddle an edge;
-the first cut's condition (every pair of samples alternates) fired on any two equal samples.
+that is when the clk_log edges within each of the last two fb cycles were even in number (none
+while ref is stopped), and rst_n clears it. By construction (not simulated) it does not fire for
+fb between 2/3 and 2 times ref: above 2/3, no fb cycle holds two clk_log edges twice running;
+below 2, every two fb cycles hold an edge. The first cut's condition (every pair of samples
+alternates) fired on any two equal samples, so at any offset of fb from ref.
 
 Bench retime (benches/retime.sp, post benches/retime_post.py): ref stopped for 1 us and
 restarted, fb an ideal 250 MHz clock locked to ref, bb an ideal decision 250 ps after ref. signoff

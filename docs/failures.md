@@ -173,10 +173,17 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
 - **Its refok figures read "failed" though they were measured.** Cause: `.meas ... param=` cards
   were evaluated a second time after the control block's transient and failed there. Fix: the
   figures are measured and printed in the control block (`meas`, `let`, `print`).
-- **Kit flops still overstress thin oxide: 1.4917 V at tt** (retime bench, tt), against 1.708 V for
-  the TSPC first cut in the same bench. Cause: sg13g2_dfrbp_1 (like every sequential cell of the
+- **Kit flops still overstress thin oxide: 1.4917 V at tt, 1.3998 V at ss_hot, 1.5429 V at
+  ff_cold** (retime bench at 711daf9), against 1.708 V for the TSPC first cut in the same deck at tt. Cause: sg13g2_dfrbp_1 (like every sequential cell of the
   kit) keeps state in clocked inverters, whose stack nodes between the clock and data devices
   float while both are off; the cell's own clock edges couple them to -0.31 V and +1.50 V
   (xret.xw3.net9, xret.xw1.net3), and the stress is drain to source and gate to source of the
   clock device. Not fixed: open (pending row retime_thin_oxide); the fix needs flops without
   floating stack nodes (transmission-gate latches, driven on both sides).
+- **At ff_cold the plain logic misses as well.** The inverter on ref reaches 1.344 V and the kit
+  gates with stacks 1.36 to 1.42 V (retime bench at 711daf9, ff_cold; 207 of 260 thin-oxide
+  devices above 1.32 V): edges of a few tens of ps kick nodes of a few fF about 0.1 V past the
+  rails, and vdd is 1.26 V there. A transmission-gate master-slave flop with no floating node
+  still swung to 1.37 V and -0.12 V at ff_cold with a buffered clock (a feasibility deck that was
+  not kept), so it was not drawn. Not fixed: open; static flops do not meet the limit at ff_cold
+  as the figure is measured (the peak over every terminal pair at every time point).
