@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {retime: static flops of the kit (sg13g2_dfrbp_1, master-slave with clocked feedback: every node driven, none dynamic; design review R14)} -480 -720 0 0 0.3 0.3 {}
+T {retime: static flops of the kit (sg13g2_dfrbp_1: master-slave, each latch held by a clocked inverter, so no state rests on a node's charge; design review R14)} -480 -720 0 0 0.3 0.3 {}
 T {clk_log = ref/2: a toggle on ref rising. bb0 = bb on ref falling (the last decision), bb1 = the one before; both change at ref falling,} -480 -680 0 0 0.25 0.25 {}
 T {2 ns from bbpd's decision on ref rising, so at a clk_log rising edge the pair (bb1 earlier, bb0 later) has been still for half a period.} -480 -650 0 0 0.25 0.25 {}
 T {Watchdog: clk_log sampled on fb falling (2 ns from its edges once fb is locked) by q1, q2, q3. Three equal samples in a row: no clk_log} -480 -620 0 0 0.25 0.25 {}

@@ -114,7 +114,7 @@ and the cell's own clock edges couple it to -0.31 V and +1.50 V (tt). At ff_cold
 logic misses too: the inverter on ref reaches 1.344 V and the gates with stacks 1.36 to 1.42 V
 (207 of retime's 260 thin-oxide devices above 1.32 V), from the Miller kick of edges of a few tens
 of ps on nodes of a few fF; vdd is 1.26 V there, so 60 mV of overshoot is all there is. A
-transmission-gate master-slave flop, whose nodes are all driven from both sides, still swung its
-storage node to 1.37 V and -0.12 V at ff_cold, -40 C, with its clock buffered to slower edges (a
+transmission-gate master-slave flop, whose nodes are all driven from both sides, its clock
+buffered to slower edges, still put 1.327 V across a device at tt and 1.421 V at ff_cold (a
 feasibility deck that was not kept). Static flops alone do not bring a logic block under 1.32 V at
 ff_cold as the figure is measured (the peak over every terminal pair at every time point).

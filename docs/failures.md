@@ -183,7 +183,7 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
 - **At ff_cold the plain logic misses as well.** The inverter on ref reaches 1.344 V and the kit
   gates with stacks 1.36 to 1.42 V (retime bench at 711daf9, ff_cold; 207 of 260 thin-oxide
   devices above 1.32 V): edges of a few tens of ps kick nodes of a few fF about 0.1 V past the
-  rails, and vdd is 1.26 V there. A transmission-gate master-slave flop with no floating node
-  still swung to 1.37 V and -0.12 V at ff_cold with a buffered clock (a feasibility deck that was
-  not kept), so it was not drawn. Not fixed: open; static flops do not meet the limit at ff_cold
+  rails, and vdd is 1.26 V there. A transmission-gate master-slave flop with no floating node,
+  its clock buffered, still put 1.327 V across a device at tt (1.325 V with gear integration) and
+  1.421 V at ff_cold (a feasibility deck that was not kept), so it was not drawn. Not fixed: open; static flops do not meet the limit at ff_cold
   as the figure is measured (the peak over every terminal pair at every time point).
