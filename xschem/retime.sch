@@ -57,8 +57,9 @@ C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 -180 0 0 {name=xB VDD=vdd VSS=vss pre
 N 210 -160 180 -160 {lab=vdd}
 C {lab_pin.sym} 180 -160 0 0 {name=l3 lab=vdd}
 N 390 -200 1560 -200 {lab=bb1}
-T {fb inverted: the watchdog samples on fb falling} -420 110 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 40 0 0 {name=xFI VDD=vdd VSS=vss prefix=sg13g2_ }
+T {fb inverted: the watchdog samples on fb falling; inv_4 loads fb about as the first cut did} -440 110 0 0 0.2 0.2 {}
+T {(7.4 um of gate against 9.6), to keep div8's fb edge near the one bbpd was tuned on} -440 130 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} -300 40 0 0 {name=xFI VDD=vdd VSS=vss prefix=sg13g2_ }
 N -480 40 -340 40 {lab=fb}
 N -260 40 -90 40 {lab=fbn}
 N -140 40 -140 0 {lab=fbn}
