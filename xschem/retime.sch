@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {retime: static flops of the kit (sg13g2_dfrbp_1, master-slave with clocked feedback: every node driven, none dynamic; design review R14)} -480 -720 0 0 0.3 0.3 {}
+T {retime: static flops of the kit (sg13g2_dfrbp_1: master-slave, each latch held by a clocked inverter, so no state rests on a node's charge; design review R14)} -480 -720 0 0 0.3 0.3 {}
 T {clk_log = ref/2: a toggle on ref rising. bb0 = bb on ref falling (the last decision), bb1 = the one before; both change at ref falling,} -480 -680 0 0 0.25 0.25 {}
 T {2 ns from bbpd's decision on ref rising, so at a clk_log rising edge the pair (bb1 earlier, bb0 later) has been still for half a period.} -480 -650 0 0 0.25 0.25 {}
 T {Watchdog: clk_log sampled on fb falling (2 ns from its edges once fb is locked) by q1, q2, q3. Three equal samples in a row: no clk_log} -480 -620 0 0 0.25 0.25 {}
@@ -57,8 +57,9 @@ C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 -180 0 0 {name=xB VDD=vdd VSS=vss pre
 N 210 -160 180 -160 {lab=vdd}
 C {lab_pin.sym} 180 -160 0 0 {name=l3 lab=vdd}
 N 390 -200 1560 -200 {lab=bb1}
-T {fb inverted: the watchdog samples on fb falling} -420 110 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 40 0 0 {name=xFI VDD=vdd VSS=vss prefix=sg13g2_ }
+T {fb inverted: the watchdog samples on fb falling; inv_4 loads fb about as the first cut did} -440 110 0 0 0.2 0.2 {}
+T {(7.4 um of gate against 9.6), to keep div8's fb edge near the one bbpd was tuned on} -440 130 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} -300 40 0 0 {name=xFI VDD=vdd VSS=vss prefix=sg13g2_ }
 N -480 40 -340 40 {lab=fb}
 N -260 40 -90 40 {lab=fbn}
 N -140 40 -140 0 {lab=fbn}
