@@ -9,9 +9,9 @@ The 2 GHz clock is an ideal 25 ps-edge source (cml2cmos gives a rail-to-rail edg
     fb's and fbb's 10-90 % edges, their crossing against fb's 50 % point (fbb_skew_ps), and the
     kickback: the largest move of fb and of fbb within 300 ps of ref's rising edge at 3.5 ns and its
     falling edge at 4.0 ns, while div8 holds and fb and fbb stand still.
- 2. `rel_k`: div8 alone, seven runs of about 1.5 ns, bisect the ck phase at which flop C first takes the
-    release on ck's falling edge (that edge must come at least d_rel after the releasing ref edge). With `land`, that
-    gives the release window: over all phases of a 2 GHz ck, fb's first rising edge lands between
+ 2. `rel_k`: div8 alone, seven runs of about 2.5 ns, bisect the ck phase (of the rising edge after the
+    releasing ref edge) at which the count's start (s0's first fall) jumps by one ck period. With
+    `land`, that gives the release window: over all phases of a 2 GHz ck, fb's first rising edge lands between
     release_lo_ps and release_hi_ps of ref (a window one ck period wide); release_ps is the larger of
     their magnitudes (the architecture asks for +-250 ps).
  3. `dec_k`: the decision point, bisected in six runs. To keep within the budget these runs hold
@@ -170,7 +170,7 @@ def land():
                  ("xbbpd", "ref fb bb vdd 0 fbb".split(), "bbpd"),
                  ("xret", "ref fb bb rst_n bb1 bb0 clk_log refok vdd 0".split(), "retime")]
     stop = REL_EDGE + T_REF + 0.6e-9
-    w = simulate("land", body, instances, stop, ["ref", "ck", "fb", "fbb", "bb", "xdiv8.run"])
+    w = simulate("land", body, instances, stop, ["ref", "ck", "fb", "fbb", "bb", "s0", "xdiv8.run"])
     t = w["time"]
     fb_up = ngspice.crossings(t, w["v(fb)"], VDD / 2)
     fb_up = fb_up[fb_up > REL_EDGE + T_REF / 2]
@@ -183,10 +183,12 @@ def land():
     run_up = run_up[run_up > REL_EDGE]
     if not len(run_up):
         raise RuntimeError("land: run did not rise after the releasing ref edge")
-    ck_down = ngspice.crossings(t, w["v(ck)"], VDD / 2, rising=False)     # flop C takes the release on ck's falling edge
-    capture = ck_down[ck_down < run_up[0]][-1] - REL_EDGE
+    s0_down = ngspice.crossings(t, w["v(s0)"], VDD / 2, rising=False)
+    s0_down = s0_down[s0_down > REL_EDGE]
+    if not len(s0_down):
+        raise RuntimeError("land: the count did not start after the release")
     # the crossing of fb and fbb against fb's own 50 % point, on the landing edge
-    m = (t > fb_up[0] - 0.2e-9) & (t < fb_up[0] + 0.2e-9)
+    m = (t > fb_up[0] - T_CK) & (t < min(fb_up[0] + T_CK, t[-1]))
     cross = ngspice.crossings(t[m], w["v(fb)"][m] - w["v(fbb)"][m], 0.0)
     if not len(cross):
         raise RuntimeError("land: fb and fbb did not cross")
@@ -197,7 +199,7 @@ def land():
     hold = (t > KICK_AT - 0.2e-9) & (t < REL_EDGE - 0.4e-9)
     if np.any(w["v(fb)"][hold] < VDD / 2) or np.any(w["v(fbb)"][hold] > VDD / 2):
         raise RuntimeError("land: fb and fbb did not hold (fb high, fbb low) before the release")
-    return {"landing": landing, "capture": capture, "skew": cross[0] - fb_up[0],
+    return {"landing": landing, "start": s0_down[0] - REL_EDGE, "skew": cross[0] - fb_up[0],
             "fb_rise": edge_times(t, w["v(fb)"], True), "fb_fall": edge_times(t, w["v(fb)"], False),
             "fbb_rise": edge_times(t, w["v(fbb)"], True), "fbb_fall": edge_times(t, w["v(fbb)"], False),
             "kick": kick}
@@ -206,31 +208,38 @@ def land():
 REL_R = 1.0e-9          # the release runs: en low through a ref pulse at 0.1 ns, en up at 0.6 ns, released at 1 ns
 
 
-def release_taken(x, k):
-    """True when flop C takes the release on the ck falling edge x after the releasing ref edge."""
+def count_start(phi, k):
+    """s0's first fall after the release (the count's first step) minus the ck rising edge at phase phi
+    after the releasing ref edge: a whole number of ck periods plus flop 0's clk-to-q."""
     name = f"rel_{k}"
-    fall_delay = (REL_R + x - T_CK / 2 - 12.5e-12) % T_CK      # ck's falling edge crosses vdd/2 at REL_R + x
-    body = chain_body(fall_delay, land_ref([REL_R], pulses=((0.1e-9, 0.35e-9),)), 0.6e-9) + [
+    rise_delay = (REL_R + phi - 12.5e-12) % T_CK      # ck's rising edge crosses vdd/2 at REL_R + phi
+    body = chain_body(rise_delay, land_ref([REL_R], pulses=((0.1e-9, 0.35e-9),)), 0.6e-9) + [
         "Xdiv8 ck ref en fb s3 s2 s1 s0 vdd 0 fbb div8"]
-    # taken on this edge, the count starts on the next rising edge, half a period later: s0 falls
-    # (held at 1) within 0.35 ns of that edge; otherwise not before the rising edge after it
     w = simulate(name, body, [("xdiv8", "ck ref en fb s3 s2 s1 s0 vdd 0 fbb".split(), "div8")],
-                 REL_R + x + T_CK / 2 + 0.35e-9, ["ck", "s0"])
-    s0_down = ngspice.crossings(w["time"], w["v(s0)"], VDD / 2, rising=False)
-    return bool(np.any(s0_down > REL_R + x))
+                 REL_R + phi + 2 * T_CK + 0.45e-9, ["ck", "s0"])
+    down = ngspice.crossings(w["time"], w["v(s0)"], VDD / 2, rising=False)
+    down = down[down > REL_R]
+    if not len(down):
+        raise RuntimeError(f"{name}: the count did not start within two ck periods of the release")
+    return down[0] - (REL_R + phi)
 
 
 def release_boundary():
-    lo, hi = 0.0, T_CK          # not taken at lo (the ck edge coincides with ref), taken at hi
-    if release_taken(lo + 1e-12, 0) or not release_taken(hi - 1e-12, 1):
-        raise RuntimeError("release: the boundary is not inside one ck period after ref")
+    """The ck phase phi* (rising edge after the releasing ref edge) at which the count's start jumps by
+    one ck period, and the count start just above it."""
+    lo, hi = 1e-12, T_CK - 1e-12
+    u_lo, u_hi = count_start(lo, 0), count_start(hi, 1)
+    if abs(u_lo - u_hi - T_CK) > 0.2 * T_CK:
+        raise RuntimeError(f"release: the count starts {u_lo * 1e12:.1f} and {u_hi * 1e12:.1f} ps after the "
+                           "ck edge at the two ends of a ck period, not one period apart")
     for k in range(REL_STEPS - 2):
         mid = (lo + hi) / 2
-        if release_taken(mid, k + 2):
-            hi = mid
-        else:
+        u = count_start(mid, k + 2)
+        if abs(u - u_lo) < abs(u - u_hi):
             lo = mid
-    return (lo + hi) / 2
+        else:
+            hi, u_hi = mid, u
+    return (lo + hi) / 2, u_hi
 
 
 S0_DELAY = 0.1e-9       # the ideal s0 moves 100 ps after a ck rising edge, as the ring's s0 does
@@ -320,12 +329,13 @@ def main():
     print(f"note: fbb rises in {got['fbb_rise'] * 1e12:.1f} ps and falls in {got['fbb_fall'] * 1e12:.1f} ps")
     print(f"fbb_skew_ps = {got['skew'] * 1e12:.2f}")
     print(f"kickback_mv = {got['kick'] * 1e3:.2f}")
-    d_rel = release_boundary()
-    k_const = got["landing"] - got["capture"]
-    lo, hi = k_const + d_rel, k_const + d_rel + T_CK
-    print(f"note: at ck phase 0 fb lands {got['landing'] * 1e12:+.1f} ps from ref (taken on the ck falling edge "
-          f"{got['capture'] * 1e12:.1f} ps after the releasing ref edge); flop C takes the release from "
-          f"{d_rel * 1e12:.1f} ps after it", flush=True)
+    phi, u_after = release_boundary()
+    # fb lands where the count starts, plus a fixed time: from the land run at its own phase
+    lo = got["landing"] - got["start"] + phi + u_after
+    hi = lo + T_CK
+    print(f"note: at ck phase 0 fb lands {got['landing'] * 1e12:+.1f} ps from ref, its count starting "
+          f"{got['start'] * 1e12:.1f} ps after the releasing ref edge; the count's start jumps by one ck period "
+          f"at a ck phase of {phi * 1e12:.1f} ps after it", flush=True)
     print(f"release_lo_ps = {lo * 1e12:.1f}")
     print(f"release_hi_ps = {hi * 1e12:.1f}")
     print(f"release_ps = {max(abs(lo), abs(hi)) * 1e12:.1f}")

@@ -188,5 +188,6 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
 - **Connecting flop B to flop 1's slave node broke the count** (divide by 9 at tt; dev deck, not
   kept). Cause: charge sharing between B's master and the weakly held slave node when both gates
   opened. Fix: B takes not s0 from an inverter.
-- **retime's gate load on fb made fb 79 ps against fbb's 45 ps** (sampler bench, tt). Fix: drivers
-  doubled (2.4/1.2, 6.4/3.2 um); the rest remains as fbb_skew_ps.
+- **retime's gate load on fb made fb 79 ps against fbb's 45 ps** (sampler bench at tt before commit
+  e182764, a run not kept). Fix: drivers doubled (2.4/1.2, 6.4/3.2 um): 51.2 against 37.2 ps (sampler
+  bench, tt, commit e182764, no mismatch); the rest remains as fbb_skew_ps (-12.97 ps there).
