@@ -4,12 +4,12 @@ design review R13 and R14). One run of it is one corner and one mismatch sample 
 
 The 2 GHz clock is an ideal 25 ps-edge source (cml2cmos gives a rail-to-rail edge of that order).
  1. `land`: div8, bbpd and retime as in spice/boniq.sp (10 fF on ref, fb and fbb, 2 fF on bb), with
-    div8 released on the ref edge at 5 ns (a ref pulse with en low at 0.3 ns
+    div8 released on the ref edge at 4.2 ns (a ref pulse with en low at 0.3 ns
     clears the release flops first). It gives where fb's first rising edge lands against ref,
     fb's and fbb's 10-90 % edges, their crossing against fb's 50 % point (fbb_skew_ps), and the
-    kickback: the largest move of fb and of fbb within 300 ps of ref's rising edge at 3.5 ns and its
-    falling edge at 4.0 ns, while div8 holds and fb and fbb stand still.
- 2. `rel_k`: div8 alone, seven runs of about 2.5 ns, bisect the ck phase (of the rising edge after the
+    kickback: the largest move of fb and of fbb within 300 ps of ref's rising edge at 2.8 ns and its
+    falling edge at 3.3 ns, while div8 holds and fb and fbb stand still.
+ 2. `rel_k`: div8 alone, six runs of about 4.5 ns, bisect the ck phase (of the rising edge after the
     releasing ref edge) at which the count's start (s0's first fall) jumps by one ck period. With
     `land`, that gives the release window: over all phases of a 2 GHz ck, fb's first rising edge lands between
     release_lo_ps and release_hi_ps of ref (a window one ck period wide); release_ps is the larger of
@@ -51,7 +51,7 @@ EDGE = 20e-12           # ref's 0-100 % edge
 PRE_PS = 40.0           # the preconditioning error of each branch
 BRACKET_PS = 20.0       # each branch's first bracket: -20 to +20 ps
 RUNS = 5                # bisection runs
-REL_STEPS = 7           # bisection steps of the release boundary
+REL_STEPS = 6           # release runs: the two ends of a ck period, then four halvings (31 ps)
 APERTURE_EXTRA = 100e-12
 # div8's last stage, by device name in its netlist: flops A and B, the inverter into B, the clock
 # buffers and the fb and fbb drivers (see xschem/div8.sch)
@@ -129,11 +129,11 @@ def chain_body(ck_delay, ref_line, en_at):
             "Cw_ref ref 0 10f", "Cw_fb fb 0 10f", "Cw_fbb fbb 0 10f"]
 
 
-# ref: a pulse at 0.3 ns with en low, one at 3.5-4.0 ns while div8 holds (kickback), then the releasing edge at 5 ns
+# ref: a pulse at 0.3 ns with en low, one at 2.8-3.3 ns while div8 holds (kickback), then the releasing edge at 4.2 ns
 CLEAR_AT = 0.3e-9        # a first ref pulse with en low: flop R takes 0, so run = 0 whatever the flops' start
-KICK_AT = 3.5e-9         # ref's pulse while div8 holds (fb and fbb still)
-REL_EDGE = 5e-9
-EN_AT = 4.3e-9
+KICK_AT = 2.8e-9         # ref's pulse while div8 holds (fb and fbb still)
+REL_EDGE = 4.2e-9
+EN_AT = 3.6e-9
 
 
 def land_ref(rises, pulses=((CLEAR_AT, CLEAR_AT + 0.5e-9), (KICK_AT, KICK_AT + 0.5e-9))):
@@ -205,7 +205,8 @@ def land():
             "kick": kick}
 
 
-REL_R = 1.0e-9          # the release runs: en low through a ref pulse at 0.1 ns, en up at 0.6 ns, released at 1 ns
+REL_R = 2.8e-9          # the release runs: en low through a ref pulse at 0.1 ns (the count is held, 1111, four ck
+                        # edges later), en up at 2.4 ns, released at 2.8 ns
 
 
 def count_start(phi, k):
@@ -213,7 +214,7 @@ def count_start(phi, k):
     after the releasing ref edge: a whole number of ck periods plus flop 0's clk-to-q."""
     name = f"rel_{k}"
     rise_delay = (REL_R + phi - 12.5e-12) % T_CK      # ck's rising edge crosses vdd/2 at REL_R + phi
-    body = chain_body(rise_delay, land_ref([REL_R], pulses=((0.1e-9, 0.35e-9),)), 0.6e-9) + [
+    body = chain_body(rise_delay, land_ref([REL_R], pulses=((0.1e-9, 0.35e-9),)), REL_R - 0.4e-9) + [
         "Xdiv8 ck ref en fb s3 s2 s1 s0 vdd 0 fbb div8"]
     w = simulate(name, body, [("xdiv8", "ck ref en fb s3 s2 s1 s0 vdd 0 fbb".split(), "div8")],
                  REL_R + phi + 2 * T_CK + 0.45e-9, ["ck", "s0"])
