@@ -53,10 +53,11 @@ Cl_ok  refok 0 5f
 
 .options method=trap
 * The transient runs in the control block (a .tran card would run a second time in batch mode),
-* to tstop; its step follows the edges, at most 100 ps between them.
+* to tstop; its step follows the edges, at most 200 ps between them (at tt, f2c3a57: 3.7 CPU minutes
+* against 5.2 at 100 ps; every figure the same but thin_ox_vmax_v, 1.4586 V against 1.4655 V).
 .control
 set num_threads=1
-tran 10p 1402n 0 100p
+tran 10p 1402n 0 200p
 write retime.raw
 * figures: refok against half of vdd; 200.02n, 1202n and 4n are tlast, tback and tref above
 let refok_rel = v(refok)/v(vdd)
