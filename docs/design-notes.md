@@ -91,29 +91,35 @@ alternates) fired on any two equal samples, so at any offset of fb from ref.
 
 Bench retime (benches/retime.sp, post benches/retime_post.py): ref stopped for 1 us and
 restarted, fb an ideal 250 MHz clock locked to ref, bb an ideal decision 250 ps after ref. signoff
-sim at commit 711daf9, one run a corner:
+sim at commit 5bb42bf, one run a corner:
 
 | figure | tt | ss_hot | ff_cold | row, limit |
 |---|---|---|---|---|
-| refok_fall_fb_cycles | 3.066 | 3.095 | 3.050 | watchdog_fall, at most 64 |
+| refok_fall_fb_cycles | 3.049 | 3.072 | 3.036 | watchdog_fall, at most 64 |
 | refok_drops_in_lock | 0 | 0 | 0 | watchdog_quiet, 0 |
-| refok_return_ns | 6.29 | 6.39 | 6.21 | |
-| refok_return_fb_cycles | 1.573 | 1.598 | 1.552 | watchdog_return, 0 to 64 |
+| refok_return_ns | 6.23 | 6.33 | 6.17 | |
+| refok_return_fb_cycles | 1.558 | 1.583 | 1.544 | watchdog_return, 0 to 64 |
 | retime_errors | 0 | 0 | 0 | retime_pairs, 0 |
 | retime_margin_ns | 1.96 | 1.93 | 1.97 | |
-| thin_ox_vmax_v | 1.4917 | 1.3998 | 1.5429 | retime_thin_oxide, at most 1.32: missed |
-| CPU (ngspice and post) | 4 min 12 s | 3 min 50 s | 4 min 42 s | |
+| thin_ox_vmax_v | 1.4586 | 1.3787 | 1.5205 | retime_thin_oxide, at most 1.32: missed |
+| CPU (ngspice and post) | 3 min 44 s | 3 min 20 s | 3 min 48 s | |
 
-The first cut's TSPC retime (netlist of 62d5864) in the same deck at tt, run by hand: refok fell
+fb drives sg13g2_inv_4 (7.4 um of gate; the first cut's flops put 9.6 um on fb). With an inv_1
+(1.9 um, commit 58b2d9a) div8's fb edge was faster and the sampler bench at tt read bbpd's offset
++5.51 ps against the +1.31 ps recorded with the first cut; with the inv_4 (commit f2c3a57) it reads
++0.99 ps, hysteresis 5.76 ps, fb rising in 86.7 ps and falling in 70.7 ps (10-90 %).
+
+The first cut's TSPC retime (netlist of 62d5864) in the deck as at 711daf9 (at most 100 ps a
+step), at tt, run by hand: refok fell
 2.03 fb cycles after ref's last edge and returned 10.17 ns after ref, no drop in lock, no wrong
 pair, margin 1.97 ns, thin_ox_vmax_v 1.708 V.
 
 Thin oxide is not met. At every corner the worst devices are the clock devices of the kit flop's
 clocked inverters: the stack node between the clock and data devices floats while both are off,
-and the cell's own clock edges couple it to -0.31 V and +1.50 V (tt). At ff_cold the rest of the
-logic misses too: the inverter on ref reaches 1.344 V and the gates with stacks 1.36 to 1.42 V
-(207 of retime's 260 thin-oxide devices above 1.32 V), from the Miller kick of edges of a few tens
-of ps on nodes of a few fF; vdd is 1.26 V there, so 60 mV of overshoot is all there is. A
+and the cell's own clock edges couple it to -0.31 V and +1.50 V (tt, commit 711daf9). At ff_cold
+the rest of the logic misses too (the bench's waveforms at 5bb42bf): the inverters on ref and fb
+reach 1.343 V and 1.359 V and the gates 1.32 to 1.41 V (215 of retime's 260 thin-oxide devices
+above 1.32 V), from the Miller kick of edges of a few tens of ps on nodes of a few fF; vdd is 1.26 V there, so 60 mV of overshoot is all there is. A
 transmission-gate master-slave flop, whose nodes are all driven from both sides, its clock
 buffered to slower edges, still put 1.327 V across a device at tt and 1.421 V at ff_cold (a
 feasibility deck that was not kept). Static flops alone do not bring a logic block under 1.32 V at

@@ -173,8 +173,9 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
 - **Its refok figures read "failed" though they were measured.** Cause: `.meas ... param=` cards
   were evaluated a second time after the control block's transient and failed there. Fix: the
   figures are measured and printed in the control block (`meas`, `let`, `print`).
-- **Kit flops still overstress thin oxide: 1.4917 V at tt, 1.3998 V at ss_hot, 1.5429 V at
-  ff_cold** (retime bench at 711daf9), against 1.708 V for the TSPC first cut in the same deck at tt. Cause: sg13g2_dfrbp_1 (like every sequential cell of the
+- **Kit flops still overstress thin oxide: 1.4586 V at tt, 1.3787 V at ss_hot, 1.5205 V at
+  ff_cold** (retime bench at 5bb42bf; 1.4917, 1.3998 and 1.5429 V at 711daf9), against 1.708 V
+  for the TSPC first cut in the same deck at tt. Cause: sg13g2_dfrbp_1 (like every sequential cell of the
   kit) keeps state in clocked inverters, whose stack nodes between the clock and data devices
   float while both are off; the cell's own clock edges couple them to -0.31 V and +1.50 V
   (xret.xw3.net9, xret.xw1.net3), and the stress is drain to source and gate to source of the
@@ -187,3 +188,7 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   its clock buffered, still put 1.327 V across a device at tt (1.325 V with gear integration) and
   1.421 V at ff_cold (a feasibility deck that was not kept), so it was not drawn. Not fixed: open; static flops do not meet the limit at ff_cold
   as the figure is measured (the peak over every terminal pair at every time point).
+- **The static retime moved bbpd's decision by +4.2 ps.** Cause: its fb input was one
+  sg13g2_inv_1 (1.9 um of gate) where the first cut's flops put 9.6 um, so div8's fb edge got
+  faster and bbpd, tuned on the old edge, read +5.51 ps (sampler bench at 58b2d9a, tt). Fix: an
+  sg13g2_inv_4 on fb (7.4 um): +0.99 ps (sampler bench at f2c3a57, tt).
