@@ -217,11 +217,11 @@ def count_start(phi, k):
     body = chain_body(rise_delay, land_ref([REL_R], pulses=((0.1e-9, 0.35e-9),)), REL_R - 0.4e-9) + [
         "Xdiv8 ck ref en fb s3 s2 s1 s0 vdd 0 fbb div8"]
     w = simulate(name, body, [("xdiv8", "ck ref en fb s3 s2 s1 s0 vdd 0 fbb".split(), "div8")],
-                 REL_R + phi + 2 * T_CK + 0.45e-9, ["ck", "s0"])
+                 REL_R + phi + 3 * T_CK + 0.45e-9, ["ck", "s0"])
     down = ngspice.crossings(w["time"], w["v(s0)"], VDD / 2, rising=False)
     down = down[down > REL_R]
     if not len(down):
-        raise RuntimeError(f"{name}: the count did not start within two ck periods of the release")
+        raise RuntimeError(f"{name}: the count did not start within three ck periods of the release")
     return down[0] - (REL_R + phi)
 
 

@@ -191,3 +191,25 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
 - **retime's gate load on fb made fb 79 ps against fbb's 45 ps** (sampler bench at tt before commit
   e182764, a run not kept). Fix: drivers doubled (2.4/1.2, 6.4/3.2 um): 51.2 against 37.2 ps (sampler
   bench, tt, commit e182764, no mismatch); the rest remains as fbb_skew_ps (-12.97 ps there).
+- **At ss_hot flop B missed its ck edge: fbb fell one ck period late** (sampler bench, ss_hot, commit
+  ef270c9, sample 1: no fb-fbb crossing near fb's rising edge). Cause: ckn comes through an
+  always-on transmission gate that, at ss_hot, rises slowly and to about 1.0 V, so the master gates
+  pass not s0 too slowly; the flops' ck-to-output is about 280 ps there. Not fixed: stronger clock
+  drivers (6.4/3.2 um inverters, a 4.8/9.6 um gate) let the twins meet at 2 GHz at ss_hot (dev deck,
+  not kept: fbb 48 ps early on fb's rise) but the ring then divides by 9 at 2.35 GHz and the tt
+  skew moves to -31.6 ps. The flops need a faster clock path (ckn and ckp from matched inverter
+  chains) or smaller clock loads (the 2.0 um slave pmos on ckn).
+- **Mismatch moves the decision point by up to about 7.5 ps at tt** (sampler bench, tt, 8 samples):
+  more than the 4 ps budget. Cause not yet split between bbpd (1.5 um input pair, the latch) and
+  the twin flops and drivers; the bench prints fbb_skew_ps per sample.
+- **The release latency changes by a whole ck period with the corner** (sampler bench, 8 samples,
+  commit 32aa0ec: the window is -249 to +264 ps at tt and -886 to -376 ps at ff_cold). Cause: flop
+  C takes the release on ck's falling edge and run must reach flop 0 through the nand within half a
+  ck period; at tt it misses that edge and the count starts a period later, at ff_cold it makes it.
+  Not fixed: the half-period path has to go (C on the rising edge and the twins from s1, with the
+  window's centre set by a delay that tracks it), or be made to hold at every corner.
+- **Thin oxide at ff_cold: 1.51 V in bbpd (precharge pmos MPR1), 1.51 V in div8 (the nand's inner
+  nmos MG0c), 1.43 V in flop B** (sampler bench, ff_cold, commit 32aa0ec; limit 1.32 V). Cause:
+  static gates still overshoot: a fast input edge couples through the gate-drain overlap before
+  the output moves (at ff_cold about 1.1 ps of overlap time constant times the input slew gives
+  over 60 mV), and on and op are kicked below vss when fb and ref fall together. Not fixed.
