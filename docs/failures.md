@@ -213,3 +213,7 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   static gates still overshoot: a fast input edge couples through the gate-drain overlap before
   the output moves (at ff_cold about 1.1 ps of overlap time constant times the input slew gives
   over 60 mV), and on and op are kicked below vss when fb and ref fall together. Not fixed.
+- **The aperture fit ran away in two ss_hot samples** (9.2e7 and 4.7e4 ps; sampler bench, ss_hot,
+  commit 288cee3). Cause: the bisection's test points are few and, when they sit far from the
+  decision point, the log fit of the regeneration time has almost no slope. Not fixed: the
+  aperture needs test points placed round the found point (one more run).
