@@ -2,6 +2,7 @@
 #   make netlists   xschem leaves -> build/netlists/NAME.spice (.subckt NAME ...)
 #   make loop       the whole transistor loop at tt, through signoff sim
 #   make sampler    where bbpd decides on div8's own fb edge, at tt, through signoff sim
+#   make model      the fitted phase-domain loop model at tt, through signoff sim
 #   make test       the behavioural loop test, then signoff run (what .ci/run calls)
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
@@ -9,7 +10,7 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: netlists loop sampler behavioural test clean
+.PHONY: netlists loop sampler model behavioural test clean
 netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt line (with its '*+' continuation lines, as it
@@ -30,6 +31,10 @@ loop: netlists
 # Where bbpd decides on div8's own fb edge (offset and hysteresis), at the typical corner.
 sampler: netlists
 	signoff sim signoff/boniq.toml sampler --corner tt
+
+# The phase-domain model, fitted to the transistors at the typical corner (jitter, spurs).
+model: netlists
+	signoff sim signoff/boniq.toml model --corner tt
 
 # The behavioural loop: the real pi_filter and mash111 in an ideal PLL (d_cosim).
 behavioural:

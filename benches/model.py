@@ -1,0 +1,491 @@
+#!/usr/bin/env python3
+"""Bench `model`: the phase-domain model of BONIQ's loop, fitted at one corner (a signoff command bench).
+
+At the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NETLIST, in one run:
+ 1. measures what the model needs, in this order (each a short transistor run at the pinned step):
+    - each bank's gain and the tib step on the search top (the loop bench's open-loop runs, every
+      bank grouped): pvt 24 and 40, then acq 16 and 48 and tib 8 at the pvt found; 1/f^2 is
+      linear in each code (a unit adds its capacitance), so three slopes and a constant fit the DCO;
+    - the sampler (div8, bbpd, retime on an ideal 2 GHz clock, the sampler bench's deck): fb swept
+      through ref in 2.5 ps steps a reference cycle, up and down side by side: offset and the
+      hysteresis that the model's kick term carries;
+    - the dividers (div2, cml2cmos, div8 from ideal 4 GHz phases): the delay from a rising
+      crossing of the I phase to fb's rising edge;
+    - the transistor loop's speed: 1 ns of the whole top at mid codes;
+    and prints as a note what it does not measure yet (the DCO's phase noise from charge kicks and
+    .noise at the cycle's bias points, the sampler's aperture, the dividers' and qdiv's jitter);
+ 2. fits model/dco.va's LC product to the banks, and sizes each noise source (below);
+ 3. runs the phase-domain loop (model/loop.sp: model/dco.va compiled by openvaf, model/sampler.sp,
+    model/dividers.sp, and the logic through d_cosim) at 243.75, 250 and 256.25 MHz, each reference
+    from the codes the fit gives for 32 times it, from the integral preset in bang-bang:
+    a run with no noise source (bang-bang quantization and the tfb dither: the loop's own), and at
+    250 MHz one run with each noise source alone; one run with every source at each reference;
+    and a reference stop and return at 250 MHz;
+ 4. prints, as "name = value" lines that signoff reads as model.NAME:
+    jitter_ps (10 kHz-100 MHz at the 4 GHz phases, every source, the worst reference), each
+    source's share (jitter_SOURCE_ps: the run with that source alone, less the quiet run in power;
+    the tfb dither also from the dither equation on the measured step, model/dither_budget.py),
+    the -150 dBc/Hz reference floor's jitter beside it (ref_floor_ps; the row's reference is ideal),
+    spur_dbc (the largest tone at the 4 GHz phases over the three references, with the reference,
+    the 125 MHz bank-switching and dither tones and the largest other printed on their own),
+    the reference stop and return, the model's simulated microseconds per CPU second and the
+    transistor loop's, and the bench's CPU minutes.
+lock_us is printed only when the logic it runs has the sequencer and band search (LOGIC["lock"]);
+the logic today is rtl/boniq_cosim.sv (pi_filter and mash111 with a gear counter), so no lock_us
+is printed and the row stays pending. The switch to boniq_ctrl is the one entry LOGIC below.
+Noise sources (each a seeded trrandom, fixed seeds): DCO (white frequency noise), sampler
+(aperture, one value a decision), dividers (one value an fb edge), qdiv (on the 4 GHz phases,
+outside the loop). Until their measurements exist they are sized from the architecture's budget
+lines and targets, printed as notes; the jitter figure then rests on those sizes.
+It exits non-zero when a simulation fails or a printed figure cannot be formed.
+"""
+
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).parent))
+import ngspice  # noqa: E402
+import loop     # noqa: E402  (the open-loop runs, the search top, the DC seed; reads the same $SIGNOFF_*)
+import sampler  # noqa: E402  (the sampler bench's deck and decision reading)
+
+sys.path.insert(0, str(loop.ROOT / "model"))
+import dither_budget  # noqa: E402
+
+ROOT = loop.ROOT
+DIR = loop.DIR
+MODEL = ROOT / "model"
+PARALLEL = 2                 # ngspice runs at once, each single-threaded
+
+# The logic the model runs through d_cosim. The switch to boniq_ctrl (rtl/boniq_ctrl.sv, being
+# written) is this one entry: its module, files, parameters, instance ports and whether it has the
+# sequencer and band search (lock: then lock_us is formed from enable, band search included).
+LOGIC = {
+    "module": "boniq_cosim",
+    "rtl": ["pi_filter.sv", "mash111.sv", "boniq_cosim.sv"],
+    "params": lambda preset, frac: {"TIB_PRESET": preset, "FRAC_PRESET": frac, "GEAR_CYCLES": 64},
+    # in_i = {clk_log rst_n bb1 bb0 cnt_mode s3 s2 s1 s0}: bang-bang only, div8's count path idle
+    "inputs": "clk_log rst_n bb1 bb0 lowc lowc lowc lowc lowc",
+    "outputs": " ".join([f"t{k}" for k in reversed(range(64))] + [f"f{k}" for k in reversed(range(8))]),
+    "lock": False,
+    "missing": "seq and band_search (rtl/boniq_ctrl.sv) are not in the RTL the model runs; lock_det and recentre neither",
+}
+
+F_REFS = (243.75e6, 250e6, 256.25e6)
+N_DIV = 32
+T_SETTLE = 2e-6              # from the preset: wide gear 64 clk_log (0.51 us), then narrow
+T_RECORD = 10e-6             # jitter and spur record after T_SETTLE
+T_STEP = 1e-9                # the model's maximum step: no carrier; the DCO integrates a constant
+                             # frequency between code changes, and every event is a breakpoint
+F_LO, F_HI = 10e3, 100e6     # the jitter band
+F_PHASE = 4e9                # the 4 GHz phases
+REF_FLOOR_DBC = -150.0       # the reference floor printed beside the row (dBc/Hz at 250 MHz)
+SEEDS = {"quiet": 11, "dco": 12, "sampler": 13, "dividers": 14, "all": 15, "refstop": 16}
+T_GAP = 0.5e-6               # the reference stop
+T_AFTER = 3e-6               # run after the reference returns
+
+# Noise sizes until measured: the architecture's DCO target and budget lines.
+DCO_L_1MHZ_DBC = -112.0      # architecture, DCO phase noise target at 1 MHz, 8 GHz
+SAMPLER_PS = 0.18            # budget "sampler and dividers 0.25 ps", split evenly in power, per decision
+DIVIDERS_PS = 0.18           # per fb edge
+QDIV_PS = 0.10               # budget "qdiv 0.10 ps" in 10 kHz-100 MHz
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def pool_map(function, jobs):
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        return list(pool.map(lambda job: function(*job), jobs))
+
+
+def tran_seconds(text, name):
+    found = re.search(r"(?i)transient analysis time\s*=\s*([\d.]+)", text)
+    if not found:
+        raise RuntimeError(f"{name}: ngspice's log gives no transient analysis time")
+    return float(found[1])
+
+
+# ---------------------------------------------------------------------------------------------
+# 1. Measurements on the transistors
+
+def bank_run(pvt, acq, tib):
+    name = f"open_p{pvt}_a{acq}_t{tib}"
+    wave = loop.open_loop(name, pvt, acq, tib, 9e-9, search=True)
+    f, amplitude = loop.frequency(wave, 4e-9, 9e-9)
+    print(f"note open loop on the search top, pvt {pvt} acq {acq} tib {tib} tfb {loop.FIXED_TFB}: "
+          f"{f / 1e9:.5f} GHz, {amplitude * 1e3:.0f} mV a side", flush=True)
+    return f
+
+
+def sampler_runs():
+    """(offset_ps, hysteresis_ps as decide_up - decide_down) from a landing run and two short sweeps."""
+    probe = sampler.run("sampler_land", 0.0, 0.0, 18e-9)
+    rows = sampler.errors_and_decisions(probe, sampler.T_REF / 4)
+    if not rows:
+        raise RuntimeError("sampler_land: fb did not follow div8's release")
+    landed = rows[0][0]
+    start, slide, cycles = 15e-12, 2.5e-12, 12
+    stop = 2e-9 + (cycles + 3) * sampler.T_REF
+    jobs = []
+    for name, sign in (("sampler_up", +1), ("sampler_down", -1)):
+        shift = (-sign * start - landed) % (sampler.T_REF / 8)
+        jobs.append((name, shift, sign * slide, stop))
+    waves = pool_map(sampler.run, jobs)
+    points = {}
+    for (name, *_), wave in zip(jobs, waves):
+        rows = [row for row in sampler.errors_and_decisions(wave, 40e-12)]
+        points[name] = sampler.decision_point(rows, name)
+        print(f"note {name}: error from {rows[0][0] * 1e12:+.1f} to {rows[-1][0] * 1e12:+.1f} ps in "
+              f"{slide * 1e12:.1f} ps steps", flush=True)
+    up, down = points["sampler_up"] * 1e12, points["sampler_down"] * 1e12
+    return (up + down) / 2, up - down, slide * 1e12
+
+
+def divider_run():
+    """The delay (ps) from a rising crossing of ip - in to fb's rising edge: div2, cml2cmos, div8."""
+    import speed  # noqa: E402  (its ideal sources of the divider chain's form)
+    name = "dividers"
+    body = speed.block_deck("divchain", [*speed.BIAS, *speed.CML, speed.REF,
+                                         "Xdiv2 ip in qp qn d2p d2n ib_div2 vcc 0 div2",
+                                         "Xc2c d2p d2n ck2g ib_c2c vcc vdd 0 cml2cmos", "Cw_ck2g ck2g 0 10f",
+                                         *speed.DIV8])
+    seed = loop.dc_seed(name, body)
+    deck = [*body, *seed, ".options method=trap", ".save v(ip) v(in) v(fb)",
+            f".tran {loop.TMAX:.3e} 14e-9 0 {loop.TMAX:.3e}",
+            ".control", "set num_threads=1", "run", f"write {name}.raw", ".endc", ".end"]
+    ngspice.run("\n".join(deck) + "\n", DIR, name)
+    wave = ngspice.read_raw(DIR / f"{name}.raw")
+    t = wave["time"]
+    ck = ngspice.crossings(t, wave["v(ip)"] - wave["v(in)"], 0.0)
+    fb = ngspice.crossings(t, wave["v(fb)"], loop.VDD / 2)
+    fb = fb[fb > 6e-9]
+    if len(fb) < 2 or len(ck) < 10:
+        raise RuntimeError(f"{name}: {len(fb)} fb and {len(ck)} clock edges: the divider chain did not run")
+    delays = [edge - ck[ck < edge][-1] for edge in fb]
+    return float(np.mean(delays)) * 1e12, float(np.ptp(delays)) * 1e12
+
+
+def whole_top_speed():
+    """(simulated us per CPU second, timepoints a second) of the whole transistor top: 1 ns at mid codes."""
+    name = "whole_1ns"
+    body = [*loop.common(loop.spice_files()), *loop.code_sources(32, 32, 32)]
+    deck = [f"* BONIQ model bench: 1 ns of the whole transistor top at mid codes, for its speed",
+            *body, *loop.dc_seed(name, body), *loop.tran(name, 1e-9, ["xtop.tp", "xtop.tn"])]
+    text = ngspice.run("\n".join(deck) + "\n", DIR, name)
+    seconds = tran_seconds(text, name)
+    points = int(re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)[1])
+    return 1e-3 / seconds, points / seconds
+
+
+# ---------------------------------------------------------------------------------------------
+# 2. The fit
+
+def fit_dco(f, pvt, acq_hi):
+    """lc0 and the three slopes (s^2 a code) from the five open-loop frequencies."""
+    u = {key: value ** -2 for key, value in f.items()}
+    lc_pvt = (u[(40, 32, 32)] - u[(24, 32, 32)]) / 16
+    lc_acq = (u[(pvt, 48, 32)] - u[(pvt, 16, 32)]) / 32
+    lc_tib = (u[(pvt, acq_hi, 32)] - u[(pvt, acq_hi, 8)]) / 24
+    lc0 = u[(pvt, acq_hi, 32)] - lc_pvt * pvt - lc_acq * acq_hi - lc_tib * (32 + loop.FIXED_TFB)
+    return {"lc0": lc0, "lc_pvt": lc_pvt, "lc_acq": lc_acq, "lc_tib": lc_tib}
+
+
+def codes_for(fit, target):
+    """pvt, acq (integers) and the tib integral word (tib + fraction, tfb at its mean 3 + fraction)
+    that put the model DCO at target: pvt and acq leave tib nearest mid-range."""
+    u = target ** -2
+    best = None
+    for pvt in range(64):
+        for acq in range(65):
+            word = (u - fit["lc0"] - fit["lc_pvt"] * pvt - fit["lc_acq"] * acq) / fit["lc_tib"] - loop.FIXED_TFB
+            if 4 <= word <= 60 and (best is None or abs(word - 32) < abs(best[2] - 32)):
+                best = (pvt, acq, word)
+    if best is None:
+        raise RuntimeError(f"the fitted DCO reaches {target / 1e9:.4f} GHz at no pvt and acq code with tib inside 4..60")
+    return best
+
+
+# ---------------------------------------------------------------------------------------------
+# 3. The model loop
+
+def compile_model(folder, preset, frac):
+    """dco.va by openvaf and the logic by iverilog into folder, with the model's block files."""
+    for tool in ("openvaf", "iverilog", "ngspice"):
+        if shutil.which(tool) is None:
+            raise RuntimeError(f"{tool} is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(["openvaf", str(MODEL / "dco.va"), "-o", str(folder / "dco.osdi")],
+                          capture_output=True, text=True)
+    if done.returncode or not (folder / "dco.osdi").is_file():
+        raise RuntimeError(f"openvaf failed: {(done.stderr or done.stdout).strip()[:400]}")
+    params = [f"-P{LOGIC['module']}.{key}={value}" for key, value in LOGIC["params"](preset, frac).items()]
+    vvp = folder / f"{LOGIC['module']}.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *params, "-s", LOGIC["module"],
+                           *[str(ROOT / "rtl" / name) for name in LOGIC["rtl"]]], capture_output=True, text=True)
+    if done.returncode:
+        raise RuntimeError(f"iverilog failed: {done.stderr.strip()[:400]}")
+    for name in ("sampler.sp", "dividers.sp"):
+        shutil.copy(MODEL / name, folder / name)
+
+
+def set_param(text, name, value):
+    text, count = re.subn(rf"^\.param {name}\s*=\s*\S+", f".param {name} = {value!r}", text, flags=re.M)
+    if count != 1:
+        raise RuntimeError(f"model/loop.sp has no single .param {name}")
+    return text
+
+
+def model_run(name, params, seed, stop):
+    """One run of model/loop.sp in its own folder: (wave, transient seconds)."""
+    folder = DIR / f"model_{name}"
+    preset = int(math.floor(params.pop("word")))
+    frac = int(round((params.pop("word_frac")) * 65536)) % 65536
+    compile_model(folder, preset, frac)
+    deck = (MODEL / "loop.sp").read_text()
+    for key, value in params.items():
+        deck = set_param(deck, key, value)
+    instance = (f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"./{LOGIC['module']}.vvp\"] delay=10p\n"
+                f"Alogic [{LOGIC['inputs']}]\n+ [{LOGIC['outputs']}] logic")
+    saves = "v(adv) v(out) v(lead) v(ntib) v(ntfb) v(ref)"
+    tran = (f"set rndseed={seed}\ntran {T_STEP:.3e} {stop:.6e} 0 {T_STEP:.3e} uic\n"
+            f"write {name}.raw {saves}\nrusage trantime tranpoints")
+    deck = deck.replace("LOGIC_INSTANCE", instance).replace("TRAN_LINES", tran)
+    text = ngspice.run(deck, folder, name)
+    return ngspice.read_raw(folder / f"{name}.raw"), tran_seconds(text, name)
+
+
+def uniform(wave, key, start, stop, step=1e-9):
+    t = np.arange(start, stop, step)
+    return t, np.interp(t, wave["time"], wave[key])
+
+
+def band_jitter_ps(x_ps, step=1e-9, f_lo=F_LO, f_hi=F_HI):
+    """rms of x (ps) over f_lo..f_hi from its periodogram (mean removed, Hann window)."""
+    x = np.asarray(x_ps) - np.mean(x_ps)
+    window = np.hanning(len(x))
+    spectrum = np.fft.rfft(x * window)
+    f = np.fft.rfftfreq(len(x), step)
+    power = 2 * abs(spectrum) ** 2 / np.sum(window ** 2) / len(x)     # per bin, single-sided: sum = variance
+    power[0] /= 2
+    keep = (f >= f_lo) & (f <= f_hi)
+    return float(np.sqrt(np.sum(power[keep])))
+
+
+def tones_dbc(x_ps, step=1e-9):
+    """(f, spur in dBc at the 4 GHz phases) of every bin of x (ps): a time tone of amplitude A
+    is a phase tone of 2 pi F_PHASE A rad, whose sidebands are 20 log10(theta / 2) dBc."""
+    x = np.asarray(x_ps) - np.mean(x_ps)
+    window = np.hanning(len(x))
+    amplitude = 2 * abs(np.fft.rfft(x * window)) / np.sum(window) * 1e-12     # s, a tone's amplitude
+    f = np.fft.rfftfreq(len(x), step)
+    with np.errstate(divide="ignore"):
+        dbc = 20 * np.log10(2 * np.pi * F_PHASE * amplitude / 2)
+    return f, dbc
+
+
+def ref_floor_ps(f_ref):
+    """The -150 dBc/Hz reference floor, multiplied to 4 GHz (20 log 16) and low-passed by nothing:
+    its jitter over the band, beside the row (the row's reference is ideal)."""
+    l_out = 10 ** ((REF_FLOOR_DBC + 20 * math.log10(F_PHASE / f_ref)) / 10)
+    return math.sqrt(2 * l_out * (F_HI - F_LO)) / (2 * math.pi * F_PHASE) * 1e12
+
+
+def main():
+    cpu0 = cpu_seconds()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    print(f"note: corner {corner}, max step {loop.TMAX * 1e12:.2f} ps on the transistors", flush=True)
+    target = N_DIV * 250e6
+
+    # 1a. banks: pvt first (search top), then acq and tib at the pvt found; with them, side by side,
+    # the dividers and the whole top's speed
+    f = {}
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        first = {key: pool.submit(bank_run, *key) for key in ((24, 32, 32), (40, 32, 32))}
+        f.update({key: job.result() for key, job in first.items()})
+        pvt_exact, _ = loop.fit_code([(24, f[(24, 32, 32)]), (40, f[(40, 32, 32)])], target)
+        pvt = int(min(63, max(0, round(pvt_exact))))
+        second = {key: pool.submit(bank_run, *key) for key in ((pvt, 16, 32), (pvt, 48, 32), (pvt, 48, 8))}
+        div_job = pool.submit(divider_run)
+        whole_job = pool.submit(whole_top_speed)
+        f.update({key: job.result() for key, job in second.items()})
+        tdiv_ps, tdiv_spread_ps = div_job.result()
+        transistor_us_per_s, whole_tp_s = whole_job.result()
+    cpu_banks = cpu_seconds() - cpu0
+    offset_ps, hyst_ps, sweep_step_ps = sampler_runs()
+    cpu_meas = cpu_seconds() - cpu0
+
+    fit = fit_dco(f, pvt, 48)
+    step = {name: fit[f"lc_{name}"] * target ** 3 / 2 for name in ("pvt", "acq", "tib")}
+    print(f"pvt_step_mhz = {step['pvt'] / 1e6:.3f}")
+    print(f"acq_step_mhz = {step['acq'] / 1e6:.4f}")
+    print(f"tib_step_khz = {step['tib'] / 1e3:.2f}")
+    print("note: the steps are at 8 GHz from the fit (1/f^2 linear in each code); the tfb pair is the tib pair "
+          "(the same varpair cell, coupling and gate bias), so its step is the tib step")
+    print(f"tdiv_ps = {tdiv_ps:.1f}")
+    print(f"note: the dividers' delay is from the last rising crossing of ip - in before each fb edge "
+          f"(mod 250 ps), over {tdiv_spread_ps:.2f} ps between edges; in the model it sets the lock point only")
+    print(f"sampler_offset_ps = {offset_ps:.2f}")
+    print(f"sampler_hysteresis_ps = {hyst_ps:.2f}")
+    print(f"note: the sampler's sweeps step fb by {sweep_step_ps:.1f} ps a reference cycle, so offset and "
+          f"hysteresis are known to about +-{sweep_step_ps / 2:.2f} ps")
+    dither_ps = dither_budget.jitter_ps(abs(step["tib"]))
+    print(f"dither_budget_ps = {dither_ps:.4f}")
+    print(f"note: not measured yet: the DCO's phase noise (ISF from 20 to 50 charge kicks in one transient, and "
+          f".noise at the cycle's bias points): the DCO source is sized from the architecture's target, "
+          f"{DCO_L_1MHZ_DBC:.0f} dBc/Hz at 1 MHz from 8 GHz (white frequency noise)")
+    print(f"note: not measured yet: the sampler's aperture (no transient noise in the kit's devices here), the "
+          f"dividers' jitter and qdiv's jitter: sized from the architecture's budget lines, sampler "
+          f"{SAMPLER_PS} ps a decision, dividers {DIVIDERS_PS} ps an fb edge, qdiv {QDIV_PS} ps in band")
+    print(f"note: measured at {cpu_banks / 60:.2f} CPU-minutes for the banks, dividers and the whole top's "
+          f"speed, {cpu_meas / 60:.2f} with the sampler", flush=True)
+
+    run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0)
+
+
+def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0):
+    """Steps 2 to 4: noise sizes, the model's runs and every figure."""
+    # 2. noise sizes. DCO: L(df) = h / df^2 with h = 10^(L1/10) * (1 MHz)^2; white FM of single-sided
+    # density S_f = 2 h (Hz^2/Hz); a Gaussian held for one reference period T and of rms s has
+    # S_f = 2 s^2 T below 1/T (its sinc^2 is 0.76 at 100 MHz for 4 ns).
+    h = 10 ** (DCO_L_1MHZ_DBC / 10) * 1e12
+    sig_f = {f_ref: math.sqrt(2 * h / (2 / f_ref)) for f_ref in F_REFS}
+    # qdiv: white in time over the 500 MHz Nyquist band of the 1 ns steps: QDIV_PS in 10 kHz-100 MHz
+    sig_q = QDIV_PS / math.sqrt((F_HI - F_LO) / 500e6)
+
+    # 3. the model loop
+    def params(f_ref, sources):
+        fnom = N_DIV * f_ref
+        pvt_m, acq_m, word = codes_for(fit, fnom)
+        return {"fnom": fnom, "tref": 1 / f_ref, **fit, "pvt": pvt_m, "acq": acq_m, "tdiv": tdiv_ps,
+                "offset": offset_ps, "kick": hyst_ps,
+                "sig_f": sig_f[f_ref] if "dco" in sources else 0.0,
+                "sig_ap": SAMPLER_PS if "sampler" in sources else 0.0,
+                "sig_div": DIVIDERS_PS if "dividers" in sources else 0.0,
+                "sig_q": sig_q if "qdiv" in sources else 0.0,
+                "word": word, "word_frac": word - math.floor(word)}
+
+    for f_ref in F_REFS:
+        pvt_m, acq_m, word = codes_for(fit, N_DIV * f_ref)
+        print(f"note: {f_ref / 1e6:.2f} MHz: pvt {pvt_m}, acq {acq_m}, tib integral preset {word:.3f} (fit)")
+    stop = T_SETTLE + T_RECORD
+    jobs = []
+    for f_ref in F_REFS:
+        tag = f"{f_ref / 1e6:.2f}".replace(".", "p")
+        jobs.append((f"quiet_{tag}", params(f_ref, ()), SEEDS["quiet"], stop))
+        jobs.append((f"all_{tag}", params(f_ref, ("dco", "sampler", "dividers", "qdiv")), SEEDS["all"], stop))
+    for source in ("dco", "sampler", "dividers"):
+        jobs.append((f"{source}_250p00", params(250e6, (source,)), SEEDS[source], stop))
+    t_stop = T_SETTLE + 1e-6
+    stop_params = {**params(250e6, ()), "tstop": t_stop, "tgap": T_GAP}
+    jobs.append(("refstop_250p00", stop_params, SEEDS["refstop"], t_stop + T_GAP + T_AFTER))
+    cpu_model0 = cpu_seconds()
+    results = dict(zip([job[0] for job in jobs], pool_map(model_run, jobs)))
+    cpu_model = cpu_seconds() - cpu_model0
+
+    # 4. figures
+    jit, spurs = {}, {}
+    for name, (wave, _) in results.items():
+        if name.startswith("refstop"):
+            continue
+        t, x = uniform(wave, "v(out)", T_SETTLE, stop)
+        jit[name] = band_jitter_ps(x)
+        if name.startswith("quiet"):
+            spurs[name] = tones_dbc(x)
+    f_res = 1 / T_RECORD
+    print(f"note: the record is {T_RECORD * 1e6:.0f} us after {T_SETTLE * 1e6:.0f} us of settling, sampled "
+          f"each 1 ns: bins of {f_res / 1e3:.0f} kHz, so the band is integrated from {max(F_LO, f_res) / 1e3:.0f} kHz "
+          f"(10-{f_res / 1e3:.0f} kHz is not in the record)")
+    quiet = jit["quiet_250p00"]
+    print(f"jitter_quantization_ps = {math.sqrt(max(quiet ** 2 - dither_ps ** 2, 0.0)):.4f}")
+    print(f"jitter_quiet_ps = {quiet:.4f}")
+    print(f"note: the quiet run (no noise source: bang-bang quantization with the tfb dither) gives "
+          f"{quiet:.4f} ps; quantization alone is it less the dither equation's {dither_ps:.4f} ps in power")
+    print(f"jitter_dither_ps = {dither_ps:.4f}")
+    for source in ("dco", "sampler", "dividers"):
+        alone = jit[f"{source}_250p00"]
+        print(f"jitter_{source}_ps = {math.sqrt(max(alone ** 2 - quiet ** 2, 0.0)):.4f}")
+        print(f"note: the run with the {source} source alone gives {alone:.4f} ps in all")
+    t, adv = uniform(results["all_250p00"][0], "v(adv)", T_SETTLE, stop)
+    _, out = uniform(results["all_250p00"][0], "v(out)", T_SETTLE, stop)
+    print(f"jitter_qdiv_ps = {band_jitter_ps(out - adv):.4f}")
+    worst_ref = max(F_REFS, key=lambda f_ref: jit[f"all_{f_ref / 1e6:.2f}".replace(".", "p")])
+    for f_ref in F_REFS:
+        tag = f"{f_ref / 1e6:.2f}".replace(".", "p")
+        print(f"note: {f_ref / 1e6:.2f} MHz: every source {jit['all_' + tag]:.4f} ps, quiet {jit['quiet_' + tag]:.4f} ps")
+    print(f"ref_floor_ps = {ref_floor_ps(worst_ref):.4f}")
+    print(f"note: the reference floor ({REF_FLOOR_DBC:.0f} dBc/Hz, flat, times 32 to 8 GHz) over the band, unfiltered: "
+          "beside the row, not in it (the row's reference is ideal)")
+    jitter = max(jit[f"all_{f_ref / 1e6:.2f}".replace(".", "p")] for f_ref in F_REFS)
+    print(f"jitter_ps = {jitter:.4f}")
+
+    worst_spur = -999.0
+    for f_ref in F_REFS:
+        tag = f"{f_ref / 1e6:.2f}".replace(".", "p")
+        fs, dbc = spurs[f"quiet_{tag}"]
+        def at(freq):
+            near = abs(fs - freq) <= 2 * f_res
+            return float(np.max(dbc[near])), freq
+        ref_spur, _ = at(f_ref)
+        bank_spur, _ = at(f_ref / 2)
+        keep = fs >= F_LO
+        other = np.argmax(np.where(keep, dbc, -999))
+        print(f"note: {f_ref / 1e6:.2f} MHz: reference tone {ref_spur:.1f} dBc, 125 MHz bank-switching tone "
+              f"{bank_spur:.1f} dBc, largest bin {dbc[other]:.1f} dBc at {fs[other] / 1e6:.3f} MHz (no noise source)")
+        worst_spur = max(worst_spur, ref_spur, bank_spur, float(dbc[other]))
+    print(f"spur_dbc = {worst_spur:.2f}")
+    print(f"note: kickback enters the model as the sampler's hysteresis ({hyst_ps:.2f} ps), so its tone is in the "
+          "limit cycle's; the kickback's own coupling into the tank is not modelled")
+
+    # reference stop and return
+    wave, _ = results["refstop_250p00"]
+    edges = np.arange(1, int((t_stop + T_GAP + T_AFTER) / 4e-9)) * 4e-9
+    lead = np.interp(edges, wave["time"], wave["v(lead)"])
+    before = lead[(edges > t_stop - 0.5e-6) & (edges < t_stop)]
+    centre = float(np.mean(before))
+    back = edges >= t_stop + T_GAP
+    err = lead[back] - centre
+    inside = np.nonzero(abs(err) > 10.0)[0]
+    if np.any(abs(err) > 2000.0):
+        print("note: the reference stop slipped a cycle")
+    settled = int(inside[-1]) + 1 if len(inside) else 0
+    print(f"refstop_error_ps = {err[0]:.2f}")
+    print(f"refstop_recover_cycles = {settled}")
+    if settled >= len(err) - 40:
+        print(f"note: after the reference returned, fb did not hold within 10 ps of its lock point for 40 cycles in "
+              f"{T_AFTER * 1e6:.0f} us")
+    print(f"note: the reference stopped for {T_GAP * 1e6:.1f} us: the logic's clock stops with it and holds tib and "
+          f"tfb, so the DCO runs at its last code; fb returned {err[0]:+.1f} ps from its lock point and came "
+          f"within 10 ps after {settled} reference cycles; {LOGIC['missing']}, so no watchdog or restart acts")
+
+    # lock time
+    if LOGIC["lock"]:
+        raise RuntimeError("lock_us: the logic has the sequencer, but this bench's lock run is not written yet")
+    print(f"note: no lock_us: {LOGIC['missing']}; the model starts from the fitted integral preset in bang-bang, "
+          "so the lock_time row stays pending")
+    print("note: not modelled yet: the drift ramp through re-centres (recentre is not written)")
+
+    sim_us = sum((T_SETTLE + T_RECORD) * 1e6 for name in results if not name.startswith("refstop"))
+    sim_us += (t_stop + T_GAP + T_AFTER) * 1e6
+    tran_s = sum(seconds for _, seconds in results.values())
+    print(f"model_us_per_cpu_s = {sim_us / tran_s:.3f}")
+    print(f"transistor_us_per_cpu_s = {transistor_us_per_s:.3e}")
+    print(f"note: the model simulated {sim_us:.0f} us in {tran_s:.0f} s of ngspice transient analysis "
+          f"({len(results)} runs, {cpu_model / 60:.2f} CPU-minutes with compiles); the whole transistor top ran 1 ns "
+          f"at {whole_tp_s:.1f} timepoints a second (transient analysis time, its DC seed excluded)")
+    print(f"model_cpu_min = {(cpu_seconds() - cpu0) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    ngspice.bench_main("model", main)

@@ -1,0 +1,87 @@
+* BONIQ model loop: the phase-domain PLL, one block a file (Kundert's form), run by the model bench
+* (benches/model.py), which compiles dco.va (openvaf) and the logic (iverilog) into the run folder,
+* copies this deck and the block files there and sets every .param below from its fit.
+*   DCO       dco.va:       adv = 1e12 * integral (f(codes) + nf - fnom)/fnom dt    (ps)
+*   dividers  dividers.sp:  lead = adv - tdiv + tshift + n_div                     (ps)
+*   sampler   sampler.sp:   bb = [lead + offset + n_ap + kick/2 (2 bb_prev - 1) > 0] at ref
+*   logic     the RTL through d_cosim (Icarus): the bench's LOGIC names the module and its files
+*   qdiv      out = adv + n_q: the 4 GHz phases keep the DCO's time and add qdiv's jitter
+* Noise sources, each its own seeded trrandom (ngspice's rndseed, set by the bench):
+*   Vnf (DCO frequency noise, Hz), sampler's Vnap, dividers' Vndiv (ps a decision or an edge),
+*   Vnq (qdiv, ps); bang-bang quantization and the tfb dither are the loop's own (no source).
+* The reference is ideal; it stops at tstop for tgap and returns on its own grid (by default after the run).
+* Not modelled yet: the sequencer and band search (the loop starts from the fitted preset in
+* bang-bang, codes pvt and acq held), lock_det and recentre; div8's count path is idle.
+
+.param fnom   = 8e9
+.param tref   = 4n
+.param lc0    = 0
+.param lc_pvt = 0
+.param lc_acq = 0
+.param lc_tib = 0
+.param pvt    = 0
+.param acq    = 0
+.param tdiv   = 0
+.param offset = 0
+.param kick   = 0
+.param sig_f  = 0            ; DCO frequency noise, rms of a trrandom step held a reference period (Hz)
+.param sig_ap = 0            ; sampler aperture, rms ps a decision
+.param sig_div= 0            ; dividers, rms ps an fb edge
+.param sig_q  = 0            ; qdiv, rms ps of a 1 ns trrandom step
+.param tstop  = 1
+.param tgap   = 1
+.param trst   = {tref + 5n}
+.param vdd    = 1.2
+
+* ---- reference (ideal), with its stop and return, and reset
+Vrefp refp 0 PULSE(0 {vdd} {tref} 1p 1p {tref/2-1p} {tref})
+Vgate gate 0 PWL(0 1 {tstop} 1 {tstop+1p} 0 {tstop+tgap} 0 {tstop+tgap+1p} 1)
+Bref  ref 0 V = v(refp)*v(gate)
+Vrst  rst 0 PWL(0 0 {trst} 0 {trst+10p} {vdd})
+Vzero zero 0 0
+.model tod adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+Actl  [ref rst zero] [ref_d rst_n lowc] tod
+
+* ---- DCO (dco.va) and its noise source
+.model dcom boniq_dco fnom={fnom} lc0={lc0} lc_pvt={lc_pvt} lc_acq={lc_acq} lc_tib={lc_tib}
+Vpvt  npvt 0 {pvt}
+Vacq  nacq 0 {acq}
+Vnf   nf 0 dc 0 trrandom(2 {tref} {tref/2} {sig_f} 0)
+Ndco  npvt nacq ntib ntfb nf adv dcom
+
+* ---- dividers and sampler
+Xdiv  adv lead boniq_dividers tdiv={tdiv} tshift={tdiv} sigma={sig_div} tref={tref}
+Xsmp  lead ref_d bb1 bb0 clk_log boniq_sampler offset={offset} kick={kick} sigma={sig_ap} tref={tref}
+
+* ---- the 4 GHz phases: the DCO's time plus qdiv's jitter
+Vnq   nq 0 dc 0 trrandom(2 1n 0 {sig_q} 0)
+Bout  out 0 V = v(adv) + v(nq)
+
+* ---- the logic (its d_cosim instance, written here by the bench), then its bank codes back to numbers
+LOGIC_INSTANCE
+.subckt therm8 d0 d1 d2 d3 d4 d5 d6 d7 n
+.model toa dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p)
+Adac  [d0 d1 d2 d3 d4 d5 d6 d7] [a0 a1 a2 a3 a4 a5 a6 a7] toa
+Bn    n 0 V = v(a0)+v(a1)+v(a2)+v(a3)+v(a4)+v(a5)+v(a6)+v(a7)
+.ends
+Xt0   t0  t1  t2  t3  t4  t5  t6  t7  n0 therm8
+Xt1   t8  t9  t10 t11 t12 t13 t14 t15 n1 therm8
+Xt2   t16 t17 t18 t19 t20 t21 t22 t23 n2 therm8
+Xt3   t24 t25 t26 t27 t28 t29 t30 t31 n3 therm8
+Xt4   t32 t33 t34 t35 t36 t37 t38 t39 n4 therm8
+Xt5   t40 t41 t42 t43 t44 t45 t46 t47 n5 therm8
+Xt6   t48 t49 t50 t51 t52 t53 t54 t55 n6 therm8
+Xt7   t56 t57 t58 t59 t60 t61 t62 t63 n7 therm8
+Xf    f0  f1  f2  f3  f4  f5  f6  f7  ntfb therm8
+Btib  ntib 0 V = v(n0)+v(n1)+v(n2)+v(n3)+v(n4)+v(n5)+v(n6)+v(n7)
+
+.include sampler.sp
+.include dividers.sp
+.ic v(adv)=0
+.options method=trap
+.control
+pre_osdi dco.osdi
+set num_threads=1
+TRAN_LINES
+.endc
+.end
