@@ -98,6 +98,7 @@ DCO_L_1MHZ_DBC = -112.0      # architecture, DCO phase noise target at 1 MHz, 8 
 SAMPLER_PS = 0.18            # budget "sampler and dividers 0.25 ps", split evenly in power, per decision
 DIVIDERS_PS = 0.18           # per fb edge
 QDIV_PS = 0.10               # budget "qdiv 0.10 ps" in 10 kHz-100 MHz
+NOISE_AFTER_CPU_MIN = 11     # the DCO's noise runs only if the measurements before it left this much
 
 
 def cpu_seconds():
@@ -189,6 +190,104 @@ def whole_top_speed():
     return 1e-3 / seconds, points / seconds
 
 
+ISF_KICKS = 32              # charge kicks in one transient (the ISF at 32 phases of the cycle)
+ISF_SPACING = 8             # DCO cycles between kicks: the amplitude settles (tank Q about 8: 2.5 cycles)
+ISF_START = 12e-9           # the first kick, once the oscillation has grown
+ISF_Q = 5e-15               # charge a kick, differential (into tp, out of tn): about 1 % of the tank's
+ISF_WIDTH = 2e-12           # triangle of this base
+BIAS_POINTS = 8             # .noise at this many points of the cycle
+F_NOISE = 8e9               # the noise density is read at the carrier (white, upconverted to the offset)
+
+
+def dco_decks(name, pvt, acq, tib):
+    """(body, seed) of the search top with every bank held and grouped at the codes."""
+    fixed = loop.grouped_banks(name, (acq, acq), (tib, tib), (loop.FIXED_TFB, loop.FIXED_TFB))
+    body = [*loop.common(loop.spice_files(fixed, loop.search_top(name))), *loop.code_sources(pvt, acq, tib)]
+    return body, loop.dc_seed(name, body)
+
+
+def isf_run(pvt, acq, tib):
+    """The DCO's impulse sensitivity h(x) = dphi / dq (rad/C) at ISF_KICKS phases x of the cycle
+    (0 = the rising zero crossing of tp - tn), from one transient with the kicks against one
+    without; and the tank voltages at BIAS_POINTS phases of the cycle before the first kick.
+    Returns (x, h, f0, [(x_b, v_tp, v_tn)])."""
+    period = 1 / (N_DIV * 250e6)
+    kicks = [ISF_START + k * (ISF_SPACING * period + period / ISF_KICKS) for k in range(ISF_KICKS)]
+    stop = kicks[-1] + ISF_SPACING * period
+    body, seed = dco_decks("isf", pvt, acq, tib)
+    pwl = ["0 0"] + [f"{t - ISF_WIDTH / 2:.6e} 0 {t:.6e} {ISF_Q / (ISF_WIDTH / 2):.6e} {t + ISF_WIDTH / 2:.6e} 0"
+                     for t in kicks]
+    kick_lines = [f"Iisfp 0 xtop.tp pwl({' '.join(pwl)})", f"Iisfn xtop.tn 0 pwl({' '.join(pwl)})"]
+
+    def run(name, extra):
+        deck = [f"* BONIQ model bench: DCO ISF, {name}: pvt {pvt} acq {acq} tib {tib}", *body, *extra, *seed,
+                *loop.tran(name, stop, ["xtop.tp", "xtop.tn"])]
+        ngspice.run("\n".join(deck) + "\n", DIR, name)
+        return ngspice.read_raw(DIR / f"{name}.raw")
+
+    ref, kicked = pool_map(run, [("isf_ref", []), ("isf_kick", kick_lines)])
+    t_r, v_r = ref["time"], ref["v(xtop.tp)"] - ref["v(xtop.tn)"]
+    c_r = ngspice.crossings(t_r, v_r, 0.0)
+    c_k = ngspice.crossings(kicked["time"], kicked["v(xtop.tp)"] - kicked["v(xtop.tn)"], 0.0)
+    n = min(len(c_r), len(c_k))
+    if n < 100 or abs(len(c_r) - len(c_k)) > 1:
+        raise RuntimeError(f"isf: {len(c_r)} and {len(c_k)} cycles in the two runs: the DCO did not run alike")
+    c_r, c_k = c_r[:n], c_k[:n]
+    shift = c_k - c_r                                     # + = the kicked run late
+    f0 = (ISF_SPACING * 3) / (c_r[c_r < ISF_START][-1] - c_r[c_r < ISF_START][-1 - ISF_SPACING * 3])
+    x, h = [], []
+    for k, t in enumerate(kicks):
+        before = c_r[c_r < t]
+        x.append(((t - before[-1]) * f0) % 1.0)
+        end = kicks[k + 1] if k + 1 < len(kicks) else stop
+        settled = (c_r > end - 3.5 / f0) & (c_r < end - 0.5 / f0)
+        prior = (c_r > t - 3.5 / f0) & (c_r < t - 0.5 / f0)
+        if settled.sum() < 2 or prior.sum() < 2:
+            raise RuntimeError(f"isf: kick {k} has too few cycles round it")
+        step = np.mean(shift[settled]) - np.mean(shift[prior])
+        h.append(-2 * np.pi * f0 * step / ISF_Q)         # a kick that advances the crossings adds phase
+    # the tank's voltages at BIAS_POINTS phases of the last whole cycle before the first kick
+    last = c_r[c_r < ISF_START - 1e-12][-2:]
+    points = []
+    for b in range(BIAS_POINTS):
+        tb = last[0] + b / BIAS_POINTS * (last[1] - last[0])
+        points.append((b / BIAS_POINTS, float(np.interp(tb, t_r, ref["v(xtop.tp)"])),
+                       float(np.interp(tb, t_r, ref["v(xtop.tn)"]))))
+    return np.array(x), np.array(h), f0, points
+
+
+def noise_point(k, pvt, acq, tib, vtp, vtn):
+    """The differential short-circuit noise current density (A^2/Hz, single-sided) into the tank
+    held at (vtp, vtn): the cycle's bias point k, quasi-static; .noise at F_NOISE."""
+    name = f"noise_{k}"
+    fixed = loop.grouped_banks(name, (acq, acq), (tib, tib), (loop.FIXED_TFB, loop.FIXED_TFB))
+    body = [*loop.common(loop.spice_files(fixed, loop.search_top(name))), *loop.code_sources(pvt, acq, tib),
+            f"Vhp xtop.tp 0 {vtp:.6f} ac 1", f"Vhn xtop.tn 0 {vtn:.6f}",
+            "* the differential current into the held tank, (i(vhp) - i(vhn)) / 2, as a voltage",
+            "Hd nd 0 poly(2) vhp vhn 0 0.5 -0.5"]
+    deck = [f"* BONIQ model bench: DCO noise at the cycle's bias point {k}", *body, *loop.dc_seed(name, body),
+            "* KLU breaks .noise (kit notes)", ".options sparse",
+            ".control", "set num_threads=1", "op", f"noise v(nd) vhp lin 1 {F_NOISE:.4e} {F_NOISE:.4e}",
+            "setplot noise1", "print onoise_spectrum", f"write {name}.raw onoise_spectrum", ".endc", ".end"]
+    text = ngspice.run("\n".join(deck) + "\n", DIR, name)
+    found = re.findall(r"^\s*onoise_spectrum\s*=\s*([\d.eE+-]+)\s*$", text, flags=re.M)
+    if len(found) != 1:
+        raise RuntimeError(f"{name}: the noise density was not printed once ({len(found)} lines)")
+    return float(found[0]) ** 2
+
+
+def dco_phase_noise(pvt, acq, tib):
+    """L(1 MHz) in dBc/Hz at the DCO from the ISF and the cycle's noise: L = <h^2 S_i> / (2 (2 pi df)^2)."""
+    x, h, f0, points = isf_run(pvt, acq, tib)
+    densities = pool_map(noise_point, [(k, pvt, acq, tib, vtp, vtn) for k, (_, vtp, vtn) in enumerate(points)])
+    xb = np.array([p[0] for p in points])
+    s_at = np.interp(x, xb, densities, period=1.0)        # the cycle's density at each kick's phase
+    grid = np.arange(1000) / 1000
+    mean = float(np.mean(np.interp(grid, x, h ** 2 * s_at, period=1.0)))
+    l_1mhz = 10 * math.log10(mean / (2 * (2 * np.pi * 1e6) ** 2))
+    return l_1mhz, f0, x, h, np.array(densities)
+
+
 # ---------------------------------------------------------------------------------------------
 # 2. The fit
 
@@ -241,7 +340,7 @@ def compile_model(folder, preset, frac):
 
 
 def set_param(text, name, value):
-    text, count = re.subn(rf"^\.param {name}\s*=\s*\S+", f".param {name} = {value!r}", text, flags=re.M)
+    text, count = re.subn(rf"^\.param {name}\s*=\s*\S+", f".param {name} = {float(value):.12g}", text, flags=re.M)
     if count != 1:
         raise RuntimeError(f"model/loop.sp has no single .param {name}")
     return text
@@ -342,24 +441,38 @@ def main():
           f"hysteresis are known to about +-{sweep_step_ps / 2:.2f} ps")
     dither_ps = dither_budget.jitter_ps(abs(step["tib"]))
     print(f"dither_budget_ps = {dither_ps:.4f}")
-    print(f"note: not measured yet: the DCO's phase noise (ISF from 20 to 50 charge kicks in one transient, and "
-          f".noise at the cycle's bias points): the DCO source is sized from the architecture's target, "
-          f"{DCO_L_1MHZ_DBC:.0f} dBc/Hz at 1 MHz from 8 GHz (white frequency noise)")
+    dco_l = DCO_L_1MHZ_DBC
+    if cpu_meas / 60 > NOISE_AFTER_CPU_MIN:
+        print(f"note: not measured: the DCO's phase noise (the measurements so far took {cpu_meas / 60:.1f} CPU-minutes, "
+              f"past {NOISE_AFTER_CPU_MIN}); the DCO source is sized from the architecture's target, "
+              f"{DCO_L_1MHZ_DBC:.0f} dBc/Hz at 1 MHz from 8 GHz (white frequency noise)")
+    else:
+        pvt_m, acq_m, _ = codes_for(fit, target)
+        dco_l, f_isf, x, h, densities = dco_phase_noise(pvt_m, acq_m, 32)
+        print(f"dco_pn_1mhz_dbc = {dco_l:.2f}")
+        print(f"note: DCO at pvt {pvt_m} acq {acq_m} tib 32 ({f_isf / 1e9:.4f} GHz): ISF from {ISF_KICKS} kicks of "
+              f"{ISF_Q * 1e15:.0f} fC in one transient, h rms {np.sqrt(np.mean(h ** 2)):.3e} rad/C "
+              f"(min {h.min():.3e}, max {h.max():.3e}), phases {x.min():.3f}..{x.max():.3f} of the cycle")
+        print(f"note: differential noise current into the held tank at {BIAS_POINTS} bias points of the cycle "
+              f"(.noise at {F_NOISE / 1e9:.0f} GHz): {', '.join(f'{np.sqrt(d) * 1e12:.1f}' for d in densities)} pA/rtHz")
+        print("note: the DCO's noise is its white part upconverted (flicker upconversion is not in it); the "
+              "model's DCO source is white frequency noise sized from dco_pn_1mhz_dbc")
     print(f"note: not measured yet: the sampler's aperture (no transient noise in the kit's devices here), the "
           f"dividers' jitter and qdiv's jitter: sized from the architecture's budget lines, sampler "
           f"{SAMPLER_PS} ps a decision, dividers {DIVIDERS_PS} ps an fb edge, qdiv {QDIV_PS} ps in band")
     print(f"note: measured at {cpu_banks / 60:.2f} CPU-minutes for the banks, dividers and the whole top's "
           f"speed, {cpu_meas / 60:.2f} with the sampler", flush=True)
 
-    run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0)
+    print(f"note: measured in {(cpu_seconds() - cpu0) / 60:.2f} CPU-minutes in all", flush=True)
+    run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l)
 
 
-def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0):
+def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l=DCO_L_1MHZ_DBC):
     """Steps 2 to 4: noise sizes, the model's runs and every figure."""
     # 2. noise sizes. DCO: L(df) = h / df^2 with h = 10^(L1/10) * (1 MHz)^2; white FM of single-sided
     # density S_f = 2 h (Hz^2/Hz); a Gaussian held for one reference period T and of rms s has
     # S_f = 2 s^2 T below 1/T (its sinc^2 is 0.76 at 100 MHz for 4 ns).
-    h = 10 ** (DCO_L_1MHZ_DBC / 10) * 1e12
+    h = 10 ** (dco_l / 10) * 1e12
     sig_f = {f_ref: math.sqrt(2 * h / (2 / f_ref)) for f_ref in F_REFS}
     # qdiv: white in time over the 500 MHz Nyquist band of the 1 ns steps: QDIV_PS in 10 kHz-100 MHz
     sig_q = QDIV_PS / math.sqrt((F_HI - F_LO) / 500e6)
@@ -387,6 +500,9 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
         jobs.append((f"all_{tag}", params(f_ref, ("dco", "sampler", "dividers", "qdiv")), SEEDS["all"], stop))
     for source in ("dco", "sampler", "dividers"):
         jobs.append((f"{source}_250p00", params(250e6, (source,)), SEEDS[source], stop))
+    # the same at 250 MHz with the sampler's hysteresis taken out: each source's share without its limit cycle
+    for source in ("quiet", "dco", "sampler", "dividers"):
+        jobs.append((f"{source}_nohyst_250p00", {**params(250e6, (source,)), "kick": 0.0}, SEEDS[source], stop))
     t_stop = T_SETTLE + 1e-6
     stop_params = {**params(250e6, ()), "tstop": t_stop, "tgap": T_GAP}
     jobs.append(("refstop_250p00", stop_params, SEEDS["refstop"], t_stop + T_GAP + T_AFTER))
@@ -401,7 +517,7 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
             continue
         t, x = uniform(wave, "v(out)", T_SETTLE, stop)
         jit[name] = band_jitter_ps(x)
-        if name.startswith("quiet"):
+        if name.startswith("quiet") and "nohyst" not in name:
             spurs[name] = tones_dbc(x)
     f_res = 1 / T_RECORD
     print(f"note: the record is {T_RECORD * 1e6:.0f} us after {T_SETTLE * 1e6:.0f} us of settling, sampled "
@@ -417,6 +533,18 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
         alone = jit[f"{source}_250p00"]
         print(f"jitter_{source}_ps = {math.sqrt(max(alone ** 2 - quiet ** 2, 0.0)):.4f}")
         print(f"note: the run with the {source} source alone gives {alone:.4f} ps in all")
+    print("note: where a source's run lies below the quiet run, the sources only dither the limit cycle that the "
+          "sampler's hysteresis sets, and no share in power is formed from it (0 printed); the shares without the "
+          "hysteresis follow")
+    quiet0 = jit["quiet_nohyst_250p00"]
+    print(f"jitter_quiet_nohyst_ps = {quiet0:.4f}")
+    for source in ("dco", "sampler", "dividers"):
+        alone = jit[f"{source}_nohyst_250p00"]
+        print(f"jitter_{source}_nohyst_ps = {math.sqrt(max(alone ** 2 - quiet0 ** 2, 0.0)):.4f}")
+        print(f"note: without the hysteresis, the run with the {source} source alone gives {alone:.4f} ps in all")
+    fs, dbc = tones_dbc(uniform(results["quiet_nohyst_250p00"][0], "v(out)", T_SETTLE, stop)[1])
+    top = np.argmax(np.where(fs >= F_LO, dbc, -999))
+    print(f"note: without the hysteresis the largest tone is {dbc[top]:.1f} dBc at {fs[top] / 1e6:.3f} MHz (250 MHz, no noise)")
     t, adv = uniform(results["all_250p00"][0], "v(adv)", T_SETTLE, stop)
     _, out = uniform(results["all_250p00"][0], "v(out)", T_SETTLE, stop)
     print(f"jitter_qdiv_ps = {band_jitter_ps(out - adv):.4f}")
