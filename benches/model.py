@@ -12,15 +12,20 @@ At the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NETLIST, in o
     - the dividers (div2, cml2cmos, div8 from ideal 4 GHz phases): the delay from a rising
       crossing of the I phase to fb's rising edge;
     - the transistor loop's speed: 1 ns of the whole top at mid codes;
-    and prints as a note what it does not measure yet (the DCO's phase noise from charge kicks and
-    .noise at the cycle's bias points, the sampler's aperture, the dividers' and qdiv's jitter);
+    - the DCO's phase noise, if the measurements so far left the budget for it: its impulse
+      sensitivity from 32 differential charge kicks in one transient of the search top (against
+      the same run without kicks), and the differential noise current into the tank held at 8
+      bias points of the cycle (.noise at 8 GHz, quasi-static); L(df) = <h^2 S_i> / (2 (2 pi df)^2);
+    and prints as a note what it does not measure yet (the sampler's aperture, the dividers' and
+    qdiv's jitter, the DCO's flicker upconversion);
  2. fits model/dco.va's LC product to the banks, and sizes each noise source (below);
  3. runs the phase-domain loop (model/loop.sp: model/dco.va compiled by openvaf, model/sampler.sp,
     model/dividers.sp, and the logic through d_cosim) at 243.75, 250 and 256.25 MHz, each reference
     from the codes the fit gives for 32 times it, from the integral preset in bang-bang:
     a run with no noise source (bang-bang quantization and the tfb dither: the loop's own), and at
     250 MHz one run with each noise source alone; one run with every source at each reference;
-    and a reference stop and return at 250 MHz;
+    the quiet run and each source's run again at 250 MHz without the sampler's hysteresis; and a
+    reference stop and return at 250 MHz;
  4. prints, as "name = value" lines that signoff reads as model.NAME:
     jitter_ps (10 kHz-100 MHz at the 4 GHz phases, every source, the worst reference), each
     source's share (jitter_SOURCE_ps: the run with that source alone, less the quiet run in power;
@@ -33,10 +38,11 @@ At the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NETLIST, in o
 lock_us is printed only when the logic it runs has the sequencer and band search (LOGIC["lock"]);
 the logic today is rtl/boniq_cosim.sv (pi_filter and mash111 with a gear counter), so no lock_us
 is printed and the row stays pending. The switch to boniq_ctrl is the one entry LOGIC below.
-Noise sources (each a seeded trrandom, fixed seeds): DCO (white frequency noise), sampler
-(aperture, one value a decision), dividers (one value an fb edge), qdiv (on the 4 GHz phases,
-outside the loop). Until their measurements exist they are sized from the architecture's budget
-lines and targets, printed as notes; the jitter figure then rests on those sizes.
+Noise sources (each a seeded trrandom, fixed seeds): DCO (white frequency noise sized from the
+measured L(1 MHz), or from the architecture's target when it was not measured), sampler (aperture,
+one value a decision), dividers (one value an fb edge), qdiv (on the 4 GHz phases, outside the
+loop). The last three are sized from the architecture's budget lines until their measurements
+exist (printed as notes); the jitter figure then rests on those sizes.
 It exits non-zero when a simulation fails or a printed figure cannot be formed.
 """
 
@@ -137,7 +143,9 @@ def sampler_runs():
     if not rows:
         raise RuntimeError("sampler_land: fb did not follow div8's release")
     landed = rows[0][0]
-    start, slide, cycles = 15e-12, 2.5e-12, 12
+    # fb slides from the start of the run, about 2.3 reference cycles before the first judged edge: a
+    # start of 20 ps puts the first judged error near 13 ps to the side, and 12 cycles cross to 23 ps past ref
+    start, slide, cycles = 20e-12, 3e-12, 12
     stop = 2e-9 + (cycles + 3) * sampler.T_REF
     jobs = []
     for name, sign in (("sampler_up", +1), ("sampler_down", -1)):
@@ -190,13 +198,14 @@ def whole_top_speed():
     return 1e-3 / seconds, points / seconds
 
 
-ISF_KICKS = 32              # charge kicks in one transient (the ISF at 32 phases of the cycle)
-ISF_SPACING = 8             # DCO cycles between kicks: the amplitude settles (tank Q about 8: 2.5 cycles)
+ISF_KICKS = 24              # charge kicks in one transient (the ISF at 24 phases of the cycle)
+ISF_SPACING = 6             # DCO cycles between kicks: the amplitude settles (tank Q about 8: 2.5 cycles)
 ISF_START = 12e-9           # the first kick, once the oscillation has grown
 ISF_Q = 5e-15               # charge a kick, differential (into tp, out of tn): about 1 % of the tank's
 ISF_WIDTH = 2e-12           # triangle of this base
 BIAS_POINTS = 8             # .noise at this many points of the cycle
 F_NOISE = 8e9               # the noise density is read at the carrier (white, upconverted to the offset)
+BASES = ["xtop.xdco.xcore.bp", "xtop.xdco.xcore.bn"]   # the core's bases, AC-coupled to the tank
 
 
 def dco_decks(name, pvt, acq, tib):
@@ -221,7 +230,7 @@ def isf_run(pvt, acq, tib):
 
     def run(name, extra):
         deck = [f"* BONIQ model bench: DCO ISF, {name}: pvt {pvt} acq {acq} tib {tib}", *body, *extra, *seed,
-                *loop.tran(name, stop, ["xtop.tp", "xtop.tn"])]
+                *loop.tran(name, stop, ["xtop.tp", "xtop.tn", *BASES])]
         ngspice.run("\n".join(deck) + "\n", DIR, name)
         return ngspice.read_raw(DIR / f"{name}.raw")
 
@@ -251,18 +260,21 @@ def isf_run(pvt, acq, tib):
     points = []
     for b in range(BIAS_POINTS):
         tb = last[0] + b / BIAS_POINTS * (last[1] - last[0])
-        points.append((b / BIAS_POINTS, float(np.interp(tb, t_r, ref["v(xtop.tp)"])),
-                       float(np.interp(tb, t_r, ref["v(xtop.tn)"]))))
+        points.append((b / BIAS_POINTS, *(float(np.interp(tb, t_r, ref[f"v({node})"]))
+                                          for node in ("xtop.tp", "xtop.tn", *BASES))))
     return np.array(x), np.array(h), f0, points
 
 
-def noise_point(k, pvt, acq, tib, vtp, vtn):
+def noise_point(k, pvt, acq, tib, vtp, vtn, vbp, vbn):
     """The differential short-circuit noise current density (A^2/Hz, single-sided) into the tank
-    held at (vtp, vtn): the cycle's bias point k, quasi-static; .noise at F_NOISE."""
+    held at (vtp, vtn): the cycle's bias point k, quasi-static; .noise at F_NOISE. The core's bases
+    are AC-coupled to the tank, so they are held at the cycle's (vbp, vbn) too, through 1 H (open at
+    8 GHz: their noise still reaches the tank through the coupling capacitors)."""
     name = f"noise_{k}"
     fixed = loop.grouped_banks(name, (acq, acq), (tib, tib), (loop.FIXED_TFB, loop.FIXED_TFB))
     body = [*loop.common(loop.spice_files(fixed, loop.search_top(name))), *loop.code_sources(pvt, acq, tib),
             f"Vhp xtop.tp 0 {vtp:.6f} ac 1", f"Vhn xtop.tn 0 {vtn:.6f}",
+            f"Vhbp hbp 0 {vbp:.6f}", f"Lhbp hbp {BASES[0]} 1", f"Vhbn hbn 0 {vbn:.6f}", f"Lhbn hbn {BASES[1]} 1",
             "* the differential current into the held tank, (i(vhp) - i(vhn)) / 2, as a voltage",
             "Hd nd 0 poly(2) vhp vhn 0 0.5 -0.5"]
     deck = [f"* BONIQ model bench: DCO noise at the cycle's bias point {k}", *body, *loop.dc_seed(name, body),
@@ -279,7 +291,7 @@ def noise_point(k, pvt, acq, tib, vtp, vtn):
 def dco_phase_noise(pvt, acq, tib):
     """L(1 MHz) in dBc/Hz at the DCO from the ISF and the cycle's noise: L = <h^2 S_i> / (2 (2 pi df)^2)."""
     x, h, f0, points = isf_run(pvt, acq, tib)
-    densities = pool_map(noise_point, [(k, pvt, acq, tib, vtp, vtn) for k, (_, vtp, vtn) in enumerate(points)])
+    densities = pool_map(noise_point, [(k, pvt, acq, tib, *volts) for k, (_, *volts) in enumerate(points)])
     xb = np.array([p[0] for p in points])
     s_at = np.interp(x, xb, densities, period=1.0)        # the cycle's density at each kick's phase
     grid = np.arange(1000) / 1000
@@ -498,9 +510,8 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
         tag = f"{f_ref / 1e6:.2f}".replace(".", "p")
         jobs.append((f"quiet_{tag}", params(f_ref, ()), SEEDS["quiet"], stop))
         jobs.append((f"all_{tag}", params(f_ref, ("dco", "sampler", "dividers", "qdiv")), SEEDS["all"], stop))
-    for source in ("dco", "sampler", "dividers"):
-        jobs.append((f"{source}_250p00", params(250e6, (source,)), SEEDS[source], stop))
-    # the same at 250 MHz with the sampler's hysteresis taken out: each source's share without its limit cycle
+    # at 250 MHz without the sampler's hysteresis, whose limit cycle the sources would only dither:
+    # the quiet run and each source alone
     for source in ("quiet", "dco", "sampler", "dividers"):
         jobs.append((f"{source}_nohyst_250p00", {**params(250e6, (source,)), "kick": 0.0}, SEEDS[source], stop))
     t_stop = T_SETTLE + 1e-6
@@ -529,19 +540,15 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
     print(f"note: the quiet run (no noise source: bang-bang quantization with the tfb dither) gives "
           f"{quiet:.4f} ps; quantization alone is it less the dither equation's {dither_ps:.4f} ps in power")
     print(f"jitter_dither_ps = {dither_ps:.4f}")
-    for source in ("dco", "sampler", "dividers"):
-        alone = jit[f"{source}_250p00"]
-        print(f"jitter_{source}_ps = {math.sqrt(max(alone ** 2 - quiet ** 2, 0.0)):.4f}")
-        print(f"note: the run with the {source} source alone gives {alone:.4f} ps in all")
-    print("note: where a source's run lies below the quiet run, the sources only dither the limit cycle that the "
-          "sampler's hysteresis sets, and no share in power is formed from it (0 printed); the shares without the "
-          "hysteresis follow")
     quiet0 = jit["quiet_nohyst_250p00"]
-    print(f"jitter_quiet_nohyst_ps = {quiet0:.4f}")
+    print(f"jitter_quantization_nohyst_ps = {math.sqrt(max(quiet0 ** 2 - dither_ps ** 2, 0.0)):.4f}")
+    print(f"note: without the sampler's hysteresis the quiet run gives {quiet0:.4f} ps: the hysteresis's limit cycle "
+          f"is the rest of the {quiet:.4f} ps")
     for source in ("dco", "sampler", "dividers"):
         alone = jit[f"{source}_nohyst_250p00"]
-        print(f"jitter_{source}_nohyst_ps = {math.sqrt(max(alone ** 2 - quiet0 ** 2, 0.0)):.4f}")
-        print(f"note: without the hysteresis, the run with the {source} source alone gives {alone:.4f} ps in all")
+        print(f"jitter_{source}_ps = {math.sqrt(max(alone ** 2 - quiet0 ** 2, 0.0)):.4f}")
+        print(f"note: the {source} source's share is the run with it alone, without the sampler's hysteresis "
+              f"({alone:.4f} ps), less that quiet run in power")
     fs, dbc = tones_dbc(uniform(results["quiet_nohyst_250p00"][0], "v(out)", T_SETTLE, stop)[1])
     top = np.argmax(np.where(fs >= F_LO, dbc, -999))
     print(f"note: without the hysteresis the largest tone is {dbc[top]:.1f} dBc at {fs[top] / 1e6:.3f} MHz (250 MHz, no noise)")
