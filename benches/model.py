@@ -104,6 +104,8 @@ DCO_L_1MHZ_DBC = -112.0      # architecture, DCO phase noise target at 1 MHz, 8 
 SAMPLER_PS = 0.18            # budget "sampler and dividers 0.25 ps", split evenly in power, per decision
 DIVIDERS_PS = 0.18           # per fb edge
 QDIV_PS = 0.10               # budget "qdiv 0.10 ps" in 10 kHz-100 MHz
+SHARE_SCALE = 4              # a source's own run is at this many times its size, so its share stands
+                             # above the run-to-run spread of the quiet loop; its share is scaled back
 NOISE_AFTER_CPU_MIN = 11     # the DCO's noise runs only if the measurements before it left this much
 
 
@@ -513,7 +515,10 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
     # at 250 MHz without the sampler's hysteresis, whose limit cycle the sources would only dither:
     # the quiet run and each source alone
     for source in ("quiet", "dco", "sampler", "dividers"):
-        jobs.append((f"{source}_nohyst_250p00", {**params(250e6, (source,)), "kick": 0.0}, SEEDS[source], stop))
+        scaled = params(250e6, (source,))
+        for key in ("sig_f", "sig_ap", "sig_div"):
+            scaled[key] *= SHARE_SCALE
+        jobs.append((f"{source}_nohyst_250p00", {**scaled, "kick": 0.0}, SEEDS[source], stop))
     t_stop = T_SETTLE + 1e-6
     stop_params = {**params(250e6, ()), "tstop": t_stop, "tgap": T_GAP}
     jobs.append(("refstop_250p00", stop_params, SEEDS["refstop"], t_stop + T_GAP + T_AFTER))
@@ -546,9 +551,10 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
           f"is the rest of the {quiet:.4f} ps")
     for source in ("dco", "sampler", "dividers"):
         alone = jit[f"{source}_nohyst_250p00"]
-        print(f"jitter_{source}_ps = {math.sqrt(max(alone ** 2 - quiet0 ** 2, 0.0)):.4f}")
-        print(f"note: the {source} source's share is the run with it alone, without the sampler's hysteresis "
-              f"({alone:.4f} ps), less that quiet run in power")
+        print(f"jitter_{source}_ps = {math.sqrt(max(alone ** 2 - quiet0 ** 2, 0.0)) / SHARE_SCALE:.4f}")
+        print(f"note: the {source} source's share is the run with it alone at {SHARE_SCALE} times its size, without "
+              f"the sampler's hysteresis ({alone:.4f} ps), less that quiet run in power, over {SHARE_SCALE} "
+              "(linear in the source)")
     fs, dbc = tones_dbc(uniform(results["quiet_nohyst_250p00"][0], "v(out)", T_SETTLE, stop)[1])
     top = np.argmax(np.where(fs >= F_LO, dbc, -999))
     print(f"note: without the hysteresis the largest tone is {dbc[top]:.1f} dBc at {fs[top] / 1e6:.3f} MHz (250 MHz, no noise)")

@@ -25,9 +25,9 @@ T_SETTLE, T_STOP, STEP, F_PHASE = 2e-6, 12e-6, 1e-9, 4e9
 RUNS = [("quiet_250p00", "no source: quantization and tfb dither, sampler hysteresis"),
         ("all_250p00", "every source, sampler hysteresis"),
         ("quiet_nohyst_250p00", "no source, hysteresis 0"),
-        ("dco_nohyst_250p00", "DCO source alone, hysteresis 0"),
-        ("sampler_nohyst_250p00", "sampler source alone, hysteresis 0"),
-        ("dividers_nohyst_250p00", "dividers source alone, hysteresis 0"),
+        ("dco_nohyst_250p00", "DCO source alone at 4 times, hysteresis 0"),
+        ("sampler_nohyst_250p00", "sampler source alone at 4 times, hysteresis 0"),
+        ("dividers_nohyst_250p00", "dividers source alone at 4 times, hysteresis 0"),
         ("all_250p00:qdiv", "qdiv's source alone (outside the loop)")]
 
 
