@@ -63,7 +63,7 @@ def main(folder, out, label):
     ax.set_ylabel("L(f) (dBc/Hz)")
     ax.set_title(f"BONIQ model at 250 MHz: phase noise by source ({label}, bench model)", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=7, loc="lower left")
+    ax.legend(fontsize=7, loc="upper right")
     fig.tight_layout()
     fig.savefig(out)
 

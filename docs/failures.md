@@ -177,3 +177,28 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   moved when the input pair grew from 1 to 12 um2. Not fixed: open (see the pending list).
 - **Slow return from chop = 1.** Cause: the chop shifter's pull-up (hv pmos 0.3/10 um) took 41 ns.
   Fix: L = 4 um; 14.6 ns, settling 26.5 ns.
+
+## Phase-domain model (model bench)
+
+- **The model loop ran 0.24 simulated µs a second.** Cause: at a 100 ps maximum step most of its
+  timepoints were XSPICE event iterations at each reference edge, not the step. Fix: a 1 ns
+  maximum step (the DCO integrates a constant frequency between code changes, and every event is a
+  breakpoint) and the noise sources held a reference period: 0.28-0.33 µs a second.
+- **Every numeric parameter of the model deck failed to parse** ("Undefined parameter
+  [np.float64]"). Cause: the bench wrote numpy floats by their repr. Fix: written as plain numbers.
+- **.noise of the held tank aborted** ("Too many iterations without convergence"): the noise
+  analysis solves its own operating point, which did not converge from ngspice's start. Fix: the
+  loop bench's DC seed (a sweep of vdd from 0) as .nodeset, and the sparse solver (KLU breaks .noise).
+- **The DCO's noise current was the same at every bias point of the cycle** (25.6 pA/√Hz at all 8,
+  first tt run at a521211). Cause: the core's bases are AC-coupled to the tank, so holding the tank
+  alone left the HBTs at their DC bias. Fix: the bases held at their own values of the cycle
+  through 1 H (open at 8 GHz): 25.4 pA/√Hz at the zero crossings and 17.8 elsewhere, L(1 MHz)
+  −107.1 → −108.6 dBc/Hz.
+- **A source's share came out below the quiet loop** (DCO 0.1977 ps alone against 0.1988 ps quiet,
+  tt at 344af52). Cause: the quiet loop's own run-to-run spread is larger than a small source's
+  share. Fix: each source's own run at 4 times its size, its share scaled back (linear in the source).
+- **The first-cut sampler's hysteresis puts the loop in a limit cycle** (model bench, tt at 344af52:
+  4.26 ps of hysteresis toward the last decision, 1.39 ps of jitter and a −32.7 dBc tone near 2 MHz
+  with no noise source, against 0.20 ps and −65 dBc without it; at a521211 the sweep read 6.90 ps
+  and the loop 2.13 ps and −28.6 dBc). Cause: bbpd's StrongARM keeps a memory of its last decision
+  (kickback into fb and undecided internal nodes). Fix: open, the sampler of design review R13.
