@@ -374,7 +374,7 @@ def model_run(name, params, seed, stop):
     saves = "v(adv) v(out) v(lead) v(ntib) v(ntfb) v(ref)"
     tran = (f"set rndseed={seed}\ntran {T_STEP:.3e} {stop:.6e} 0 {T_STEP:.3e} uic\n"
             f"write {name}.raw {saves}\nrusage trantime tranpoints")
-    deck = deck.replace("LOGIC_INSTANCE", instance).replace("TRAN_LINES", tran)
+    deck = deck.replace("LOGIC_INSTANCE", instance).replace("TRAN_LINES", tran).replace("RUN_SEED", str(seed))
     text = ngspice.run(deck, folder, name)
     return ngspice.read_raw(folder / f"{name}.raw"), tran_seconds(text, name)
 

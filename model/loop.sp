@@ -6,7 +6,8 @@
 *   sampler   sampler.sp:   bb = [lead + offset + n_ap + kick/2 (2 bb_prev - 1) > 0] at ref
 *   logic     the RTL through d_cosim (Icarus): the bench's LOGIC names the module and its files
 *   qdiv      out = adv + n_q: the 4 GHz phases keep the DCO's time and add qdiv's jitter
-* Noise sources, each its own seeded trrandom (ngspice's rndseed, set by the bench):
+* Noise sources, each its own trrandom, seeded by the bench (.options seed: set rndseed in the
+* control block comes after the netlist is read and left the draws unseeded):
 *   Vnf (DCO frequency noise, Hz), sampler's Vnap, dividers' Vndiv (ps a decision or an edge),
 *   Vnq (qdiv, ps); bang-bang quantization and the tfb dither are the loop's own (no source).
 * The reference is ideal; it stops at tstop for tgap and returns on its own grid (by default after the run).
@@ -78,7 +79,7 @@ Btib  ntib 0 V = v(n0)+v(n1)+v(n2)+v(n3)+v(n4)+v(n5)+v(n6)+v(n7)
 .include sampler.sp
 .include dividers.sp
 .ic v(adv)=0
-.options method=trap
+.options method=trap seed=RUN_SEED
 .control
 pre_osdi dco.osdi
 set num_threads=1
