@@ -202,3 +202,8 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   with no noise source, against 0.20 ps and −65 dBc without it; at a521211 the sweep read 6.90 ps
   and the loop 2.13 ps and −28.6 dBc). Cause: bbpd's StrongARM keeps a memory of its last decision
   (kickback into fb and undecided internal nodes). Fix: open, the sampler of design review R13.
+- **The noise sources were not seeded.** The same deck of every source at tt gave 1.3647 ps (run at
+  344af52) and 1.3281 ps (d7adff6). Cause: `set rndseed` in the control block comes after ngspice
+  has read the netlist, so trrandom drew from an unseeded generator. Fix: `.options seed=N` in the
+  deck (two runs of one deck then agree exactly). The runs without a noise source (quiet runs,
+  spurs) were never affected.
