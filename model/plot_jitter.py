@@ -49,7 +49,7 @@ def spectrum(x_ps, segments=4):
 def main(folder, out, label):
     folder = pathlib.Path(folder)
     t = np.arange(T_SETTLE, T_STOP, STEP)
-    fig, ax = plt.subplots(figsize=(7, 4.2), dpi=100)
+    fig, ax = plt.subplots(figsize=(7, 4.2), dpi=80)
     for run, text in RUNS:
         name, _, part = run.partition(":")
         wave = ngspice.read_raw(folder / f"model_{name}" / f"{name}.raw")

@@ -96,8 +96,12 @@ L(Δf) = ⟨h² S_i⟩ / (2 (2π Δf)²). It then runs the loop from the fitted 
 bang-bang at 243.75, 250 and 256.25 MHz (codes from the fit), 2 µs of settling and a 10 µs record
 sampled each 1 ns, so the band is integrated from 100 kHz, not 10 kHz.
 
-Runs `signoff sim signoff/boniq.toml model --corner C` at commit d7adff6, one corner at a time
-(run folders build/signoff/boniq.sim.model/spec/model/C; raw files are not kept). At ss_hot and
+Runs `signoff sim signoff/boniq.toml model --corner C`, one corner at a time (run folders
+build/signoff/boniq.sim.model/spec/model/C; raw files are not kept): tt at commit e1907f0, ss_hot
+and ff_cold at d7adff6, where the noise sources were not yet seeded (design failures, the model):
+there the figures with a noise source in them (jitter_ps, the shares) hold to a few percent from
+run to run (the same tt deck gave 1.3647 and 1.3281 ps), while the runs without one (the quiet
+loops, the spurs) and every transistor measurement are exact. At ss_hot and
 ff_cold the measurements before the DCO's noise took more than the 11 CPU-minutes the bench leaves
 for it, so the DCO source there is sized from the architecture's −112 dBc/Hz target.
 
@@ -105,18 +109,18 @@ for it, so the DCO source there is sized from the architecture's −112 dBc/Hz t
 |---|---|---|---|
 | pvt, acq, tib step at 8 GHz (fit) | 40.77 MHz, 2.315 MHz, 238.4 kHz | 47.78 MHz, 2.636 MHz, 242.1 kHz | 34.30 MHz, 1.996 MHz, 231.6 kHz |
 | sampler offset, hysteresis (3 ps steps: ±1.5 ps each) | +1.31, 4.26 ps | −9.25, 7.23 ps | −0.15, 1.25 ps |
-| DCO L(1 MHz), ISF and .noise (white part) | TT_DCO dBc/Hz | not measured | not measured |
+| DCO L(1 MHz), ISF and .noise (white part) | −108.6 dBc/Hz | not measured | not measured |
 | tfb dither (the dither equation on the measured step) | 0.155 ps | 0.157 ps | 0.150 ps |
-| quiet loop (no source), sampler hysteresis in | TT_QUIET ps | 2.250 ps | 0.505 ps |
-| quiet loop without the hysteresis | TT_QUIET0 ps | 0.196 ps | 0.192 ps |
-| shares (own run at 4 times, no hysteresis): DCO, sampler, dividers | TT_SHARES ps | 0.029, 0.047, 0.050 ps | 0.030, 0.042, 0.051 ps |
-| qdiv (its source, outside the loop) | TT_QDIV ps | 0.137 ps | 0.139 ps |
-| jitter_ps, every source, worst of 243.75, 250, 256.25 MHz | TT_JIT ps | 2.205 ps | 0.488 ps |
-| reference floor (−150 dBc/Hz, unfiltered), beside the row | 0.29 ps | 0.29 ps | 0.28 ps |
-| spur_dbc, worst of the three references | TT_SPUR dBc | −28.9 dBc | −43.4 dBc |
-| reference stopped 0.5 µs: fb back from its lock point, cycles to ±10 ps | TT_REFSTOP | −7.6 ps, 0 | −20.4 ps, 81 |
-| speed: model, whole transistor top (simulated µs a CPU second) | TT_SPEED | 0.256, 4.5e−5 | 0.382, 3.7e−5 |
-| bench CPU | TT_CPU min | 18.1 min | 16.3 min |
+| quiet loop (no source), sampler hysteresis in | 1.390 ps | 2.250 ps | 0.505 ps |
+| quiet loop without the hysteresis | 0.199 ps | 0.196 ps | 0.192 ps |
+| shares (own run at 4 times, no hysteresis): DCO, sampler, dividers | 0.046, 0.046, 0.047 ps | 0.029, 0.047, 0.050 ps | 0.030, 0.042, 0.051 ps |
+| qdiv (its source, outside the loop) | 0.141 ps | 0.137 ps | 0.139 ps |
+| jitter_ps, every source, worst of 243.75, 250, 256.25 MHz | 1.328 ps | 2.205 ps | 0.488 ps |
+| reference floor (−150 dBc/Hz, unfiltered), beside the row | 0.28 ps | 0.29 ps | 0.28 ps |
+| spur_dbc, worst of the three references | −32.7 dBc | −28.9 dBc | −43.4 dBc |
+| reference stopped 0.5 µs: fb back from its lock point, cycles to ±10 ps | −10.4 ps, 7 | −7.6 ps, 0 | −20.4 ps, 81 |
+| speed: model, whole transistor top (simulated µs a CPU second) | 0.268, 4.9e−5 | 0.256, 4.5e−5 | 0.382, 3.7e−5 |
+| bench CPU | 17.8 min | 18.1 min | 16.3 min |
 
 The rows limit jitter to 1.5 ps and spurs to −40 dBc (target 0.7 ps and −50 dBc); the limits are
 missed at tt and ss_hot (spurs) and at ss_hot (jitter).
@@ -129,9 +133,12 @@ The figure is sensitive to that hysteresis: the first tt run at a521211, whose s
 read 6.90 ps and gave 2.13 ps of jitter and −28.6 dBc. The sampler of design review R13 (decision
 at a crossing, internal nodes cleared between decisions) is what the model asks for, and the
 sampler bench must give its hysteresis to a fraction of a picosecond for the model's figure to hold.
-The model runs about 6,000 times faster than the whole transistor top.
+The model runs 5,400 to 10,400 times faster than the whole transistor top (its transient alone).
 
 Not in the model yet: the sequencer and band search (so no lock_us: the row stays pending), lock
 detection and the watchdog (a reference stop is only the codes held), re-centre (no drift ramp);
 the sampler's aperture, the dividers' and qdiv's jitter are sized from the architecture's budget
 lines (0.18, 0.18 and 0.10 ps), not measured; the DCO's flicker upconversion is not in its noise.
+
+The phase noise at the 4 GHz phases by source (tt, e1907f0; made by model/plot_jitter.py from that
+run's folder): docs/model_jitter_tt.png.
