@@ -97,8 +97,8 @@ bang-bang at 243.75, 250 and 256.25 MHz (codes from the fit), 2 µs of settling 
 sampled each 1 ns, so the band is integrated from 100 kHz, not 10 kHz.
 
 Runs `signoff sim signoff/boniq.toml model --corner C`, one corner at a time (run folders
-build/signoff/boniq.sim.model/spec/model/C; raw files are not kept): tt at commit e1907f0, ss_hot
-and ff_cold at d7adff6, where the noise sources were not yet seeded (design failures, the model):
+build/signoff/boniq.sim.model/spec/model/C; raw files are not kept): tt and ss_hot at commit e1907f0,
+ff_cold at d7adff6, where the noise sources were not yet seeded (design failures, the model):
 there the figures with a noise source in them (jitter_ps, the shares) hold to a few percent from
 run to run (the same tt deck gave 1.3647 and 1.3281 ps), while the runs without one (the quiet
 loops, the spurs) and every transistor measurement are exact. At ss_hot and
@@ -113,14 +113,14 @@ for it, so the DCO source there is sized from the architecture's −112 dBc/Hz t
 | tfb dither (the dither equation on the measured step) | 0.155 ps | 0.157 ps | 0.150 ps |
 | quiet loop (no source), sampler hysteresis in | 1.390 ps | 2.250 ps | 0.505 ps |
 | quiet loop without the hysteresis | 0.199 ps | 0.196 ps | 0.192 ps |
-| shares (own run at 4 times, no hysteresis): DCO, sampler, dividers | 0.046, 0.046, 0.047 ps | 0.029, 0.047, 0.050 ps | 0.030, 0.042, 0.051 ps |
-| qdiv (its source, outside the loop) | 0.141 ps | 0.137 ps | 0.139 ps |
-| jitter_ps, every source, worst of 243.75, 250, 256.25 MHz | 1.328 ps | 2.205 ps | 0.488 ps |
-| reference floor (−150 dBc/Hz, unfiltered), beside the row | 0.28 ps | 0.29 ps | 0.28 ps |
+| shares (own run at 4 times, no hysteresis): DCO, sampler, dividers | 0.046, 0.046, 0.047 ps | 0.033, 0.050, 0.054 ps | 0.030, 0.042, 0.051 ps |
+| qdiv (its source, outside the loop) | 0.141 ps | 0.141 ps | 0.139 ps |
+| jitter_ps, every source, worst of 243.75, 250, 256.25 MHz | 1.328 ps | 2.230 ps | 0.488 ps |
+| reference floor (−150 dBc/Hz, unfiltered), beside the row | 0.28 ps | 0.28 ps | 0.28 ps |
 | spur_dbc, worst of the three references | −32.7 dBc | −28.9 dBc | −43.4 dBc |
 | reference stopped 0.5 µs: fb back from its lock point, cycles to ±10 ps | −10.4 ps, 7 | −7.6 ps, 0 | −20.4 ps, 81 |
-| speed: model, whole transistor top (simulated µs a CPU second) | 0.268, 4.9e−5 | 0.256, 4.5e−5 | 0.382, 3.7e−5 |
-| bench CPU | 17.8 min | 18.1 min | 16.3 min |
+| speed: model, whole transistor top (simulated µs a CPU second) | 0.268, 4.9e−5 | 0.311, 4.2e−5 | 0.382, 3.7e−5 |
+| bench CPU | 17.8 min | 17.6 min | 16.3 min |
 
 The rows limit jitter to 1.5 ps and spurs to −40 dBc (target 0.7 ps and −50 dBc); the limits are
 missed at tt and ss_hot (spurs) and at ss_hot (jitter).
