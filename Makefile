@@ -4,6 +4,7 @@
 #   make sampler    the sampler bench (bbpd on div8's fb and fbb), at tt without mismatch, through signoff sim
 #   make retime     retime's reference watchdog, retiming and thin oxide, at tt, through signoff sim
 #   make logic      boniq_ctrl's RTL bench (lint, synthesis, Icarus cases), through signoff sim
+#   make model      the fitted phase-domain loop model at tt, through signoff sim
 #   make test       the behavioural loop test, then signoff run (what .ci/run calls)
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
@@ -11,7 +12,7 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: netlists loop sampler retime logic behavioural test clean
+.PHONY: netlists loop sampler retime logic model behavioural test clean
 netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt line (with its '*+' continuation lines, as it
@@ -41,6 +42,10 @@ retime: netlists
 # boniq_ctrl: verilator lint, yosys synthesis, and the Icarus cases of benches/logic.py.
 logic:
 	signoff sim signoff/boniq.toml logic
+
+# The phase-domain model, fitted to the transistors at the typical corner (jitter, spurs).
+model: netlists
+	signoff sim signoff/boniq.toml model --corner tt
 
 # The behavioural loop: the real pi_filter and mash111 in an ideal PLL (d_cosim).
 behavioural:

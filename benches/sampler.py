@@ -341,6 +341,25 @@ def main():
     print(f"release_hi_ps = {hi * 1e12:.1f}")
     print(f"release_ps = {max(abs(lo), abs(hi)) * 1e12:.1f}")
 
+    points, tests = decision_points()
+    print(f"decide_after1_ps = {points[0]:.2f}")
+    print(f"decide_after0_ps = {points[1]:.2f}")
+    print(f"offset_ps = {(points[0] + points[1]) / 2:.2f}")
+    print(f"hysteresis_ps = {abs(points[1] - points[0]):.2f}")
+    print(f"decide_worst_ps = {max(abs(points[0]), abs(points[1])):.2f}")
+    print(f"aperture_ps = {aperture(tests, points):.3f}")
+    worst = max(STRESS, key=lambda s: s[1])
+    print(f"thin_ox_vmax_v = {worst[1]:.4f}")
+    print(f"note: the largest thin-oxide stress is on {worst[2]} in run {worst[0]}")
+    for block, (peak, path) in sorted(BLOCK_STRESS.items()):
+        print(f"note: thin-oxide stress in {block}: {peak:.4f} V on {path}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"note: ngspice CPU {used.ru_utime + used.ru_stime:.1f} s over {len(STRESS)} runs")
+
+
+def decision_points():
+    """The decision point after a 1 and after a 0 (ps, fb minus ref), bisected in RUNS decision runs,
+    and the test rows (branch, e, regeneration delay) for the aperture. The model bench uses it too."""
     first = fb_rises_probe()
     brackets = [[-BRACKET_PS, BRACKET_PS], [-BRACKET_PS, BRACKET_PS]]   # after a 1, after a 0: bb = 1 at lo, 0 at hi
     tests = []
@@ -361,19 +380,7 @@ def main():
     points = [(b[0] + b[1]) / 2 for b in brackets]
     if any(abs(p) > BRACKET_PS - 1 for p in points):
         raise RuntimeError(f"a decision point lies at the edge of the +-{BRACKET_PS} ps bracket: {points}")
-    print(f"decide_after1_ps = {points[0]:.2f}")
-    print(f"decide_after0_ps = {points[1]:.2f}")
-    print(f"offset_ps = {(points[0] + points[1]) / 2:.2f}")
-    print(f"hysteresis_ps = {abs(points[1] - points[0]):.2f}")
-    print(f"decide_worst_ps = {max(abs(points[0]), abs(points[1])):.2f}")
-    print(f"aperture_ps = {aperture(tests, points):.3f}")
-    worst = max(STRESS, key=lambda s: s[1])
-    print(f"thin_ox_vmax_v = {worst[1]:.4f}")
-    print(f"note: the largest thin-oxide stress is on {worst[2]} in run {worst[0]}")
-    for block, (peak, path) in sorted(BLOCK_STRESS.items()):
-        print(f"note: thin-oxide stress in {block}: {peak:.4f} V on {path}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"note: ngspice CPU {used.ru_utime + used.ru_stime:.1f} s over {len(STRESS)} runs")
+    return points, tests
 
 
 if __name__ == "__main__":
