@@ -191,7 +191,19 @@ ISF_Q = 5e-15               # charge a kick, differential (into tp, out of tn): 
 ISF_WIDTH = 2e-12           # triangle of this base
 BIAS_POINTS = 8             # .noise at this many points of the cycle
 F_NOISE = 8e9               # the noise density is read at the carrier (white, upconverted to the offset)
-BASES = ["xtop.xdco.xcore.bp", "xtop.xdco.xcore.bn"]   # the core's bases, AC-coupled to the tank
+
+
+def core_bases():
+    """The core's bases (AC-coupled to the tank) as ngspice names them in the top: the base nodes of
+    dco_core's XQ1 and XQ2, read from its netlist (the schematic names them by wire, not by label)."""
+    ports, body = ngspice.subcircuits(pathlib.Path(loop.NETLIST).read_text())["dco_core"]
+    bases = {name: nodes[1] for name, nodes, _ in body if name in ("xq1", "xq2")}
+    if len(bases) != 2:
+        raise RuntimeError("dco_core has no XQ1 and XQ2: the core's bases cannot be found")
+    return [f"xtop.xdco.xcore.{bases[name]}" for name in ("xq1", "xq2")]
+
+
+BASES = core_bases()
 
 
 def dco_decks(name, pvt, acq, tib):
