@@ -254,9 +254,18 @@ def dc_seed(name, body):
     sweep walks the CMOS supply up from off, each point starting from the last, and its last point
     seeds the run that follows.
     """
-    deck = [f"* BONIQ loop bench, DC seed for {name}", *body, f".dc Vvdd 0 {VDD:.4f} {VDD / 24:.5f}",
-            ".control", "set num_threads=1", "run", f"write {name}_dc.raw", ".endc", ".end"]
-    ngspice.run("\n".join(deck) + "\n", DIR, f"{name}_dc")
+    for steps in (24, 120):
+        deck = [f"* BONIQ loop bench, DC seed for {name}", *body, f".dc Vvdd 0 {VDD:.4f} {VDD / steps:.5f}",
+                ".control", "set num_threads=1", "run", f"write {name}_dc.raw", ".endc", ".end"]
+        try:
+            ngspice.run("\n".join(deck) + "\n", DIR, f"{name}_dc")
+            break
+        except ngspice.SimulationFailed as failed:
+            # the divider chain's static flops at ss_hot lose the sweep at its second point (model
+            # bench at cb7c4a4); a sweep five times finer walks through. A second failure stands.
+            if steps == 120:
+                raise
+            print(f"note {name}: the DC sweep in {steps} steps failed ({str(failed)[:120]}); again in 120", flush=True)
     sweep = ngspice.read_raw(DIR / f"{name}_dc.raw")
     last = {key[2:-1]: float(value[-1]) for key, value in sweep.items()
             if key.startswith("v(") and "#" not in key and key != "v(v-sweep)"}
