@@ -87,6 +87,20 @@ against R15's 60.
 A bench is written to its budget line, measured, and the table updated from the CI run that
 first runs it.
 
+Benches written in this issue after the table, each measured by `signoff sim` on this machine
+while other runs shared it (CPU of the bench's own ngspice and Python):
+
+| bench | runs in CI | CPU-min a run | CPU-min in CI | budget | run |
+|---|---|---|---|---|---|
+| logic | 1 | 11.7 | 11.7 | 5 (with the netlists) | logic bench at 90b4a57 |
+| sampler | 3 x 8 | 2.8-3.6 | about 80 | 36 | sampler bench at 32aa0ec (tt, ff_cold) and 288cee3 (ss_hot) |
+| retime | 3 | 3.3-3.8 | 11 | 6 | retime bench at 5bb42bf |
+| model | 3 | 16.3-17.8 | 52 | 60 | model bench at d7adff6 (ff_cold) and e1907f0 (tt, ss_hot) |
+
+The sampler bench is over its line by 2.2 times and the logic and retime benches by about 2: about
+90 CPU-minutes more than the table allows, which the benches still to come have to give back or
+these have to shed (pending, review_r15_ci_time).
+
 ## Measured speed
 
 Every figure is timepoints of the whole top (`spice/boniq.sp`, 1365 kit devices: 863 thin MOS,
