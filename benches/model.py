@@ -27,7 +27,8 @@ At the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NETLIST, in o
     the quiet run and each source's run again at 250 MHz without the sampler's hysteresis; and a
     reference stop and return at 250 MHz;
  4. prints, as "name = value" lines that signoff reads as model.NAME:
-    jitter_ps (10 kHz-100 MHz at the 4 GHz phases, every source, the worst reference), each
+    jitter_ps (10 kHz-100 MHz at the 4 GHz phases, every source, the worst reference; printed only
+    when the record reaches down to 10 kHz, otherwise as jitter_from_record_ps over what it covers), each
     source's share (jitter_SOURCE_ps: the run with that source alone, less the quiet run in power;
     the tfb dither also from the dither equation on the measured step, model/dither_budget.py),
     the -150 dBc/Hz reference floor's jitter beside it (ref_floor_ps; the row's reference is ideal),
@@ -565,7 +566,14 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
     print(f"note: the reference floor ({REF_FLOOR_DBC:.0f} dBc/Hz, flat, times 32 to 8 GHz) over the band, unfiltered: "
           "beside the row, not in it (the row's reference is ideal)")
     jitter = max(jit[f"all_{f_ref / 1e6:.2f}".replace(".", "p")] for f_ref in F_REFS)
-    print(f"jitter_ps = {jitter:.4f}")
+    if f_res > F_LO:
+        # The row asks for F_LO to F_HI; this record starts at f_res. Its figure is printed under its
+        # own name, and jitter_ps is left out, so the row reads as not measured rather than as met.
+        print(f"jitter_from_record_ps = {jitter:.4f}")
+        print(f"note: jitter_ps is not printed: the record integrates {f_res / 1e3:.0f} kHz to {F_HI / 1e6:.0f} MHz, "
+              f"and {F_LO / 1e3:.0f}-{f_res / 1e3:.0f} kHz would need a record {1 / F_LO * 1e6:.0f} us long")
+    else:
+        print(f"jitter_ps = {jitter:.4f}")
 
     worst_spur = -999.0
     for f_ref in F_REFS:
