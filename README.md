@@ -3,19 +3,20 @@
 BONIQ is the four-phase 4 GHz clock for the quarter-rate serializer of a 16 Gb/s transmit lane on
 IHP SG13G2: an 8 GHz HBT LC digitally controlled oscillator with complementary-varactor fine banks,
 locked to a 250 MHz reference by a bang-bang digital PLL, a CML quadrature divider that gives I, Q
-and their complements at 4 GHz, and on-chip duty and I-Q trim. This is the first cut: every block
-exists as transistors, and the whole transistor loop locks at the typical corner (the first
-milestone, `loop_lock_tt`): fb holds within 5.91 ps of the reference over the last 40 of 50
-reference cycles. The logic's sequencer, band search and trim, the phase-domain model, the other
-corners and the drawn divider come next (see the pending list).
+and their complements at 4 GHz, and on-chip duty and I-Q trim. Every block exists as transistors and every leaf is a drawn xschem
+schematic; the whole transistor loop locked at the typical corner on the first cut (the first
+milestone, `loop_lock_tt`). Since then: bbpd samples fb against its complement at their crossing
+(design review R13), div8 and retime are built of static flops (R14), boniq_ctrl (sequencer, band
+search, lock detector, re-centre, trim sequencer, registers) is written and passes its bench, and a
+fitted phase-domain model gives jitter and spurs. What is not met stands in the pending list.
 
 ```
  ref 250M ─┬────────────────────────────────────┐
            │   ┌────────┐ bb ┌────────┐ bb1,bb0,clk_log ┌──────────────────────────┐
-           └──▶│ bbpd   │───▶│ retime │────────────────▶│ logic (SystemVerilog):    │
-   fb 250M ───▶│StrongARM│   │ 2:1    │                 │ pi_filter, mash111 (built)│
-           ▲   └────────┘    └────────┘                 │ seq, band_search, lock_det│
-  ┌────────┴─┐  ┌────────┐  ┌────────┐                  │ trim_seq, regs (pending)  │
+           └──▶│ bbpd   │───▶│ retime │────────────────▶│ boniq_ctrl (SystemVerilog)│
+ fb, fbb 250M ▶│StrongARM│   │ 2:1    │                 │ seq, band_search, pi_filter│
+           ▲   └────────┘    └────────┘                 │ mash111, lock_det, recentre│
+  ┌────────┴─┐  ┌────────┐  ┌────────┐                  │ trim_seq, regs             │
   │ div8 CMOS│◀─│cml2cmos│◀─│ div2   │◀─ I              └──┬──────┬──────┬──────┬───┘
   └──────────┘  └────────┘  └────────┘                     │pvt   │acq   │tib   │tfb
                                         ┌──────────────────▼──────▼──────▼──────▼───┐
