@@ -266,7 +266,11 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
 - **The static retime moved bbpd's decision by +4.2 ps.** Cause: its fb input was one
   sg13g2_inv_1 (1.9 um of gate) where the first cut's flops put 9.6 um, so div8's fb edge got
   faster and bbpd, tuned on the old edge, read +5.51 ps (sampler bench at 58b2d9a, tt). Fix: an
-  sg13g2_inv_4 on fb (7.4 um): +0.99 ps (sampler bench at f2c3a57, tt).
+  sg13g2_inv_4 on fb (7.4 um): +0.99 ps (sampler bench at f2c3a57, tt). The whole loop at tt with
+  that light input and the first cut's bbpd and div8 (loop bench, `signoff sim` at c89b307) held fb
+  within 9.70 ps of ref over the last 40 of 50 cycles but with a mean of +6.02 ps and a fitted drift
+  of 6.73 ps (the bench's bound is 5): locked = 0. Its closed loop took 4328 s (22 timepoints a
+  second) on a machine shared with five other benches, 72 minutes, and the whole bench 95.
 - **At ss_hot flop B missed its ck edge: fbb fell one ck period late** (sampler bench, ss_hot, commit
   ef270c9, sample 1: no fb-fbb crossing near fb's rising edge). Cause: ckn comes through an
   always-on transmission gate that, at ss_hot, rises slowly and to about 1.0 V, so the master gates
