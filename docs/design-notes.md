@@ -142,7 +142,7 @@ Run: `signoff sim signoff/boniq.toml logic` at commit 90b4a57 (run folder
 build/signoff/boniq.sim.logic): lint clean, synthesis 4761 cells with 631 flops and no latch,
 20 cases passed (`failures = 0`, row logic_bench met), 5.4 minutes wall and 11.7 CPU-minutes.
 
-## 5. The sampler and the fb path (design review R13, R14)
+## 6. The sampler and the fb path (design review R13, R14)
 
 The first cut's bbpd compared fb, delayed by a skewed inverter pair, with a 0.75 V reference, so
 its decision instant moved with fb's edge rate, the reference and the corner. bbpd is now a
@@ -174,7 +174,7 @@ sample a run: the chain with retime for fb's edges, the kickback and the landing
 bisect the release boundary; div8's last stage and bbpd for the decision point after a 1 and
 after a 0. Its figures, corner by corner, are in the pending list (each with its run).
 
-## 5. retime on static kit flops, and its watchdog (design review R12, R14, R18)
+## 7. retime on static kit flops, and its watchdog (design review R12, R14, R18)
 
 retime keeps its ports, their order and their timing: clk_log = ref/2 toggles on ref's rising
 edge; bb0 takes bbpd's decision on ref's falling edge, 2 ns after the decision on the rising
@@ -230,7 +230,7 @@ buffered to slower edges, still put 1.327 V across a device at tt and 1.421 V at
 feasibility deck that was not kept). Static flops alone do not bring a logic block under 1.32 V at
 ff_cold as the figure is measured (the peak over every terminal pair at every time point).
 
-## 5. The phase-domain model (bench model)
+## 8. The phase-domain model (bench model)
 
 The model reads as the loop's equations, one block a file under model/ (Kundert's phase-domain
 form). The DCO (model/dco.va, Verilog-A through OpenVAF, continuous-time only) integrates its time
