@@ -296,6 +296,25 @@ at a crossing, internal nodes cleared between decisions) is what the model asks 
 sampler bench must give its hysteresis to a fraction of a picosecond for the model's figure to hold.
 The model runs 5,400 to 10,400 times faster than the whole transistor top (its transient alone).
 
+With the R13 sampler in the project (bbpd on fb and fbb; the model bench now reads its decision
+points through the sampler bench's own bisection, 1.25 ps brackets), the same bench gave, at
+9c69f3e (tt, ff_cold) and 051737f (ss_hot), one corner a run:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| sampler offset, hysteresis | −1.88, −0.01 ps | +5.62, 0 ps | +3.12, 0 ps |
+| DCO L(1 MHz), ISF and .noise | −108.63 dBc/Hz | −106.73 dBc/Hz | −109.72 dBc/Hz |
+| quiet loop (no source) | 0.191 ps | 0.194 ps | 0.179 ps |
+| shares: DCO, sampler, dividers, qdiv | 0.051, 0.051, 0.052, 0.141 ps | 0.061, 0.051, 0.053, 0.141 ps | 0.045, 0.048, 0.055, 0.141 ps |
+| every source, worst of 243.75, 250, 256.25 MHz, 100 kHz-100 MHz | 0.254 ps | 0.257 ps | 0.255 ps |
+| spur_dbc, worst of the three references | −63.74 dBc | −64.92 dBc | −65.69 dBc |
+| reference stopped 0.5 µs: fb back from its lock point, cycles to ±10 ps | −9.93 ps, 2 | −6.2 ps, 0 | −5.43 ps, 0 |
+| bench CPU | 12.8 min | 15.8 min | 14.1 min |
+
+spurs is then met at every corner. The jitter figure is printed since f01d495 as
+jitter_from_record_ps, not jitter_ps, because the 10 us record starts at 100 kHz and the row asks
+from 10 kHz: the row stays open until the record or an analytic 10-100 kHz part reaches there.
+
 Not in the model yet: the sequencer and band search (so no lock_us: the row stays pending), lock
 detection and the watchdog (a reference stop is only the codes held), re-centre (no drift ramp);
 the sampler's aperture, the dividers' and qdiv's jitter are sized from the architecture's budget
