@@ -28,36 +28,45 @@ fitted phase-domain model gives jitter and spurs. What is not met stands in the 
 
 ## Results
 
-Every figure below names the run that made it. `loop` is the loop bench (`benches/loop.py`,
-`make loop`), `sampler` the sampler bench (`benches/sampler.py`, `make sampler`), each run by
-`signoff sim` at one corner; `signoff run signoff/boniq.toml` in CI runs the loop bench at tt,
-ss_hot and ff_cold. The CI run of 728db63 (`.ci/run` on a clean clone, 91 minutes) ended SIGNOFF
-OPEN with loop_lock_tt and power met and the same tt and ss_hot figures as the signoff sim runs
-below; its ff_cold run was stopped by the bench's 90-minute slot, so the ff_cold figures come from
-signoff sim (CI time split).
+Every figure below names the run that made it: a bench (`benches/`) run by `signoff sim` at one
+corner and commit, or the CI run (`.ci/run` on a clean clone, which runs `signoff run
+signoff/boniq.toml`: every bench at every corner and sample its rows ask for). Benches: `loop`
+(the whole transistor loop), `sampler` (bbpd on div8's fb and fbb), `retime` (the reference
+watchdog), `model` (the fitted phase-domain loop), `logic` (boniq_ctrl's RTL bench).
 
 | row | limit | status | figure | run |
 |---|---|---|---|---|
-| loop_lock_tt | locked at tt | **met** | 1: fb within 5.91 ps of ref over the last 40 of 50 cycles (mean +1.54 ps, fitted drift 3.76 ps) | CI run of 728db63; loop tt, commit eef3632 |
-| loop_lock | locked at every corner | missed | 1 at tt; 0 at ss_hot (fb lands +249.3 ps from ref after div8's release and stays near +238 ps) and at ff_cold (fb lands -120.5 ps from ref and is pulled in only to about -100 ps in 50 cycles): the bench's prediction of where fb lands fails at both | loop tt, ss_hot, ff_cold, commit eef3632 |
-| power | <= 40 mW at tt | met | 22.73 mW from vcc and vdd over the last 40 reference cycles (the logic, in d_cosim, not counted) | CI run of 728db63; loop tt, commit eef3632 |
-| thin_oxide_loop | <= 1.32 V | missed | 1.557 V at tt, 1.464 V at ss_hot, 1.623 V at ff_cold (retime's TSPC nodes) | loop tt, ss_hot, ff_cold, commit eef3632 |
-| recovery_slope | <= 20 % | not built | the 10 ps step and the model are pending | - |
-| range_low, range_high, band_overlap, track_covers_acq, thin_oxide | limit 1, tank | not built | the oscillator bench is pending | - |
-| tib_step, tib_monotonic | <= 400 kHz, >= 0 | not built | the varpair bench is pending (the loop bench's open-loop step near 8 GHz: 237.98 kHz, printed, no row) | loop tt, commit eef3632 |
-| quad_err, duty_low, duty_high, thin_oxide_qdiv | limits 3, 4 | not built | the qdiv bench and trim_seq are pending | - |
-| jitter, lock_time, spurs | limits 5, 6, 7 | not built | the model is pending | - |
-| logic_bench, flow_setup, flow_hold, flow_drc, flow_antenna | logic | not built | the RTL bench and the flow are pending | - |
-| quad_err_stretch, jitter_stretch, quad_err_untrimmed, duty_untrimmed | printed only | not built | - | - |
+| loop_lock_tt | locked at tt | see the CI line below | first cut: 1, fb within 5.91 ps of ref over the last 40 of 50 cycles | loop tt, commit eef3632 (first cut's bbpd, div8, retime) |
+| loop_lock | locked at every corner | missed | first cut: 1 at tt, 0 at ss_hot and ff_cold (where fb lands, the bench's prediction fails) | loop, commit eef3632 |
+| power | <= 40 mW at tt | met (first cut) | 22.73 mW | loop tt, commit eef3632 |
+| thin_oxide_loop | <= 1.32 V | missed | 1.503 V at tt with the static retime (on bbpd); first cut 1.557, 1.464, 1.623 V | loop tt at c89b307; loop at eef3632 |
+| recovery_slope | <= 20 % | not built | the 10 ps step run is not written | - |
+| jitter | <= 1.5 ps | not formed | 0.254 / 0.257 / 0.255 ps at tt / ss_hot / ff_cold over 100 kHz-100 MHz (the record does not reach 10 kHz yet) | model, commits 9c69f3e, 051737f |
+| spurs | <= -40 dBc | **met** | -63.74 / -64.92 / -65.69 dBc | model, commits 9c69f3e, 051737f |
+| lock_time | <= 20 us | not formed | the model does not run the sequencer yet (the logic bench's behavioural macro locks in 12.6-16.2 us, not the row's figure) | logic, commit 90b4a57 |
+| logic_bench | 0 failures | **met** | 0 of 20 cases (hand-off, R5, R8, R9, the four review cases, registers); verilator clean; yosys 4761 cells, 631 flops, no latch | logic, commit 90b4a57 |
+| range_low, range_high, band_overlap, track_covers_acq, thin_oxide | limit 1, tank | not built | the oscillator bench is pending (its budget: CI time split, CPU table) | - |
+| tib_step, tib_monotonic | <= 400 kHz, >= 0 | not built | the varpair bench is pending (model's fit near 8 GHz: 238.4 kHz at tt) | model tt, 9c69f3e |
+| quad_err, duty_low, duty_high, thin_oxide_qdiv | limits 3, 4 | not built | the qdiv bench's trim run is pending | - |
+| flow_setup, flow_hold, flow_drc, flow_antenna | logic flow | not built | - | - |
 | qdiv: thin_oxide_qdiv_cell | <= 1.32 V, drawn qdiv alone | not built | qdiv is not drawn yet | - |
 
-Printed by the loop bench at tt, no row (commit eef3632): pvt 28, acq 33, tib preset 20.742; acq
-step 2.315 MHz; the tib code swings 15 to 25 in lock; every HBT's forward Vbc at most 0.3275 V
-(div2), Vce 0.387 to 1.606 V. The sampler bench at tt (commit ec80d5f): div8's fb rises in 87.9 ps
-and falls in 76.2 ps; bbpd decides at +3.69 ps on a rising sweep of fb against ref and at -1.07 ps
-on a falling one (offset +1.31 ps, hysteresis 4.76 ps), and the locked loop turns between -2.8
-and +5.9 ps, just outside that band. The behavioural loop (`make behavioural`, CI run of 3fd6186)
-locks in all four cases (+-3 MHz, +-2 ns), with the last 40 reference cycles within 0.47 ps.
+The project's own rows (signoff/boniq.toml):
+
+| row | limit | status | figure | run |
+|---|---|---|---|---|
+| watchdog_fall, watchdog_quiet, watchdog_return, retime_pairs | 64 fb cycles; 0; 64 fb cycles; 0 | met at every corner | refok falls 3.04-3.07 fb cycles after ref stops, never in lock, returns 6.2-6.3 ns after ref | retime, commit 5bb42bf |
+| retime_thin_oxide | <= 1.32 V | missed | 1.4586 / 1.3787 / 1.5205 V (the kit flops' floating stack nodes) | retime, commit 5bb42bf |
+| sampler_offset, sampler_budget | +-4 ps | missed | -10.6 to +8.1 ps at tt under mismatch (8 samples; -1.87 ps without) | sampler, commit 32aa0ec |
+| sampler_hysteresis | <= 8 ps | met at tt and ff_cold | 0 to 1.25 ps (the bisection's step); one ss_hot sample found no point | sampler, commits 32aa0ec, 288cee3 |
+| sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed | 1.45-1.65 V; the release window moves a whole ck period with the corner | sampler, commits 32aa0ec, 288cee3 |
+
+CI: (the line for the CI run of this commit is added when it ends.)
+
+Also printed, no row: at tt the first cut's loop turned between -2.8 and +5.9 ps in lock with tib
+15 to 25 (loop, eef3632); every HBT's forward Vbc at most 0.3275 V and Vce 0.387 to 1.606 V (same).
+The behavioural loop (`make behavioural`) locks in all four cases with the logic's pi_filter
+(`make behavioural` at 27b2c3b: behavioural.failures = 0).
 
 ![lock transient at tt](docs/lock_tt.png)
 
@@ -66,12 +75,14 @@ Rows not met stand in `signoff/pending` with their reasons; CI prints that list.
 ## Use
 
 Two commands from a fresh clone (IHP SG13G2 under `PDK_ROOT`, with xschem, ngspice, Icarus
-Verilog and `signoff` on the path):
+Verilog, Verilator, yosys, OpenVAF and `signoff` on the path):
 
     make loop     # the main job: the whole transistor loop at tt, printing its figures
     make test     # the tests: the behavioural loop, then signoff run signoff/boniq.toml
 
-`make sampler` runs the sampler bench at tt (where bbpd decides on div8's own fb edge).
+Each bench alone, through `signoff sim`: `make sampler` (bbpd on div8's fb and fbb, tt, no
+mismatch), `make retime` (the reference watchdog), `make model` (the fitted phase-domain loop at
+tt), `make logic` (boniq_ctrl: lint, synthesis and the Icarus cases).
 
 `make netlists` builds the leaf netlists from the xschem schematics into `build/netlists/`.
 
@@ -88,8 +99,9 @@ means that everything that failed is on the pending list, and is not a sign-off.
 |---|---|
 | `xschem/` | the leaf cells, one xschem schematic each: dco_core, swcap, varpair, bias, dco_buf, qdiv, div2, cml2cmos, div8, bbpd, retime, duty_det, iq_det, cmp |
 | `spice/` | the SPICE levels above them: coil_pi, pvt_bank, acq_bank, tib_bank, tfb_bank, bank_drv, dco and the top, boniq |
-| `rtl/` | pi_filter, mash111, and boniq_cosim (their wrapper for ngspice's d_cosim) |
-| `benches/` | loop.py (the whole transistor loop), sampler.py (bbpd's decision point on div8's fb edge), loop_behavioural.sp and .py (the ideal loop around the real RTL), ngspice.py (shared helpers) |
-| `signoff/` | boniq.toml (cells and benches), boniq.limits.toml and qdiv.limits.toml (locked), pending (open items) |
-| `docs/` | datasheet.md, design-notes.md, failures.md, review.md, ci-time.md, and the lock plot |
+| `rtl/` | boniq_ctrl and its parts (seq, band_search, pi_filter, mash111, lock_det, recentre, trim_seq, regs), and boniq_cosim (pi_filter and mash111 alone, for the transistor loop's d_cosim) |
+| `model/` | the phase-domain model: dco.va, sampler.sp, dividers.sp, loop.sp; dither_budget.py; plot_jitter.py (the generator of `docs/model_jitter_tt.png`: jitter by source at tt with the first cut's sampler, model bench at e1907f0) |
+| `benches/` | loop.py (the whole transistor loop), sampler.py, retime.sp with retime_post.py, model.py, logic.py with logic/ (the RTL bench), speed.py (each deck's speed, for the CPU table), loop_behavioural.sp and .py (the ideal loop around the real RTL), ngspice.py (shared helpers) |
+| `signoff/` | boniq.toml (cells, benches, the project's own rows), boniq.limits.toml and qdiv.limits.toml (locked), pending (open items) |
+| `docs/` | datasheet.md, design-notes.md, failures.md, review.md, ci-time.md, the lock plot and the model's jitter plot |
 | `tools/` | plot_lock.py, the generator of `docs/lock_tt.png` |
