@@ -1,6 +1,7 @@
 # BONIQ review table
 
-One line for each finding of the design review of the plan (R1 to R11), naming the test or run
+One line for each finding of the design review of the plan (R1 to R11) and of the first cut (R12 to
+R18), naming the test or run
 that covers it, or the pending row or item (`signoff/pending`) that says it is not covered yet.
 "Built" means the circuit or logic carries the fix; "covered" only where a named run judges it.
 
@@ -29,3 +30,15 @@ the run that covers it.
 | 2 chopped one-bit decisions leave a dead zone as wide as the offset | summing equal counts of sign(x + o) and sign(-x + o) ties for every \|x\| < \|o\|; the detectors' first-cut runs measured the comparator's offset at 7.8 mV rms under the kit's mismatch models, 3.6 degrees of skew | search the code where the comparator flips in each chop state separately and take the mean of the two codes; hold each chop state long enough for the RC average to settle (20-27 ns measured, 4 clk_log cycles or more) | built in trim_seq (flip code in each chop state, the mean; majority of three decisions a trial); the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: with planted offsets of 0.40 % duty and 0.55 degrees of skew the residuals were 0.12 %, 0.05 % and 0.05 degrees; the transistor trim run and the comparator's own offset (`cmp_offset`) are not covered (`qdiv_bench`) |
 | 3 lock rises before trim and the acq measurement | nothing in the plan orders trim before `lock`; trim and the deliberate acq step would then disturb live data | raise `lock` only after trim and the acq measurement are done and the loop has settled again; run trim during acquisition; time lock_us to the `lock` port | built in seq; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: with a slow trim, lock rose at 34.1 us, after trim ended at 32.6 us |
 | 4 short early windows send the acq search the wrong way | a 0.13 us first window counts in 31 MHz steps, so a DCO 15 MHz from target can take the wrong half and end beyond tib's +-8 MHz | during count pull-in, step acq one unit toward the target whenever tib comes within 12 codes of an end, until tib is clear | built in band_search; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: count pull-in stepped acq 6 times with no pvt restart |
+
+## Findings of the review of the first cut (R12 to R18)
+
+| finding | fix in the design | covered by | not covered yet (pending) |
+|---|---|---|---|
+| R12 the leaf schematics cannot be read | built: every leaf is drawn with wires, supplies at the top, vss at the bottom, differential halves mirrored, labels for ports and nets that cross the sheet | netgen matched the old netlist against the redrawn one, uniquely, for dco_core, swcap, varpair, bias, dco_buf, div2, cml2cmos, cmp, duty_det, iq_det, qdiv and bbpd (each commit message gives its result); div8 and retime were replaced whole by R13 and R14, so no old-to-new match exists for them (retime's old and new circuits were compared in the retime bench instead) | none |
+| R13 the sampler decides at a threshold, on a slow edge, with memory | built: bbpd compares fb with fbb through matched chains and clears its nodes; div8 gives fb and fbb from twin flops through identical drivers | the sampler bench, 8 samples at every corner (commits 32aa0ec, 288cee3): hysteresis within the bisection's 1.25 ps; without mismatch at tt the decision is at -1.87 ps | offset under mismatch -10.6 to +8.1 ps at tt against +-4 ps (`boniq:spec:sampler_offset`, `bbpd_corners`); div8 at ss_hot (`sampler_ss_hot`); `boniq:spec:loop_lock` at every corner |
+| R14 dynamic nodes overstress thin oxide | built: retime of the kit's static flops, div8 of static transmission-gate flops, bbpd's internal nodes no longer precharged | the retime bench at every corner, the sampler bench's thin-oxide figure | still over 1.32 V: kit flops' floating stack nodes and fast edges past the rails (`boniq:spec:thin_oxide_loop`, `boniq:spec:retime_thin_oxide`, `boniq:spec:sampler_thin_oxide`) |
+| R15 one bench takes most of CI | the CPU table (CI time split, "CPU table") from each deck's speed (speed bench) | the CI time split; the CI run that closes this issue's work | the table does not close for the benches as sketched; the loop at ff_cold does not fit (`review_r15_ci_time`) |
+| R16 the trims cannot reach their targets | trim_seq takes the mean of each chop state's flip code (built) | the logic bench's planted-offset case (behavioural detectors) | qdiv's trim ranges and cmp's offset (`review_r16_trim_ranges`, `cmp_offset`, `qdiv_trim_range`) |
+| R17 figures from decks outside the repository | the figures quoted in the sheets say "(first cut; deck not kept)"; new figures name their bench and run | the retime, sampler, model and speed benches | the osc, varpair, divchain, detector and qdiv benches (`review_r17_benches`) |
+| R18 the reference watchdog is never judged on transistors | built: the retime bench stops ref for 1 us | the retime bench at every corner (commit 5bb42bf): watchdog_fall, watchdog_quiet, watchdog_return met | the planted watchdog fault (`review_r18_watchdog`) |
