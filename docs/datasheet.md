@@ -1,11 +1,11 @@
-# BONIQ datasheet (first cut)
+# BONIQ datasheet
 
 BONIQ is a four-phase 4 GHz clock macro for the quarter-rate serializer of a 16 Gb/s lane on IHP
 SG13G2: an 8 GHz HBT LC DCO with a binary PVT bank, a 64-unit acquisition bank and two banks of
 complementary sg13_lv PMOS varactor pairs (integer and MASH-dithered fractional tracking), locked
 to a 250 MHz reference by a bang-bang digital PLL (divide by 32: CML /2, CML /2, CMOS /8), and a
-CML quadrature divider with duty and skew trim loads. This first cut is simulated on schematics
-only; nothing is drawn yet.
+CML quadrature divider with duty and skew trim loads. It is simulated on schematics only; nothing
+is drawn in layout yet.
 
 The block diagram is in the README.
 
@@ -29,6 +29,24 @@ netlists, one 2.5 ps maximum time step. "Run" names the run that gave the figure
 | largest forward Vbc of any HBT, closed loop | | | 0.3275 | V | same |
 | Vce of any HBT, closed loop | 0.387 | | 1.606 | V | same |
 | largest voltage on a thin-oxide terminal pair, closed loop | | | 1.557 | V | same (limit 1.32 V: missed) |
+
+### Block benches since the first cut
+
+Conditions as above, at each corner named; mismatch samples where the row has them.
+
+| characteristic | tt | ss_hot | ff_cold | unit | run |
+|---|---|---|---|---|---|
+| bbpd decision point, fb against ref, no mismatch | -1.87 | | | ps | sampler bench, commit e182764 |
+| bbpd decision point, 8 mismatch samples | -10.63 to +8.12 | -5.00 to +9.38 (7 samples) | -3.14 to +9.37 | ps | sampler bench, commits 32aa0ec, 288cee3 |
+| bbpd hysteresis, 8 samples | 0 to 1.25 | 0 to 1.25 (7 samples) | 0 to 0.01 | ps | same |
+| fb rise / fall from div8 (10-90 %) | 48-51 / 47-49 | 68-71 / 65-67 | 36-39 / 34-37 | ps | same |
+| div8's release window against ref | -249 to +264 | -19 to +496 | -886 to -376 | ps | same |
+| refok falls after ref's last edge | 3.049 | 3.072 | 3.036 | fb cycles | retime bench, commit 5bb42bf |
+| refok returns after ref's first edge | 6.23 | 6.33 | 6.17 | ns | same |
+| DCO phase noise at 1 MHz from 8 GHz (ISF and .noise, white part) | -108.63 | -106.73 | -109.72 | dBc/Hz | model bench, commits 9c69f3e, 051737f |
+| jitter at the 4 GHz phases, 100 kHz-100 MHz, model | 0.254 | 0.257 | 0.255 | ps | same |
+| largest spur, model | -63.74 | -64.92 | -65.69 | dBc | same |
+| tib step near 8 GHz (fit) | 238.4 | 242.1 | 231.6 | kHz | same |
 
 ## Ports
 
