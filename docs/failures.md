@@ -4,6 +4,18 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
 
 ## Tools and flow
 
+- **The loop bench's grouped drivers stopped the DC seed** ("Mismatch: 0 formal but 1 actual
+  params", loop bench at tt once retime used the kit's cells). Cause: $SIGNOFF_NETLIST gives a kit
+  cell's subcircuit after each leaf that uses it, so sg13g2_inv_1 and sg13g2_nor2_1 stood twice
+  (cmp and retime); ngspice 45 ignores the second definition with a warning, and then refuses `m=`
+  on any instance that holds that cell, directly or inside another subcircuit (a one-inverter deck
+  reproduced it; a wrapper of the cell's two transistors took `m=`). Fix: the grouped drivers are
+  instances of a renamed copy of the kit's inverter, read from $SIGNOFF_NETLIST (commit c89b307).
+- **The divider chain's DC seed failed at ss_hot** (model bench at cb7c4a4: the sweep of vdd lost
+  convergence at its second point, 0.095 V, in div2's HBT, once div8 was built of static flops).
+  Fix: a sweep that fails is tried again in 120 steps instead of 24 (commit 051737f; a 114-step
+  sweep of the same deck converged).
+
 - **Ports dropped from a leaf's netlist.** The qdiv netlist lost its last trim ports. Cause: xschem
   wraps lines past 130 characters into `*+` continuation lines, and the netlist rule restored only
   the commented `**.subckt` line. Fix: the Makefile's netlist rule also restores the `*+` lines of
