@@ -97,6 +97,21 @@ while other runs shared it (CPU of the bench's own ngspice and Python):
 | retime | 3 | 3.3-3.8 | 11 | 6 | retime bench at 5bb42bf |
 | model | 3 | 16.3-17.8 | 52 | 60 | model bench at d7adff6 (ff_cold) and e1907f0 (tt, ss_hot) |
 
+The CMOS loop parts of this issue (div8 of static flops, 120 devices; bbpd on fb and fbb, 39;
+retime of seven kit flops, about 260) slow every deck that holds them. The speed bench at 051737f's
+blocks (main after 0a2bcdc), tt and ff_cold one after the other, while CI's three closed loops ran
+on the same machine:
+
+| form | tt, first cut's blocks | tt, this issue's | ff_cold, first cut's | ff_cold, this issue's |
+|---|---|---|---|---|
+| grouped (the closed loop) | 45.4 | 28.2 | 26.4 | 20.5 |
+| sampler | 188.3 | 74.6 | 213.3 | 77.8 |
+| retime | 503.0 | 197.5 | 677.5 | 139.1 |
+| divchain | 311.6 | 187.3 | 220.5 | 217.8 |
+
+retime's kit flops make it three to five times slower a timepoint; leaner static flops would give
+the loop bench back most of its lost third.
+
 The sampler bench is over its line by 2.2 times and the logic and retime benches by about 2: about
 90 CPU-minutes more than the table allows, which the benches still to come have to give back or
 these have to shed (pending, review_r15_ci_time).
