@@ -98,9 +98,9 @@ while other runs shared it (CPU of the bench's own ngspice and Python):
 | model | 3 | 16.3-17.8 | 52 | 60 | model bench at d7adff6 (ff_cold) and e1907f0 (tt, ss_hot) |
 
 The CMOS loop parts of this issue (div8 of static flops, 120 devices; bbpd on fb and fbb, 39;
-retime of seven kit flops, about 260) slow every deck that holds them. The speed bench at 051737f's
-blocks (main after 0a2bcdc), tt and ff_cold one after the other, while CI's three closed loops ran
-on the same machine:
+retime of seven kit flops, about 260) slow every deck that holds them. The speed bench at 708cb56
+(signoff sim, tt and ff_cold one after the other, while the three closed loops of a CI run went on
+on the same machine):
 
 | form | tt, first cut's blocks | tt, this issue's | ff_cold, first cut's | ff_cold, this issue's |
 |---|---|---|---|---|
