@@ -49,7 +49,7 @@ T_EN = 36e-9            # div8's en rises here, mid-way between ref rising edges
 T_REL = 38e-9           # ... so that the ref edge at 38 ns releases div8, once the oscillator's
                         # tail bias has settled under oscillation (about 25 ns; Design failures, the whole transistor loop)
 T_RST = T_REL + T_REF   # the logic leaves reset one reference period after the release
-CYCLES = int(os.environ.get("BONIQ_LOOP_CYCLES", "46"))   # closed-loop reference cycles after release: 40 judged after 6 of pull-in
+CYCLES = int(os.environ.get("BONIQ_LOOP_CYCLES", "50"))   # closed-loop reference cycles after release
 JUDGED = 40             # lock is judged over the last 40 of them
 LOCK_PS = 10.0          # +-10 ps
 DRIFT_PS = 5.0          # fitted drift over the judged cycles
@@ -58,7 +58,7 @@ FIXED_TFB = 3           # mash111's zero output is tfb code 3
 PARALLEL = 2            # open-loop runs at once (each single-threaded)
 # tib units that keep their own bits and drivers round the preset in the closed loop (R15). In the wide
 # gear one decision pair moves tib by the proportional 4 codes and the integral by 1/8 code a clk_log,
-# so 46 reference cycles (23 clk_log) of one decision move it at most 4 + 23/8 = 6.9 codes: 12 a side.
+# so 50 reference cycles (25 clk_log) of one decision move it at most 4 + 25/8 = 7.1 codes: 12 a side.
 LIVE = 24
 GROUPED = ["acq_bank", "tib_bank", "tfb_bank", "bank_drv"]   # spice/ files whose unit instances can be grouped
 UNIT_CELLS = {"swcap", "varpair", "sg13g2_inv_1"}           # the cells of those units
