@@ -36,10 +36,10 @@ watchdog), `model` (the fitted phase-domain loop), `logic` (boniq_ctrl's RTL ben
 
 | row | limit | status | figure | run |
 |---|---|---|---|---|
-| loop_lock_tt | locked at tt | see the CI line below | first cut: 1, fb within 5.91 ps of ref over the last 40 of 50 cycles | loop tt, commit eef3632 (first cut's bbpd, div8, retime) |
-| loop_lock | locked at every corner | missed | first cut: 1 at tt, 0 at ss_hot and ff_cold (where fb lands, the bench's prediction fails) | loop, commit eef3632 |
-| power | <= 40 mW at tt | met (first cut) | 22.73 mW | loop tt, commit eef3632 |
-| thin_oxide_loop | <= 1.32 V | missed | 1.503 V at tt with the static retime (on bbpd); first cut 1.557, 1.464, 1.623 V | loop tt at c89b307; loop at eef3632 |
+| loop_lock_tt | locked at tt | **met** | 1: fb within 6.94 ps of ref over the last 40 of 50 cycles (mean -5.57 ps, drift 1.87 ps) | CI run of f959289 |
+| loop_lock | locked at every corner | missed | 1 at tt, 0 at ss_hot (fb lands and stays near +238 ps), ff_cold not finished in CI (first cut: 0, fb pulled in only to -100 ps) | CI run of f959289; loop ff_cold at eef3632 |
+| power | <= 40 mW at tt | **met** | 23.027 mW from vcc and vdd over the last 40 reference cycles (the logic, in d_cosim, not counted) | CI run of f959289 |
+| thin_oxide_loop | <= 1.32 V | missed | 1.4376 V at tt, 1.4385 V at ss_hot (first cut: 1.557, 1.464, 1.623 V) | CI run of f959289; loop at eef3632 |
 | recovery_slope | <= 20 % | not built | the 10 ps step run is not written | - |
 | jitter | <= 1.5 ps | not formed | 0.254 / 0.257 / 0.255 ps at tt / ss_hot / ff_cold over 100 kHz-100 MHz (the record does not reach 10 kHz yet) | model, commits 9c69f3e, 051737f |
 | spurs | <= -40 dBc | **met** | -63.74 / -64.92 / -65.69 dBc | model, commits 9c69f3e, 051737f |
@@ -61,7 +61,10 @@ The project's own rows (signoff/boniq.toml):
 | sampler_hysteresis | <= 8 ps | met at tt and ff_cold | 0 to 1.25 ps (the bisection's step); one ss_hot sample found no point | sampler, commits 32aa0ec, 288cee3 |
 | sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed | 1.45-1.65 V; the release window moves a whole ck period with the corner | sampler, commits 32aa0ec, 288cee3 |
 
-CI: (the line for the CI run of this commit is added when it ends.)
+CI: the CI run of f959289 (`.ci/run` on a clean clone, 91 minutes) ended SIGNOFF OPEN: loop_lock_tt met with this
+issue's bbpd, div8 and retime (fb within 6.94 ps of ref over the last 40 of 50 cycles, mean -5.57 ps,
+drift 1.87 ps), power 23.027 mW, thin-oxide 1.4376 V at tt (missed); ss_hot not locked (fb stays near
++238 ps); ff_cold stopped by the loop bench's slot (CI time split).
 
 Also printed, no row: at tt the first cut's loop turned between -2.8 and +5.9 ps in lock with tib
 15 to 25 (loop, eef3632); every HBT's forward Vbc at most 0.3275 V and Vce 0.387 to 1.606 V (same).

@@ -236,3 +236,28 @@ stays at 90 so that CI stays within 100 minutes. Its rows (loop_lock, thin_oxide
 recovery_slope) are on the pending list, which says so, and their ff_cold figures come from that
 signoff sim run. The next step is the rest of design review R15 (above), which also makes room for
 the benches still to come (osc, varpair, qdiv, model).
+
+### CI run of f959289
+
+`.ci/run` on a clean clone of f959289 with ../shared beside it, empty HOME, this 8-core machine
+with nothing else running for most of it: 91.0 minutes (user 279 minutes), rc 0, SIGNOFF OPEN
+(spurs, power, loop_lock_tt, logic_bench, the four watchdog and retime rows and sampler_hysteresis
+met; every failure on the pending list). signoff started every bench at once (its `signoff run`
+began about a minute after `.ci/run`); finish times from the run folders:
+
+| bench | runs | ended after (minutes of signoff run) |
+|---|---|---|
+| logic | 1 | 6 |
+| model | tt, ff_cold, ss_hot | 9, 11, 13 |
+| retime | 3 corners | within the first 14 |
+| sampler | 8 samples, all at tt (signoff judges a row's samples at tt) | 14 to 19 |
+| loop tt | search, tib runs (872 s, 22 a second), closed loop (4016 s, 24 a second) | 84.3 |
+| loop ss_hot | tib runs 815-832 s, closed loop 3925 s (25 a second) | 84.2 |
+| loop ff_cold | tib runs 1059-1063 s (18 a second), then the closed loop | stopped by the 90-minute slot |
+
+Up to 14 ngspice runs shared the 8 cores in the first quarter of an hour (each loop corner's and
+each model run's two side by side), which slowed the loop's tib runs to 22 timepoints a second
+against 31-44 alone. tt ended 5.7 minutes inside its slot, so the slot is 95 minutes since
+6955bd9: CI then takes about 96 minutes, as ff_cold runs to its slot. The loop bench stays the
+long pole: R15's 60 minutes is not met (pending, review_r15_ci_time).
+
