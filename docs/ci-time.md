@@ -249,7 +249,7 @@ began about a minute after `.ci/run`); finish times from the run folders:
 |---|---|---|
 | logic | 1 | 6 |
 | model | tt, ff_cold, ss_hot | 9, 11, 13 |
-| retime | 3 corners | within the first 14 |
+| retime | 3 corners | 12 |
 | sampler | 8 samples, all at tt (signoff judges a row's samples at tt) | 14 to 19 |
 | loop tt | search, tib runs (872 s, 22 a second), closed loop (4016 s, 24 a second) | 84.3 |
 | loop ss_hot | tib runs 815-832 s, closed loop 3925 s (25 a second) | 84.2 |
