@@ -10,13 +10,13 @@ that covers it, or the pending row or item (`signoff/pending`) that says it is n
 | R1 I-Q detector asymmetry | built: iq_det has two Gilbert XORs with I and Q swapped between ports, summed, chopped by swapping q_p/q_n ahead of them | nothing judged yet; the detectors' first-cut runs (decks that were not kept) (iq gain 2.19 mV a degree in both chop states, trip points +0.111 and +0.043 degrees) are notes in the leaf | `detector_bench`, `qdiv_bench`, `trim_seq` |
 | R2 cap_cmim loads cannot trim duty | built: qdiv has a differential current DAC across each output pair for duty and cap_cmim loads for skew, both held at mid code | nothing judged yet | `qdiv_bench` (every duty and skew code, planted duty error), `trim_seq`, `boniq:spec:duty_low`, `boniq:spec:duty_high` |
 | R3 duty error leaks into edge spacing | not built: needs trim_seq (duty first) and quad_err judged on both edges | nothing | `trim_seq`, `qdiv_bench`, `boniq:spec:quad_err` |
-| R4 bang-bang cannot pull in after band search | built: div8 releases on a ref edge (measured window 3750-4250 ps after the releasing edge at tt in the first-cut CMOS bench, deck that was not kept); pi_filter has count pull-in and wide and narrow gears | the behavioural loop test (`make behavioural`: count pull-in, release, bang-bang, four cases, all locked in the CI run of 3fd6186) and the loop bench (div8 released on a ref edge in the whole transistor loop: fb landed 1.0 ps early at tt, +249 ps late at ss_hot, CI run of 3fd6186; `loop_lock_tt` is not met yet) | `model` (lock_time over 3 references x 3 corners x 16 start phases), `band_search`, `seq`, `boniq:spec:lock_time` |
+| R4 bang-bang cannot pull in after band search | built: div8 releases on a ref edge (the first cut's window, 3750-4250 ps after the releasing edge at tt, came from a deck that was not kept; this issue's div8 is measured by the sampler bench: pending `boniq:spec:div8_release`); pi_filter has count pull-in and wide and narrow gears | the behavioural loop test (`make behavioural`: count pull-in, release, bang-bang, four cases, all locked in the CI run of 3fd6186) and the loop bench (div8 released on a ref edge in the whole transistor loop: fb landed 1.0 ps early at tt, +249 ps late at ss_hot, CI run of 3fd6186; `loop_lock_tt` is not met yet) | `model` (lock_time over 3 references x 3 corners x 16 start phases), `band_search`, `seq`, `boniq:spec:lock_time` |
 | R5 re-centring slips phase | built: recentre measures the acq unit in tib codes once a lock, steps acq and moves the integral by the measured ratio in the same clk_log cycle (design notes, the logic) | the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: 13 re-centres in a drift ramp, lock never fell, no slip, fb within 4.08 ps | `model` (drift ramp through re-centres on the fitted loop) |
 | R6 loop runtime and time-step dependence | built: one pinned maximum step of 2.5 ps (50 a cycle at 8 GHz) in the loop bench, which measures its own codes in the same run, starts near lock and runs 50 reference cycles after release | the loop bench (CI run of 3fd6186: 96451 closed-loop timepoints in 2631 s at tt); the CI time split (CI time split) | the half-step rerun (locked code within 1, slope within 2 %) waits for the recovery-slope bench: `boniq:spec:recovery_slope` |
 | R7 tank cannot drive a DC-coupled buffer | built: dco_buf is AC-coupled by cap_cmim with rppd base bias | the loop bench prints the largest forward Vbc and the least and largest Vce of every HBT in the whole loop (`loop.hbt_vbc_max_v`, `loop.hbt_vce_min_v`, `loop.hbt_vce_max_v`; printed, no row): forward Vbc at most 0.3275 V, Vce 0.387-1.606 V at tt, CI run of 3fd6186 | `osc_bench` and `qdiv_bench` at every corner |
 | R8 band search trusts every count; divider chain untested where the search goes | built: band_search checks each count against the oscillator's range and each pvt step's direction; a failed check raises amp, retries and sets a status bit | the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: a dead DCO and one that drops edges at every amplitude are never locked onto (dco_fail); one that starts at a higher amplitude locks after retries | the range check's values wait for `osc_bench`; `divchain_bench` |
-| R9 losing the reference leaves lock high | built: retime's fb-clocked watchdog drives refok low (static kit flops since this issue); lock_det drops lock on refok without a clk_log edge | the retime bench (`make retime`, commit 711daf9, tt): refok falls 3.07 fb cycles after ref's last edge, never while ref runs, returns 6.29 ns after ref; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: lock fell 0.013 us after ref stopped and returned 7.35 us after it came back | the retime bench at ss_hot and ff_cold; `model` (reference stop) |
-| R10 a cmim and rppd per unit swamps step, range and Q | built: one cap_cmim and one rppd per tib and tfb bank side; pvt as 6 scaled cells; acq bias resistors in the fixed capacitance and loss | nothing judged yet (the first-cut oscillator runs give tank Q 7.6 at 8 GHz, short of 8) | `osc_bench`, `varpair_bench`, `boniq:spec:tib_step`, `boniq:spec:tib_monotonic` |
+| R9 losing the reference leaves lock high | built: retime's fb-clocked watchdog drives refok low (static kit flops since this issue); lock_det drops lock on refok without a clk_log edge | the retime bench at every corner (commit 5bb42bf): refok falls 3.04-3.07 fb cycles after ref's last edge, never while ref runs, returns 6.2-6.3 ns after ref; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: lock fell 0.013 us after ref stopped and returned 7.35 us after it came back | the model's reference stop only holds the codes (`model`) |
+| R10 a cmim and rppd per unit swamps step, range and Q | built: one cap_cmim and one rppd per tib and tfb bank side; pvt as 6 scaled cells; acq bias resistors in the fixed capacitance and loss | nothing judged yet (the first-cut oscillator runs, decks that were not kept, gave tank Q 7.6 at 8 GHz, short of 8) | `osc_bench`, `varpair_bench`, `boniq:spec:tib_step`, `boniq:spec:tib_monotonic` |
 | R11 averaging the CML waveform reads swing as duty | built: duty_det squares each phase in a limiter, chopped ahead of the limiter | nothing judged yet | `qdiv_bench` (one load 2.5 % high), `trim_seq` |
 
 ## Cases of the second review (the issue "Cases from a second review of the plan")
@@ -27,7 +27,7 @@ the run that covers it.
 | case | what holds | rule for the part | built, and covered by |
 |---|---|---|---|
 | 1 loss of lock never returns to band search | restart holds pvt and acq and moves only tib (16 MHz); a 200 MHz reference change or drift past acq's reach leaves count pull-in at a tib end for good | when count pull-in times out, or tib or acq reaches an end, restart from the pvt search with its amplitude and direction checks | built in seq and band_search; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: after a jump to 256.25 MHz acquisition restarted from the pvt search and relocked 33.2 us later |
-| 2 chopped one-bit decisions leave a dead zone as wide as the offset | summing equal counts of sign(x + o) and sign(-x + o) ties for every \|x\| < \|o\|; the detectors' first-cut runs measured the comparator's offset at 7.8 mV rms under the kit's mismatch models, 3.6 degrees of skew | search the code where the comparator flips in each chop state separately and take the mean of the two codes; hold each chop state long enough for the RC average to settle (20-27 ns measured, 4 clk_log cycles or more) | built in trim_seq (flip code in each chop state, the mean; majority of three decisions a trial); the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: with planted offsets of 0.40 % duty and 0.55 degrees of skew the residuals were 0.12 %, 0.05 % and 0.05 degrees; the transistor trim run and the comparator's own offset (`cmp_offset`) are not covered (`qdiv_bench`) |
+| 2 chopped one-bit decisions leave a dead zone as wide as the offset | summing equal counts of sign(x + o) and sign(-x + o) ties for every \|x\| < \|o\|; the detectors' first-cut runs (decks that were not kept) measured the comparator's offset at 7.8 mV rms under the kit's mismatch models, 3.6 degrees of skew | search the code where the comparator flips in each chop state separately and take the mean of the two codes; hold each chop state long enough for the RC average to settle (20-27 ns measured, 4 clk_log cycles or more) | built in trim_seq (flip code in each chop state, the mean; majority of three decisions a trial); the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: with planted offsets of 0.40 % duty and 0.55 degrees of skew the residuals were 0.12 %, 0.05 % and 0.05 degrees; the transistor trim run and the comparator's own offset (`cmp_offset`) are not covered (`qdiv_bench`) |
 | 3 lock rises before trim and the acq measurement | nothing in the plan orders trim before `lock`; trim and the deliberate acq step would then disturb live data | raise `lock` only after trim and the acq measurement are done and the loop has settled again; run trim during acquisition; time lock_us to the `lock` port | built in seq; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: with a slow trim, lock rose at 34.1 us, after trim ended at 32.6 us |
 | 4 short early windows send the acq search the wrong way | a 0.13 us first window counts in 31 MHz steps, so a DCO 15 MHz from target can take the wrong half and end beyond tib's +-8 MHz | during count pull-in, step acq one unit toward the target whenever tib comes within 12 codes of an end, until tib is clear | built in band_search; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: count pull-in stepped acq 6 times with no pvt restart |
 
@@ -38,7 +38,7 @@ the run that covers it.
 | R12 the leaf schematics cannot be read | built: every leaf is drawn with wires, supplies at the top, vss at the bottom, differential halves mirrored, labels for ports and nets that cross the sheet | netgen matched the old netlist against the redrawn one, uniquely, for dco_core, swcap, varpair, bias, dco_buf, div2, cml2cmos, cmp, duty_det, iq_det, qdiv and bbpd (each commit message gives its result); div8 and retime were replaced whole by R13 and R14, so no old-to-new match exists for them (retime's old and new circuits were compared in the retime bench instead) | none |
 | R13 the sampler decides at a threshold, on a slow edge, with memory | built: bbpd compares fb with fbb through matched chains and clears its nodes; div8 gives fb and fbb from twin flops through identical drivers | the sampler bench, 8 samples at every corner (commits 32aa0ec, 288cee3): hysteresis within the bisection's 1.25 ps; without mismatch at tt the decision is at -1.87 ps | offset under mismatch -10.6 to +8.1 ps at tt against +-4 ps (`boniq:spec:sampler_offset`, `bbpd_corners`); div8 at ss_hot (`sampler_ss_hot`); `boniq:spec:loop_lock` at every corner |
 | R14 dynamic nodes overstress thin oxide | built: retime of the kit's static flops, div8 of static transmission-gate flops, bbpd's internal nodes no longer precharged | the retime bench at every corner, the sampler bench's thin-oxide figure | still over 1.32 V: kit flops' floating stack nodes and fast edges past the rails (`boniq:spec:thin_oxide_loop`, `boniq:spec:retime_thin_oxide`, `boniq:spec:sampler_thin_oxide`) |
-| R15 one bench takes most of CI | the CPU table (CI time split, "CPU table") from each deck's speed (speed bench) | the CI time split; the CI run that closes this issue's work | the table does not close for the benches as sketched; the loop at ff_cold does not fit (`review_r15_ci_time`) |
+| R15 one bench takes most of CI | the CPU table (CI time split, "CPU table") from each deck's speed (speed bench) | the CI time split, from the CI run of f959289 (91 minutes) | the table does not close for the benches as sketched; the loop at ff_cold does not fit (`review_r15_ci_time`) |
 | R16 the trims cannot reach their targets | trim_seq takes the mean of each chop state's flip code (built) | the logic bench's planted-offset case (behavioural detectors) | qdiv's trim ranges and cmp's offset (`review_r16_trim_ranges`, `cmp_offset`, `qdiv_trim_range`) |
-| R17 figures from decks outside the repository | the figures quoted in the sheets say "(first cut; deck not kept)"; new figures name their bench and run | the retime, sampler, model and speed benches | the osc, varpair, divchain, detector and qdiv benches (`review_r17_benches`) |
+| R17 figures from decks that were not kept | the figures quoted in the sheets say "(first cut; deck not kept)"; new figures name their bench and run | the retime, sampler, model and speed benches | the osc, varpair, divchain, detector and qdiv benches (`review_r17_benches`) |
 | R18 the reference watchdog is never judged on transistors | built: the retime bench stops ref for 1 us | the retime bench at every corner (commit 5bb42bf): watchdog_fall, watchdog_quiet, watchdog_return met | the planted watchdog fault (`review_r18_watchdog`) |
