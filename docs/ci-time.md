@@ -232,7 +232,7 @@ machine as the runs above, nothing else running on it), times from the run folde
 
 The ff_cold run does not fit: its closed loop needs about 70 minutes (4188 s in the signoff sim run
 at eef3632 above) after an open-loop stage of 13-16 minutes, against the 90-minute slot, which
-stays at 90 so that CI stays within 100 minutes. Its rows (loop_lock, thin_oxide_loop,
+stayed at 90 then so that CI stays within 100 minutes (95 since 6955bd9: CI run of f959289, below). Its rows (loop_lock, thin_oxide_loop,
 recovery_slope) are on the pending list, which says so, and their ff_cold figures come from that
 signoff sim run. The next step is the rest of design review R15 (above), which also makes room for
 the benches still to come (osc, varpair, qdiv, model).
