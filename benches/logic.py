@@ -173,4 +173,7 @@ def main():
 
 
 if __name__ == "__main__":
+    # Off the loop bench's path in CI: the same lowered priority as benches/ngspice.py's
+    # run_in_background (this bench runs no ngspice and does not import that module).
+    os.nice(10)
     sys.exit(main())

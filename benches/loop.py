@@ -58,8 +58,10 @@ FIXED_TFB = 3           # mash111's zero output is tfb code 3
 PARALLEL = 2            # open-loop runs at once (each single-threaded)
 # tib units that keep their own bits and drivers round the preset in the closed loop (R15). In the wide
 # gear one decision pair moves tib by the proportional 4 codes and the integral by 1/8 code a clk_log,
-# so 50 reference cycles (25 clk_log) of one decision move it at most 4 + 25/8 = 7.1 codes: 12 a side.
-LIVE = 24
+# so 50 reference cycles (25 clk_log) of one decision move it at most 4 + 25/8 = 7.1 codes: 9 a side
+# (the CI run of f959289 moved it 7 below and 4 above its preset at ss_hot, where the loop did not pull
+# in). Each unit kept live costs a varpair and its driver at every timepoint (six devices).
+LIVE = 18
 GROUPED = ["acq_bank", "tib_bank", "tfb_bank", "bank_drv"]   # spice/ files whose unit instances can be grouped
 UNIT_CELLS = {"swcap", "varpair", "sg13g2_inv_1"}           # the cells of those units
 # A kit cell that more than one leaf uses stands twice in $SIGNOFF_NETLIST (after each leaf), and

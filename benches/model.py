@@ -633,4 +633,5 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
 
 
 if __name__ == "__main__":
+    ngspice.run_in_background()   # off the loop bench's path in CI (benches/ngspice.py)
     ngspice.bench_main("model", main)

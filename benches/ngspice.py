@@ -32,6 +32,18 @@ def signoff_env(bench, *names):
     return [os.environ[name] for name in names]
 
 
+# The loop bench is CI's longest path (its closed loop alone runs most of CI's time; design review
+# R15), and signoff starts up to eight benches at once, each with up to two ngspice runs. A bench off
+# that path lowers its own priority, and its ngspice runs inherit it, so that on a full machine the
+# loop's runs are served first and the others take what is left (CI time, "Scheduling").
+BACKGROUND_NICE = 10
+
+
+def run_in_background():
+    """Lower this bench's priority (and its children's) by BACKGROUND_NICE: for benches off the loop's path."""
+    os.nice(BACKGROUND_NICE)
+
+
 def bench_main(bench, main):
     """Run a bench's main(); a failed simulation or a figure that cannot be formed exits with 1."""
     try:

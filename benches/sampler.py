@@ -384,4 +384,5 @@ def decision_points():
 
 
 if __name__ == "__main__":
+    ngspice.run_in_background()   # off the loop bench's path in CI (benches/ngspice.py)
     ngspice.bench_main("sampler", main)

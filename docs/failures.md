@@ -63,6 +63,18 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   commit bdc3846 (design review R15); the same bench at eef3632 took 58 minutes at tt with three
   other runs of the loop bench beside it (the ungrouped tt, ss_hot and ff_cold).
 
+- **CI of commit 764d9e4 ended SIGNOFF FAIL after 96 minutes** (the project's CI, exit 2, the
+  printout only in part): the spec check failed with nothing else broken, and 96 minutes is the loop
+  bench's 95-minute slot, so the loop bench at tt, the one loop row that is met and not pending
+  (loop_lock_tt), had not finished. f959289, whose benches differ from 764d9e4's only in that slot
+  (90 minutes then), had ended SIGNOFF OPEN in 91 minutes in a clean-clone run on this machine,
+  with tt's loop at 85 minutes. Cause: the closed loop at 24 timepoints a second (the
+  new CMOS loop parts: retime's seven kit flops are about 260 of the grouped deck's 993 devices) and
+  its open-loop stage at half speed while signoff ran seven other benches beside it (tib runs at 22
+  timepoints a second in CI against 44 alone). Fix: retime of lean static flops (design review R14),
+  tib's live window 24 to 18 units, and every bench off the loop's path run at a lower priority
+  (CI time, "Scheduling"); measured in the CI run named there.
+
 ## The whole transistor loop (loop bench at tt)
 
 - **Attempt 1: the DCO drifted 3 MHz slow within 100 ns of start-up** (dev run before commit
