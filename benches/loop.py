@@ -7,9 +7,12 @@ In one run at the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NE
     the tib runs inside the whole top (spice/boniq.sp); every run at the one pinned maximum time
     step (design review R6);
  2. picks the pvt and acq codes and the tib preset (integer and fraction) that put the DCO at
-    32 x 250 MHz, and, from the same runs, where fb lands against ref when div8 is released;
- 3. runs the whole transistor loop, with pi_filter and mash111 (the real RTL) through d_cosim:
-    div8 released on a ref edge (R4), then bang-bang tracking, for at most 150 reference cycles;
+    32 x 250 MHz;
+ 3. runs the whole transistor loop, with pi_filter and mash111 (the real RTL) through d_cosim: a
+    landing run, the closed loop's own deck up to just past div8's release (on a ref edge, R4),
+    gives where fb lands against ref; the lock run, the same deck with the reference's edges after
+    the release stepped by that landing, so that the loop starts near lock (R6), then bang-bang
+    tracking for CYCLES reference cycles (at most 150);
  4. prints, from the waveforms, as "name = value" lines that signoff reads as the figures loop.NAME:
     loop.locked (1 only when the fb edges hold within +-10 ps of the
     ref edges over the last 40 reference cycles with no drift), loop.power_mw, loop.thin_ox_vmax_v
@@ -102,17 +105,61 @@ def spice_files(banks=None, top=None):
     return files
 
 
-def common(files, delay=0.0):
-    """The part of every deck that is the same: models, cells, supplies, reference, loads."""
+def aligned_reference():
+    """The closed loop's reference: lines of the deck, and the control lines that set its phase.
+
+    Up to and including the edge at T_REL + T_REF (the one after the edge that releases div8) the
+    reference is the open-loop runs' own (250 MHz, 20 ps edges, rising at 2 + 4k ns). The run then
+    stops at fb's first rising edge after T_REL + T_REF / 2, measures it (interpolated), and from
+    one reference period after it on the reference's rising edges cross vdd/2 together with fb's
+    edge, T_REF apart: the reference is the bench's, so its phase is free, and setting it once to
+    where the released fb landed starts the loop near lock (design review R6) whatever div8's
+    release latency at the corner. The logic leaves reset on the first such edge.
+    """
+    pre = [f"0 0"]
+    for k in range(int(round((T_REL + T_REF - 2e-9) / T_REF)) + 1):
+        rise = 2e-9 + k * T_REF
+        pre += [f"{rise:.6e} 0", f"{rise + 20e-12:.6e} {{vdd}}",
+                f"{rise + T_REF / 2:.6e} {{vdd}}", f"{rise + T_REF / 2 + 20e-12:.6e} 0"]
+    rows = [" ".join(pre[j:j + 8]) for j in range(0, len(pre), 8)]
+    # fbph (in ns, as a volt) is the start of the aligned edges' 20 ps ramp: fb's crossing less 10 ps
+    phase = f"((time - v(fbph)*1e-9) - {T_REF:.6e}*floor((time - v(fbph)*1e-9)/{T_REF:.6e}))"
+    lines = [
+        "* the reference: the open-loop runs' edges up to T_REL + T_REF, then edges aligned to fb (aligned_reference)",
+        f"Vrefpre refpre 0 pwl({rows[0]}", *[f"+ {row}" for row in rows[1:]],
+        "Vfbph fbph 0 0", "Valign align 0 0",
+        f"Brefpost refpost 0 v = v(align) * (time > v(fbph)*1e-9 + {T_REF * 7 / 8:.6e} ? 1 : 0) * {{vdd}} * "
+        f"max(0, min(1, min({phase}/20p, ({T_REF / 2 + 20e-12:.6e} - {phase})/20p)))",
+        "Bref ref 0 v = v(refpre) + v(refpost)",
+        f"Brst rst_n 0 v = v(align) * {{vdd}} * max(0, min(1, (time - v(fbph)*1e-9 - {T_REF:.6e})/20p))",
+        f"Bfbgate fbgate 0 v = v(xtop.fb) * (time > {T_REL + T_REF / 2:.6e} ? 1 : 0)",
+    ]
+    control = [
+        f"stop when v(fbgate) > {VDD / 2:.6g}",
+        "run",
+        f"meas tran fb_first when v(xtop.fb)={VDD / 2:.6g} rise=1 from={T_REL + T_REF / 2:.6e}",
+        "let t1ns = fb_first * 1e9 - 0.01",
+        "alter vfbph dc = $&t1ns",
+        "alter valign dc = 1",
+        "delete all",
+        "resume",
+    ]
+    return lines, control
+
+
+def common(files, reference=None):
+    """The part of every deck that is the same: models, cells, supplies, reference, loads.
+    reference: the closed loop's reference and reset lines (aligned_reference); by default the
+    open-loop runs' free-running reference, and the logic's reset released at T_RST."""
     lines = [f".include \"{HEADER}\"", f".include \"{NETLIST}\""]
     lines += [f".include \"{path}\"" for path in files]
     lines += [
         "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}",
         "* the chip's bias sinks 50 uA out of iref",
         "Iiref iref 0 50u",
-        f"Vref ref 0 pulse(0 {{vdd}} {2e-9 + delay:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})",
+        *(reference or [f"Vref ref 0 pulse(0 {{vdd}} 2n 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})",
+                        f"Vrst rst_n 0 pwl(0 0 {T_RST:.6e} 0 {T_RST + 20e-12:.6e} {{vdd}})"]),
         f"Ven en 0 pwl(0 0 {T_EN:.6e} 0 {T_EN + 20e-12:.6e} {{vdd}})",
-        f"Vrst rst_n 0 pwl(0 0 {T_RST + delay:.6e} 0 {T_RST + delay + 20e-12:.6e} {{vdd}})",
         "* amplitude trim at mid code (8 of 16)",
         "Vamp3 amp3 0 {vdd}", "Vamp2 amp2 0 0", "Vamp1 amp1 0 0", "Vamp0 amp0 0 0",
         "* detectors idle: chop and comparator clock held low (trim_seq is not built yet)",
@@ -240,11 +287,11 @@ def live_window(preset):
     return lo, lo + LIVE
 
 
-def tran(name, stop, saves):
+def tran(name, stop, saves, run=("run",)):
     return [".options method=trap",
             ".save " + " ".join(f"v({node})" for node in saves) + " i(vvcc) i(vvdd)",
             f".tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}",
-            ".control", "set num_threads=1", "run", f"write {name}.raw", "rusage totiter traniter tranpoints trantime",
+            ".control", "set num_threads=1", *run, f"write {name}.raw", "rusage totiter traniter tranpoints trantime",
             ".endc", ".end"]
 
 
@@ -424,16 +471,16 @@ def main():
     print(f"tib_preset = {tib_exact:.3f}")
     if not 4 <= tib_exact <= 60:
         raise RuntimeError(f"the tib preset {tib_exact:.2f} lies outside 4..60: the acq step or the fit is wrong")
-    # Where fb lands at the preset: linear in tib between the two runs (the codes differ before release
-    # by a few MHz at most, so the DCO/4 grid moves by about a picosecond).
-    e0 = landing[0] + (landing[1] - landing[0]) * (tib_exact - t0) / (t1 - t0)
-    # The reference is the bench's: its start phase is free. Delay it by e0 so that the released fb
-    # meets it (div8 holds its wait for the next DCO/4 edge mid-range, so the same edge is used).
-    delay = e0
-    print(f"note: ref delayed by {delay * 1e12:.1f} ps to meet the released fb", flush=True)
+    # Where fb would land at the preset, linear in tib between the two runs: printed beside the
+    # landing run's figure only. It is no prediction where div8's release latency steps by part of
+    # a ck period between the runs' DCO phases (ff_cold: +13.5 and -207.7 ps in the CI run of
+    # f959289), and shifting the whole reference to meet it moved the release against the DCO too
+    # (ss_hot: fb landed at +249.3 ps against the +196.1 ps aimed at; Design failures, loop_landing).
+    guess = landing[0] + (landing[1] - landing[0]) * (tib_exact - t0) / (t1 - t0)
+    print(f"note: the two tib runs put fb {guess * 1e12:+.1f} ps from ref at the preset (interpolated)", flush=True)
 
-    # 4. closed loop
-    closed(pvt, acq, tib_exact, delay)
+    # 4. closed loop: the landing run, then the lock run with the reference stepped after the release
+    closed(pvt, acq, tib_exact)
 
 
 def compile_logic(tib_exact):
@@ -462,9 +509,11 @@ def stress_nodes(files):
     return thin, hbts
 
 
-def closed(pvt, acq, tib_exact, delay):
+def closed(pvt, acq, tib_exact):
+    """The closed loop: one run, its reference set once to where the released fb lands
+    (aligned_reference), then CYCLES reference periods after the release, judged over the last JUDGED."""
     vvp, preset, frac = compile_logic(tib_exact)
-    stop = T_REL + delay + CYCLES * T_REF + T_REF / 4
+    stop = T_REL + (CYCLES + 1) * T_REF + T_REF / 4
     # acq is held by DC sources (two groups); tib keeps LIVE units with their own bits and drivers round
     # the preset, the units below and above as one group each on its first unit's bit. The logic still
     # drives all 64 bits; the bits outside the window are connected to no unit, saved, and checked to
@@ -473,11 +522,12 @@ def closed(pvt, acq, tib_exact, delay):
     files = spice_files(grouped_banks("closed", (acq, acq), live, (0, 8)))
     thin, hbts = stress_nodes(files)
     nodes = {node for _, terminals in thin + hbts for node in terminals if node not in ("0", "gnd")}
-    saves = sorted(nodes | {"ref", "xtop.fb", "xtop.tp", "xtop.tn", "clk_log", "bb1", "bb0"}
+    saves = sorted(nodes | {"ref", "xtop.fb", "xtop.tp", "xtop.tn", "clk_log", "bb1", "bb0", "rst_n", "fbgate"}
                    | {f"t{k}" for k in range(64)} | {f"f{k}" for k in range(8)})
-    seed = dc_seed("closed", [*common(files, delay), *code_sources(pvt, acq, preset, FIXED_TFB)])
+    reference, align = aligned_reference()
+    seed = dc_seed("closed", [*common(files, reference), *code_sources(pvt, acq, preset, FIXED_TFB)])
     deck = [f"* BONIQ loop bench, closed loop: pvt {pvt} acq {acq} tib preset {preset} + {frac}/65536, "
-            f"tib units {live[0]}..{live[1] - 1} live", *common(files, delay), *code_sources(pvt, acq), *seed]
+            f"tib units {live[0]}..{live[1] - 1} live", *common(files, reference), *code_sources(pvt, acq), *seed]
     t_bits = " ".join(f"t{k}_d" for k in reversed(range(64)))
     f_bits = " ".join(f"f{k}_d" for k in reversed(range(8)))
     deck += [
@@ -491,11 +541,11 @@ def closed(pvt, acq, tib_exact, delay):
         f"Aout [{' '.join(f't{k}_d' for k in range(64))} {' '.join(f'f{k}_d' for k in range(8))}] "
         f"[{' '.join(f't{k}' for k in range(64))} {' '.join(f'f{k}' for k in range(8))}] toA",
     ]
-    deck += tran("closed", stop, saves)
+    deck += tran("closed", stop, saves, align)
     text = ngspice.run("\n".join(deck) + "\n", DIR, "closed")
     speed("closed", text)
     wave = ngspice.read_raw(DIR / "closed.raw")
-    judge(wave, thin, hbts, delay, live)
+    judge(wave, thin, hbts, live)
 
 
 def check_window(wave, live):
@@ -532,15 +582,28 @@ def check_window(wave, live):
     print(f"note: tib stayed inside its live window {lo}..{hi} from {t[start] * 1e12:.0f} ps to the end of the run")
 
 
-def judge(wave, thin, hbts, delay, live):
+def judge(wave, thin, hbts, live):
     t = wave["time"]
     check_window(wave, live)
+    # where the released fb landed against the open-loop reference's edge at T_REL + T_REF, and the
+    # first aligned edge (aligned_reference): the lock run's figures start there
+    half = VDD / 2
+    fb = ngspice.crossings(t, wave["v(xtop.fb)"], half)
+    fb = fb[fb > T_REL + T_REF / 2]
+    ref = ngspice.crossings(t, wave["v(ref)"], half)
+    if not len(fb) or not np.any(abs(ref - (T_REL + T_REF + 10e-12)) < 5e-12):
+        raise RuntimeError("the closed loop's reference edge after the release, or fb's first edge after it, is missing")
+    landing = fb[0] - (T_REL + T_REF + 10e-12)
+    print(f"landing_ps = {landing * 1e12:.2f}")
+    print(f"note: fb landed {landing * 1e12:+.2f} ps from the reference edge after div8's release; "
+          "the reference's later edges were set to it", flush=True)
+    start = fb[0] + T_REF / 2
     unsaved = [path for path, terminals in thin + hbts
                if any(f"v({node})" not in wave for node in terminals if node not in ("0", "gnd"))]
     if unsaved:
         raise RuntimeError(f"{unsaved[0]} and {len(unsaved) - 1} more devices: a terminal was not saved")
     print(f"note: every terminal of the {len(thin)} thin-oxide devices and {len(hbts)} HBTs as simulated was saved")
-    errors = phase_errors(wave, T_REL + delay + T_REF / 2)
+    errors = phase_errors(wave, start)
     if len(errors) < JUDGED + 5:
         raise RuntimeError(f"only {len(errors)} ref edges had an fb edge near them after release")
     last = errors[-JUDGED:]
@@ -556,7 +619,7 @@ def judge(wave, thin, hbts, delay, live):
     print(f"first_err_ps = {errors[0, 1] * 1e12:.2f}")
     print(f"last_outside_cycle = {int(inside[-1]) + 1 if len(inside) else 0}")
     codes = sum((wave[f"v(t{k})"] > VDD / 2).astype(int) for k in range(64))
-    after = t > T_REL + delay
+    after = t > start - T_REF / 2
     print(f"tib_min = {int(codes[after].min())}")
     print(f"tib_max = {int(codes[after].max())}")
     np.savetxt(DIR / "phase_error.csv", np.column_stack([errors[:, 0] * 1e9, errors[:, 1] * 1e12]),

@@ -102,8 +102,10 @@ def subcircuits(text):
             continue
         words = line.split()
         if words[0] == ".subckt":
+            # ngspice keeps a subcircuit's first definition and ignores the later ones ("redefinition
+            # of .subckt ..., ignored"), as $SIGNOFF_NETLIST repeats a kit cell after each leaf that uses it
             ports = [word for word in words[2:] if "=" not in word]
-            current = found.setdefault(words[1], (ports, []))
+            current = (ports, []) if words[1] in found else found.setdefault(words[1], (ports, []))
         elif words[0] == ".ends":
             current = None
         elif current is not None and words[0][0] == "x":
