@@ -154,7 +154,7 @@ identical units, exact without mismatch (the bench runs no mismatch samples):
 |---|---|---|
 | pvt and acq search, four 9 ns open-loop runs | the search top: bias, dco, dco_buf and qdiv (dco_buf's load) with their wire loads; div2, cml2cmos, div8, bbpd, retime, the detectors and comparators left out; every bank in two groups | 191 |
 | tib, two 48 ns open-loop runs | the whole top, every bank in two groups (bits at 1, bits at 0) | 585 |
-| closed loop | the whole top, acq in two groups, tib's units round the preset live (16 in bdc3846, 24 since eef3632) and the units below and above as one group each with its drivers, tfb (which dithers) live; the bench fails, with no figure, if a tib bit outside the live window moves | 717 with 16 live units |
+| closed loop | the whole top, acq in two groups, tib's units round the preset live (16 in bdc3846, 24 from eef3632, 18 since 05ff288) and the units below and above as one group each with its drivers, tfb (which dithers) live; the bench fails, with no figure, if a tib bit outside the live window moves | 717 with 16 live units |
 
 (An m-scaled instance counts as one device; the whole top has 1365.)
 
@@ -193,7 +193,8 @@ The search picked pvt 28 and acq 33 (acq step 2.315 MHz), and the tib runs gave 
 the CI run of 3fd6186.
 
 With 16 live units, a loop that keeps deciding one way for more than about 25 of its 50 cycles
-could take tib out of its window; since eef3632 the window is 24 units, 12 a side, past the 7.1
+could take tib out of its window; from eef3632 the window was 24 units, 12 a side, and since
+05ff288 it is 18, 9 a side (the CI run of f959289 moved tib 7 below its preset at ss_hot), past the 7.1
 codes that the wide gear can move tib in 50 cycles of one decision.
 
 ## The loop bench at eef3632, each corner
