@@ -174,17 +174,32 @@ sample a run: the chain with retime for fb's edges, the kickback and the landing
 bisect the release boundary; div8's last stage and bbpd for the decision point after a 1 and
 after a 0. Its figures, corner by corner, are in the pending list (each with its run).
 
-## 7. retime on static kit flops, and its watchdog (design review R12, R14, R18)
+## 7. retime of lean static flops, and its watchdog (design review R12, R14, R15, R18)
 
 retime keeps its ports, their order and their timing: clk_log = ref/2 toggles on ref's rising
 edge; bb0 takes bbpd's decision on ref's falling edge, 2 ns after the decision on the rising
 edge, and bb1 takes bb0 on the same edge, so at a clk_log rising edge (bb1, bb0) holds the
-decisions of the two ref edges before it; the watchdog samples clk_log on fb's falling edge. The
-first cut's TSPC flops are replaced by the kit's sg13g2_dfrbp_1, a master-slave flop whose
-latches hold their state in clocked inverters: every storage node is driven in both clock phases,
-so no state rests on a node's charge at 250 MHz and below (the architecture's blocks table allows
-kit cells). The sheet is drawn with wires, signal left to right; it replaced the TSPC circuit at
-once, so the two were compared in the new bench instead of by netgen.
+decisions of the two ref edges before it; the watchdog samples clk_log on fb's falling edge.
+
+It is drawn of transistors: 119 thin-oxide devices, against about 260 in the seven kit flops
+sg13g2_dfrbp_1 and kit gates it replaces (the kit flops' cost and stress: design failures,
+retime). Each flop is div8's: a master-slave pair of transmission-gate latches, each latch an
+inverter held by a weak keeper inverter (0.15/1.0 um), so every node is driven in both clock
+phases and none rests on its charge. The clock phases are made once a clock domain and shared: rn
+and rp from ref, fn and fp from fb, each by a least first inverter (0.3/0.15 um) whose load slows
+its edge, and a second at L 0.26 um. The pass gates are the least devices (0.15/0.13 um), since a
+pass gate that turns off leaves part of its channel charge on the held node. The watchdog's "not
+all equal" is ok = (q1 xor q2) or (q2 xor q3), made of pass-gate multiplexers from driven nodes
+(q1, q2, its complement, q3) and selected by the flops' true and complement nodes: every node of
+it is driven through an open gate at all times, where a static gate of series stacks leaves a
+stack node floating (in a first deck of this design, an and-or-invert gate's stack node between
+its q1 and q2 devices was kicked to -0.26 V and 1.34 V, 1.60 V across a device at ff_cold; the
+deck was not kept). refok's flop K is cleared where it costs least: a nand with rsti in its
+master (K takes 0 on every fb edge in reset) and a nor with rst at its output (refok low at
+once), rst and rsti from rst_n through two least inverters. fb carries gate on the rails (4.2 +
+2.8 um) beside the first inverter, so that its load stays near the first cut's inv_4 (7.4 um of
+gate) and div8's fb edge and landing stay as the loop was tuned. The sheet was drawn, then
+matched by netgen against the deck its sizes were chosen in (Circuits match uniquely).
 
 The watchdog: q1, q2, q3 are the last three samples of clk_log, one an fb cycle. While ref runs,
 clk_log changes every fb cycle; refok falls, registered on fb, when the three samples are equal,
@@ -196,39 +211,49 @@ alternates) fired on any two equal samples, so at any offset of fb from ref.
 
 Bench retime (benches/retime.sp, post benches/retime_post.py): ref stopped for 1 us and
 restarted, fb an ideal 250 MHz clock locked to ref, bb an ideal decision 250 ps after ref. signoff
-sim at commit 5bb42bf, one run a corner:
+sim at commit f9f7dd0, one run a corner:
 
 | figure | tt | ss_hot | ff_cold | row, limit |
 |---|---|---|---|---|
-| refok_fall_fb_cycles | 3.049 | 3.072 | 3.036 | watchdog_fall, at most 64 |
+| refok_fall_fb_cycles | 3.091 | 3.127 | 3.059 | watchdog_fall, at most 64 |
 | refok_drops_in_lock | 0 | 0 | 0 | watchdog_quiet, 0 |
-| refok_return_ns | 6.23 | 6.33 | 6.17 | |
-| refok_return_fb_cycles | 1.558 | 1.583 | 1.544 | watchdog_return, 0 to 64 |
+| refok_return_ns | 6.25 | 6.34 | 6.18 | |
+| refok_return_fb_cycles | 1.562 | 1.586 | 1.544 | watchdog_return, 0 to 64 |
 | retime_errors | 0 | 0 | 0 | retime_pairs, 0 |
-| retime_margin_ns | 1.96 | 1.93 | 1.97 | |
-| thin_ox_vmax_v | 1.4586 | 1.3787 | 1.5205 | retime_thin_oxide, at most 1.32: missed |
-| CPU (ngspice and post) | 3 min 44 s | 3 min 20 s | 3 min 48 s | |
+| retime_margin_ns | 1.90 | 1.86 | 1.93 | |
+| thin_ox_vmax_v | 1.3435 | 1.2760 | 1.4094 | retime_thin_oxide, at most 1.32: met at ss_hot only |
+| CPU (ngspice and post) | 80 s | 88 s | 80 s | |
 
-fb drives sg13g2_inv_4 (7.4 um of gate; the first cut's flops put 9.6 um on fb). With an inv_1
-(1.9 um, commit 58b2d9a) div8's fb edge was faster and the sampler bench at tt read bbpd's offset
-+5.51 ps against the +1.31 ps recorded with the first cut; with the inv_4 (commit f2c3a57) it reads
-+0.99 ps, hysteresis 5.76 ps, fb rising in 86.7 ps and falling in 70.7 ps (10-90 %).
+With the kit flops (commit 5bb42bf) the same bench read 1.4586, 1.3787 and 1.5205 V and took 3 min
+44 s, 3 min 20 s and 3 min 48 s; the watchdog and retiming figures were within 0.06 fb cycles and
+0.1 ns of these.
 
-The first cut's TSPC retime (netlist of 62d5864) in the deck as at 711daf9 (at most 100 ps a
-step), at tt, run by hand: refok fell
-2.03 fb cycles after ref's last edge and returned 10.17 ns after ref, no drop in lock, no wrong
-pair, margin 1.97 ns, thin_ox_vmax_v 1.708 V.
+The sampler bench at tt without mismatch (signoff sim `--samples 0`), with the kit flops
+(commit 764d9e4) and with these (f9f7dd0): fb rises in 51.9 and 48.1 ps and falls in 42.2 and 41.8
+ps (10-90 %); at ck phase 0 fb lands +118.2 and +119.8 ps from ref; the decision point is -1.88 ps
+in both, hysteresis 0.01 ps; div8's release window -241.9 to +258.1 and -240.4 to +259.6 ps. The
+bench's thin-oxide figure fell from 1.4416 V (on the kit flop W1, xret.xw1.xn5) to 1.3452 V, now
+on bbpd's input pmos (xbbpd.xmip), with retime's own worst at 1.3170 V (the ref phase inverter
+MR2n); at ff_cold (f9f7dd0 only) 1.5127 V on div8's nand (xdiv8.xmg0c), bbpd 1.5021 V, retime
+1.3789 V (MR2n). fb's load, gate on the rails, has no Miller part, so fb rises 3.8 ps faster than
+into the inv_4; the landing moved 1.6 ps.
 
-Thin oxide is not met. At every corner the worst devices are the clock devices of the kit flop's
-clocked inverters: the stack node between the clock and data devices floats while both are off,
-and the cell's own clock edges couple it to -0.31 V and +1.50 V (tt, commit 711daf9). At ff_cold
-the rest of the logic misses too (the bench's waveforms at 5bb42bf): the inverters on ref and fb
-reach 1.343 V and 1.359 V and the gates 1.32 to 1.41 V (215 of retime's 260 thin-oxide devices
-above 1.32 V), from the Miller kick of edges of a few tens of ps on nodes of a few fF; vdd is 1.26 V there, so 60 mV of overshoot is all there is. A
-transmission-gate master-slave flop, whose nodes are all driven from both sides, its clock
-buffered to slower edges, still put 1.327 V across a device at tt and 1.421 V at ff_cold (a
-feasibility deck that was not kept). Static flops alone do not bring a logic block under 1.32 V at
-ff_cold as the figure is measured (the peak over every terminal pair at every time point).
+The speed bench at tt (forms retime, sampler, grouped; signoff sim, two runs of each, run one
+after the other on a machine shared with other runs, load about 20 on 8 cores), in timepoints a
+second: retime 137.9 and 123.0 with the kit flops (764d9e4), 293.7 and 306.8 with these
+(f9f7dd0); sampler 54.1 and 60.1, then 89.2 and 87.5; the loop bench's grouped closed loop 24.1
+and 22.2, then 27.5 and 27.2.
+
+Thin oxide is met at ss_hot and not at tt or ff_cold, and no node floats any more: what is left
+is fast edges past the rails. At tt the largest stress is on flop A's master inverter (its nmos,
+output to vss): the bench's bb, an ideal 20 ps edge, passes A's pass gate into a node of a few fF,
+and the inverter's output is kicked past the rail before it turns. At ss_hot and ff_cold it is on
+the pmos that pulls ok up (ok to x12b): x12, a multiplexer's output, switches fast, and its
+inverter x12b overshoots. At ff_cold the rest is near: storage nodes kicked as their pass gates
+turn off, and fp and rp kicked by the data edges coupled through the pass gates' overlap, 1.36 to
+1.40 V (development runs of the same sheet, not kept). Larger keepers' gates (L 1.5 um), a series
+resistor on bb, longer pass gates and slower clock buffers were each tried in development decks
+(not kept): each moved the peak to another node or broke the toggle or the watchdog at a corner.
 
 ## 8. The phase-domain model (bench model)
 

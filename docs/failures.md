@@ -339,3 +339,25 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   has read the netlist, so trrandom drew from an unseeded generator. Fix: `.options seed=N` in the
   deck (two runs of one deck then agree exactly). The runs without a noise source (quiet runs,
   spurs) were never affected.
+
+## retime of lean static flops (design review R14, R15)
+
+- **retime's kit flops cost a quarter of the closed loop and still left nodes floating.** Seven
+  sg13g2_dfrbp_1 (34 transistors each) and kit gates made about 260 devices, evaluated at every
+  2.5 ps step of the 8 GHz tank (speed bench, tt: the retime form 137.9 timepoints a second, the
+  grouped closed loop 24.1, at 764d9e4); their clocked inverters' stack nodes float and were
+  kicked to -0.31 and +1.50 V (retime bench 1.4586, 1.3787, 1.5205 V at tt, ss_hot, ff_cold, at
+  5bb42bf). Fix: retime redrawn of div8's pass-gate flops with weak keepers, clock phases made once
+  a domain and shared, "not all equal" of pass-gate multiplexers: 119 devices, no floating node
+  (commit f9f7dd0; retime bench: every watchdog and retiming row met at tt, ss_hot and ff_cold;
+  thin_ox_vmax_v 1.3435, 1.2760, 1.4094 V; 80-88 CPU-seconds a corner against 200-228). Thin
+  oxide is still missed at tt and ff_cold (pending, retime_thin_oxide): fast edges past the rails.
+- **An and-or-invert gate for "not all equal" floated its stack nodes.** In the first deck of the
+  redraw (not kept) the node between the q1 and q2 nmos went to -0.26 and +1.34 V at ff_cold, 1.60 V
+  across a device. Cause: a series stack's inner node floats whenever both its neighbours are off,
+  and the q edges couple it past the rails. Fix: pass-gate multiplexers, every node driven through an
+  open gate at all times.
+- **A long-channel first inverter on fb kicked its output to 1.48 and -0.21 V** (same deck, ff_cold),
+  tried to keep fb's gate area with less drive (L 0.26 um). Cause: the channel charge of the device
+  still on is pushed into the output by fb's 20 ps edge, and a longer channel holds more. Fix: the
+  least first inverter at L 0.13 um, fb's load kept by gate on the rails beside it.
