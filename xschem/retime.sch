@@ -110,14 +110,49 @@ N 1160 -800 1160 -1250 {lab=td}
 N 1160 -1250 150 -1250 {lab=td}
 N 150 -1250 150 -1030 {lab=td}
 N 150 -1030 200 -1030 {lab=td}
-T {A: the last decision; B: the decision before (both take D on ref falling); output inverters 0.6/0.3 for the logic's inputs} 200 -700 0 0 0.2 0.2 {}
-N -600 -430 200 -430 {lab=bb}
-N 960 -400 1100 -400 {lab=bb0}
-N 1100 -400 1100 -430 {lab=bb0}
-N 1100 -430 1300 -430 {lab=bb0}
-N 1100 -400 1100 100 {lab=bb0}
-N 1100 100 5400 100 {lab=bb0}
-N 2060 -400 5400 -400 {lab=bb1}
+T {A: the last decision (inverted, from bbn); B: the decision before (both take D on ref falling)} 200 -700 0 0 0.2 0.2 {}
+T {bbn: bb's fast edge meets the least inverter, not a held node} -120 -560 0 0 0.2 0.2 {}
+N -600 -430 40 -430 {lab=bb}
+N 40 -490 40 -430 {lab=bb}
+N 40 -430 40 -370 {lab=bb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -490 0 0 {name=MIBp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 -520 2 0 {name=li1 lab=vdd}
+C {lab_pin.sym} 80 -490 2 0 {name=li2 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -370 0 0 {name=MIBn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 -340 2 0 {name=li3 lab=vss}
+C {lab_pin.sym} 80 -370 2 0 {name=li4 lab=vss}
+N 80 -460 80 -430 {lab=bbn}
+N 80 -430 80 -400 {lab=bbn}
+N 80 -430 200 -430 {lab=bbn}
+N 960 -400 1100 -400 {lab=Aq}
+N 1100 -400 1100 -430 {lab=Aq}
+N 1100 -430 1300 -430 {lab=Aq}
+N 1100 -400 1100 100 {lab=Aq}
+N 1100 100 1180 100 {lab=Aq}
+T {bb0, bb1: output inverters 0.6/0.3 for the logic's inputs} 1120 -20 0 0 0.2 0.2 {}
+N 1180 40 1180 100 {lab=Aq}
+N 1180 100 1180 160 {lab=Aq}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 40 0 0 {name=MO0p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 10 2 0 {name=li5 lab=vdd}
+C {lab_pin.sym} 1220 40 2 0 {name=li6 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 160 0 0 {name=MO0n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 190 2 0 {name=li7 lab=vss}
+C {lab_pin.sym} 1220 160 2 0 {name=li8 lab=vss}
+N 1220 70 1220 100 {lab=bb0}
+N 1220 100 1220 130 {lab=bb0}
+N 1220 100 5400 100 {lab=bb0}
+N 2060 -400 2180 -400 {lab=Bq}
+N 2180 -460 2180 -400 {lab=Bq}
+N 2180 -400 2180 -340 {lab=Bq}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -460 0 0 {name=MO1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -490 2 0 {name=li9 lab=vdd}
+C {lab_pin.sym} 2220 -460 2 0 {name=li10 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -340 0 0 {name=MO1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -310 2 0 {name=li11 lab=vss}
+C {lab_pin.sym} 2220 -340 2 0 {name=li12 lab=vss}
+N 2220 -430 2220 -400 {lab=bb1}
+N 2220 -400 2220 -370 {lab=bb1}
+N 2220 -400 5400 -400 {lab=bb1}
 N 200 -1030 320 -1030 {lab=td}
 N 320 -1030 360 -1030 {lab=td}
 N 320 -970 360 -970 {lab=Tm}
@@ -196,8 +231,8 @@ C {lab_pin.sym} 820 -800 0 0 {name=lT22 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 -680 0 1 {name=MThn l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -650 0 0 {name=lT23 lab=vss}
 C {lab_pin.sym} 820 -680 0 0 {name=lT24 lab=vss}
-N 200 -430 320 -430 {lab=bb}
-N 320 -430 360 -430 {lab=bb}
+N 200 -430 320 -430 {lab=bbn}
+N 320 -430 360 -430 {lab=bbn}
 N 320 -370 360 -370 {lab=Am}
 N 360 -370 440 -370 {lab=Am}
 N 440 -370 440 -400 {lab=Am}
@@ -228,14 +263,14 @@ N 820 -170 820 -140 {lab=Aqb}
 N 820 -140 820 -110 {lab=Aqb}
 N 820 -460 820 -400 {lab=Aqb}
 N 820 -400 820 -340 {lab=Aqb}
-N 860 -430 860 -400 {lab=bb0}
-N 860 -400 860 -370 {lab=bb0}
-N 860 -400 900 -400 {lab=bb0}
-N 900 -400 960 -400 {lab=bb0}
-N 900 -400 900 -140 {lab=bb0}
-N 900 -140 860 -140 {lab=bb0}
-N 860 -200 860 -140 {lab=bb0}
-N 860 -140 860 -80 {lab=bb0}
+N 860 -430 860 -400 {lab=Aq}
+N 860 -400 860 -370 {lab=Aq}
+N 860 -400 900 -400 {lab=Aq}
+N 900 -400 960 -400 {lab=Aq}
+N 900 -400 900 -140 {lab=Aq}
+N 900 -140 860 -140 {lab=Aq}
+N 860 -200 860 -140 {lab=Aq}
+N 860 -140 860 -80 {lab=Aq}
 T {master: pass gate, inverter, weak keeper} 280 -550 0 0 0.2 0.2 {}
 T {slave: pass gate, output inverter, weak keeper} 620 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=MAtn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -262,10 +297,10 @@ C {lab_pin.sym} 660 -400 2 0 {name=lA14 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -400 0 1 {name=MAsp l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -400 2 0 {name=lA15 lab=rp}
 C {lab_pin.sym} 700 -400 0 0 {name=lA16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -460 0 0 {name=MAqp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -460 0 0 {name=MAqp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 -490 2 0 {name=lA17 lab=vdd}
 C {lab_pin.sym} 860 -460 2 0 {name=lA18 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -340 0 0 {name=MAqn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -340 0 0 {name=MAqn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -310 2 0 {name=lA19 lab=vss}
 C {lab_pin.sym} 860 -340 2 0 {name=lA20 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 -200 0 1 {name=MAhp l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -274,8 +309,8 @@ C {lab_pin.sym} 820 -200 0 0 {name=lA22 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 -80 0 1 {name=MAhn l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -50 0 0 {name=lA23 lab=vss}
 C {lab_pin.sym} 820 -80 0 0 {name=lA24 lab=vss}
-N 1300 -430 1420 -430 {lab=bb0}
-N 1420 -430 1460 -430 {lab=bb0}
+N 1300 -430 1420 -430 {lab=Aq}
+N 1420 -430 1460 -430 {lab=Aq}
 N 1420 -370 1460 -370 {lab=Bm}
 N 1460 -370 1540 -370 {lab=Bm}
 N 1540 -370 1540 -400 {lab=Bm}
@@ -306,14 +341,14 @@ N 1920 -170 1920 -140 {lab=Bqb}
 N 1920 -140 1920 -110 {lab=Bqb}
 N 1920 -460 1920 -400 {lab=Bqb}
 N 1920 -400 1920 -340 {lab=Bqb}
-N 1960 -430 1960 -400 {lab=bb1}
-N 1960 -400 1960 -370 {lab=bb1}
-N 1960 -400 2000 -400 {lab=bb1}
-N 2000 -400 2060 -400 {lab=bb1}
-N 2000 -400 2000 -140 {lab=bb1}
-N 2000 -140 1960 -140 {lab=bb1}
-N 1960 -200 1960 -140 {lab=bb1}
-N 1960 -140 1960 -80 {lab=bb1}
+N 1960 -430 1960 -400 {lab=Bq}
+N 1960 -400 1960 -370 {lab=Bq}
+N 1960 -400 2000 -400 {lab=Bq}
+N 2000 -400 2060 -400 {lab=Bq}
+N 2000 -400 2000 -140 {lab=Bq}
+N 2000 -140 1960 -140 {lab=Bq}
+N 1960 -200 1960 -140 {lab=Bq}
+N 1960 -140 1960 -80 {lab=Bq}
 T {master: pass gate, inverter, weak keeper} 1380 -550 0 0 0.2 0.2 {}
 T {slave: pass gate, output inverter, weak keeper} 1720 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -400 0 0 {name=MBtn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -340,10 +375,10 @@ C {lab_pin.sym} 1760 -400 2 0 {name=lB14 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -400 0 1 {name=MBsp l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 -400 2 0 {name=lB15 lab=rp}
 C {lab_pin.sym} 1800 -400 0 0 {name=lB16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -460 0 0 {name=MBqp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -460 0 0 {name=MBqp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 -490 2 0 {name=lB17 lab=vdd}
 C {lab_pin.sym} 1960 -460 2 0 {name=lB18 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -340 0 0 {name=MBqn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -340 0 0 {name=MBqn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1960 -310 2 0 {name=lB19 lab=vss}
 C {lab_pin.sym} 1960 -340 2 0 {name=lB20 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -200 0 1 {name=MBhp l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -659,20 +694,30 @@ N 3520 970 3560 970 {lab=q2n}
 C {lab_pin.sym} 3520 970 0 0 {name=lg26 lab=q2n}
 N 3520 1030 3560 1030 {lab=x23}
 N 3560 700 3700 700 {lab=x12}
-N 3700 700 3700 800 {lab=x12}
-N 3700 800 3780 800 {lab=x12}
-C {lab_pin.sym} 3700 700 1 0 {name=lg27 lab=x12}
-N 3780 740 3780 800 {lab=x12}
-N 3780 800 3780 860 {lab=x12}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 740 0 0 {name=MX12p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 710 2 0 {name=lg28 lab=vdd}
-C {lab_pin.sym} 3820 740 2 0 {name=lg29 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 860 0 0 {name=MX12n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3820 890 2 0 {name=lg30 lab=vss}
-C {lab_pin.sym} 3820 860 2 0 {name=lg31 lab=vss}
-N 3820 770 3820 800 {lab=x12b}
-N 3820 800 3820 830 {lab=x12b}
-C {lab_pin.sym} 3820 800 2 0 {name=lg32 lab=x12b}
+C {lab_pin.sym} 3700 700 2 0 {name=lg27 lab=x12}
+T {x12b = q1 xnor q2, a multiplexer as x12 (an inverter on x12 overshot)} 3640 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1200 0 0 {name=MXen l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 1200 0 0 {name=lg40 lab=q1b}
+C {lab_pin.sym} 3720 1200 2 0 {name=lg41 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3780 1200 0 1 {name=MXep l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3800 1200 2 0 {name=lg42 lab=q1}
+C {lab_pin.sym} 3760 1200 0 0 {name=lg43 lab=vdd}
+N 3720 1170 3760 1170 {lab=q2n}
+C {lab_pin.sym} 3720 1170 0 0 {name=lg44 lab=q2n}
+N 3720 1230 3760 1230 {lab=x12b}
+N 3760 1230 3760 1280 {lab=x12b}
+N 3760 1280 3960 1280 {lab=x12b}
+N 3960 1280 3960 1230 {lab=x12b}
+C {lab_pin.sym} 3760 1280 0 0 {name=lg45 lab=x12b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1200 0 0 {name=MXfn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3880 1200 0 0 {name=lg46 lab=q1}
+C {lab_pin.sym} 3920 1200 2 0 {name=lg47 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3980 1200 0 1 {name=MXfp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4000 1200 2 0 {name=lg48 lab=q1b}
+C {lab_pin.sym} 3960 1200 0 0 {name=lg49 lab=vdd}
+N 3920 1170 3960 1170 {lab=q2}
+C {lab_pin.sym} 3920 1170 0 0 {name=lg50 lab=q2}
+N 3920 1230 3960 1230 {lab=x12b}
 T {ok: vdd while x12, else x23} 3940 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 700 0 0 {name=MOu l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3980 700 0 0 {name=lg33 lab=x12b}
