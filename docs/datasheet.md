@@ -41,8 +41,8 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | bbpd hysteresis, 8 samples | 0 to 1.25 | 0 to 1.25 (7 samples) | 0 to 0.01 | ps | same |
 | fb rise / fall from div8 (10-90 %) | 48-51 / 47-49 | 68-71 / 65-67 | 36-39 / 34-37 | ps | same |
 | div8's release window against ref | -249 to +264 | -19 to +496 | -886 to -376 | ps | same |
-| refok falls after ref's last edge | 3.091 | 3.127 | 3.059 | fb cycles | retime bench, commit f9f7dd0 |
-| refok returns after ref's first edge | 6.25 | 6.34 | 6.18 | ns | same |
+| refok falls after ref's last edge | 3.091 | 3.127 | 3.059 | fb cycles | retime bench, commit 7b9613e |
+| refok returns after ref's first edge | 6.25 | 6.36 | 6.18 | ns | same |
 | DCO phase noise at 1 MHz from 8 GHz (ISF and .noise, white part) | -108.63 | -106.73 | -109.72 | dBc/Hz | model bench, commits 9c69f3e, 051737f |
 | jitter at the 4 GHz phases, 100 kHz-100 MHz, model | 0.254 | 0.257 | 0.255 | ps | same |
 | largest spur, model | -63.74 | -64.92 | -65.69 | dBc | same |

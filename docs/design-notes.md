@@ -181,7 +181,7 @@ edge; bb0 takes bbpd's decision on ref's falling edge, 2 ns after the decision o
 edge, and bb1 takes bb0 on the same edge, so at a clk_log rising edge (bb1, bb0) holds the
 decisions of the two ref edges before it; the watchdog samples clk_log on fb's falling edge.
 
-It is drawn of transistors: 119 thin-oxide devices, against about 260 in the seven kit flops
+It is drawn of transistors: 127 thin-oxide devices, against about 260 in the seven kit flops
 sg13g2_dfrbp_1 and kit gates it replaces (the kit flops' cost and stress: design failures,
 retime). Each flop is div8's: a master-slave pair of transmission-gate latches, each latch an
 inverter held by a weak keeper inverter (0.15/1.0 um), so every node is driven in both clock
@@ -194,12 +194,18 @@ all equal" is ok = (q1 xor q2) or (q2 xor q3), made of pass-gate multiplexers fr
 it is driven through an open gate at all times, where a static gate of series stacks leaves a
 stack node floating (in a first deck of this design, an and-or-invert gate's stack node between
 its q1 and q2 devices was kicked to -0.26 V and 1.34 V, 1.60 V across a device at ff_cold; the
-deck was not kept). refok's flop K is cleared where it costs least: a nand with rsti in its
-master (K takes 0 on every fb edge in reset) and a nor with rst at its output (refok low at
-once), rst and rsti from rst_n through two least inverters. fb carries gate on the rails (4.2 +
+deck was not kept). x12b, the complement ok's stage needs, is a multiplexer of its own (q1 xnor q2):
+an inverter on x12's fast edge overshot (1.4094 V at ff_cold, retime bench at f9f7dd0). bb, whose
+edge in the bench is an ideal 20 ps, meets a least inverter (bbn) before flop A rather than A's held
+node (A's master inverter overshot: 1.3435 V at tt, same run); A and B hold the decision inverted,
+and bb0 and bb1 come from output inverters of 0.6/0.3 um for the logic's inputs. refok's flop K
+is cleared where it costs least: a nand with rsti in its master (K takes 0 on every fb edge in
+reset) and a nor with rst at its output (refok low at once), rst and rsti from rst_n through two
+least inverters. fb carries gate on the rails (4.2 +
 2.8 um) beside the first inverter, so that its load stays near the first cut's inv_4 (7.4 um of
 gate) and div8's fb edge and landing stay as the loop was tuned. The sheet was drawn, then
-matched by netgen against the deck its sizes were chosen in (Circuits match uniquely).
+matched by netgen against the deck its sizes were chosen in (Circuits match uniquely, no
+property errors).
 
 The watchdog: q1, q2, q3 are the last three samples of clk_log, one an fb cycle. While ref runs,
 clk_log changes every fb cycle; refok falls, registered on fb, when the three samples are equal,
@@ -211,49 +217,54 @@ alternates) fired on any two equal samples, so at any offset of fb from ref.
 
 Bench retime (benches/retime.sp, post benches/retime_post.py): ref stopped for 1 us and
 restarted, fb an ideal 250 MHz clock locked to ref, bb an ideal decision 250 ps after ref. signoff
-sim at commit f9f7dd0, one run a corner:
+sim at commit 7b9613e, one run a corner:
 
 | figure | tt | ss_hot | ff_cold | row, limit |
 |---|---|---|---|---|
 | refok_fall_fb_cycles | 3.091 | 3.127 | 3.059 | watchdog_fall, at most 64 |
 | refok_drops_in_lock | 0 | 0 | 0 | watchdog_quiet, 0 |
-| refok_return_ns | 6.25 | 6.34 | 6.18 | |
-| refok_return_fb_cycles | 1.562 | 1.586 | 1.544 | watchdog_return, 0 to 64 |
+| refok_return_ns | 6.25 | 6.36 | 6.18 | |
+| refok_return_fb_cycles | 1.562 | 1.589 | 1.546 | watchdog_return, 0 to 64 |
 | retime_errors | 0 | 0 | 0 | retime_pairs, 0 |
-| retime_margin_ns | 1.90 | 1.86 | 1.93 | |
-| thin_ox_vmax_v | 1.3435 | 1.2760 | 1.4094 | retime_thin_oxide, at most 1.32: met at ss_hot only |
-| CPU (ngspice and post) | 80 s | 88 s | 80 s | |
+| retime_margin_ns | 1.89 | 1.89 | 1.97 | |
+| thin_ox_vmax_v | 1.3174 | 1.2866 | 1.4064 | retime_thin_oxide, at most 1.32: met at tt and ss_hot |
+| CPU (ngspice and post) | 93 s | 88 s | 100 s | |
 
 With the kit flops (commit 5bb42bf) the same bench read 1.4586, 1.3787 and 1.5205 V and took 3 min
 44 s, 3 min 20 s and 3 min 48 s; the watchdog and retiming figures were within 0.06 fb cycles and
 0.1 ns of these.
 
 The sampler bench at tt without mismatch (signoff sim `--samples 0`), with the kit flops
-(commit 764d9e4) and with these (f9f7dd0): fb rises in 51.9 and 48.1 ps and falls in 42.2 and 41.8
+(commit 764d9e4) and with these (7b9613e): fb rises in 51.9 and 48.1 ps and falls in 42.2 and 41.8
 ps (10-90 %); at ck phase 0 fb lands +118.2 and +119.8 ps from ref; the decision point is -1.88 ps
 in both, hysteresis 0.01 ps; div8's release window -241.9 to +258.1 and -240.4 to +259.6 ps. The
 bench's thin-oxide figure fell from 1.4416 V (on the kit flop W1, xret.xw1.xn5) to 1.3452 V, now
-on bbpd's input pmos (xbbpd.xmip), with retime's own worst at 1.3170 V (the ref phase inverter
-MR2n); at ff_cold (f9f7dd0 only) 1.5127 V on div8's nand (xdiv8.xmg0c), bbpd 1.5021 V, retime
-1.3789 V (MR2n). fb's load, gate on the rails, has no Miller part, so fb rises 3.8 ps faster than
-into the inv_4; the landing moved 1.6 ps.
+on bbpd's input pmos (xbbpd.xmip), with retime's own worst at 1.3157 V (the ref phase inverter
+MR2n); at ff_cold (7b9613e only) 1.5127 V on div8's nand (xdiv8.xmg0c), bbpd 1.5021 V (xbbpd.xmpr1),
+retime 1.3754 V (MR2n). fb's load, gate on the rails, has no Miller part, so fb rises 3.8 ps faster
+than into the inv_4; the landing moved 1.6 ps.
 
-The speed bench at tt (forms retime, sampler, grouped; signoff sim, two runs of each, run one
-after the other on a machine shared with other runs, load about 20 on 8 cores), in timepoints a
-second: retime 137.9 and 123.0 with the kit flops (764d9e4), 293.7 and 306.8 with these
-(f9f7dd0); sampler 54.1 and 60.1, then 89.2 and 87.5; the loop bench's grouped closed loop 24.1
-and 22.2, then 27.5 and 27.2.
+The speed bench at tt (forms retime, sampler, grouped; signoff sim), in timepoints a second, each
+pair run back to back on a machine shared with other runs (load 13 to 20 on 8 cores, so only the
+ratios within a pair compare):
 
-Thin oxide is met at ss_hot and not at tt or ff_cold, and no node floats any more: what is left
-is fast edges past the rails. At tt the largest stress is on flop A's master inverter (its nmos,
-output to vss): the bench's bb, an ideal 20 ps edge, passes A's pass gate into a node of a few fF,
-and the inverter's output is kicked past the rail before it turns. At ss_hot and ff_cold it is on
-the pmos that pulls ok up (ok to x12b): x12, a multiplexer's output, switches fast, and its
-inverter x12b overshoots. At ff_cold the rest is near: storage nodes kicked as their pass gates
-turn off, and fp and rp kicked by the data edges coupled through the pass gates' overlap, 1.36 to
-1.40 V (development runs of the same sheet, not kept). Larger keepers' gates (L 1.5 um), a series
-resistor on bb, longer pass gates and slower clock buffers were each tried in development decks
-(not kept): each moved the peak to another node or broke the toggle or the watchdog at a corner.
+| pair | grouped (closed loop) | sampler | retime |
+|---|---|---|---|
+| kit flops 764d9e4, then f9f7dd0 (119 devices) | 22.2, 27.2 | 60.1, 87.5 | 123.0, 306.8 |
+| kit flops 764d9e4, then 7b9613e (127 devices) | 36.0, 42.4 | 110.1, 159.1 | 250.1, 512.9 |
+
+The closed loop runs about 1.2 times faster, the sampler form 1.45 times, retime alone 2 to 2.5
+times.
+
+Thin oxide is met at tt (by 2.6 mV) and at ss_hot, not at ff_cold, and no node floats any more:
+what is left is fast edges past the rails. At tt the largest stress is on MOu, the pmos that pulls
+ok up (ok against x12b); at ss_hot and ff_cold on K's master pass gate MKmtn (ok against fp). At
+ff_cold fp, from the second fb inverter (L 0.26 um), goes about 0.12 V past the rails, kicked by
+the data edges that the overlaps of the pass gates it drives couple into it, and those pass gates
+read 1.38 to 1.41 V (a development run of the same netlist, not kept). Larger keepers' gates (L 1.5
+um), a series resistor on bb, longer pass gates and a long-channel ok stage were each tried in
+development decks (not kept): each moved the peak to another node or broke the toggle or the
+watchdog at a corner.
 
 ## 8. The phase-domain model (bench model)
 

@@ -344,14 +344,20 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
 
 - **retime's kit flops cost a quarter of the closed loop and still left nodes floating.** Seven
   sg13g2_dfrbp_1 (34 transistors each) and kit gates made about 260 devices, evaluated at every
-  2.5 ps step of the 8 GHz tank (speed bench, tt: the retime form 137.9 timepoints a second, the
-  grouped closed loop 24.1, at 764d9e4); their clocked inverters' stack nodes float and were
-  kicked to -0.31 and +1.50 V (retime bench 1.4586, 1.3787, 1.5205 V at tt, ss_hot, ff_cold, at
-  5bb42bf). Fix: retime redrawn of div8's pass-gate flops with weak keepers, clock phases made once
-  a domain and shared, "not all equal" of pass-gate multiplexers: 119 devices, no floating node
-  (commit f9f7dd0; retime bench: every watchdog and retiming row met at tt, ss_hot and ff_cold;
-  thin_ox_vmax_v 1.3435, 1.2760, 1.4094 V; 80-88 CPU-seconds a corner against 200-228). Thin
-  oxide is still missed at tt and ff_cold (pending, retime_thin_oxide): fast edges past the rails.
+  2.5 ps step of the 8 GHz tank (speed bench, tt, at 764d9e4: the retime form 123-250 timepoints a
+  second, the grouped closed loop 22-36, on a shared machine); their clocked inverters' stack nodes
+  float and were kicked to -0.31 and +1.50 V (retime bench 1.4586, 1.3787, 1.5205 V at tt, ss_hot,
+  ff_cold, at 5bb42bf). Fix: retime redrawn of div8's pass-gate flops with weak keepers, clock
+  phases made once a domain and shared, "not all equal" of pass-gate multiplexers: 127 devices, no
+  floating node (commit 7b9613e; retime bench: every watchdog and retiming row met at tt, ss_hot
+  and ff_cold; thin_ox_vmax_v 1.3174, 1.2866, 1.4064 V; 88-100 CPU-seconds a corner against
+  200-228; speed bench run back to back with 764d9e4: retime 2.05 times, closed loop 1.18 times the
+  timepoints a second). Thin oxide is still missed at ff_cold (pending, retime_thin_oxide).
+- **The first sheet of lean flops still overshot at tt (1.3435 V).** In it (commit f9f7dd0, 119
+  devices; 1.3435, 1.2760, 1.4094 V) bb's ideal 20 ps edge passed flop A's pass gate straight into a
+  held node, whose inverter overshot (tt), and an inverter on the multiplexer output x12 overshot
+  (ss_hot, ff_cold). Fix: a least inverter on bb before A, bb0 and bb1 from output inverters, x12b
+  from a multiplexer of its own (7b9613e).
 - **An and-or-invert gate for "not all equal" floated its stack nodes.** In the first deck of the
   redraw (not kept) the node between the q1 and q2 nmos went to -0.26 and +1.34 V at ff_cold, 1.60 V
   across a device. Cause: a series stack's inner node floats whenever both its neighbours are off,
