@@ -110,8 +110,8 @@ N 1160 -800 1160 -1250 {lab=td}
 N 1160 -1250 150 -1250 {lab=td}
 N 150 -1250 150 -1030 {lab=td}
 N 150 -1030 200 -1030 {lab=td}
-T {A: the last decision (inverted, from bbn); B: the decision before (both take D on ref falling)} 200 -700 0 0 0.2 0.2 {}
-T {bbn: bb's fast edge meets the least inverter, not a held node} -120 -560 0 0 0.2 0.2 {}
+T {A: the last decision (inverted, from bbn); B: the decision before (both take D on ref falling)} 200 -600 0 0 0.2 0.2 {}
+T {bbn: bb's fast edge meets the least inverter, not a held node} -420 -600 0 0 0.2 0.2 {}
 N -600 -430 40 -430 {lab=bb}
 N 40 -490 40 -430 {lab=bb}
 N 40 -430 40 -370 {lab=bb}
@@ -193,8 +193,8 @@ N 900 -1000 900 -740 {lab=clk_log}
 N 900 -740 860 -740 {lab=clk_log}
 N 860 -800 860 -740 {lab=clk_log}
 N 860 -740 860 -680 {lab=clk_log}
-T {master: pass gate, inverter, weak keeper} 280 -1150 0 0 0.2 0.2 {}
-T {slave: pass gate, output inverter, weak keeper} 620 -1150 0 0 0.2 0.2 {}
+T {master latch} 280 -1150 0 0 0.2 0.2 {}
+T {slave latch} 620 -1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1000 0 0 {name=MTtn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -1000 0 0 {name=lT1 lab=rn}
 C {lab_pin.sym} 320 -1000 2 0 {name=lT2 lab=vss}
@@ -271,8 +271,8 @@ N 900 -400 900 -140 {lab=Aq}
 N 900 -140 860 -140 {lab=Aq}
 N 860 -200 860 -140 {lab=Aq}
 N 860 -140 860 -80 {lab=Aq}
-T {master: pass gate, inverter, weak keeper} 280 -550 0 0 0.2 0.2 {}
-T {slave: pass gate, output inverter, weak keeper} 620 -550 0 0 0.2 0.2 {}
+T {master latch} 280 -550 0 0 0.2 0.2 {}
+T {slave latch} 620 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=MAtn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -400 0 0 {name=lA1 lab=rp}
 C {lab_pin.sym} 320 -400 2 0 {name=lA2 lab=vss}
@@ -349,8 +349,8 @@ N 2000 -400 2000 -140 {lab=Bq}
 N 2000 -140 1960 -140 {lab=Bq}
 N 1960 -200 1960 -140 {lab=Bq}
 N 1960 -140 1960 -80 {lab=Bq}
-T {master: pass gate, inverter, weak keeper} 1380 -550 0 0 0.2 0.2 {}
-T {slave: pass gate, output inverter, weak keeper} 1720 -550 0 0 0.2 0.2 {}
+T {master latch} 1380 -550 0 0 0.2 0.2 {}
+T {slave latch} 1720 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -400 0 0 {name=MBtn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -400 0 0 {name=lB1 lab=rp}
 C {lab_pin.sym} 1420 -400 2 0 {name=lB2 lab=vss}
@@ -427,8 +427,8 @@ N 900 500 900 760 {lab=q1}
 N 900 760 860 760 {lab=q1}
 N 860 700 860 760 {lab=q1}
 N 860 760 860 820 {lab=q1}
-T {master: pass gate, inverter, weak keeper} 280 350 0 0 0.2 0.2 {}
-T {slave: pass gate, output inverter, weak keeper} 620 350 0 0 0.2 0.2 {}
+T {master latch} 280 350 0 0 0.2 0.2 {}
+T {slave latch} 620 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=MW1tn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 500 0 0 {name=lW11 lab=fp}
 C {lab_pin.sym} 320 500 2 0 {name=lW12 lab=vss}
@@ -505,8 +505,8 @@ N 1800 500 1800 760 {lab=q2}
 N 1800 760 1760 760 {lab=q2}
 N 1760 700 1760 760 {lab=q2}
 N 1760 760 1760 820 {lab=q2}
-T {master: pass gate, inverter, weak keeper} 1180 350 0 0 0.2 0.2 {}
-T {slave: pass gate, output inverter, weak keeper} 1520 350 0 0 0.2 0.2 {}
+T {master latch} 1180 350 0 0 0.2 0.2 {}
+T {slave latch} 1520 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MW2tn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 500 0 0 {name=lW21 lab=fp}
 C {lab_pin.sym} 1220 500 2 0 {name=lW22 lab=vss}
@@ -583,8 +583,8 @@ N 2700 500 2700 760 {lab=q3}
 N 2700 760 2660 760 {lab=q3}
 N 2660 700 2660 760 {lab=q3}
 N 2660 760 2660 820 {lab=q3}
-T {master: pass gate, inverter, weak keeper} 2080 350 0 0 0.2 0.2 {}
-T {slave: pass gate, output inverter, weak keeper} 2420 350 0 0 0.2 0.2 {}
+T {master latch} 2080 350 0 0 0.2 0.2 {}
+T {slave latch} 2420 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 500 0 0 {name=MW3tn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 500 0 0 {name=lW31 lab=fp}
 C {lab_pin.sym} 2120 500 2 0 {name=lW32 lab=vss}
@@ -736,8 +736,8 @@ N 4020 970 4060 970 {lab=ok}
 N 4020 1030 4060 1030 {lab=x23}
 N 3560 1100 4020 1100 {lab=x23}
 N 4020 1100 4020 1030 {lab=x23}
-T {K: refok = ok registered on fb falling. Master: pass gate, nand with rsti (clears it in reset), keeper;} 4300 240 0 0 0.2 0.2 {}
-T {slave: pass gate, nor with rst (refok low at once in reset), keeper. Pass gates and keepers as in the other flops} 4300 265 0 0 0.2 0.2 {}
+T {K: refok = ok registered on fb falling. Master: pass gate, nand with rsti (clears it in reset), keeper;} 4300 200 0 0 0.2 0.2 {}
+T {slave: pass gate, nor with rst (refok low at once in reset), keeper. Pass gates and keepers as in the other flops} 4300 225 0 0 0.2 0.2 {}
 N 4200 850 4200 470 {lab=ok}
 N 4200 470 4420 470 {lab=ok}
 N 4420 470 4460 470 {lab=ok}
@@ -803,7 +803,7 @@ N 4940 530 4940 540 {lab=ks}
 N 4940 540 4980 540 {lab=ks}
 N 4980 470 4980 540 {lab=ks}
 N 4980 540 4980 620 {lab=ks}
-T {nor: 0.6 pmos in series to drive refok} 4960 300 0 0 0.2 0.2 {}
+T {nor: 0.6 pmos in series to drive refok} 5060 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5000 380 0 0 {name=MKqp1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4980 380 0 0 {name=lk22 lab=rst}
 C {lab_pin.sym} 5020 350 2 0 {name=lk23 lab=vdd}
