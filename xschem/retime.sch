@@ -21,6 +21,8 @@ C {opin.sym} 5400 -1000 0 0 {name=p7 lab=clk_log}
 C {opin.sym} 5400 540 0 0 {name=p8 lab=refok}
 C {iopin.sym} -600 -1300 0 1 {name=p9 lab=vdd}
 C {iopin.sym} -600 1600 0 1 {name=p10 lab=vss}
+T {Every flop: pass gates 0.15/0.13 um (the least channel charge is left on the held node as a gate turns off), latch inverters 0.3/0.15 um, keepers 0.15/1.0 um} -600 -1420 0 0 0.3 0.3 {}
+T {(weak, so an open pass gate overrides them; their long gates load mo and q and slow those edges).} -600 -1380 0 0 0.3 0.3 {}
 T {ref phases: R1 the least inverter, so ref's 20 ps edge kicks rn little and ref is lightly loaded;} -420 -1130 0 0 0.2 0.2 {}
 T {rn loaded by R2 and the latches is slowed; R2 at L 0.26 gives rp a slow edge, as the pass gates} -420 -1105 0 0 0.2 0.2 {}
 T {inject less of their channel into a held node when they turn off slowly} -420 -1080 0 0 0.2 0.2 {}
