@@ -55,8 +55,8 @@ The project's own rows (signoff/boniq.toml):
 
 | row | limit | status | figure | run |
 |---|---|---|---|---|
-| watchdog_fall, watchdog_quiet, watchdog_return, retime_pairs | 64 fb cycles; 0; 64 fb cycles; 0 | met at every corner | refok falls 3.04-3.07 fb cycles after ref stops, never in lock, returns 6.2-6.3 ns after ref | retime, commit 5bb42bf |
-| retime_thin_oxide | <= 1.32 V | missed | 1.4586 / 1.3787 / 1.5205 V (the kit flops' floating stack nodes) | retime, commit 5bb42bf |
+| watchdog_fall, watchdog_quiet, watchdog_return, retime_pairs | 64 fb cycles; 0; 64 fb cycles; 0 | met at every corner | refok falls 3.06-3.13 fb cycles after ref stops, never in lock, returns 1.55-1.59 fb cycles after ref (lean static flops) | retime, commit 7b9613e |
+| retime_thin_oxide | <= 1.32 V | met at tt and ss_hot, missed at ff_cold | 1.3174 / 1.2866 / 1.4064 V (fast edges past the rails at ff_cold; the kit flops read 1.4586 / 1.3787 / 1.5205 V at 5bb42bf) | retime, commit 7b9613e |
 | sampler_offset, sampler_budget | +-4 ps | missed | -10.6 to +8.1 ps at tt under mismatch (8 samples; -1.87 ps without) | sampler, commit 32aa0ec |
 | sampler_hysteresis | <= 8 ps | met at tt and ff_cold | 0 to 1.25 ps (the bisection's step); one ss_hot sample found no point | sampler, commits 32aa0ec, 288cee3 |
 | sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed | 1.45-1.65 V; the release window moves a whole ck period with the corner | sampler, commits 32aa0ec, 288cee3 |
