@@ -3,6 +3,7 @@
 #   make loop       the whole transistor loop at tt, through signoff sim
 #   make sampler    the sampler bench (bbpd on div8's fb and fbb), at tt without mismatch, through signoff sim
 #   make retime     retime's reference watchdog, retiming and thin oxide, at tt, through signoff sim
+#   make divchain   the divider chain (div2, cml2cmos, div8) swept over the DCO range, at tt, through signoff sim
 #   make logic      boniq_ctrl's RTL bench (lint, synthesis, Icarus cases), through signoff sim
 #   make model      the fitted phase-domain loop model at tt, through signoff sim
 #   make test       the behavioural loop test, then signoff run (what .ci/run calls)
@@ -12,7 +13,7 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: netlists loop sampler retime logic model behavioural test clean
+.PHONY: netlists loop sampler retime divchain logic model behavioural test clean
 netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt line (with its '*+' continuation lines, as it
@@ -38,6 +39,12 @@ sampler: netlists
 # retime alone: ref stopped for 1 us and restarted (watchdog), the retimed pairs, thin oxide; at tt.
 retime: netlists
 	signoff sim signoff/boniq.toml retime --corner tt
+
+# The divider chain from ideal CML phases swept from 6.8 to 9.8 GHz of DCO: fb = DCO/32, the count as
+# the logic reads it, fbb, thin oxide; at tt without mismatch (its ss_hot rows take 8 samples:
+# signoff sim signoff/boniq.toml divchain --corner ss_hot --samples 8 -j 2).
+divchain: netlists
+	signoff sim signoff/boniq.toml divchain --corner tt --samples 0
 
 # boniq_ctrl: verilator lint, yosys synthesis, and the Icarus cases of benches/logic.py.
 logic:

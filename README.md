@@ -84,8 +84,9 @@ Verilog, Verilator, yosys, OpenVAF and `signoff` on the path):
     make test     # the tests: the behavioural loop, then signoff run signoff/boniq.toml
 
 Each bench alone, through `signoff sim`: `make sampler` (bbpd on div8's fb and fbb, tt, no
-mismatch), `make retime` (the reference watchdog), `make model` (the fitted phase-domain loop at
-tt), `make logic` (boniq_ctrl: lint, synthesis and the Icarus cases).
+mismatch), `make retime` (the reference watchdog), `make divchain` (div2, cml2cmos and div8 swept
+over the DCO range, tt, no mismatch), `make model` (the fitted phase-domain loop at tt), `make logic`
+(boniq_ctrl: lint, synthesis and the Icarus cases).
 
 `make netlists` builds the leaf netlists from the xschem schematics into `build/netlists/`.
 
@@ -104,7 +105,7 @@ means that everything that failed is on the pending list, and is not a sign-off.
 | `spice/` | the SPICE levels above them: coil_pi, pvt_bank, acq_bank, tib_bank, tfb_bank, bank_drv, dco and the top, boniq |
 | `rtl/` | boniq_ctrl and its parts (seq, band_search, pi_filter, mash111, lock_det, recentre, trim_seq, regs), and boniq_cosim (pi_filter and mash111 alone, for the transistor loop's d_cosim) |
 | `model/` | the phase-domain model: dco.va, sampler.sp, dividers.sp, loop.sp; dither_budget.py; plot_jitter.py (the generator of `docs/model_jitter_tt.png`: jitter by source at tt with the first cut's sampler, model bench at e1907f0) |
-| `benches/` | loop.py (the whole transistor loop), sampler.py, retime.sp with retime_post.py, model.py, logic.py with logic/ (the RTL bench), speed.py (each deck's speed, for the CPU table), loop_behavioural.sp and .py (the ideal loop around the real RTL), ngspice.py (shared helpers) |
+| `benches/` | loop.py (the whole transistor loop), sampler.py, divchain.py (the divider chain), retime.sp with retime_post.py, model.py, logic.py with logic/ (the RTL bench), speed.py (each deck's speed, for the CPU table), loop_behavioural.sp and .py (the ideal loop around the real RTL), ngspice.py (shared helpers) |
 | `signoff/` | boniq.toml (cells, benches, the project's own rows), boniq.limits.toml and qdiv.limits.toml (locked), pending (open items) |
 | `docs/` | datasheet.md, design-notes.md, failures.md, review.md, ci-time.md, the lock plot and the model's jitter plot |
 | `tools/` | plot_lock.py, the generator of `docs/lock_tt.png` |
