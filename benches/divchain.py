@@ -41,19 +41,21 @@ Prints, as "name = number":
   thin_ox_vmax_v                        every terminal pair of every thin-oxide device of div2,
                                         cml2cmos and div8 over the whole run
 The chirp rises 0.21 GHz a ns, 0.1 GHz a ck2g period: where a flop starts to resolve late, the
-first event's frequency moves by a few tenths of a GHz with the run's timing (8.78 and 9.10 GHz at
-ss_hot in two runs of this bench while it was written, with the release 2.2 ns apart against the
-sweep), so fmax_ghz is that onset, not a sharp limit.
+first event's frequency moves by a few tenths of a GHz with the run's timing (8.65, 8.78 and 9.10
+GHz at ss_hot in three runs of this bench while it was written, with the release at other times
+against the sweep), so fmax_ghz is that onset, not a sharp limit.
+A chain that fails is a figure, not a failed bench: div8 not full (1111) at the release, a count
+that never starts, or fb that stops are events at the frequency where they happen (F_LO at the
+release), and fmax_ghz is then that frequency.
 The deck is run and its thin-oxide stress walked by the sampler bench's own functions
-(benches/sampler.py: simulate, thin_nodes); it starts from ngspice's own operating point, and only
-if that run fails from the loop bench's DC sweep of vdd (loop.dc_seed).
+(benches/sampler.py: simulate, thin_nodes); its operating point is tried as STARTS says.
 CPU: designed to the CPU table's budget line (CI time split, "CPU table": 12 CPU-minutes in all CI,
 here 11 runs: three corners and 8 samples at ss_hot, about 1.1 CPU-minutes a run): 22.0 ns at the
 pinned 2.5 ps step, about 8900 timepoints, 47-60 s at the 150-190 timepoints a second this form
 runs at. Measured: signoff sim at each corner (docs/ci-time.md, "Benches written in this issue after
 the table").
-Exits non-zero when a simulation fails or a figure cannot be formed (a chain that stops gives no
-figure: fb must move at least three times of each kind after the release).
+Exits non-zero when a simulation fails, the input is not the phase the bench computes, or a chain
+without any event does not cover 6.9-9.4 GHz with its checked fb periods (the bench's own timing).
 """
 
 import os
@@ -65,7 +67,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
 import ngspice  # noqa: E402
-import loop     # noqa: E402  (dc_seed: the DC sweep of vdd that seeds the chain's operating point)
+import loop     # noqa: E402  (dc_seed: the DC sweep of vdd that seeds an operating point)
 import sampler  # noqa: E402  (simulate, thin_nodes: the deck at the pinned step, the thin-oxide walk)
 
 HEADER, NETLIST, DIR, VDD, VCC = ngspice.signoff_env("divchain", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
@@ -87,6 +89,11 @@ SWING = 0.3             # qdiv's outputs: vcc to vcc - 0.3 V
 SHARP = 5.5             # tanh(SHARP sin): 10-90 % in 2.2 / (2 pi 4 GHz SHARP) = 16 ps at 4 GHz
 T_REF = 4e-9
 CLEAR = (0.1e-9, 0.35e-9)   # a ref pulse with en low: the release flops take 0, and div8 fills with ones
+# The operating point: ngspice's own first; where it fails (the HBTs' self-heating reads NaN in gmin
+# stepping under some ss_hot mismatch samples), again without the plain Newton start, then with 1 Tohm
+# from every node to ground (1.2 pA at vdd), then from the loop bench's DC sweep of vdd (loop.dc_seed).
+STARTS = (("ngspice's own operating point", []), ("noopiter", [".options noopiter"]),
+          ("rshunt", [".options rshunt=1e12"]))
 EN_AT = 2.9e-9          # after div2 has started (0.7 ns at ss_hot from the DC seed) and four ck edges
 REL_AT = 3.2e-9         # the releasing ref rising edge; ref runs at 250 MHz from here
 PHI0 = -0.3             # input phase at t = 0 (cycles), so that no edge sits at t = 0
@@ -196,7 +203,7 @@ def count_checks(t, w, start, stop):
     """div8's state against the input from the count's start (start: its first step); returns
     (events [(time, what)], step times, clk_log windows read)."""
     code, pos = states(t, w)
-    idx = np.nonzero((t >= start - 50e-12) & (t <= stop))[0]
+    idx = np.nonzero((t >= start - 10e-12) & (t <= stop))[0]
     events, steps = [], []
     bad = False
     for i in idx[1:]:
@@ -219,8 +226,10 @@ def count_checks(t, w, start, stop):
         lo, hi = v[i - 1] - VDD / 2, v[i] - VDD / 2
         steps.append(t[i - 1] + lo / (lo - hi) * (t[i] - t[i - 1]) if lo != hi else t[i])
     steps = np.array(steps)
-    if len(steps) < 16:
-        raise RuntimeError(f"div8's state moved only {len(steps)} times after the release")
+    if len(steps) < 2:
+        gap = (phase(stop) - phase(start)) / 2
+        events.append((start, f"div8's state moved {len(steps)} times in {gap:.1f} DCO/4 cycles"))
+        return events, steps, 0
     # each step one DCO/4 cycle: the input phase in DCO/4 cycles at a step less the step's number
     # moves slowly with the chain's latency; a dropped or added edge moves it by a whole cycle, a
     # flop that resolves late near its limit by part of one
@@ -264,15 +273,14 @@ def fb_checks(t, w, start, stop):
         kind = "rising" if rising else "falling"
         got = ngspice.crossings(t, w["v(fb)"], VDD / 2, rising)
         got = got[(got > start) & (got < stop)]
-        if len(got) < 3:
-            raise RuntimeError(f"fb had {len(got)} {kind} edges after the count started")
         span = np.diff(phase(got))
         for k in np.nonzero(abs(span - 16) > 0.5)[0]:
             events.append((clocked(got[k + 1]), f"fb period ({kind} edges) of {span[k]:.2f} input cycles, "
                                                f"ending at {got[k + 1] * 1e9:.3f} ns"))
-        left = phase(stop) - phase(got[-1])
+        last = got[-1] if len(got) else start
+        left = phase(stop) - phase(last)
         if left > 16.5:
-            events.append((got[-1], f"{left:.1f} input cycles after the last {kind} fb edge"))
+            events.append((last, f"{left:.1f} input cycles after the last {kind} fb edge (from {last * 1e9:.3f} ns)"))
         edges.append(got)
     return events, edges
 
@@ -302,33 +310,40 @@ def main():
     body = deck_body(stop)
     instances = [(name, ports.split(), cell) for name, (ports, cell) in PORTS.items()]
     saves = ["ip", "in", "ck2g", "fb", "fbb", "s3", "s2", "s1", "s0", "ref", "en"]
-    try:
-        # ngspice's own operating point: it converged at tt, ss_hot and ff_cold (signoff sim, this bench),
-        # where the loop bench's 24-step DC sweep failed at ff_cold and its 120-step retry took a minute
-        w = sampler.simulate("divchain", body, instances, stop, saves)
-    except ngspice.SimulationFailed as failed:
-        print(f"note: from ngspice's own operating point the run failed ({str(failed)[:160]}); again from the loop "
-              "bench's DC sweep", flush=True)
+    w = None
+    for label, extra in STARTS:
+        try:
+            w = sampler.simulate("divchain", body + extra, instances, stop, saves)
+            break
+        except ngspice.SimulationFailed as failed:
+            print(f"note: from {label} the run failed ({str(failed)[:120]})", flush=True)
+    if w is None:
         # the DC seed's deck includes the models and cells itself; sampler.simulate adds them to the run's
         seed = loop.dc_seed("divchain", [f".include \"{HEADER}\"", f".include \"{NETLIST}\"", *body])
-        w = sampler.simulate("divchain_seeded", body + seed, instances, stop, saves)
+        w = sampler.simulate("divchain", body + seed, instances, stop, saves)
     t = w["time"]
     check_source(t, w)
+    # the start: div8 held at 1111 when ref releases it, then its first step; a chain that fails here
+    # fails at F_LO, and its checks run from the release
+    start_events = []
     held = [float(np.interp(REL_AT, t, w[f"v(s{k})"])) for k in range(4)]
     if min(held) < VDD / 2:
-        raise RuntimeError(f"div8 is not held at 1111 when ref releases it (s0..s3 {', '.join(f'{v:.2f}' for v in held)} V)")
-    s0_down = ngspice.crossings(t, w["v(s0)"], VDD / 2, rising=False)
-    s0_down = s0_down[s0_down > REL_AT]
-    if not len(s0_down):
-        raise RuntimeError("the count did not start after the release")
-    fb_events, fb_edges = fb_checks(t, w, s0_down[0], stop)
-    first_fb = min(e[0] for e in fb_edges)
-    last_fb = max(e[-1] for e in fb_edges)
-    count_events, steps, windows = count_checks(t, w, s0_down[0], stop)
-    fbb_events = fbb_checks(t, w, first_fb, stop)
-    print(f"note: {len(t)} timepoints; the count starts {(s0_down[0] - REL_AT) * 1e12:.0f} ps after the releasing "
-          f"ref edge, fb's first counting edge {(first_fb - REL_AT) * 1e9:.3f} ns after it; {len(steps)} steps checked",
-          flush=True)
+        start_events.append((REL_AT, f"div8 not held at 1111 at the release (s0..s3 {', '.join(f'{v:.2f}' for v in held)} V)"))
+    code, _ = states(t, w)
+    moved = np.nonzero((t[1:] > REL_AT) & (code[1:] != code[:-1]))[0]
+    start = t[moved[0] + 1] if len(moved) else REL_AT
+    if not len(moved):
+        start_events.append((REL_AT, "div8's state never moved after the release"))
+    fb_events, fb_edges = fb_checks(t, w, start, stop)
+    counting = [e[0] for e in fb_edges if len(e)]
+    first_fb = min(counting) if counting else None
+    last_fb = max(e[-1] for e in fb_edges if len(e)) if counting else None
+    count_events, steps, windows = count_checks(t, w, start, stop)
+    count_events = start_events + count_events
+    fbb_events = fbb_checks(t, w, first_fb, stop) if counting else []
+    print(f"note: {len(t)} timepoints; " + (f"the count starts {(start - REL_AT) * 1e12:.0f} ps after the releasing "
+          "ref edge" if len(moved) else "the count never starts") + (f", fb's first counting edge {(first_fb - REL_AT) * 1e9:.3f}"
+          " ns after it" if counting else ", fb never moves") + f"; {len(steps)} steps checked", flush=True)
 
     def in_range(events):
         return [e for e in events if 2 * f_in(e[0]) <= F_RANGE]
@@ -338,7 +353,7 @@ def main():
             print(f"note: {label} error at {when * 1e9:.3f} ns, DCO {2 * f_in(when) / 1e9:.3f} GHz ({where}): {what}")
         if len(events) > 6:
             print(f"note: {label}: {len(events) - 6} more events")
-    print(f"fb_periods = {sum(len(e) - 1 for e in fb_edges)}")
+    print(f"fb_periods = {sum(max(len(e) - 1, 0) for e in fb_edges)}")
     print(f"count_windows = {windows}")
     print(f"fb_errors = {len(in_range(fb_events))}")
     print(f"count_errors = {len(in_range(count_events))}")
@@ -347,11 +362,14 @@ def main():
     print(f"note: above {F_RANGE / 1e9:.1f} GHz: {len(fb_events) + len(count_events) - len(in_range(fb_events + count_events))} "
           f"divide and count events, {len(fbb_events) - len(in_range(fbb_events))} fbb events")
     failing = [when for when, _ in fb_events + count_events]
-    fmax = 2 * f_in(min(failing)) if failing else 2 * f_in(clocked(last_fb))
-    print(f"fmin_ghz = {2 * f_in(first_fb) / 1e9:.4f}")
-    print(f"fmax_ghz = {fmax / 1e9:.4f}")
-    if 2 * f_in(first_fb) > F_RANGE_LO or (not failing and fmax < F_RANGE):
+    if not failing and (2 * f_in(first_fb) > F_RANGE_LO or 2 * f_in(clocked(last_fb)) < F_RANGE):
         raise RuntimeError("the checked fb periods do not cover the range 6.9-9.4 GHz")
+    fmax = 2 * f_in(min(failing)) if failing else 2 * f_in(clocked(last_fb))
+    if counting:
+        print(f"fmin_ghz = {2 * f_in(first_fb) / 1e9:.4f}")
+    else:
+        print("note: fb never moved after the release: no fmin_ghz")
+    print(f"fmax_ghz = {fmax / 1e9:.4f}")
     worst = max(sampler.STRESS, key=lambda s: s[1])
     print(f"thin_ox_vmax_v = {worst[1]:.4f}")
     for block, (peak, path) in sorted(sampler.BLOCK_STRESS.items()):
