@@ -96,6 +96,16 @@ while other runs shared it (CPU of the bench's own ngspice and Python):
 | sampler | 3 x 8 | 2.8-3.6 | about 80 | 36 | sampler bench at 32aa0ec (tt, ff_cold) and 288cee3 (ss_hot) |
 | retime | 3 | 3.3-3.8 | 11 | 6 | retime bench at 5bb42bf |
 | model | 3 | 16.3-17.8 | 52 | 60 | model bench at d7adff6 (ff_cold) and e1907f0 (tt, ss_hot) |
+| divchain | 3 + 8 (samples at ss_hot) | 1.0 (each corner), 0.9-2.9 (ss_hot samples) | 16.0 | 12 | divchain bench at ba0a685 |
+
+The divider-chain bench was designed to its line: one run of 22 ns at the pinned step (8886
+timepoints, a chirp over the whole DCO range) for each corner and each of 8 samples at ss_hot,
+about 1.1 CPU-minutes a run at the 150-170 timepoints a second it ran at. Measured (`signoff sim`
+at ba0a685 while another CI run shared the machine, load 4 to 6): 62.1, 60.4 and 59.0 s at tt,
+ff_cold and ss_hot, and 778 CPU-seconds for the 8 ss_hot samples, two at a time, against about 480
+designed: in samples 4, 6 and 8 ngspice's own operating point failed, and the bench's further tries
+(noopiter, rshunt, the DC sweep of vdd in 24 and then 120 steps) took those runs to 96-176 s. So the
+bench is 4 CPU-minutes over its line until that start is cheaper (design failures, divider chain).
 
 The CMOS loop parts of this issue (div8 of static flops, 120 devices; bbpd on fb and fbb, 39;
 retime of seven kit flops, about 260) slow every deck that holds them. The speed bench at 708cb56

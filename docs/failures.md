@@ -339,3 +339,43 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   has read the netlist, so trrandom drew from an unseeded generator. Fix: `.options seed=N` in the
   deck (two runs of one deck then agree exactly). The runs without a noise source (quiet runs,
   spurs) were never affected.
+
+## Divider chain (divchain bench, design review R8)
+
+- **div8 is not exact at ss_hot above about 8.6 GHz of DCO** (divchain bench, `signoff sim` at
+  ba0a685, ss_hot, no mismatch: fmax_ghz 8.648, 6 events below 9.4 GHz; at tt and ff_cold none,
+  fmax_ghz 9.624 and 9.551). Cause: at 1.14 V and 125 C div8's flops take 290-320 ps from ck2g's
+  rising edge to a state change (a run of the bench while it was written, at 2 GHz), so as ck2g's
+  period falls towards 460 ps a step resolves late (395 ps after its edge), fb's edges come part of
+  an input cycle late, then steps are lost; fbb falls 317 ps late at 8.65 GHz. The slow clock path
+  of sampler_ss_hot (ckn through an always-on transmission gate). Not fixed (this bench changes no
+  circuit): div8's clock buffers and flops must be faster at ss_hot. The onset moves by a few
+  tenths of a GHz with the run's timing against the sweep (8.65, 8.78, 9.10 GHz in three runs).
+- **Under mismatch at ss_hot cml2cmos's duty leaves 50 %** (divchain bench at ba0a685, ss_hot,
+  8 samples): ck2g's high time spans 0.3 to 97.5 % of its period over the samples (49.7 to 53.8 %
+  without mismatch) and drifts towards 0 or 100 % as the frequency rises; ck2g stops in 6 of 8
+  samples, and with a duty far from 50 % div8's internal ckp and ckn do not swing fully (0.43 to
+  1.18 V and 0 to 0.55 V from 1 to 3 ns in sample 2), so flop 1 never takes s0's 1 and div8 is not
+  full when released in 5 samples; sample 5 loses fb from its first counting edge, and samples 3
+  and 7 count until 7.46-7.49 GHz. Cause (by reading the
+  schematic): cml2cmos sets its input inverter at the trip point of a self-shorted replica, and
+  the replica's and the inverter's mismatch at ss_hot is a large part of div2's AC-coupled swing.
+  Not fixed: the trip-point offset against div2's swing needs a measurement of its own (cml2cmos
+  alone over the samples), then a larger swing, larger devices, or a differential stage.
+- **Thin oxide on flop C of div8 at tt and ff_cold** (divchain bench at ba0a685: 1.3443 V at tt,
+  1.4133 V at ff_cold, on xdiv8.xmcqp; 1.2711 V at ss_hot). At tt flop C's slave node (net33, the
+  gate of its output pmos) is kicked to 1.344 V, 0.144 V above vdd, 0.5 ns after the releasing ref
+  edge, while run sits at 0 V. The same coupling as the sampler bench's div8 figures (thin oxide at
+  ff_cold, above). Not fixed.
+- **ngspice's operating point of the chain failed under ss_hot mismatch** (divchain bench at
+  2ecb8fe, 8 samples: the HBTs' self-heating read NaN in gmin stepping in samples 1, 4, 6 and 8; the
+  loop bench's DC sweep of vdd then failed in sample 1 at 0.4465 V in div2's follower Qf1, and the
+  bench gave no figure). Fix (ba0a685): the bench tries ngspice's own operating point, then
+  `noopiter` (sample 1), then `rshunt` = 1 Tohm, then the DC sweep in 24 and 120 steps (samples 4,
+  6, 8); each failed try costs CPU (samples 4, 6 and 8 took 96-176 CPU-seconds against 53-67).
+  `rshunt` rescued no sample of the eight. A ramp of every source from 0 instead was tried by hand
+  and dropped: cml2cmos's input coupling settles from zero for 6 to 8 ns (runs not kept).
+- **The first bench released div8 before it was full** (the bench while it was written, ss_hot:
+  div2 gives its first ck2g edge 0.69 ns after t = 0, and the release at 0.8 ns came during the
+  fill). Fix: en rises at 2.9 ns and ref releases at 3.2 ns, and a register not full at the release
+  is an event of the run, not a failed run (ba0a685).
