@@ -90,10 +90,10 @@ SHARP = 5.5             # tanh(SHARP sin): 10-90 % in 2.2 / (2 pi 4 GHz SHARP) =
 T_REF = 4e-9
 CLEAR = (0.1e-9, 0.35e-9)   # a ref pulse with en low: the release flops take 0, and div8 fills with ones
 # The operating point: ngspice's own first; where it fails (the HBTs' self-heating reads NaN in gmin
-# stepping under some ss_hot mismatch samples), again without the plain Newton start, then with 1 Tohm
-# from every node to ground (1.2 pA at vdd), then from the loop bench's DC sweep of vdd (loop.dc_seed).
-STARTS = (("ngspice's own operating point", []), ("noopiter", [".options noopiter"]),
-          ("rshunt", [".options rshunt=1e12"]))
+# stepping in some mismatch samples), again without the plain Newton start, then from the loop bench's
+# DC sweep of vdd (loop.dc_seed). (1 Tohm from every node to ground, rshunt, rescued none of 24
+# samples at ba0a685 and was dropped.)
+STARTS = (("ngspice's own operating point", []), ("noopiter", [".options noopiter"]))
 EN_AT = 2.9e-9          # after div2 has started (0.7 ns at ss_hot from the DC seed) and four ck edges
 REL_AT = 3.2e-9         # the releasing ref rising edge; ref runs at 250 MHz from here
 PHI0 = -0.3             # input phase at t = 0 (cycles), so that no edge sits at t = 0

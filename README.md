@@ -62,7 +62,7 @@ The project's own rows (signoff/boniq.toml):
 | sampler_hysteresis | <= 8 ps | met at tt and ff_cold | 0 to 1.25 ps (the bisection's step); one ss_hot sample found no point | sampler, commits 32aa0ec, 288cee3 |
 | sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed | 1.45-1.65 V; the release window moves a whole ck period with the corner | sampler, commits 32aa0ec, 288cee3 |
 | divchain_exact, divchain_fmax, divchain_fbb | 0; >= 9.4 GHz; 0 | met at tt and ff_cold, missed at ss_hot | 0 / 6 / 0 events; fmax 9.624 / 8.648 / 9.551 GHz at tt / ss_hot / ff_cold (div8's flops too slow at ss_hot from 8.65 GHz) | divchain, commit ba0a685 |
-| the same under mismatch (8 samples at ss_hot) | the same | missed | 4 to 785 events, fmax 6.8 to 7.49 GHz: cml2cmos's duty leaves 50 % (0.3 to 97.5 %) and ck2g stops in 6 of 8 samples | divchain, commit ba0a685 |
+| the same under mismatch (8 samples at ss_hot) | the same | missed | 4 to 785 events, fmax 6.8 to 7.49 GHz: cml2cmos's duty leaves 50 % (0.3 to 97.5 %) and ck2g stops in 6 of 8 samples; outside CI, 8 and 4 of 8 samples fail at tt and ff_cold too | divchain, commit ba0a685 |
 | divchain_thin_oxide | <= 1.32 V | missed at tt and ff_cold | 1.3443 / 1.2711 / 1.4133 V (flop C of div8) | divchain, commit ba0a685 |
 
 CI: the CI run of f959289 (`.ci/run` on a clean clone, 91 minutes) ended SIGNOFF OPEN: loop_lock_tt met with this

@@ -106,6 +106,9 @@ ff_cold and ss_hot, and 778 CPU-seconds for the 8 ss_hot samples, two at a time,
 designed: in samples 4, 6 and 8 ngspice's own operating point failed, and the bench's further tries
 (noopiter, rshunt, the DC sweep of vdd in 24 and then 120 steps) took those runs to 96-176 s. So the
 bench is 4 CPU-minutes over its line until that start is cheaper (design failures, divider chain).
+Mismatch bears at tt and ff_cold as well (pending divchain_samples): 8 samples there took 560 and
+450 CPU-seconds (`signoff sim --samples 8` at ba0a685, same machine), so samples at every corner
+would put the bench at about 33 CPU-minutes in CI.
 
 The CMOS loop parts of this issue (div8 of static flops, 120 devices; bbpd on fb and fbb, 39;
 retime of seven kit flops, about 260) slow every deck that holds them. The speed bench at 708cb56

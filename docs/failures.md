@@ -351,15 +351,19 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   of sampler_ss_hot (ckn through an always-on transmission gate). Not fixed (this bench changes no
   circuit): div8's clock buffers and flops must be faster at ss_hot. The onset moves by a few
   tenths of a GHz with the run's timing against the sweep (8.65, 8.78, 9.10 GHz in three runs).
-- **Under mismatch at ss_hot cml2cmos's duty leaves 50 %** (divchain bench at ba0a685, ss_hot,
-  8 samples): ck2g's high time spans 0.3 to 97.5 % of its period over the samples (49.7 to 53.8 %
+- **Under mismatch the chain fails at every corner, and cml2cmos's duty leaves 50 %** (divchain
+  bench at ba0a685, 8 samples a corner: every sample fails at tt and at ss_hot, 4 of 8 at ff_cold;
+  at tt ck2g's high time spans 11 to 94 % of its period over the samples and fmax_ghz is 6.8 to
+  8.22; at ff_cold samples 1 and 5 fail near 7.8-7.9 GHz with a duty of 52 to 61 %, a cause not
+  yet found, and samples 4 and 8 with 17 to 45 %). At ss_hot
+  ck2g's high time spans 0.3 to 97.5 % of its period over the samples (49.7 to 53.8 %
   without mismatch) and drifts towards 0 or 100 % as the frequency rises; ck2g stops in 6 of 8
   samples, and with a duty far from 50 % div8's internal ckp and ckn do not swing fully (0.43 to
   1.18 V and 0 to 0.55 V from 1 to 3 ns in sample 2), so flop 1 never takes s0's 1 and div8 is not
   full when released in 5 samples; sample 5 loses fb from its first counting edge, and samples 3
   and 7 count until 7.46-7.49 GHz. Cause (by reading the
   schematic): cml2cmos sets its input inverter at the trip point of a self-shorted replica, and
-  the replica's and the inverter's mismatch at ss_hot is a large part of div2's AC-coupled swing.
+  the replica's and the inverter's mismatch is a large part of div2's AC-coupled swing.
   Not fixed: the trip-point offset against div2's swing needs a measurement of its own (cml2cmos
   alone over the samples), then a larger swing, larger devices, or a differential stage.
 - **Thin oxide on flop C of div8 at tt and ff_cold** (divchain bench at ba0a685: 1.3443 V at tt,
@@ -373,7 +377,7 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   bench gave no figure). Fix (ba0a685): the bench tries ngspice's own operating point, then
   `noopiter` (sample 1), then `rshunt` = 1 Tohm, then the DC sweep in 24 and 120 steps (samples 4,
   6, 8); each failed try costs CPU (samples 4, 6 and 8 took 96-176 CPU-seconds against 53-67).
-  `rshunt` rescued no sample of the eight. A ramp of every source from 0 instead was tried by hand
+  `rshunt` rescued none of the 24 samples at tt, ss_hot and ff_cold and was dropped. A ramp of every source from 0 instead was tried by hand
   and dropped: cml2cmos's input coupling settles from zero for 6 to 8 ns (runs not kept).
 - **The first bench released div8 before it was full** (the bench while it was written, ss_hot:
   div2 gives its first ck2g edge 0.69 ns after t = 0, and the release at 0.8 ns came during the
