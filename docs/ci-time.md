@@ -108,7 +108,8 @@ designed: in samples 4, 6 and 8 ngspice's own operating point failed, and the be
 bench is 4 CPU-minutes over its line until that start is cheaper (design failures, divider chain).
 Mismatch bears at tt and ff_cold as well (pending divchain_samples): 8 samples there took 560 and
 450 CPU-seconds (`signoff sim --samples 8` at ba0a685, same machine), so samples at every corner
-would put the bench at about 33 CPU-minutes in CI.
+would put the bench at about 33 CPU-minutes in CI. The machine's load moves these figures: `make
+divchain` (tt, no mismatch) at afbafdc, with less beside it, took 38.8 s against 62.1 s at ba0a685.
 
 The CMOS loop parts of this issue (div8 of static flops, 120 devices; bbpd on fb and fbb, 39;
 retime of seven kit flops, about 260) slow every deck that holds them. The speed bench at 708cb56
