@@ -32,7 +32,8 @@ Every figure below names the run that made it: a bench (`benches/`) run by `sign
 corner and commit, or the CI run (`.ci/run` on a clean clone, which runs `signoff run
 signoff/boniq.toml`: every bench at every corner and sample its rows ask for). Benches: `loop`
 (the whole transistor loop), `sampler` (bbpd on div8's fb and fbb), `retime` (the reference
-watchdog), `model` (the fitted phase-domain loop), `logic` (boniq_ctrl's RTL bench).
+watchdog), `divchain` (div2, cml2cmos and div8 over the DCO range), `model` (the fitted
+phase-domain loop), `logic` (boniq_ctrl's RTL bench).
 
 | row | limit | status | figure | run |
 |---|---|---|---|---|
@@ -60,6 +61,9 @@ The project's own rows (signoff/boniq.toml):
 | sampler_offset, sampler_budget | +-4 ps | missed | -10.6 to +8.1 ps at tt under mismatch (8 samples; -1.87 ps without) | sampler, commit 32aa0ec |
 | sampler_hysteresis | <= 8 ps | met at tt and ff_cold | 0 to 1.25 ps (the bisection's step); one ss_hot sample found no point | sampler, commits 32aa0ec, 288cee3 |
 | sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed | 1.45-1.65 V; the release window moves a whole ck period with the corner | sampler, commits 32aa0ec, 288cee3 |
+| divchain_exact, divchain_fmax, divchain_fbb | 0; >= 9.4 GHz; 0 | met at tt and ff_cold, missed at ss_hot | 0 / 6 / 0 events; fmax 9.624 / 8.648 / 9.551 GHz at tt / ss_hot / ff_cold (div8's flops too slow at ss_hot from 8.65 GHz) | divchain, commit ba0a685 |
+| the same under mismatch (8 samples at ss_hot) | the same | missed | 4 to 785 events, fmax 6.8 to 7.49 GHz: cml2cmos's duty leaves 50 % (0.3 to 97.5 %) and ck2g stops in 6 of 8 samples; outside CI, 8 and 4 of 8 samples fail at tt and ff_cold too | divchain, commit ba0a685 |
+| divchain_thin_oxide | <= 1.32 V | missed at tt and ff_cold | 1.3443 / 1.2711 / 1.4133 V (flop C of div8) | divchain, commit ba0a685 |
 
 CI: the CI run of f959289 (`.ci/run` on a clean clone, 91 minutes) ended SIGNOFF OPEN: loop_lock_tt met with this
 issue's bbpd, div8 and retime (fb within 6.94 ps of ref over the last 40 of 50 cycles, mean -5.57 ps,
@@ -84,8 +88,9 @@ Verilog, Verilator, yosys, OpenVAF and `signoff` on the path):
     make test     # the tests: the behavioural loop, then signoff run signoff/boniq.toml
 
 Each bench alone, through `signoff sim`: `make sampler` (bbpd on div8's fb and fbb, tt, no
-mismatch), `make retime` (the reference watchdog), `make model` (the fitted phase-domain loop at
-tt), `make logic` (boniq_ctrl: lint, synthesis and the Icarus cases).
+mismatch), `make retime` (the reference watchdog), `make divchain` (div2, cml2cmos and div8 swept
+over the DCO range, tt, no mismatch), `make model` (the fitted phase-domain loop at tt), `make logic`
+(boniq_ctrl: lint, synthesis and the Icarus cases).
 
 `make netlists` builds the leaf netlists from the xschem schematics into `build/netlists/`.
 
@@ -104,7 +109,7 @@ means that everything that failed is on the pending list, and is not a sign-off.
 | `spice/` | the SPICE levels above them: coil_pi, pvt_bank, acq_bank, tib_bank, tfb_bank, bank_drv, dco and the top, boniq |
 | `rtl/` | boniq_ctrl and its parts (seq, band_search, pi_filter, mash111, lock_det, recentre, trim_seq, regs), and boniq_cosim (pi_filter and mash111 alone, for the transistor loop's d_cosim) |
 | `model/` | the phase-domain model: dco.va, sampler.sp, dividers.sp, loop.sp; dither_budget.py; plot_jitter.py (the generator of `docs/model_jitter_tt.png`: jitter by source at tt with the first cut's sampler, model bench at e1907f0) |
-| `benches/` | loop.py (the whole transistor loop), sampler.py, retime.sp with retime_post.py, model.py, logic.py with logic/ (the RTL bench), speed.py (each deck's speed, for the CPU table), loop_behavioural.sp and .py (the ideal loop around the real RTL), ngspice.py (shared helpers) |
+| `benches/` | loop.py (the whole transistor loop), sampler.py, divchain.py (the divider chain), retime.sp with retime_post.py, model.py, logic.py with logic/ (the RTL bench), speed.py (each deck's speed, for the CPU table), loop_behavioural.sp and .py (the ideal loop around the real RTL), ngspice.py (shared helpers) |
 | `signoff/` | boniq.toml (cells, benches, the project's own rows), boniq.limits.toml and qdiv.limits.toml (locked), pending (open items) |
 | `docs/` | datasheet.md, design-notes.md, failures.md, review.md, ci-time.md, the lock plot and the model's jitter plot |
 | `tools/` | plot_lock.py, the generator of `docs/lock_tt.png` |
