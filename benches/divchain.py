@@ -379,4 +379,5 @@ def main():
 
 
 if __name__ == "__main__":
+    ngspice.run_in_background()   # off the loop bench's path in CI (benches/ngspice.py)
     ngspice.bench_main("divchain", main)
