@@ -14,7 +14,7 @@ that covers it, or the pending row or item (`signoff/pending`) that says it is n
 | R5 re-centring slips phase | built: recentre measures the acq unit in tib codes once a lock, steps acq and moves the integral by the measured ratio in the same clk_log cycle (design notes, the logic) | the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: 13 re-centres in a drift ramp, lock never fell, no slip, fb within 4.08 ps | `model` (drift ramp through re-centres on the fitted loop) |
 | R6 loop runtime and time-step dependence | built: one pinned maximum step of 2.5 ps (50 a cycle at 8 GHz) in the loop bench, which measures its own codes in the same run, starts near lock and runs 50 reference cycles after release | the loop bench (CI run of 3fd6186: 96451 closed-loop timepoints in 2631 s at tt); the CI time split (CI time split) | the half-step rerun (locked code within 1, slope within 2 %) waits for the recovery-slope bench: `boniq:spec:recovery_slope` |
 | R7 tank cannot drive a DC-coupled buffer | built: dco_buf is AC-coupled by cap_cmim with rppd base bias | the loop bench prints the largest forward Vbc and the least and largest Vce of every HBT in the whole loop (`loop.hbt_vbc_max_v`, `loop.hbt_vce_min_v`, `loop.hbt_vce_max_v`; printed, no row): forward Vbc at most 0.3275 V, Vce 0.387-1.606 V at tt, CI run of 3fd6186 | `osc_bench` and `qdiv_bench` at every corner |
-| R8 band search trusts every count; divider chain untested where the search goes | built: band_search checks each count against the oscillator's range and each pvt step's direction; a failed check raises amp, retries and sets a status bit | the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: a dead DCO and one that drops edges at every amplitude are never locked onto (dco_fail); one that starts at a higher amplitude locks after retries ; the divchain bench (commit ba0a685): divide by 32 and the count exact over 6.9-9.4 GHz at tt and ff_cold without mismatch, not at ss_hot (late fb edges from 8.65 GHz) nor under mismatch (cml2cmos's duty) | the range check's values wait for `osc_bench`; the chain at ss_hot and under mismatch (`boniq:spec:divchain_*`, `divchain_samples`) |
+| R8 band search trusts every count; divider chain untested where the search goes | built: band_search checks each count against the oscillator's range and each pvt step's direction; a failed check raises amp, retries and sets a status bit | the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: a dead DCO and one that drops edges at every amplitude are never locked onto (dco_fail); one that starts at a higher amplitude locks after retries; the divchain bench (commit ba0a685): divide by 32 and the count exact over 6.9-9.4 GHz at tt and ff_cold without mismatch, not at ss_hot (late fb edges from 8.65 GHz) nor under mismatch (cml2cmos's duty) | the range check's values wait for `osc_bench`; the chain at ss_hot and under mismatch (`boniq:spec:divchain_*`, `divchain_samples`) |
 | R9 losing the reference leaves lock high | built: retime's fb-clocked watchdog drives refok low (static flops since this issue: the kit's at 5bb42bf, lean pass-gate flops with weak keepers since 7b9613e); lock_det drops lock on refok without a clk_log edge | the retime bench at every corner (commit 7b9613e): refok falls 3.06-3.13 fb cycles after ref's last edge, never while ref runs, returns 1.55-1.59 fb cycles after ref; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: lock fell 0.013 us after ref stopped and returned 7.35 us after it came back | the model's reference stop only holds the codes (`model`) |
 | R10 a cmim and rppd per unit swamps step, range and Q | built: one cap_cmim and one rppd per tib and tfb bank side; pvt as 6 scaled cells; acq bias resistors in the fixed capacitance and loss | nothing judged yet (the first-cut oscillator runs, decks that were not kept, gave tank Q 7.6 at 8 GHz, short of 8) | `osc_bench`, `varpair_bench`, `boniq:spec:tib_step`, `boniq:spec:tib_monotonic` |
 | R11 averaging the CML waveform reads swing as duty | built: duty_det squares each phase in a limiter, chopped ahead of the limiter | nothing judged yet | `qdiv_bench` (one load 2.5 % high), `trim_seq` |
