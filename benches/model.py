@@ -36,9 +36,13 @@ At the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NETLIST, in o
     the 125 MHz bank-switching and dither tones and the largest other printed on their own),
     the reference stop and return, the model's simulated microseconds per CPU second and the
     transistor loop's, and the bench's CPU minutes.
-lock_us is printed only when the logic it runs has the sequencer and band search (LOGIC["lock"]);
-the logic today is rtl/boniq_cosim.sv (pi_filter and mash111 with a gear counter), so no lock_us
-is printed and the row stays pending. The switch to boniq_ctrl is the one entry LOGIC below.
+lock_us comes from the lock runs (model/lock.sp): the product logic, rtl/boniq_ctrl.sv unchanged,
+through the wrapper model/ctrl_cosim.sv (LOCK_LOGIC below), with div8's hold and release
+(model/div8.sp), from enable with every code at its reset value: at 243.75, 250 and 256.25 MHz,
+LOCK_PHASES seeded start phases each (the reference's phase and the DCO's), each run stopped when
+lock rises or at LOCK_STOP; lock_us is the worst of them, from en to lock. The jitter, spur and
+reference-stop runs still start from the fitted integral preset in bang-bang through
+rtl/boniq_cosim.sv (LOGIC: pi_filter and mash111 with a gear counter, the same filter and gains).
 Noise sources (each a seeded trrandom, fixed seeds): DCO (white frequency noise sized from the
 measured L(1 MHz), or from the architecture's target when it was not measured), sampler (aperture,
 one value a decision), dividers (one value an fb edge), qdiv (on the 4 GHz phases, outside the
@@ -73,9 +77,8 @@ DIR = loop.DIR
 MODEL = ROOT / "model"
 PARALLEL = 2                 # ngspice runs at once, each single-threaded
 
-# The logic the model runs through d_cosim. The switch to boniq_ctrl (rtl/boniq_ctrl.sv, being
-# written) is this one entry: its module, files, parameters, instance ports and whether it has the
-# sequencer and band search (lock: then lock_us is formed from enable, band search included).
+# The logic of the jitter, spur and reference-stop runs (model/loop.sp), from the fitted preset:
+# its module, files, parameters and instance ports.
 LOGIC = {
     "module": "boniq_cosim",
     "rtl": ["pi_filter.sv", "mash111.sv", "boniq_cosim.sv"],
@@ -83,9 +86,20 @@ LOGIC = {
     # in_i = {clk_log rst_n bb1 bb0 cnt_mode s3 s2 s1 s0}: bang-bang only, div8's count path idle
     "inputs": "clk_log rst_n bb1 bb0 lowc lowc lowc lowc lowc",
     "outputs": " ".join([f"t{k}" for k in reversed(range(64))] + [f"f{k}" for k in reversed(range(8))]),
-    "lock": False,
-    "missing": "seq and band_search (rtl/boniq_ctrl.sv) are not in the RTL the model runs; lock_det and recentre neither",
+    "missing": "seq and lock_det (rtl/boniq_ctrl.sv) are not in the RTL these runs use (the lock runs have them)",
 }
+
+# The logic of the lock runs (model/lock.sp): boniq_ctrl and its parts, unchanged, in the wrapper.
+LOCK_LOGIC = {
+    "module": "ctrl_cosim",
+    "rtl": ["seq.sv", "band_search.sv", "pi_filter.sv", "mash111.sv", "lock_det.sv", "recentre.sv",
+            "trim_seq.sv", "regs.sv", "boniq_ctrl.sv"],
+}
+LOCK_PHASES = 16             # seeded start phases a reference
+LOCK_SEED = 100              # the start phases of run k at reference r: numpy's default_rng(LOCK_SEED + 16 r + k)
+LOCK_STOP = 40e-6            # a lock run stops here if lock has not risen: a miss, its figure this time
+LOCK_LIMIT_US = 20.0         # the row's limit, for the notes only (signoff judges the row)
+T_EN = 30e-9                 # en rises this long after rst_n
 
 F_REFS = (243.75e6, 250e6, 256.25e6)
 N_DIV = 32
@@ -376,6 +390,87 @@ def model_run(name, params, seed, stop):
     return ngspice.read_raw(folder / f"{name}.raw"), tran_seconds(text, name)
 
 
+def compile_lock(folder):
+    """dco.va and the lock runs' logic (LOCK_LOGIC) compiled once into folder."""
+    for tool in ("openvaf", "iverilog", "ngspice"):
+        if shutil.which(tool) is None:
+            raise RuntimeError(f"{tool} is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(["openvaf", str(MODEL / "dco.va"), "-o", str(folder / "dco.osdi")],
+                          capture_output=True, text=True)
+    if done.returncode or not (folder / "dco.osdi").is_file():
+        raise RuntimeError(f"openvaf failed: {(done.stderr or done.stdout).strip()[:400]}")
+    vvp = folder / f"{LOCK_LOGIC['module']}.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", LOCK_LOGIC["module"],
+                           str(MODEL / "ctrl_cosim.sv"), *[str(ROOT / "rtl" / name) for name in LOCK_LOGIC["rtl"]]],
+                          capture_output=True, text=True)
+    if done.returncode or not vvp.is_file():
+        raise RuntimeError(f"iverilog failed on the lock runs' logic: {done.stderr.strip()[:400]}")
+    return folder
+
+
+def lock_phases(f_ref, index):
+    """(phr, c0) of lock run index at f_ref: the reference's first edge phr into its period and the
+    DCO's phase n0 (cycles at t = 0), drawn from a fixed seed; they enter the model as phr and
+    c0 = frac((fnom t0 + n0) / 4), the DCO/4 phase on every ref edge (model/lock.sp)."""
+    r = F_REFS.index(f_ref)
+    rng = np.random.default_rng(LOCK_SEED + LOCK_PHASES * r + index)
+    tref = 1 / f_ref
+    phr = float(rng.uniform(0.0, tref))
+    n0 = float(rng.uniform(0.0, N_DIV))
+    t0 = tref + phr
+    c0 = (N_DIV * f_ref * t0 + n0) / 4
+    return phr, n0, c0 - math.floor(c0)
+
+
+def lock_run(name, f_ref, index, fit, offset_ps, hyst_ps, build):
+    """One lock run of model/lock.sp: from enable until lock rises or LOCK_STOP.
+    Returns a dict: lock time from en (s, None for a miss), the codes at lock or at the stop,
+    fb's error at lock, the band search's pvt and acq span, and the transient seconds."""
+    folder = DIR / f"model_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    for item in ("dco.osdi", f"{LOCK_LOGIC['module']}.vvp"):
+        shutil.copy(build / item, folder / item)
+    for item in ("sampler.sp", "div8.sp"):
+        shutil.copy(MODEL / item, folder / item)
+    phr, n0, c0 = lock_phases(f_ref, index)
+    tref = 1 / f_ref
+    t0 = tref + phr
+    t_en = t0 + 5e-9 + T_EN
+    params = {"fnom": N_DIV * f_ref, "tref": tref, **fit, "offset": offset_ps, "kick": hyst_ps,
+              "phr": phr, "c0": c0, "ten": t_en}
+    deck = (MODEL / "lock.sp").read_text()
+    for key, value in params.items():
+        deck = set_param(deck, key, value)
+    saves = "v(lock) v(lead) v(npvt) v(nacq) v(ntib) v(run)"
+    tran = (f"stop when v(lock) > 0.5\ntran {T_STEP:.3e} {LOCK_STOP:.6e} 0 {T_STEP:.3e} uic\n"
+            f"write {name}.raw {saves}\nrusage trantime tranpoints")
+    deck = deck.replace("TRAN_LINES", tran)
+    text = ngspice.run(deck, folder, name)
+    seconds = tran_seconds(text, name)
+    wave = ngspice.read_raw(folder / f"{name}.raw")
+    (folder / f"{name}.raw").unlink()                    # raw files are not kept
+    t, lock = wave["time"], wave["v(lock)"]
+    up = np.nonzero(lock > 0.5)[0]
+    at = int(up[0]) if len(up) else len(t) - 1
+    after = t > t_en
+    # the band search: the codes from en until div8's first hold (the release after pull-in)
+    running = wave["v(run)"] > 0.5
+    started = np.nonzero(after & running)[0]
+    if not len(started):
+        raise RuntimeError(f"{name}: div8 was never released after en")
+    held = np.nonzero((t > t[started[0]]) & ~running)[0]
+    search = (t >= t[started[0]]) & (t < (t[held[0]] if len(held) else t[-1]))
+    return {"name": name, "f_ref": f_ref, "index": index, "phr": phr, "n0": n0,
+            "lock_s": float(t[at] - t_en) if len(up) else None, "end_s": float(t[-1] - t_en),
+            "pvt": float(wave["v(npvt)"][at]), "acq": float(wave["v(nacq)"][at]), "tib": float(wave["v(ntib)"][at]),
+            "lead_ps": float(wave["v(lead)"][at]),
+            "pvt_span": (float(wave["v(npvt)"][search].min()), float(wave["v(npvt)"][search].max())),
+            "acq_span": (float(wave["v(nacq)"][after].min()), float(wave["v(nacq)"][after].max())),
+            "tib_span": (float(wave["v(ntib)"][after].min()), float(wave["v(ntib)"][after].max())),
+            "seconds": seconds, "points": int(re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)[1])}
+
+
 def uniform(wave, key, start, stop, step=1e-9):
     t = np.arange(start, stop, step)
     return t, np.interp(t, wave["time"], wave[key])
@@ -614,11 +709,58 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
           f"tfb, so the DCO runs at its last code; fb returned {err[0]:+.1f} ps from its lock point and came "
           f"within 10 ps after {settled} reference cycles; {LOGIC['missing']}, so no watchdog or restart acts")
 
-    # lock time
-    if LOGIC["lock"]:
-        raise RuntimeError("lock_us: the logic has the sequencer, but this bench's lock run is not written yet")
-    print(f"note: no lock_us: {LOGIC['missing']}; the model starts from the fitted integral preset in bang-bang, "
-          "so the lock_time row stays pending")
+    # lock time: the lock runs, from en with every code at reset, band search included
+    build = compile_lock(DIR / "model_lock_build")
+    lock_jobs = [(f"lock_{f_ref / 1e6:.2f}".replace(".", "p") + f"_{k:02d}", f_ref, k, fit, offset_ps, hyst_ps, build)
+                 for f_ref in F_REFS for k in range(LOCK_PHASES)]
+    cpu_lock0 = cpu_seconds()
+    locks = pool_map(lock_run, lock_jobs)
+    cpu_lock = cpu_seconds() - cpu_lock0
+    worst = 0.0
+    misses = [run for run in locks if run["lock_s"] is None]
+    for f_ref in F_REFS:
+        runs = [run for run in locks if run["f_ref"] == f_ref]
+        times = [run["lock_s"] * 1e6 if run["lock_s"] is not None else LOCK_STOP * 1e6 for run in runs]
+        tag = f"{f_ref / 1e6:.2f}".replace(".", "p")
+        print(f"lock_us_{tag} = {max(times):.3f}")
+        print(f"note: {f_ref / 1e6:.2f} MHz: lock from en in {min(times):.3f}-{max(times):.3f} us over {len(runs)} start "
+              f"phases (spread {max(times) - min(times):.3f} us, worst start phase {times.index(max(times))}), "
+              f"{sum(run['lock_s'] is None for run in runs)} missed by {LOCK_STOP * 1e6:.0f} us")
+        worst = max(worst, max(times))
+    for run in locks:
+        state = (f"lock at {run['lock_s'] * 1e6:.3f} us" if run["lock_s"] is not None
+                 else f"MISS: no lock by {run['end_s'] * 1e6:.3f} us from en")
+        print(f"note: {run['name']}: ref phase {run['phr'] * 1e12:.0f} ps, DCO phase {run['n0']:.3f} cycles: {state}; "
+              f"pvt {run['pvt']:.0f} acq {run['acq']:.0f} tib {run['tib']:.0f}, fb {run['lead_ps']:+.2f} ps from ref; "
+              f"search pvt {run['pvt_span'][0]:.0f}-{run['pvt_span'][1]:.0f}, acq {run['acq_span'][0]:.0f}-"
+              f"{run['acq_span'][1]:.0f}, tib {run['tib_span'][0]:.0f}-{run['tib_span'][1]:.0f}")
+    print(f"lock_us = {worst:.3f}")
+    if misses:
+        print(f"note: {len(misses)} of {len(locks)} lock runs missed ({', '.join(run['name'] for run in misses)}): "
+              f"lock_us is then the stop time, {LOCK_STOP * 1e6:.0f} us")
+    print(f"note: lock_us is the worst of {len(locks)} runs, from en to lock rising (boniq_ctrl's lock: a 1 us narrow-gear "
+          f"window settled, trim and the acq measurement done), band search from the reset codes included; "
+          f"the row's limit is {LOCK_LIMIT_US:.0f} us")
+    leads = [abs(run["lead_ps"]) for run in locks if run["lock_s"] is not None]
+    if leads:
+        print(f"note: fb's error at lock is within {max(leads):.2f} ps of ref in every run that locked")
+    pvts = [v for run in locks for v in run["pvt_span"]]
+    acqs = [v for run in locks for v in run["acq_span"]]
+    tibs = [v for run in locks for v in run["tib_span"]]
+    def f_at(pvt, acq, tib):
+        return 1 / math.sqrt(fit["lc0"] + fit["lc_pvt"] * pvt + fit["lc_acq"] * acq + fit["lc_tib"] * (tib + loop.FIXED_TFB))
+    print(f"note: the band search and pull-in visited pvt {min(pvts):.0f}-{max(pvts):.0f}, acq {min(acqs):.0f}-{max(acqs):.0f}, "
+          f"tib {min(tibs):.0f}-{max(tibs):.0f}; the fit's points are pvt 24 and 40, acq 16 and 48, tib 8 and 32 "
+          f"(near 8 GHz): elsewhere the fit extends each code's linear 1/f^2, which the transistors are not shown to follow "
+          f"(the oscillator bench is not built); the fitted DCO spans {f_at(63, 64, 0) / 1e9:.3f}-{f_at(0, 0, 0) / 1e9:.3f} GHz "
+          f"over every code, {f_at(max(pvts), 32, 32) / 1e9:.3f}-{f_at(min(pvts), 32, 32) / 1e9:.3f} GHz over the pvt "
+          "codes visited (acq and tib at mid)")
+    lock_sim_us = sum(run["end_s"] for run in locks) * 1e6
+    lock_tran_s = sum(run["seconds"] for run in locks)
+    print(f"lock_cpu_min = {cpu_lock / 60:.2f}")
+    print(f"note: the lock runs simulated about {lock_sim_us:.0f} us from en in {lock_tran_s:.0f} s of transient analysis "
+          f"({lock_sim_us / lock_tran_s:.3f} us a second, {sum(run['points'] for run in locks) / lock_tran_s:.0f} timepoints "
+          f"a second), {cpu_lock / 60:.2f} CPU-minutes with the logic's compile")
     print("note: not modelled yet: the drift ramp through re-centres (recentre is not written)")
 
     sim_us = sum((T_SETTLE + T_RECORD) * 1e6 for name in results if not name.startswith("refstop"))
