@@ -29,8 +29,9 @@
 .param vdd    = 1.2
 
 * ---- reference (ideal), reset, enable; refok is high with the reference (the watchdog is low
-* only while rst_n is low or ref stops)
-Vref  ref 0 PULSE(0 {vdd} {t0} 1p 1p {tref/2-1p} {tref})
+* only while rst_n is low or ref stops). Only ref's rising edge is read (the sampler's flops and
+* clk_log), so it falls slowly over the period: its fall sets no cluster of small steps.
+Vref  ref 0 PULSE(0 {vdd} {t0} 1p {tref-3p} 1p {tref})
 Vrst  rst 0 PWL(0 0 {trst} 0 {trst+10p} {vdd})
 Ven   en 0 PWL(0 0 {ten} 0 {ten+10p} {vdd})
 .model tod adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
