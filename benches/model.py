@@ -24,8 +24,8 @@ At the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NETLIST, in o
     from the codes the fit gives for 32 times it, from the integral preset in bang-bang:
     a run with no noise source (bang-bang quantization and the tfb dither: the loop's own), and at
     250 MHz one run with each noise source alone; one run with every source at each reference;
-    the quiet run and each source's run again at 250 MHz without the sampler's hysteresis; and a
-    reference stop and return at 250 MHz;
+    the quiet run and each source's run again at 250 MHz without the sampler's hysteresis; a
+    reference stop and return at 250 MHz; and the lock runs (below);
  4. prints, as "name = value" lines that signoff reads as model.NAME:
     jitter_ps (10 kHz-100 MHz at the 4 GHz phases, every source, the worst reference; printed only
     when the record reaches down to 10 kHz, otherwise as jitter_from_record_ps over what it covers), each
@@ -34,8 +34,9 @@ At the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NETLIST, in o
     the -150 dBc/Hz reference floor's jitter beside it (ref_floor_ps; the row's reference is ideal),
     spur_dbc (the largest tone at the 4 GHz phases over the three references, with the reference,
     the 125 MHz bank-switching and dither tones and the largest other printed on their own),
-    the reference stop and return, the model's simulated microseconds per CPU second and the
-    transistor loop's, and the bench's CPU minutes.
+    the reference stop and return, lock_us (and each reference's worst, lock_us_REF), the model's
+    simulated microseconds per CPU second and the transistor loop's, and the bench's CPU minutes
+    (lock_cpu_min for the lock runs, model_cpu_min for all).
 lock_us comes from the lock runs (model/lock.sp): the product logic, rtl/boniq_ctrl.sv unchanged,
 through the wrapper model/ctrl_cosim.sv (LOCK_LOGIC below), with div8's hold and release
 (model/div8.sp), from enable with every code at its reset value: at 243.75, 250 and 256.25 MHz,

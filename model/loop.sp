@@ -11,8 +11,9 @@
 *   Vnf (DCO frequency noise, Hz), sampler's Vnap, dividers' Vndiv (ps a decision or an edge),
 *   Vnq (qdiv, ps); bang-bang quantization and the tfb dither are the loop's own (no source).
 * The reference is ideal; it stops at tstop for tgap and returns on its own grid (by default after the run).
-* Not modelled yet: the sequencer and band search (the loop starts from the fitted preset in
-* bang-bang, codes pvt and acq held), lock_det and recentre; div8's count path is idle.
+* Not in this deck: the sequencer and band search (the loop starts from the fitted preset in
+* bang-bang, codes pvt and acq held), lock_det and recentre; div8's count path is idle. The lock
+* runs (lock.sp) have them: boniq_ctrl itself, from enable.
 
 .param fnom   = 8e9
 .param tref   = 4n

@@ -43,7 +43,7 @@ watchdog), `model` (the fitted phase-domain loop), `logic` (boniq_ctrl's RTL ben
 | recovery_slope | <= 20 % | not built | the 10 ps step run is not written | - |
 | jitter | <= 1.5 ps | not formed | 0.254 / 0.257 / 0.255 ps at tt / ss_hot / ff_cold over 100 kHz-100 MHz (the record does not reach 10 kHz yet) | model, commits 9c69f3e, 051737f |
 | spurs | <= -40 dBc | **met** | -63.74 / -64.92 / -65.69 dBc | model, commits 9c69f3e, 051737f |
-| lock_time | <= 20 us | not formed | the model does not run the sequencer yet (the logic bench's behavioural macro locks in 12.6-16.2 us, not the row's figure) | logic, commit 90b4a57 |
+| lock_time | <= 20 us | **met** | 17.840 / 18.223 / 18.223 us at tt / ss_hot / ff_cold: from en, band search included, the worst of 243.75, 250 and 256.25 MHz with 16 seeded start phases each (boniq_ctrl in the model's loop) | model, commit 08b2c85 |
 | logic_bench | 0 failures | **met** | 0 of 20 cases (hand-off, R5, R8, R9, the four review cases, registers); verilator clean; yosys 4761 cells, 631 flops, no latch | logic, commit 90b4a57 |
 | range_low, range_high, band_overlap, track_covers_acq, thin_oxide | limit 1, tank | not built | the oscillator bench is pending (its budget: CI time split, CPU table) | - |
 | tib_step, tib_monotonic | <= 400 kHz, >= 0 | not built | the varpair bench is pending (model's fit near 8 GHz: 238.4 kHz at tt) | model tt, 9c69f3e |

@@ -95,7 +95,7 @@ while other runs shared it (CPU of the bench's own ngspice and Python):
 | logic | 1 | 11.7 | 11.7 | 5 (with the netlists) | logic bench at 90b4a57 |
 | sampler | 3 x 8 | 2.8-3.6 | about 80 | 36 | sampler bench at 32aa0ec (tt, ff_cold) and 288cee3 (ss_hot) |
 | retime | 3 | 3.3-3.8 | 11 | 6 | retime bench at 5bb42bf |
-| model | 3 | 16.3-17.8 | 52 | 60 | model bench at d7adff6 (ff_cold) and e1907f0 (tt, ss_hot) |
+| model | 3 | 20.8-28.5 (the 48 lock runs 10.5-16.2 of it) | about 78 | 60 (20 a corner): missed | model bench at 08b2c85 (tt, ss_hot, ff_cold); before the lock runs 16.3-17.8 (d7adff6, e1907f0). The lock runs take 0.7-1.0 simulated us a CPU second: each reference edge and logic event restarts ngspice's step near 0.1 ps (design failures, the model) |
 
 The CMOS loop parts of this issue (div8 of static flops, 120 devices; bbpd on fb and fbb, 39;
 retime of seven kit flops, about 260) slow every deck that holds them. The speed bench at 708cb56

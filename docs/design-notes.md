@@ -242,7 +242,7 @@ sampler (model/sampler.sp, XSPICE) decides bb = [lead + offset + n_ap + kick/2·
 at ref's edge; kick carries the measured hysteresis (the threshold moves toward the last
 decision), and retime's two decisions a clk_log and clk_log = ref/2 are XSPICE flops with set
 delays. The logic is the RTL through d_cosim (Icarus); the bench's one entry LOGIC names it
-(rtl/boniq_cosim.sv today: pi_filter and mash111 with a gear counter). qdiv adds its jitter to the
+(rtl/boniq_cosim.sv for the jitter runs: pi_filter and mash111 with a gear counter; the lock runs, below, run boniq_ctrl). qdiv adds its jitter to the
 4 GHz phases outside the loop. Each noise source is its own seeded trrandom.
 
 The bench (benches/model.py) measures at its corner, in this order: the banks' gains and the tib
@@ -315,10 +315,62 @@ spurs is then met at every corner. The jitter figure is printed since f01d495 as
 jitter_from_record_ps, not jitter_ps, because the 10 us record starts at 100 kHz and the row asks
 from 10 kHz: the row stays open until the record or an analytic 10-100 kHz part reaches there.
 
-Not in the model yet: the sequencer and band search (so no lock_us: the row stays pending), lock
-detection and the watchdog (a reference stop is only the codes held), re-centre (no drift ramp);
-the sampler's aperture, the dividers' and qdiv's jitter are sized from the architecture's budget
-lines (0.18, 0.18 and 0.10 ps), not measured; the DCO's flicker upconversion is not in its noise.
+**Lock runs.** The product logic runs in the model's loop for lock_us: rtl/boniq_ctrl.sv and
+its parts, unchanged, through a bench-side wrapper (model/ctrl_cosim.sv: clk_log, rst_n, en, bb1,
+bb0, refok and div8's state in; pvt, the unit counts of acq, tib and tfb, lock and div8's enable
+out; the register port idle at its reset values; the comparators at 0, since qdiv is not in the
+model and trim_seq's time does not depend on its decisions). Its deck (model/lock.sp) starts with
+every code at reset and the DCO running, and raises en 30 ns after rst_n. div8
+(model/div8.sp) is held until a ref edge finds its enable high: the count of DCO/4 edges since
+that edge gives the Johnson state s3..s0 the logic reads, and the release lands fb where the
+DCO/4 phase at that edge puts it, within ±250 ps of ref (lead = adv − h + (u − ½)·500 ps, h the
+DCO's time held at the release by a capacitor that tracks it while div8 is held). Every ref edge
+lies at the same phase of the ideal DCO/4 grid (fnom = 32 f_ref), so the two seeded start phases
+(the reference's and the DCO's) enter as that one phase. The sampler is the jitter runs' block,
+with the corner's offset and hysteresis; no noise source runs. The bench runs 16 start phases at
+each of 243.75, 250 and 256.25 MHz, each stopped when lock rises or at 40 µs (a miss, whose figure
+is then the stop time), and prints each reference's worst and spread and `lock_us`, the worst of
+the 48, from en to lock. The jitter, spur and reference-stop runs still start from the fitted
+preset through rtl/boniq_cosim.sv (the same pi_filter and mash111 with the same gains).
+
+The band search goes past the fit's points. The fit takes pvt 24 and 40, acq 16 and 48 and tib 8
+and 32 near 8 GHz, and extends each code's linear 1/f² elsewhere; the search and pull-in visit pvt
+8 to 48 and acq 16 to 60, and pull-in drives tib to its ends (table below). The model's DCO covers
+what the search visits at every corner (over the pvt codes visited, acq and tib at mid, it runs
+7.29–8.54 GHz at tt, 7.50–8.67 at ss_hot and 7.68–8.88 at ff_cold), but the transistors are not
+shown to follow the straight 1/f² that far (the oscillator bench is not built): over every code
+the fit gives 6.83–9.61 GHz at tt, 6.47–9.34 at ss_hot and 7.22–9.87 at ff_cold, while the range
+check of band_search expects the frequency plan's 6.9–9.4 GHz, so a trial near a code boundary may
+decide otherwise on the transistors.
+
+Runs `signoff sim signoff/boniq.toml model --corner C` at 08b2c85, one corner at a time (run
+folders build/signoff/boniq.sim.model/spec/model/C; raw files are not kept), every figure of the
+jitter, spur and reference-stop runs unchanged from the table above:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock from en at 243.75 MHz, 16 start phases | 12.898–15.951 µs | 12.898–18.223 µs | 12.898–18.223 µs |
+| at 250 MHz | 12.575–15.223 µs | 12.575–15.423 µs | 12.575–16.167 µs |
+| at 256.25 MHz | 12.268–17.840 µs | 12.268–17.333 µs | 12.268–17.333 µs |
+| lock_us, the worst of 48 (none missed by 40 µs) | 17.840 µs | 18.223 µs | 18.223 µs |
+| fb from ref at lock, the largest of 48 | 2.46 ps | 6.13 ps | 3.54 ps |
+| codes visited from en: pvt, acq, tib | 16–48, 16–56, 0–64 | 8–32, 32–60, 3–64 | 16–48, 16–56, 0–64 |
+| lock runs: CPU (with the logic's compile), speed | 15.49 min, 0.749 µs/s | 10.47 min, 1.042 µs/s | 16.23 min, 0.691 µs/s |
+| bench CPU (model_cpu_min) | 28.47 min | 20.79 min | 28.32 min |
+
+lock_time (20 µs) is met at every corner, with 1.8 µs to spare at the worst. The shortest lock at
+each reference is the same at every corner: the sequence's fixed windows set it (from seq's and
+band_search's parameters: search 664 clk_log, pull-in held 128, wide gear 512, one narrow window
+of 128, about 1,440 clk_log or 11.5 µs at 250 MHz). tt ran on a machine shared with a CI run (load
+about 20 on 8 cores), ss_hot and ff_cold on a quieter one, so the CPU figures differ by more than
+the corner.
+
+Not in the model yet: the watchdog and restarts in the jitter runs (a reference stop there is only
+the codes held), re-centre's drift ramp; the sampler's aperture, the dividers' and qdiv's jitter
+are sized from the architecture's budget lines (0.18, 0.18 and 0.10 ps), not measured; the DCO's
+flicker upconversion is not in its noise; the lock runs carry no noise source and use the drawn
+release window centred on ref (the sampler bench measures it off centre at ss_hot and ff_cold:
+pending item div8_release).
 
 The phase noise at the 4 GHz phases by source (tt, e1907f0; made by model/plot_jitter.py from that
 run's folder): docs/model_jitter_tt.png.

@@ -351,3 +351,16 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   has read the netlist, so trrandom drew from an unseeded generator. Fix: `.options seed=N` in the
   deck (two runs of one deck then agree exactly). The runs without a noise source (quiet runs,
   spurs) were never affected.
+- **The lock runs ran at 0.64 simulated µs a CPU second** (first lock deck, by hand in build/proto
+  on a fit from the tt steps: 156,696 timepoints and 23 CPU-seconds for one lock at 14.3 µs; 48 runs
+  would take 18-25 CPU-minutes a corner). Cause: each 1 ps corner of the reference and each XSPICE
+  event restarts ngspice's step near 0.1 ps, and about 12 doublings climb back to the 1 ns maximum
+  step: the reference's rise and fall and the logic's outputs give ten timepoints a nanosecond.
+  An event-driven reference (a nand ring, no analog corners) took a quarter of the timepoints, but
+  its edges were no longer analog timepoints, so div8's state and lead were read up to one step
+  (1 ns, two DCO/4 edges) before the edge, which is not an exact count; not kept. Fix: the reference
+  falls over its whole period (only its rising edge is read): 136,650 timepoints for the same lock,
+  at the same clk_log. The rest is open (0.75 µs a second over the 48 runs at tt).
+- **A reference pulse of zero width stayed high and the logic never ran** (build/proto: no release
+  in 30 µs, acq at 0). Cause: ngspice takes a zero PULSE width as its default, the stop time. Fix:
+  a 1 ps width.
