@@ -733,8 +733,8 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
                  else f"MISS: no lock by {run['end_s'] * 1e6:.3f} us from en")
         print(f"note: {run['name']}: ref phase {run['phr'] * 1e12:.0f} ps, DCO phase {run['n0']:.3f} cycles: {state}; "
               f"pvt {run['pvt']:.0f} acq {run['acq']:.0f} tib {run['tib']:.0f}, fb {run['lead_ps']:+.2f} ps from ref; "
-              f"search pvt {run['pvt_span'][0]:.0f}-{run['pvt_span'][1]:.0f}, acq {run['acq_span'][0]:.0f}-"
-              f"{run['acq_span'][1]:.0f}, tib {run['tib_span'][0]:.0f}-{run['tib_span'][1]:.0f}")
+              f"pvt {run['pvt_span'][0]:.0f}-{run['pvt_span'][1]:.0f} in the search, from en acq {run['acq_span'][0]:.0f}-"
+              f"{run['acq_span'][1]:.0f} and tib {run['tib_span'][0]:.0f}-{run['tib_span'][1]:.0f}")
     print(f"lock_us = {worst:.3f}")
     if misses:
         print(f"note: {len(misses)} of {len(locks)} lock runs missed ({', '.join(run['name'] for run in misses)}): "
