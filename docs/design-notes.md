@@ -361,9 +361,9 @@ jitter, spur and reference-stop runs unchanged from the table above:
 lock_time (20 µs) is met at every corner, with 1.8 µs to spare at the worst. The shortest lock at
 each reference is the same at every corner: the sequence's fixed windows set it (from seq's and
 band_search's parameters: search 664 clk_log, pull-in held 128, wide gear 512, one narrow window
-of 128, about 1,440 clk_log or 11.5 µs at 250 MHz). tt ran on a machine shared with a CI run (load
-about 20 on 8 cores), ss_hot and ff_cold on a quieter one, so the CPU figures differ by more than
-the corner.
+of 128, about 1,440 clk_log or 11.5 µs at 250 MHz). The lock runs carry no noise source, so they
+repeat exactly: tt again at 6a13246 gave every lock time above, with 27.96 CPU-minutes for the
+bench and 15.88 for the lock runs.
 
 Not in the model yet: the watchdog and restarts in the jitter runs (a reference stop there is only
 the codes held), re-centre's drift ramp; the sampler's aperture, the dividers' and qdiv's jitter
