@@ -368,8 +368,8 @@ bench and 15.88 for the lock runs.
 Not in the model yet: the watchdog and restarts in the jitter runs (a reference stop there is only
 the codes held), re-centre's drift ramp; the sampler's aperture, the dividers' and qdiv's jitter
 are sized from the architecture's budget lines (0.18, 0.18 and 0.10 ps), not measured; the DCO's
-flicker upconversion is not in its noise; the lock runs carry no noise source and use the drawn
-release window centred on ref (the sampler bench measures it off centre at ss_hot and ff_cold:
+flicker upconversion is not in its noise; the lock runs carry no noise source and use a
+release window of ±250 ps centred on ref (the sampler bench measures it off centre at ss_hot and ff_cold:
 pending item div8_release).
 
 The phase noise at the 4 GHz phases by source (tt, e1907f0; made by model/plot_jitter.py from that
