@@ -114,7 +114,9 @@ def aligned_reference():
     one reference period after it on the reference's rising edges cross vdd/2 together with fb's
     edge, T_REF apart: the reference is the bench's, so its phase is free, and setting it once to
     where the released fb landed starts the loop near lock (design review R6) whatever div8's
-    release latency at the corner. The logic leaves reset on the first such edge.
+    release latency at the corner. The logic leaves reset on the first such edge. fb's first rising
+    edge is found by stopping the run at T_REL + T_REF / 2 and again at fb's next fall (when it is
+    high there) and rise: no node of the deck is added for it.
     """
     pre = [f"0 0"]
     for k in range(int(round((T_REL + T_REF - 2e-9) / T_REF)) + 1):
@@ -132,16 +134,17 @@ def aligned_reference():
         f"max(0, min(1, min({phase}/20p, ({T_REF / 2 + 20e-12:.6e} - {phase})/20p)))",
         "Bref ref 0 v = v(refpre) + v(refpost)",
         f"Brst rst_n 0 v = v(align) * {{vdd}} * max(0, min(1, (time - v(fbph)*1e-9 - {T_REF:.6e})/20p))",
-        f"Bfbgate fbgate 0 v = v(xtop.fb) * (time > {T_REL + T_REF / 2:.6e} ? 1 : 0)",
     ]
+    # stop at T_REL + T_REF / 2, then at fb's next fall if it is high there (div8's held state can be
+    # either; ss_hot's was high in the CI rehearsal of c3143e4), then at its rise
     control = [
-        f"stop when v(fbgate) > {VDD / 2:.6g}",
-        "run",
+        f"stop when time > {T_REL + T_REF / 2:.6e}", "run", "delete all",
+        f"stop when v(xtop.fb) < {VDD / 2:.6g}", "resume", "delete all",
+        f"stop when v(xtop.fb) > {VDD / 2:.6g}", "resume", "delete all",
         f"meas tran fb_first when v(xtop.fb)={VDD / 2:.6g} rise=1 from={T_REL + T_REF / 2:.6e}",
         "let t1ns = fb_first * 1e9 - 0.01",
         "alter vfbph dc = $&t1ns",
         "alter valign dc = 1",
-        "delete all",
         "resume",
     ]
     return lines, control
@@ -522,7 +525,7 @@ def closed(pvt, acq, tib_exact):
     files = spice_files(grouped_banks("closed", (acq, acq), live, (0, 8)))
     thin, hbts = stress_nodes(files)
     nodes = {node for _, terminals in thin + hbts for node in terminals if node not in ("0", "gnd")}
-    saves = sorted(nodes | {"ref", "xtop.fb", "xtop.tp", "xtop.tn", "clk_log", "bb1", "bb0", "rst_n", "fbgate"}
+    saves = sorted(nodes | {"ref", "xtop.fb", "xtop.tp", "xtop.tn", "clk_log", "bb1", "bb0", "rst_n"}
                    | {f"t{k}" for k in range(64)} | {f"f{k}" for k in range(8)})
     reference, align = aligned_reference()
     seed = dc_seed("closed", [*common(files, reference), *code_sources(pvt, acq, preset, FIXED_TFB)])
