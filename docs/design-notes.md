@@ -410,3 +410,29 @@ pending item div8_release).
 
 The phase noise at the 4 GHz phases by source (tt, e1907f0; made by model/plot_jitter.py from that
 run's folder): docs/model_jitter_tt.png.
+
+## 9. The loop bench's start near lock (design review R6)
+
+The whole transistor loop cannot pull in from where div8's release leaves fb: the wide gear slews
+about 0.5 ps a reference cycle, and the bench runs 50 cycles. The bench therefore starts the loop
+near lock, as R6 asks, and it is the reference that moves: its phase is the bench's to choose.
+Until this issue the bench shifted the whole reference by where its two open-loop tib runs said fb
+would land, interpolated to the preset. That failed at ss_hot and ff_cold: shifting the whole
+reference moves the release edge against the DCO too, so div8's release caught another part of
+its ck period (ss_hot: fb landed at +249.3 ps against the +196.1 ps aimed at), and where the two
+runs' DCO phases straddle a step of the release latency the interpolation means nothing (ff_cold:
+the runs gave +13.5 and -207.7 ps).
+
+The closed loop now sets the reference once, inside its own run (benches/loop.py,
+aligned_reference): up to and including the edge after the one that releases div8, the reference
+is the open-loop runs' own; ngspice stops at T_REL + T_REF / 2 and again at fb's next rising edge
+(at its fall first, where div8's held state leaves fb high, as at ss_hot), measures that edge by
+interpolation, and from one period after it on the reference's edges cross vdd/2 together with
+fb's, 4 ns apart; the logic leaves reset on the first of them. The release itself happens where it
+happens, so whatever div8's release latency at a corner, the loop starts with fb on ref. The run
+prints where fb landed (landing_ps, against the reference edge after the release) and the first
+aligned edge's error (first_err_ps: -0.01 ps at tt in the CI rehearsal of c3143e4, where fb landed
+-1.81 ps from that edge; the tib runs had put it at -0.9).
+
+What this does not judge: div8's release window itself (the sampler bench's div8_release row) and
+the pull-in after a real release (the model's lock runs, lock_time).
