@@ -431,7 +431,7 @@ interpolation, and from one period after it on the reference's edges cross vdd/2
 fb's, 4 ns apart; the logic leaves reset on the first of them. The release itself happens where it
 happens, so whatever div8's release latency at a corner, the loop starts with fb on ref. The run
 prints where fb landed (landing_ps, against the reference edge after the release) and the first
-aligned edge's error (first_err_ps: -0.01 ps at tt in the CI rehearsal of c3143e4, where fb landed
+aligned edge's error (first_err_ps: -0.01 ps at tt in the clean-clone CI run of c3143e4, stopped once its tt and ss_hot loops had ended, where fb landed
 -1.81 ps from that edge; the tib runs had put it at -0.9).
 
 What this does not judge: div8's release window itself (the sampler bench's div8_release row) and
