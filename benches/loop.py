@@ -136,7 +136,7 @@ def aligned_reference():
         f"Brst rst_n 0 v = v(align) * {{vdd}} * max(0, min(1, (time - v(fbph)*1e-9 - {T_REF:.6e})/20p))",
     ]
     # stop at T_REL + T_REF / 2, then at fb's next fall if it is high there (div8's held state can be
-    # either; ss_hot's was high in the clean-clone CI run of c3143e4, stopped once its tt and ss_hot loops had ended), then at its rise
+    # either; at ss_hot it was high in the clean-clone CI run of c3143e4), then at its rise
     control = [
         f"stop when time > {T_REL + T_REF / 2:.6e}", "run", "delete all",
         f"stop when v(xtop.fb) < {VDD / 2:.6g}", "resume", "delete all",
