@@ -132,6 +132,23 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   the row, so it found no line. Fix: the bench prints `locked = 0` and the rest likewise (checked
   with signoff sim on the bench's 5 ns speed run).
 
+- **At ss_hot and ff_cold the loop never started near lock** (CI run of f959289 and loop bench at
+  eef3632). The bench shifted the whole reference by where its two open-loop tib runs said fb would
+  land, interpolated to the preset. Cause: shifting the whole reference moved div8's release edge
+  against the DCO as well, so the release fell in another part of its ck period (ss_hot: fb landed
+  at +249.3 ps against the +196.1 ps aimed at, and stayed near +238 ps); and where the two runs' DCO
+  phases straddle a step of the release latency, the interpolation is no prediction (ff_cold: +13.5
+  and -207.7 ps; at c3143e4 the same interpolation gave -650.1 ps). Fix (c3143e4): the closed-loop
+  run sets the reference itself, once, after the release: it stops at fb's first rising edge,
+  measures it and moves the reference's later edges onto it (design notes, section 9). A landing
+  run of the closed-loop deck ahead of the lock run was written first and dropped before it ran to
+  the end: it measured the same thing for one more run of about 18,000 timepoints a corner.
+- **The first in-run alignment measured nothing at ss_hot** (clean-clone CI run of c3143e4:
+  "measure fb_first ... out of interval"). Cause: the run stopped when fb was above vdd/2 after
+  40 ns, and at ss_hot div8's held state leaves fb high before the release, so it stopped at once
+  and no rising edge lay behind it. Fix (6fa0e50): stop at 40 ns, then at fb's fall if it is high,
+  then at its rise.
+
 ## Oscillator (dco_core, banks, bias)
 
 - **pvt cannot be m-multiples of the acq unit.** The smallest cmim (about 2 fF) limits the acq
