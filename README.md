@@ -8,7 +8,7 @@ schematic; the whole transistor loop locked at the typical corner on the first c
 milestone, `loop_lock_tt`). Since then: bbpd samples fb against its complement at their crossing
 (design review R13), div8 and retime are built of static flops (R14), boniq_ctrl (sequencer, band
 search, lock detector, re-centre, trim sequencer, registers) is written and passes its bench, and a
-fitted phase-domain model gives jitter and spurs. What is not met stands in the pending list.
+fitted phase-domain model, with boniq_ctrl in its loop, gives jitter, spurs and the lock time. What is not met stands in the pending list.
 
 ```
  ref 250M ─┬────────────────────────────────────┐
