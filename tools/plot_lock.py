@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Draw the lock transient of the whole transistor loop: fb minus ref at each reference edge, and the
 tib code, against time. Reads phase_error.csv and tib_code.csv that benches/loop.py leaves in its run
-folder, and writes docs/lock_tt.png (the committed plot is made by this script).
+folder (named by its corner), and writes docs/lock_tt.png or the given file (the committed plots
+docs/lock_CORNER.png are made by this script).
 
     python3 tools/plot_lock.py build/signoff/boniq.sim.loop/spec/loop/tt [docs/lock_tt.png] [run name]
 """
@@ -27,7 +28,7 @@ def main():
     top.axhspan(-10, 10, color="0.9", zorder=0)
     top.axvline(phase[-40, 0], color="0.5", lw=0.8, ls="--")
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"BONIQ whole transistor loop at tt, 250 MHz reference ({run})", fontsize=8)
+    top.set_title(f"BONIQ whole transistor loop at {folder.name}, 250 MHz reference ({run})", fontsize=8)
     bottom.step(tib[:, 0], tib[:, 1], where="post", lw=0.8)
     bottom.set_ylabel("tib code")
     bottom.set_xlabel("time (ns)")

@@ -37,15 +37,15 @@ phase-domain loop), `logic` (boniq_ctrl's RTL bench).
 
 | row | limit | status | figure | run |
 |---|---|---|---|---|
-| loop_lock_tt | locked at tt | **met** | 1: fb within 6.94 ps of ref over the last 40 of 50 cycles (mean -5.57 ps, drift 1.87 ps) | CI run of f959289 |
-| loop_lock | locked at every corner | missed | 1 at tt, 0 at ss_hot (fb lands and stays near +238 ps), ff_cold not finished in CI (first cut: 0, fb pulled in only to -100 ps) | CI run of f959289; loop ff_cold at eef3632 |
-| power | <= 40 mW at tt | **met** | 23.027 mW from vcc and vdd over the last 40 reference cycles (the logic, in d_cosim, not counted) | CI run of f959289 |
-| thin_oxide_loop | <= 1.32 V | missed | 1.4376 V at tt, 1.4385 V at ss_hot (first cut: 1.557, 1.464, 1.623 V) | CI run of f959289; loop at eef3632 |
-| recovery_slope | <= 20 % | not built | the 10 ps step run is not written | - |
-| jitter | <= 1.5 ps | not formed | 0.254 / 0.257 / 0.255 ps at tt / ss_hot / ff_cold over 100 kHz-100 MHz (the record does not reach 10 kHz yet) | model, commits 9c69f3e, 051737f |
-| spurs | <= -40 dBc | **met** | -63.74 / -64.92 / -65.69 dBc | model, commits 9c69f3e, 051737f |
-| lock_time | <= 20 us | **met** | 17.840 / 18.223 / 18.223 us at tt / ss_hot / ff_cold: from en, band search included, the worst of 243.75, 250 and 256.25 MHz with 16 seeded start phases each (boniq_ctrl in the model's loop) | model, commit 08b2c85 |
-| logic_bench | 0 failures | **met** | 0 of 20 cases (hand-off, R5, R8, R9, the four review cases, registers); verilator clean; yosys 4761 cells, 631 flops, no latch | logic, commit 90b4a57 |
+| loop_lock_tt | locked at tt | **met** | 1: fb within 5.69 ps of ref over the last 40 of 50 cycles (mean -4.27 ps, drift 0.55 ps) | CI run of 6fa0e50 |
+| loop_lock | locked at every corner | missed at ss_hot | 1 at tt and at ff_cold (within 1.66 ps, mean 0.00 ps, drift 0.43 ps); 0 at ss_hot: fb starts on ref and walks early about 0.47 ps a cycle, bb saying 'late' at every decision, to -23.2 ps at cycle 50 (bbpd at ss_hot) | CI run of 6fa0e50 |
+| power | <= 40 mW at tt | **met** | 22.967 mW from vcc and vdd over the last 40 reference cycles (the logic, in d_cosim, not counted) | CI run of 6fa0e50 |
+| thin_oxide_loop | <= 1.32 V | missed | 1.5080 / 1.4892 / 1.5121 V at tt / ss_hot / ff_cold, on bbpd's xmxn1 (tt, ss_hot) and div8's xmg0c (ff_cold) | CI run of 6fa0e50 |
+| recovery_slope | <= 20 % | not built | the 10 ps step run and the model's slope beside it are not written | - |
+| jitter | <= 1.5 ps | not formed | 0.2541 / 0.2573 / 0.2553 ps at tt / ss_hot / ff_cold over 100 kHz-100 MHz (the record does not reach 10 kHz yet) | CI run of 6fa0e50 |
+| spurs | <= -40 dBc | **met** | -63.74 / -64.92 / -65.69 dBc | CI run of 6fa0e50 |
+| lock_time | <= 20 us | **met** | 17.840 / 18.223 / 18.223 us at tt / ss_hot / ff_cold: from en, band search included, the worst of 243.75, 250 and 256.25 MHz with 16 seeded start phases each (boniq_ctrl in the model's loop) | CI run of 6fa0e50 (the same figures: model, commit 08b2c85) |
+| logic_bench | 0 failures | **met** | 0 of 20 cases (hand-off, R5, R8, R9, the four review cases, registers); verilator clean; yosys 4761 cells, 631 flops, no latch | CI run of 6fa0e50 |
 | range_low, range_high, band_overlap, track_covers_acq, thin_oxide | limit 1, tank | not built | the oscillator bench is pending (its budget: CI time split, CPU table) | - |
 | tib_step, tib_monotonic | <= 400 kHz, >= 0 | not built | the varpair bench is pending (model's fit near 8 GHz: 238.4 kHz at tt) | model tt, 9c69f3e |
 | quad_err, duty_low, duty_high, thin_oxide_qdiv | limits 3, 4 | not built | the qdiv bench's trim run is pending | - |
@@ -58,24 +58,33 @@ The project's own rows (signoff/boniq.toml):
 |---|---|---|---|---|
 | watchdog_fall, watchdog_quiet, watchdog_return, retime_pairs | 64 fb cycles; 0; 64 fb cycles; 0 | met at every corner | refok falls 3.06-3.13 fb cycles after ref stops, never in lock, returns 1.55-1.59 fb cycles after ref (lean static flops) | retime, commit 7b9613e |
 | retime_thin_oxide | <= 1.32 V | met at tt and ss_hot, missed at ff_cold | 1.3174 / 1.2866 / 1.4064 V (fast edges past the rails at ff_cold; the kit flops read 1.4586 / 1.3787 / 1.5205 V at 5bb42bf) | retime, commit 7b9613e |
-| sampler_offset, sampler_budget | +-4 ps | missed | -10.6 to +8.1 ps at tt under mismatch (8 samples; -1.87 ps without) | sampler, commit 32aa0ec |
-| sampler_hysteresis | <= 8 ps | met at tt and ff_cold | 0 to 1.25 ps (the bisection's step); one ss_hot sample found no point | sampler, commits 32aa0ec, 288cee3 |
-| sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed | 1.45-1.65 V; the release window moves a whole ck period with the corner | sampler, commits 32aa0ec, 288cee3 |
-| divchain_exact, divchain_fmax, divchain_fbb | 0; >= 9.4 GHz; 0 | met at tt and ff_cold, missed at ss_hot | 0 / 6 / 0 events; fmax 9.624 / 8.648 / 9.551 GHz at tt / ss_hot / ff_cold (div8's flops too slow at ss_hot from 8.65 GHz) | divchain, commit ba0a685 |
+| sampler_offset, sampler_budget | +-4 ps | missed | -10.63 to +8.12 ps at tt under mismatch (8 samples; -1.87 ps without, sampler at 32aa0ec) | CI run of 6fa0e50 |
+| sampler_hysteresis | <= 8 ps | **met** (judged at tt) | 0 to 1.25 ps (the bisection's step); at ss_hot one sample found no point (sampler at 288cee3) | CI run of 6fa0e50 |
+| sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed | 1.3449-1.4385 V at tt (lean retime; 1.51-1.58 with the kit flops); release 250.5-262.6 ps at tt, and the window moves a whole ck period with the corner (sampler at 32aa0ec, 288cee3) | CI run of 6fa0e50 |
+| divchain_exact, divchain_fmax, divchain_fbb | 0; >= 9.4 GHz; 0 | met at tt and ff_cold, missed at ss_hot | 0 / 6 / 0 events; fmax 9.624 / 8.648 / 9.551 GHz at tt / ss_hot / ff_cold (div8's flops too slow at ss_hot from 8.65 GHz) | divchain, commit ba0a685; the same in the CI run of 6fa0e50 |
 | the same under mismatch (8 samples at ss_hot) | the same | missed | 4 to 785 events, fmax 6.8 to 7.49 GHz: cml2cmos's duty leaves 50 % (0.3 to 97.5 %) and ck2g stops in 6 of 8 samples; outside CI, 8 and 4 of 8 samples fail at tt and ff_cold too | divchain, commit ba0a685 |
 | divchain_thin_oxide | <= 1.32 V | missed at tt and ff_cold | 1.3443 / 1.2711 / 1.4133 V (flop C of div8) | divchain, commit ba0a685 |
 
-CI: the CI run of f959289 (`.ci/run` on a clean clone, 91 minutes) ended SIGNOFF OPEN: loop_lock_tt met with this
-issue's bbpd, div8 and retime (fb within 6.94 ps of ref over the last 40 of 50 cycles, mean -5.57 ps,
-drift 1.87 ps), power 23.027 mW, thin-oxide 1.4376 V at tt (missed); ss_hot not locked (fb stays near
-+238 ps); ff_cold stopped by the loop bench's slot (CI time split).
+CI: the CI run of 6fa0e50 (`.ci/run` on a clean clone of that commit with ../shared beside it, empty HOME, this
+8-core machine; 94.4 minutes) ended SIGNOFF OPEN, 10 of 41 spec items passed: loop_lock_tt, power,
+spurs, lock_time, logic_bench, the four watchdog and retime rows, sampler_hysteresis. The whole
+transistor loop locked at tt and, for the first time, at ff_cold; at ss_hot it walks away (above).
+The loop bench took about 70 minutes at tt and 93 at ff_cold, of its 95-minute slot (CI time).
 
-Also printed, no row: at tt the first cut's loop turned between -2.8 and +5.9 ps in lock with tib
-15 to 25 (loop, eef3632); every HBT's forward Vbc at most 0.3275 V and Vce 0.387 to 1.606 V (same).
+Also printed, no row: every HBT's forward Vbc at most 0.3596 V (ff_cold, the core's xq1) and Vce
+0.276 to 1.637 V over the three corners' loop runs; fb landed -0.30, +76.05 and -649.53 ps from the
+reference edge after div8's release at tt, ss_hot and ff_cold, before the closed loop set its
+reference to it (CI run of 6fa0e50).
 The behavioural loop (`make behavioural`) locks in all four cases with the logic's pi_filter
 (`make behavioural` at 27b2c3b: behavioural.failures = 0).
 
 ![lock transient at tt](docs/lock_tt.png)
+![lock transient at ff_cold](docs/lock_ff_cold.png)
+![the loop at ss_hot, walking early](docs/lock_ss_hot.png)
+
+The three plots are drawn by tools/plot_lock.py from the loop bench's run folders of the CI run of
+6fa0e50 (fb minus ref at each reference edge, the judged last 40 cycles right of the dashed line,
+and the tib code).
 
 Rows not met stand in `signoff/pending` with their reasons; CI prints that list.
 
