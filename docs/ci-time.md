@@ -94,7 +94,7 @@ while other runs shared it (CPU of the bench's own ngspice and Python):
 |---|---|---|---|---|---|
 | logic | 1 | 11.7 | 11.7 | 5 (with the netlists) | logic bench at 90b4a57 |
 | sampler | 3 x 8 | 2.8-3.6 | about 80 | 36 | sampler bench at 32aa0ec (tt, ff_cold) and 288cee3 (ss_hot) |
-| retime | 3 | 3.3-3.8 | 11 | 6 | retime bench at 5bb42bf |
+| retime | 3 | 1.5-1.7 (3.3-3.8 with the kit flops at 5bb42bf) | 5 | 6 | retime bench at 7b9613e (88-100 CPU-s a corner) |
 | model | 3 | 20.8-28.5 (the 48 lock runs 10.5-16.2 of it) | about 78 | 60 (20 a corner): missed | model bench at 08b2c85 (tt, ss_hot, ff_cold); before the lock runs 16.3-17.8 (d7adff6, e1907f0). The lock runs take 0.7-1.0 simulated us a CPU second: each reference edge and logic event restarts ngspice's step near 0.1 ps (design failures, the model) |
 | divchain | 3 + 8 (samples at ss_hot) | 1.0 (each corner), 0.9-2.9 (ss_hot samples) | 16.0 | 12 | divchain bench at ba0a685 |
 
@@ -112,7 +112,7 @@ would put the bench at about 33 CPU-minutes in CI. The machine's load moves thes
 divchain` (tt, no mismatch) at afbafdc, with less beside it, took 38.8 s against 62.1 s at ba0a685.
 
 The CMOS loop parts of this issue (div8 of static flops, 120 devices; bbpd on fb and fbb, 39;
-retime of seven kit flops, about 260) slow every deck that holds them. The speed bench at 708cb56
+retime of seven kit flops, about 260, until 7b9613e: 127 since) slow every deck that holds them. The speed bench at 708cb56
 (signoff sim, tt and ff_cold one after the other, while the three closed loops of a CI run went on
 on the same machine):
 
@@ -123,10 +123,11 @@ on the same machine):
 | retime | 503.0 | 197.5 | 677.5 | 139.1 |
 | divchain | 311.6 | 187.3 | 220.5 | 217.8 |
 
-retime's kit flops make it three to five times slower a timepoint; leaner static flops would give
-the loop bench back most of its lost third.
+retime's kit flops made it three to five times slower a timepoint. The lean static flops of
+7b9613e (127 devices) gave the grouped form back a factor of about 1.18 (36.0 to 42.4 timepoints a
+second on a 5 ns run, a shared machine; design notes, section 7), not the whole lost third.
 
-The sampler bench is over its line by 2.2 times and the logic and retime benches by about 2: about
+At the time of that table the sampler bench was over its line by 2.2 times and the logic and retime benches by about 2 (retime has been within its line since 7b9613e): about
 90 CPU-minutes more than the table allows, which the benches still to come have to give back or
 these have to shed (pending, review_r15_ci_time).
 
@@ -276,3 +277,51 @@ against 31-44 alone. tt ended 5.7 minutes inside its slot, so the slot is 95 min
 6955bd9: CI then takes about 96 minutes, as ff_cold runs to its slot. The loop bench stays the
 long pole: R15's 60 minutes is not met (pending, review_r15_ci_time).
 
+
+### CI run of 764d9e4 (the project's CI)
+
+The project's CI ran 764d9e4 (f959289 with the slot at 95 minutes and docs) and ended SIGNOFF FAIL
+after 96 minutes (exit 2; its printout only in part): the spec check failed, and 96 minutes is the
+loop bench's slot, so the loop at tt, whose row loop_lock_tt is met and not pending, had not
+finished there, where it took 85 minutes on this machine (design failures, tools and flow).
+
+### Scheduling
+
+Since 05ff288 every bench off the loop's path lowers its own priority before it starts
+(benches/ngspice.py, run_in_background: nice 10 for the sampler, model and divchain benches and
+their ngspice runs; the logic bench the same), so that while signoff runs eight benches at once the
+loop bench's runs, the longest path, are served first and the others take the cores left over.
+The retime bench is a deck that signoff runs itself, at the normal priority; it takes about 2
+minutes a corner. The slots of the lowered benches were raised to hold their waiting (model 50,
+sampler 30, logic 40, divchain 20 minutes).
+
+### CI run of 6fa0e50
+
+`.ci/run` on a clean clone of 6fa0e50 with ../shared beside it, empty HOME, this 8-core machine with
+nothing else running: 94.4 minutes, rc 0, SIGNOFF OPEN, 10 of 41 spec items passed (loop_lock_tt,
+power, spurs, lock_time, logic_bench, the four watchdog and retime rows, sampler_hysteresis; every
+failure on the pending list). Start and end of each run folder, in minutes of `signoff run`:
+
+| bench | runs | start to end | notes |
+|---|---|---|---|
+| loop tt | 1 | 0 to 69.3 | search runs 16-22 s each, tib runs 593-606 s (33 a second), closed loop 3437 s (28 a second, 97651 points) |
+| loop ss_hot | 1 | 0 to 68.9 | tib runs 592-596 s (33 a second), closed loop 3337 s (29 a second) |
+| loop ff_cold | 1 | 0 to 93.3 | tib runs 816-820 s (24 a second), closed loop 4637 s (21 a second): 1.7 minutes inside the 95-minute slot |
+| model | 3 corners | 0 to 36.5-39.3 | 30.1, 32.8, 32.8 CPU-minutes (model_cpu_min at tt, ss_hot, ff_cold) at the lowered priority |
+| logic | 1 | 0 to 19.2 | 20 cases |
+| retime | 3 corners | 0 to 5.5 | 1.7-1.9 minutes a corner |
+| sampler | 8 samples at tt | 5.5 to 37.0 | 4.8-5.7 minutes a sample once running (the first waited: 11.8); 213 CPU-s of ngspice in sample 1 |
+| divchain | 3 corners and 8 samples at ss_hot | 34.9 to 42.0 | 0.9-2.8 minutes a run |
+
+Every bench but the loop had ended by 42 minutes; from there the three closed loops ran alone. The
+loop bench is the whole of CI's length: at ff_cold its closed loop of about 97,700 points at 21
+timepoints a second takes 77 minutes after a 15.5-minute open-loop stage. A slower machine stops it
+at its 95-minute slot, and CI then ends at about 97 minutes with ff_cold's loop figures missing; the
+rows they feed (loop_lock, thin_oxide_loop, recovery_slope) are on the pending list. R15's 60
+minutes for the loop bench at its slowest corner is not met (pending, review_r15_ci_time).
+
+The closed loop ran no faster at tt than in the CI run of 728db63 (28 a second) although retime
+lost about 130 devices (7b9613e: the speed bench's grouped form went from 36.0 to 42.4 timepoints a
+second on a 5 ns run, design notes, section 7): the 5 ns form has no d_cosim, no saved terminals
+and no reference alignment, and the CI run's closed loop shares the machine with two more. Where the
+closed loop's time goes at tt is not measured yet.
