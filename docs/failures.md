@@ -73,7 +73,9 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   its open-loop stage at half speed while signoff ran seven other benches beside it (tib runs at 22
   timepoints a second in CI against 44 alone). Fix: retime of lean static flops (design review R14),
   tib's live window 24 to 18 units, and every bench off the loop's path run at a lower priority
-  (CI time, "Scheduling"); measured in the CI run named there.
+  (CI time, "Scheduling"). In the CI run of 6fa0e50 on this machine the loop at tt took 69.3
+  minutes (tib runs at 33 timepoints a second against 22, closed loop 3437 s against 4016); ff_cold,
+  now the long pole, 93.3 of its 95 (CI time, CI run of 6fa0e50).
 
 ## The whole transistor loop (loop bench at tt)
 
