@@ -12,7 +12,7 @@ that covers it, or the pending row or item (`signoff/pending`) that says it is n
 | R3 duty error leaks into edge spacing | not built: needs trim_seq (duty first) and quad_err judged on both edges | nothing | `trim_seq`, `qdiv_bench`, `boniq:spec:quad_err` |
 | R4 bang-bang cannot pull in after band search | built: div8 releases on a ref edge (the first cut's window, 3750-4250 ps after the releasing edge at tt, came from a deck that was not kept; this issue's div8 is measured by the sampler bench: pending `boniq:spec:div8_release`); pi_filter has count pull-in and wide and narrow gears | the behavioural loop test (`make behavioural`: count pull-in, release, bang-bang, four cases, all locked in the CI run of 3fd6186) and the loop bench (div8 released on a ref edge in the whole transistor loop: fb landed 1.0 ps early at tt, +249 ps late at ss_hot, CI run of 3fd6186; `loop_lock_tt` is not met yet) | `model` (lock_time over 3 references x 3 corners x 16 start phases), `band_search`, `seq`, `boniq:spec:lock_time` |
 | R5 re-centring slips phase | built: recentre measures the acq unit in tib codes once a lock, steps acq and moves the integral by the measured ratio in the same clk_log cycle (design notes, the logic) | the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: 13 re-centres in a drift ramp, lock never fell, no slip, fb within 4.08 ps | `model` (drift ramp through re-centres on the fitted loop) |
-| R6 loop runtime and time-step dependence | built: one pinned maximum step of 2.5 ps (50 a cycle at 8 GHz) in the loop bench, which measures its own codes in the same run, starts near lock and runs 50 reference cycles after release | the loop bench (CI run of 3fd6186: 96451 closed-loop timepoints in 2631 s at tt); the CI time split (CI time split) | the half-step rerun (locked code within 1, slope within 2 %) waits for the recovery-slope bench: `boniq:spec:recovery_slope` |
+| R6 loop runtime and time-step dependence | built: one pinned maximum step of 2.5 ps (50 a cycle at 8 GHz) in the loop bench, which measures its own codes in the same run, starts near lock (since c3143e4 the closed-loop run sets its reference once to where the released fb lands: design notes, section 9) and runs 50 reference cycles after release | the loop bench (CI run of 6fa0e50: 97651 closed-loop timepoints in 3437 s at tt; fb's first aligned edge within 0.05 ps of ref at every corner, locked at tt and ff_cold); the CI time split (CI time split) | the half-step rerun (locked code within 1, slope within 2 %) waits for the recovery-slope bench: `boniq:spec:recovery_slope` |
 | R7 tank cannot drive a DC-coupled buffer | built: dco_buf is AC-coupled by cap_cmim with rppd base bias | the loop bench prints the largest forward Vbc and the least and largest Vce of every HBT in the whole loop (`loop.hbt_vbc_max_v`, `loop.hbt_vce_min_v`, `loop.hbt_vce_max_v`; printed, no row): forward Vbc at most 0.3275 V, Vce 0.387-1.606 V at tt, CI run of 3fd6186 | `osc_bench` and `qdiv_bench` at every corner |
 | R8 band search trusts every count; divider chain untested where the search goes | built: band_search checks each count against the oscillator's range and each pvt step's direction; a failed check raises amp, retries and sets a status bit | the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: a dead DCO and one that drops edges at every amplitude are never locked onto (dco_fail); one that starts at a higher amplitude locks after retries; the divchain bench (commit ba0a685): divide by 32 and the count exact over 6.9-9.4 GHz at tt and ff_cold without mismatch, not at ss_hot (late fb edges from 8.65 GHz) nor under mismatch (cml2cmos's duty) | the range check's values wait for `osc_bench`; the chain at ss_hot and under mismatch (`boniq:spec:divchain_*`, `divchain_samples`) |
 | R9 losing the reference leaves lock high | built: retime's fb-clocked watchdog drives refok low (static flops since this issue: the kit's at 5bb42bf, lean pass-gate flops with weak keepers since 7b9613e); lock_det drops lock on refok without a clk_log edge | the retime bench at every corner (commit 7b9613e): refok falls 3.06-3.13 fb cycles after ref's last edge, never while ref runs, returns 1.55-1.59 fb cycles after ref; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: lock fell 0.013 us after ref stopped and returned 7.35 us after it came back | the model's reference stop only holds the codes (`model`) |
@@ -36,9 +36,9 @@ the run that covers it.
 | finding | fix in the design | covered by | not covered yet (pending) |
 |---|---|---|---|
 | R12 the leaf schematics cannot be read | built: every leaf is drawn with wires, supplies at the top, vss at the bottom, differential halves mirrored, labels for ports and nets that cross the sheet | netgen matched the old netlist against the redrawn one, uniquely, for dco_core, swcap, varpair, bias, dco_buf, div2, cml2cmos, cmp, duty_det, iq_det, qdiv and bbpd (each commit message gives its result); div8 and retime were replaced whole by R13 and R14, so no old-to-new match exists for them (retime's old and new circuits were compared in the retime bench instead) | none |
-| R13 the sampler decides at a threshold, on a slow edge, with memory | built: bbpd compares fb with fbb through matched chains and clears its nodes; div8 gives fb and fbb from twin flops through identical drivers | the sampler bench, 8 samples at every corner (commits 32aa0ec, 288cee3): hysteresis within the bisection's 1.25 ps; without mismatch at tt the decision is at -1.87 ps | offset under mismatch -10.6 to +8.1 ps at tt against +-4 ps (`boniq:spec:sampler_offset`, `bbpd_corners`); div8 at ss_hot (`sampler_ss_hot`); `boniq:spec:loop_lock` at every corner |
+| R13 the sampler decides at a threshold, on a slow edge, with memory | built: bbpd compares fb with fbb through matched chains and clears its nodes; div8 gives fb and fbb from twin flops through identical drivers | the sampler bench, 8 samples at every corner (commits 32aa0ec, 288cee3): hysteresis within the bisection's 1.25 ps; without mismatch at tt the decision is at -1.87 ps ; the whole loop locks at tt and ff_cold with it (CI run of 6fa0e50) | offset under mismatch -10.6 to +8.1 ps at tt against +-4 ps (`boniq:spec:sampler_offset`, `bbpd_corners`); div8 at ss_hot (`sampler_ss_hot`); `boniq:spec:loop_lock` at ss_hot, where the loop walks fb early past -23 ps with every decision 'late' |
 | R14 dynamic nodes overstress thin oxide | built: retime of static pass-gate flops with weak keepers (127 devices, 7b9613e; the kit's static flops before it), div8 of static transmission-gate flops, bbpd's internal nodes no longer precharged | the retime bench at every corner, the sampler bench's thin-oxide figure | still over 1.32 V: fast edges past the rails (retime 1.4064 V at ff_cold, met at tt and ss_hot; bbpd and div8's nand in the sampler bench) (`boniq:spec:thin_oxide_loop`, `boniq:spec:retime_thin_oxide`, `boniq:spec:sampler_thin_oxide`) |
-| R15 one bench takes most of CI | the CPU table (CI time split, "CPU table") from each deck's speed (speed bench) | the CI time split, from the CI run of f959289 (91 minutes) | the table does not close for the benches as sketched; the loop at ff_cold does not fit (`review_r15_ci_time`) |
+| R15 one bench takes most of CI | the CPU table (CI time split, "CPU table") from each deck's speed (speed bench) | the CI time split, from the CI run of 6fa0e50 (94.4 minutes; the benches off the loop's path at a lowered priority, done within 42) | the table does not close for the benches as sketched; the loop bench takes 69 minutes at tt and 93 at ff_cold, against R15's 60 (`review_r15_ci_time`) |
 | R16 the trims cannot reach their targets | trim_seq takes the mean of each chop state's flip code (built) | the logic bench's planted-offset case (behavioural detectors) | qdiv's trim ranges and cmp's offset (`review_r16_trim_ranges`, `cmp_offset`, `qdiv_trim_range`) |
 | R17 figures from decks that were not kept | the figures quoted in the sheets say "(first cut; deck not kept)"; new figures name their bench and run | the retime, sampler, model and speed benches | the osc, varpair, divchain, detector and qdiv benches (`review_r17_benches`) |
 | R18 the reference watchdog is never judged on transistors | built: the retime bench stops ref for 1 us | the retime bench at every corner (commit 7b9613e): watchdog_fall, watchdog_quiet, watchdog_return met | the planted watchdog fault (`review_r18_watchdog`) |
