@@ -36,7 +36,7 @@ the run that covers it.
 | finding | fix in the design | covered by | not covered yet (pending) |
 |---|---|---|---|
 | R12 the leaf schematics cannot be read | built: every leaf is drawn with wires, supplies at the top, vss at the bottom, differential halves mirrored, labels for ports and nets that cross the sheet | netgen matched the old netlist against the redrawn one, uniquely, for dco_core, swcap, varpair, bias, dco_buf, div2, cml2cmos, cmp, duty_det, iq_det, qdiv and bbpd (each commit message gives its result); div8 and retime were replaced whole by R13 and R14, so no old-to-new match exists for them (retime's old and new circuits were compared in the retime bench instead) | none |
-| R13 the sampler decides at a threshold, on a slow edge, with memory | built: bbpd compares fb with fbb through matched chains and clears its nodes; div8 gives fb and fbb from twin flops through identical drivers | the sampler bench, 8 samples at every corner (commits 32aa0ec, 288cee3): hysteresis within the bisection's 1.25 ps; without mismatch at tt the decision is at -1.87 ps ; the whole loop locks at tt and ff_cold with it (CI run of 6fa0e50) | offset under mismatch -10.6 to +8.1 ps at tt against +-4 ps (`boniq:spec:sampler_offset`, `bbpd_corners`); div8 at ss_hot (`sampler_ss_hot`); `boniq:spec:loop_lock` at ss_hot, where the loop walks fb early past -23 ps with every decision 'late' |
+| R13 the sampler decides at a threshold, on a slow edge, with memory | built: bbpd compares fb with fbb through matched chains and clears its nodes; div8 gives fb and fbb from twin flops through identical drivers | the sampler bench, 8 samples at every corner (commits 32aa0ec, 288cee3): hysteresis within the bisection's 1.25 ps; without mismatch at tt the decision is at -1.87 ps; the whole loop locks at tt and ff_cold with it (CI run of 6fa0e50) | offset under mismatch -10.6 to +8.1 ps at tt against +-4 ps (`boniq:spec:sampler_offset`, `bbpd_corners`); div8 at ss_hot (`sampler_ss_hot`); `boniq:spec:loop_lock` at ss_hot, where the loop walks fb early past -23 ps with every decision 'late' |
 | R14 dynamic nodes overstress thin oxide | built: retime of static pass-gate flops with weak keepers (127 devices, 7b9613e; the kit's static flops before it), div8 of static transmission-gate flops, bbpd's internal nodes no longer precharged | the retime bench at every corner, the sampler bench's thin-oxide figure | still over 1.32 V: fast edges past the rails (retime 1.4064 V at ff_cold, met at tt and ss_hot; bbpd and div8's nand in the sampler bench) (`boniq:spec:thin_oxide_loop`, `boniq:spec:retime_thin_oxide`, `boniq:spec:sampler_thin_oxide`) |
 | R15 one bench takes most of CI | the CPU table (CI time split, "CPU table") from each deck's speed (speed bench) | the CI time split, from the CI run of 6fa0e50 (94.4 minutes; the benches off the loop's path at a lowered priority, done within 42) | the table does not close for the benches as sketched; the loop bench takes 69 minutes at tt and 93 at ff_cold, against R15's 60 (`review_r15_ci_time`) |
 | R16 the trims cannot reach their targets | trim_seq takes the mean of each chop state's flip code (built) | the logic bench's planted-offset case (behavioural detectors) | qdiv's trim ranges and cmp's offset (`review_r16_trim_ranges`, `cmp_offset`, `qdiv_trim_range`) |
