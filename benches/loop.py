@@ -8,11 +8,10 @@ In one run at the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NE
     step (design review R6);
  2. picks the pvt and acq codes and the tib preset (integer and fraction) that put the DCO at
     32 x 250 MHz;
- 3. runs the whole transistor loop, with pi_filter and mash111 (the real RTL) through d_cosim: a
-    landing run, the closed loop's own deck up to just past div8's release (on a ref edge, R4),
-    gives where fb lands against ref; the lock run, the same deck with the reference's edges after
-    the release stepped by that landing, so that the loop starts near lock (R6), then bang-bang
-    tracking for CYCLES reference cycles (at most 150);
+ 3. runs the whole transistor loop, with pi_filter and mash111 (the real RTL) through d_cosim, in
+    one run: div8 released on a ref edge (R4); the run stops at fb's first edge after the release,
+    measures it and sets the reference's later edges onto it (aligned_reference), so that the loop
+    starts near lock (R6); then bang-bang tracking for CYCLES reference cycles (at most 150);
  4. prints, from the waveforms, as "name = value" lines that signoff reads as the figures loop.NAME:
     loop.locked (1 only when the fb edges hold within +-10 ps of the
     ref edges over the last 40 reference cycles with no drift), loop.power_mw, loop.thin_ox_vmax_v
@@ -474,15 +473,15 @@ def main():
     print(f"tib_preset = {tib_exact:.3f}")
     if not 4 <= tib_exact <= 60:
         raise RuntimeError(f"the tib preset {tib_exact:.2f} lies outside 4..60: the acq step or the fit is wrong")
-    # Where fb would land at the preset, linear in tib between the two runs: printed beside the
-    # landing run's figure only. It is no prediction where div8's release latency steps by part of
-    # a ck period between the runs' DCO phases (ff_cold: +13.5 and -207.7 ps in the CI run of
-    # f959289), and shifting the whole reference to meet it moved the release against the DCO too
-    # (ss_hot: fb landed at +249.3 ps against the +196.1 ps aimed at; Design failures, loop_landing).
+    # Where fb would land at the preset, linear in tib between the two runs: a note beside the closed
+    # loop's own landing_ps only. It is no prediction where div8's release latency steps by part of
+    # a ck period between the runs' DCO phases (ff_cold: +13.5 and -207.7 ps at eef3632), and
+    # shifting the whole reference to meet it moved the release against the DCO too (ss_hot: fb
+    # landed at +249.3 ps against the +196.1 ps aimed at; design failures, the whole transistor loop).
     guess = landing[0] + (landing[1] - landing[0]) * (tib_exact - t0) / (t1 - t0)
     print(f"note: the two tib runs put fb {guess * 1e12:+.1f} ps from ref at the preset (interpolated)", flush=True)
 
-    # 4. closed loop: the landing run, then the lock run with the reference stepped after the release
+    # 4. closed loop, its reference set to the released fb inside the run
     closed(pvt, acq, tib_exact)
 
 
