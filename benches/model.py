@@ -345,8 +345,8 @@ def codes_for(fit, target):
 # ---------------------------------------------------------------------------------------------
 # 3. The model loop
 
-def compile_model(folder, preset, frac):
-    """dco.va by openvaf and the logic by iverilog into folder, with the model's block files."""
+def compile_dco(folder):
+    """dco.va by openvaf into folder (made if missing), after checking the tools the model runs need."""
     for tool in ("openvaf", "iverilog", "ngspice"):
         if shutil.which(tool) is None:
             raise RuntimeError(f"{tool} is not on PATH")
@@ -355,6 +355,11 @@ def compile_model(folder, preset, frac):
                           capture_output=True, text=True)
     if done.returncode or not (folder / "dco.osdi").is_file():
         raise RuntimeError(f"openvaf failed: {(done.stderr or done.stdout).strip()[:400]}")
+
+
+def compile_model(folder, preset, frac):
+    """dco.va by openvaf and the logic by iverilog into folder, with the model's block files."""
+    compile_dco(folder)
     params = [f"-P{LOGIC['module']}.{key}={value}" for key, value in LOGIC["params"](preset, frac).items()]
     vvp = folder / f"{LOGIC['module']}.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *params, "-s", LOGIC["module"],
@@ -393,14 +398,7 @@ def model_run(name, params, seed, stop):
 
 def compile_lock(folder):
     """dco.va and the lock runs' logic (LOCK_LOGIC) compiled once into folder."""
-    for tool in ("openvaf", "iverilog", "ngspice"):
-        if shutil.which(tool) is None:
-            raise RuntimeError(f"{tool} is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    done = subprocess.run(["openvaf", str(MODEL / "dco.va"), "-o", str(folder / "dco.osdi")],
-                          capture_output=True, text=True)
-    if done.returncode or not (folder / "dco.osdi").is_file():
-        raise RuntimeError(f"openvaf failed: {(done.stderr or done.stdout).strip()[:400]}")
+    compile_dco(folder)
     vvp = folder / f"{LOCK_LOGIC['module']}.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", LOCK_LOGIC["module"],
                            str(MODEL / "ctrl_cosim.sv"), *[str(ROOT / "rtl" / name) for name in LOCK_LOGIC["rtl"]]],
