@@ -421,7 +421,7 @@ would land, interpolated to the preset. That failed at ss_hot and ff_cold: shift
 reference moves the release edge against the DCO too, so div8's release caught another part of
 its ck period (ss_hot: fb landed at +249.3 ps against the +196.1 ps aimed at), and where the two
 runs' DCO phases straddle a step of the release latency the interpolation means nothing (ff_cold:
-the runs gave +13.5 and -207.7 ps).
+the runs gave +13.5 and -207.7 ps; both from the loop bench at eef3632).
 
 The closed loop now sets the reference once, inside its own run (benches/loop.py,
 aligned_reference): up to and including the edge after the one that releases div8, the reference
