@@ -293,7 +293,8 @@ their ngspice runs; the logic bench the same), so that while signoff runs eight 
 loop bench's runs, the longest path, are served first and the others take the cores left over.
 The retime bench is a deck that signoff runs itself, at the normal priority; it takes about 2
 minutes a corner. The slots of the lowered benches were raised to hold their waiting (model 50,
-sampler 30, logic 40, divchain 20 minutes).
+sampler 30, logic 40, divchain 20 minutes; the model's to 75 after the CI run of 6fa0e50, where it
+ended at 39.3 minutes: about twice that, for a slower machine).
 
 ### CI run of 6fa0e50
 
