@@ -25,6 +25,9 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, str(pathlib.Path(__file__).parent))
+import ngspice  # noqa: E402  (run_in_background: the priority of a bench off the loop's path)
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in (
     "pi_filter", "mash111", "band_search", "lock_det", "recentre", "trim_seq", "regs", "seq",
@@ -173,7 +176,5 @@ def main():
 
 
 if __name__ == "__main__":
-    # Off the loop bench's path in CI: the same lowered priority as benches/ngspice.py's
-    # run_in_background (this bench runs no ngspice and does not import that module).
-    os.nice(10)
+    ngspice.run_in_background()   # off the loop bench's path in CI (benches/ngspice.py)
     sys.exit(main())
