@@ -4,12 +4,13 @@
 * 250 MHz clock locked to ref (its rising edges on ref's), bb an ideal decision that changes 250 ps
 * after each ref rising edge (bbpd's decision delay) with a 7-cycle pattern. rst_n rises at 20 ns.
 * ref runs 50 cycles (lock), stops for 1 us (held low after its falling edge at 200.02 ns), and
-* runs again from 1202 ns for 50 cycles; fb runs throughout, as the DCO does when ref is lost.
-* Prints, as "name = number":
+* runs again from 1202 ns for 70 cycles (more than the 64 of watchdog_return, so a refok that
+* never rises again prints a bound that fails the row); fb runs throughout, as the DCO does when ref is lost.
+* The figures are printed, as "name = number", by benches/retime_post.py from the waveforms
+* (retime.raw, every node of retime):
 *   refok_fall_fb_cycles    fb cycles from ref's last edge to refok's fall (50 % of vdd)
 *   refok_return_ns         from ref's first edge after the stop to refok's rise
 *   refok_return_fb_cycles  the same in fb cycles
-* and, through benches/retime_post.py from the waveforms (retime.raw, every node of retime):
 *   refok_drops_in_lock     refok falls from its first rise to the stop, and after its return
 *   retime_errors           clk_log rising edges at which (bb1, bb0) is not the pair of decisions
 *                           of the two ref rising edges before, or clk_log is not ref/2
@@ -25,7 +26,7 @@
 .param tfirst = 2n                ; ref's and fb's first rising edge
 .param tlast = 200.02n            ; ref's last edge before the stop (the falling edge of its 50th cycle)
 .param tback = 1202n              ; ref's first edge after the stop: 1 us after tlast
-.param tstop = 1402n              ; 50 cycles after tback
+.param tstop = 1482n              ; 70 cycles after tback
 
 * ---- sources
 Vvdd  vdd 0 {vdd}
@@ -57,18 +58,8 @@ Cl_ok  refok 0 5f
 * against 5.2 at 100 ps; every figure the same but thin_ox_vmax_v, 1.4586 V against 1.4655 V).
 .control
 set num_threads=1
-tran 10p 1402n 0 200p
+tran 10p 1482n 0 200p
 write retime.raw
-* figures: refok against half of vdd; 200.02n, 1202n and 4n are tlast, tback and tref above
-let refok_rel = v(refok)/v(vdd)
-meas tran t_refok_fall when refok_rel=0.5 fall=1 from=200.02n
-meas tran t_refok_back when refok_rel=0.5 rise=1 from=200.02n
-let refok_fall_fb_cycles = (t_refok_fall - 200.02e-9)/4e-9
-let refok_return_ns = (t_refok_back - 1202e-9)*1e9
-let refok_return_fb_cycles = (t_refok_back - 1202e-9)/4e-9
-print refok_fall_fb_cycles
-print refok_return_ns
-print refok_return_fb_cycles
 rusage totiter traniter tranpoints trantime
 .endc
 .end

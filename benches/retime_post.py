@@ -3,6 +3,12 @@
 
 Reads $SIGNOFF_DIR/retime.raw (every node of the run) and $SIGNOFF_NETLIST (retime and the kit
 cells under it, as simulated) and prints, as "name = number":
+  refok_fall_fb_cycles  fb cycles from ref's last edge to refok's first fall (50 % of vdd) after it;
+                        a watchdog that does not fire within the stop prints the stop's length,
+                        (tback - tlast) / tref, with a note: a bound, never a pass
+  refok_return_ns       from ref's first edge after the stop to refok's first rise after it; if
+  refok_return_fb_cycles  refok does not rise by the run's end, the time to the end (70 fb cycles,
+                        more than the row's 64), with a note
   refok_drops_in_lock   refok's falls (50 % of vdd) between its first rise and ref's stop, and
                         between its return and the end of the run: 0 when the watchdog is quiet
                         while ref runs
@@ -60,10 +66,23 @@ def main():
     if not len(rises):
         raise ValueError("refok never rises")
     first_rise = rises[0]
+    # The watchdog: refok's first fall after ref's last edge, within the stop. One that does not fall
+    # there is printed as the stop's whole length (a lower bound, which the row's 64 cycles fail).
+    stop_falls = falls[(falls > tlast) & (falls < tback)]
+    if len(stop_falls):
+        fall_cycles = (stop_falls[0] - tlast) / tref
+    else:
+        fall_cycles = (tback - tlast) / tref
+        print(f"note: refok did not fall within the {(tback - tlast) * 1e9:.0f} ns stop; "
+              f"refok_fall_fb_cycles is the stop's length, a lower bound")
+    print(f"refok_fall_fb_cycles = {fall_cycles:.3f}")
     returns = rises[rises > tback]
+    back = returns[0] if len(returns) else t[-1]
     if not len(returns):
-        raise ValueError("refok does not return after ref does")
-    quiet = [(first_rise, tlast), (returns[0], t[-1])]
+        print("note: refok did not rise again by the run's end; refok_return is the time to the end, a lower bound")
+    print(f"refok_return_ns = {(back - tback) * 1e9:.3f}")
+    print(f"refok_return_fb_cycles = {(back - tback) / tref:.3f}")
+    quiet = [(first_rise, tlast), (back, t[-1])]
     drops = sum(int(np.sum((falls > a) & (falls < b))) for a, b in quiet)
     print(f"refok_drops_in_lock = {drops}")
 

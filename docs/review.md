@@ -41,4 +41,4 @@ the run that covers it.
 | R15 one bench takes most of CI | the CPU table (CI time split, "CPU table") from each deck's speed (speed bench) | the CI time split, from the CI run of 6fa0e50 (94.4 minutes; the benches off the loop's path at a lowered priority, done within 42) | the table does not close for the benches as sketched; the loop bench takes 69 minutes at tt and 93 at ff_cold, against R15's 60 (`review_r15_ci_time`) |
 | R16 the trims cannot reach their targets | trim_seq takes the mean of each chop state's flip code (built) | the logic bench's planted-offset case (behavioural detectors) | qdiv's trim ranges and cmp's offset (`review_r16_trim_ranges`, `cmp_offset`, `qdiv_trim_range`) |
 | R17 figures from decks that were not kept | the figures quoted in the sheets say "(first cut; deck not kept)"; new figures name their bench and run | the retime, sampler, model and speed benches | the osc, varpair, divchain, detector and qdiv benches (`review_r17_benches`) |
-| R18 the reference watchdog is never judged on transistors | built: the retime bench stops ref for 1 us | the retime bench at every corner (commit 7b9613e): watchdog_fall, watchdog_quiet, watchdog_return met | the planted watchdog fault (`review_r18_watchdog`) |
+| R18 the reference watchdog is never judged on transistors | built: the retime bench stops ref for 1 us | the retime bench at every corner (commit 7b9613e): watchdog_fall, watchdog_quiet, watchdog_return met; the planted fault watchdog_on_ref_clock (the samplers on ref's clock) fails watchdog_fall at tt (signoff sim of the retime bench on a patched copy: refok does not fall in the 1 us stop, 250.5 fb cycles printed against 64) | none |
