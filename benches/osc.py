@@ -67,10 +67,10 @@ HEADER, NETLIST, DIR, VDD = ngspice.signoff_env("osc", "SIGNOFF_HEADER", "SIGNOF
 DIR, VDD = pathlib.Path(DIR), float(VDD)
 ROOT = pathlib.Path.cwd()
 
-T_FIRST = 3.5e-9        # the first state holds the start-up (the kick at 50 ps)
-T_STATE = 1.6e-9        # each later state: T_MEASURE after 0.6 ns for the tank (its time constant Q / (pi f)
-T_AMP = 2.6e-9          # is about 0.3 ns); a state whose amp code differs from the one before waits 1.6 ns
-T_MEASURE = 1.0e-9      # (the tail mirror's gate, 1 kohm and 2 pF, moves when the tail's fingers switch)
+T_FIRST = 2.8e-9        # the first state holds the start-up (the kick at 50 ps)
+T_STATE = 1.4e-9        # each later state: T_MEASURE after 0.5 ns for the tank (its time constant Q / (pi f)
+T_AMP = 2.2e-9          # is about 0.3 ns); a state whose amp code differs from the one before waits 1.3 ns
+T_MEASURE = 0.9e-9      # (the tail mirror's gate, 1 kohm and 2 pF, moves when the tail's fingers switch)
 EDGE = 20e-12           # code edges
 BAND_TIB, BAND_TFB = 32, 3   # tib and tfb during the band search (the logic's mid code; mash111's zero is tfb 3)
 # (pvt, acq, tib, tfb), grouped by amp code (8, 7, 6 from AMP_BY_PVT), so that the amp code changes
@@ -95,6 +95,7 @@ MEASURED_OVERLAPS = {15: (7, 11), 31: (3, 6), 62: (1, 2)}   # k: (top of band k+
 AC_STATES = {"off": (0, 0, 0, 0), "mid": (32, 32, BAND_TIB, BAND_TFB), "on": (63, 64, 64, 8)}
 AC_SWEEP = (161, 5.0e9, 13.0e9)     # points, from, to: 50 MHz apart, every state's resonance inside
 SENSED = {"acq_bank", "pvt_bank", "dco"}
+B_RANGE, B_SCAN, B_REFINE = 2e19, 81, 12   # the model's b (Hz^2): scanned, then refined
 
 
 def amp_by_pvt():
@@ -358,8 +359,8 @@ def analyse(thin, hbts, windows, stop):
     for (start, end) in windows:
         a = end - T_MEASURE
         f, s = state_frequency(t, v, a, end)
-        f1, _ = state_frequency(t, v, a, (a + end) / 2, least=6)
-        f2, _ = state_frequency(t, v, (a + end) / 2, end, least=6)
+        f1, _ = state_frequency(t, v, a, (a + end) / 2, least=5)
+        f2, _ = state_frequency(t, v, (a + end) / 2, end, least=5)
         freq.append(f), swing.append(s), drift.append(f2 - f1)
     freq, swing = np.array(freq), np.array(swing)
     (thin_max, thin_at), (vbc_max, vce_min, vce_max, at), per_state = stress(wave, thin, hbts, windows)
@@ -390,7 +391,7 @@ def analyse(thin, hbts, windows, stop):
         print(f"note .ac {label} (pvt, acq, tib, tfb = {AC_STATES[label]}): tank Q without the core {qs[label][0]:.2f} "
               f"at its resonance {qs[label][1] / 1e9:.3f} GHz")
 
-    # 3. the band model: 1/f^2 = X0 + s_p Cp + s_a Ca + d(amp)
+    # 3. the band model: 1/(f^2 + b) = X0 + s_p Cp + s_a Ca + d(amp)
     def regressors(state):
         p, a, _, _ = state
         cp = sum(pvt_step[b] for b in range(6) if p >> b & 1)
@@ -401,12 +402,26 @@ def analyse(thin, hbts, windows, stop):
     if sorted({AMP[STATES[k][0]] for k in fit}) != [6, 7, 8]:
         raise RuntimeError("the band states do not hold amp codes 6, 7 and 8: the model's amp offsets cannot be fitted")
     matrix = np.array([regressors(STATES[k]) for k in fit])
-    x = freq[fit] ** -2.0
-    coef, *_ = np.linalg.lstsq(matrix, x, rcond=None)
-    model = lambda state: float(np.dot(regressors(state), coef)) ** -0.5
+
+    def fitted(b):
+        """The linear part for a given b: (coefficients, rms residual in Hz)."""
+        c, *_ = np.linalg.lstsq(matrix, 1 / (freq[fit] ** 2 + b), rcond=None)
+        f_model = (1 / (matrix @ c) - b) ** 0.5
+        return c, float(np.sqrt(np.mean((f_model - freq[fit]) ** 2)))
+    # b: the tank's series loss (the coil's R: w^2 = 1/(L C) - (R/L)^2) as a constant in f^2, taken where
+    # the residual is least: a scan of B_SCAN points over +-B_RANGE, then B_REFINE halvings round the best
+    grid = np.linspace(-B_RANGE, B_RANGE, B_SCAN)
+    b = float(grid[np.argmin([fitted(x)[1] for x in grid])])
+    width = grid[1] - grid[0]
+    for _ in range(B_REFINE):
+        width /= 2
+        b = min((b - width, b, b + width), key=lambda x: fitted(x)[1])
+    coef, rms = fitted(b)
+    model = lambda state: (1 / float(np.dot(regressors(state), coef)) - b) ** 0.5
     resid = [model(STATES[k]) - freq[k] for k in fit]
     check = model(STATES[CHECK]) - freq[CHECK]
-    print(f"note model: X0 {coef[0]:.5e} s^2, s_p {coef[1]:.5e}, s_a {coef[2]:.5e} s^2/pF "
+    print(f"note model: 1/(f^2 + b), b = {b:.4e} Hz^2 ((R/L)^2 / 4 pi^2 of the coil alone: {(3.02 / 0.6e-9) ** 2 / (4 * np.pi ** 2):.2e}), "
+          f"X0 {coef[0]:.5e} s^2, s_p {coef[1]:.5e}, s_a {coef[2]:.5e} s^2/pF "
           f"(L = s / 4 pi^2: {coef[1] / (4 * np.pi ** 2) * 1e21:.3f} and {coef[2] / (4 * np.pi ** 2) * 1e21:.3f} nH), "
           f"amp 6 and 7 against 8: {coef[3] / coef[0] * -0.5e2:+.3f} and {coef[4] / coef[0] * -0.5e2:+.3f} % of f; "
           f"residuals on the {len(fit)} fitted states {' '.join(f'{r / 1e6:+.2f}' for r in resid)} MHz")
@@ -433,13 +448,13 @@ def analyse(thin, hbts, windows, stop):
 
     # 4. tib span over the largest acq unit step, at pvt 32, acq 0
     span = freq[TIB_LO] - freq[TIB_HI]
-    x_mid = freq[TIB_MID] ** -2.0
-    steps = freq[TIB_MID] - (x_mid + coef[2] * acq_step * 1e12) ** -0.5
+    x_mid = 1 / (freq[TIB_MID] ** 2 + b)
+    steps = freq[TIB_MID] - (1 / (x_mid + coef[2] * acq_step * 1e12) - b) ** 0.5
     print(f"tib_span_mhz = {span / 1e6:.3f}")
     print(f"acq_step_max_mhz = {steps.max() / 1e6:.4f}")
     print(f"note: acq unit steps at pvt 32, acq 0 (modelled): mean {steps.mean() / 1e6:.4f} MHz, largest "
           f"{steps.max() / 1e6:.4f} MHz (unit {int(np.argmax(steps))}); tib steps there {span / 64 / 1e3:.1f} kHz on average; "
-          f"acq at pvt 0 measured {(freq[1] - freq[2]) / 64 / 1e6:.4f} MHz a unit on average")
+          f"acq at pvt 0 measured {(freq[9] - freq[10]) / 64 / 1e6:.4f} MHz a unit on average")
     print(f"tib_span_acq_steps = {span / steps.max():.3f}")
 
     # 5. measured figures
