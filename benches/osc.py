@@ -72,6 +72,7 @@ T_STATE = 1.4e-9        # each later state: T_MEASURE after 0.5 ns for the tank 
 T_AMP = 2.2e-9          # is about 0.3 ns); a state whose amp code differs from the one before waits 1.3 ns
 T_MEASURE = 0.9e-9      # (the tail mirror's gate, 1 kohm and 2 pF, moves when the tail's fingers switch)
 EDGE = 20e-12           # code edges
+STEP_GUARD = 100e-12    # the thin-oxide stress is also printed without this much after each code step
 BAND_TIB, BAND_TFB = 32, 3   # tib and tfb during the band search (the logic's mid code; mash111's zero is tfb 3)
 # (pvt, acq, tib, tfb), grouped by amp code (8, 7, 6 from AMP_BY_PVT), so that the amp code changes
 # twice, and the states right after a change are the long ones
@@ -255,13 +256,20 @@ def stress(wave, thin, hbts, windows):
     zero = np.zeros_like(t)
     volts = lambda node: zero if node in ("0", "gnd") else wave[f"v({node})"]
     masks = [(t >= s) & (t < e) for s, e in windows]
-    thin_peaks = []
+    # the code steps' own moments: each step's edge and STEP_GUARD after it (the kit inverters that drive
+    # db overshoot vdd when their input steps in 20 ps)
+    steady = np.ones_like(t, dtype=bool)
+    for start, _ in windows[1:]:
+        steady &= ~((t > start - EDGE) & (t < start + STEP_GUARD))
+    thin_peaks, steady_peaks = [], []
     per_state = np.zeros((len(windows), 4))       # thin, vbc max, vce min, vce max
     per_state[:, 2] = 9.0
     for path, terminals in thin:
         v = [volts(n) for n in terminals]
         peak = np.max([abs(a - b) for a, b in itertools.combinations(v, 2)], axis=0)
         thin_peaks.append((float(peak.max()), f"{path} ({peak.max():.4f} V at {t[np.argmax(peak)] * 1e9:.3f} ns)"))
+        quiet = np.where(steady, peak, 0.0)
+        steady_peaks.append((float(quiet.max()), f"{path} ({quiet.max():.4f} V at {t[np.argmax(quiet)] * 1e9:.3f} ns)"))
         for k, m in enumerate(masks):
             per_state[k, 0] = max(per_state[k, 0], float(peak[m].max()))
     vbc_max, vce_min, vce_max, at = -9.0, 9.0, 0.0, {}
@@ -279,6 +287,9 @@ def stress(wave, thin, hbts, windows):
             per_state[k, 2] = min(per_state[k, 2], float(vce[m].min()))
             per_state[k, 3] = max(per_state[k, 3], float(vce[m].max()))
     thin_peaks.sort(reverse=True)
+    steady_peaks.sort(reverse=True)
+    print(f"note: away from the code steps ({STEP_GUARD * 1e12:.0f} ps after each) the largest thin-oxide stresses are "
+          + "; ".join(where for _, where in steady_peaks[:3]))
     return (thin_peaks[0][0], "; ".join(where for _, where in thin_peaks[:4])), (vbc_max, vce_min, vce_max, at), per_state
 
 
