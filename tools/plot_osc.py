@@ -36,7 +36,7 @@ def main():
     axis.axhspan(7.8, 8.2, color="0.85", zorder=0, label="7.8-8.2 GHz")
     axis.set_xlabel("pvt code")
     axis.set_ylabel("DCO (GHz)")
-    axis.set_title(f"BONIQ oscillator at {folder.name}: acq bands by pvt code ({run})", fontsize=8)
+    axis.set_title(f"BONIQ oscillator at {folder.name}: acq bands by pvt code\n{run}", fontsize=8)
     axis.grid(True, lw=0.3)
     axis.legend(fontsize=7, loc="upper right")
     fig.tight_layout()
