@@ -436,3 +436,51 @@ aligned edge's error (first_err_ps: -0.01 ps at tt in the clean-clone CI run of 
 
 What this does not judge: div8's release window itself (the sampler bench's div8_release row) and
 the pull-in after a real release (the model's lock runs, lock_time).
+
+## 10. The oscillator bench (design review R6, R7, R10, R17)
+
+The osc bench (benches/osc.py) measures the oscillator on the loop bench's search top (bias, dco,
+dco_buf and qdiv as dco_buf's load), with every bank unit its own instance so that each draws its own
+mismatch, at the pinned 2.5 ps step. One ngspice run is one corner and one sample, and one circuit,
+so everything below shares one mismatch draw:
+
+- **One transient through 12 code states**, each at the amp code the logic would use (the bench
+  reads AMP_BY_PVT from rtl/band_search.sv: 6 for pvt 0-15, 7 for 16-31, 8 above), ordered by amp
+  code (8, 7, 6) so that it changes twice; 1.4 ns a state (2.2 ns after an amp change, 2.8 ns for the
+  start-up), 19.8 ns in all. In each, the frequency is a line fitted to the rising and falling zero
+  crossings of tp - tn over the state's last 0.9 ns, and the bench prints the frequency of each half
+  of that window, as a check on settling.
+- **Measured** in it: f_min_ghz (every bank on), f_max_ghz and f_all_off_ghz (every bank off), the
+  tib span at pvt 32, acq 0 (tib 0 against 64), the acq band edges at the two amp-code changes and
+  at the range's bottom (overlap at k = 15, 31, 62), and the thin-oxide and HBT stress over the whole
+  run (every terminal pair of every thin-oxide device and every HBT as loop.stress_nodes walks them).
+- **Modelled**: the overlap at every other pvt code and the largest acq unit step. Three .ac analyses
+  after the transient (codes all off, mid, all on, set by DC sources in series with the transient's
+  code sources) drive 1 A differentially into the tank; 0 V sources between the tank and each acq
+  unit and each pvt bit's cmim give each one's differential capacitance, on and off, at the tank's
+  bias, mismatch included. The model is 1/(f^2 + b) = X0 + s_p Cp + s_a Ca + d(amp): capacitance
+  linear in 1/f^2 (f = 1/(2 pi sqrt(L C))), b for the tank's series loss (w^2 = 1/(L C) - (R/L)^2;
+  the coil alone gives 6.4e17 Hz^2, the fit 1.1e18 to 1.4e18), s_p and s_a converting the .ac's
+  capacitances (both fit to an L of 0.56-0.58 nH, against the coil's 0.6), d for amp codes 6 and 7.
+  It is fitted to 7 of the 8 band states and checked on the eighth (pvt 62, acq 64), which it was
+  not fitted on: -0.76, -1.23 and -0.72 MHz at tt, ss_hot and ff_cold (signoff sim of the osc bench
+  without mismatch, tt and ff_cold at commit 1c0a4c7, ss_hot at f251378). A first model, 1/f^2
+  without b, missed that state by 5.3 MHz at tt (design failures, oscillator bench).
+- **tank_q**: the .ac's tank without the core: Q = w0 / (2 G) dB/dw at the resonance w0 of the whole
+  tank (B = 0, the core's susceptance included, since its capacitance is part of the tank), G the
+  conductance of all but the core (the core's sensed current taken out): coil, banks, dco_buf, qdiv's
+  inputs. The figure is the least of every bank off, mid codes and every bank on.
+
+At tt without mismatch (the same run): 6.808 to 9.575 GHz, the least acq overlap 68.7 MHz (at the
+range's bottom, k = 62, measured; the model's least 69.4 MHz there), the tib span 12.95 MHz or 5.77
+of the largest acq step (2.24 MHz at pvt 32), tank Q 6.97 (every bank on, 6.71 GHz) to 8.82 (every
+bank off, 9.42 GHz). ss_hot: 6.448 to 9.286 GHz; ff_cold: 7.200 to 9.848 GHz.
+
+![acq bands by pvt code at tt](osc_tuning_tt.png)
+
+The plot is drawn by tools/plot_osc.py from the bench's run folder (signoff sim of the osc bench at
+tt, no mismatch, commit 1c0a4c7): each pvt code's acq band as the model gives it, and the measured
+states.
+
+Not in the bench yet: df/dC for the varpair bench, and the ISF phase noise (the architecture's
+Verification list); a tib span at other codes than pvt 32, acq 0.
