@@ -456,3 +456,46 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   div2 gives its first ck2g edge 0.69 ns after t = 0, and the release at 0.8 ns came during the
   fill). Fix: en rises at 2.9 ns and ref releases at 3.2 ns, and a register not full at the release
   is an event of the run, not a failed run (ba0a685).
+
+## Oscillator bench (osc bench, design review R6, R7, R10, R17)
+
+Figures from signoff sim of the osc bench without mismatch: tt and ff_cold at commit 1c0a4c7,
+ss_hot at f251378 (the same figures code; only a note added). The bench changes no circuit.
+
+- **Thin oxide over 1.32 V on the tib varactors at the top of the range** (1.3926 V at tt and
+  1.4846 V at ff_cold away from any code step, every bank off at amp 6, on tib's xmb2 and xma2;
+  1.2846 V at ss_hot). Cause: the tib gate nodes sit at vg, about 0.19 V at tt, and swing with the
+  tank (0.52 V a side at tt and 0.59 V at ff_cold there, times the coupling's 0.71): gp ran from
+  -0.19 to 0.58 V at tt while d, db and the n-well of the units sat at 1.2 V. vg is not centred
+  between d's 0 and 1.2 V, and the swing at the top of the range at amp 6 is above the 0.5 V a side
+  of the thin-oxide budget. Not fixed: vg nearer the middle (which moves the pair's C-V point and so
+  the tib step, for the varpair bench to show), a smaller coupling, or a lower amp code at the top.
+- **Thin oxide at the code steps.** bank_drv's kit inverters overshoot vdd when their input steps in
+  the bench's 20 ps (the loop bench's bridge edge): db of tib unit 7 reached 1.387 V at tt at the
+  tib 0 to 32 step, and at ss_hot the only excess is 1.3529 V on xdrv.xt60's nmos at the tib 0 to 64
+  step. Not fixed; the logic's own bit edges are slower than 20 ps and are not measured here.
+- **HBT forward Vbc over 0.4 V at the top of the range at amp 6**: 0.4271 V at tt (the core's xq2),
+  0.5515 V at ff_cold (0.5485 at pvt 0 tib 32, 0.4704 at pvt 15 acq 64, 0.3745 at pvt 16 at amp 7);
+  0.3298 V at ss_hot. Cause: AMP_BY_PVT gives amp 6 to pvt 0-15, and at ff_cold the swing there is
+  0.58 V a side. Not fixed: the table (pending amp_by_pvt) needs lower codes at pvt 0-15, which the
+  bench can show once it runs those states at other amp codes; Vce stayed within 0.33-1.685 V.
+- **Tank Q under 8**: 6.97 (every bank on, 6.71 GHz), 7.53 (mid codes, 7.71 GHz), 8.82 (every bank
+  off) at tt; 6.29, 6.94, 8.78 at ss_hot; 7.55, 7.99, 8.95 at ff_cold (the .ac's tank without the
+  core). The loss grows with the switched-on capacitance (pvt switch on-resistance), as the first cut
+  found (7.6 at 8 GHz). Not fixed.
+- **The bench's first netlist had no sg13g2_inv_1.** Cause: $SIGNOFF_NETLIST carries a kit cell only
+  after a leaf that uses it, and of the search top's blocks none does; bank_drv (SPICE above the
+  leaves) uses it. Fix: the bench lists cmp, the one leaf that uses the cell, and says why.
+- **A state right after an amp-code change had not settled** (first cut of the bench, 2 ns states,
+  26 ns, a run not kept: 4.4 MHz between the halves of the first amp-8 state's window, and that
+  state in the model's fit left residuals of up to 7.9 MHz). Cause: switching the tail's fingers
+  moves the tail mirror's gate (1 kohm, 2 pF). Fix: states ordered by amp code (8, 7, 6), so that it
+  changes twice, and each state after a change is 2.2 ns (a 1.3 ns wait) against 1.4 ns.
+- **1/f^2 linear in the capacitance missed the check state by 5.3 MHz** (tt, a run of the bench
+  while it was written; residuals up to +6.4 MHz at the top of the range). Cause: the tank's series
+  loss (the coil's R) gives w^2 = 1/(L C) - (R/L)^2. Fix: the model is 1/(f^2 + b), b fitted with
+  the rest: -0.76 MHz on the check state at tt.
+- **26 ns of states took 348 CPU-seconds at tt** (30 timepoints a second on the shared machine),
+  which put ff_cold over the 8 CPU-minute line. Fix: 1.4 ns states (0.5 ns for the tank's time
+  constant of about 0.3 ns, then 0.9 ns measured) and a 2.8 ns start: 19.8 ns, 285 to 357
+  CPU-seconds.
