@@ -326,3 +326,19 @@ lost about 130 devices (7b9613e: the speed bench's grouped form went from 36.0 t
 second on a 5 ns run, design notes, section 7): the 5 ns form has no d_cosim, no saved terminals
 and no reference alignment, and the CI run's closed loop shares the machine with two more. Where the
 closed loop's time goes at tt is not measured yet.
+
+### The oscillator bench
+
+The osc bench was designed to its line (8 CPU-minutes a run, 96 in CI: 3 corners x 4 samples): one
+transient of 19.8 ns at the pinned step (about 8,080 timepoints, 12 code states) and three .ac
+analyses in the same run. Measured (cpu_s, the CPU of the bench's ngspice runs: DC seed, transient,
+.ac), on this machine shared with other helpers' runs (load 9 to 10 on 8 cores):
+
+| run | CPU-seconds a run | transient |
+|---|---|---|
+| signoff sim, no mismatch, tt and ff_cold at 1c0a4c7, ss_hot at f251378 | 284.8, 341.3, 357.2 (tt, ss_hot, ff_cold) | 25, 34, 20 timepoints a second |
+| signoff sim --corner tt,ss_hot,ff_cold --samples 4 -j 2 at 655ecb2 | tt 267.5-291.8, ss_hot 386.2-479.6, ff_cold 390.7-414.0 | 19-33 timepoints a second |
+
+In CI that is 12 runs of 4.5 to 8.0 CPU-minutes, about 71 CPU-minutes against the line's 96 (each
+run within its 8, ss_hot sample 4 by 0.4 s; the load moved the ss_hot runs from 386 to 480). Its slot
+is 42 minutes: 3 x about 7 minutes of a run alone x 4 samples / 2 at a time, at the lowered priority.

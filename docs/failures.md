@@ -460,7 +460,11 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
 ## Oscillator bench (osc bench, design review R6, R7, R10, R17)
 
 Figures from signoff sim of the osc bench without mismatch: tt and ff_cold at commit 1c0a4c7,
-ss_hot at f251378 (the same figures code; only a note added). The bench changes no circuit.
+ss_hot at f251378 (the same figures code; only a note added). The bench changes no circuit. The 4 samples a corner
+(signoff sim --corner tt,ss_hot,ff_cold --samples 4 -j 2 at 655ecb2) move none of them much: thin oxide
+1.4085-1.4739, 1.3622-1.3736, 1.4757-1.5303 V; forward Vbc 0.3953-0.4314, 0.3250-0.3440,
+0.5176-0.5581 V; Vce up to 1.7106 V (ff_cold sample 3, over the 1.7 V of BVceo); tank Q 6.956-6.981,
+6.278-6.305, 7.528-7.555 (tt, ss_hot, ff_cold).
 
 - **Thin oxide over 1.32 V on the tib varactors at the top of the range** (1.3926 V at tt and
   1.4846 V at ff_cold away from any code step, every bank off at amp 6, on tib's xmb2 and xma2;
