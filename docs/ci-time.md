@@ -342,3 +342,8 @@ analyses in the same run. Measured (cpu_s, the CPU of the bench's ngspice runs: 
 In CI that is 12 runs of 4.5 to 8.0 CPU-minutes, about 71 CPU-minutes against the line's 96 (each
 run within its 8, ss_hot sample 4 by 0.4 s; the load moved the ss_hot runs from 386 to 480). Its slot
 is 42 minutes: 3 x about 7 minutes of a run alone x 4 samples / 2 at a time, at the lowered priority.
+At ss_hot about 100 of those CPU-seconds are the .ac analyses' operating points: each one whose codes
+differ from the DC seed's (every bank off, mid codes) goes through ngspice's dynamic gmin stepping,
+about 33 s (ss_hot sample 1, file times), against about 2 s an .ac at tt and ff_cold; dropping the
+code nodes from the seed or source stepping in its place did not shorten it (a copy of that run's
+deck by hand, not kept).

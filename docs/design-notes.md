@@ -474,7 +474,11 @@ so everything below shares one mismatch draw:
 At tt without mismatch (the same run): 6.808 to 9.575 GHz, the least acq overlap 68.7 MHz (at the
 range's bottom, k = 62, measured; the model's least 69.4 MHz there), the tib span 12.95 MHz or 5.77
 of the largest acq step (2.24 MHz at pvt 32), tank Q 6.97 (every bank on, 6.71 GHz) to 8.82 (every
-bank off, 9.42 GHz). ss_hot: 6.448 to 9.286 GHz; ff_cold: 7.200 to 9.848 GHz.
+bank off, 9.42 GHz). ss_hot: 6.448 to 9.286 GHz; ff_cold: 7.200 to 9.848 GHz. With 4 mismatch samples a corner
+(signoff sim --corner tt,ss_hot,ff_cold --samples 4 -j 2 at 655ecb2) the range is 6.432-7.206 to
+9.283-9.851 GHz, the least overlap 66.97 MHz (ss_hot, k = 62), the tib span 4.34 to 6.80 acq steps,
+and the model misses its check state by -0.07 to -2.64 MHz; the acq units' .ac steps spread by
+about +-3 % (374.7 to 398.9 aF in tt sample 2).
 
 ![acq bands by pvt code at tt](osc_tuning_tt.png)
 
