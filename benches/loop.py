@@ -9,14 +9,17 @@ In one run at the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NE
  2. picks the pvt and acq codes and the tib preset (integer and fraction) that put the DCO at
     32 x 250 MHz;
  3. runs the whole transistor loop, with pi_filter and mash111 (the real RTL) through d_cosim, in
-    one run: div8 released on a ref edge (R4); the run stops at fb's first edge after the release,
+    one run, on the whole top without the trim loop's detectors and comparators (CLOSED_LEFT_OUT: idle
+    in lock and outside the phase-locked loop): div8 released on a ref edge (R4); the run stops at fb's
+    first edge after the release,
     measures it and sets the reference's later edges onto it (aligned_reference), so that the loop
     starts near lock (R6); then bang-bang tracking for CYCLES reference cycles (at most 150);
  4. prints, from the waveforms, as "name = value" lines that signoff reads as the figures loop.NAME:
     loop.locked (1 only when the fb edges hold within +-10 ps of the
-    ref edges over the last 40 reference cycles with no drift), loop.power_mw, loop.thin_ox_vmax_v
-    (every terminal pair of every thin-oxide device over the whole closed-loop run), and the
-    largest forward Vbc and the least and largest Vce of any HBT (R7).
+    ref edges over the last 40 reference cycles with no drift), loop.power_mw (the whole top, every
+    block in, from the tib runs after div8's release), loop.thin_ox_vmax_v (every terminal pair of
+    every thin-oxide device of the closed loop over its whole run), and the largest forward Vbc and
+    the least and largest Vce of any HBT of the closed loop (R7).
 Banks whose bits cannot move during a run are simulated as m-scaled groups of identical units
 (design review R15): a fixed code as two groups a bank, and in the closed loop tib outside LIVE
 units round the preset as two groups with their drivers; exact without mismatch, and this bench
@@ -78,6 +81,17 @@ KIT_COPIES = {"sg13g2_inv_1": "bank_inv_1"}
 # the 5 ns mid-code run at tt (measure_speed), 0.3 % of an acq step.
 SEARCH_LEFT_OUT = ["xdiv2", "xc2c", "xdiv8", "xbbpd", "xret", "xddi", "xddq", "xiq", "xcdi", "xcdq", "xciq",
                    "cw_fb", "cw_fbb", "cw_ck2g", "cw_d2p", "cw_d2n", "cw_bb"]
+# The closed loop leaves out the trim loop: the duty and I-Q detectors and their three comparators
+# (design review R15: fewer device evaluations). They are outside the phase-locked loop, and idle in
+# it (trim codes, chop and the comparators' clock held): the comparators' clock is low, the detectors'
+# front ends run on the 4 GHz phases, so their 38 HBTs and 33 thick-oxide devices cost every
+# timepoint. On the 5 ns mid-code run at tt (measure_speed with two extra forms, a scratch edit at
+# 12acc75 that was not kept) the grouped form ran 35.4 timepoints a second without them against 29.8
+# with them, and 30.4 without the comparators alone; the DCO ran 7.9 kHz faster than the whole top's,
+# 0.03 of a tib step (measure_speed prints this form's difference as speed_grouped_df_khz). They hold
+# no thin-oxide device but the comparators' (idle, inputs at DC), and draw supply current:
+# loop.power_mw therefore comes from the tib runs on the whole top, every block in.
+CLOSED_LEFT_OUT = ["xddi", "xddq", "xiq", "xcdi", "xcdq", "xciq"]
 
 
 HEADER, NETLIST, DIR, VDD, VCC = ngspice.signoff_env("loop", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
@@ -257,9 +271,9 @@ def kit_copies():
     return lines
 
 
-def search_top(name):
-    """Writes name_top.sp to the run folder: boniq (same name and ports) without SEARCH_LEFT_OUT, the
-    pvt and acq search's top. Returns its path."""
+def reduced_top(name, left_out, what):
+    """Writes name_top.sp to the run folder: boniq (same name and ports) without the instances and
+    wire loads in left_out; what says which top it is. Returns its path."""
     out, dropping, found = [], False, set()
     for line in (ROOT / "spice" / "boniq.sp").read_text().splitlines():
         if line.startswith("+"):
@@ -267,20 +281,29 @@ def search_top(name):
                 out.append(line)
             continue
         words = line.lower().split()
-        dropping = bool(words) and words[0] in SEARCH_LEFT_OUT
+        dropping = bool(words) and words[0] in left_out
         if dropping:
             found.add(words[0])
         else:
             out.append(line)
-    missing = set(SEARCH_LEFT_OUT) - found
+    missing = set(left_out) - found
     if missing:
-        raise RuntimeError(f"spice/boniq.sp has no {', '.join(sorted(missing))}: the search top's list is out of date")
-    head = [f"* The search top for the run {name}, written by the loop bench from spice/boniq.sp: bias, dco,",
-            "* dco_buf and qdiv (dco_buf's real load) with their wire loads; left out:",
-            "* " + " ".join(SEARCH_LEFT_OUT)]
+        raise RuntimeError(f"spice/boniq.sp has no {', '.join(sorted(missing))}: the list of {what} is out of date")
+    head = [f"* {what} for the run {name}, written by the loop bench from spice/boniq.sp; left out:",
+            "* " + " ".join(left_out)]
     path = DIR / f"{name}_top.sp"
     path.write_text("\n".join(head + out) + "\n")
     return path
+
+
+def search_top(name):
+    """The pvt and acq search's top (SEARCH_LEFT_OUT): bias, dco, dco_buf and qdiv with their wire loads."""
+    return reduced_top(name, SEARCH_LEFT_OUT, "The search top")
+
+
+def closed_top(name):
+    """The closed loop's top (CLOSED_LEFT_OUT): the whole top without the trim loop's detectors."""
+    return reduced_top(name, CLOSED_LEFT_OUT, "The closed loop's top")
 
 
 def live_window(preset):
@@ -346,6 +369,18 @@ def speed(name, text):
               f"{int(points[1]) / max(float(seconds[1]), 1e-9):.0f} a second", flush=True)
 
 
+def supply_power(wave, start, stop):
+    """Mean power in W from both supplies over [start, stop] (the logic runs in d_cosim and is not in it)."""
+    t = wave["time"]
+    window = (t >= start) & (t <= stop)
+    power = 0.0
+    for source, volts in (("i(vvcc)", VCC), ("i(vvdd)", VDD)):
+        if source not in wave:
+            raise RuntimeError(f"{source} was not saved")
+        power += -np.trapezoid(wave[source][window], t[window]) / (t[window][-1] - t[window][0]) * volts
+    return power
+
+
 def frequency(wave, start, stop):
     """DCO frequency from the interpolated rising zero crossings of tp - tn in [start, stop]."""
     t, v = wave["time"], wave["v(xtop.tp)"] - wave["v(xtop.tn)"]
@@ -406,7 +441,8 @@ def measure_speed():
     """
     mid = (32, 32)
     forms = [("speed", "speed_5ns", spice_files()),
-             ("speed_grouped", "speed_grouped", spice_files(grouped_banks("speed_grouped", mid, live_window(32), (0, 8)))),
+             ("speed_grouped", "speed_grouped", spice_files(grouped_banks("speed_grouped", mid, live_window(32), (0, 8)),
+                                                            closed_top("speed_grouped"))),
              ("speed_fixed", "speed_fixed", spice_files(grouped_banks("speed_fixed", mid, mid, (FIXED_TFB, FIXED_TFB)))),
              ("speed_search", "speed_search", spice_files(grouped_banks("speed_search", mid, mid, (FIXED_TFB, FIXED_TFB)),
                                                           search_top("speed_search")))]
@@ -463,6 +499,11 @@ def main():
         landing.append(errors[0, 1])
         print(f"note open loop pvt {pvt} acq {acq} tib {code[2]}: {f / 1e9:.5f} GHz, {amplitude * 1e3:.0f} mV a side, "
               f"first fb edge {errors[0, 1] * 1e12:+.1f} ps from ref", flush=True)
+    # power at the corner: the whole top, every block in (the trim loop too, which the closed loop
+    # leaves out), over the two reference periods after div8's release, both supplies; the larger of
+    # the two tib runs (their codes differ only in tib's varactor bits)
+    power = max(supply_power(wave, T_REL + T_REF / 2, stop_rel) for wave in waves)
+    print(f"power_mw = {power * 1e3:.3f}")
     tib_exact, tib_slope = fit_code(found, target)
     (t0, fa), (t1, fb_) = found
     step_khz = (fb_ - fa) / (t1 - t0) / 1e3
@@ -521,7 +562,7 @@ def closed(pvt, acq, tib_exact):
     # drives all 64 bits; the bits outside the window are connected to no unit, saved, and checked to
     # have stayed equal to their group's bit at its level (check_window). tfb dithers: all 8 units live.
     live = live_window(preset)
-    files = spice_files(grouped_banks("closed", (acq, acq), live, (0, 8)))
+    files = spice_files(grouped_banks("closed", (acq, acq), live, (0, 8)), closed_top("closed"))
     thin, hbts = stress_nodes(files)
     nodes = {node for _, terminals in thin + hbts for node in terminals if node not in ("0", "gnd")}
     saves = sorted(nodes | {"ref", "xtop.fb", "xtop.tp", "xtop.tn", "clk_log", "bb1", "bb0", "rst_n"}
@@ -629,15 +670,10 @@ def judge(wave, thin, hbts, live):
     tib_trace = np.column_stack([t[after][::200] * 1e9, codes[after][::200]])
     np.savetxt(DIR / "tib_code.csv", tib_trace, delimiter=",", header="time_ns,tib", comments="")
 
-    # power over the judged cycles, from both supplies (the logic runs in d_cosim and is not in it)
-    window = (t >= last[0, 0]) & (t <= last[-1, 0])
-    power = 0.0
-    for source, volts in (("i(vvcc)", VCC), ("i(vvdd)", VDD)):
-        if source not in wave:
-            raise RuntimeError(f"{source} was not saved")
-        current = wave[source]
-        power += -np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0]) * volts
-    print(f"power_mw = {power * 1e3:.3f}")
+    # the closed loop's own supply power over the judged cycles, without the trim loop (a note; the
+    # figure power_mw comes from the tib runs on the whole top)
+    print(f"note: the closed loop (no trim loop) draws {supply_power(wave, last[0, 0], last[-1, 0]) * 1e3:.3f} mW "
+          "over the judged cycles")
 
     vmax, where = 0.0, ""
     for path, terminals in thin:

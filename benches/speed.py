@@ -10,7 +10,7 @@ will have them, and prints for each form
     FORM_timepoints, FORM_seconds (ngspice's transient analysis time), FORM_tp_per_s
 The forms:
   whole     the whole top (spice/boniq.sp) as it is: the transistor loop without grouping
-  grouped   the whole top as the loop bench's closed loop groups it (loop bench, R15)
+  grouped   the whole top as the loop bench's closed loop groups it, without the trim loop (loop bench, R15)
   osc       the search top (bias, dco, dco_buf, qdiv) with every bank unit its own instance: the
             oscillator and varpair benches, which run mismatch samples (grouping is exact only
             without mismatch)
@@ -83,7 +83,8 @@ def forms():
         found["whole"] = [*loop.common(loop.spice_files()), *loop.code_sources(32, 32, 32)]
     if "grouped" in FORMS:
         banks = loop.grouped_banks("speed_grouped", mid, loop.live_window(32), (0, 8))
-        found["grouped"] = [*loop.common(loop.spice_files(banks)), *loop.code_sources(32, 32, 32)]
+        found["grouped"] = [*loop.common(loop.spice_files(banks, loop.closed_top("speed_grouped"))),
+                            *loop.code_sources(32, 32, 32)]
     if "osc" in FORMS:
         found["osc"] = [*loop.common(loop.spice_files(top=loop.search_top("speed_osc"))), *loop.code_sources(32, 32, 32)]
     if "varpair" in FORMS:
