@@ -212,6 +212,27 @@ could take tib out of its window; from eef3632 the window was 24 units, 12 a sid
 05ff288 it is 18, 9 a side (the CI run of f959289 moved tib 7 below its preset at ss_hot), past the 7.1
 codes that the wide gear can move tib in 50 cycles of one decision.
 
+### The closed loop without the trim loop (fd5e7ac)
+
+Since fd5e7ac the closed loop also leaves out the trim loop: both duty detectors, the I-Q detector
+and their three comparators (benches/loop.py, CLOSED_LEFT_OUT). They are outside the phase-locked
+loop and idle in it (chop and the comparators' clock held low), but their front ends run on the
+4 GHz phases, and their 38 HBTs and 33 thick-oxide devices were evaluated at every timepoint. On the
+5 ns mid-code run at tt, a scratch edit of measure_speed at 12acc75 that was not kept (a machine
+shared with five other benches' runs), the grouped form ran 29.8 timepoints a second with them,
+30.4 without the comparators alone and 35.4 without the detectors and comparators, the DCO 7.9 kHz
+faster than on the whole top (0.03 of a tib step; the search top, which also leaves them out, is
+7.5 kHz faster). They hold no thin-oxide device but the idle comparators', so thin_oxide_loop covers
+the same loop devices; their 1.2 mW are kept in power_mw, which now comes from the tib runs on the
+whole top (every block in, two reference periods after div8's release).
+
+`signoff sim signoff/boniq.toml loop --corner tt` at fd5e7ac (the machine shared with four helpers'
+benches, load 7 to 10 on 8 cores): locked, fb within 5.72 ps over the last 40 of 50 cycles (mean
+-4.28, drift 0.44; 5.69, -4.27 and 0.55 in the CI run of 6fa0e50), power_mw 22.988 (22.967 from the
+closed loop on the whole top in that CI run; the closed loop without the trim loop draws 21.793),
+thin_ox_vmax_v 1.4756 V on bbpd's xmxn2. The closed loop took 2904 s for 97657 timepoints, 34 a
+second, against 28 at tt in the CI run of 6fa0e50.
+
 ## The loop bench at eef3632, each corner
 
 `signoff sim` of the loop bench at commit eef3632, one run a corner, the three corners and a fourth
