@@ -27,10 +27,14 @@ At the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NETLIST, in o
     the quiet run and each source's run again at 250 MHz without the sampler's hysteresis; a
     reference stop and return at 250 MHz; and the lock runs (below);
  4. prints, as "name = value" lines that signoff reads as model.NAME:
-    jitter_ps (10 kHz-100 MHz at the 4 GHz phases, every source, the worst reference; printed only
-    when the record reaches down to 10 kHz, otherwise as jitter_from_record_ps over what it covers), each
-    source's share (jitter_SOURCE_ps: the run with that source alone, less the quiet run in power;
-    the tfb dither also from the dither equation on the measured step, model/dither_budget.py),
+    jitter_ps (10 kHz-100 MHz at the 4 GHz phases, every source, the worst reference, from the
+    runs with every source: one Hann-windowed record of T_RECORD_ALL = 100 us, whose first bin is
+    10 kHz; printed only when the record reaches down to 10 kHz, otherwise as jitter_from_record_ps
+    over what it covers), the lowest frequency integrated (jitter_f_lo_khz) and the band's 10-100 kHz
+    part on its own (jitter_low_part_ps), each source's share (jitter_SOURCE_ps: the run with that
+    source alone, 10 us from 100 kHz, less the quiet run in power; their 10-100 kHz part is bounded
+    by jitter_low_part_ps, printed beside them; the tfb dither from the dither equation on the
+    measured step, model/dither_budget.py, 10 kHz-100 MHz; qdiv over the 100 us record),
     the -150 dBc/Hz reference floor's jitter beside it (ref_floor_ps; the row's reference is ideal),
     spur_dbc (the largest tone at the 4 GHz phases over the three references, with the reference,
     the 125 MHz bank-switching and dither tones and the largest other printed on their own),
@@ -47,7 +51,9 @@ rtl/boniq_cosim.sv (LOGIC: pi_filter and mash111 with a gear counter, the same f
 Noise sources (each a seeded trrandom, fixed seeds): DCO (white frequency noise sized from the
 measured L(1 MHz), or from the architecture's target when it was not measured), sampler (aperture,
 one value a decision), dividers (one value an fb edge), qdiv (on the 4 GHz phases, outside the
-loop). The last three are sized from the architecture's budget lines until their measurements
+loop: a seeded numpy Gaussian each 1 ns, added by the bench to the DCO's time on the record). The
+DCO's source is white frequency noise, 1/f^2 in phase down to the record's first bin; the DCO's
+flicker upconversion (1/f^3) is not in the model. The last three are sized from the architecture's budget lines until their measurements
 exist (printed as notes); the jitter figure then rests on those sizes.
 It exits non-zero when a simulation fails or a printed figure cannot be formed.
 """
@@ -105,13 +111,16 @@ T_EN = 30e-9                 # en rises this long after rst_n
 F_REFS = (243.75e6, 250e6, 256.25e6)
 N_DIV = 32
 T_SETTLE = 2e-6              # from the preset: wide gear 64 clk_log (0.51 us), then narrow
-T_RECORD = 10e-6             # jitter and spur record after T_SETTLE
+T_RECORD = 10e-6             # the quiet, share and spur record after T_SETTLE (bins of 100 kHz)
+T_RECORD_ALL = 100e-6        # the row's runs (every source): one record whose first bin is F_LO
+F_LOW_PART = 100e3           # the band's low part, 10-100 kHz, printed on its own from the row's runs
 T_STEP = 1e-9                # the model's maximum step: no carrier; the DCO integrates a constant
                              # frequency between code changes, and every event is a breakpoint
 F_LO, F_HI = 10e3, 100e6     # the jitter band
 F_PHASE = 4e9                # the 4 GHz phases
 REF_FLOOR_DBC = -150.0       # the reference floor printed beside the row (dBc/Hz at 250 MHz)
-SEEDS = {"quiet": 11, "dco": 12, "sampler": 13, "dividers": 14, "all": 15, "refstop": 16}
+SEEDS = {"quiet": 11, "dco": 12, "sampler": 13, "dividers": 14, "all": 15, "refstop": 16,
+         "qdiv": 17}            # qdiv: numpy's default_rng(17 + the reference's index in F_REFS)
 T_GAP = 0.5e-6               # the reference stop
 T_AFTER = 3e-6               # run after the reference returns
 
@@ -388,7 +397,7 @@ def model_run(name, params, seed, stop):
         deck = set_param(deck, key, value)
     instance = (f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"./{LOGIC['module']}.vvp\"] delay=10p\n"
                 f"Alogic [{LOGIC['inputs']}]\n+ [{LOGIC['outputs']}] logic")
-    saves = "v(adv) v(out) v(lead) v(ntib) v(ntfb) v(ref)"
+    saves = "v(adv) v(lead) v(ntib)"
     tran = (f"set rndseed={seed}\ntran {T_STEP:.3e} {stop:.6e} 0 {T_STEP:.3e} uic\n"
             f"write {name}.raw {saves}\nrusage trantime tranpoints")
     deck = deck.replace("LOGIC_INSTANCE", instance).replace("TRAN_LINES", tran).replace("RUN_SEED", str(seed))
@@ -475,16 +484,28 @@ def uniform(wave, key, start, stop, step=1e-9):
     return t, np.interp(t, wave["time"], wave[key])
 
 
+def record(wave, key, start, length, step=1e-9):
+    """wave's key on exactly round(length / step) points each step from start: a record whose first
+    bin is 1 / length (np.arange may add a point, and the first bin would then fall below it)."""
+    t = start + step * np.arange(int(round(length / step)))
+    if t[-1] > wave["time"][-1]:
+        raise RuntimeError(f"the run ended at {wave['time'][-1] * 1e6:.3f} us, before its record")
+    return np.interp(t, wave["time"], wave[key])
+
+
 def band_jitter_ps(x_ps, step=1e-9, f_lo=F_LO, f_hi=F_HI):
-    """rms of x (ps) over f_lo..f_hi from its periodogram (mean removed, Hann window)."""
+    """(rms of x (ps) over f_lo..f_hi, the lowest frequency integrated) from its periodogram (mean
+    removed, Hann window); a bin within a part in 1e9 of f_lo counts as in the band."""
     x = np.asarray(x_ps) - np.mean(x_ps)
     window = np.hanning(len(x))
     spectrum = np.fft.rfft(x * window)
     f = np.fft.rfftfreq(len(x), step)
     power = 2 * abs(spectrum) ** 2 / np.sum(window ** 2) / len(x)     # per bin, single-sided: sum = variance
     power[0] /= 2
-    keep = (f >= f_lo) & (f <= f_hi)
-    return float(np.sqrt(np.sum(power[keep])))
+    keep = (f >= f_lo * (1 - 1e-9)) & (f <= f_hi)
+    if not np.any(keep):
+        raise RuntimeError(f"a record of {len(x) * step * 1e6:.3f} us has no bin in {f_lo:.4g}-{f_hi:.4g} Hz")
+    return float(np.sqrt(np.sum(power[keep]))), float(f[keep][0])
 
 
 def tones_dbc(x_ps, step=1e-9):
@@ -579,8 +600,13 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
     # S_f = 2 s^2 T below 1/T (its sinc^2 is 0.76 at 100 MHz for 4 ns).
     h = 10 ** (dco_l / 10) * 1e12
     sig_f = {f_ref: math.sqrt(2 * h / (2 / f_ref)) for f_ref in F_REFS}
-    # qdiv: white in time over the 500 MHz Nyquist band of the 1 ns steps: QDIV_PS in 10 kHz-100 MHz
+    # qdiv: white in time over the 500 MHz Nyquist band of the 1 ns steps: QDIV_PS in 10 kHz-100 MHz.
+    # It is outside the loop, so the bench adds it to the DCO's time on the record (model/loop.sp).
     sig_q = QDIV_PS / math.sqrt((F_HI - F_LO) / 500e6)
+
+    def qdiv_ps(f_ref, n):
+        """qdiv's jitter on the 4 GHz phases: one Gaussian of rms sig_q each 1 ns of the record (ps)."""
+        return np.random.default_rng(SEEDS["qdiv"] + F_REFS.index(f_ref)).normal(0.0, sig_q, n)
 
     # 3. the model loop
     def params(f_ref, sources):
@@ -591,18 +617,19 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
                 "sig_f": sig_f[f_ref] if "dco" in sources else 0.0,
                 "sig_ap": SAMPLER_PS if "sampler" in sources else 0.0,
                 "sig_div": DIVIDERS_PS if "dividers" in sources else 0.0,
-                "sig_q": sig_q if "qdiv" in sources else 0.0,
                 "word": word, "word_frac": word - math.floor(word)}
 
     for f_ref in F_REFS:
         pvt_m, acq_m, word = codes_for(fit, N_DIV * f_ref)
         print(f"note: {f_ref / 1e6:.2f} MHz: pvt {pvt_m}, acq {acq_m}, tib integral preset {word:.3f} (fit)")
     stop = T_SETTLE + T_RECORD
-    jobs = []
+    stop_all = T_SETTLE + T_RECORD_ALL
+    # the row's runs first: they are the longest, so the pool's two lanes end together
+    jobs = [(f"all_{f_ref / 1e6:.2f}".replace(".", "p"), params(f_ref, ("dco", "sampler", "dividers")),
+             SEEDS["all"], stop_all) for f_ref in F_REFS]
     for f_ref in F_REFS:
         tag = f"{f_ref / 1e6:.2f}".replace(".", "p")
         jobs.append((f"quiet_{tag}", params(f_ref, ()), SEEDS["quiet"], stop))
-        jobs.append((f"all_{tag}", params(f_ref, ("dco", "sampler", "dividers", "qdiv")), SEEDS["all"], stop))
     # at 250 MHz without the sampler's hysteresis, whose limit cycle the sources would only dither:
     # the quiet run and each source alone
     for source in ("quiet", "dco", "sampler", "dividers"):
@@ -617,55 +644,96 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
     results = dict(zip([job[0] for job in jobs], pool_map(model_run, jobs)))
     cpu_model = cpu_seconds() - cpu_model0
 
-    # 4. figures
-    jit, spurs = {}, {}
+    # 4. figures. The row's runs: adv on a 1 ns grid from T_SETTLE, T_RECORD_ALL long, plus qdiv's
+    # jitter; the others: the 10 us record (no qdiv: it is the row's runs' alone).
+    jit, low, lowest, spurs, qdiv = {}, {}, {}, {}, {}
     for name, (wave, _) in results.items():
         if name.startswith("refstop"):
             continue
-        t, x = uniform(wave, "v(out)", T_SETTLE, stop)
-        jit[name] = band_jitter_ps(x)
+        if name.startswith("all"):
+            f_ref = next(f for f in F_REFS if name.endswith(f"{f / 1e6:.2f}".replace(".", "p")))
+            adv = record(wave, "v(adv)", T_SETTLE, T_RECORD_ALL)
+            qdiv[name] = qdiv_ps(f_ref, len(adv))
+            x = adv + qdiv[name]
+            low[name], _ = band_jitter_ps(x, f_hi=F_LOW_PART * (1 - 1e-9))
+            if name == "all_250p00":      # the jitter plot's (model/plot_jitter.py)
+                np.save(DIR / f"model_{name}" / "qdiv_ps.npy", qdiv[name])
+        else:
+            _, x = uniform(wave, "v(adv)", T_SETTLE, stop)
+        jit[name], lowest[name] = band_jitter_ps(x)
         if name.startswith("quiet") and "nohyst" not in name:
             spurs[name] = tones_dbc(x)
     f_res = 1 / T_RECORD
-    print(f"note: the record is {T_RECORD * 1e6:.0f} us after {T_SETTLE * 1e6:.0f} us of settling, sampled "
-          f"each 1 ns: bins of {f_res / 1e3:.0f} kHz, so the band is integrated from {max(F_LO, f_res) / 1e3:.0f} kHz "
-          f"(10-{f_res / 1e3:.0f} kHz is not in the record)")
+    f_row = max(lowest[f"all_{f_ref / 1e6:.2f}".replace(".", "p")] for f_ref in F_REFS)
+    print(f"note: the row's runs (every source, at each reference) record {T_RECORD_ALL * 1e6:.0f} us after "
+          f"{T_SETTLE * 1e6:.0f} us of settling, sampled each 1 ns: one Hann-windowed periodogram, bins of "
+          f"{1 / T_RECORD_ALL / 1e3:.0f} kHz, integrated from the bin at {f_row / 1e3:.3f} kHz to {F_HI / 1e6:.0f} MHz "
+          f"(the window's main lobe reaches two bins each side, so the lowest bin also takes in part of what lies "
+          f"below it: the band's low edge is soft, and errs high)")
+    print(f"jitter_f_lo_khz = {f_row / 1e3:.3f}")
+    print(f"note: the quiet, share and spur runs record {T_RECORD * 1e6:.0f} us: bins of {f_res / 1e3:.0f} kHz, "
+          f"integrated from {max(F_LO, f_res) / 1e3:.0f} kHz")
     quiet = jit["quiet_250p00"]
     print(f"jitter_quantization_ps = {math.sqrt(max(quiet ** 2 - dither_ps ** 2, 0.0)):.4f}")
     print(f"jitter_quiet_ps = {quiet:.4f}")
     print(f"note: the quiet run (no noise source: bang-bang quantization with the tfb dither) gives "
           f"{quiet:.4f} ps; quantization alone is it less the dither equation's {dither_ps:.4f} ps in power")
     print(f"jitter_dither_ps = {dither_ps:.4f}")
+    print(f"note: the dither equation (model/dither_budget.py) on the measured step integrates "
+          f"{dither_budget.F_LO / 1e3:.0f} kHz-{dither_budget.F_HI / 1e6:.0f} MHz")
     quiet0 = jit["quiet_nohyst_250p00"]
     print(f"jitter_quantization_nohyst_ps = {math.sqrt(max(quiet0 ** 2 - dither_ps ** 2, 0.0)):.4f}")
     print(f"note: without the sampler's hysteresis the quiet run gives {quiet0:.4f} ps: the hysteresis's limit cycle "
           f"is the rest of the {quiet:.4f} ps")
+    shares = {}
     for source in ("dco", "sampler", "dividers"):
         alone = jit[f"{source}_nohyst_250p00"]
-        print(f"jitter_{source}_ps = {math.sqrt(max(alone ** 2 - quiet0 ** 2, 0.0)) / SHARE_SCALE:.4f}")
+        shares[source] = math.sqrt(max(alone ** 2 - quiet0 ** 2, 0.0)) / SHARE_SCALE
+        print(f"jitter_{source}_ps = {shares[source]:.4f}")
         print(f"note: the {source} source's share is the run with it alone at {SHARE_SCALE} times its size, without "
               f"the sampler's hysteresis ({alone:.4f} ps), less that quiet run in power, over {SHARE_SCALE} "
               "(linear in the source)")
-    fs, dbc = tones_dbc(uniform(results["quiet_nohyst_250p00"][0], "v(out)", T_SETTLE, stop)[1])
+    fs, dbc = tones_dbc(uniform(results["quiet_nohyst_250p00"][0], "v(adv)", T_SETTLE, stop)[1])
     top = np.argmax(np.where(fs >= F_LO, dbc, -999))
     print(f"note: without the hysteresis the largest tone is {dbc[top]:.1f} dBc at {fs[top] / 1e6:.3f} MHz (250 MHz, no noise)")
-    t, adv = uniform(results["all_250p00"][0], "v(adv)", T_SETTLE, stop)
-    _, out = uniform(results["all_250p00"][0], "v(out)", T_SETTLE, stop)
-    print(f"jitter_qdiv_ps = {band_jitter_ps(out - adv):.4f}")
+    shares["qdiv"], _ = band_jitter_ps(qdiv["all_250p00"])
+    print(f"jitter_qdiv_ps = {shares['qdiv']:.4f}")
+    print(f"note: qdiv's share is its own jitter over the row's {T_RECORD_ALL * 1e6:.0f} us record (outside the loop)")
     worst_ref = max(F_REFS, key=lambda f_ref: jit[f"all_{f_ref / 1e6:.2f}".replace(".", "p")])
     for f_ref in F_REFS:
         tag = f"{f_ref / 1e6:.2f}".replace(".", "p")
-        print(f"note: {f_ref / 1e6:.2f} MHz: every source {jit['all_' + tag]:.4f} ps, quiet {jit['quiet_' + tag]:.4f} ps")
+        print(f"note: {f_ref / 1e6:.2f} MHz: every source {jit['all_' + tag]:.4f} ps over {lowest['all_' + tag] / 1e3:.3f} kHz-"
+              f"{F_HI / 1e6:.0f} MHz, of it {low['all_' + tag]:.4f} ps below {F_LOW_PART / 1e3:.0f} kHz; "
+              f"quiet {jit['quiet_' + tag]:.4f} ps from {lowest['quiet_' + tag] / 1e3:.0f} kHz")
+    low_worst = max(low.values())
+    print(f"jitter_low_part_ps = {low_worst:.4f}")
+    # Each share but the dither equation's and qdiv's comes from a 10 us record, which starts at
+    # 100 kHz; the row's runs hold every source and the loop's own quantization at once, and
+    # independent sources add in power, so each one's 10-100 kHz part is at most the row's runs'.
+    from_record = {"quantization": math.sqrt(max(quiet ** 2 - dither_ps ** 2, 0.0)), **shares}
+    del from_record["qdiv"]
+    smallest = min(from_record, key=from_record.get)
+    if low_worst < from_record[smallest]:
+        print(f"note: the shares from 10 us runs (quantization, DCO, sampler, dividers) start at {f_res / 1e3:.0f} kHz; "
+              f"their {F_LO / 1e3:.0f}-{F_LOW_PART / 1e3:.0f} kHz part is at most the row's runs' ({low_worst:.4f} ps, every "
+              f"source together, the worst reference), which is below the smallest of them ({smallest}, "
+              f"{from_record[smallest]:.4f} ps)")
+    else:
+        print(f"note: the shares from 10 us runs (quantization, DCO, sampler, dividers) start at {f_res / 1e3:.0f} kHz and "
+              f"may leave out up to {low_worst:.4f} ps each (the row's runs' {F_LO / 1e3:.0f}-{F_LOW_PART / 1e3:.0f} kHz "
+              f"part), not below the smallest of them ({smallest}, {from_record[smallest]:.4f} ps)")
     print(f"ref_floor_ps = {ref_floor_ps(worst_ref):.4f}")
     print(f"note: the reference floor ({REF_FLOOR_DBC:.0f} dBc/Hz, flat, times 32 to 8 GHz) over the band, unfiltered: "
           "beside the row, not in it (the row's reference is ideal)")
+    print("note: the DCO source is white frequency noise (1/f^2 in phase) down to the record's lowest bin; the DCO's "
+          "flicker upconversion (1/f^3) is not in the model (not measured)")
     jitter = max(jit[f"all_{f_ref / 1e6:.2f}".replace(".", "p")] for f_ref in F_REFS)
-    if f_res > F_LO:
-        # The row asks for F_LO to F_HI; this record starts at f_res. Its figure is printed under its
+    if f_row > F_LO * (1 + 1e-6):
+        # The row asks for F_LO to F_HI; this record starts at f_row. Its figure is printed under its
         # own name, and jitter_ps is left out, so the row reads as not measured rather than as met.
         print(f"jitter_from_record_ps = {jitter:.4f}")
-        print(f"note: jitter_ps is not printed: the record integrates {f_res / 1e3:.0f} kHz to {F_HI / 1e6:.0f} MHz, "
-              f"and {F_LO / 1e3:.0f}-{f_res / 1e3:.0f} kHz would need a record {1 / F_LO * 1e6:.0f} us long")
+        print(f"note: jitter_ps is not printed: the record integrates {f_row / 1e3:.3f} kHz to {F_HI / 1e6:.0f} MHz, "
+              f"and {F_LO / 1e3:.0f} kHz would need a record {1 / F_LO * 1e6:.0f} us long")
     else:
         print(f"jitter_ps = {jitter:.4f}")
 
@@ -762,8 +830,7 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
           f"a second), {cpu_lock / 60:.2f} CPU-minutes with the logic's compile")
     print("note: not modelled yet: the drift ramp through re-centres (recentre is not written)")
 
-    sim_us = sum((T_SETTLE + T_RECORD) * 1e6 for name in results if not name.startswith("refstop"))
-    sim_us += (t_stop + T_GAP + T_AFTER) * 1e6
+    sim_us = sum(job[3] for job in jobs) * 1e6
     tran_s = sum(seconds for _, seconds in results.values())
     print(f"model_us_per_cpu_s = {sim_us / tran_s:.3f}")
     print(f"transistor_us_per_cpu_s = {transistor_us_per_s:.3e}")

@@ -5,11 +5,16 @@
 *   dividers  dividers.sp:  lead = adv - tdiv + tshift + n_div                     (ps)
 *   sampler   sampler.sp:   bb = [lead + offset + n_ap + kick/2 (2 bb_prev - 1) > 0] at ref
 *   logic     the RTL through d_cosim (Icarus): the bench's LOGIC names the module and its files
-*   qdiv      out = adv + n_q: the 4 GHz phases keep the DCO's time and add qdiv's jitter
+*   qdiv      out = adv + n_q: the 4 GHz phases keep the DCO's time and add qdiv's jitter; outside
+*             the loop, so the bench adds n_q (a seeded Gaussian each 1 ns) to adv on its record:
+*             a 1 ns trrandom here broke every step and cost a third of the run's timepoints
 * Noise sources, each its own trrandom, seeded by the bench (.options seed: set rndseed in the
 * control block comes after the netlist is read and left the draws unseeded):
-*   Vnf (DCO frequency noise, Hz), sampler's Vnap, dividers' Vndiv (ps a decision or an edge),
-*   Vnq (qdiv, ps); bang-bang quantization and the tfb dither are the loop's own (no source).
+*   Vnf (DCO frequency noise, Hz), sampler's Vnap, dividers' Vndiv (ps a decision or an edge);
+*   qdiv's n_q is the bench's (above); bang-bang quantization and the tfb dither are the loop's own.
+* Each source's value changes once a reference period, tlate after mid-period: at mid-period its
+* breakpoint fell femtoseconds from ref's falling edge, and ngspice restarted its step from 1e-17 s
+* there (about 17 more timepoints a reference period); an eighth of a period later it stands alone.
 * The reference is ideal; it stops at tstop for tgap and returns on its own grid (by default after the run).
 * Not in this deck: the sequencer and band search (the loop starts from the fitted preset in
 * bang-bang, codes pvt and acq held), lock_det and recentre; div8's count path is idle. The lock
@@ -29,9 +34,9 @@
 .param sig_f  = 0            ; DCO frequency noise, rms of a trrandom step held a reference period (Hz)
 .param sig_ap = 0            ; sampler aperture, rms ps a decision
 .param sig_div= 0            ; dividers, rms ps an fb edge
-.param sig_q  = 0            ; qdiv, rms ps of a 1 ns trrandom step
 .param tstop  = 1
 .param tgap   = 1
+.param tlate  = {tref/8}      ; the noise sources change this long after mid-period
 .param trst   = {tref + 5n}
 .param vdd    = 1.2
 
@@ -48,16 +53,13 @@ Actl  [ref rst zero] [ref_d rst_n lowc] tod
 .model dcom boniq_dco fnom={fnom} lc0={lc0} lc_pvt={lc_pvt} lc_acq={lc_acq} lc_tib={lc_tib}
 Vpvt  npvt 0 {pvt}
 Vacq  nacq 0 {acq}
-Vnf   nf 0 dc 0 trrandom(2 {tref} {tref/2} {sig_f} 0)
+Vnf   nf 0 dc 0 trrandom(2 {tref} {tref/2+tlate} {sig_f} 0)
 Ndco  npvt nacq ntib ntfb nf adv dcom
 
 * ---- dividers and sampler
-Xdiv  adv lead boniq_dividers tdiv={tdiv} tshift={tdiv} sigma={sig_div} tref={tref}
+Xdiv  adv lead boniq_dividers tdiv={tdiv} tshift={tdiv} sigma={sig_div} tref={tref} tlate={tlate}
 Xsmp  lead ref_d bb1 bb0 clk_log boniq_sampler offset={offset} kick={kick} sigma={sig_ap} tref={tref}
-
-* ---- the 4 GHz phases: the DCO's time plus qdiv's jitter
-Vnq   nq 0 dc 0 trrandom(2 1n 0 {sig_q} 0)
-Bout  out 0 V = v(adv) + v(nq)
++     tlate={tlate}
 
 * ---- the logic (its d_cosim instance, written here by the bench), then its bank codes back to numbers
 LOGIC_INSTANCE

@@ -6,12 +6,14 @@
 *         sampler bench's decide_up_ps - decide_down_ps), which the first cut's kickback into fb
 *         and its StrongARM's held state give; the threshold moves toward the last decision;
 * n_ap:   the aperture, a Gaussian on each decision of rms sigma (ps), from a seeded trrandom
-*         whose value changes once a reference period (the sampler's noise source).
+*         whose value changes once a reference period, tlate after mid-period (the sampler's
+*         noise source; the lock runs leave tlate at 0, the jitter runs move it off ref's falling
+*         edge: see loop.sp).
 * retime: bb0 = the decision at this ref edge, bb1 = the one before; clk_log = ref/2, rising
 *         1 ns after a ref edge, as retime gives the logic two decisions a clk_log.
 * Digital delays are set (XSPICE's default is 1 ns).
-.subckt boniq_sampler lead ref_d bb1 bb0 clk_log offset=0 kick=0 sigma=0 tref=4n
-Vnap nap 0 dc 0 trrandom(2 {tref} {tref/2} {sigma} 0)
+.subckt boniq_sampler lead ref_d bb1 bb0 clk_log offset=0 kick=0 sigma=0 tref=4n tlate=0
+Vnap nap 0 dc 0 trrandom(2 {tref} {tref/2+tlate} {sigma} 0)
 .model todec adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
 .model toana dac_bridge(out_low=-1 out_high=1 out_undef=0 t_rise=1p t_fall=1p)
 Bin   vin 0 V = v(lead) + offset + v(nap) + kick/2*v(prev)
