@@ -456,3 +456,28 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   div2 gives its first ck2g edge 0.69 ns after t = 0, and the release at 0.8 ns came during the
   fill). Fix: en rises at 2.9 ns and ref releases at 3.2 ns, and a register not full at the release
   is an event of the run, not a failed run (ba0a685).
+
+## The model's jitter over the row's whole band (model bench)
+
+- **The model could not form jitter_ps** (model bench up to 08b2c85: jitter_from_record_ps only).
+  Cause: the runs with every source recorded 10 µs, bins of 100 kHz, so 10-100 kHz of the row's
+  band was not in them. Fix (bdd8da9): those three runs record 100 µs after the 2 µs of settling,
+  one Hann-windowed record whose first bin is 10 kHz; the bench prints jitter_ps only when that bin
+  reaches 10 kHz (the record is cut to an exact number of points, so that a point more could not
+  put the first bin just below 10 kHz and out of the band).
+- **A 100 µs record at the old speed would have added about 18 CPU-minutes a corner** (dev runs
+  on a fit made from the tt steps, build/dev, not kept: the old deck with every source ran 6.2
+  CPU-seconds for 1.5 µs, 34,417 timepoints). Causes: qdiv's 1 ns trrandom broke the step every
+  nanosecond (22,748 timepoints without it); and the noise sources' mid-period change lay about
+  30 fs before ref's falling edge, so ngspice restarted its step there from 1e-17 s (16,483
+  timepoints with the change an eighth of a period later). Fix (bdd8da9): qdiv's jitter, outside
+  the loop, is added by the bench on the record (the same Gaussian each 1 ns, seeded); the sources
+  change at 5/8 of the reference period (a subcircuit parameter tlate, 0 in the lock runs, which
+  are unchanged). A 102 µs dev run with every source then took 159.6 CPU-seconds (1.56 a µs), and
+  the bench's eleven jitter, spur and reference-stop runs 9.99 CPU-minutes at tt. A maximum step of
+  2 or 4 ns instead of 1 ns changed nothing (16,487 and 16,501 timepoints).
+- **The runs without a noise source moved with the timepoints alone** (the same dev fit: the quiet
+  run 0.2502 ps on the old deck, 0.2539 on the new). Cause: the bang-bang loop's trajectory turns
+  on decisions at its threshold, and a different set of timepoints changes one of them. Not a
+  fault; the bench's spur and reference-stop figures move with it (tt: spur_dbc −63.74 dBc at
+  9c69f3e, −64.23 at bdd8da9).
