@@ -481,3 +481,8 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   on decisions at its threshold, and a different set of timepoints changes one of them. Not a
   fault; the bench's spur and reference-stop figures move with it (tt: spur_dbc −63.74 dBc at
   9c69f3e, −64.23 at bdd8da9).
+- **qdiv's share read 0.141 ps against the 0.10 ps it is sized to** (model bench at 9c69f3e and
+  051737f). Cause: the record was read on the 1 ns grid at the very instants where qdiv's 1 ns
+  trrandom changed, so neighbouring samples mixed the same draws (lag-one correlation 0.49 in a dev
+  run, build/dev, not kept: 0.136 ps from the grid, 0.098 ps half a step later). Fix (bdd8da9): the
+  bench draws qdiv's values on the record's own grid: jitter_qdiv_ps 0.1000 at tt and ss_hot.
