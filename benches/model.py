@@ -48,13 +48,13 @@ LOCK_PHASES seeded start phases each (the reference's phase and the DCO's), each
 lock rises or at LOCK_STOP; lock_us is the worst of them, from en to lock. The jitter, spur and
 reference-stop runs still start from the fitted integral preset in bang-bang through
 rtl/boniq_cosim.sv (LOGIC: pi_filter and mash111 with a gear counter, the same filter and gains).
-Noise sources (each a seeded trrandom, fixed seeds): DCO (white frequency noise sized from the
-measured L(1 MHz), or from the architecture's target when it was not measured), sampler (aperture,
-one value a decision), dividers (one value an fb edge), qdiv (on the 4 GHz phases, outside the
-loop: a seeded numpy Gaussian each 1 ns, added by the bench to the DCO's time on the record). The
-DCO's source is white frequency noise, 1/f^2 in phase down to the record's first bin; the DCO's
-flicker upconversion (1/f^3) is not in the model. The last three are sized from the architecture's budget lines until their measurements
-exist (printed as notes); the jitter figure then rests on those sizes.
+Noise sources (fixed seeds): DCO (white frequency noise sized from the measured L(1 MHz), or from
+the architecture's target when it was not measured), sampler (aperture, one value a decision),
+dividers (one value an fb edge), each a trrandom in the deck; qdiv (on the 4 GHz phases, outside
+the loop: a numpy Gaussian each 1 ns, added by the bench to the DCO's time on the record). The
+DCO's source is 1/f^2 in phase down to the record's first bin; its flicker upconversion (1/f^3) is
+not in the model. The last three are sized from the architecture's budget lines until their
+measurements exist (printed as notes); the jitter figure then rests on those sizes.
 It exits non-zero when a simulation fails or a printed figure cannot be formed.
 """
 

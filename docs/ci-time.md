@@ -98,6 +98,17 @@ while other runs shared it (CPU of the bench's own ngspice and Python):
 | model | 3 | 20.8-28.5 (the 48 lock runs 10.5-16.2 of it) | about 78 | 60 (20 a corner): missed | model bench at 08b2c85 (tt, ss_hot, ff_cold); before the lock runs 16.3-17.8 (d7adff6, e1907f0). The lock runs take 0.7-1.0 simulated us a CPU second: each reference edge and logic event restarts ngspice's step near 0.1 ps (design failures, the model) |
 | divchain | 3 + 8 (samples at ss_hot) | 1.0 (each corner), 0.9-2.9 (ss_hot samples) | 16.0 | 12 | divchain bench at ba0a685 |
 
+The model bench with the jitter row's 100 us records (bdd8da9; `signoff sim` one corner after
+another, while other runs filled this machine, load about 8): model_cpu_min 32.50 at tt, 32.51 at
+ss_hot and 34.97 at ff_cold, of it the jitter, spur and reference-stop runs (11 runs, 397 simulated
+us) 9.99, 8.55 and 8.86, and the unchanged lock runs 15.13, 14.19 and 15.36; wall time 20.2, 20.6
+and 23.0 minutes beside those other runs. The change's own cost, measured on one fit from the tt
+steps, the old set of those 11 runs (126.5 us, qdiv's trrandom in the deck) and the new one (396.5
+us) back to back, two at a time (dev runs, build/dev, not kept): 8.19 against 11.56 CPU-minutes,
+3.4 more a corner, within the 6 it was given; wall 8.6 against 8.2 minutes (an ngspice run with
+the logic through d_cosim waits on it about half its time). The bench's line (20 a corner) stays
+missed; the lock runs are most of it.
+
 The divider-chain bench was designed to its line: one run of 22 ns at the pinned step (8886
 timepoints, a chirp over the whole DCO range) for each corner and each of 8 samples at ss_hot,
 about 1.1 CPU-minutes a run at the 150-170 timepoints a second it ran at. Measured (`signoff sim`

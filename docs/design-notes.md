@@ -351,6 +351,42 @@ spurs is then met at every corner. The jitter figure is printed since f01d495 as
 jitter_from_record_ps, not jitter_ps, because the 10 us record starts at 100 kHz and the row asks
 from 10 kHz: the row stays open until the record or an analytic 10-100 kHz part reaches there.
 
+**The jitter over the row's whole band.** Since bdd8da9 the three runs with every source (one a
+reference) record 100 µs after the 2 µs of settling: one Hann-windowed periodogram of the 1 ns
+samples, bins of 10 kHz, summed from the bin at 10 kHz to 100 MHz (jitter_f_lo_khz); jitter_ps is
+the worst of the three. The window's main lobe is two bins wide each side, so the lowest bin also
+takes in part of what lies below 10 kHz: the band's low edge is soft and the figure errs high. The
+DCO's source in these runs is its white frequency noise (1/f² in phase, from the ISF and .noise)
+down to that bin; its flicker upconversion (1/f³) is not in the model. The share runs (each source
+alone, the quiet loop) keep their 10 µs records, from 100 kHz: the 10-100 kHz part of the runs with
+every source (jitter_low_part_ps) holds every source and the loop's own quantization at once, and
+independent sources add in power, so it bounds each share's 10-100 kHz part; it is below the
+smallest share at each corner. qdiv's jitter, outside the loop, is drawn by the bench on the
+record's own grid (design failures, the model's jitter). Runs `signoff sim signoff/boniq.toml model
+--corner C` at bdd8da9, one corner after another:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| jitter_ps, every source, 10 kHz-100 MHz, worst of 243.75, 250, 256.25 MHz | 0.2444 ps | 0.2495 ps | 0.2365 ps |
+| the same at 243.75, 250, 256.25 MHz | 0.2444, 0.2394, 0.2442 ps | 0.2417, 0.2495, 0.2486 ps | 0.2328, 0.2359, 0.2365 ps |
+| of it 10-100 kHz (jitter_low_part_ps, the worst reference) | 0.0143 ps | 0.0154 ps | 0.0129 ps |
+| bang-bang quantization (quiet run less the dither equation, 100 kHz-100 MHz) | 0.1103 ps | 0.1101 ps | 0.1111 ps |
+| tfb dither (the dither equation on the measured step, 10 kHz-100 MHz) | 0.1545 ps | 0.1568 ps | 0.1500 ps |
+| DCO, sampler, dividers (own runs at 4 times, 100 kHz-100 MHz) | 0.0494, 0.0507, 0.0514 ps | 0.0611, 0.0529, 0.0484 ps | 0.0445, 0.0497, 0.0513 ps |
+| qdiv (10 kHz-100 MHz) | 0.1000 ps | 0.1000 ps | 0.1000 ps |
+| reference floor (−150 dBc/Hz, unfiltered), beside the row | 0.292 ps | 0.285 ps | 0.278 ps |
+| spur_dbc, worst of the three references | −64.23 dBc | −64.64 dBc | −66.49 dBc |
+| reference stopped 0.5 µs: fb back from its lock point, cycles to ±10 ps | +5.15 ps, 0 | +23.88 ps, 98 | +23.56 ps, 102 |
+| lock_us (the lock runs unchanged) | 17.840 µs | 18.223 µs | 18.223 µs |
+| jitter, spur and stop runs: CPU, simulated µs a CPU second | 9.99 min, 0.552 | 8.55 min, 0.601 | 8.86 min, 0.625 |
+| bench CPU (model_cpu_min), of it the lock runs; wall time | 32.50, 15.13 min; 20.2 min | 32.51, 14.19 min; 20.6 min | 34.97, 15.36 min; 23.0 min |
+
+jitter (1.5 ps) is met at every corner, 0.2365-0.2495 ps against the architecture's 0.7 ps
+target, and the reference floor that the row leaves out is about as large again (0.28-0.29 ps). The figure still rests on the sampler's, the dividers' and qdiv's
+jitter sized from the budget lines, not measured. The runs without a noise source move with
+ngspice's timepoints (the spurs and the reference stop above against the table before), as a
+bang-bang loop's trajectory turns on single decisions at its threshold.
+
 **Lock runs.** The product logic runs in the model's loop for lock_us: rtl/boniq_ctrl.sv and
 its parts, unchanged, through a bench-side wrapper (model/ctrl_cosim.sv: clk_log, rst_n, en, bb1,
 bb0, refok and div8's state in; pvt, the unit counts of acq, tib and tfb, lock and div8's enable
