@@ -1,0 +1,452 @@
+#!/usr/bin/env python3
+"""Bench `detector`: where the I-Q detector and the duty detectors, with their comparators, trip on ideal
+4 GHz CML phases (a signoff command bench; design review R1, R11, R16). One run of it is one corner and
+one mismatch sample (signoff seeds the sample through $SIGNOFF_HEADER).
+
+What is simulated. Two ngspice runs on the cells of $SIGNOFF_NETLIST at the corner of $SIGNOFF_HEADER:
+ 1. `det`: bias, duty_det on I (xddi), duty_det on Q (xddq), iq_det (xiq) and their three comparators
+    (xcdi, xcdq, xciq: their clock held low, the reset state they hold between decisions, so that they
+    load the detectors as in spice/boniq.sp), from ideal CML phases of qdiv's shape (vcc to vcc - 0.3 V,
+    about 16 ps edges, 30 fF each). The phases are behavioural sources: I is 0.15 V tanh(SHARP (sin(wt)
+    + k)) about vcc - 0.15 V, Q the same a quarter period plus `skew` later, so the differential
+    crossings lie exactly where the bench puts them: Q's rising crossing is 90 degrees plus skew after
+    I's, and both phases' duty is 50 % + duty, for every state. The run starts from the operating point
+    with every phase at its mid level (the amplitude ramps up in 0.2 ns), so each detector starts near
+    its settled output, and then steps through STATES: chop 0 at three skews and duties, then chop 1
+    (chop_d and chop_q together) at the same three; one run of the chop from 0 to 1 only, since the
+    chop level shifters take about 12 ns to release the other way (the weak pull-up MLS2). A skew state
+    changes the I-Q detector's input only and a duty state the duty detectors' only: with equal duties
+    the I-to-Q spacing is the same on rising and falling edges, and Q's duty detector sees a skew as a
+    delay of both its edges.
+ 2. `cmp`: the three comparators alone, their inputs from ideal DC sources at the common mode of their
+    detector's outputs in run 1; each finds its flip point by bisection, one short transient (a clock
+    edge at 0.2 ns, the latch read at 0.8 ns) a step, CMP_STEPS steps over +-CMP_SPAN: the input
+    differential inp - inn at which out turns to 1 (the comparator's own input-referred offset).
+
+What is computed. Each detector's RC is linear and passive: its first pole is the load node of the
+XOR or limiter stage (6 kohm with its cap_cmim), a node driven by collector currents, so over whole
+4 GHz periods its mean settles as one exponential towards (the load) x (the mean of what drives it);
+the second pole is the emitter follower, diode and cap_cmim into the comparator, which at DC shifts
+that node down by two Vbe. The bench reads, in windows of two whole periods, each load node and each
+output, and forms the settled output of every state from a few periods of it:
+  load node   the window means of each state fitted as U + A exp(-t/tau), one tau for the node over all
+              states (the fit's residual is printed: its exponential form is the check);
+  output      op (and on) against its load node over every window: mean(op) = g mean(node) + c -
+              tau2 (op's change over the window) / window (one linear fit a side); so the settled op is
+              g U + c. g is printed (the follower at DC: 1 within its sink's output conductance).
+The settled differential output y = op - on of each state is linear in skew (and in duty) within each
+chop state: the trip point of a chop state is where y meets the comparator's flip point (run 2), by
+the straight line through its three states. The chopped trip point is the mean of the two chop states'
+trip points, as trim_seq averages its two flip codes (rtl/trim_seq.sv).
+Prints, as "name = number" (degrees are of the 4 GHz period; skew is Q's rising crossing after I's
+less 90 degrees; duty is of the differential crossings, less 50 %):
+  iq_trip_chop0_deg, iq_trip_chop1_deg   each chop state's trip skew, detector and comparator
+  iq_trip_err_deg                        their mean less the true skew at which quadrature is exact (0)
+  iq_trip_worst_chop_deg                 the larger magnitude of the two (design review R16's offset)
+  iq_gain_mv_per_deg                     the I-Q detector's gain at the comparator's input (chop 0)
+  duty_i_..., duty_q_...                 the same for the duty detectors on I and on Q, in % of duty:
+                                         _trip_chop0_pct, _trip_chop1_pct, _trip_err_pct, _gain_mv_per_pct
+  duty_trip_err_pct                      the larger magnitude of duty_i_trip_err_pct and duty_q_trip_err_pct
+  cmp_iq_offset_mv, cmp_di_offset_mv, cmp_dq_offset_mv   each comparator's flip point (run 2)
+  cmp_offset_mv                          the largest magnitude of the three, signed
+  cmp_iq_offset_deg, cmp_di_offset_pct, cmp_dq_offset_pct   each through its detector's gain
+  iq_lin_resid_deg, duty_lin_resid_pct   the largest distance of a state's settled output from its chop
+                                         state's line, over the gain (the linearity check)
+BONIQ_DETECTOR_SWEEP=1 runs the skews -1 to +1 degree (and duties -1 to +1 %) in 0.1 steps in each chop
+state instead of three (design review R1's sweep, for the linearity check on a nominal run; about
+7 CPU-minutes), and BONIQ_DETECTOR_HOLD_NS=N holds each state N ns (the check of the extrapolation
+against the detectors settled in full). BONIQ_DETECTOR_TMAX_PS sets the maximum step (default 2.5 ps,
+the pinned step of the tank benches; the detectors carry no tank).
+CPU: the CPU table's line is 1 CPU-minute a run, 24 in CI (3 corners x 8 samples).
+Exits non-zero when a simulation fails, a chop level shifter or a source is not where the bench puts
+it, a fit leaves a residual above FIT_LIMIT_UV, or a flip point lies outside the bisection's span.
+"""
+
+import os
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).parent))
+import ngspice  # noqa: E402
+import loop     # noqa: E402  (dc_seed: the DC sweep of vdd that seeds an operating point)
+
+HEADER, NETLIST, DIR, VDD, VCC = ngspice.signoff_env("detector", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                                     "SIGNOFF_VDD", "SIGNOFF_VCC")
+DIR, VDD, VCC = pathlib.Path(DIR), float(VDD), float(VCC)
+
+F = 4e9                 # the phases: DCO/2
+PERIOD = 1 / F
+SWING = 0.3             # qdiv's outputs: vcc to vcc - 0.3 V
+SHARP = 5.5             # tanh(SHARP sin): 10-90 % in 16 ps at 4 GHz (the divchain bench's edges)
+RAMP = 0.2e-9           # the phases' amplitude ramps up from the balanced operating point
+TMAX = float(os.environ.get("BONIQ_DETECTOR_TMAX_PS", "2.5")) * 1e-12
+SWEEP = os.environ.get("BONIQ_DETECTOR_SWEEP") == "1"
+HOLD = float(os.environ.get("BONIQ_DETECTOR_HOLD_NS", "0")) * 1e-9
+SKEWS = np.round(np.arange(-1.0, 1.0001, 0.1), 1) if SWEEP else np.array([-1.0, 0.0, 1.0])   # degree
+DUTIES = SKEWS.copy()   # % of duty
+T_STATE = HOLD or (2.5e-9 if SWEEP else 3.0e-9)   # each state
+T_FIRST = 1.5e-9        # the first state is longer by this: the start from the operating point
+SKIP = 0.5e-9           # the start of a state left out of the fits: the skew or duty step through the
+                        # level-shift followers and chop switches (a few tens of ps)
+SKIP_CHOP = 1.5e-9      # after the chop's change: its level shifter pulls chb_h down in about 0.4 ns
+WINDOW = 2 * PERIOD     # window of the means: two whole periods
+CHOP_EDGE = 20e-12
+CMP_SPAN = 0.08         # the comparators' bisection: flip points within +-80 mV (7.8 mV rms before)
+CMP_STEPS = 15          # 160 mV / 2^15 = 5 uV
+CMP_EDGE = 0.2e-9       # each decision: the clock rises here from the operating point (clock low, reset) ...
+CMP_READ = 3.2e-9       # ... and out is read here, the clock still high: the latch regenerates slowly
+                        # (about 1.7 ns for 2 uV at tt; a 0.5 ns clock left a and b unresolved, and the
+                        # SR latch then took a race in the reset for a decision: 19 mV of false offset)
+CMP_TMAX = float(os.environ.get("BONIQ_DETECTOR_CMP_TMAX_PS", "10")) * 1e-12
+NODE_LIMIT_UV = 5.0     # largest rms residual of a load node's exponential fit (uV): about 1 uV seen
+FOLLOWER_LIMIT_UV = 30.0   # and of a follower's fit: up to 12 uV seen (its Vbe is not quite linear in its current)
+# The detectors: instance, its output pair, and the load nodes that its followers buffer to op and on
+DETECTORS = {"iq": ("xiq", "iq_p", "iq_n", "xiq.net1", "xiq.net2"),
+             "di": ("xddi", "ddi_p", "ddi_n", "xddi.net4", "xddi.net3"),
+             "dq": ("xddq", "ddq_p", "ddq_n", "xddq.net4", "xddq.net3")}
+COMPARATORS = {"iq": "xciq", "di": "xcdi", "dq": "xcdq"}
+
+
+def states():
+    """(chop, skew, duty, start, end) of every state. The I-Q detector's states hold the duty at 50 % and
+    the duty detectors' hold the skew at 0: the I-Q detector's output moves with the duty of I and Q
+    even where both are equal (about -0.45 mV at +-1 % at tt, 0.2 degree), and the duty detectors do not
+    see a skew. Chop 0, then chop 1 in the reverse order."""
+    order = [(s, 0.0) for s in SKEWS] + [(0.0, d) for d in DUTIES if d != 0]
+    found, t = [], 0.0
+    for chop, seq in ((0, order), (1, order[::-1])):
+        for skew, duty in seq:
+            length = T_STATE + (T_FIRST if not found else 0.0)
+            found.append((chop, float(skew), float(duty), t, t + length))
+            t += length
+    return found
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def control_sources(table):
+    """The skew (degrees), the duty's threshold k = sin(pi duty / 100) and the chop, as PWL sources
+    stepping at each state's start (10 ps steps; the chop's edge CHOP_EDGE)."""
+    def k(duty):
+        return np.sin(np.pi * duty / 100)
+    skew, duty, chop = [(0.0, table[0][1])], [(0.0, k(table[0][2]))], [(0.0, 0.0)]
+    for (c0, s0, d0, _, _), (c1, s1, d1, start, _) in zip(table, table[1:]):
+        skew += [(start, s0), (start + 10e-12, s1)]
+        duty += [(start, k(d0)), (start + 10e-12, k(d1))]
+        if c1 != c0:
+            chop += [(start, 0.0), (start + CHOP_EDGE, VDD)]
+    return [f"Vsk sk 0 {pwl(skew)}", f"Vkd kd 0 {pwl(duty)}", f"Vchop chop 0 {pwl(chop)}"]
+
+
+def phase_sources():
+    """qdiv's four phases: vcc - 0.15 V plus 0.15 V tanh(SHARP (sin + k)), the amplitude ramped from 0."""
+    lines = [f".func amp(t) {{min(t/{RAMP:.4e}, 1)}}"]
+    for name, sign, q in (("ip", 1, False), ("in", -1, False), ("qp", 1, True), ("qn", -1, True)):
+        arg = f"2*pi*({F:.6e}*time - 0.25 - v(sk)/360)" if q else f"2*pi*{F:.6e}*time"
+        lines.append(f"B{name} {name} 0 v = {{vcc}} - {SWING / 2} + {sign * SWING / 2}*amp(time)"
+                     f"*tanh({SHARP}*(sin({arg}) + v(kd)))")
+    return lines
+
+
+def det_body(table):
+    return ["Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}",
+            "* the chip's bias sinks 50 uA out of iref, as in spice/boniq.sp",
+            "Iiref iref 0 50u",
+            "Xbias iref ib_core ib_buf ib_qdiv ib_div2 ib_c2c ib_iq ib_ddi ib_ddq vg vcc vdd 0 bias",
+            *control_sources(table), *phase_sources(),
+            "Cli ip 0 30f", "Clin in 0 30f", "Clq qp 0 30f", "Clqn qn 0 30f",
+            "* the detectors as in spice/boniq.sp; chop_d and chop_q are one source here; the comparators are",
+            "* in the cmp run (clocked low they are a capacitive load on op and on, which moves no settled output)",
+            "Xddi ip in chop ddi_p ddi_n ib_ddi vcc vdd 0 duty_det",
+            "Xddq qp qn chop ddq_p ddq_n ib_ddq vcc vdd 0 duty_det",
+            "Xiq ip in qp qn chop iq_p iq_n ib_iq vcc 0 iq_det"]
+
+
+def simulate(name, body, stop, saves):
+    deck = [f"* BONIQ detector bench: {name}", f".include \"{HEADER}\"", f".include \"{NETLIST}\"", *body,
+            ".options method=trap", ".save " + " ".join(f"v({n})" for n in saves),
+            f".tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}",
+            ".control", "set num_threads=1", "run", f"write {name}.raw", "rusage tranpoints trantime", ".endc", ".end", ""]
+    text = ngspice.run("\n".join(deck), DIR, name)
+    points = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)
+    seconds = re.search(r"(?i)transient analysis time\s*=\s*([\d.]+)", text)
+    if points and seconds:
+        print(f"note {name}: {points[1]} timepoints in {float(seconds[1]):.1f} s, "
+              f"{int(points[1]) / max(float(seconds[1]), 1e-9):.0f} a second", flush=True)
+    return ngspice.read_raw(DIR / f"{name}.raw")
+
+
+def run_det(table):
+    stop = table[-1][4]
+    saves = ["ip", "in", "qp", "qn", "chop"]
+    for inst, p, n, lp, ln in DETECTORS.values():
+        saves += [p, n, lp, ln, f"{inst}.chb_h"]
+    body = det_body(table)
+    try:
+        return simulate("det", body, stop, saves)
+    except ngspice.SimulationFailed as failed:
+        print(f"note: from ngspice's own operating point the run failed ({str(failed)[:120]}); again from "
+              "the DC sweep of vdd", flush=True)
+    seed = loop.dc_seed("det", [f".include \"{HEADER}\"", f".include \"{NETLIST}\"", *body])
+    return simulate("det", body + seed, stop, saves)
+
+
+class Waves:
+    """Window means over whole periods of the saved nodes, on a fine grid of each window."""
+
+    def __init__(self, wave):
+        self.t, self.w = wave["time"], wave
+
+    def windows(self, start, end):
+        """Window starts in [start, end): whole windows only."""
+        count = int(np.floor((end - start) / WINDOW + 1e-9))
+        return start + WINDOW * np.arange(count)
+
+    def mean(self, node, a):
+        grid = np.linspace(a, a + WINDOW, 161)
+        return float(np.trapezoid(np.interp(grid, self.t, self.w[f"v({node})"]), grid) / WINDOW)
+
+    def at(self, node, when):
+        return float(np.interp(when, self.t, self.w[f"v({node})"]))
+
+
+def fit_node(waves, node, spans):
+    """Settled window mean of a load node in each state: U_k + A_k exp(-t/tau), one tau over all states.
+    spans: [(fit start, state end)]; returns (U list, tau, rms residual)."""
+    data = []
+    for start, end in spans:
+        starts = waves.windows(start, end)
+        data.append((starts + WINDOW / 2 - start, np.array([waves.mean(node, a) for a in starts])))
+
+    def solve(tau):
+        values, squares, count = [], 0.0, 0
+        for t, m in data:
+            basis = np.column_stack([np.ones_like(t), np.exp(-t / tau)])
+            coef, *_ = np.linalg.lstsq(basis, m, rcond=None)
+            values.append(float(coef[0]))
+            squares += float(np.sum((basis @ coef - m) ** 2))
+            count += len(m)
+        return values, np.sqrt(squares / count)
+
+    # tau by a golden-section search over 0.5-20 ns, after a coarse scan
+    grid = np.geomspace(0.5e-9, 20e-9, 40)
+    best = min(range(len(grid)), key=lambda k: solve(grid[k])[1])
+    lo, hi = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    golden = (np.sqrt(5) - 1) / 2
+    for _ in range(40):
+        a, b = hi - golden * (hi - lo), lo + golden * (hi - lo)
+        if solve(a)[1] < solve(b)[1]:
+            hi = b
+        else:
+            lo = a
+    tau = (lo + hi) / 2
+    values, rms = solve(tau)
+    return values, tau, rms
+
+
+def fit_follower(waves, out, node, spans):
+    """op against its load node over every window: mean(op) = g mean(node) + c - tau2 d(op)/window.
+    Returns (g, c, tau2, rms residual)."""
+    rows, rhs = [], []
+    for start, end in spans:
+        for a in waves.windows(start, end):
+            change = waves.at(out, a + WINDOW) - waves.at(out, a)
+            rows.append([waves.mean(node, a), 1.0, -change / WINDOW])
+            rhs.append(waves.mean(out, a))
+    rows, rhs = np.array(rows), np.array(rhs)
+    coef, *_ = np.linalg.lstsq(rows, rhs, rcond=None)
+    rms = float(np.sqrt(np.mean((rows @ coef - rhs) ** 2)))
+    return float(coef[0]), float(coef[1]), float(coef[2]), rms
+
+
+def check_sources(waves, table):
+    """The simulated crossings against the states: Q's rising crossing 90 degrees plus skew after I's,
+    and the duty of both, within 0.05 degree and 0.01 % (linear interpolation between timepoints) (the bench's own bookkeeping)."""
+    t, w = waves.t, waves.w
+    di, dq = w["v(ip)"] - w["v(in)"], w["v(qp)"] - w["v(qn)"]
+    ir, iff = ngspice.crossings(t, di, 0.0), ngspice.crossings(t, di, 0.0, rising=False)
+    qr = ngspice.crossings(t, dq, 0.0)
+    worst_skew = worst_duty = 0.0
+    for chop, skew, duty, start, end in table:
+        rises = ir[(ir > start + SKIP) & (ir < end - PERIOD)]
+        for edge in rises:
+            q = qr[(qr > edge) & (qr < edge + PERIOD)]
+            f = iff[(iff > edge) & (iff < edge + PERIOD)]
+            if len(q):
+                worst_skew = max(worst_skew, abs((q[0] - edge) / PERIOD * 360 - 90 - skew))
+            if len(f):
+                worst_duty = max(worst_duty, abs((f[0] - edge) / PERIOD * 100 - 50 - duty))
+    if worst_skew > 0.05 or worst_duty > 0.01:
+        raise RuntimeError(f"the phases' crossings lie up to {worst_skew:.3f} degree and {worst_duty:.4f} % off the states")
+    print(f"note: the phases' crossings lie within {worst_skew:.4f} degree and {worst_duty:.5f} % of the states", flush=True)
+
+
+def check_chop(waves, table):
+    """Every detector's chop level shifter where the state puts it at each state's fit start."""
+    for inst, *_ in DETECTORS.values():
+        for k, (chop, _, _, start, end) in enumerate(table):
+            fit_start = start + skip(table, k)
+            level = waves.at(f"{inst}.chb_h", fit_start)
+            if (chop and level > 0.1 * VCC) or (not chop and level < 0.9 * VCC):
+                raise RuntimeError(f"{inst}: chb_h is {level:.3f} V at {fit_start * 1e9:.2f} ns with chop {chop}")
+
+
+def skip(table, k):
+    """How long after state k's start its fit starts."""
+    if k == 0:
+        return T_FIRST + SKIP
+    return SKIP_CHOP if table[k][0] != table[k - 1][0] else SKIP
+
+
+def settled(waves, table):
+    """{detector: settled y = op - on of each state (V)}, with each fit's figures for the notes."""
+    spans = [(start + skip(table, k), end) for k, (_, _, _, start, end) in enumerate(table)]
+    found, notes = {}, []
+    for key, (inst, p, n, lp, ln) in DETECTORS.items():
+        sides = []
+        for out, node in ((p, lp), (n, ln)):
+            values, tau, rms = fit_node(waves, node, spans)
+            g, c, tau2, rms2 = fit_follower(waves, out, node, spans)
+            if rms * 1e6 > NODE_LIMIT_UV or rms2 * 1e6 > FOLLOWER_LIMIT_UV or not 0.95 < g < 1.05:
+                raise RuntimeError(f"{key} {out}: the load node's fit leaves {rms * 1e6:.2f} uV rms, the follower's "
+                                   f"{rms2 * 1e6:.2f} uV with g {g:.4f}: the settled output cannot be formed")
+            sides.append(np.array([g * u + c for u in values]))
+            notes.append(f"{key} {out}: load node tau {tau * 1e9:.3f} ns (rms {rms * 1e6:.2f} uV); follower g {g:.5f}, "
+                         f"tau2 {tau2 * 1e9:.3f} ns (rms {rms2 * 1e6:.2f} uV)")
+        y = sides[0] - sides[1]
+        last = np.array([waves.mean(p, end - WINDOW) - waves.mean(n, end - WINDOW) for *_, end in table])
+        notes.append(f"{key}: settled output less the mean of each state's last window: up to "
+                     f"{1e3 * np.max(abs(y - last)):.4f} mV")
+        found[key] = y
+    return found, notes
+
+
+def lines(table, y, column, pick):
+    """Per chop state: (a, G, largest residual in V) of y = a + G x over the states that pick keeps, x the
+    table's column (1 skew, 2 duty)."""
+    fitted = {}
+    for chop in (0, 1):
+        keep = [k for k, state in enumerate(table) if state[0] == chop and pick(state)]
+        x = np.array([table[k][column] for k in keep])
+        gain, offset = np.polyfit(x, y[keep], 1)
+        fitted[chop] = (offset, gain, float(np.max(abs(offset + gain * x - y[keep]))))
+    return fitted
+
+
+def cmp_offsets(cms):
+    """Each comparator's flip point (V of inp - inn) by bisection at its detector's common mode."""
+    body = ["Vvdd vdd 0 {vdd}", f"Vck ck 0 pulse(0 {{vdd}} {CMP_EDGE:.3e} 20p 20p 10n 20n)"]
+    ctl = []
+    for key, inst in COMPARATORS.items():
+        body += [f"Vp_{key} p_{key} 0 {cms[key]:.6f}", f"Vn_{key} n_{key} 0 {cms[key]:.6f}",
+                 f"{inst.upper()} p_{key} n_{key} ck o_{key} vdd 0 cmp"]
+        # ngspice variables (set) hold the bracket: a vector (let) stays in the plot it was made in
+        ctl += [f"set lo_{key} = {-CMP_SPAN}", f"set hi_{key} = {CMP_SPAN}"]
+    ctl += [f"repeat {CMP_STEPS}", "  destroy all"]
+    for key in COMPARATORS:
+        ctl += [f"  let m_{key} = ($lo_{key} + $hi_{key}) / 2", f"  set mid_{key} = $&m_{key}",
+                f"  let vp_{key} = {cms[key]:.6f} + m_{key} / 2", f"  let vn_{key} = {cms[key]:.6f} - m_{key} / 2",
+                f"  alter vp_{key} dc = $&vp_{key}", f"  alter vn_{key} dc = $&vn_{key}"]
+    ctl += [f"  tran {CMP_TMAX:.3e} {CMP_READ:.3e} 0 {CMP_TMAX:.3e}"]
+    for key, inst in COMPARATORS.items():
+        last = f"length(v(o_{key})) - 1"
+        # the decision is the way the latch regenerates: a below b (a fell: inp > inn) sets out = 1;
+        # read from a and b, a decision within a few uV of the flip point counts even where the latch
+        # has not yet resolved (it takes about 1.7 ns for 2 uV at tt)
+        ctl += [f"  let d_{key} = v({inst}.b)[{last}] - v({inst}.a)[{last}]",
+                f"  if d_{key} > 0", f"    set hi_{key} = $mid_{key}", "  else", f"    set lo_{key} = $mid_{key}", "  end"]
+    ctl += ["end", "write cmp.raw"]
+    for key in COMPARATORS:
+        ctl += [f"let flip_{key} = ($lo_{key} + $hi_{key}) / 2", f"echo flip_{key} = $&flip_{key}"]
+    deck = ["* BONIQ detector bench: cmp", f".include \"{HEADER}\"", f".include \"{NETLIST}\"", *body,
+            ".options method=trap", ".control", "set num_threads=1", *ctl, ".endc", ".end", ""]
+    text = ngspice.run("\n".join(deck), DIR, "cmp")
+    flips = {}
+    for key in COMPARATORS:
+        got = re.search(rf"^flip_{key} = (\S+)", text, re.M)
+        if not got:
+            raise RuntimeError(f"cmp: no flip point for {key} in the log")
+        flips[key] = float(got[1])
+        if abs(flips[key]) > CMP_SPAN * (1 - 2.0 ** (1 - CMP_STEPS)):
+            raise RuntimeError(f"cmp {key}: the flip point lies at the end of the +-{CMP_SPAN * 1e3:.0f} mV span")
+    return flips
+
+
+def main():
+    corner, seed = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_SEED")
+    table = states()
+    print(f"note: corner {corner}, seed {seed}, max step {TMAX * 1e12:.2f} ps; {len(table)} states of "
+          f"{T_STATE * 1e9:.2f} ns: skews {', '.join(f'{p:g}' for p in SKEWS)} degree at 50 % duty, duties "
+          f"{', '.join(f'{p:g}' for p in DUTIES)} % at no skew, in each chop state", flush=True)
+    waves = Waves(run_det(table))
+    check_sources(waves, table)
+    check_chop(waves, table)
+    y, notes = settled(waves, table)
+    for note in notes:
+        print(f"note: {note}")
+    end = table[-1][4]
+    cms = {key: 0.5 * (waves.mean(p, end - WINDOW) + waves.mean(n, end - WINDOW))
+           for key, (_, p, n, _, _) in DETECTORS.items()}
+    print("note: the detectors' output common mode " + ", ".join(f"{k} {v:.4f} V" for k, v in cms.items()), flush=True)
+    flips = cmp_offsets(cms)
+    results = {}
+    for key, unit, column, pick in (("iq", "degree", 1, lambda state: state[2] == 0),
+                                    ("di", "%", 2, lambda state: True), ("dq", "%", 2, lambda state: True)):
+        fitted = lines(table, y[key], column, pick)
+        trips = {chop: (flips[key] - a) / gain for chop, (a, gain, _) in fitted.items()}
+        gain = fitted[0][1]
+        resid = max(r for _, _, r in fitted.values()) / abs(gain)
+        results[key] = (trips, gain, resid)
+        for chop, (a, g, r) in fitted.items():
+            print(f"note: {key} chop {chop}: y = {a * 1e3:+.4f} mV {g * 1e3:+.4f} mV a {unit}; the detector alone "
+                  f"trips at {-a / g:+.4f} {unit}; largest residual {r * 1e6:.2f} uV")
+    for k, state in enumerate(table):
+        print(f"note: state {k}: chop {state[0]}, skew {state[1]:+.1f} degree, duty {50 + state[2]:.1f} %: y "
+              + ", ".join(f"{key} {y[key][k] * 1e3:+.4f} mV" for key in DETECTORS))
+    # the I-Q detector against the common duty of I and Q (states at no skew, duty +-1 %, against 50 %)
+    for chop in (0, 1):
+        base = [y["iq"][k] for k, s in enumerate(table) if s[0] == chop and s[1] == 0 and s[2] == 0]
+        for duty in (DUTIES.min(), DUTIES.max()):
+            moved = [y["iq"][k] for k, s in enumerate(table) if s[0] == chop and s[1] == 0 and s[2] == duty]
+            if base and moved:
+                shift = moved[0] - base[0]
+                print(f"note: iq chop {chop}: I and Q both at {50 + duty:.1f} % duty move its output by {shift * 1e3:+.4f} mV "
+                      f"({shift / abs(results['iq'][1]):+.4f} degree)")
+    trips, gain, resid = results["iq"]
+    print(f"iq_trip_chop0_deg = {trips[0]:.4f}")
+    print(f"iq_trip_chop1_deg = {trips[1]:.4f}")
+    print(f"iq_trip_err_deg = {(trips[0] + trips[1]) / 2:.4f}")
+    print(f"iq_trip_worst_chop_deg = {max(abs(trips[0]), abs(trips[1])):.4f}")
+    print(f"iq_gain_mv_per_deg = {gain * 1e3:.4f}")
+    print(f"iq_lin_resid_deg = {resid:.5f}")
+    errs = {}
+    for key, name in (("di", "duty_i"), ("dq", "duty_q")):
+        trips, gain, resid = results[key]
+        errs[key] = (trips[0] + trips[1]) / 2
+        print(f"{name}_trip_chop0_pct = {trips[0]:.5f}")
+        print(f"{name}_trip_chop1_pct = {trips[1]:.5f}")
+        print(f"{name}_trip_err_pct = {errs[key]:.5f}")
+        print(f"{name}_trip_worst_chop_pct = {max(abs(trips[0]), abs(trips[1])):.5f}")
+        print(f"{name}_gain_mv_per_pct = {gain * 1e3:.4f}")
+        print(f"{name}_lin_resid_pct = {resid:.6f}")
+    print(f"duty_trip_err_pct = {max(errs.values(), key=abs):.5f}")
+    for key in COMPARATORS:
+        print(f"cmp_{key}_offset_mv = {flips[key] * 1e3:.4f}")
+    print(f"cmp_offset_mv = {max(flips.values(), key=abs) * 1e3:.4f}")
+    print(f"cmp_iq_offset_deg = {flips['iq'] / results['iq'][1]:.4f}")
+    print(f"cmp_di_offset_pct = {flips['di'] / results['di'][1]:.5f}")
+    print(f"cmp_dq_offset_pct = {flips['dq'] / results['dq'][1]:.5f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"note: ngspice CPU {used.ru_utime + used.ru_stime:.1f} s in all ({len(waves.t)} timepoints in the "
+          f"detector run, {end * 1e9:.1f} ns)")
+
+
+if __name__ == "__main__":
+    ngspice.run_in_background()   # off the loop bench's path in CI (benches/ngspice.py)
+    ngspice.bench_main("detector", main)
