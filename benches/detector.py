@@ -1,65 +1,67 @@
 #!/usr/bin/env python3
 """Bench `detector`: where the I-Q detector and the duty detectors, with their comparators, trip on ideal
 4 GHz CML phases (a signoff command bench; design review R1, R11, R16). One run of it is one corner and
-one mismatch sample (signoff seeds the sample through $SIGNOFF_HEADER).
+one mismatch sample (signoff draws the sample through $SIGNOFF_HEADER's mismatch models and seed).
 
-What is simulated. Two ngspice runs on the cells of $SIGNOFF_NETLIST at the corner of $SIGNOFF_HEADER:
- 1. `det`: bias, duty_det on I (xddi), duty_det on Q (xddq), iq_det (xiq) and their three comparators
-    (xcdi, xcdq, xciq: their clock held low, the reset state they hold between decisions, so that they
-    load the detectors as in spice/boniq.sp), from ideal CML phases of qdiv's shape (vcc to vcc - 0.3 V,
-    about 16 ps edges, 30 fF each). The phases are behavioural sources: I is 0.15 V tanh(SHARP (sin(wt)
-    + k)) about vcc - 0.15 V, Q the same a quarter period plus `skew` later, so the differential
-    crossings lie exactly where the bench puts them: Q's rising crossing is 90 degrees plus skew after
-    I's, and both phases' duty is 50 % + duty, for every state. The run starts from the operating point
-    with every phase at its mid level (the amplitude ramps up in 0.2 ns), so each detector starts near
-    its settled output, and then steps through STATES: chop 0 at three skews and duties, then chop 1
-    (chop_d and chop_q together) at the same three; one run of the chop from 0 to 1 only, since the
-    chop level shifters take about 12 ns to release the other way (the weak pull-up MLS2). A skew state
-    changes the I-Q detector's input only and a duty state the duty detectors' only: with equal duties
-    the I-to-Q spacing is the same on rising and falling edges, and Q's duty detector sees a skew as a
-    delay of both its edges.
- 2. `cmp`: the three comparators alone, their inputs from ideal DC sources at the common mode of their
-    detector's outputs in run 1; each finds its flip point by bisection, one short transient (a clock
-    edge at 0.2 ns, the latch read at 0.8 ns) a step, CMP_STEPS steps over +-CMP_SPAN: the input
-    differential inp - inn at which out turns to 1 (the comparator's own input-referred offset).
+What is simulated: two ngspice runs on the cells of $SIGNOFF_NETLIST, at the pinned 2.5 ps maximum step.
+ 1. `det`: bias, duty_det on I (xddi), duty_det on Q (xddq) and iq_det (xiq) as in spice/boniq.sp, from
+    ideal CML phases of qdiv's shape (vcc to vcc - 0.3 V, 16 ps edges, 30 fF each). The phases are
+    behavioural sources: I is vcc - 0.15 V + 0.15 V tanh(SHARP (sin(wt) + k)), Q the same a quarter
+    period plus `skew` later, so that Q's rising differential crossing lies 90 degrees plus skew after
+    I's and both phases' duty is 50 % + duty, k = sin(pi duty / 100) (the bench checks the simulated
+    crossings against that). The run starts from the operating point with every phase at its mid level
+    (the amplitude ramps up in 0.2 ns), so each detector starts near its settled output, and then
+    steps through 10 states of 2.5 ns (the first 1.5 ns longer): in chop 0 the skews -1, 0, +1 degree
+    at 50 % duty and the duties 49 and 51 % at no skew, then the same in chop 1 in the reverse order
+    (chop_d and chop_q from one source). The chop moves once, from 0 to 1: the other way the chop level
+    shifters take about 12 ns (the weak pull-up MLS2). The I-Q detector's states hold the duty at 50 %:
+    its output moves with the duty of I and Q even where both are equal (about -0.49 mV, 0.21 degree,
+    at 49 and at 51 % at tt), which an ideal XOR would not. The duty detectors do not see a skew (I's
+    does not see Q; Q's sees both its edges move together). The comparators are not in this run:
+    clocked low they only load op and on with their gates, which moves no settled output.
+ 2. `cmp`: the three comparators alone, each input pair from ideal DC sources at the common mode of its
+    detector's outputs in run 1; each finds its flip point by bisection, one short transient a step
+    (the clock rises at 0.2 ns from the reset state and stays high, a and b read at 2.2 ns, the
+    decision the way the latch regenerates), CMP_STEPS steps over +-CMP_SPAN: the input differential
+    inp - inn at which out turns to 1, the comparator's own input-referred offset.
 
 What is computed. Each detector's RC is linear and passive: its first pole is the load node of the
-XOR or limiter stage (6 kohm with its cap_cmim), a node driven by collector currents, so over whole
-4 GHz periods its mean settles as one exponential towards (the load) x (the mean of what drives it);
-the second pole is the emitter follower, diode and cap_cmim into the comparator, which at DC shifts
-that node down by two Vbe. The bench reads, in windows of two whole periods, each load node and each
-output, and forms the settled output of every state from a few periods of it:
-  load node   the window means of each state fitted as U + A exp(-t/tau), one tau for the node over all
-              states (the fit's residual is printed: its exponential form is the check);
+XOR or limiter stage (6 kohm with its cap_cmim), driven by collector currents, so over whole 4 GHz
+periods its mean settles as one exponential towards (the load) x (the mean of what drives it); the
+second pole is the emitter follower and diode into a cap_cmim, which at DC shifts that node down by
+two Vbe. The bench reads each load node and each output in windows of two whole periods and forms
+the settled output of every state from the last 2 ns of it:
+  load node   the window means of each state fitted as U + A exp(-t/tau), one tau for the node over
+              all states (its rms residual is printed: below 0.2 uV at tt, the check of its form);
   output      op (and on) against its load node over every window: mean(op) = g mean(node) + c -
-              tau2 (op's change over the window) / window (one linear fit a side); so the settled op is
-              g U + c. g is printed (the follower at DC: 1 within its sink's output conductance).
-The settled differential output y = op - on of each state is linear in skew (and in duty) within each
-chop state: the trip point of a chop state is where y meets the comparator's flip point (run 2), by
-the straight line through its three states. The chopped trip point is the mean of the two chop states'
-trip points, as trim_seq averages its two flip codes (rtl/trim_seq.sv).
-Prints, as "name = number" (degrees are of the 4 GHz period; skew is Q's rising crossing after I's
-less 90 degrees; duty is of the differential crossings, less 50 %):
+              tau2 (op's change over the window) / window (one linear fit a side), so that the settled
+              op is g U + c (g is printed: the follower at DC, 0.99 to 1).
+Checked at tt without mismatch against states held 20 ns (BONIQ_DETECTOR_HOLD_NS=20, 200 ns): each
+state's settled output within 0.006 mV, the I-Q detector's chopped trip point (itself alone) within
+0.0006 degree and the duty detectors' within 0.0001 %.
+The settled differential output y = op - on is linear in skew and in duty within each chop state;
+each chop state's trip point is where the straight line through its states meets the comparator's
+flip point (run 2). The chopped trip point is the mean of the two chop states' trip points, as
+trim_seq takes the mean of its two flip codes (rtl/trim_seq.sv). The line's largest residual over
+the gain is printed (iq_lin_resid_deg, ..._lin_resid_pct): BONIQ_DETECTOR_SWEEP=1 runs the skews and
+the duties -1 to +1 in 0.1 steps (design review R1's sweep) for that check on a nominal run.
+Prints, as "name = number" (degrees of the 4 GHz period; skew: Q's rising crossing after I's less
+90 degrees; duty: of the differential crossings, less 50 %):
   iq_trip_chop0_deg, iq_trip_chop1_deg   each chop state's trip skew, detector and comparator
   iq_trip_err_deg                        their mean less the true skew at which quadrature is exact (0)
   iq_trip_worst_chop_deg                 the larger magnitude of the two (design review R16's offset)
   iq_gain_mv_per_deg                     the I-Q detector's gain at the comparator's input (chop 0)
-  duty_i_..., duty_q_...                 the same for the duty detectors on I and on Q, in % of duty:
-                                         _trip_chop0_pct, _trip_chop1_pct, _trip_err_pct, _gain_mv_per_pct
+  duty_i_..., duty_q_...                 the same for the duty detectors on I and on Q, in % of duty
+                                         (_trip_chop0_pct, _trip_chop1_pct, _trip_err_pct,
+                                         _trip_worst_chop_pct, _gain_mv_per_pct, _lin_resid_pct)
   duty_trip_err_pct                      the larger magnitude of duty_i_trip_err_pct and duty_q_trip_err_pct
   cmp_iq_offset_mv, cmp_di_offset_mv, cmp_dq_offset_mv   each comparator's flip point (run 2)
   cmp_offset_mv                          the largest magnitude of the three, signed
   cmp_iq_offset_deg, cmp_di_offset_pct, cmp_dq_offset_pct   each through its detector's gain
-  iq_lin_resid_deg, duty_lin_resid_pct   the largest distance of a state's settled output from its chop
-                                         state's line, over the gain (the linearity check)
-BONIQ_DETECTOR_SWEEP=1 runs the skews -1 to +1 degree (and duties -1 to +1 %) in 0.1 steps in each chop
-state instead of three (design review R1's sweep, for the linearity check on a nominal run; about
-7 CPU-minutes), and BONIQ_DETECTOR_HOLD_NS=N holds each state N ns (the check of the extrapolation
-against the detectors settled in full). BONIQ_DETECTOR_TMAX_PS sets the maximum step (default 2.5 ps,
-the pinned step of the tank benches; the detectors carry no tank).
-CPU: the CPU table's line is 1 CPU-minute a run, 24 in CI (3 corners x 8 samples).
-Exits non-zero when a simulation fails, a chop level shifter or a source is not where the bench puts
-it, a fit leaves a residual above FIT_LIMIT_UV, or a flip point lies outside the bisection's span.
+CPU: the CPU table's line is 1 CPU-minute a run, 24 in CI (3 corners x 8 samples); 26.5 ns of the
+detectors (about 10700 timepoints) and 13 comparator decisions of 2.2 ns.
+Exits non-zero when a simulation fails, a chop level shifter or a phase is not where the bench puts
+it, a fit leaves more than its limit, or a flip point lies at the end of the bisection's span.
 """
 
 import os
@@ -83,25 +85,29 @@ PERIOD = 1 / F
 SWING = 0.3             # qdiv's outputs: vcc to vcc - 0.3 V
 SHARP = 5.5             # tanh(SHARP sin): 10-90 % in 16 ps at 4 GHz (the divchain bench's edges)
 RAMP = 0.2e-9           # the phases' amplitude ramps up from the balanced operating point
-TMAX = float(os.environ.get("BONIQ_DETECTOR_TMAX_PS", "2.5")) * 1e-12
+TMAX = 2.5e-12          # the pinned step of the tank benches (R6); at 5 ps the simulated crossings of the
+                        # phases lay 0.19 degree off their states (tt), so the step stays
 SWEEP = os.environ.get("BONIQ_DETECTOR_SWEEP") == "1"
 HOLD = float(os.environ.get("BONIQ_DETECTOR_HOLD_NS", "0")) * 1e-9
 SKEWS = np.round(np.arange(-1.0, 1.0001, 0.1), 1) if SWEEP else np.array([-1.0, 0.0, 1.0])   # degree
 DUTIES = SKEWS.copy()   # % of duty
-T_STATE = HOLD or (2.5e-9 if SWEEP else 3.0e-9)   # each state
+T_STATE = HOLD or 2.5e-9   # each state (2.5 ns and 20 ns gave the same trip points within 0.0006 degree)
 T_FIRST = 1.5e-9        # the first state is longer by this: the start from the operating point
 SKIP = 0.5e-9           # the start of a state left out of the fits: the skew or duty step through the
                         # level-shift followers and chop switches (a few tens of ps)
 SKIP_CHOP = 1.5e-9      # after the chop's change: its level shifter pulls chb_h down in about 0.4 ns
 WINDOW = 2 * PERIOD     # window of the means: two whole periods
 CHOP_EDGE = 20e-12
-CMP_SPAN = 0.08         # the comparators' bisection: flip points within +-80 mV (7.8 mV rms before)
-CMP_STEPS = 15          # 160 mV / 2^15 = 5 uV
+CMP_SPAN = 0.06         # the comparators' bisection: flip points within +-60 mV (7.8 mV rms before)
+CMP_STEPS = 13          # 120 mV / 2^13 = 15 uV
 CMP_EDGE = 0.2e-9       # each decision: the clock rises here from the operating point (clock low, reset) ...
-CMP_READ = 3.2e-9       # ... and out is read here, the clock still high: the latch regenerates slowly
-                        # (about 1.7 ns for 2 uV at tt; a 0.5 ns clock left a and b unresolved, and the
-                        # SR latch then took a race in the reset for a decision: 19 mV of false offset)
-CMP_TMAX = float(os.environ.get("BONIQ_DETECTOR_CMP_TMAX_PS", "10")) * 1e-12
+CMP_READ = 2.2e-9       # ... and a and b are read here, the clock still high. The latch regenerates slowly
+                        # (about 1.7 ns for 2 uV at tt): read 0.5 ns after the edge, a and b were not
+                        # resolved and the SR latch took its decision in a race during the reset (19 mV
+                        # of false offset at tt); at ss_hot (sample 1) a read at 2.2 and at 3.2 ns found
+                        # the same flip points, at 1.4 ns up to 44 uV away
+CMP_TMAX = TMAX         # the comparator at 10 ps moved a flip point by 0.11 mV, at 5 ps by 0.035 mV, at
+                        # 1.25 ps by 5 uV against 2.5 ps (tt, sample 1)
 NODE_LIMIT_UV = 5.0     # largest rms residual of a load node's exponential fit (uV): about 1 uV seen
 FOLLOWER_LIMIT_UV = 30.0   # and of a follower's fit: up to 12 uV seen (its Vbe is not quite linear in its current)
 # The detectors: instance, its output pair, and the load nodes that its followers buffer to op and on
