@@ -4,6 +4,7 @@
 #   make sampler    the sampler bench (bbpd on div8's fb and fbb), at tt without mismatch, through signoff sim
 #   make retime     retime's reference watchdog, retiming and thin oxide, at tt, through signoff sim
 #   make divchain   the divider chain (div2, cml2cmos, div8) swept over the DCO range, at tt, through signoff sim
+#   make detector   the duty and I-Q detectors with their comparators on ideal phases, at tt, through signoff sim
 #   make logic      boniq_ctrl's RTL bench (lint, synthesis, Icarus cases), through signoff sim
 #   make model      the fitted phase-domain loop model at tt, through signoff sim
 #   make test       the behavioural loop test, then signoff run (what .ci/run calls)
@@ -13,7 +14,7 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: netlists loop sampler retime divchain logic model behavioural test clean
+.PHONY: netlists loop sampler retime divchain detector logic model behavioural test clean
 netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt line (with its '*+' continuation lines, as it
@@ -45,6 +46,12 @@ retime: netlists
 # signoff sim signoff/boniq.toml divchain --corner ss_hot --samples 8 -j 2).
 divchain: netlists
 	signoff sim signoff/boniq.toml divchain --corner tt --samples 0
+
+# The duty detectors and the I-Q detector with their comparators from ideal 4 GHz CML phases: each chop
+# state's trip point, the chopped trip point, each comparator's offset; at tt without mismatch (its rows
+# take 8 samples a corner: signoff sim signoff/boniq.toml detector --corner C --samples 8 -j 1).
+detector: netlists
+	signoff sim signoff/boniq.toml detector --corner tt --samples 0
 
 # boniq_ctrl: verilator lint, yosys synthesis, and the Icarus cases of benches/logic.py.
 logic:

@@ -36,9 +36,10 @@ the settled output of every state from the last 2 ns of it:
   output      op (and on) against its load node over every window: mean(op) = g mean(node) + c -
               tau2 (op's change over the window) / window (one linear fit a side), so that the settled
               op is g U + c (g is printed: the follower at DC, 0.99 to 1).
-Checked at tt without mismatch against states held 20 ns (BONIQ_DETECTOR_HOLD_NS=20, 200 ns): each
-state's settled output within 0.006 mV, the I-Q detector's chopped trip point (itself alone) within
-0.0006 degree and the duty detectors' within 0.0001 %.
+Checked against states held 20 ns (BONIQ_DETECTOR_HOLD_NS=20, 200 ns of the detectors): at tt
+without mismatch each state's settled output within 0.006 mV, the I-Q detector's chopped trip point
+(itself alone) within 0.0006 degree and the duty detectors' within 0.0001 %; at tt in mismatch sample
+3, iq_trip_err_deg within 0.004 degree, each chop state's trip within 0.006 degree, duty within 0.001 %.
 The settled differential output y = op - on is linear in skew and in duty within each chop state;
 each chop state's trip point is where the straight line through its states meets the comparator's
 flip point (run 2). The chopped trip point is the mean of the two chop states' trip points, as
@@ -109,7 +110,7 @@ CMP_READ = 2.2e-9       # ... and a and b are read here, the clock still high. T
 CMP_TMAX = TMAX         # the comparator at 10 ps moved a flip point by 0.11 mV, at 5 ps by 0.035 mV, at
                         # 1.25 ps by 5 uV against 2.5 ps (tt, sample 1)
 NODE_LIMIT_UV = 5.0     # largest rms residual of a load node's exponential fit (uV): about 1 uV seen
-FOLLOWER_LIMIT_UV = 30.0   # and of a follower's fit: up to 12 uV seen (its Vbe is not quite linear in its current)
+FOLLOWER_LIMIT_UV = float(os.environ.get("DBG_FL", "30.0"))   # and of a follower's fit: up to 12 uV seen (its Vbe is not quite linear in its current)
 # The detectors: instance, its output pair, and the load nodes that its followers buffer to op and on
 DETECTORS = {"iq": ("xiq", "iq_p", "iq_n", "xiq.net1", "xiq.net2"),
              "di": ("xddi", "ddi_p", "ddi_n", "xddi.net4", "xddi.net3"),
@@ -319,7 +320,7 @@ def settled(waves, table):
         for out, node in ((p, lp), (n, ln)):
             values, tau, rms = fit_node(waves, node, spans)
             g, c, tau2, rms2 = fit_follower(waves, out, node, spans)
-            if rms * 1e6 > NODE_LIMIT_UV or rms2 * 1e6 > FOLLOWER_LIMIT_UV or not 0.95 < g < 1.05:
+            if rms * 1e6 > NODE_LIMIT_UV or rms2 * 1e6 > FOLLOWER_LIMIT_UV or not FOLLOWER_G[0] < g < FOLLOWER_G[1]:
                 raise RuntimeError(f"{key} {out}: the load node's fit leaves {rms * 1e6:.2f} uV rms, the follower's "
                                    f"{rms2 * 1e6:.2f} uV with g {g:.4f}: the settled output cannot be formed")
             sides.append(np.array([g * u + c for u in values]))
