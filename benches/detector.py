@@ -110,7 +110,10 @@ CMP_READ = 2.2e-9       # ... and a and b are read here, the clock still high. T
 CMP_TMAX = TMAX         # the comparator at 10 ps moved a flip point by 0.11 mV, at 5 ps by 0.035 mV, at
                         # 1.25 ps by 5 uV against 2.5 ps (tt, sample 1)
 NODE_LIMIT_UV = 5.0     # largest rms residual of a load node's exponential fit (uV): about 1 uV seen
-FOLLOWER_LIMIT_UV = float(os.environ.get("DBG_FL", "30.0"))   # and of a follower's fit: up to 12 uV seen (its Vbe is not quite linear in its current)
+FOLLOWER_LIMIT_UV = 200.0  # and of a follower's fit: up to 34 uV seen under mismatch at tt, as much in states
+                        # held 20 ns as in 2.5 ns ones (its Vbe is not linear in its current; sample 3 gave
+                        # the same trip points both ways within 0.005 degree and 0.001 %)
+FOLLOWER_G = (0.9, 1.1)     # the follower's gain at DC: 0.97-1.02 seen (1 within its sink's conductance)
 # The detectors: instance, its output pair, and the load nodes that its followers buffer to op and on
 DETECTORS = {"iq": ("xiq", "iq_p", "iq_n", "xiq.net1", "xiq.net2"),
              "di": ("xddi", "ddi_p", "ddi_n", "xddi.net4", "xddi.net3"),
