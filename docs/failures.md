@@ -456,3 +456,50 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   div2 gives its first ck2g edge 0.69 ns after t = 0, and the release at 0.8 ns came during the
   fill). Fix: en rises at 2.9 ns and ref releases at 3.2 ns, and a register not full at the release
   is an event of the run, not a failed run (ba0a685).
+
+## Detector bench (design review R1, R11, R16)
+
+- **Chopping does not cancel the I-Q detector's own skew under mismatch: R1's test is missed**
+  (detector bench, `signoff sim --samples 8` at tt, commit 591d9cf: iq_trip_err_deg -3.40 to
+  +4.98 degrees, rms 2.83, all 8 samples outside +-0.3; without mismatch +0.022 at tt, -0.042 at
+  ss_hot, -0.025 at ff_cold, commit ba56de7). The detector alone, without its comparator, trips at
+  the same side in both chop states (sample 5: +4.79 and +5.18 degrees; sample 3: +1.98 and +1.51),
+  so the error is a skew inside the detector that the chop does not turn over. Cause (from that
+  invariance and the schematic; not yet traced to a device): the chop swaps q_p and q_n, which turns
+  the XOR into an XNOR and so cancels every offset after it (the loads, the followers, the
+  comparator), but a delay difference between the I path (the always-on switches MSI1/MSI2, the
+  followers QE1/QE2 and their 20 uA sinks) and the Q path (the chop switches, QE3/QE4) delays Q
+  against I alike in both chop states; the two XORs with I and Q swapped between ports cancel a
+  port's delay, not a path's. 0.3 degree is 0.2 ps at 4 GHz. Not fixed (this bench changes no
+  circuit): a chop state that also exchanges I and Q between the two input paths turns a path's
+  delay over with the chop (its XOR output is even in the phase difference), or the paths' delay
+  mismatch must be cut to the budget (stronger follower sinks, larger switches).
+
+  ![the detector bench at tt, mismatch sample 5: both chop states' lines meet the comparator's flip
+  point near +5 degrees](detector_tt.png)
+
+- **The I-Q detector's gain falls to 0.49 mV a degree at ss_hot, and its output moves with the
+  common duty of I and Q** (detector bench at ba56de7, no mismatch: 2.34 mV a degree at tt, 0.49 at
+  ss_hot, 3.52 at ff_cold against the ideal 3.3 of 0.3 V over 90 degrees; I and Q both at 49 % or
+  51 % duty, their spacing unchanged, move the output by -0.49 mV at tt (0.21 degree), -0.48 mV at
+  ss_hot (about 1 degree) and 0.003 mV at ff_cold, where an ideal XOR would not move). Cause (read,
+  not traced): the XOR does not switch fully in the 62.5 ps between an I edge and a Q edge, most
+  at ss_hot; its level-shift followers discharge the next bases through 20 uA sinks. At ss_hot a
+  comparator offset of 8 mV rms is then about 16 degrees in one chop state (design review R16's
+  range). Not fixed.
+- **The comparator's offset is 8.0 mV rms under mismatch** (detector bench, 8 samples at tt,
+  591d9cf: the three comparators' flip points -20.41 to +13.66 mV, 24 values; 3.4 degrees rms
+  through the I-Q detector's gain at tt). It cancels in the chopped trip points (duty_trip_err_pct
+  -0.013 to +0.022 % at tt) but sets each chop state's trip point (iq_trip_worst_chop_deg up to
+  10.2 degrees, duty up to 3.8 %), which the trim ranges must hold (R16). Not fixed (pending
+  cmp_offset).
+- **The bench's first comparator runs read a false 19 mV offset** (the bench while it was written,
+  tt without mismatch: 19.2 mV at all three comparators). Cause: the clock was high for 0.5 ns and
+  out was read after it fell; cmp's latch regenerates slowly (a and b both near 0.5 V for 0.3 ns
+  with 2 mV in, 1.2 ns to resolve 0.1 mV and 1.7 ns for 2 uV at tt), so the SR latch went to its
+  both-low state and a race in the reset took the decision. Fix: the clock stays high and a and b
+  are read 2.2 ns after its edge (2.2 and 3.2 ns give the same flip points at ss_hot; 1.4 ns moved
+  one by 44 uV). trim_seq holds ck_cmp high for a whole clk_log (8 ns), so the loop is not touched.
+- **The bench's first states moved skew and duty together** (the I-Q detector's line through its
+  three states left 0.14 degree of residual at tt). Cause: the I-Q detector's output moves with the
+  common duty (above). Fix: skew states at 50 % duty and duty states at no skew (ba56de7).
