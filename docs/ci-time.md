@@ -97,6 +97,7 @@ while other runs shared it (CPU of the bench's own ngspice and Python):
 | retime | 3 | 1.5-1.7 (3.3-3.8 with the kit flops at 5bb42bf) | 5 | 6 | retime bench at 7b9613e (88-100 CPU-s a corner) |
 | model | 3 | 20.8-28.5 (the 48 lock runs 10.5-16.2 of it) | about 78 | 60 (20 a corner): missed | model bench at 08b2c85 (tt, ss_hot, ff_cold); before the lock runs 16.3-17.8 (d7adff6, e1907f0). The lock runs take 0.7-1.0 simulated us a CPU second: each reference edge and logic event restarts ngspice's step near 0.1 ps (design failures, the model) |
 | divchain | 3 + 8 (samples at ss_hot) | 1.0 (each corner), 0.9-2.9 (ss_hot samples) | 16.0 | 12 | divchain bench at ba0a685 |
+| detector | 3 x 8 | 0.93, 1.03 and 1.16 on average at tt, ss_hot and ff_cold | 25.0 | 24: 1 over | detector bench at 591d9cf (8 samples at each corner, one at a time) |
 
 The divider-chain bench was designed to its line: one run of 22 ns at the pinned step (8886
 timepoints, a chirp over the whole DCO range) for each corner and each of 8 samples at ss_hot,
@@ -110,6 +111,19 @@ Mismatch bears at tt and ff_cold as well (pending divchain_samples): 8 samples t
 450 CPU-seconds (`signoff sim --samples 8` at ba0a685, same machine), so samples at every corner
 would put the bench at about 33 CPU-minutes in CI. The machine's load moves these figures: `make
 divchain` (tt, no mismatch) at afbafdc, with less beside it, took 38.8 s against 62.1 s at ba0a685.
+
+The detector bench was designed to its line of 1 CPU-minute a run: the detectors' settled outputs
+come from 26.5 ns of the three detectors (10 skew, duty and chop states of 2.5 ns, each settled output
+formed from the last 2 ns of its state, 10665 timepoints at the pinned step), the comparators left
+out of that run (at tt the detectors alone ran at 445 timepoints a second, against 177 with the three
+comparators clocked low beside them, runs of the bench while it was written), then 13 bisection decisions of 2.2 ns on
+the three comparators alone. Measured (`signoff sim --samples 8 -j 1` at 591d9cf, one corner after
+the other, while other helpers' runs loaded the machine to about 8): ngspice CPU 46-60 s a sample at
+tt, 56-65 s at ss_hot, 65-73 s at ff_cold; 447, 494 and 557 CPU-seconds for the 8 samples with the
+bench's own Python and signoff (0.93, 1.03 and 1.16 CPU-minutes a run), 25.0 CPU-minutes for CI's 24
+runs, one over the line. The comparator runs take 10-25 s of it; at a 5 ps step they would take about
+half, but moved a flip point by up to 0.035 mV (tt, sample 1), so the bench keeps the pinned step.
+Without mismatch 52, 66 and 63 s of ngspice CPU at tt, ss_hot and ff_cold (ba56de7).
 
 The CMOS loop parts of this issue (div8 of static flops, 120 devices; bbpd on fb and fbb, 39;
 retime of seven kit flops, about 260, until 7b9613e: 127 since) slow every deck that holds them. The speed bench at 708cb56

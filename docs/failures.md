@@ -460,9 +460,9 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
 ## Detector bench (design review R1, R11, R16)
 
 - **Chopping does not cancel the I-Q detector's own skew under mismatch: R1's test is missed**
-  (detector bench, `signoff sim --samples 8` at tt, commit 591d9cf: iq_trip_err_deg -3.40 to
-  +4.98 degrees, rms 2.83, all 8 samples outside +-0.3; without mismatch +0.022 at tt, -0.042 at
-  ss_hot, -0.025 at ff_cold, commit ba56de7). The detector alone, without its comparator, trips at
+  (detector bench, `signoff sim --samples 8` at each corner, commit 591d9cf: iq_trip_err_deg -3.40
+  to +4.98 degrees at tt, -7.54 to +6.58 at ss_hot, -2.17 to +3.52 at ff_cold, all 24 samples outside
+  +-0.3; without mismatch +0.022 at tt, -0.042 at ss_hot, -0.025 at ff_cold, commit ba56de7). The detector alone, without its comparator, trips at
   the same side in both chop states (sample 5: +4.79 and +5.18 degrees; sample 3: +1.98 and +1.51),
   so the error is a skew inside the detector that the chop does not turn over. Cause (from that
   invariance and the schematic; not yet traced to a device): the chop swaps q_p and q_n, which turns
@@ -487,12 +487,14 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   at ss_hot; its level-shift followers discharge the next bases through 20 uA sinks. At ss_hot a
   comparator offset of 8 mV rms is then about 16 degrees in one chop state (design review R16's
   range). Not fixed.
-- **The comparator's offset is 8.0 mV rms under mismatch** (detector bench, 8 samples at tt,
-  591d9cf: the three comparators' flip points -20.41 to +13.66 mV, 24 values; 3.4 degrees rms
-  through the I-Q detector's gain at tt). It cancels in the chopped trip points (duty_trip_err_pct
-  -0.013 to +0.022 % at tt) but sets each chop state's trip point (iq_trip_worst_chop_deg up to
-  10.2 degrees, duty up to 3.8 %), which the trim ranges must hold (R16). Not fixed (pending
-  cmp_offset).
+- **The comparator's offset is 8.0 mV rms under mismatch at tt** (detector bench, 8 samples a
+  corner, 591d9cf: the three comparators' flip points -20.41 to +13.66 mV at tt, 11.5 mV rms at
+  ss_hot, 6.8 at ff_cold; 3.4 degrees rms through the I-Q detector's gain at tt). It cancels in the
+  chopped trip points (duty_trip_err_pct within +-0.032 % at every corner) but sets each chop
+  state's trip point (iq_trip_worst_chop_deg up to 10.2 degrees at tt, duty up to 4.4 % at ss_hot),
+  which the trim ranges must hold (R16). At ss_hot those trip points reach 49.7 degrees on the
+  straight line through the +-1 degree states; the bench checks the line only over +-1 degree.
+  Not fixed (pending cmp_offset).
 - **The bench's first comparator runs read a false 19 mV offset** (the bench while it was written,
   tt without mismatch: 19.2 mV at all three comparators). Cause: the clock was high for 0.5 ns and
   out was read after it fell; cmp's latch regenerates slowly (a and b both near 0.5 V for 0.3 ns
