@@ -45,7 +45,16 @@ each chop state's trip point is where the straight line through its states meets
 flip point (run 2). The chopped trip point is the mean of the two chop states' trip points, as
 trim_seq takes the mean of its two flip codes (rtl/trim_seq.sv). The line's largest residual over
 the gain is printed (iq_lin_resid_deg, ..._lin_resid_pct): BONIQ_DETECTOR_SWEEP=1 runs the skews and
-the duties -1 to +1 in 0.1 steps (design review R1's sweep) for that check on a nominal run.
+the duties -1 to +1 in 0.1 steps (design review R1's sweep) for that check on a nominal run (tt without
+mismatch at 31d8aad: 0.0016 degree and 0.0006 %, 82 states, 340 CPU-seconds).
+What it does not do: a chop state's trip point that lies outside the states (a comparator offset of
+8 mV rms is 3.4 degrees at tt) comes from the straight line through them. The duty detectors held
+their lines to +-4 % (tt, sample 8: 0.0035 %). The I-Q detector bends: at tt (sample 8) states over
++-12 degrees put its chop trip points 0.21 and 0.05 degree from the line's and the chopped point
+0.08 degree; at ss_hot, where its gain is lowest near quadrature (sample 7: 0.21 mV a degree, about
+0.6 mV a degree at +-40 degrees), states over +-40 degrees put the chop trip points near +22.6 and
+-21.1 degrees against the line's +28.7 and -33.1, the chopped point near +0.8 against -2.17 degrees.
+A second run with states round each chop state's trip point would remove that error (not built).
 Prints, as "name = number" (degrees of the 4 GHz period; skew: Q's rising crossing after I's less
 90 degrees; duty: of the differential crossings, less 50 %):
   iq_trip_chop0_deg, iq_trip_chop1_deg   each chop state's trip skew, detector and comparator

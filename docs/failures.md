@@ -505,3 +505,13 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
 - **The bench's first states moved skew and duty together** (the I-Q detector's line through its
   three states left 0.14 degree of residual at tt). Cause: the I-Q detector's output moves with the
   common duty (above). Fix: skew states at 50 % duty and duty states at no skew (ba56de7).
+- **The bench's far trip points are straight-line extrapolations, and the I-Q detector bends at
+  ss_hot** (runs of the bench by hand at 31d8aad with wider skew states, the same mismatch draws as
+  the signoff runs): at tt sample 8 states over +-12 degrees moved its chop trip points by 0.21 and
+  0.05 degree and the chopped point by 0.08 degree from the +-1 degree line's; at ss_hot sample 7
+  the detector's gain grows from 0.21 mV a degree near quadrature to about 0.6 at +-40 degrees,
+  and states over +-40 degrees put the chop trip points near +22.6 and -21.1 degrees against the
+  line's +28.7 and -33.1, the chopped point near +0.8 against -2.17 degrees. So the ss_hot figures
+  of iq_trip_* are a few degrees uncertain where the trip points lie far out (the row is missed
+  either way); the duty detectors held their lines to +-4 % (0.0035 %). Not fixed: a second run
+  with two states round each chop state's trip point (about 12 ns more, 15-20 CPU-seconds).
