@@ -533,3 +533,62 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   trrandom changed, so neighbouring samples mixed the same draws (lag-one correlation 0.49 in a dev
   run, build/dev, not kept: 0.136 ps from the grid, 0.098 ps half a step later). Fix (bdd8da9): the
   bench draws qdiv's values on the record's own grid: jitter_qdiv_ps 0.1000 at tt and ss_hot.
+
+## Detector bench (design review R1, R11, R16)
+
+- **Chopping does not cancel the I-Q detector's own skew under mismatch: R1's test is missed**
+  (detector bench, `signoff sim --samples 8` at each corner, commit 591d9cf: iq_trip_err_deg -3.40
+  to +4.98 degrees at tt, -7.54 to +6.58 at ss_hot, -2.17 to +3.52 at ff_cold, all 24 samples outside
+  +-0.3; without mismatch +0.022 at tt, -0.042 at ss_hot, -0.025 at ff_cold, commit ba56de7). The detector alone, without its comparator, trips at
+  the same side in both chop states (sample 5: +4.79 and +5.18 degrees; sample 3: +1.98 and +1.51),
+  so the error is a skew inside the detector that the chop does not turn over. Cause (from that
+  invariance and the schematic; not yet traced to a device): the chop swaps q_p and q_n, which turns
+  the XOR into an XNOR and so cancels every offset after it (the loads, the followers, the
+  comparator), but a delay difference between the I path (the always-on switches MSI1/MSI2, the
+  followers QE1/QE2 and their 20 uA sinks) and the Q path (the chop switches, QE3/QE4) delays Q
+  against I alike in both chop states; the two XORs with I and Q swapped between ports cancel a
+  port's delay, not a path's. 0.3 degree is 0.2 ps at 4 GHz. Not fixed (this bench changes no
+  circuit): a chop state that also exchanges I and Q between the two input paths turns a path's
+  delay over with the chop (its XOR output is even in the phase difference), or the paths' delay
+  mismatch must be cut to the budget (stronger follower sinks, larger switches).
+
+  ![the detector bench at tt, mismatch sample 5: both chop states' lines meet the comparator's flip
+  point near +5 degrees](detector_tt.png)
+
+- **The I-Q detector's gain falls to 0.49 mV a degree at ss_hot, and its output moves with the
+  common duty of I and Q** (detector bench at ba56de7, no mismatch: 2.34 mV a degree at tt, 0.49 at
+  ss_hot, 3.52 at ff_cold against the ideal 3.3 of 0.3 V over 90 degrees; I and Q both at 49 % or
+  51 % duty, their spacing unchanged, move the output by -0.49 mV at tt (0.21 degree), -0.48 mV at
+  ss_hot (about 1 degree) and 0.003 mV at ff_cold, where an ideal XOR would not move). Cause (read,
+  not traced): the XOR does not switch fully in the 62.5 ps between an I edge and a Q edge, most
+  at ss_hot; its level-shift followers discharge the next bases through 20 uA sinks. At ss_hot a
+  comparator offset of 8 mV rms is then about 16 degrees in one chop state (design review R16's
+  range). Not fixed.
+- **The comparator's offset is 8.0 mV rms under mismatch at tt** (detector bench, 8 samples a
+  corner, 591d9cf: the three comparators' flip points -20.41 to +13.66 mV at tt, 11.5 mV rms at
+  ss_hot, 6.8 at ff_cold; 3.4 degrees rms through the I-Q detector's gain at tt). It cancels in the
+  chopped trip points (duty_trip_err_pct within +-0.032 % at every corner) but sets each chop
+  state's trip point (iq_trip_worst_chop_deg up to 10.2 degrees at tt, duty up to 4.4 % at ss_hot),
+  which the trim ranges must hold (R16). At ss_hot those trip points reach 49.7 degrees on the
+  straight line through the +-1 degree states; the bench checks the line only over +-1 degree.
+  Not fixed (pending cmp_offset).
+- **The bench's first comparator runs read a false 19 mV offset** (the bench while it was written,
+  tt without mismatch: 19.2 mV at all three comparators). Cause: the clock was high for 0.5 ns and
+  out was read after it fell; cmp's latch regenerates slowly (a and b both near 0.5 V for 0.3 ns
+  with 2 mV in, 1.2 ns to resolve 0.1 mV and 1.7 ns for 2 uV at tt), so the SR latch went to its
+  both-low state and a race in the reset took the decision. Fix: the clock stays high and a and b
+  are read 2.2 ns after its edge (2.2 and 3.2 ns give the same flip points at ss_hot; 1.4 ns moved
+  one by 44 uV). trim_seq holds ck_cmp high for a whole clk_log (8 ns), so the loop is not touched.
+- **The bench's first states moved skew and duty together** (the I-Q detector's line through its
+  three states left 0.14 degree of residual at tt). Cause: the I-Q detector's output moves with the
+  common duty (above). Fix: skew states at 50 % duty and duty states at no skew (ba56de7).
+- **The bench's far trip points are straight-line extrapolations, and the I-Q detector bends at
+  ss_hot** (runs of the bench by hand at 31d8aad with wider skew states, the same mismatch draws as
+  the signoff runs): at tt sample 8 states over +-12 degrees moved its chop trip points by 0.21 and
+  0.05 degree and the chopped point by 0.08 degree from the +-1 degree line's; at ss_hot sample 7
+  the detector's gain grows from 0.21 mV a degree near quadrature to about 0.6 at +-40 degrees,
+  and states over +-40 degrees put the chop trip points near +22.6 and -21.1 degrees against the
+  line's +28.7 and -33.1, the chopped point near +0.8 against -2.17 degrees. So the ss_hot figures
+  of iq_trip_* are a few degrees uncertain where the trip points lie far out (the row is missed
+  either way); the duty detectors held their lines to +-4 % (0.0035 %). Not fixed: a second run
+  with two states round each chop state's trip point (about 12 ns more, 15-20 CPU-seconds).
