@@ -4,8 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {iq_det: chop swap of Q, matched always-on swap on I, two Gilbert XORs with I and Q swapped between ports (R1), summed, two-pole average, 2 Vbe shift.} -2900 -580 0 0 0.3 0.3 {}
-T {ports: ip in qp qn chop op on ib vcc vss. op - on grows when Q lags I by more than 90 deg (chop = 0).} -2900 -540 0 0 0.3 0.3 {}
+T {iq_det: chop exchanges I and Q between the two input paths, one inverted; two Gilbert XORs with the paths swapped between ports (R1), summed, two-pole average, 2 Vbe shift.} -2900 -580 0 0 0.3 0.3 {}
+T {ports: ip in qp qn chop op on ib vcc vss. op - on grows when Q lags I by more than 90 deg with chop = 0, and falls with chop = 1.} -2900 -540 0 0 0.3 0.3 {}
+T {Why the chop exchanges the paths. Path A is switches into i1/i0, followers QE1/QE2, their XOR ports; path B the same into q1/q0.
+B later than A by delta (device mismatch), Q late by theta: chop = 0 puts I on A and Q on B, the XORs see 90 + theta + delta;
+chop = 1 puts Q on A and -I (in, ip) on B and they see 90 - theta + delta. The flips lie at theta = -delta - off and theta = delta + off
+(off: the detector's and cmp's DC offset over the gain), so trim_seq's mean of its two flip codes holds neither. Swapping only qp/qn
+on path B (the first cut) gave 90 - theta - delta in chop 1: the mean then kept -delta (detector bench at 591d9cf: up to 7.5 deg).} -2900 -740 0 0 0.2 0.2 {}
 N -2900 -400 2600 -400 {lab=vcc}
 N -2900 400 2600 400 {lab=vss}
 N -2540 -400 -2540 -230 {lab=vcc}
@@ -27,12 +32,14 @@ N -2700 150 -2700 170 {lab=ib}
 N -2740 200 -2740 150 {lab=ib}
 N -2700 200 -2700 230 {lab=vss}
 N -2700 230 -2700 400 {lab=vss}
-N -2160 -160 -1540 -160 {lab=qp}
+N -2160 -160 -740 -160 {lab=qp}
 N -2060 -160 -2060 -130 {lab=qp}
-N -1540 -160 -1540 -130 {lab=qp}
-N -2160 -180 -1280 -180 {lab=qn}
-N -1800 -180 -1800 -130 {lab=qn}
+N -2160 -180 -480 -180 {lab=qn}
 N -1280 -180 -1280 -130 {lab=qn}
+N -2160 -200 -1000 -200 {lab=ip}
+N -1540 -200 -1540 -130 {lab=ip}
+N -2160 -220 -220 -220 {lab=in}
+N -1800 -220 -1800 -130 {lab=in}
 N -2060 -100 -2010 -100 {lab=vcc}
 N -1800 -100 -1750 -100 {lab=vcc}
 N -1540 -100 -1490 -100 {lab=vcc}
@@ -59,12 +66,10 @@ N -1370 90 -1370 130 {lab=q0l}
 N -1370 110 -1310 110 {lab=q0l}
 N -1370 160 -1370 190 {lab=vss}
 N -1370 190 -1370 400 {lab=vss}
-N -1100 -160 -480 -160 {lab=ip}
-N -1000 -160 -1000 -130 {lab=ip}
-N -480 -160 -480 -130 {lab=ip}
-N -1100 -180 -220 -180 {lab=in}
-N -740 -180 -740 -130 {lab=in}
-N -220 -180 -220 -130 {lab=in}
+N -1000 -200 -1000 -130 {lab=ip}
+N -740 -160 -740 -130 {lab=qp}
+N -480 -180 -480 -130 {lab=qn}
+N -220 -220 -220 -130 {lab=in}
 N -1000 -100 -950 -100 {lab=vcc}
 N -740 -100 -690 -100 {lab=vcc}
 N -480 -100 -430 -100 {lab=vcc}
@@ -175,8 +180,8 @@ N 2420 100 2540 100 {lab=on}
 N 2540 100 2540 130 {lab=on}
 N 2540 190 2540 400 {lab=vss}
 N 2540 100 2600 100 {lab=on}
-C {ipin.sym} -1100 -160 0 0 {name=p900 lab=ip}
-C {ipin.sym} -1100 -180 0 0 {name=p901 lab=in}
+C {ipin.sym} -2160 -200 0 0 {name=p900 lab=ip}
+C {ipin.sym} -2160 -220 0 0 {name=p901 lab=in}
 C {ipin.sym} -2160 -160 0 0 {name=p902 lab=qp}
 C {ipin.sym} -2160 -180 0 0 {name=p903 lab=qn}
 C {ipin.sym} -2900 -80 0 0 {name=p904 lab=chop}
@@ -214,9 +219,9 @@ C {lab_pin.sym} -1490 -100 0 1 {name=l31 lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1300 -100 0 0 {name=MSQ2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -1320 -100 0 0 {name=l21 lab=ch_h}
 C {lab_pin.sym} -1230 -100 0 1 {name=l23 lab=vcc}
-T {chop swap of Q, on at gate 0 V: MSQ1, MSQ2 straight,
-MSQ3, MSQ4 crossed (chop = 1); about 1 kohm,
-22 ps into the next bases (first cut; deck not kept)} -2060 -260 0 0 0.15 0.15 {}
+T {path B: on at gate 0 V, MSQ1, MSQ2 (ch_h) pass Q with chop = 0,
+MSQ3, MSQ4 (chb_h) pass -I with chop = 1; 4 um / 0.45 um:
+about 1 kohm, 22 ps into the next bases (first cut; deck not kept)} -2060 -340 0 0 0.15 0.15 {}
 C {lab_wire.sym} -2000 -40 0 0 {name=l60 lab=q1}
 C {lab_wire.sym} -1480 -40 0 0 {name=l61 lab=q0}
 C {sg13g2_pr/npn13G2.sym} -1910 60 0 0 {name=QE3 model=npn13G2 spiceprefix=X Nx=1}
@@ -234,20 +239,20 @@ C {lab_pin.sym} -1410 160 0 0 {name=l69 lab=ib}
 T {lower-port level shift: one Vbe (QE),
 20 uA follower sink (ME)} -2060 230 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1020 -100 0 0 {name=MSI1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -1040 -100 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} -1040 -100 0 0 {name=l33 lab=ch_h}
 C {lab_pin.sym} -950 -100 0 1 {name=l35 lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} -760 -100 0 0 {name=MSI3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -780 -100 0 0 {name=l41 lab=vcc}
+C {lab_pin.sym} -780 -100 0 0 {name=l41 lab=chb_h}
 C {lab_pin.sym} -690 -100 0 1 {name=l43 lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} -500 -100 0 0 {name=MSI4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -520 -100 0 0 {name=l45 lab=vcc}
+C {lab_pin.sym} -520 -100 0 0 {name=l45 lab=chb_h}
 C {lab_pin.sym} -430 -100 0 1 {name=l47 lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} -240 -100 0 0 {name=MSI2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -260 -100 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} -260 -100 0 0 {name=l37 lab=ch_h}
 C {lab_pin.sym} -170 -100 0 1 {name=l39 lab=vcc}
-T {matched always-on swap on I: MSI1, MSI2 on
-(gate at vss), MSI3, MSI4 off (gate at vcc),
-so I sees the same switches as Q} -1000 -260 0 0 0.15 0.15 {}
+T {path A: MSI1, MSI2 (ch_h) pass I with chop = 0, MSI3, MSI4
+(chb_h) pass Q with chop = 1; the same 4 um / 0.45 um as path B,
+so each input drives one on and one off switch, each node has two} -1000 -340 0 0 0.15 0.15 {}
 C {lab_wire.sym} -940 -40 0 0 {name=l70 lab=i1}
 C {lab_wire.sym} -420 -40 0 0 {name=l71 lab=i0}
 C {sg13g2_pr/npn13G2.sym} -850 60 0 0 {name=QE1 model=npn13G2 spiceprefix=X Nx=1}
