@@ -10,7 +10,9 @@ T {Why the chop exchanges the paths. Path A is switches into i1/i0, followers QE
 B later than A by delta (device mismatch), Q late by theta: chop = 0 puts I on A and Q on B, the XORs see 90 + theta + delta;
 chop = 1 puts Q on A and -I (in, ip) on B and they see 90 - theta + delta. The flips lie at theta = -delta - off and theta = delta + off
 (off: the detector's and cmp's DC offset over the gain), so trim_seq's mean of its two flip codes holds neither. Swapping only qp/qn
-on path B (the first cut) gave 90 - theta - delta in chop 1: the mean then kept -delta (detector bench at 591d9cf: up to 7.5 deg).} -2900 -740 0 0 0.2 0.2 {}
+on path B (the first cut) gave 90 - theta - delta in chop 1: the mean then kept -delta (detector bench at 591d9cf: up to 7.5 deg).
+What is left is the switches' own mismatch, as chop 1 uses the other four: chopped trip -0.10..+0.26 deg at tt, -0.59..+0.27 at ss_hot,
+-0.05..+0.17 at ff_cold (signoff sim of the detector bench at 949e92f, 8 samples a corner).} -2900 -780 0 0 0.2 0.2 {}
 N -2900 -400 2600 -400 {lab=vcc}
 N -2900 400 2600 400 {lab=vss}
 N -2540 -400 -2540 -230 {lab=vcc}
@@ -252,7 +254,9 @@ C {lab_pin.sym} -260 -100 0 0 {name=l37 lab=ch_h}
 C {lab_pin.sym} -170 -100 0 1 {name=l39 lab=vcc}
 T {path A: MSI1, MSI2 (ch_h) pass I with chop = 0, MSI3, MSI4
 (chb_h) pass Q with chop = 1; the same 4 um / 0.45 um as path B,
-so each input drives one on and one off switch, each node has two} -1000 -340 0 0 0.15 0.15 {}
+so each input drives one on and one off switch, each node has two.
+8 um (ng=2) loaded the nodes so that the XOR's gain at ss_hot fell
+to -0.02..+0.69 mV/deg, trip up to 56 deg (design failures)} -1000 -360 0 0 0.15 0.15 {}
 C {lab_wire.sym} -940 -40 0 0 {name=l70 lab=i1}
 C {lab_wire.sym} -420 -40 0 0 {name=l71 lab=i0}
 C {sg13g2_pr/npn13G2.sym} -850 60 0 0 {name=QE1 model=npn13G2 spiceprefix=X Nx=1}
