@@ -136,6 +136,12 @@ runs, one over the line. The comparator runs take 10-25 s of it; at a 5 ps step 
 half, but moved a flip point by up to 0.035 mV (tt, sample 1), so the bench keeps the pinned step.
 Without mismatch 52, 66 and 63 s of ngspice CPU at tt, ss_hot and ff_cold (ba56de7).
 
+The detector bench after iq_det's new chop (`signoff sim --samples 8 -j 2` at 949e92f, one corner
+after the other, beside other helpers' runs): 487, 478 and 508 CPU-seconds for the 8 samples at tt,
+ss_hot and ff_cold (/usr/bin/time of signoff sim, ngspice and Python; 1.01, 0.99 and 1.06
+CPU-minutes a run), 24.5 CPU-minutes for CI's 24 runs, half a minute over the line; wall 4.6, 4.2
+and 4.4 minutes. `--samples 0` at tt: 57 CPU-seconds.
+
 The CMOS loop parts of this issue (div8 of static flops, 120 devices; bbpd on fb and fbb, 39;
 retime of seven kit flops, about 260, until 7b9613e: 127 since) slow every deck that holds them. The speed bench at 708cb56
 (signoff sim, tt and ff_cold one after the other, while the three closed loops of a CI run went on

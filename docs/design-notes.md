@@ -127,6 +127,13 @@ two flip codes, rounded. Each trial waits 8 clk_log after a change (the detector
 settles in 20 to 27 ns) and takes the majority of three comparator decisions. Summing decisions
 of both chop states instead would tie for every error smaller than the offset.
 
+**iq_det's chop (R1, R16).** chop_q = 1 exchanges I and Q between the detector's two input paths,
+Q onto the path that carries I in chop 0 and -I onto Q's: a delay between the paths then adds to
+the phase in both chop states while the skew changes sign, so the mean of the two flip codes
+cancels the delay as well as the offsets (swapping only q_p and q_n cancelled the offsets alone).
+The detector's sign against skew still turns over with the chop, as trim_seq's `cmp XOR chop`
+reads it (detector bench at 949e92f; design failures, I-Q detector's chop).
+
 **pi_filter** gained `hold_i`, `load_i` and `load_word_i` and exports its integral, its count
 step and its count error; boniq_cosim ties the new inputs off, and `make behavioural` still locks
 all four cases (see the commit of boniq_ctrl).

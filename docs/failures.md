@@ -592,3 +592,29 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   of iq_trip_* are a few degrees uncertain where the trip points lie far out (the row is missed
   either way); the duty detectors held their lines to +-4 % (0.0035 %). Not fixed: a second run
   with two states round each chop state's trip point (about 12 ns more, 15-20 CPU-seconds).
+
+## I-Q detector's chop across its input paths (design review R1, R16)
+
+- **The chop swapped q_p and q_n on the Q path only, so a delay between iq_det's two input paths
+  did not cancel** (detector bench at 591d9cf, above: up to 7.5 degrees). Cause: with I on path A
+  and Q on path B, B later by delta, chop 0 measures 90 + theta + delta and the swapped Q gives
+  90 - theta - delta; trim_seq's mean of its two flip codes keeps -delta and cancels only the DC
+  offsets. Fix (949e92f): chop = 1 puts Q on path A and -I (in, ip) on path B, which measures
+  90 - theta + delta, so the mean cancels delta and the offsets alike; every node has one switch
+  on ch_h and one on chb_h, every input drives two switches, the sizes unchanged. Result
+  (`signoff sim signoff/boniq.toml detector --samples 8 -j 2` at 949e92f): iq_trip_err_deg -0.10
+  to +0.26 at tt, -0.59 to +0.27 at ss_hot, -0.05 to +0.17 at ff_cold; -0.0001 at tt without
+  mismatch. Met at tt and ff_cold; at ss_hot sample 7 alone lies outside +-0.3. Left (read from
+  the schematic, not traced to a device): chop 1 passes the signals through the other four
+  switches, so the on-resistance mismatch of the switches into the follower and XOR bases
+  (about 1 kohm, 22 ps) does not cancel; the polarity trim_seq reads (op above on when Q lags,
+  chop 0; the sign flipped in chop 1) is unchanged. The two chop states now see the detector at
+  mirrored phases (90 + theta + delta and 90 - theta + delta), so where the detector bends (ss_hot,
+  trip points up to 50 degrees out) both states' lines bend alike and the chopped point keeps
+  only what differs between the switches.
+- **Switches of 8 um (ng=2) for less of that delay ruined the gain at ss_hot** (signoff sim of the
+  detector bench at ss_hot, 8 samples, on an uncommitted edit of 949e92f). First the chop
+  shifter's MLS1 (2 um) no longer pulled chb_h below 0.1 vcc within 1.5 ns (0.855 V; every sample
+  failed); with MLS1 at 4 um and the ch_h inverter at 1 um the bench ran, but the switches' load on
+  the nodes took iq_gain_mv_per_deg to -0.017..+0.69 and iq_trip_err_deg to -0.43..+56 (5 of 8
+  outside). Not kept: the 4 um switches stay.
