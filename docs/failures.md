@@ -611,7 +611,11 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   chop 0; the sign flipped in chop 1) is unchanged. The two chop states now see the detector at
   mirrored phases (90 + theta + delta and 90 - theta + delta), so where the detector bends (ss_hot,
   trip points up to 50 degrees out) both states' lines bend alike and the chopped point keeps
-  only what differs between the switches.
+  only what differs between the switches. The sign against skew still turns over with the chop
+  (tt without mismatch, `signoff sim --samples 0` at 97048b6, the netlist of 949e92f: +2.338 mV a
+  degree in chop 0, -2.331 in chop 1). Not cancelled, as before the change: I and Q both at 49 or
+  at 51 % duty move both chop states' trip points by about +0.21 degree at tt (the same run), so
+  the chopped point too; the duty trim runs before the skew trim.
 - **Switches of 8 um (ng=2) for less of that delay ruined the gain at ss_hot** (signoff sim of the
   detector bench at ss_hot, 8 samples, on an uncommitted edit of 949e92f). First the chop
   shifter's MLS1 (2 um) no longer pulled chb_h below 0.1 vcc within 1.5 ns (0.855 V; every sample
