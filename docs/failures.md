@@ -616,6 +616,11 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   degree in chop 0, -2.331 in chop 1). Not cancelled, as before the change: I and Q both at 49 or
   at 51 % duty move both chop states' trip points by about +0.21 degree at tt (the same run), so
   the chopped point too; the duty trim runs before the skew trim.
+  At ss_hot the switches' difference shows as gain as well as delay (rerun at 97048b6, the same
+  figures; sample 7): the detector alone sits at -6.2 mV and its slope is +0.232 mV a degree in
+  chop 0 and -0.214 in chop 1, so it trips at +26.8 and -28.0 degrees and the mean keeps -0.59.
+  Where the trip lies far out, a few % of gain between the chop states is a few tenths of a
+  degree: raising the gain at ss_hot (and cutting the detector's own offset) shrinks that term.
 - **Switches of 8 um (ng=2) for less of that delay ruined the gain at ss_hot** (signoff sim of the
   detector bench at ss_hot, 8 samples, on an uncommitted edit of 949e92f). First the chop
   shifter's MLS1 (2 um) no longer pulled chb_h below 0.1 vcc within 1.5 ns (0.855 V; every sample
