@@ -5,17 +5,25 @@ V {}
 S {}
 E {}
 T {cml2cmos: the 2 GHz CML clock to a 1.2 V CMOS square wave for div8. ip is AC-coupled into an
-inverter biased at its own trip point through a resistor from its output, so the duty follows
-the crossing of ip about its mean, not the CML common mode nor any device's offset; three more inverters square it and drive div8.
+inverter biased at the trip point of a self-shorted replica, so the duty follows the crossing,
+not the CML common mode; three more inverters square it and drive div8.
 Ports: ip, in (CML in; in only carries a matching load), o (CMOS out), ib (terminated, not used
 in this cut), vcc (not used), vdd, vss.} -760 -420 0 0 0.3 0.3 {}
 N -760 -200 1340 -200 {lab=vdd}
 N -760 200 1340 200 {lab=vss}
-N 260 0 360 0 {lab=a}
-N 300 0 300 130 {lab=a}
-N 300 130 470 130 {lab=a}
-N 530 130 560 130 {lab=x}
-N 560 0 560 130 {lab=x}
+N 20 -90 20 -200 {lab=vdd}
+N 20 -60 40 -60 {lab=vdd}
+N 40 -60 40 -200 {lab=vdd}
+N 20 90 20 200 {lab=vss}
+N 20 60 40 60 {lab=vss}
+N 40 60 40 200 {lab=vss}
+N -20 -60 -40 -60 {lab=vt}
+N -40 -60 -40 60 {lab=vt}
+N -40 60 -20 60 {lab=vt}
+N 20 -30 20 30 {lab=vt}
+N -40 0 20 0 {lab=vt}
+N 20 0 100 0 {lab=vt}
+N 160 0 360 0 {lab=a}
 N 100 -120 260 -120 {lab=ip}
 N 260 -60 260 0 {lab=a}
 N -400 110 -200 110 {lab=in}
@@ -79,18 +87,21 @@ C {ipin.sym} -760 40 0 0 {name=p3 lab=ib}
 C {iopin.sym} 1040 -300 0 0 {name=p4 lab=vcc}
 C {iopin.sym} -760 -200 0 1 {name=p5 lab=vdd}
 C {iopin.sym} -760 200 0 1 {name=p6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 -90 0 0 {name=C1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-T {37 fF coupling into about
-10 fF of gate and Miller} 280 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -200 140 0 0 {name=C2 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
-T {in sees about the load of ip (10 fF)} -280 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 500 130 3 0 {name=R1 w=0.5e-6 l=60e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {163 kohm from x back to a: M1/M2 biases itself at its own trip point,
-so its offset cannot move the threshold; with a Miller gain of about 6
-the coupling corner is near 0.2 GHz, far below ck2g's 1.7 GHz} 300 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 -90 0 0 {name=C1 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
+T {coupling into about
+3 fF of gate} 280 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 140 0 0 {name=C2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+T {in sees the load of ip} -280 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 130 0 3 0 {name=R1 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {bias from the replica;
+corner well below 2 GHz} 195 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica: vt = trip
+point of M1/M2} -160 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {first inverter, self-biased:
-gain about 6 on div2's swing} 470 -150 0 0 0.2 0.2 {}
+T {first inverter,
+open loop} 470 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -60 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {second inverter: squares
@@ -102,7 +113,7 @@ tapers up to the output} 1070 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -60 0 0 {name=M10 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {output inverter 8/4 um: ck2g's 10 fF and div8's
-12 um clock input, full swing at 2.45 GHz (ss_hot)} 1370 -150 0 0 0.2 0.2 {}
+15 um clock input, full swing at 2.45 GHz (ss_hot)} 1370 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 60 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 120 0 0 {name=M7 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {ib termination} -640 220 0 0 0.2 0.2 {}
