@@ -456,3 +456,37 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   div2 gives its first ck2g edge 0.69 ns after t = 0, and the release at 0.8 ns came during the
   fill). Fix: en rises at 2.9 ns and ref releases at 3.2 ns, and a register not full at the release
   is an event of the run, not a failed run (ba0a685).
+
+## Divider chain repair (divchain bench; design review R8, R13, R14)
+
+- **A slow ckn opened div8's masters late** (divchain at ss_hot while div8 was resized, runs not
+  kept: flops of 1.2/1.2 um gates, ckn still through the always-on gate from ck's inverter). ckn's
+  edges took 96 ps (20-80 %) against ckp's 44 ps and ckn reached only 0.82 V at 2.4 GHz, so flop 1's
+  master took s0's fall 150 ps after it opened and lost a step at 9.7 GHz. Fix (3d9154a): ckn comes
+  straight from ck's inverter (10/5 um) and ckp from ckn (8/4 um); ckn leads by one stage, so the
+  masters close before the slaves open. div8 alone then counts up to 2.7 GHz at ss_hot with 50 ps
+  ck edges (dev deck, not kept).
+- **cml2cmos could not drive the larger clock input** (same runs): a second inverter of 3/1.5 um
+  loaded the first so that it swung only 0.42 V at 2.35 GHz at ss_hot and ck2g stopped short of the
+  rails. Fix: 2/1, then 4/2, then a fourth, 8/4 um inverter into ck2g (ck2g's polarity turns over,
+  which no block relies on).
+- **Flop D delayed the hold by a ck period** (divchain at ss_hot, run not kept: div8 not full,
+  s3 at 0 V, at the bench's release). Flop D after flop C makes the release latency the same whole
+  number of ck periods at every corner, but the clearing ref pulse then needs five ck edges to fill
+  div8. Fix (3d9154a): d0 = nand(s3, run, runa): runa (flop C) clears at once, run (flop D) releases.
+- **The divchain bench counted a step that lay on its own window's edge** (ss_hot, two events
+  "read 15 edges in a clk_log, 14 steps", both in windows starting at the first step). The window
+  grid began exactly at the first step's crossing, where the interpolated bit is vdd/2 plus
+  1.9e-15 V, so the read saw the old state while the step count left the step out. Fix (3d9154a):
+  the grid starts half a grid step after the first step.
+- **A self-biased first inverter in cml2cmos did not hold the duty under mismatch, and lost the
+  loop bench's DC sweep** (3d9154a: divchain at ss_hot, 5 of 8 samples before the run was stopped:
+  ck2g's duty 15 to 97 %, drifting with frequency; the loop bench at ss_hot stopped at
+  open_p20_a39_t34, its DC sweep of vdd failing at 0.437 V in both 24 and 120 steps, and the same
+  deck with the first cut's cml2cmos converged). Cause of the duty: at 2.4 GHz at ss_hot each
+  inverter gains about 2, so the swing reaches the rails only at the last stage; the feedback
+  resistor cancels the first stage's offset but the later stages' offsets and the slew-limited
+  stages' growth of a duty error remain (sample 1: the third inverter's input centred 60 mV off its
+  trip point, its output 0 to 0.9 V). A second AC-coupled self-biased stage made the nominal run
+  worse (duty 47 to 73 % over the sweep, fmax 8.80 GHz; run not kept). Fix (f76406e): back to the
+  replica bias for the nominal chain and the loop; the mismatch fix is the next item.
