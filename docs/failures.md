@@ -490,3 +490,14 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   trip point, its output 0 to 0.9 V). A second AC-coupled self-biased stage made the nominal run
   worse (duty 47 to 73 % over the sweep, fmax 8.80 GHz; run not kept). Fix (f76406e): back to the
   replica bias for the nominal chain and the loop; the mismatch fix is the next item.
+- **A cross-coupled pair between two replica-biased halves did not hold the duty either**
+  (11ac24b). With 1.2/0.6 um against 2/1 um second inverters the pair held yp and yn still from
+  17 ns (2.3 GHz, ss_hot, no mismatch; run not kept); at 0.6/0.3 um ck2g's duty fell to 30 % above
+  9.2 GHz; with 3/1.5 um inverters and a 0.9/0.45 um pair the nominal chain was exact (fmax 9.689
+  GHz) but its duty rose from 53.7 to 65.7 % over the sweep, against 49.6 to 56.2 % for f76406e's
+  single-ended chain, and under mismatch (divchain at ss_hot, samples 1 to 5 of 8 before the run was
+  stopped) the duty spanned 17 to 51 %, samples 2 and 4 failed from the release (57 and 4 events) and
+  samples 1 and 5 gave no figure (the DC sweep of vdd failed at 0.38 and 0.42 V in div2's
+  follower). Fix: back to f76406e's cml2cmos. Not fixed: a duty that holds under mismatch needs a
+  first stage with more gain at 2.4 GHz at ss_hot than an inverter gives (about 2), or a duty loop
+  from ck2g back to the bias; each must also pass the loop bench's DC sweep of vdd.
