@@ -118,20 +118,20 @@ C {lab_pin.sym} 400 -100 0 0 {name=g4 lab=run}
 C {lab_pin.sym} 440 -130 2 0 {name=g5 lab=vdd}
 C {lab_pin.sym} 440 -100 2 0 {name=g6 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 60 0 0 {name=MG0c l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 60 0 0 {name=g7 lab=run}
+C {lab_pin.sym} 400 60 0 0 {name=g7 lab=s3}
 C {lab_pin.sym} 440 60 2 0 {name=g8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 260 0 0 {name=MG0d l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 260 0 0 {name=g9 lab=s3}
+C {lab_pin.sym} 400 260 0 0 {name=g9 lab=runa}
 C {lab_pin.sym} 440 290 2 0 {name=g10 lab=vss}
 C {lab_pin.sym} 440 260 2 0 {name=g11 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 160 0 0 {name=MG0e l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 160 0 0 {name=g12 lab=runa}
+C {lab_pin.sym} 400 160 0 0 {name=g12 lab=run}
 C {lab_pin.sym} 440 160 2 0 {name=g13 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 -100 0 0 {name=MG0f l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -100 0 0 {name=g14 lab=runa}
 C {lab_pin.sym} 560 -130 2 0 {name=g15 lab=vdd}
 C {lab_pin.sym} 560 -100 2 0 {name=g16 lab=vdd}
-T {d0 = nand(s3, run, runa), pmos 1.6 and nmos 2.4 um (three in series): s3 on the bottom nmos, so the inner nodes ride on d0 while counting; runa (flop C) clears the count half a ck period before run (flop D) does} 200 330 0 0 0.2 0.2 {}
+T {d0 = nand(s3, run, runa), pmos 1.6 and nmos 2.4 um (three in series): s3 on the top nmos, next to d0, so that while div8 is held the inner nodes hang below s3's nmos charged from d0 and s3's edges cannot pull them past vss (with s3 at the bottom they floated at vss and were kicked to -0.21 V: divchain at 3522900); runa (flop C) clears the count half a ck period before run (flop D) does} 200 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3760 1090 0 0 {name=MS0BP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3780 1060 2 0 {name=i1 lab=vdd}
 C {lab_pin.sym} 3780 1090 2 0 {name=i2 lab=vdd}
@@ -557,15 +557,15 @@ C {lab_pin.sym} 4480 630 2 0 {name=bAg lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4540 630 2 0 {name=MASP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4560 630 2 0 {name=cAd lab=ckn}
 C {lab_pin.sym} 4520 630 0 0 {name=bAh lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4660 500 0 0 {name=MAQP l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4660 500 0 0 {name=MAQP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4680 500 2 0 {name=bAi lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4660 700 0 0 {name=MAQN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4660 700 0 0 {name=MAQN l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4680 700 2 0 {name=bAj lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 500 0 1 {name=MAHP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 500 0 0 {name=bAk lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 700 0 1 {name=MAHN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4780 700 0 0 {name=bAl lab=vss}
-T {flop A: s0 retimed on the next ck edge, so fb = s0 one ck period later (= s1) and leaves a flop, as fbb does} 4000 800 0 0 0.2 0.2 {}
+T {flop A: s0 retimed on the next ck edge, so fb = s0 one ck period later (= s1) and leaves a flop, as fbb does; A and B have output inverters of 2.4/1.7 um (the counter's 3.0/1.5 um), so that a rising and a falling output leave the flop together and fb and fbb cross within 5 ps (dev deck of div8, ss_hot and ff_cold, not kept; 25 ps apart with 3.0/1.5 um)} 4000 800 0 0 0.2 0.2 {}
 N 3900 1140 4020 1140 {lab=s0b}
 N 4020 1140 4060 1140 {lab=s0b}
 N 4020 1140 4020 1170 {lab=s0b}
@@ -631,9 +631,9 @@ C {lab_pin.sym} 4480 1230 2 0 {name=bBg lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4540 1230 2 0 {name=MBSP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4560 1230 2 0 {name=cBd lab=ckn}
 C {lab_pin.sym} 4520 1230 0 0 {name=bBh lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4660 1100 0 0 {name=MBQP l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4660 1100 0 0 {name=MBQP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4680 1100 2 0 {name=bBi lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4660 1300 0 0 {name=MBQN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4660 1300 0 0 {name=MBQN l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4680 1300 2 0 {name=bBj lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 1100 0 1 {name=MBHP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 1100 0 0 {name=bBk lab=vdd}
