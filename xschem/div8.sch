@@ -18,6 +18,14 @@ N 520 -40 520 -60 {lab=d0}
 N 520 -60 600 -60 {lab=d0}
 N 440 90 440 130 {lab=#g0}
 N 440 190 440 230 {lab=#g1}
+N 440 110 500 110 {lab=#g0}
+N 500 110 500 150 {lab=#g0}
+N 500 150 580 150 {lab=#g0}
+N 580 150 580 140 {lab=#g0}
+N 440 210 500 210 {lab=#g1}
+N 500 210 500 250 {lab=#g1}
+N 500 250 580 250 {lab=#g1}
+N 580 250 580 240 {lab=#g1}
 N 560 -70 560 -60 {lab=d0}
 N 1600 0 1650 0 {lab=s0}
 N 1650 0 1650 -60 {lab=s0}
@@ -129,9 +137,17 @@ C {lab_pin.sym} 400 160 0 0 {name=g12 lab=run}
 C {lab_pin.sym} 440 160 2 0 {name=g13 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 -100 0 0 {name=MG0f l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -100 0 0 {name=g14 lab=runa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 110 0 0 {name=MG0g l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 110 0 0 {name=g17 lab=run}
+C {lab_pin.sym} 580 80 2 0 {name=g18 lab=vdd}
+C {lab_pin.sym} 580 110 2 0 {name=g19 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 210 0 0 {name=MG0h l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 210 0 0 {name=g20 lab=runa}
+C {lab_pin.sym} 580 180 2 0 {name=g21 lab=vdd}
+C {lab_pin.sym} 580 210 2 0 {name=g22 lab=vdd}
 C {lab_pin.sym} 560 -130 2 0 {name=g15 lab=vdd}
 C {lab_pin.sym} 560 -100 2 0 {name=g16 lab=vdd}
-T {d0 = nand(s3, run, runa), pmos 1.6 and nmos 2.4 um (three in series): s3 on the top nmos, next to d0, so that while div8 is held the inner nodes hang below s3's nmos charged from d0 and s3's edges cannot pull them past vss (with s3 at the bottom they floated at vss and were kicked to -0.21 V: divchain at 3522900); runa (flop C) clears the count half a ck period before run (flop D) does} 200 330 0 0 0.2 0.2 {}
+T {d0 = nand(s3, run, runa), pmos 1.6 and nmos 2.4 um (three in series): s3 on the top nmos, next to d0, and each inner node tied to vdd by a 0.3 um pmos while the nmos below it is off (run or runa low), so no node floats while div8 is held (floating, they were kicked to -0.21 V with s3 at the bottom and to -0.47 V at ff_cold with s3 on top: divchain at 3522900 and a35d020); runa (flop C) clears the count half a ck period before run (flop D) does} 200 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3760 1090 0 0 {name=MS0BP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3780 1060 2 0 {name=i1 lab=vdd}
 C {lab_pin.sym} 3780 1090 2 0 {name=i2 lab=vdd}
