@@ -111,11 +111,12 @@ Mismatch bears at tt and ff_cold as well (pending divchain_samples): 8 samples t
 would put the bench at about 33 CPU-minutes in CI. The machine's load moves these figures: `make
 divchain` (tt, no mismatch) at afbafdc, with less beside it, took 38.8 s against 62.1 s at ba0a685.
 
-After the divider repair (div8 of 132 devices, cml2cmos of 14; `signoff sim` of the divchain
-bench while up to eleven other runs shared the machine): 63.2-69.0 CPU-s a run at ss_hot, 67.0 at tt
-and 78.7 at ff_cold without mismatch (3d9154a, f76406e), so about 1.2 CPU-minutes a corner; the
-mismatch samples at ss_hot as in the next section's runs. The bench stays over its 12-minute line
-by the samples' operating-point retries, as before.
+After the divider repair (div8 of 134 devices, cml2cmos of 14; `signoff sim` of the divchain
+bench while up to eleven other runs shared the machine, load 9 to 12): 65.7, 73.7 and 69.6 CPU-s at
+tt, ff_cold and ss_hot without mismatch (b4dc54a), about 1.2 CPU-minutes a corner; the ss_hot
+samples at f76406e took 1.5 to more than 5 minutes of wall time each, the slow ones in the
+operating-point retries, and the run was stopped after four. The bench stays over its 12-minute
+line by those retries, as before.
 
 The CMOS loop parts of this issue (div8 of static flops, 120 devices; bbpd on fb and fbb, 39;
 retime of seven kit flops, about 260, until 7b9613e: 127 since) slow every deck that holds them. The speed bench at 708cb56

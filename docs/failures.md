@@ -501,3 +501,20 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   follower). Fix: back to f76406e's cml2cmos. Not fixed: a duty that holds under mismatch needs a
   first stage with more gain at 2.4 GHz at ss_hot than an inverter gives (about 2), or a duty loop
   from ck2g back to the bias; each must also pass the loop bench's DC sweep of vdd.
+- **The nand3's inner nodes floated at vss while div8 was held** (divchain at 3522900: 1.4105 V at
+  tt on xdiv8.xmg0c, 1.4647 V at ff_cold on xmg0d). With s3 on the bottom nmos and run off, the
+  nodes below run hung at vss, and s3's falling edges during the fill pulled them to -0.21 V. Fix
+  (a35d020): s3 on the top nmos, next to d0; held, the nodes below it charge from d0.
+- **Balanced gates made flops A and B unequal in rise and fall** (sampler bench at ss_hot,
+  3522900: fbb_skew_ps 8.05 in the land run, but the decision runs' fb rose 36 ps before fbb fell,
+  so bb read 'late' at both preconditioning errors and the bench stopped at dec_0). A twin flop's
+  rising and falling outputs must leave together, which the first cut's 0.4/2.0 um slave gate gave
+  and balanced 1.2/1.2 um gates do not. Fix (a35d020): A's and B's output inverters 2.4/1.7 um
+  (fb and fbb cross within 5 ps at ss_hot and ff_cold, dev deck of div8 alone, not kept).
+- **div8's master and slave nodes are still kicked past the rails at ff_cold** (divchain at
+  3d9154a: 1.3971 V on xdiv8.xm2tn; dev deck of div8 alone at 2 GHz: 0.12-0.13 V past a rail on the
+  flops' nodes). Cause: ckn leads ckp by one inverter, so a closing gate's nmos and pmos turn off one
+  after the other and their charges do not cancel. Keepers of 0.3/0.13 um halved the kick on the
+  stored nodes but the master inverters' outputs then went 0.10 V below vss (dev deck, not kept).
+  Not fixed: ckn and ckp need edges within a few ps of each other at every corner, or gates whose
+  clocked devices do not touch the stored node.
