@@ -518,3 +518,9 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   stored nodes but the master inverters' outputs then went 0.10 V below vss (dev deck, not kept).
   Not fixed: ckn and ckp need edges within a few ps of each other at every corner, or gates whose
   clocked devices do not touch the stored node.
+- **The loop at ss_hot still walks fb early with div8 repaired** (signoff sim of the loop bench at
+  ss_hot, f76406e: locked = 0, mean -12.03 ps, drift 20.47 ps, tib 21 to 14; the closed loop took
+  3825 s). div8 now counts to 9.69 GHz there and fbb follows fb within 17 ps, so the remaining cause
+  is bbpd's: at ss_hot its fb and fbb chains (four inverters, 0.6/0.3 um first) lag its ref chain
+  (two) by about 107 ps (sampler bench's dec_0 at a35d020), so it decides 'fb late' at -40 ps too.
+  Not fixed in this branch (bbpd's chains, their delay against ref's at every corner).
