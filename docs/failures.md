@@ -627,3 +627,71 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   failed); with MLS1 at 4 um and the ch_h inverter at 1 um the bench ran, but the switches' load on
   the nodes took iq_gain_mv_per_deg to -0.017..+0.69 and iq_trip_err_deg to -0.43..+56 (5 of 8
   outside). Not kept: the 4 um switches stay.
+
+## Divider chain repair (divchain bench; design review R8, R13, R14)
+
+- **A slow ckn opened div8's masters late** (divchain at ss_hot while div8 was resized, runs not
+  kept: flops of 1.2/1.2 um gates, ckn still through the always-on gate from ck's inverter). ckn's
+  edges took 96 ps (20-80 %) against ckp's 44 ps and ckn reached only 0.82 V at 2.4 GHz, so flop 1's
+  master took s0's fall 150 ps after it opened and lost a step at 9.7 GHz. Fix (3d9154a): ckn comes
+  straight from ck's inverter (10/5 um) and ckp from ckn (8/4 um); ckn leads by one stage, so the
+  masters close before the slaves open. div8 alone then counts up to 2.7 GHz at ss_hot with 50 ps
+  ck edges (dev deck, not kept).
+- **cml2cmos could not drive the larger clock input** (same runs): a second inverter of 3/1.5 um
+  loaded the first so that it swung only 0.42 V at 2.35 GHz at ss_hot and ck2g stopped short of the
+  rails. Fix: 2/1, then 4/2, then a fourth, 8/4 um inverter into ck2g (ck2g's polarity turns over,
+  which no block relies on).
+- **Flop D delayed the hold by a ck period** (divchain at ss_hot, run not kept: div8 not full,
+  s3 at 0 V, at the bench's release). Flop D after flop C makes the release latency the same whole
+  number of ck periods at every corner, but the clearing ref pulse then needs five ck edges to fill
+  div8. Fix (3d9154a): d0 = nand(s3, run, runa): runa (flop C) clears at once, run (flop D) releases.
+- **The divchain bench counted a step that lay on its own window's edge** (ss_hot, two events
+  "read 15 edges in a clk_log, 14 steps", both in windows starting at the first step). The window
+  grid began exactly at the first step's crossing, where the interpolated bit is vdd/2 plus
+  1.9e-15 V, so the read saw the old state while the step count left the step out. Fix (3d9154a):
+  the grid starts half a grid step after the first step.
+- **A self-biased first inverter in cml2cmos did not hold the duty under mismatch, and lost the
+  loop bench's DC sweep** (3d9154a: divchain at ss_hot, 5 of 8 samples before the run was stopped:
+  ck2g's duty 15 to 97 %, drifting with frequency; the loop bench at ss_hot stopped at
+  open_p20_a39_t34, its DC sweep of vdd failing at 0.437 V in both 24 and 120 steps, and the same
+  deck with the first cut's cml2cmos converged). Cause of the duty: at 2.4 GHz at ss_hot each
+  inverter gains about 2, so the swing reaches the rails only at the last stage; the feedback
+  resistor cancels the first stage's offset but the later stages' offsets and the slew-limited
+  stages' growth of a duty error remain (sample 1: the third inverter's input centred 60 mV off its
+  trip point, its output 0 to 0.9 V). A second AC-coupled self-biased stage made the nominal run
+  worse (duty 47 to 73 % over the sweep, fmax 8.80 GHz; run not kept). Fix (f76406e): back to the
+  replica bias for the nominal chain and the loop; the mismatch fix is the next item.
+- **A cross-coupled pair between two replica-biased halves did not hold the duty either**
+  (11ac24b). With 1.2/0.6 um against 2/1 um second inverters the pair held yp and yn still from
+  17 ns (2.3 GHz, ss_hot, no mismatch; run not kept); at 0.6/0.3 um ck2g's duty fell to 30 % above
+  9.2 GHz; with 3/1.5 um inverters and a 0.9/0.45 um pair the nominal chain was exact (fmax 9.689
+  GHz) but its duty rose from 53.7 to 65.7 % over the sweep, against 49.6 to 56.2 % for f76406e's
+  single-ended chain, and under mismatch (divchain at ss_hot, samples 1 to 5 of 8 before the run was
+  stopped) the duty spanned 17 to 51 %, samples 2 and 4 failed from the release (57 and 4 events) and
+  samples 1 and 5 gave no figure (the DC sweep of vdd failed at 0.38 and 0.42 V in div2's
+  follower). Fix: back to f76406e's cml2cmos. Not fixed: a duty that holds under mismatch needs a
+  first stage with more gain at 2.4 GHz at ss_hot than an inverter gives (about 2), or a duty loop
+  from ck2g back to the bias; each must also pass the loop bench's DC sweep of vdd.
+- **The nand3's inner nodes floated at vss while div8 was held** (divchain at 3522900: 1.4105 V at
+  tt on xdiv8.xmg0c, 1.4647 V at ff_cold on xmg0d). With s3 on the bottom nmos and run off, the
+  nodes below run hung at vss, and s3's falling edges during the fill pulled them to -0.21 V. Fix
+  (a35d020): s3 on the top nmos, next to d0; held, the nodes below it charge from d0.
+- **Balanced gates made flops A and B unequal in rise and fall** (sampler bench at ss_hot,
+  3522900: fbb_skew_ps 8.05 in the land run, but the decision runs' fb rose 36 ps before fbb fell,
+  so bb read 'late' at both preconditioning errors and the bench stopped at dec_0). A twin flop's
+  rising and falling outputs must leave together, which the first cut's 0.4/2.0 um slave gate gave
+  and balanced 1.2/1.2 um gates do not. Fix (a35d020): A's and B's output inverters 2.4/1.7 um
+  (fb and fbb cross within 5 ps at ss_hot and ff_cold, dev deck of div8 alone, not kept).
+- **div8's master and slave nodes are still kicked past the rails at ff_cold** (divchain at
+  3d9154a: 1.3971 V on xdiv8.xm2tn; dev deck of div8 alone at 2 GHz: 0.12-0.13 V past a rail on the
+  flops' nodes). Cause: ckn leads ckp by one inverter, so a closing gate's nmos and pmos turn off one
+  after the other and their charges do not cancel. Keepers of 0.3/0.13 um halved the kick on the
+  stored nodes but the master inverters' outputs then went 0.10 V below vss (dev deck, not kept).
+  Not fixed: ckn and ckp need edges within a few ps of each other at every corner, or gates whose
+  clocked devices do not touch the stored node.
+- **The loop at ss_hot still walks fb early with div8 repaired** (signoff sim of the loop bench at
+  ss_hot, f76406e: locked = 0, mean -12.03 ps, drift 20.47 ps, tib 21 to 14; the closed loop took
+  3825 s). div8 now counts to 9.69 GHz there and fbb follows fb within 17 ps, so the remaining cause
+  is bbpd's: at ss_hot its fb and fbb chains (four inverters, 0.6/0.3 um first) lag its ref chain
+  (two) by about 107 ps (sampler bench's dec_0 at a35d020), so it decides 'fb late' at -40 ps too.
+  Not fixed in this branch (bbpd's chains, their delay against ref's at every corner).
