@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+"""Bench `varpair`: the integer tracking step from the varactor-pair capacitance over the swing, times
+the oscillator's df/dC measured in the same run (a signoff command bench; specification, limit 2;
+design review R10). One run of it is one corner and one mismatch sample (signoff seeds it).
+
+Two parts, every bank unit its own instance (no m-scaled group: under mismatch a group draws one
+sample for all its units):
+  osc   the search top of the loop bench (bias, dco, dco_buf, qdiv; loop.search_top) at the corner's
+        pvt and acq codes near 8 GHz (PVT_ACQ) and at two tib codes near mid-range, TIB_A and TIB_B,
+        each its own run from the loop bench's DC seed and start-up kick; the frequency and the swing
+        a side over the same window of both runs (OSC_WINDOW).
+  bank  the tib bank (spice/tib_bank.sp: 64 varpair units, the coupling cap_cmim and gate rppd a side)
+        with its drivers (spice/bank_drv.sp) and the bias block that makes vg, driven from an ideal
+        8 GHz differential sine round vcc whose amplitude a side is the oscillator's swing in that
+        window; the code is stepped 0..64 as a thermometer (the logic's bit t<i> on d<i>, its driver's
+        inverse on db<i>), one code every T_CODE after SETTLE at code 0. The effective capacitance of
+        a side at each code is the fundamental of the current the tank source drives into it, in
+        phase with dV/dt, over the last MEAS_CYCLES whole cycles of the code; the tank sees the two
+        sides in series (C_diff).
+df/dC = (f(TIB_B) - f(TIB_A)) / (C_diff(TIB_B) - C_diff(TIB_A)), the two capacitances from the bank
+run; each of the 64 steps is dC_diff(k) x df/dC, signed so that a step in the bank's direction (a bit
+to 1 adds capacitance and lowers the frequency) is positive. Prints, as "name = number":
+  step_max_khz, step_min_khz    the largest and the smallest of the 64 steps (rows tib_step, tib_monotonic)
+  step_mid_khz                  the step from code 31 to 32
+  step_worst_code               the code from which the largest step leaves
+  step_mean_khz                 (f at code 0 - f at code 64) / 64, from the C_diff span
+  dfdc_khz_per_af               df/dC of the oscillator, per aF of differential capacitance
+  f_a_ghz, f_b_ghz              the oscillator at TIB_A and TIB_B
+  amp_v                         the swing a side that drove the bank (the oscillator's, in its window)
+  cdiff_span_ff                 C_diff(64) - C_diff(0)
+  gate_offset_max_mv            the largest departure of either gate node's mean from vg over the
+                                measured cycles (the gate nodes' rppd relaxes in about 3 ns)
+It exits non-zero when a simulation fails, the oscillator does not start, or a figure cannot be formed.
+"""
+
+import os
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).parent))
+import ngspice  # noqa: E402
+import loop     # noqa: E402  (search_top, spice_files, common, code_sources, dc_seed, tran, frequency)
+
+HEADER, NETLIST, DIR, VDD, VCC = ngspice.signoff_env("varpair", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                                    "SIGNOFF_VDD", "SIGNOFF_VCC")
+DIR, VDD, VCC = pathlib.Path(DIR), float(VDD), float(VCC)
+ROOT = loop.ROOT
+TMAX = loop.TMAX                 # the pinned maximum step (design review R6)
+F0 = loop.N_DIV * loop.F_REF     # 8 GHz: the ideal tank's frequency
+T0 = 1 / F0
+CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
+
+# bank run
+SETTLE = float(os.environ.get("BONIQ_VARPAIR_SETTLE_NS", "2")) * 1e-9      # at code 0 before the first step
+CYCLES_PER_CODE = int(os.environ.get("BONIQ_VARPAIR_CYCLES", "2"))
+T_CODE = CYCLES_PER_CODE * T0
+MEAS_CYCLES = int(os.environ.get("BONIQ_VARPAIR_MEAS", "1"))                # the last whole cycles of a code
+EDGE = 20e-12                   # the logic bit's edge
+# osc runs
+# pvt and acq near 8 GHz at each corner: the loop bench's search (pvt 24 and 40, then acq 16 and 48,
+# tib 32, 4-9 ns of the search top, every bank grouped), run by this bench as BONIQ_VARPAIR_PART=search
+# at commit 5c7a0c3 (signoff sim, no mismatch): tt 8.0397 / 7.9656 GHz at acq 16 / 48 on pvt 28 (the
+# loop bench's own codes at tt), ss_hot 8.0604 / 7.9755 on pvt 20, ff_cold 8.0288 / 7.9650 on pvt 38.
+# df/dC goes as f^3: a code a few MHz off 8 GHz moves it by a few parts in a thousand, so the codes
+# are fixed here rather than searched in every run (about 60 CPU-seconds a run).
+PVT_ACQ = {"tt": (28, 33), "ss_hot": (20, 39), "ff_cold": (38, 30)}
+TIB_A, TIB_B = 24, 40
+OSC_STOP = float(os.environ.get("BONIQ_VARPAIR_OSC_NS", "3.75")) * 1e-9
+OSC_WINDOW = (float(os.environ.get("BONIQ_VARPAIR_OSC_FROM_NS", "1")) * 1e-9, OSC_STOP)
+
+
+def kit_cells():
+    """Writes kit_cells.sp to the run folder: the kit's sg13g2_inv_1 (bank_drv's driver), from the kit's
+    standard-cell netlist, which signoff adds to $SIGNOFF_NETLIST only after a listed leaf that uses it
+    (here none does). Returns its path."""
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    found = re.search(r"(?ims)^\.subckt\s+sg13g2_inv_1\s.*?^\.ends\b[^\n]*", kit.read_text())
+    if not found:
+        raise RuntimeError(f"{kit} has no .subckt sg13g2_inv_1")
+    path = DIR / "kit_cells.sp"
+    path.write_text(f"* the kit's sg13g2_inv_1, from {kit}\n{found[0]}\n")
+    return path
+
+
+def cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def osc_run(tib):
+    """One run of the search top at the corner's pvt and acq and tib code tib: (frequency, swing a side)."""
+    pvt, acq = PVT_ACQ[CORNER]
+    name = f"osc_t{tib}"
+    body = [*loop.common([*loop.spice_files(top=loop.search_top(name)), kit_cells()]), *loop.code_sources(pvt, acq, tib)]
+    deck = [f"* BONIQ varpair bench, the oscillator at pvt {pvt} acq {acq} tib {tib}", *body, *loop.dc_seed(name, body)]
+    deck += loop.tran(name, OSC_STOP, ["xtop.tp", "xtop.tn"])
+    text = ngspice.run("\n".join(deck) + "\n", DIR, name)
+    loop.speed(name, text)
+    wave = ngspice.read_raw(DIR / f"{name}.raw")
+    np.save(DIR / f"{name}.npy", np.vstack([wave["time"], wave["v(xtop.tp)"] - wave["v(xtop.tn)"]]))
+    return loop.frequency(wave, *OSC_WINDOW)
+
+
+def code_time(k):
+    """When bit k rises: code k + 1 starts (code 0 holds to SETTLE)."""
+    return SETTLE + k * T_CODE
+
+
+def bank_run(amp):
+    """The tib bank from an ideal tank of amp a side: (C_p, C_n in F, gate offsets in V) at each code 0..64."""
+    name = "bank"
+    t_bits = " ".join(f"t{k}" for k in range(64))
+    tb_bits = " ".join(f"tb{k}" for k in range(64))
+    stop = code_time(64) + T_CODE
+    deck = [f"* BONIQ varpair bench: the tib bank from an ideal tank, {amp * 1e3:.1f} mV a side, code 0..64",
+            f".include \"{HEADER}\"", f".include \"{NETLIST}\"",
+            *(f".include \"{ROOT / 'spice' / f}.sp\"" for f in ("tib_bank", "bank_drv")), f".include \"{kit_cells()}\"",
+            "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Iiref iref 0 50u",
+            "* the bias block makes vg, as in spice/boniq.sp (its 2 fF wire load too)",
+            "Xbias iref ib_core ib_buf ib_qdiv ib_div2 ib_c2c ib_iq ib_ddi ib_ddq vg vcc vdd 0 bias", "Cw_vg vg 0 2f",
+            "* the tank: an ideal differential sine round vcc",
+            f"Vtp tp 0 sin({{vcc}} {amp:.6g} {F0:.6g} 0 0 0)", f"Vtn tn 0 sin({{vcc}} {amp:.6g} {F0:.6g} 0 0 180)",
+            "* the logic's bits, a thermometer: bit k rises at the start of code k + 1; tfb's bits held at 0"]
+    deck += [f"Vt{k} t{k} 0 pwl(0 0 {code_time(k):.6e} 0 {code_time(k) + EDGE:.6e} {{vdd}})" for k in range(64)]
+    deck += [f"Vf{k} f{k} 0 0" for k in range(8)]
+    deck += [f"Xdrv vdd 0 {t_bits} f0 f1 f2 f3 f4 f5 f6 f7 {tb_bits} fx0 fx1 fx2 fx3 fx4 fx5 fx6 fx7 bank_drv",
+             f"Xtib vdd 0 tp tn vg {t_bits} {tb_bits} tib_bank",
+             ".options method=trap",
+             ".save i(vtp) i(vtn) v(vg) v(xtib.gp) v(xtib.gn)",
+             f".tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}",
+             ".control", "set num_threads=1", "run", f"write {name}.raw", "rusage tranpoints trantime", ".endc", ".end"]
+    text = ngspice.run("\n".join(deck) + "\n", DIR, name)
+    loop.speed(name, text)
+    w = ngspice.read_raw(DIR / f"{name}.raw")
+    t = w["time"]
+    omega = 2 * np.pi * F0
+    cp, cn, offset = [], [], []
+    for k in range(65):
+        end = (code_time(k - 1) if k else 0.0) + (T_CODE if k else SETTLE)
+        start = end - MEAS_CYCLES * T0
+        grid = np.linspace(start, end, 50 * MEAS_CYCLES * 8 + 1)
+        cosine = np.cos(omega * grid)
+        # the current the source drives into the side: -i(v); tn's dV/dt is -A w cos
+        ip = -np.interp(grid, t, w["i(vtp)"])
+        i_n = -np.interp(grid, t, w["i(vtn)"])
+        scale = 2 / (end - start) / (amp * omega)
+        cp.append(np.trapezoid(ip * cosine, grid) * scale)
+        cn.append(-np.trapezoid(i_n * cosine, grid) * scale)
+        vg = np.interp(grid, t, w["v(vg)"])
+        offset.append(max(abs(float(np.mean(np.interp(grid, t, w[f"v(xtib.{g})"]) - vg))) for g in ("gp", "gn")))
+    np.save(DIR / "bank_c.npy", np.vstack([cp, cn, offset]))
+    return np.array(cp), np.array(cn), np.array(offset)
+
+
+def search():
+    """BONIQ_VARPAIR_PART=search: the loop bench's pvt and acq search at the corner (two pairs of 9 ns
+    runs on the search top, every bank grouped), which gave PVT_ACQ; prints the codes and frequencies."""
+    window = (4e-9, 9e-9)
+    target = F0
+    # loop.grouped_banks copies the kit's inverter from $SIGNOFF_NETLIST (loop.kit_copies), which has
+    # none here: the runs read $SIGNOFF_NETLIST with the kit's cell after it
+    joined = DIR / "cells_and_kit.spice"
+    joined.write_text(pathlib.Path(NETLIST).read_text() + "\n" + kit_cells().read_text())
+    loop.NETLIST = str(joined)
+
+    def pair(trial, bank, top):
+        found = []
+        for code in trial:
+            wave = loop.open_loop(f"search_p{code[0]}_a{code[1]}", *code, 9e-9, search=True)
+            f = loop.frequency(wave, *window)[0]
+            print(f"note search pvt {code[0]} acq {code[1]} tib {code[2]}: {f / 1e9:.5f} GHz", flush=True)
+            found.append((code[bank], f))
+        exact, _ = loop.fit_code(found, target)
+        return int(min(top, max(0, round(exact))))
+    pvt = pair([(24, 32, 32), (40, 32, 32)], 0, 63)
+    acq = pair([(pvt, 16, 32), (pvt, 48, 32)], 1, 64)
+    print(f"search_pvt = {pvt}")
+    print(f"search_acq = {acq}")
+
+
+def main():
+    start = cpu()
+    if os.environ.get("BONIQ_VARPAIR_PART") == "search":
+        return search()
+    pvt, acq = PVT_ACQ[CORNER]
+    print(f"note: corner {CORNER}, seed {os.environ.get('SIGNOFF_SEED')}, max step {TMAX * 1e12:.2f} ps; "
+          f"oscillator at pvt {pvt} acq {acq}, tib {TIB_A} and {TIB_B}, measured over "
+          f"{OSC_WINDOW[0] * 1e9:.2f}-{OSC_WINDOW[1] * 1e9:.2f} ns", flush=True)
+    part = os.environ.get("BONIQ_VARPAIR_PART", "all")
+    if part in ("all", "osc"):
+        (fa, amp_a), (fb, amp_b) = [osc_run(tib) for tib in (TIB_A, TIB_B)]
+        amp = (amp_a + amp_b) / 2
+        print(f"note: oscillator {fa / 1e9:.6f} GHz at tib {TIB_A} ({amp_a * 1e3:.1f} mV a side), {fb / 1e9:.6f} GHz at "
+              f"tib {TIB_B} ({amp_b * 1e3:.1f} mV); ngspice CPU so far {cpu() - start:.1f} s", flush=True)
+    else:
+        fa = fb = None
+        amp = float(os.environ.get("BONIQ_VARPAIR_AMP", "0.4"))
+    if part == "osc":
+        return
+    cp, cn, offset = bank_run(amp)
+    cdiff = cp * cn / (cp + cn)
+    for k in range(65):
+        print(f"note code {k}: C_p {cp[k] * 1e15:.4f} fF, C_n {cn[k] * 1e15:.4f} fF, C_diff {cdiff[k] * 1e15:.4f} fF, "
+              f"gate offset {offset[k] * 1e3:.2f} mV")
+    dc = np.diff(cdiff)
+    print(f"note: dC_diff {dc.min() * 1e18:.2f} to {dc.max() * 1e18:.2f} aF, mean {dc.mean() * 1e18:.2f}")
+    print(f"amp_v = {amp:.4f}")
+    print(f"cdiff_span_ff = {(cdiff[64] - cdiff[0]) * 1e15:.4f}")
+    print(f"gate_offset_max_mv = {offset.max() * 1e3:.3f}")
+    if fa is not None:
+        dfdc = (fb - fa) / (cdiff[TIB_B] - cdiff[TIB_A])
+        if not dfdc < 0:
+            raise RuntimeError(f"df/dC = {dfdc:.4g} Hz/F is not negative: the oscillator or the bank run is wrong")
+        steps = -dc * dfdc
+        worst = int(np.argmax(steps))
+        print(f"f_a_ghz = {fa / 1e9:.6f}")
+        print(f"f_b_ghz = {fb / 1e9:.6f}")
+        print(f"dfdc_khz_per_af = {-dfdc * 1e-18 / 1e3:.4f}")
+        print(f"step_max_khz = {steps.max() / 1e3:.2f}")
+        print(f"step_min_khz = {steps.min() / 1e3:.2f}")
+        print(f"step_mid_khz = {steps[31] / 1e3:.2f}")
+        print(f"step_worst_code = {worst}")
+        print(f"step_mean_khz = {steps.mean() / 1e3:.2f}")
+    print(f"note: ngspice CPU {cpu() - start:.1f} s in all")
+
+
+if __name__ == "__main__":
+    ngspice.run_in_background()   # off the loop bench's path in CI (benches/ngspice.py)
+    ngspice.bench_main("varpair", main)
