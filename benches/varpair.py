@@ -8,28 +8,36 @@ sample for all its units):
   osc   the search top of the loop bench (bias, dco, dco_buf, qdiv; loop.search_top) at the corner's
         pvt and acq codes near 8 GHz (PVT_ACQ) and at two tib codes near mid-range, TIB_A and TIB_B,
         each its own run from the loop bench's DC seed and start-up kick; the frequency and the swing
-        a side over the same window of both runs (OSC_WINDOW).
+        a side over the same window of both runs (OSC_WINDOW), so that the start-up's drift is common
+        to both and falls out of their difference.
   bank  the tib bank (spice/tib_bank.sp: 64 varpair units, the coupling cap_cmim and gate rppd a side)
-        with its drivers (spice/bank_drv.sp) and the bias block that makes vg, driven from an ideal
-        8 GHz differential sine round vcc whose amplitude a side is the oscillator's swing in that
-        window; the code is stepped 0..64 as a thermometer (the logic's bit t<i> on d<i>, its driver's
-        inverse on db<i>), one code every T_CODE after SETTLE at code 0. The effective capacitance of
-        a side at each code is the fundamental of the current the tank source drives into it, in
-        phase with dV/dt, over the last MEAS_CYCLES whole cycles of the code; the tank sees the two
-        sides in series (C_diff).
+        with its drivers (spice/bank_drv.sp, the kit's inverter making each db) and the bias block that
+        makes vg, driven from an ideal 8 GHz differential sine round vcc whose amplitude a side is the
+        oscillator's swing in that window; one ngspice run, one transient at each code 0..64
+        (thermometer: the logic's bit t<i> on d<i>, its driver's inverse on db<i>), each from the
+        code's own operating point (bank_run). The effective capacitance of a side at a code is the
+        fundamental of the current the tank source drives into it, in phase with dV/dt, over the
+        whole cycle(s) MEAS_FROM..MEAS_FROM + MEAS_CYCLES; the tank sees the two sides in series
+        (C_diff).
 df/dC = (f(TIB_B) - f(TIB_A)) / (C_diff(TIB_B) - C_diff(TIB_A)), the two capacitances from the bank
-run; each of the 64 steps is dC_diff(k) x df/dC, signed so that a step in the bank's direction (a bit
-to 1 adds capacitance and lowers the frequency) is positive. Prints, as "name = number":
+run at the oscillator's own swing; each of the 64 steps is dC_diff(k) x df/dC, signed so that a step
+in the bank's direction (a bit to 1 adds capacitance and lowers the frequency) is positive. Prints,
+as "name = number":
   step_max_khz, step_min_khz    the largest and the smallest of the 64 steps (rows tib_step, tib_monotonic)
   step_mid_khz                  the step from code 31 to 32
-  step_worst_code               the code from which the largest step leaves
-  step_mean_khz                 (f at code 0 - f at code 64) / 64, from the C_diff span
-  dfdc_khz_per_af               df/dC of the oscillator, per aF of differential capacitance
-  f_a_ghz, f_b_ghz              the oscillator at TIB_A and TIB_B
-  amp_v                         the swing a side that drove the bank (the oscillator's, in its window)
+  step_worst_code               the code from which the largest step leaves (to code + 1)
+  step_mean_khz                 the 64 steps' mean
+  dfdc_khz_per_af               -df/dC of the oscillator, per aF of differential capacitance
+  f_a_ghz, f_b_ghz              the oscillator at TIB_A and TIB_B, over OSC_WINDOW
+  amp_v                         the swing a side that drove the bank (the oscillator's, over OSC_WINDOW)
   cdiff_span_ff                 C_diff(64) - C_diff(0)
-  gate_offset_max_mv            the largest departure of either gate node's mean from vg over the
-                                measured cycles (the gate nodes' rppd relaxes in about 3 ns)
+  gate_offset_max_mv            the largest departure of either gate node's mean from vg over a measured
+                                cycle (the swing's rectification on the gate node)
+BONIQ_VARPAIR_PART=search runs the loop bench's pvt and acq search instead (how PVT_ACQ was found);
+BONIQ_VARPAIR_AMP=V drives the bank at V a side instead of the oscillator's swing (a check of the
+step's dependence on the swing; df/dC then uses the bank's capacitances at V).
+CPU: the CPU table's line is 2 CPU-minutes a run (CI time split, "CPU table"); measured in
+docs/ci-time.md.
 It exits non-zero when a simulation fails, the oscillator does not start, or a figure cannot be formed.
 """
 
@@ -54,12 +62,11 @@ F0 = loop.N_DIV * loop.F_REF     # 8 GHz: the ideal tank's frequency
 T0 = 1 / F0
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 
-# bank run
-SETTLE = float(os.environ.get("BONIQ_VARPAIR_SETTLE_NS", "2")) * 1e-9      # at code 0 before the first step
-CYCLES_PER_CODE = int(os.environ.get("BONIQ_VARPAIR_CYCLES", "2"))
-T_CODE = CYCLES_PER_CODE * T0
-MEAS_CYCLES = int(os.environ.get("BONIQ_VARPAIR_MEAS", "1"))                # the last whole cycles of a code
-EDGE = 20e-12                   # the logic bit's edge
+# bank run: each code's transient runs MEAS_FROM + MEAS_CYCLES cycles and is measured over the last MEAS_CYCLES
+# The first cycle from the code's operating point: cycles 0.5-1.5 gave each step within 0.10 aF (0.25 %)
+# of it (signoff sim at tt, 5c7a0c3 + this bench, not kept) for 30 CPU-seconds more.
+MEAS_FROM = float(os.environ.get("BONIQ_VARPAIR_FROM", "0"))
+MEAS_CYCLES = int(os.environ.get("BONIQ_VARPAIR_MEAS", "1"))
 # osc runs
 # pvt and acq near 8 GHz at each corner: the loop bench's search (pvt 24 and 40, then acq 16 and 48,
 # tib 32, 4-9 ns of the search top, every bank grouped), run by this bench as BONIQ_VARPAIR_PART=search
@@ -105,53 +112,63 @@ def osc_run(tib):
     return loop.frequency(wave, *OSC_WINDOW)
 
 
-def code_time(k):
-    """When bit k rises: code k + 1 starts (code 0 holds to SETTLE)."""
-    return SETTLE + k * T_CODE
-
-
 def bank_run(amp):
-    """The tib bank from an ideal tank of amp a side: (C_p, C_n in F, gate offsets in V) at each code 0..64."""
+    """The tib bank from an ideal tank of amp a side: (C_p, C_n in F, gate offsets in V) at each code 0..64.
+
+    One ngspice run, one transient a code: the control block sets the code's bits (alter), and each
+    transient starts from the code's own operating point, where each gate node sits at vg as it does
+    settled, and runs MEAS_FROM + MEAS_CYCLES cycles of the sine from its zero crossing. So no code
+    carries the charge that switching its bit puts on the gate nodes, which a stepped run would carry
+    for the 3.2 ns of the gate node's rppd (a ramp of one code a quarter nanosecond, run while this
+    bench was written, held the gates up to 25 mV off vg). Every transient takes the same time grid.
+    """
     name = "bank"
     t_bits = " ".join(f"t{k}" for k in range(64))
     tb_bits = " ".join(f"tb{k}" for k in range(64))
-    stop = code_time(64) + T_CODE
-    deck = [f"* BONIQ varpair bench: the tib bank from an ideal tank, {amp * 1e3:.1f} mV a side, code 0..64",
+    stop = (MEAS_FROM + MEAS_CYCLES) * T0
+    deck = [f"* BONIQ varpair bench: the tib bank from an ideal tank, {amp * 1e3:.1f} mV a side, each code 0..64",
             f".include \"{HEADER}\"", f".include \"{NETLIST}\"",
             *(f".include \"{ROOT / 'spice' / f}.sp\"" for f in ("tib_bank", "bank_drv")), f".include \"{kit_cells()}\"",
             "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Iiref iref 0 50u",
             "* the bias block makes vg, as in spice/boniq.sp (its 2 fF wire load too)",
             "Xbias iref ib_core ib_buf ib_qdiv ib_div2 ib_c2c ib_iq ib_ddi ib_ddq vg vcc vdd 0 bias", "Cw_vg vg 0 2f",
-            "* the tank: an ideal differential sine round vcc",
+            "* the tank: an ideal differential sine round vcc, from its zero crossing",
             f"Vtp tp 0 sin({{vcc}} {amp:.6g} {F0:.6g} 0 0 0)", f"Vtn tn 0 sin({{vcc}} {amp:.6g} {F0:.6g} 0 0 180)",
-            "* the logic's bits, a thermometer: bit k rises at the start of code k + 1; tfb's bits held at 0"]
-    deck += [f"Vt{k} t{k} 0 pwl(0 0 {code_time(k):.6e} 0 {code_time(k) + EDGE:.6e} {{vdd}})" for k in range(64)]
+            "* the logic's bits, a thermometer (set by the control block); tfb's bits held at 0"]
+    deck += [f"Vt{k} t{k} 0 0" for k in range(64)]
     deck += [f"Vf{k} f{k} 0 0" for k in range(8)]
     deck += [f"Xdrv vdd 0 {t_bits} f0 f1 f2 f3 f4 f5 f6 f7 {tb_bits} fx0 fx1 fx2 fx3 fx4 fx5 fx6 fx7 bank_drv",
              f"Xtib vdd 0 tp tn vg {t_bits} {tb_bits} tib_bank",
              ".options method=trap",
              ".save i(vtp) i(vtn) v(vg) v(xtib.gp) v(xtib.gn)",
-             f".tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}",
-             ".control", "set num_threads=1", "run", f"write {name}.raw", "rusage tranpoints trantime", ".endc", ".end"]
-    text = ngspice.run("\n".join(deck) + "\n", DIR, name)
-    loop.speed(name, text)
-    w = ngspice.read_raw(DIR / f"{name}.raw")
-    t = w["time"]
-    omega = 2 * np.pi * F0
-    cp, cn, offset = [], [], []
+             ".control", "set num_threads=1"]
     for k in range(65):
-        end = (code_time(k - 1) if k else 0.0) + (T_CODE if k else SETTLE)
-        start = end - MEAS_CYCLES * T0
-        grid = np.linspace(start, end, 50 * MEAS_CYCLES * 8 + 1)
+        if k:
+            deck.append(f"alter vt{k - 1} dc = {VDD:.6g}")
+        deck += [f"tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}", f"write {name}_{k}.raw", "destroy all"]
+    deck += [f"tran {TMAX:.3e} {T0:.6e} 0 {TMAX:.3e}", f"write {name}.raw", ".endc", ".end"]
+    ngspice.run("\n".join(deck) + "\n", DIR, name)
+    omega = 2 * np.pi * F0
+    cp, cn, offset, points = [], [], [], 0
+    for k in range(65):
+        path = DIR / f"{name}_{k}.raw"
+        if not path.is_file():
+            raise RuntimeError(f"{path.name} was not written: the transient of code {k} did not run")
+        w = ngspice.read_raw(path)
+        t = w["time"]
+        points += len(t)
+        start, end = MEAS_FROM * T0, (MEAS_FROM + MEAS_CYCLES) * T0
+        if abs(t[-1] - end) > 1e-15:
+            raise RuntimeError(f"the transient of code {k} ended at {t[-1] * 1e12:.3f} ps, not {end * 1e12:.3f}")
+        grid = np.linspace(start, end, 400 * MEAS_CYCLES + 1)
         cosine = np.cos(omega * grid)
-        # the current the source drives into the side: -i(v); tn's dV/dt is -A w cos
-        ip = -np.interp(grid, t, w["i(vtp)"])
-        i_n = -np.interp(grid, t, w["i(vtn)"])
+        # the current the source drives into the side: -i(v); tp's dV/dt is A w cos, tn's -A w cos
         scale = 2 / (end - start) / (amp * omega)
-        cp.append(np.trapezoid(ip * cosine, grid) * scale)
-        cn.append(-np.trapezoid(i_n * cosine, grid) * scale)
+        cp.append(np.trapezoid(-np.interp(grid, t, w["i(vtp)"]) * cosine, grid) * scale)
+        cn.append(-np.trapezoid(-np.interp(grid, t, w["i(vtn)"]) * cosine, grid) * scale)
         vg = np.interp(grid, t, w["v(vg)"])
         offset.append(max(abs(float(np.mean(np.interp(grid, t, w[f"v(xtib.{g})"]) - vg))) for g in ("gp", "gn")))
+    print(f"note {name}: 65 transients, {points} timepoints in all", flush=True)
     np.save(DIR / "bank_c.npy", np.vstack([cp, cn, offset]))
     return np.array(cp), np.array(cn), np.array(offset)
 
@@ -190,17 +207,13 @@ def main():
     print(f"note: corner {CORNER}, seed {os.environ.get('SIGNOFF_SEED')}, max step {TMAX * 1e12:.2f} ps; "
           f"oscillator at pvt {pvt} acq {acq}, tib {TIB_A} and {TIB_B}, measured over "
           f"{OSC_WINDOW[0] * 1e9:.2f}-{OSC_WINDOW[1] * 1e9:.2f} ns", flush=True)
-    part = os.environ.get("BONIQ_VARPAIR_PART", "all")
-    if part in ("all", "osc"):
-        (fa, amp_a), (fb, amp_b) = [osc_run(tib) for tib in (TIB_A, TIB_B)]
-        amp = (amp_a + amp_b) / 2
-        print(f"note: oscillator {fa / 1e9:.6f} GHz at tib {TIB_A} ({amp_a * 1e3:.1f} mV a side), {fb / 1e9:.6f} GHz at "
-              f"tib {TIB_B} ({amp_b * 1e3:.1f} mV); ngspice CPU so far {cpu() - start:.1f} s", flush=True)
-    else:
-        fa = fb = None
-        amp = float(os.environ.get("BONIQ_VARPAIR_AMP", "0.4"))
-    if part == "osc":
-        return
+    (fa, amp_a), (fb, amp_b) = [osc_run(tib) for tib in (TIB_A, TIB_B)]
+    amp = (amp_a + amp_b) / 2
+    print(f"note: oscillator {fa / 1e9:.6f} GHz at tib {TIB_A} ({amp_a * 1e3:.1f} mV a side), {fb / 1e9:.6f} GHz at "
+          f"tib {TIB_B} ({amp_b * 1e3:.1f} mV); ngspice CPU so far {cpu() - start:.1f} s", flush=True)
+    if os.environ.get("BONIQ_VARPAIR_AMP"):
+        amp = float(os.environ["BONIQ_VARPAIR_AMP"])
+        print(f"note: BONIQ_VARPAIR_AMP: the bank is driven at {amp * 1e3:.1f} mV a side, not the oscillator's swing")
     cp, cn, offset = bank_run(amp)
     cdiff = cp * cn / (cp + cn)
     for k in range(65):
@@ -211,21 +224,23 @@ def main():
     print(f"amp_v = {amp:.4f}")
     print(f"cdiff_span_ff = {(cdiff[64] - cdiff[0]) * 1e15:.4f}")
     print(f"gate_offset_max_mv = {offset.max() * 1e3:.3f}")
-    if fa is not None:
-        dfdc = (fb - fa) / (cdiff[TIB_B] - cdiff[TIB_A])
-        if not dfdc < 0:
-            raise RuntimeError(f"df/dC = {dfdc:.4g} Hz/F is not negative: the oscillator or the bank run is wrong")
-        steps = -dc * dfdc
-        worst = int(np.argmax(steps))
-        print(f"f_a_ghz = {fa / 1e9:.6f}")
-        print(f"f_b_ghz = {fb / 1e9:.6f}")
-        print(f"dfdc_khz_per_af = {-dfdc * 1e-18 / 1e3:.4f}")
-        print(f"step_max_khz = {steps.max() / 1e3:.2f}")
-        print(f"step_min_khz = {steps.min() / 1e3:.2f}")
-        print(f"step_mid_khz = {steps[31] / 1e3:.2f}")
-        print(f"step_worst_code = {worst}")
-        print(f"step_mean_khz = {steps.mean() / 1e3:.2f}")
-    print(f"note: ngspice CPU {cpu() - start:.1f} s in all")
+    dfdc = (fb - fa) / (cdiff[TIB_B] - cdiff[TIB_A])
+    if not dfdc < 0:
+        raise RuntimeError(f"df/dC = {dfdc:.4g} Hz/F is not negative: the oscillator or the bank run is wrong")
+    steps = -dc * dfdc
+    worst = int(np.argmax(steps))
+    print(f"f_a_ghz = {fa / 1e9:.6f}")
+    print(f"f_b_ghz = {fb / 1e9:.6f}")
+    print(f"dfdc_khz_per_af = {-dfdc * 1e-18 / 1e3:.4f}")
+    print(f"step_max_khz = {steps.max() / 1e3:.2f}")
+    print(f"step_min_khz = {steps.min() / 1e3:.2f}")
+    print(f"step_mid_khz = {steps[31] / 1e3:.2f}")
+    print(f"step_worst_code = {worst}")
+    print(f"step_mean_khz = {steps.mean() / 1e3:.2f}")
+    np.savetxt(DIR / "steps.csv", np.column_stack([np.arange(64), cdiff[:-1] * 1e15, cdiff[1:] * 1e15, steps / 1e3]),
+               delimiter=",", header="code,cdiff_ff,cdiff_next_ff,step_khz", comments="", fmt="%.6f")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"note: ngspice CPU {cpu() - start:.1f} s in all, the bench's own Python {own.ru_utime + own.ru_stime:.1f} s")
 
 
 if __name__ == "__main__":
