@@ -103,10 +103,13 @@ def osc_run(tib):
     pvt, acq = PVT_ACQ[CORNER]
     name = f"osc_t{tib}"
     body = [*loop.common([*loop.spice_files(top=loop.search_top(name)), kit_cells()]), *loop.code_sources(pvt, acq, tib)]
+    before = cpu()
     deck = [f"* BONIQ varpair bench, the oscillator at pvt {pvt} acq {acq} tib {tib}", *body, *loop.dc_seed(name, body)]
+    seeded = cpu()
     deck += loop.tran(name, OSC_STOP, ["xtop.tp", "xtop.tn"])
     text = ngspice.run("\n".join(deck) + "\n", DIR, name)
     loop.speed(name, text)
+    print(f"note {name}: CPU {seeded - before:.1f} s for the DC seed, {cpu() - seeded:.1f} s for the run", flush=True)
     wave = ngspice.read_raw(DIR / f"{name}.raw")
     np.save(DIR / f"{name}.npy", np.vstack([wave["time"], wave["v(xtop.tp)"] - wave["v(xtop.tn)"]]))
     return loop.frequency(wave, *OSC_WINDOW)
