@@ -6,6 +6,7 @@
 #   make divchain   the divider chain (div2, cml2cmos, div8) swept over the DCO range, at tt, through signoff sim
 #   make logic      boniq_ctrl's RTL bench (lint, synthesis, Icarus cases), through signoff sim
 #   make model      the fitted phase-domain loop model at tt, through signoff sim
+#   make varpair    the tib steps (varactor-pair capacitance times the oscillator's df/dC) at tt, through signoff sim
 #   make test       the behavioural loop test, then signoff run (what .ci/run calls)
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
@@ -13,7 +14,7 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: netlists loop sampler retime divchain logic model behavioural test clean
+.PHONY: netlists loop sampler retime divchain logic model varpair behavioural test clean
 netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt line (with its '*+' continuation lines, as it
@@ -53,6 +54,12 @@ logic:
 # The phase-domain model, fitted to the transistors at the typical corner (jitter, spurs).
 model: netlists
 	signoff sim signoff/boniq.toml model --corner tt
+
+# The integer tracking steps: the tib bank's capacitance at each code 0..64 from an ideal tank of the
+# oscillator's swing, times the oscillator's df/dC from two tib codes; tt without mismatch (its rows take
+# 8 samples a corner: signoff sim signoff/boniq.toml varpair --corner C --samples 8 -j 2).
+varpair: netlists
+	signoff sim signoff/boniq.toml varpair --corner tt --samples 0
 
 # The behavioural loop: the real pi_filter and mash111 in an ideal PLL (d_cosim).
 behavioural:

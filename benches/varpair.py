@@ -64,7 +64,8 @@ CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 
 # bank run: each code's transient runs MEAS_FROM + MEAS_CYCLES cycles and is measured over the last MEAS_CYCLES
 # The first cycle from the code's operating point: cycles 0.5-1.5 gave each step within 0.10 aF (0.25 %)
-# of it (signoff sim at tt, 5c7a0c3 + this bench, not kept) for 30 CPU-seconds more.
+# of it (BONIQ_VARPAIR_FROM = 0.5 and 0, two runs at tt while the bench was written, not kept) for 30
+# CPU-seconds more.
 MEAS_FROM = float(os.environ.get("BONIQ_VARPAIR_FROM", "0"))
 MEAS_CYCLES = int(os.environ.get("BONIQ_VARPAIR_MEAS", "1"))
 # osc runs

@@ -456,3 +456,26 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   div2 gives its first ck2g edge 0.69 ns after t = 0, and the release at 0.8 ns came during the
   fill). Fix: en rises at 2.9 ns and ref releases at 3.2 ns, and a register not full at the release
   is an event of the run, not a failed run (ba0a685).
+
+## Varactor-pair bench (varpair bench, design review R10)
+
+- **A stepped code carried the gate charge of the steps before it** (the bench's first form, commit
+  317c957: the tib bank from the ideal tank, its code stepped one a quarter nanosecond, two cycles a
+  code). Switching a bit moves A's and B's channel charge, about 2 mV on each gate node a code, and
+  the gate's 20 kohm rppd takes it away with the node's 3.2 ns; over the 64 steps the gate means
+  moved up to 25 mV from vg, fastest in the first codes. The steps there read 39.0-39.5 aF
+  differential against 41.4 in the next form (36.3 against 36.6 at the last code, where the offset
+  had stopped moving): up to 6 % low, from the bench, not the bank. Fix (commit 8cbc208): one
+  transient a code in one ngspice run, each from the code's own operating point, where the gates sit
+  at vg as they do settled; the largest gate offset is then the swing's own rectification, 2.4 mV at
+  tt, printed as gate_offset_max_mv. The steps are a smooth line of the code, 41.4 to 36.6 aF at tt.
+- **bank_drv's inverter was missing from $SIGNOFF_NETLIST** ("unknown subckt ... sg13g2_inv_1").
+  Cause: signoff adds a kit cell after a listed leaf that uses it, and of this bench's leaves none
+  does (only cmp). Fix: the bench writes the kit's sg13g2_inv_1 from the kit's standard-cell netlist
+  into its run folder and includes it (kit_cells).
+- **A 2 ns frequency window failed the loop bench's start check** (loop.frequency asks 20 cycles:
+  "only 16 cycles in 1-3 ns"). Fix: the oscillator runs go to 3.75 ns and are measured over 1-3.75
+  ns (22 cycles). The oscillator is at full swing within the first nanosecond, and the difference of
+  the two runs' frequencies held within 3702-3746 kHz over every 1 ns window from 1 to 10 ns
+  (10 ns runs at tt while the bench was written, not kept), while each run's own frequency fell
+  5.9 MHz and its swing from 397 to 368 mV: the start-up's drift is common to both runs.
