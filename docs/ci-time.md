@@ -97,6 +97,7 @@ while other runs shared it (CPU of the bench's own ngspice and Python):
 | retime | 3 | 1.5-1.7 (3.3-3.8 with the kit flops at 5bb42bf) | 5 | 6 | retime bench at 7b9613e (88-100 CPU-s a corner) |
 | model | 3 | 20.8-28.5 (the 48 lock runs 10.5-16.2 of it) | about 78 | 60 (20 a corner): missed | model bench at 08b2c85 (tt, ss_hot, ff_cold); before the lock runs 16.3-17.8 (d7adff6, e1907f0). The lock runs take 0.7-1.0 simulated us a CPU second: each reference edge and logic event restarts ngspice's step near 0.1 ps (design failures, the model) |
 | divchain | 3 + 8 (samples at ss_hot) | 1.0 (each corner), 0.9-2.9 (ss_hot samples) | 16.0 | 12 | divchain bench at ba0a685 |
+| varpair | 3 x 8 | 3.1-3.8 (tt samples), 3.1-3.7 (each corner without mismatch) | about 80 | 48: missed | varpair bench at e907cb8 (tt, 8 samples) and 8cbc208 (each corner, no mismatch) |
 
 The divider-chain bench was designed to its line: one run of 22 ns at the pinned step (8886
 timepoints, a chirp over the whole DCO range) for each corner and each of 8 samples at ss_hot,
@@ -110,6 +111,20 @@ Mismatch bears at tt and ff_cold as well (pending divchain_samples): 8 samples t
 450 CPU-seconds (`signoff sim --samples 8` at ba0a685, same machine), so samples at every corner
 would put the bench at about 33 CPU-minutes in CI. The machine's load moves these figures: `make
 divchain` (tt, no mismatch) at afbafdc, with less beside it, took 38.8 s against 62.1 s at ba0a685.
+
+The varpair bench was designed to its line of 2 CPU-minutes a run: the tib bank alone, 65
+transients of one cycle, each from its code's own operating point (3835 timepoints in all), and two
+oscillator runs of 3.75 ns on the search top (1526 timepoints each) for df/dC. Measured (`signoff
+sim`, one run at a time, while four to seven other ngspice runs shared the machine): 188, 217 and
+220 CPU-seconds at tt, ss_hot and ff_cold without mismatch (8cbc208), and 183-230 for the 8 tt
+samples (e907cb8, 199 on average, 26.5 CPU-minutes in all). Of a run, the two oscillator runs take
+about 105 s (DC seeds 5-7 s each, transients at 24-38 timepoints a second) and the bank run about
+80 s (about 50 timepoints a second with its 65 operating points; its deck holds the 72 drivers, 144
+kit MOS that the speed bench's varpair form left out). So the bench is about 1.65 times its line,
+about 80 CPU-minutes in CI against 48. The oscillator's 3.75 ns are set by the 20 cycles that the
+loop bench's frequency function asks for; its frequency difference is steady from 1 ns on (design
+failures, varactor-pair bench), so a window of 1-3 ns would take about 20 s off a run. No cut was found
+that keeps every unit its own instance.
 
 The CMOS loop parts of this issue (div8 of static flops, 120 devices; bbpd on fb and fbb, 39;
 retime of seven kit flops, about 260, until 7b9613e: 127 since) slow every deck that holds them. The speed bench at 708cb56
