@@ -33,6 +33,12 @@ as "name = number":
   cdiff_span_ff                 C_diff(64) - C_diff(0)
   gate_offset_max_mv            the largest departure of either gate node's mean from vg over a measured
                                 cycle (the swing's rectification on the gate node)
+The two parts are two decks, so under mismatch the oscillator's tib units 24..39 and the bank run's
+draw their own samples: df/dC carries the difference (5.89-6.08 kHz/aF over 8 samples at tt, sigma
+1.2 %, against 6.007 without mismatch; signoff sim at e907cb8). The swing the bank is driven at is
+the oscillator's early one (397 mV a side at tt), above its settled swing (349 mV at tt, loop bench
+at eef3632); driven at 349 mV the bank gave every step within 0.1 kHz of it (BONIQ_VARPAIR_AMP=0.349
+at tt, 96d9f74), as df/dC takes its capacitances at the same swing.
 BONIQ_VARPAIR_PART=search runs the loop bench's pvt and acq search instead (how PVT_ACQ was found);
 BONIQ_VARPAIR_AMP=V drives the bank at V a side instead of the oscillator's swing (a check of the
 step's dependence on the swing; df/dC then uses the bank's capacitances at V).
@@ -71,7 +77,7 @@ MEAS_CYCLES = int(os.environ.get("BONIQ_VARPAIR_MEAS", "1"))
 # osc runs
 # pvt and acq near 8 GHz at each corner: the loop bench's search (pvt 24 and 40, then acq 16 and 48,
 # tib 32, 4-9 ns of the search top, every bank grouped), run by this bench as BONIQ_VARPAIR_PART=search
-# at commit 5c7a0c3 (signoff sim, no mismatch): tt 8.0397 / 7.9656 GHz at acq 16 / 48 on pvt 28 (the
+# while it was written (signoff sim on the circuits of 5c7a0c3, no mismatch): tt 8.0397 / 7.9656 GHz at acq 16 / 48 on pvt 28 (the
 # loop bench's own codes at tt), ss_hot 8.0604 / 7.9755 on pvt 20, ff_cold 8.0288 / 7.9650 on pvt 38.
 # df/dC goes as f^3: a code a few MHz off 8 GHz moves it by a few parts in a thousand, so the codes
 # are fixed here rather than searched in every run (about 60 CPU-seconds a run).
