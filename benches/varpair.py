@@ -41,7 +41,10 @@ at eef3632); driven at 349 mV the bank gave every step within 0.1 kHz of it (BON
 at tt, 96d9f74), as df/dC takes its capacitances at the same swing.
 BONIQ_VARPAIR_PART=search runs the loop bench's pvt and acq search instead (how PVT_ACQ was found);
 BONIQ_VARPAIR_AMP=V drives the bank at V a side instead of the oscillator's swing (a check of the
-step's dependence on the swing; df/dC then uses the bank's capacitances at V).
+step's dependence on the swing; df/dC then uses the bank's capacitances at V). BONIQ_VARPAIR_FROM and
+BONIQ_VARPAIR_MEAS (cycles), BONIQ_VARPAIR_OSC_FROM_NS and BONIQ_VARPAIR_OSC_NS move the measured cycles
+and the oscillator's window from their defaults, for the checks named beside them; signoff runs the
+defaults.
 CPU: the CPU table's line is 2 CPU-minutes a run (CI time split, "CPU table"); measured in
 docs/ci-time.md.
 It exits non-zero when a simulation fails, the oscillator does not start, or a figure cannot be formed.
