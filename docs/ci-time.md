@@ -97,7 +97,7 @@ while other runs shared it (CPU of the bench's own ngspice and Python):
 | retime | 3 | 1.5-1.7 (3.3-3.8 with the kit flops at 5bb42bf) | 5 | 6 | retime bench at 7b9613e (88-100 CPU-s a corner) |
 | model | 3 | 20.8-28.5 (the 48 lock runs 10.5-16.2 of it) | about 78 | 60 (20 a corner): missed | model bench at 08b2c85 (tt, ss_hot, ff_cold); before the lock runs 16.3-17.8 (d7adff6, e1907f0). The lock runs take 0.7-1.0 simulated us a CPU second: each reference edge and logic event restarts ngspice's step near 0.1 ps (design failures, the model) |
 | divchain | 3 + 8 (samples at ss_hot) | 1.0 (each corner), 0.9-2.9 (ss_hot samples) | 16.0 | 12 | divchain bench at ba0a685 |
-| varpair | 3 x 8 | 3.1-3.8 (tt samples), 3.1-3.7 (each corner without mismatch) | about 80 | 48: missed | varpair bench at e907cb8 (tt, 8 samples) and 8cbc208 (each corner, no mismatch) |
+| varpair | 3 x 8 | 3.1-3.8 (tt samples), 3.7-4.5 (ss_hot samples), 3.8-4.5 (ff_cold samples), 3.1-3.7 (each corner without mismatch) | about 95 | 48: missed | varpair bench at e907cb8 (tt, 8 samples), 96d9f74 (ss_hot, 8 samples), 1de5116 (ff_cold, 8 samples) and 8cbc208 (each corner, no mismatch) |
 
 The divider-chain bench was designed to its line: one run of 22 ns at the pinned step (8886
 timepoints, a chirp over the whole DCO range) for each corner and each of 8 samples at ss_hot,
@@ -117,11 +117,13 @@ transients of one cycle, each from its code's own operating point (3835 timepoin
 oscillator runs of 3.75 ns on the search top (1526 timepoints each) for df/dC. Measured (`signoff
 sim`, one run at a time, while four to seven other ngspice runs shared the machine): 188, 217 and
 220 CPU-seconds at tt, ss_hot and ff_cold without mismatch (8cbc208), and 183-230 for the 8 tt
-samples (e907cb8, 199 on average, 26.5 CPU-minutes in all). Of a run, the two oscillator runs take
+samples (e907cb8, 199 on average, 26.5 CPU-minutes in all), 225-269 for the 8 ss_hot samples
+(96d9f74, 257 on average, 34.2 CPU-minutes; there each oscillator run's operating point from the DC
+seed's .nodeset took about 30 s beside its transient), 228-272 for the 8 ff_cold samples (1de5116, 253 on average, 33.7 CPU-minutes). Of a run, the two oscillator runs take
 about 105 s (DC seeds 5-7 s each, transients at 24-38 timepoints a second) and the bank run about
 80 s (about 50 timepoints a second with its 65 operating points; its deck holds the 72 drivers, 144
-kit MOS that the speed bench's varpair form left out). So the bench is about 1.65 times its line,
-about 80 CPU-minutes in CI against 48. The oscillator's 3.75 ns are set by the 20 cycles that the
+kit MOS that the speed bench's varpair form left out). So the bench is about 2 times its line,
+about 95 CPU-minutes in CI against 48 (94.4 in the three 8-sample runs). The oscillator's 3.75 ns are set by the 20 cycles that the
 loop bench's frequency function asks for; its frequency difference is steady from 1 ns on (design
 failures, varactor-pair bench), so a window of 1-3 ns would take about 20 s off a run. No cut was found
 that keeps every unit its own instance.
