@@ -8,6 +8,7 @@
 #   make logic      boniq_ctrl's RTL bench (lint, synthesis, Icarus cases), through signoff sim
 #   make model      the fitted phase-domain loop model at tt, through signoff sim
 #   make osc        the oscillator over its bank states at tt without mismatch, through signoff sim
+#   make varpair    the tib steps (varactor-pair capacitance times the oscillator's df/dC) at tt, through signoff sim
 #   make test       the behavioural loop test, then signoff run (what .ci/run calls)
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
@@ -15,7 +16,7 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: netlists loop sampler retime divchain detector logic model osc behavioural test clean
+.PHONY: netlists loop sampler retime divchain detector logic model osc varpair behavioural test clean
 netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt line (with its '*+' continuation lines, as it
@@ -67,6 +68,12 @@ model: netlists
 # signoff sim signoff/boniq.toml osc --corner C --samples 4 -j 2).
 osc: netlists
 	signoff sim signoff/boniq.toml osc --corner tt --samples 0
+
+# The integer tracking steps: the tib bank's capacitance at each code 0..64 from an ideal tank of the
+# oscillator's swing, times the oscillator's df/dC from two tib codes; tt without mismatch (its rows take
+# 8 samples a corner: signoff sim signoff/boniq.toml varpair --corner C --samples 8 -j 2).
+varpair: netlists
+	signoff sim signoff/boniq.toml varpair --corner tt --samples 0
 
 # The behavioural loop: the real pi_filter and mash111 in an ideal PLL (d_cosim).
 behavioural:

@@ -109,6 +109,7 @@ us) back to back, two at a time (dev runs, build/dev, not kept): 8.19 against 11
 3.4 more a corner, within the 6 it was given; wall 8.6 against 8.2 minutes (an ngspice run with
 the logic through d_cosim waits on it about half its time). The bench's line (20 a corner) stays
 missed; the lock runs are most of it.
+| varpair | 3 x 8 | 3.1-3.8 (tt samples), 3.7-4.5 (ss_hot samples), 3.8-4.5 (ff_cold samples), 3.1-3.7 (each corner without mismatch) | about 95 | 48: missed | varpair bench at e907cb8 (tt, 8 samples), 96d9f74 (ss_hot, 8 samples), 1de5116 (ff_cold, 8 samples) and 8cbc208 (each corner, no mismatch) |
 
 The divider-chain bench was designed to its line: one run of 22 ns at the pinned step (8886
 timepoints, a chirp over the whole DCO range) for each corner and each of 8 samples at ss_hot,
@@ -148,6 +149,22 @@ after the other, beside other helpers' runs): 487, 478 and 508 CPU-seconds for t
 ss_hot and ff_cold (/usr/bin/time of signoff sim, ngspice and Python; 1.01, 0.99 and 1.06
 CPU-minutes a run), 24.5 CPU-minutes for CI's 24 runs, half a minute over the line; wall 4.6, 4.2
 and 4.4 minutes. `--samples 0` at tt: 57 CPU-seconds.
+
+The varpair bench was designed to its line of 2 CPU-minutes a run: the tib bank alone, 65
+transients of one cycle, each from its code's own operating point (3835 timepoints in all), and two
+oscillator runs of 3.75 ns on the search top (1526 timepoints each) for df/dC. Measured (`signoff
+sim`, one run at a time, while four to seven other ngspice runs shared the machine): 188, 217 and
+220 CPU-seconds at tt, ss_hot and ff_cold without mismatch (8cbc208), and 183-230 for the 8 tt
+samples (e907cb8, 199 on average, 26.5 CPU-minutes in all), 225-269 for the 8 ss_hot samples
+(96d9f74, 257 on average, 34.2 CPU-minutes; there each oscillator run's operating point from the DC
+seed's .nodeset took about 30 s beside its transient), 228-272 for the 8 ff_cold samples (1de5116, 253 on average, 33.7 CPU-minutes). Of a run, the two oscillator runs take
+about 105 s (DC seeds 5-7 s each, transients at 24-38 timepoints a second) and the bank run about
+80 s (about 50 timepoints a second with its 65 operating points; its deck holds the 72 drivers, 144
+kit MOS that the speed bench's varpair form left out). So the bench is about 2 times its line,
+about 95 CPU-minutes in CI against 48 (94.4 in the three 8-sample runs). The oscillator's 3.75 ns are set by the 20 cycles that the
+loop bench's frequency function asks for; its frequency difference is steady from 1 ns on (design
+failures, varactor-pair bench), so a window of 1-3 ns would take about 20 s off a run. No cut was found
+that keeps every unit its own instance.
 
 The CMOS loop parts of this issue (div8 of static flops, 120 devices; bbpd on fb and fbb, 39;
 retime of seven kit flops, about 260, until 7b9613e: 127 since) slow every deck that holds them. The speed bench at 708cb56
