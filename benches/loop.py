@@ -26,7 +26,8 @@ units round the preset as two groups with their drivers; exact without mismatch,
 runs without mismatch samples. The closed loop fails if tib leaves its live window. On the 5 ns
 mid-code run at tt (two runs of 2026-12-20) the closed loop's grouping ran 39.3 and 35.1 timepoints
 a second against the whole top's 20.6 and 21.9, with tp - tn within 0.14 uV of it.
-BONIQ_LOOP_SPEED=1 instead runs the 5 ns mid-code run in every form (whole top, grouped, search
+BONIQ_LOOP_HALFSTEP=1 runs the code search and the tib runs at half the pinned step and stops there
+(design review R6's rerun). BONIQ_LOOP_SPEED=1 instead runs the 5 ns mid-code run in every form (whole top, grouped, search
 top) and prints each one's speed and its tp - tn difference from the whole top.
 It exits non-zero when any simulation fails, a check cannot run, or a figure cannot be formed.
 """
@@ -47,6 +48,13 @@ import ngspice  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 TMAX = 2.5e-12          # the pinned maximum step of every bench that carries the tank (R6): 50 a cycle at 8 GHz
+# R6's rerun at half the step (BONIQ_LOOP_HALFSTEP=1, once at tt, not in CI): the code search and the tib
+# runs at TMAX / 2, printing the codes and the preset, and the prediction: trapezoidal integration slows
+# the tank by f (w h)^2 / 12, so at half the step the same codes run faster by the difference, and the
+# search must land that much lower in code. The closed loop is not run (its slope needs the step run).
+HALFSTEP = os.environ.get("BONIQ_LOOP_HALFSTEP") == "1"
+if HALFSTEP:
+    TMAX /= 2
 F_REF = 250e6           # the reference of this bench
 N_DIV = 32              # DCO / fb
 T_REF = 1 / F_REF
@@ -523,6 +531,14 @@ def main():
     print(f"note: the two tib runs put fb {guess * 1e12:+.1f} ps from ref at the preset (interpolated)", flush=True)
 
     # 4. closed loop, its reference set to the released fb inside the run
+    if HALFSTEP:
+        w = 2 * math.pi * target
+        moved = target * ((w * 2 * TMAX) ** 2 - (w * TMAX) ** 2) / 12
+        print(f"halfstep_predicted_mhz = {moved / 1e6:.4f}")
+        print(f"note: R6's half-step rerun (max step {TMAX * 1e12:.3f} ps): the tank at the same codes runs "
+              f"{moved / 1e6:.3f} MHz faster than at {2 * TMAX * 1e12:.2f} ps, so the codes found here lie that much "
+              "lower in frequency, counted in the pinned step's acq and tib steps; no closed loop", flush=True)
+        return
     closed(pvt, acq, tib_exact)
 
 
