@@ -320,10 +320,11 @@ def live_window(preset):
     return lo, lo + LIVE
 
 
-def tran(name, stop, saves, run=("run",)):
+def tran(name, stop, saves, run=("run",), step=None):
+    step = step or TMAX
     return [".options method=trap",
             ".save " + " ".join(f"v({node})" for node in saves) + " i(vvcc) i(vvdd)",
-            f".tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}",
+            f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
             ".control", "set num_threads=1", *run, f"write {name}.raw", "rusage totiter traniter tranpoints trantime",
             ".endc", ".end"]
 
@@ -357,13 +358,13 @@ def dc_seed(name, body):
     return [".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
 
 
-def open_loop(name, pvt, acq, tib, stop, search=False):
+def open_loop(name, pvt, acq, tib, stop, search=False, step=None):
     """One open-loop run with every code held and every bank grouped, on the search top or the whole top."""
     fixed = grouped_banks(name, (acq, acq), (tib, tib), (FIXED_TFB, FIXED_TFB))
     body = [*common(spice_files(fixed, search_top(name) if search else None)), *code_sources(pvt, acq, tib)]
     deck = [f"* BONIQ loop bench, open loop{' on the search top' if search else ''}: pvt {pvt} acq {acq} tib {tib}",
             *body, *dc_seed(name, body)]
-    deck += tran(name, stop, ["xtop.tp", "xtop.tn"] + ([] if search else ["ref", "xtop.fb", "xtop.ck2g"]))
+    deck += tran(name, stop, ["xtop.tp", "xtop.tn"] + ([] if search else ["ref", "xtop.fb", "xtop.ck2g"]), step=step)
     text = ngspice.run("\n".join(deck) + "\n", DIR, name)
     speed(name, text)
     return ngspice.read_raw(DIR / f"{name}.raw")
@@ -535,6 +536,13 @@ def main():
         w = 2 * math.pi * target
         moved = target * ((w * 2 * TMAX) ** 2 - (w * TMAX) ** 2) / 12
         print(f"halfstep_predicted_mhz = {moved / 1e6:.4f}")
+        # the same codes (these) at both steps, on the search top: the tank's own move
+        code = (pvt, acq, int(round(tib_exact)))
+        waves = pool_map(lambda step: open_loop(f"open_p{code[0]}_a{code[1]}_t{code[2]}_h{step * 1e15:.0f}fs",
+                                                *code, stop_open, search=True, step=step), [(TMAX,), (2 * TMAX,)])
+        (f_half, _), (f_full, _) = (frequency(wave, *window) for wave in waves)
+        print(f"halfstep_same_codes_mhz = {(f_half - f_full) / 1e6:.4f}")
+        print(f"halfstep_same_codes_err_tib_steps = {((f_half - f_full) - moved) / (abs(step_khz) * 1e3):.3f}")
         print(f"note: R6's half-step rerun (max step {TMAX * 1e12:.3f} ps): the tank at the same codes runs "
               f"{moved / 1e6:.3f} MHz faster than at {2 * TMAX * 1e12:.2f} ps, so the codes found here lie that much "
               "lower in frequency, counted in the pinned step's acq and tib steps; no closed loop", flush=True)
