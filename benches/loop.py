@@ -26,7 +26,8 @@ units round the preset as two groups with their drivers; exact without mismatch,
 runs without mismatch samples. The closed loop fails if tib leaves its live window. On the 5 ns
 mid-code run at tt (two runs of 2026-12-20) the closed loop's grouping ran 39.3 and 35.1 timepoints
 a second against the whole top's 20.6 and 21.9, with tp - tn within 0.14 uV of it.
-BONIQ_LOOP_SPEED=1 instead runs the 5 ns mid-code run in every form (whole top, grouped, search
+BONIQ_LOOP_HALFSTEP=1 runs the code search and the tib runs at half the pinned step and stops there
+(design review R6's rerun). BONIQ_LOOP_SPEED=1 instead runs the 5 ns mid-code run in every form (whole top, grouped, search
 top) and prints each one's speed and its tp - tn difference from the whole top.
 It exits non-zero when any simulation fails, a check cannot run, or a figure cannot be formed.
 """
@@ -47,6 +48,13 @@ import ngspice  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 TMAX = 2.5e-12          # the pinned maximum step of every bench that carries the tank (R6): 50 a cycle at 8 GHz
+# R6's rerun at half the step (BONIQ_LOOP_HALFSTEP=1, once at tt, not in CI): the code search and the tib
+# runs at TMAX / 2, printing the codes and the preset, and the prediction: trapezoidal integration slows
+# the tank by f (w h)^2 / 12, so at half the step the same codes run faster by the difference, and the
+# search must land that much lower in code. The closed loop is not run (its slope needs the step run).
+HALFSTEP = os.environ.get("BONIQ_LOOP_HALFSTEP") == "1"
+if HALFSTEP:
+    TMAX /= 2
 F_REF = 250e6           # the reference of this bench
 N_DIV = 32              # DCO / fb
 T_REF = 1 / F_REF
@@ -312,10 +320,11 @@ def live_window(preset):
     return lo, lo + LIVE
 
 
-def tran(name, stop, saves, run=("run",)):
+def tran(name, stop, saves, run=("run",), step=None):
+    step = step or TMAX
     return [".options method=trap",
             ".save " + " ".join(f"v({node})" for node in saves) + " i(vvcc) i(vvdd)",
-            f".tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}",
+            f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
             ".control", "set num_threads=1", *run, f"write {name}.raw", "rusage totiter traniter tranpoints trantime",
             ".endc", ".end"]
 
@@ -349,13 +358,13 @@ def dc_seed(name, body):
     return [".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
 
 
-def open_loop(name, pvt, acq, tib, stop, search=False):
+def open_loop(name, pvt, acq, tib, stop, search=False, step=None):
     """One open-loop run with every code held and every bank grouped, on the search top or the whole top."""
     fixed = grouped_banks(name, (acq, acq), (tib, tib), (FIXED_TFB, FIXED_TFB))
     body = [*common(spice_files(fixed, search_top(name) if search else None)), *code_sources(pvt, acq, tib)]
     deck = [f"* BONIQ loop bench, open loop{' on the search top' if search else ''}: pvt {pvt} acq {acq} tib {tib}",
             *body, *dc_seed(name, body)]
-    deck += tran(name, stop, ["xtop.tp", "xtop.tn"] + ([] if search else ["ref", "xtop.fb", "xtop.ck2g"]))
+    deck += tran(name, stop, ["xtop.tp", "xtop.tn"] + ([] if search else ["ref", "xtop.fb", "xtop.ck2g"]), step=step)
     text = ngspice.run("\n".join(deck) + "\n", DIR, name)
     speed(name, text)
     return ngspice.read_raw(DIR / f"{name}.raw")
@@ -523,6 +532,21 @@ def main():
     print(f"note: the two tib runs put fb {guess * 1e12:+.1f} ps from ref at the preset (interpolated)", flush=True)
 
     # 4. closed loop, its reference set to the released fb inside the run
+    if HALFSTEP:
+        w = 2 * math.pi * target
+        moved = target * ((w * 2 * TMAX) ** 2 - (w * TMAX) ** 2) / 12
+        print(f"halfstep_predicted_mhz = {moved / 1e6:.4f}")
+        # the same codes (these) at both steps, on the search top: the tank's own move
+        code = (pvt, acq, int(round(tib_exact)))
+        waves = pool_map(lambda step: open_loop(f"open_p{code[0]}_a{code[1]}_t{code[2]}_h{step * 1e15:.0f}fs",
+                                                *code, stop_open, search=True, step=step), [(TMAX,), (2 * TMAX,)])
+        (f_half, _), (f_full, _) = (frequency(wave, *window) for wave in waves)
+        print(f"halfstep_same_codes_mhz = {(f_half - f_full) / 1e6:.4f}")
+        print(f"halfstep_same_codes_err_tib_steps = {((f_half - f_full) - moved) / (abs(step_khz) * 1e3):.3f}")
+        print(f"note: R6's half-step rerun (max step {TMAX * 1e12:.3f} ps): the tank at the same codes runs "
+              f"{moved / 1e6:.3f} MHz faster than at {2 * TMAX * 1e12:.2f} ps, so the codes found here lie that much "
+              "lower in frequency, counted in the pinned step's acq and tib steps; no closed loop", flush=True)
+        return
     closed(pvt, acq, tib_exact)
 
 
