@@ -288,6 +288,33 @@ closed loop on the whole top in that CI run; the closed loop without the trim lo
 thin_ox_vmax_v 1.4756 V on bbpd's xmxn2. The closed loop took 2904 s for 97657 timepoints, 34 a
 second, against 28 at tt in the CI run of 6fa0e50.
 
+## The half-step rerun (design review R6)
+
+R6, as corrected at the review of the first cut: a rerun at half the pinned step, code search
+included, moves the locked frequency by the predicted (wh)^2/12 within one tib step, and the
+recovery slope by at most 2 %. `BONIQ_LOOP_HALFSTEP=1 signoff sim signoff/boniq.toml loop --corner
+tt` at 0b7e408 (benches/loop.py; the machine shared with helpers' runs) ran the code search and the
+tib runs at 1.25 ps and stopped there; the closed loop and the slope were not run (no step run
+exists: pending recovery_slope).
+
+| | pinned 2.5 ps (fd5e7ac, tt) | half step, 1.25 ps (0b7e408, tt) |
+|---|---|---|
+| pvt, acq | 28, 33 | 28, 37 |
+| tib preset | 20.742 | 16.153 |
+| tib step, acq step | 237.98 kHz, 2.315 MHz | 237.92 kHz, 2.315 MHz |
+| tib runs | 19358 timepoints, 615-623 s | 38558 timepoints, 1052-1060 s |
+
+Predicted: at 8 GHz the tank runs f((w 2.5 ps)^2 - (w 1.25 ps)^2)/12 = 7.896 MHz faster at the half
+step (halfstep_predicted_mhz). Measured: the same codes (pvt 28, acq 37, tib 16) on the search top
+at both steps, 8.171 MHz faster at the half step (halfstep_same_codes_mhz), 0.275 MHz or 1.157 tib
+steps more than the prediction (halfstep_same_codes_err_tib_steps): R6's one tib step is missed by
+0.16 of a step. The code search took up the tank's own move: the half step's codes lie 4 acq steps
+up and 4.589 tib steps down, 4 x 2.315 - 4.589 x 0.238 = 8.168 MHz lower at the pinned step's steps,
+within 3 kHz of the measured move. So the codes are found consistently at either step; what misses
+is the prediction itself, by 3.5 %: the tank is not an ideal LC (the coil's series loss, the
+varactors' and the core's nonlinear charge, and the buffer), and the trapezoidal error is taken
+at the oscillation's fundamental only. The slope half of R6 waits for the step run.
+
 ## The loop bench at eef3632, each corner
 
 `signoff sim` of the loop bench at commit eef3632, one run a corner, the three corners and a fourth

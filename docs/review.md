@@ -12,7 +12,7 @@ that covers it, or the pending row or item (`signoff/pending`) that says it is n
 | R3 duty error leaks into edge spacing | not built: needs trim_seq (duty first) and quad_err judged on both edges | nothing | `trim_seq`, `qdiv_bench`, `boniq:spec:quad_err` |
 | R4 bang-bang cannot pull in after band search | built: div8 releases on a ref edge (the first cut's window, 3750-4250 ps after the releasing edge at tt, came from a deck that was not kept; this issue's div8 is measured by the sampler bench: pending `boniq:spec:div8_release`); pi_filter has count pull-in and wide and narrow gears | the behavioural loop test (`make behavioural`: count pull-in, release, bang-bang, four cases, all locked in the CI run of 3fd6186) and the loop bench (div8 released on a ref edge in the whole transistor loop: fb landed 1.0 ps early at tt, +249 ps late at ss_hot, CI run of 3fd6186; `loop_lock_tt` is not met yet) | `model` (lock_time over 3 references x 3 corners x 16 start phases), `band_search`, `seq`, `boniq:spec:lock_time` |
 | R5 re-centring slips phase | built: recentre measures the acq unit in tib codes once a lock, steps acq and moves the integral by the measured ratio in the same clk_log cycle (design notes, the logic) | the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: 13 re-centres in a drift ramp, lock never fell, no slip, fb within 4.08 ps | `model` (drift ramp through re-centres on the fitted loop) |
-| R6 loop runtime and time-step dependence | built: one pinned maximum step of 2.5 ps (50 a cycle at 8 GHz) in the loop bench, which measures its own codes in the same run, starts near lock (since c3143e4 the closed-loop run sets its reference once to where the released fb lands: design notes, section 9) and runs 50 reference cycles after release | the loop bench (CI run of 6fa0e50: 97651 closed-loop timepoints in 3437 s at tt; fb's first aligned edge within 0.05 ps of ref at every corner, locked at tt and ff_cold); the CI time split (CI time split) | the half-step rerun (locked code within 1, slope within 2 %) waits for the recovery-slope bench: `boniq:spec:recovery_slope` |
+| R6 loop runtime and time-step dependence | built: one pinned maximum step of 2.5 ps (50 a cycle at 8 GHz) in the loop bench, which measures its own codes in the same run, starts near lock (since c3143e4 the closed-loop run sets its reference once to where the released fb lands: design notes, section 9) and runs 50 reference cycles after release | the loop bench (CI run of 6fa0e50: 97651 closed-loop timepoints in 3437 s at tt; fb's first aligned edge within 0.05 ps of ref at every corner, locked at tt and ff_cold); the CI time split (CI time split) | the half-step rerun at tt (CI time, the half-step rerun; loop bench at 0b7e408): the code search takes up the tank's move within 3 kHz, but the move, 8.171 MHz, is 1.157 tib steps more than the predicted 7.896 (R6 asks one); the slope half waits for the step run (`boniq:spec:recovery_slope`, `review_r6_halfstep`) |
 | R7 tank cannot drive a DC-coupled buffer | built: dco_buf is AC-coupled by cap_cmim with rppd base bias | the loop bench prints the largest forward Vbc and the least and largest Vce of every HBT in the whole loop (`loop.hbt_vbc_max_v`, `loop.hbt_vce_min_v`, `loop.hbt_vce_max_v`; printed, no row): forward Vbc at most 0.3275 V, Vce 0.387-1.606 V at tt, CI run of 3fd6186 | `osc_bench` and `qdiv_bench` at every corner |
 | R8 band search trusts every count; divider chain untested where the search goes | built: band_search checks each count against the oscillator's range and each pvt step's direction; a failed check raises amp, retries and sets a status bit | the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: a dead DCO and one that drops edges at every amplitude are never locked onto (dco_fail); one that starts at a higher amplitude locks after retries; the divchain bench (commit ba0a685): divide by 32 and the count exact over 6.9-9.4 GHz at tt and ff_cold without mismatch, not at ss_hot (late fb edges from 8.65 GHz) nor under mismatch (cml2cmos's duty) | the range check's values wait for `osc_bench`; the chain at ss_hot and under mismatch (`boniq:spec:divchain_*`, `divchain_samples`) |
 | R9 losing the reference leaves lock high | built: retime's fb-clocked watchdog drives refok low (static flops since this issue: the kit's at 5bb42bf, lean pass-gate flops with weak keepers since 7b9613e); lock_det drops lock on refok without a clk_log edge | the retime bench at every corner (commit 7b9613e): refok falls 3.06-3.13 fb cycles after ref's last edge, never while ref runs, returns 1.55-1.59 fb cycles after ref; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: lock fell 0.013 us after ref stopped and returned 7.35 us after it came back | the model's reference stop only holds the codes (`model`) |
