@@ -248,10 +248,7 @@ def count_checks(t, w, start, stop):
 
     windows = 0
     for period in CLK_LOG:
-        # the grid starts half a grid step after the first step: a sample instant on a step's own
-        # crossing reads the bit at vdd/2 to rounding (1.9e-15 V above it at ss_hot, 2026-12-21),
-        # so the read and the step count would disagree on whether that step lies in the window
-        for ta in np.arange(steps[0] + WINDOW_GRID / 2, stop - period, WINDOW_GRID):
+        for ta in np.arange(steps[0], stop - period, WINDOW_GRID):
             tb = ta + period
             pa, pb = read(ta), read(tb)
             windows += 1

@@ -84,10 +84,8 @@ def last_stage_subckt():
     if not body:
         raise RuntimeError("div8 is not in the netlist")
     lines = [line for line in body[2].splitlines() if line.strip() and LAST_STAGE.match(line.split()[0].lower())]
-    # flops A and B, the inverter into B, the clock buffers (ckn from ck's inverter, ckp from ckn:
-    # four devices since 3d9154a), the fb and fbb drivers
-    if len(lines) != 2 * 12 + 2 + 4 + 8:
-        raise RuntimeError(f"div8's last stage: {len(lines)} devices found by name, 38 expected")
+    if len(lines) != 2 * 12 + 2 + 6 + 8:
+        raise RuntimeError(f"div8's last stage: {len(lines)} devices found by name, 40 expected")
     return [".subckt div8_last ck s0 fb fbb vdd vss", *lines, ".ends"]
 
 

@@ -6,11 +6,11 @@ S {}
 E {}
 T {cml2cmos: the 2 GHz CML clock to a 1.2 V CMOS square wave for div8. ip is AC-coupled into an
 inverter biased at the trip point of a self-shorted replica, so the duty follows the crossing,
-not the CML common mode; three more inverters square it and drive div8.
+not the CML common mode; two more inverters square it and drive div8.
 Ports: ip, in (CML in; in only carries a matching load), o (CMOS out), ib (terminated, not used
 in this cut), vcc (not used), vdd, vss.} -760 -420 0 0 0.3 0.3 {}
-N -760 -200 1340 -200 {lab=vdd}
-N -760 200 1340 200 {lab=vss}
+N -760 -200 1040 -200 {lab=vdd}
+N -760 200 1040 200 {lab=vss}
 N 20 -90 20 -200 {lab=vdd}
 N 20 -60 40 -60 {lab=vdd}
 N 40 -60 40 -200 {lab=vdd}
@@ -67,22 +67,11 @@ N 1040 60 1040 200 {lab=vss}
 N 980 -60 960 -60 {lab=y}
 N 960 -60 960 60 {lab=y}
 N 960 60 980 60 {lab=y}
-N 1020 -30 1020 30 {lab=z}
-N 1020 0 1260 0 {lab=z}
-N 1320 -90 1320 -200 {lab=vdd}
-N 1320 -60 1340 -60 {lab=vdd}
-N 1340 -60 1340 -200 {lab=vdd}
-N 1320 90 1320 200 {lab=vss}
-N 1320 60 1340 60 {lab=vss}
-N 1340 60 1340 200 {lab=vss}
-N 1280 -60 1260 -60 {lab=z}
-N 1260 -60 1260 60 {lab=z}
-N 1260 60 1280 60 {lab=z}
-N 1320 -30 1320 30 {lab=o}
-N 1320 0 1460 0 {lab=o}
+N 1020 -30 1020 30 {lab=o}
+N 1020 0 1160 0 {lab=o}
 C {ipin.sym} 100 -120 0 0 {name=p0 lab=ip}
 C {ipin.sym} -400 110 0 0 {name=p1 lab=in}
-C {opin.sym} 1460 0 0 0 {name=p2 lab=o}
+C {opin.sym} 1160 0 0 0 {name=p2 lab=o}
 C {ipin.sym} -760 40 0 0 {name=p3 lab=ib}
 C {iopin.sym} 1040 -300 0 0 {name=p4 lab=vcc}
 C {iopin.sym} -760 -200 0 1 {name=p5 lab=vdd}
@@ -107,13 +96,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 700 -60 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=
 T {second inverter: squares
 the first one's output} 770 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -60 0 0 {name=M8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {third inverter 4/2 um:
-tapers up to the output} 1070 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -60 0 0 {name=M10 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output inverter 8/4 um: ck2g's 10 fF and div8's
-15 um clock input, full swing at 2.45 GHz (ss_hot)} 1370 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 60 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -60 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output inverter: 10 fF in about 15 ps
+(first cut; deck not kept)} 1070 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 120 0 0 {name=M7 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {ib termination} -640 220 0 0 0.2 0.2 {}

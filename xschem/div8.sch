@@ -6,9 +6,9 @@ S {}
 E {}
 T {div8: CMOS divide-by-8 of ck (DCO/4, up to 2.35 GHz at ss_hot) to fb and its complement fbb: a 4-bit Johnson counter of static flops (design review R14).} -100 -560 0 0 0.3 0.3 {}
 T {Each flop is master-slave: a transmission gate into an inverter held by a weak (0.15/0.5 um) keeper; no node is left floating. Flop k holds s_k.} -100 -520 0 0 0.3 0.3 {}
-T {d0 = nand(s3, run, runa): held (run or runa = 0) at s3..s0 = 1111; counting, s3..s0 = 1110 1100 1000 0000 0001 0011 0111 1111, one bit a ck edge.} -100 -480 0 0 0.3 0.3 {}
+T {d0 = nand(s3, run): held (run = 0) at s3..s0 = 1111; counting, s3..s0 = 1110 1100 1000 0000 0001 0011 0111 1111, one bit a ck edge.} -100 -480 0 0 0.3 0.3 {}
 T {fb = s1 and fbb = not s1, made by twin flops A and B from s0 and not s0 on the same ck edge as flop 1, then identical drivers into equal loads (design review R13).} -100 -440 0 0 0.3 0.3 {}
-T {Release: en sampled on ref's rising edge (flop R), retimed into ck (flop C on the falling edge, then flop D on the rising edge). Figures: the sampler bench (benches/sampler.py).} -100 -400 0 0 0.3 0.3 {}
+T {Release: en sampled on ref's rising edge (flop R), retimed into ck (flop C). Figures: the sampler bench (benches/sampler.py).} -100 -400 0 0 0.3 0.3 {}
 N 320 -70 320 -40 {lab=d0}
 N 320 -40 440 -40 {lab=d0}
 N 440 -70 440 -40 {lab=d0}
@@ -17,16 +17,6 @@ N 440 -40 520 -40 {lab=d0}
 N 520 -40 520 -60 {lab=d0}
 N 520 -60 600 -60 {lab=d0}
 N 440 90 440 130 {lab=#g0}
-N 440 190 440 230 {lab=#g1}
-N 440 110 500 110 {lab=#g0}
-N 500 110 500 150 {lab=#g0}
-N 500 150 580 150 {lab=#g0}
-N 580 150 580 140 {lab=#g0}
-N 440 210 500 210 {lab=#g1}
-N 500 210 500 250 {lab=#g1}
-N 500 250 580 250 {lab=#g1}
-N 580 250 580 240 {lab=#g1}
-N 560 -70 560 -60 {lab=d0}
 N 1600 0 1650 0 {lab=s0}
 N 1650 0 1650 -60 {lab=s0}
 N 1650 -60 1700 -60 {lab=s0}
@@ -44,14 +34,21 @@ N 4950 0 4950 250 {lab=s3}
 N -100 600 80 600 {lab=ck}
 N 80 550 80 600 {lab=ck}
 N 80 600 80 650 {lab=ck}
-N 120 580 120 600 {lab=ckn}
-N 120 600 120 620 {lab=ckn}
-N 120 600 160 600 {lab=ckn}
-N 160 600 200 600 {lab=ckn}
-N 160 600 160 820 {lab=ckn}
-N 160 820 300 820 {lab=ckn}
-N 200 550 200 600 {lab=ckn}
-N 200 600 200 650 {lab=ckn}
+N 120 580 120 600 {lab=#ck1}
+N 120 600 120 620 {lab=#ck1}
+N 120 600 160 600 {lab=#ck1}
+N 160 600 200 600 {lab=#ck1}
+N 160 600 160 700 {lab=#ck1}
+N 160 700 200 700 {lab=#ck1}
+N 200 700 240 700 {lab=#ck1}
+N 200 700 200 730 {lab=#ck1}
+N 240 700 240 730 {lab=#ck1}
+N 200 790 200 820 {lab=ckn}
+N 240 790 240 820 {lab=ckn}
+N 200 820 240 820 {lab=ckn}
+N 240 820 300 820 {lab=ckn}
+N 200 550 200 600 {lab=#ck1}
+N 200 600 200 650 {lab=#ck1}
 N 240 580 240 600 {lab=ckp}
 N 240 600 240 620 {lab=ckp}
 N 240 600 300 600 {lab=ckp}
@@ -117,41 +114,26 @@ C {opin.sym} 1650 250 0 0 {name=p7 lab=s0}
 C {iopin.sym} -100 -300 0 1 {name=p8 lab=vdd}
 C {iopin.sym} -100 -240 0 1 {name=p9 lab=vss}
 C {opin.sym} 5340 1200 0 0 {name=p10 lab=fbb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MG0a l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MG0a l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -100 0 0 {name=g1 lab=s3}
 C {lab_pin.sym} 320 -130 0 0 {name=g2 lab=vdd}
 C {lab_pin.sym} 320 -100 2 0 {name=g3 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -100 0 0 {name=MG0b l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -100 0 0 {name=MG0b l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 -100 0 0 {name=g4 lab=run}
 C {lab_pin.sym} 440 -130 2 0 {name=g5 lab=vdd}
 C {lab_pin.sym} 440 -100 2 0 {name=g6 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 60 0 0 {name=MG0c l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 60 0 0 {name=g7 lab=s3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 60 0 0 {name=MG0c l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 60 0 0 {name=g7 lab=run}
 C {lab_pin.sym} 440 60 2 0 {name=g8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 260 0 0 {name=MG0d l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 260 0 0 {name=g9 lab=runa}
-C {lab_pin.sym} 440 290 2 0 {name=g10 lab=vss}
-C {lab_pin.sym} 440 260 2 0 {name=g11 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 160 0 0 {name=MG0e l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 160 0 0 {name=g12 lab=run}
-C {lab_pin.sym} 440 160 2 0 {name=g13 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -100 0 0 {name=MG0f l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -100 0 0 {name=g14 lab=runa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 110 0 0 {name=MG0g l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 110 0 0 {name=g17 lab=run}
-C {lab_pin.sym} 580 80 2 0 {name=g18 lab=vdd}
-C {lab_pin.sym} 580 110 2 0 {name=g19 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 210 0 0 {name=MG0h l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 210 0 0 {name=g20 lab=runa}
-C {lab_pin.sym} 580 180 2 0 {name=g21 lab=vdd}
-C {lab_pin.sym} 580 210 2 0 {name=g22 lab=vdd}
-C {lab_pin.sym} 560 -130 2 0 {name=g15 lab=vdd}
-C {lab_pin.sym} 560 -100 2 0 {name=g16 lab=vdd}
-T {d0 = nand(s3, run, runa), pmos 1.6 and nmos 2.4 um (three in series): s3 on the top nmos, next to d0, and each inner node tied to vdd by a 0.3 um pmos while the nmos below it is off (run or runa low), so no node floats while div8 is held (floating, they were kicked to -0.21 V with s3 at the bottom and to -0.47 V at ff_cold with s3 on top: divchain at 3522900 and a35d020); runa (flop C) clears the count half a ck period before run (flop D) does} 200 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3760 1090 0 0 {name=MS0BP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 160 0 0 {name=MG0d l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 160 0 0 {name=g9 lab=s3}
+C {lab_pin.sym} 440 190 2 0 {name=g10 lab=vss}
+C {lab_pin.sym} 440 160 2 0 {name=g11 lab=vss}
+T {d0 = nand(s3, run), 0.8 um each: s3 on the bottom nmos, so the inner node rides on d0 while counting} 200 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3760 1090 0 0 {name=MS0BP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3780 1060 2 0 {name=i1 lab=vdd}
 C {lab_pin.sym} 3780 1090 2 0 {name=i2 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3760 1190 0 0 {name=MS0BN l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3760 1190 0 0 {name=MS0BN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3780 1220 2 0 {name=i3 lab=vss}
 C {lab_pin.sym} 3780 1190 2 0 {name=i4 lab=vss}
 T {not s0 into flop B: settled long before the edge} 3560 1260 0 0 0.2 0.2 {}
@@ -181,22 +163,28 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 5220 1250 0 0 {name=MBDN l=0.13u w=3.2u ng=1 m=1 
 C {lab_pin.sym} 5240 1280 2 0 {name=i23 lab=vss}
 C {lab_pin.sym} 5240 1250 2 0 {name=i24 lab=vss}
 T {fbb driver: the fb driver's twin, into its own 10 fF wire} 5000 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 550 0 0 {name=MCKNP l=0.13u w=10.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 550 0 0 {name=MCKNP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 520 2 0 {name=k1 lab=vdd}
 C {lab_pin.sym} 120 550 2 0 {name=k2 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 650 0 0 {name=MCKNN l=0.13u w=5.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 650 0 0 {name=MCKNN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 680 2 0 {name=k3 lab=vss}
 C {lab_pin.sym} 120 650 2 0 {name=k4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 760 0 0 {name=MCKTN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 160 760 0 0 {name=k21 lab=vdd}
+C {lab_pin.sym} 200 760 2 0 {name=k22 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 760 2 0 {name=MCKTP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 760 2 0 {name=k23 lab=vss}
+C {lab_pin.sym} 240 760 0 0 {name=k24 lab=vdd}
 C {lab_pin.sym} 300 820 2 0 {name=k25 lab=ckn}
-T {ckn straight from ck's inverter and ckp from ckn: ckn leads by one stage, so at ck's rising edge the masters close before the slaves open (no race), and the falling edge's overlap is far shorter than a master's gate and inverter} 0 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 550 0 0 {name=MCKPP l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ckn through an always-on gate 1.2/2.4 um: its delay stands for ckp's inverter, so ckn and ckp cross together} 0 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 550 0 0 {name=MCKPP l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 520 2 0 {name=k6 lab=vdd}
 C {lab_pin.sym} 240 550 2 0 {name=k7 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 650 0 0 {name=MCKPN l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 650 0 0 {name=MCKPN l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 680 2 0 {name=k8 lab=vss}
 C {lab_pin.sym} 240 650 2 0 {name=k9 lab=vss}
 C {lab_pin.sym} 300 600 2 0 {name=k10 lab=ckp}
-T {clock buffers 10/5 and 8/4 um: full-swing edges of about 50 ps at ss_hot on ckn and ckp, which clock eight flops (a slow ckn opened the masters late: design failures, divider chain)} 0 680 0 0 0.2 0.2 {}
+T {clock buffers 2.4/1.2 and 4.8/2.4 um: ck sees one small gate; ckn and ckp clock every ck flop} 0 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1150 0 0 {name=MRFNP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1120 2 0 {name=k11 lab=vdd}
 C {lab_pin.sym} 120 1150 2 0 {name=k12 lab=vdd}
@@ -204,14 +192,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 100 1250 0 0 {name=MRFNN l=0.13u w=0.3u ng=1 m=1 
 C {lab_pin.sym} 120 1280 2 0 {name=k13 lab=vss}
 C {lab_pin.sym} 120 1250 2 0 {name=k14 lab=vss}
 C {lab_pin.sym} 160 1200 1 0 {name=k15 lab=rfn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 1150 0 0 {name=MRFPP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 1150 0 0 {name=MRFPP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 1120 2 0 {name=k16 lab=vdd}
 C {lab_pin.sym} 240 1150 2 0 {name=k17 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 1250 0 0 {name=MRFPN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1250 0 0 {name=MRFPN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 1280 2 0 {name=k18 lab=vss}
 C {lab_pin.sym} 240 1250 2 0 {name=k19 lab=vss}
 C {lab_pin.sym} 300 1200 2 0 {name=k20 lab=rfp}
-T {ref buffers 0.6/0.3 then 2.4/1.2 um clock flop R: the second one's gates load rfn, so that ref's fast edges, through the first one's own overlaps, do not kick rfn past the rails} 0 1320 0 0 0.2 0.2 {}
+T {ref buffers 0.6/0.3 um clock flop R} 0 1320 0 0 0.2 0.2 {}
 N 600 -60 720 -60 {lab=d0}
 N 720 -60 760 -60 {lab=d0}
 N 720 -60 720 -30 {lab=d0}
@@ -257,35 +245,35 @@ N 1020 130 1380 130 {lab=vss}
 N 1380 130 1480 130 {lab=vss}
 C {lab_pin.sym} 860 -130 0 0 {name=r0a lab=vdd}
 C {lab_pin.sym} 860 130 0 0 {name=r0b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M0TN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M0TN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 0 0 0 {name=c0a lab=ckn}
 C {lab_pin.sym} 720 0 2 0 {name=b0a lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 2 0 {name=M0TP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 2 0 {name=M0TP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 0 2 0 {name=c0b lab=ckp}
 C {lab_pin.sym} 760 0 0 0 {name=b0b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=M0IP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=M0IP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -100 2 0 {name=b0c lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M0IN l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M0IN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 100 2 0 {name=b0d lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -100 0 1 {name=M0KP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -100 0 0 {name=b0e lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 100 0 1 {name=M0KN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 100 0 0 {name=b0f lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 30 0 0 {name=M0SN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 30 0 0 {name=M0SN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 30 0 0 {name=c0c lab=ckp}
 C {lab_pin.sym} 1180 30 2 0 {name=b0g lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 30 2 0 {name=M0SP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 30 2 0 {name=M0SP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 30 2 0 {name=c0d lab=ckn}
 C {lab_pin.sym} 1220 30 0 0 {name=b0h lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -100 0 0 {name=M0QP l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -100 0 0 {name=M0QP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -100 2 0 {name=b0i lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=M0QN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=M0QN l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 100 2 0 {name=b0j lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 1 {name=M0HP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -100 0 0 {name=b0k lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 1 {name=M0HN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 100 0 0 {name=b0l lab=vss}
-T {flop 0: master and slave gates 1.2/1.2 um (equal n and p: their overlaps inject equal and opposite charge as a gate closes, so its node is not kicked past the rails), master inverter 2.0/1.0 um, output 3.0/1.5 um, keepers 0.15/0.5 um (weak: the gates overpower them); about 160-200 ps from ck to output at ss_hot, counting up to 2.7 GHz there (dev deck of div8 alone, 50 ps ck edges, not kept)} 700 -220 0 0 0.2 0.2 {}
+T {flop 0: master gate 0.6/1.0 um, master inverter 1.0/0.5 um, slave gate 0.4/2.0 um and output 1.2/1.6 um (a 1 passes as fast as a 0: rise and fall clk-to-q equal), keepers 0.15/0.5 um (weak: the gates overpower them)} 700 -220 0 0 0.2 0.2 {}
 N 1700 -60 1820 -60 {lab=s0}
 N 1820 -60 1860 -60 {lab=s0}
 N 1820 -60 1820 -30 {lab=s0}
@@ -331,29 +319,29 @@ N 2120 130 2480 130 {lab=vss}
 N 2480 130 2580 130 {lab=vss}
 C {lab_pin.sym} 1960 -130 0 0 {name=r1a lab=vdd}
 C {lab_pin.sym} 1960 130 0 0 {name=r1b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M1TN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M1TN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 0 0 0 {name=c1a lab=ckn}
 C {lab_pin.sym} 1820 0 2 0 {name=b1a lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 2 0 {name=M1TP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 2 0 {name=M1TP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 0 2 0 {name=c1b lab=ckp}
 C {lab_pin.sym} 1860 0 0 0 {name=b1b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -100 0 0 {name=M1IP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -100 0 0 {name=M1IP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -100 2 0 {name=b1c lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=M1IN l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=M1IN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 100 2 0 {name=b1d lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -100 0 1 {name=M1KP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -100 0 0 {name=b1e lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 100 0 1 {name=M1KN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 100 0 0 {name=b1f lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2260 30 0 0 {name=M1SN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2260 30 0 0 {name=M1SN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2240 30 0 0 {name=c1c lab=ckp}
 C {lab_pin.sym} 2280 30 2 0 {name=b1g lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 30 2 0 {name=M1SP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 30 2 0 {name=M1SP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2360 30 2 0 {name=c1d lab=ckn}
 C {lab_pin.sym} 2320 30 0 0 {name=b1h lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -100 0 0 {name=M1QP l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2460 -100 0 0 {name=M1QP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2480 -100 2 0 {name=b1i lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2460 100 0 0 {name=M1QN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2460 100 0 0 {name=M1QN l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 100 2 0 {name=b1j lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -100 0 1 {name=M1HP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -100 0 0 {name=b1k lab=vdd}
@@ -405,29 +393,29 @@ N 3220 130 3580 130 {lab=vss}
 N 3580 130 3680 130 {lab=vss}
 C {lab_pin.sym} 3060 -130 0 0 {name=r2a lab=vdd}
 C {lab_pin.sym} 3060 130 0 0 {name=r2b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 0 0 0 {name=M2TN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 0 0 0 {name=M2TN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2880 0 0 0 {name=c2a lab=ckn}
 C {lab_pin.sym} 2920 0 2 0 {name=b2a lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2980 0 2 0 {name=M2TP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2980 0 2 0 {name=M2TP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3000 0 2 0 {name=c2b lab=ckp}
 C {lab_pin.sym} 2960 0 0 0 {name=b2b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -100 0 0 {name=M2IP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -100 0 0 {name=M2IP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 -100 2 0 {name=b2c lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 100 0 0 {name=M2IN l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 100 0 0 {name=M2IN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 100 2 0 {name=b2d lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3240 -100 0 1 {name=M2KP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -100 0 0 {name=b2e lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3240 100 0 1 {name=M2KN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 100 0 0 {name=b2f lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 30 0 0 {name=M2SN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 30 0 0 {name=M2SN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3340 30 0 0 {name=c2c lab=ckp}
 C {lab_pin.sym} 3380 30 2 0 {name=b2g lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3440 30 2 0 {name=M2SP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3440 30 2 0 {name=M2SP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3460 30 2 0 {name=c2d lab=ckn}
 C {lab_pin.sym} 3420 30 0 0 {name=b2h lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3560 -100 0 0 {name=M2QP l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3560 -100 0 0 {name=M2QP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3580 -100 2 0 {name=b2i lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3560 100 0 0 {name=M2QN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3560 100 0 0 {name=M2QN l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3580 100 2 0 {name=b2j lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -100 0 1 {name=M2HP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3680 -100 0 0 {name=b2k lab=vdd}
@@ -479,29 +467,29 @@ N 4320 130 4680 130 {lab=vss}
 N 4680 130 4780 130 {lab=vss}
 C {lab_pin.sym} 4160 -130 0 0 {name=r3a lab=vdd}
 C {lab_pin.sym} 4160 130 0 0 {name=r3b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=M3TN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=M3TN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3980 0 0 0 {name=c3a lab=ckn}
 C {lab_pin.sym} 4020 0 2 0 {name=b3a lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4080 0 2 0 {name=M3TP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4080 0 2 0 {name=M3TP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4100 0 2 0 {name=c3b lab=ckp}
 C {lab_pin.sym} 4060 0 0 0 {name=b3b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -100 0 0 {name=M3IP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -100 0 0 {name=M3IP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 -100 2 0 {name=b3c lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 100 0 0 {name=M3IN l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 100 0 0 {name=M3IN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 100 2 0 {name=b3d lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4340 -100 0 1 {name=M3KP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4320 -100 0 0 {name=b3e lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4340 100 0 1 {name=M3KN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4320 100 0 0 {name=b3f lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4460 30 0 0 {name=M3SN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4460 30 0 0 {name=M3SN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4440 30 0 0 {name=c3c lab=ckp}
 C {lab_pin.sym} 4480 30 2 0 {name=b3g lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4540 30 2 0 {name=M3SP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4540 30 2 0 {name=M3SP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4560 30 2 0 {name=c3d lab=ckn}
 C {lab_pin.sym} 4520 30 0 0 {name=b3h lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4660 -100 0 0 {name=M3QP l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4660 -100 0 0 {name=M3QP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4680 -100 2 0 {name=b3i lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4660 100 0 0 {name=M3QN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4660 100 0 0 {name=M3QN l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4680 100 2 0 {name=b3j lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -100 0 1 {name=M3HP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 -100 0 0 {name=b3k lab=vdd}
@@ -553,35 +541,35 @@ N 4320 730 4680 730 {lab=vss}
 N 4680 730 4780 730 {lab=vss}
 C {lab_pin.sym} 4160 470 0 0 {name=rAa lab=vdd}
 C {lab_pin.sym} 4160 730 0 0 {name=rAb lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 600 0 0 {name=MATN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 600 0 0 {name=MATN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3980 600 0 0 {name=cAa lab=ckn}
 C {lab_pin.sym} 4020 600 2 0 {name=bAa lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4080 600 2 0 {name=MATP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4080 600 2 0 {name=MATP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4100 600 2 0 {name=cAb lab=ckp}
 C {lab_pin.sym} 4060 600 0 0 {name=bAb lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 500 0 0 {name=MAIP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 500 0 0 {name=MAIP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 500 2 0 {name=bAc lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 700 0 0 {name=MAIN l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 700 0 0 {name=MAIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 700 2 0 {name=bAd lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4340 500 0 1 {name=MAKP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4320 500 0 0 {name=bAe lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4340 700 0 1 {name=MAKN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4320 700 0 0 {name=bAf lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4460 630 0 0 {name=MASN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4460 630 0 0 {name=MASN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4440 630 0 0 {name=cAc lab=ckp}
 C {lab_pin.sym} 4480 630 2 0 {name=bAg lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4540 630 2 0 {name=MASP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4540 630 2 0 {name=MASP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4560 630 2 0 {name=cAd lab=ckn}
 C {lab_pin.sym} 4520 630 0 0 {name=bAh lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4660 500 0 0 {name=MAQP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4660 500 0 0 {name=MAQP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4680 500 2 0 {name=bAi lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4660 700 0 0 {name=MAQN l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4660 700 0 0 {name=MAQN l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4680 700 2 0 {name=bAj lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 500 0 1 {name=MAHP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 500 0 0 {name=bAk lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 700 0 1 {name=MAHN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4780 700 0 0 {name=bAl lab=vss}
-T {flop A: s0 retimed on the next ck edge, so fb = s0 one ck period later (= s1) and leaves a flop, as fbb does; A and B have output inverters of 2.4/1.7 um (the counter's 3.0/1.5 um), so that a rising and a falling output leave the flop together and fb and fbb cross within 5 ps (dev deck of div8, ss_hot and ff_cold, not kept; 25 ps apart with 3.0/1.5 um)} 4000 800 0 0 0.2 0.2 {}
+T {flop A: s0 retimed on the next ck edge, so fb = s0 one ck period later (= s1) and leaves a flop, as fbb does} 4000 800 0 0 0.2 0.2 {}
 N 3900 1140 4020 1140 {lab=s0b}
 N 4020 1140 4060 1140 {lab=s0b}
 N 4020 1140 4020 1170 {lab=s0b}
@@ -627,29 +615,29 @@ N 4320 1330 4680 1330 {lab=vss}
 N 4680 1330 4780 1330 {lab=vss}
 C {lab_pin.sym} 4160 1070 0 0 {name=rBa lab=vdd}
 C {lab_pin.sym} 4160 1330 0 0 {name=rBb lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1200 0 0 {name=MBTN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1200 0 0 {name=MBTN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3980 1200 0 0 {name=cBa lab=ckn}
 C {lab_pin.sym} 4020 1200 2 0 {name=bBa lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4080 1200 2 0 {name=MBTP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4080 1200 2 0 {name=MBTP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4100 1200 2 0 {name=cBb lab=ckp}
 C {lab_pin.sym} 4060 1200 0 0 {name=bBb lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1100 0 0 {name=MBIP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1100 0 0 {name=MBIP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 1100 2 0 {name=bBc lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1300 0 0 {name=MBIN l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1300 0 0 {name=MBIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 1300 2 0 {name=bBd lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4340 1100 0 1 {name=MBKP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4320 1100 0 0 {name=bBe lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4340 1300 0 1 {name=MBKN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4320 1300 0 0 {name=bBf lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4460 1230 0 0 {name=MBSN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4460 1230 0 0 {name=MBSN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4440 1230 0 0 {name=cBc lab=ckp}
 C {lab_pin.sym} 4480 1230 2 0 {name=bBg lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4540 1230 2 0 {name=MBSP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4540 1230 2 0 {name=MBSP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4560 1230 2 0 {name=cBd lab=ckn}
 C {lab_pin.sym} 4520 1230 0 0 {name=bBh lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4660 1100 0 0 {name=MBQP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4660 1100 0 0 {name=MBQP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4680 1100 2 0 {name=bBi lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4660 1300 0 0 {name=MBQN l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4660 1300 0 0 {name=MBQN l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4680 1300 2 0 {name=bBj lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 1100 0 1 {name=MBHP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4780 1100 0 0 {name=bBk lab=vdd}
@@ -701,29 +689,29 @@ N 1020 1330 1380 1330 {lab=vss}
 N 1380 1330 1480 1330 {lab=vss}
 C {lab_pin.sym} 860 1070 0 0 {name=rRa lab=vdd}
 C {lab_pin.sym} 860 1330 0 0 {name=rRb lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1200 0 0 {name=MRTN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1200 0 0 {name=MRTN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1200 0 0 {name=cRa lab=rfn}
 C {lab_pin.sym} 720 1200 2 0 {name=bRa lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1200 2 0 {name=MRTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1200 2 0 {name=MRTP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1200 2 0 {name=cRb lab=rfp}
 C {lab_pin.sym} 760 1200 0 0 {name=bRb lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1100 0 0 {name=MRIP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1100 0 0 {name=MRIP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1100 2 0 {name=bRc lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=MRIN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=MRIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1300 2 0 {name=bRd lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1100 0 1 {name=MRKP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1100 0 0 {name=bRe lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1300 0 1 {name=MRKN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1300 0 0 {name=bRf lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1230 0 0 {name=MRSN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1230 0 0 {name=MRSN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 1230 0 0 {name=cRc lab=rfp}
 C {lab_pin.sym} 1180 1230 2 0 {name=bRg lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1230 2 0 {name=MRSP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1230 2 0 {name=MRSP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 1230 2 0 {name=cRd lab=rfn}
 C {lab_pin.sym} 1220 1230 0 0 {name=bRh lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1100 0 0 {name=MRQP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1100 0 0 {name=MRQP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 1100 2 0 {name=bRi lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1300 0 0 {name=MRQN l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1300 0 0 {name=MRQN l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 1300 2 0 {name=bRj lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1100 0 1 {name=MRHP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 1100 0 0 {name=bRk lab=vdd}
@@ -759,12 +747,12 @@ N 2440 1260 2440 1300 {lab=#Cs}
 N 2580 1130 2580 1240 {lab=#Cs}
 N 2580 1240 2580 1270 {lab=#Cs}
 N 2440 1240 2580 1240 {lab=#Cs}
-N 2480 1130 2480 1200 {lab=runa}
-N 2480 1200 2480 1270 {lab=runa}
-N 2480 1200 2620 1200 {lab=runa}
-N 2620 1100 2620 1200 {lab=runa}
-N 2620 1200 2620 1300 {lab=runa}
-N 2620 1200 2700 1200 {lab=runa}
+N 2480 1130 2480 1200 {lab=run}
+N 2480 1200 2480 1270 {lab=run}
+N 2480 1200 2620 1200 {lab=run}
+N 2620 1100 2620 1200 {lab=run}
+N 2620 1200 2620 1300 {lab=run}
+N 2620 1200 2700 1200 {lab=run}
 N 1960 1070 2020 1070 {lab=vdd}
 N 2020 1070 2120 1070 {lab=vdd}
 N 2120 1070 2480 1070 {lab=vdd}
@@ -775,113 +763,33 @@ N 2120 1330 2480 1330 {lab=vss}
 N 2480 1330 2580 1330 {lab=vss}
 C {lab_pin.sym} 1960 1070 0 0 {name=rCa lab=vdd}
 C {lab_pin.sym} 1960 1330 0 0 {name=rCb lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MCTN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2700 1200 2 0 {name=lrun lab=run}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MCTN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1200 0 0 {name=cCa lab=ckp}
 C {lab_pin.sym} 1820 1200 2 0 {name=bCa lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1200 2 0 {name=MCTP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1200 2 0 {name=MCTP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 1200 2 0 {name=cCb lab=ckn}
 C {lab_pin.sym} 1860 1200 0 0 {name=bCb lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1100 0 0 {name=MCIP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1100 0 0 {name=MCIP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1100 2 0 {name=bCc lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=MCIN l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=MCIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1300 2 0 {name=bCd lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 1100 0 1 {name=MCKP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1100 0 0 {name=bCe lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 1300 0 1 {name=MCKN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1300 0 0 {name=bCf lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2260 1230 0 0 {name=MCSN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2260 1230 0 0 {name=MCSN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2240 1230 0 0 {name=cCc lab=ckn}
 C {lab_pin.sym} 2280 1230 2 0 {name=bCg lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 1230 2 0 {name=MCSP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 1230 2 0 {name=MCSP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2360 1230 2 0 {name=cCd lab=ckp}
 C {lab_pin.sym} 2320 1230 0 0 {name=bCh lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2460 1100 0 0 {name=MCQP l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2460 1100 0 0 {name=MCQP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2480 1100 2 0 {name=bCi lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2460 1300 0 0 {name=MCQN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2460 1300 0 0 {name=MCQN l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 1300 2 0 {name=bCj lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1100 0 1 {name=MCHP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 1100 0 0 {name=bCk lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1300 0 1 {name=MCHN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 1300 0 0 {name=bCl lab=vss}
-T {flop C: the ref-domain release retimed into ck on its falling edge (ckp and ckn swapped); flop D takes it half a period later, and run then has a whole period to reach flop 0, so the count starts one and a half ck periods after the capture at every corner} 1800 1380 0 0 0.2 0.2 {}
-N 2700 1200 2750 1200 {lab=runa}
-C {lab_pin.sym} 2750 1200 2 0 {name=lruna lab=runa}
-N 2750 1200 2750 1440 {lab=runa}
-N 2750 1440 1650 1440 {lab=runa}
-N 1650 1440 1650 1540 {lab=runa}
-N 1650 1540 1700 1540 {lab=runa}
-N 1700 1540 1820 1540 {lab=runa}
-N 1820 1540 1860 1540 {lab=runa}
-N 1820 1540 1820 1570 {lab=runa}
-N 1860 1540 1860 1570 {lab=runa}
-N 1820 1630 1820 1660 {lab=#Dm}
-N 1860 1630 1860 1660 {lab=#Dm}
-N 1820 1660 1860 1660 {lab=#Dm}
-N 1860 1660 1980 1660 {lab=#Dm}
-N 1980 1500 1980 1640 {lab=#Dm}
-N 1980 1640 1980 1660 {lab=#Dm}
-N 1980 1660 1980 1700 {lab=#Dm}
-N 2120 1530 2120 1640 {lab=#Dm}
-N 2120 1640 2120 1670 {lab=#Dm}
-N 1980 1640 2120 1640 {lab=#Dm}
-N 2020 1530 2020 1600 {lab=#Dmb}
-N 2020 1600 2020 1670 {lab=#Dmb}
-N 2020 1600 2160 1600 {lab=#Dmb}
-N 2160 1500 2160 1600 {lab=#Dmb}
-N 2160 1600 2160 1700 {lab=#Dmb}
-N 2160 1600 2280 1600 {lab=#Dmb}
-N 2280 1600 2320 1600 {lab=#Dmb}
-N 2280 1660 2320 1660 {lab=#Ds}
-N 2320 1660 2440 1660 {lab=#Ds}
-N 2440 1500 2440 1640 {lab=#Ds}
-N 2440 1640 2440 1660 {lab=#Ds}
-N 2440 1660 2440 1700 {lab=#Ds}
-N 2580 1530 2580 1640 {lab=#Ds}
-N 2580 1640 2580 1670 {lab=#Ds}
-N 2440 1640 2580 1640 {lab=#Ds}
-N 2480 1530 2480 1600 {lab=run}
-N 2480 1600 2480 1670 {lab=run}
-N 2480 1600 2620 1600 {lab=run}
-N 2620 1500 2620 1600 {lab=run}
-N 2620 1600 2620 1700 {lab=run}
-N 2620 1600 2700 1600 {lab=run}
-N 1960 1470 2020 1470 {lab=vdd}
-N 2020 1470 2120 1470 {lab=vdd}
-N 2120 1470 2480 1470 {lab=vdd}
-N 2480 1470 2580 1470 {lab=vdd}
-N 1960 1730 2020 1730 {lab=vss}
-N 2020 1730 2120 1730 {lab=vss}
-N 2120 1730 2480 1730 {lab=vss}
-N 2480 1730 2580 1730 {lab=vss}
-C {lab_pin.sym} 1960 1470 0 0 {name=rDa lab=vdd}
-C {lab_pin.sym} 1960 1730 0 0 {name=rDb lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=MDTN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 1600 0 0 {name=cDa lab=ckn}
-C {lab_pin.sym} 1820 1600 2 0 {name=bDa lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1600 2 0 {name=MDTP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 1600 2 0 {name=cDb lab=ckp}
-C {lab_pin.sym} 1860 1600 0 0 {name=bDb lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MDIP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1500 2 0 {name=bDc lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1700 0 0 {name=MDIN l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1700 2 0 {name=bDd lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2140 1500 0 1 {name=MDKP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 1500 0 0 {name=bDe lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 1700 0 1 {name=MDKN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1700 0 0 {name=bDf lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2260 1630 0 0 {name=MDSN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2240 1630 0 0 {name=cDc lab=ckp}
-C {lab_pin.sym} 2280 1630 2 0 {name=bDg lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 1630 2 0 {name=MDSP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2360 1630 2 0 {name=cDd lab=ckn}
-C {lab_pin.sym} 2320 1630 0 0 {name=bDh lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2460 1500 0 0 {name=MDQP l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2480 1500 2 0 {name=bDi lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2460 1700 0 0 {name=MDQN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2480 1700 2 0 {name=bDj lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1500 0 1 {name=MDHP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 1500 0 0 {name=bDk lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1700 0 1 {name=MDHN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 1700 0 0 {name=bDl lab=vss}
-T {flop D: flop C's output taken on the next rising ck edge, so run moves a whole ck period before flop 0 takes d0 at every corner (a fast corner no longer gains a period)} 1800 1780 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2700 1600 2 0 {name=lrun lab=run}
+T {flop C: the ref-domain release retimed into ck on its falling edge (ckp and ckn swapped), so the count starts half a ck period after the capture: this centres fb's landing on ref} 1800 1380 0 0 0.2 0.2 {}

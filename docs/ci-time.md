@@ -124,13 +124,6 @@ Mismatch bears at tt and ff_cold as well (pending divchain_samples): 8 samples t
 would put the bench at about 33 CPU-minutes in CI. The machine's load moves these figures: `make
 divchain` (tt, no mismatch) at afbafdc, with less beside it, took 38.8 s against 62.1 s at ba0a685.
 
-After the divider repair (div8 of 134 devices, cml2cmos of 14; `signoff sim` of the divchain
-bench while up to eleven other runs shared the machine, load 9 to 12): 65.7, 73.7 and 69.6 CPU-s at
-tt, ff_cold and ss_hot without mismatch (b4dc54a), about 1.2 CPU-minutes a corner; the ss_hot
-samples at f76406e took 1.5 to more than 5 minutes of wall time each, the slow ones in the
-operating-point retries, and the run was stopped after four. The bench stays over its 12-minute
-line by those retries, as before.
-
 The detector bench was designed to its line of 1 CPU-minute a run: the detectors' settled outputs
 come from 26.5 ns of the three detectors (10 skew, duty and chop states of 2.5 ns, each settled output
 formed from the last 2 ns of its state, 10665 timepoints at the pinned step), the comparators left

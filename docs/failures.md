@@ -696,6 +696,20 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   (two) by about 107 ps (sampler bench's dec_0 at a35d020), so it decides 'fb late' at -40 ps too.
   Not fixed in this branch (bbpd's chains, their delay against ref's at every corner).
 
+- **The repaired div8 moved bbpd's decision point to -19.4 ps at tt, so the repair was reverted**
+  (sampler bench, `signoff sim --corner tt --samples 8 -j 4`, and the model bench at tt, both on
+  a923035, main with the divider repair merged: every sampler run and the model's sampler
+  measurement stopped with "a decision point lies at the edge of the +-20.0 ps bracket", at -19.37
+  ps; divchain at ss_hot on the same commit: exact without mismatch, fmax 9.687 GHz, but under
+  mismatch 3 of 8 samples lost their operating point and the others miscounted from 6.8-8.4 GHz).
+  Cause: flops A's and B's 2.4/1.7 um output inverters (a35d020) and the new clock buffer changed
+  fb's and fbb's edges against ref at tt, and bbpd's chains, which already lag ref's at ss_hot
+  (above), then put its decision 19 ps early. With the model, the loop at tt and the sampler rows
+  resting on that decision point, the repair (div8.sch, cml2cmos.sch and its bench edits) was
+  reverted on main before the CI run and stays on branch divfix; the items above are its record.
+  Next: bbpd's fb, fbb and ref chains matched in delay at every corner, then div8's repair again,
+  checked by the sampler bench at tt and ss_hot before the loop.
+
 ## Varactor-pair bench (varpair bench, design review R10)
 
 - **A stepped code carried the gate charge of the steps before it** (the bench's first form, commit
