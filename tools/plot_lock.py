@@ -7,22 +7,13 @@ docs/lock_CORNER.png are made by this script).
     python3 tools/plot_lock.py build/signoff/boniq.sim.loop/spec/loop/tt [docs/lock_tt.png] [run name]
 """
 
-import pathlib
-import sys
-
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+from plotting import folder_args, plt, table
 
 
 def main():
-    folder = pathlib.Path(sys.argv[1])
-    out = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else "docs/lock_tt.png")
-    run = sys.argv[3] if len(sys.argv) > 3 else str(folder)
-    phase = np.loadtxt(folder / "phase_error.csv", delimiter=",", skiprows=1, ndmin=2)
-    tib = np.loadtxt(folder / "tib_code.csv", delimiter=",", skiprows=1, ndmin=2)
+    folder, out, run = folder_args("docs/lock_tt.png")
+    phase = table(folder, "phase_error.csv")
+    tib = table(folder, "tib_code.csv")
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     top.plot(phase[:, 0], phase[:, 1], ".-", lw=0.8, ms=3)
     top.axhspan(-10, 10, color="0.9", zorder=0)

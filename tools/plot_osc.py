@@ -8,22 +8,13 @@ script).
     python3 tools/plot_osc.py build/signoff/boniq.sim.osc/spec/osc/tt [docs/osc_tuning_tt.png] [run name]
 """
 
-import pathlib
-import sys
-
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+from plotting import folder_args, plt, table
 
 
 def main():
-    folder = pathlib.Path(sys.argv[1])
-    out = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else "docs/osc_tuning_tt.png")
-    run = sys.argv[3] if len(sys.argv) > 3 else str(folder)
-    bands = np.loadtxt(folder / "osc_bands.csv", delimiter=",", skiprows=1, ndmin=2)
-    states = np.loadtxt(folder / "osc_states.csv", delimiter=",", skiprows=1, ndmin=2)
+    folder, out, run = folder_args("docs/osc_tuning_tt.png")
+    bands = table(folder, "osc_bands.csv")
+    states = table(folder, "osc_states.csv")
     fig, axis = plt.subplots(figsize=(6.4, 3.6), dpi=90)
     axis.vlines(bands[:, 0], bands[:, 3], bands[:, 2], lw=2.2, color="tab:blue",
                 label="acq band, acq 0-64 (model)")
