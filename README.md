@@ -96,10 +96,13 @@ Verilog, Verilator, yosys, OpenVAF and `signoff` on the path):
     make loop     # the main job: the whole transistor loop at tt, printing its figures
     make test     # the tests: the behavioural loop, then signoff run signoff/boniq.toml
 
-Each bench alone, through `signoff sim`: `make sampler` (bbpd on div8's fb and fbb, tt, no
-mismatch), `make retime` (the reference watchdog), `make divchain` (div2, cml2cmos and div8 swept
-over the DCO range, tt, no mismatch), `make model` (the fitted phase-domain loop at tt), `make logic`
-(boniq_ctrl: lint, synthesis and the Icarus cases).
+Each bench alone, through `signoff sim`: `make osc` (the oscillator over its bank states: range,
+band overlap, tib span, tank Q, stress; tt, no mismatch), `make varpair` (the tib steps: the
+varactor pairs' capacitance times the oscillator's df/dC), `make detector` (the duty and I-Q
+detectors with their comparators: trip points in each chop state), `make sampler` (bbpd on div8's
+fb and fbb, tt, no mismatch), `make retime` (the reference watchdog), `make divchain` (div2,
+cml2cmos and div8 swept over the DCO range, tt, no mismatch), `make model` (the fitted
+phase-domain loop at tt), `make logic` (boniq_ctrl: lint, synthesis and the Icarus cases).
 
 `make netlists` builds the leaf netlists from the xschem schematics into `build/netlists/`.
 
@@ -117,8 +120,9 @@ means that everything that failed is on the pending list, and is not a sign-off.
 | `xschem/` | the leaf cells, one xschem schematic each: dco_core, swcap, varpair, bias, dco_buf, qdiv, div2, cml2cmos, div8, bbpd, retime, duty_det, iq_det, cmp |
 | `spice/` | the SPICE levels above them: coil_pi, pvt_bank, acq_bank, tib_bank, tfb_bank, bank_drv, dco and the top, boniq |
 | `rtl/` | boniq_ctrl and its parts (seq, band_search, pi_filter, mash111, lock_det, recentre, trim_seq, regs), and boniq_cosim (pi_filter and mash111 alone, for the transistor loop's d_cosim) |
-| `model/` | the phase-domain model: dco.va, sampler.sp, dividers.sp, loop.sp; dither_budget.py; plot_jitter.py (the generator of `docs/model_jitter_tt.png`: jitter by source at tt with the first cut's sampler, model bench at e1907f0) |
-| `benches/` | loop.py (the whole transistor loop), sampler.py, divchain.py (the divider chain), retime.sp with retime_post.py, model.py, logic.py with logic/ (the RTL bench), speed.py (each deck's speed, for the CPU table), loop_behavioural.sp and .py (the ideal loop around the real RTL), ngspice.py (shared helpers) |
+| `model/` | the phase-domain model: dco.va, sampler.sp, dividers.sp, div8.sp, loop.sp, lock.sp, ctrl_cosim.sv; dither_budget.py; plot_jitter.py (the generator of `docs/model_jitter_tt.png`: jitter by source at tt, 10 kHz-100 MHz, model bench at bdd8da9) |
+| `benches/` | loop.py (the whole transistor loop), osc.py (the oscillator), varpair.py (the tib steps), detector.py (the trim detectors), sampler.py, divchain.py (the divider chain), retime.sp with retime_post.py, model.py, logic.py with logic/ (the RTL bench), speed.py (each deck's speed, for the CPU table), loop_behavioural.sp and .py (the ideal loop around the real RTL), ngspice.py (shared helpers) |
+| `faults/` | the planted faults that signoff applies to a copy of the project (watchdog_on_ref_clock.patch: retime's watchdog on ref's clock, caught by row watchdog_fall) |
 | `signoff/` | boniq.toml (cells, benches, the project's own rows), boniq.limits.toml and qdiv.limits.toml (locked), pending (open items) |
-| `docs/` | datasheet.md, design-notes.md, failures.md, review.md, ci-time.md, the lock plot and the model's jitter plot |
-| `tools/` | plot_lock.py, the generator of `docs/lock_tt.png` |
+| `docs/` | datasheet.md, design-notes.md, failures.md, review.md, ci-time.md, and the plots: lock transients, the model's jitter by source, the tuning curve, the tib steps, the detector's trip points |
+| `tools/` | the plots' generators: plot_lock.py (`docs/lock_*.png`), plot_osc.py (`docs/osc_tuning_tt.png`), plot_varpair.py (`docs/varpair_steps_tt.png`), plot_detector.py (`docs/detector_tt.png`), with plotting.py, their shared set-up |
