@@ -20,7 +20,7 @@ netlists, one 2.5 ps maximum time step. "Run" names the run that gave the figure
 | tib step near 8 GHz (tib 10 to 34, mean) | | 237.98 | | kHz | same |
 | acq step near 8 GHz (acq 16 to 48, mean) | | 2.315 | | MHz | same |
 | tank swing, a side, amp code 8 | | 349 | | mV | same |
-| oscillator range, every bank off to every bank on (amp 8) | 6.812 | | 9.577 | GHz | oscillator runs of the first cut (dco and bias only, deck not kept) |
+| oscillator range, every bank on to every bank off (at the logic's amp codes) | 6.808 | | 9.575 | GHz | osc bench at tt, commit 1c0a4c7 (no mismatch) |
 | fb edge from div8 into bbpd, retime and 10 fF, 10-90 % (rise / fall) | | 87.9 / 76.2 | | ps | sampler bench at tt, commit ec80d5f |
 | bbpd decision point, fb against ref, rising / falling sweep | -1.07 | +1.31 | +3.69 | ps | same |
 | phase error over the last 40 of 50 reference cycles, locked | -2.77 | +1.54 | +5.91 | ps | loop bench at tt, commit eef3632, closed loop |
@@ -41,6 +41,19 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | bbpd hysteresis, 8 samples | 0 to 1.25 | 0 to 1.25 (7 samples) | 0 to 0.01 | ps | same |
 | fb rise / fall from div8 (10-90 %) | 48-51 / 47-49 | 68-71 / 65-67 | 36-39 / 34-37 | ps | same |
 | div8's release window against ref | -249 to +264 | -19 to +496 | -886 to -376 | ps | same |
+| oscillator, every bank on (f_min; range_low <= 7.8) | 6.808 | 6.448 | 7.200 | GHz | osc bench without mismatch, commits 1c0a4c7 (tt, ff_cold), f251378 (ss_hot) |
+| oscillator, every bank off (f_max; range_high >= 8.2, osc_all_off >= 9.02) | 9.575 | 9.286 | 9.848 | GHz | same |
+| the same over 4 mismatch samples a corner: f_min / f_max | | 6.432-7.206 / 9.283-9.851 (all corners) | | GHz | osc bench, 4 samples a corner, commit 655ecb2 |
+| least overlap of neighbouring pvt codes' acq bands (band_overlap >= 0.4) | 68.70 | 67.15 | 69.74 | MHz | osc bench without mismatch (as above); 66.97 at least over the samples (655ecb2) |
+| tib span over the largest acq step (track_covers_acq >= 1) | 5.77 | 4.54 | 6.94 | | same; 4.34 at least over the samples |
+| tank Q with the banks, least of three bank states (project row, >= 8: missed) | 6.97 | 6.29 | 7.55 | | same |
+| largest thin-oxide terminal pair over the bank states (thin_oxide <= 1.32: missed) | 1.416 | 1.353 | 1.486 | V | same; up to 1.530 over the samples |
+| integer tracking step, the largest / smallest of 64, no mismatch (tib_step <= 400 kHz, tib_monotonic >= 0) | 248.48 / 219.85 | 250.87 / 225.32 | 241.61 / 210.06 | kHz | varpair bench, commit 8cbc208 |
+| the same over 8 mismatch samples | 257.24-283.33 / 194.26-207.22 | 262.44-286.75 / 198.60-212.64 | 249.22-275.16 / 187.12-199.23 | kHz | varpair bench, 8 samples a corner, commits e907cb8, 96d9f74, 1de5116 |
+| oscillator df/dC near 8 GHz | 6.007 | 6.109 | 5.895 | kHz/aF | varpair bench, commit 8cbc208 |
+| iq_det's chopped trip point less the true skew, 8 samples (project row, within +-0.3) | -0.10 to +0.26 | -0.59 to +0.27 | -0.05 to +0.17 | degree | detector bench, 8 samples a corner, commit 949e92f |
+| duty_det's chopped trip point less 50 %, 8 samples (project row, within +-0.1) | -0.013 to +0.022 | -0.018 to +0.031 | -0.010 to +0.017 | % | detector bench, commit 591d9cf (duty_det unchanged since) |
+| cmp's own offset over its three instances, 8 samples (rms) | 8.0 | 11.5 | 6.8 | mV | same |
 | refok falls after ref's last edge | 3.091 | 3.127 | 3.059 | fb cycles | retime bench, commit 7b9613e |
 | refok returns after ref's first edge | 1.562 | 1.589 | 1.546 | fb cycles | same |
 | DCO phase noise at 1 MHz from 8 GHz (ISF and .noise, white part) | -108.63 | -106.73 | -109.72 | dBc/Hz | model bench, commits 9c69f3e, 051737f |
