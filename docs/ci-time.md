@@ -443,3 +443,37 @@ differ from the DC seed's (every bank off, mid codes) goes through ngspice's dyn
 about 33 s (ss_hot sample 1, file times), against about 2 s an .ac at tt and ff_cold; dropping the
 code nodes from the seed or source stepping in its place did not shorten it (a copy of that run's
 deck by hand, not kept).
+
+### CI run of bf3dbaf
+
+`.ci/run` on a clean clone of bf3dbaf with ../shared beside it, `env -i` with an empty HOME, this
+8-core machine, nothing else running: 84.3 minutes (18:44:04 to 20:08:21), rc 2 only because two
+pending rows had nothing failing under them (detector_iq_trip and osc_hbt_vce: project rows with
+samples and no `corners`, which signoff judges at tt only, where both hold; since then both rows,
+and the other osc and detector rows, name all three corners, as the locked rows on the same benches
+do: no new osc run, 16 more detector runs; `signoff sim` of the detector bench at ss_hot with 8
+samples on the changed configuration: detector_iq_trip missed at sample 7, -0.5903 degree, 8
+CPU-minutes). Every other item was as the pending list says. The netlists and the behavioural loop
+took 2.9 minutes; signoff then takes its runs in the order of the rows, and the locked limits'
+first rows are the osc bench's, so the osc bench's first eight runs took every core and the loop
+bench started 8 minutes into signoff's run (18:54:55). Each bench's span, first file to last in its
+run folders:
+
+| bench | runs | from | to | minutes |
+|---|---|---|---|---|
+| osc | 12 (3 corners x 4 samples) | 18:46:57 | 19:05:20 | 18.4 |
+| loop | 3 | 18:54:55 | 20:06:36 | 71.7 |
+| varpair | 24 (3 x 8) | 18:55:06 | 19:25:54 | 30.8 |
+| model | 3 | 19:21:33 | 19:55:15 | 33.7 |
+| logic | 1 | 19:25:47 | 19:34:07 | 8.3 |
+| retime | 3 | 19:25:54 | 19:30:48 | 4.9 |
+| sampler | 8 (tt x 8) | 19:30:48 | 19:54:28 | 23.7 |
+| divchain | 11 (3 + 8 at ss_hot) | 19:50:23 | 19:56:54 | 6.5 |
+| detector | 8 (tt x 8; 24 since) | 19:54:30 | 19:57:18 | 2.8 |
+| faults (retime on the patched copy, 3 corners) | 3 | 20:06:36 | 20:08:21 | 1.8 |
+
+The loop's closed loops took 2849 s (tt), 2861 s (ss_hot) and 3435 s (ff_cold), at 34, 34 and 28
+timepoints a second, against 3437 s at tt and 4637 s at ff_cold in the CI run of 6fa0e50 (the
+closed loop without the trim loop since fd5e7ac). The benches off the loop's path ended 9 minutes
+before it. R15's 60 minutes for the loop bench at its slowest corner are still missed (73 minutes
+at ff_cold from its start), without the step run.
