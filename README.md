@@ -31,23 +31,27 @@ fitted phase-domain model, with boniq_ctrl in its loop, gives jitter, spurs and 
 Every figure below names the run that made it: a bench (`benches/`) run by `signoff sim` at one
 corner and commit, or the CI run (`.ci/run` on a clean clone, which runs `signoff run
 signoff/boniq.toml`: every bench at every corner and sample its rows ask for). Benches: `loop`
-(the whole transistor loop), `sampler` (bbpd on div8's fb and fbb), `retime` (the reference
-watchdog), `divchain` (div2, cml2cmos and div8 over the DCO range), `model` (the fitted
+(the whole transistor loop), `osc` (the oscillator over its bank states), `varpair` (the tib
+steps), `detector` (the trim detectors), `sampler` (bbpd on div8's fb and fbb), `retime` (the
+reference watchdog), `divchain` (div2, cml2cmos and div8 over the DCO range), `model` (the fitted
 phase-domain loop), `logic` (boniq_ctrl's RTL bench).
 
 | row | limit | status | figure | run |
 |---|---|---|---|---|
-| loop_lock_tt | locked at tt | **met** | 1: fb within 5.69 ps of ref over the last 40 of 50 cycles (mean -4.27 ps, drift 0.55 ps) | CI run of 6fa0e50 |
-| loop_lock | locked at every corner | missed at ss_hot | 1 at tt and at ff_cold (within 1.66 ps, mean 0.00 ps, drift 0.43 ps); 0 at ss_hot: fb starts on ref and walks early about 0.47 ps a cycle, bb saying 'late' at every decision, to -23.2 ps at cycle 50 (bbpd at ss_hot) | CI run of 6fa0e50 |
-| power | <= 40 mW at tt | **met** | 22.967 mW from vcc and vdd over the last 40 reference cycles (the logic, in d_cosim, not counted) | CI run of 6fa0e50 |
-| thin_oxide_loop | <= 1.32 V | missed | 1.5080 / 1.4892 / 1.5121 V at tt / ss_hot / ff_cold, on bbpd's xmxn1 (tt, ss_hot) and div8's xmg0c (ff_cold) | CI run of 6fa0e50 |
-| recovery_slope | <= 20 % | not built | the 10 ps step run and the model's slope beside it are not written | - |
-| jitter | <= 1.5 ps | not formed | 0.2541 / 0.2573 / 0.2553 ps at tt / ss_hot / ff_cold over 100 kHz-100 MHz (the record does not reach 10 kHz yet) | CI run of 6fa0e50 |
-| spurs | <= -40 dBc | **met** | -63.74 / -64.92 / -65.69 dBc | CI run of 6fa0e50 |
-| lock_time | <= 20 us | **met** | 17.840 / 18.223 / 18.223 us at tt / ss_hot / ff_cold: from en, band search included, the worst of 243.75, 250 and 256.25 MHz with 16 seeded start phases each (boniq_ctrl in the model's loop) | CI run of 6fa0e50 (the same figures: model, commit 08b2c85) |
-| logic_bench | 0 failures | **met** | 0 of 20 cases (hand-off, R5, R8, R9, the four review cases, registers); verilator clean; yosys 4761 cells, 631 flops, no latch | CI run of 6fa0e50 |
-| range_low, range_high, band_overlap, track_covers_acq, thin_oxide | limit 1, tank | not built | the oscillator bench is pending (its budget: CI time split, CPU table) | - |
-| tib_step, tib_monotonic | <= 400 kHz, >= 0 | not built | the varpair bench is pending (model's fit near 8 GHz: 238.4 kHz at tt) | model tt, 9c69f3e |
+| range_low, range_high | <= 7.8, >= 8.2 GHz, 4 samples a corner | **met** | every bank on 6.432-7.206 GHz, every bank off 9.283-9.851 GHz over the 12 runs | CI run of bf3dbaf |
+| band_overlap | >= 0.4 MHz | **met** | 66.97 MHz at least (pvt 62, ss_hot sample 3) | CI run of bf3dbaf |
+| track_covers_acq | >= 1 | **met** | 4.343 at least | CI run of bf3dbaf |
+| thin_oxide | <= 1.32 V | missed | 1.3622-1.5303 V over the bank states, on tib's varactors at the top of the range (vg not centred) | CI run of bf3dbaf |
+| tib_step, tib_monotonic | <= 400 kHz, >= 0, 8 samples a corner | **met** | largest step 286.75 kHz, smallest 187.12 kHz over the 24 runs | CI run of bf3dbaf |
+| loop_lock_tt | locked at tt | **met** | 1: fb within 5.72 ps of ref over the last 40 of 50 cycles (mean -4.27 ps, drift 0.43 ps) | CI run of bf3dbaf |
+| loop_lock | locked at every corner | missed at ss_hot | 1 at tt and at ff_cold (within 1.56 ps, mean -0.10 ps); 0 at ss_hot: fb walks early to -22.9 ps, bb saying 'late' (bbpd's fb chain lags its ref chain there) | CI run of bf3dbaf |
+| power | <= 40 mW at tt | **met** | 22.984 mW, the whole top from both supplies after div8's release (the logic, in d_cosim, not counted) | CI run of bf3dbaf |
+| thin_oxide_loop | <= 1.32 V | missed | 1.4756 / 1.4910 / 1.5848 V at tt / ss_hot / ff_cold, on bbpd's xmxn2 and xmxn1 | CI run of bf3dbaf |
+| recovery_slope | <= 20 % | not built | the 10 ps step run does not fit CI's time yet (R15) | - |
+| jitter | <= 1.5 ps | **met** | 0.2444 / 0.2495 / 0.2365 ps at tt / ss_hot / ff_cold, 10 kHz-100 MHz at the 4 GHz phases, every source, worst of 243.75, 250 and 256.25 MHz (model; the sampler's, dividers' and qdiv's sizes from the budget) | CI run of bf3dbaf |
+| spurs | <= -40 dBc | **met** | -64.23 / -64.64 / -66.49 dBc | CI run of bf3dbaf |
+| lock_time | <= 20 us | **met** | 17.840 / 18.223 / 18.223 us from en, band search included, the worst of 3 references x 16 seeded start phases (boniq_ctrl in the model's loop) | CI run of bf3dbaf |
+| logic_bench | 0 failures | **met** | 0 of 20 cases; verilator clean; yosys without a latch | CI run of bf3dbaf |
 | quad_err, duty_low, duty_high, thin_oxide_qdiv | limits 3, 4 | not built | the qdiv bench's trim run is pending | - |
 | flow_setup, flow_hold, flow_drc, flow_antenna | logic flow | not built | - | - |
 | qdiv: thin_oxide_qdiv_cell | <= 1.32 V, drawn qdiv alone | not built | qdiv is not drawn yet | - |
@@ -56,35 +60,43 @@ The project's own rows (signoff/boniq.toml):
 
 | row | limit | status | figure | run |
 |---|---|---|---|---|
-| watchdog_fall, watchdog_quiet, watchdog_return, retime_pairs | 64 fb cycles; 0; 64 fb cycles; 0 | met at every corner | refok falls 3.06-3.13 fb cycles after ref stops, never in lock, returns 1.55-1.59 fb cycles after ref (lean static flops) | retime, commit 7b9613e |
-| retime_thin_oxide | <= 1.32 V | met at tt and ss_hot, missed at ff_cold | 1.3174 / 1.2866 / 1.4064 V (fast edges past the rails at ff_cold; the kit flops read 1.4586 / 1.3787 / 1.5205 V at 5bb42bf) | retime, commit 7b9613e |
-| sampler_offset, sampler_budget | +-4 ps | missed | -10.63 to +8.12 ps at tt under mismatch (8 samples; -1.87 ps without, sampler at 32aa0ec) | CI run of 6fa0e50 |
-| sampler_hysteresis | <= 8 ps | **met** (judged at tt) | 0 to 1.25 ps (the bisection's step); at ss_hot one sample found no point (sampler at 288cee3) | CI run of 6fa0e50 |
-| sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed | 1.3449-1.4385 V at tt (lean retime; 1.51-1.58 with the kit flops); release 250.5-262.6 ps at tt, and the window moves a whole ck period with the corner (sampler at 32aa0ec, 288cee3) | CI run of 6fa0e50 |
-| divchain_exact, divchain_fmax, divchain_fbb | 0; >= 9.4 GHz; 0 | met at tt and ff_cold, missed at ss_hot | 0 / 6 / 0 events; fmax 9.624 / 8.648 / 9.551 GHz at tt / ss_hot / ff_cold (div8's flops too slow at ss_hot from 8.65 GHz) | divchain, commit ba0a685; the same in the CI run of 6fa0e50 |
-| the same under mismatch (8 samples at ss_hot) | the same | missed | 4 to 785 events, fmax 6.8 to 7.49 GHz: cml2cmos's duty leaves 50 % (0.3 to 97.5 %) and ck2g stops in 6 of 8 samples; outside CI, 8 and 4 of 8 samples fail at tt and ff_cold too | divchain, commit ba0a685 |
-| divchain_thin_oxide | <= 1.32 V | missed at tt and ff_cold | 1.3443 / 1.2711 / 1.4133 V (flop C of div8) | divchain, commit ba0a685 |
+| osc_all_off | >= 9.02 GHz at ss_hot and ff_cold | **met** | 9.2833 GHz at least | CI run of bf3dbaf |
+| osc_tank_q | >= 8 | missed | 6.956-6.981 at tt (6.28-7.56 over every corner: osc bench, 655ecb2) | CI run of bf3dbaf |
+| osc_hbt_vbc, osc_hbt_vce | <= 0.4 V, <= 1.7 V | missed | forward Vbc up to 0.4314 V at tt and 0.5581 V at ff_cold (amp 6 at the top of the range); Vce up to 1.7106 V at ff_cold (osc bench, 655ecb2) | CI run of bf3dbaf (tt), osc bench |
+| detector_iq_trip | within +-0.3 degree, 8 samples | met at tt and ff_cold, missed at ss_hot | -0.10 to +0.26 degree at tt; -0.59 to +0.27 at ss_hot (sample 7); -0.05 to +0.17 at ff_cold | CI run of bf3dbaf (tt); detector bench at 949e92f and on the current commit (ss_hot) |
+| detector_duty_trip | within +-0.1 %, 8 samples | **met** | within 0.031 % at every corner | CI run of bf3dbaf (tt); detector bench, 591d9cf |
+| watchdog_fall, watchdog_quiet, watchdog_return, retime_pairs | 64 fb cycles; 0; 64 fb cycles; 0 | **met** at every corner | refok falls 3.06-3.13 fb cycles after ref stops, never in lock, returns 1.55-1.59 fb cycles after ref; the planted fault (the watchdog on ref's clock) is caught | CI run of bf3dbaf |
+| retime_thin_oxide | <= 1.32 V | missed at ff_cold | 1.3174 / 1.2866 / 1.4064 V | CI run of bf3dbaf |
+| sampler_offset, sampler_budget | +-4 ps | missed | -10.63 to +8.12 ps at tt under mismatch (8 samples) | CI run of bf3dbaf |
+| sampler_hysteresis | <= 8 ps | **met** (judged at tt) | 0 to 1.25 ps (the bisection's step) | CI run of bf3dbaf |
+| sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed | 1.3449-1.4385 V; release 250.5-262.6 ps at tt | CI run of bf3dbaf |
+| divchain_exact, divchain_fmax, divchain_fbb | 0; >= 9.4 GHz; 0 | met at tt and ff_cold, missed at ss_hot | 6 events; fmax 8.648 GHz at ss_hot (div8's flops too slow there) | CI run of bf3dbaf |
+| the same under mismatch (8 samples at ss_hot) | the same | missed | 4 to 785 events, fmax 6.8 to 7.49 GHz: cml2cmos's duty leaves 50 % | CI run of bf3dbaf |
+| divchain_thin_oxide | <= 1.32 V | missed at tt and ff_cold | 1.3443 / 1.2711 / 1.4133 V | CI run of bf3dbaf |
 
-CI: the CI run of 6fa0e50 (`.ci/run` on a clean clone of that commit with ../shared beside it, empty HOME, this
-8-core machine; 94.4 minutes) ended SIGNOFF OPEN, 10 of 41 spec items passed: loop_lock_tt, power,
-spurs, lock_time, logic_bench, the four watchdog and retime rows, sampler_hysteresis. The whole
-transistor loop locked at tt and, for the first time, at ff_cold; at ss_hot it walks away (above).
-The loop bench took about 70 minutes at tt and 93 at ff_cold, of its 95-minute slot (CI time).
+CI: the CI run of bf3dbaf (`.ci/run` on a clean clone with ../shared beside it, empty HOME, this
+8-core machine) took 84.3 minutes; 21 of 49 spec items passed, every other item failed as the
+pending list says, and the faults check caught the planted watchdog fault. It ended SIGNOFF FAIL
+only because two project rows were judged at tt alone, where they hold, under pending rows; those
+rows now name all three corners, as the locked rows on the same benches do (CI time, the CI run of
+bf3dbaf). The loop bench took 72 minutes at ff_cold (R15 asks 60).
 
-Also printed, no row: every HBT's forward Vbc at most 0.3596 V (ff_cold, the core's xq1) and Vce
-0.276 to 1.637 V over the three corners' loop runs; fb landed -0.30, +76.05 and -649.53 ps from the
-reference edge after div8's release at tt, ss_hot and ff_cold, before the closed loop set its
-reference to it (CI run of 6fa0e50).
-The behavioural loop (`make behavioural`) locks in all four cases with the logic's pi_filter
-(`make behavioural` at 27b2c3b: behavioural.failures = 0).
+A repair of div8 (faster clock path, a fourth flop for a release latency equal at every corner)
+made the divider chain exact at every corner, but moved bbpd's decision to -19.4 ps at tt and did
+not make the loop lock at ss_hot; it was reverted and stays on a branch with its record in the
+design failures. The next step is bbpd's fb, fbb and ref chains matched in delay at every corner.
+
+The behavioural loop (`make behavioural`) locks in all four cases with the logic's pi_filter.
 
 ![lock transient at tt](docs/lock_tt.png)
 ![lock transient at ff_cold](docs/lock_ff_cold.png)
 ![the loop at ss_hot, walking early](docs/lock_ss_hot.png)
+![tuning curve at tt](docs/osc_tuning_tt.png)
 
-The three plots are drawn by tools/plot_lock.py from the loop bench's run folders of the CI run of
-6fa0e50 (fb minus ref at each reference edge, the judged last 40 cycles right of the dashed line,
-and the tib code).
+The three lock plots are drawn by tools/plot_lock.py from the loop bench's run folders of the CI
+run of bf3dbaf (fb minus ref at each reference edge, the judged last 40 cycles right of the dashed
+line, and the tib code). The tuning
+curve is drawn by tools/plot_osc.py from the osc bench at tt (commit 1c0a4c7).
 
 Rows not met stand in `signoff/pending` with their reasons; CI prints that list.
 
