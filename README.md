@@ -83,8 +83,8 @@ bf3dbaf). The loop bench took 72 minutes at ff_cold (R15 asks 60).
 
 A repair of div8 (faster clock path, a fourth flop for a release latency equal at every corner)
 made the divider chain exact at every corner, but moved bbpd's decision to -19.4 ps at tt and did
-not make the loop lock at ss_hot; it was reverted and stays on a branch with its record in the
-design failures. The next step is bbpd's fb, fbb and ref chains matched in delay at every corner.
+not make the loop lock at ss_hot; it was reverted (its commits stay in the history, merged at 19a7232,
+reverted at bf3dbaf), with its record in the design failures. The next step is bbpd's fb, fbb and ref chains matched in delay at every corner.
 
 The behavioural loop (`make behavioural`) locks in all four cases with the logic's pi_filter.
 

@@ -68,11 +68,11 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | dividers (0.18 ps an fb edge, the budget's size, not measured; 100 kHz-100 MHz) | 0.0514 | 0.0484 | 0.0513 | ps | same |
 | qdiv (0.10 ps, the budget's size, not measured) | 0.1000 | 0.1000 | 0.1000 | ps | same |
 | reference floor beside the row (−150 dBc/Hz, unfiltered; the row's reference is ideal) | 0.292 | 0.285 | 0.278 | ps | same |
-| whole transistor loop: fb minus ref over the last 40 of 50 cycles (min / mean / max) | -5.69 / -4.27 / -2.38 (locked) | -23.16 / -12.00 / -2.86 (not locked: walks early) | -1.66 / 0.00 / +1.22 (locked) | ps | loop bench in the CI run of 6fa0e50 |
-| fb landing after div8's release, against the reference edge after it (before the bench sets its reference to it) | -0.30 | +76.05 | -649.53 | ps | same |
-| tib code after the release (preset 20.742 / 21.491 / 22.482) | 15 to 23 | 14 to 21 | 17 to 26 | | same |
-| power, both supplies, last 40 cycles (the row is at tt only) | 22.967 | 20.750 | 25.437 | mW | same |
-| largest voltage on a thin-oxide terminal pair, closed loop (limit 1.32: missed) | 1.5080 | 1.4892 | 1.5121 | V | same |
+| whole transistor loop: fb minus ref over the last 40 of 50 cycles (largest / mean) | 5.72 / -4.27 (locked) | 22.92 / -11.84 (not locked: walks early) | 1.56 / -0.10 (locked) | ps | loop bench in the CI run of bf3dbaf (closed loop without the trim loop) |
+| fb landing after div8's release, against the reference edge after it (before the bench sets its reference to it) | +120.51 | +322.07 | -403.10 | ps | same |
+| tib code after the release (preset 20.741 / 21.490 / 22.481) | 15 to 23 | 14 to 21 | 17 to 26 | | same |
+| power, both supplies, the whole top after div8's release (the row is at tt only) | 22.984 | 20.779 | 25.438 | mW | same (tib runs) |
+| largest voltage on a thin-oxide terminal pair, closed loop (limit 1.32: missed) | 1.4756 | 1.4910 | 1.5848 | V | same |
 | lock from en, band search included, worst of 3 references x 16 start phases (model, boniq_ctrl in its loop) | 17.840 | 18.223 | 18.223 | us | model bench in the same CI run |
 
 ## Ports

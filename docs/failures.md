@@ -706,7 +706,8 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   fb's and fbb's edges against ref at tt, and bbpd's chains, which already lag ref's at ss_hot
   (above), then put its decision 19 ps early. With the model, the loop at tt and the sampler rows
   resting on that decision point, the repair (div8.sch, cml2cmos.sch and its bench edits) was
-  reverted on main before the CI run and stays on branch divfix; the items above are its record.
+  reverted on main before the CI run (bf3dbaf); its commits stay in main's history (merged at
+  19a7232), and the items above are its record.
   Next: bbpd's fb, fbb and ref chains matched in delay at every corner, then div8's repair again,
   checked by the sampler bench at tt and ss_hot before the loop.
 
