@@ -33,7 +33,6 @@ It exits non-zero when any simulation fails, a check cannot run, or a figure can
 """
 
 import concurrent.futures
-import itertools
 import math
 import os
 import pathlib
@@ -701,13 +700,9 @@ def judge(wave, thin, hbts, live):
 
     vmax, where = 0.0, ""
     for path, terminals in thin:
-        volts = [wave.get(f"v({node})") if node not in ("0", "gnd") else np.zeros_like(t) for node in terminals]
-        if any(v is None for v in volts):
-            raise RuntimeError(f"{path}: a terminal was not saved")
-        for a, b in itertools.combinations(volts, 2):
-            peak = float(np.max(abs(a - b)))
-            if peak > vmax:
-                vmax, where = peak, path
+        peak = float(ngspice.terminal_stress(wave, terminals)[0].max())
+        if peak > vmax:
+            vmax, where = peak, path
     print(f"thin_ox_vmax_v = {vmax:.4f}")
     print(f"note: the largest thin-oxide stress is on {where}")
     vbc, vce_min, vce_max, at = -9.0, 9.0, 0.0, ""

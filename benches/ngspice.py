@@ -5,6 +5,7 @@ and end a bench with a non-zero exit when it fails.
 Nothing here judges a figure; the benches do.
 """
 
+import itertools
 import os
 import pathlib
 import re
@@ -132,6 +133,19 @@ def devices(subckts, name, nodes, cell, prefix=""):
     for inner_name, inner_nodes, inner_cell in body:
         inner = [mapping.get(node, node if node in ("0", "gnd") else f"{path}.{node}") for node in inner_nodes]
         yield from devices(subckts, inner_name, inner, inner_cell, path + ".")
+
+
+def terminal_stress(wave, terminals):
+    """(stress, pair): |v(a) - v(b)| at each timepoint, the largest over every pair of a device's
+    terminals (the thin-oxide figures' walk), and the pair (a, b) at its peak; node 0 or gnd is 0 V.
+    A terminal that was not saved raises KeyError."""
+    t = wave["time"]
+    volts = {node: np.zeros_like(t) if node in ("0", "gnd") else wave[f"v({node})"] for node in terminals}
+    pairs = [(a, b) for a, b in itertools.combinations(terminals, 2) if a != b]
+    if not pairs:
+        return np.zeros_like(t), None
+    diffs = np.array([abs(volts[a] - volts[b]) for a, b in pairs])
+    return diffs.max(axis=0), pairs[int(np.unravel_index(np.argmax(diffs), diffs.shape)[0])]
 
 
 def crossings(t, v, level, rising=True):

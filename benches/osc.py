@@ -50,7 +50,6 @@ band edges for every pvt code) to the run folder, for tools/plot_osc.py.
 Exits non-zero when a simulation fails or a figure cannot be formed.
 """
 
-import itertools
 import os
 import pathlib
 import re
@@ -265,8 +264,7 @@ def stress(wave, thin, hbts, windows):
     per_state = np.zeros((len(windows), 4))       # thin, vbc max, vce min, vce max
     per_state[:, 2] = 9.0
     for path, terminals in thin:
-        v = [volts(n) for n in terminals]
-        peak = np.max([abs(a - b) for a, b in itertools.combinations(v, 2)], axis=0)
+        peak = ngspice.terminal_stress(wave, terminals)[0]
         thin_peaks.append((float(peak.max()), f"{path} ({peak.max():.4f} V at {t[np.argmax(peak)] * 1e9:.3f} ns)"))
         quiet = np.where(steady, peak, 0.0)
         steady_peaks.append((float(quiet.max()), f"{path} ({quiet.max():.4f} V at {t[np.argmax(quiet)] * 1e9:.3f} ns)"))

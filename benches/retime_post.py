@@ -25,7 +25,6 @@ The bench's timing (tfirst, tref, tlast, tback) is read from the deck's .param l
 Exits non-zero when a file, node or edge it needs is missing.
 """
 
-import itertools
 import os
 import pathlib
 import re
@@ -129,12 +128,9 @@ def main():
         raise ValueError("no thin-oxide device found under xret")
     worst, where = 0.0, ""
     for path, nodes in thin:
-        for a, b in itertools.combinations(nodes, 2):
-            if a == b:
-                continue
-            peak = float(np.max(np.abs(v(a) - v(b))))
-            if peak > worst:
-                worst, where = peak, f"{path} {a}-{b}"
+        stress, (a, b) = ngspice.terminal_stress(wave, nodes)
+        if stress.max() > worst:
+            worst, where = float(stress.max()), f"{path} {a}-{b}"
     print(f"thin_ox_vmax_v = {worst:.4f}")
     print(f"note: {len(thin)} thin-oxide devices; the largest stress is on {where}")
 

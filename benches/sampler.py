@@ -32,7 +32,6 @@ that fit reaches the 40 ps delay plus 100 ps (the mean of the two branches).
 Exits non-zero when a simulation fails or a figure cannot be formed.
 """
 
-import itertools
 import os
 import pathlib
 import re
@@ -107,17 +106,14 @@ def simulate(name, body, instances, stop, saves=()):
             ".control", "set num_threads=1", "run", f"write {name}.raw", ".endc", ".end", ""]
     ngspice.run("\n".join(deck), DIR, name)
     wave = ngspice.read_raw(DIR / f"{name}.raw")
-    t = wave["time"]
     vmax, where = 0.0, ""
     for path, terms in thin:
-        volts = [wave[f"v({n})"] if n not in ("0", "gnd") else np.zeros_like(t) for n in terms]
-        for a, b in itertools.combinations(volts, 2):
-            peak = float(np.max(abs(a - b)))
-            if peak > vmax:
-                vmax, where = peak, path
-            block = path.split(".")[0]
-            if peak > BLOCK_STRESS.get(block, (0.0, ""))[0]:
-                BLOCK_STRESS[block] = (peak, path)
+        peak = float(ngspice.terminal_stress(wave, terms)[0].max())
+        if peak > vmax:
+            vmax, where = peak, path
+        block = path.split(".")[0]
+        if peak > BLOCK_STRESS.get(block, (0.0, ""))[0]:
+            BLOCK_STRESS[block] = (peak, path)
     STRESS.append((name, vmax, where))
     return wave
 
