@@ -21,6 +21,58 @@ HBT = {"npn13g2", "npn13g2l", "npn13g2v"}
 PASSIVE = {"cap_cmim", "rppd", "rsil", "rhigh", "cap_rfcmim"}
 
 
+# The reference as the chip gives it to BONIQ's ref pin (design review R20; the datasheet's pins): a
+# source whose 10-90 % transition is one end of REF_TRANSITIONS, through REF_SOURCE_OHM (the chip's
+# clock net as a Thevenin source) into the kit's REF_BUFFER, the last clock buffer before the pin, on
+# a supply of its own at vdd (so the IP's power leaves it out), and that buffer's wire to the pin: 100
+# um of Metal2 at its 0.2 um minimum width, about 44 ohm and 20 fF, as a pi. No ideal edge reaches the
+# IP: ref at the pin is the kit buffer's own edge into the wire and the IP's load. The loop and retime
+# benches run at the slower end, the sampler bench at both.
+REF_TRANSITIONS = (50e-12, 150e-12)
+REF_SLOW = REF_TRANSITIONS[1]
+REF_SOURCE_OHM = 500.0
+REF_BUFFER = "sg13g2_buf_4"
+REF_WIRE_OHM = 44.0
+REF_WIRE_F = 20e-15
+STDCELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def ref_ramp(transition):
+    """The 0-100 % ramp of a linear edge whose 10-90 % time is transition."""
+    return transition / 0.8
+
+
+def reference_driver(source, port, supply="vdd_refbuf"):
+    """SPICE lines from the bench's edge at node source to the IP's ref pin (node port): REF_SOURCE_OHM,
+    the kit's REF_BUFFER on its own supply source V<supply> at {vdd}, and the wire as a pi. The deck
+    must include kit_cells(folder, [REF_BUFFER])."""
+    return [f"* ref into the IP (design review R20): {REF_SOURCE_OHM:.0f} ohm source, the kit's {REF_BUFFER} "
+            f"on its own supply, {REF_WIRE_OHM:.0f} ohm and {REF_WIRE_F * 1e15:.0f} fF of wire",
+            f"Rrefsrc {source} refdrv_in {REF_SOURCE_OHM:g}",
+            f"Xrefbuf refdrv_out refdrv_in {supply} 0 {REF_BUFFER}",
+            f"V{supply} {supply} 0 {{vdd}}",
+            f"Cwref1 refdrv_out 0 {REF_WIRE_F / 2:.4g}",
+            f"Rwref refdrv_out {port} {REF_WIRE_OHM:g}",
+            f"Cwref2 {port} 0 {REF_WIRE_F / 2:.4g}"]
+
+
+def kit_cells(folder, cells):
+    """Writes folder/kit_cells.sp: each of the kit's standard cells named in cells, as the kit's
+    standard-cell netlist gives it (signoff puts a kit cell in $SIGNOFF_NETLIST only after a listed
+    leaf that uses it). Returns its path; a cell the kit does not have raises RuntimeError."""
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELL_SPICE
+    text = kit.read_text()
+    out = []
+    for cell in cells:
+        found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*", text)
+        if not found:
+            raise RuntimeError(f"{kit} has no .subckt {cell}")
+        out += [f"* the kit's {cell}, from {kit}", found[0]]
+    path = pathlib.Path(folder) / "kit_cells.sp"
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
 class SimulationFailed(RuntimeError):
     """ngspice did not finish, or printed an error."""
 
