@@ -9,14 +9,17 @@
 #   make model      the fitted phase-domain loop model at tt, through signoff sim
 #   make osc        the oscillator over its bank states at tt without mismatch, through signoff sim
 #   make varpair    the tib steps (varactor-pair capacitance times the oscillator's df/dC) at tt, through signoff sim
-#   make test       the behavioural loop test, then signoff run (what .ci/run calls)
+#   make step_minus the whole transistor loop at tt with a -10 ps reference step in place of CI's +10 ps
+#   make unit       the measurement tests (tests/: the loop judge's and the model step's), with the
+#                   judge's verdict printed on its cases
+#   make test       the measurement tests, the behavioural loop, then signoff run (what .ci/run calls)
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: netlists loop sampler retime divchain detector logic model osc varpair behavioural test clean
+.PHONY: netlists loop step_minus unit sampler retime divchain detector logic model osc varpair behavioural test clean
 netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt line (with its '*+' continuation lines, as it
@@ -33,6 +36,17 @@ build/netlists/%.spice: xschem/%.sch
 # The whole transistor loop at the typical corner, with its figures (the main job).
 loop: netlists
 	signoff sim signoff/boniq.toml loop --corner tt
+
+# The same with a -10 ps reference step (an earlier reference): its results are recorded in docs/ci-time.md.
+step_minus: netlists
+	BONIQ_LOOP_STEP_PS=-10 signoff sim signoff/boniq.toml loop --corner tt --out build/signoff/step_minus
+
+# The measurement tests: known answers, both orders, garbled inputs (python3 -m unittest); then the loop
+# judge's verdict on each of its cases, printed (a free-running fb and an fb that stops print 0).
+unit:
+	python3 -m unittest discover -s tests -v
+	python3 benches/loopjudge.py tests/cases/loop_locked.csv tests/cases/loop_free_running.csv \
+	        tests/cases/loop_fb_stops.csv tests/cases/loop_miscount.csv
 
 # The sampler bench at the typical corner, one run without mismatch on one core (its rows take
 # 8 samples a corner: signoff sim signoff/boniq.toml sampler --corner C --samples 8 -j 3).
@@ -79,9 +93,9 @@ varpair: netlists
 behavioural:
 	python3 benches/loop_behavioural.py --out build/behavioural
 
-# What .ci/run calls: the open items, the behavioural loop, then the whole sign-off run.
-test: netlists behavioural
-	@echo "== open items (signoff/pending) =="; grep -v '^#' signoff/pending | grep -v '^$$'
+# What .ci/run calls: the open items, the measurement tests, the behavioural loop, then the whole sign-off run.
+test: netlists unit behavioural
+	@echo "== open items (signoff/pending) =="; grep -v '^#' signoff/pending | grep -v '^$$' || echo "(none)"
 	signoff run signoff/boniq.toml
 
 clean:

@@ -33,6 +33,7 @@ It exits non-zero when any simulation fails, a check cannot run, or a figure can
 """
 
 import concurrent.futures
+import json
 import math
 import os
 import pathlib
@@ -44,6 +45,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
 import ngspice  # noqa: E402
+import loopjudge  # noqa: E402  (the closed loop's measurements and verdict, tested in tests/)
 
 ROOT = pathlib.Path.cwd()
 TMAX = 2.5e-12          # the pinned maximum step of every bench that carries the tank (R6): 50 a cycle at 8 GHz
@@ -61,10 +63,13 @@ T_EN = 36e-9            # div8's en rises here, mid-way between ref rising edges
 T_REL = 38e-9           # ... so that the ref edge at 38 ns releases div8, once the oscillator's
                         # tail bias has settled under oscillation (about 25 ns; Design failures, the whole transistor loop)
 T_RST = T_REL + T_REF   # the logic leaves reset one reference period after the release
-CYCLES = int(os.environ.get("BONIQ_LOOP_CYCLES", "50"))   # closed-loop reference cycles after release
-JUDGED = 40             # lock is judged over the last 40 of them
-LOCK_PS = 10.0          # +-10 ps
-DRIFT_PS = 5.0          # fitted drift over the judged cycles
+BEFORE, AFTER = loopjudge.BEFORE, loopjudge.AFTER   # 10 cycles in lock, the +10 ps step, 40 cycles after it
+CYCLES = BEFORE + AFTER  # closed-loop reference cycles after the landing edge
+# the reference phase step: +10 ps (ref later) in CI; BONIQ_LOOP_STEP_PS=-10 is the make target step_minus
+STEP_PS = float(os.environ.get("BONIQ_LOOP_STEP_PS", loopjudge.STEP_PS))
+STEP = STEP_PS * 1e-12
+STEP_AT = 0.8           # ... made at this fraction of the period after edge BEFORE, while ref is low both sides of it
+RAMP = ngspice.ref_ramp(ngspice.REF_SLOW)   # the source's 0-100 % ramp at the slower stated transition (R20)
 LEAF_SPICE = ["coil_pi", "pvt_bank", "acq_bank", "tib_bank", "tfb_bank", "bank_drv", "dco", "boniq"]
 FIXED_TFB = 3           # mash111's zero output is tfb code 3
 PARALLEL = 2            # open-loop runs at once (each single-threaded)
@@ -99,6 +104,23 @@ SEARCH_LEFT_OUT = ["xdiv2", "xc2c", "xdiv8", "xbbpd", "xret", "xddi", "xddq", "x
 # no thin-oxide device but the comparators' (idle, inputs at DC), and draw supply current:
 # loop.power_mw therefore comes from the tib runs on the whole top, every block in.
 CLOSED_LEFT_OUT = ["xddi", "xddq", "xiq", "xcdi", "xcdq", "xciq"]
+# loop.power_mw is the locked closed loop's power (both supplies, over the cycles it holds lock) plus
+# the trim loop's own draw, which the closed loop leaves out: the tib runs, on the whole top, feed the
+# trim loop's six instances through 0 V sources of their own (trim_top), whose currents give it.
+TRIM_SOURCES = {"vtrimcc": ("vcc", "vcc_trim"), "vtrimdd": ("vdd", "vdd_trim")}
+
+
+def amp_by_pvt():
+    """rtl/band_search.sv's AMP_BY_PVT: the amp code of pvt code k is entry k >> 3 (4 bits each)."""
+    text = (ROOT / "rtl" / "band_search.sv").read_text()
+    found = re.search(r"AMP_BY_PVT\s*=\s*32'h([0-9a-fA-F_]+)", text)
+    if not found:
+        raise RuntimeError("rtl/band_search.sv has no AMP_BY_PVT = 32'h... parameter")
+    table = int(found[1].replace("_", ""), 16)
+    return [table >> (4 * (k >> 3)) & 0xF for k in range(64)]
+
+
+AMP = amp_by_pvt()      # the loop bench runs every code at the logic's amp code for its pvt code
 
 
 HEADER, NETLIST, DIR, VDD, VCC = ngspice.signoff_env("loop", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
@@ -125,34 +147,50 @@ def spice_files(banks=None, top=None):
     return files
 
 
+def free_reference():
+    """The open-loop runs' reference: 250 MHz at the bench's source (ref_src), rising at 2 + 4k ns
+    (its ramp's midpoint RAMP / 2 later), through the reference driver to the ref pin (R20)."""
+    return [f"Vrefsrc ref_src 0 pulse(0 {{vdd}} 2n {RAMP:.4e} {RAMP:.4e} {T_REF / 2 - RAMP:.6e} {T_REF:.6e})",
+            *ngspice.reference_driver("ref_src", "ref")]
+
+
 def aligned_reference():
     """The closed loop's reference: lines of the deck, and the control lines that set its phase.
 
     Up to and including the edge at T_REL + T_REF (the one after the edge that releases div8) the
-    reference is the open-loop runs' own (250 MHz, 20 ps edges, rising at 2 + 4k ns). The run then
-    stops at fb's first rising edge after T_REL + T_REF / 2, measures it (interpolated), and from
-    one reference period after it on the reference's rising edges cross vdd/2 together with fb's
-    edge, T_REF apart: the reference is the bench's, so its phase is free, and setting it once to
-    where the released fb landed starts the loop near lock (design review R6) whatever div8's
-    release latency at the corner. The logic leaves reset on the first such edge. fb's first rising
-    edge is found by stopping the run at T_REL + T_REF / 2 and again at fb's next fall (when it is
-    high there) and rise: no node of the deck is added for it.
+    source's edges are the open-loop runs' own (250 MHz, rising at 2 + 4k ns, RAMP long). The run
+    then stops at fb's first rising edge after T_REL + T_REF / 2, measures it (interpolated) and the
+    reference driver's own delay from the source to the ref pin on the edge at T_REL, and from one
+    reference period after it on, the source's edges are set so that ref crosses vdd/2 at the pin
+    together with fb's edge, T_REF apart: the reference is the bench's, so its phase is free, and
+    setting it once to where the released fb landed starts the loop in lock (design review R6)
+    whatever div8's release latency at the corner. The logic leaves reset on the first such edge.
+    After BEFORE aligned edges the source's phase moves STEP later (the specification's +10 ps
+    reference phase step), at STEP_AT of the period after edge BEFORE, while ref is low on both
+    sides of the move, so no edge is cut. fb's first rising edge is found by stopping the run at
+    T_REL + T_REF / 2 and again at fb's next fall (when it is high there) and rise: no node of the
+    deck is added for it.
     """
-    pre = [f"0 0"]
+    pre = ["0 0"]
     for k in range(int(round((T_REL + T_REF - 2e-9) / T_REF)) + 1):
         rise = 2e-9 + k * T_REF
-        pre += [f"{rise:.6e} 0", f"{rise + 20e-12:.6e} {{vdd}}",
-                f"{rise + T_REF / 2:.6e} {{vdd}}", f"{rise + T_REF / 2 + 20e-12:.6e} 0"]
+        pre += [f"{rise:.6e} 0", f"{rise + RAMP:.6e} {{vdd}}",
+                f"{rise + T_REF / 2:.6e} {{vdd}}", f"{rise + T_REF / 2 + RAMP:.6e} 0"]
     rows = [" ".join(pre[j:j + 8]) for j in range(0, len(pre), 8)]
-    # fbph (in ns, as a volt) is the start of the aligned edges' 20 ps ramp: fb's crossing less 10 ps
-    phase = f"((time - v(fbph)*1e-9) - {T_REF:.6e}*floor((time - v(fbph)*1e-9)/{T_REF:.6e}))"
+    release_rise = int(round((T_REL - 2e-9) / T_REF)) + 1       # the edge at T_REL is the source's rise number this
+    # fbph (in ns, as a volt) is the start of the aligned edges' ramp at the source; the step moves them STEP later
+    shifted = f"(time - v(fbph)*1e-9 - {STEP:.4e}*(time > v(fbph)*1e-9 + {(BEFORE + STEP_AT) * T_REF:.6e} ? 1 : 0))"
+    phase = f"({shifted} - {T_REF:.6e}*floor({shifted}/{T_REF:.6e}))"
     lines = [
-        "* the reference: the open-loop runs' edges up to T_REL + T_REF, then edges aligned to fb (aligned_reference)",
+        "* the reference: the open-loop runs' edges up to T_REL + T_REF, then edges aligned to fb, with the",
+        f"* +{STEP * 1e12:.0f} ps step after {BEFORE} of them (aligned_reference); the source drives the ref pin",
+        "* through the reference driver (R20)",
         f"Vrefpre refpre 0 pwl({rows[0]}", *[f"+ {row}" for row in rows[1:]],
         "Vfbph fbph 0 0", "Valign align 0 0",
         f"Brefpost refpost 0 v = v(align) * (time > v(fbph)*1e-9 + {T_REF * 7 / 8:.6e} ? 1 : 0) * {{vdd}} * "
-        f"max(0, min(1, min({phase}/20p, ({T_REF / 2 + 20e-12:.6e} - {phase})/20p)))",
-        "Bref ref 0 v = v(refpre) + v(refpost)",
+        f"max(0, min(1, min({phase}/{RAMP:.4e}, ({T_REF / 2 + RAMP:.6e} - {phase})/{RAMP:.4e})))",
+        "Bref ref_src 0 v = v(refpre) + v(refpost)",
+        *ngspice.reference_driver("ref_src", "ref"),
         f"Brst rst_n 0 v = v(align) * {{vdd}} * max(0, min(1, (time - v(fbph)*1e-9 - {T_REF:.6e})/20p))",
     ]
     # stop at T_REL + T_REF / 2, then at fb's next fall if it is high there (div8's held state can be
@@ -162,7 +200,9 @@ def aligned_reference():
         f"stop when v(xtop.fb) < {VDD / 2:.6g}", "resume", "delete all",
         f"stop when v(xtop.fb) > {VDD / 2:.6g}", "resume", "delete all",
         f"meas tran fb_first when v(xtop.fb)={VDD / 2:.6g} rise=1 from={T_REL + T_REF / 2:.6e}",
-        "let t1ns = fb_first * 1e9 - 0.01",
+        f"meas tran ref_delay trig v(ref_src) val={VDD / 2:.6g} rise={release_rise} "
+        f"targ v(ref) val={VDD / 2:.6g} rise={release_rise}",
+        f"let t1ns = (fb_first - ref_delay) * 1e9 - {RAMP / 2 * 1e9:.6f}",
         "alter vfbph dc = $&t1ns",
         "alter valign dc = 1",
         "resume",
@@ -170,21 +210,27 @@ def aligned_reference():
     return lines, control
 
 
-def common(files, reference=None):
+def common(files, reference=None, amp=8, driver=False):
     """The part of every deck that is the same: models, cells, supplies, reference, loads.
     reference: the closed loop's reference and reset lines (aligned_reference); by default the
-    open-loop runs' free-running reference, and the logic's reset released at T_RST."""
+    open-loop runs' free-running reference, and the logic's reset released at T_RST. amp: the amp
+    code (the loop bench's own runs give the logic's, AMP[pvt]; other benches keep mid code 8).
+    driver: the default reference comes through the reference driver (free_reference, R20), as in
+    every run of the loop bench; other benches keep their ideal 20 ps edge on ref."""
     lines = [f".include \"{HEADER}\"", f".include \"{NETLIST}\""]
     lines += [f".include \"{path}\"" for path in files]
+    if reference or driver:
+        lines.append(f".include \"{ngspice.kit_cells(DIR, [ngspice.REF_BUFFER])}\"")
+    ideal = [f"Vref ref 0 pulse(0 {{vdd}} 2n 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})"]
     lines += [
         "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}",
         "* the chip's bias sinks 50 uA out of iref",
         "Iiref iref 0 50u",
-        *(reference or [f"Vref ref 0 pulse(0 {{vdd}} 2n 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})",
+        *(reference or [*(free_reference() if driver else ideal),
                         f"Vrst rst_n 0 pwl(0 0 {T_RST:.6e} 0 {T_RST + 20e-12:.6e} {{vdd}})"]),
         f"Ven en 0 pwl(0 0 {T_EN:.6e} 0 {T_EN + 20e-12:.6e} {{vdd}})",
-        "* amplitude trim at mid code (8 of 16)",
-        "Vamp3 amp3 0 {vdd}", "Vamp2 amp2 0 0", "Vamp1 amp1 0 0", "Vamp0 amp0 0 0",
+        f"* amplitude trim at code {amp} of 16",
+        *(f"Vamp{k} amp{k} 0 {'{vdd}' if amp >> k & 1 else 0}" for k in (3, 2, 1, 0)),
         "* detectors idle: chop and comparator clock held low (trim_seq is not built yet)",
         "Vchd chop_d 0 0", "Vchq chop_q 0 0", "Vckc ck_cmp 0 0",
         "* each 4 GHz phase drives 30 fF of serializer input and wire",
@@ -303,6 +349,52 @@ def reduced_top(name, left_out, what):
     return path
 
 
+def trim_top(name):
+    """The whole top with the trim loop's six instances (CLOSED_LEFT_OUT) fed through 0 V sources of
+    their own (TRIM_SOURCES), whose currents the tib runs save: the trim loop's share of the power,
+    which the closed loop leaves out. The circuit is the whole top's."""
+    lines = (ROOT / "spice" / "boniq.sp").read_text().splitlines()
+    heads = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt boniq ")]
+    if len(heads) != 1:
+        raise RuntimeError("spice/boniq.sp: the top's .subckt boniq line was not found once")
+    rename = {supply: inner for supply, inner in TRIM_SOURCES.values()}
+    out, inside, found = [], False, set()
+    for line in lines:
+        words = line.lower().split()
+        if words and not line.startswith("+"):
+            inside = words[0] in CLOSED_LEFT_OUT
+            if inside:
+                found.add(words[0])
+        out.append(" ".join(rename.get(word, word) for word in line.split()) if inside else line)
+    end = heads[0] + 1
+    while end < len(out) and out[end].startswith("+"):
+        end += 1
+    out[end:end] = [f"{source} {supply} {inner} 0" for source, (supply, inner) in TRIM_SOURCES.items()]
+    if found != set(CLOSED_LEFT_OUT):
+        raise RuntimeError(f"spice/boniq.sp has no {', '.join(sorted(set(CLOSED_LEFT_OUT) - found))}: "
+                           "the trim loop's list is out of date")
+    head = [f"* The whole top for the run {name}, written by the loop bench from spice/boniq.sp: the trim loop's",
+            "* instances " + " ".join(CLOSED_LEFT_OUT) + " on vcc_trim and vdd_trim, fed by 0 V sources from vcc and vdd"]
+    path = DIR / f"{name}_top.sp"
+    path.write_text("\n".join(head + out) + "\n")
+    return path
+
+
+def trim_power(wave, start, stop):
+    """The trim loop's mean power in W over [start, stop] from the currents of trim_top's sources."""
+    t = wave["time"]
+    window = (t >= start) & (t <= stop)
+    power = 0.0
+    for source, (supply, _) in TRIM_SOURCES.items():
+        key = f"i(v.xtop.{source})"
+        if key not in wave:
+            raise RuntimeError(f"{key} was not saved: the trim loop's power cannot be formed")
+        power += np.trapezoid(wave[key][window], t[window]) / (t[window][-1] - t[window][0]) * (VCC if supply == "vcc" else VDD)
+    if not power > 0:
+        raise RuntimeError(f"the trim loop's power came out {power * 1e3:.3f} mW: its sources' sign or saves are wrong")
+    return power
+
+
 def search_top(name):
     """The pvt and acq search's top (SEARCH_LEFT_OUT): bias, dco, dco_buf and qdiv with their wire loads."""
     return reduced_top(name, SEARCH_LEFT_OUT, "The search top")
@@ -319,10 +411,11 @@ def live_window(preset):
     return lo, lo + LIVE
 
 
-def tran(name, stop, saves, run=("run",), step=None):
+def tran(name, stop, saves, run=("run",), step=None, currents=()):
     step = step or TMAX
     return [".options method=trap",
-            ".save " + " ".join(f"v({node})" for node in saves) + " i(vvcc) i(vvdd)",
+            ".save " + " ".join(f"v({node})" for node in saves) + " i(vvcc) i(vvdd)"
+            + "".join(f" i({source})" for source in currents),
             f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
             ".control", "set num_threads=1", *run, f"write {name}.raw", "rusage totiter traniter tranpoints trantime",
             ".endc", ".end"]
@@ -357,13 +450,19 @@ def dc_seed(name, body):
     return [".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
 
 
-def open_loop(name, pvt, acq, tib, stop, search=False, step=None):
-    """One open-loop run with every code held and every bank grouped, on the search top or the whole top."""
+def open_loop(name, pvt, acq, tib, stop, search=False, step=None, own=False):
+    """One open-loop run with every code held and every bank grouped, on the search top or the whole top.
+    own: a run of this bench's own, at the logic's amp code for pvt, ref through the reference driver,
+    and on the whole top the trim loop on its own sources (trim_top); other benches' runs keep amp 8
+    and the ideal ref edge."""
     fixed = grouped_banks(name, (acq, acq), (tib, tib), (FIXED_TFB, FIXED_TFB))
-    body = [*common(spice_files(fixed, search_top(name) if search else None)), *code_sources(pvt, acq, tib)]
-    deck = [f"* BONIQ loop bench, open loop{' on the search top' if search else ''}: pvt {pvt} acq {acq} tib {tib}",
-            *body, *dc_seed(name, body)]
-    deck += tran(name, stop, ["xtop.tp", "xtop.tn"] + ([] if search else ["ref", "xtop.fb", "xtop.ck2g"]), step=step)
+    top = search_top(name) if search else (trim_top(name) if own else None)
+    body = [*common(spice_files(fixed, top), amp=AMP[pvt] if own else 8, driver=own), *code_sources(pvt, acq, tib)]
+    deck = [f"* BONIQ loop bench, open loop{' on the search top' if search else ''}: pvt {pvt} acq {acq} tib {tib}"
+            f"{f', amp {AMP[pvt]}' if own else ''}", *body, *dc_seed(name, body)]
+    extra = [] if search else ["ref", "xtop.fb", "xtop.ck2g"]
+    deck += tran(name, stop, ["xtop.tp", "xtop.tn"] + extra, step=step,
+                 currents=[f"v.xtop.{source}" for source in TRIM_SOURCES] if own and not search else ())
     text = ngspice.run("\n".join(deck) + "\n", DIR, name)
     speed(name, text)
     return ngspice.read_raw(DIR / f"{name}.raw")
@@ -474,6 +573,8 @@ def measure_speed():
 def main():
     if os.environ.get("BONIQ_LOOP_SPEED"):
         return measure_speed()
+    if os.environ.get("BONIQ_LOOP_REJUDGE"):
+        return rejudge()
     target = N_DIV * F_REF
     stop_open = 9e-9
     window = (4e-9, stop_open)
@@ -481,7 +582,8 @@ def main():
 
     def search(trial, bank, top):
         """Two open-loop runs that differ in one bank's code: (the code at the target, 1/f^2 a code)."""
-        waves = pool_map(lambda p, a, t: open_loop(f"open_p{p}_a{a}_t{t}", p, a, t, stop_open, search=True), trial)
+        waves = pool_map(lambda p, a, t: open_loop(f"open_p{p}_a{a}_t{t}", p, a, t, stop_open, search=True, own=True),
+                         trial)
         found = [(code[bank], frequency(w, *window)[0]) for code, w in zip(trial, waves)]
         for code, (_, f) in zip(trial, found):
             print(f"note open loop pvt {code[0]} acq {code[1]} tib {code[2]}: {f / 1e9:.5f} GHz", flush=True)
@@ -496,7 +598,7 @@ def main():
     stop_rel = T_REL + 2.5 * T_REF
     # tib around the middle less the settling drift (about -3 MHz, 13 codes, after the early windows)
     trial = [(pvt, acq, 10), (pvt, acq, 34)]
-    waves = pool_map(lambda p, a, t: open_loop(f"open_p{p}_a{a}_t{t}", p, a, t, stop_rel), trial)
+    waves = pool_map(lambda p, a, t: open_loop(f"open_p{p}_a{a}_t{t}", p, a, t, stop_rel, own=True), trial)
     found, landing = [], []
     for code, wave in zip(trial, waves):
         f, amplitude = frequency(wave, T_REL - 12e-9, T_REL + 2 * T_REF)
@@ -507,11 +609,14 @@ def main():
         landing.append(errors[0, 1])
         print(f"note open loop pvt {pvt} acq {acq} tib {code[2]}: {f / 1e9:.5f} GHz, {amplitude * 1e3:.0f} mV a side, "
               f"first fb edge {errors[0, 1] * 1e12:+.1f} ps from ref", flush=True)
-    # power at the corner: the whole top, every block in (the trim loop too, which the closed loop
-    # leaves out), over the two reference periods after div8's release, both supplies; the larger of
-    # the two tib runs (their codes differ only in tib's varactor bits)
-    power = max(supply_power(wave, T_REL + T_REF / 2, stop_rel) for wave in waves)
-    print(f"power_mw = {power * 1e3:.3f}")
+    # the trim loop's share of the power (the closed loop leaves it out): its own sources in the tib
+    # runs on the whole top, over the two reference periods after div8's release; the larger of the two
+    # runs (their codes differ only in tib's varactor bits). The whole top's own power there is a note.
+    trim = max(trim_power(wave, T_REL + T_REF / 2, stop_rel) for wave in waves)
+    whole = max(supply_power(wave, T_REL + T_REF / 2, stop_rel) for wave in waves)
+    print(f"trim_loop_mw = {trim * 1e3:.3f}")
+    print(f"note: the tib runs (whole top, every block in, amp {AMP[pvt]}) draw {whole * 1e3:.3f} mW after div8's release, "
+          f"the trim loop {trim * 1e3:.3f} mW of it", flush=True)
     tib_exact, tib_slope = fit_code(found, target)
     (t0, fa), (t1, fb_) = found
     step_khz = (fb_ - fa) / (t1 - t0) / 1e3
@@ -538,7 +643,7 @@ def main():
         # the same codes (these) at both steps, on the search top: the tank's own move
         code = (pvt, acq, int(round(tib_exact)))
         waves = pool_map(lambda step: open_loop(f"open_p{code[0]}_a{code[1]}_t{code[2]}_h{step * 1e15:.0f}fs",
-                                                *code, stop_open, search=True, step=step), [(TMAX,), (2 * TMAX,)])
+                                                *code, stop_open, search=True, step=step, own=True), [(TMAX,), (2 * TMAX,)])
         (f_half, _), (f_full, _) = (frequency(wave, *window) for wave in waves)
         print(f"halfstep_same_codes_mhz = {(f_half - f_full) / 1e6:.4f}")
         print(f"halfstep_same_codes_err_tib_steps = {((f_half - f_full) - moved) / (abs(step_khz) * 1e3):.3f}")
@@ -546,7 +651,7 @@ def main():
               f"{moved / 1e6:.3f} MHz faster than at {2 * TMAX * 1e12:.2f} ps, so the codes found here lie that much "
               "lower in frequency, counted in the pinned step's acq and tib steps; no closed loop", flush=True)
         return
-    closed(pvt, acq, tib_exact)
+    closed(pvt, acq, tib_exact, step_khz * 1e3, trim)
 
 
 def compile_logic(tib_exact):
@@ -575,11 +680,13 @@ def stress_nodes(files):
     return thin, hbts
 
 
-def closed(pvt, acq, tib_exact):
+def closed(pvt, acq, tib_exact, tib_step_hz, trim_w):
     """The closed loop: one run, its reference set once to where the released fb lands
-    (aligned_reference), then CYCLES reference periods after the release, judged over the last JUDGED."""
+    (aligned_reference), BEFORE reference cycles in lock, the +10 ps reference step, AFTER cycles;
+    judged by loopjudge (judge). tib_step_hz: the tib runs' signed step (Hz a code); trim_w: the trim
+    loop's power from the tib runs (W)."""
     vvp, preset, frac = compile_logic(tib_exact)
-    stop = T_REL + (CYCLES + 1) * T_REF + T_REF / 4
+    stop = T_REL + (CYCLES + 1) * T_REF + T_REF / 2
     # acq is held by DC sources (two groups); tib keeps LIVE units with their own bits and drivers round
     # the preset, the units below and above as one group each on its first unit's bit. The logic still
     # drives all 64 bits; the bits outside the window are connected to no unit, saved, and checked to
@@ -588,12 +695,13 @@ def closed(pvt, acq, tib_exact):
     files = spice_files(grouped_banks("closed", (acq, acq), live, (0, 8)), closed_top("closed"))
     thin, hbts = stress_nodes(files)
     nodes = {node for _, terminals in thin + hbts for node in terminals if node not in ("0", "gnd")}
-    saves = sorted(nodes | {"ref", "xtop.fb", "xtop.tp", "xtop.tn", "clk_log", "bb1", "bb0", "rst_n"}
+    saves = sorted(nodes | {"ref", "ref_src", "xtop.fb", "xtop.tp", "xtop.tn", "clk_log", "bb1", "bb0", "rst_n"}
                    | {f"t{k}" for k in range(64)} | {f"f{k}" for k in range(8)})
     reference, align = aligned_reference()
-    seed = dc_seed("closed", [*common(files, reference), *code_sources(pvt, acq, preset, FIXED_TFB)])
-    deck = [f"* BONIQ loop bench, closed loop: pvt {pvt} acq {acq} tib preset {preset} + {frac}/65536, "
-            f"tib units {live[0]}..{live[1] - 1} live", *common(files, reference), *code_sources(pvt, acq), *seed]
+    amp = AMP[pvt]
+    seed = dc_seed("closed", [*common(files, reference, amp=amp), *code_sources(pvt, acq, preset, FIXED_TFB)])
+    deck = [f"* BONIQ loop bench, closed loop: pvt {pvt} acq {acq} amp {amp} tib preset {preset} + {frac}/65536, "
+            f"tib units {live[0]}..{live[1] - 1} live", *common(files, reference, amp=amp), *code_sources(pvt, acq), *seed]
     t_bits = " ".join(f"t{k}_d" for k in reversed(range(64)))
     f_bits = " ".join(f"f{k}_d" for k in reversed(range(8)))
     deck += [
@@ -608,10 +716,22 @@ def closed(pvt, acq, tib_exact):
         f"[{' '.join(f't{k}' for k in range(64))} {' '.join(f'f{k}' for k in range(8))}] toA",
     ]
     deck += tran("closed", stop, saves, align)
+    # what the judge needs besides the waveforms, for BONIQ_LOOP_REJUDGE (a judge-only rerun on this folder)
+    (DIR / "closed.json").write_text(json.dumps({"files": [str(path) for path in files], "live": list(live),
+                                                 "tib_exact": tib_exact, "tib_step_hz": tib_step_hz, "trim_w": trim_w}))
     text = ngspice.run("\n".join(deck) + "\n", DIR, "closed")
     speed("closed", text)
     wave = ngspice.read_raw(DIR / "closed.raw")
-    judge(wave, thin, hbts, live)
+    judge(wave, thin, hbts, live, tib_exact, tib_step_hz, trim_w)
+
+
+def rejudge():
+    """BONIQ_LOOP_REJUDGE=1: the judge alone on this run folder's closed.raw and closed.json (a
+    development rerun after a change of the judge or the model's step; no simulation of the loop)."""
+    saved = json.loads((DIR / "closed.json").read_text())
+    thin, hbts = stress_nodes(saved["files"])
+    judge(ngspice.read_raw(DIR / "closed.raw"), thin, hbts, tuple(saved["live"]), saved["tib_exact"],
+          saved["tib_step_hz"], saved["trim_w"])
 
 
 def check_window(wave, live):
@@ -648,55 +768,92 @@ def check_window(wave, live):
     print(f"note: tib stayed inside its live window {lo}..{hi} from {t[start] * 1e12:.0f} ps to the end of the run")
 
 
-def judge(wave, thin, hbts, live):
+def judge(wave, thin, hbts, live, tib_exact, tib_step_hz, trim_w):
     t = wave["time"]
     check_window(wave, live)
-    # where the released fb landed against the open-loop reference's edge at T_REL + T_REF, and the
-    # first aligned edge (aligned_reference): the lock run's figures start there
+    # where the released fb landed against the reference edge at the pin after div8's release, before
+    # the aligned edges (aligned_reference): the lock run's figures start there
     half = VDD / 2
     fb = ngspice.crossings(t, wave["v(xtop.fb)"], half)
     fb = fb[fb > T_REL + T_REF / 2]
     ref = ngspice.crossings(t, wave["v(ref)"], half)
-    if not len(fb) or not np.any(abs(ref - (T_REL + T_REF + 10e-12)) < 5e-12):
+    pre = ref[(ref > T_REL + T_REF / 2) & (ref < T_REL + 3 * T_REF / 2)]
+    if not len(fb) or len(pre) != 1:
         raise RuntimeError("the closed loop's reference edge after the release, or fb's first edge after it, is missing")
-    landing = fb[0] - (T_REL + T_REF + 10e-12)
+    landing = fb[0] - pre[0]
     print(f"landing_ps = {landing * 1e12:.2f}")
     print(f"note: fb landed {landing * 1e12:+.2f} ps from the reference edge after div8's release; "
           "the reference's later edges were set to it", flush=True)
-    start = fb[0] + T_REF / 2
     unsaved = [path for path, terminals in thin + hbts
                if any(f"v({node})" not in wave for node in terminals if node not in ("0", "gnd"))]
     if unsaved:
         raise RuntimeError(f"{unsaved[0]} and {len(unsaved) - 1} more devices: a terminal was not saved")
     print(f"note: every terminal of the {len(thin)} thin-oxide devices and {len(hbts)} HBTs as simulated was saved")
-    errors = phase_errors(wave, start)
-    if len(errors) < JUDGED + 5:
-        raise RuntimeError(f"only {len(errors)} ref edges had an fb edge near them after release")
-    last = errors[-JUDGED:]
-    err_ps = last[:, 1] * 1e12
-    slope = np.polyfit(np.arange(JUDGED), err_ps, 1)[0]
-    drift = abs(slope) * (JUDGED - 1)
-    worst = float(np.max(abs(err_ps)))
-    locked = int(worst <= LOCK_PS and drift <= DRIFT_PS)
-    inside = np.nonzero(abs(errors[:, 1] * 1e12) > LOCK_PS)[0]
-    print(f"phase_err_max_ps = {worst:.2f}")
-    print(f"phase_err_mean_ps = {float(np.mean(err_ps)):.2f}")
-    print(f"phase_drift_ps = {drift:.2f}")
-    print(f"first_err_ps = {errors[0, 1] * 1e12:.2f}")
-    print(f"last_outside_cycle = {int(inside[-1]) + 1 if len(inside) else 0}")
-    codes = sum((wave[f"v(t{k})"] > VDD / 2).astype(int) for k in range(64))
-    after = t > start - T_REF / 2
-    print(f"tib_min = {int(codes[after].min())}")
-    print(f"tib_max = {int(codes[after].max())}")
-    np.savetxt(DIR / "phase_error.csv", np.column_stack([errors[:, 0] * 1e9, errors[:, 1] * 1e12]),
-               delimiter=",", header="ref_edge_ns,fb_minus_ref_ps", comments="")
-    tib_trace = np.column_stack([t[after][::200] * 1e9, codes[after][::200]])
-    np.savetxt(DIR / "tib_code.csv", tib_trace, delimiter=",", header="time_ns,tib", comments="")
 
-    # the closed loop's own supply power over the judged cycles, without the trim loop (a note; the
-    # figure power_mw comes from the tib runs on the whole top)
-    print(f"note: the closed loop (no trim loop) draws {supply_power(wave, last[0, 0], last[-1, 0]) * 1e3:.3f} mW "
-          "over the judged cycles")
+    # every ref edge at the pin from the first aligned one to the end, with fb beside it or NaN
+    start = fb[0] + T_REF / 2
+    edges = ref[ref > start]
+    err_ps = loopjudge.pair_errors(edges, fb, T_REF) * 1e12
+    if len(edges) <= BEFORE:
+        raise RuntimeError(f"only {len(edges)} ref edges after the landing: the step was never reached")
+    stepped = edges[BEFORE]                      # the first ref edge after the +10 ps step
+    when, values = loopjudge.decisions(t, wave["v(clk_log)"], wave["v(bb1)"], wave["v(bb0)"], half)
+    after = when > stepped
+    codes = sum((wave[f"v(t{k})"] > half).astype(int) for k in range(64))
+    # tib once a clk_log, 1 ns after its edge (the bits have settled); its moves after the step
+    tib_after = np.interp(when[after][::2] + 1e-9, t, codes).round().astype(int)
+    rises, falls = loopjudge.code_moves(tib_after)
+    dco = ngspice.crossings(t, wave["v(xtop.tp)"] - wave["v(xtop.tn)"], 0.0)
+    count_errs = loopjudge.count_errors(dco, fb, N_DIV)
+    locked, reasons, figures = loopjudge.verdict(err_ps, values[after], rises, falls, count_errs, step_ps=STEP_PS)
+    for name in ("lock_point_ps", "start_err_max_ps", "step_seen_ps", "recovered_cycle", "held_cycles",
+                 "held_dev_max_ps", "held_err_max_ps", "held_drift_ps"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.2f}" if isinstance(figures[name], float) else f"{name} = {figures[name]}")
+    print(f"ref_edges = {len(edges)}")
+    print(f"fb_missing = {int(np.sum(~np.isfinite(err_ps)))}")
+    print(f"decisions_early = {int(np.sum(values[after] == 1))}")
+    print(f"decisions_late = {int(np.sum(values[after] == -1))}")
+    print(f"tib_rises = {rises}")
+    print(f"tib_falls = {falls}")
+    print(f"count_errors = {count_errs}")
+    for reason in reasons:
+        print(f"note: not locked: {reason}")
+    print(f"locked = {locked}")
+    print(f"tib_min = {int(codes[t > start].min())}")
+    print(f"tib_max = {int(codes[t > start].max())}")
+    np.savetxt(DIR / "phase_error.csv", np.column_stack([edges * 1e9, err_ps]),
+               delimiter=",", header="ref_edge_ns,fb_minus_ref_ps", comments="")
+    trace = t > start - T_REF / 2
+    np.savetxt(DIR / "tib_code.csv", np.column_stack([t[trace][::200] * 1e9, codes[trace][::200]]),
+               delimiter=",", header="time_ns,tib", comments="")
+
+    # power: the locked closed loop over the cycles it held (or, unlocked, every cycle after the step),
+    # both supplies, amp at the logic's code, plus the trim loop from the tib runs; the logic runs in
+    # d_cosim and is not counted (pending: its share comes from the flow)
+    first = BEFORE + max(figures.get("recovered_cycle", 0), 0)
+    window = edges[first], edges[min(len(edges), CYCLES) - 1]
+    loop_w = supply_power(wave, *window)
+    print(f"closed_loop_mw = {loop_w * 1e3:.3f}")
+    print(f"power_mw = {(loop_w + trim_w) * 1e3:.3f}")
+    print(f"note: power_mw is the closed loop over {window[0] * 1e9:.1f}-{window[1] * 1e9:.1f} ns ({loop_w * 1e3:.3f} mW, "
+          f"both supplies, the reference driver on its own supply) plus the trim loop ({trim_w * 1e3:.3f} mW, tib runs); "
+          "the logic (d_cosim) is not in it")
+
+    # the recovery slope on transistors and in the model, the same step at this corner's figures
+    slope_t, fitted_t = loopjudge.recovery_slope(err_ps[:CYCLES], BEFORE)
+    import model_step  # noqa: E402  (the model's step, fitted to this run's tib step and preset)
+    model_ps = model_step.step_response(DIR / "model_step", f_ref=F_REF, tib_step_hz=tib_step_hz, tib_preset=tib_exact,
+                                        offset_ps=figures.get("lock_point_ps", 0.0), hyst_ps=0.0,
+                                        before=BEFORE, after=AFTER, step_ps=STEP * 1e12)
+    slope_m, fitted_m = loopjudge.recovery_slope(model_ps, BEFORE)
+    np.savetxt(DIR / "model_step.csv", np.column_stack([np.arange(len(model_ps)), model_ps]),
+               delimiter=",", header="ref_edge,fb_minus_ref_ps", comments="")
+    print(f"slope_ps_per_cycle = {slope_t:.4f}")
+    print(f"model_slope_ps_per_cycle = {slope_m:.4f}")
+    print(f"slope_err_pct = {loopjudge.slope_error_pct(slope_m, slope_t):.2f}")
+    print(f"note: recovery slopes fitted over {fitted_t} edges after the step on transistors and {fitted_m} in the "
+          "model (loopjudge.recovery_slope: from the step back to the lock point)")
 
     vmax, where = 0.0, ""
     for path, terminals in thin:
@@ -710,13 +867,12 @@ def judge(wave, thin, hbts, live):
         vc, vb, ve = (wave[f"v({node})"] if node not in ("0", "gnd") else np.zeros_like(t) for node in (c, b, e))
         if float(np.max(vb - vc)) > vbc:
             vbc, at = float(np.max(vb - vc)), path
-        vce_min = min(vce_min, float(np.min((vc - ve)[after])))
+        vce_min = min(vce_min, float(np.min((vc - ve)[trace])))
         vce_max = max(vce_max, float(np.max(vc - ve)))
     print(f"hbt_vbc_max_v = {vbc:.4f}")
     print(f"note: the largest forward Vbc is on {at}")
     print(f"hbt_vce_min_v = {vce_min:.4f}")
     print(f"hbt_vce_max_v = {vce_max:.4f}")
-    print(f"locked = {locked}")
 
 
 if __name__ == "__main__":
