@@ -4,22 +4,31 @@
 In one run at the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NETLIST:
  1. measures the oscillator open loop with its codes held, at a few pvt, acq and tib codes: the pvt
     and acq search on the oscillator with its buffer and the buffer's load alone (the search top),
-    the tib runs inside the whole top (spice/boniq.sp); every run at the one pinned maximum time
-    step (design review R6);
+    the tib runs inside the whole top (spice/boniq.sp, the trim loop on 0 V sources of its own for its
+    share of the power); every run at the one pinned maximum time step (design review R6), at the
+    logic's amp code for its pvt code (rtl/band_search.sv's AMP_BY_PVT), with ref from a source of the
+    slower stated transition through the kit's buffer and its wire (benches/ngspice.py,
+    reference_driver; design review R20);
  2. picks the pvt and acq codes and the tib preset (integer and fraction) that put the DCO at
     32 x 250 MHz;
  3. runs the whole transistor loop, with pi_filter and mash111 (the real RTL) through d_cosim, in
     one run, on the whole top without the trim loop's detectors and comparators (CLOSED_LEFT_OUT: idle
     in lock and outside the phase-locked loop): div8 released on a ref edge (R4); the run stops at fb's
-    first edge after the release,
-    measures it and sets the reference's later edges onto it (aligned_reference), so that the loop
-    starts near lock (R6); then bang-bang tracking for CYCLES reference cycles (at most 150);
+    first edge after the release, measures it and the reference driver's delay, and sets the
+    reference's later edges so that ref at the pin meets fb (aligned_reference): the loop starts in
+    lock; BEFORE (10) reference cycles, then a +10 ps reference phase step, then AFTER (40) cycles
+    (design review R19: the ten cycles on transistors started in lock, and the specification's step);
  4. prints, from the waveforms, as "name = value" lines that signoff reads as the figures loop.NAME:
-    loop.locked (1 only when the fb edges hold within +-10 ps of the
-    ref edges over the last 40 reference cycles with no drift), loop.power_mw (the whole top, every
-    block in, from the tib runs after div8's release), loop.thin_ox_vmax_v (every terminal pair of
-    every thin-oxide device of the closed loop over its whole run), and the largest forward Vbc and
-    the least and largest Vce of any HBT of the closed loop (R7).
+    loop.locked (benches/loopjudge.py, verdict: 1 only when fb has an edge beside every ref edge to the
+    end, the run starts in lock, the step is seen and corrected with the right sign, the error comes
+    back to its lock point and holds within +-10 ps of it and of ref with no drift, decisions of both
+    signs and tib moves both ways appear after the step, and every fb period is 32 DCO cycles; each
+    failed condition is printed), loop.slope_err_pct (the recovery slope after the step on transistors
+    against the model's same step at this run's tib step and preset, benches/model_step.py),
+    loop.power_mw (the locked closed loop, both supplies, plus the trim loop from the tib runs; the
+    logic in d_cosim not counted), loop.thin_ox_vmax_v (every terminal pair of every thin-oxide device
+    of the closed loop over its whole run), and the largest forward Vbc and the least and largest Vce of
+    any HBT of the closed loop (R7).
 Banks whose bits cannot move during a run are simulated as m-scaled groups of identical units
 (design review R15): a fixed code as two groups a bank, and in the closed loop tib outside LIVE
 units round the preset as two groups with their drivers; exact without mismatch, and this bench
@@ -28,7 +37,8 @@ mid-code run at tt (two runs of 2026-12-20) the closed loop's grouping ran 39.3 
 a second against the whole top's 20.6 and 21.9, with tp - tn within 0.14 uV of it.
 BONIQ_LOOP_HALFSTEP=1 runs the code search and the tib runs at half the pinned step and stops there
 (design review R6's rerun). BONIQ_LOOP_SPEED=1 instead runs the 5 ns mid-code run in every form (whole top, grouped, search
-top) and prints each one's speed and its tp - tn difference from the whole top.
+top) and prints each one's speed and its tp - tn difference from the whole top. BONIQ_LOOP_STEP_PS sets
+the step (make step_minus: -10). BONIQ_LOOP_REJUDGE=1 reruns the judge alone on a run folder's closed.raw.
 It exits non-zero when any simulation fails, a check cannot run, or a figure cannot be formed.
 """
 
