@@ -104,24 +104,38 @@ def count_errors(dco_edges, fb_edges, n_div):
     return int(np.sum(counts != n_div))
 
 
-def recovery_slope(errors_ps, before):
-    """(slope in ps a reference cycle, cycles fitted): the least-squares line through fb minus ref
-    from the first edge after the step to the first edge at which the error is back at its lock
-    point (the mean of the `before` edges before the step), both included. A step the error never
-    recovers from is fitted over every edge after it. Fewer than two edges to fit raise."""
+def lock_point(errors_ps):
+    """The level the loop holds at the end of the run: the mean of its last HOLD_MIN errors. (The
+    run starts with fb on ref, and the error walks to the sampler's decision point in the cycles
+    before the step, so the mean before the step is not where the loop locks.)"""
+    errors = np.asarray(errors_ps, dtype=float)
+    if errors.ndim != 1 or len(errors) < HOLD_MIN or np.any(~np.isfinite(errors[-HOLD_MIN:])):
+        raise Unjudgeable(f"no lock point: {HOLD_MIN} finite errors at the end are wanted")
+    return float(np.mean(errors[-HOLD_MIN:]))
+
+
+def recovered_at(after, point, step_ps):
+    """The first edge after the step (0 = the first) at which the error is back at the lock point,
+    on the far side of it from where the step put it; None when it never comes back."""
+    sign = 1.0 if step_ps > 0 else -1.0           # a later reference (+) puts fb early: the error falls, then rises
+    back = np.nonzero(sign * (np.asarray(after, dtype=float) - point) >= 0)[0]
+    return int(back[0]) if len(back) else None
+
+
+def recovery_slope(errors_ps, before, step_ps=STEP_PS):
+    """(slope in ps a reference cycle, edges fitted): the least-squares line through fb minus ref
+    from the first edge after the step to the first edge at which the error is back at the lock
+    point (lock_point: the level it holds at the end of the run), both included. A step the error
+    never recovers from is fitted over every edge after it. Fewer than two edges to fit raise."""
     errors = np.asarray(errors_ps, dtype=float)
     if errors.ndim != 1 or before < 1 or len(errors) < before + 2:
         raise Unjudgeable(f"{len(errors)} errors cannot give a slope after {before} before the step")
     if np.any(~np.isfinite(errors)):
         raise Unjudgeable("the phase errors hold NaN: an fb edge is missing")
-    point = float(np.mean(errors[:before]))
     after = errors[before:]
-    sign = 1.0 if after[0] < point else -1.0          # the side the step left the error on
-    back = np.nonzero(sign * (after - point) >= 0)[0]
-    end = int(back[0]) if len(back) else len(after) - 1
-    end = max(end, 1)
-    cycles = np.arange(end + 1)
-    return float(np.polyfit(cycles, after[:end + 1], 1)[0]), end + 1
+    end = recovered_at(after, lock_point(errors), step_ps)
+    end = len(after) - 1 if end is None else max(end, 1)
+    return float(np.polyfit(np.arange(end + 1), after[:end + 1], 1)[0]), end + 1
 
 
 def slope_error_pct(model, transistors):
@@ -144,6 +158,7 @@ def verdict(errors_ps, decision_values, code_rises, code_falls, count_errs, befo
     periods that were not N_DIV DCO cycles (count_errors). locked is 1 only when
       - every ref edge to the end has an fb edge beside it, and there are before + after of them;
       - the `before` edges before the step lie within +-LOCK_PS of ref (the run starts in lock);
+      - the lock point is the level the error holds at the end (lock_point);
       - the step is seen (the first error after it at least half the step beyond the lock point, on
         the side the step puts it: below it for a later reference) and corrected with the right
         sign: the decisions from the step to the recovery say 'fb early' more often than not after
@@ -170,7 +185,7 @@ def verdict(errors_ps, decision_values, code_rises, code_falls, count_errs, befo
         return 0, reasons, figures
     errors = errors[:before + after]
     start, post = errors[:before], errors[before:]
-    point = float(np.mean(start))
+    point = lock_point(errors)
     figures["lock_point_ps"] = point
     figures["start_err_max_ps"] = float(np.max(abs(start)))
     if figures["start_err_max_ps"] > LOCK_PS:
@@ -179,8 +194,7 @@ def verdict(errors_ps, decision_values, code_rises, code_falls, count_errs, befo
     figures["step_seen_ps"] = float(post[0] - point)
     if -sign * (post[0] - point) < abs(step_ps) / 2:
         reasons.append(f"the step is not seen: the first error after it is {post[0] - point:+.2f} ps from the lock point")
-    back = np.nonzero(sign * (post - point) >= 0)[0]
-    r = int(back[0]) if len(back) else None
+    r = recovered_at(post, point, step_ps)
     figures["recovered_cycle"] = -1 if r is None else r
     if r is None:
         reasons.append("the error never comes back to the lock point after the step")

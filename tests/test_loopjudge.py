@@ -89,9 +89,22 @@ class Slope(unittest.TestCase):
     def test_known_slope(self):
         slope, fitted = lj.recovery_slope(self.trace(0.5), 10)
         self.assertAlmostEqual(slope, 0.5, places=6)
-        self.assertEqual(fitted, 21)                # edges 0..20 after the step: -14 + 0.5 k reaches -4 at k = 20
+        self.assertEqual(fitted, 22)                # the run holds -3.5 at its end: -14 + 0.5 k reaches it at k = 21
         slope, _ = lj.recovery_slope(self.trace(0.25), 10)
         self.assertAlmostEqual(slope, 0.25, places=6)   # half the rate is half the slope
+
+    def test_walk_before_the_step(self):
+        """The run starts with fb on ref and walks to its lock point of -4 ps before the step: the lock
+        point is the level held at the end, not the mean before the step (-2 ps), which it never regains."""
+        before = [-4.0 * k / 9 for k in range(10)]
+        after = [max(-14.0 + 0.5 * k, -14.0) if -14.0 + 0.5 * k < -4.0 else -4.0 for k in range(40)]
+        errors = np.array(before + after)
+        self.assertAlmostEqual(lj.lock_point(errors), -4.0)
+        slope, fitted = lj.recovery_slope(errors, 10)
+        self.assertAlmostEqual(slope, 0.5, places=6)
+        self.assertEqual(fitted, 21)
+        moves = np.array([1] * 20 + [-1, 1] * 10)
+        self.assertEqual(lj.verdict(errors, moves, 3, 2, 0)[0], 1)
 
     def test_negative_step(self):
         slope, _ = lj.recovery_slope(self.trace(-0.5, step=-10.0), 10)
@@ -121,7 +134,10 @@ class Verdict(unittest.TestCase):
     def test_locked(self):
         locked, reasons, figures = self.judge("loop_locked.csv")
         self.assertEqual((locked, reasons), (1, []))
-        self.assertAlmostEqual(figures["step_seen_ps"], -10.3, places=6)
+        errors = lj.read_case(CASES / "loop_locked.csv")[0]
+        self.assertAlmostEqual(figures["lock_point_ps"], np.mean(errors[-15:]), places=9)
+        self.assertAlmostEqual(figures["step_seen_ps"], -14.0 - np.mean(errors[-15:]), places=9)
+        self.assertEqual(figures["recovered_cycle"], 16)       # -14 + 0.6 k first reaches -4.57 at k = 16
 
     def test_free_running_prints_0(self):
         locked, reasons, _ = self.judge("loop_free_running.csv")
