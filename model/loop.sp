@@ -2,7 +2,7 @@
 * (benches/model.py), which compiles dco.va (openvaf) and the logic (iverilog) into the run folder,
 * copies this deck and the block files there and sets every .param below from its fit.
 *   DCO       dco.va:       adv = 1e12 * integral (f(codes) + nf - fnom)/fnom dt    (ps)
-*   dividers  dividers.sp:  lead = adv - tdiv + tshift + n_div                     (ps)
+*   dividers  dividers.sp:  lead = adv - tdiv + tshift + dstep u(t - tstep) + n_div (ps)
 *   sampler   sampler.sp:   bb = [lead + offset + n_ap + kick/2 (2 bb_prev - 1) > 0] at ref
 *   logic     the RTL through d_cosim (Icarus): the bench's LOGIC names the module and its files
 *   qdiv      out = adv + n_q: the 4 GHz phases keep the DCO's time and add qdiv's jitter; outside
@@ -36,6 +36,8 @@
 .param sig_div= 0            ; dividers, rms ps an fb edge
 .param tstop  = 1
 .param tgap   = 1
+.param tstep  = 1            ; the reference's phase step: at tstep ref moves dstep ps later
+.param dstep  = 0            ; (dividers.sp); by default none
 .param tlate  = {tref/8}      ; the noise sources change this long after mid-period
 .param trst   = {tref + 5n}
 .param vdd    = 1.2
@@ -58,6 +60,7 @@ Ndco  npvt nacq ntib ntfb nf adv dcom
 
 * ---- dividers and sampler
 Xdiv  adv lead boniq_dividers tdiv={tdiv} tshift={tdiv} sigma={sig_div} tref={tref} tlate={tlate}
++     tstep={tstep} dstep={dstep}
 Xsmp  lead ref_d bb1 bb0 clk_log boniq_sampler offset={offset} kick={kick} sigma={sig_ap} tref={tref}
 +     tlate={tlate}
 
