@@ -11,8 +11,9 @@
 * more from then on (fb minus ref jumps by -dstep):
 *   lead = adv - tdiv + tshift + dstep u(t - tstep) + n_div
 * In the phase domain ref's edges only time the decisions; its phase is tshift (+ the step). The
-* decisions' instants stay on the ideal grid: fb moves adv's 1e-4 ps a ps at most, so 10 ps later
-* would read lead 1e-3 ps away. By default the step comes after any run (tstep 1 s, dstep 0).
+* decisions' instants stay on the ideal grid: adv moves 2.2e-4 ps a ps at most (the step runs at
+* tt and ff_cold, tib 16..27 and tfb 1..7), so 10 ps later they would read lead 0.002 ps away.
+* By default the step comes after any run (tstep 1 s, dstep 0).
 .subckt boniq_dividers adv lead tdiv=0 tshift=0 sigma=0 tref=4n tlate=0 tstep=1 dstep=0
 Vndiv ndiv 0 dc 0 trrandom(2 {tref} {tref/2+tlate} {sigma} 0)
 Vstep nstep 0 PWL(0 0 {tstep} 0 {tstep+1p} {dstep})

@@ -385,6 +385,14 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   in 30 µs, acq at 0). Cause: ngspice takes a zero PULSE width as its default, the stop time. Fix:
   a 1 ps width.
 
+- **The step run's first edge was 0.008 ps off ref** (benches/model_step.py at tt, the DCO's time
+  started at minus what the reset's codes gain by the first edge, computed from the fit). Cause:
+  d_cosim drives the codes only from 11 ps (its 10 ps delay and the bridges), so the DCO ran at
+  code 0 until then. A first run to that edge that stopped at its own end time still left 0.0007 ps:
+  ngspice's first steps follow the stop time. Fix: a first run of the same deck, halted at the
+  first edge by `stop when`, reads the DCO's time there, and the step run starts at minus it
+  (0.0000 ps at the first edge).
+
 ## retime of lean static flops (design review R14, R15)
 
 - **retime's kit flops cost a quarter of the closed loop and still left nodes floating.** Seven
