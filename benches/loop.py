@@ -853,7 +853,7 @@ def judge(wave, thin, hbts, live, tib_exact, tib_step_hz, trim_w):
     # the recovery slope on transistors and in the model, the same step at this corner's figures
     slope_t, fitted_t = loopjudge.recovery_slope(err_ps[:CYCLES], BEFORE)
     import model_step  # noqa: E402  (the model's step, fitted to this run's tib step and preset)
-    model_ps = model_step.step_response(DIR / "model_step", f_ref=F_REF, tib_step_hz=tib_step_hz, tib_preset=tib_exact,
+    model_ps = model_step.step_response(DIR, f_ref=F_REF, tib_step_hz=tib_step_hz, tib_preset=tib_exact,
                                         offset_ps=figures.get("lock_point_ps", 0.0), hyst_ps=0.0,
                                         before=BEFORE, after=AFTER, step_ps=STEP * 1e12)
     slope_m, fitted_m = loopjudge.recovery_slope(model_ps, BEFORE)
