@@ -75,6 +75,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).parent))
 import ngspice  # noqa: E402
 import loop     # noqa: E402  (the open-loop runs, the search top, the DC seed; reads the same $SIGNOFF_*)
 import sampler  # noqa: E402  (the sampler bench's deck and decision reading)
+import disturb  # noqa: E402  (the tank's reference-rate disturbance from two runs, design review R22)
 
 sys.path.insert(0, str(loop.ROOT / "model"))
 import dither_budget  # noqa: E402
@@ -324,6 +325,220 @@ def dco_phase_noise(pvt, acq, tib):
 
 
 # ---------------------------------------------------------------------------------------------
+# 1b. The tank's reference-rate disturbance (design review R22), measured by benches/disturb.py
+
+DIST_EN = 4e-9          # div8's en rises here, and the ref edge at DIST_REL releases it: the tank has grown
+DIST_REL = 6e-9         # by then (the bank runs read its frequency from 4 ns); the two runs share this start
+DIST_PERIODS = 2        # reference periods with their edges set onto fb's (as in lock): fb's first rise comes
+                        # one period after the releasing edge, and the aligned edges start a period after it
+DIST_TOGGLE = 1e-9      # the tfb bit rises this long after fb's first rise and falls 2 ns later: both before
+                        # the first aligned ref edge, so that the kicks fall on a settled lag
+DIST_BIT = loop.FIXED_TFB   # the tfb unit that toggles: mash111's zero is code 3, so units 0-2 are high
+DIST_BEFORE = 0.1e-9    # the line fits leave out the crossings this long before an event ...
+DIST_AFTER = 0.3e-9     # ... and this long after it (bbpd's regeneration and the chain's delay back)
+DIST_BIT_EDGE = 50e-12  # the bit's source edge (10-90 %) into its buffer (below)
+DIST_LEAD = 0.3e-9      # the reference's clk_log period is taken from this long before its first aligned rise
+
+
+def dist_deck(name, pvt, acq, tib, switched):
+    """The deck of one disturbance run: the closed loop's top (loop.closed_top: every block of the
+    phase-locked loop as transistors, the trim loop's detectors left out) with every bank held and
+    grouped but tfb unit DIST_BIT live, its bit driven like a logic output (a source edge through
+    500 ohm into the kit's sg13g2_buf_4 on its own supply, 10 fF of wire); the reference as the chip
+    gives it (ngspice.reference_driver, the slower edge). div8 is released by the ref edge at
+    DIST_REL; the run then stops at fb's first rise and sets the reference's later edges onto it.
+    switched: the bit rises DIST_TOGGLE after fb's first rise and falls half a period later, then the
+    reference runs on for DIST_PERIODS periods, its edges set onto fb's; otherwise ref stays low
+    after the releasing edge and the bit stays low. Both decks are the same up to the bit's rise. Returns the deck's text and its stop time."""
+    T = loop.T_REF
+    ramp = ngspice.ref_ramp(ngspice.REF_SLOW)
+    bit_ramp = ngspice.ref_ramp(DIST_BIT_EDGE)
+    fixed = loop.grouped_banks(name, (acq, acq), (tib, tib), (DIST_BIT, DIST_BIT + 1))
+    cells = ngspice.kit_cells(DIR, [ngspice.REF_BUFFER])
+    pre = ["0 0"]
+    for rise in (DIST_REL - T, DIST_REL):
+        pre += [f"{rise:.6e} 0", f"{rise + ramp:.6e} {{vdd}}", f"{rise + T / 2:.6e} {{vdd}}", f"{rise + T / 2 + ramp:.6e} 0"]
+    # fbph (ns, as a volt): the start of the aligned edges' source ramp, set by the control block
+    phase = f"((time - v(fbph)*1e-9) - {T:.6e}*floor((time - v(fbph)*1e-9)/{T:.6e}))"
+    t_up = f"(v(fbph)*1e-9 + {DIST_TOGGLE:.6e})"
+    t_dn = f"(v(fbph)*1e-9 + {DIST_TOGGLE + T / 2:.6e})"
+    reference = [
+        "* the reference: the releasing edges, then edges set onto fb's first rise (ref at the pin with fb)",
+        f"Vrefpre refpre 0 pwl({' '.join(pre)})", "Vfbph fbph 0 0", "Valign align 0 0",
+        f"Brefpost refpost 0 v = v(align) * (time > v(fbph)*1e-9 + {T * 7 / 8:.6e} ? 1 : 0) * {{vdd}} * "
+        f"max(0, min(1, min({phase}/{ramp:.4e}, ({T / 2 + ramp:.6e} - {phase})/{ramp:.4e})))",
+        "Brefsrc refsrc 0 v = v(refpre) + v(refpost)",
+        *ngspice.reference_driver("refsrc", "ref"),
+        f"Vrst rst_n 0 pwl(0 0 {DIST_REL + T / 2:.6e} 0 {DIST_REL + T / 2 + 20e-12:.6e} {{vdd}})",
+    ]
+    body = [line for line in loop.common(loop.spice_files(fixed, loop.closed_top(name)) + [cells], reference)
+            if not line.startswith("Ven ")]
+    body += [f"Ven en 0 pwl(0 0 {DIST_EN:.6e} 0 {DIST_EN + 20e-12:.6e} {{vdd}})"]
+    body += [line for line in loop.code_sources(pvt, acq, tib) if not line.startswith(f"Vf{DIST_BIT} ")]
+    body += [f"* tfb bit {DIST_BIT} as a logic output: a {DIST_BIT_EDGE * 1e12:.0f} ps source edge, 500 ohm, the kit's "
+             f"{ngspice.REF_BUFFER} on its own supply, 10 fF of wire",
+             f"Bbitsrc bitsrc 0 v = v(align) * {{vdd}} * max(0, min(1, min((time - {t_up})/{bit_ramp:.4e}, "
+             f"({t_dn} + {bit_ramp:.4e} - time)/{bit_ramp:.4e})))",
+             "Rbitsrc bitsrc bit_in 500", f"Xbitbuf f{DIST_BIT} bit_in vdd_bitbuf 0 {ngspice.REF_BUFFER}",
+             "Vvdd_bitbuf vdd_bitbuf 0 {vdd}", f"Cw_bit f{DIST_BIT} 0 10f"]
+    half = float(loop.VDD) / 2
+    stop = DIST_REL + (DIST_PERIODS + 2) * T + 0.5e-9     # a clk_log period from the first aligned rise, and fb's latency
+    control = [
+        f"stop when time > {DIST_REL + 20e-12:.6e}", "run", "delete all",
+        f"stop when v(xtop.fb) < {half:.6g}", "resume", "delete all",
+        f"stop when v(xtop.fb) > {half:.6g}", "resume", "delete all",
+        f"meas tran fb_first when v(xtop.fb)={half:.6g} rise=1 from={DIST_REL:.6e}",
+        f"meas tran ref_pin when v(ref)={half:.6g} rise=1 from={DIST_REL - 0.2e-9:.6e}",
+        f"meas tran ref_src when v(refsrc)={half:.6g} rise=1 from={DIST_REL - 0.2e-9:.6e}",
+        f"let t1ns = (fb_first - (ref_pin - ref_src)) * 1e9 - {ramp / 2 * 1e9:.6f}",
+        "alter vfbph dc = $&t1ns",
+        f"alter valign dc = {1 if switched else 0}",
+        "resume",
+    ]
+    seed = loop.dc_seed(name, body)
+    deck = [f"* BONIQ model bench: the tank's disturbance, {'switched' if switched else 'quiet'} run "
+            f"(pvt {pvt} acq {acq} tib {tib})", *body, *seed,
+            *loop.tran(name, stop, ["xtop.tp", "xtop.tn", "ref", "refsrc", "xtop.fb", "xtop.fbb", "clk_log", f"f{DIST_BIT}"], run=control)]
+    return "\n".join(deck) + "\n", stop
+
+
+def dist_run(name, pvt, acq, tib, switched):
+    text, stop = dist_deck(name, pvt, acq, tib, switched)
+    log = ngspice.run(text, DIR, name)
+    loop.speed(name, log)
+    return ngspice.read_raw(DIR / f"{name}.raw"), tran_seconds(log, name)
+
+
+def tank_disturbance(pvt, acq, tib):
+    """The tank's disturbance, the switched run against the quiet one (benches/disturb.py). Returns a
+    dict (times in s, the DCO's time + = ahead): the bit's steps at its rise and fall beyond its
+    intended step, that step as a frequency (Hz), the largest rms residual of the bit's line fits (the
+    method's floor); over the clk_log period of reference activity from DIST_LEAD before the first
+    aligned ref rise, the drift and the Fourier coefficients at 125, 250 and 375 MHz (clk_log's rate
+    and its harmonics), the peak-to-peak of the waveform less its drift, and whether clk_log rose in
+    the first of the two reference periods; fb's and fbb's move by the kick, fb's error at the
+    aligned edges, the DCO's frequency and the two runs' transient seconds."""
+    (a, sec_a), (b, sec_b) = pool_map(dist_run, [("dist_switched", pvt, acq, tib, True),
+                                                 ("dist_quiet", pvt, acq, tib, False)])
+    T = loop.T_REF
+    half = float(loop.VDD) / 2
+    cross = lambda w: np.sort(np.concatenate([ngspice.crossings(w["time"], w["v(xtop.tp)"] - w["v(xtop.tn)"], 0.0, rising=r)
+                                              for r in (True, False)]))
+    rises = ngspice.crossings(a["time"], a["v(ref)"], half)
+    rises = rises[rises > DIST_REL + 0.75 * T]
+    bit_up = ngspice.crossings(a["time"], a[f"v(f{DIST_BIT})"], half)
+    bit_dn = ngspice.crossings(a["time"], a[f"v(f{DIST_BIT})"], half, rising=False)
+    if len(rises) < DIST_PERIODS or len(bit_up) != 1 or len(bit_dn) != 1 or not bit_dn[0] < rises[0]:
+        raise RuntimeError(f"dist: {len(rises)} aligned ref rises, {len(bit_up)} bit rises and {len(bit_dn)} falls "
+                           f"in the switched run (want {DIST_PERIODS}, 1 and 1, the bit before the reference)")
+    cb = cross(b)
+    t, lag = disturb.tank_lag(cross(a), cb, DIST_REL + 0.5e-9)
+    f0 = (len(cb) - 1) / 2 / (cb[-1] - cb[0])
+    # the bit: its rise and fall, the lines up to DIST_BEFORE before the first aligned ref rise
+    quiet_part = t < rises[0] - DIST_BEFORE
+    steps, slopes, residuals = disturb.event_steps(t[quiet_part], lag[quiet_part], [bit_up[0], bit_dn[0]],
+                                                   DIST_BEFORE, DIST_AFTER)
+    out = {"bit_up": -steps[0], "bit_down": -steps[1], "bit_df_hz": -(slopes[1] - (slopes[0] + slopes[2]) / 2) * f0,
+           "floor_s": float(np.max(residuals))}
+    # the reference: one clk_log period (two reference periods) from DIST_LEAD before the first aligned rise
+    t0 = rises[0] - DIST_LEAD
+    drift, coefficients = disturb.periodic_part(t, -lag, t0, DIST_PERIODS * T, 3)
+    window = (t >= t0) & (t <= t0 + DIST_PERIODS * T)
+    shape = -lag[window] - drift * (t[window] - t0) / (DIST_PERIODS * T)
+    clk = ngspice.crossings(a["time"], a["v(clk_log)"], half)
+    out.update({"drift": drift, "coefficients": coefficients, "pp": float(np.ptp(shape)),
+                "clk_first": bool(np.any((clk > rises[0]) & (clk < rises[0] + T)))})
+    # fb's and fbb's move by the kick: the switched run against the quiet one moved by the tank's lag
+    fb_edges = ngspice.crossings(a["time"], a["v(xtop.fb)"], half)
+    fb_err = [float(fb_edges[np.argmin(abs(fb_edges - edge))] - edge) for edge in rises]
+    kick = {}
+    lag_at = lambda x: np.interp(x, t, lag)
+    for node in ("v(xtop.fb)", "v(xtop.fbb)"):
+        kick[node] = 0.0
+        for edge in rises:
+            near = (a["time"] > edge) & (a["time"] < edge + 0.3e-9)
+            ta = a["time"][near]
+            moved = abs(a[node][near] - np.interp(ta - lag_at(ta), b["time"], b[node]))
+            kick[node] = max(kick[node], float(np.max(moved)))
+    out.update({"kick_fb_v": kick["v(xtop.fb)"], "kick_fbb_v": kick["v(xtop.fbb)"], "fb_err_s": fb_err, "f0": f0,
+                "seconds": sec_a + sec_b, "stop_s": float(a["time"][-1])})
+    return out
+
+
+def print_disturbance(dist, tib_step_hz):
+    """The disturbance's figures (model.NAME) and notes; returns its form in the model (dist_model)."""
+    fs = 1e15
+    amps = [math.hypot(a, b) for a, b in dist["coefficients"]]
+    print(f"kick_phase_fs = {amps[1] * fs:.4f}")
+    print(f"kick_clk_log_fs = {amps[0] * fs:.4f}")
+    print(f"kick_375_fs = {amps[2] * fs:.4f}")
+    print(f"kick_pp_fs = {dist['pp'] * fs:.4f}")
+    print(f"kick_drift_fs = {dist['drift'] * fs:.4f}")
+    print(f"kick_fb_uv = {dist['kick_fb_v'] * 1e6:.2f}")
+    print(f"kick_fbb_uv = {dist['kick_fbb_v'] * 1e6:.2f}")
+    print(f"note: the reference's disturbance of the tank (bbpd and retime clocked, ref's own coupling), over one "
+          f"clk_log period from {DIST_LEAD * 1e9:.1f} ns before the first aligned ref rise: the DCO's time moves "
+          f"{dist['pp'] * fs:.4f} fs peak to peak less its drift of {dist['drift'] * fs:.4f} fs a period; its "
+          f"components at 250, 125 and 375 MHz are {amps[1] * fs:.4f}, {amps[0] * fs:.4f} and {amps[2] * fs:.4f} fs; "
+          f"fb and fbb moved {dist['kick_fb_v'] * 1e6:.1f} and {dist['kick_fbb_v'] * 1e6:.1f} uV within 300 ps of a "
+          f"ref rise (the run against the quiet one, less the tank's lag); fb was "
+          f"{', '.join(f'{e * 1e12:+.2f}' for e in dist['fb_err_s'])} ps from ref at the aligned rises")
+    rise, fall = dist["bit_up"], dist["bit_down"]
+    print(f"drv_rise_fs = {rise * fs:.4f}")
+    print(f"drv_fall_fs = {fall * fs:.4f}")
+    print(f"drv_step_khz = {dist['bit_df_hz'] / 1e3:.2f}")
+    print(f"dist_floor_fs = {dist['floor_s'] * fs:.4f}")
+    print(f"note: tfb bit {DIST_BIT}'s driver: the tank's time moved {rise * fs:+.4f} fs at the bit's rise and "
+          f"{fall * fs:+.4f} fs at its fall beyond its intended step, which the same run gives as "
+          f"{dist['bit_df_hz'] / 1e3:+.2f} kHz (the fit's tib step {-tib_step_hz / 1e3:+.2f} kHz); the switching "
+          f"charge and the varactors' switching delay both stand in these steps (the tank's phase does not tell "
+          f"them apart); the line fits' largest rms residual is {dist['floor_s'] * fs:.4f} fs")
+    print(f"note: the disturbance runs (2 x {dist['stop_s'] * 1e9:.1f} ns at the pinned step, the closed loop's "
+          f"top at the 250 MHz run's pvt and acq, tib 32) took {dist['seconds']:.0f} s of transient analysis")
+    return {"coefficients": [(a * 1e12, b * 1e12) for a, b in dist["coefficients"]], "drift": dist["drift"] * 1e12,
+            "clk_first": dist["clk_first"], "bit_step": (rise - fall) / 2 * 1e12, "toggle_step": (rise + fall) / 2 * 1e12}
+
+
+def model_disturbance(dist_model, tref):
+    """(deck parameters, the Fourier terms' t0 and period) of the disturbance at a model reference of
+    period tref: the measured clk_log period scaled to 2 tref, its start DIST_LEAD (scaled) before the
+    model's ref rise after which clk_log rises, as it did on the transistors (model/sampler.sp's
+    clk_log rises after the 1st, 3rd, ... ref rise, the first at tref)."""
+    scale = tref / loop.T_REF
+    t0 = (1 if dist_model["clk_first"] else 2) * tref - DIST_LEAD * scale
+    period = DIST_PERIODS * tref
+    text = disturb.spice_fourier(t0, period, dist_model["drift"], dist_model["coefficients"])
+    return {"disturbance": text, "bit_step": dist_model["bit_step"]}, t0, period
+
+
+def dco_time(wave, dist_model, tref, start):
+    """wave with v(dco): the DCO's time at the tank (ps) on the run's own timepoints, v(adv) plus the
+    disturbance computed here (disturb.fourier_offset, bit_step a bit high, and toggle_step for each
+    bit toggle less its line from start: the loop takes out a mean frequency). Checks v(advd), which
+    the deck formed, against the first two terms on every timepoint."""
+    _, t0, period = model_disturbance(dist_model, tref)
+    t = wave["time"]
+    bits = wave["v(ntib)"] + wave["v(ntfb)"]
+    own = disturb.fourier_offset(t, t0, period, dist_model["drift"], dist_model["coefficients"]) + dist_model["bit_step"] * bits
+    error = float(np.max(abs(wave["v(advd)"] - wave["v(adv)"] - own)))
+    if error > 1e-6 + 1e-9 * float(np.max(abs(own))):
+        raise RuntimeError(f"the deck's disturbance differs from the bench's by {error:.3g} ps")
+    toggled = disturb.detrend(t, disturb.toggles(wave["v(ntib)"], wave["v(ntfb)"]), start)
+    return {**wave, "v(dco)": wave["v(adv)"] + own + dist_model["toggle_step"] * toggled}
+
+
+def disturbance_tone(wave, stop):
+    """(f, dBc) of the largest tone from 10 kHz of the disturbance alone on a run's record: its v(dco)
+    less its v(adv), from T_SETTLE to stop, less its line (the loop takes out a mean frequency), at the
+    4 GHz phases (tones_dbc)."""
+    t, dco = uniform(wave, "v(dco)", T_SETTLE, stop)
+    _, adv = uniform(wave, "v(adv)", T_SETTLE, stop)
+    fs, dbc = tones_dbc(disturb.detrend(t, dco - adv, T_SETTLE))
+    top = int(np.argmax(np.where(fs >= F_LO, dbc, -999)))
+    return float(fs[top]), float(dbc[top])
+
+
+# ---------------------------------------------------------------------------------------------
 # 2. The fit
 
 def fit_dco(f, pvt, acq_hi):
@@ -391,16 +606,18 @@ def model_run(name, params, seed, stop):
     folder = DIR / f"model_{name}"
     preset = int(math.floor(params.pop("word")))
     frac = int(round((params.pop("word_frac")) * 65536)) % 65536
+    disturbance = params.pop("disturbance")
     compile_model(folder, preset, frac)
     deck = (MODEL / "loop.sp").read_text()
     for key, value in params.items():
         deck = set_param(deck, key, value)
     instance = (f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"./{LOGIC['module']}.vvp\"] delay=10p\n"
                 f"Alogic [{LOGIC['inputs']}]\n+ [{LOGIC['outputs']}] logic")
-    saves = "v(adv) v(lead) v(ntib)"
+    saves = "v(adv) v(advd) v(lead) v(ntib) v(ntfb)"
     tran = (f"set rndseed={seed}\ntran {T_STEP:.3e} {stop:.6e} 0 {T_STEP:.3e} uic\n"
             f"write {name}.raw {saves}\nrusage trantime tranpoints")
     deck = deck.replace("LOGIC_INSTANCE", instance).replace("TRAN_LINES", tran).replace("RUN_SEED", str(seed))
+    deck = deck.replace("DISTURBANCE", disturbance)
     text = ngspice.run(deck, folder, name)
     return ngspice.read_raw(folder / f"{name}.raw"), tran_seconds(text, name)
 
@@ -589,11 +806,18 @@ def main():
     print(f"note: measured at {cpu_banks / 60:.2f} CPU-minutes for the banks, dividers and the whole top's "
           f"speed, {cpu_meas / 60:.2f} with the sampler", flush=True)
 
+    # the tank's reference-rate disturbance (design review R22), at the codes of the 250 MHz runs
+    cpu_dist0 = cpu_seconds()
+    pvt_d, acq_d, _ = codes_for(fit, target)
+    dist_model = print_disturbance(tank_disturbance(pvt_d, acq_d, 32), step["tib"])
+    print(f"dist_cpu_min = {(cpu_seconds() - cpu_dist0) / 60:.2f}")
     print(f"note: measured in {(cpu_seconds() - cpu0) / 60:.2f} CPU-minutes in all", flush=True)
-    run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l)
+    run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l,
+              dist_model=dist_model)
 
 
-def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l=DCO_L_1MHZ_DBC):
+def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l=DCO_L_1MHZ_DBC,
+              dist_model=None):
     """Steps 2 to 4: noise sizes, the model's runs and every figure."""
     # 2. noise sizes. DCO: L(df) = h / df^2 with h = 10^(L1/10) * (1 MHz)^2; white FM of single-sided
     # density S_f = 2 h (Hz^2/Hz); a Gaussian held for one reference period T and of rms s has
@@ -617,7 +841,8 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
                 "sig_f": sig_f[f_ref] if "dco" in sources else 0.0,
                 "sig_ap": SAMPLER_PS if "sampler" in sources else 0.0,
                 "sig_div": DIVIDERS_PS if "dividers" in sources else 0.0,
-                "word": word, "word_frac": word - math.floor(word)}
+                "word": word, "word_frac": word - math.floor(word),
+                **model_disturbance(dist_model, 1 / f_ref)[0]}
 
     for f_ref in F_REFS:
         pvt_m, acq_m, word = codes_for(fit, N_DIV * f_ref)
@@ -641,7 +866,10 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
     stop_params = {**params(250e6, ()), "tstop": t_stop, "tgap": T_GAP}
     jobs.append(("refstop_250p00", stop_params, SEEDS["refstop"], t_stop + T_GAP + T_AFTER))
     cpu_model0 = cpu_seconds()
+    jobs_by_name = {job[0]: job for job in jobs}
     results = dict(zip([job[0] for job in jobs], pool_map(model_run, jobs)))
+    results = {name: (dco_time(wave, dist_model, jobs_by_name[name][1]["tref"], T_SETTLE), seconds)
+               for name, (wave, seconds) in results.items()}    # the tank's time, with its disturbance
     cpu_model = cpu_seconds() - cpu_model0
 
     # 4. figures. The row's runs: adv on a 1 ns grid from T_SETTLE, T_RECORD_ALL long, plus qdiv's
@@ -652,14 +880,14 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
             continue
         if name.startswith("all"):
             f_ref = next(f for f in F_REFS if name.endswith(f"{f / 1e6:.2f}".replace(".", "p")))
-            adv = record(wave, "v(adv)", T_SETTLE, T_RECORD_ALL)
+            adv = record(wave, "v(dco)", T_SETTLE, T_RECORD_ALL)
             qdiv[name] = qdiv_ps(f_ref, len(adv))
             x = adv + qdiv[name]
             low[name], _ = band_jitter_ps(x, f_hi=F_LOW_PART * (1 - 1e-9))
             if name == "all_250p00":      # the jitter plot's (model/plot_jitter.py)
                 np.save(DIR / f"model_{name}" / "qdiv_ps.npy", qdiv[name])
         else:
-            _, x = uniform(wave, "v(adv)", T_SETTLE, stop)
+            _, x = uniform(wave, "v(dco)", T_SETTLE, stop)
         jit[name], lowest[name] = band_jitter_ps(x)
         if name.startswith("quiet") and "nohyst" not in name:
             spurs[name] = tones_dbc(x)
@@ -693,7 +921,7 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
         print(f"note: the {source} source's share is the run with it alone at {SHARE_SCALE} times its size, without "
               f"the sampler's hysteresis ({alone:.4f} ps), less that quiet run in power, over {SHARE_SCALE} "
               "(linear in the source)")
-    fs, dbc = tones_dbc(uniform(results["quiet_nohyst_250p00"][0], "v(adv)", T_SETTLE, stop)[1])
+    fs, dbc = tones_dbc(uniform(results["quiet_nohyst_250p00"][0], "v(dco)", T_SETTLE, stop)[1])
     top = np.argmax(np.where(fs >= F_LO, dbc, -999))
     print(f"note: without the hysteresis the largest tone is {dbc[top]:.1f} dBc at {fs[top] / 1e6:.3f} MHz (250 MHz, no noise)")
     shares["qdiv"], _ = band_jitter_ps(qdiv["all_250p00"])
@@ -751,9 +979,13 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
         print(f"note: {f_ref / 1e6:.2f} MHz: reference tone {ref_spur:.1f} dBc, 125 MHz bank-switching tone "
               f"{bank_spur:.1f} dBc, largest bin {dbc[other]:.1f} dBc at {fs[other] / 1e6:.3f} MHz (no noise source)")
         worst_spur = max(worst_spur, ref_spur, bank_spur, float(dbc[other]))
+        alone_f, alone_dbc = disturbance_tone(results[f"quiet_{tag}"][0], stop)
+        print(f"note: {f_ref / 1e6:.2f} MHz: the tank's disturbance alone (its time less the model DCO's, outside "
+              f"the loop) has its largest tone at {alone_f / 1e6:.3f} MHz, {alone_dbc:.1f} dBc")
     print(f"spur_dbc = {worst_spur:.2f}")
-    print(f"note: kickback enters the model as the sampler's hysteresis ({hyst_ps:.2f} ps), so its tone is in the "
-          "limit cycle's; the kickback's own coupling into the tank is not modelled")
+    print(f"note: the spur runs (quiet, at each reference) carry the tank's reference-rate disturbance and the bank "
+          f"drivers' switching, measured on the transistors at this corner (kick_*, drv_*); kickback also enters "
+          f"the model as the sampler's hysteresis ({hyst_ps:.2f} ps), whose tone is in the limit cycle's")
 
     # reference stop and return
     wave, _ = results["refstop_250p00"]

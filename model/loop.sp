@@ -2,11 +2,12 @@
 * (benches/model.py), which compiles dco.va (openvaf) and the logic (iverilog) into the run folder,
 * copies this deck and the block files there and sets every .param below from its fit.
 *   DCO       dco.va:       adv = 1e12 * integral (f(codes) + nf - fnom)/fnom dt    (ps)
-*   dividers  dividers.sp:  lead = adv - tdiv + tshift + n_div                     (ps)
+*   tank      advd = adv + dis(t) + bit_step * (tib + tfb bits high)             (ps)
+*   dividers  dividers.sp:  lead = advd - tdiv + tshift + n_div                    (ps)
 *   sampler   sampler.sp:   bb = [lead + offset + n_ap + kick/2 (2 bb_prev - 1) > 0] at ref
 *   logic     the RTL through d_cosim (Icarus): the bench's LOGIC names the module and its files
-*   qdiv      out = adv + n_q: the 4 GHz phases keep the DCO's time and add qdiv's jitter; outside
-*             the loop, so the bench adds n_q (a seeded Gaussian each 1 ns) to adv on its record:
+*   qdiv      out = advd + n_q: the 4 GHz phases keep the DCO's time and add qdiv's jitter; outside
+*             the loop, so the bench adds n_q (a seeded Gaussian each 1 ns) to advd on its record:
 *             a 1 ns trrandom here broke every step and cost a third of the run's timepoints
 * Noise sources, each its own trrandom, seeded by the bench (.options seed: set rndseed in the
 * control block comes after the netlist is read and left the draws unseeded):
@@ -34,6 +35,7 @@
 .param sig_f  = 0            ; DCO frequency noise, rms of a trrandom step held a reference period (Hz)
 .param sig_ap = 0            ; sampler aperture, rms ps a decision
 .param sig_div= 0            ; dividers, rms ps an fb edge
+.param bit_step = 0          ; the tank's time moved by a bank bit's switching beyond its step, ps a bit high
 .param tstop  = 1
 .param tgap   = 1
 .param tlate  = {tref/8}      ; the noise sources change this long after mid-period
@@ -55,9 +57,14 @@ Vpvt  npvt 0 {pvt}
 Vacq  nacq 0 {acq}
 Vnf   nf 0 dc 0 trrandom(2 {tref} {tref/2+tlate} {sig_f} 0)
 Ndco  npvt nacq ntib ntfb nf adv dcom
+* the tank's reference-rate disturbance (design review R22), measured on the transistors by the bench:
+* dis(t), clk_log's period of the reference's switching as a Fourier series in time (DISTURBANCE, ps,
+* written by the bench), and the bank drivers' switching, bit_step a bit high (the part of a toggle's
+* step that turns with its sign; the part that does not is added by the bench to the record)
+Bdis  advd 0 V = v(adv) + DISTURBANCE + bit_step*(v(ntib) + v(ntfb))
 
 * ---- dividers and sampler
-Xdiv  adv lead boniq_dividers tdiv={tdiv} tshift={tdiv} sigma={sig_div} tref={tref} tlate={tlate}
+Xdiv  advd lead boniq_dividers tdiv={tdiv} tshift={tdiv} sigma={sig_div} tref={tref} tlate={tlate}
 Xsmp  lead ref_d bb1 bb0 clk_log boniq_sampler offset={offset} kick={kick} sigma={sig_ap} tref={tref}
 +     tlate={tlate}
 
