@@ -49,10 +49,13 @@ def tank_lag(crossings_a, crossings_b, start):
 
 
 def _line(t, y, lo, hi, min_points):
-    keep = (t > lo) & (t < hi)
+    keep = (t >= lo) & (t <= hi)
     if keep.sum() < min_points:
         raise ValueError(f"event_steps: {keep.sum()} samples in {lo:.6g}-{hi:.6g} s, fewer than {min_points}")
-    slope, offset = np.polyfit(t[keep] - lo, y[keep], 1)
+    span = float(np.ptp(t[keep])) or 1.0             # fitted in units of the segment and of y's size
+    scale = float(np.max(abs(y[keep]))) or 1.0
+    slope, offset = np.polyfit((t[keep] - lo) / span, y[keep] / scale, 1)
+    slope, offset = slope * scale / span, offset * scale
     residual = float(np.sqrt(np.mean((y[keep] - offset - slope * (t[keep] - lo)) ** 2)))
     return (lambda x: offset + slope * (x - lo)), slope, residual
 
@@ -71,7 +74,7 @@ def event_steps(t, lag, events, before, after, min_points=4, end=None):
         raise ValueError("event_steps: the events are not in order")
     if events[0] <= t[0] or events[-1] >= t[-1]:
         raise ValueError("event_steps: an event lies outside the samples")
-    edges = [t[0] - 1.0] + list(events) + [end if end is not None else t[-1] + 1.0]
+    edges = [t[0]] + list(events) + [min(end, t[-1]) if end is not None else t[-1]]
     lines = []
     for k in range(len(edges) - 1):
         lo = edges[k] + (after if k > 0 else 0.0)
@@ -83,7 +86,7 @@ def event_steps(t, lag, events, before, after, min_points=4, end=None):
 
 def periodic_part(t, x, t0, period, harmonics, min_points=8):
     """(drift, coefficients) of the samples x(t) over one period from t0: drift = x(t0 + period) -
-    x(t0), each taken as the mean of the samples within period/50 of it, and for k = 1..harmonics
+    x(t0), each taken from a line fitted to the samples within period/50 of it, and for k = 1..harmonics
     (a_k, b_k) with x - x(t0) - drift (t - t0)/period = sum a_k cos(2 pi k (t - t0)/period) +
     b_k sin(...), by least squares over the samples in the period (they need not be uniform)."""
     t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
@@ -94,9 +97,11 @@ def periodic_part(t, x, t0, period, harmonics, min_points=8):
     ends = []
     for at in (t0, t0 + period):
         close = abs(t - at) <= near
-        if not np.any(close):
-            raise ValueError(f"periodic_part: no sample within {near:.3g} s of {at:.6g} s")
-        ends.append(float(np.mean(x[close])))
+        if close.sum() < 3:
+            raise ValueError(f"periodic_part: {close.sum()} samples within {near:.3g} s of {at:.6g} s, fewer than 3")
+        scale = float(np.max(abs(x[close]))) or 1.0
+        slope, offset = np.polyfit((t[close] - at) / near, x[close] / scale, 1)
+        ends.append(float(offset * scale))
     drift = ends[1] - ends[0]
     keep = (t >= t0) & (t <= t0 + period)
     if keep.sum() < max(min_points, 2 * harmonics + 2):

@@ -465,9 +465,19 @@ def tank_disturbance(pvt, acq, tib):
     return out
 
 
-def print_disturbance(dist, tib_step_hz):
-    """The disturbance's figures (model.NAME) and notes; returns its form in the model (dist_model)."""
+def print_disturbance(dist, tib_step_hz, isf_rms=None):
+    """The disturbance's figures (model.NAME) and notes; returns its form in the model (dist_model).
+    With the ISF's rms (rad/C) each step is also given as the differential charge that moves the
+    tank's phase as much at the ISF's rms, 2 pi f0 step / h_rms (an equivalent, not a measured charge)."""
     fs = 1e15
+    if isf_rms:
+        for name, step in (("kick_charge_fc", dist["pp"]), ("drv_rise_charge_fc", dist["bit_up"]),
+                           ("drv_fall_charge_fc", dist["bit_down"])):
+            print(f"{name} = {2 * math.pi * dist['f0'] * step / isf_rms * 1e15:.6f}")
+        print(f"note: kick_charge_fc (from kick_pp_fs) and drv_*_charge_fc are the differential charges that move the "
+              f"tank's phase as much as the measured steps at the ISF's rms ({isf_rms:.3e} rad/C): equivalents")
+    else:
+        print("note: no charge equivalents: the ISF was not measured in this run")
     amps = [math.hypot(a, b) for a, b in dist["coefficients"]]
     print(f"kick_phase_fs = {amps[1] * fs:.4f}")
     print(f"kick_clk_log_fs = {amps[0] * fs:.4f}")
@@ -503,23 +513,26 @@ def model_disturbance(dist_model, tref):
     """(deck parameters, the Fourier terms' t0 and period) of the disturbance at a model reference of
     period tref: the measured clk_log period scaled to 2 tref, its start DIST_LEAD (scaled) before the
     model's ref rise after which clk_log rises, as it did on the transistors (model/sampler.sp's
-    clk_log rises after the 1st, 3rd, ... ref rise, the first at tref)."""
+    clk_log rises after the 1st, 3rd, ... ref rise, the first at tref). The drift is left out: a mean
+    frequency offset (kick_drift_fs a clk_log period), which the loop's integral takes up."""
     scale = tref / loop.T_REF
     t0 = (1 if dist_model["clk_first"] else 2) * tref - DIST_LEAD * scale
     period = DIST_PERIODS * tref
-    text = disturb.spice_fourier(t0, period, dist_model["drift"], dist_model["coefficients"])
+    text = disturb.spice_fourier(t0, period, 0.0, dist_model["coefficients"])
     return {"disturbance": text, "bit_step": dist_model["bit_step"]}, t0, period
 
 
-def dco_time(wave, dist_model, tref, start):
+def dco_time(wave, dist_model, tref, start, tstop=1.0, tgap=1.0):
     """wave with v(dco): the DCO's time at the tank (ps) on the run's own timepoints, v(adv) plus the
-    disturbance computed here (disturb.fourier_offset, bit_step a bit high, and toggle_step for each
-    bit toggle less its line from start: the loop takes out a mean frequency). Checks v(advd), which
-    the deck formed, against the first two terms on every timepoint."""
+    disturbance computed here (disturb.fourier_offset while the reference runs, model/loop.sp's gate
+    with its stop at tstop for tgap; bit_step a bit high; and toggle_step for each bit toggle less its
+    line from start: the loop takes out a mean frequency). Checks v(advd), which the deck formed,
+    against the first two terms on every timepoint."""
     _, t0, period = model_disturbance(dist_model, tref)
     t = wave["time"]
     bits = wave["v(ntib)"] + wave["v(ntfb)"]
-    own = disturb.fourier_offset(t, t0, period, dist_model["drift"], dist_model["coefficients"]) + dist_model["bit_step"] * bits
+    gate = np.interp(t, [0.0, tstop, tstop + 1e-12, tstop + tgap, tstop + tgap + 1e-12], [1.0, 1.0, 0.0, 0.0, 1.0])
+    own = gate * disturb.fourier_offset(t, t0, period, 0.0, dist_model["coefficients"]) + dist_model["bit_step"] * bits
     error = float(np.max(abs(wave["v(advd)"] - wave["v(adv)"] - own)))
     if error > 1e-6 + 1e-9 * float(np.max(abs(own))):
         raise RuntimeError(f"the deck's disturbance differs from the bench's by {error:.3g} ps")
@@ -785,6 +798,7 @@ def main():
     dither_ps = dither_budget.jitter_ps(abs(step["tib"]))
     print(f"dither_budget_ps = {dither_ps:.4f}")
     dco_l = DCO_L_1MHZ_DBC
+    isf_rms = None                    # the ISF's rms (rad/C), for the disturbance's charge equivalents
     if cpu_meas / 60 > NOISE_AFTER_CPU_MIN:
         print(f"note: not measured: the DCO's phase noise (the measurements so far took {cpu_meas / 60:.1f} CPU-minutes, "
               f"past {NOISE_AFTER_CPU_MIN}); the DCO source is sized from the architecture's target, "
@@ -792,6 +806,7 @@ def main():
     else:
         pvt_m, acq_m, _ = codes_for(fit, target)
         dco_l, f_isf, x, h, densities = dco_phase_noise(pvt_m, acq_m, 32)
+        isf_rms = float(np.sqrt(np.mean(h ** 2)))
         print(f"dco_pn_1mhz_dbc = {dco_l:.2f}")
         print(f"note: DCO at pvt {pvt_m} acq {acq_m} tib 32 ({f_isf / 1e9:.4f} GHz): ISF from {ISF_KICKS} kicks of "
               f"{ISF_Q * 1e15:.0f} fC in one transient, h rms {np.sqrt(np.mean(h ** 2)):.3e} rad/C "
@@ -809,7 +824,7 @@ def main():
     # the tank's reference-rate disturbance (design review R22), at the codes of the 250 MHz runs
     cpu_dist0 = cpu_seconds()
     pvt_d, acq_d, _ = codes_for(fit, target)
-    dist_model = print_disturbance(tank_disturbance(pvt_d, acq_d, 32), step["tib"])
+    dist_model = print_disturbance(tank_disturbance(pvt_d, acq_d, 32), step["tib"], isf_rms)
     print(f"dist_cpu_min = {(cpu_seconds() - cpu_dist0) / 60:.2f}")
     print(f"note: measured in {(cpu_seconds() - cpu0) / 60:.2f} CPU-minutes in all", flush=True)
     run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l,
@@ -868,7 +883,8 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
     cpu_model0 = cpu_seconds()
     jobs_by_name = {job[0]: job for job in jobs}
     results = dict(zip([job[0] for job in jobs], pool_map(model_run, jobs)))
-    results = {name: (dco_time(wave, dist_model, jobs_by_name[name][1]["tref"], T_SETTLE), seconds)
+    results = {name: (dco_time(wave, dist_model, jobs_by_name[name][1]["tref"], T_SETTLE,
+                               jobs_by_name[name][1].get("tstop", 1.0), jobs_by_name[name][1].get("tgap", 1.0)), seconds)
                for name, (wave, seconds) in results.items()}    # the tank's time, with its disturbance
     cpu_model = cpu_seconds() - cpu_model0
 

@@ -59,9 +59,10 @@ Vnf   nf 0 dc 0 trrandom(2 {tref} {tref/2+tlate} {sig_f} 0)
 Ndco  npvt nacq ntib ntfb nf adv dcom
 * the tank's reference-rate disturbance (design review R22), measured on the transistors by the bench:
 * dis(t), clk_log's period of the reference's switching as a Fourier series in time (DISTURBANCE, ps,
-* written by the bench), and the bank drivers' switching, bit_step a bit high (the part of a toggle's
-* step that turns with its sign; the part that does not is added by the bench to the record)
-Bdis  advd 0 V = v(adv) + DISTURBANCE + bit_step*(v(ntib) + v(ntfb))
+* written by the bench), there while the reference runs (gate), and the bank drivers' switching,
+* bit_step a bit high (the part of a toggle's step that turns with its sign; the part that does not
+* is added by the bench to the record)
+Bdis  advd 0 V = v(adv) + v(gate)*(DISTURBANCE) + bit_step*(v(ntib) + v(ntfb))
 
 * ---- dividers and sampler
 Xdiv  advd lead boniq_dividers tdiv={tdiv} tshift={tdiv} sigma={sig_div} tref={tref} tlate={tlate}
