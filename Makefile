@@ -16,7 +16,7 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: netlists loop sampler retime divchain detector logic model osc varpair behavioural test clean
+.PHONY: netlists loop sampler retime divchain detector logic model osc varpair behavioural unit test clean
 netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt line (with its '*+' continuation lines, as it
@@ -79,8 +79,12 @@ varpair: netlists
 behavioural:
 	python3 benches/loop_behavioural.py --out build/behavioural
 
-# What .ci/run calls: the open items, the behavioural loop, then the whole sign-off run.
-test: netlists behavioural
+# The measurement code's own tests (tests/: known answers, garbled and missing input).
+unit:
+	python3 -m unittest discover -s tests
+
+# What .ci/run calls: the open items, the unit tests, the behavioural loop, then the whole sign-off run.
+test: netlists unit behavioural
 	@echo "== open items (signoff/pending) =="; grep -v '^#' signoff/pending | grep -v '^$$'
 	signoff run signoff/boniq.toml
 

@@ -16,6 +16,11 @@ At the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NETLIST, in o
       sensitivity from 32 differential charge kicks in one transient of the search top (against
       the same run without kicks), and the differential noise current into the tank held at 8
       bias points of the cycle (.noise at 8 GHz, quasi-static); L(df) = <h^2 S_i> / (2 (2 pi df)^2);
+    - the tank's reference-rate disturbance (design review R22, tank_disturbance): two runs of the
+      closed loop's top at the 250 MHz codes, one with a tfb bit toggled and then the reference
+      clocking bbpd and retime (its edges set onto fb), one with neither; the tank's lag between
+      them gives the bit's steps beyond its intended step and the reference's waveform over a
+      clk_log period (benches/disturb.py), which the model's DCO then carries (model/loop.sp, advd);
     and prints as a note what it does not measure yet (the sampler's aperture, the dividers' and
     qdiv's jitter, the DCO's flicker upconversion);
  2. fits model/dco.va's LC product to the banks, and sizes each noise source (below);
@@ -36,8 +41,10 @@ At the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NETLIST, in o
     by jitter_low_part_ps, printed beside them; the tfb dither from the dither equation on the
     measured step, model/dither_budget.py, 10 kHz-100 MHz; qdiv over the 100 us record),
     the -150 dBc/Hz reference floor's jitter beside it (ref_floor_ps; the row's reference is ideal),
-    spur_dbc (the largest tone at the 4 GHz phases over the three references, with the reference,
-    the 125 MHz bank-switching and dither tones and the largest other printed on their own),
+    spur_dbc (the largest tone at the 4 GHz phases over the three references, from the quiet runs
+    with the tank's disturbance, with the reference, the 125 MHz bank-switching and dither tones,
+    the largest other and the disturbance's own largest tone printed on their own; the disturbance's
+    parts as kick_*, drv_* and dist_floor_fs, its runs' CPU as dist_cpu_min),
     the reference stop and return, lock_us (and each reference's worst, lock_us_REF), the model's
     simulated microseconds per CPU second and the transistor loop's, and the bench's CPU minutes
     (lock_cpu_min for the lock runs, model_cpu_min for all).

@@ -57,8 +57,12 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | refok falls after ref's last edge | 3.091 | 3.127 | 3.059 | fb cycles | retime bench, commit 7b9613e |
 | refok returns after ref's first edge | 1.562 | 1.589 | 1.546 | fb cycles | same |
 | DCO phase noise at 1 MHz from 8 GHz (ISF and .noise, white part) | -108.63 | -106.73 | -109.72 | dBc/Hz | model bench, commits 9c69f3e, 051737f |
-| largest spur, model | -63.74 | -64.92 | -65.69 | dBc | same |
-| tib step near 8 GHz (fit) | 238.4 | 242.1 | 231.6 | kHz | same |
+| tib step near 8 GHz (fit) | 238.4 | 242.1 | 231.6 | kHz | model bench, commits 9c69f3e, 051737f (the same at 6fc935d: 238.42, 242.07, 231.60) |
+| largest spur at the 4 GHz phases, model, with the tank's reference-rate disturbance measured at the corner (spurs <= -40) | -65.68 | -64.82 | -66.77 | dBc | model bench at 6fc935d, each corner in its own run |
+| of it: the reference tone, worst of 243.75, 250, 256.25 MHz / the 125 MHz tone | -115.3 / -109.8 | -111.2 / -107.6 | -115.4 / -109.0 | dBc | same |
+| the reference's disturbance of the tank's time at 250 MHz / 125 MHz (bbpd and retime clocked, ideal supplies) | 0.1149 / 0.2315 | 0.0334 / 0.1356 | 0.0598 / 0.1293 | fs | same |
+| a tfb bit's rise / fall, the tank's step beyond its intended step (line fits' residual 0.06-0.10 fs) | +0.0967 / +0.0255 | +0.1892 / +0.7514 | +0.6037 / -1.1305 | fs | same |
+| bbpd's kick on fb / fbb at a decision, in the loop's top | 71 / 122 | 56 / 6 | 255 / 280 | uV | same |
 | jitter at the 4 GHz phases, 10 kHz-100 MHz, every source, worst of 243.75, 250, 256.25 MHz (model) | 0.2444 | 0.2495 | 0.2365 | ps | model bench at bdd8da9 |
 | of it 10-100 kHz | 0.0143 | 0.0154 | 0.0129 | ps | same |
 | jitter by source at 250 MHz: bang-bang quantization (100 kHz-100 MHz) | 0.1103 | 0.1101 | 0.1111 | ps | same |

@@ -451,6 +451,77 @@ flicker upconversion is not in its noise; the lock runs carry no noise source an
 release window of ±250 ps centred on ref (the sampler bench measures it off centre at ss_hot and ff_cold:
 pending item div8_release).
 
+**The tank's reference-rate disturbance (design review R22).** Until a3c33ec the spur runs had a
+DCO whose frequency depended only on its codes, so nothing in them switched at the reference rate.
+The bench now measures, at its corner and in its own run, how far the reference's switching and a
+bank driver's switching move the tank, and the model's DCO carries it. The measurement is two
+runs of the closed loop's top (every block of the phase-locked loop as transistors, the trim
+loop's detectors left out), every bank held and grouped at the 250 MHz run's pvt and acq and tib
+32 but tfb unit 3, at the pinned 2.5 ps step, 22.5 ns each. div8 is released by the ref edge at
+6 ns; the run stops at fb's first rise and sets the reference's later edges onto it, as in lock
+(the reference as the chip gives it: 150 ps source edges through 500 Ω into the kit's
+sg13g2_buf_4). In the switched run tfb bit 3 then rises and falls (a 50 ps source edge through
+500 Ω into an sg13g2_buf_4 and 10 fF of wire, as a logic output), and after it the reference
+clocks bbpd and retime for two periods, one clk_log period; in the quiet run ref stays low after
+the releasing edge and the bit stays low. The two runs are the same deck up to the bit's rise.
+benches/disturb.py pairs their tank crossings (both polarities) into the lag of the switched
+tank; a line fitted to the lag either side of each bit edge (0.1 ns before, 0.3 ns after left
+out) gives the step beyond the bit's intended one (the slope between the edges, which the same
+run gives as the tib step: −239.09 kHz at tt against the fit's 238.42), and over the clk_log
+period from 0.3 ns before the first aligned ref rise the lag's drift and its Fourier parts at 125,
+250 and 375 MHz give the reference's waveform. The model (model/loop.sp) adds to the DCO's time
+adv, as advd = adv + dis(t) + bit_step·(tib and tfb bits high), the waveform's Fourier series
+(there while the reference runs; its period scaled to the model's two reference periods, its
+phase set so that the model's clk_log rises where retime's did) and, for the bits, the part of
+a toggle's step that turns with its sign; the part that does not (toggle_step, each toggle of
+tib's and tfb's thermometers) the bench adds to the record, less its line. The dividers and the
+sampler read advd, and every record (spurs, jitter, the reference stop) is advd with it. The
+drift across the period (a mean frequency offset, −0.08 fs a clk_log period at tt) is left to the
+loop's integral. The bench prints each part (kick_*, drv_*, the method's floor dist_floor_fs, the
+charge equivalents at the ISF's rms) and, for each reference, the largest tone of the disturbance
+alone on the spur record.
+
+Runs `signoff sim signoff/boniq.toml model --corner C` at 6fc935d, tt, then ff_cold, then ss_hot
+(one at a time; the run before them, tt at a3c33ec, kept the periodic terms through the reference
+stop and took the period's ends as means: spur_dbc −64.17 dBc, reference stop +34.70 ps and 163
+cycles):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| the reference's waveform at the tank over a clk_log period: peak to peak less its drift (kick_pp_fs); drift | 0.7916; −0.0846 fs | 0.3439; −0.0754 fs | 0.4293; +0.5804 fs |
+| its parts at 250 MHz (kick_phase_fs), 125 and 375 MHz | 0.1149, 0.2315, 0.1120 fs | 0.0334, 0.1356, 0.0388 fs | 0.0598, 0.1293, 0.0392 fs |
+| fb's and fbb's move within 300 ps of a ref rise (the runs against each other, less the tank's lag) | 71.45, 121.55 µV | 55.84, 6.47 µV | 254.98, 280.46 µV |
+| tfb bit 3: the tank's step at its rise and fall beyond its intended step (drv_rise_fs, drv_fall_fs) | +0.0967, +0.0255 fs | +0.1892, +0.7514 fs | +0.6037, −1.1305 fs |
+| charge equivalents at the ISF's rms (1.517e12, 1.747e12, 1.443e12 rad/C): kick (its peak to peak), bit's rise, fall | 0.0262, 0.0032, 0.0008 fC | 0.0099, 0.0054, 0.0216 fC | 0.0150, 0.0210, −0.0394 fC |
+| the bit's intended step in the same run (the fit's tib step); the line fits' largest rms residual | −239.09 kHz (238.42); 0.0607 fs | −240.33 kHz (242.07); 0.0656 fs | −239.15 kHz (231.60); 0.0955 fs |
+| the two transistor runs' CPU (dist_cpu_min) | 2.33 min | 2.75 min | 2.60 min |
+| reference tone at 243.75, 250, 256.25 MHz (quiet runs, with it) | −117.6, −115.3, −118.1 dBc | −114.6, −111.2, −113.6 dBc | −121.2, −115.4, −120.7 dBc |
+| the 125 MHz tone at the same | −111.1, −109.8, −111.1 dBc | −110.0, −107.6, −109.9 dBc | −109.0, −110.7, −110.2 dBc |
+| the disturbance alone, its largest tone (its line out; at 0.1-0.3 MHz: the toggles' count, outside the loop) | −98.8, −106.1, −99.7 dBc | −82.4, −75.3, −82.9 dBc | −90.9, −79.9, −86.3 dBc |
+| spur_dbc, worst of the three references (the loop's own tones at 25-37 MHz) | −65.68 dBc | −64.82 dBc | −66.77 dBc |
+| jitter_ps; reference stop: fb back from its lock point, cycles to ±10 ps | 0.2477 ps; +5.08 ps, 0 | 0.2529 ps; +24.04 ps, 102 | 0.2411 ps; +8.87 ps, 0 |
+| lock_us (the lock runs do not carry the disturbance); bench CPU (model_cpu_min) | 17.840 µs; 17.82 min | 18.223 µs; 19.11 min | 18.223 µs; 18.31 min |
+
+The two transistor runs add 2.33-2.75 CPU-minutes a corner. The model's runs keep their
+timepoints: a 4 µs run of the same loop deck gave 42,887 timepoints with the disturbance and with
+its terms at zero (by hand, not kept), as the terms are smooth functions of time on a node
+without a capacitor. These runs saw a lighter machine than CI's (17.8-19.1 CPU-minutes a bench
+against 32.5-35.0 at bdd8da9 on a full one).
+
+What it says: the reference reaches the tank through five buffered stages (div8, cml2cmos, div2,
+qdiv, dco_buf) and bbpd's own input chains, and in these benches every supply is an ideal
+source, so only the devices' capacitances carry it: bbpd's kick moves fb by 6-280 µV, tp and tn
+move together (about 4 µV at tt, common mode, which moves no crossing), and the tank's time by
+under a femtosecond. The reference and 125 MHz tones in the quiet runs stand at −111 to −121 and
+−108 to −111 dBc, over 40 dB under the loop's own largest tone, which still sets spur_dbc: the
+disturbance moves only which decisions the bang-bang trajectory takes (−64.23, −64.64, −66.49 dBc
+at bdd8da9; −65.68, −64.82, −66.77 here). The largest tone of the disturbance alone, −75.3 dBc at
+ss_hot, is the bits' toggle count at 0.1 MHz added outside the loop, which the loop would take in
+part out. The steps are a few times the line fits' residual (0.06-0.10 fs), and ss_hot's and
+ff_cold's bit steps differ in sign and size from tt's: they are known to about that residual, no
+better. A supply or substrate impedance, which no bench here carries, would be the larger path;
+it is not modelled.
+
 The phase noise at the 4 GHz phases by source (tt, e1907f0; made by model/plot_jitter.py from that
 run's folder): docs/model_jitter_tt.png.
 

@@ -385,6 +385,27 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   in 30 µs, acq at 0). Cause: ngspice takes a zero PULSE width as its default, the stop time. Fix:
   a 1 ps width.
 
+## The tank's reference-rate disturbance (model bench, design review R22)
+
+- **The tfb bit's fall read -1.48 fs beyond its step, then +0.03 fs** (the bench's disturbance
+  runs at tt, by hand on the model bench's deck before a3c33ec). Cause: the bit fell 1 ns after a
+  reference rise, where retime's clk_log also switches, so its step took in clk_log's (the lag
+  jumps by about 0.6 fs there). Fix: the bit rises and falls before the first aligned reference
+  edge, the reference's part is taken over a whole clk_log period on its own.
+- **fb's kick read 1.9 mV.** Cause: fb of the switched run against fb of the quiet run, once the
+  bit had moved the tank by 0.12 ps: an edge 0.12 ps apart at fb's slew. Fix: the quiet run read
+  at each time less the tank's lag (71 uV at tt, a3c33ec).
+- **The disturbance alone showed a -83 dBc tone at 500 kHz** (the first model runs with it, by
+  hand). Cause: the measured drift across the clk_log period is a mean frequency offset; as a ramp
+  on a 2 us record its window leaks into the lowest bins. Fix: the line taken out of the
+  disturbance alone (the loop takes out a mean frequency), and the drift left out of the deck.
+- **The reference stop's figures moved** (+5.15 ps, 0 cycles at bdd8da9; +34.70 ps, 163 cycles at
+  a3c33ec, at tt). Cause, as far as the runs show: the deck kept the disturbance's periodic terms
+  through the stop, where the reference no longer switches, and the bang-bang trajectory turns on
+  single decisions, so the code held at the stop moves with any change of the deck. Fix: the terms
+  gated with the reference (6fc935d: +5.08 ps, 0 cycles at tt; ss_hot +24.04 ps and 102 cycles,
+  against +23.88 ps and 98 at bdd8da9).
+
 ## retime of lean static flops (design review R14, R15)
 
 - **retime's kit flops cost a quarter of the closed loop and still left nodes floating.** Seven
