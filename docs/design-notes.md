@@ -519,7 +519,12 @@ at bdd8da9; −65.68, −64.82, −66.77 here). The largest tone of the disturba
 ss_hot, is the bits' toggle count at 0.1 MHz added outside the loop, which the loop would take in
 part out. The steps are a few times the line fits' residual (0.06-0.10 fs), and ss_hot's and
 ff_cold's bit steps differ in sign and size from tt's: they are known to about that residual, no
-better. A supply or substrate impedance, which no bench here carries, would be the larger path;
+better. A check by hand at tt (not kept: the switched run of 6d50111 with a 0.1 fC differential
+charge kick added into tp and out of tn at 12.5 ns, while the bit is high) read the kick as a
+2.90 fs step, against 3.02 fs from the ISF's rms (its h spans −2.04e12 to +2.21e12 rad/C over the
+cycle, 0 to 4.4 fs); with the bit's high time cut into two segments by it, the bit's own steps read
++0.03 and +0.92 fs against +0.0967 and +0.0255 fs, so the bit's figures also move with how long
+the lines either side of it are. A supply or substrate impedance, which no bench here carries, would be the larger path;
 it is not modelled.
 
 The phase noise at the 4 GHz phases by source (tt, e1907f0; made by model/plot_jitter.py from that
