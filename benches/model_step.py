@@ -126,7 +126,9 @@ def run_deck(run, name, params, adv0, stop, need, halt=None):
     tran = f"tran {T_STEP:.3e} {stop:.9e} 0 {T_STEP:.3e} uic\nwrite {name}.raw v(lead) v(adv) v(ntib) v(ntfb)"
     if halt is not None:
         tran = f"stop when time > {halt:.9e}\n" + tran
-    for key, value in (("LOGIC_INSTANCE", instance), ("TRAN_LINES", tran), ("RUN_SEED", "1")):
+    # the step run has no reference-rate disturbance (DISTURBANCE 0, bit_step at its 0 default): the
+    # recovery slope is the loop's response, and the disturbance is below 1 fs (model bench, spurs)
+    for key, value in (("LOGIC_INSTANCE", instance), ("TRAN_LINES", tran), ("RUN_SEED", "1"), ("DISTURBANCE", "0")):
         if key not in deck:
             raise RuntimeError(f"model/loop.sp has no {key} to fill")
         deck = deck.replace(key, value)
