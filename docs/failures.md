@@ -762,3 +762,23 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   the two runs' frequencies held within 3702-3746 kHz over every 1 ns window from 1 to 10 ns
   (10 ns runs at tt while the bench was written, not kept), while each run's own frequency fell
   5.9 MHz and its swing from 397 to 368 mV: the start-up's drift is common to both runs.
+
+## The loop with its step and the chip's reference (loop bench; design review R19, R20)
+
+- **With ref from the chip's reference driver the whole loop settles 14-18 ps late and misses its
+  lock window** (loop bench on 03ca2b3, `signoff sim signoff/boniq.toml loop --corner tt` and
+  `--corner ff_cold`, run folders of 2026-12-21 23:14, judged again by BONIQ_LOOP_REJUDGE with the
+  judge of cb3e655). The closed loop starts with fb on ref at the pin and walks later at 0.6-0.8 ps a
+  cycle: before the +10 ps step it is at +5.96 ps (tt) and +5.32 ps (ff_cold), after it the error
+  climbs to its lock point, +18.00 ps at tt and +14.24 ps at ff_cold, which it holds within 0.55 and
+  1.25 ps; locked = 0 at both ("after recovering the error leaves +-10 ps: 18.53 ps from ref").
+  Cause: design review R20. bbpd's two-stage ref chain and four-stage fb chain were set for the
+  ideal 20 ps ref edge; ref from the kit's sg13g2_buf_4 through its wire reaches the pin with the
+  buffer's own edge, ref's chain is slower, and bbpd turns over with fb later: the sampler bench
+  with the same driver reads +17.50 ps at tt, +35.00 at ss_hot and +15.60 at ff_cold, the same at
+  both ends of the stated transition (sampler bench without mismatch on branch refdrv at 7c6c7b6).
+  The same loop with the ideal edge (the bench as it was, in a scratch copy that was not kept, with
+  the new judge and step: loop bench at tt, run folder of 2026-12-22 00:03) locked: lock point
+  -4.51 ps, within 5.36 ps of ref after recovering at cycle 17, slope 0.568 ps a cycle against the
+  model's 0.476 (16.19 %). Fix: bbpd's ref, fb and fbb chains identical and identically loaded
+  (design review R20); see below for what landed.
