@@ -173,6 +173,22 @@ def sampler_runs():
     return (after1 + after0) / 2, after1 - after0, 2 * sampler.BRACKET_PS / 2 ** sampler.RUNS
 
 
+def release_window():
+    """(lo_ps, hi_ps): div8's release window at the bench's corner, from the sampler bench's own runs
+    of it (benches/sampler.py: land, transistor div8, bbpd and retime with their loads, and
+    release_boundary, div8 alone over the phase of its 2 GHz clock; ngspice.release_window forms the
+    window from them, as the sampler bench does): fb's first rising edge after the release lands
+    between lo and hi of ref (fb minus ref; negative: fb early), hi = lo + one ck period."""
+    got = sampler.land()
+    boundary, start_after = sampler.release_boundary()
+    lo, hi = ngspice.release_window(got["landing"], got["start"], boundary, start_after, sampler.T_CK)
+    print(f"note: div8's release (sampler bench's runs at this corner): at ck phase 0 fb lands "
+          f"{got['landing'] * 1e12:+.1f} ps from ref, its count starting {got['start'] * 1e12:.1f} ps after the "
+          f"releasing ref edge; the count's start jumps by one ck period at a ck phase of {boundary * 1e12:.1f} ps",
+          flush=True)
+    return lo * 1e12, hi * 1e12
+
+
 def divider_run():
     """The delay (ps) from a rising crossing of ip - in to fb's rising edge: div2, cml2cmos, div8."""
     import speed  # noqa: E402  (its ideal sources of the divider chain's form)
@@ -431,10 +447,12 @@ def lock_phases(f_ref, index):
     return phr, n0, c0 - math.floor(c0)
 
 
-def lock_run(name, f_ref, index, fit, offset_ps, hyst_ps, build):
-    """One lock run of model/lock.sp: from enable until lock rises or LOCK_STOP.
+def lock_run(name, f_ref, index, fit, offset_ps, hyst_ps, build, release_lo_ps):
+    """One lock run of model/lock.sp: from enable until lock rises or LOCK_STOP, div8's releases
+    landing in the window from release_lo_ps (fb minus ref, one DCO/4 period wide: model/div8.sp).
     Returns a dict: lock time from en (s, None for a miss), the codes at lock or at the stop,
-    fb's error at lock, the band search's pvt and acq span, and the transient seconds."""
+    fb's error at lock, the band search's pvt and acq span, each release's landing (fb's lead, ps,
+    + = early) and the transient seconds."""
     folder = DIR / f"model_{name}"
     folder.mkdir(parents=True, exist_ok=True)
     for item in ("dco.osdi", f"{LOCK_LOGIC['module']}.vvp"):
@@ -446,7 +464,7 @@ def lock_run(name, f_ref, index, fit, offset_ps, hyst_ps, build):
     t0 = tref + phr
     t_en = t0 + 5e-9 + T_EN
     params = {"fnom": N_DIV * f_ref, "tref": tref, **fit, "offset": offset_ps, "kick": hyst_ps,
-              "phr": phr, "c0": c0, "ten": t_en}
+              "phr": phr, "c0": c0, "ten": t_en, "rello": release_lo_ps}
     deck = (MODEL / "lock.sp").read_text()
     for key, value in params.items():
         deck = set_param(deck, key, value)
@@ -469,7 +487,8 @@ def lock_run(name, f_ref, index, fit, offset_ps, hyst_ps, build):
         raise RuntimeError(f"{name}: div8 was never released after en")
     held = np.nonzero((t > t[started[0]]) & ~running)[0]
     search = (t >= t[started[0]]) & (t < (t[held[0]] if len(held) else t[-1]))
-    return {"name": name, "f_ref": f_ref, "index": index, "phr": phr, "n0": n0,
+    landings = ngspice.after_rises(t, wave["v(run)"], 0.5, wave["v(lead)"], tref, t_en)   # each release's landing
+    return {"landings_ps": landings, "name": name, "f_ref": f_ref, "index": index, "phr": phr, "n0": n0,
             "lock_s": float(t[at] - t_en) if len(up) else None, "end_s": float(t[-1] - t_en),
             "pvt": float(wave["v(npvt)"][at]), "acq": float(wave["v(nacq)"][at]), "tib": float(wave["v(ntib)"][at]),
             "lead_ps": float(wave["v(lead)"][at]),
@@ -548,8 +567,17 @@ def main():
         tdiv_ps, tdiv_spread_ps = div_job.result()
         transistor_us_per_s, whole_tp_s = whole_job.result()
     cpu_banks = cpu_seconds() - cpu0
-    offset_ps, hyst_ps, sweep_step_ps = sampler_runs()
+    # the release window's runs beside the sampler's decision runs (each a chain of single runs)
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        window_job = pool.submit(release_window)
+        offset_ps, hyst_ps, sweep_step_ps = sampler_runs()
+        release = window_job.result()
     cpu_meas = cpu_seconds() - cpu0
+    print(f"release_lo_ps = {release[0]:.1f}")
+    print(f"release_hi_ps = {release[1]:.1f}")
+    print(f"note: the lock runs land fb at each release inside this window, where the DCO/4 phase puts it "
+          f"(model/div8.sp), its width one DCO/4 period of the run's reference; measured in "
+          f"{(cpu_meas - cpu_banks) / 60:.2f} CPU-minutes with the sampler's decision runs")
 
     fit = fit_dco(f, pvt, 48)
     step = {name: fit[f"lc_{name}"] * target ** 3 / 2 for name in ("pvt", "acq", "tib")}
@@ -590,10 +618,12 @@ def main():
           f"speed, {cpu_meas / 60:.2f} with the sampler", flush=True)
 
     print(f"note: measured in {(cpu_seconds() - cpu0) / 60:.2f} CPU-minutes in all", flush=True)
-    run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l)
+    run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l,
+              release_lo_ps=release[0])
 
 
-def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l=DCO_L_1MHZ_DBC):
+def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l=DCO_L_1MHZ_DBC,
+              release_lo_ps=None):
     """Steps 2 to 4: noise sizes, the model's runs and every figure."""
     # 2. noise sizes. DCO: L(df) = h / df^2 with h = 10^(L1/10) * (1 MHz)^2; white FM of single-sided
     # density S_f = 2 h (Hz^2/Hz); a Gaussian held for one reference period T and of rms s has
@@ -778,8 +808,10 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
 
     # lock time: the lock runs, from en with every code at reset, band search included
     build = compile_lock(DIR / "model_lock_build")
-    lock_jobs = [(f"lock_{f_ref / 1e6:.2f}".replace(".", "p") + f"_{k:02d}", f_ref, k, fit, offset_ps, hyst_ps, build)
-                 for f_ref in F_REFS for k in range(LOCK_PHASES)]
+    if release_lo_ps is None:
+        raise RuntimeError("the lock runs need div8's release window measured at the corner")
+    lock_jobs = [(f"lock_{f_ref / 1e6:.2f}".replace(".", "p") + f"_{k:02d}", f_ref, k, fit, offset_ps, hyst_ps, build,
+                  release_lo_ps) for f_ref in F_REFS for k in range(LOCK_PHASES)]
     cpu_lock0 = cpu_seconds()
     locks = pool_map(lock_run, lock_jobs)
     cpu_lock = cpu_seconds() - cpu_lock0
@@ -797,10 +829,18 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
     for run in locks:
         state = (f"lock at {run['lock_s'] * 1e6:.3f} us" if run["lock_s"] is not None
                  else f"MISS: no lock by {run['end_s'] * 1e6:.3f} us from en")
+        print(f"note: {run['name']}: {len(run['landings_ps'])} releases, fb landing "
+              f"{', '.join(f'{v:+.0f}' for v in run['landings_ps'])} ps early")
         print(f"note: {run['name']}: ref phase {run['phr'] * 1e12:.0f} ps, DCO phase {run['n0']:.3f} cycles: {state}; "
               f"pvt {run['pvt']:.0f} acq {run['acq']:.0f} tib {run['tib']:.0f}, fb {run['lead_ps']:+.2f} ps from ref; "
               f"pvt {run['pvt_span'][0]:.0f}-{run['pvt_span'][1]:.0f} in the search, from en acq {run['acq_span'][0]:.0f}-"
               f"{run['acq_span'][1]:.0f} and tib {run['tib_span'][0]:.0f}-{run['tib_span'][1]:.0f}")
+    lands = [v for run in locks for v in run["landings_ps"]]
+    print(f"note: div8 was released {len(lands)} times over the {len(locks)} lock runs (the first release of each "
+          f"run starts the band search's count, each later one follows a pull-in), fb landing {min(lands):+.0f} to "
+          f"{max(lands):+.0f} ps early (the window: {-release_lo_ps - 4e12 / (N_DIV * max(F_REFS)):+.0f} to "
+          f"{-release_lo_ps:+.0f} ps early at the highest reference); {sum(len(run['landings_ps']) > 2 for run in locks)} "
+          f"runs released div8 more than twice (a loss of lock or a pull-in restart)")
     print(f"lock_us = {worst:.3f}")
     if misses:
         print(f"note: {len(misses)} of {len(locks)} lock runs missed ({', '.join(run['name'] for run in misses)}): "

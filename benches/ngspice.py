@@ -206,3 +206,34 @@ def crossings(t, v, level, rising=True):
     index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
     v0, v1 = v[index], v[index + 1]
     return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def release_window(landing, start, boundary, start_after, period):
+    """div8's release window (lo, hi) in seconds of fb's first rising edge minus ref's edge (negative:
+    fb early), over every phase of its clock, from the sampler bench's runs: one landing run at a
+    clock phase of its own (fb landing at landing, the count starting start after the releasing ref
+    edge) and the bisection of the clock phase boundary at which the count's start jumps by one
+    period (the count starting start_after after the clock edge just past it). fb lands a fixed time
+    after the count starts, so the earliest landing, at the boundary, is landing - start + boundary
+    + start_after, and the window is one clock period wide from there. A missing, non-finite or
+    non-positive input raises ValueError."""
+    values = {"landing": landing, "start": start, "boundary": boundary, "start_after": start_after,
+              "period": period}
+    for name, value in values.items():
+        if value is None or not np.isfinite(value):
+            raise ValueError(f"release window: {name} is {value}")
+    if period <= 0 or not 0 <= boundary <= period or start <= 0 or start_after <= 0:
+        raise ValueError(f"release window: inputs out of range ({values})")
+    lo = landing - start + boundary + start_after
+    return lo, lo + period
+
+
+def after_rises(t, gate, level, value, delay, start=-np.inf):
+    """value (at times t) delay after each rise of gate past level that comes after start: e.g. fb's
+    lead a reference period after each release of div8. A rise with less than delay of the record
+    after it is left out. Arrays of unequal length, or no time, raise ValueError."""
+    t, gate, value = (np.asarray(x, dtype=float) for x in (t, gate, value))
+    if len(t) < 2 or len(gate) != len(t) or len(value) != len(t):
+        raise ValueError(f"after_rises: {len(t)} times, {len(gate)} gate and {len(value)} values")
+    rises = crossings(t, gate, level)
+    return [float(np.interp(r + delay, t, value)) for r in rises if r > start and r + delay <= t[-1]]

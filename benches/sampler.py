@@ -327,9 +327,7 @@ def main():
     print(f"fbb_skew_ps = {got['skew'] * 1e12:.2f}")
     print(f"kickback_mv = {got['kick'] * 1e3:.2f}")
     phi, u_after = release_boundary()
-    # fb lands where the count starts, plus a fixed time: from the land run at its own phase
-    lo = got["landing"] - got["start"] + phi + u_after
-    hi = lo + T_CK
+    lo, hi = ngspice.release_window(got["landing"], got["start"], phi, u_after, T_CK)
     print(f"note: at ck phase 0 fb lands {got['landing'] * 1e12:+.1f} ps from ref, its count starting "
           f"{got['start'] * 1e12:.1f} ps after the releasing ref edge; the count's start jumps by one ck period "
           f"at a ck phase of {phi * 1e12:.1f} ps after it", flush=True)

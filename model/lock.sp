@@ -4,7 +4,8 @@
 * copies this deck and the block files there and sets every .param below.
 *   DCO       dco.va:      adv = 1e12 * integral (f(codes) - fnom)/fnom dt   (ps), from t = 0
 *   div8      div8.sp:     held until enabled on a ref edge; the Johnson state s3..s0 of the DCO/4
-*                          edges since, and lead = adv - h + (u - 1/2) P     (ps; + = fb early)
+*                          edges since, and lead = adv - h + (u - 1) P - rello (ps; + = fb early),
+*                          fb landing in the release window rello .. rello + P (fb minus ref)
 *   sampler   sampler.sp:  bb = [lead + offset + n_ap + kick/2 (2 bb_prev - 1) > 0] at ref
 *   logic     boniq_ctrl:  pvt, acq, tib and tfb as unit counts, lock and div8's enable
 * The start phases: the reference's first edge t0 = tref + phr, the DCO's phase n0 (cycles at
@@ -26,6 +27,7 @@
 .param t0     = {tref + phr}
 .param trst   = {t0 + 5n}
 .param ten    = 100n         ; en rises here (the bench sets it past trst)
+.param rello  = -250         ; div8's release window's early end, ps of fb minus ref (div8.sp)
 .param vdd    = 1.2
 
 * ---- reference (ideal), reset, enable; refok is high with the reference (the watchdog is low
@@ -43,7 +45,7 @@ Vnf   nf 0 0
 Ndco  npvt nacq ntib ntfb nf adv dcom
 
 * ---- div8 (held and released on ref edges) and the sampler
-Xdiv  adv run lead s3 s2 s1 s0 boniq_div8 fnom={fnom} c0={c0} t0={t0} tref={tref}
+Xdiv  adv run lead s3 s2 s1 s0 boniq_div8 fnom={fnom} c0={c0} t0={t0} tref={tref} lo={rello}
 Xsmp  lead ref_d bb1 bb0 clk_log boniq_sampler offset={offset} kick={kick} tref={tref}
 .model tojs adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 Ajs   [s3 s2 s1 s0] [j3 j2 j1 j0] tojs
