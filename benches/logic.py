@@ -54,6 +54,8 @@ CASES = [
     ("chop_deadzone", 10, ""),
     ("recentre", 12, ""),
     ("regs", 13, ""),
+    *[(f"release_early_{k}", seed, "") for k, seed in enumerate((71, 73, 79))],
+    *[(f"release_late_{k}", seed, "") for k, seed in enumerate((83, 89, 97))],
 ]
 
 

@@ -93,6 +93,7 @@ module boniq_cosim #(
     .rst_ni      (rst_n),
     .cnt_mode_i  (cnt_mode),
     .narrow_i    (narrow),
+    .slew_i      (1'b0),          // no release here: the runs start in bang-bang from the preset
     .bb_i        (bb),
     .cnt_state_i (cnt_state),
     .hold_i      (1'b0),          // no sequencer here: never held

@@ -97,7 +97,7 @@ module boniq_ctrl #(
   logic [AcqW-1:0]  acq;
   logic [AmpW-1:0]  amp;
   logic [2:0]       boost;
-  logic             cnt_mode, narrow, hold, load_mid, pull_up, pull_dn, div8_en;
+  logic             cnt_mode, narrow, slew, hold, load_mid, pull_up, pull_dn, div8_en;
   logic             ld_active, meas, rc_clear, track, trim_start, lock;
   logic [3:0]       seq_state;
   logic [7:4]       seq_evt;
@@ -127,6 +127,7 @@ module boniq_ctrl #(
     .restart_i    (restart),
     .trim_en_i    (trim_en),
     .gear_i       (gear),
+    .bb_i         (bb_i),
     .bs_done_i    (bs_done),
     .bs_fail_i    (bs_fail),
     .bs_start_o   (bs_start),
@@ -137,6 +138,7 @@ module boniq_ctrl #(
     .acq_i        (acq),
     .cnt_mode_o   (cnt_mode),
     .narrow_o     (narrow),
+    .slew_o       (slew),
     .hold_o       (hold),
     .load_mid_o   (load_mid),
     .acq_up_o     (pull_up),
@@ -186,6 +188,7 @@ module boniq_ctrl #(
     .rst_ni      (rst_ni),
     .cnt_mode_i  (cnt_mode),
     .narrow_i    (narrow),
+    .slew_i      (slew),
     .bb_i        (bb_i),
     .cnt_state_i (cnt_state_i),
     .hold_i      (hold),

@@ -16,7 +16,10 @@
 //   tib_o     = integer part of sum, frac_o = its fraction (to mash111)
 // Gains: proportional in eighths of a tib step (_Q3), integral as 2^-SHIFT tib steps.
 // In bang-bang the proportional step is KP for two equal decisions and 0 for two unequal ones;
-// the integral moves 2^-SHIFT a decision. narrow_i picks the narrow (tracking) gear.
+// the integral moves 2^-SHIFT a decision. narrow_i picks the narrow (tracking) gear; slew_i
+// (before the wide gear, after a release) the slew gear: KP_SLEW and the integral held, so that
+// the release's landing is pulled in at a fixed rate with the count pull-in's frequency kept
+// (narrow_i is low then).
 // Latency: the decisions present at a clk_log edge set tib_o at that same edge (one register).
 // Control from the sequencer (boniq_ctrl; boniq_cosim ties them off): hold_i freezes the integral
 // and puts out the integral alone (no proportional term), so the codes hold; load_i replaces the
@@ -33,6 +36,7 @@ module pi_filter #(
   parameter int unsigned KP_NARROW_Q3    = 8,       // 1 tib step: tracking (<= 1.4 for jitter)
   parameter int unsigned KI_NARROW_SHIFT = 8,       // 2^-8 tib steps a decision
   parameter int unsigned KP_CNT_Q3       = 128,     // 16 tib steps a count: count pull-in
+  parameter int unsigned KP_SLEW_Q3      = 256,     // 32 tib steps: 8 MHz, 8 ps a clk_log at 8 GHz
   parameter int unsigned KI_CNT_SHIFT    = 1,       // 2^-1 tib steps a count a clk_log
   localparam int unsigned FracW          = 16,      // fraction bits of the integral word
   localparam int unsigned TibW           = 7        // tib integer bits: codes 0..64
@@ -41,6 +45,7 @@ module pi_filter #(
   input  logic                 rst_ni,
   input  logic                 cnt_mode_i,   // 1: count pull-in, 0: bang-bang
   input  logic                 narrow_i,     // bang-bang gear: 1 narrow, 0 wide
+  input  logic                 slew_i,       // bang-bang slew gear (integral held)
   input  logic [1:0]           bb_i,         // [1] earlier decision, [0] later decision
   input  logic [3:0]           cnt_state_i,  // div8 Johnson state, asynchronous to clk_i
   input  logic                 hold_i,       // 1: integral frozen, output = integral
@@ -143,6 +148,9 @@ module pi_filter #(
     if (cnt_mode_i) begin
       prop     = (cnt_use * signed'(AccW'(KP_CNT_Q3))) <<< (FracW - Q3Shift);
       int_step = cnt_use <<< (FracW - KI_CNT_SHIFT);
+    end else if (slew_i) begin
+      prop     = (bb_sum * signed'(AccW'(KP_SLEW_Q3))) <<< (FracW - Q3Shift - 1);
+      int_step = '0;
     end else if (narrow_i) begin
       prop     = (bb_sum * signed'(AccW'(KP_NARROW_Q3))) <<< (FracW - Q3Shift - 1);  // /2: two decisions
       int_step = bb_sum <<< (FracW - KI_NARROW_SHIFT);

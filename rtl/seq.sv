@@ -9,7 +9,17 @@
 //           ACQ_WAIT clk_log. When acq is at its end too, or the pull-in runs past PULL_MAX
 //           clk_log, tib cannot reach: restart from the pvt search (case 1).
 //  RelLow   div8's enable low for REL_LOW clk_log (div8 holds), then high: div8 restarts on the
-//  RelWait  next ref edge, fb within +-250 ps of ref; REL_WAIT clk_log with the codes held.
+//  RelWait  next ref edge; REL_WAIT clk_log with the codes held. fb lands where div8's release
+//           latency puts it: within one DCO/4 period, but off ref by up to 900 ps at a corner
+//           (design review R21: -880..-380 ps at ff_cold, -19..+496 ps at ss_hot).
+//  Slew     bang-bang in the slew gear (pi_filter: a large proportional step, the integral held)
+//           until the decisions first turn, i.e. fb has crossed ref: the landing is pulled in at
+//           about 8 ps a clk_log with the count pull-in's frequency kept, and without the wide
+//           gear's integral ramp, whose overshoot after a landing of hundreds of ps slipped
+//           DCO/4 cycles (loss of lock by the count) and left the phase swinging into the narrow
+//           gear. lock_det rests here (its count starts at Wide), so the landing's own pull-in
+//           (up to half an fb period, 4 counts) is not counted. After SLEW_MAX clk_log
+//           (a half fb period at the slowest slew, with margin) it goes on to Wide regardless.
 //  Wide     bang-bang in the wide gear for gear_i clk_log; the acq unit is measured here once
 //           after each band search (recentre).
 //  Narrow   bang-bang in the narrow gear until lock_det's window holds (lock_ok), trim is done
@@ -34,6 +44,8 @@ module seq #(
   parameter int unsigned ACQ_WAIT   = 64,     // clk_log between acq steps of the pull-in
   parameter int unsigned REL_LOW    = 2,      // clk_log with div8 held
   parameter int unsigned REL_WAIT   = 4,      // clk_log after the release before bang-bang
+  parameter int unsigned SLEW_MAX   = 1023,   // clk_log of slew at most: 2 ns at 12 codes of 187 kHz
+                                              // (2.2 ps a clk_log) is 900
   parameter int unsigned LOCK_MAX   = 2047,   // clk_log in the narrow gear before giving up
   parameter int unsigned REFOK_WAIT = 8,      // clk_log of refok high before the restart
   localparam int unsigned TibW      = 7,
@@ -47,6 +59,7 @@ module seq #(
   input  logic              restart_i,     // CTRL.restart
   input  logic              trim_en_i,
   input  logic [11:0]       gear_i,        // wide-gear clk_log cycles
+  input  logic [1:0]        bb_i,          // the decisions ([1] earlier), for the slew's turn
   // band search
   input  logic              bs_done_i,
   input  logic              bs_fail_i,
@@ -59,6 +72,7 @@ module seq #(
   input  logic [AcqW-1:0]   acq_i,
   output logic              cnt_mode_o,
   output logic              narrow_o,
+  output logic              slew_o,
   output logic              hold_o,
   output logic              load_mid_o,
   output logic              acq_up_o,
@@ -97,7 +111,8 @@ module seq #(
     SNarrow  = 4'd6,
     SLocked  = 4'd7,
     SRefWait = 4'd8,
-    SFail    = 4'd9
+    SFail    = 4'd9,
+    SSlew    = 4'd10
   } state_e;
 
   state_e            st_d, st_q;
@@ -110,6 +125,8 @@ module seq #(
   logic [1:0]        lost_sync_q;          // ref_lost_q into the clocked logic
   logic              lost;
   logic              pull_step;            // an acq step of the pull-in this cycle
+  logic              bb_last_q;            // the later decision of the last clk_log
+  logic              turned;               // the decisions turned this clk_log
 
   // Asynchronous capture of a reference loss (see the header).
   always_ff @(posedge clk_i or negedge refok_i) begin
@@ -218,6 +235,11 @@ module seq #(
       end
       SRelWait: begin
         if (timer_q == TimerW'(REL_WAIT - 1)) begin
+          st_d = SSlew;
+        end
+      end
+      SSlew: begin
+        if (turned || (timer_q == TimerW'(SLEW_MAX))) begin
           st_d = SWide;
         end
       end
@@ -295,6 +317,17 @@ module seq #(
     end
   end
 
+  // The slew's turn: the two decisions of this clk_log differ, or differ from the last one.
+  assign turned = (bb_i[1] != bb_i[0]) || (bb_i[1] != bb_last_q);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      bb_last_q <= 1'b0;
+    end else begin
+      bb_last_q <= bb_i[0];
+    end
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       st_q      <= SIdle;
@@ -317,8 +350,11 @@ module seq #(
   // count mode, which clears its count error (the old count is of the old acq code).
   assign cnt_mode_o  = (st_q == SPullin) && !pull_step;
   assign narrow_o    = (st_q == SNarrow) || (st_q == SLocked);
-  assign hold_o      = pull_step || !((st_q == SPullin) || (st_q == SWide) || (st_q == SNarrow)
-                                      || (st_q == SLocked));
+  // In the turn's own clk_log the wide gear already acts: the slew gear's step (32 codes) would
+  // otherwise stand in tib as the wide gear starts, where lock_det reads it as tib at an end.
+  assign slew_o      = (st_q == SSlew) && !turned;
+  assign hold_o      = pull_step || !((st_q == SPullin) || (st_q == SSlew) || (st_q == SWide)
+                                      || (st_q == SNarrow) || (st_q == SLocked));
   assign div8_en_o   = (st_q != SIdle) && (st_q != SRelLow);
   assign ld_active_o = (st_q == SWide) || (st_q == SNarrow) || (st_q == SLocked);
   assign meas_o      = (st_q == SWide) && !meas_done_i;

@@ -40,6 +40,8 @@ module tb_boniq;
   real    duty_i0, duty_q0, skew0;        // divider errors: %, %, degrees
   real    off_di, off_dq, off_iq;         // comparator offsets, mV
   real    samp_off_ps;                    // sampler offset
+  real    rel_lo_ps;                      // div8's release window from rel_lo_ps (fb minus ref) ...
+  bit     rel_set;                        // ... when set; else centred on ref (+-250 ps at 8 GHz)
 
   // ---------------------------------------------------------------------------------------------
   // DUT
@@ -213,6 +215,9 @@ module tb_boniq;
   bit     e_valid;
   real    worst_after_lock;
   bit     slipped;
+  integer releases;            // div8's releases, and where fb landed (+ = early)
+  real    worst_land_ps, last_land_ps;
+  initial begin releases = 0; worst_land_ps = 0; last_land_ps = 0; end
 
   assign bb = {bb1, bb0};
 
@@ -240,9 +245,16 @@ module tb_boniq;
       // fb rises half a ck cycle after the 7th counted edge: 3.75-4.25 ns after the releasing
       // ref edge at 8 GHz, div8's +-250 ps release window
       phi    = (n - 7.5) / 8.0;                    // fb phase, fb cycles (edge at integers)
+      // a release window lo .. lo + t_ref/8 of fb minus ref, in place of -t_ref/16 .. +t_ref/16
+      if (rel_set) phi = phi - (rel_lo_ps + t_ref_ps / 16.0) / t_ref_ps;
       e_raw  = phi - k_ref;                        // ref edge k_ref after the release
       e_ps   = (e_raw - $floor(e_raw + 0.5)) * t_ref_ps;
       e_valid = (k_ref > 1);
+      if (k_ref == 0) begin                        // fb's first edge after the release
+        releases += 1;
+        if (absr(e_ps) > worst_land_ps) worst_land_ps = absr(e_ps);
+        last_land_ps = e_ps;
+      end
       if (lock && (e_raw > 0.5 || e_raw < -0.5)) slipped = 1'b1;
       d_now  = (e_ps + samp_off_ps + SAMP_RMS_PS * $dist_normal(seed, 0, 1000000) / 1.0e6) > 0.0;
       s_state = (n < 0.0) ? 4'b1111 : johnson((pmod8(n) + 4) % 8);
@@ -504,7 +516,7 @@ module tb_boniq;
     repeat (4) gauss = $random(seed);
     // defaults: a healthy macro
     proc_ofs = 0.0; f_drift = 0.0; drift_rate = 0.0; amp_start = 0; f_self = 1.93e9;
-    f_drop0 = 3.0e9; f_drop_step = 0.05e9; samp_off_ps = 0.0;
+    f_drop0 = 3.0e9; f_drop_step = 0.05e9; samp_off_ps = 0.0; rel_lo_ps = 0.0; rel_set = 0;
     duty_i0 = 0.25; duty_q0 = -0.18; skew0 = 0.31; off_di = 1.1; off_dq = -0.8; off_iq = 0.7;
     theta = 0; theta_true = 0; t_last = 0; rate_div = 0; rate_true = 0; f_dco = 8e9;
     reg_addr = 0; reg_wdata = 0; reg_we = 0; en = 0; rst_n = 0; ref_run = 0;
@@ -533,6 +545,30 @@ module tb_boniq;
       result(case_name, ok && ok2 && ok3 && lock_falls == 0,
              $sformatf("ref %.3f MHz, process %+.2f %% | %s | %s | %s", 1e6 / t_ref_ps,
                        proc_ofs * 100, t1, t2, t3));
+
+    end else if ((case_name.len() > 8) && (case_name.substr(0, 7) == "release_")) begin
+      // design review R21: div8's release latency puts fb off ref by up to 900 ps at a corner
+      // (sampler bench: -880..-380 ps at ff_cold, -19..+496 ps at ss_hot). release_early_K lands
+      // fb in -900..-400 ps, release_late_K in 0..+500 ps (fb minus ref), at a random reference,
+      // process and sampler offset as the random cases: lock within 20 us, and no loss of lock
+      // nor pvt restart on the way.
+      real ref_mhz;
+      ref_mhz = urand(243.75, 256.25);
+      proc_ofs = urand(-0.03, 0.03);
+      samp_off_ps = urand(-2.0, 2.0);
+      rel_set = 1;
+      rel_lo_ps = (case_name.substr(8, 12) == "early") ? -900.0 : 0.0;
+      start(ref_mhz);
+      run_us(30);
+      judge_lock(case_name, 20.0, ok, t1);
+      reg_read(5'h02, rd);
+      // the last landing inside the window (10 ps for the first reference cycle's drift)
+      ok2 = (releases >= 2) && (-last_land_ps >= rel_lo_ps - 10.0)
+            && (-last_land_ps <= rel_lo_ps + t_ref_ps / 8.0 + 10.0);
+      result(case_name, ok && ok2 && (lock_falls == 0) && !rd[4] && !rd[5],
+             $sformatf("ref %.3f MHz, process %+.2f %%, window %.0f..%.0f ps (fb minus ref), %0d releases, fb landed %+.1f ps early at the last, %.1f ps at the farthest | %s | ERR 0x%04h (loss_of_lock %0d, pvt_restart %0d)",
+                       1e6 / t_ref_ps, proc_ofs * 100, rel_lo_ps, rel_lo_ps + t_ref_ps / 8.0, releases,
+                       last_land_ps, worst_land_ps, t1, rd, rd[4], rd[5]));
 
     end else if (case_name == "dead_dco") begin
       // R8: the tank never starts; the CML divider free-runs at a plausible rate.
