@@ -6,8 +6,9 @@
    problem found by yosys's check.
 3. Icarus (iverilog -g2012): benches/logic/tb_boniq.sv runs boniq_ctrl against a behavioural
    macro (DCO and dividers in the phase domain, sampler, retime, qdiv, detectors, comparators),
-   one case a run, directed and fixed-seed random. Each case prints one RESULT line: pass or fail
-   and why. A case that fails stays in and counts; a case that prints no RESULT line fails.
+   one case a run, directed and fixed-seed random (release_early_K and release_late_K land fb
+   where div8's release latency puts it at a corner, design review R21). Each case prints one
+   RESULT line: pass or fail and why. A case that fails stays in and counts; a case that prints no RESULT line fails.
 It prints one line a check and a case, then `failures = N`, and exits non-zero when anything
 fails or cannot run (a missing tool, a compile error, an output it cannot parse).
 

@@ -1,7 +1,8 @@
 // BONIQ lock_det: lock and loss-of-lock detection, in the clk_log domain.
 //
-// While active_i (bang-bang, after div8's release) it keeps:
-//  - the count since the release: the sum of div8's state steps read as count errors
+// While active_i (bang-bang from the wide gear on: after div8's release and the slew that pulls
+// its landing in, seq) it keeps:
+//  - the count since the wide gear began: the sum of div8's state steps read as count errors
 //    (-4..+3 a clk_log); in lock it stays within +-1 (the sampling grid of the state);
 //  - the run of equal bang-bang decisions (two a clk_log, bb_i[1] first);
 //  - over each window of LOCK_WIN clk_log cycles: the longest run, the tib codes seen, and

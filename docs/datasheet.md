@@ -73,7 +73,8 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | tib code after the release (preset 20.741 / 21.490 / 22.481) | 15 to 23 | 14 to 21 | 17 to 26 | | same |
 | power, both supplies, the whole top after div8's release (the row is at tt only) | 22.984 | 20.779 | 25.438 | mW | same (tib runs) |
 | largest voltage on a thin-oxide terminal pair, closed loop (limit 1.32: missed) | 1.4756 | 1.4910 | 1.5848 | V | same |
-| lock from en, band search included, worst of 3 references x 16 start phases (model, boniq_ctrl in its loop) | 17.840 | 18.223 | 18.223 | us | model bench in the same CI run |
+| lock from en, band search included, worst of 3 references x 16 start phases (model, boniq_ctrl in its loop, fb landing in div8's release window below) | 18.152 | 14.445 | 15.741 | us | model bench, `signoff sim` at each corner on 7b00a0b |
+| div8's release window against ref as the model bench measures it for its lock runs (the sampler bench's land and release runs, in the same run) | -240.4 to +259.6 | -10.1 to +489.9 | -879.6 to -379.6 | ps | same |
 
 ## Ports
 
@@ -89,7 +90,7 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | vcc, vdd, vss | 2.5 V (HBT and CML), 1.2 V (CMOS, banks), ground |
 
 `lock` and the register port are boniq_ctrl's (rtl/boniq_ctrl.sv). The logic bench runs it against a
-behavioural macro (logic bench, commit 90b4a57: 20 cases, failures = 0) and the model's lock runs
+behavioural macro (logic bench, `signoff sim signoff/boniq.toml logic` on 7b00a0b: 26 cases, failures = 0, six of them landing fb 400-900 ps early or 0-500 ps late after div8's release) and the model's lock runs
 run it in the phase-domain loop (model/ctrl_cosim.sv); the transistor loop bench still closes the
 loop through pi_filter and mash111 alone (rtl/boniq_cosim.sv), from a preset.
 
@@ -125,7 +126,7 @@ those after `rst_n`.
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
 | 0x00 | CTRL | rw | 0x0003 | [0] trim_en: run trim after each band search, lock waits for it; [1] recentre_en: tracking re-centre in lock; [2] ovr_band: pvt, acq and amp ports from OVR_BAND and OVR_FINE; [3] ovr_fine: tib and tfb ports from OVR_FINE; [4] ovr_trim: qdiv trim ports from OVR_TRIM; [5] restart: writing 1 restarts acquisition from the band search (reads 0) |
-| 0x01 | STATUS | ro | | [0] lock; [1] refok; [2] trim_done; [3] meas_done (acq unit measured); [7:4] sequencer state (0 idle, 1 band search, 2 count pull-in, 3-4 div8 release, 5 wide gear, 6 narrow gear, 7 locked, 8 waiting for the reference, 9 failed); [8] dco_fail |
+| 0x01 | STATUS | ro | | [0] lock; [1] refok; [2] trim_done; [3] meas_done (acq unit measured); [7:4] sequencer state (0 idle, 1 band search, 2 count pull-in, 3-4 div8 release, 10 slew gear (the release's landing pulled in), 5 wide gear, 6 narrow gear, 7 locked, 8 waiting for the reference, 9 failed); [8] dco_fail |
 | 0x02 | ERR | r/w1c | 0x0000 | sticky, writing 1 clears a bit: [0] bad_write; [1] amp_retry (a count failed the range or direction check, amp raised, R8); [2] dco_fail (retries exhausted: nothing is locked until en falls); [3] ratio_err (the acq measurement was implausible, the nominal ratio is used); [4] loss_of_lock; [5] pvt_restart (count pull-in could not reach, acquisition restarted from the pvt search); [6] ref_lost (refok fell); [7] acq_pull (count pull-in stepped acq) |
 | 0x03 | BAND | ro | | [5:0] pvt code; [14:8] acq code (0-64) |
 | 0x04 | FINE | ro | | [6:0] tib code (0-64); [10:8] tfb code; [15:12] amp code |

@@ -100,11 +100,20 @@ steps one unit toward the target at most every 64 clk_log, and the count restart
 (case 4). When acq is at its end too, or pull-in passes 16 us, acquisition restarts from the pvt
 search (case 1). div8 is then held two clk_log and released on a ref edge.
 
-**Lock.** After the release: the wide gear for GEAR clk_log (512, 4.1 us) and until the acq unit
-is measured, then the narrow gear. `lock` rises when a 1 us window in the narrow gear had runs of
+**Lock.** After the release: the slew gear until the decisions first turn, then the wide gear for
+GEAR clk_log (512, 4.1 us) and until the acq unit is measured, then the narrow gear. The slew gear
+(design review R21) pulls in where div8's release landed fb, which its latency puts up to 900 ps
+off ref at a corner (the sampler bench: -880..-380 ps at ff_cold): pi_filter's proportional step
+of 32 tib codes (8 MHz, about 8 ps a clk_log) with the integral held at the count pull-in's
+frequency, until fb crosses ref (at most SLEW_MAX, 1023 clk_log, which covers half an fb period at
+12 codes of the smallest tib step). The wide gear alone pulled such a landing in on its integral's
+ramp and overshot it by hundreds of ps, slipping DCO/4 cycles, so the count tripped loss of lock
+or kept lock from rising. lock_det rests through the slew, so its count starts once fb is on ref,
+and in the turn's own clk_log the wide gear already acts, so that the slew's 32 codes do not stand
+in tib when lock_det starts (it would read tib at an end). `lock` rises when a 1 us window in the narrow gear had runs of
 at most 24 equal decisions, a tib span of at most 2 codes and the count within +-1, and trim and
 the acq measurement are done (case 3; trim runs during acquisition, from the start of count
-pull-in). Loss of lock: the count since the release leaves +-2, a run longer than RUNMAX (80
+pull-in). Loss of lock: the count since the wide gear began leaves +-2, a run longer than RUNMAX (80
 decisions) in the narrow gear, tib within 4 codes of an end, or refok low: lock falls, the codes
 hold (pi_filter's hold puts out the integral alone) and acquisition restarts from count pull-in.
 The run bound sits between two runs of the logic bench: in its drift ramp (0.15 MHz a us) the
@@ -447,9 +456,38 @@ bench and 15.88 for the lock runs.
 Not in the model yet: the watchdog and restarts in the jitter runs (a reference stop there is only
 the codes held), re-centre's drift ramp; the sampler's aperture, the dividers' and qdiv's jitter
 are sized from the architecture's budget lines (0.18, 0.18 and 0.10 ps), not measured; the DCO's
-flicker upconversion is not in its noise; the lock runs carry no noise source and use a
-release window of ±250 ps centred on ref (the sampler bench measures it off centre at ss_hot and ff_cold:
-pending item div8_release).
+flicker upconversion is not in its noise; the lock runs carry no noise source.
+
+**The lock runs over div8's measured release window (design review R21).** The lock runs land fb
+where the transistor div8 lands it at the bench's corner: the bench runs the sampler bench's own
+land run (div8, bbpd and retime with their loads) and its bisection of the release boundary
+(benches/sampler.py, imported), forms the window as that bench does (ngspice.release_window),
+prints it as release_lo_ps and release_hi_ps, and model/div8.sp lands fb at
+lo + (1 − u) P after ref at each release, u being the DCO/4 phase there, so the 16 start phases of
+each reference spread the landings over the window. Each release's landing is printed. On the
+logic before the slew gear the landings at ff_cold, 380 to 880 ps early, cost losses of lock in
+the wide gear; with it none (runs `signoff sim signoff/boniq.toml model --corner C`, one corner at
+a time; the sampler bench's window in the pending row div8_release is the same circuit's at
+32aa0ec):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| release window, fb minus ref | −240.4 to +259.6 ps | −10.1 to +489.9 ps | −879.6 to −379.6 ps |
+| lock_us before the slew gear (7b36000) | 17.840 µs (15.951, 15.223, 17.840) | 17.434 µs (13.678, 12.575, 17.434) | 28.623 µs (20.078, 28.623, 17.801 at the three references) |
+| runs releasing div8 more than twice (a loss of lock or a restart) | 11 of 48 | 4 of 48 | 5 of 48 (lock_250p00_15: ten releases, +636 ps each) |
+| lock_us with the slew gear (7b00a0b) | 18.152 µs (15.713, 15.047, 18.152) | 14.445 µs (14.211, 13.063, 14.445) | 15.741 µs (15.245, 15.655, 15.741) |
+| runs releasing div8 more than twice | 0 of 48 | 0 of 48 | 0 of 48 |
+| lock runs' CPU, bench CPU (7b00a0b) | 6.95, 15.50 min | 6.85, 16.14 min | 7.31, 15.98 min |
+
+The jitter and spur figures of those runs are the CI run's (0.2444, 0.2495, 0.2365 ps; −64.23, −64.64,
+−66.49 dBc). The window is measured with a 2 GHz ck and taken one DCO/4 period wide from its early
+end at each reference (12.8 ps wider at 243.75 MHz), which the sampler bench does not measure.
+The window's runs (land and the six release runs) add 37.1 s of ngspice CPU at ff_cold and 35.5 s
+at ss_hot (release_window() alone on those runs' netlists, one run at a time), beside the sampler's
+decision runs, which run at the same time on the other core. The lock times sit well apart from
+the limit but move by up to 2 µs with small changes of the fit (a dev script's rerun of the ff_cold
+lock runs on a fit from the printed frequencies gave 17.68 µs against the bench's 15.74); at tt the
+worst run (lock_256p25_06, 18.152 µs) holds no loss of lock.
 
 The phase noise at the 4 GHz phases by source (tt, e1907f0; made by model/plot_jitter.py from that
 run's folder): docs/model_jitter_tt.png.

@@ -733,3 +733,31 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   the two runs' frequencies held within 3702-3746 kHz over every 1 ns window from 1 to 10 ns
   (10 ns runs at tt while the bench was written, not kept), while each run's own frequency fell
   5.9 MHz and its swing from 397 to 368 mV: the start-up's drift is common to both runs.
+
+## Lock time over div8's measured release window (model bench, design review R21)
+
+- **lock_time missed at ff_cold once the lock runs landed fb where div8 does** (`signoff sim
+  signoff/boniq.toml model --corner ff_cold` at 7b36000: release window -879.6..-379.6 ps, lock_us
+  28.623 us; 243.75 MHz 20.078, 250 MHz 28.623, 256.25 MHz 17.801; 5 of 48 runs released div8
+  more than twice, lock_250p00_15 ten times, landing +636 ps early each time). The lock runs had
+  landed fb within +-250 ps centred on ref, while the sampler bench puts div8's landing 380 to 880
+  ps early at ff_cold. Cause: the wide gear pulled the landing in on its integral's ramp (1/8 tib
+  step a clk_log): by its gains it reaches ref from 880 ps with about 26 tib codes (6 MHz) of
+  frequency error and overshoots by hundreds of ps (design review R32 saw +-200 ps after release),
+  so the count since the release slipped past +-2 DCO/4 cycles (loss of lock); a slip of 2 that
+  stays in the count also keeps the narrow gear's +-1 window from holding (read from lock_det, not
+  traced in a run). Fix (7b00a0b):
+  a slew gear after the release (seq's Slew, pi_filter's KP_SLEW of 32 tib codes, the integral
+  held) until the decisions first turn, with lock_det resting meanwhile; the logic bench's
+  release_early and release_late cases (windows -900..-400 and 0..+500 ps) cover it, and the three
+  early cases fail without it (3 to 6 releases, lock at 24.2 and 28.5 us or not at all). With it
+  (`signoff sim ... model` at 7b00a0b, each corner): lock_us 18.152, 14.445 and 15.741 us at tt,
+  ss_hot and ff_cold, no run releasing div8 more than twice; without it (7b36000) 17.840 and
+  17.434 us at tt and ss_hot, with 11 and 4 of 48 runs releasing div8 again after a loss of lock.
+- **The first slew left its 32 codes in tib as the wide gear began** (lock runs of the ff_cold
+  fit alone, dev script over the bench's own lock_run, not kept: lock_243p75_01 at 21.63 us after
+  six releases). In the turn's own clk_log the slew gear still stepped 32 codes the other way, so
+  tib stood at 0 (or 64) in the wide gear's first clk_log and lock_det read tib at an end: loss of
+  lock four times, the same landing each time (+583 to +641 ps). Fix (7b00a0b): the slew gear
+  acts only while the decisions have not turned; in the turn's clk_log the wide gear does. All 48
+  runs then released div8 twice (the search and the release), worst 17.68 us on that fit.
