@@ -8,7 +8,8 @@ At the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NETLIST, in o
       linear in each code (a unit adds its capacitance), so three slopes and a constant fit the DCO;
     - the sampler (div8, bbpd, retime on an ideal 2 GHz clock, the sampler bench's deck): fb swept
       through ref in 2.5 ps steps a reference cycle, up and down side by side: offset and the
-      hysteresis that the model's kick term carries;
+      hysteresis that the model's kick term carries; beside it, div8's release window (the sampler
+      bench's land and release runs, imported: release_window), where the lock runs land fb;
     - the dividers (div2, cml2cmos, div8 from ideal 4 GHz phases): the delay from a rising
       crossing of the I phase to fb's rising edge;
     - the transistor loop's speed: 1 ns of the whole top at mid codes;
@@ -43,7 +44,8 @@ At the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NETLIST, in o
     (lock_cpu_min for the lock runs, model_cpu_min for all).
 lock_us comes from the lock runs (model/lock.sp): the product logic, rtl/boniq_ctrl.sv unchanged,
 through the wrapper model/ctrl_cosim.sv (LOCK_LOGIC below), with div8's hold and release
-(model/div8.sp), from enable with every code at its reset value: at 243.75, 250 and 256.25 MHz,
+(model/div8.sp: each release lands fb in the measured window, release_lo_ps..release_hi_ps, where
+the DCO/4 phase puts it), from enable with every code at its reset value: at 243.75, 250 and 256.25 MHz,
 LOCK_PHASES seeded start phases each (the reference's phase and the DCO's), each run stopped when
 lock rises or at LOCK_STOP; lock_us is the worst of them, from en to lock. The jitter, spur and
 reference-stop runs still start from the fitted integral preset in bang-bang through
