@@ -56,6 +56,13 @@ FB_SOURCE_OHM = 100.0
 # first edge was placed) for 21-24 against 28-29 CPU-s; 50 ps lies between.
 TMAX = 50e-12
 LOADED_NETS = ("ref", "fb", "fbb", "bb")   # the nets of the top that this deck holds
+# The run stops early (early_stop) once, over the last 80 cycles, fb's phase spans at most the
+# window and tib at least 7 codes (the wide gear's proportional step is 4 codes each way): checked
+# every 20 cycles, so a settled run goes on for 80 to 100 cycles past its settling.
+CHUNK = 20
+EARLY_CYCLES = 2 * JUDGED
+EARLY_SPAN_PS = WINDOW_PS
+EARLY_TIB_SPAN = 7
 
 
 def _finite(name, values):
@@ -230,11 +237,41 @@ def deck(name, *, header, netlist, kit, vdd, f_ref, fit, fb_edge_s, landing_s, c
         f"let tfirst = (tref1 + {t_ref + landing_s:.6e}) * 1e9",
         "alter vfbph dc = $&tfirst",
         "alter valign dc = 1",
-        "resume",
+        *early_stop(t0 + 2.5 * t_ref, stop, t_ref),
         f"write {name}.raw",
         "rusage totiter traniter tranpoints trantime",
         ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def early_stop(start, stop, t_ref):
+    """Control lines that run the rest of the transient in chunks of CHUNK reference cycles and stop
+    it once, over the last EARLY_CYCLES cycles, the DCO's time adv (fb's phase, less its pin's own
+    delays) spans at most EARLY_SPAN_PS and the tib code at least EARLY_TIB_SPAN: the phase held
+    and the proportional path moving both ways (decisions of both signs; at a turning point of the
+    pull-in the decisions hold one sign and tib moves by the integral alone, 1/16 code a cycle).
+    The run is then judged from its waveforms (settle_figures); a run that never stops goes on to
+    the cap."""
+    lines = ["let done = 0", "let k = 1"]
+    count = int((stop - start) / (CHUNK * t_ref)) - 1
+    lines += [f"while k <= {count} and done = 0",
+              f"  let tk = {start:.6e} + k * {CHUNK * t_ref:.6e}",
+              f"  let ta = tk - {EARLY_CYCLES * t_ref:.6e}",
+              "  stop when time > $&tk", "  resume", "  delete all",
+              f"  if k * {CHUNK} >= {EARLY_CYCLES}",
+              "    meas tran amax max v(adv) from=$&ta to=$&tk",
+              "    meas tran amin min v(adv) from=$&ta to=$&tk",
+              "    meas tran tmax_ max v(ntib) from=$&ta to=$&tk",
+              "    meas tran tmin_ min v(ntib) from=$&ta to=$&tk",
+              f"    if amax - amin <= {EARLY_SPAN_PS:g} and tmax_ - tmin_ >= {EARLY_TIB_SPAN:g}",
+              "      let done = 1",
+              "      echo early stop: settled by adv and tib at $&tk",
+              "    end",
+              "  end",
+              "  let k = k + 1",
+              "end",
+              "if done = 0", "  resume", "end"]
+    return lines
 
 
 def cpu_seconds():
@@ -299,7 +336,8 @@ def settling_run(folder, *, header, netlist, vdd, f_ref, tib_step_hz, tib_preset
         if not len(fb):
             raise RuntimeError(f"{name}: fb never rose: the release did not happen")
         # the trace starts at the ref edge nearest fb's first edge (the landing)
-        ref = ref[ref > fb[0] - t_ref / 2]
+        # ... to the last that an fb edge could follow before the run's end
+        ref = ref[(ref > fb[0] - t_ref / 2) & (ref < t[-1] - t_ref / 2)]
         if not len(ref):
             raise RuntimeError(f"{name}: no ref edge after fb's first edge")
         landing = float(fb[0] - ref[0]) * 1e12
@@ -307,7 +345,7 @@ def settling_run(folder, *, header, netlist, vdd, f_ref, tib_step_hz, tib_preset
         figures = settle_figures(ref, fb, decisions_in(wave, window_start, vdd), t_ref, judged=judged)
         tib = np.interp(ref, t, wave["v(ntib)"])
         steps = re.search(r"(?i)transient timepoints\s*=\s*(\d+)", log)
-        figures.update(landing_ps=landing, tib_min=float(tib.min()), tib_max=float(tib.max()), cpu_s=cpu,
+        figures.update(early_stop=int("early stop: settled" in log), landing_ps=landing, tib_min=float(tib.min()), tib_max=float(tib.max()), cpu_s=cpu,
                        fb_2080_ps=edge_2080(t, wave["v(fb)"], vdd, fb[0] + t_ref / 2) * 1e12,
                        timepoints=int(steps[1]) if steps else -1, ref_s=ref, tib=tib, name=name)
         np.savetxt(folder / f"{name}_trace.csv",
@@ -315,7 +353,7 @@ def settling_run(folder, *, header, netlist, vdd, f_ref, tib_step_hz, tib_preset
                    header="ref_edge_ns,fb_minus_ref_ps,tib_code", comments="")
         results[landing_ps] = figures
         print(f"note {name}: fb landed {landing:+.2f} ps from ref (asked {landing_ps:+.1f}); {figures['cycles']} "
-              f"reference cycles; {figures['why']}; lock point {figures['lock_point_ps']:+.2f} ps, settled from "
+              f"reference cycles{' (stopped early)' if figures['early_stop'] else ''}; {figures['why']}; lock point {figures['lock_point_ps']:+.2f} ps, settled from "
               f"cycle {figures['settle_cycles']}; tib {figures['tib_min']:.2f} to {figures['tib_max']:.2f}; fb's 20-80 % "
               f"at its pin {figures['fb_2080_ps']:.1f} ps (asked {fb_edge_s * 1e12:.1f}); {figures['timepoints']} "
               f"timepoints, {cpu:.0f} CPU-s", flush=True)
@@ -331,11 +369,16 @@ def settling_run(folder, *, header, netlist, vdd, f_ref, tib_step_hz, tib_preset
 # bench's tib runs), the sampler bench's release windows (-19..+496 ps, -886..-376 ps) and fb edges
 # (0.75 of its 68-71 and 36-39 ps 10-90 %). The loop bench passes its own measured figures instead.
 DEV_FIGURES = {
-    "tt": {"tib_step_hz": -237.98e3, "tib_preset": 20.742, "landings_ps": (-250.0, 250.0), "fb_edge_s": 40e-12},
-    "ss_hot": {"tib_step_hz": -242.1e3, "tib_preset": 21.490, "landings_ps": (-19.0, 496.0), "fb_edge_s": 52e-12},
-    "ff_cold": {"tib_step_hz": -231.6e3, "tib_preset": 22.481, "landings_ps": (-886.0, -376.0), "fb_edge_s": 28e-12},
+    "tt": {"tib_step_hz": -237.98e3, "tib_preset": 20.742, "landings_ps": (-250.0, 250.0), "fb_edge_s": 40e-12,
+           "cycles": 600},
+    "ss_hot": {"tib_step_hz": -242.1e3, "tib_preset": 21.490, "landings_ps": (-19.0, 496.0), "fb_edge_s": 52e-12,
+               "cycles": 1500},
+    "ff_cold": {"tib_step_hz": -231.6e3, "tib_preset": 22.481, "landings_ps": (-886.0, -376.0), "fb_edge_s": 28e-12,
+                "cycles": 2200},
 }
-DEV_CYCLES = 600
+# The cap: 600 cycles at tt (a wide-gear bang-bang pull-in from 250 ps takes about 450-500); at ss_hot
+# and ff_cold the far ends of the release window lie 500-900 ps out, which the same pull-in needs
+# 1000-2000 cycles for, past the 5 CPU-minutes a run aimed at (about 0.4 CPU-s a cycle at tt).
 
 
 def main():
@@ -345,13 +388,17 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in DEV_FIGURES:
         raise RuntimeError(f"the development entry has no figures for corner {corner!r}")
-    cycles = int(os.environ.get("BONIQ_SETTLE_CYCLES", DEV_CYCLES))
     tmax = float(os.environ.get("BONIQ_SETTLE_TMAX_PS", TMAX * 1e12)) * 1e-12
-    results = settling_run(folder, header=header, netlist=netlist, vdd=float(vdd), f_ref=250e6, cycles=cycles,
-                           tmax=tmax, **DEV_FIGURES[corner])
+    figures = dict(DEV_FIGURES[corner])
+    figures["cycles"] = int(os.environ.get("BONIQ_SETTLE_CYCLES", figures["cycles"]))
+    if os.environ.get("BONIQ_SETTLE_LANDINGS"):
+        figures["landings_ps"] = [float(x) for x in os.environ["BONIQ_SETTLE_LANDINGS"].split(",")]
+    results = settling_run(folder, header=header, netlist=netlist, vdd=float(vdd), f_ref=250e6, tmax=tmax,
+                           **figures)
     for landing, got in results.items():
         tag = got["name"].removeprefix("settle_")
-        for key in ("settled", "settle_cycles", "lock_point_ps", "landing_ps", "drift_ps", "spread_ps", "cpu_s"):
+        for key in ("settled", "settle_cycles", "lock_point_ps", "landing_ps", "drift_ps", "spread_ps", "cycles", "early_stop",
+                    "cpu_s"):
             print(f"{tag}_{key} = {got[key]:.4g}")
 
 
