@@ -3,15 +3,16 @@ phase error of each sign to lock, with a behavioural oscillator and dividers fit
 bbpd and retime on transistors and the loop's RTL through d_cosim. The loop bench calls
 settling_run() with its own figures at the corner; this module imports nothing of the loop bench.
 
-One run a landing, each one ngspice transient of at most `cycles` reference cycles:
+One run a landing, each one ngspice transient that stops once settled (early_stop), or at the cap
+of `cycles` reference cycles:
   DCO       model/dco.va (openvaf), no carrier: adv = 1e12 * integral (f - fnom)/fnom dt (ps), with
             fnom = 32 f_ref and f = 1/sqrt(lc0 + lc_tib (tib + tfb)) fitted so that
             f(tib_preset + 3) = 32 f_ref (the preset's fraction dithers tfb about its code 3) and
             df/dtib = tib_step_hz there (signed; every bank bit at 1 lowers the frequency, so < 0).
   dividers  fb from the DCO's time: its rising edges where time + adv = t_first + k / f_ref, high for
             half a reference period, a tanh edge (smooth, so that the step control sees it) whose
-            20-80 % time is fb_edge_s (div8's real fb,
-            from the loop bench's tib runs), through FB_SOURCE_OHM into the pin; fbb its complement
+            20-80 % time is fb_edge_s (div8's real fb, from the loop bench's tib runs), through
+            FB_SOURCE_OHM into the pin (the run prints the pin's own 20-80 %); fbb its complement
             on the same edges (div8's twin flops on one ck edge). The dividers' latency is a fixed
             delay only: t_first, the release, puts fb's first edge landing_ps from the ref edge
             after the first (ref at bbpd's pin, 50 %), measured inside the run.
@@ -31,7 +32,6 @@ import pathlib
 import re
 import resource
 import subprocess
-
 import sys
 
 import numpy as np
@@ -51,9 +51,10 @@ MIN_CHANGES = 4           # ... and decisions of both signs, changing sign at le
 # against the edge (an RC's 20-80 % time is 1.39 RC: 100 ohm into the pin's 25-30 fF of wire and
 # gates is about 4 ps against fb's 40) while the sampler's kickback still moves the pin.
 FB_SOURCE_OHM = 100.0
-# The run's largest step. 50 cycles at tt from each landing (signoff sim, 2026-12-21) at 20 and at 100 ps
-# gave traces within 1.4 ps of each other (0.04 and 0.74 ps apart on average, most of it in where fb's
-# first edge was placed) for 21-24 against 28-29 CPU-s; 50 ps lies between.
+# The run's largest step. 50 cycles at tt from each landing at 20 and at 100 ps (signoff sim of the
+# settle bench as first committed, 371247f, with a 50-cycle cap; runs not kept) gave traces within
+# 1.4 ps of each other (0.04 and 0.74 ps apart on average, most of it in where fb's first edge was
+# placed) for 28-29 against 21-24 CPU-s; 50 ps lies between.
 TMAX = 50e-12
 LOADED_NETS = ("ref", "fb", "fbb", "bb")   # the nets of the top that this deck holds
 # The run stops early (early_stop) once, over the last 80 cycles, fb's phase spans at most the

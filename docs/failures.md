@@ -77,6 +77,12 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   minutes (tib runs at 33 timepoints a second against 22, closed loop 3437 s against 4016); ff_cold,
   now the long pole, 93.3 of its 95 (CI time, CI run of 6fa0e50).
 
+- **The settling run stopped at 3.6 ns with no error** (settle bench, first run at tt: "fb never
+  rose"). Cause: ngspice keeps a `stop when` condition armed after the `tran` that it stopped, so the
+  `resume` after the control block set fb's release stopped again at once; ngspice printed no error
+  line and wrote a raw file that ended there. Fix: `delete all` after each stop, as the loop bench
+  does.
+
 ## The whole transistor loop (loop bench at tt)
 
 - **Attempt 1: the DCO drifted 3 MHz slow within 100 ns of start-up** (dev run before commit
@@ -733,3 +739,28 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   the two runs' frequencies held within 3702-3746 kHz over every 1 ns window from 1 to 10 ns
   (10 ns runs at tt while the bench was written, not kept), while each run's own frequency fell
   5.9 MHz and its swing from 397 to 368 mV: the start-up's drift is common to both runs.
+
+## Settling run (settle bench, design review R19)
+
+Runs of the development entry `settle` (signoff sim, one corner each; benches/settle.py names the
+figures each corner was fitted to).
+
+- **The loop settles 11-17 ps away from ref at tt and ss_hot** (tt: lock points -12.63 and -11.03 ps
+  from landings of -249.5 and +252.4 ps; ss_hot: -16.86 and -17.27 ps; ff_cold -6.91 and -6.50 ps;
+  commit f3086fd): with ref from the chip's driver (150 ps source transition into the kit's
+  sg13g2_buf_4 and its wire) and fb's 40-52 ps edge, bbpd turns over with fb 11-17 ps ahead of ref,
+  outside loop_lock's +-10 ps of ref, though every run holds within 1.1-2.4 ps of its own lock
+  point. Cause: bbpd's ref chain (two stages) and fb chain (four) differ, so the decision point
+  moves with ref's edge and the corner (design review R20). Not repaired here: R20's equal, equally
+  loaded chains in bbpd.
+- **From the far ends of the release window the pull-in rails tib and takes 1000-1900 cycles**
+  (commit f3086fd; ss_hot, landing +498.1 ps: tib from its preset 21.49 down to 0 for 50 cycles,
+  265-314, an overshoot to -257 ps, settled at cycle 1061, 423 CPU-s; ff_cold, landing -883.8 ps:
+  tib from 22.48 up to 53, an overshoot to +493.7 ps, tib at its floor 0 for 30 cycles on the way
+  back (1149-1178), a second overshoot to -228.7 ps, settled at cycle 1908, 938 CPU-s; against the 5
+  CPU-minutes a run aimed at). Cause: in the wide gear the integral moves 1/16 code a cycle for as
+  long as the decisions keep one sign, and a code moves fb by about 0.12 ps a cycle, so 500 ps take
+  about 300 cycles, by which the integral has gone some 18 codes and the proportional 4 more: at
+  ss_hot the preset's 21.5 codes below it run out, and the loop overshoots by about half the
+  landing; div8's release window reaches +496 ps at ss_hot and -886 ps at ff_cold (design review
+  R21). Not repaired here: R21's release within +-250 ps, or a count pull-in, would shorten it.
