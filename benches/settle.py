@@ -28,6 +28,7 @@ its lock point over the last JUDGED cycles, with decisions of both signs.
 """
 
 import math
+import os
 import pathlib
 import re
 import resource
@@ -383,7 +384,6 @@ DEV_FIGURES = {
 
 
 def main():
-    import os
     header, netlist, folder, vdd = ngspice.signoff_env("settle", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
                                                       "SIGNOFF_VDD")
     corner = os.environ.get("SIGNOFF_CORNER", "")
