@@ -56,6 +56,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
 import ngspice  # noqa: E402
 import loopjudge  # noqa: E402  (the closed loop's measurements and verdict, tested in tests/)
+import settle     # noqa: E402  (the settling run: behavioural DCO and dividers, bbpd and retime on transistors)
 
 ROOT = pathlib.Path.cwd()
 TMAX = 2.5e-12          # the pinned maximum step of every bench that carries the tank (R6): 50 a cycle at 8 GHz
@@ -83,6 +84,11 @@ RAMP = ngspice.ref_ramp(ngspice.REF_SLOW)   # the source's 0-100 % ramp at the s
 LEAF_SPICE = ["coil_pi", "pvt_bank", "acq_bank", "tib_bank", "tfb_bank", "bank_drv", "dco", "boniq"]
 FIXED_TFB = 3           # mash111's zero output is tfb code 3
 PARALLEL = 2            # open-loop runs at once (each single-threaded)
+# The settling run (the specification's two runs, design review R19): one run from each end of div8's
+# release window measured at the corner, beside the closed loop, until settled (settle.py stops a run
+# once it holds) or this many reference cycles: a wide-gear pull-in from 884 ps took 1908 (settle.py's
+# runs at ff_cold, f3086fd).
+SETTLE_CAP = 2400
 # tib units that keep their own bits and drivers round the preset in the closed loop (R15). In the wide
 # gear one decision pair moves tib by the proportional 4 codes and the integral by 1/8 code a clk_log,
 # so 50 reference cycles (25 clk_log) of one decision move it at most 4 + 25/8 = 7.1 codes: 9 a side
@@ -661,7 +667,30 @@ def main():
               f"{moved / 1e6:.3f} MHz faster than at {2 * TMAX * 1e12:.2f} ps, so the codes found here lie that much "
               "lower in frequency, counted in the pinned step's acq and tib steps; no closed loop", flush=True)
         return
-    closed(pvt, acq, tib_exact, step_khz * 1e3, trim)
+    # the settling runs, beside the closed loop (each one core): div8's release window at this corner,
+    # then one run from each end of it, with the tib runs' step, preset and fb edge
+    fb_edge = settle.edge_2080(waves[0]["time"], waves[0]["v(xtop.fb)"], VDD, T_REL + T_REF / 2)
+    side = concurrent.futures.ThreadPoolExecutor(1)
+    settling = side.submit(settling_runs, step_khz * 1e3, tib_exact, fb_edge)
+    closed(pvt, acq, tib_exact, step_khz * 1e3, trim, settling)
+    side.shutdown()
+
+
+def settling_runs(tib_step_hz, tib_preset, fb_edge_s):
+    """div8's release window at this corner (sampler.window: the sampler bench's land and release runs,
+    imported), then the settling run from each end of it, two at a time: ((lo, hi) in ps, [figures of
+    the run from lo, of the run from hi]) (settle.settling_run)."""
+    import sampler  # noqa: E402  (div8's release window, measured as the sampler bench measures it)
+    lo, hi = (x * 1e12 for x in sampler.window(ngspice.REF_SLOW))
+
+    def one(tag, landing):
+        got = settle.settling_run(DIR / f"settle_{tag}", header=HEADER, netlist=NETLIST, vdd=VDD, f_ref=F_REF,
+                                  tib_step_hz=tib_step_hz, tib_preset=tib_preset, fb_edge_s=fb_edge_s,
+                                  landings_ps=(landing,), cycles=SETTLE_CAP)
+        return next(iter(got.values()))
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        runs = list(pool.map(one, ("lo", "hi"), (lo, hi)))
+    return (lo, hi), runs
 
 
 def compile_logic(tib_exact):
@@ -690,7 +719,7 @@ def stress_nodes(files):
     return thin, hbts
 
 
-def closed(pvt, acq, tib_exact, tib_step_hz, trim_w):
+def closed(pvt, acq, tib_exact, tib_step_hz, trim_w, settling=None):
     """The closed loop: one run, its reference set once to where the released fb lands
     (aligned_reference), BEFORE reference cycles in lock, the +10 ps reference step, AFTER cycles;
     judged by loopjudge (judge). tib_step_hz: the tib runs' signed step (Hz a code); trim_w: the trim
@@ -732,7 +761,7 @@ def closed(pvt, acq, tib_exact, tib_step_hz, trim_w):
     text = ngspice.run("\n".join(deck) + "\n", DIR, "closed")
     speed("closed", text)
     wave = ngspice.read_raw(DIR / "closed.raw")
-    judge(wave, thin, hbts, live, tib_exact, tib_step_hz, trim_w)
+    judge(wave, thin, hbts, live, tib_exact, tib_step_hz, trim_w, settling)
 
 
 def rejudge():
@@ -778,7 +807,7 @@ def check_window(wave, live):
     print(f"note: tib stayed inside its live window {lo}..{hi} from {t[start] * 1e12:.0f} ps to the end of the run")
 
 
-def judge(wave, thin, hbts, live, tib_exact, tib_step_hz, trim_w):
+def judge(wave, thin, hbts, live, tib_exact, tib_step_hz, trim_w, settling=None):
     t = wave["time"]
     check_window(wave, live)
     # where the released fb landed against the reference edge at the pin after div8's release, before
@@ -829,7 +858,25 @@ def judge(wave, thin, hbts, live, tib_exact, tib_step_hz, trim_w):
     print(f"count_errors = {count_errs}")
     for reason in reasons:
         print(f"note: not locked: {reason}")
-    print(f"locked = {locked}")
+    print(f"step_locked = {locked}")
+    # the settling runs (beside this one): locked only when both settled as well
+    if settling is None:        # BONIQ_LOOP_REJUDGE only: main() always starts them
+        print("note: a judge-only rerun has no settling runs: locked is the step run's verdict alone")
+        print(f"locked = {locked}")
+    else:
+        (lo, hi), runs = settling.result()
+        print(f"release_lo_ps = {lo:.1f}")
+        print(f"release_hi_ps = {hi:.1f}")
+        for tag, got in zip(("lo", "hi"), runs):
+            for key in ("settled", "settle_cycles", "lock_point_ps", "landing_ps", "cycles"):
+                print(f"settle_{tag}_{key} = {got[key]:.4g}")
+            if not got["settled"]:
+                print(f"note: not locked: the settling run from {got['landing_ps']:+.1f} ps did not settle: {got['why']}")
+            locked = int(locked and got["settled"])
+        print(f"note: the settling runs' lock points {runs[0]['lock_point_ps']:+.2f} and {runs[1]['lock_point_ps']:+.2f} ps "
+              f"(behavioural fb of the tib runs' edge) against {figures.get('lock_point_ps', float('nan')):+.2f} ps on "
+              "the whole transistor deck")
+        print(f"locked = {locked}")
     print(f"tib_min = {int(codes[t > start].min())}")
     print(f"tib_max = {int(codes[t > start].max())}")
     np.savetxt(DIR / "phase_error.csv", np.column_stack([edges * 1e9, err_ps]),
