@@ -477,3 +477,55 @@ timepoints a second, against 3437 s at tt and 4637 s at ff_cold in the CI run of
 closed loop without the trim loop since fd5e7ac). The benches off the loop's path ended 9 minutes
 before it. R15's 60 minutes for the loop bench at its slowest corner are still missed (73 minutes
 at ff_cold from its start), without the step run.
+
+## The CPU table closed again (design review R15; R19 to R23 and the four items after them)
+
+Before the settling, ten-cycle and step runs and the model's measured sources were written, the
+table was closed again for every run that they and the items after them add (the measurement
+tests; the sampler rows at every corner; the divider chain's samples at every corner; the qdiv
+bench's trim; the drawn qdiv's own bench and the extracted qdiv in the decks that hold it; the
+flow and the faults). Each line is at the slowest speed seen for its form, which is the CI run of
+bf3dbaf's for the loop (closed loop 34 timepoints a second at tt and ss_hot, 28 at ff_cold; tib
+runs 24-33): the machine of this session ran the same closed loop at 77-88 a second (loop bench
+at tt on 03ca2b3 and in the scratch copy with the ideal edge, 1264 and 1116 s for about 98,000
+points; at ff_cold 1434 s), about 2.5 times as fast, so every figure measured here is scaled by
+2.5 where the form's slowest speed is not known. A line marked "plan" is a budget, not yet met.
+
+| bench or run | runs in CI | CPU-min a run (slowest) | CPU-min in CI | from |
+|---|---|---|---|---|
+| loop: search, tib runs, closed loop with the +10 ps step (10 + 40 cycles, the same length as before) | 3 | 69 (tt, ss_hot), 86 (ff_cold) | 224 | CI run of bf3dbaf; the closed loop's length is unchanged |
+| loop: the model's step (benches/model_step.py) | 3 | 0.02 | 0 | about 1 CPU-second (modelstep helper's runs) |
+| loop: div8's release window (sampler.window) | 3 | 1.5 | 5 | 0.6 at this session's speed (model bench at 7b00a0b) |
+| loop: the settling runs, two a corner, beside the closed loop | 6 | 8 to 39 | 120 | 198-938 CPU-s a run at this session's speed (settle.py's runs at f3086fd); the far ends of the window take 1000-1900 cycles of the wide gear |
+| model: fit, noise, the disturbance (R22), the window (R21), jitter and spur runs, 48 lock runs | 3 | 39 (33 at bdd8da9 + 2.8 + 0.6 + the jitter sources) | 117 | model bench at bdd8da9, 6fc935d, 7b00a0b |
+| osc | 12 | 4.5-8.0 | 71 | CI run of bf3dbaf |
+| varpair | 24 | 3.1-4.5 | 95 | CI run of bf3dbaf |
+| detector | 24 | 1.0 | 25 | detector bench at 949e92f |
+| sampler, both ends of the reference's transition | 24 (every corner and sample) | 3.5 | 84 | 150 s of ngspice a run at this session's speed (refdrv helper, 7c6c7b6), twice the one-end bench |
+| retime, ref through the driver | 3 | 2.2 | 7 | 30 % more transient than the ideal edge (refdrv helper) |
+| divchain, 8 samples at every corner | 27 | 1.5 | 40 | divchain bench at ba0a685 |
+| logic (26 cases), netlists, behavioural loop, measurement tests | 1 | 17 | 17 | logic bench at 90b4a57, scaled for 26 cases |
+| qdiv bench with its trim | 24 | 3 | 72 | plan (the table's line) |
+| the drawn qdiv alone over every trim code | 24 | 2 | 48 | plan |
+| the extracted qdiv in the loop, osc and varpair decks | | +5 % of those | 20 | plan (capacitance only, no new nodes) |
+| flow (OpenROAD, the logic) | 1 | 40 | 40 | plan |
+| faults: the watchdog (retime, 3 corners), the logic's (logic bench), a circuit fault that moves a model row (the model bench, 3 corners), the layout's (DRC and LVS) | | | 5 + 17 + 117 + 5 = 144 | |
+| all | | | 1129 | |
+
+It does not close as sketched: 1129 against 800. The lines that must shed, each before its part
+lands or is changed again:
+
+| line | from | to | how |
+|---|---|---|---|
+| settling runs | 120 | 30 | the settling run's logic with the slew gear that boniq_ctrl now has (boniq_cosim ties it off): the model's lock runs pull a 900 ps landing in without loss of lock, where the wide gear alone takes 1000-1900 cycles |
+| model | 117 | 75 | the lock runs' restarts of ngspice's step at each reference edge (design failures, the model) halved; the bench split in two (fit and noise; window and lock runs) |
+| the model fault | 117 | 45 | the fault aimed at the first half of the split model bench (spur_dbc or jitter_ps), 3 x 15 |
+| varpair | 95 | 48 | its own line: a code a quarter of a nanosecond on the bank, df/dC from 1-3 ns |
+| sampler | 84 | 54 | the 50 ps end's decision bisection started from the 150 ps end's point (the ends agree to 0.04 ps; a first try broke the aperture fit: refdrv helper) |
+| loop | 224 | 190 | fewer device evaluations in the closed loop (R15: 60 minutes at the slowest corner) |
+| osc, qdiv_cell, flow, extracted overhead | 179 | 150 | osc's .ac operating points at ss_hot (about 100 s a run); the flow at one corner's routing |
+| all | 1129 | 785 | within the 800 |
+
+In CI today: one +10 ps step a corner (its ten cycles before the step serve as the ten-cycle run);
+the -10 ps step is the make target `step_minus` (loop bench at tt), whose results are recorded
+here when it is run. Not run this session: `make step_minus`.
