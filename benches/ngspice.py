@@ -73,6 +73,26 @@ def kit_cells(folder, cells):
     return path
 
 
+def worse_end(values, rule):
+    """(end, figure): the worse of one figure over the ends of a sweep (the sampler bench's two ends of
+    REF_TRANSITIONS), values being {end: figure}. rule "max": the largest; "min": the smallest;
+    "magnitude": the largest in magnitude, with its sign (a two-sided row). No ends, a missing or
+    non-finite figure, or another rule raises ValueError."""
+    key = {"max": lambda v: v, "min": lambda v: -v, "magnitude": abs}.get(rule)
+    if key is None:
+        raise ValueError(f"worse_end: no rule {rule!r} (max, min, magnitude)")
+    if not values:
+        raise ValueError("worse_end: no ends given")
+    try:
+        got = {end: float(value) for end, value in values.items()}
+    except (TypeError, ValueError):
+        raise ValueError(f"worse_end: a figure that is not a number: {values}") from None
+    if not all(np.isfinite(list(got.values()))):
+        raise ValueError(f"worse_end: a figure that is not finite: {values}")
+    end = max(got, key=lambda name: key(got[name]))
+    return end, got[end]
+
+
 class SimulationFailed(RuntimeError):
     """ngspice did not finish, or printed an error."""
 

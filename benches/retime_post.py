@@ -21,6 +21,11 @@ cells under it, as simulated) and prints, as "name = number":
                         in those windows (the window within which the logic's flops must sample)
   thin_ox_vmax_v        the largest |v(a) - v(b)| over every terminal pair (d, g, s, b) of every
                         thin-oxide device in retime, over the whole run
+  ref_pin_rise_ps       ref's 10-90 % rising and falling edges at the pin (node ref, after the
+  ref_pin_fall_ps       reference driver), the mean over the run
+  ref_pin_lag_ps        how far ref's rising edges at the pin lag fb's (50 % points), the mean
+Every ref edge is taken at the IP's pin (node ref), never at the source: ref's last edge before
+the stop and its first after it are found there, near the deck's tlast and tback.
 The bench's timing (tfirst, tref, tlast, tback) is read from the deck's .param lines.
 Exits non-zero when a file, node or edge it needs is missing.
 """
@@ -46,6 +51,37 @@ def deck_param(name):
     return float(match[1]) * {"n": 1e-9, "p": 1e-12, "": 1.0}[match[2]]
 
 
+def pin_stop(t, ref, half, tlast, tback, tref):
+    """(last edge, first edge back): ref's last crossing of half (either way) before the middle of the
+    stop, and its first rising crossing after it, each within a quarter of tref of the deck's tlast and
+    tback, else ValueError."""
+    middle = (tlast + tback) / 2
+    both = np.sort(np.concatenate([ngspice.crossings(t, ref, half, rising=r) for r in (True, False)]))
+    before, after = both[both < middle], ngspice.crossings(t, ref, half, rising=True)
+    after = after[after > middle]
+    if not len(before) or not len(after):
+        raise ValueError("ref at the pin has no edge before or after the stop")
+    last, back = float(before[-1]), float(after[0])
+    if abs(last - tlast) > tref / 4 or abs(back - tback) > tref / 4:
+        raise ValueError(f"ref at the pin stops at {last * 1e9:.3f} ns and returns at {back * 1e9:.3f} ns, "
+                         f"not near the deck's {tlast * 1e9:.3f} and {tback * 1e9:.3f} ns")
+    return last, back
+
+
+def edge_10_90(t, v, vdd, rising):
+    """The mean 10-90 % time of v's full-swing edges (rising or falling), each within a nanosecond."""
+    lo, hi = ngspice.crossings(t, v, 0.1 * vdd, rising), ngspice.crossings(t, v, 0.9 * vdd, rising)
+    starts, ends = (lo, hi) if rising else (hi, lo)
+    out = []
+    for a in starts:
+        later = ends[ends > a]
+        if len(later) and later[0] - a < 1e-9:
+            out.append(later[0] - a)
+    if not out:
+        raise ValueError("no full-swing edge of ref at the pin")
+    return float(np.mean(out))
+
+
 def main():
     folder, netlist, vdd = ngspice.signoff_env("retime", "SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
     vdd = float(vdd)
@@ -56,6 +92,18 @@ def main():
 
     def v(node):
         return np.zeros_like(t) if node in ("0", "gnd") else wave[f"v({node})"]
+
+    # ref at the pin: its last edge before the stop and its first rising edge after it replace the
+    # deck's nominal tlast and tback
+    tlast, tback = pin_stop(t, v("ref"), half, tlast, tback, tref)
+    print(f"note: at the pin ref's last edge before the stop is at {tlast * 1e9:.4f} ns and its first after it "
+          f"at {tback * 1e9:.4f} ns")
+    print(f"ref_pin_rise_ps = {edge_10_90(t, v('ref'), vdd, True) * 1e12:.1f}")
+    print(f"ref_pin_fall_ps = {edge_10_90(t, v('ref'), vdd, False) * 1e12:.1f}")
+    ref_rises = ngspice.crossings(t, v("ref"), half, rising=True)
+    fb_rises = ngspice.crossings(t, v("fb"), half, rising=True)
+    lags = [r - fb_rises[np.argmin(abs(fb_rises - r))] for r in ref_rises]
+    print(f"ref_pin_lag_ps = {np.mean(lags) * 1e12:.1f}")
 
     # The windows in which ref runs and the watchdog must be quiet: from refok's first rise to the
     # stop, and from refok's return to the end.
