@@ -9,14 +9,15 @@
 #   make model      the fitted phase-domain loop model at tt, through signoff sim
 #   make osc        the oscillator over its bank states at tt without mismatch, through signoff sim
 #   make varpair    the tib steps (varactor-pair capacitance times the oscillator's df/dC) at tt, through signoff sim
-#   make test       the behavioural loop test, then signoff run (what .ci/run calls)
+#   make unit       the measurement helpers' tests (tests/, python3 -m unittest)
+#   make test       the tests, the behavioural loop test, then signoff run (what .ci/run calls)
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: netlists loop sampler retime divchain detector logic model osc varpair behavioural test clean
+.PHONY: netlists loop sampler retime divchain detector logic model osc varpair behavioural unit test clean
 netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt line (with its '*+' continuation lines, as it
@@ -34,12 +35,14 @@ build/netlists/%.spice: xschem/%.sch
 loop: netlists
 	signoff sim signoff/boniq.toml loop --corner tt
 
-# The sampler bench at the typical corner, one run without mismatch on one core (its rows take
-# 8 samples a corner: signoff sim signoff/boniq.toml sampler --corner C --samples 8 -j 3).
+# The sampler bench at the typical corner, one run without mismatch on one core, at both ends of
+# ref's transition (its rows take 8 samples a corner: signoff sim signoff/boniq.toml sampler
+# --corner C --samples 8 -j 3).
 sampler: netlists
 	signoff sim signoff/boniq.toml sampler --corner tt --samples 0 -j 1
 
-# retime alone: ref stopped for 1 us and restarted (watchdog), the retimed pairs, thin oxide; at tt.
+# retime alone: ref (through the reference driver, 150 ps edges) stopped for 1 us and restarted
+# (watchdog), the retimed pairs, thin oxide; at tt.
 retime: netlists
 	signoff sim signoff/boniq.toml retime --corner tt
 
@@ -79,8 +82,12 @@ varpair: netlists
 behavioural:
 	python3 benches/loop_behavioural.py --out build/behavioural
 
-# What .ci/run calls: the open items, the behavioural loop, then the whole sign-off run.
-test: netlists behavioural
+# The measurement helpers' own tests (known answers, both orders, missing inputs), no simulator.
+unit:
+	python3 -m unittest discover -s tests -v
+
+# What .ci/run calls: the open items, the tests, the behavioural loop, then the whole sign-off run.
+test: netlists unit behavioural
 	@echo "== open items (signoff/pending) =="; grep -v '^#' signoff/pending | grep -v '^$$'
 	signoff run signoff/boniq.toml
 

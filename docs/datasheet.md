@@ -36,11 +36,19 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 
 | characteristic | tt | ss_hot | ff_cold | unit | run |
 |---|---|---|---|---|---|
-| bbpd decision point, fb against ref, no mismatch | -1.87 | | | ps | sampler bench, commit e182764 |
-| bbpd decision point, 8 mismatch samples | -10.63 to +8.12 | -5.00 to +9.38 (7 samples) | -3.14 to +9.37 | ps | sampler bench, commits 32aa0ec, 288cee3 |
-| bbpd hysteresis, 8 samples | 0 to 1.25 | 0 to 1.25 (7 samples) | 0 to 0.01 | ps | same |
-| fb rise / fall from div8 (10-90 %) | 48-51 / 47-49 | 68-71 / 65-67 | 36-39 / 34-37 | ps | same |
-| div8's release window against ref | -249 to +264 | -19 to +496 | -886 to -376 | ps | same |
+| ref at the pin through the reference driver, 10-90 % rise / fall, from the 50 ps and the 150 ps source | 72.1 / 55.7 and 72.7 / 56.7 | 99.0 / 79.1 and 99.2 / 79.4 | 52.4 / 41.9 and 54.3 / 44.7 | ps | sampler bench without mismatch, commit 7c6c7b6 (land runs) |
+| the same over 8 mismatch samples | 69.0-73.7 / 55.2-56.7 and 69.7-74.3 / 56.3-57.8 | | | ps | sampler bench, 8 samples at tt, commit 7c6c7b6 |
+| bbpd decision point (offset_ps), fb against ref at the pin, 50 / 150 ps ends, no mismatch | +17.50 / +17.50 | +35.00 / +34.99 | +15.63 / +15.60 | ps | sampler bench without mismatch, commit 7c6c7b6 |
+| the same, 8 mismatch samples (the rows read the worse end) | +4.37 to +25.01 / +4.35 to +24.99 | | | ps | sampler bench, 8 samples at tt, commit 7c6c7b6 |
+| bbpd hysteresis, 50 / 150 ps ends | 0 to 1.25 / 0 to 1.26 (8 samples); 1.24 / 1.25 without | 1.24 / 1.25 (no mismatch) | 0.01 / 0 (no mismatch) | ps | same runs |
+| fb rise / fall from div8 (10-90 %), no mismatch | 48.2 / 41.8 | 67.0 / 58.6 | 35.7 / 31.5 | ps | sampler bench without mismatch, commit 7c6c7b6 |
+| div8's release window against ref at the pin, 50 / 150 ps ends | -206.9 to +293.1 at both (8 samples: -236.0 to +297.4) | +24.1 to +524.1 at both | -864.8 to -364.8 / -861.9 to -361.9 | ps | sampler bench, commit 7c6c7b6, without mismatch and 8 samples at tt |
+| largest thin-oxide pair of div8, bbpd and retime, sampler bench (limit 1.32) | 1.3475 (8 samples: 1.3443-1.3520) | 1.3130 | 1.5127 | V | same |
+| with the ideal 20 ps ref edge: bbpd decision point, no mismatch | -1.87 | | | ps | sampler bench, commit e182764 |
+| with the ideal edge: bbpd decision point, 8 mismatch samples | -10.63 to +8.12 | -5.00 to +9.38 (7 samples) | -3.14 to +9.37 | ps | sampler bench, commits 32aa0ec, 288cee3 |
+| with the ideal edge: bbpd hysteresis, 8 samples | 0 to 1.25 | 0 to 1.25 (7 samples) | 0 to 0.01 | ps | same |
+| with the ideal edge: fb rise / fall from div8 (10-90 %) | 48-51 / 47-49 | 68-71 / 65-67 | 36-39 / 34-37 | ps | same |
+| with the ideal edge: div8's release window against ref | -249 to +264 | -19 to +496 | -886 to -376 | ps | same |
 | oscillator, every bank on (f_min; range_low <= 7.8) | 6.808 | 6.448 | 7.200 | GHz | osc bench without mismatch, commits 1c0a4c7 (tt, ff_cold), f251378 (ss_hot) |
 | oscillator, every bank off (f_max; range_high >= 8.2, osc_all_off >= 9.02) | 9.575 | 9.286 | 9.848 | GHz | same |
 | the same over 4 mismatch samples a corner: f_min / f_max | | 6.432-7.206 / 9.283-9.851 (all corners) | | GHz | osc bench, 4 samples a corner, commit 655ecb2 |
@@ -54,8 +62,9 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | iq_det's chopped trip point less the true skew, 8 samples (project row, within +-0.3) | -0.10 to +0.26 | -0.59 to +0.27 | -0.05 to +0.17 | degree | detector bench, 8 samples a corner, commit 949e92f |
 | duty_det's chopped trip point less 50 %, 8 samples (project row, within +-0.1) | -0.013 to +0.022 | -0.018 to +0.031 | -0.010 to +0.017 | % | detector bench, commit 591d9cf (duty_det unchanged since) |
 | cmp's own offset over its three instances, 8 samples (rms) | 8.0 | 11.5 | 6.8 | mV | same |
-| refok falls after ref's last edge | 3.091 | 3.127 | 3.059 | fb cycles | retime bench, commit 7b9613e |
-| refok returns after ref's first edge | 1.562 | 1.589 | 1.546 | fb cycles | same |
+| refok falls after ref's last edge at the pin, ref through the reference driver (150 ps) | 3.097 | 3.126 | 3.071 | fb cycles | retime bench, commit 7c6c7b6 (ideal edge, 7b9613e: 3.091, 3.127, 3.059) |
+| refok returns after ref's first edge at the pin | 1.559 | 1.574 | 1.548 | fb cycles | same (ideal edge: 1.562, 1.589, 1.546) |
+| retime's largest thin-oxide pair (retime_thin_oxide <= 1.32) | 1.3141 | 1.2761 | 1.3851 | V | same (ideal edge: 1.3174, 1.2866, 1.4064) |
 | DCO phase noise at 1 MHz from 8 GHz (ISF and .noise, white part) | -108.63 | -106.73 | -109.72 | dBc/Hz | model bench, commits 9c69f3e, 051737f |
 | largest spur, model | -63.74 | -64.92 | -65.69 | dBc | same |
 | tib step near 8 GHz (fit) | 238.4 | 242.1 | 231.6 | kHz | same |
@@ -79,7 +88,7 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 
 | port | what |
 |---|---|
-| ref | reference, 1.2 V CMOS, 243.75-256.25 MHz |
+| ref | reference, 1.2 V CMOS, 243.75-256.25 MHz; stated input transition 50-150 ps (10-90 %) of the chip's clock net into its last buffer before the pin. The benches drive it so (design review R20; benches/ngspice.py, reference_driver): a source of either end of that transition through 500 ohm into the kit's sg13g2_buf_4 on its own supply, then 44 ohm and 20 fF of wire (100 um of Metal2) to the pin; every edge and error is taken at the pin, where ref is the buffer's own edge: at tt it rises in 72.1 / 72.7 ps and falls in 55.7 / 56.7 ps from the 50 / 150 ps source without mismatch, 69.0-74.3 and 55.2-57.8 ps over 8 samples (sampler bench, commit 7c6c7b6). The sampler bench runs at both ends, the retime bench at 150 ps |
 | en, rst_n | enable (div8's release, on a ref edge) and reset of the logic and retime |
 | iref | 50 uA drawn out of the pin by the chip's bias |
 | ip in qp qn | the four 4 GHz CML phases, each into 30 fF |

@@ -181,6 +181,38 @@ sample a run: the chain with retime for fb's edges, the kickback and the landing
 bisect the release boundary; div8's last stage and bbpd for the decision point after a 1 and
 after a 0. Its figures, corner by corner, are in the pending list (each with its run).
 
+Since design review R20 every deck of the bench takes ref as the chip gives it: a source whose
+10-90 % edges take 50 or 150 ps, the two ends of the ref pin's stated transition (datasheet, ports),
+through 500 ohm into the kit's sg13g2_buf_4 on its own supply, then 44 ohm and 20 fF of wire (100 um
+of Metal2) to the pin (benches/ngspice.py, reference_driver). The bench runs at both ends and prints
+each figure at each end (offset_ps_t50, offset_ps_t150, ...); the rows read the worse of the two
+(the larger in magnitude, sign kept, where the row is two-sided). Every edge and error is taken at
+the pin. The release is bisected at the 150 ps end; at the 50 ps end two runs at that bisection's
+last bracket show whether the count's start jumps in the same 31 ps of ck phase, and only where it
+does not is it bisected again (at tt it did in every sample). The decision bracket is +-40 ps with
+60 ps preconditioning errors, six runs to 1.25 ps.
+
+At the pin ref is the buffer's own edge, nearly the same at either end: at tt it rises in 69.0-73.7
+ps and falls in 55.2-56.7 ps from the 50 ps source, 69.7-74.3 and 56.3-57.8 ps from the 150 ps
+source, over the 8 mismatch samples; what the source's transition changes is the driver's delay,
+101 and 134 ps without mismatch. bbpd therefore decides at the same point at both ends, within
+0.04 ps in every sample. Against the ideal 20 ps edge that point moved by about +19 ps: -1.88 to
++17.50 ps at tt without mismatch; offset_ps +4.37 to +25.01 ps over the 8 samples, the worse end
+(+4.35 to +24.99 at the 150 ps end), against -10.63 to +8.12 with the ideal edge. bbpd's ref
+chain was sized so that its lag matched fb's chain for the ideal edge (above), and the slower edge
+at the pin moves bbpd's clock against fb's chain: this is design review R20's failing case. Its fix, ref, fb and fbb through identical, identically loaded chains
+inside bbpd, is not built yet. The hysteresis stays 0 to 1.26 ps (the bisection's step). Runs:
+sampler bench at tt, commit 7c6c7b6, without mismatch and with 8 samples (signoff sim --samples 8
+-j 2); the ideal-edge figures are the same bench at 6a8ecab (without mismatch) and the pending list's
+(32aa0ec, 8 samples). Without mismatch at ss_hot and ff_cold the point is +35.00 / +34.99 and
++15.63 / +15.60 ps at the 50 / 150 ps ends (same commit).
+
+Both ends cost twice the ideal-edge bench's CPU: 150.8 against 75.6 ngspice CPU-seconds at tt
+without mismatch, the two benches run side by side (commits 7c6c7b6 and 6a8ecab), and 148.5-158.3 s
+a run under mismatch. The decision bisection (44 s an end) is repeated at both ends; only the
+release's is shared. A shorter bisection at the second end, about the first end's point, left the
+aperture's fit without spread (design failures, reference driver).
+
 ## 7. retime of lean static flops, and its watchdog (design review R12, R14, R15, R18)
 
 retime keeps its ports, their order and their timing: clk_log = ref/2 toggles on ref's rising
@@ -223,19 +255,36 @@ below 2, every two fb cycles hold an edge. The first cut's condition (every pair
 alternates) fired on any two equal samples, so at any offset of fb from ref.
 
 Bench retime (benches/retime.sp, post benches/retime_post.py): ref stopped for 1 us and
-restarted, fb an ideal 250 MHz clock locked to ref, bb an ideal decision 250 ps after ref. signoff
-sim at commit 7b9613e, one run a corner:
+restarted, fb an ideal 250 MHz clock locked to ref, bb an ideal decision 250 ps after ref. Since
+design review R20 ref comes from a source of 150 ps edges (10-90 %, the slower end of the ref pin's
+stated transition) through the project's reference driver (500 ohm, the kit's sg13g2_buf_4 on its own
+supply, 44 ohm and 20 fF of wire; benches/ngspice.py's reference_driver, written out in the deck,
+which signoff runs itself and gives the kit's buffer because the deck instantiates it; a test holds
+the deck's lines to the driver's). The source is two pulse trains of 50 and 70 counted pulses in
+series, where a gated B source stood. Every ref edge is taken at the pin: the post script finds
+ref's last edge before the stop and its first after it there. The source leads fb by 114 ps
+(tdrv), so that ref's rising edges at the pin meet fb's 50 % points at tt; the lag left at each
+corner is printed. signoff sim at commit 7c6c7b6, one run a corner (the ideal-edge figures of commit
+7b9613e in brackets):
 
 | figure | tt | ss_hot | ff_cold | row, limit |
 |---|---|---|---|---|
-| refok_fall_fb_cycles | 3.091 | 3.127 | 3.059 | watchdog_fall, at most 64 |
+| refok_fall_fb_cycles | 3.097 (3.091) | 3.126 (3.127) | 3.071 (3.059) | watchdog_fall, at most 64 |
 | refok_drops_in_lock | 0 | 0 | 0 | watchdog_quiet, 0 |
-| refok_return_ns | 6.25 | 6.36 | 6.18 | |
-| refok_return_fb_cycles | 1.562 | 1.589 | 1.546 | watchdog_return, 0 to 64 |
+| refok_return_ns | 6.24 (6.25) | 6.29 (6.36) | 6.19 (6.18) | |
+| refok_return_fb_cycles | 1.559 (1.562) | 1.574 (1.589) | 1.548 (1.546) | watchdog_return, 0 to 64 |
 | retime_errors | 0 | 0 | 0 | retime_pairs, 0 |
-| retime_margin_ns | 1.89 | 1.89 | 1.97 | |
-| thin_ox_vmax_v | 1.3174 | 1.2866 | 1.4064 | retime_thin_oxide, at most 1.32: met at tt and ss_hot |
-| CPU (ngspice and post) | 93 s | 88 s | 100 s | |
+| retime_margin_ns | 1.93 (1.89) | 1.86 (1.89) | 1.97 (1.97) | |
+| thin_ox_vmax_v | 1.3141 (1.3174) | 1.2761 (1.2866) | 1.3851 (1.4064) | retime_thin_oxide, at most 1.32: met at tt and ss_hot |
+| ref_pin_rise_ps, ref_pin_fall_ps | 85.1, 78.7 | 94.4, 78.4 | 75.2, 73.5 | |
+| ref_pin_lag_ps (ref at the pin after fb) | -0.3 | +34.3 | -22.6 | |
+| ngspice transient, two corners side by side | 56.3 s | 60.2 s | 42.7 s | |
+
+ref's edges at the pin read slower here than in the sampler bench (71-73 ps rising at tt) because
+this deck's step may grow to 200 ps between edges, so its 10-90 % points are interpolated more
+coarsely; the figures are printed, not judged. With the ideal edge the transient took 35.3 s at tt
+(signoff sim at 6a8ecab, beside one sampler run); with the driver 45.5 s in the same setting (the
+deck with tdrv at 125 ps, just before 7c6c7b6): the buffer's edges hold small steps at every ref edge.
 
 With the kit flops (commit 5bb42bf) the same bench read 1.4586, 1.3787 and 1.5205 V and took 3 min
 44 s, 3 min 20 s and 3 min 48 s; the watchdog and retiming figures were within 0.06 fb cycles and

@@ -733,3 +733,32 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   the two runs' frequencies held within 3702-3746 kHz over every 1 ns window from 1 to 10 ns
   (10 ns runs at tt while the bench was written, not kept), while each run's own frequency fell
   5.9 MHz and its swing from 397 to 368 mV: the start-up's drift is common to both runs.
+
+## Reference driver in the sampler and retime benches (design review R20)
+
+- **bbpd's decision point moved by about +19 ps once ref came through the kit's buffer** (sampler
+  bench at tt, commit 7c6c7b6: offset_ps +4.37 to +25.01 ps over 8 mismatch samples, against
+  -10.63 to +8.12 with the ideal 20 ps edge at 32aa0ec). Cause: at the pin ref is the buffer's own
+  edge, 69-74 ps rising and 55-58 ps falling, and bbpd's two-inverter ref chain was sized against
+  fb's four-stage chain for an ideal 20 ps edge. The source's transition does not matter: the 50
+  and 150 ps ends gave the same point within 0.04 ps in every sample. Fix: not in this change;
+  design review R20's identical, identically loaded ref, fb and fbb chains inside bbpd
+  (sampler_offset and sampler_budget stay pending).
+- **The bench's decision bisection would have stopped at its bracket.** Its brackets started at
+  +-20 ps, and under mismatch the point now lies at up to +25.6 ps (decide_after0_ps, sample 2),
+  where the bench raised "a decision point lies at the edge of the bracket" and no row could be
+  judged. Fix: brackets of +-40 ps and preconditioning errors of +-60 ps, six runs to the same
+  1.25 ps (commit 7c6c7b6).
+- **div8's release window moved later** (release_ps 264.0-297.4 ps at tt over the 8 samples,
+  against 250.5-262.6 in the CI run of 6fa0e50): the count's start now jumps at a ck phase of
+  about 486 ps after ref's edge at the pin, against 452 ps after the ideal edge (tt, no mismatch).
+  Cause, as read from the runs and not traced to a device: with ref's slower edge at the pin the
+  release flop's decision moves 34 ps of ck phase against ref's 50 % point. Fix: none here
+  (div8_release stays pending; design review R21).
+- **A shorter decision bisection at the second end broke the aperture fit.** To save CPU, the 50 ps
+  end's brackets were started +-5 ps about the 150 ps end's points (three runs to the same 1.25 ps);
+  at tt without mismatch the points came out the same, but every test error then lay within 2.5 ps
+  of the point, and the aperture's fit of the regeneration time against ln|e - e_branch| no longer
+  grew towards it ("aperture: the regeneration time does not grow towards the decision point"), so
+  the run failed (sampler bench at tt on a change after 7c6c7b6, not kept). Fix: both ends take the
+  full six-run bisection from +-40 ps; only the release's bisection is shared (two check runs).
