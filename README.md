@@ -66,7 +66,7 @@ The project's own rows (signoff/boniq.toml):
 | osc_hbt_vbc, osc_hbt_vce | <= 0.4 V, <= 1.7 V | missed | forward Vbc up to 0.4314 V at tt and 0.5581 V at ff_cold (amp 6 at the top of the range); Vce up to 1.7106 V at ff_cold (osc bench, 655ecb2) | CI run of bf3dbaf (tt), osc bench |
 | detector_iq_trip | within +-0.3 degree, 8 samples | met at tt and ff_cold, missed at ss_hot | -0.10 to +0.26 degree at tt; -0.59 to +0.27 at ss_hot (sample 7); -0.05 to +0.17 at ff_cold | CI run of bf3dbaf (tt); detector bench at 949e92f and on the current commit (ss_hot) |
 | detector_duty_trip | within +-0.1 %, 8 samples | **met** | within 0.031 % at every corner | CI run of bf3dbaf (tt); detector bench, 591d9cf |
-| watchdog_fall, watchdog_quiet, watchdog_return, retime_pairs | 64 fb cycles; 0; 64 fb cycles; 0 | **met** at every corner | with ref through the reference driver (150 ps edges): refok falls 3.07-3.13 fb cycles after ref stops at the pin, never in lock, returns 1.55-1.57 fb cycles after ref; the planted fault (the watchdog on ref's clock) is caught: 250.5 fb cycles at tt | retime bench at each corner, commit 7c6c7b6 (signoff sim); the fault on a patched copy of it at tt. With the ideal edge 3.06-3.13 and 1.55-1.59: CI run of bf3dbaf |
+| watchdog_fall, watchdog_quiet, watchdog_return, retime_pairs | 64 fb cycles; 0; 64 fb cycles; 0 | **met** at every corner | with ref through the reference driver (150 ps edges): refok falls 3.07-3.13 fb cycles after ref stops at the pin, never in lock, returns 1.55-1.57 fb cycles after ref; the planted fault (the watchdog on ref's clock) is caught: 250.5 fb cycles at every corner | retime bench at each corner, commit 7c6c7b6 (signoff sim); the fault by `signoff run --only faults` at a1ebcf2 (its patched runs; the clean run of every row that follows them was stopped). With the ideal edge 3.06-3.13 and 1.55-1.59: CI run of bf3dbaf |
 | retime_thin_oxide | <= 1.32 V | missed at ff_cold | 1.3141 / 1.2761 / 1.3851 V, ref through the driver (1.3174 / 1.2866 / 1.4064 V with the ideal edge, CI run of bf3dbaf) | retime bench at each corner, commit 7c6c7b6 |
 | sampler_offset, sampler_budget | +-4 ps | missed | +4.37 to +25.01 ps (budget 4.38-25.64) at tt under mismatch (8 samples), the worse of ref's 50 and 150 ps ends, which agree within 0.04 ps; ref's edge at the pin (the kit buffer's, 69-74 ps) moved it about +19 ps from the ideal edge's -10.63 to +8.12 (CI run of bf3dbaf): design review R20's failing case | sampler bench at tt, 8 samples, commit 7c6c7b6 |
 | sampler_hysteresis | <= 8 ps | **met** (judged at tt) | 0 to 1.26 ps (the bisection's step) at either end | sampler bench at tt, 8 samples, commit 7c6c7b6 |
