@@ -282,7 +282,10 @@ corner is printed. signoff sim at commit 7c6c7b6, one run a corner (the ideal-ed
 
 ref's edges at the pin read slower here than in the sampler bench (71-73 ps rising at tt) because
 this deck's step may grow to 200 ps between edges, so its 10-90 % points are interpolated more
-coarsely; the figures are printed, not judged. With the ideal edge the transient took 35.3 s at tt
+coarsely: the tt run's own deck, run by hand for its first 40 ns at a 2.5 ps maximum step, gives
+65.4 ps rising and 52.0 ps falling, against 85.4 and 78.6 ps at its 200 ps step (ngspice at commit
+7b838f1, not kept); with retime's load alone the pin's edge is faster than in the sampler bench,
+whose ref also drives div8 and bbpd. The figures are printed, not judged. With the ideal edge the transient took 35.3 s at tt
 (signoff sim at 6a8ecab, beside one sampler run); with the driver 45.5 s in the same setting (the
 deck with tdrv at 125 ps, just before 7c6c7b6): the buffer's edges hold small steps at every ref edge.
 
