@@ -4,87 +4,133 @@ K {}
 V {}
 S {}
 E {}
-T {bbpd: StrongARM sampler clocked by ref, comparing fb with its complement fbb (design review R13): it decides at their crossing, not at a threshold.} -100 -720 0 0 0.3 0.3 {}
-T {bb = 1 when fb was already high at ref's rising edge (fb early); the latch holds it until the next decision. ref low: on and op precharged high.} -100 -680 0 0 0.3 0.3 {}
-T {fb and fbb enter through identical four-inverter chains, ref through two: the chains' difference stands in for the sampler's own lag behind ref.} -100 -640 0 0 0.3 0.3 {}
-T {Figures: the sampler bench (benches/sampler.py) at each corner; none are quoted here.} -100 -600 0 0 0.3 0.3 {}
-N -100 -200 80 -200 {lab=fb}
-N 80 -250 80 -200 {lab=fb}
-N 80 -200 80 -150 {lab=fb}
+T {bbpd: a StrongARM clocked by ref that races fb's rising edge against ref's own (design review R13, R20): its input pair takes fb and ref through identical chains, so it decides where they cross.} -100 -760 0 0 0.3 0.3 {}
+T {ref, fb and fbb each pass two identical inverters with identical loads: refi drives the tail, the precharge and equaliser gates and the right input; fbi the left input and dummies of the rest;} -100 -720 0 0 0.3 0.3 {}
+T {fbbi dummies of all of it. The halves differ in nothing but which edge comes first, so the decision point depends neither on ref's edge nor on the corner (the sampler's own lag is common mode).} -100 -680 0 0 0.3 0.3 {}
+T {bb = 1 when fb rose before ref (fb early); the latch holds it until the next decision. ref low: on and op precharged high, pi and ni equalised. Figures: the sampler bench at each corner.} -100 -640 0 0 0.3 0.3 {}
 N -40 -280 120 -280 {lab=vdd}
 N 120 -280 240 -280 {lab=vdd}
 N 240 -280 360 -280 {lab=vdd}
 N 360 -280 480 -280 {lab=vdd}
+N 480 -280 600 -280 {lab=vdd}
+N 600 -280 620 -280 {lab=vdd}
 N -40 -120 120 -120 {lab=vss}
 N 120 -120 240 -120 {lab=vss}
 N 240 -120 360 -120 {lab=vss}
 N 360 -120 480 -120 {lab=vss}
-N 120 -220 120 -200 {lab=#f1}
-N 120 -200 120 -180 {lab=#f1}
-N 120 -200 200 -200 {lab=#f1}
-N 200 -250 200 -200 {lab=#f1}
-N 200 -200 200 -150 {lab=#f1}
-N 240 -220 240 -200 {lab=#f2}
-N 240 -200 240 -180 {lab=#f2}
-N 240 -200 320 -200 {lab=#f2}
-N 320 -250 320 -200 {lab=#f2}
-N 320 -200 320 -150 {lab=#f2}
-N 360 -220 360 -200 {lab=#f3}
-N 360 -200 360 -180 {lab=#f3}
-N 360 -200 440 -200 {lab=#f3}
-N 440 -250 440 -200 {lab=#f3}
-N 440 -200 440 -150 {lab=#f3}
-N 480 -220 480 -200 {lab=fbi}
-N 480 -200 480 -180 {lab=fbi}
-N 480 -200 560 -200 {lab=fbi}
-N 560 -200 560 -100 {lab=fbi}
-N 560 -100 740 -100 {lab=fbi}
-N -100 100 80 100 {lab=fbb}
-N 80 50 80 100 {lab=fbb}
-N 80 100 80 150 {lab=fbb}
-N -40 20 120 20 {lab=vdd}
+N 480 -120 600 -120 {lab=vss}
+N 600 -120 620 -120 {lab=vss}
+N -40 20 20 20 {lab=vdd}
+N 20 20 40 20 {lab=vdd}
+N 40 20 120 20 {lab=vdd}
 N 120 20 240 20 {lab=vdd}
 N 240 20 360 20 {lab=vdd}
 N 360 20 480 20 {lab=vdd}
-N -40 180 120 180 {lab=vss}
+N 480 20 600 20 {lab=vdd}
+N 600 20 620 20 {lab=vdd}
+N -40 180 20 180 {lab=vss}
+N 20 180 40 180 {lab=vss}
+N 40 180 120 180 {lab=vss}
 N 120 180 240 180 {lab=vss}
 N 240 180 360 180 {lab=vss}
 N 360 180 480 180 {lab=vss}
-N 120 80 120 100 {lab=#g1}
-N 120 100 120 120 {lab=#g1}
-N 120 100 200 100 {lab=#g1}
-N 200 50 200 100 {lab=#g1}
-N 200 100 200 150 {lab=#g1}
-N 240 80 240 100 {lab=#g2}
-N 240 100 240 120 {lab=#g2}
-N 240 100 320 100 {lab=#g2}
-N 320 50 320 100 {lab=#g2}
-N 320 100 320 150 {lab=#g2}
-N 360 80 360 100 {lab=#g3}
-N 360 100 360 120 {lab=#g3}
-N 360 100 440 100 {lab=#g3}
-N 440 50 440 100 {lab=#g3}
-N 440 100 440 150 {lab=#g3}
-N 480 80 480 100 {lab=fbbi}
-N 480 100 480 120 {lab=fbbi}
-N 480 100 1300 100 {lab=fbbi}
-N 1300 100 1300 -100 {lab=fbbi}
-N 1300 -100 1060 -100 {lab=fbbi}
-N -100 400 80 400 {lab=ref}
-N 80 350 80 400 {lab=ref}
-N 80 400 80 450 {lab=ref}
+N 480 180 600 180 {lab=vss}
+N 600 180 620 180 {lab=vss}
 N -40 320 120 320 {lab=vdd}
 N 120 320 240 320 {lab=vdd}
+N 240 320 360 320 {lab=vdd}
+N 360 320 480 320 {lab=vdd}
 N -40 480 120 480 {lab=vss}
 N 120 480 240 480 {lab=vss}
-N 120 380 120 400 {lab=#r1}
-N 120 400 120 420 {lab=#r1}
-N 120 400 200 400 {lab=#r1}
-N 200 350 200 400 {lab=#r1}
-N 200 400 200 450 {lab=#r1}
-N 240 380 240 400 {lab=refi}
-N 240 400 240 420 {lab=refi}
-N 240 400 640 400 {lab=refi}
+N 240 480 360 480 {lab=vss}
+N 360 480 480 480 {lab=vss}
+N -100 -200 -20 -200 {lab=fb}
+N -20 -200 80 -200 {lab=fb}
+N 80 -250 80 -200 {lab=fb}
+N 80 -200 80 -150 {lab=fb}
+N 120 -220 120 -200 {}
+N 120 -200 120 -180 {}
+N 120 -200 200 -200 {}
+N 200 -250 200 -200 {}
+N 200 -200 200 -150 {}
+N 240 -220 240 -200 {}
+N 240 -200 240 -180 {}
+N 240 -200 320 -200 {}
+N 320 -250 320 -200 {}
+N 320 -200 320 -150 {}
+N 360 -220 360 -200 {}
+N 360 -200 360 -180 {}
+N 360 -200 440 -200 {}
+N 440 -250 440 -200 {}
+N 440 -200 440 -150 {}
+N 480 -220 480 -200 {lab=fbi}
+N 480 -200 480 -180 {lab=fbi}
+N 480 -200 560 -200 {lab=fbi}
+N 560 -250 560 -200 {}
+N 560 -200 560 -150 {}
+N 600 -220 620 -220 {lab=vdd}
+N 620 -220 620 -280 {lab=vdd}
+N 600 -180 620 -180 {lab=vss}
+N 620 -180 620 -120 {lab=vss}
+N -100 100 -20 100 {lab=fbb}
+N -20 100 80 100 {lab=fbb}
+N -20 50 -20 100 {}
+N -20 100 -20 150 {}
+N 20 80 40 80 {lab=vdd}
+N 40 80 40 20 {lab=vdd}
+N 20 120 40 120 {lab=vss}
+N 40 120 40 180 {lab=vss}
+N 80 50 80 100 {lab=fbb}
+N 80 100 80 150 {lab=fbb}
+N 120 80 120 100 {}
+N 120 100 120 120 {}
+N 120 100 200 100 {}
+N 200 50 200 100 {}
+N 200 100 200 150 {}
+N 240 80 240 100 {}
+N 240 100 240 120 {}
+N 240 100 320 100 {}
+N 320 50 320 100 {}
+N 320 100 320 150 {}
+N 360 80 360 100 {}
+N 360 100 360 120 {}
+N 360 100 440 100 {}
+N 440 50 440 100 {}
+N 440 100 440 150 {}
+N 480 80 480 100 {lab=fbbi}
+N 480 100 480 120 {lab=fbbi}
+N 480 100 560 100 {lab=fbbi}
+N 560 50 560 100 {}
+N 560 100 560 150 {}
+N 600 80 620 80 {lab=vdd}
+N 620 80 620 20 {lab=vdd}
+N 600 120 620 120 {lab=vss}
+N 620 120 620 180 {lab=vss}
+N -100 400 -20 400 {lab=ref}
+N -20 400 80 400 {lab=ref}
+N 80 350 80 400 {lab=ref}
+N 80 400 80 450 {lab=ref}
+N 120 380 120 400 {}
+N 120 400 120 420 {}
+N 120 400 200 400 {}
+N 200 350 200 400 {}
+N 200 400 200 450 {}
+N 240 380 240 400 {}
+N 240 400 240 420 {}
+N 240 400 320 400 {}
+N 320 350 320 400 {}
+N 320 400 320 450 {}
+N 360 380 360 400 {}
+N 360 400 360 420 {}
+N 360 400 440 400 {}
+N 440 350 440 400 {}
+N 440 400 440 450 {}
+N 480 380 480 400 {lab=refi}
+N 480 400 480 420 {lab=refi}
+N 480 400 560 400 {lab=refi}
+N 560 -150 560 -100 {lab=fbi}
+N 560 -100 740 -100 {lab=fbi}
+N 560 400 640 400 {lab=refi}
 N 640 400 640 20 {lab=refi}
 N 640 20 860 20 {lab=refi}
 N 600 -400 660 -400 {lab=vdd}
@@ -109,8 +155,16 @@ N 1020 -270 1020 -260 {lab=op}
 N 1020 -260 1020 -230 {lab=op}
 N 1020 -260 1140 -260 {lab=op}
 N 1140 -270 1140 -260 {lab=op}
-N 780 -170 780 -130 {lab=pi}
-N 1020 -170 1020 -130 {lab=ni}
+N 780 -170 780 -150 {lab=pi}
+N 780 -150 780 -130 {lab=pi}
+N 780 -150 800 -150 {lab=pi}
+N 800 -150 800 -180 {lab=pi}
+N 800 -180 920 -180 {lab=pi}
+N 1020 -170 1020 -150 {lab=ni}
+N 1020 -150 1020 -130 {lab=ni}
+N 920 -120 1000 -120 {lab=ni}
+N 1000 -120 1000 -150 {lab=ni}
+N 1000 -150 1020 -150 {lab=ni}
 N 780 -70 780 -40 {lab=tail}
 N 780 -40 900 -40 {lab=tail}
 N 900 -40 1020 -40 {lab=tail}
@@ -177,15 +231,83 @@ C {opin.sym} 2060 0 0 0 {name=p3 lab=bb}
 C {iopin.sym} -100 -460 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -100 540 0 1 {name=p5 lab=vss}
 C {ipin.sym} -100 100 0 0 {name=p2 lab=fbb}
+C {lab_pin.sym} -40 -280 0 0 {name=c1 lab=vdd}
+C {lab_pin.sym} -40 -120 0 0 {name=c2 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=MF1P l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -150 0 0 {name=MF1N l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -250 2 0 {name=c3 lab=vdd}
+C {lab_pin.sym} 120 -150 2 0 {name=c4 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -250 0 0 {name=MF2P l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -150 0 0 {name=MF2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 -250 2 0 {name=c5 lab=vdd}
+C {lab_pin.sym} 240 -150 2 0 {name=c6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -250 0 0 {name=MF3P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -150 0 0 {name=MF3N l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 -250 2 0 {name=c7 lab=vdd}
+C {lab_pin.sym} 360 -150 2 0 {name=c8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -250 0 0 {name=MF4P l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -150 0 0 {name=MF4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 -250 2 0 {name=c9 lab=vdd}
+C {lab_pin.sym} 480 -150 2 0 {name=c10 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -250 0 0 {name=MDFP l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -150 0 0 {name=MDFN l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 -250 2 0 {name=c11 lab=vdd}
+C {lab_pin.sym} 600 -150 2 0 {name=c12 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 50 0 0 {name=MCGP l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MCGN l=0.13u w=2.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 50 2 0 {name=c13 lab=vdd}
+C {lab_pin.sym} 20 150 2 0 {name=c14 lab=vss}
+C {lab_pin.sym} -40 20 0 0 {name=c15 lab=vdd}
+C {lab_pin.sym} -40 180 0 0 {name=c16 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 50 0 0 {name=MG1P l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 150 0 0 {name=MG1N l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 50 2 0 {name=c17 lab=vdd}
+C {lab_pin.sym} 120 150 2 0 {name=c18 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 50 0 0 {name=MG2P l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 150 0 0 {name=MG2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 50 2 0 {name=c19 lab=vdd}
+C {lab_pin.sym} 240 150 2 0 {name=c20 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 50 0 0 {name=MG3P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 150 0 0 {name=MG3N l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 50 2 0 {name=c21 lab=vdd}
+C {lab_pin.sym} 360 150 2 0 {name=c22 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 50 0 0 {name=MG4P l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 150 0 0 {name=MG4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 50 2 0 {name=c23 lab=vdd}
+C {lab_pin.sym} 480 150 2 0 {name=c24 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 50 0 0 {name=MDGP l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 150 0 0 {name=MDGN l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 50 2 0 {name=c25 lab=vdd}
+C {lab_pin.sym} 600 150 2 0 {name=c26 lab=vss}
+C {lab_pin.sym} -40 320 0 0 {name=c27 lab=vdd}
+C {lab_pin.sym} -40 480 0 0 {name=c28 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 350 0 0 {name=MR1P l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 450 0 0 {name=MR1N l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 350 2 0 {name=c29 lab=vdd}
+C {lab_pin.sym} 120 450 2 0 {name=c30 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 350 0 0 {name=MR2P l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 450 0 0 {name=MR2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 350 2 0 {name=c31 lab=vdd}
+C {lab_pin.sym} 240 450 2 0 {name=c32 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 350 0 0 {name=MR3P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 450 0 0 {name=MR3N l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 350 2 0 {name=c33 lab=vdd}
+C {lab_pin.sym} 360 450 2 0 {name=c34 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 350 0 0 {name=MR4P l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 450 0 0 {name=MR4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 350 2 0 {name=c35 lab=vdd}
+C {lab_pin.sym} 480 450 2 0 {name=c36 lab=vss}
+C {lab_pin.sym} 640 20 0 0 {name=m37 lab=refi}
+T {fb chain, four inverters, pmos 1.5 times the nmos in each: that puts the DC trip point at vdd/2 at every corner (0.599 / 0.566 / 0.634 V against 0.600 / 0.570 / 0.630 V at tt / ss_hot / ff_cold)} -60 -370 0 0 0.2 0.2 {}
+T {3.6/2.4 um first, into 0.45/0.3 um (fanout 0.2): it switches within a few ps of the pin crossing vdd/2, so its delay follows the pin's edge as little as the kit allows} -60 -345 0 0 0.2 0.2 {}
+T {then 1.2/0.8 um (fanout 2.5) and 2.4/0.15 um: a sharp rise into the input pair and its dummies (fanout 1.3), and a slow fall, so the tail, the input pair and the equaliser turn off slowly and kick the floating pi, ni and tail less} -60 -320 0 0 0.2 0.2 {}
+T {fbi dummies 2.0 um nmos and 1.3 um pmos, gates on the rails: refi's tail and its precharge and equaliser gates} 520 -140 0 0 0.2 0.2 {}
+T {fbb chain: the fb chain's twin, device for device} -60 -30 0 0 0.2 0.2 {}
+T {on fbb 4.5/2.95 um of gate on the rails: retime's load on fb (its 4.2/2.8 um dummy and 0.3/0.15 um inverter), so div8's twin drivers see the same} -60 210 0 0 0.2 0.2 {}
+T {fbbi dummies 3.5 um nmos and 1.3 um pmos: the input device, the tail and the pmos gates that fbi and refi carry} 520 190 0 0 0.2 0.2 {}
+T {ref chain: the fb chain's twin, device for device; ref carries no dummy (see the design notes: a load on ref slows its edge at the pin, which the first stage would follow)} -60 270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 -240 0 0 {name=l24 lab=on}
 C {lab_pin.sym} 1140 -260 2 0 {name=l25 lab=op}
-C {lab_pin.sym} 640 20 0 0 {name=l26 lab=refi}
-C {lab_pin.sym} -40 -280 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -40 -120 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} -40 20 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} -40 180 0 0 {name=l4 lab=vss}
-C {lab_pin.sym} -40 320 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} -40 480 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 600 -400 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 600 250 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 1320 -280 0 0 {name=l9 lab=vdd}
@@ -194,49 +316,6 @@ C {lab_pin.sym} 1320 20 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 1320 180 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} 1660 -340 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 1660 -60 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=MFAP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -250 2 0 {name=b1 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -150 0 0 {name=MFAN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -150 2 0 {name=b2 lab=vss}
-T {fb chain: 0.9 um of gate on fb, two fanout-1 stages, then 1.6/0.8 um into the input pair} 60 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -250 0 0 {name=MFBP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 -250 2 0 {name=b3 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 -150 0 0 {name=MFBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 -150 2 0 {name=b4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -250 0 0 {name=MFCP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 -250 2 0 {name=b5 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -150 0 0 {name=MFCN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 -150 2 0 {name=b6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -250 0 0 {name=MFDP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 -250 2 0 {name=b7 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -150 0 0 {name=MFDN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 -150 2 0 {name=b8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 50 0 0 {name=MGAP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 50 2 0 {name=b9 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 150 0 0 {name=MGAN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 150 2 0 {name=b10 lab=vss}
-T {fbb chain: the fb chain's twin, device for device} 60 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 50 0 0 {name=MGBP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 50 2 0 {name=b11 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 150 0 0 {name=MGBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 150 2 0 {name=b12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 50 0 0 {name=MGCP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 50 2 0 {name=b13 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 150 0 0 {name=MGCN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 150 2 0 {name=b14 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 50 0 0 {name=MGDP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 50 2 0 {name=b15 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 150 0 0 {name=MGDN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 150 2 0 {name=b16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 350 0 0 {name=MRAP l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 350 2 0 {name=b17 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 450 0 0 {name=MRAN l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 450 2 0 {name=b18 lab=vss}
-T {ref chain: 1.1/0.55 um sets ref's lag so that bbpd turns over where fb and ref cross at tt (sampler bench, decision runs); 1.6/0.8 um drives the tail and the precharge gates} 60 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 350 0 0 {name=MRBP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 350 2 0 {name=b19 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 450 0 0 {name=MRBN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 450 2 0 {name=b20 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -300 0 0 {name=MPR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -300 0 0 {name=l20 lab=refi}
 C {lab_pin.sym} 660 -300 2 0 {name=b21 lab=vdd}
@@ -247,7 +326,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 1 {name=MXN1 l=0.13u w=1u ng=1 m=1 mod
 C {lab_pin.sym} 780 -200 0 0 {name=b23 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 -100 0 0 {name=MIP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -100 2 0 {name=b24 lab=vss}
-T {input pair 1.5 um; pi and ni are not precharged to vdd (they settle below it through the cross-coupled nmos)} 560 -40 0 0 0.2 0.2 {}
+T {input pair 1.5 um: fbi on the left, refi on the right, each edge through its own chain; the pair races the two edges} 560 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MXP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -300 2 0 {name=b25 lab=vdd}
 T {cross-coupled pmos and nmos 1 um: full swing, no static current after the decision} 840 -370 0 0 0.2 0.2 {}
@@ -255,9 +334,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MXN2 l=0.13u w=1u ng=1 m=1 mo
 C {lab_pin.sym} 1020 -200 2 0 {name=b26 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -100 0 1 {name=MIN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -100 0 0 {name=b27 lab=vss}
+C {lab_pin.sym} 1060 -100 2 0 {name=l27 lab=refi}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=MEQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 -150 0 0 {name=l28 lab=refi}
+C {lab_pin.sym} 920 -150 2 0 {name=b40 lab=vdd}
+T {equaliser 0.3 um: pi and ni shorted while ref is low, so no decision leaves a trace in them} 840 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 20 0 0 {name=MT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 20 2 0 {name=b28 lab=vss}
-T {tail 2 um} 920 40 0 0 0.2 0.2 {}
+T {tail 2 um on refi, as is the right input: the tail turns on with ref, a common-mode event for the race} 920 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -300 0 1 {name=MPR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -300 2 0 {name=l21 lab=refi}
 C {lab_pin.sym} 1140 -300 0 0 {name=b29 lab=vdd}
