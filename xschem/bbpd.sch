@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {bbpd: a StrongARM clocked by ref that races fb's rising edge against ref's own (design review R13, R20): its input pair takes fb and ref through identical chains, so it decides where they cross.} -100 -760 0 0 0.3 0.3 {}
-T {ref, fb and fbb each pass two identical inverters with identical loads: refi drives the tail, the precharge and equaliser gates and the right input; fbi the left input and dummies of the rest;} -100 -720 0 0 0.3 0.3 {}
+T {ref, fb and fbb each pass four identical inverters with identical loads: refi drives the tail, the precharge and equaliser gates and the right input; fbi the left input and dummies of the rest;} -100 -720 0 0 0.3 0.3 {}
 T {fbbi dummies of all of it. The halves differ in nothing but which edge comes first, so the decision point depends neither on ref's edge nor on the corner (the sampler's own lag is common mode).} -100 -680 0 0 0.3 0.3 {}
 T {bb = 1 when fb rose before ref (fb early); the latch holds it until the next decision. ref low: on and op precharged high, pi and ni equalised. Figures: the sampler bench at each corner.} -100 -640 0 0 0.3 0.3 {}
 N -40 -280 120 -280 {lab=vdd}
@@ -298,9 +298,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 460 450 0 0 {name=MR4N l=0.13u w=0.15u ng=1 m=1 m
 C {lab_pin.sym} 480 350 2 0 {name=c35 lab=vdd}
 C {lab_pin.sym} 480 450 2 0 {name=c36 lab=vss}
 C {lab_pin.sym} 640 20 0 0 {name=m37 lab=refi}
-T {fb chain, four inverters, pmos 1.5 times the nmos in each: that puts the DC trip point at vdd/2 at every corner (0.599 / 0.566 / 0.634 V against 0.600 / 0.570 / 0.630 V at tt / ss_hot / ff_cold)} -60 -370 0 0 0.2 0.2 {}
-T {3.6/2.4 um first, into 0.45/0.3 um (fanout 0.2): it switches within a few ps of the pin crossing vdd/2, so its delay follows the pin's edge as little as the kit allows} -60 -345 0 0 0.2 0.2 {}
-T {then 1.2/0.8 um (fanout 2.5) and 2.4/0.15 um: a sharp rise into the input pair and its dummies (fanout 1.3), and a slow fall, so the tail, the input pair and the equaliser turn off slowly and kick the floating pi, ni and tail less} -60 -320 0 0 0.2 0.2 {}
+T {fb chain, four inverters; pmos 1.5 times the nmos in the first three: that puts the DC trip point at vdd/2 at every corner (0.599 / 0.566 / 0.634 V against 0.600 / 0.570 / 0.630 V at tt / ss_hot / ff_cold)} -60 -570 0 0 0.2 0.2 {}
+T {3.6/2.4 um first, into 0.45/0.3 um (fanout 0.2): it switches within a few ps of the pin crossing vdd/2, so its delay follows the pin's edge as little as the kit allows} -60 -545 0 0 0.2 0.2 {}
+T {then 1.2/0.8 um (fanout 2.5) and 2.4/0.15 um: a sharp rise into the input pair and its dummies (fanout 1.3), and a slow fall, so the tail, the input pair and the equaliser turn off slowly and kick the floating pi, ni and tail less} -60 -520 0 0 0.2 0.2 {}
 T {fbi dummies 2.0 um nmos and 1.3 um pmos, gates on the rails: refi's tail and its precharge and equaliser gates} 520 -140 0 0 0.2 0.2 {}
 T {fbb chain: the fb chain's twin, device for device} -60 -30 0 0 0.2 0.2 {}
 T {on fbb 4.5/2.95 um of gate on the rails: retime's load on fb (its 4.2/2.8 um dummy and 0.3/0.15 um inverter), so div8's twin drivers see the same} -60 210 0 0 0.2 0.2 {}

@@ -5,8 +5,8 @@ IHP SG13G2: an 8 GHz HBT LC digitally controlled oscillator with complementary-v
 locked to a 250 MHz reference by a bang-bang digital PLL, a CML quadrature divider that gives I, Q
 and their complements at 4 GHz, and on-chip duty and I-Q trim. Every block exists as transistors and every leaf is a drawn xschem
 schematic; the whole transistor loop locked at the typical corner on the first cut (the first
-milestone, `loop_lock_tt`). Since then: bbpd samples fb against its complement at their crossing
-(design review R13), div8 and retime are built of static flops (R14), boniq_ctrl (sequencer, band
+milestone, `loop_lock_tt`). Since then: bbpd races fb's rising edge against ref's own through identical
+chains (design review R13, R20), div8 and retime are built of static flops (R14), boniq_ctrl (sequencer, band
 search, lock detector, re-centre, trim sequencer, registers) is written and passes its bench, and a
 fitted phase-domain model, with boniq_ctrl in its loop, gives jitter, spurs and the lock time. What is not met stands in the pending list.
 
@@ -85,7 +85,10 @@ bf3dbaf). The loop bench took 72 minutes at ff_cold (R15 asks 60).
 A repair of div8 (faster clock path, a fourth flop for a release latency equal at every corner)
 made the divider chain exact at every corner, but moved bbpd's decision to -19.4 ps at tt and did
 not make the loop lock at ss_hot; it was reverted (its commits stay in the history, merged at 19a7232,
-reverted at bf3dbaf), with its record in the design failures. The next step is bbpd's fb, fbb and ref chains matched in delay at every corner.
+reverted at bf3dbaf), with its record in the design failures. bbpd's ref, fb and fbb now pass identical, identically loaded chains into a StrongARM that races fb
+against ref: its decision point is +5.63 / +6.88 / +3.12 ps at tt / ss_hot / ff_cold without mismatch
+(sampler bench at 2cf9392), against +17.50 / +35.00 / +15.63 ps before; the whole loop has not yet been
+run on it.
 
 The behavioural loop (`make behavioural`) locks in all four cases with the logic's pi_filter.
 

@@ -38,12 +38,19 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 |---|---|---|---|---|---|
 | ref at the pin through the reference driver, 10-90 % rise / fall, from the 50 ps and the 150 ps source | 72.1 / 55.7 and 72.7 / 56.7 | 99.0 / 79.1 and 99.2 / 79.4 | 52.4 / 41.9 and 54.3 / 44.7 | ps | sampler bench without mismatch, commit 7c6c7b6 (land runs) |
 | the same over 8 mismatch samples | 69.0-73.7 / 55.2-56.7 and 69.7-74.3 / 56.3-57.8 | | | ps | sampler bench, 8 samples at tt, commit 7c6c7b6 |
-| bbpd decision point (offset_ps), fb against ref at the pin, 50 / 150 ps ends, no mismatch | +17.50 / +17.50 | +35.00 / +34.99 | +15.63 / +15.60 | ps | sampler bench without mismatch, commit 7c6c7b6 |
+| second-cut bbpd (fb against fbb, ref's chain sized on the ideal edge): decision point (offset_ps), fb against ref at the pin, 50 / 150 ps ends, no mismatch | +17.50 / +17.50 | +35.00 / +34.99 | +15.63 / +15.60 | ps | sampler bench without mismatch, commit 7c6c7b6 |
 | the same, 8 mismatch samples (the rows read the worse end) | +4.37 to +25.01 / +4.35 to +24.99 | | | ps | sampler bench, 8 samples at tt, commit 7c6c7b6 |
 | bbpd hysteresis, 50 / 150 ps ends | 0 to 1.25 / 0 to 1.26 (8 samples); 1.24 / 1.25 without | 1.24 / 1.25 (no mismatch) | 0.01 / 0 (no mismatch) | ps | same runs |
 | fb rise / fall from div8 (10-90 %), no mismatch | 48.2 / 41.8 | 67.0 / 58.6 | 35.7 / 31.5 | ps | sampler bench without mismatch, commit 7c6c7b6 |
 | div8's release window against ref at the pin, 50 / 150 ps ends | -206.9 to +293.1 at both (8 samples: -236.0 to +297.4) | +24.1 to +524.1 at both | -864.8 to -364.8 / -861.9 to -361.9 | ps | sampler bench, commit 7c6c7b6, without mismatch and 8 samples at tt |
 | largest thin-oxide pair of div8, bbpd and retime, sampler bench (limit 1.32) | 1.3475 (8 samples: 1.3443-1.3520) | 1.3130 | 1.5127 | V | same |
+| bbpd racing fb against ref through identical chains: decision point (offset_ps), 50 / 150 ps ends, no mismatch | +5.63 / +5.63 | +6.88 / +6.88 | +3.12 / +3.12 | ps | sampler bench without mismatch, commit 2cf9392 |
+| the same: hysteresis, 50 / 150 ps ends, no mismatch | 0.00 / 0.01 | 0.01 / 0.00 | 0.01 / 0.01 | ps | same |
+| the same, 8 mismatch samples (the worse end): decision point; hysteresis; thin-oxide pair | +1.87 to +8.13; 0 to 0.01; 1.4722-1.5033 | | | ps; ps; V | sampler bench, 8 samples at tt, commit 2cf9392 |
+| the same: ref at the pin, 10-90 % rise / fall, 150 ps source; fb rise / fall | 88.1 / 69.1; 61.4 / 52.3 | 119.9 / 96.6; 85.0 / 72.9 | 65.3 / 54.2; 45.3 / 40.1 | ps | same |
+| the same: kickback into fb and fbb; aperture | 0.02; 1.567 | 0.02; 3.981 | 0.03; 0.197 | mV; ps | same |
+| the same: div8's release window against ref at the pin (both ends) | -228.9 to +271.1 | +36.6 to +536.6 | -870.7 to -370.7 | ps | same |
+| the same: largest thin-oxide pair of div8, bbpd and retime (limit 1.32) | 1.4787 (bbpd xmxn1) | 1.3582 (bbpd xmxn1) | 1.5400 (bbpd xmxn1) | V | same |
 | with the ideal 20 ps ref edge: bbpd decision point, no mismatch | -1.87 | | | ps | sampler bench, commit e182764 |
 | with the ideal edge: bbpd decision point, 8 mismatch samples | -10.63 to +8.12 | -5.00 to +9.38 (7 samples) | -3.14 to +9.37 | ps | sampler bench, commits 32aa0ec, 288cee3 |
 | with the ideal edge: bbpd hysteresis, 8 samples | 0 to 1.25 | 0 to 1.25 (7 samples) | 0 to 0.01 | ps | same |

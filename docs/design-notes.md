@@ -152,17 +152,31 @@ build/signoff/boniq.sim.logic): lint clean, synthesis 4761 cells with 631 flops 
 ## 6. The sampler and the fb path (design review R13, R14)
 
 The first cut's bbpd compared fb, delayed by a skewed inverter pair, with a 0.75 V reference, so
-its decision instant moved with fb's edge rate, the reference and the corner. bbpd is now a
-StrongARM that compares fb with its complement fbb: the input pair sees fb and fbb through two
-identical four-inverter chains, so the decision falls where the two cross. A StrongARM samples a
-little after its clock: its input pair integrates from the tail's turn-on until the cross-coupled
-pair takes over, a few tens of ps. ref therefore reaches the tail and the precharge devices
-through a two-inverter chain whose first stage is sized so that, at tt, the chains' difference
-equals that lag and bb turns over where fb and ref cross. pi and ni are not precharged to vdd (they
-settle below it through the cross-coupled nmos), which removes the first cut's spike on pi; on and
-op each load one inverter, and the inverted outputs set and reset a cross-coupled inverter pair
-through 1 um nmos, so the latch has no series node left to float. bb keeps its meaning: 1 when fb
-was already high at ref's rising edge, held until the next decision.
+its decision instant moved with fb's edge rate, the reference and the corner. The second cut was a
+StrongARM that compared fb with its complement fbb through two identical four-inverter chains,
+with ref on the tail through a two-inverter chain sized so that, at tt and on an ideal 20 ps ref
+edge, the chains' difference equalled the StrongARM's own lag behind its clock (a few tens of ps:
+the input pair integrates from the tail's turn-on until the latch takes over). That sizing held
+at one edge and one corner only (design review R20).
+
+bbpd is now a StrongARM clocked by ref that races fb's rising edge against ref's own. ref, fb and
+fbb each pass the same four inverters (3.6/2.4, 0.45/0.3, 1.2/0.8 and 2.4/0.15 um) into the same
+load: refi drives the right input device, the tail and the precharge and equaliser gates; fbi the
+left input device and gate dummies of the tail and the pmos gates (2.0 um nmos, 1.3 um pmos, gates
+on the rails); fbbi dummies of all of it. The two halves then differ in nothing but which edge
+comes first, and the sampler's lag behind the tail's turn-on is common to both, so it no longer
+enters the decision point. The first stage's pmos is 1.5 times its nmos, which puts its DC trip
+point at vdd/2 at every corner (0.599, 0.566 and 0.634 V against 0.600, 0.570 and 0.630 V), and it
+drives a fanout of 0.2, so it switches within a few ps of its input crossing vdd/2 and follows the
+pin's edge as little as it can; the last stage's nmos is the least (0.15 um), so refi and fbi rise
+sharply into the pair and fall slowly, which softens the kick of the devices turning off on the
+floating internal nodes. fbb is no longer decided on: its chain keeps div8's twin drivers equally
+loaded, and fbb carries a dummy of retime's gate load on fb (4.5/2.95 um). ref carries no dummy: a
+load on ref slows its edge at the pin, which the first stage follows (design failures, bbpd's input
+chains). pi and ni are equalised while ref is low (0.3 um pmos); on and op each load one inverter,
+and the inverted outputs set and reset a cross-coupled inverter pair through 1 um nmos, so the
+latch has no series node to float. bb keeps its meaning: 1 when fb rose before ref, held until the
+next decision.
 
 div8 is a Johnson counter of static master-slave flops (a transmission gate into an inverter held
 by a 0.15/0.5 um keeper, no floating node) in place of TSPC. fb and fbb come from twin flops A and
@@ -173,8 +187,8 @@ is 0.4/2.0 um and the output inverter 1.2/1.6 um, because a 1 passes through the
 a falling output needs its nmos. Second, ckn and ckp must cross together: ckn comes from the
 first clock inverter through an always-on transmission gate whose delay stands for ckp's
 inverter. The release flop C takes the release on ck's falling edge. The strong drivers keep
-retime's gate load on fb (fbb has none) from slowing fb much; the rest of that load shows as
-fbb_skew_ps.
+retime's gate load on fb from slowing fb much; bbpd gives fbb a dummy of that load, and what
+remains between the twins shows as fbb_skew_ps.
 
 The sampler bench (benches/sampler.py) measures all of this at one corner and one mismatch
 sample a run: the chain with retime for fb's edges, the kickback and the landing; div8 alone to
@@ -196,16 +210,26 @@ At the pin ref is the buffer's own edge, nearly the same at either end: at tt it
 ps and falls in 55.2-56.7 ps from the 50 ps source, 69.7-74.3 and 56.3-57.8 ps from the 150 ps
 source, over the 8 mismatch samples; what the source's transition changes is the driver's delay,
 101 and 134 ps without mismatch. bbpd therefore decides at the same point at both ends, within
-0.04 ps in every sample. Against the ideal 20 ps edge that point moved by about +19 ps: -1.88 to
-+17.50 ps at tt without mismatch; offset_ps +4.37 to +25.01 ps over the 8 samples, the worse end
-(+4.35 to +24.99 at the 150 ps end), against -10.63 to +8.12 with the ideal edge. bbpd's ref
-chain was sized so that its lag matched fb's chain for the ideal edge (above), and the slower edge
-at the pin moves bbpd's clock against fb's chain: this is design review R20's failing case. Its fix, ref, fb and fbb through identical, identically loaded chains
-inside bbpd, is not built yet. The hysteresis stays 0 to 1.26 ps (the bisection's step). Runs:
-sampler bench at tt, commit 7c6c7b6, without mismatch and with 8 samples (signoff sim --samples 8
--j 2); the ideal-edge figures are the same bench at 6a8ecab (without mismatch) and the pending list's
-(32aa0ec, 8 samples). Without mismatch at ss_hot and ff_cold the point is +35.00 / +34.99 and
-+15.63 / +15.60 ps at the 50 / 150 ps ends (same commit).
+0.04 ps in every sample. Against the ideal 20 ps edge the second cut's point moved by about +19
+ps: -1.88 to +17.50 ps at tt without mismatch; offset_ps +4.37 to +25.01 ps over the 8 samples,
+the worse end, against -10.63 to +8.12 with the ideal edge; +35.00 / +34.99 and +15.63 / +15.60 ps
+at ss_hot and ff_cold without mismatch (sampler bench at 7c6c7b6; the ideal-edge figures at
+6a8ecab and 32aa0ec). That was design review R20's failing case: its ref chain was sized for the
+ideal edge at tt.
+
+With the racing StrongARM and its identical chains (commit 2cf9392, sampler bench without
+mismatch) the point is +5.63 ps at tt, +6.88 ps at ss_hot and +3.12 ps at ff_cold, the same at both
+ends of ref's transition within 0.01 ps, with a hysteresis of 0.00-0.01 ps and a kickback into fb
+and fbb of 0.02-0.03 mV. What is left comes from the edges at the pins, which bbpd does not set:
+ref rises in 88.1 / 119.9 / 65.3 ps and fb in 61.4 / 85.0 / 45.3 ps at tt / ss_hot / ff_cold, and
+the first stage still switches a little later on the slower edge. The +-4 ps aim is met at
+ff_cold and missed at tt and ss_hot. The race also kicks the StrongARM's floating pi and tail
+harder than fb against fbb did: bbpd's worst thin-oxide pair is 1.4787 / 1.3582 / 1.5400 V
+(xmxn1, on against pi) against 1.3475 V at tt before (design failures, bbpd's input chains).
+Over 8 mismatch samples at tt the point lies at +1.87 to +8.13 ps (3 samples outside +-4 ps; the
+second cut gave +4.37 to +25.01), the hysteresis at 0 to 0.01 ps (signoff sim --samples 8 -j 3 at
+2cf9392). The four inverters a chain cost CPU: 176.2 against 150.8 ngspice CPU-seconds at tt
+without mismatch, 165.8-176.7 s a sample.
 
 Both ends cost twice the ideal-edge bench's CPU: 150.8 against 75.6 ngspice CPU-seconds at tt
 without mismatch, the two benches run side by side (commits 7c6c7b6 and 6a8ecab), and 148.5-158.3 s

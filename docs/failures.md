@@ -762,3 +762,61 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   grew towards it ("aperture: the regeneration time does not grow towards the decision point"), so
   the run failed (sampler bench at tt on a change after 7c6c7b6, not kept). Fix: both ends take the
   full six-run bisection from +-40 ps; only the release's bisection is shared (two check runs).
+
+## bbpd's input chains (design review R20)
+
+- **Identical chains alone leave a StrongARM clocked by ref deciding at its own lag.** With ref on
+  the tail and fb and fbb on the input pair, all three through the same chain, the chains cancel,
+  but the pair still integrates from the tail's turn-on until the latch takes over (33 ps after ref
+  at tt with fb and fbb straight on the pair; second cut, above), a lag that moves with the corner
+  as the old chains' difference did. This form was not drawn. Fix: the pair races fb's rising edge
+  against ref's own: fbi on the left input, refi on the right input, on the tail and on the
+  precharge and equaliser gates, and fbi and fbbi carrying gate dummies of the rest, so the two
+  halves differ only in which edge comes first and the sampler's lag is common mode; fbb, no
+  longer decided on, drives a chain into dummies so that div8's twin drivers stay equally loaded.
+- **Identical two-inverter chains still put the decision at +15.62 ps at tt, +21.88 ps at ss_hot
+  and +10.63 ps at ff_cold** (sampler bench without mismatch, both ends alike, on a form of this
+  change that was not committed: each chain 0.8/0.4 then 2.4/1.2 um, 3.6/2.5 um of dummy gate on
+  ref and 4.5/2.95 um on fbb; hysteresis 0.00-0.01 ps). Cause: the chains match, the edges at the
+  pins do not: ref rose in 84.5 ps at the pin at tt and fb in about 48 ps, and a first stage loaded
+  at fanout 3 starts to move only once its input is past 0.75-0.85 V, later the slower its input:
+  the decision runs' waveforms gave 60.2 ps from ref's 50 % point to the first stage's, 44.6 ps from
+  fb's, and 36.2 against 36.8 ps for the second stage. Neither the stage's pmos-to-nmos ratio
+  (1.5 to 3) nor a fanout-1 first stage changed that by more than 2.5 ps (dev decks on the decision
+  run's deck, not kept). Fix: a first stage of 3.6/2.4 um into 0.45/0.3 um (fanout 0.2), which
+  switches within a few ps of its input crossing its trip point, that trip point at vdd/2 at every
+  corner (pmos 1.5 times the nmos: 0.599 / 0.566 / 0.634 V against vdd/2 = 0.600 / 0.570 / 0.630 V
+  at tt / ss_hot / ff_cold, a DC sweep not kept), then 1.2/0.8 and 2.4/0.15 um to drive the pair.
+- **A dummy load on ref moved the decision a further 2.5 to 3.5 ps late.** Giving ref 3.6/2.5 um of
+  gate, so that its pin carries what retime puts on fb, slows ref's edge at the pin (72.7 to 84.5
+  ps at tt) and the first stage follows it: the chains' difference was 7.45 / 10.67 / 4.79 ps with
+  that dummy and 4.96 / 7.17 / 3.12 ps without it at tt / ss_hot / ff_cold (dev decks of the fast
+  first stage, not kept). Fix: ref carries no dummy; ref and fb are driven by different drivers
+  (the kit's buffer through its wire, div8's 6.4/3.2 um inverter), so an equal gate load would not
+  give them equal edges. fbb keeps its dummy of retime's load on fb (4.5/2.95 um): div8's twin
+  drivers do see equal loads.
+- **The race kicks the StrongARM's floating nodes harder than fb against fbb did.** With the
+  two-inverter chains above: 1.6336 V at tt, 1.5211 V at ss_hot and 1.7024 V at ff_cold on xmxn1
+  (on against pi), against 1.3475 V with fbb on the right input (7c6c7b6). Cause: when ref falls,
+  the tail, the right input device and the equaliser turn off on refi's falling edge and the left
+  input on fbi's, so their channel charge lands with one sign on pi and the tail, discharged and
+  left floating by the decision (-0.41 V at tt), where fbb's rising edge on the old right input
+  cancelled part of it. Partial fix: the chains' last nmos is the least (0.15 um), so refi and fbi
+  fall slowly and the devices turn off slowly (dev decks: 1.636 to 1.481 V at tt, 1.737 to 1.541
+  V at ff_cold). Tried and not kept: pi and ni precharged to vdd or to on and op (pi then rose to
+  1.48-1.52 V on ref's rising edge), and 2 to 4 um MOS capacitors on pi, ni and the tail (1.434 and
+  1.398 V at tt, but the chains' difference grew by about 1 ps). Not fixed: bbpd's worst pair is
+  1.4787 / 1.3582 / 1.5400 V at tt / ss_hot / ff_cold (sampler bench at 2cf9392, no mismatch), the
+  largest of the bench's blocks at every corner (div8's own, 1.3453 / 1.2717 / 1.5127 V, unchanged).
+  The floating pi and tail need a path that holds them while the devices turn off, or charge of
+  the other sign on the same edge (a MOS capacitor on the tail gated by fbbi, which rises as fbi
+  falls, and a matched one for refi), on the same dummies in every chain.
+- **The decision point still lies +5.63 ps at tt, +6.88 ps at ss_hot and +3.12 ps at ff_cold**
+  (sampler bench at 2cf9392 without mismatch, both ends within 0.01 ps; hysteresis 0.00-0.01 ps),
+  and +1.87 to +8.13 ps over 8 mismatch samples at tt (same commit, 3 samples outside +-4 ps).
+  Cause: what is left of the first stage's dependence on its input's edge: at the pin ref rises in
+  88.1 / 119.9 / 65.3 ps and fb in 61.4 / 85.0 / 45.3 ps at tt / ss_hot / ff_cold, and the fast first
+  stage still switches a little later on the slower edge. The first stage's 6 um of gate slows both
+  pins (ref 72.7 to 88.1 ps, fb 48.2 to 61.4 ps at tt) without closing the gap. Not fixed: the
+  +-4 ps aim is missed at tt and ss_hot; it needs the pins' edges matched where they are driven, or
+  a first stage that decides at vdd/2 in less time than the edges' difference.
