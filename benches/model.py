@@ -189,8 +189,8 @@ def release_window():
     release_boundary, div8 alone over the phase of its 2 GHz clock; ngspice.release_window forms the
     window from them, as the sampler bench does): fb's first rising edge after the release lands
     between lo and hi of ref (fb minus ref; negative: fb early), hi = lo + one ck period."""
-    got = sampler.land()
-    boundary, start_after = sampler.release_boundary()
+    got = sampler.land(ngspice.REF_SLOW)
+    boundary, start_after, _ = sampler.release_boundary(ngspice.REF_SLOW, got["delay"])
     lo, hi = ngspice.release_window(got["landing"], got["start"], boundary, start_after, sampler.T_CK)
     print(f"note: div8's release (sampler bench's runs at this corner): at ck phase 0 fb lands "
           f"{got['landing'] * 1e12:+.1f} ps from ref, its count starting {got['start'] * 1e12:.1f} ps after the "

@@ -161,17 +161,31 @@ build/signoff/boniq.sim.logic): lint clean, synthesis 4761 cells with 631 flops 
 ## 6. The sampler and the fb path (design review R13, R14)
 
 The first cut's bbpd compared fb, delayed by a skewed inverter pair, with a 0.75 V reference, so
-its decision instant moved with fb's edge rate, the reference and the corner. bbpd is now a
-StrongARM that compares fb with its complement fbb: the input pair sees fb and fbb through two
-identical four-inverter chains, so the decision falls where the two cross. A StrongARM samples a
-little after its clock: its input pair integrates from the tail's turn-on until the cross-coupled
-pair takes over, a few tens of ps. ref therefore reaches the tail and the precharge devices
-through a two-inverter chain whose first stage is sized so that, at tt, the chains' difference
-equals that lag and bb turns over where fb and ref cross. pi and ni are not precharged to vdd (they
-settle below it through the cross-coupled nmos), which removes the first cut's spike on pi; on and
-op each load one inverter, and the inverted outputs set and reset a cross-coupled inverter pair
-through 1 um nmos, so the latch has no series node left to float. bb keeps its meaning: 1 when fb
-was already high at ref's rising edge, held until the next decision.
+its decision instant moved with fb's edge rate, the reference and the corner. The second cut was a
+StrongARM that compared fb with its complement fbb through two identical four-inverter chains,
+with ref on the tail through a two-inverter chain sized so that, at tt and on an ideal 20 ps ref
+edge, the chains' difference equalled the StrongARM's own lag behind its clock (a few tens of ps:
+the input pair integrates from the tail's turn-on until the latch takes over). That sizing held
+at one edge and one corner only (design review R20).
+
+bbpd is now a StrongARM clocked by ref that races fb's rising edge against ref's own. ref, fb and
+fbb each pass the same four inverters (3.6/2.4, 0.45/0.3, 1.2/0.8 and 2.4/0.15 um) into the same
+load: refi drives the right input device, the tail and the precharge and equaliser gates; fbi the
+left input device and gate dummies of the tail and the pmos gates (2.0 um nmos, 1.3 um pmos, gates
+on the rails); fbbi dummies of all of it. The two halves then differ in nothing but which edge
+comes first, and the sampler's lag behind the tail's turn-on is common to both, so it no longer
+enters the decision point. The first stage's pmos is 1.5 times its nmos, which puts its DC trip
+point at vdd/2 at every corner (0.599, 0.566 and 0.634 V against 0.600, 0.570 and 0.630 V), and it
+drives a fanout of 0.2, so it switches within a few ps of its input crossing vdd/2 and follows the
+pin's edge as little as it can; the last stage's nmos is the least (0.15 um), so refi and fbi rise
+sharply into the pair and fall slowly, which softens the kick of the devices turning off on the
+floating internal nodes. fbb is no longer decided on: its chain keeps div8's twin drivers equally
+loaded, and fbb carries a dummy of retime's gate load on fb (4.5/2.95 um). ref carries no dummy: a
+load on ref slows its edge at the pin, which the first stage follows (design failures, bbpd's input
+chains). pi and ni are equalised while ref is low (0.3 um pmos); on and op each load one inverter,
+and the inverted outputs set and reset a cross-coupled inverter pair through 1 um nmos, so the
+latch has no series node to float. bb keeps its meaning: 1 when fb rose before ref, held until the
+next decision.
 
 div8 is a Johnson counter of static master-slave flops (a transmission gate into an inverter held
 by a 0.15/0.5 um keeper, no floating node) in place of TSPC. fb and fbb come from twin flops A and
@@ -182,13 +196,55 @@ is 0.4/2.0 um and the output inverter 1.2/1.6 um, because a 1 passes through the
 a falling output needs its nmos. Second, ckn and ckp must cross together: ckn comes from the
 first clock inverter through an always-on transmission gate whose delay stands for ckp's
 inverter. The release flop C takes the release on ck's falling edge. The strong drivers keep
-retime's gate load on fb (fbb has none) from slowing fb much; the rest of that load shows as
-fbb_skew_ps.
+retime's gate load on fb from slowing fb much; bbpd gives fbb a dummy of that load, and what
+remains between the twins shows as fbb_skew_ps.
 
 The sampler bench (benches/sampler.py) measures all of this at one corner and one mismatch
 sample a run: the chain with retime for fb's edges, the kickback and the landing; div8 alone to
 bisect the release boundary; div8's last stage and bbpd for the decision point after a 1 and
 after a 0. Its figures, corner by corner, are in the pending list (each with its run).
+
+Since design review R20 every deck of the bench takes ref as the chip gives it: a source whose
+10-90 % edges take 50 or 150 ps, the two ends of the ref pin's stated transition (datasheet, ports),
+through 500 ohm into the kit's sg13g2_buf_4 on its own supply, then 44 ohm and 20 fF of wire (100 um
+of Metal2) to the pin (benches/ngspice.py, reference_driver). The bench runs at both ends and prints
+each figure at each end (offset_ps_t50, offset_ps_t150, ...); the rows read the worse of the two
+(the larger in magnitude, sign kept, where the row is two-sided). Every edge and error is taken at
+the pin. The release is bisected at the 150 ps end; at the 50 ps end two runs at that bisection's
+last bracket show whether the count's start jumps in the same 31 ps of ck phase, and only where it
+does not is it bisected again (at tt it did in every sample). The decision bracket is +-40 ps with
+60 ps preconditioning errors, six runs to 1.25 ps.
+
+At the pin ref is the buffer's own edge, nearly the same at either end: at tt it rises in 69.0-73.7
+ps and falls in 55.2-56.7 ps from the 50 ps source, 69.7-74.3 and 56.3-57.8 ps from the 150 ps
+source, over the 8 mismatch samples; what the source's transition changes is the driver's delay,
+101 and 134 ps without mismatch. bbpd therefore decides at the same point at both ends, within
+0.04 ps in every sample. Against the ideal 20 ps edge the second cut's point moved by about +19
+ps: -1.88 to +17.50 ps at tt without mismatch; offset_ps +4.37 to +25.01 ps over the 8 samples,
+the worse end, against -10.63 to +8.12 with the ideal edge; +35.00 / +34.99 and +15.63 / +15.60 ps
+at ss_hot and ff_cold without mismatch (sampler bench at 7c6c7b6; the ideal-edge figures at
+6a8ecab and 32aa0ec). That was design review R20's failing case: its ref chain was sized for the
+ideal edge at tt.
+
+With the racing StrongARM and its identical chains (commit 2cf9392, sampler bench without
+mismatch) the point is +5.63 ps at tt, +6.88 ps at ss_hot and +3.12 ps at ff_cold, the same at both
+ends of ref's transition within 0.01 ps, with a hysteresis of 0.00-0.01 ps and a kickback into fb
+and fbb of 0.02-0.03 mV. What is left comes from the edges at the pins, which bbpd does not set:
+ref rises in 88.1 / 119.9 / 65.3 ps and fb in 61.4 / 85.0 / 45.3 ps at tt / ss_hot / ff_cold, and
+the first stage still switches a little later on the slower edge. The +-4 ps aim is met at
+ff_cold and missed at tt and ss_hot. The race also kicks the StrongARM's floating pi and tail
+harder than fb against fbb did: bbpd's worst thin-oxide pair is 1.4787 / 1.3582 / 1.5400 V
+(xmxn1, on against pi) against 1.3475 V at tt before (design failures, bbpd's input chains).
+Over 8 mismatch samples at tt the point lies at +1.87 to +8.13 ps (3 samples outside +-4 ps; the
+second cut gave +4.37 to +25.01), the hysteresis at 0 to 0.01 ps (signoff sim --samples 8 -j 3 at
+2cf9392). The four inverters a chain cost CPU: 176.2 against 150.8 ngspice CPU-seconds at tt
+without mismatch, 165.8-176.7 s a sample.
+
+Both ends cost twice the ideal-edge bench's CPU: 150.8 against 75.6 ngspice CPU-seconds at tt
+without mismatch, the two benches run side by side (commits 7c6c7b6 and 6a8ecab), and 148.5-158.3 s
+a run under mismatch. The decision bisection (44 s an end) is repeated at both ends; only the
+release's is shared. A shorter bisection at the second end, about the first end's point, left the
+aperture's fit without spread (design failures, reference driver).
 
 ## 7. retime of lean static flops, and its watchdog (design review R12, R14, R15, R18)
 
@@ -232,19 +288,39 @@ below 2, every two fb cycles hold an edge. The first cut's condition (every pair
 alternates) fired on any two equal samples, so at any offset of fb from ref.
 
 Bench retime (benches/retime.sp, post benches/retime_post.py): ref stopped for 1 us and
-restarted, fb an ideal 250 MHz clock locked to ref, bb an ideal decision 250 ps after ref. signoff
-sim at commit 7b9613e, one run a corner:
+restarted, fb an ideal 250 MHz clock locked to ref, bb an ideal decision 250 ps after ref. Since
+design review R20 ref comes from a source of 150 ps edges (10-90 %, the slower end of the ref pin's
+stated transition) through the project's reference driver (500 ohm, the kit's sg13g2_buf_4 on its own
+supply, 44 ohm and 20 fF of wire; benches/ngspice.py's reference_driver, written out in the deck,
+which signoff runs itself and gives the kit's buffer because the deck instantiates it; a test holds
+the deck's lines to the driver's). The source is two pulse trains of 50 and 70 counted pulses in
+series, where a gated B source stood. Every ref edge is taken at the pin: the post script finds
+ref's last edge before the stop and its first after it there. The source leads fb by 114 ps
+(tdrv), so that ref's rising edges at the pin meet fb's 50 % points at tt; the lag left at each
+corner is printed. signoff sim at commit 7c6c7b6, one run a corner (the ideal-edge figures of commit
+7b9613e in brackets):
 
 | figure | tt | ss_hot | ff_cold | row, limit |
 |---|---|---|---|---|
-| refok_fall_fb_cycles | 3.091 | 3.127 | 3.059 | watchdog_fall, at most 64 |
+| refok_fall_fb_cycles | 3.097 (3.091) | 3.126 (3.127) | 3.071 (3.059) | watchdog_fall, at most 64 |
 | refok_drops_in_lock | 0 | 0 | 0 | watchdog_quiet, 0 |
-| refok_return_ns | 6.25 | 6.36 | 6.18 | |
-| refok_return_fb_cycles | 1.562 | 1.589 | 1.546 | watchdog_return, 0 to 64 |
+| refok_return_ns | 6.24 (6.25) | 6.29 (6.36) | 6.19 (6.18) | |
+| refok_return_fb_cycles | 1.559 (1.562) | 1.574 (1.589) | 1.548 (1.546) | watchdog_return, 0 to 64 |
 | retime_errors | 0 | 0 | 0 | retime_pairs, 0 |
-| retime_margin_ns | 1.89 | 1.89 | 1.97 | |
-| thin_ox_vmax_v | 1.3174 | 1.2866 | 1.4064 | retime_thin_oxide, at most 1.32: met at tt and ss_hot |
-| CPU (ngspice and post) | 93 s | 88 s | 100 s | |
+| retime_margin_ns | 1.93 (1.89) | 1.86 (1.89) | 1.97 (1.97) | |
+| thin_ox_vmax_v | 1.3141 (1.3174) | 1.2761 (1.2866) | 1.3851 (1.4064) | retime_thin_oxide, at most 1.32: met at tt and ss_hot |
+| ref_pin_rise_ps, ref_pin_fall_ps | 85.1, 78.7 | 94.4, 78.4 | 75.2, 73.5 | |
+| ref_pin_lag_ps (ref at the pin after fb) | -0.3 | +34.3 | -22.6 | |
+| ngspice transient, two corners side by side | 56.3 s | 60.2 s | 42.7 s | |
+
+ref's edges at the pin read slower here than in the sampler bench (71-73 ps rising at tt) because
+this deck's step may grow to 200 ps between edges, so its 10-90 % points are interpolated more
+coarsely: the tt run's own deck, run by hand for its first 40 ns at a 2.5 ps maximum step, gives
+65.4 ps rising and 52.0 ps falling, against 85.4 and 78.6 ps at its 200 ps step (ngspice at commit
+7b838f1, not kept); with retime's load alone the pin's edge is faster than in the sampler bench,
+whose ref also drives div8 and bbpd. The figures are printed, not judged. With the ideal edge the transient took 35.3 s at tt
+(signoff sim at 6a8ecab, beside one sampler run); with the driver 45.5 s in the same setting (the
+deck with tdrv at 125 ps, just before 7c6c7b6): the buffer's edges hold small steps at every ref edge.
 
 With the kit flops (commit 5bb42bf) the same bench read 1.4586, 1.3787 and 1.5205 V and took 3 min
 44 s, 3 min 20 s and 3 min 48 s; the watchdog and retiming figures were within 0.06 fb cycles and
