@@ -189,13 +189,9 @@ def release_window():
     release_boundary, div8 alone over the phase of its 2 GHz clock; ngspice.release_window forms the
     window from them, as the sampler bench does): fb's first rising edge after the release lands
     between lo and hi of ref (fb minus ref; negative: fb early), hi = lo + one ck period."""
-    got = sampler.land(ngspice.REF_SLOW)
-    boundary, start_after, _ = sampler.release_boundary(ngspice.REF_SLOW, got["delay"])
-    lo, hi = ngspice.release_window(got["landing"], got["start"], boundary, start_after, sampler.T_CK)
-    print(f"note: div8's release (sampler bench's runs at this corner): at ck phase 0 fb lands "
-          f"{got['landing'] * 1e12:+.1f} ps from ref, its count starting {got['start'] * 1e12:.1f} ps after the "
-          f"releasing ref edge; the count's start jumps by one ck period at a ck phase of {boundary * 1e12:.1f} ps",
-          flush=True)
+    lo, hi = sampler.window(ngspice.REF_SLOW)
+    print(f"note: div8's release window at this corner (the sampler bench's land and release runs, ref through "
+          f"the reference driver at its slower end): {lo * 1e12:+.1f} to {hi * 1e12:+.1f} ps", flush=True)
     return lo * 1e12, hi * 1e12
 
 

@@ -408,6 +408,15 @@ def aperture(tests, points):
     return float(np.mean(widths))
 
 
+def window(transition=ngspice.REF_SLOW):
+    """div8's release window (lo, hi) in s at this corner, ref at transition: the land run and the
+    release bisection, formed as one_end forms it (ngspice.release_window). For the benches that need
+    the window of their own corner in their own run (the model's lock runs, the loop's settling runs)."""
+    got = land(transition)
+    phi, u_after, _ = release_boundary(transition, got["delay"])
+    return ngspice.release_window(got["landing"], got["start"], phi, u_after, T_CK)
+
+
 def one_end(transition, bracket):
     """Every figure at one end of ref's transition, {name: value}, and the release bisection's bracket
     (from this end's own bisection when bracket is None or the jump is not in it)."""
