@@ -53,7 +53,8 @@ unit:
 sampler: netlists
 	signoff sim signoff/boniq.toml sampler --corner tt --samples 0 -j 1
 
-# retime alone: ref stopped for 1 us and restarted (watchdog), the retimed pairs, thin oxide; at tt.
+# retime alone: ref (through the reference driver, 150 ps edges) stopped for 1 us and restarted
+# (watchdog), the retimed pairs, thin oxide; at tt.
 retime: netlists
 	signoff sim signoff/boniq.toml retime --corner tt
 
