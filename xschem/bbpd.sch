@@ -318,9 +318,9 @@ C {lab_pin.sym} 400 400 0 0 {name=m39 lab=refb}
 C {lab_pin.sym} 880 20 0 0 {name=m40 lab=refi}
 T {fb chain, four inverters; pmos 1.5 times the nmos in the first three: that puts the DC trip point at vdd/2 at every corner (0.599 / 0.566 / 0.634 V against 0.600 / 0.570 / 0.630 V at tt / ss_hot / ff_cold)} -60 -570 0 0 0.2 0.2 {}
 T {3.6/2.4 um first, into 0.45/0.3 um (fanout 0.2): it switches within a few ps of the pin crossing vdd/2, so its delay follows the pin's edge as little as the kit allows} -60 -545 0 0 0.2 0.2 {}
-T {then 1.2/0.8 um (fanout 2.5) and 2.4/0.15 um: a sharp rise into the input pair and its dummies (fanout 1.3), and a slow fall, so the tail, the input pair and the equaliser turn off slowly and kick the floating pi, ni and tail less} -60 -520 0 0 0.2 0.2 {}
+T {then 1.2/0.8 um (into 2.55 um of stage four and 1.2 um of the pi and ni holds, or their dummy) and 2.4/0.15 um: a sharp rise into the input pair and its dummies (fanout 1.3), and a slow fall, so the tail and the input pair turn off slowly and after the holds of pi and ni are on} -60 -520 0 0 0.2 0.2 {}
 T {fbi dummies 2.0 um nmos and 1.0 um pmos, gates on the rails: refi's tail and its precharge gates} 640 -140 0 0 0.2 0.2 {}
-T {fbb chain: the fb chain's twin, device for device} -60 -30 0 0 0.2 0.2 {}
+T {fbb chain: the fb chain's twin, device for device; the 1.2 um nmos on each third inverter is a dummy of refb's holds} -60 -30 0 0 0.2 0.2 {}
 T {on fbb 4.5/2.95 um of gate on the rails: retime's load on fb (its 4.2/2.8 um dummy and 0.3/0.15 um inverter), so div8's twin drivers see the same} -60 210 0 0 0.2 0.2 {}
 T {fbbi dummies 3.5 um nmos and 1.0 um pmos: the input device, the tail and the pmos gates that fbi and refi carry} 640 190 0 0 0.2 0.2 {}
 T {ref chain: the fb chain's twin, device for device; ref carries no dummy (see the design notes: a load on ref slows its edge at the pin, which the first stage would follow)} -60 270 0 0 0.2 0.2 {}

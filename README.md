@@ -86,8 +86,8 @@ A repair of div8 (faster clock path, a fourth flop for a release latency equal a
 made the divider chain exact at every corner, but moved bbpd's decision to -19.4 ps at tt and did
 not make the loop lock at ss_hot; it was reverted (its commits stay in the history, merged at 19a7232,
 reverted at bf3dbaf), with its record in the design failures. bbpd's ref, fb and fbb now pass identical, identically loaded chains into a StrongARM that races fb
-against ref: its decision point is +5.63 / +6.88 / +3.12 ps at tt / ss_hot / ff_cold without mismatch
-(sampler bench at 2cf9392), against +17.50 / +35.00 / +15.63 ps before; the whole loop has not yet been
+against ref: its decision point is +3.13 / +4.38 / +1.87 ps at tt / ss_hot / ff_cold without mismatch
+(sampler bench at 58757e9), against +17.50 / +35.00 / +15.63 ps before; the whole loop has not yet been
 run on it.
 
 The behavioural loop (`make behavioural`) locks in all four cases with the logic's pi_filter.

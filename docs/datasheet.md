@@ -44,13 +44,13 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | fb rise / fall from div8 (10-90 %), no mismatch | 48.2 / 41.8 | 67.0 / 58.6 | 35.7 / 31.5 | ps | sampler bench without mismatch, commit 7c6c7b6 |
 | div8's release window against ref at the pin, 50 / 150 ps ends | -206.9 to +293.1 at both (8 samples: -236.0 to +297.4) | +24.1 to +524.1 at both | -864.8 to -364.8 / -861.9 to -361.9 | ps | sampler bench, commit 7c6c7b6, without mismatch and 8 samples at tt |
 | largest thin-oxide pair of div8, bbpd and retime, sampler bench (limit 1.32) | 1.3475 (8 samples: 1.3443-1.3520) | 1.3130 | 1.5127 | V | same |
-| bbpd racing fb against ref through identical chains: decision point (offset_ps), 50 / 150 ps ends, no mismatch | +5.63 / +5.63 | +6.88 / +6.88 | +3.12 / +3.12 | ps | sampler bench without mismatch, commit 2cf9392 |
-| the same: hysteresis, 50 / 150 ps ends, no mismatch | 0.00 / 0.01 | 0.01 / 0.00 | 0.01 / 0.01 | ps | same |
-| the same, 8 mismatch samples (the worse end): decision point; hysteresis; thin-oxide pair | +1.87 to +8.13; 0 to 0.01; 1.4722-1.5033 | | | ps; ps; V | sampler bench, 8 samples at tt, commit 2cf9392 |
-| the same: ref at the pin, 10-90 % rise / fall, 150 ps source; fb rise / fall | 88.1 / 69.1; 61.4 / 52.3 | 119.9 / 96.6; 85.0 / 72.9 | 65.3 / 54.2; 45.3 / 40.1 | ps | same |
-| the same: kickback into fb and fbb; aperture | 0.02; 1.567 | 0.02; 3.981 | 0.03; 0.197 | mV; ps | same |
+| bbpd racing fb against ref through identical chains: decision point (offset_ps), 50 / 150 ps ends, no mismatch | +3.13 / +3.13 | +4.38 / +4.38 | +1.87 / +1.87 | ps | sampler bench without mismatch, commit 58757e9 |
+| the same: hysteresis, 50 / 150 ps ends, no mismatch | 0.01 / 0.01 | 0.01 / 0.00 | 0.01 / 0.00 | ps | same |
+| the same, 8 mismatch samples (the worse end): decision point; hysteresis; thin-oxide pair | -3.15 to +6.27; 0 to 1.26; 1.3428-1.3493 (bbpd's own 1.3100-1.3324) | | | ps; ps; V | sampler bench, 8 samples at tt, commit 58757e9 |
+| the same: ref at the pin, 10-90 % rise / fall, 150 ps source; fb rise / fall | 88.1 / 69.1; 61.4 / 52.3 | 119.9 / 96.6; 85.0 / 72.9 | 65.3 / 54.2; 45.3 / 40.1 | ps | sampler bench without mismatch, commit 58757e9 |
+| the same: kickback into fb and fbb; aperture | 0.02; 1.263 | 0.02; 4.033 | 0.03; 0.287 | mV; ps | same |
 | the same: div8's release window against ref at the pin (both ends) | -228.9 to +271.1 | +36.6 to +536.6 | -870.7 to -370.7 | ps | same |
-| the same: largest thin-oxide pair of div8, bbpd and retime (limit 1.32) | 1.4787 (bbpd xmxn1) | 1.3582 (bbpd xmxn1) | 1.5400 (bbpd xmxn1) | V | same |
+| the same: largest thin-oxide pair of div8, bbpd and retime (limit 1.32); bbpd's own | 1.3453 (div8 xmcqp); 1.3220 (xmlap) | 1.3130 (xlast xms0bn); 1.2652 (xmxn2) | 1.5127 (div8 xmg0c); 1.3724 (xmxn1) | V | same |
 | with the ideal 20 ps ref edge: bbpd decision point, no mismatch | -1.87 | | | ps | sampler bench, commit e182764 |
 | with the ideal edge: bbpd decision point, 8 mismatch samples | -10.63 to +8.12 | -5.00 to +9.38 (7 samples) | -3.14 to +9.37 | ps | sampler bench, commits 32aa0ec, 288cee3 |
 | with the ideal edge: bbpd hysteresis, 8 samples | 0 to 1.25 | 0 to 1.25 (7 samples) | 0 to 0.01 | ps | same |

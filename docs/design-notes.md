@@ -163,7 +163,8 @@ bbpd is now a StrongARM clocked by ref that races fb's rising edge against ref's
 fbb each pass the same four inverters (3.6/2.4, 0.45/0.3, 1.2/0.8 and 2.4/0.15 um) into the same
 load: refi drives the right input device, the tail and the precharge and equaliser gates; fbi the
 left input device and gate dummies of the tail and the pmos gates (2.0 um nmos, 1.3 um pmos, gates
-on the rails); fbbi dummies of all of it. The two halves then differ in nothing but which edge
+on the rails); fbbi dummies of all of it; refb, the ref chain's third inverter, drives the two nmos
+that hold pi and ni, and the other chains' third inverters carry dummies of them. The two halves then differ in nothing but which edge
 comes first, and the sampler's lag behind the tail's turn-on is common to both, so it no longer
 enters the decision point. The first stage's pmos is 1.5 times its nmos, which puts its DC trip
 point at vdd/2 at every corner (0.599, 0.566 and 0.634 V against 0.600, 0.570 and 0.630 V), and it
@@ -173,7 +174,9 @@ sharply into the pair and fall slowly, which softens the kick of the devices tur
 floating internal nodes. fbb is no longer decided on: its chain keeps div8's twin drivers equally
 loaded, and fbb carries a dummy of retime's gate load on fb (4.5/2.95 um). ref carries no dummy: a
 load on ref slows its edge at the pin, which the first stage follows (design failures, bbpd's input
-chains). pi and ni are equalised while ref is low (0.3 um pmos); on and op each load one inverter,
+chains). While ref is low, pi and ni are held at vdd less a threshold by 0.6 um nmos from vdd on refb: they
+come on before the tail turns off and go off before it turns on, so neither edge of ref leaves them
+floating at a rail to be kicked past it; on and op each load one inverter,
 and the inverted outputs set and reset a cross-coupled inverter pair through 1 um nmos, so the
 latch has no series node to float. bb keeps its meaning: 1 when fb rose before ref, held until the
 next decision.
@@ -217,19 +220,18 @@ at ss_hot and ff_cold without mismatch (sampler bench at 7c6c7b6; the ideal-edge
 6a8ecab and 32aa0ec). That was design review R20's failing case: its ref chain was sized for the
 ideal edge at tt.
 
-With the racing StrongARM and its identical chains (commit 2cf9392, sampler bench without
-mismatch) the point is +5.63 ps at tt, +6.88 ps at ss_hot and +3.12 ps at ff_cold, the same at both
-ends of ref's transition within 0.01 ps, with a hysteresis of 0.00-0.01 ps and a kickback into fb
-and fbb of 0.02-0.03 mV. What is left comes from the edges at the pins, which bbpd does not set:
-ref rises in 88.1 / 119.9 / 65.3 ps and fb in 61.4 / 85.0 / 45.3 ps at tt / ss_hot / ff_cold, and
-the first stage still switches a little later on the slower edge. The +-4 ps aim is met at
-ff_cold and missed at tt and ss_hot. The race also kicks the StrongARM's floating pi and tail
-harder than fb against fbb did: bbpd's worst thin-oxide pair is 1.4787 / 1.3582 / 1.5400 V
-(xmxn1, on against pi) against 1.3475 V at tt before (design failures, bbpd's input chains).
-Over 8 mismatch samples at tt the point lies at +1.87 to +8.13 ps (3 samples outside +-4 ps; the
-second cut gave +4.37 to +25.01), the hysteresis at 0 to 0.01 ps (signoff sim --samples 8 -j 3 at
-2cf9392). The four inverters a chain cost CPU: 176.2 against 150.8 ngspice CPU-seconds at tt
-without mismatch, 165.8-176.7 s a sample.
+With the racing StrongARM, its identical chains and its held pi and ni (commit 58757e9, sampler
+bench without mismatch) the point is +3.13 ps at tt, +4.38 ps at ss_hot and +1.87 ps at ff_cold,
+the same at both ends of ref's transition within 0.01 ps, with a hysteresis of 0.00-0.01 ps and a
+kickback into fb and fbb of 0.02-0.03 mV. What is left comes from the edges at the pins, which
+bbpd does not set: ref rises in 88.1 / 119.9 / 65.3 ps and fb in 61.4 / 85.0 / 45.3 ps at tt /
+ss_hot / ff_cold, and the first stage still switches a little later on the slower edge. The +-4 ps
+aim is met at tt and ff_cold and missed at ss_hot by 0.38 ps. bbpd's own worst thin-oxide pair is
+1.3220 / 1.2652 / 1.3724 V (1.3475 V at tt before); the bench's largest are div8's, as before.
+Over 8 mismatch samples at tt the point lies at -3.15 to +6.27 ps (3 outside +-4 ps; the second cut
+gave +4.37 to +25.01), the hysteresis at 0 to 1.26 ps (the bisection's step), bbpd's own worst pair
+at 1.3100-1.3324 V (signoff sim --samples 8 -j 3 at 58757e9). The four inverters a chain cost CPU: 184.9 against 150.8 ngspice CPU-seconds
+at tt without mismatch. The forms tried on the way are in the design failures (bbpd's input chains).
 
 Both ends cost twice the ideal-edge bench's CPU: 150.8 against 75.6 ngspice CPU-seconds at tt
 without mismatch, the two benches run side by side (commits 7c6c7b6 and 6a8ecab), and 148.5-158.3 s

@@ -807,16 +807,28 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   1.48-1.52 V on ref's rising edge), and 2 to 4 um MOS capacitors on pi, ni and the tail (1.434 and
   1.398 V at tt, but the chains' difference grew by about 1 ps). Not fixed: bbpd's worst pair is
   1.4787 / 1.3582 / 1.5400 V at tt / ss_hot / ff_cold (sampler bench at 2cf9392, no mismatch), the
-  largest of the bench's blocks at every corner (div8's own, 1.3453 / 1.2717 / 1.5127 V, unchanged).
-  The floating pi and tail need a path that holds them while the devices turn off, or charge of
-  the other sign on the same edge (a MOS capacitor on the tail gated by fbbi, which rises as fbi
-  falls, and a matched one for refi), on the same dummies in every chain.
-- **The decision point still lies +5.63 ps at tt, +6.88 ps at ss_hot and +3.12 ps at ff_cold**
-  (sampler bench at 2cf9392 without mismatch, both ends within 0.01 ps; hysteresis 0.00-0.01 ps),
-  and +1.87 to +8.13 ps over 8 mismatch samples at tt (same commit, 3 samples outside +-4 ps).
-  Cause: what is left of the first stage's dependence on its input's edge: at the pin ref rises in
-  88.1 / 119.9 / 65.3 ps and fb in 61.4 / 85.0 / 45.3 ps at tt / ss_hot / ff_cold, and the fast first
-  stage still switches a little later on the slower edge. The first stage's 6 um of gate slows both
-  pins (ref 72.7 to 88.1 ps, fb 48.2 to 61.4 ps at tt) without closing the gap. Not fixed: the
-  +-4 ps aim is missed at tt and ss_hot; it needs the pins' edges matched where they are driven, or
-  a first stage that decides at vdd/2 in less time than the edges' difference.
+  largest of the bench's blocks at every corner. Fix (58757e9): pi and ni held at vdd less a
+  threshold while ref is low, by 0.6 um nmos from vdd gated by refb, the ref chain's third inverter,
+  which comes on before the tail turns off and goes off before it turns on; the equaliser goes, and
+  the fb and fbb chains' third inverters carry 1.2 um nmos dummies of the holds (a dev deck first:
+  1.313 V at tt, 1.368 V at ff_cold, where on and op still reach 1.366 V). bbpd's worst pair is now
+  1.3220 V at tt (the output latch, xmlap), 1.2652 V at ss_hot (xmxn2) and 1.3724 V at ff_cold
+  (xmxn1), against 1.3475 V at tt with fbb on the right input (sampler bench at 58757e9, no
+  mismatch); over 1.32 V still at tt and ff_cold. The bench's largest pairs are div8's, as before
+  (1.3453 / 1.5127 V at tt / ff_cold).
+- **With the fast first stage the decision point lay at +5.63 ps at tt, +6.88 ps at ss_hot and
+  +3.12 ps at ff_cold** (sampler bench at 2cf9392 without mismatch, both ends within 0.01 ps;
+  hysteresis 0.00-0.01 ps), and +1.87 to +8.13 ps over 8 mismatch samples at tt (same commit).
+  With pi and ni held (58757e9) it is +3.13 / +4.38 / +1.87 ps at tt / ss_hot / ff_cold (sampler
+  bench without mismatch; both ends within 0.01 ps), and -3.15 to +6.27 ps over 8 mismatch samples
+  at tt (3 outside +-4 ps), against +17.50 / +35.00 / +15.63 ps and +4.37 to +25.01 ps with the
+  second-cut bbpd (7c6c7b6). Cause of what is left: the first stage's dependence on its input's
+  edge: at the pin ref rises in 88.1 / 119.9 / 65.3 ps and fb in 61.4 / 85.0 / 45.3 ps, and the
+  first stage still switches a little later on the slower edge; its 6 um of gate slows both pins
+  (ref 72.7 to 88.1 ps, fb 48.2 to 61.4 ps at tt) without closing the gap. Not fixed: the +-4 ps aim
+  is missed at ss_hot by 0.38 ps; it needs the pins' edges matched where they are driven, or a
+  first stage that decides at vdd/2 in less time than the edges' difference.
+- **A drawing slip left refb's chain open.** When stage four moved right to make room for the
+  third inverter's dummies, the wire from the third inverter stopped 20 units short of the fourth's
+  gate (540 against 560), so xschem netlisted the fourth stage's gate as a net of its own and
+  returned 10. Caught in the netlist before any run; fixed in the schematic (58757e9).
