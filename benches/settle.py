@@ -65,6 +65,10 @@ CHUNK = 20
 EARLY_CYCLES = 2 * JUDGED
 EARLY_SPAN_PS = WINDOW_PS
 EARLY_TIB_SPAN = 7
+# ... and the mean phase of the last half of those cycles within EARLY_DRIFT_PS of the first half's: a
+# pull-in still creeping at 0.16 ps a cycle inside a 10 ps span, its decisions nearly all one way, had
+# met the two tests above and stopped at cycle 601, unsettled (loop bench at tt, the run from +271 ps)
+EARLY_DRIFT_PS = 1.0
 
 
 def _finite(name, values):
@@ -249,7 +253,8 @@ def deck(name, *, header, netlist, kit, vdd, f_ref, fit, fb_edge_s, landing_s, c
 def early_stop(start, stop, t_ref):
     """Control lines that run the rest of the transient in chunks of CHUNK reference cycles and stop
     it once, over the last EARLY_CYCLES cycles, the DCO's time adv (fb's phase, less its pin's own
-    delays) spans at most EARLY_SPAN_PS and the tib code at least EARLY_TIB_SPAN: the phase held
+    delays) spans at most EARLY_SPAN_PS, its mean over their second half lies within EARLY_DRIFT_PS
+    of its mean over their first, and the tib code spans at least EARLY_TIB_SPAN: the phase held
     and the proportional path moving both ways (decisions of both signs; at a turning point of the
     pull-in the decisions hold one sign and tib moves by the integral alone, 1/16 code a cycle).
     The run is then judged from its waveforms (settle_figures); a run that never stops goes on to
@@ -265,7 +270,11 @@ def early_stop(start, stop, t_ref):
               "    meas tran amin min v(adv) from=$&ta to=$&tk",
               "    meas tran tmax_ max v(ntib) from=$&ta to=$&tk",
               "    meas tran tmin_ min v(ntib) from=$&ta to=$&tk",
-              f"    if amax - amin <= {EARLY_SPAN_PS:g} and tmax_ - tmin_ >= {EARLY_TIB_SPAN:g}",
+              f"    let tm = tk - {EARLY_CYCLES / 2 * t_ref:.6e}",
+              "    meas tran aold avg v(adv) from=$&ta to=$&tm",
+              "    meas tran anew avg v(adv) from=$&tm to=$&tk",
+              f"    if amax - amin <= {EARLY_SPAN_PS:g} and tmax_ - tmin_ >= {EARLY_TIB_SPAN:g} "
+              f"and abs(anew - aold) <= {EARLY_DRIFT_PS:g}",
               "      let done = 1",
               "      echo early stop: settled by adv and tib at $&tk",
               "    end",
