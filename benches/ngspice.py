@@ -220,6 +220,25 @@ def terminal_stress(wave, terminals):
     return diffs.max(axis=0), pairs[int(np.unravel_index(np.argmax(diffs), diffs.shape)[0])]
 
 
+def transition_time(t, v, vdd, rising=True, low=0.1, high=0.9, within=None, after=None):
+    """The mean time (s) of v's whole edges from low to high of vdd (a rising edge) or from high to
+    low (a falling one): each first crossing paired with the next crossing of the other level, within
+    `within` seconds of it when given, and only edges that start after `after` when given (the
+    sampler, retime and settling benches' edge figures). No whole edge raises ValueError."""
+    start, end = (low, high) if rising else (high, low)
+    starts, ends = crossings(t, v, start * vdd, rising), crossings(t, v, end * vdd, rising)
+    if after is not None:
+        starts = starts[starts > after]
+    out = []
+    for a in starts:
+        later = ends[ends > a]
+        if len(later) and (within is None or later[0] - a < within):
+            out.append(later[0] - a)
+    if not out:
+        raise ValueError(f"no whole {'rising' if rising else 'falling'} edge from {start:g} to {end:g} of vdd")
+    return float(np.mean(out))
+
+
 def crossings(t, v, level, rising=True):
     """Times at which v crosses level (rising or falling), linearly interpolated."""
     above = v > level

@@ -98,17 +98,7 @@ SENSED = {"acq_bank", "pvt_bank", "dco"}
 B_RANGE, B_SCAN, B_REFINE = 2e19, 81, 12   # the model's b (Hz^2): scanned, then refined
 
 
-def amp_by_pvt():
-    """rtl/band_search.sv's AMP_BY_PVT: the amp code of pvt code k is entry k >> 3 (4 bits each)."""
-    text = (ROOT / "rtl" / "band_search.sv").read_text()
-    found = re.search(r"AMP_BY_PVT\s*=\s*32'h([0-9a-fA-F_]+)", text)
-    if not found:
-        raise RuntimeError("rtl/band_search.sv has no AMP_BY_PVT = 32'h... parameter")
-    table = int(found[1].replace("_", ""), 16)
-    return [table >> (4 * (k >> 3)) & 0xF for k in range(64)]
-
-
-AMP = amp_by_pvt()
+AMP = loop.AMP          # rtl/band_search.sv's AMP_BY_PVT (loop.amp_by_pvt)
 
 
 def bits(pvt, acq, tib, tfb):

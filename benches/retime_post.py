@@ -70,16 +70,10 @@ def pin_stop(t, ref, half, tlast, tback, tref):
 
 def edge_10_90(t, v, vdd, rising):
     """The mean 10-90 % time of v's full-swing edges (rising or falling), each within a nanosecond."""
-    lo, hi = ngspice.crossings(t, v, 0.1 * vdd, rising), ngspice.crossings(t, v, 0.9 * vdd, rising)
-    starts, ends = (lo, hi) if rising else (hi, lo)
-    out = []
-    for a in starts:
-        later = ends[ends > a]
-        if len(later) and later[0] - a < 1e-9:
-            out.append(later[0] - a)
-    if not out:
-        raise ValueError("no full-swing edge of ref at the pin")
-    return float(np.mean(out))
+    try:
+        return ngspice.transition_time(t, v, vdd, rising, within=1e-9)
+    except ValueError:
+        raise ValueError("no full-swing edge of ref at the pin") from None
 
 
 def main():

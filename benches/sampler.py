@@ -194,16 +194,11 @@ LAND_PULSES = ((CLEAR_AT, CLEAR_AT + 0.5e-9), (KICK_AT, KICK_AT + 0.5e-9))
 
 
 def edge_times(t, v, rising):
-    lo, hi = ngspice.crossings(t, v, 0.1 * VDD, rising), ngspice.crossings(t, v, 0.9 * VDD, rising)
-    out = []
-    for a in (lo if rising else hi):
-        later = (hi if rising else lo)
-        later = later[later > a]
-        if len(later) and later[0] - a < 0.5e-9:
-            out.append(later[0] - a)
-    if not out:
-        raise RuntimeError("no full-swing edge")
-    return float(np.mean(out))
+    """The mean 10-90 % time of v's full-swing edges, each within 0.5 ns (ngspice.transition_time)."""
+    try:
+        return ngspice.transition_time(t, v, VDD, rising, within=0.5e-9)
+    except ValueError:
+        raise RuntimeError("no full-swing edge") from None
 
 
 def land(transition=ngspice.REF_SLOW):

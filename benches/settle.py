@@ -303,14 +303,13 @@ def decisions_in(wave, start, vdd):
 
 def edge_2080(t, v, vdd, after):
     """The mean 20-80 % rise time (s) of v's rising edges after `after` (fb's, as at bbpd's pin); each
-    20 % crossing is paired with the next 80 % crossing. Raises when there is no whole edge."""
+    20 % crossing is paired with the next 80 % crossing (ngspice.transition_time). Raises when there
+    is no whole edge."""
     t, v = _finite("time", t), _finite("wave", v)
-    lo, hi = ngspice.crossings(t, v, 0.2 * vdd), ngspice.crossings(t, v, 0.8 * vdd)
-    lo = lo[lo > after]
-    rises = [float(hi[np.searchsorted(hi, a)] - a) for a in lo if np.searchsorted(hi, a) < len(hi)]
-    if not rises:
-        raise RuntimeError("settle: no rising edge to measure")
-    return float(np.mean(rises))
+    try:
+        return ngspice.transition_time(t, v, vdd, True, low=0.2, high=0.8, after=after)
+    except ValueError:
+        raise RuntimeError("settle: no rising edge to measure") from None
 
 
 def settling_run(folder, *, header, netlist, vdd, f_ref, tib_step_hz, tib_preset, fb_edge_s, landings_ps, cycles,
