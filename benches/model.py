@@ -4,20 +4,26 @@
 At the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NETLIST, in one run:
  1. measures what the model needs, in this order (each a short transistor run at the pinned step):
     - each bank's gain and the tib step on the search top (the loop bench's open-loop runs, every
-      bank grouped): pvt 24 and 40, then acq 16 and 48 and tib 8 at the pvt found; 1/f^2 is
-      linear in each code (a unit adds its capacitance), so three slopes and a constant fit the DCO;
+      bank grouped): pvt 24 and 40, then acq 16 and 48, tib 8, and tfb TFB_HI on its own bank
+      (spice/tfb_bank.sp, against tfb 3 in the tib 32 run) at the pvt found; 1/f^2 is linear in each
+      code (a unit adds its capacitance), so four slopes and a constant fit the DCO;
     - the sampler (div8, bbpd, retime on an ideal 2 GHz clock, the sampler bench's deck): fb swept
       through ref in 2.5 ps steps a reference cycle, up and down side by side: offset and the
       hysteresis that the model's kick term carries;
     - the dividers (div2, cml2cmos, div8 from ideal 4 GHz phases): the delay from a rising
       crossing of the I phase to fb's rising edge;
     - the transistor loop's speed: 1 ns of the whole top at mid codes;
-    - the DCO's phase noise, if the measurements so far left the budget for it: its impulse
-      sensitivity from 32 differential charge kicks in one transient of the search top (against
+    - the DCO's phase noise, always (the bench fails where it is not measured): its impulse
+      sensitivity from 24 differential charge kicks in one transient of the search top (against
       the same run without kicks), and the differential noise current into the tank held at 8
       bias points of the cycle (.noise at 8 GHz, quasi-static); L(df) = <h^2 S_i> / (2 (2 pi df)^2);
-    and prints as a note what it does not measure yet (the sampler's aperture, the dividers' and
-    qdiv's jitter, the DCO's flicker upconversion);
+    - the sampler's, the dividers' and qdiv's jitter (section 1b): one transient of dco_buf, qdiv,
+      the detectors, div2, cml2cmos, div8, bbpd and retime on the tank's own voltages from the ISF
+      reference run, ref through the chip's reference driver; at each crossing of an edge's path,
+      .noise at that instant's bias point gives the node's own noise over its own bandwidth, and
+      sigma_t = v_n / slew (benches/edge_noise.py), the nodes in power;
+    and prints as a note what it does not measure yet (the StrongARM's input-referred noise during
+    its regeneration, the DCO's flicker upconversion);
  2. fits model/dco.va's LC product to the banks, and sizes each noise source (below);
  3. runs the phase-domain loop (model/loop.sp: model/dco.va compiled by openvaf, model/sampler.sp,
     model/dividers.sp, and the logic through d_cosim) at 243.75, 250 and 256.25 MHz, each reference
@@ -48,13 +54,12 @@ LOCK_PHASES seeded start phases each (the reference's phase and the DCO's), each
 lock rises or at LOCK_STOP; lock_us is the worst of them, from en to lock. The jitter, spur and
 reference-stop runs still start from the fitted integral preset in bang-bang through
 rtl/boniq_cosim.sv (LOGIC: pi_filter and mash111 with a gear counter, the same filter and gains).
-Noise sources (fixed seeds): DCO (white frequency noise sized from the measured L(1 MHz), or from
-the architecture's target when it was not measured), sampler (aperture, one value a decision),
-dividers (one value an fb edge), each a trrandom in the deck; qdiv (on the 4 GHz phases, outside
-the loop: a numpy Gaussian each 1 ns, added by the bench to the DCO's time on the record). The
-DCO's source is 1/f^2 in phase down to the record's first bin; its flicker upconversion (1/f^3) is
-not in the model. The last three are sized from the architecture's budget lines until their
-measurements exist (printed as notes); the jitter figure then rests on those sizes.
+Noise sources (fixed seeds), each sized from this run's device noise at the corner: DCO (white
+frequency noise sized from the measured L(1 MHz)), sampler (sampler_jitter_ps, one value a
+decision), dividers (dividers_jitter_ps, one value an fb edge), each a trrandom in the deck; qdiv
+(qdiv_jitter_ps in band, on the 4 GHz phases, outside the loop: a numpy Gaussian each 1 ns, added by
+the bench to the DCO's time on the record). The DCO's source is 1/f^2 in phase down to the record's
+first bin; its flicker upconversion (1/f^3) is not in the model.
 It exits non-zero when a simulation fails or a printed figure cannot be formed.
 """
 
@@ -75,6 +80,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).parent))
 import ngspice  # noqa: E402
 import loop     # noqa: E402  (the open-loop runs, the search top, the DC seed; reads the same $SIGNOFF_*)
 import sampler  # noqa: E402  (the sampler bench's deck and decision reading)
+import edge_noise  # noqa: E402  (an edge's jitter from its node's noise and slew)
 
 sys.path.insert(0, str(loop.ROOT / "model"))
 import dither_budget  # noqa: E402
@@ -124,14 +130,8 @@ SEEDS = {"quiet": 11, "dco": 12, "sampler": 13, "dividers": 14, "all": 15, "refs
 T_GAP = 0.5e-6               # the reference stop
 T_AFTER = 3e-6               # run after the reference returns
 
-# Noise sizes until measured: the architecture's DCO target and budget lines.
-DCO_L_1MHZ_DBC = -112.0      # architecture, DCO phase noise target at 1 MHz, 8 GHz
-SAMPLER_PS = 0.18            # budget "sampler and dividers 0.25 ps", split evenly in power, per decision
-DIVIDERS_PS = 0.18           # per fb edge
-QDIV_PS = 0.10               # budget "qdiv 0.10 ps" in 10 kHz-100 MHz
 SHARE_SCALE = 4              # a source's own run is at this many times its size, so its share stands
                              # above the run-to-run spread of the quiet loop; its share is scaled back
-NOISE_AFTER_CPU_MIN = 11     # the DCO's noise runs only if the measurements before it left this much
 
 
 def cpu_seconds():
@@ -159,6 +159,25 @@ def bank_run(pvt, acq, tib):
     wave = loop.open_loop(name, pvt, acq, tib, 9e-9, search=True)
     f, amplitude = loop.frequency(wave, 4e-9, 9e-9)
     print(f"note open loop on the search top, pvt {pvt} acq {acq} tib {tib} tfb {loop.FIXED_TFB}: "
+          f"{f / 1e9:.5f} GHz, {amplitude * 1e3:.0f} mV a side", flush=True)
+    return f
+
+
+TFB_HI = 8                  # the tfb run: every tfb unit on, against FIXED_TFB in the tib 32 run
+
+
+def tfb_run(pvt, acq, tib, tfb):
+    """The DCO's frequency with tfb at code tfb (its own bank, spice/tfb_bank.sp; every other code
+    held as bank_run holds them): the open-loop run of loop.open_loop on the search top, with tfb set."""
+    name = f"open_p{pvt}_a{acq}_t{tib}_f{tfb}"
+    fixed = loop.grouped_banks(name, (acq, acq), (tib, tib), (tfb, tfb))
+    body = [*loop.common(loop.spice_files(fixed, loop.search_top(name))), *loop.code_sources(pvt, acq, tib, tfb)]
+    deck = [f"* BONIQ model bench, open loop on the search top: pvt {pvt} acq {acq} tib {tib} tfb {tfb}",
+            *body, *loop.dc_seed(name, body), *loop.tran(name, 9e-9, ["xtop.tp", "xtop.tn"])]
+    text = ngspice.run("\n".join(deck) + "\n", DIR, name)
+    loop.speed(name, text)
+    f, amplitude = loop.frequency(ngspice.read_raw(DIR / f"{name}.raw"), 4e-9, 9e-9)
+    print(f"note open loop on the search top, pvt {pvt} acq {acq} tib {tib} tfb {tfb}: "
           f"{f / 1e9:.5f} GHz, {amplitude * 1e3:.0f} mV a side", flush=True)
     return f
 
@@ -324,26 +343,273 @@ def dco_phase_noise(pvt, acq, tib):
 
 
 # ---------------------------------------------------------------------------------------------
+# 1b. The sampler's, the dividers' and qdiv's jitter from device noise (design review R23)
+#
+# One transient of the blocks after the tank on their real drive and load: the tank's own voltages
+# from the ISF reference run (the search top at the model's codes, kick-free, after ISF_START)
+# replayed on tp and tn into dco_buf, qdiv with its 30 fF loads and the duty and I-Q detectors on it,
+# div2, cml2cmos and div8 (released on a ref edge), bbpd and retime on ref, fb and fbb, ref through
+# the chip's reference driver (benches/ngspice.py), each net with its wire load as spice/boniq.sp
+# gives it. At each crossing on an edge's path, every node of the blocks is held at its value at that
+# instant through EDGE_PIN_H (a short at DC, open in .noise: the bias point of the crossing, exactly
+# the transient's), the sources at theirs, and .noise gives the node's noise density (differential
+# for CML); edge_noise turns it and the slew there into the crossing's sigma (benches/edge_noise.py).
+# The nodes are free in .noise, so a node's noise holds the noise its drivers pass on at that
+# instant too: a stage that is still moving when the next one crosses is counted in both, and the
+# figures err high. The tank's replay is noiseless (the DCO's noise is its own source).
+
+EDGE_STOP = 9e-9            # the edge run: div8 released on the ref edge at 2 ns, fb rising near 4-6 ns
+EDGE_EN = 1e-9              # div8's en rises here
+EDGE_FROM = 3.5e-9          # edges are taken after this (qdiv and div2 settled from their DC start)
+EDGE_PIN_H = 1e4            # the inductor that holds a node at its bias point: 6.3e8 ohm at 10 kHz
+EDGE_SWEEP = (1e4, 1e12, 10)   # .noise from, to, points a decade: past ten times every node's own bandwidth
+STAGE_MAX = 300e-12         # a path's crossing lies within this of the next one's
+STAGE_LEAD = 25e-12         # ... or up to this after it: an AC-coupled input crosses the middle of its swing
+                            # a little before its driver's pair crosses 0 (cml2cmos's input at tt: 8 ps)
+EDGE_SOURCES = ("tp", "tn", "refsrc", "en", "rst_n", "vcc", "vdd", "vdd_refbuf", "chop_d", "chop_q")
+# The path of fb's rising edge through the dividers, in order: div2's clock followers (from ip, in),
+# div2's output, cml2cmos's coupled input, its three inverters (the last is ck2g), div8's clock
+# inverters, flop A's slave node and the two fb drivers. A pair is a differential node.
+DIVIDER_PATH = [("xdiv2.ckp", "xdiv2.ckn"), ("d2p", "d2n"), "xc2c.net2", "xc2c.net3", "xc2c.net4", "ck2g",
+                "xdiv8.net3", "xdiv8.ckp", "xdiv8.net24", "xdiv8.net6", "xdiv8.net7", "fb"]
+# bbpd's decision: fb's and fbb's inverter chains into its input pair (net4 and net8 at the pair's
+# gates, a differential node), and ref's two inverters into its tail (refi).
+BBPD_FB = ["xbbpd.net1", "xbbpd.net2", "xbbpd.net3"]
+BBPD_FBB = ["xbbpd.net5", "xbbpd.net6", "xbbpd.net7"]
+BBPD_PAIR = ("xbbpd.net4", "xbbpd.net8")
+BBPD_REF = ["xbbpd.net9", "xbbpd.refi"]
+QDIV_NODES = [("ckp", "ckn"), ("ip", "in"), ("qp", "qn")]   # dco_buf's output, then the 4 GHz phases
+
+
+def edge_lines(tank):
+    """The edge run's circuit (without analysis) and its sources: (lines, {source: (node, transient spec)}).
+    tank = (t, v_tp, v_tn), replayed on tp and tn from t = 0."""
+    t, vtp, vtn = tank
+    def pwl(v):
+        pairs = [f"{a:.6e} {b:.6f}" for a, b in zip(t, v)]
+        return "pwl(" + "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)) + ")"
+    sources = {f"V{node}": (node, pwl(v)) for node, v in (("tp", vtp), ("tn", vtn))}
+    sources["Vrefsrc"] = ("refsrc", f"pulse(0 {{vdd}} 2n {ngspice.ref_ramp(ngspice.REF_SLOW):.4e} "
+                                    f"{ngspice.ref_ramp(ngspice.REF_SLOW):.4e} 1.8n 4n)")
+    sources["Ven"] = ("en", f"pwl(0 0 {EDGE_EN:.4e} 0 {EDGE_EN + 20e-12:.4e} {{vdd}})")
+    sources["Vrst"] = ("rst_n", f"pwl(0 0 {EDGE_EN:.4e} 0 {EDGE_EN + 20e-12:.4e} {{vdd}})")
+    kit = ngspice.kit_cells(DIR, [ngspice.REF_BUFFER])
+    lines = [f".include \"{loop.HEADER}\"", f".include \"{loop.NETLIST}\"", f".include \"{kit}\"",
+             "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Iiref iref 0 50u",
+             "Xbias iref ib_core ib_buf ib_qdiv ib_div2 ib_c2c ib_iq ib_ddi ib_ddq vg vcc vdd 0 bias",
+             "Xbuf tp tn ckp ckn ib_buf vcc 0 dco_buf", "Cw_ckp ckp 0 2f", "Cw_ckn ckn 0 2f",
+             "* qdiv trim at mid code, as in spice/boniq.sp; 30 fF of serializer input and wire a phase",
+             "Xqdiv ckp ckn ip in qp qn ib_qdiv vcc vdd 0 0 0 vdd 0 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 qdiv",
+             "Cli ip 0 30f", "Clin in 0 30f", "Clq qp 0 30f", "Clqn qn 0 30f",
+             "* the trim loop's detectors load the phases (idle: chop low); their comparators load only them",
+             "Vchd chop_d 0 0", "Vchq chop_q 0 0",
+             "Xddi ip in chop_d ddi_p ddi_n ib_ddi vcc vdd 0 duty_det",
+             "Xddq qp qn chop_d ddq_p ddq_n ib_ddq vcc vdd 0 duty_det",
+             "Xiq ip in qp qn chop_q iq_p iq_n ib_iq vcc 0 iq_det",
+             "Xdiv2 ip in qp qn d2p d2n ib_div2 vcc 0 div2", "Cw_d2p d2p 0 2f", "Cw_d2n d2n 0 2f",
+             "Xc2c d2p d2n ck2g ib_c2c vcc vdd 0 cml2cmos", "Cw_ck2g ck2g 0 10f",
+             "Xdiv8 ck2g ref en fb s3 s2 s1 s0 vdd 0 fbb div8", "Cw_fb fb 0 10f", "Cw_fbb fbb 0 10f",
+             "Xbbpd ref fb bb vdd 0 fbb bbpd", "Cw_bb bb 0 2f",
+             "Xret ref fb bb rst_n bb1 bb0 clk_log refok vdd 0 retime",
+             *ngspice.reference_driver("refsrc", "ref"), "Cw_ref ref 0 10f"]
+    return lines, sources
+
+
+def edge_run(tank):
+    """The edge run's transient (every node saved): (wave, lines, sources)."""
+    name = "edges"
+    lines, sources = edge_lines(tank)
+    body = [f"* BONIQ model bench: the blocks after the tank on the tank's own voltages, for their edges' noise",
+            *lines, *[f"{src} {node} 0 {spec}" for src, (node, spec) in sources.items()]]
+    seed = loop.dc_seed(name, body)
+    deck = [*body, *seed, ".options method=trap", f".tran {loop.TMAX:.3e} {EDGE_STOP:.4e} 0 {loop.TMAX:.3e}",
+            ".control", "set num_threads=1", "run", f"write {name}.raw", "rusage tranpoints trantime", ".endc", ".end"]
+    text = ngspice.run("\n".join(deck) + "\n", DIR, name)
+    loop.speed(name, text)
+    return ngspice.read_raw(DIR / f"{name}.raw"), lines, sources
+
+
+def node_wave(wave, node):
+    """(v, level) of a node or a differential pair: a pair crosses 0, a node the middle of its swing."""
+    if isinstance(node, tuple):
+        return wave[f"v({node[0]})"] - wave[f"v({node[1]})"], 0.0
+    v = wave[f"v({node})"]
+    late = wave["time"] > EDGE_FROM
+    return v, float((v[late].max() + v[late].min()) / 2)
+
+
+def node_label(node):
+    return f"{node[0]}-{node[1]}" if isinstance(node, tuple) else node
+
+
+def edge_crossings(wave):
+    """Each crossing whose noise the sources need: [(source, label, node, tc, slew, weight)]."""
+    t = wave["time"]
+    found = []
+
+    def at(node, after, before=None, last=False):
+        v, level = node_wave(wave, node)
+        return edge_noise.crossing(t, v, level, after, before, last)
+
+    # dividers: fb's first rising edge after EDGE_FROM, walked back to div2's clock
+    fb_v, fb_level = node_wave(wave, "fb")
+    tf = None
+    for tc in ngspice.crossings(t, fb_v, fb_level, rising=True):
+        if tc > EDGE_FROM + 1e-9:
+            tf = tc
+            break
+    if tf is None:
+        raise RuntimeError("edges: fb has no rising edge late enough in the run: div8 did not run")
+    t_next = tf
+    chain = []
+    for node in reversed(DIVIDER_PATH):
+        tc, slew = (tf, at("fb", tf - 1e-12, tf + 1e-12)[1]) if node == "fb" else \
+            at(node, t_next - STAGE_MAX, t_next + STAGE_LEAD, last=True)
+        chain.append(("dividers", node_label(node), node, tc, slew, 1.0))
+        t_next = tc
+    found += reversed(chain)
+    # bbpd: the same fb edge and fbb's edge beside it into the pair, and ref's next rising edge
+    t_fb, t_fbb = tf, at("fbb", tf - STAGE_MAX / 2, tf + STAGE_MAX)[0]
+    times = {}
+    for start, nodes in ((t_fb, BBPD_FB + [BBPD_PAIR[0]]), (t_fbb, BBPD_FBB + [BBPD_PAIR[1]])):
+        t_prev = start
+        for node in nodes:
+            times[node] = at(node, t_prev, t_prev + STAGE_MAX)
+            t_prev = times[node][0]
+    s4, s8 = abs(times[BBPD_PAIR[0]][1]), abs(times[BBPD_PAIR[1]][1])
+    for nodes, weight in ((BBPD_FB, s4 / (s4 + s8)), (BBPD_FBB, s8 / (s4 + s8))):
+        found += [("sampler", node, node, *times[node], weight) for node in nodes]
+    lo, hi = sorted((times[BBPD_PAIR[0]][0], times[BBPD_PAIR[1]][0]))
+    found.append(("sampler", node_label(BBPD_PAIR), BBPD_PAIR, *at(BBPD_PAIR, lo - STAGE_MAX / 3, hi + STAGE_MAX / 3), 1.0))
+    ref_v, ref_level = node_wave(wave, "ref")
+    t_prev = [tc for tc in ngspice.crossings(t, ref_v, ref_level, rising=True) if tc > EDGE_FROM][0]
+    for node in BBPD_REF:
+        tc, slew = at(node, t_prev, t_prev + STAGE_MAX)
+        found.append(("sampler", node, node, tc, slew, 1.0))
+        t_prev = tc
+    # qdiv: a rising and a falling crossing of dco_buf's output and of each 4 GHz phase pair
+    for node in QDIV_NODES:
+        first = at(node, EDGE_FROM)
+        second = at(node, first[0] + 1e-12)
+        found += [("qdiv", node_label(node), node, *first, 1.0), ("qdiv", node_label(node), node, *second, 1.0)]
+    return found
+
+
+# The block that drives each top-level net on a path
+OWNER = {"d2p": "xdiv2", "d2n": "xdiv2", "ck2g": "xc2c", "fb": "xdiv8", "ckp": "xbuf", "ckn": "xbuf",
+         "ip": "xqdiv", "in": "xqdiv", "qp": "xqdiv", "qn": "xqdiv"}
+
+
+def path_nodes():
+    """Every node on an edge's path."""
+    found = set()
+    for node in [*DIVIDER_PATH, *BBPD_FB, *BBPD_FBB, BBPD_PAIR, *BBPD_REF, *QDIV_NODES]:
+        found.update(node if isinstance(node, tuple) else (node,))
+    return found
+
+
+def pinned_nodes(wave, node):
+    """(free, held): the nodes that a crossing's noise run holds at their bias point, free in .noise (the
+    crossing's node and its block's inner nodes that are on no path: the node's own noise, with its
+    stage's tail and emitter nodes) or as an AC ground (every other node of the blocks and the top, so
+    that the noise of the stages before it, counted at their own crossings, is not counted again);
+    nodes inside kit devices are left to the devices, and the nodes that sources drive to them."""
+    own = set(node if isinstance(node, tuple) else (node,))
+    owners = {n.split(".")[0] if "." in n else OWNER[n] for n in own}
+    paths = path_nodes()
+    free, held = [], []
+    for key in wave:
+        if key.startswith("v(") and "#" not in key:
+            name = key[2:-1]
+            if name.count(".") > 1 or name in EDGE_SOURCES:
+                continue
+            inner = "." in name and name.split(".")[0] in owners and name not in paths
+            (free if name in own or inner else held).append(name)
+    return sorted(free), sorted(held)
+
+
+def edge_point(k, wave, lines, sources, item):
+    """The crossing item's noise (V rms over the node's own bandwidth) from .noise at its bias point."""
+    block, label, node, tc, slew, weight = item
+    name = f"edge_{k:02d}"
+    value = {key: float(np.interp(tc, wave["time"], vec)) for key, vec in wave.items() if key.startswith("v(")}
+    held = [f"{src} {n} 0 dc {value[f'v({n})']:.6f}" for src, (n, _) in sources.items()]
+    free, ground = pinned_nodes(wave, node)
+    pins = ["* the crossing's node and its stage's inner nodes: held through a short at DC, free in .noise"]
+    for j, pin in enumerate(free):
+        pins += [f"Vfree{j} free{j} 0 dc {value[f'v({pin})']:.6f}", f"Lfree{j} free{j} {pin} {EDGE_PIN_H:g}"]
+    pins += ["* every other node: held at its value, an AC ground"]
+    pins += [f"Vheld{j} {pin} 0 dc {value[f'v({pin})']:.6f}" for j, pin in enumerate(ground)]
+    out = f"v({node[0]},{node[1]})" if isinstance(node, tuple) else f"v({node})"
+    into = f"{node[1]} {node[0]}" if isinstance(node, tuple) else f"0 {node}"
+    f_lo, f_hi, per_decade = EDGE_SWEEP
+    deck = [f"* BONIQ model bench: {block} noise at {label}'s crossing at {tc * 1e9:.4f} ns of the edge run",
+            *lines, *held, *pins, "* .noise's input: a current into the node, so that onoise / inoise is the node's impedance",
+            f"Inin {into} dc 0 ac 1",
+            "* KLU breaks .noise (kit notes)", ".options sparse",
+            ".control", "set num_threads=1", "op", f"noise {out} inin dec {per_decade} {f_lo:.3e} {f_hi:.3e}",
+            "setplot noise1", f"write {name}.raw onoise_spectrum inoise_spectrum", ".endc", ".end"]
+    ngspice.run("\n".join(deck) + "\n", DIR, name)
+    noise = ngspice.read_raw(DIR / f"{name}.raw")
+    if not {"frequency", "onoise_spectrum", "inoise_spectrum"} <= set(noise):
+        raise RuntimeError(f"{name}: the noise run wrote no onoise_spectrum and inoise_spectrum")
+    try:
+        vn, f_node = edge_noise.node_noise(noise["frequency"], noise["onoise_spectrum"], noise["inoise_spectrum"])
+        sigma = edge_noise.edge_sigma(vn, slew)
+    except ValueError as error:
+        raise RuntimeError(f"{name} ({block}, {label} at {tc * 1e9:.4f} ns): {error}") from None
+    return vn, f_node, sigma
+
+
+def jitter_sources(tank):
+    """{"sampler_ps", "dividers_ps", "qdiv_edge_ps", "qdiv_ps"} from the edge run and a noise run at each
+    of its crossings: sampler, rms a decision; dividers, rms an fb edge; qdiv, rms a 4 GHz edge (dco_buf
+    and qdiv) and its 10 kHz-100 MHz part. Prints each crossing and each figure."""
+    wave, lines, sources = edge_run(tank)
+    items = edge_crossings(wave)
+    results = pool_map(edge_point, [(k, wave, lines, sources, item) for k, item in enumerate(items)])
+    by_block = {}
+    for k, (item, (vn, f_node, sigma)) in enumerate(zip(items, results)):
+        block, label, _, tc, slew, weight = item
+        by_block.setdefault(block, []).append((label, sigma, weight))
+        print(f"note edge_{k:02d}: {block}, {label} crossing at {tc * 1e9:.4f} ns: {vn * 1e3:.3f} mV rms up to "
+              f"{edge_noise.BANDWIDTH_MULTIPLE} times its own bandwidth of {f_node / 1e9:.2f} GHz, slew "
+              f"{slew / 1e9:+.2f} V/ns, sigma {sigma * 1e15:.1f} fs, weight {weight:.3f}")
+    out = {"sampler_ps": edge_noise.path_sigma([(s, w) for _, s, w in by_block["sampler"]]) * 1e12,
+           "dividers_ps": edge_noise.path_sigma([(s, w) for _, s, w in by_block["dividers"]]) * 1e12}
+    # qdiv: an edge of a 4 GHz phase is one of dco_buf's crossings and one of qdiv's outputs': the mean
+    # power of each kind
+    ck = [s ** 2 for label, s, _ in by_block["qdiv"] if label == node_label(QDIV_NODES[0])]
+    phases = [s ** 2 for label, s, _ in by_block["qdiv"] if label != node_label(QDIV_NODES[0])]
+    out["qdiv_edge_ps"] = edge_noise.path_sigma([(math.sqrt(np.mean(ck)), 1.0), (math.sqrt(np.mean(phases)), 1.0)]) * 1e12
+    out["qdiv_ps"] = edge_noise.in_band(out["qdiv_edge_ps"], F_PHASE, F_LO, F_HI)
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
 # 2. The fit
 
 def fit_dco(f, pvt, acq_hi):
-    """lc0 and the three slopes (s^2 a code) from the five open-loop frequencies."""
+    """lc0 and the four slopes (s^2 a code) from the six open-loop frequencies (tfb at FIXED_TFB but in
+    the run (pvt, acq_hi, 32, TFB_HI), keyed with its tfb code)."""
     u = {key: value ** -2 for key, value in f.items()}
     lc_pvt = (u[(40, 32, 32)] - u[(24, 32, 32)]) / 16
     lc_acq = (u[(pvt, 48, 32)] - u[(pvt, 16, 32)]) / 32
     lc_tib = (u[(pvt, acq_hi, 32)] - u[(pvt, acq_hi, 8)]) / 24
-    lc0 = u[(pvt, acq_hi, 32)] - lc_pvt * pvt - lc_acq * acq_hi - lc_tib * (32 + loop.FIXED_TFB)
-    return {"lc0": lc0, "lc_pvt": lc_pvt, "lc_acq": lc_acq, "lc_tib": lc_tib}
+    lc_tfb = (u[(pvt, acq_hi, 32, TFB_HI)] - u[(pvt, acq_hi, 32)]) / (TFB_HI - loop.FIXED_TFB)
+    lc0 = u[(pvt, acq_hi, 32)] - lc_pvt * pvt - lc_acq * acq_hi - lc_tib * 32 - lc_tfb * loop.FIXED_TFB
+    return {"lc0": lc0, "lc_pvt": lc_pvt, "lc_acq": lc_acq, "lc_tib": lc_tib, "lc_tfb": lc_tfb}
 
 
 def codes_for(fit, target):
     """pvt, acq (integers) and the tib integral word (tib + fraction, tfb at its mean 3 + fraction)
-    that put the model DCO at target: pvt and acq leave tib nearest mid-range."""
+    that put the model DCO at target: pvt and acq leave tib nearest mid-range. The fraction is counted
+    in tib steps (the preset only: the loop settles it on the tfb bank's own step)."""
     u = target ** -2
     best = None
     for pvt in range(64):
         for acq in range(65):
-            word = (u - fit["lc0"] - fit["lc_pvt"] * pvt - fit["lc_acq"] * acq) / fit["lc_tib"] - loop.FIXED_TFB
+            word = (u - fit["lc0"] - fit["lc_pvt"] * pvt - fit["lc_acq"] * acq - fit["lc_tfb"] * loop.FIXED_TFB) / fit["lc_tib"]
             if 4 <= word <= 60 and (best is None or abs(word - 32) < abs(best[2] - 32)):
                 best = (pvt, acq, word)
     if best is None:
@@ -542,6 +808,7 @@ def main():
         pvt_exact, _ = loop.fit_code([(24, f[(24, 32, 32)]), (40, f[(40, 32, 32)])], target)
         pvt = int(min(63, max(0, round(pvt_exact))))
         second = {key: pool.submit(bank_run, *key) for key in ((pvt, 16, 32), (pvt, 48, 32), (pvt, 48, 8))}
+        second[(pvt, 48, 32, TFB_HI)] = pool.submit(tfb_run, pvt, 48, 32, TFB_HI)
         div_job = pool.submit(divider_run)
         whole_job = pool.submit(whole_top_speed)
         f.update({key: job.result() for key, job in second.items()})
@@ -552,12 +819,14 @@ def main():
     cpu_meas = cpu_seconds() - cpu0
 
     fit = fit_dco(f, pvt, 48)
-    step = {name: fit[f"lc_{name}"] * target ** 3 / 2 for name in ("pvt", "acq", "tib")}
+    step = {name: fit[f"lc_{name}"] * target ** 3 / 2 for name in ("pvt", "acq", "tib", "tfb")}
     print(f"pvt_step_mhz = {step['pvt'] / 1e6:.3f}")
     print(f"acq_step_mhz = {step['acq'] / 1e6:.4f}")
     print(f"tib_step_khz = {step['tib'] / 1e3:.2f}")
-    print("note: the steps are at 8 GHz from the fit (1/f^2 linear in each code); the tfb pair is the tib pair "
-          "(the same varpair cell, coupling and gate bias), so its step is the tib step")
+    print(f"tfb_step_khz = {step['tfb'] / 1e3:.2f}")
+    print(f"note: the steps are at 8 GHz from the fit (1/f^2 linear in each code); the tfb step is its own bank's "
+          f"(spice/tfb_bank.sp: tfb {loop.FIXED_TFB} against {TFB_HI} at pvt {pvt}, acq 48, tib 32), "
+          f"{step['tfb'] / step['tib']:.3f} of the tib step; the model's DCO and the dither equation use it")
     print(f"tdiv_ps = {tdiv_ps:.1f}")
     print(f"note: the dividers' delay is from the last rising crossing of ip - in before each fb edge "
           f"(mod 250 ps), over {tdiv_spread_ps:.2f} ps between edges; in the model it sets the lock point only")
@@ -565,44 +834,62 @@ def main():
     print(f"sampler_hysteresis_ps = {hyst_ps:.2f}")
     print(f"note: the sampler bench's bisection ends in brackets {sweep_step_ps:.2f} ps wide, so offset and "
           f"hysteresis are known to about +-{sweep_step_ps / 2:.2f} ps")
-    dither_ps = dither_budget.jitter_ps(abs(step["tib"]))
+    dither_ps = dither_budget.jitter_ps(abs(step["tfb"]))
     print(f"dither_budget_ps = {dither_ps:.4f}")
-    dco_l = DCO_L_1MHZ_DBC
-    if cpu_meas / 60 > NOISE_AFTER_CPU_MIN:
-        print(f"note: not measured: the DCO's phase noise (the measurements so far took {cpu_meas / 60:.1f} CPU-minutes, "
-              f"past {NOISE_AFTER_CPU_MIN}); the DCO source is sized from the architecture's target, "
-              f"{DCO_L_1MHZ_DBC:.0f} dBc/Hz at 1 MHz from 8 GHz (white frequency noise)")
-    else:
-        pvt_m, acq_m, _ = codes_for(fit, target)
-        dco_l, f_isf, x, h, densities = dco_phase_noise(pvt_m, acq_m, 32)
-        print(f"dco_pn_1mhz_dbc = {dco_l:.2f}")
-        print(f"note: DCO at pvt {pvt_m} acq {acq_m} tib 32 ({f_isf / 1e9:.4f} GHz): ISF from {ISF_KICKS} kicks of "
-              f"{ISF_Q * 1e15:.0f} fC in one transient, h rms {np.sqrt(np.mean(h ** 2)):.3e} rad/C "
-              f"(min {h.min():.3e}, max {h.max():.3e}), phases {x.min():.3f}..{x.max():.3f} of the cycle")
-        print(f"note: differential noise current into the held tank at {BIAS_POINTS} bias points of the cycle "
-              f"(.noise at {F_NOISE / 1e9:.0f} GHz): {', '.join(f'{np.sqrt(d) * 1e12:.1f}' for d in densities)} pA/rtHz")
-        print("note: the DCO's noise is its white part upconverted (flicker upconversion is not in it); the "
-              "model's DCO source is white frequency noise sized from dco_pn_1mhz_dbc")
-    print(f"note: not measured yet: the sampler's aperture (no transient noise in the kit's devices here), the "
-          f"dividers' jitter and qdiv's jitter: sized from the architecture's budget lines, sampler "
-          f"{SAMPLER_PS} ps a decision, dividers {DIVIDERS_PS} ps an fb edge, qdiv {QDIV_PS} ps in band")
+    # the DCO's noise, always (design review R23: no fallback; the bench fails where it is not measured)
+    cpu_dco0 = cpu_seconds()
+    pvt_m, acq_m, _ = codes_for(fit, target)
+    dco_l, f_isf, x, h, densities = dco_phase_noise(pvt_m, acq_m, 32)
+    print(f"dco_pn_1mhz_dbc = {dco_l:.2f}")
+    print(f"note: DCO at pvt {pvt_m} acq {acq_m} tib 32 ({f_isf / 1e9:.4f} GHz): ISF from {ISF_KICKS} kicks of "
+          f"{ISF_Q * 1e15:.0f} fC in one transient, h rms {np.sqrt(np.mean(h ** 2)):.3e} rad/C "
+          f"(min {h.min():.3e}, max {h.max():.3e}), phases {x.min():.3f}..{x.max():.3f} of the cycle")
+    print(f"note: differential noise current into the held tank at {BIAS_POINTS} bias points of the cycle "
+          f"(.noise at {F_NOISE / 1e9:.0f} GHz): {', '.join(f'{np.sqrt(d) * 1e12:.1f}' for d in densities)} pA/rtHz")
+    print("note: the DCO's noise is its white part upconverted (flicker upconversion is not in it); the "
+          "model's DCO source is white frequency noise sized from dco_pn_1mhz_dbc")
+    cpu_dco = cpu_seconds() - cpu_dco0
+    # the sampler's, the dividers' and qdiv's jitter from device noise, on the ISF reference run's tank
+    cpu_edges0 = cpu_seconds()
+    isf_ref = ngspice.read_raw(DIR / "isf_ref.raw")
+    t_tank = np.arange(0.0, EDGE_STOP + 2 * loop.TMAX, loop.TMAX)
+    if ISF_START + t_tank[-1] > isf_ref["time"][-1]:
+        raise RuntimeError("the ISF reference run is too short for the edge run's tank")
+    tank = (t_tank, *(np.interp(ISF_START + t_tank, isf_ref["time"], isf_ref[f"v(xtop.{n})"]) for n in ("tp", "tn")))
+    noise = jitter_sources(tank)
+    cpu_edges = cpu_seconds() - cpu_edges0
+    print(f"sampler_jitter_ps = {noise['sampler_ps']:.4f}")
+    print(f"dividers_jitter_ps = {noise['dividers_ps']:.4f}")
+    print(f"qdiv_edge_jitter_ps = {noise['qdiv_edge_ps']:.4f}")
+    print(f"qdiv_jitter_ps = {noise['qdiv_ps']:.4f}")
+    print(f"note: the sampler's, dividers' and qdiv's jitter: sigma = v_n / slew at each crossing of an edge's path, "
+          f"the noise from .noise at the crossing's bias point (every node held at its value in the edge run) over "
+          f"{EDGE_SWEEP[0]:.0e}-{EDGE_SWEEP[1]:.0e} Hz, the nodes in power: the sampler's a decision (fb's and fbb's "
+          f"inverter chains into bbpd's pair, weighted by their slews, the pair's gates as one differential node, ref's "
+          f"two inverters; not the StrongARM's own input-referred noise during its regeneration), the dividers' an fb "
+          f"rising edge (div2's clock followers to div8's fb driver), qdiv's a 4 GHz edge (dco_buf's output and the "
+          f"phase pair's crossing, each the mean power of its crossings), white from edge to edge: "
+          f"qdiv_jitter_ps is its 10 kHz-100 MHz part at {F_PHASE / 1e9:.0f} GHz edges")
+    print(f"note: the DCO's noise took {cpu_dco / 60:.2f} CPU-minutes, the edge run and its noise runs "
+          f"{cpu_edges / 60:.2f}", flush=True)
     print(f"note: measured at {cpu_banks / 60:.2f} CPU-minutes for the banks, dividers and the whole top's "
           f"speed, {cpu_meas / 60:.2f} with the sampler", flush=True)
 
     print(f"note: measured in {(cpu_seconds() - cpu0) / 60:.2f} CPU-minutes in all", flush=True)
-    run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l)
+    run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l, noise)
 
 
-def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l=DCO_L_1MHZ_DBC):
-    """Steps 2 to 4: noise sizes, the model's runs and every figure."""
+def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l, noise):
+    """Steps 2 to 4: noise sizes, the model's runs and every figure. dco_l: the DCO's measured L(1 MHz);
+    noise: the sampler's, dividers' and qdiv's measured jitter (jitter_sources)."""
     # 2. noise sizes. DCO: L(df) = h / df^2 with h = 10^(L1/10) * (1 MHz)^2; white FM of single-sided
     # density S_f = 2 h (Hz^2/Hz); a Gaussian held for one reference period T and of rms s has
     # S_f = 2 s^2 T below 1/T (its sinc^2 is 0.76 at 100 MHz for 4 ns).
     h = 10 ** (dco_l / 10) * 1e12
     sig_f = {f_ref: math.sqrt(2 * h / (2 / f_ref)) for f_ref in F_REFS}
-    # qdiv: white in time over the 500 MHz Nyquist band of the 1 ns steps: QDIV_PS in 10 kHz-100 MHz.
-    # It is outside the loop, so the bench adds it to the DCO's time on the record (model/loop.sp).
-    sig_q = QDIV_PS / math.sqrt((F_HI - F_LO) / 500e6)
+    # qdiv: white in time over the 500 MHz Nyquist band of the 1 ns steps, its measured 10 kHz-100 MHz
+    # part in band. It is outside the loop, so the bench adds it to the DCO's time on the record.
+    sig_q = noise["qdiv_ps"] / math.sqrt((F_HI - F_LO) / 500e6)
 
     def qdiv_ps(f_ref, n):
         """qdiv's jitter on the 4 GHz phases: one Gaussian of rms sig_q each 1 ns of the record (ps)."""
@@ -615,8 +902,8 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
         return {"fnom": fnom, "tref": 1 / f_ref, **fit, "pvt": pvt_m, "acq": acq_m, "tdiv": tdiv_ps,
                 "offset": offset_ps, "kick": hyst_ps,
                 "sig_f": sig_f[f_ref] if "dco" in sources else 0.0,
-                "sig_ap": SAMPLER_PS if "sampler" in sources else 0.0,
-                "sig_div": DIVIDERS_PS if "dividers" in sources else 0.0,
+                "sig_ap": noise["sampler_ps"] if "sampler" in sources else 0.0,
+                "sig_div": noise["dividers_ps"] if "dividers" in sources else 0.0,
                 "word": word, "word_frac": word - math.floor(word)}
 
     for f_ref in F_REFS:
@@ -815,7 +1102,8 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
     acqs = [v for run in locks for v in run["acq_span"]]
     tibs = [v for run in locks for v in run["tib_span"]]
     def f_at(pvt, acq, tib):
-        return 1 / math.sqrt(fit["lc0"] + fit["lc_pvt"] * pvt + fit["lc_acq"] * acq + fit["lc_tib"] * (tib + loop.FIXED_TFB))
+        return 1 / math.sqrt(fit["lc0"] + fit["lc_pvt"] * pvt + fit["lc_acq"] * acq + fit["lc_tib"] * tib
+                             + fit["lc_tfb"] * loop.FIXED_TFB)
     print(f"note: the band search and pull-in visited pvt {min(pvts):.0f}-{max(pvts):.0f}, acq {min(acqs):.0f}-{max(acqs):.0f}, "
           f"tib {min(tibs):.0f}-{max(tibs):.0f}; the fit's points are pvt 24 and 40, acq 16 and 48, tib 8 and 32 "
           f"(near 8 GHz): elsewhere the fit extends each code's linear 1/f^2, which the transistors are not shown to follow "

@@ -12,7 +12,7 @@ and, integrated from f_lo to f_hi, the rms time jitter
 
 The time jitter of the 8 GHz carrier is the time jitter of the 4 GHz phases (qdiv divides phase,
 not time). BONIQ: MASH 1-1-1 (n = 3) at clk_log = 125 MHz on the tfb bank, whose step is the
-fine step that the model bench measures at its corner (the tfb pair is the tib pair).
+fine step that the model bench measures at its corner on the tfb bank itself (design review R23).
 
 Usage: model/dither_budget.py [STEP_KHZ ...]   (default: the architecture's 250 kHz)
 As a module: jitter_ps(step_hz) and phase_noise(f, step_hz).

@@ -19,6 +19,7 @@
 .param lc_pvt = 0
 .param lc_acq = 0
 .param lc_tib = 0
+.param lc_tfb = 0            ; 1/f^2 per tfb pair: its own bank, measured (design review R23)
 .param offset = 0
 .param kick   = 0
 .param phr    = 0            ; the reference's phase, s (0..tref)
@@ -38,7 +39,7 @@ Ven   en 0 PWL(0 0 {ten} 0 {ten+10p} {vdd})
 Actl  [ref rst en] [ref_d rst_n en_d] tod
 
 * ---- DCO (dco.va), no noise source
-.model dcom boniq_dco fnom={fnom} lc0={lc0} lc_pvt={lc_pvt} lc_acq={lc_acq} lc_tib={lc_tib}
+.model dcom boniq_dco fnom={fnom} lc0={lc0} lc_pvt={lc_pvt} lc_acq={lc_acq} lc_tib={lc_tib} lc_tfb={lc_tfb}
 Vnf   nf 0 0
 Ndco  npvt nacq ntib ntfb nf adv dcom
 

@@ -26,6 +26,7 @@
 .param lc_pvt = 0
 .param lc_acq = 0
 .param lc_tib = 0
+.param lc_tfb = 0            ; 1/f^2 per tfb pair: its own bank, measured (design review R23)
 .param pvt    = 0
 .param acq    = 0
 .param tdiv   = 0
@@ -50,7 +51,7 @@ Vzero zero 0 0
 Actl  [ref rst zero] [ref_d rst_n lowc] tod
 
 * ---- DCO (dco.va) and its noise source
-.model dcom boniq_dco fnom={fnom} lc0={lc0} lc_pvt={lc_pvt} lc_acq={lc_acq} lc_tib={lc_tib}
+.model dcom boniq_dco fnom={fnom} lc0={lc0} lc_pvt={lc_pvt} lc_acq={lc_acq} lc_tib={lc_tib} lc_tfb={lc_tfb}
 Vpvt  npvt 0 {pvt}
 Vacq  nacq 0 {acq}
 Vnf   nf 0 dc 0 trrandom(2 {tref} {tref/2+tlate} {sig_f} 0)
