@@ -863,8 +863,9 @@ def main():
     print(f"qdiv_edge_jitter_ps = {noise['qdiv_edge_ps']:.4f}")
     print(f"qdiv_jitter_ps = {noise['qdiv_ps']:.4f}")
     print(f"note: the sampler's, dividers' and qdiv's jitter: sigma = v_n / slew at each crossing of an edge's path, "
-          f"the noise from .noise at the crossing's bias point (every node held at its value in the edge run) over "
-          f"{EDGE_SWEEP[0]:.0e}-{EDGE_SWEEP[1]:.0e} Hz, the nodes in power: the sampler's a decision (fb's and fbb's "
+          f"the noise from .noise at the crossing's bias point (every node held at its value in the edge run; the "
+          f"node and its stage's inner nodes free, every other node an AC ground: the node's own noise) up to "
+          f"{edge_noise.BANDWIDTH_MULTIPLE} times the node's own bandwidth, the nodes in power: the sampler's a decision (fb's and fbb's "
           f"inverter chains into bbpd's pair, weighted by their slews, the pair's gates as one differential node, ref's "
           f"two inverters; not the StrongARM's own input-referred noise during its regeneration), the dividers' an fb "
           f"rising edge (div2's clock followers to div8's fb driver), qdiv's a 4 GHz edge (dco_buf's output and the "

@@ -534,6 +534,28 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   run, build/dev, not kept: 0.136 ps from the grid, 0.098 ps half a step later). Fix (bdd8da9): the
   bench draws qdiv's values on the record's own grid: jitter_qdiv_ps 0.1000 at tt and ss_hot.
 
+## The jitter sources from device noise (model bench, design review R23)
+
+- **cml2cmos's second inverter read 55 mV rms and 4.6 ps of edge jitter** (first form of the noise
+  runs, a dev run at tt on a sine tank, /tmp, not kept). Cause: every node was held at its bias
+  point only at DC and left free in .noise, so a node's noise held the noise of every stage before
+  it at that stage's DC gain (cml2cmos's self-biased input at its switching point: its rppd and
+  bias inverter, 0.38 mV on the input, times two inverter gains); the stage cannot pass that gain at
+  the edge's speed, and the stage before is counted at its own crossing too. Fix (the bench as
+  committed): the node and its stage's inner nodes off any path are free in .noise, every other
+  node is held as an AC ground, so each stage's own noise is counted once, at its own crossing
+  (xc2c.net4: 3.1 mV, 0.26 ps).
+- **A node's noise did not converge with the sweep's top** (the same dev run: div2's output held
+  20 % of its power in 100 GHz-1 THz). Cause: the kit's devices give a noise current that rises
+  with frequency (6.4 pA/rtHz at 100 MHz, 18.6 at 1 THz on div2's output) while the node's
+  impedance has fallen from 2990 ohm to 21. Fix: .noise's input is a current into the node, so
+  onoise / inoise is the node's impedance; the node's own bandwidth is its -3 dB point, and its
+  noise is integrated up to ten times that (benches/edge_noise.py, node_noise).
+- **The dividers' path took div2's edge a half period early** (the same dev run). Cause: the
+  walk back from fb took each node's last crossing before the next node's, and cml2cmos's
+  AC-coupled input crosses the middle of its swing 8 ps before div2's pair crosses 0. Fix: a node's
+  crossing may lie up to STAGE_LEAD (25 ps) after the next one's.
+
 ## Detector bench (design review R1, R11, R16)
 
 - **Chopping does not cancel the I-Q detector's own skew under mismatch: R1's test is missed**
