@@ -481,6 +481,9 @@ def edge_crossings(wave):
         found += [("sampler", node, node, *times[node], weight) for node in nodes]
     lo, hi = sorted((times[BBPD_PAIR[0]][0], times[BBPD_PAIR[1]][0]))
     found.append(("sampler", node_label(BBPD_PAIR), BBPD_PAIR, *at(BBPD_PAIR, lo - STAGE_MAX / 3, hi + STAGE_MAX / 3), 1.0))
+    # beside the sum, not in it: each gate of the pair at its own crossing (the pair's differential
+    # crossing is slow where fb's and fbb's edges reach it apart)
+    found += [("pair_gate", node, node, *times[node], 1.0) for node in BBPD_PAIR]
     ref_v, ref_level = node_wave(wave, "ref")
     t_prev = [tc for tc in ngspice.crossings(t, ref_v, ref_level, rising=True) if tc > EDGE_FROM][0]
     for node in BBPD_REF:
@@ -540,11 +543,17 @@ def edge_point(k, wave, lines, sources, item):
         pins += [f"Vfree{j} free{j} 0 dc {value[f'v({pin})']:.6f}", f"Lfree{j} free{j} {pin} {EDGE_PIN_H:g}"]
     pins += ["* every other node: held at its value, an AC ground"]
     pins += [f"Vheld{j} {pin} 0 dc {value[f'v({pin})']:.6f}" for j, pin in enumerate(ground)]
+    # the kit devices' own nodes (the HBTs' thermal node, the resistors' and capacitors' inner nodes) are
+    # left to the operating point, from their values in the edge run: at ss_hot the HBTs' self-heating
+    # did not converge from ngspice's own start (design failures, the jitter sources)
+    inner = [f"v({key[2:-1]})={value[key]:.6g}" for key in sorted(value)
+             if key[2:-1].count(".") > 1 and "#" not in key]
+    seed = [".nodeset " + " ".join(inner[j:j + 8]) for j in range(0, len(inner), 8)]
     out = f"v({node[0]},{node[1]})" if isinstance(node, tuple) else f"v({node})"
     into = f"{node[1]} {node[0]}" if isinstance(node, tuple) else f"0 {node}"
     f_lo, f_hi, per_decade = EDGE_SWEEP
     deck = [f"* BONIQ model bench: {block} noise at {label}'s crossing at {tc * 1e9:.4f} ns of the edge run",
-            *lines, *held, *pins, "* .noise's input: a current into the node, so that onoise / inoise is the node's impedance",
+            *lines, *held, *pins, *seed, "* .noise's input: a current into the node, so that onoise / inoise is the node's impedance",
             f"Inin {into} dc 0 ac 1",
             "* KLU breaks .noise (kit notes)", ".options sparse",
             ".control", "set num_threads=1", "op", f"noise {out} inin dec {per_decade} {f_lo:.3e} {f_hi:.3e}",
@@ -575,6 +584,12 @@ def jitter_sources(tank):
         print(f"note edge_{k:02d}: {block}, {label} crossing at {tc * 1e9:.4f} ns: {vn * 1e3:.3f} mV rms up to "
               f"{edge_noise.BANDWIDTH_MULTIPLE} times its own bandwidth of {f_node / 1e9:.2f} GHz, slew "
               f"{slew / 1e9:+.2f} V/ns, sigma {sigma * 1e15:.1f} fs, weight {weight:.3f}")
+    gates = {label: sigma for label, sigma, _ in by_block["pair_gate"]}
+    t_gate = {item[1]: item[3] for item in items if item[0] == "pair_gate"}
+    print(f"note: bbpd's pair: fbb's edge reaches {BBPD_PAIR[1]} {(t_gate[BBPD_PAIR[1]] - t_gate[BBPD_PAIR[0]]) * 1e12:+.1f} ps "
+          f"after fb's reaches {BBPD_PAIR[0]}; each gate at its own crossing: "
+          + ", ".join(f"{label} {sigma * 1e15:.1f} fs" for label, sigma in gates.items())
+          + " (beside the sampler's figure, not in it)")
     out = {"sampler_ps": edge_noise.path_sigma([(s, w) for _, s, w in by_block["sampler"]]) * 1e12,
            "dividers_ps": edge_noise.path_sigma([(s, w) for _, s, w in by_block["dividers"]]) * 1e12}
     # qdiv: an edge of a 4 GHz phase is one of dco_buf's crossings and one of qdiv's outputs': the mean
