@@ -351,12 +351,13 @@ def dco_phase_noise(pvt, acq, tib):
 # div2, cml2cmos and div8 (released on a ref edge), bbpd and retime on ref, fb and fbb, ref through
 # the chip's reference driver (benches/ngspice.py), each net with its wire load as spice/boniq.sp
 # gives it. At each crossing on an edge's path, every node of the blocks is held at its value at that
-# instant through EDGE_PIN_H (a short at DC, open in .noise: the bias point of the crossing, exactly
-# the transient's), the sources at theirs, and .noise gives the node's noise density (differential
-# for CML); edge_noise turns it and the slew there into the crossing's sigma (benches/edge_noise.py).
-# The nodes are free in .noise, so a node's noise holds the noise its drivers pass on at that
-# instant too: a stage that is still moving when the next one crosses is counted in both, and the
-# figures err high. The tank's replay is noiseless (the DCO's noise is its own source).
+# instant (the bias point of the crossing, exactly the transient's; the sources at theirs): the
+# crossing's node and its stage's inner nodes off any path through EDGE_PIN_H (a short at DC, open in
+# .noise), every other node by a source (an AC ground), so that the node's noise is its own stage's
+# and each stage is counted once, at its own crossing. .noise, its input a current into the node,
+# gives the node's noise density (differential for CML) and its impedance; edge_noise integrates the
+# noise over the node's own bandwidth and turns it and the slew there into the crossing's sigma
+# (benches/edge_noise.py). The tank's replay is noiseless (the DCO's noise is its own source).
 
 EDGE_STOP = 9e-9            # the edge run: div8 released on the ref edge at 2 ns, fb rising near 4-6 ns
 EDGE_EN = 1e-9              # div8's en rises here
