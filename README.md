@@ -132,7 +132,7 @@ means that everything that failed is on the pending list, and is not a sign-off.
 | `xschem/` | the leaf cells, one xschem schematic each: dco_core, swcap, varpair, bias, dco_buf, qdiv, div2, cml2cmos, div8, bbpd, retime, duty_det, iq_det, cmp |
 | `spice/` | the SPICE levels above them: coil_pi, pvt_bank, acq_bank, tib_bank, tfb_bank, bank_drv, dco and the top, boniq |
 | `rtl/` | boniq_ctrl and its parts (seq, band_search, pi_filter, mash111, lock_det, recentre, trim_seq, regs), and boniq_cosim (pi_filter and mash111 alone, for the transistor loop's d_cosim) |
-| `model/` | the phase-domain model: dco.va, sampler.sp, dividers.sp, div8.sp, loop.sp, lock.sp, ctrl_cosim.sv; dither_budget.py; plot_jitter.py (the generator of `docs/model_jitter_tt.png`: jitter by source at tt, 10 kHz-100 MHz, model bench at bdd8da9) |
+| `model/` | the phase-domain model: dco.va, sampler.sp, dividers.sp, div8.sp, loop.sp, lock.sp, ctrl_cosim.sv; dither_budget.py; plot_jitter.py (the generator of `docs/model_jitter_tt.png`: jitter by source at tt, 10 kHz-100 MHz, model bench at def237f, every source from device noise) |
 | `benches/` | loop.py (the whole transistor loop), osc.py (the oscillator), varpair.py (the tib steps), detector.py (the trim detectors), sampler.py, divchain.py (the divider chain), retime.sp with retime_post.py, model.py, logic.py with logic/ (the RTL bench), speed.py (each deck's speed, for the CPU table), loop_behavioural.sp and .py (the ideal loop around the real RTL), ngspice.py (shared helpers) |
 | `faults/` | the planted faults that signoff applies to a copy of the project (watchdog_on_ref_clock.patch: retime's watchdog on ref's clock, caught by row watchdog_fall) |
 | `signoff/` | boniq.toml (cells, benches, the project's own rows), boniq.limits.toml and qdiv.limits.toml (locked), pending (open items) |

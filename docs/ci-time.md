@@ -109,6 +109,16 @@ us) back to back, two at a time (dev runs, build/dev, not kept): 8.19 against 11
 3.4 more a corner, within the 6 it was given; wall 8.6 against 8.2 minutes (an ngspice run with
 the logic through d_cosim waits on it about half its time). The bench's line (20 a corner) stays
 missed; the lock runs are most of it.
+
+Every jitter source from device noise (design review R23; `signoff sim` of the model bench one
+corner at a time, tt at aa18cdf, ss_hot and ff_cold at 648d2e6, on a machine less loaded than
+bdd8da9's): the DCO's ISF and .noise now at every corner, 0.94, 1.10 and 1.33 CPU-minutes; the edge
+run of dco_buf, qdiv, the detectors, the dividers, bbpd and retime (9 ns, 16,113 timepoints, about
+100 s) and its 27-29 noise runs, 2.62, 5.11 and 2.93; the tfb run, about 0.2 (9 ns of the search
+top, 5-8 s): 3.8, 6.4 and 4.5 CPU-minutes a corner, within the 8 they were given. The whole bench
+then took 17.77, 21.22 and 18.94 CPU-minutes (model_cpu_min; the lock runs 7.51, 6.89 and 7.61),
+so this machine ran it faster than at bdd8da9 and the bench's figure on a full machine is not
+measured here.
 | varpair | 3 x 8 | 3.1-3.8 (tt samples), 3.7-4.5 (ss_hot samples), 3.8-4.5 (ff_cold samples), 3.1-3.7 (each corner without mismatch) | about 95 | 48: missed | varpair bench at e907cb8 (tt, 8 samples), 96d9f74 (ss_hot, 8 samples), 1de5116 (ff_cold, 8 samples) and 8cbc208 (each corner, no mismatch) |
 
 The divider-chain bench was designed to its line: one run of 22 ns at the pinned step (8886

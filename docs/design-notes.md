@@ -278,9 +278,10 @@ watchdog at a corner.
 The model reads as the loop's equations, one block a file under model/ (Kundert's phase-domain
 form). The DCO (model/dco.va, Verilog-A through OpenVAF, continuous-time only) integrates its time
 ahead of an ideal 8 GHz clock on a capacitor node, adv = 1e12 ∫ (f − fnom)/fnom dt in ps, with
-f = 1/sqrt(lc0 + lc_pvt·pvt + lc_acq·acq + lc_tib·(tib + tfb)) + nf: the tank's LC product is
-linear in each bank's code, and the tfb pair is the tib pair (the same varpair cell, coupling and
-gate bias). The dividers (model/dividers.sp) keep time: lead = adv − tdiv + tshift + n_div. The
+f = 1/sqrt(lc0 + lc_pvt·pvt + lc_acq·acq + lc_tib·tib + lc_tfb·tfb) + nf: the tank's LC product is
+linear in each bank's code; the tfb pair is the tib pair's cell on a coupling of its own
+(spice/tfb_bank.sp: 8 units on one 3.5 µm cmim), so its step is measured on its own bank, not
+taken as tib's (design review R23; until then lc_tib stood for both). The dividers (model/dividers.sp) keep time: lead = adv − tdiv + tshift + n_div. The
 sampler (model/sampler.sp, XSPICE) decides bb = [lead + offset + n_ap + kick/2·(2·bb_prev − 1) > 0]
 at ref's edge; kick carries the measured hysteresis (the threshold moves toward the last
 decision), and retime's two decisions a clk_log and clk_log = ref/2 are XSPICE flops with set
@@ -291,8 +292,9 @@ delays. The logic is the RTL through d_cosim (Icarus); the bench's one entry LOG
 The bench (benches/model.py) measures at its corner, in this order: the banks' gains and the tib
 step on the search top (five open-loop runs of 9 ns, every bank grouped); the sampler (div8,
 bbpd and retime on an ideal 2 GHz clock, fb swept through ref up and down in 3 ps steps); the
-dividers' delay; 1 ns of the whole top for its speed; and, while the CPU budget allows, the DCO's
-phase noise: its impulse sensitivity h(x) = dφ/dq from 24 differential kicks of 5 fC in one
+dividers' delay; 1 ns of the whole top for its speed; and the DCO's phase noise (until design
+review R23 only while the CPU budget allowed, with the architecture's target in its place otherwise;
+now always, and the bench fails where it is not measured): its impulse sensitivity h(x) = dφ/dq from 24 differential kicks of 5 fC in one
 transient (against the same run without kicks), and the differential short-circuit noise current
 into the tank held at 8 bias points of the cycle (.noise at 8 GHz, quasi-static, the AC-coupled
 bases held at their own values of the cycle through 1 H), combined as
@@ -389,10 +391,85 @@ record's own grid (design failures, the model's jitter). Runs `signoff sim signo
 | bench CPU (model_cpu_min), of it the lock runs; wall time | 32.50, 15.13 min; 20.2 min | 32.51, 14.19 min; 20.6 min | 34.97, 15.36 min; 23.0 min |
 
 jitter (1.5 ps) is met at every corner, 0.2365-0.2495 ps against the architecture's 0.7 ps
-target, and the reference floor that the row leaves out is about as large again (0.28-0.29 ps). The figure still rests on the sampler's, the dividers' and qdiv's
-jitter sized from the budget lines, not measured. The runs without a noise source move with
+target, and the reference floor that the row leaves out is about as large again (0.28-0.29 ps). The figure still rested on the sampler's, the dividers' and qdiv's
+jitter sized from the budget lines, not measured (measured since design review R23, below). The runs without a noise source move with
 ngspice's timepoints (the spurs and the reference stop above against the table before), as a
 bang-bang loop's trajectory turns on single decisions at its threshold.
+
+**Every jitter source from device noise (design review R23).** Until then the sampler's, the
+dividers' and qdiv's jitter were the budget's sizes (0.18, 0.18 and 0.10 ps), the DCO's noise fell
+back to the architecture's −112 dBc/Hz when the measurements before it had taken over 11
+CPU-minutes, and the tfb step was taken as tib's. Now each comes from this run at its corner, and
+the bench fails where one cannot be formed:
+- the DCO's ISF and .noise run always (above);
+- the tfb step is its own bank's: one more open-loop run on the search top with tfb at 8 against
+  the tib 32 run's tfb 3 (lc_tfb in model/dco.va; the dither equation takes it too);
+- the sampler's, the dividers' and qdiv's jitter come from one transient of the blocks after the
+  tank on their real drive and load (benches/model.py, section 1b): the tank's own voltages from
+  the ISF reference run (the search top at the model's codes near 8 GHz, after its 12 ns of
+  growth) replayed on tp and tn into dco_buf; qdiv with its 30 fF loads and the duty and I-Q
+  detectors on its phases; div2, cml2cmos and div8 (released on a ref edge); bbpd and retime; ref
+  through the chip's reference driver; every wire load as in spice/boniq.sp. At each crossing on an
+  edge's path the run's node voltages at that instant are the bias point: the crossing's node and
+  its stage's inner nodes (tails, emitters, latches off the path) are held there through 10 kH (a
+  short at DC, open in .noise), every other node by a source (an AC ground), so that a node's
+  noise is its own stage's and each stage is counted once, at its own crossing. .noise, with a
+  current into the node as its input, gives the node's noise density and its impedance
+  (onoise/inoise); the noise is integrated up to ten times the impedance's −3 dB point (the node's
+  own bandwidth; above it the kit's devices give a noise current that rises with frequency), and
+  the crossing's jitter is σ = v_n/|dV/dt| with the slew read from the run (benches/edge_noise.py,
+  tested in tests/test_edge_noise.py). An edge's nodes add in power: the dividers' along fb's
+  rising edge from div2's clock followers to div8's fb driver (12 crossings); the sampler's from
+  fb's and fbb's inverter chains into bbpd's input pair (each chain weighted by its share of the
+  pair's differential slew), the pair's gates as one differential node and ref's two inverters
+  into the tail (9 crossings); qdiv's a 4 GHz edge: dco_buf's output crossing and the phase pair's
+  (the mean power of two crossings each of ckp-ckn, ip-in and qp-qn), white from edge to edge, so
+  its 10 kHz-100 MHz part is σ·sqrt(2·99.99 MHz/4 GHz). The figures are quasi-static estimates
+  (ngspice's devices are silent in transient and it has no periodic noise analysis); they leave
+  out the StrongARM's own input-referred noise during its regeneration (its bias point at a
+  balanced decision is not in the edge run) and the DCO's flicker upconversion.
+
+Runs `signoff sim signoff/boniq.toml model --corner C -j 2`, one corner at a time on a shared
+machine: tt at aa18cdf, ss_hot and ff_cold at 648d2e6, which seeds the kit devices' own nodes in the
+noise runs (at ss_hot their operating point did not converge without it: design failures, the
+jitter sources) and prints bbpd's pair gates each at its own crossing beside the sampler's figure
+(two more noise runs, 29 in all). tt again at def237f (the same measurement code; its commit changes a
+comment) gave every figure of the tt column to the last digit printed, with 0.99 and 2.80
+CPU-minutes for the DCO's noise and the edge runs and 19.01 for the bench (lock runs 8.24).
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| jitter_ps, every source, 10 kHz-100 MHz, worst of 243.75, 250, 256.25 MHz | 0.3401 ps | 0.8707 ps | 0.2754 ps |
+| the same at 243.75, 250, 256.25 MHz | 0.3401, 0.3283, 0.3312 ps | 0.8618, 0.8579, 0.8707 ps | 0.2683, 0.2710, 0.2754 ps |
+| of it 10-100 kHz (jitter_low_part_ps) | 0.0448 ps | 0.2694 ps | 0.0285 ps |
+| dco_pn_1mhz_dbc (ISF and .noise, white part) | −108.63 dBc/Hz | −106.73 dBc/Hz | −109.72 dBc/Hz |
+| sampler_jitter_ps (a decision) | 0.2446 ps | 6.0271 ps | 0.1461 ps |
+| dividers_jitter_ps (an fb edge) | 0.9030 ps | 1.4652 ps | 0.5888 ps |
+| qdiv_edge_jitter_ps (a 4 GHz edge), qdiv_jitter_ps (its 10 kHz-100 MHz part) | 0.0856, 0.0191 ps | 0.1132, 0.0253 ps | 0.0741, 0.0166 ps |
+| tfb_step_khz against tib_step_khz | 236.43 against 238.42 kHz | 237.83 against 242.07 kHz | 231.25 against 231.60 kHz |
+| tfb dither (the dither equation on the tfb step) | 0.1532 ps | 0.1541 ps | 0.1498 ps |
+| shares at 250 MHz: DCO, sampler, dividers (own runs at 4 times, 100 kHz-100 MHz) | 0.0480, 0.0631, 0.1381 ps | 0.0636, 0.4960, 0.2068 ps | 0.0417, 0.0463, 0.1143 ps |
+| spur_dbc; lock_us | −64.15 dBc; 17.840 µs | −66.14 dBc; 18.223 µs | −64.80 dBc; 18.223 µs |
+| the R23 additions' CPU: the DCO's noise; the edge run and its 27 (tt) or 29 noise runs; the tfb run | 0.94; 2.62; about 0.2 min | 1.10; 5.11; about 0.2 min | 1.33; 2.93; about 0.2 min |
+| bench CPU (model_cpu_min), of it the lock runs | 17.77, 7.51 min | 21.22, 6.89 min | 18.94, 7.61 min |
+
+jitter (1.5 ps) stays met at every corner, and the 1.0 ps stretch row too: 0.3401, 0.8707 and 0.2754 ps at tt, ss_hot and
+ff_cold, against 0.2444, 0.2495 and 0.2365 ps in the CI run of bf3dbaf (the budget's sizes). At ss_hot the sampler's 6.03 ps a decision comes
+from one node: bbpd's pair, where fbb's falling edge reaches its gate (xbbpd.net8) 182 ps after fb's
+rising edge reaches the other (xbbpd.net4), so the pair's differential input sits near zero between
+them and crosses it at 0.37 V/ns; 2.2 mV of noise there is 6.0 ps (each gate at its own crossing
+gives 0.22 and 0.17 ps). The skew is div8's: in the edge run fbb's falling edge leaves div8 185 ps
+after fb's rising edge, its rising edge 14 ps after fb's falling one (the repair that matched A's
+and B's output edges was reverted: design failures, divider chain repair); the bang-bang loop
+turns it into 0.50 ps of the row's 0.87. The figure takes the pair's decision at a differential of
+zero, where the flat input makes v_n/slew largest; a threshold off zero (the StrongARM's offset)
+would fall on one of the two edges, where the slew is steep, which is not measured here. The
+dividers' 0.90 ps
+an fb edge is five times the budget's 0.18: cml2cmos's first inverter (xc2c.net3) gives 0.77 ps
+of it at tt, an inverter at its switching point on its AC-coupled input's slow edge (5.2 V/ns at
+tt), with a 0.64 GHz bandwidth at that bias point; it is the largest single source on the dividers'
+path, and the first place to look if the jitter row ever needs margin. The loop tracks fb's edge
+noise within its bandwidth, so the dividers' share of the row is 0.14 ps at tt.
 
 **Lock runs.** The product logic runs in the model's loop for lock_us: rtl/boniq_ctrl.sv and
 its parts, unchanged, through a bench-side wrapper (model/ctrl_cosim.sv: clk_log, rst_n, en, bb1,
@@ -445,14 +522,14 @@ repeat exactly: tt again at 6a13246 gave every lock time above, with 27.96 CPU-m
 bench and 15.88 for the lock runs.
 
 Not in the model yet: the watchdog and restarts in the jitter runs (a reference stop there is only
-the codes held), re-centre's drift ramp; the sampler's aperture, the dividers' and qdiv's jitter
-are sized from the architecture's budget lines (0.18, 0.18 and 0.10 ps), not measured; the DCO's
-flicker upconversion is not in its noise; the lock runs carry no noise source and use a
+the codes held), re-centre's drift ramp; the StrongARM's own input-referred noise in the sampler's
+jitter (the sampler's, the dividers' and qdiv's jitter are measured since design review R23, above);
+the DCO's flicker upconversion is not in its noise; the lock runs carry no noise source and use a
 release window of ±250 ps centred on ref (the sampler bench measures it off centre at ss_hot and ff_cold:
 pending item div8_release).
 
-The phase noise at the 4 GHz phases by source (tt, e1907f0; made by model/plot_jitter.py from that
-run's folder): docs/model_jitter_tt.png.
+The phase noise at the 4 GHz phases by source (tt, def237f, every source from device noise; made by
+model/plot_jitter.py from that run's folder): docs/model_jitter_tt.png.
 
 ## 9. The loop bench's start near lock (design review R6)
 

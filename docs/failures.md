@@ -551,6 +551,13 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   impedance has fallen from 2990 ohm to 21. Fix: .noise's input is a current into the node, so
   onoise / inoise is the node's impedance; the node's own bandwidth is its -3 dB point, and its
   noise is integrated up to ten times that (benches/edge_noise.py, node_noise).
+- **At ss_hot the noise runs' operating point did not converge** (model bench at 51312e1, ss_hot:
+  edge_00 "Transient op failed, timestep too small; trouble with xbuf.xq1", after 3 minutes of
+  gmin and source stepping). Cause: with every node of the blocks held, the kit devices' own nodes
+  (the HBTs' self-heating node t, the resistors' and capacitors' inner nodes) still start from
+  ngspice's guess, and the HBTs' self-heating at 125 °C did not converge from it. Fix (648d2e6):
+  a .nodeset of those nodes from the edge run at the crossing; every ss_hot noise run then
+  converged in a few seconds, with no singular-matrix warning.
 - **The dividers' path took div2's edge a half period early** (the same dev run). Cause: the
   walk back from fb took each node's last crossing before the next node's, and cml2cmos's
   AC-coupled input crosses the middle of its swing 8 ps before div2's pair crosses 0. Fix: a node's
