@@ -556,8 +556,9 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   gmin and source stepping). Cause: with every node of the blocks held, the kit devices' own nodes
   (the HBTs' self-heating node t, the resistors' and capacitors' inner nodes) still start from
   ngspice's guess, and the HBTs' self-heating at 125 °C did not converge from it. Fix (648d2e6):
-  a .nodeset of those nodes from the edge run at the crossing; every ss_hot noise run then
-  converged in a few seconds, with no singular-matrix warning.
+  a .nodeset of those nodes from the edge run at the crossing: the 27 noise runs on that ss_hot
+  edge run, rerun by hand (/tmp, not kept), converged in a few seconds each with no singular-matrix
+  warning, and the bench at 648d2e6 ran through at ss_hot.
 - **The dividers' path took div2's edge a half period early** (the same dev run). Cause: the
   walk back from fb took each node's last crossing before the next node's, and cml2cmos's
   AC-coupled input crosses the middle of its swing 8 ps before div2's pair crosses 0. Fix: a node's
