@@ -591,6 +591,11 @@ def jitter_sources(tank):
           f"after fb's reaches {BBPD_PAIR[0]}; each gate at its own crossing: "
           + ", ".join(f"{label} {sigma * 1e15:.1f} fs" for label, sigma in gates.items())
           + " (beside the sampler's figure, not in it)")
+    runs = {}
+    for k, item in enumerate(items):
+        runs.setdefault(item[0], []).append(f"edge_{k:02d}")
+    print("note: the jitter sources' runs: the edge run edges, then "
+          + "; ".join(f"{block} {' '.join(names)}" for block, names in runs.items()), flush=True)
     out = {"sampler_ps": edge_noise.path_sigma([(s, w) for _, s, w in by_block["sampler"]]) * 1e12,
            "dividers_ps": edge_noise.path_sigma([(s, w) for _, s, w in by_block["dividers"]]) * 1e12}
     # qdiv: an edge of a 4 GHz phase is one of dco_buf's crossings and one of qdiv's outputs': the mean
@@ -842,7 +847,8 @@ def main():
     print(f"tfb_step_khz = {step['tfb'] / 1e3:.2f}")
     print(f"note: the steps are at 8 GHz from the fit (1/f^2 linear in each code); the tfb step is its own bank's "
           f"(spice/tfb_bank.sp: tfb {loop.FIXED_TFB} against {TFB_HI} at pvt {pvt}, acq 48, tib 32), "
-          f"{step['tfb'] / step['tib']:.3f} of the tib step; the model's DCO and the dither equation use it")
+          f"{step['tfb'] / step['tib']:.3f} of the tib step (runs open_p{pvt}_a48_t32 and open_p{pvt}_a48_t32_f{TFB_HI}); "
+          f"the model's DCO and the dither equation use it")
     print(f"tdiv_ps = {tdiv_ps:.1f}")
     print(f"note: the dividers' delay is from the last rising crossing of ip - in before each fb edge "
           f"(mod 250 ps), over {tdiv_spread_ps:.2f} ps between edges; in the model it sets the lock point only")
@@ -857,6 +863,7 @@ def main():
     pvt_m, acq_m, _ = codes_for(fit, target)
     dco_l, f_isf, x, h, densities = dco_phase_noise(pvt_m, acq_m, 32)
     print(f"dco_pn_1mhz_dbc = {dco_l:.2f}")
+    print(f"note: dco_pn_1mhz_dbc from the runs isf_ref, isf_kick and noise_0-noise_{BIAS_POINTS - 1}")
     print(f"note: DCO at pvt {pvt_m} acq {acq_m} tib 32 ({f_isf / 1e9:.4f} GHz): ISF from {ISF_KICKS} kicks of "
           f"{ISF_Q * 1e15:.0f} fC in one transient, h rms {np.sqrt(np.mean(h ** 2)):.3e} rad/C "
           f"(min {h.min():.3e}, max {h.max():.3e}), phases {x.min():.3f}..{x.max():.3f} of the cycle")
