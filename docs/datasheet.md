@@ -68,7 +68,7 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | sampler (100 kHz-100 MHz) | 0.0631 | 0.4960 | 0.0463 | ps | same |
 | dividers (100 kHz-100 MHz) | 0.1381 | 0.2068 | 0.1143 | ps | same |
 | qdiv (10 kHz-100 MHz) | 0.0192 | 0.0253 | 0.0166 | ps | same |
-| the sources, from .noise at each crossing of an edge's path over its slew: sampler, rms a decision (bbpd's fb, fbb and ref chains and its pair's gates; not the StrongARM's own noise) | 0.2446 | 6.0271 | 0.1461 | ps | same |
+| the sources, from .noise at each crossing of an edge's path over its slew: sampler, rms a decision (bbpd's fb, fbb and ref chains and its pair's gates; not the StrongARM's own noise; at ss_hot fb's and fbb's edges reach the pair 182 ps apart, design notes, section 8) | 0.2446 | 6.0271 | 0.1461 | ps | same |
 | dividers, rms an fb edge (div2's clock followers to div8's fb driver) | 0.9030 | 1.4652 | 0.5888 | ps | same |
 | qdiv, rms a 4 GHz edge (dco_buf's and qdiv's crossings) | 0.0856 | 0.1132 | 0.0741 | ps | same |
 | reference floor beside the row (−150 dBc/Hz, unfiltered; the row's reference is ideal) | 0.292 | 0.278 | 0.278 | ps | same |

@@ -435,7 +435,8 @@ noise runs (at ss_hot their operating point did not converge without it: design 
 jitter sources) and prints bbpd's pair gates each at its own crossing beside the sampler's figure
 (two more noise runs, 29 in all). tt again at def237f (the same measurement code; its commit changes a
 comment) gave every figure of the tt column to the last digit printed, with 0.99 and 2.80
-CPU-minutes for the DCO's noise and the edge runs and 19.01 for the bench (lock runs 8.24).
+CPU-minutes for the DCO's noise and the edge runs and 19.01 for the bench (lock runs 8.24), and
+again at bbe57fe (whose notes name each source's runs) the same, 1.01, 2.84 and 19.55.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
