@@ -1,7 +1,7 @@
 """The phase-domain model's reference phase step: the transistor loop's step run, on model/loop.sp.
 
     step_response(folder, *, f_ref, tib_step_hz, tib_preset, offset_ps, hyst_ps,
-                  before=10, after=40, step_ps=10.0)
+                  before=10, after=40, step_ps=10.0, tfb_step_hz=None)
         -> numpy array of before + after values: fb minus ref (ps) at each reference rising edge
 
 The protocol is the transistor loop's: the loop starts at the preset with fb on ref (fb minus ref is
@@ -10,13 +10,15 @@ later (fb minus ref jumps by -step_ps: fb is early on the moved reference), and 
 cycles. The value at index before is the first edge of the moved reference.
 
 The blocks are the model bench's, with no noise source (every sigma 0):
-  DCO      model/dco.va, f = 1 / sqrt(lc0 + lc_tib (tib + tfb)), fitted so that the integral word
-           tib_preset (tib with tfb at its mean 3 + fraction) gives 32 f_ref and df/dword is
+  DCO      model/dco.va, f = 1 / sqrt(lc0 + lc_tib tib + lc_tfb tfb), fitted so that the integral
+           word tib_preset (tib with tfb at its mean 3 + fraction) gives 32 f_ref and df/dword is
            tib_step_hz there. tib_step_hz is signed, df/dtib: the design's tib bits add capacitance
            and lower the frequency (spice/tib_bank.sp; the loop bench at tt, commit eef3632: 8.00256
            GHz at tib 10, 8 GHz at its preset 20.742), and pi_filter raises the code when fb is
            early, so it must be negative; a positive step raises ValueError. The tfb pair is the tib
-           pair (the same varpair cell and coupling), so tfb's step is tib's: dco.va adds the two codes.
+           pair (the same varpair cell and coupling), so tfb's step is tib's (lc_tfb = lc_tib) unless a
+           measured tfb_step_hz (df/dtfb, signed as tib's; the model bench measures it on its own bank)
+           is passed; lc_tfb is always set, since dco.va's own default (0) would leave tfb without gain.
   dividers model/dividers.sp, lead = adv + dstep u(t - tstep) (ps; + = fb early), tdiv = tshift = 0
            (the delay sets the lock point only); the step: dstep = step_ps, tstep mid-way between
            the last edge before the step and the first after it.
@@ -39,7 +41,8 @@ the decks start.sp (halted at the first counted edge) and step.sp with their log
 A missing tool, a failed compile or simulation, a raw file short of the last edge, or a step whose
 sign or size is not the one asked for raises RuntimeError (never a figure).
 
-Run as a script (python3 benches/model_step.py FOLDER F_REF TIB_STEP_HZ TIB_PRESET OFFSET_PS HYST_PS)
+Run as a script (python3 benches/model_step.py FOLDER F_REF TIB_STEP_HZ TIB_PRESET OFFSET_PS HYST_PS
+[TFB_STEP_HZ])
 it prints the trace, one "edge k: value" line a reference edge.
 """
 
@@ -67,18 +70,25 @@ INPUTS = "clk_log rst_n bb1 bb0 lowc lowc lowc lowc lowc"
 OUTPUTS = " ".join([f"t{k}" for k in reversed(range(64))] + [f"f{k}" for k in reversed(range(8))])
 
 
-def fit(f_ref, tib_step_hz, tib_preset):
-    """dco.va's lc0 and lc_tib (s^2; pvt, acq and their slopes 0) for f(tib_preset) = 32 f_ref and
-    df/dword = tib_step_hz there: f = (lc0 + lc_tib (word + 3))^-1/2, df/dword = -lc_tib f^3 / 2."""
-    if not tib_step_hz < 0:
-        raise ValueError(f"tib_step_hz = {tib_step_hz:g}: df/dtib is negative in this design (a tib bit lowers "
-                         "the frequency, and pi_filter raises the code when fb is early)")
+def fit(f_ref, tib_step_hz, tib_preset, tfb_step_hz=None):
+    """dco.va's lc0, lc_tib and lc_tfb (s^2; pvt, acq and their slopes 0) for f(tib_preset) = 32 f_ref
+    and df/dtib = tib_step_hz, df/dtfb = tfb_step_hz (tib_step_hz if None) there: with tib = floor(word)
+    and tfb at its mean 3 + fraction, f = (lc0 + lc_tib tib + lc_tfb (3 + fraction))^-1/2 and
+    df/dcode = -lc f^3 / 2. Returns (fnom, lc0, lc_tib, lc_tfb)."""
+    if tfb_step_hz is None:
+        tfb_step_hz = tib_step_hz
+    for name, value in (("tib_step_hz", tib_step_hz), ("tfb_step_hz", tfb_step_hz)):
+        if not value < 0:
+            raise ValueError(f"{name} = {value:g}: the step is negative in this design (a bank bit lowers "
+                             "the frequency, and pi_filter raises the code when fb is early)")
     if not 0 <= tib_preset <= 64 - 1 / 65536:
         raise ValueError(f"tib_preset = {tib_preset:g} is outside the integral's 0..64")
     fnom = N_DIV * f_ref
     lc_tib = -2 * tib_step_hz / fnom ** 3
-    lc0 = fnom ** -2 - lc_tib * (tib_preset + FIXED_TFB)
-    return fnom, lc0, lc_tib
+    lc_tfb = -2 * tfb_step_hz / fnom ** 3
+    whole = math.floor(tib_preset)
+    lc0 = fnom ** -2 - lc_tib * whole - lc_tfb * (FIXED_TFB + tib_preset - whole)
+    return fnom, lc0, lc_tib, lc_tfb
 
 
 def compile_blocks(run, preset, frac):
@@ -139,12 +149,13 @@ def run_deck(run, name, params, adv0, stop, need, halt=None):
     return wave
 
 
-def step_response(folder, *, f_ref, tib_step_hz, tib_preset, offset_ps, hyst_ps, before=10, after=40, step_ps=10.0):
+def step_response(folder, *, f_ref, tib_step_hz, tib_preset, offset_ps, hyst_ps, before=10, after=40, step_ps=10.0,
+                  tfb_step_hz=None):
     """fb minus ref (ps) at each of before + after reference rising edges: the loop from the preset
     with fb on ref, and the reference step_ps later from edge index before on (module docstring)."""
     if before < 2 or after < 1:
         raise ValueError(f"before = {before}, after = {after}: the step needs two edges before it and one after")
-    fnom, lc0, lc_tib = fit(f_ref, tib_step_hz, tib_preset)
+    fnom, lc0, lc_tib, lc_tfb = fit(f_ref, tib_step_hz, tib_preset, tfb_step_hz)
     preset = int(math.floor(tib_preset))
     frac = int(round((tib_preset - preset) * 65536))
     if frac == 65536:
@@ -155,7 +166,7 @@ def step_response(folder, *, f_ref, tib_step_hz, tib_preset, offset_ps, hyst_ps,
     first = 2 * tref                                   # the first counted edge
     edges = first + tref * np.arange(before + after)
     params = {"fnom": fnom, "tref": tref, "lc0": lc0, "lc_pvt": 0.0, "lc_acq": 0.0, "lc_tib": lc_tib,
-              "pvt": 0.0, "acq": 0.0, "tdiv": 0.0, "offset": offset_ps, "kick": hyst_ps,
+              "lc_tfb": lc_tfb, "pvt": 0.0, "acq": 0.0, "tdiv": 0.0, "offset": offset_ps, "kick": hyst_ps,
               "sig_f": 0.0, "sig_ap": 0.0, "sig_div": 0.0, "trst": first - tref / 8,
               "tstep": first + (before - 0.5) * tref, "dstep": step_ps}
     # Until the logic's first clk_log edge after reset (tref + 1 ns after `first`) the codes are the
@@ -186,12 +197,13 @@ def step_response(folder, *, f_ref, tib_step_hz, tib_preset, offset_ps, hyst_ps,
 
 
 def main(argv):
-    if len(argv) != 7:
-        sys.exit("usage: model_step.py FOLDER F_REF TIB_STEP_HZ TIB_PRESET OFFSET_PS HYST_PS")
+    if len(argv) not in (7, 8):
+        sys.exit("usage: model_step.py FOLDER F_REF TIB_STEP_HZ TIB_PRESET OFFSET_PS HYST_PS [TFB_STEP_HZ]")
     folder, *values = argv[1:]
-    f_ref, tib_step_hz, tib_preset, offset_ps, hyst_ps = map(float, values)
+    f_ref, tib_step_hz, tib_preset, offset_ps, hyst_ps = map(float, values[:5])
+    tfb_step_hz = float(values[5]) if len(values) == 6 else None
     errors = step_response(folder, f_ref=f_ref, tib_step_hz=tib_step_hz, tib_preset=tib_preset,
-                           offset_ps=offset_ps, hyst_ps=hyst_ps)
+                           offset_ps=offset_ps, hyst_ps=hyst_ps, tfb_step_hz=tfb_step_hz)
     for k, value in enumerate(errors):
         print(f"edge {k}: {value:+.4f}")
 

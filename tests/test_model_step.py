@@ -68,6 +68,31 @@ def copy_tree(target):
         shutil.copytree(ROOT / part, target / part)
 
 
+class Fit(unittest.TestCase):
+    def test_tfb_gain_is_set(self):
+        # tfb's step is tib's unless a measured one is given; never dco.va's default 0
+        fnom, lc0, lc_tib, lc_tfb = model_step.fit(250e6, -237.98e3, 20.742)
+        self.assertEqual(lc_tfb, lc_tib)
+        self.assertGreater(lc_tfb, 0.0)
+        f = (lc0 + lc_tib * 20 + lc_tfb * (3 + 0.742)) ** -0.5
+        self.assertLess(abs(f - 8e9), 1.0)
+        # df/dtib at the preset is the asked step (a factor of 2 or a sign would show)
+        f1 = (lc0 + lc_tib * 21 + lc_tfb * (3 + 0.742)) ** -0.5
+        self.assertLess(abs((f1 - f) / -237.98e3 - 1), 0.01)
+
+    def test_measured_tfb_step(self):
+        _, lc0, lc_tib, lc_tfb = model_step.fit(250e6, -237.98e3, 20.742, tfb_step_hz=-118.99e3)
+        self.assertAlmostEqual(lc_tfb / lc_tib, 0.5, places=9)
+        f = (lc0 + lc_tib * 20 + lc_tfb * (3 + 0.742)) ** -0.5
+        self.assertLess(abs(f - 8e9), 1.0)
+        with self.assertRaises(ValueError):
+            model_step.fit(250e6, -237.98e3, 20.742, tfb_step_hz=118.99e3)
+
+    def test_deck_sets_lc_tfb(self):
+        deck = (ROOT / "model" / "loop.sp").read_text()
+        self.assertIn(".param lc_tfb = 1.5", model_step.set_param(deck, "lc_tfb", 1.5))
+
+
 class Failures(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
