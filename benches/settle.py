@@ -6,9 +6,12 @@ settling_run() with its own figures at the corner; this module imports nothing o
 One run a landing, each one ngspice transient that stops once settled (early_stop), or at the cap
 of `cycles` reference cycles:
   DCO       model/dco.va (openvaf), no carrier: adv = 1e12 * integral (f - fnom)/fnom dt (ps), with
-            fnom = 32 f_ref and f = 1/sqrt(lc0 + lc_tib (tib + tfb)) fitted so that
+            fnom = 32 f_ref and f = 1/sqrt(lc0 + lc_tib tib + lc_tfb tfb) fitted so that
             f(tib_preset + 3) = 32 f_ref (the preset's fraction dithers tfb about its code 3) and
-            df/dtib = tib_step_hz there (signed; every bank bit at 1 lowers the frequency, so < 0).
+            df/dtib = tib_step_hz there (signed; every bank bit at 1 lowers the frequency, so < 0);
+            df/dtfb = tfb_step_hz if the caller passes a measured one, else tib's (the tfb pair is the
+            tib pair's cell and coupling). lc_tfb is always set: dco.va's default 0 would leave the
+            dither without gain.
   dividers  fb from the DCO's time: its rising edges where time + adv = t_first + k / f_ref, high for
             half a reference period, a tanh edge (smooth, so that the step control sees it) whose
             20-80 % time is fb_edge_s (div8's real fb, from the loop bench's tib runs), through
@@ -131,16 +134,22 @@ def settle_figures(ref_s, fb_s, decisions, period_s, judged=JUDGED, window_ps=WI
     return out
 
 
-def dco_fit(f_ref, tib_step_hz, tib_preset):
-    """dco.va's lc0 and lc_tib (s^2): f = 1/sqrt(lc0 + lc_tib x) meets 32 f_ref at x = tib_preset + 3
-    (tib plus tfb) with df/dx = tib_step_hz there."""
+def dco_fit(f_ref, tib_step_hz, tib_preset, tfb_step_hz=None):
+    """dco.va's lc0, lc_tib and lc_tfb (s^2): f = 1/sqrt(lc0 + lc_tib tib + lc_tfb tfb) meets 32 f_ref
+    at tib = floor(tib_preset), tfb = 3 + its fraction, with df/dtib = tib_step_hz and df/dtfb =
+    tfb_step_hz (tib_step_hz if None) there. Returns (fnom, lc0, lc_tib, lc_tfb)."""
     fnom = N_DIV * f_ref
-    if not tib_step_hz < 0:
-        raise ValueError(f"settle: tib step {tib_step_hz:g} Hz: a tib code up lowers the frequency (every bank bit "
-                         "at 1 does, pi_filter raises the code on an early fb), so the signed step is negative")
+    if tfb_step_hz is None:
+        tfb_step_hz = tib_step_hz
+    for label, value in (("tib", tib_step_hz), ("tfb", tfb_step_hz)):
+        if not value < 0:
+            raise ValueError(f"settle: {label} step {value:g} Hz: a code up lowers the frequency (every bank bit "
+                             "at 1 does, pi_filter raises the code on an early fb), so the signed step is negative")
     lc_tib = -2 * tib_step_hz / fnom ** 3
-    lc0 = fnom ** -2 - lc_tib * (tib_preset + FIXED_TFB)
-    return fnom, lc0, lc_tib
+    lc_tfb = -2 * tfb_step_hz / fnom ** 3
+    whole = math.floor(tib_preset)
+    lc0 = fnom ** -2 - lc_tib * whole - lc_tfb * (FIXED_TFB + tib_preset - whole)
+    return fnom, lc0, lc_tib, lc_tfb
 
 
 def wire_loads(names=LOADED_NETS):
@@ -184,7 +193,7 @@ def compile_blocks(folder, tib_preset):
 
 def deck(name, *, header, netlist, kit, vdd, f_ref, fit, fb_edge_s, landing_s, cycles, vvp, tmax):
     t_ref = 1 / f_ref
-    fnom, lc0, lc_tib = fit
+    fnom, lc0, lc_tib, lc_tfb = fit
     ramp = ngspice.ref_ramp(ngspice.REF_SLOW)
     tau = fb_edge_s / (2 * math.atanh(0.6))   # a tanh edge's 20-80 % time is 2 atanh(0.6) tau
     t0 = 2e-9                                  # the reference source's first edge
@@ -208,7 +217,8 @@ def deck(name, *, header, netlist, kit, vdd, f_ref, fit, fb_edge_s, landing_s, c
         "Xret ref fb bb rst_n bb1 bb0 clk_log refok vdd 0 retime",
         *wire_loads(),
         "* the DCO (dco.va), fitted at the corner; pvt, acq and its noise at 0",
-        f".model dcom boniq_dco fnom={fnom:.9e} lc0={lc0:.9e} lc_pvt=0 lc_acq=0 lc_tib={lc_tib:.9e}",
+        f".model dcom boniq_dco fnom={fnom:.9e} lc0={lc0:.9e} lc_pvt=0 lc_acq=0 lc_tib={lc_tib:.9e} "
+        f"lc_tfb={lc_tfb:.9e}",
         "Vzero zero 0 0",
         "Ndco zero zero ntib ntfb zero adv dcom",
         *therm8(),
@@ -305,7 +315,7 @@ def edge_2080(t, v, vdd, after):
 
 
 def settling_run(folder, *, header, netlist, vdd, f_ref, tib_step_hz, tib_preset, fb_edge_s, landings_ps, cycles,
-                 tmax=TMAX, judged=JUDGED):
+                 tmax=TMAX, judged=JUDGED, tfb_step_hz=None):
     """One settling run a landing (fb's first edge landing_ps from ref). Returns {landing_ps: figures}:
     settled (0/1), settle_cycles, lock_point_ps, drift_ps, spread_ps, landing_ps (as measured), tib_min,
     tib_max, fb_2080_ps (as simulated at the pin), cpu_s, why, and the trace (ref_s, error_ps, tib)."""
@@ -317,7 +327,9 @@ def settling_run(folder, *, header, netlist, vdd, f_ref, tib_step_hz, tib_preset
             raise ValueError(f"settle: {label} = {value!r} is not a number")
     if not (0 < fb_edge_s < 0.1 / f_ref and 1 <= tib_preset <= 60 and cycles >= judged + 5):
         raise ValueError(f"settle: fb edge {fb_edge_s:g} s, tib preset {tib_preset:g} or {cycles} cycles out of range")
-    fit = dco_fit(f_ref, tib_step_hz, tib_preset)
+    if tfb_step_hz is not None and not (isinstance(tfb_step_hz, (int, float)) and math.isfinite(tfb_step_hz)):
+        raise ValueError(f"settle: tfb_step_hz = {tfb_step_hz!r} is not a number")
+    fit = dco_fit(f_ref, tib_step_hz, tib_preset, tfb_step_hz)
     vvp = compile_blocks(folder, tib_preset)
     # the kit cells in a folder of their own: the caller's own kit_cells.sp in folder stays as it is
     (folder / "settle_kit").mkdir(exist_ok=True)

@@ -106,12 +106,22 @@ class Criterion(unittest.TestCase):
 
 class DcoFit(unittest.TestCase):
     def test_preset_and_step(self):
-        fnom, lc0, lc_tib = settle.dco_fit(250e6, -237.98e3, 20.742)
+        fnom, lc0, lc_tib, lc_tfb = settle.dco_fit(250e6, -237.98e3, 20.742)
+        self.assertEqual(lc_tfb, lc_tib)                  # tfb's step is tib's unless a measured one is given
         f = lambda x: 1 / math.sqrt(lc0 + lc_tib * x)  # noqa: E731
         x = 20.742 + 3
         self.assertAlmostEqual(fnom, 8e9)
         self.assertAlmostEqual(f(x) / 8e9, 1.0, places=12)
         self.assertAlmostEqual((f(x + 0.5) - f(x - 0.5)) / 237.98e3, -1.0, places=4)
+
+    def test_measured_tfb_step(self):
+        fnom, lc0, lc_tib, lc_tfb = settle.dco_fit(250e6, -237.98e3, 20.742, tfb_step_hz=-118.99e3)
+        self.assertAlmostEqual(lc_tfb / lc_tib, 0.5, places=9)
+        f = lambda tib, tfb: 1 / math.sqrt(lc0 + lc_tib * tib + lc_tfb * tfb)  # noqa: E731
+        self.assertAlmostEqual(f(20, 3.742) / 8e9, 1.0, places=12)
+        self.assertAlmostEqual((f(20, 4.242) - f(20, 3.242)) / 118.99e3, -1.0, places=3)
+        with self.assertRaises(ValueError):
+            settle.dco_fit(250e6, -237.98e3, 20.742, tfb_step_hz=118.99e3)
 
     def test_unsigned_step_raises(self):
         with self.assertRaises(ValueError):
