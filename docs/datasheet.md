@@ -72,33 +72,33 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | refok falls after ref's last edge at the pin, ref through the reference driver (150 ps) | 3.097 | 3.126 | 3.071 | fb cycles | retime bench, commit 7c6c7b6 (ideal edge, 7b9613e: 3.091, 3.127, 3.059) |
 | refok returns after ref's first edge at the pin | 1.559 | 1.574 | 1.548 | fb cycles | same (ideal edge: 1.562, 1.589, 1.546) |
 | retime's largest thin-oxide pair (retime_thin_oxide <= 1.32) | 1.3141 | 1.2761 | 1.3851 | V | same (ideal edge: 1.3174, 1.2866, 1.4064) |
-| DCO phase noise at 1 MHz from 8 GHz (ISF and .noise, white part; measured at every corner in every run) | -108.63 | -106.73 | -109.72 | dBc/Hz | model bench, tt at aa18cdf, ss_hot and ff_cold at 648d2e6 |
+| DCO phase noise at 1 MHz from 8 GHz (ISF and .noise, white part; measured at every corner in every run) | -108.63 | -106.73 | -109.72 | dBc/Hz | model bench at 7d85bd3 (the same at aa18cdf, 648d2e6) |
 | tib step near 8 GHz (fit) | 238.4 | 242.1 | 231.6 | kHz | model bench, commits 9c69f3e, 051737f (the same at 6fc935d: 238.42, 242.07, 231.60) |
-| tfb step near 8 GHz (its own bank, tfb 3 against 8) | 236.43 | 237.83 | 231.25 | kHz | model bench, tt at aa18cdf, ss_hot and ff_cold at 648d2e6 |
-| largest spur at the 4 GHz phases, model, with the tank's reference-rate disturbance measured at the corner (spurs <= -40) | -65.68 | -64.82 | -66.77 | dBc | model bench at 6fc935d, each corner in its own run |
-| of it: the reference tone, worst of 243.75, 250, 256.25 MHz / the 125 MHz tone | -115.3 / -109.8 | -111.2 / -107.6 | -115.4 / -109.0 | dBc | same |
-| the reference's disturbance of the tank's time at 250 MHz / 125 MHz (bbpd and retime clocked, ideal supplies) | 0.1149 / 0.2315 | 0.0334 / 0.1356 | 0.0598 / 0.1293 | fs | same |
-| a tfb bit's rise / fall, the tank's step beyond its intended step (line fits' residual 0.06-0.10 fs) | +0.0967 / +0.0255 | +0.1892 / +0.7514 | +0.6037 / -1.1305 | fs | same |
-| bbpd's kick on fb / fbb at a decision, in the loop's top | 71 / 122 | 56 / 6 | 255 / 280 | uV | same |
-| jitter at the 4 GHz phases, 10 kHz-100 MHz, every source, worst of 243.75, 250, 256.25 MHz (model; every source from device noise at the corner) | 0.3401 | 0.8707 | 0.2754 | ps | model bench, tt at aa18cdf, ss_hot and ff_cold at 648d2e6 |
-| of it 10-100 kHz | 0.0448 | 0.2694 | 0.0285 | ps | same |
-| jitter by source at 250 MHz: bang-bang quantization (100 kHz-100 MHz) | 0.1097 | 0.1105 | 0.1085 | ps | same |
+| tfb step near 8 GHz (its own bank, tfb 3 against 8) | 236.43 | 237.83 | 231.25 | kHz | same |
+| largest spur at the 4 GHz phases, model, with the tank's reference-rate disturbance measured at the corner (spurs <= -40) | -65.12 | -64.55 | -64.76 | dBc | model bench at 7d85bd3, each corner in its own run (-65.68, -64.82, -66.77 at 6fc935d, before the jitter sources and bbpd's redesign) |
+| of it: the reference tone, worst of 243.75, 250, 256.25 MHz / the 125 MHz tone | -115.3 / -109.8 | -111.2 / -107.6 | -115.4 / -109.0 | dBc | model bench at 6fc935d |
+| the reference's disturbance of the tank's time at 250 MHz / 125 MHz (bbpd and retime clocked, ideal supplies) | 0.1149 / 0.2315 | 0.0334 / 0.1356 | 0.0598 / 0.1293 | fs | model bench at 6fc935d |
+| a tfb bit's rise / fall, the tank's step beyond its intended step (line fits' residual 0.06-0.10 fs) | +0.0967 / +0.0255 | +0.1892 / +0.7514 | +0.6037 / -1.1305 | fs | model bench at 6fc935d |
+| bbpd's kick on fb / fbb at a decision, in the loop's top | 71 / 122 | 56 / 6 | 255 / 280 | uV | model bench at 6fc935d |
+| jitter at the 4 GHz phases, 10 kHz-100 MHz, every source, worst of 243.75, 250, 256.25 MHz (model; every source from device noise at the corner) | 0.3487 | 0.4330 | 0.2788 | ps | model bench at 7d85bd3, each corner in its own run (on the bbpd before its redesign 0.3401, 0.8707, 0.2754 at aa18cdf, 648d2e6) |
+| of it 10-100 kHz | 0.0505 | 0.0813 | 0.0300 | ps | same |
+| jitter by source at 250 MHz: bang-bang quantization (100 kHz-100 MHz) | 0.1028 | 0.1283 | 0.1208 | ps | same |
 | tfb dither (the dither equation on the tfb step) | 0.1532 | 0.1541 | 0.1498 | ps | same |
-| DCO (white frequency noise from the ISF and .noise; flicker not modelled; 100 kHz-100 MHz) | 0.0480 | 0.0636 | 0.0417 | ps | same |
-| sampler (100 kHz-100 MHz) | 0.0631 | 0.4960 | 0.0463 | ps | same |
-| dividers (100 kHz-100 MHz) | 0.1381 | 0.2068 | 0.1143 | ps | same |
+| DCO (white frequency noise from the ISF and .noise; flicker not modelled; 100 kHz-100 MHz) | 0.0462 | 0.0569 | 0.0396 | ps | same |
+| sampler (100 kHz-100 MHz) | 0.0748 | 0.1163 | 0.0560 | ps | same |
+| dividers (100 kHz-100 MHz) | 0.1517 | 0.2000 | 0.1094 | ps | same |
 | qdiv (10 kHz-100 MHz) | 0.0192 | 0.0253 | 0.0166 | ps | same |
-| the sources, from .noise at each crossing of an edge's path over its slew: sampler, rms a decision (bbpd's fb, fbb and ref chains and its pair's gates; not the StrongARM's own noise; at ss_hot fb's and fbb's edges reach the pair 182 ps apart, design notes, section 8) | 0.2446 | 6.0271 | 0.1461 | ps | same |
-| dividers, rms an fb edge (div2's clock followers to div8's fb driver) | 0.9030 | 1.4652 | 0.5888 | ps | same |
+| the sources, from .noise at each crossing of an edge's path over its slew: sampler, rms a decision (bbpd's fb and ref chains, four inverters each, into its input pair, each node at its own crossing, in power; not the StrongARM's own noise) | 0.3643 | 0.6054 | 0.2176 | ps | same |
+| dividers, rms an fb edge (div2's clock followers to div8's fb driver) | 0.9032 | 1.4656 | 0.5889 | ps | same |
 | qdiv, rms a 4 GHz edge (dco_buf's and qdiv's crossings) | 0.0856 | 0.1132 | 0.0741 | ps | same |
-| reference floor beside the row (−150 dBc/Hz, unfiltered; the row's reference is ideal) | 0.292 | 0.278 | 0.278 | ps | same |
+| reference floor beside the row (−150 dBc/Hz, unfiltered; the row's reference is ideal) | 0.292 | 0.278 | 0.278 | ps | model bench, tt at aa18cdf, ss_hot and ff_cold at 648d2e6 |
 | whole transistor loop: fb minus ref over the last 40 of 50 cycles (largest / mean) | 5.72 / -4.27 (locked) | 22.92 / -11.84 (not locked: walks early) | 1.56 / -0.10 (locked) | ps | loop bench in the CI run of bf3dbaf (closed loop without the trim loop) |
 | fb landing after div8's release, against the reference edge after it (before the bench sets its reference to it) | +120.51 | +322.07 | -403.10 | ps | same |
 | tib code after the release (preset 20.741 / 21.490 / 22.481) | 15 to 23 | 14 to 21 | 17 to 26 | | same |
 | power, both supplies, the whole top after div8's release (the row is at tt only) | 22.984 | 20.779 | 25.438 | mW | same (tib runs) |
 | largest voltage on a thin-oxide terminal pair, closed loop (limit 1.32: missed) | 1.4756 | 1.4910 | 1.5848 | V | same |
-| lock from en, band search included, worst of 3 references x 16 start phases (model, boniq_ctrl in its loop, fb landing in div8's release window below) | 18.152 | 14.445 | 15.741 | us | model bench, `signoff sim` at each corner on 7b00a0b |
-| div8's release window against ref as the model bench measures it for its lock runs (the sampler bench's land and release runs, in the same run) | -240.4 to +259.6 | -10.1 to +489.9 | -879.6 to -379.6 | ps | same |
+| lock from en, band search included, worst of 3 references x 16 start phases (model, boniq_ctrl in its loop, fb landing in div8's release window below) | 18.160 | 15.417 | 18.714 | us | model bench at 7d85bd3, each corner in its own run |
+| div8's release window against ref as the model bench measures it for its lock runs (the sampler bench's land and release runs, in the same run) | -228.9 to +271.1 | +36.6 to +536.6 | -870.7 to -370.7 | ps | same (-240.4 to +259.6, -10.1 to +489.9, -879.6 to -379.6 at 7b00a0b, before the reference driver and bbpd's redesign) |
 
 ### The settling run (development entry)
 

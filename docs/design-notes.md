@@ -504,10 +504,14 @@ the bench fails where one cannot be formed:
   own bandwidth; above it the kit's devices give a noise current that rises with frequency), and
   the crossing's jitter is σ = v_n/|dV/dt| with the slew read from the run (benches/edge_noise.py,
   tested in tests/test_edge_noise.py). An edge's nodes add in power: the dividers' along fb's
-  rising edge from div2's clock followers to div8's fb driver (12 crossings); the sampler's from
-  fb's and fbb's inverter chains into bbpd's input pair (each chain weighted by its share of the
-  pair's differential slew), the pair's gates as one differential node and ref's two inverters
-  into the tail (9 crossings); qdiv's a 4 GHz edge: dco_buf's output crossing and the phase pair's
+  rising edge from div2's clock followers to div8's fb driver (12 crossings); the sampler's, on the
+  redesigned bbpd (design review R20), from fb's and ref's identical four-inverter chains into its
+  input pair: the StrongARM races fbi (net4, the left gate) against refi (the right gate and the
+  tail), so the decision lies where the two chains' outputs cross, and each chain's nodes are taken
+  at their own crossings, the pair's two gates each at its own switching point, the two chains in
+  power (8 crossings; fbb's chain is a matched load and decides nothing). Before the redesign the
+  sum was fb's and fbb's chains weighted by their shares of the pair's slew, the pair's gates as
+  one differential node and ref's two inverters (9 crossings, the runs below); qdiv's a 4 GHz edge: dco_buf's output crossing and the phase pair's
   (the mean power of two crossings each of ckp-ckn, ip-in and qp-qn), white from edge to edge, so
   its 10 kHz-100 MHz part is σ·sqrt(2·99.99 MHz/4 GHz). The figures are quasi-static estimates
   (ngspice's devices are silent in transient and it has no periodic noise analysis); they leave
@@ -556,6 +560,37 @@ of it at tt, an inverter at its switching point on its AC-coupled input's slow e
 tt), with a 0.64 GHz bandwidth at that bias point; it is the largest single source on the dividers'
 path, and the first place to look if the jitter row ever needs margin. The loop tracks fb's edge
 noise within its bandwidth, so the dividers' share of the row is 0.14 ps at tt.
+
+**The sampler's jitter on the redesigned bbpd (design review R20).** The runs above took bbpd
+deciding fb against fbb; bbpd now races fb's rising edge against ref's own through identical
+four-inverter chains, so the decision lies where fbi and refi cross at the input pair, and the
+sampler's figure is fb's chain and ref's chain node by node, each at its own crossing, in power
+(section 1c of the model bench). Runs `signoff sim signoff/boniq.toml model --corner C -j 2` at
+7d85bd3 (the model bench as merged), tt then ss_hot then ff_cold, one at a time on a shared machine:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| jitter_ps, every source, 10 kHz-100 MHz, worst of 243.75, 250, 256.25 MHz | 0.3487 ps | 0.4330 ps | 0.2788 ps |
+| of it 10-100 kHz (jitter_low_part_ps) | 0.0505 ps | 0.0813 ps | 0.0300 ps |
+| sampler_jitter_ps (a decision) | 0.3643 ps | 0.6054 ps | 0.2176 ps |
+| of it: fb's chain net1, net2, net3, fbi (net4) | 45.6, 216.9, 110.2, 72.8 fs | 78.8, 355.2, 190.2, 124.8 fs | 26.9, 129.8, 61.7, 44.6 fs |
+| ref's chain net9, net10, net11, refi | 61.9, 218.7, 110.4, 47.9 fs | 104.7, 357.7, 191.2, 83.4 fs | 36.3, 134.0, 62.1, 29.3 fs |
+| the chains' delays in the edge run, fb's and ref's (net1 to net4, net9 to refi) | 100.1, 98.9 ps | 139.5, 138.2 ps | 71.3, 70.1 ps |
+| dividers_jitter_ps (an fb edge); qdiv_edge_jitter_ps, qdiv_jitter_ps | 0.9032; 0.0856, 0.0191 ps | 1.4656; 0.1132, 0.0253 ps | 0.5889; 0.0741, 0.0166 ps |
+| shares at 250 MHz: quantization, dither, DCO, sampler, dividers, qdiv | 0.1028, 0.1532, 0.0462, 0.0748, 0.1517, 0.0192 ps | 0.1283, 0.1541, 0.0569, 0.1163, 0.2000, 0.0253 ps | 0.1208, 0.1498, 0.0396, 0.0560, 0.1094, 0.0166 ps |
+| spur_dbc; reference stop (fb back from its lock point, cycles to +-10 ps) | −65.12 dBc; +5.15 ps, 0 | −64.55 dBc; +8.92 ps, 0 | −64.76 dBc; +8.97 ps, 0 |
+| lock_us (243.75, 250, 256.25 MHz); release window | 18.160 µs (15.713, 15.039, 18.160); −228.9 to +271.1 ps | 15.417 µs (15.417, 13.111, 14.547); +36.6 to +536.6 ps | 18.714 µs (15.220, 15.623, 18.714); −870.7 to −370.7 ps |
+| bench CPU (model_cpu_min), of it the lock runs, the disturbance runs | 21.97, 7.47, 2.20 min | 25.55, 7.40, 2.43 min | 23.34, 7.52, 2.74 min |
+
+jitter (1.5 ps), spurs (−40 dBc) and lock_time (20 µs) stay met at each corner run here, and the
+1.0 ps stretch row too. The sampler's 6.03 ps a decision at ss_hot on the old bbpd came from fb's
+and fbb's edges reaching its pair 182 ps apart; the race has no such node: every crossing on both
+chains is a full-swing inverter edge of 14-64 V/ns. The largest of them is each chain's second
+stage (net2, net10: 0.45/0.3 um driving 1.2/0.8 um at fanout 4.4, the slowest edge of the chain at
+14-20 V/ns, 0.22 ps at tt and 0.36 ps at ss_hot each), the price of the fanout-0.2 first stage
+that makes the decision follow the pins' edges as little as the kit allows; the two chains add in
+power, so ref's chain doubles the power of fb's. The dividers (cml2cmos's first inverter) remain
+the largest source of the row.
 
 **Lock runs.** The product logic runs in the model's loop for lock_us: rtl/boniq_ctrl.sv and
 its parts, unchanged, through a bench-side wrapper (model/ctrl_cosim.sv: clk_log, rst_n, en, bb1,

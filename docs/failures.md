@@ -598,6 +598,22 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   walk back from fb took each node's last crossing before the next node's, and cml2cmos's
   AC-coupled input crosses the middle of its swing 8 ps before div2's pair crosses 0. Fix: a node's
   crossing may lie up to STAGE_LEAD (25 ps) after the next one's.
+- **The sampler's jitter took the old bbpd's nodes once bbpd was redesigned** (the merge of the
+  jitter sources onto bbpd's redesign, design review R20). Cause: the estimate was written for the
+  StrongARM that decided fb against fbb: fb's and fbb's chains weighted by their shares of the pair's
+  slew, the pair (net4, net8) as one differential node, and ref's two inverters (net9, refi). In
+  the redesigned bbpd net8 is the output of fbb's chain, which drives only dummies, and ref passes
+  four inverters (net9, net10, net11, refi) into the right gate and the tail, so the old list would
+  have summed a node that decides nothing and left out half of ref's chain. Fix: the decision is
+  where fbi (net4) and refi cross; fb's chain and ref's chain are taken node by node, each at its
+  own crossing (the two gates each at its own switching point), and added in power (model bench
+  at 7d85bd3).
+- **The model's step run lost the tfb dither's gain with dco.va's new lc_tfb** (tests/
+  test_model_step.py, test_recovers, on the merge: fb 10.77 ps early 10 cycles after the step,
+  against the 8 ps of recovery the test asks). Cause: dco.va now carries lc_tfb*V(tfb), its default
+  0, and benches/model_step.py set only lc_tib, so tfb moved nothing and the loop lost the
+  fraction's part of its gain; benches/settle.py's deck had the same gap. Fix: both set lc_tfb
+  (tib's step unless a measured tfb step is passed), with tests of the fit.
 
 ## Detector bench (design review R1, R11, R16)
 
