@@ -569,6 +569,52 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   run, build/dev, not kept: 0.136 ps from the grid, 0.098 ps half a step later). Fix (bdd8da9): the
   bench draws qdiv's values on the record's own grid: jitter_qdiv_ps 0.1000 at tt and ss_hot.
 
+## The jitter sources from device noise (model bench, design review R23)
+
+- **cml2cmos's second inverter read 55 mV rms and 4.6 ps of edge jitter** (first form of the noise
+  runs, a dev run at tt on a sine tank, /tmp, not kept). Cause: every node was held at its bias
+  point only at DC and left free in .noise, so a node's noise held the noise of every stage before
+  it at that stage's DC gain (cml2cmos's self-biased input at its switching point: its rppd and
+  bias inverter, 0.38 mV on the input, times two inverter gains); the stage cannot pass that gain at
+  the edge's speed, and the stage before is counted at its own crossing too. Fix (the bench as
+  committed): the node and its stage's inner nodes off any path are free in .noise, every other
+  node is held as an AC ground, so each stage's own noise is counted once, at its own crossing
+  (xc2c.net4: 3.1 mV, 0.26 ps).
+- **A node's noise did not converge with the sweep's top** (the same dev run: div2's output held
+  20 % of its power in 100 GHz-1 THz). Cause: the kit's devices give a noise current that rises
+  with frequency (6.4 pA/rtHz at 100 MHz, 18.6 at 1 THz on div2's output) while the node's
+  impedance has fallen from 2990 ohm to 21. Fix: .noise's input is a current into the node, so
+  onoise / inoise is the node's impedance; the node's own bandwidth is its -3 dB point, and its
+  noise is integrated up to ten times that (benches/edge_noise.py, node_noise).
+- **At ss_hot the noise runs' operating point did not converge** (model bench at 51312e1, ss_hot:
+  edge_00 "Transient op failed, timestep too small; trouble with xbuf.xq1", after 3 minutes of
+  gmin and source stepping). Cause: with every node of the blocks held, the kit devices' own nodes
+  (the HBTs' self-heating node t, the resistors' and capacitors' inner nodes) still start from
+  ngspice's guess, and the HBTs' self-heating at 125 °C did not converge from it. Fix (648d2e6):
+  a .nodeset of those nodes from the edge run at the crossing: the 27 noise runs on that ss_hot
+  edge run, rerun by hand (/tmp, not kept), converged in a few seconds each with no singular-matrix
+  warning, and the bench at 648d2e6 ran through at ss_hot.
+- **The dividers' path took div2's edge a half period early** (the same dev run). Cause: the
+  walk back from fb took each node's last crossing before the next node's, and cml2cmos's
+  AC-coupled input crosses the middle of its swing 8 ps before div2's pair crosses 0. Fix: a node's
+  crossing may lie up to STAGE_LEAD (25 ps) after the next one's.
+- **The sampler's jitter took the old bbpd's nodes once bbpd was redesigned** (the merge of the
+  jitter sources onto bbpd's redesign, design review R20). Cause: the estimate was written for the
+  StrongARM that decided fb against fbb: fb's and fbb's chains weighted by their shares of the pair's
+  slew, the pair (net4, net8) as one differential node, and ref's two inverters (net9, refi). In
+  the redesigned bbpd net8 is the output of fbb's chain, which drives only dummies, and ref passes
+  four inverters (net9, net10, net11, refi) into the right gate and the tail, so the old list would
+  have summed a node that decides nothing and left out half of ref's chain. Fix: the decision is
+  where fbi (net4) and refi cross; fb's chain and ref's chain are taken node by node, each at its
+  own crossing (the two gates each at its own switching point), and added in power (model bench
+  at 7d85bd3).
+- **The model's step run lost the tfb dither's gain with dco.va's new lc_tfb** (tests/
+  test_model_step.py, test_recovers, on the merge: fb 10.77 ps early 10 cycles after the step,
+  against the 8 ps of recovery the test asks). Cause: dco.va now carries lc_tfb*V(tfb), its default
+  0, and benches/model_step.py set only lc_tib, so tfb moved nothing and the loop lost the
+  fraction's part of its gain; benches/settle.py's deck had the same gap. Fix: both set lc_tfb
+  (tib's step unless a measured tfb step is passed), with tests of the fit.
+
 ## Detector bench (design review R1, R11, R16)
 
 - **Chopping does not cancel the I-Q detector's own skew under mismatch: R1's test is missed**
@@ -842,6 +888,7 @@ figures each corner was fitted to).
   landing; div8's release window reaches +496 ps at ss_hot and -886 ps at ff_cold (design review
   R21). Not repaired here: R21's release within +-250 ps, or a count pull-in, would shorten it.
 
+
 ## Reference driver in the sampler and retime benches (design review R20)
 
 - **bbpd's decision point moved by about +19 ps once ref came through the kit's buffer** (sampler
@@ -940,3 +987,42 @@ figures each corner was fitted to).
   third inverter's dummies, the wire from the third inverter stopped 20 units short of the fourth's
   gate (540 against 560), so xschem netlisted the fourth stage's gate as a net of its own and
   returned 10. Caught in the netlist before any run; fixed in the schematic (58757e9).
+
+  largest of the bench's blocks at every corner (div8's own, 1.3453 / 1.2717 / 1.5127 V, unchanged).
+  The floating pi and tail need a path that holds them while the devices turn off, or charge of
+  the other sign on the same edge (a MOS capacitor on the tail gated by fbbi, which rises as fbi
+  falls, and a matched one for refi), on the same dummies in every chain.
+- **The decision point still lies +5.63 ps at tt, +6.88 ps at ss_hot and +3.12 ps at ff_cold**
+  (sampler bench at 2cf9392 without mismatch, both ends within 0.01 ps; hysteresis 0.00-0.01 ps),
+  and +1.87 to +8.13 ps over 8 mismatch samples at tt (same commit, 3 samples outside +-4 ps).
+  Cause: what is left of the first stage's dependence on its input's edge: at the pin ref rises in
+  88.1 / 119.9 / 65.3 ps and fb in 61.4 / 85.0 / 45.3 ps at tt / ss_hot / ff_cold, and the fast first
+  stage still switches a little later on the slower edge. The first stage's 6 um of gate slows both
+  pins (ref 72.7 to 88.1 ps, fb 48.2 to 61.4 ps at tt) without closing the gap. Not fixed: the
+  +-4 ps aim is missed at tt and ss_hot; it needs the pins' edges matched where they are driven, or
+  a first stage that decides at vdd/2 in less time than the edges' difference.
+
+## Settling run (settle bench, design review R19)
+
+Runs of the development entry `settle` (signoff sim, one corner each; benches/settle.py names the
+figures each corner was fitted to).
+
+- **The loop settles 11-17 ps away from ref at tt and ss_hot** (tt: lock points -12.63 and -11.03 ps
+  from landings of -249.5 and +252.4 ps; ss_hot: -16.86 and -17.27 ps; ff_cold -6.91 and -6.50 ps;
+  commit f3086fd): with ref from the chip's driver (150 ps source transition into the kit's
+  sg13g2_buf_4 and its wire) and fb's 40-52 ps edge, bbpd turns over with fb 11-17 ps ahead of ref,
+  outside loop_lock's +-10 ps of ref, though every run holds within 1.1-2.4 ps of its own lock
+  point. Cause: bbpd's ref chain (two stages) and fb chain (four) differ, so the decision point
+  moves with ref's edge and the corner (design review R20). Not repaired here: R20's equal, equally
+  loaded chains in bbpd.
+- **From the far ends of the release window the pull-in rails tib and takes 1000-1900 cycles**
+  (commit f3086fd; ss_hot, landing +498.1 ps: tib from its preset 21.49 down to 0 for 50 cycles,
+  265-314, an overshoot to -257 ps, settled at cycle 1061, 423 CPU-s; ff_cold, landing -883.8 ps:
+  tib from 22.48 up to 53, an overshoot to +493.7 ps, tib at its floor 0 for 30 cycles on the way
+  back (1149-1178), a second overshoot to -228.7 ps, settled at cycle 1908, 938 CPU-s; against the 5
+  CPU-minutes a run aimed at). Cause: in the wide gear the integral moves 1/16 code a cycle for as
+  long as the decisions keep one sign, and a code moves fb by about 0.12 ps a cycle, so 500 ps take
+  about 300 cycles, by which the integral has gone some 18 codes and the proportional 4 more: at
+  ss_hot the preset's 21.5 codes below it run out, and the loop overshoots by about half the
+  landing; div8's release window reaches +496 ps at ss_hot and -886 ps at ff_cold (design review
+  R21). Not repaired here: R21's release within +-250 ps, or a count pull-in, would shorten it.
