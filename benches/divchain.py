@@ -52,7 +52,7 @@ The deck is run and its thin-oxide stress walked by the sampler bench's own func
 CPU: designed to the CPU table's budget line (CI time split, "CPU table": 12 CPU-minutes in all CI,
 here 11 runs: three corners and 8 samples at ss_hot, about 1.1 CPU-minutes a run): 22.0 ns at the
 pinned 2.5 ps step, about 8900 timepoints, 47-60 s at the 150-190 timepoints a second this form
-runs at. Measured: signoff sim at each corner (docs/ci-time.md, "Benches written in this issue after
+runs at. Measured: signoff sim at each corner (docs/ci-time.md, "Benches written after
 the table").
 Exits non-zero when a simulation fails, the input is not the phase the bench computes, or a chain
 without any event does not cover 6.9-9.4 GHz with its checked fb periods (the bench's own timing).

@@ -72,7 +72,7 @@ against R15's 60.
 | bench | budget, CPU-min | a run | where the sketch must shed |
 |---|---|---|---|
 | netlists, behavioural loop, logic | 5 | | measured about 1 minute of wall time in the CI run of 728db63 |
-| flow (issue "OpenROAD flow") | 40 | | a reserve until it is measured |
+| flow (the logic's OpenROAD flow) | 40 | | a reserve until it is measured |
 | loop | 360 | 120 a corner, 60 minutes of wall time | the closed loop at 23 timepoints a second fits about 177 ns in 52 minutes, against 238 today: a shorter start before div8's release, or fewer devices in the closed loop (bbpd, div8 and retime at 193 devices run at every timepoint of the 8 GHz step) |
 | model | 60 | 20 a corner | phase-domain: no 8 GHz carrier, so it is not held to 405 timepoints a ns |
 | osc | 96 | 8 | 4.3 times: 30 ns of the osc form; banks cannot be grouped exactly under mismatch, so either fewer and shorter code states or a grouping whose mismatch is shown (the kit scales MOS threshold mismatch by 1/sqrt(m w l), so an m-scaled group draws one sample for all its units) |
@@ -87,7 +87,7 @@ against R15's 60.
 A bench is written to its budget line, measured, and the table updated from the CI run that
 first runs it.
 
-Benches written in this issue after the table, each measured by `signoff sim` on this machine
+Benches written after the table, each measured by `signoff sim` on this machine
 while other runs shared it (CPU of the bench's own ngspice and Python):
 
 | bench | runs in CI | CPU-min a run | CPU-min in CI | budget | run |
@@ -169,12 +169,12 @@ loop bench's frequency function asks for; its frequency difference is steady fro
 failures, varactor-pair bench), so a window of 1-3 ns would take about 20 s off a run. No cut was found
 that keeps every unit its own instance.
 
-The CMOS loop parts of this issue (div8 of static flops, 120 devices; bbpd on fb and fbb, 39;
+The CMOS loop parts of the second cut (div8 of static flops, 120 devices; bbpd on fb and fbb, 39;
 retime of seven kit flops, about 260, until 7b9613e: 127 since) slow every deck that holds them. The speed bench at 708cb56
 (signoff sim, tt and ff_cold one after the other, while the three closed loops of a CI run went on
 on the same machine):
 
-| form | tt, first cut's blocks | tt, this issue's | ff_cold, first cut's | ff_cold, this issue's |
+| form | tt, first cut's blocks | tt, second cut's | ff_cold, first cut's | ff_cold, second cut's |
 |---|---|---|---|---|
 | grouped (the closed loop) | 45.4 | 28.2 | 26.4 | 20.5 |
 | sampler | 188.3 | 74.6 | 213.3 | 77.8 |
@@ -333,7 +333,7 @@ cores, each ngspice single-threaded; times from the run logs:
 ff_cold sets the CI time: 84 of the bench's 90-minute slot here, more than that in CI (Split,
 below), and above design review R15's 60 minutes for the loop bench. The rest of R15 (the lock run and the 10 ps step run side by side from one
 preset, and the tail bias seeded at its oscillating value so that div8 is released sooner) is not
-built yet (issue "Logic, model and every corner").
+built yet then.
 
 The sampler bench (`make sampler`) is not run by CI: no row reads it yet (signoff notes "not run,
 as no row uses them: sampler"). At tt it took 9.4 minutes (signoff sim at commit ec80d5f: an 18 ns

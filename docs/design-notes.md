@@ -764,7 +764,7 @@ model/plot_jitter.py from that run's folder): docs/model_jitter_tt.png.
 The whole transistor loop cannot pull in from where div8's release leaves fb: the wide gear slews
 about 0.5 ps a reference cycle, and the bench runs 50 cycles. The bench therefore starts the loop
 near lock, as R6 asks, and it is the reference that moves: its phase is the bench's to choose.
-Until this issue the bench shifted the whole reference by where its two open-loop tib runs said fb
+Until then the bench shifted the whole reference by where its two open-loop tib runs said fb
 would land, interpolated to the preset. That failed at ss_hot and ff_cold: shifting the whole
 reference moves the release edge against the DCO too, so div8's release caught another part of
 its ck period (ss_hot: fb landed at +249.3 ps against the +196.1 ps aimed at), and where the two

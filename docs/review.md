@@ -10,16 +10,16 @@ that covers it, or the pending row or item (`signoff/pending`) that says it is n
 | R1 I-Q detector asymmetry | built: iq_det has two Gilbert XORs with I and Q swapped between ports, summed; its chop (since 949e92f) sends Q through I's input path and -I through Q's, so the two states' mean cancels the paths' delay mismatch as well as DC offsets (swapping q_p/q_n alone left the path skew: design failures, detector bench) | the detector bench (`detector_iq_trip`, chopped trip point within 0.3 degree of the true skew, 8 samples a corner; signoff sim at 949e92f): -0.10..+0.26 degree at tt, -0.05..+0.17 at ff_cold (met), -0.59..+0.27 at ss_hot (sample 7 missed) | `boniq:spec:detector_iq_trip`; the qdiv bench's XOR load 2 % off (`qdiv_bench`) |
 | R2 cap_cmim loads cannot trim duty | built: qdiv has a differential current DAC across each output pair for duty and cap_cmim loads for skew, both held at mid code | nothing judged yet | `qdiv_bench` (every duty and skew code, planted duty error), `trim_seq`, `boniq:spec:duty_low`, `boniq:spec:duty_high` |
 | R3 duty error leaks into edge spacing | not built: needs trim_seq (duty first) and quad_err judged on both edges | nothing | `trim_seq`, `qdiv_bench`, `boniq:spec:quad_err` |
-| R4 bang-bang cannot pull in after band search | built: div8 releases on a ref edge (the first cut's window, 3750-4250 ps after the releasing edge at tt, came from a deck that was not kept; this issue's div8 is measured by the sampler bench: pending `boniq:spec:div8_release`); pi_filter has count pull-in and wide and narrow gears | the behavioural loop test (`make behavioural`: count pull-in, release, bang-bang, four cases, all locked in the CI run of 3fd6186) and the loop bench (div8 released on a ref edge in the whole transistor loop: fb landed 1.0 ps early at tt, +249 ps late at ss_hot, CI run of 3fd6186; `loop_lock_tt` is not met yet) | `model` (lock_time over 3 references x 3 corners x 16 start phases), `band_search`, `seq`, `boniq:spec:lock_time` |
+| R4 bang-bang cannot pull in after band search | built: div8 releases on a ref edge (the first cut's window, 3750-4250 ps after the releasing edge at tt, came from a deck that was not kept; the second cut's div8 is measured by the sampler bench: pending `boniq:spec:div8_release`); pi_filter has count pull-in and wide and narrow gears | the behavioural loop test (`make behavioural`: count pull-in, release, bang-bang, four cases, all locked in the CI run of 3fd6186) and the loop bench (div8 released on a ref edge in the whole transistor loop: fb landed 1.0 ps early at tt, +249 ps late at ss_hot, CI run of 3fd6186; `loop_lock_tt` is not met yet) | `model` (lock_time over 3 references x 3 corners x 16 start phases), `band_search`, `seq`, `boniq:spec:lock_time` |
 | R5 re-centring slips phase | built: recentre measures the acq unit in tib codes once a lock, steps acq and moves the integral by the measured ratio in the same clk_log cycle (design notes, the logic) | the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: 13 re-centres in a drift ramp, lock never fell, no slip, fb within 4.08 ps | `model` (drift ramp through re-centres on the fitted loop) |
 | R6 loop runtime and time-step dependence | built: one pinned maximum step of 2.5 ps (50 a cycle at 8 GHz) in the loop bench, which measures its own codes in the same run, starts near lock (since c3143e4 the closed-loop run sets its reference once to where the released fb lands: design notes, section 9) and runs 50 reference cycles after release | the loop bench (CI run of 6fa0e50: 97651 closed-loop timepoints in 3437 s at tt; fb's first aligned edge within 0.05 ps of ref at every corner, locked at tt and ff_cold); the CI time split (CI time split) | the half-step rerun at tt (CI time, the half-step rerun; loop bench at 0b7e408): the code search takes up the tank's move within 3 kHz, but the move, 8.171 MHz, is 1.157 tib steps more than the predicted 7.896 (R6 asks one); the slope half waits for the step run (`boniq:spec:recovery_slope`, `review_r6_halfstep`) |
 | R7 tank cannot drive a DC-coupled buffer | built: dco_buf is AC-coupled by cap_cmim with rppd base bias | the osc bench over its bank states at the logic's amp codes (rows `osc_hbt_vbc`, `osc_hbt_vce`, 4 samples a corner; signoff sim at 655ecb2): forward Vbc up to 0.4314 V at tt and 0.5581 V at ff_cold on the core pair at amp 6 (missed), met at ss_hot; Vce up to 1.7106 V (ff_cold, sample 3; limit 1.7); the loop bench prints the loop's own (no row) | `boniq:spec:osc_hbt_vbc`, `boniq:spec:osc_hbt_vce`, `amp_by_pvt`; qdiv from 6.9 to 9.4 GHz (`qdiv_bench`) |
 | R8 band search trusts every count; divider chain untested where the search goes | built: band_search checks each count against the oscillator's range and each pvt step's direction; a failed check raises amp, retries and sets a status bit | the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: a dead DCO and one that drops edges at every amplitude are never locked onto (dco_fail); one that starts at a higher amplitude locks after retries; the divchain bench (commit ba0a685): divide by 32 and the count exact over 6.9-9.4 GHz at tt and ff_cold without mismatch, not at ss_hot (late fb edges from 8.65 GHz) nor under mismatch (cml2cmos's duty) | the range check's values wait for `osc_bench`; the chain at ss_hot and under mismatch (`boniq:spec:divchain_*`, `divchain_samples`) |
-| R9 losing the reference leaves lock high | built: retime's fb-clocked watchdog drives refok low (static flops since this issue: the kit's at 5bb42bf, lean pass-gate flops with weak keepers since 7b9613e); lock_det drops lock on refok without a clk_log edge | the retime bench at every corner (commit 7b9613e): refok falls 3.06-3.13 fb cycles after ref's last edge, never while ref runs, returns 1.55-1.59 fb cycles after ref; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: lock fell 0.013 us after ref stopped and returned 7.35 us after it came back | the model's reference stop only holds the codes (`model`) |
+| R9 losing the reference leaves lock high | built: retime's fb-clocked watchdog drives refok low (static flops since the second cut: the kit's at 5bb42bf, lean pass-gate flops with weak keepers since 7b9613e); lock_det drops lock on refok without a clk_log edge | the retime bench at every corner (commit 7b9613e): refok falls 3.06-3.13 fb cycles after ref's last edge, never while ref runs, returns 1.55-1.59 fb cycles after ref; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: lock fell 0.013 us after ref stopped and returned 7.35 us after it came back | the model's reference stop only holds the codes (`model`) |
 | R10 a cmim and rppd per unit swamps step, range and Q | built: one cap_cmim and one rppd per tib and tfb bank side; pvt as 6 scaled cells; acq bias resistors in the fixed capacitance and loss | the osc bench (signoff sim, 4 samples a corner, 655ecb2): every bank off 9.283-9.851 GHz (`osc_all_off` met at ss_hot and ff_cold), range and overlap met; tank Q 6.28-7.56 (`osc_tank_q`, missed); the varpair bench (8 samples a corner; e907cb8, 96d9f74, 1de5116): tib steps 187-287 kHz, `tib_step` and `tib_monotonic` met | `boniq:spec:osc_tank_q`, `tank_q` |
 | R11 averaging the CML waveform reads swing as duty | built: duty_det squares each phase in a limiter, chopped ahead of the limiter | the detector bench (`detector_duty_trip`, chopped duty trip within 0.1 %, 8 samples a corner; signoff sim at 949e92f): within 0.031 % at every corner (met) | `qdiv_bench` (one load 2.5 % high), `trim_seq` on transistors |
 
-## Cases of the second review (the issue "Cases from a second review of the plan")
+## Cases of the second review of the plan
 
 Each case below held on reading the plan. Its rule is built in the logic, and the last column names
 the run that covers it.
