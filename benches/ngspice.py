@@ -11,6 +11,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -68,8 +69,13 @@ def kit_cells(folder, cells):
         if not found:
             raise RuntimeError(f"{kit} has no .subckt {cell}")
         out += [f"* the kit's {cell}, from {kit}", found[0]]
+    # written whole under a name of this writer's own and then renamed: benches write it from more than
+    # one thread (the loop bench's settling runs beside its closed loop), and an ngspice run that read
+    # it half written found no sg13g2_buf_4 (the loop bench at tt, design failures)
     path = pathlib.Path(folder) / "kit_cells.sp"
-    path.write_text("\n".join(out) + "\n")
+    part = path.with_name(f".kit_cells.{os.getpid()}.{threading.get_ident()}.sp")
+    part.write_text("\n".join(out) + "\n")
+    os.replace(part, path)
     return path
 
 

@@ -1026,3 +1026,10 @@ figures each corner was fitted to).
   ss_hot the preset's 21.5 codes below it run out, and the loop overshoots by about half the
   landing; div8's release window reaches +496 ps at ss_hot and -886 ps at ff_cold (design review
   R21). Not repaired here: R21's release within +-250 ps, or a count pull-in, would shorten it.
+- **The settling runs' window run found no sg13g2_buf_4** (loop bench at tt on 3cfb240, `signoff sim`,
+  run folder of 2026-12-22 01:32: land_t150 stopped at "unknown subckt ... sg13g2_buf_4"). Cause:
+  the window's runs (sampler.window, in the settling thread) and the closed loop's deck both write the
+  run folder's kit_cells.sp, and the land run read it while the closed loop's deck rewrote it; in the
+  run before (01:02) the two had not met. Fix: ngspice.kit_cells writes the file whole under a name
+  of its own writer and renames it over kit_cells.sp (200 writes from 8 threads by hand: one whole
+  file).
