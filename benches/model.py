@@ -626,9 +626,30 @@ DIVIDER_PATH = [("xdiv2.ckp", "xdiv2.ckn"), ("d2p", "d2n"), "xc2c.net2", "xc2c.n
 # tail): it decides where the two chains' outputs cross. Each chain's nodes are taken at their own
 # crossings, the last at its own switching point into the pair, and the two chains added in power.
 # fbb's chain is only a matched load on div8's twin driver: it decides nothing and is not on a path.
-BBPD_FB = ["xbbpd.net1", "xbbpd.net2", "xbbpd.net3", "xbbpd.net4"]
-BBPD_REF = ["xbbpd.net9", "xbbpd.net10", "xbbpd.net11", "xbbpd.refi"]
-BBPD_PAIR = ("xbbpd.net4", "xbbpd.refi")    # the pair's two gates: the chains' outputs it compares
+# The chains' nodes are read from the netlist by the stages' device names (each stage's nmos drain:
+# XMF1N..XMF4N on fb, XMR1N..XMR4N on ref), not by xschem's net numbers, which moved when bbpd's pi
+# and ni holds were drawn (the CI run at d7356d6 found no crossing on the old net11, now pi).
+
+
+def bbpd_chains():
+    """(fb's chain, ref's chain): xbbpd's output node of each of the four stages, from the bbpd
+    subcircuit in $SIGNOFF_NETLIST. A stage that is not there raises."""
+    body = ngspice.subcircuits(pathlib.Path(loop.NETLIST).read_text()).get("bbpd")
+    if body is None:
+        raise RuntimeError("$SIGNOFF_NETLIST has no bbpd: the sampler's jitter cannot be formed")
+    drains = {name: nodes[0] for name, nodes, _ in body[1]}
+    chains = []
+    for side in ("f", "r"):
+        names = [f"xm{side}{k}n" for k in range(1, 5)]
+        missing = [name for name in names if name not in drains]
+        if missing:
+            raise RuntimeError(f"bbpd has no {missing[0]}: its chains are not the four stages this bench reads")
+        chains.append([f"xbbpd.{drains[name]}" for name in names])
+    return chains
+
+
+BBPD_FB, BBPD_REF = bbpd_chains()
+BBPD_PAIR = (BBPD_FB[-1], BBPD_REF[-1])    # the pair's two gates: the chains' outputs it compares
 QDIV_NODES = [("ckp", "ckn"), ("ip", "in"), ("qp", "qn")]   # dco_buf's output, then the 4 GHz phases
 
 

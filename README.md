@@ -110,7 +110,7 @@ Two commands from a fresh clone (IHP SG13G2 under `PDK_ROOT`, with xschem, ngspi
 Verilog, Verilator, yosys, OpenVAF and `signoff` on the path):
 
     make loop     # the main job: the whole transistor loop at tt, printing its figures
-    make test     # the tests: the behavioural loop, then signoff run signoff/boniq.toml
+    make test     # the tests: the measurement tests (make unit), the behavioural loop, then signoff run signoff/boniq.toml
 
 Each bench alone, through `signoff sim`: `make osc` (the oscillator over its bank states: range,
 band overlap, tib span, tank Q, stress; tt, no mismatch), `make varpair` (the tib steps: the
@@ -120,7 +120,11 @@ fb and fbb, tt, no mismatch), `make retime` (the reference watchdog), `make divc
 cml2cmos and div8 swept over the DCO range, tt, no mismatch), `make model` (the fitted
 phase-domain loop at tt), `make logic` (boniq_ctrl: lint, synthesis and the Icarus cases).
 
-`make netlists` builds the leaf netlists from the xschem schematics into `build/netlists/`.
+`make netlists` builds the leaf netlists from the xschem schematics into `build/netlists/`. `make unit` runs the
+measurement code's tests (tests/: known answers, both orders of a worst, garbled and missing inputs)
+and prints the loop judge's verdict on its cases (a free-running fb and an fb that stops print
+`locked = 0`, with the reasons). `make step_minus` runs the whole loop at tt with a -10 ps reference
+step in place of CI's +10 ps.
 
 ## Sign-off
 

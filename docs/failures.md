@@ -1033,3 +1033,9 @@ figures each corner was fitted to).
   run before (01:02) the two had not met. Fix: ngspice.kit_cells writes the file whole under a name
   of its own writer and renames it over kit_cells.sp (200 writes from 8 threads by hand: one whole
   file).
+- **The model bench stopped at every corner in the clean-clone CI run of d7356d6** ("no crossing of
+  0.6033 V between 6.3868 and 6.6868 ns"). Cause: the jitter sources named bbpd's ref chain by
+  xschem's net numbers as the first form of bbpd's redesign had them (net9, net10, net11, refi); the
+  final form's pi and ni holds renumbered them, and net11 became pi, which does not cross there. The
+  branch's own model runs were on the first form. Fix: the chains read from the netlist by the
+  stages' device names (XMF1N..XMF4N, XMR1N..XMR4N: net1-net4 and net9, net10, refb, refi).
