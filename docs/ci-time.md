@@ -539,3 +539,32 @@ lands or is changed again:
 In CI today: one +10 ps step a corner (its ten cycles before the step serve as the ten-cycle run);
 the -10 ps step is the make target `step_minus` (loop bench at tt), whose results are recorded
 here when it is run. Not run this session: `make step_minus`.
+
+### CI run of d7356d6 (failed on the model bench)
+
+`.ci/run` on a clean clone of d7356d6 with ../shared beside it, `env -i` with PATH, PDK_ROOT and an
+empty HOME, this 8-core machine with three model-bench `signoff sim` runs beside it for its first
+minutes: 35.1 minutes (01:46:27 to 02:21:30), SIGNOFF FAIL: the model bench stopped at every corner
+(its jitter sources named bbpd's ref chain by net numbers that bbpd's final form had moved: design
+failures), so jitter, lock_time and spurs had no figure; every other item as the pending list says,
+loop_lock, loop_lock_tt, recovery_slope and power met, the planted watchdog fault caught. Each
+bench's span, first file to last in its run folders:
+
+| bench | from | to | minutes |
+|---|---|---|---|
+| osc | 01:47:03 | 01:53:09 | 6 |
+| loop (3 corners: search, tib runs, the window's runs and the settling runs beside the closed loop with its step) | 01:49:37 | 02:20:30 | 31 |
+| varpair | 01:49:41 | 02:09:40 | 20 |
+| model (stopped at its jitter sources) | 02:07:15 | 02:16:47 | 9 |
+| logic (26 cases) | 02:09:13 | 02:13:03 | 4 |
+| retime | 02:09:41 | 02:12:15 | 3 |
+| sampler (8 samples at tt, both ends) | 02:12:15 | 02:19:54 | 8 |
+| divchain | 02:16:42 | 02:19:09 | 2 |
+| detector | 02:18:15 | 02:20:42 | 2 |
+
+The closed loops took 1186, 1147 and 1526 s (82, 85 and 64 timepoints a second at tt, ss_hot and
+ff_cold), against 2849, 2861 and 3435 s in the CI run of bf3dbaf on the same code path: this
+machine ran about 2.4 times as fast as that run's. The settling runs beside them took up to 1981
+reference cycles (ff_cold, from -870.7 ps) and ended before their closed loop at every corner. At the
+slower machine's speed the loop bench would take about 75 minutes at ff_cold, past R15's 60 (pending
+review_r15_ci_time).

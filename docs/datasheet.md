@@ -92,40 +92,30 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | dividers, rms an fb edge (div2's clock followers to div8's fb driver) | 0.9032 | 1.4656 | 0.5889 | ps | same |
 | qdiv, rms a 4 GHz edge (dco_buf's and qdiv's crossings) | 0.0856 | 0.1132 | 0.0741 | ps | same |
 | reference floor beside the row (−150 dBc/Hz, unfiltered; the row's reference is ideal) | 0.292 | 0.278 | 0.278 | ps | model bench, tt at aa18cdf, ss_hot and ff_cold at 648d2e6 |
-| whole transistor loop: fb minus ref over the last 40 of 50 cycles (largest / mean) | 5.72 / -4.27 (locked) | 22.92 / -11.84 (not locked: walks early) | 1.56 / -0.10 (locked) | ps | loop bench in the CI run of bf3dbaf (closed loop without the trim loop) |
-| fb landing after div8's release, against the reference edge after it (before the bench sets its reference to it) | +120.51 | +322.07 | -403.10 | ps | same |
-| tib code after the release (preset 20.741 / 21.490 / 22.481) | 15 to 23 | 14 to 21 | 17 to 26 | | same |
-| power, both supplies, the whole top after div8's release (the row is at tt only) | 22.984 | 20.779 | 25.438 | mW | same (tib runs) |
-| largest voltage on a thin-oxide terminal pair, closed loop (limit 1.32: missed) | 1.4756 | 1.4910 | 1.5848 | V | same |
+| whole transistor loop, started in lock, after the +10 ps reference step: lock point (the level held at the end) / largest fb minus ref once back at it | +1.86 / 3.11 (locked) | +2.76 / 3.95 (locked) | +0.58 / 2.06 (locked) | ps | loop bench in the CI run of RUNX (closed loop without the trim loop; ref through the reference driver at 150 ps) |
+| fb landing after div8's release, against the reference edge after it (before the bench sets its reference to it) | -96.96 | +444.32 | -597.42 | ps | same |
+| tib code after the release (preset 19.014 / 28.962 / 22.490) | 14 to 23 | 24 to 33 | 18 to 27 | | same |
+| power, both supplies: the locked closed loop over its held cycles (amp at the logic's code) plus the trim loop from the tib runs (the row is at tt only; the logic not counted) | 22.058 | 19.943 | 25.067 | mW | same |
+| largest voltage on a thin-oxide terminal pair, closed loop (limit 1.32: missed) | 1.3849 | 1.3472 | 1.5125 | V | same |
+| recovery slope after the +10 ps step, transistors / model (from the step back to the lock point) | 0.648 / 0.545 | 0.641 / 0.566 | 0.618 / 0.529 | ps a cycle | same |
+| their difference, recovery_slope (<= 20 %) | 15.92 | 11.67 | 14.52 | % | same |
+| the settling runs (behavioural DCO and dividers, transistor bbpd and retime): from the ends of div8's release window, settled from cycle / lock point | -228.9 ps: 447 / +0.72; +271.1 ps: 516 / +1.12 | +36.6 ps: 45 / +1.51; +536.6 ps: 1099 / +1.62 | -870.7 ps: 1898 / -0.67; -370.7 ps: 807 / -0.06 | cycle / ps | same |
 | lock from en, band search included, worst of 3 references x 16 start phases (model, boniq_ctrl in its loop, fb landing in div8's release window below) | 18.160 | 15.417 | 18.714 | us | model bench at 7d85bd3, each corner in its own run |
 | div8's release window against ref as the model bench measures it for its lock runs (the sampler bench's land and release runs, in the same run) | -228.9 to +271.1 | +36.6 to +536.6 | -870.7 to -370.7 | ps | same (-240.4 to +259.6, -10.1 to +489.9, -879.6 to -379.6 at 7b00a0b, before the reference driver and bbpd's redesign) |
 
-### The settling run (development entry)
+### The settling run
 
-The specification's settling run (design review R19): the closed loop with the DCO (model/dco.va)
-and the dividers behavioural, fitted to the figures named in benches/settle.py (DEV_FIGURES: at tt
-the loop bench's tib runs in the CI run of bf3dbaf; at ss_hot and ff_cold its presets there, the
-model bench's tib steps and the sampler bench's release windows and fb edges), bbpd and retime on
-transistors with the top's wire loads, ref from the chip's driver at its 150 ps end, pi_filter and
-mash111 (the RTL) through d_cosim; one run from each end of div8's release window. Settled: the
-last 40 cycles within +-10 ps of their mean (the lock point), drift at most 5 ps, decisions of both
-signs with at least 4 changes; the run stops 80-100 cycles after it holds. `signoff sim` of the
-development bench `settle`, commit f3086fd, one core at nice 10.
-
-| corner | fb's first edge from ref | settled from cycle | lock point | tib range | cycles run | CPU |
-|---|---|---|---|---|---|---|
-| tt | -249.51 ps | 458 | -12.63 ps | 12-36 | 541 | 198 s |
-| tt | +252.36 ps | 506 | -11.03 ps | 3-30 | 601 (the cap) | 241 s |
-| ss_hot | -16.61 ps | 0 | -16.86 ps | 17-25 | 81 | 29 s |
-| ss_hot | +498.07 ps | 1061 | -17.27 ps | 0-37 | 1161 | 423 s |
-| ff_cold | -373.55 ps | 806 | -6.50 ps | 9-42 | 901 | 385 s |
-| ff_cold | -883.75 ps | 1908 | -6.91 ps | 0-53 | 2001 | 938 s |
-
-Every run settled, within 1.1-2.4 ps of its own lock point over its last 40 cycles; the lock point
-itself lies 11-17 ps from ref at tt and ss_hot (outside loop_lock's +-10 ps; design review R20),
-and the far ends of the window at ss_hot and ff_cold take 1061 and 1908 cycles, with tib at its
-floor (Design failures, settling run). These are not the loop bench's figures: it calls the same
-function with its own at each corner.
+The specification's settling run (design review R19), in the loop bench beside its closed loop: the
+DCO (model/dco.va) and the dividers behavioural, fitted to the loop bench's own tib runs at the
+corner (tib step, preset, fb's 20-80 % edge), bbpd and retime on transistors with the top's wire
+loads, ref from the chip's driver at its 150 ps end, pi_filter and mash111 (the RTL) through d_cosim;
+one run from each end of div8's release window, measured at the corner in the same run
+(sampler.window). Settled: the last 40 cycles within +-10 ps of their mean (the lock point), drift at
+most 5 ps, decisions of both signs with at least 4 changes; the run stops once the last 80 cycles
+hold (the phase within 10 ps, its two halves' means within 1 ps, tib moving 7 codes or more) or at
+2400 cycles. Figures: the rows above (CI run of RUNX). The development entry's earlier runs (settle.py at
+f3086fd, the old bbpd) put the lock point 11-17 ps from ref at tt and ss_hot; on the redesigned bbpd
+the settling runs and the whole transistor deck agree within 2.3 ps at every corner.
 
 ## Ports
 
