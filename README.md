@@ -44,15 +44,15 @@ phase-domain loop), `logic` (boniq_ctrl's RTL bench).
 | track_covers_acq | >= 1 | **met** | 4.343 at least | CI run of bf3dbaf |
 | thin_oxide | <= 1.32 V | missed | 1.3622-1.5303 V over the bank states, on tib's varactors at the top of the range (vg not centred) | CI run of bf3dbaf |
 | tib_step, tib_monotonic | <= 400 kHz, >= 0, 8 samples a corner | **met** | largest step 286.75 kHz, smallest 187.12 kHz over the 24 runs | CI run of bf3dbaf |
-| loop_lock_tt | locked at tt | **met** | 1: started in lock, the +10 ps step seen (-9.23 ps from the lock point), back at the lock point (+1.86 ps) after 20 cycles and held within 3.11 ps of ref; both settling runs (from -228.9 and +271.1 ps, div8's window) settled, at +0.72 and +1.12 ps | CI run of RUNX |
-| loop_lock | locked at every corner | **met** | 1 at tt, ss_hot (lock point +2.76 ps, within 3.95 ps of ref, settling runs from +36.6 and +536.6 ps settled at +1.51 / +1.62 ps) and ff_cold (+0.58 ps, within 2.06 ps; from -870.7 and -370.7 ps, -0.67 / -0.06 ps) | CI run of RUNX |
-| power | <= 40 mW at tt | **met** | 22.058 mW: the locked closed loop over its held cycles, both supplies, amp at the logic's code (21.256 mW), plus the trim loop from the tib runs (0.802 mW); the logic, in d_cosim, not counted | CI run of RUNX |
-| thin_oxide_loop | <= 1.32 V | missed | 1.3849 / 1.3472 / 1.5125 V at tt / ss_hot / ff_cold, on a tib driver's kit inverter (tt, ss_hot) and div8's xmg0c (ff_cold) | CI run of RUNX |
-| recovery_slope | <= 20 % | **met** | 15.92 / 11.67 / 14.52 %: after the +10 ps step, 0.648 / 0.641 / 0.618 ps a cycle on transistors against the model's 0.545 / 0.566 / 0.529 (the model's same step at the loop bench's tib step and preset, benches/model_step.py) | CI run of RUNX |
-| jitter | <= 1.5 ps | **met** | JITTERX ps at tt / ss_hot / ff_cold, 10 kHz-100 MHz at the 4 GHz phases, every source from device noise at the corner (DCO's ISF and .noise, the sampler's, dividers' and qdiv's crossings from .noise over their slew, the tfb step on its own bank), worst of 243.75, 250 and 256.25 MHz (model) | CI run of RUNX |
-| spurs | <= -40 dBc | **met** | SPURX dBc, with the tank's reference-rate disturbance measured on the transistors at the corner (model) | CI run of RUNX |
-| lock_time | <= 20 us | **met** | LOCKX us from en, band search included, the worst of 3 references x 16 start phases spread over div8's release window measured at the corner (boniq_ctrl with its slew gear in the model's loop) | CI run of RUNX |
-| logic_bench | 0 failures | **met** | 0 of 26 cases (six land fb 400-900 ps early or 0-500 ps late after div8's release); verilator clean; yosys without a latch | CI run of RUNX |
+| loop_lock_tt | locked at tt | **met** | 1: started in lock, the +10 ps step seen (-9.23 ps from the lock point), back at the lock point (+1.86 ps) after 20 cycles and held within 3.11 ps of ref; both settling runs (from -228.9 and +271.1 ps, div8's window) settled, at +0.72 and +1.12 ps | CI run of 3fa3c58 |
+| loop_lock | locked at every corner | **met** | 1 at tt, ss_hot (lock point +2.76 ps, within 3.95 ps of ref, settling runs from +36.6 and +536.6 ps settled at +1.51 / +1.62 ps) and ff_cold (+0.58 ps, within 2.06 ps; from -870.7 and -370.7 ps, -0.67 / -0.06 ps) | CI run of 3fa3c58 |
+| power | <= 40 mW at tt | **met** | 22.058 mW: the locked closed loop over its held cycles, both supplies, amp at the logic's code (21.256 mW), plus the trim loop from the tib runs (0.802 mW); the logic, in d_cosim, not counted | CI run of 3fa3c58 |
+| thin_oxide_loop | <= 1.32 V | missed | 1.3849 / 1.3472 / 1.5125 V at tt / ss_hot / ff_cold, on a tib driver's kit inverter (tt, ss_hot) and div8's xmg0c (ff_cold) | CI run of 3fa3c58 |
+| recovery_slope | <= 20 % | **met** | 15.92 / 11.67 / 14.52 %: after the +10 ps step, 0.648 / 0.641 / 0.618 ps a cycle on transistors against the model's 0.545 / 0.566 / 0.529 (the model's same step at the loop bench's tib step and preset, benches/model_step.py) | CI run of 3fa3c58 |
+| jitter | <= 1.5 ps | **met** | 0.3513 / 0.4309 / 0.2781 ps at tt / ss_hot / ff_cold, 10 kHz-100 MHz at the 4 GHz phases, every source from device noise at the corner (DCO's ISF and .noise, the sampler's, dividers' and qdiv's crossings from .noise over their slew, the tfb step on its own bank), worst of 243.75, 250 and 256.25 MHz (model) | CI run of 3fa3c58 |
+| spurs | <= -40 dBc | **met** | -64.10 / -65.26 / -63.63 dBc, with the tank's reference-rate disturbance measured on the transistors at the corner (model) | CI run of 3fa3c58 |
+| lock_time | <= 20 us | **met** | 18.152 / 15.417 / 15.717 us from en, band search included, the worst of 3 references x 16 start phases spread over div8's release window measured at the corner (boniq_ctrl with its slew gear in the model's loop) | CI run of 3fa3c58 |
+| logic_bench | 0 failures | **met** | 0 of 26 cases (six land fb 400-900 ps early or 0-500 ps late after div8's release); verilator clean; yosys without a latch | CI run of 3fa3c58 |
 | quad_err, duty_low, duty_high, thin_oxide_qdiv | limits 3, 4 | not built | the qdiv bench's trim run is pending | - |
 | flow_setup, flow_hold, flow_drc, flow_antenna | logic flow | not built | - | - |
 | qdiv: thin_oxide_qdiv_cell | <= 1.32 V, drawn qdiv alone | not built | qdiv is not drawn yet | - |
@@ -66,21 +66,21 @@ The project's own rows (signoff/boniq.toml):
 | osc_hbt_vbc, osc_hbt_vce | <= 0.4 V, <= 1.7 V | missed | forward Vbc up to 0.4314 V at tt and 0.5581 V at ff_cold (amp 6 at the top of the range); Vce up to 1.7106 V at ff_cold (osc bench, 655ecb2) | CI run of bf3dbaf (tt), osc bench |
 | detector_iq_trip | within +-0.3 degree, 8 samples | met at tt and ff_cold, missed at ss_hot | -0.10 to +0.26 degree at tt; -0.59 to +0.27 at ss_hot (sample 7); -0.05 to +0.17 at ff_cold | CI run of bf3dbaf (tt); detector bench at 949e92f and on the current commit (ss_hot) |
 | detector_duty_trip | within +-0.1 %, 8 samples | **met** | within 0.031 % at every corner | CI run of bf3dbaf (tt); detector bench, 591d9cf |
-| watchdog_fall, watchdog_quiet, watchdog_return, retime_pairs | 64 fb cycles; 0; 64 fb cycles; 0 | **met** at every corner | ref through the reference driver at 150 ps: refok falls 3.07-3.13 fb cycles after ref stops, never in lock, returns 1.55-1.57 fb cycles after ref; the planted fault (the watchdog on ref's clock) is caught | CI run of RUNX |
-| retime_thin_oxide | <= 1.32 V | missed at ff_cold | 1.3141 / 1.2761 / 1.3851 V | CI run of RUNX |
-| sampler_offset, sampler_budget | +-4 ps | missed | -3.15 to +6.27 ps (budget 0.63-6.90) at tt under mismatch (8 samples), the worse of ref's 50 and 150 ps ends (which agree within 0.01 ps); +3.13 / +4.38 / +1.87 ps at tt / ss_hot / ff_cold without mismatch (sampler bench at 58757e9) | CI run of RUNX (tt) |
-| sampler_hysteresis | <= 8 ps | **met** (judged at tt) | 0 to 1.26 ps (the bisection's step) at either end | CI run of RUNX |
-| sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed | 1.3428-1.3493 V; release 273.2-306.5 ps at tt, the same at both ends | CI run of RUNX |
+| watchdog_fall, watchdog_quiet, watchdog_return, retime_pairs | 64 fb cycles; 0; 64 fb cycles; 0 | **met** at every corner | ref through the reference driver at 150 ps: refok falls 3.07-3.13 fb cycles after ref stops, never in lock, returns 1.55-1.57 fb cycles after ref; the planted fault (the watchdog on ref's clock) is caught | CI run of 3fa3c58 |
+| retime_thin_oxide | <= 1.32 V | missed at ff_cold | 1.3141 / 1.2761 / 1.3851 V | CI run of 3fa3c58 |
+| sampler_offset, sampler_budget | +-4 ps | missed | -3.15 to +6.27 ps (budget 0.63-6.90) at tt under mismatch (8 samples), the worse of ref's 50 and 150 ps ends (which agree within 0.01 ps); +3.13 / +4.38 / +1.87 ps at tt / ss_hot / ff_cold without mismatch (sampler bench at 58757e9) | CI run of 3fa3c58 (tt) |
+| sampler_hysteresis | <= 8 ps | **met** (judged at tt) | 0 to 1.26 ps (the bisection's step) at either end | CI run of 3fa3c58 |
+| sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed | 1.3428-1.3493 V; release 273.2-306.5 ps at tt, the same at both ends | CI run of 3fa3c58 |
 | divchain_exact, divchain_fmax, divchain_fbb | 0; >= 9.4 GHz; 0 | met at tt and ff_cold, missed at ss_hot | 6 events; fmax 8.648 GHz at ss_hot (div8's flops too slow there) | CI run of bf3dbaf |
 | the same under mismatch (8 samples at ss_hot) | the same | missed | 4 to 785 events, fmax 6.8 to 7.49 GHz: cml2cmos's duty leaves 50 % | CI run of bf3dbaf |
 | divchain_thin_oxide | <= 1.32 V | missed at tt and ff_cold | 1.3443 / 1.2711 / 1.4133 V | CI run of bf3dbaf |
 
-CI: the CI run of bf3dbaf (`.ci/run` on a clean clone with ../shared beside it, empty HOME, this
-8-core machine) took 84.3 minutes; 21 of 49 spec items passed, every other item failed as the
-pending list says, and the faults check caught the planted watchdog fault. It ended SIGNOFF FAIL
-only because two project rows were judged at tt alone, where they hold, under pending rows; those
-rows now name all three corners, as the locked rows on the same benches do (CI time, the CI run of
-bf3dbaf). The loop bench took 72 minutes at ff_cold (R15 asks 60).
+CI: the CI run of 3fa3c58 (`.ci/run` on a clean clone with ../shared beside it, `env -i` with an
+empty HOME, this 8-core machine) took 54.8 minutes (three model-bench runs of `signoff sim` shared the machine for its first 11) and ended SIGNOFF OPEN: every item that failed is
+on the pending list; loop_lock, loop_lock_tt, recovery_slope, power, jitter, spurs, lock_time and the
+logic bench met, the planted watchdog fault caught (CI time, the CI run of 3fa3c58). The loop bench,
+with its step and its settling runs, is still the long pole; on a machine as slow as the one of the CI
+run of bf3dbaf it would take about 75 minutes at ff_cold (R15 asks 60).
 
 A repair of div8 (faster clock path, a fourth flop for a release latency equal at every corner)
 made the divider chain exact at every corner, but moved bbpd's decision to -19.4 ps at tt and did

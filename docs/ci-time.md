@@ -568,3 +568,31 @@ machine ran about 2.4 times as fast as that run's. The settling runs beside them
 reference cycles (ff_cold, from -870.7 ps) and ended before their closed loop at every corner. At the
 slower machine's speed the loop bench would take about 75 minutes at ff_cold, past R15's 60 (pending
 review_r15_ci_time).
+
+### CI run of 3fa3c58
+
+`.ci/run` on a clean clone of 3fa3c58 with ../shared beside it, `env -i` with PATH, PDK_ROOT and an
+empty HOME, this 8-core machine (three model-bench `signoff sim` runs shared it for its first 11
+minutes): 54.8 minutes (02:33:55 to 03:28:40), rc 0, SIGNOFF OPEN, 21 of 47 spec items passed (every
+failure on the pending list; loop_lock, loop_lock_tt, recovery_slope, power, jitter, spurs, lock_time,
+logic_bench and the watchdog rows met), the planted watchdog fault caught. Each bench's span, first
+file to last in its run folders:
+
+| bench | from | to | minutes |
+|---|---|---|---|
+| osc | 02:34:35 | 02:47:10 | 12 |
+| loop (3 corners, the step and the settling runs) | 02:39:08 | 03:19:28 | 40 |
+| varpair | 02:40:08 | 03:05:31 | 25 |
+| model (3 corners; 25.9, 31.8, 28.2 CPU-minutes) | 03:02:28 | 03:27:44 | 25 |
+| logic | 03:05:25 | 03:09:28 | 4 |
+| retime | 03:05:31 | 03:08:38 | 3 |
+| sampler (8 samples at tt, both ends) | 03:08:38 | 03:22:00 | 13 |
+| divchain | 03:17:56 | 03:22:21 | 4 |
+| detector | 03:21:01 | 03:24:28 | 3 |
+| faults (retime on the patched copy) | | | 1 |
+
+The closed loops took 1586, 1602 and 1926 s (62, 61 and 51 timepoints a second), slower than in the
+CI run of d7356d6 (1186, 1147, 1526 s) for the machine's load. The model bench now ends last but for
+the faults: at the slower machine's speed (the CI run of bf3dbaf, about 2.4 times slower) the whole
+run would take about 130 minutes, past the 100 the project keeps to; the CPU table's shed plan (above)
+and R15's 60-minute loop are what bring it back (pending review_r15_ci_time).

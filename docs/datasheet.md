@@ -92,7 +92,7 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | dividers, rms an fb edge (div2's clock followers to div8's fb driver) | 0.9032 | 1.4656 | 0.5889 | ps | same |
 | qdiv, rms a 4 GHz edge (dco_buf's and qdiv's crossings) | 0.0856 | 0.1132 | 0.0741 | ps | same |
 | reference floor beside the row (−150 dBc/Hz, unfiltered; the row's reference is ideal) | 0.292 | 0.278 | 0.278 | ps | model bench, tt at aa18cdf, ss_hot and ff_cold at 648d2e6 |
-| whole transistor loop, started in lock, after the +10 ps reference step: lock point (the level held at the end) / largest fb minus ref once back at it | +1.86 / 3.11 (locked) | +2.76 / 3.95 (locked) | +0.58 / 2.06 (locked) | ps | loop bench in the CI run of RUNX (closed loop without the trim loop; ref through the reference driver at 150 ps) |
+| whole transistor loop, started in lock, after the +10 ps reference step: lock point (the level held at the end) / largest fb minus ref once back at it | +1.86 / 3.11 (locked) | +2.76 / 3.95 (locked) | +0.58 / 2.06 (locked) | ps | loop bench in the CI run of 3fa3c58 (closed loop without the trim loop; ref through the reference driver at 150 ps) |
 | fb landing after div8's release, against the reference edge after it (before the bench sets its reference to it) | -96.96 | +444.32 | -597.42 | ps | same |
 | tib code after the release (preset 19.014 / 28.962 / 22.490) | 14 to 23 | 24 to 33 | 18 to 27 | | same |
 | power, both supplies: the locked closed loop over its held cycles (amp at the logic's code) plus the trim loop from the tib runs (the row is at tt only; the logic not counted) | 22.058 | 19.943 | 25.067 | mW | same |
@@ -113,7 +113,7 @@ one run from each end of div8's release window, measured at the corner in the sa
 (sampler.window). Settled: the last 40 cycles within +-10 ps of their mean (the lock point), drift at
 most 5 ps, decisions of both signs with at least 4 changes; the run stops once the last 80 cycles
 hold (the phase within 10 ps, its two halves' means within 1 ps, tib moving 7 codes or more) or at
-2400 cycles. Figures: the rows above (CI run of RUNX). The development entry's earlier runs (settle.py at
+2400 cycles. Figures: the rows above (CI run of 3fa3c58). The development entry's earlier runs (settle.py at
 f3086fd, the old bbpd) put the lock point 11-17 ps from ref at tt and ss_hot; on the redesigned bbpd
 the settling runs and the whole transistor deck agree within 2.3 ps at every corner.
 

@@ -47,8 +47,8 @@ the run that covers it.
 
 | finding | fix in the design | covered by | not covered yet (pending) |
 |---|---|---|---|
-| R19 `loop.locked` cannot tell a locked loop from a free-running one | built: the closed loop starts in lock (its reference set to where div8's released fb lands, the reference driver's delay taken out), runs 10 cycles, takes the +10 ps reference step and runs 40; benches/loopjudge.py's verdict: an fb edge beside every ref edge to the end, the step seen and corrected with the right sign, the error back at its lock point (the level it holds at the end) and held within +-10 ps of it and of ref for 15 edges or more with no drift, decisions of both signs and tib moving both ways after the step, every fb period 32 DCO cycles; the settling runs (benches/settle.py: behavioural DCO and dividers fitted to the loop bench's tib runs at the corner, bbpd and retime on transistors, the RTL through d_cosim) from both ends of div8's release window measured at the corner, beside the closed loop; loop.locked = 1 only when the step run's verdict and both settling runs are 1 | the judge's own tests (tests/test_loopjudge.py, cases in tests/cases/: a free-running fb 30 ppm off, an fb that stops 5 edges early, a miscount and a wrong-sign correction print 0, `make unit` prints the verdicts); the loop bench at every corner (locked at tt, ss_hot and ff_cold, signoff sim at each corner with bbpd's final form; the CI run at the end of this work) | `settle_logic`, `settle_fb_edge` |
+| R19 `loop.locked` cannot tell a locked loop from a free-running one | built: the closed loop starts in lock (its reference set to where div8's released fb lands, the reference driver's delay taken out), runs 10 cycles, takes the +10 ps reference step and runs 40; benches/loopjudge.py's verdict: an fb edge beside every ref edge to the end, the step seen and corrected with the right sign, the error back at its lock point (the level it holds at the end) and held within +-10 ps of it and of ref for 15 edges or more with no drift, decisions of both signs and tib moving both ways after the step, every fb period 32 DCO cycles; the settling runs (benches/settle.py: behavioural DCO and dividers fitted to the loop bench's tib runs at the corner, bbpd and retime on transistors, the RTL through d_cosim) from both ends of div8's release window measured at the corner, beside the closed loop; loop.locked = 1 only when the step run's verdict and both settling runs are 1 | the judge's own tests (tests/test_loopjudge.py, cases in tests/cases/: a free-running fb 30 ppm off, an fb that stops 5 edges early, a miscount and a wrong-sign correction print 0, `make unit` prints the verdicts); the loop bench at every corner (CI run of 3fa3c58: locked at tt, ss_hot and ff_cold, recovery_slope 15.92 / 11.67 / 14.52 %) | `settle_logic`, `settle_fb_edge` |
 | R20 the reference is an ideal 20 ps edge, and bbpd's ref chain is tuned to it | built: ref from a source of stated transition (50-150 ps 10-90 %, the datasheet's pins) through the kit's sg13g2_buf_4 and its wire (benches/ngspice.py reference_driver) in the loop, sampler and retime benches; bbpd redesigned: ref, fb and fbb through identical four-inverter chains, a StrongARM racing fb against ref, pi and ni held while ref is low | the sampler bench at both ends of the transition (+3.13 / +4.38 / +1.87 ps at tt / ss_hot / ff_cold without mismatch, the ends within 0.01 ps; commit 58757e9); the loop bench at every corner (lock points +1.86 / +2.76 / +0.58 ps); with the old bbpd and the honest ref the loop settled at +18.00 ps at tt (design failures, the loop with its step) | `boniq:spec:sampler_offset` (-3.15..+6.27 ps over 8 samples at tt), `bbpd_corners` (ss_hot and ff_cold under mismatch not run) |
-| R21 lock_time is met only with an ideal div8 release | built: the model's lock runs land fb in div8's release window measured at the corner in the same run (sampler.window); boniq_ctrl's slew gear (seq's Slew state, pi_filter's KP_SLEW with the integral held, until the decisions first turn; lock_det resting) pulls the landing in before the wide gear | the model bench at each corner (7b00a0b: 18.152 / 14.445 / 15.741 us with no re-release, against 28.623 us at ff_cold on the old logic); the logic bench's release_early and release_late cases (0 failures of 26) | the slew gear's SLEW_MAX time-out is not exercised by a case |
-| R22 the spur row cannot see the reference spur or the kickback | built: the model's DCO carries a reference-rate disturbance measured on the transistors at the corner in the same run (the tank's lag to bbpd and retime clocked against not, and to a tfb bit's toggle; benches/disturb.py) | the model bench at each corner (6fc935d: -65.68 / -64.82 / -66.77 dBc); benches/disturb.py's tests | a circuit fault that moves spur_dbc; supply and substrate impedance in the disturbance runs (item `model`) |
-| R23 the jitter row rests on typed-in sources and a silent fallback | built: the DCO's ISF and `.noise` at every corner (no CPU gate, no fallback), the sampler's, the dividers' and qdiv's noise from `.noise` at their switching points over their slew (benches/edge_noise.py), the tfb step measured on its own bank | the model bench at each corner (branch jitter2 at 648d2e6: 0.3401 / 0.8707 / 0.2754 ps); benches/edge_noise.py's tests | the StrongARM's own input-referred noise while it decides, the DCO's flicker upconversion (item `model`) |
+| R21 lock_time is met only with an ideal div8 release | built: the model's lock runs land fb in div8's release window measured at the corner in the same run (sampler.window); boniq_ctrl's slew gear (seq's Slew state, pi_filter's KP_SLEW with the integral held, until the decisions first turn; lock_det resting) pulls the landing in before the wide gear | the model bench at each corner (CI run of 3fa3c58: 18.152 / 15.417 / 15.717 us; 7b00a0b, before the reference driver and bbpd's redesign: 18.152 / 14.445 / 15.741 us with no re-release, against 28.623 us at ff_cold on the old logic); the logic bench's release_early and release_late cases (0 failures of 26) | the slew gear's SLEW_MAX time-out is not exercised by a case |
+| R22 the spur row cannot see the reference spur or the kickback | built: the model's DCO carries a reference-rate disturbance measured on the transistors at the corner in the same run (the tank's lag to bbpd and retime clocked against not, and to a tfb bit's toggle; benches/disturb.py) | the model bench at each corner (CI run of 3fa3c58: -64.10 / -65.26 / -63.63 dBc; 6fc935d: -65.68 / -64.82 / -66.77 dBc); benches/disturb.py's tests | a circuit fault that moves spur_dbc; supply and substrate impedance in the disturbance runs (item `model`) |
+| R23 the jitter row rests on typed-in sources and a silent fallback | built: the DCO's ISF and `.noise` at every corner (no CPU gate, no fallback), the sampler's, the dividers' and qdiv's noise from `.noise` at their switching points over their slew (benches/edge_noise.py), the tfb step measured on its own bank | the model bench at each corner on the redesigned bbpd (CI run of 3fa3c58: 0.3513 / 0.4309 / 0.2781 ps; branch jitter2 at 648d2e6, before bbpd's redesign: 0.3401 / 0.8707 / 0.2754 ps); benches/edge_noise.py's tests | the StrongARM's own input-referred noise while it decides, the DCO's flicker upconversion (item `model`) |
