@@ -213,6 +213,12 @@ a run under mismatch. The decision bisection (44 s an end) is repeated at both e
 release's is shared. A shorter bisection at the second end, about the first end's point, left the
 aperture's fit without spread (design failures, reference driver).
 
+The model bench takes its sampler from the same bisection (sampler.decision_points, at the 150 ps
+end), so its offset and hysteresis follow: +17.50 / -1.25, +34.99 / -1.25 and +15.60 / 0 ps at
+tt, ss_hot and ff_cold. With them its rows stay met: jitter 0.2302 / 0.2487 / 0.2419 ps, spurs
+-58.46 / -55.62 / -66.03 dBc, lock_time 16.841 / 18.223 / 17.567 us (model bench, signoff sim at
+each corner, commits 7b838f1 (tt) and 6d37ea3 (ss_hot, ff_cold), the benches as at 7c6c7b6).
+
 ## 7. retime of lean static flops, and its watchdog (design review R12, R14, R15, R18)
 
 retime keeps its ports, their order and their timing: clk_log = ref/2 toggles on ref's rising
