@@ -217,7 +217,7 @@ The model bench takes its sampler from the same bisection (sampler.decision_poin
 end), so its offset and hysteresis follow: +17.50 / -1.25, +34.99 / -1.25 and +15.60 / 0 ps at
 tt, ss_hot and ff_cold. With them its rows stay met: jitter 0.2302 / 0.2487 / 0.2419 ps, spurs
 -58.46 / -55.62 / -66.03 dBc, lock_time 16.841 / 18.223 / 17.567 us (model bench, signoff sim at
-each corner, commits 7b838f1 (tt) and 6d37ea3 (ss_hot, ff_cold), the benches as at 7c6c7b6).
+each corner at commit 6d37ea3, the benches as at 7c6c7b6).
 
 ## 7. retime of lean static flops, and its watchdog (design review R12, R14, R15, R18)
 
