@@ -42,6 +42,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
+import model_step  # noqa: E402  (fit: the DCO's fit, shared with the model's step)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 N_DIV = 32                # DCO / fb
@@ -141,19 +142,10 @@ def settle_figures(ref_s, fb_s, decisions, period_s, judged=JUDGED, window_ps=WI
 def dco_fit(f_ref, tib_step_hz, tib_preset, tfb_step_hz=None):
     """dco.va's lc0, lc_tib and lc_tfb (s^2): f = 1/sqrt(lc0 + lc_tib tib + lc_tfb tfb) meets 32 f_ref
     at tib = floor(tib_preset), tfb = 3 + its fraction, with df/dtib = tib_step_hz and df/dtfb =
-    tfb_step_hz (tib_step_hz if None) there. Returns (fnom, lc0, lc_tib, lc_tfb)."""
-    fnom = N_DIV * f_ref
-    if tfb_step_hz is None:
-        tfb_step_hz = tib_step_hz
-    for label, value in (("tib", tib_step_hz), ("tfb", tfb_step_hz)):
-        if not value < 0:
-            raise ValueError(f"settle: {label} step {value:g} Hz: a code up lowers the frequency (every bank bit "
-                             "at 1 does, pi_filter raises the code on an early fb), so the signed step is negative")
-    lc_tib = -2 * tib_step_hz / fnom ** 3
-    lc_tfb = -2 * tfb_step_hz / fnom ** 3
-    whole = math.floor(tib_preset)
-    lc0 = fnom ** -2 - lc_tib * whole - lc_tfb * (FIXED_TFB + tib_preset - whole)
-    return fnom, lc0, lc_tib, lc_tfb
+    tfb_step_hz (tib_step_hz if None) there: the model step's own fit (model_step.fit), so that the
+    settling run and the model's step fit the DCO alike. Returns (fnom, lc0, lc_tib, lc_tfb); a
+    positive step or a preset outside 0..64 raises ValueError."""
+    return model_step.fit(f_ref, tib_step_hz, tib_preset, tfb_step_hz)
 
 
 def wire_loads(names=LOADED_NETS):
