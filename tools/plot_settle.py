@@ -8,7 +8,7 @@ the reference cycle, one line a landing, with +-10 ps about each run's lock poin
 
 import pathlib
 
-from plotting import folder_args, np, plt, table
+from plotting import finish, folder_args, np, phase_and_tib, table
 
 
 def main():
@@ -16,7 +16,7 @@ def main():
     traces = sorted(pathlib.Path(folder).glob("settle_*_trace.csv"))
     if not traces:
         raise SystemExit(f"{folder}: no settle_*_trace.csv")
-    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
+    fig, top, bottom = phase_and_tib()
     for path in traces:
         data = table(folder, path.name)
         label = path.name.removeprefix("settle_").removesuffix("_trace.csv")
@@ -25,16 +25,10 @@ def main():
         lock = float(np.mean(data[-40:, 1]))
         top.axhspan(lock - 10, lock + 10, color=line.get_color(), alpha=0.15, zorder=0)
         bottom.step(cycle, data[:, 2], where="post", lw=0.8, color=line.get_color())
-    top.set_ylabel("fb - ref (ps)")
     top.set_title(f"BONIQ settling run, behavioural DCO and dividers, transistor bbpd and retime\n{run}", fontsize=8)
     top.legend(fontsize=7)
-    bottom.set_ylabel("tib code")
     bottom.set_xlabel("reference cycle after fb's first edge")
-    for axis in (top, bottom):
-        axis.grid(True, lw=0.3)
-    fig.tight_layout()
-    fig.savefig(out)
-    print(f"wrote {out}")
+    finish(fig, (top, bottom), out)
 
 
 if __name__ == "__main__":

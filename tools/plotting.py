@@ -23,3 +23,20 @@ def folder_args(default_out):
 def table(folder, name):
     """A CSV table that a bench left in its run folder, as a 2-D array without its header."""
     return np.loadtxt(pathlib.Path(folder) / name, delimiter=",", skiprows=1, ndmin=2)
+
+
+def phase_and_tib():
+    """(fig, top, bottom): the lock and settling plots' two panels, fb minus ref above the tib code."""
+    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
+    top.set_ylabel("fb - ref (ps)")
+    bottom.set_ylabel("tib code")
+    return fig, top, bottom
+
+
+def finish(fig, axes, out):
+    """Grid on every panel, tight layout, written to out."""
+    for axis in axes:
+        axis.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"wrote {out}")
