@@ -46,7 +46,7 @@ signoff sim at eef3632, its tib runs at 34 (tt) and 26 (ff_cold): those are used
 
 CPU-minutes = simulated ns x 405 / timepoints a second / 60, at the slowest speed seen for the
 form. The simulated time of a bench not yet written is its sketch in the architecture and the
-issue: what it must measure, one run a corner and sample.
+design review: what it must measure, one run a corner and sample.
 
 | bench | runs (corners x samples) | simulated a run | form | CPU-min a run | CPU-min |
 |---|---|---|---|---|---|
@@ -140,7 +140,7 @@ formed from the last 2 ns of its state, 10665 timepoints at the pinned step), th
 out of that run (at tt the detectors alone ran at 445 timepoints a second, against 177 with the three
 comparators clocked low beside them, runs of the bench while it was written), then 13 bisection decisions of 2.2 ns on
 the three comparators alone. Measured (`signoff sim --samples 8 -j 1` at 591d9cf, one corner after
-the other, while other helpers' runs loaded the machine to about 8): ngspice CPU 46-60 s a sample at
+the other, while other runs loaded the machine to about 8): ngspice CPU 46-60 s a sample at
 tt, 56-65 s at ss_hot, 65-73 s at ff_cold; 447, 494 and 557 CPU-seconds for the 8 samples with the
 bench's own Python and signoff (0.93, 1.03 and 1.16 CPU-minutes a run), 25.0 CPU-minutes for CI's 24
 runs, one over the line. The comparator runs take 10-25 s of it; at a 5 ps step they would take about
@@ -148,7 +148,7 @@ half, but moved a flip point by up to 0.035 mV (tt, sample 1), so the bench keep
 Without mismatch 52, 66 and 63 s of ngspice CPU at tt, ss_hot and ff_cold (ba56de7).
 
 The detector bench after iq_det's new chop (`signoff sim --samples 8 -j 2` at 949e92f, one corner
-after the other, beside other helpers' runs): 487, 478 and 508 CPU-seconds for the 8 samples at tt,
+after the other, beside other runs): 487, 478 and 508 CPU-seconds for the 8 samples at tt,
 ss_hot and ff_cold (/usr/bin/time of signoff sim, ngspice and Python; 1.01, 0.99 and 1.06
 CPU-minutes a run), 24.5 CPU-minutes for CI's 24 runs, half a minute over the line; wall 4.6, 4.2
 and 4.4 minutes. `--samples 0` at tt: 57 CPU-seconds.
@@ -284,7 +284,7 @@ faster than on the whole top (0.03 of a tib step; the search top, which also lea
 the same loop devices; their 1.2 mW are kept in power_mw, which now comes from the tib runs on the
 whole top (every block in, two reference periods after div8's release).
 
-`signoff sim signoff/boniq.toml loop --corner tt` at fd5e7ac (the machine shared with four helpers'
+`signoff sim signoff/boniq.toml loop --corner tt` at fd5e7ac (the machine shared with four other
 benches, load 7 to 10 on 8 cores): locked, fb within 5.72 ps over the last 40 of 50 cycles (mean
 -4.28, drift 0.44; 5.69, -4.27 and 0.55 in the CI run of 6fa0e50), power_mw 22.988 (22.967 from the
 closed loop on the whole top in that CI run; the closed loop without the trim loop draws 21.793),
@@ -296,7 +296,7 @@ second, against 28 at tt in the CI run of 6fa0e50.
 R6, as corrected at the review of the first cut: a rerun at half the pinned step, code search
 included, moves the locked frequency by the predicted (wh)^2/12 within one tib step, and the
 recovery slope by at most 2 %. `BONIQ_LOOP_HALFSTEP=1 signoff sim signoff/boniq.toml loop --corner
-tt` at 0b7e408 (benches/loop.py; the machine shared with helpers' runs) ran the code search and the
+tt` at 0b7e408 (benches/loop.py; the machine shared with other runs) ran the code search and the
 tib runs at 1.25 ps and stopped there; the closed loop and the slope were not run (no step run
 exists: pending recovery_slope).
 
@@ -438,7 +438,7 @@ closed loop's time goes at tt is not measured yet.
 The osc bench was designed to its line (8 CPU-minutes a run, 96 in CI: 3 corners x 4 samples): one
 transient of 19.8 ns at the pinned step (about 8,080 timepoints, 12 code states) and three .ac
 analyses in the same run. Measured (cpu_s, the CPU of the bench's ngspice runs: DC seed, transient,
-.ac), on this machine shared with other helpers' runs (load 9 to 10 on 8 cores):
+.ac), on this machine shared with other runs (load 9 to 10 on 8 cores):
 
 | run | CPU-seconds a run | transient |
 |---|---|---|
@@ -496,7 +496,7 @@ tests; the sampler rows at every corner; the divider chain's samples at every co
 bench's trim; the drawn qdiv's own bench and the extracted qdiv in the decks that hold it; the
 flow and the faults). Each line is at the slowest speed seen for its form, which is the CI run of
 bf3dbaf's for the loop (closed loop 34 timepoints a second at tt and ss_hot, 28 at ff_cold; tib
-runs 24-33): the machine of this session ran the same closed loop at 77-88 a second (loop bench
+runs 24-33): the machine of the CI run of 3fa3c58 ran the same closed loop at 77-88 a second (loop bench
 at tt on 03ca2b3 and in the scratch copy with the ideal edge, 1264 and 1116 s for about 98,000
 points; at ff_cold 1434 s), about 2.5 times as fast, so every figure measured here is scaled by
 2.5 where the form's slowest speed is not known. A line marked "plan" is a budget, not yet met.
@@ -504,15 +504,15 @@ points; at ff_cold 1434 s), about 2.5 times as fast, so every figure measured he
 | bench or run | runs in CI | CPU-min a run (slowest) | CPU-min in CI | from |
 |---|---|---|---|---|
 | loop: search, tib runs, closed loop with the +10 ps step (10 + 40 cycles, the same length as before) | 3 | 69 (tt, ss_hot), 86 (ff_cold) | 224 | CI run of bf3dbaf; the closed loop's length is unchanged |
-| loop: the model's step (benches/model_step.py) | 3 | 0.02 | 0 | about 1 CPU-second (modelstep helper's runs) |
-| loop: div8's release window (sampler.window) | 3 | 1.5 | 5 | 0.6 at this session's speed (model bench at 7b00a0b) |
-| loop: the settling runs, two a corner, beside the closed loop | 6 | 8 to 39 | 120 | 198-938 CPU-s a run at this session's speed (settle.py's runs at f3086fd); the far ends of the window take 1000-1900 cycles of the wide gear |
+| loop: the model's step (benches/model_step.py) | 3 | 0.02 | 0 | about 1 CPU-second (the model step's own runs on branch modelstep) |
+| loop: div8's release window (sampler.window) | 3 | 1.5 | 5 | 0.6 at the speed of the model bench's run at 7b00a0b |
+| loop: the settling runs, two a corner, beside the closed loop | 6 | 8 to 39 | 120 | 198-938 CPU-s a run at the speed of settle.py's runs at f3086fd; the far ends of the window take 1000-1900 cycles of the wide gear |
 | model: fit, noise, the disturbance (R22), the window (R21), jitter and spur runs, 48 lock runs | 3 | 39 (33 at bdd8da9 + 2.8 + 0.6 + the jitter sources) | 117 | model bench at bdd8da9, 6fc935d, 7b00a0b |
 | osc | 12 | 4.5-8.0 | 71 | CI run of bf3dbaf |
 | varpair | 24 | 3.1-4.5 | 95 | CI run of bf3dbaf |
 | detector | 24 | 1.0 | 25 | detector bench at 949e92f |
-| sampler, both ends of the reference's transition | 24 (every corner and sample) | 3.5 | 84 | 150 s of ngspice a run at this session's speed (refdrv helper, 7c6c7b6), twice the one-end bench |
-| retime, ref through the driver | 3 | 2.2 | 7 | 30 % more transient than the ideal edge (refdrv helper) |
+| sampler, both ends of the reference's transition | 24 (every corner and sample) | 3.5 | 84 | 150 s of ngspice a run at the speed of the sampler bench's runs at 7c6c7b6 (branch refdrv), twice the one-end bench |
+| retime, ref through the driver | 3 | 2.2 | 7 | 30 % more transient than the ideal edge (the retime bench's runs on branch refdrv) |
 | divchain, 8 samples at every corner | 27 | 1.5 | 40 | divchain bench at ba0a685 |
 | logic (26 cases), netlists, behavioural loop, measurement tests | 1 | 17 | 17 | logic bench at 90b4a57, scaled for 26 cases |
 | qdiv bench with its trim | 24 | 3 | 72 | plan (the table's line) |
@@ -531,14 +531,14 @@ lands or is changed again:
 | model | 117 | 75 | the lock runs' restarts of ngspice's step at each reference edge (design failures, the model) halved; the bench split in two (fit and noise; window and lock runs) |
 | the model fault | 117 | 45 | the fault aimed at the first half of the split model bench (spur_dbc or jitter_ps), 3 x 15 |
 | varpair | 95 | 48 | its own line: a code a quarter of a nanosecond on the bank, df/dC from 1-3 ns |
-| sampler | 84 | 54 | the 50 ps end's decision bisection started from the 150 ps end's point (the ends agree to 0.04 ps; a first try broke the aperture fit: refdrv helper) |
+| sampler | 84 | 54 | the 50 ps end's decision bisection started from the 150 ps end's point (the ends agree to 0.04 ps; a first try broke the aperture fit, on branch refdrv) |
 | loop | 224 | 190 | fewer device evaluations in the closed loop (R15: 60 minutes at the slowest corner) |
 | osc, qdiv_cell, flow, extracted overhead | 179 | 150 | osc's .ac operating points at ss_hot (about 100 s a run); the flow at one corner's routing |
 | all | 1129 | 785 | within the 800 |
 
 In CI today: one +10 ps step a corner (its ten cycles before the step serve as the ten-cycle run);
 the -10 ps step is the make target `step_minus` (loop bench at tt), whose results are recorded
-here when it is run. Not run this session: `make step_minus`.
+here when it is run. Not run yet: `make step_minus`.
 
 ### CI run of d7356d6 (failed on the model bench)
 
