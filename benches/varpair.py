@@ -13,12 +13,14 @@ sample for all its units):
   bank  the tib bank (spice/tib_bank.sp: 64 varpair units, the coupling cap_cmim and gate rppd a side)
         with its drivers (spice/bank_drv.sp, the kit's inverter making each db) and the bias block that
         makes vg, driven from an ideal 8 GHz differential sine round vcc whose amplitude a side is the
-        oscillator's swing in that window; one ngspice run, one transient at each code 0..64
+        oscillator's swing in that window (the sine stands for the oscillator's tank across the bank:
+        a capacitance measurement at the swing the oscillator sets, in which the tank's impedance
+        does not enter); one ngspice run, one transient at each code 0..64
         (thermometer: the logic's bit t<i> on d<i>, its driver's inverse on db<i>), each from the
         code's own operating point (bank_run). The effective capacitance of a side at a code is the
         fundamental of the current the tank source drives into it, in phase with dV/dt, over the
-        whole cycle(s) MEAS_FROM..MEAS_FROM + MEAS_CYCLES; the tank sees the two sides in series
-        (C_diff).
+        whole cycle(s) MEAS_FROM..MEAS_FROM + MEAS_CYCLES (fundamental_c); the tank sees the two
+        sides in series (C_diff).
 df/dC = (f(TIB_B) - f(TIB_A)) / (C_diff(TIB_B) - C_diff(TIB_A)), the two capacitances from the bank
 run at the oscillator's own swing; each of the 64 steps is dC_diff(k) x df/dC, signed so that a step
 in the bank's direction (a bit to 1 adds capacitance and lowers the frequency) is positive. Prints,
@@ -60,14 +62,12 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
 import ngspice  # noqa: E402
-import loop     # noqa: E402  (search_top, spice_files, common, code_sources, dc_seed, tran, frequency)
 
-HEADER, NETLIST, DIR, VDD, VCC = ngspice.signoff_env("varpair", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-                                                    "SIGNOFF_VDD", "SIGNOFF_VCC")
-DIR, VDD, VCC = pathlib.Path(DIR), float(VDD), float(VCC)
-ROOT = loop.ROOT
-TMAX = loop.TMAX                 # the pinned maximum step (design review R6)
-F0 = loop.N_DIV * loop.F_REF     # 8 GHz: the ideal tank's frequency
+# signoff's environment and the loop bench (search_top, spice_files, common, code_sources, dc_seed,
+# tran, frequency, open_loop, TMAX, ROOT), whose import reads that environment, are taken by main()
+# (setup), so that the measurement functions below can be imported and tested without a run.
+HEADER = NETLIST = DIR = VDD = VCC = ROOT = TMAX = loop = None
+F0 = 32 * 250e6                  # 8 GHz: the ideal tank's frequency (the loop bench's N_DIV x F_REF)
 T0 = 1 / F0
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 
@@ -88,6 +88,65 @@ PVT_ACQ = {"tt": (28, 33), "ss_hot": (20, 39), "ff_cold": (38, 30)}
 TIB_A, TIB_B = 24, 40
 OSC_STOP = float(os.environ.get("BONIQ_VARPAIR_OSC_NS", "3.75")) * 1e-9
 OSC_WINDOW = (float(os.environ.get("BONIQ_VARPAIR_OSC_FROM_NS", "1")) * 1e-9, OSC_STOP)
+
+
+def fundamental_c(t, current, amp, start, end, sign, f0=F0):
+    """The effective capacitance of a side, from the current its tank source drives into it: the
+    fundamental of that current in phase with the side's dV/dt = sign A w cos(w t) (the source is
+    sin(w t) from its zero crossing, A = amp a side; sign +1 for tp, -1 for tn), over the whole cycles
+    start..end, on a grid of 400 points a cycle: C = sign (2 / (end - start)) / (A w) x the integral
+    of i_in cos(w t), i_in = -current (current being the source's i(v), positive into its + node). A
+    current in phase with V (a loss) gives no C. Raises ValueError on a garbled record, a non-positive
+    amp, a sign other than +-1, a window that is not whole cycles or lies outside the record."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != i.shape or len(t) < 3 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(i))):
+        raise ValueError("capacitance: the record is empty, of unequal lengths or not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("capacitance: time does not rise")
+    if not (np.isfinite(amp) and amp > 0) or sign not in (1, -1) or not (np.isfinite(f0) and f0 > 0):
+        raise ValueError(f"capacitance: amp {amp}, sign {sign}, f0 {f0}")
+    cycles = (end - start) * f0
+    if not np.isfinite(cycles) or round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-6:
+        raise ValueError(f"capacitance: the window {start}..{end} s is not a whole number of cycles")
+    if start < t[0] - 1e-15 or end > t[-1] + 1e-15:
+        raise ValueError(f"capacitance: the window {start}..{end} s lies outside the record {t[0]}..{t[-1]} s")
+    omega = 2 * np.pi * f0
+    grid = np.linspace(start, end, 400 * round(cycles) + 1)
+    scale = 2 / (end - start) / (amp * omega)
+    return sign * np.trapezoid(-np.interp(grid, t, i) * np.cos(omega * grid), grid) * scale
+
+
+def search_code(found, target, top):
+    """The code at which the oscillator reaches target from two runs found = [(code, f), (code, f)]: 1/f^2
+    is linear in the tank's capacitance, so in a unit bank's code (the loop bench's fit_code, the same
+    line), rounded and held within 0..top. Two runs at one code or frequency, a non-positive or
+    non-finite frequency, or anything but two runs raises ValueError."""
+    if len(found) != 2:
+        raise ValueError(f"search: {len(found)} runs, two needed")
+    (c0, f0), (c1, f1) = [(float(c), float(f)) for c, f in found]
+    if not all(np.isfinite([c0, f0, c1, f1, target])) or min(f0, f1, target) <= 0 or c0 == c1 or f0 == f1:
+        raise ValueError(f"search: runs {found} and target {target} do not give a code")
+    slope = (f1 ** -2 - f0 ** -2) / (c1 - c0)
+    exact = c0 + (target ** -2 - f0 ** -2) / slope
+    return int(min(top, max(0, round(exact))))
+
+
+def step_figures(cdiff, fa, fb, tib_a=24, tib_b=40):
+    """The tib steps from C_diff at each code 0..64 (F) and the oscillator at tib_a and tib_b (Hz):
+    df/dC = (fb - fa) / (C_diff(tib_b) - C_diff(tib_a)); each step dC_diff(k) x -df/dC, positive in the
+    bank's direction (a bit to 1 adds capacitance and lowers the frequency). Returns {name: value} of
+    the figures printed (Hz, Hz/F, the worst step's code). A df/dC that is not negative, or a C_diff
+    that is not 65 finite values, raises ValueError (RuntimeError for the sign: a run gone wrong)."""
+    cdiff = np.asarray(cdiff, dtype=float)
+    if cdiff.shape != (65,) or not np.all(np.isfinite(cdiff)) or not np.all(np.isfinite([fa, fb])):
+        raise ValueError("steps: C_diff is not 65 finite values, or a frequency is not finite")
+    dfdc = (fb - fa) / (cdiff[tib_b] - cdiff[tib_a])
+    if not dfdc < 0:
+        raise RuntimeError(f"df/dC = {dfdc:.4g} Hz/F is not negative: the oscillator or the bank run is wrong")
+    steps = -np.diff(cdiff) * dfdc
+    return {"dfdc": dfdc, "steps": steps, "step_max": float(steps.max()), "step_min": float(steps.min()),
+            "step_mid": float(steps[31]), "step_worst_code": int(np.argmax(steps)), "step_mean": float(steps.mean())}
 
 
 def kit_cells():
@@ -145,7 +204,10 @@ def bank_run(amp):
             "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Iiref iref 0 50u",
             "* the bias block makes vg, as in spice/boniq.sp (its 2 fF wire load too)",
             "Xbias iref ib_core ib_buf ib_qdiv ib_div2 ib_c2c ib_iq ib_ddi ib_ddq vg vcc vdd 0 bias", "Cw_vg vg 0 2f",
-            "* the tank: an ideal differential sine round vcc, from its zero crossing",
+            "* the tank: an ideal differential sine round vcc, from its zero crossing. It stands for the oscillator's",
+            "* tank across the bank, whose swing the oscillator sets (measured in the osc runs, OSC_WINDOW): the bench",
+            "* measures the bank's capacitance at that swing, the current the swing drives into it, so the tank's own",
+            "* impedance does not enter the figure (the bank's loss and its detuning are the oscillator's, in df/dC)",
             f"Vtp tp 0 sin({{vcc}} {amp:.6g} {F0:.6g} 0 0 0)", f"Vtn tn 0 sin({{vcc}} {amp:.6g} {F0:.6g} 0 0 180)",
             "* the logic's bits, a thermometer (set by the control block); tfb's bits held at 0"]
     deck += [f"Vt{k} t{k} 0 0" for k in range(64)]
@@ -161,7 +223,6 @@ def bank_run(amp):
         deck += [f"tran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}", f"write {name}_{k}.raw", "destroy all"]
     deck += [f"tran {TMAX:.3e} {T0:.6e} 0 {TMAX:.3e}", f"write {name}.raw", ".endc", ".end"]
     ngspice.run("\n".join(deck) + "\n", DIR, name)
-    omega = 2 * np.pi * F0
     cp, cn, offset, points = [], [], [], 0
     for k in range(65):
         path = DIR / f"{name}_{k}.raw"
@@ -173,12 +234,10 @@ def bank_run(amp):
         start, end = MEAS_FROM * T0, (MEAS_FROM + MEAS_CYCLES) * T0
         if abs(t[-1] - end) > 1e-15:
             raise RuntimeError(f"the transient of code {k} ended at {t[-1] * 1e12:.3f} ps, not {end * 1e12:.3f}")
+        # tp's dV/dt is A w cos, tn's -A w cos
+        cp.append(fundamental_c(t, w["i(vtp)"], amp, start, end, +1))
+        cn.append(fundamental_c(t, w["i(vtn)"], amp, start, end, -1))
         grid = np.linspace(start, end, 400 * MEAS_CYCLES + 1)
-        cosine = np.cos(omega * grid)
-        # the current the source drives into the side: -i(v); tp's dV/dt is A w cos, tn's -A w cos
-        scale = 2 / (end - start) / (amp * omega)
-        cp.append(np.trapezoid(-np.interp(grid, t, w["i(vtp)"]) * cosine, grid) * scale)
-        cn.append(-np.trapezoid(-np.interp(grid, t, w["i(vtn)"]) * cosine, grid) * scale)
         vg = np.interp(grid, t, w["v(vg)"])
         offset.append(max(abs(float(np.mean(np.interp(grid, t, w[f"v(xtib.{g})"]) - vg))) for g in ("gp", "gn")))
     print(f"note {name}: 65 transients, {points} timepoints in all", flush=True)
@@ -204,15 +263,30 @@ def search():
             f = loop.frequency(wave, *window)[0]
             print(f"note search pvt {code[0]} acq {code[1]} tib {code[2]}: {f / 1e9:.5f} GHz", flush=True)
             found.append((code[bank], f))
-        exact, _ = loop.fit_code(found, target)
-        return int(min(top, max(0, round(exact))))
+        return search_code(found, target, top)
     pvt = pair([(24, 32, 32), (40, 32, 32)], 0, 63)
     acq = pair([(pvt, 16, 32), (pvt, 48, 32)], 1, 64)
     print(f"search_pvt = {pvt}")
     print(f"search_acq = {acq}")
 
 
+def setup():
+    """signoff's environment and the loop bench into the module's globals; outside signoff the bench
+    stops here."""
+    global HEADER, NETLIST, DIR, VDD, VCC, ROOT, TMAX, loop
+    HEADER, NETLIST, DIR, VDD, VCC = ngspice.signoff_env("varpair", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                                        "SIGNOFF_VDD", "SIGNOFF_VCC")
+    DIR, VDD, VCC = pathlib.Path(DIR), float(VDD), float(VCC)
+    import loop as loop_bench
+    loop = loop_bench
+    ROOT = loop.ROOT
+    TMAX = loop.TMAX                 # the pinned maximum step (design review R6)
+    if loop.N_DIV * loop.F_REF != F0:
+        raise RuntimeError(f"the loop bench's DCO is {loop.N_DIV * loop.F_REF:.6g} Hz, this bench's tank {F0:.6g}")
+
+
 def main():
+    setup()
     start = cpu()
     if os.environ.get("BONIQ_VARPAIR_PART") == "search":
         return search()
@@ -237,19 +311,16 @@ def main():
     print(f"amp_v = {amp:.4f}")
     print(f"cdiff_span_ff = {(cdiff[64] - cdiff[0]) * 1e15:.4f}")
     print(f"gate_offset_max_mv = {offset.max() * 1e3:.3f}")
-    dfdc = (fb - fa) / (cdiff[TIB_B] - cdiff[TIB_A])
-    if not dfdc < 0:
-        raise RuntimeError(f"df/dC = {dfdc:.4g} Hz/F is not negative: the oscillator or the bank run is wrong")
-    steps = -dc * dfdc
-    worst = int(np.argmax(steps))
+    fig = step_figures(cdiff, fa, fb, TIB_A, TIB_B)
+    dfdc, steps = fig["dfdc"], fig["steps"]
     print(f"f_a_ghz = {fa / 1e9:.6f}")
     print(f"f_b_ghz = {fb / 1e9:.6f}")
     print(f"dfdc_khz_per_af = {-dfdc * 1e-18 / 1e3:.4f}")
-    print(f"step_max_khz = {steps.max() / 1e3:.2f}")
-    print(f"step_min_khz = {steps.min() / 1e3:.2f}")
-    print(f"step_mid_khz = {steps[31] / 1e3:.2f}")
-    print(f"step_worst_code = {worst}")
-    print(f"step_mean_khz = {steps.mean() / 1e3:.2f}")
+    print(f"step_max_khz = {fig['step_max'] / 1e3:.2f}")
+    print(f"step_min_khz = {fig['step_min'] / 1e3:.2f}")
+    print(f"step_mid_khz = {fig['step_mid'] / 1e3:.2f}")
+    print(f"step_worst_code = {fig['step_worst_code']}")
+    print(f"step_mean_khz = {fig['step_mean'] / 1e3:.2f}")
     np.savetxt(DIR / "steps.csv", np.column_stack([np.arange(64), cdiff[:-1] * 1e15, cdiff[1:] * 1e15, steps / 1e3]),
                delimiter=",", header="code,cdiff_ff,cdiff_next_ff,step_khz", comments="", fmt="%.6f")
     own = resource.getrusage(resource.RUSAGE_SELF)
