@@ -344,9 +344,12 @@ def count_checks(t, w, start, stop, vdd):
         c = sum(int(np.interp(when, t, w[f"v(s{k})"]) > vdd / 2) << k for k in range(4))
         return JOHNSON.get(c, -1)
 
+    # the sample instants from half a grid step after the first step: an instant on a step's crossing
+    # reads the bit at vdd/2 to within rounding, either side, and a window from it read one edge more
+    # than it counts in about one run of seven (design failures, divider chain: ss_hot at 88d610e)
     windows = 0
     for period in CLK_LOG:
-        for ta in np.arange(steps[0], stop - period, WINDOW_GRID):
+        for ta in np.arange(steps[0] + WINDOW_GRID / 2, stop - period, WINDOW_GRID):
             tb = ta + period
             pa, pb = read(ta), read(tb)
             windows += 1

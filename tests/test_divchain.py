@@ -153,12 +153,23 @@ class Checks(unittest.TestCase):
         want, _ = waves.step_times()
         self.assertEqual(len(steps), len(want))
         self.assertLess(np.max(abs(steps - want)), 0.1 * PS)
-        expect = sum(len(np.arange(steps[0], STOP - p, divchain.WINDOW_GRID)) for p in divchain.CLK_LOG)
+        expect = sum(len(np.arange(steps[0] + divchain.WINDOW_GRID / 2, STOP - p, divchain.WINDOW_GRID))
+                     for p in divchain.CLK_LOG)
         self.assertEqual(windows, expect)
         events, edges = divchain.fb_checks(t, w, self.start, STOP, VDD)
         self.assertEqual(events, [])
         self.assertLess(np.max(abs(edges[0] - waves.fb_rises())), 0.1 * PS)
         self.assertEqual(divchain.fbb_checks(t, w, edges[1][0], STOP, VDD), [])
+
+    def test_window_from_the_first_step(self):
+        # an exact chain whose first step's crossing, interpolated, reads its bit a rounding above vdd/2:
+        # windows sampled from that crossing read one edge more than they count (two events, in 57 of
+        # 400 start phases tried); sampled from half a grid step after it, none
+        first = waves.FIRST_PHASE + 2 * 0.0137
+        t, w = waves.wave(first=first)
+        steps, _ = waves.step_times(first=first)
+        events, _, _ = divchain.count_checks(t, w, float(steps[0]), STOP, VDD)
+        self.assertEqual(events, [])
 
     def test_miscount(self):
         # step 20 dropped: the state waits a ck2g cycle, so the steps after it lie a DCO/4 cycle late

@@ -10,6 +10,7 @@ EDGE. fb follows s1 and fbb its complement, FB_DELAY later. Faults:
   skip=k          div8's step k never happens (the state waits a cycle: a dropped ck2g edge)
   late_fb=(k, d)  fb's k-th rising edge, and fbb's falling edge with it, d late (both twin flops late)
   late_fbb=(k, d) fbb's k-th falling edge d late, fb's edge on time
+and first=phase starts the count at another phase than FIRST_PHASE.
 """
 
 import numpy as np
@@ -40,12 +41,12 @@ def ramps(t, start_level, toggles, high):
     return v * high
 
 
-def step_times(skip=None):
+def step_times(skip=None, first=None):
     """(times of div8's steps, Johnson position after each): from 1111 (position 4), one step every two
-    input cycles from FIRST_PHASE, up to the end of the run; step skip is left out."""
+    input cycles from the phase first (FIRST_PHASE), up to the end of the run; step skip is left out."""
     stop = divchain.RUN_NS * 1e-9
     last = divchain.phase(stop)
-    phases = np.arange(FIRST_PHASE, last, 2.0)
+    phases = np.arange(FIRST_PHASE if first is None else first, last, 2.0)
     times = list(divchain.time_at(phases))
     if skip is not None:
         del times[skip]
@@ -53,10 +54,10 @@ def step_times(skip=None):
     return np.array(times), positions
 
 
-def wave(skip=None, late_fb=None, late_fbb=None):
+def wave(skip=None, late_fb=None, late_fbb=None, first=None):
     stop = divchain.RUN_NS * 1e-9
     t = np.arange(0.0, stop + DT / 2, DT)
-    steps, positions = step_times(skip)
+    steps, positions = step_times(skip, first)
     w = {"time": t}
     dri = np.tanh(divchain.SHARP * np.sin(2 * np.pi * divchain.phase(t)))
     late = np.tanh(divchain.SHARP * np.sin(2 * np.pi * divchain.phase(np.maximum(t - PIN_DELAY, 0.0))))
