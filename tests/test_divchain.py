@@ -59,6 +59,7 @@ class Chirp(unittest.TestCase):
         self.assertAlmostEqual(float(divchain.time_at(0.7)), 1.0 / 3.4e9, delta=1e-18)   # -0.3 + 1 cycle
 
     def test_garbled_input_fails(self):
+        """NaN, infinite, missing, text or empty times and phases raise, never give a number."""
         for function in (divchain.f_in, divchain.phase, divchain.time_at, divchain.clocked):
             for bad in (float("nan"), [1e-9, float("inf")], None, "garbled", []):
                 with self.assertRaises(ValueError, msg=f"{function.__name__}({bad!r})"):
@@ -75,6 +76,7 @@ class Clocked(unittest.TestCase):
 
 class Source(unittest.TestCase):
     def test_exact_source_passes_and_pins_delay(self):
+        """an exact steering passes, and the pins' delay reads the 11 ps put in."""
         t, w = waves.wave()
         divchain.check_source(t, w)
         lo, hi = divchain.pin_delay(t, w)
@@ -82,6 +84,7 @@ class Source(unittest.TestCase):
         self.assertAlmostEqual(hi / PS, waves.PIN_DELAY / PS, delta=0.2)
 
     def test_shifted_or_inverted_source_fails(self):
+        """a steering 5 ps late, inverted, or missing a cycle raises."""
         t, w = waves.wave()
         late = dict(w)
         late["v(dri)"] = np.tanh(divchain.SHARP * np.sin(2 * np.pi * divchain.phase(np.maximum(t - 5 * PS, 0))))
@@ -96,6 +99,7 @@ class Source(unittest.TestCase):
             divchain.check_source(t, dropped)
 
     def test_pins_swapped_or_missing_fail(self):
+        """I swapped at the pins (half a cycle off) or never crossing there raises."""
         t, w = waves.wave()
         swapped = dict(w, **{"v(ip)": w["v(in)"], "v(in)": w["v(ip)"]})
         with self.assertRaises(RuntimeError):          # I inverted at the pins: half a cycle off
@@ -105,6 +109,7 @@ class Source(unittest.TestCase):
             divchain.pin_delay(t, flat)
 
     def test_garbled_run_fails(self):
+        """a NaN, a missing vector or a short time record raises."""
         t, w = waves.wave()
         for name in ("v(dri)", "v(ip)"):
             nan = dict(w)
@@ -120,6 +125,7 @@ class Source(unittest.TestCase):
 
 class States(unittest.TestCase):
     def test_codes_and_positions(self):
+        """known codes and Johnson positions, a non-Johnson code as -1, bits read at vdd/2."""
         t = np.array([0.0, 1.0, 2.0, 3.0])
         bits = {0: [0, 1, 0, 1], 1: [0, 1, 1, 1], 2: [0, 1, 1, 0], 3: [0, 1, 0, 0]}
         w = {f"v(s{k})": np.array(v) * 1.2 for k, v in bits.items()}
@@ -132,6 +138,7 @@ class States(unittest.TestCase):
         self.assertEqual(list(divchain.states(t, w, 1.6)[0]), [0] * 4)
 
     def test_garbled_fails(self):
+        """a missing bit, a NaN or a time record that does not rise raises."""
         t = np.array([0.0, 1.0, 2.0])
         w = {f"v(s{k})": np.zeros(3) for k in range(4)}
         with self.assertRaises(ValueError):
@@ -147,6 +154,7 @@ class Checks(unittest.TestCase):
         self.start = float(divchain.time_at(waves.FIRST_PHASE))
 
     def test_exact_chain(self):
+        """an exact chain: no event, the steps and fb's edges where they were made, every window read."""
         t, w = waves.wave()
         events, steps, windows = divchain.count_checks(t, w, self.start, STOP, VDD)
         self.assertEqual(events, [])
@@ -216,6 +224,7 @@ class Checks(unittest.TestCase):
         self.assertTrue(all("after the last" in what for _, what in events))
 
     def test_garbled_fails(self):
+        """a NaN in fb, a missing fb, a NaN start or a short bit raises."""
         t, w = waves.wave()
         nan = dict(w, **{"v(fb)": np.where(t > 9 * NS, np.nan, w["v(fb)"])})
         for check in (divchain.fb_checks, divchain.fbb_checks):
@@ -231,6 +240,7 @@ class Checks(unittest.TestCase):
 
 class Figures(unittest.TestCase):
     def test_exact_chain_figures(self):
+        """an exact chain's printed figures: no error, fmin 6.8 GHz, fmax two ck2g periods before the last fb edge."""
         t, w = waves.wave()
         text, fig = run_judge(t, w)
         edges = waves.fb_edges()
@@ -242,6 +252,7 @@ class Figures(unittest.TestCase):
         self.assertIn(f"fmax_ghz = {fig['fmax_ghz']:.4f}\n", text)
 
     def test_miscount_verdict_printed(self):
+        """a dropped step: its failing verdict printed, fmax at the count's first event."""
         t, w = waves.wave(skip=20)
         text, fig = run_judge(t, w)
         print(f"\n-- divchain verdict on a dropped step (test_divchain):\n{text}", end="")
@@ -254,6 +265,7 @@ class Figures(unittest.TestCase):
         self.assertLess(fig["fmax_ghz"], 9.4)
 
     def test_late_fb_verdict_printed(self):
+        """a late fb edge: its failing verdict printed, fmax at that edge."""
         t, w = waves.wave(late_fb=(2, 0.4 * NS))
         text, fig = run_judge(t, w)
         print(f"\n-- divchain verdict on a late fb edge (test_divchain):\n{text}", end="")
@@ -264,6 +276,7 @@ class Figures(unittest.TestCase):
         self.assertIn(f"fmax_ghz = {first:.4f}\n", text)
 
     def test_late_fbb_verdict_printed(self):
+        """a late fbb edge: its failing verdict printed; fmax is the division's, not moved."""
         t, w = waves.wave(late_fbb=(2, 0.3 * NS))
         text, fig = run_judge(t, w)
         print(f"\n-- divchain verdict on a late fbb edge (test_divchain):\n{text}", end="")
@@ -272,6 +285,7 @@ class Figures(unittest.TestCase):
         self.assertEqual(fig["fmax_ghz"], run_judge(*waves.wave())[1]["fmax_ghz"])   # fbb is not the division
 
     def test_fmax_is_the_first_failure_in_either_order(self):
+        """fmax at the earliest event whatever the order, the last fb edge without one."""
         early, late = 9 * NS, 15 * NS
         want = 2 * float(divchain.f_in(early))
         self.assertEqual(divchain.fmax_hz([early, late], None), want)
@@ -285,6 +299,7 @@ class Figures(unittest.TestCase):
             divchain.fmax_hz([early, float("nan")], None)
 
     def test_events_above_the_range_count_in_no_figure(self):
+        """an event just above 9.4 GHz counts in no figure, one just below does, in either order."""
         at_9_4 = divchain.T_HOLD + (9.4e9 / 2 - divchain.F_LO) / (divchain.F_HI - divchain.F_LO) * divchain.T_SWEEP
         self.assertAlmostEqual(2 * float(divchain.f_in(at_9_4)) / 1e9, 9.4, places=9)
         events = [(at_9_4 - 1 * PS, "below"), (at_9_4 + 1 * PS, "above")]
@@ -292,6 +307,7 @@ class Figures(unittest.TestCase):
         self.assertEqual(divchain.in_range(events[::-1]), events[:1])
 
     def test_garbled_or_truncated_run_fails(self):
+        """a run stopped at 15 ns, without fbb, with a NaN or a short wave raises."""
         t, w = waves.wave()
         with self.assertRaises(ValueError):            # the run stopped at 15 ns
             divchain.judge(t[t < 15 * NS], {k: v[t < 15 * NS] for k, v in w.items()}, VDD, STOP)

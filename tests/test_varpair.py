@@ -39,6 +39,7 @@ class Capacitance(unittest.TestCase):
             self.assertAlmostEqual(got / FF, 1.234, delta=2e-4, msg=f"sign {sign}")
 
     def test_sign_and_amplitude(self):
+        """the wrong side's sign, half the amplitude and a reversed current each move C as they must."""
         t, i = side(1.0 * FF, 0.4, 1)
         # the wrong side's sign reads minus the capacitance; half the amplitude reads it double
         self.assertAlmostEqual(varpair.fundamental_c(t, i, 0.4, 0.0, T0, -1) / FF, -1.0, delta=2e-4)
@@ -61,6 +62,7 @@ class Capacitance(unittest.TestCase):
         self.assertAlmostEqual(varpair.fundamental_c(t, i, 0.35, 0.5 * T0, 1.5 * T0, -1) / FF, 2.0, delta=4e-4)
 
     def test_garbled_input_fails(self):
+        """NaN, truncated, short, empty, falling, zero or NaN amplitude, sign 0 and part of a cycle raise."""
         t, i = side(1.0 * FF, 0.4, 1)
         bad = i.copy()
         bad[100] = np.nan
@@ -97,11 +99,13 @@ class Search(unittest.TestCase):
         self.assertEqual(varpair.search_code(self.runs(a, -b, (16, 48)), 8e9, 64), 30)
 
     def test_held_within_the_bank(self):
+        """a code beyond the bank is held at 63 or 0."""
         b = 1.0 / (8e9 ** 2) / 300
         self.assertEqual(varpair.search_code(self.runs(1.0 / 8e9 ** 2 - 80 * b, b, (24, 40)), 8e9, 63), 63)
         self.assertEqual(varpair.search_code(self.runs(1.0 / 8e9 ** 2 + 10 * b, b, (24, 40)), 8e9, 63), 0)
 
     def test_garbled_input_fails(self):
+        """one run, one code twice, one frequency twice, NaN or negative frequency, no run raise."""
         for found in ([(24, 8.1e9)], [(24, 8.1e9), (24, 7.9e9)], [(24, 8.0e9), (40, 8.0e9)],
                       [(24, float("nan")), (40, 7.9e9)], [(24, -8.1e9), (40, 7.9e9)], []):
             with self.assertRaises(ValueError, msg=str(found)):
@@ -128,6 +132,7 @@ class Steps(unittest.TestCase):
         self.assertAlmostEqual(fig["step_mean"], 6e3 * (cdiff[64] - cdiff[0]) / 1e-18 / 64, places=3)
 
     def test_largest_and_least_in_either_order(self):
+        """the largest and least step found whichever end of the bank holds them."""
         steps = np.full(64, 40.0)
         steps[5], steps[60] = 45.0, 35.0
         fig = varpair.step_figures(self.cdiff(steps), 8e9, 8e9 - 6e3 * 640, 24, 40)
@@ -148,6 +153,7 @@ class Steps(unittest.TestCase):
         self.assertAlmostEqual(fig["step_max"], 240e3, places=3)
 
     def test_wrong_sign_or_garbled_fails(self):
+        """df/dC not negative raises RuntimeError; a NaN, a short C_diff or a NaN frequency ValueError."""
         cdiff = self.cdiff(np.full(64, 40.0))
         with self.assertRaises(RuntimeError):          # the frequency rises with the capacitance
             varpair.step_figures(cdiff, 8e9, 8e9 + 1e6, 24, 40)

@@ -842,3 +842,32 @@ states.
 
 Not in the bench yet: df/dC for the varpair bench, and the ISF phase noise (the architecture's
 Verification list); a tib span at other codes than pvt 32, acq 0.
+
+## 11. The divider-chain bench's phases (design review R25)
+
+The divchain bench drives div2 as qdiv does in the IP: on each of the four phases, qdiv's own load,
+the kit's rppd of its size (w 2 um, l 1.8 um; 270 ohm at tt), is the source impedance, and its share
+of qdiv's 1.1 mA tail current (22 times the bias block's 50 uA), steered by the chirp's phase with
+edges of about 16 ps, pulls it down. So the swing follows the corner's res as qdiv's does, and the
+pins' edges are the steered current's slowed by the load into the pins' capacitance. Each phase is
+loaded as in the IP (spice/boniq.sp): 30 fF of serializer input and wire, div2, and the duty and I-Q
+detectors through their choppers' switches (chop held low). qdiv's own collectors and skew-trim
+loads are the one load left out: qdiv is not in the bench, its tail current being the source. ref
+reaches div8 through the reference driver (design review R20). At 63dc92c (`signoff sim divchain`,
+no mismatch, the bench's cells with duty_det and iq_det) the phases swing 0.281 / 0.298 / 0.262 V at
+tt / ss_hot / ff_cold, and I at div2's pins crosses 10.4-12.8 ps after its steering; the figures:
+
+| corner | errors | fmax_ghz | fbb_errors | thin_ox_vmax_v | from the ideal phases (CI run of bf3dbaf) |
+|---|---|---|---|---|---|
+| tt | 0 | 9.6271 | 0 | 1.3444 | 0, 9.624, 0, 1.3443 |
+| ss_hot | 92 | 8.6533 | 1 | 1.2716 | 6, 8.648, 1, 1.2711 |
+| ff_cold | 0 | 9.5990 | 0 | 1.4171 | 0, 9.551, 0, 1.4133 |
+
+At ss_hot the onset is where it was (the first fb period late at 8.65 GHz, div8's flops; design
+failures, divider chain), but past it the count slips more often than from the ideal phases: 92
+events below 9.4 GHz against 6.
+
+The thin-oxide walk is converged at the pinned 2.5 ps step: at tt the same run at 1.25 ps
+(BONIQ_DIVCHAIN_STEP_PS=1.25, 17686 timepoints against 8885) gives 1.34438 V against 1.34436 V, both on
+div8's xmcqp, and every other figure the same (signoff sim divchain at 63dc92c; the walk's largest
+pair read to five places from both runs' raw files).

@@ -1039,3 +1039,24 @@ figures each corner was fitted to).
   final form's pi and ni holds renumbered them, and net11 became pi, which does not cross there. The
   branch's own model runs were on the first form. Fix: the chains read from the netlist by the
   stages' device names (XMF1N..XMF4N, XMR1N..XMR4N: net1-net4 and net9, net10, refb, refi).
+
+## The divider-chain bench's measurements and source (divchain bench, design review R24, R25)
+
+- **A clk_log window sampled on the first step's crossing read one edge too many** (divchain bench
+  at 88d610e, ss_hot, no mismatch: "read 15 edges in a clk_log, 14 steps" at 12.933 and 13.333 ns,
+  fmax_ghz 8.0714 where the first late fb period is at 8.6533 GHz). Cause: the windows' sample
+  instants started on the first step's own interpolated crossing, where s0 reads vdd/2 plus 3e-15 V
+  and so the state before the step, while the window's count left that step out. On exact synthetic
+  chains it happened in 57 of 400 start phases. Fix (63dc92c): the instants start half a grid step
+  (10 ps) after the first step; no figure of tt or ff_cold moves but count_windows (974 to 972 at
+  ff_cold); tests/test_divchain.py holds one of those start phases.
+- **A garbled or truncated run gave figures, not a failure.** Cause: the checks read the run as it
+  came: a NaN in fb or s0..s3 reads as low (NaN > vdd/2 is false), so fb seemed to stop or the
+  count to miss, and a run ending before 22 ns read as fb stopping, each a figure of the row. Fix (88d610e): every measurement checks its vectors first (present, finite, as long as
+  time, time rising from 0 and, in judge, reaching the run's end) and raises.
+- **The source check would have failed a real source** (design review R25: qdiv's load as the
+  source impedance). Cause: it held I's crossings at div2's pins within 2 ps of the phase function,
+  and through qdiv's 270 ohm into the pins' load they lie 10.4-12.8 ps later (tt, ss_hot, ff_cold at
+  88d610e). Fix: the phase function is checked on the current's steering (node dri), and pin_delay
+  checks that every steering crossing has its crossing at the pins within a quarter cycle, printing
+  the delay.
