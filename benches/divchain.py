@@ -106,6 +106,9 @@ I_TAIL = 1.1e-3
 SHARP = 5.5             # the steered current goes as tanh(SHARP sin): 10-90 % in 2.2 / (2 pi 4 GHz SHARP) =
                         # 16 ps at 4 GHz, the speed bench's 20 ps ramps; the pins' edges are that, slowed
                         # by the load's 270 ohm into the pins' capacitance
+RAMP = 0.2e-9           # the steering's amplitude ramps up from 0 in this: the operating point is found with
+                        # every phase at its mid level, as the detector bench's (with the detectors' HBTs on
+                        # the phases, 4 of 8 ss_hot samples found none from a steered start, 88d610e)
 PORT_LOAD = 30e-15      # each phase into 30 fF of serializer input and wire (architecture, macro ports)
 STEP_ENV = "BONIQ_DIVCHAIN_STEP_PS"   # a maximum step other than the pinned one (the thin-oxide walk's
                                       # convergence: the same run at half the step); signoff runs the pinned one
@@ -140,13 +143,14 @@ CHAIN = ("v(fb)", "v(fbb)", "v(s0)", "v(s1)", "v(s2)", "v(s3)")    # the chain's
 
 
 def finite(x, what):
-    """x as a float array; a missing, empty or non-finite value raises ValueError."""
+    """x as a float array; a missing or non-finite value raises ValueError (an empty array is no edge,
+    not an error: fb that never moves is a figure)."""
     try:
         a = np.asarray(x, dtype=float)
     except (TypeError, ValueError):
         raise ValueError(f"{what}: not a number ({x!r})") from None
-    if a.size == 0 or not np.all(np.isfinite(a)):
-        raise ValueError(f"{what}: empty or not finite")
+    if not np.all(np.isfinite(a)):
+        raise ValueError(f"{what}: not finite")
     return a
 
 
@@ -198,8 +202,8 @@ def time_at(x):
 def cml_sources():
     """qdiv's four phases, as qdiv drives them: on each, qdiv's load (the kit's rppd, QDIV_LOAD) from
     vcc and its share of the tail current I_TAIL, steered by the chirp's phase: I_TAIL (1 - d) / 2 out
-    of ip and I_TAIL (1 + d) / 2 out of in, d = tanh(SHARP sin(2 pi (phase - offset))) the steering
-    (node dri for I, drq for Q a quarter cycle later). ip - in then crosses 0 where the phase does,
+    of ip and I_TAIL (1 + d) / 2 out of in, d = ramp(t) tanh(SHARP sin(2 pi (phase - offset))) the
+    steering (node dri for I, drq for Q a quarter cycle later), ramp rising from 0 to 1 in RAMP. ip - in then crosses 0 where the phase does,
     delayed by the load's RC alike on every edge; the swing is I_TAIL times the corner's rppd (0.3 V
     at tt). A source without breakpoints keeps the run at the pinned step's 405 timepoints a ns."""
     k = (F_HI - F_LO) / T_SWEEP
@@ -207,9 +211,11 @@ def cml_sources():
              "* the input phase in cycles: held at flo, swept linearly, held at fhi",
              ".func chirp(t) {phi0 + flo*min(t,th) + flo*min(max(t-th,0),ts) + 0.5*kch*min(max(t-th,0),ts)**2"
              " + fhi*max(t-th-ts,0)}",
-             "* the steering of qdiv's latch pairs (dimensionless, -1 to 1): I, and Q a quarter cycle later",
-             f"Bdri dri 0 v = tanh({SHARP}*sin(2*pi*chirp(time)))",
-             f"Bdrq drq 0 v = tanh({SHARP}*sin(2*pi*(chirp(time) - 0.25)))",
+             "* the steering of qdiv's latch pairs (dimensionless, -1 to 1): I, and Q a quarter cycle later, its",
+             "* amplitude ramped up from the balanced operating point",
+             f".func ramp(t) {{min(t/{RAMP:.4e}, 1)}}",
+             f"Bdri dri 0 v = ramp(time)*tanh({SHARP}*sin(2*pi*chirp(time)))",
+             f"Bdrq drq 0 v = ramp(time)*tanh({SHARP}*sin(2*pi*(chirp(time) - 0.25)))",
              f"* each phase: qdiv's load from vcc, the source impedance the phases have in the IP (270 ohm at tt),",
              f"* and the pair's collector current of {I_TAIL * 1e3:.1f} mA steered by the phase, into the node"]
     for name, drive, sign in (("ip", "dri", -1), ("in", "dri", 1), ("qp", "drq", -1), ("qn", "drq", 1)):

@@ -59,11 +59,12 @@ class Chirp(unittest.TestCase):
         self.assertAlmostEqual(float(divchain.time_at(0.7)), 1.0 / 3.4e9, delta=1e-18)   # -0.3 + 1 cycle
 
     def test_garbled_input_fails(self):
-        """NaN, infinite, missing, text or empty times and phases raise, never give a number."""
+        """NaN, infinite, missing or text times and phases raise, never give a number; none gives none."""
         for function in (divchain.f_in, divchain.phase, divchain.time_at, divchain.clocked):
-            for bad in (float("nan"), [1e-9, float("inf")], None, "garbled", []):
+            for bad in (float("nan"), [1e-9, float("inf")], None, "garbled"):
                 with self.assertRaises(ValueError, msg=f"{function.__name__}({bad!r})"):
                     function(bad)
+            self.assertEqual(len(function([])), 0)      # no edge is no value, not an error
 
 
 class Clocked(unittest.TestCase):
@@ -283,6 +284,21 @@ class Figures(unittest.TestCase):
         self.assertIn("fbb_errors = 1\n", text)
         self.assertIn("errors = 0\n", text)
         self.assertEqual(fig["fmax_ghz"], run_judge(*waves.wave())[1]["fmax_ghz"])   # fbb is not the division
+
+    def test_chain_that_never_counts_verdict_printed(self):
+        """div8 frozen after the release (no step, fb still): a failing verdict at F_LO, not a failed bench."""
+        t, w = waves.wave()
+        frozen = dict(w)
+        for name in ("v(s0)", "v(s1)", "v(s2)", "v(s3)", "v(fb)"):
+            frozen[name] = np.where(t > divchain.REL_AT, w[name][np.searchsorted(t, divchain.REL_AT)], w[name])
+        frozen["v(fbb)"] = VDD - frozen["v(fb)"]
+        text, fig = run_judge(t, frozen)
+        print(f"\n-- divchain verdict on a chain that never counts (test_divchain):\n{text}", end="")
+        self.assertIn("the count never starts", text)
+        self.assertIn("div8's state never moved after the release", text)
+        self.assertIn("fmax_ghz = 6.8000\n", text)
+        self.assertNotIn("fmin_ghz =", text)
+        self.assertGreaterEqual(fig["errors"], 1)
 
     def test_fmax_is_the_first_failure_in_either_order(self):
         """fmax at the earliest event whatever the order, the last fb edge without one."""
