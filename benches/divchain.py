@@ -63,7 +63,8 @@ CPU: designed to the CPU table's budget line (CI time split, "CPU table": 12 CPU
 here 11 runs: three corners and 8 samples at ss_hot, about 1.1 CPU-minutes a run): 22.0 ns at the
 pinned 2.5 ps step, about 8900 timepoints, 47-60 s at the 150-190 timepoints a second this form
 runs at. Measured: signoff sim at each corner (docs/ci-time.md, "Benches written after
-the table").
+the table"); with the detectors on the phases, 29.6-35.7 s of ngspice a run at the three corners
+(signoff sim at 63dc92c, no mismatch).
 Exits non-zero when a cell is missing from $SIGNOFF_NETLIST, a simulation fails, the run is garbled or
 truncated, the input is not the phase the bench computes, I at the pins does not follow it, or a chain
 without any event does not cover 6.9-9.4 GHz with its checked fb periods (the bench's own timing).
@@ -108,7 +109,7 @@ SHARP = 5.5             # the steered current goes as tanh(SHARP sin): 10-90 % i
                         # by the load's 270 ohm into the pins' capacitance
 RAMP = 0.2e-9           # the steering's amplitude ramps up from 0 in this: the operating point is found with
                         # every phase at its mid level, as the detector bench's (with the detectors' HBTs on
-                        # the phases, 4 of 8 ss_hot samples found none from a steered start, 88d610e)
+                        # the phases, 4 of 8 ss_hot samples found none from a steered start, 63dc92c)
 PORT_LOAD = 30e-15      # each phase into 30 fF of serializer input and wire (architecture, macro ports)
 STEP_ENV = "BONIQ_DIVCHAIN_STEP_PS"   # a maximum step other than the pinned one (the thin-oxide walk's
                                       # convergence: the same run at half the step); signoff runs the pinned one
@@ -121,7 +122,6 @@ CLEAR = (0.1e-9, 0.35e-9)   # a ref pulse with en low: the release flops take 0,
 STARTS = (("ngspice's own operating point", []), ("noopiter", [".options noopiter"]))
 EN_AT = 2.9e-9          # after div2 has started (0.7 ns at ss_hot from the DC seed) and four ck edges
 REL_AT = 3.2e-9         # the releasing ref rising edge (of ref's source); ref runs at 250 MHz from here
-REL_PIN_MAX = 0.5e-9    # ref's edge at the pin lies within this after its source's (the driver's delay)
 PHI0 = -0.3             # input phase at t = 0 (cycles), so that no edge sits at t = 0
 # clk_log at the two ends of the reference range, 243.75 and 256.25 MHz (ref/2)
 CLK_LOG = (2 / 243.75e6, 2 / 256.25e6)

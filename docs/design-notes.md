@@ -843,6 +843,7 @@ states.
 Not in the bench yet: df/dC for the varpair bench, and the ISF phase noise (the architecture's
 Verification list); a tib span at other codes than pvt 32, acq 0.
 
+
 ## 11. The divider-chain bench's phases (design review R25)
 
 The divchain bench drives div2 as qdiv does in the IP: on each of the four phases, qdiv's own load,
@@ -853,21 +854,24 @@ pins' edges are the steered current's slowed by the load into the pins' capacita
 loaded as in the IP (spice/boniq.sp): 30 fF of serializer input and wire, div2, and the duty and I-Q
 detectors through their choppers' switches (chop held low). qdiv's own collectors and skew-trim
 loads are the one load left out: qdiv is not in the bench, its tail current being the source. ref
-reaches div8 through the reference driver (design review R20). At 63dc92c (`signoff sim divchain`,
-no mismatch, the bench's cells with duty_det and iq_det) the phases swing 0.281 / 0.298 / 0.262 V at
-tt / ss_hot / ff_cold, and I at div2's pins crosses 10.4-12.8 ps after its steering; the figures:
+reaches div8 through the reference driver (design review R20). The steering ramps up from the
+balanced operating point in 0.2 ns. At c204d25 (`signoff sim divchain`, the bench's cells with
+duty_det and iq_det) the phases swing 0.281 / 0.298 / 0.262 V at tt / ss_hot / ff_cold, and I at
+div2's pins crosses 8.8-12.4 ps after its steering:
 
-| corner | errors | fmax_ghz | fbb_errors | thin_ox_vmax_v | from the ideal phases (CI run of bf3dbaf) |
+| run | errors | fmax_ghz | fbb_errors | thin_ox_vmax_v | from the ideal phases (CI run of bf3dbaf) |
 |---|---|---|---|---|---|
-| tt | 0 | 9.6271 | 0 | 1.3444 | 0, 9.624, 0, 1.3443 |
-| ss_hot | 92 | 8.6533 | 1 | 1.2716 | 6, 8.648, 1, 1.2711 |
+| tt | 0 | 9.5820 | 0 | 1.3428 | 0, 9.624, 0, 1.3443 |
+| ss_hot | 5 | 8.7022 | 0 | 1.2692 | 6, 8.648, 1, 1.2711 |
 | ff_cold | 0 | 9.5990 | 0 | 1.4171 | 0, 9.551, 0, 1.4133 |
+| ss_hot, 8 samples | 4 to 751 | 6.8 to 8.4015 | 0 to 3 | 1.2510 to 1.2728 | 4 to 785, 6.8 to 7.49, 0 or 1, - |
 
-At ss_hot the onset is where it was (the first fb period late at 8.65 GHz, div8's flops; design
-failures, divider chain), but past it the count slips more often than from the ideal phases: 92
-events below 9.4 GHz against 6.
+The ss_hot onset (the first fb period late, div8's flops; design failures, divider chain) moves
+with the run's timing against the sweep: 8.6533 GHz with 92 events at 63dc92c, whose start was
+steered, 8.7022 with 5 at c204d25. Under mismatch at ss_hot the count never starts in samples 2, 4
+and 6 and fails from 6.8 GHz in 5 and 7; samples 1, 3 and 8 count to 6.99, 7.47 and 8.40 GHz.
 
 The thin-oxide walk is converged at the pinned 2.5 ps step: at tt the same run at 1.25 ps
-(BONIQ_DIVCHAIN_STEP_PS=1.25, 17686 timepoints against 8885) gives 1.34438 V against 1.34436 V, both on
-div8's xmcqp, and every other figure the same (signoff sim divchain at 63dc92c; the walk's largest
+(BONIQ_DIVCHAIN_STEP_PS=1.25, 17686 timepoints against 8885) gives 1.34281 V, as at 2.5 ps, both on
+div8's xmcqp, and every other figure the same (signoff sim divchain at c204d25; the walk's largest
 pair read to five places from both runs' raw files).

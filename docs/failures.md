@@ -1060,3 +1060,16 @@ figures each corner was fitted to).
   88d610e). Fix: the phase function is checked on the current's steering (node dri), and pin_delay
   checks that every steering crossing has its crossing at the pins within a quarter cycle, printing
   the delay.
+- **With the detectors on the phases, half the ss_hot samples found no operating point** (divchain
+  bench at 63dc92c, `signoff sim --samples 8`: samples 1, 3, 4 and 6 failed from ngspice's own
+  start, from noopiter and in the DC sweep of vdd, each at "trouble with xddi.xql1", the duty
+  detector's limiter HBT, at the sweep's first point). Cause: the run started with every phase
+  steered to one side, the detectors' limiters fully switched, and the HBTs' self-heating lost
+  gmin stepping there under mismatch. Fix (c204d25): the steering's amplitude ramps up from 0 in
+  0.2 ns, so the operating point is found with every phase at its mid level, as the detector bench
+  starts. It moves the chain's start by a ck2g cycle at tt (the count starts 910 ps after the
+  releasing ref edge against 1203), and fmax_ghz with it (9.5820 against 9.6271 GHz).
+- **A chain whose fb never moved stopped the bench** (samples 2 and 7 of the same run: "phase's
+  time: empty or not finite"). Cause: the new input checks took an empty array of fb edges for a
+  garbled input. Fix (c204d25): no edge is no value; a chain that never counts prints its failing
+  verdict (tests/test_divchain.py).
