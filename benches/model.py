@@ -73,6 +73,7 @@ It exits non-zero when a simulation fails or a printed figure cannot be formed.
 """
 
 import concurrent.futures
+import functools
 import math
 import os
 import pathlib
@@ -155,10 +156,18 @@ def pool_map(function, jobs):
 
 
 def tran_seconds(text, name):
-    found = re.search(r"(?i)transient analysis time\s*=\s*([\d.]+)", text)
+    """The transient analysis time (s) that ngspice's log gives (rusage trantime); none, or a value
+    that is not a number, raises."""
+    found = re.search(r"(?i)transient analysis time\s*=\s*(\S+)", text)
     if not found:
         raise RuntimeError(f"{name}: ngspice's log gives no transient analysis time")
-    return float(found[1])
+    try:
+        seconds = float(found[1])
+    except ValueError:
+        raise RuntimeError(f"{name}: ngspice's transient analysis time reads {found[1]!r}") from None
+    if not 0 <= seconds < math.inf:
+        raise RuntimeError(f"{name}: ngspice's transient analysis time reads {found[1]!r}")
+    return seconds
 
 
 # ---------------------------------------------------------------------------------------------
@@ -259,17 +268,16 @@ BIAS_POINTS = 8             # .noise at this many points of the cycle
 F_NOISE = 8e9               # the noise density is read at the carrier (white, upconverted to the offset)
 
 
+@functools.cache
 def core_bases():
     """The core's bases (AC-coupled to the tank) as ngspice names them in the top: the base nodes of
-    dco_core's XQ1 and XQ2, read from its netlist (the schematic names them by wire, not by label)."""
+    dco_core's XQ1 and XQ2, read from its netlist (the schematic names them by wire, not by label),
+    once, when a run first needs them."""
     ports, body = ngspice.subcircuits(pathlib.Path(loop.NETLIST).read_text())["dco_core"]
     bases = {name: nodes[1] for name, nodes, _ in body if name in ("xq1", "xq2")}
     if len(bases) != 2:
         raise RuntimeError("dco_core has no XQ1 and XQ2: the core's bases cannot be found")
-    return [f"xtop.xdco.xcore.{bases[name]}" for name in ("xq1", "xq2")]
-
-
-BASES = core_bases()
+    return tuple(f"xtop.xdco.xcore.{bases[name]}" for name in ("xq1", "xq2"))
 
 
 def dco_decks(name, pvt, acq, tib):
@@ -294,7 +302,7 @@ def isf_run(pvt, acq, tib):
 
     def run(name, extra):
         deck = [f"* BONIQ model bench: DCO ISF, {name}: pvt {pvt} acq {acq} tib {tib}", *body, *extra, *seed,
-                *loop.tran(name, stop, ["xtop.tp", "xtop.tn", *BASES])]
+                *loop.tran(name, stop, ["xtop.tp", "xtop.tn", *core_bases()])]
         ngspice.run("\n".join(deck) + "\n", DIR, name)
         return ngspice.read_raw(DIR / f"{name}.raw")
 
@@ -325,7 +333,7 @@ def isf_run(pvt, acq, tib):
     for b in range(BIAS_POINTS):
         tb = last[0] + b / BIAS_POINTS * (last[1] - last[0])
         points.append((b / BIAS_POINTS, *(float(np.interp(tb, t_r, ref[f"v({node})"]))
-                                          for node in ("xtop.tp", "xtop.tn", *BASES))))
+                                          for node in ("xtop.tp", "xtop.tn", *core_bases()))))
     return np.array(x), np.array(h), f0, points
 
 
@@ -338,7 +346,7 @@ def noise_point(k, pvt, acq, tib, vtp, vtn, vbp, vbn):
     fixed = loop.grouped_banks(name, (acq, acq), (tib, tib), (loop.FIXED_TFB, loop.FIXED_TFB))
     body = [*loop.common(loop.spice_files(fixed, loop.search_top(name))), *loop.code_sources(pvt, acq, tib),
             f"Vhp xtop.tp 0 {vtp:.6f} ac 1", f"Vhn xtop.tn 0 {vtn:.6f}",
-            f"Vhbp hbp 0 {vbp:.6f}", f"Lhbp hbp {BASES[0]} 1", f"Vhbn hbn 0 {vbn:.6f}", f"Lhbn hbn {BASES[1]} 1",
+            f"Vhbp hbp 0 {vbp:.6f}", f"Lhbp hbp {core_bases()[0]} 1", f"Vhbn hbn 0 {vbn:.6f}", f"Lhbn hbn {core_bases()[1]} 1",
             "* the differential current into the held tank, (i(vhp) - i(vhn)) / 2, as a voltage",
             "Hd nd 0 poly(2) vhp vhn 0 0.5 -0.5"]
     deck = [f"* BONIQ model bench: DCO noise at the cycle's bias point {k}", *body, *loop.dc_seed(name, body),
@@ -555,6 +563,8 @@ def model_disturbance(dist_model, tref):
     model's ref rise after which clk_log rises, as it did on the transistors (model/sampler.sp's
     clk_log rises after the 1st, 3rd, ... ref rise, the first at tref). The drift is left out: a mean
     frequency offset (kick_drift_fs a clk_log period), which the loop's integral takes up."""
+    if not 0 < tref < math.inf:
+        raise RuntimeError(f"the disturbance at a reference period of {tref} s")
     scale = tref / loop.T_REF
     t0 = (1 if dist_model["clk_first"] else 2) * tref - DIST_LEAD * scale
     period = DIST_PERIODS * tref
@@ -574,7 +584,7 @@ def dco_time(wave, dist_model, tref, start, tstop=1.0, tgap=1.0):
     gate = np.interp(t, [0.0, tstop, tstop + 1e-12, tstop + tgap, tstop + tgap + 1e-12], [1.0, 1.0, 0.0, 0.0, 1.0])
     own = gate * disturb.fourier_offset(t, t0, period, 0.0, dist_model["coefficients"]) + dist_model["bit_step"] * bits
     error = float(np.max(abs(wave["v(advd)"] - wave["v(adv)"] - own)))
-    if error > 1e-6 + 1e-9 * float(np.max(abs(own))):
+    if not error <= 1e-6 + 1e-9 * float(np.max(abs(own))):      # a NaN fails too
         raise RuntimeError(f"the deck's disturbance differs from the bench's by {error:.3g} ps")
     toggled = disturb.detrend(t, disturb.toggles(wave["v(ntib)"], wave["v(ntfb)"]), start)
     return {**wave, "v(dco)": wave["v(adv)"] + own + dist_model["toggle_step"] * toggled}
@@ -631,9 +641,11 @@ DIVIDER_PATH = [("xdiv2.ckp", "xdiv2.ckn"), ("d2p", "d2n"), "xc2c.net2", "xc2c.n
 # and ni holds were drawn (the CI run at d7356d6 found no crossing on the old net11, now pi).
 
 
+@functools.cache
 def bbpd_chains():
     """(fb's chain, ref's chain): xbbpd's output node of each of the four stages, from the bbpd
-    subcircuit in $SIGNOFF_NETLIST. A stage that is not there raises."""
+    subcircuit in $SIGNOFF_NETLIST, read once, when a run first needs them. A stage that is not there
+    raises. The pair's two gates are the chains' last nodes (the chains' outputs it compares)."""
     body = ngspice.subcircuits(pathlib.Path(loop.NETLIST).read_text()).get("bbpd")
     if body is None:
         raise RuntimeError("$SIGNOFF_NETLIST has no bbpd: the sampler's jitter cannot be formed")
@@ -644,12 +656,9 @@ def bbpd_chains():
         missing = [name for name in names if name not in drains]
         if missing:
             raise RuntimeError(f"bbpd has no {missing[0]}: its chains are not the four stages this bench reads")
-        chains.append([f"xbbpd.{drains[name]}" for name in names])
-    return chains
+        chains.append(tuple(f"xbbpd.{drains[name]}" for name in names))
+    return tuple(chains)
 
-
-BBPD_FB, BBPD_REF = bbpd_chains()
-BBPD_PAIR = (BBPD_FB[-1], BBPD_REF[-1])    # the pair's two gates: the chains' outputs it compares
 QDIV_NODES = [("ckp", "ckn"), ("ip", "in"), ("qp", "qn")]   # dco_buf's output, then the 4 GHz phases
 
 
@@ -702,11 +711,19 @@ def edge_run(tank):
 
 
 def node_wave(wave, node):
-    """(v, level) of a node or a differential pair: a pair crosses 0, a node the middle of its swing."""
+    """(v, level) of a node or a differential pair: a pair crosses 0, a node the middle of its swing
+    after EDGE_FROM. A node that was not saved (KeyError), a NaN, or no sample after EDGE_FROM raises."""
     if isinstance(node, tuple):
-        return wave[f"v({node[0]})"] - wave[f"v({node[1]})"], 0.0
-    v = wave[f"v({node})"]
+        v = wave[f"v({node[0]})"] - wave[f"v({node[1]})"]
+    else:
+        v = wave[f"v({node})"]
+    if not np.all(np.isfinite(v)):
+        raise RuntimeError(f"edges: {node_label(node)} holds a NaN")
+    if isinstance(node, tuple):
+        return v, 0.0
     late = wave["time"] > EDGE_FROM
+    if not np.any(late):
+        raise RuntimeError(f"edges: {node} has no sample after {EDGE_FROM * 1e9:.2f} ns")
     return v, float((v[late].max() + v[late].min()) / 2)
 
 
@@ -745,7 +762,7 @@ def edge_crossings(wave):
     # (the pair's decision moves by each gate's own shift: the chains are added in power)
     ref_v, ref_level = node_wave(wave, "ref")
     t_ref = [tc for tc in ngspice.crossings(t, ref_v, ref_level, rising=True) if tc > EDGE_FROM][0]
-    for start, nodes in ((tf, BBPD_FB), (t_ref, BBPD_REF)):
+    for start, nodes in zip((tf, t_ref), bbpd_chains()):
         t_prev = start
         for node in nodes:
             tc, slew = at(node, t_prev, t_prev + STAGE_MAX)
@@ -767,7 +784,8 @@ OWNER = {"d2p": "xdiv2", "d2n": "xdiv2", "ck2g": "xc2c", "fb": "xdiv8", "ckp": "
 def path_nodes():
     """Every node on an edge's path."""
     found = set()
-    for node in [*DIVIDER_PATH, *BBPD_FB, *BBPD_REF, *QDIV_NODES]:
+    fb_chain, ref_chain = bbpd_chains()
+    for node in [*DIVIDER_PATH, *fb_chain, *ref_chain, *QDIV_NODES]:
         found.update(node if isinstance(node, tuple) else (node,))
     return found
 
@@ -846,11 +864,12 @@ def jitter_sources(tank):
               f"{edge_noise.BANDWIDTH_MULTIPLE} times its own bandwidth of {f_node / 1e9:.2f} GHz, slew "
               f"{slew / 1e9:+.2f} V/ns, sigma {sigma * 1e15:.1f} fs, weight {weight:.3f}")
     t_at = {item[1]: item[3] for item in items if item[0] == "sampler"}
-    fb_delay = t_at[BBPD_FB[-1]] - t_at[BBPD_FB[0]]
-    ref_delay = t_at[BBPD_REF[-1]] - t_at[BBPD_REF[0]]
-    gates = {label: sigma for label, sigma, _ in by_block["sampler"] if label in BBPD_PAIR}
-    print(f"note: bbpd's chains: {BBPD_FB[0]} to {BBPD_FB[-1]} {fb_delay * 1e12:.1f} ps on fb's edge, "
-          f"{BBPD_REF[0]} to {BBPD_REF[-1]} {ref_delay * 1e12:.1f} ps on ref's; the pair's gates each at its own "
+    fb_chain, ref_chain = bbpd_chains()
+    fb_delay = t_at[fb_chain[-1]] - t_at[fb_chain[0]]
+    ref_delay = t_at[ref_chain[-1]] - t_at[ref_chain[0]]
+    gates = {label: sigma for label, sigma, _ in by_block["sampler"] if label in (fb_chain[-1], ref_chain[-1])}
+    print(f"note: bbpd's chains: {fb_chain[0]} to {fb_chain[-1]} {fb_delay * 1e12:.1f} ps on fb's edge, "
+          f"{ref_chain[0]} to {ref_chain[-1]} {ref_delay * 1e12:.1f} ps on ref's; the pair's gates each at its own "
           f"crossing: " + ", ".join(f"{label} {sigma * 1e15:.1f} fs" for label, sigma in gates.items())
           + " (in the sampler's figure with the chains' other nodes, in power)")
     runs = {}
@@ -874,13 +893,20 @@ def jitter_sources(tank):
 
 def fit_dco(f, pvt, acq_hi):
     """lc0 and the four slopes (s^2 a code) from the six open-loop frequencies (tfb at FIXED_TFB but in
-    the run (pvt, acq_hi, 32, TFB_HI), keyed with its tfb code)."""
+    the run (pvt, acq_hi, 32, TFB_HI), keyed with its tfb code). A frequency that is missing (KeyError),
+    not a positive number, or a bank whose two runs give the same frequency, raises."""
+    bad = {key: value for key, value in f.items() if not 0 < value < math.inf}
+    if bad:
+        raise RuntimeError(f"the DCO fit: open-loop frequencies {bad}")
     u = {key: value ** -2 for key, value in f.items()}
     lc_pvt = (u[(40, 32, 32)] - u[(24, 32, 32)]) / 16
     lc_acq = (u[(pvt, 48, 32)] - u[(pvt, 16, 32)]) / 32
     lc_tib = (u[(pvt, acq_hi, 32)] - u[(pvt, acq_hi, 8)]) / 24
     lc_tfb = (u[(pvt, acq_hi, 32, TFB_HI)] - u[(pvt, acq_hi, 32)]) / (TFB_HI - loop.FIXED_TFB)
     lc0 = u[(pvt, acq_hi, 32)] - lc_pvt * pvt - lc_acq * acq_hi - lc_tib * 32 - lc_tfb * loop.FIXED_TFB
+    flat = [name for name, value in (("pvt", lc_pvt), ("acq", lc_acq), ("tib", lc_tib), ("tfb", lc_tfb)) if value == 0]
+    if flat:
+        raise RuntimeError(f"the DCO fit: the {flat[0]} bank's two runs give the same frequency")
     return {"lc0": lc0, "lc_pvt": lc_pvt, "lc_acq": lc_acq, "lc_tib": lc_tib, "lc_tfb": lc_tfb}
 
 
@@ -888,6 +914,10 @@ def codes_for(fit, target):
     """pvt, acq (integers) and the tib integral word (tib + fraction, tfb at its mean 3 + fraction)
     that put the model DCO at target: pvt and acq leave tib nearest mid-range. The fraction is counted
     in tib steps (the preset only: the loop settles it on the tfb bank's own step)."""
+    if not 0 < target < math.inf or not all(math.isfinite(fit[key]) for key in ("lc0", "lc_pvt", "lc_acq", "lc_tib", "lc_tfb")):
+        raise RuntimeError(f"the codes for {target} Hz on the fit {fit}")
+    if fit["lc_tib"] == 0:
+        raise RuntimeError("the codes: the fit's tib slope is 0")
     u = target ** -2
     best = None
     for pvt in range(64):
@@ -1033,24 +1063,60 @@ def lock_run(name, f_ref, index, fit, offset_ps, hyst_ps, build, release_lo_ps):
             "seconds": seconds, "points": int(re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)[1])}
 
 
+def resample(wave, key, t):
+    """wave's key at the times t (linear interpolation). Times outside the run (beyond a part in 1e9 of
+    its length), a run whose time goes back, or a NaN in the key or the time raise: np.interp would
+    hold the end value instead."""
+    time, values = np.asarray(wave["time"], dtype=float), np.asarray(wave[key], dtype=float)
+    if len(time) < 2 or time.shape != values.shape:
+        raise RuntimeError(f"{key}: {len(values)} values on {len(time)} timepoints")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise RuntimeError(f"{key}: the run holds a NaN or an infinity")
+    if np.any(np.diff(time) < 0):
+        raise RuntimeError(f"{key}: the run's time goes back")
+    slack = 1e-9 * (time[-1] - time[0])      # rounding: ngspice may end a run an ulp before its stop
+    if not len(t) or t[0] < time[0] - slack or t[-1] > time[-1] + slack:
+        span = f"{t[0] * 1e6:.3f}-{t[-1] * 1e6:.3f} us" if len(t) else "no time"
+        raise RuntimeError(f"{key}: the record ({span}) is not inside the run ({time[0] * 1e6:.3f}-"
+                           f"{time[-1] * 1e6:.3f} us)")
+    return np.interp(t, time, values)
+
+
 def uniform(wave, key, start, stop, step=1e-9):
+    """(t, wave's key at t): t each step from start, below stop (np.arange)."""
     t = np.arange(start, stop, step)
-    return t, np.interp(t, wave["time"], wave[key])
+    return t, resample(wave, key, t)
 
 
 def record(wave, key, start, length, step=1e-9):
     """wave's key on exactly round(length / step) points each step from start: a record whose first
     bin is 1 / length (np.arange may add a point, and the first bin would then fall below it)."""
     t = start + step * np.arange(int(round(length / step)))
-    if t[-1] > wave["time"][-1]:
+    if not len(t) or t[-1] > wave["time"][-1]:
         raise RuntimeError(f"the run ended at {wave['time'][-1] * 1e6:.3f} us, before its record")
-    return np.interp(t, wave["time"], wave[key])
+    return resample(wave, key, t)
+
+
+def finite_record(x_ps, step):
+    """x as a float array of at least 8 points, every one finite, and step a positive time: else raises
+    (a NaN would make every bin NaN, and a NaN figure reads as no figure)."""
+    x = np.asarray(x_ps, dtype=float)
+    if x.ndim != 1 or len(x) < 8:
+        raise RuntimeError(f"a record of {x.size} points: too short for a spectrum")
+    if not np.all(np.isfinite(x)):
+        raise RuntimeError(f"the record holds {int(np.sum(~np.isfinite(x)))} NaN or infinite points")
+    if not 0 < step < math.inf:
+        raise RuntimeError(f"a record's step of {step} s")
+    return x
 
 
 def band_jitter_ps(x_ps, step=1e-9, f_lo=F_LO, f_hi=F_HI):
     """(rms of x (ps) over f_lo..f_hi, the lowest frequency integrated) from its periodogram (mean
     removed, Hann window); a bin within a part in 1e9 of f_lo counts as in the band."""
-    x = np.asarray(x_ps) - np.mean(x_ps)
+    x = finite_record(x_ps, step)
+    if not 0 <= f_lo < f_hi:
+        raise RuntimeError(f"a band of {f_lo:.4g}-{f_hi:.4g} Hz")
+    x = x - np.mean(x)
     window = np.hanning(len(x))
     spectrum = np.fft.rfft(x * window)
     f = np.fft.rfftfreq(len(x), step)
@@ -1065,7 +1131,8 @@ def band_jitter_ps(x_ps, step=1e-9, f_lo=F_LO, f_hi=F_HI):
 def tones_dbc(x_ps, step=1e-9):
     """(f, spur in dBc at the 4 GHz phases) of every bin of x (ps): a time tone of amplitude A
     is a phase tone of 2 pi F_PHASE A rad, whose sidebands are 20 log10(theta / 2) dBc."""
-    x = np.asarray(x_ps) - np.mean(x_ps)
+    x = finite_record(x_ps, step)
+    x = x - np.mean(x)
     window = np.hanning(len(x))
     amplitude = 2 * abs(np.fft.rfft(x * window)) / np.sum(window) * 1e-12     # s, a tone's amplitude
     f = np.fft.rfftfreq(len(x), step)
@@ -1077,6 +1144,8 @@ def tones_dbc(x_ps, step=1e-9):
 def ref_floor_ps(f_ref):
     """The -150 dBc/Hz reference floor, multiplied to 4 GHz (20 log 16) and low-passed by nothing:
     its jitter over the band, beside the row (the row's reference is ideal)."""
+    if not 0 < f_ref < math.inf:
+        raise RuntimeError(f"the reference floor at a reference of {f_ref} Hz")
     l_out = 10 ** ((REF_FLOOR_DBC + 20 * math.log10(F_PHASE / f_ref)) / 10)
     return math.sqrt(2 * l_out * (F_HI - F_LO)) / (2 * math.pi * F_PHASE) * 1e12
 

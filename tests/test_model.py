@@ -1,0 +1,499 @@
+"""Tests of the model bench's measurement code (benches/model.py; design review R24): the jitter over
+the band, the tones in dBc, the disturbance's tone, the resampling onto the record, the DCO's fit and
+the codes it gives, ngspice's transient time, the edge run's crossings, the reference floor, the
+DCO's time with the tank's disturbance, and the names read from the netlist.
+
+Run from the project's root: python3 -m unittest discover -s tests. No simulator runs: every input
+is a synthetic wave or a hand-written case (tests/cases/model_cells*.spice). model.py (through the
+loop and sampler benches it imports) reads signoff's $SIGNOFF_* variables when it is imported:
+outside signoff the tests give them, where they are not set already, the typical corner's supplies,
+the system's scratch folder and the hand-written netlist, which the benches only parse at import.
+"""
+
+import math
+import os
+import pathlib
+import sys
+import tempfile
+import unittest
+from unittest import mock
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+for key, value in {"SIGNOFF_HEADER": str(CASES / "model_cells.spice"), "SIGNOFF_NETLIST": str(CASES / "model_cells.spice"),
+                   "SIGNOFF_DIR": tempfile.gettempdir(), "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "2.5"}.items():
+    os.environ.setdefault(key, value)
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+import loop   # noqa: E402
+
+NS, PS = 1e-9, 1e-12
+
+
+def dbc_of(amplitude_ps):
+    """A time tone's sideband at the 4 GHz phases, written out: theta = 2 pi 4e9 A, 20 log10(theta / 2)."""
+    return 20 * math.log10(2 * math.pi * 4e9 * amplitude_ps * PS / 2)
+
+
+class NetlistNames(unittest.TestCase):
+    def tearDown(self):
+        model.core_bases.cache_clear()
+        model.bbpd_chains.cache_clear()
+
+    def test_bases_and_chains_read_from_the_netlist(self):
+        # the core's bases are XQ1's and XQ2's second nodes; each chain's nodes are its stages' drains, in order
+        with mock.patch.object(loop, "NETLIST", str(CASES / "model_cells.spice")):
+            model.core_bases.cache_clear()
+            model.bbpd_chains.cache_clear()
+            self.assertEqual(model.core_bases(), ("xtop.xdco.xcore.cb1", "xtop.xdco.xcore.cb2"))
+            fb, ref = model.bbpd_chains()
+        self.assertEqual(fb, ("xbbpd.f1", "xbbpd.f2", "xbbpd.f3", "xbbpd.f4"))
+        self.assertEqual(ref, ("xbbpd.r1", "xbbpd.r2", "xbbpd.r3", "xbbpd.r4"))
+
+    def test_missing_device_fails(self):
+        # XQ2 and XMR3N left out: neither name list can be formed, and both raise
+        with mock.patch.object(loop, "NETLIST", str(CASES / "model_cells_garbled.spice")):
+            model.core_bases.cache_clear()
+            model.bbpd_chains.cache_clear()
+            with self.assertRaises(RuntimeError):
+                model.core_bases()
+            with self.assertRaises(RuntimeError) as caught:
+                model.bbpd_chains()
+        self.assertIn("xmr3n", str(caught.exception))
+
+
+class BandJitter(unittest.TestCase):
+    """band_jitter_ps: a 100 us record at 1 ns (bins of 10 kHz), tones on bins."""
+    t = np.arange(100000) * NS
+
+    def tone(self, amplitude_ps, f, phase=0.3):
+        return amplitude_ps * np.sin(2 * np.pi * f * self.t + phase)
+
+    def test_tone_in_band_gives_its_rms(self):
+        # a 0.5 ps tone at 1 MHz: rms 0.5 / sqrt 2 = 0.35355 ps; the band's lowest bin is 10 kHz
+        rms, lowest = model.band_jitter_ps(self.tone(0.5, 1e6) + 7.0)
+        self.assertAlmostEqual(rms, 0.5 / math.sqrt(2), delta=0.002)
+        self.assertAlmostEqual(lowest, 10e3, places=6)
+
+    def test_two_tones_add_in_power(self):
+        # 0.3 and 0.4 ps: sqrt(0.3^2 / 2 + 0.4^2 / 2) = 0.35355 ps (in amplitude they would give 0.49)
+        rms, _ = model.band_jitter_ps(self.tone(0.3, 2e6) + self.tone(0.4, 30e6, 1.1))
+        self.assertAlmostEqual(rms, 0.35355, delta=0.002)
+
+    def test_tone_outside_band_is_left_out(self):
+        # 1 ps at 200 MHz and at 150 MHz (above 100 MHz): under 1 % of its rms in the band
+        for f in (200e6, 150e6):
+            rms, _ = model.band_jitter_ps(self.tone(1.0, f))
+            self.assertLess(rms, 0.007, f)
+
+    def test_band_edges(self):
+        # a 0.5 ps tone at 50 MHz is in a band to 60 MHz and out of one to 40 MHz; at 20 kHz it is out
+        # of a band from 50 kHz (the Hann window spreads a bin's tone over one bin each side)
+        x = self.tone(0.5, 50e6)
+        self.assertAlmostEqual(model.band_jitter_ps(x, f_hi=60e6)[0], 0.35355, delta=0.002)
+        self.assertLess(model.band_jitter_ps(x, f_hi=40e6)[0], 0.0035)
+        y = self.tone(0.5, 20e3)
+        self.assertAlmostEqual(model.band_jitter_ps(y)[0], 0.35355, delta=0.002)
+        self.assertLess(model.band_jitter_ps(y, f_lo=50e3)[0], 0.0035)
+
+    def test_short_record_starts_higher(self):
+        # a 10 us record's first bin is 100 kHz, and the band starts there
+        _, lowest = model.band_jitter_ps(self.tone(0.5, 1e6)[:10000])
+        self.assertAlmostEqual(lowest, 100e3, places=6)
+
+    def test_garbled_record_fails(self):
+        # a NaN, an infinity, too few points, a 2-D record, a band with no bin, a bad step: each raises
+        x = self.tone(0.5, 1e6)
+        nan, inf = x.copy(), x.copy()
+        nan[5000], inf[5000] = np.nan, np.inf
+        for bad in (nan, inf, x[:3], np.array([]),
+                    x.reshape(1000, 100)):
+            with self.assertRaises(RuntimeError):
+                model.band_jitter_ps(bad)
+        with self.assertRaises(RuntimeError):
+            model.band_jitter_ps(x, f_lo=600e6, f_hi=700e6)
+        with self.assertRaises(RuntimeError):
+            model.band_jitter_ps(x, step=0.0)
+
+
+class Tones(unittest.TestCase):
+    """tones_dbc: a 10 us record at 1 ns (bins of 100 kHz)."""
+    t = np.arange(10000) * NS
+
+    def test_reference_tone(self):
+        # 0.01 ps at 250 MHz: theta = 2 pi 4e9 1e-14 = 2.513e-4 rad, 20 log10(1.2566e-4) = -78.02 dBc, at 250 MHz
+        fs, dbc = model.tones_dbc(0.01 * np.cos(2 * np.pi * 250e6 * self.t) + 3.0)
+        top = int(np.argmax(dbc[1:])) + 1
+        self.assertAlmostEqual(fs[top], 250e6)
+        self.assertAlmostEqual(dbc[top], -78.02, delta=0.02)
+        self.assertAlmostEqual(dbc[top], dbc_of(0.01), delta=0.01)
+
+    def test_twice_the_tone_is_6_db_more(self):
+        _, one = model.tones_dbc(0.01 * np.sin(2 * np.pi * 250e6 * self.t))
+        _, two = model.tones_dbc(0.02 * np.sin(2 * np.pi * 250e6 * self.t))
+        self.assertAlmostEqual(two[2500] - one[2500], 20 * math.log10(2), delta=0.01)
+
+    def test_garbled_record_fails(self):
+        x = 0.01 * np.sin(2 * np.pi * 250e6 * self.t)
+        x[77] = np.nan
+        with self.assertRaises(RuntimeError):
+            model.tones_dbc(x)
+        with self.assertRaises(RuntimeError):
+            model.tones_dbc([])
+
+
+def disturbance_wave(a250, a125, end=12e-6):
+    """A model run's v(adv) (the loop's own motion) and v(dco) (it plus the disturbance: tones of a250 ps
+    at 250 MHz and a125 ps at 125 MHz, an offset and a drift of 1 ps a us) on a 0.25 ns grid to end."""
+    t = np.arange(0.0, end + 0.1 * NS, 0.25 * NS)
+    adv = 0.3 * np.sin(2 * np.pi * 1.3e6 * t) + 40.0 * t / 1e-6
+    dist = a250 * np.sin(2 * np.pi * 250e6 * t) + a125 * np.cos(2 * np.pi * 125e6 * t) + 5.0 + t / 1e-6
+    return {"time": t, "v(adv)": adv, "v(dco)": adv + dist}
+
+
+class DisturbanceTone(unittest.TestCase):
+    stop = model.T_SETTLE + model.T_RECORD
+
+    def test_largest_tone_in_both_orders(self):
+        # 0.02 ps at 250 MHz over 0.01 ps at 125 MHz, then the other way round: the larger, at its own
+        # frequency, 20 log10(pi 4e9 2e-14) = -72.00 dBc; the drift is taken out, the loop's motion too
+        f, dbc = model.disturbance_tone(disturbance_wave(0.02, 0.01), self.stop)
+        self.assertAlmostEqual(f, 250e6)
+        self.assertAlmostEqual(dbc, -72.00, delta=0.02)
+        f, dbc = model.disturbance_tone(disturbance_wave(0.01, 0.02), self.stop)
+        self.assertAlmostEqual(f, 125e6)
+        self.assertAlmostEqual(dbc, dbc_of(0.02), delta=0.02)
+
+    def test_truncated_missing_or_nan_fails(self):
+        # a run that ended before the record's stop, a run without v(adv), a NaN in v(dco)
+        with self.assertRaises(RuntimeError):
+            model.disturbance_tone(disturbance_wave(0.02, 0.01, end=8e-6), self.stop)
+        wave = disturbance_wave(0.02, 0.01)
+        with self.assertRaises(KeyError):
+            model.disturbance_tone({key: wave[key] for key in ("time", "v(dco)")}, self.stop)
+        wave["v(dco)"][20000] = np.nan
+        with self.assertRaises(RuntimeError):
+            model.disturbance_tone(wave, self.stop)
+
+
+class Resampling(unittest.TestCase):
+    """uniform and record on a ramp v = 3 t (ns) + 1, sampled every 0.7 ns to 12 us."""
+    t = np.arange(0.0, 12e-6 + 0.1 * NS, 0.7 * NS)
+    wave = {"time": t, "v(x)": 3 * t / NS + 1}
+
+    def test_uniform_known_answer(self):
+        # from start each 1 ns below stop (np.arange: its last point may fall a rounding below stop)
+        t, v = model.uniform(self.wave, "v(x)", 2e-6, 3e-6)
+        self.assertIn(len(t), (1000, 1001))
+        self.assertAlmostEqual(t[0], 2e-6, places=18)
+        self.assertTrue(np.all(t < 3e-6 + 1e-15) and np.allclose(np.diff(t), 1e-9, rtol=1e-6, atol=0))
+        np.testing.assert_allclose(v, 3 * t / NS + 1, rtol=1e-12)
+
+    def test_record_has_exactly_its_points(self):
+        # 10 us at 1 ns: 10000 points from start, so that its first bin is 100 kHz
+        v = model.record(self.wave, "v(x)", 2e-6, 10e-6)
+        self.assertEqual(len(v), 10000)
+        self.assertAlmostEqual(v[0], 3 * 2000 + 1, places=6)
+        self.assertAlmostEqual(v[-1], 3 * (12000 - 1) + 1, places=6)
+        self.assertAlmostEqual(np.fft.rfftfreq(len(v), 1e-9)[1], 100e3)
+
+    def test_short_or_garbled_run_fails(self):
+        # a record longer than the run, a record that starts before it, a NaN in it, time that goes back
+        with self.assertRaises(RuntimeError):
+            model.record(self.wave, "v(x)", 2e-6, 10.5e-6)
+        with self.assertRaises(RuntimeError):
+            model.uniform(self.wave, "v(x)", 2e-6, 12.5e-6)
+        with self.assertRaises(RuntimeError):
+            model.uniform(self.wave, "v(x)", -1e-6, 1e-6)
+        bad = {"time": self.t, "v(x)": np.where(self.t > 5e-6, np.nan, 1.0)}
+        with self.assertRaises(RuntimeError):
+            model.uniform(bad, "v(x)", 2e-6, 3e-6)
+        back = {"time": self.t[::-1].copy(), "v(x)": self.wave["v(x)"]}
+        with self.assertRaises(RuntimeError):
+            model.record(back, "v(x)", 0.0, 1e-6)
+        with self.assertRaises(KeyError):
+            model.record(self.wave, "v(y)", 2e-6, 1e-6)
+
+
+# A DCO law, 1/f^2 = LC0 + LP pvt + LA acq + LT tib + LF tfb, with a pvt unit 103 tib units and an acq
+# unit 10 (so that only pvt 20, acq 30 puts tib within 0.75 of 32 at 8 GHz, at 32.25: 103 m + 10 n is
+# never 0 for |m| < 10), a tib unit 9e-25 s^2 (about 230 kHz at 8 GHz) and a tfb unit 1.2 tib units.
+LT = 9e-25
+LAW = {"lc_pvt": 103 * LT, "lc_acq": 10 * LT, "lc_tib": LT, "lc_tfb": 1.2 * LT}
+LAW["lc0"] = 8e9 ** -2 - LT * (103 * 20 + 10 * 30 + 32.25) - LAW["lc_tfb"] * loop.FIXED_TFB
+
+
+def law_f(pvt, acq, tib, tfb=loop.FIXED_TFB, law=LAW):
+    return (law["lc0"] + law["lc_pvt"] * pvt + law["lc_acq"] * acq + law["lc_tib"] * tib + law["lc_tfb"] * tfb) ** -0.5
+
+
+def fit_points(pvt=28, law=LAW):
+    keys = [(24, 32, 32), (40, 32, 32), (pvt, 16, 32), (pvt, 48, 32), (pvt, 48, 8)]
+    f = {key: law_f(*key, law=law) for key in keys}
+    f[(pvt, 48, 32, model.TFB_HI)] = law_f(pvt, 48, 32, model.TFB_HI, law=law)
+    return f
+
+
+class FitAndCodes(unittest.TestCase):
+    def test_fit_gives_the_law(self):
+        # each coefficient to a part in 1e7, with the points given in either order
+        for points in (fit_points(), dict(reversed(list(fit_points().items())))):
+            fit = model.fit_dco(points, 28, 48)
+            for key, value in LAW.items():
+                self.assertAlmostEqual(fit[key] / value, 1.0, delta=1e-7, msg=key)
+
+    def test_fit_reads_each_bank_from_its_own_runs(self):
+        # a tib unit twice as large moves lc_tib alone (and lc0 with it): a factor of 2 is seen
+        law = {**LAW, "lc_tib": 2 * LT}
+        fit = model.fit_dco(fit_points(law=law), 28, 48)
+        self.assertAlmostEqual(fit["lc_tib"] / LT, 2.0, delta=1e-6)
+        self.assertAlmostEqual(fit["lc_acq"] / LAW["lc_acq"], 1.0, delta=1e-6)
+
+    def test_codes_for_a_target(self):
+        # 8 GHz: pvt 20, acq 30 and tib 32.25 (the next nearest, pvt 17 and acq 61, gives 31.25); a target
+        # half a tib unit lower in 1/f^2 gives 31.75 at the same codes, one a pvt unit higher pvt 21
+        fit = model.fit_dco(fit_points(), 28, 48)
+        pvt, acq, word = model.codes_for(fit, 8e9)
+        self.assertEqual((pvt, acq), (20, 30))
+        self.assertAlmostEqual(word, 32.25, delta=1e-5)
+        pvt, acq, word = model.codes_for(fit, (8e9 ** -2 - 0.5 * LT) ** -0.5)
+        self.assertEqual((pvt, acq), (20, 30))
+        self.assertAlmostEqual(word, 31.75, delta=1e-5)
+        pvt, acq, word = model.codes_for(fit, (8e9 ** -2 + 103 * LT) ** -0.5)
+        self.assertEqual((pvt, acq), (21, 30))
+        self.assertAlmostEqual(word, 32.25, delta=1e-5)
+        self.assertAlmostEqual(law_f(pvt, acq, word) / (8e9 ** -2 + 103 * LT) ** -0.5, 1.0, delta=1e-12)
+
+    def test_garbled_points_fail(self):
+        # a missing run (KeyError), a NaN or a zero frequency, a bank whose two runs give one frequency
+        points = fit_points()
+        with self.assertRaises(KeyError):
+            model.fit_dco({key: value for key, value in points.items() if key != (28, 48, 8)}, 28, 48)
+        for bad in (float("nan"), 0.0, -8e9):
+            with self.assertRaises(RuntimeError):
+                model.fit_dco({**points, (40, 32, 32): bad}, 28, 48)
+        with self.assertRaises(RuntimeError):
+            model.fit_dco({**points, (28, 48, 8): points[(28, 48, 32)]}, 28, 48)
+
+    def test_codes_for_an_unreachable_or_garbled_target_fail(self):
+        fit = model.fit_dco(fit_points(), 28, 48)
+        for target in (20e9, 1e9, float("nan"), 0.0):
+            with self.assertRaises(RuntimeError):
+                model.codes_for(fit, target)
+        with self.assertRaises(RuntimeError):
+            model.codes_for({**fit, "lc_tib": float("nan")}, 8e9)
+        with self.assertRaises(RuntimeError):
+            model.codes_for({**fit, "lc_tib": 0.0}, 8e9)
+
+
+class TranSeconds(unittest.TestCase):
+    def test_known_answer(self):
+        # the line as ngspice's rusage prints it
+        text = "Transient timepoints = 133116\nTransient analysis time = 17.0039\n"
+        self.assertAlmostEqual(model.tran_seconds(text, "quiet"), 17.0039)
+
+    def test_missing_or_garbled_fails(self):
+        for text in ("", "Transient timepoints = 133116\n", "Transient analysis time = n/a\n",
+                     "Transient analysis time = nan\n", "Transient analysis time = -3\n"):
+            with self.assertRaises(RuntimeError):
+                model.tran_seconds(text, "quiet")
+
+
+def trapezoid(t, rise, fall, slew, vdd=1.2):
+    """A node that rises through vdd / 2 at rise and falls through it at fall (None: never), at
+    slew V/s, clipped to 0..vdd."""
+    up = np.clip(vdd / 2 + slew * (t - rise), 0.0, vdd)
+    if fall is None:
+        return up
+    return np.minimum(up, np.clip(vdd / 2 - slew * (t - fall), 0.0, vdd))
+
+
+def clock(t, f, rise, slew, vdd=0.4):
+    """A clock of frequency f between 0 and vdd, rising through vdd / 2 at rise + k / f, falling half a
+    period later, at slew V/s in its edges."""
+    tri = 2 / np.pi * np.arcsin(np.sin(2 * np.pi * f * (t - rise)))   # a triangle: 0 at the rise, 1, 0 at the fall, -1
+    return vdd / 2 + vdd / 2 * np.clip(tri * slew / (2 * vdd * f), -1.0, 1.0)
+
+
+class EdgeCrossings(unittest.TestCase):
+    """The edge run's crossings on a synthetic run: fb rises at 5 ns, the divider path's nodes each
+    20 ps before the next, bbpd's chains 15 ps a stage after fb's edge and ref's (6 ns), and 8 and
+    4 GHz clocks for qdiv's nodes. Nodes alternate their direction, so a swapped edge shows in a sign."""
+    t = np.arange(0.0, 9e-9, 1e-12) + 0.3e-12
+    SLEW = 30e9                                           # V/s, single nodes
+    TF, TREF = 5.0e-9, 6.0e-9
+    CHAINS = (("xbbpd.f1", "xbbpd.f2", "xbbpd.f3", "xbbpd.f4"), ("xbbpd.r1", "xbbpd.r2", "xbbpd.r3", "xbbpd.r4"))
+
+    def wave(self):
+        w = {"time": self.t}
+        expected = []
+        n = len(model.DIVIDER_PATH)
+        for k, node in enumerate(model.DIVIDER_PATH):
+            tc = self.TF - (n - 1 - k) * 20e-12
+            rising = (n - 1 - k) % 2 == 0                 # fb rises, the node before it falls, ...
+            v = trapezoid(self.t, tc, None, self.SLEW) if rising else 1.2 - trapezoid(self.t, tc, None, self.SLEW)
+            if isinstance(node, tuple):
+                w[f"v({node[0]})"], w[f"v({node[1]})"] = v, 1.2 - v
+                expected.append(("dividers", model.node_label(node), tc, (1 if rising else -1) * 2 * self.SLEW))
+            else:
+                w[f"v({node})"] = v
+                expected.append(("dividers", node, tc, (1 if rising else -1) * self.SLEW))
+        w["v(ref)"] = trapezoid(self.t, self.TREF, None, self.SLEW)
+        for start, chain in zip((self.TF, self.TREF), self.CHAINS):
+            for j, node in enumerate(chain):
+                tc = start + 15e-12 * (j + 1)
+                rising = j % 2 == 1                       # each inverter turns the edge over
+                w[f"v({node})"] = trapezoid(self.t, tc, None, self.SLEW) if rising else 1.2 - trapezoid(self.t, tc, None, self.SLEW)
+                expected.append(("sampler", node, tc, (1 if rising else -1) * self.SLEW))
+        # qdiv: dco_buf's 8 GHz output and the 4 GHz phases (q a quarter period after i), 25.6 V/ns a side
+        for (p, n_), f, rise in ((("ckp", "ckn"), 8e9, 0.0203e-9), (("ip", "in"), 4e9, 0.0411e-9),
+                                 (("qp", "qn"), 4e9, 0.1036e-9)):
+            w[f"v({p})"] = clock(self.t, f, rise, 25.6e9)
+            w[f"v({n_})"] = 0.4 - w[f"v({p})"]
+            first = rise + math.ceil((3.5e-9 - rise) * f) / f
+            expected += [("qdiv", f"{p}-{n_}", first, 51.2e9), ("qdiv", f"{p}-{n_}", first + 0.5 / f, -51.2e9)]
+        return w, expected
+
+    def crossings(self, w):
+        with mock.patch.object(model, "bbpd_chains", return_value=self.CHAINS):
+            return model.edge_crossings(w)
+
+    def test_known_crossings(self):
+        # every crossing's block, label, time (to 1 fs) and signed slew (to a part in 1e6), in order
+        w, expected = self.wave()
+        got = self.crossings(w)
+        self.assertEqual(len(got), len(expected))
+        order = {"dividers": 0, "sampler": 1, "qdiv": 2}
+        expected.sort(key=lambda item: order[item[0]])
+        for (block, label, node, tc, slew, weight), (b, lab, t_c, s) in zip(got, expected):
+            self.assertEqual((block, label), (b, lab))
+            self.assertAlmostEqual(tc, t_c, delta=1e-15, msg=label)
+            self.assertAlmostEqual(slew / s, 1.0, delta=1e-6, msg=label)
+            self.assertEqual(weight, 1.0)
+
+    def test_node_wave(self):
+        # a pair crosses 0; a node the middle of its swing after EDGE_FROM, whatever it did before
+        w, _ = self.wave()
+        v, level = model.node_wave(w, ("ckp", "ckn"))
+        np.testing.assert_allclose(v, w["v(ckp)"] - w["v(ckn)"])
+        self.assertEqual(level, 0.0)
+        spiked = {**w, "v(fb)": np.where(self.t < 1e-9, 5.0, w["v(fb)"])}
+        self.assertAlmostEqual(model.node_wave(spiked, "fb")[1], 0.6, places=9)
+
+    def test_no_fb_edge_missing_node_or_nan_fails(self):
+        w, _ = self.wave()
+        with self.assertRaises(RuntimeError):                 # fb never rises after EDGE_FROM + 1 ns
+            self.crossings({**w, "v(fb)": trapezoid(self.t, 4.2e-9, None, self.SLEW)})
+        with self.assertRaises(KeyError):                     # a path node not saved
+            self.crossings({key: value for key, value in w.items() if key != "v(ck2g)"})
+        nan = w["v(xbbpd.f2)"].copy()
+        nan[5100] = np.nan
+        with self.assertRaises(RuntimeError):
+            self.crossings({**w, "v(xbbpd.f2)": nan})
+        with self.assertRaises(RuntimeError):                 # a node with no sample after EDGE_FROM
+            model.node_wave({"time": self.t[:100], "v(fb)": w["v(fb)"][:100]}, "fb")
+
+
+class ReferenceFloor(unittest.TestCase):
+    def test_known_answer(self):
+        # by hand: -150 + 20 log10(16) = -125.92 dBc/Hz at 4 GHz, 10^-12.592 = 2.559e-13 /Hz; twice that
+        # over 10 kHz-100 MHz is 5.117e-5 rad^2, 7.153e-3 rad rms, over 2 pi 4 GHz 0.2846 ps
+        self.assertAlmostEqual(model.ref_floor_ps(250e6), 0.2846, delta=0.0005)
+        # a lower reference is multiplied more: 0.2846 x 250 / 243.75 = 0.2919 ps
+        self.assertAlmostEqual(model.ref_floor_ps(243.75e6), 0.2919, delta=0.0005)
+
+    def test_garbled_reference_fails(self):
+        for bad in (0.0, -250e6, float("nan"), float("inf")):
+            with self.assertRaises(RuntimeError):
+                model.ref_floor_ps(bad)
+
+
+# The disturbance's form in the model (print_disturbance's dict), in ps: a 125 MHz cosine of 1 fs and a
+# 250 MHz sine of 0.5 fs, a bit's step of 2 fs and a toggle's of 3 fs.
+DIST = {"coefficients": [(0.001, 0.0), (0.0, 0.0005), (0.0, 0.0)], "drift": 0.0, "clk_first": True,
+        "bit_step": 0.002, "toggle_step": 0.003}
+
+
+class ModelDisturbance(unittest.TestCase):
+    def test_start_and_period(self):
+        # at 250 MHz: clk_log rose after the first ref rise, so t0 = 4 - 0.3 = 3.7 ns and the period 8 ns;
+        # after the second, 7.7 ns; at 243.75 MHz both scale by 250 / 243.75 (0.3 ns to 0.30769 ns)
+        params, t0, period = model.model_disturbance(DIST, 4e-9)
+        self.assertAlmostEqual(t0 / NS, 3.7, places=9)
+        self.assertAlmostEqual(period / NS, 8.0, places=9)
+        self.assertEqual(params["bit_step"], 0.002)
+        self.assertIn(f"{t0:.17g}", params["disturbance"])
+        _, t0, period = model.model_disturbance({**DIST, "clk_first": False}, 4e-9)
+        self.assertAlmostEqual(t0 / NS, 7.7, places=9)
+        _, t0, period = model.model_disturbance(DIST, 1 / 243.75e6)
+        self.assertAlmostEqual(t0 / NS, 4.102564 - 0.307692, places=5)
+        self.assertAlmostEqual(period / NS, 8.205128, places=5)
+
+    def test_garbled_fails(self):
+        for tref in (0.0, float("nan"), -4e-9):
+            with self.assertRaises(RuntimeError):
+                model.model_disturbance(DIST, tref)
+        with self.assertRaises(KeyError):
+            model.model_disturbance({key: value for key, value in DIST.items() if key != "clk_first"}, 4e-9)
+
+
+class DcoTime(unittest.TestCase):
+    """dco_time on a 250 MHz run of 200 ns: tib at 20 with a step to 21 at 100 ns, tfb toggling
+    between 3 and 4 every 8 ns from 20 ns."""
+    t = np.arange(0.0, 200e-9 + 0.01e-9, 0.05e-9)
+
+    def wave(self, sign=1.0, tstop=1.0, tgap=1.0):
+        t = self.t
+        adv = 0.5 * np.sin(2 * np.pi * 3e6 * t)
+        ntib = np.where(t >= 100e-9, 21.0, 20.0)
+        ntfb = np.where((t >= 20e-9) & (np.floor((t - 20e-9) / 8e-9) % 2 == 0), 4.0, 3.0)
+        u = (t - 3.7e-9) / 8e-9                                 # t0 3.7 ns, period 8 ns (ModelDisturbance)
+        gate = np.where((t > tstop) & (t <= tstop + tgap), 0.0, 1.0)
+        own = gate * (0.001 * np.cos(2 * np.pi * u) + 0.0005 * np.sin(4 * np.pi * u)) + 0.002 * (ntib + ntfb)
+        return {"time": t, "v(adv)": adv, "v(advd)": adv + sign * own, "v(ntib)": ntib, "v(ntfb)": ntfb}, own
+
+    def toggle_part(self, ntib, ntfb, start):
+        """toggle_step times the toggles' count less its line from start, written out here."""
+        count = np.concatenate([[0.0], np.cumsum(abs(np.diff(ntib)) + abs(np.diff(ntfb)))])
+        keep = self.t >= start
+        slope, offset = np.polyfit(self.t[keep] - start, count[keep], 1)
+        return 0.003 * (count - offset - slope * (self.t - start))
+
+    def test_known_answer(self):
+        # v(dco) = v(adv) + the disturbance (the Fourier terms from 3.7 ns each 8 ns, 2 fs a bit high)
+        # + 3 fs a toggle less its line from 50 ns
+        wave, own = self.wave()
+        got = model.dco_time(wave, DIST, 4e-9, 50e-9)
+        expected = wave["v(adv)"] + own + self.toggle_part(wave["v(ntib)"], wave["v(ntfb)"], 50e-9)
+        np.testing.assert_allclose(got["v(dco)"], expected, rtol=0, atol=1e-12)
+        # at 3.7 + 8 k ns the 125 MHz cosine is at its peak: 1 fs + 2 fs x 23 bits (tib 20, tfb 3) before 20 ns
+        k = int(np.argmin(abs(self.t - 11.7e-9)))
+        self.assertAlmostEqual(own[k], 0.001 + 0.046, places=9)
+
+    def test_reference_stop_gates_the_periodic_part(self):
+        # from 60.02 to 90.02 ns the reference is stopped: only the bits' part is left
+        wave, own = self.wave(tstop=60.02e-9, tgap=30e-9)
+        got = model.dco_time(wave, DIST, 4e-9, 50e-9, 60.02e-9, 30e-9)
+        gap = (self.t > 61e-9) & (self.t < 89e-9)
+        part = got["v(dco)"] - wave["v(adv)"] - self.toggle_part(wave["v(ntib)"], wave["v(ntfb)"], 50e-9)
+        np.testing.assert_allclose(part[gap], 0.002 * (wave["v(ntib)"] + wave["v(ntfb)"])[gap], atol=1e-12)
+
+    def test_deck_of_the_other_sign_fails(self):
+        # a deck whose disturbance has the other sign, or holds a NaN, fails the check: its verdict is printed
+        wave, _ = self.wave(sign=-1.0)
+        with self.assertRaises(RuntimeError) as caught:
+            model.dco_time(wave, DIST, 4e-9, 50e-9)
+        print(f"\n  dco_time on a deck of the other sign: {caught.exception}")
+        wave, _ = self.wave()
+        wave["v(advd)"] = wave["v(advd)"].copy()
+        wave["v(advd)"][1000] = np.nan
+        with self.assertRaises(RuntimeError):
+            model.dco_time(wave, DIST, 4e-9, 50e-9)
+        with self.assertRaises(KeyError):
+            model.dco_time({key: value for key, value in wave.items() if key != "v(ntfb)"}, DIST, 4e-9, 50e-9)
+
+
+if __name__ == "__main__":
+    unittest.main()
