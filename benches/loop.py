@@ -396,16 +396,29 @@ def trim_top(name):
     return path
 
 
-def trim_power(wave, start, stop):
-    """The trim loop's mean power in W over [start, stop] from the currents of trim_top's sources."""
+def window_mean(wave, key, start, stop):
+    """The time average of wave's key over the timepoints in [start, stop] (trapezoidal). A key that
+    was not saved, fewer than two timepoints in the window, or a NaN there raises."""
+    if key not in wave:
+        raise RuntimeError(f"{key} was not saved")
     t = wave["time"]
     window = (t >= start) & (t <= stop)
+    if window.sum() < 2 or not t[window][-1] > t[window][0]:
+        raise RuntimeError(f"{key}: fewer than two timepoints in {start * 1e9:.3f}-{stop * 1e9:.3f} ns")
+    values = wave[key][window]
+    if not np.all(np.isfinite(values)):
+        raise RuntimeError(f"{key} holds a NaN in {start * 1e9:.3f}-{stop * 1e9:.3f} ns")
+    return float(np.trapezoid(values, t[window]) / (t[window][-1] - t[window][0]))
+
+
+def trim_power(wave, start, stop):
+    """The trim loop's mean power in W over [start, stop] from the currents of trim_top's sources."""
     power = 0.0
     for source, (supply, _) in TRIM_SOURCES.items():
         key = f"i(v.xtop.{source})"
         if key not in wave:
             raise RuntimeError(f"{key} was not saved: the trim loop's power cannot be formed")
-        power += np.trapezoid(wave[key][window], t[window]) / (t[window][-1] - t[window][0]) * (VCC if supply == "vcc" else VDD)
+        power += window_mean(wave, key, start, stop) * (VCC if supply == "vcc" else VDD)
     if not power > 0:
         raise RuntimeError(f"the trim loop's power came out {power * 1e3:.3f} mW: its sources' sign or saves are wrong")
     return power
@@ -493,20 +506,24 @@ def speed(name, text):
 
 
 def supply_power(wave, start, stop):
-    """Mean power in W from both supplies over [start, stop] (the logic runs in d_cosim and is not in it)."""
-    t = wave["time"]
-    window = (t >= start) & (t <= stop)
+    """Mean power in W from both supplies over [start, stop] (the logic runs in d_cosim and is not in it):
+    ngspice's supply current flows into the source's + terminal, so a supply that delivers power reads
+    negative. A power that is not positive (a swapped sign or a missing supply) raises."""
     power = 0.0
     for source, volts in (("i(vvcc)", VCC), ("i(vvdd)", VDD)):
-        if source not in wave:
-            raise RuntimeError(f"{source} was not saved")
-        power += -np.trapezoid(wave[source][window], t[window]) / (t[window][-1] - t[window][0]) * volts
+        power += -window_mean(wave, source, start, stop) * volts
+    if not power > 0:
+        raise RuntimeError(f"the supplies' power came out {power * 1e3:.3f} mW: their currents' sign or saves are wrong")
     return power
 
 
 def frequency(wave, start, stop):
-    """DCO frequency from the interpolated rising zero crossings of tp - tn in [start, stop]."""
+    """(DCO frequency, amplitude a side) from the interpolated rising zero crossings of tp - tn in
+    [start, stop]; the amplitude is a quarter of tp - tn's peak to peak there. Fewer than 20 cycles or
+    a NaN in the window raises."""
     t, v = wave["time"], wave["v(xtop.tp)"] - wave["v(xtop.tn)"]
+    if not np.all(np.isfinite(v[(t >= start) & (t <= stop)])):
+        raise RuntimeError(f"tp - tn holds a NaN in {start * 1e9:.0f}-{stop * 1e9:.0f} ns")
     edges = ngspice.crossings(t, v, 0.0)
     edges = edges[(edges > start) & (edges < stop)]
     if len(edges) < 20:
@@ -531,10 +548,35 @@ def phase_errors(wave, start=0.0):
 
 
 def fit_code(points, target):
-    """The code at which 1/f^2 (linear in the tank's capacitance, so in a unit bank's code) reaches 1/target^2."""
+    """(code, slope): the code at which 1/f^2 (linear in the tank's capacitance, so in a unit bank's
+    code) reaches 1/target^2, and 1/f^2 a code. Two runs at one code or one frequency, or a frequency
+    that is not a positive number, raise."""
     (c0, f0), (c1, f1) = points
+    if not all(0 < value < math.inf for value in (f0, f1, target)) or c0 == c1:
+        raise RuntimeError(f"the code fit: codes {c0} and {c1} at {f0} and {f1} Hz for {target} Hz")
     slope = (f1 ** -2 - f0 ** -2) / (c1 - c0)
+    if slope == 0:
+        raise RuntimeError(f"the code fit: codes {c0} and {c1} give the same frequency, {f0} Hz")
     return c0 + (target ** -2 - f0 ** -2) / slope, slope
+
+
+def code_choice(points, target, top):
+    """(code, 1/f^2 a code): the search's choice, fit_code's code rounded and held inside 0..top."""
+    exact, slope = fit_code(points, target)
+    return int(min(top, max(0, round(exact)))), slope
+
+
+def tib_figures(points, target):
+    """(preset, signed tib step in Hz a code) from the two tib runs' (code, frequency): the preset is
+    the fractional code at target (fit_code), the step the frequency's change a code between them."""
+    exact, _ = fit_code(points, target)
+    (t0, fa), (t1, fb_) = points
+    return exact, (fb_ - fa) / (t1 - t0)
+
+
+def step_from_slope(slope, target):
+    """A bank's step in Hz a code at target from fit_code's 1/f^2 a code: d(1/f^2) = -2 f^-3 df."""
+    return abs(slope / (-2 * target ** -3))
 
 
 def pool_map(function, jobs):
@@ -603,8 +645,7 @@ def main():
         found = [(code[bank], frequency(w, *window)[0]) for code, w in zip(trial, waves)]
         for code, (_, f) in zip(trial, found):
             print(f"note open loop pvt {code[0]} acq {code[1]} tib {code[2]}: {f / 1e9:.5f} GHz", flush=True)
-        exact, slope = fit_code(found, target)
-        return int(min(top, max(0, round(exact)))), slope
+        return code_choice(found, target, top)
 
     # 1. pvt: two codes, with acq and tib at mid code; 2. acq: two codes at that pvt (both on the search top)
     pvt, _ = search([(24, 32, 32), (40, 32, 32)], 0, 63)
@@ -633,11 +674,11 @@ def main():
     print(f"trim_loop_mw = {trim * 1e3:.3f}")
     print(f"note: the tib runs (whole top, every block in, amp {AMP[pvt]}) draw {whole * 1e3:.3f} mW after div8's release, "
           f"the trim loop {trim * 1e3:.3f} mW of it", flush=True)
-    tib_exact, tib_slope = fit_code(found, target)
-    (t0, fa), (t1, fb_) = found
-    step_khz = (fb_ - fa) / (t1 - t0) / 1e3
+    tib_exact, step_hz = tib_figures(found, target)
+    (t0, _), (t1, _) = found
+    step_khz = step_hz / 1e3
     print(f"open_tib_step_khz = {abs(step_khz):.2f}")
-    print(f"open_acq_step_mhz = {abs(acq_slope / (-2 * target ** -3)) / 1e6:.3f}")
+    print(f"open_acq_step_mhz = {step_from_slope(acq_slope, target) / 1e6:.3f}")
     print(f"pvt_code = {pvt}")
     print(f"acq_code = {acq}")
     print(f"tib_preset = {tib_exact:.3f}")
@@ -807,6 +848,103 @@ def check_window(wave, live):
     print(f"note: tib stayed inside its live window {lo}..{hi} from {t[start] * 1e12:.0f} ps to the end of the run")
 
 
+def release_landing(fb, ref):
+    """fb's first rising edge after T_REL + T_REF / 2 less the one ref edge at the pin between then and
+    a period later (s; negative: fb early), from the edge times of each: where the released fb landed
+    before the aligned edges (aligned_reference). No fb edge, or not exactly one ref edge, raises."""
+    fb = np.asarray(fb)[np.asarray(fb) > T_REL + T_REF / 2]
+    ref = np.asarray(ref)
+    pre = ref[(ref > T_REL + T_REF / 2) & (ref < T_REL + 3 * T_REF / 2)]
+    if not len(fb) or len(pre) != 1:
+        raise RuntimeError("the closed loop's reference edge after the release, or fb's first edge after it, is missing")
+    return float(fb[0] - pre[0])
+
+
+def meas_value(log, name):
+    """The value of a control block's `meas` named name in an ngspice log ("name = value ..."): a meas
+    that failed, printed no line, or printed twice or garbled raises (a failed meas leaves no vector,
+    or keeps an old one: kit notes)."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, flags=re.M | re.I)
+    if len(found) != 1:
+        raise RuntimeError(f"the closed loop's log gives {len(found)} values of meas {name}: it failed or ran twice")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RuntimeError(f"the closed loop's meas {name} reads {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise RuntimeError(f"the closed loop's meas {name} reads {found[0]!r}")
+    return value
+
+
+ALIGN_TOL = 0.1e-12     # the control block's meas and the saved waves interpolate the same timepoints
+
+
+def check_alignment(t, ref_src, ref, fb, log):
+    """The closed loop's reference set onto fb (aligned_reference) as its control block meant: its meas
+    fb_first and ref_delay read from the log must equal fb's first rise after T_REL + T_REF / 2 and the
+    reference driver's delay on the releasing edge (the source's and the pin's rise number of the edge
+    at T_REL) in the saved waves, and the source's first aligned rise must cross vdd/2 at fb_first -
+    ref_delay + T_REF (the ramp started at t1ns, a period after it). Returns (fb_first, ref_delay,
+    the first aligned source rise less its aim), in s; a difference over ALIGN_TOL raises."""
+    half = VDD / 2
+    fb_first, ref_delay = meas_value(log, "fb_first"), meas_value(log, "ref_delay")
+    release_rise = int(round((T_REL - 2e-9) / T_REF)) + 1
+    fb_rises = ngspice.crossings(t, fb, half)
+    fb_rises = fb_rises[fb_rises > T_REL + T_REF / 2]
+    src_rises, pin_rises = ngspice.crossings(t, ref_src, half), ngspice.crossings(t, ref, half)
+    if not len(fb_rises) or len(src_rises) < release_rise or len(pin_rises) < release_rise:
+        raise RuntimeError("the alignment check: fb's first edge or the releasing reference edge is not in the waves")
+    for what, logged, seen in (("fb_first", fb_first, fb_rises[0]),
+                               ("ref_delay", ref_delay, pin_rises[release_rise - 1] - src_rises[release_rise - 1])):
+        if not abs(logged - seen) <= ALIGN_TOL:
+            raise RuntimeError(f"the closed loop's meas {what} = {logged * 1e12:.3f} ps, the waves give "
+                               f"{seen * 1e12:.3f} ps: the reference was not aligned as meant")
+    aim = fb_first - ref_delay + T_REF
+    aligned = src_rises[src_rises > fb_first + T_REF / 2]
+    if not len(aligned) or not abs(aligned[0] - aim) <= ALIGN_TOL:
+        got = f"{(aligned[0] - aim) * 1e12:+.3f} ps from" if len(aligned) else "no edge near"
+        raise RuntimeError(f"the reference's first aligned edge at its source lies {got} fb_first - ref_delay + "
+                           "T_REF: the control block did not set it")
+    return fb_first, ref_delay, float(aligned[0] - aim)
+
+
+def power_window(edges, recovered_cycle):
+    """(start, stop) of the power's window: the ref edges from the one where the error came back
+    (BEFORE + recovered_cycle; the first after the step when it never did) to the last of the CYCLES."""
+    first = BEFORE + max(recovered_cycle, 0)
+    last = min(len(edges), CYCLES) - 1
+    if not first < last:
+        raise RuntimeError(f"the power window: edge {first} to edge {last} of {len(edges)}")
+    return edges[first], edges[last]
+
+
+def stress_figures(wave, thin, hbts, trace):
+    """The closed loop's device figures over its run: (thin-oxide stress's largest, on which device),
+    (largest forward Vbc, on which HBT), least Vce where trace is true, largest Vce, in V. No device,
+    or a NaN on any terminal, raises: a NaN is never taken as no stress."""
+    if not thin or not hbts:
+        raise RuntimeError(f"{len(thin)} thin-oxide devices and {len(hbts)} HBTs: the stress figures cannot be formed")
+    vmax, where = -math.inf, ""
+    for path, terminals in thin:
+        stress = ngspice.terminal_stress(wave, terminals)[0]
+        if not np.all(np.isfinite(stress)):
+            raise RuntimeError(f"{path}: its terminal voltages hold a NaN")
+        peak = float(stress.max())
+        if peak > vmax:
+            vmax, where = peak, path
+    t = wave["time"]
+    vbc, vce_min, vce_max, at = -math.inf, math.inf, -math.inf, ""
+    for path, (c, b, e) in hbts:
+        vc, vb, ve = (wave[f"v({node})"] if node not in ("0", "gnd") else np.zeros_like(t) for node in (c, b, e))
+        if not (np.all(np.isfinite(vc)) and np.all(np.isfinite(vb)) and np.all(np.isfinite(ve))):
+            raise RuntimeError(f"{path}: its terminal voltages hold a NaN")
+        if float(np.max(vb - vc)) > vbc:
+            vbc, at = float(np.max(vb - vc)), path
+        vce_min = min(vce_min, float(np.min((vc - ve)[trace])))
+        vce_max = max(vce_max, float(np.max(vc - ve)))
+    return (vmax, where), (vbc, at), vce_min, vce_max
+
+
 def judge(wave, thin, hbts, live, tib_exact, tib_step_hz, trim_w, settling=None):
     t = wave["time"]
     check_window(wave, live)
@@ -814,15 +952,17 @@ def judge(wave, thin, hbts, live, tib_exact, tib_step_hz, trim_w, settling=None)
     # the aligned edges (aligned_reference): the lock run's figures start there
     half = VDD / 2
     fb = ngspice.crossings(t, wave["v(xtop.fb)"], half)
-    fb = fb[fb > T_REL + T_REF / 2]
     ref = ngspice.crossings(t, wave["v(ref)"], half)
-    pre = ref[(ref > T_REL + T_REF / 2) & (ref < T_REL + 3 * T_REF / 2)]
-    if not len(fb) or len(pre) != 1:
-        raise RuntimeError("the closed loop's reference edge after the release, or fb's first edge after it, is missing")
-    landing = fb[0] - pre[0]
+    landing = release_landing(fb, ref)
+    fb = fb[fb > T_REL + T_REF / 2]
     print(f"landing_ps = {landing * 1e12:.2f}")
     print(f"note: fb landed {landing * 1e12:+.2f} ps from the reference edge after div8's release; "
           "the reference's later edges were set to it", flush=True)
+    fb_first, ref_delay, aligned = check_alignment(t, wave["v(ref_src)"], wave["v(ref)"], wave["v(xtop.fb)"],
+                                                   (DIR / "closed.log").read_text(errors="replace"))
+    print(f"note: the control block's meas gave fb_first {fb_first * 1e9:.6f} ns and the reference driver's delay "
+          f"{ref_delay * 1e12:.2f} ps, as the waves give them; the source's first aligned edge lies "
+          f"{aligned * 1e15:+.1f} fs from their aim", flush=True)
     unsaved = [path for path, terminals in thin + hbts
                if any(f"v({node})" not in wave for node in terminals if node not in ("0", "gnd"))]
     if unsaved:
@@ -888,8 +1028,7 @@ def judge(wave, thin, hbts, live, tib_exact, tib_step_hz, trim_w, settling=None)
     # power: the locked closed loop over the cycles it held (or, unlocked, every cycle after the step),
     # both supplies, amp at the logic's code, plus the trim loop from the tib runs; the logic runs in
     # d_cosim and is not counted (pending: its share comes from the flow)
-    first = BEFORE + max(figures.get("recovered_cycle", 0), 0)
-    window = edges[first], edges[min(len(edges), CYCLES) - 1]
+    window = power_window(edges, figures.get("recovered_cycle", 0))
     loop_w = supply_power(wave, *window)
     print(f"closed_loop_mw = {loop_w * 1e3:.3f}")
     print(f"power_mw = {(loop_w + trim_w) * 1e3:.3f}")
@@ -912,20 +1051,9 @@ def judge(wave, thin, hbts, live, tib_exact, tib_step_hz, trim_w, settling=None)
     print(f"note: recovery slopes fitted over {fitted_t} edges after the step on transistors and {fitted_m} in the "
           "model (loopjudge.recovery_slope: from the step back to the lock point)")
 
-    vmax, where = 0.0, ""
-    for path, terminals in thin:
-        peak = float(ngspice.terminal_stress(wave, terminals)[0].max())
-        if peak > vmax:
-            vmax, where = peak, path
+    (vmax, where), (vbc, at), vce_min, vce_max = stress_figures(wave, thin, hbts, trace)
     print(f"thin_ox_vmax_v = {vmax:.4f}")
     print(f"note: the largest thin-oxide stress is on {where}")
-    vbc, vce_min, vce_max, at = -9.0, 9.0, 0.0, ""
-    for path, (c, b, e) in hbts:
-        vc, vb, ve = (wave[f"v({node})"] if node not in ("0", "gnd") else np.zeros_like(t) for node in (c, b, e))
-        if float(np.max(vb - vc)) > vbc:
-            vbc, at = float(np.max(vb - vc)), path
-        vce_min = min(vce_min, float(np.min((vc - ve)[trace])))
-        vce_max = max(vce_max, float(np.max(vc - ve)))
     print(f"hbt_vbc_max_v = {vbc:.4f}")
     print(f"note: the largest forward Vbc is on {at}")
     print(f"hbt_vce_min_v = {vce_min:.4f}")

@@ -319,7 +319,8 @@ def clock(t, f, rise, slew, vdd=0.4):
 
 class EdgeCrossings(unittest.TestCase):
     """The edge run's crossings on a synthetic run: fb rises at 5 ns, the divider path's nodes each
-    20 ps before the next, bbpd's chains 15 ps a stage after fb's edge and ref's (6 ns), and 8 and
+    20 ps before the next (div2's clock a 4 GHz clock, whose last crossing before the next node's is
+    the one), bbpd's chains 15 ps a stage after fb's edge and ref's (6 ns), and 8 and
     4 GHz clocks for qdiv's nodes. Nodes alternate their direction, so a swapped edge shows in a sign."""
     t = np.arange(0.0, 9e-9, 1e-12) + 0.3e-12
     SLEW = 30e9                                           # V/s, single nodes
@@ -334,6 +335,8 @@ class EdgeCrossings(unittest.TestCase):
             tc = self.TF - (n - 1 - k) * 20e-12
             rising = (n - 1 - k) % 2 == 0                 # fb rises, the node before it falls, ...
             v = trapezoid(self.t, tc, None, self.SLEW) if rising else 1.2 - trapezoid(self.t, tc, None, self.SLEW)
+            if k == 0:                                    # div2's clock: 4 GHz, three crossings in its window, the last one taken
+                v = clock(self.t, 4e9, tc - 125e-12, self.SLEW, vdd=1.2)
             if isinstance(node, tuple):
                 w[f"v({node[0]})"], w[f"v({node[1]})"] = v, 1.2 - v
                 expected.append(("dividers", model.node_label(node), tc, (1 if rising else -1) * 2 * self.SLEW))

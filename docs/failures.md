@@ -399,6 +399,17 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   first edge by `stop when`, reads the DCO's time there, and the step run starts at minus it
   (0.0000 ps at the first edge).
 
+- **A broken model run gave a figure instead of a failure** (tests of the model bench's measurement
+  code, design review R24). Cause: np.fft spreads one NaN over every bin, so band_jitter_ps and
+  tones_dbc printed NaN; np.interp holds an end value past its last point, so uniform took a run
+  that ended early as a flat record (record checked its end, uniform nothing); fit_dco, codes_for,
+  ref_floor_ps and model_disturbance took a NaN or zero input, and dco_time's deck check passed a NaN
+  (NaN > tolerance is false). Fix: one resample() that raises outside the run (beyond a part in 1e9
+  of its length: ngspice ends a run an ulp before its stop), on a NaN or on time going back; the
+  spectra raise on a NaN or a record under 8 points; each fit and check raises on a NaN, zero or flat
+  input (tests/test_model.py). On the saved raw files of the clean-clone CI run of 3fa3c58 the model
+  bench's functions give the same values to the last bit at tt, ss_hot and ff_cold.
+
 ## The tank's reference-rate disturbance (model bench, design review R22)
 
 - **The tfb bit's fall read -1.48 fs beyond its step, then +0.03 fs** (the bench's disturbance
@@ -862,6 +873,21 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   -4.51 ps, within 5.36 ps of ref after recovering at cycle 17, slope 0.568 ps a cycle against the
   model's 0.476 (16.19 %). Fix: bbpd's ref, fb and fbb chains identical and identically loaded
   (design review R20); see below for what landed.
+
+- **A NaN stress read as no stress in the loop's own figures** (tests of the loop bench's
+  measurement code, design review R24). Cause: the thin-oxide and HBT walks kept the largest by
+  `peak > vmax`, which is false for a NaN, so a device whose terminal went NaN dropped out of
+  thin_ox_vmax_v; supply_power gave a negative power for a swapped current sign and an IndexError
+  for an empty window. Fix: stress_figures raises on a NaN or on no device; window_mean raises on an
+  unsaved current, fewer than two timepoints or a NaN; the supplies' power must come out positive
+  (tests/test_loop.py). BONIQ_LOOP_REJUDGE=1 on the closed loops of the clean-clone CI run of
+  3fa3c58 prints the same figures at tt, ss_hot and ff_cold.
+- **The closed loop's reference was set onto fb by two meas that nothing checked.** A meas that
+  fails leaves no vector or keeps an old one (kit notes), and the reference would then sit off fb:
+  the judge would see a loop that did not start in lock and say nothing of why. Fix:
+  check_alignment reads fb_first and ref_delay from the closed loop's log, holds them to the waves'
+  own to 0.1 ps, and checks that the source's first aligned edge lies on fb_first - ref_delay + T_REF
+  (-41.9, -13.1 and +18.1 fs at tt, ss_hot and ff_cold on that CI run's closed loops).
 
 ## Settling run (settle bench, design review R19)
 
