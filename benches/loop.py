@@ -126,14 +126,23 @@ CLOSED_LEFT_OUT = ["xddi", "xddq", "xiq", "xcdi", "xcdq", "xciq"]
 TRIM_SOURCES = {"vtrimcc": ("vcc", "vcc_trim"), "vtrimdd": ("vdd", "vdd_trim")}
 
 
-def amp_by_pvt():
-    """rtl/band_search.sv's AMP_BY_PVT: the amp code of pvt code k is entry k >> 3 (4 bits each)."""
-    text = (ROOT / "rtl" / "band_search.sv").read_text()
+def amp_table(text):
+    """The amp code of each pvt code from band_search's text: AMP_BY_PVT = 32'h..., entry k >> 3 of
+    4 bits for pvt code k (the RTL's AMP_BY_PVT[{pvt[5:3], 2'b00} +: 4]). No such parameter, or a
+    value of other than 8 hex digits, raises."""
     found = re.search(r"AMP_BY_PVT\s*=\s*32'h([0-9a-fA-F_]+)", text)
     if not found:
         raise RuntimeError("rtl/band_search.sv has no AMP_BY_PVT = 32'h... parameter")
-    table = int(found[1].replace("_", ""), 16)
+    digits = found[1].replace("_", "")
+    if len(digits) != 8:
+        raise RuntimeError(f"rtl/band_search.sv's AMP_BY_PVT is 32'h{found[1]}: not 8 hex digits")
+    table = int(digits, 16)
     return [table >> (4 * (k >> 3)) & 0xF for k in range(64)]
+
+
+def amp_by_pvt():
+    """rtl/band_search.sv's AMP_BY_PVT (amp_table)."""
+    return amp_table((ROOT / "rtl" / "band_search.sv").read_text())
 
 
 AMP = amp_by_pvt()      # the loop bench runs every code at the logic's amp code for its pvt code

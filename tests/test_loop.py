@@ -2,8 +2,8 @@
 judge's (tests/test_loopjudge.py) and the settling run's (tests/test_settle.py): the DCO's frequency,
 the code search's fit and choice, the tib runs' figures, the power (the supplies' and the trim loop's
 means, the locked window), the thin-oxide and HBT figures, fb's landing and phase errors, the
-reference's alignment (the control block's meas ref_delay and fb_first against the waves), and the
-tib window check.
+reference's alignment (the control block's meas ref_delay and fb_first against the waves), the
+tib window check and the amp code table read from the RTL.
 
 Run from the project's root: python3 -m unittest discover -s tests. No simulator runs: every input
 is a synthetic wave or text. loop.py reads signoff's $SIGNOFF_* variables and rtl/band_search.sv
@@ -299,6 +299,21 @@ class Alignment(Supplies):
             loop.check_alignment(*alignment_waves(aligned=False), LOG)
         with self.assertRaises(RuntimeError):
             loop.check_alignment(*alignment_waves(shift=1e-12), LOG)
+
+
+class AmpTable(unittest.TestCase):
+    def test_known_answer(self):
+        # 32'h8765_4321: pvt 0-7 take the lowest nibble (1), 8-15 the next (2), ... 56-63 the top one (8)
+        amp = loop.amp_table("  parameter logic [31:0] AMP_BY_PVT      = 32'h8765_4321,\n")
+        self.assertEqual(len(amp), 64)
+        self.assertEqual(amp, [(k >> 3) + 1 for k in range(64)])
+        self.assertEqual(loop.amp_table("AMP_BY_PVT = 32'h0000000f")[:9], [15] * 8 + [0])
+
+    def test_missing_or_garbled_fails(self):
+        # no parameter, a value not in hex, 9 or 7 hex digits
+        for text in ("", "AMP_BY_PVT = 8", "AMP_BY_PVT = 32'hxyz", "AMP_BY_PVT = 32'h1_8765_4321", "AMP_BY_PVT = 32'h765_4321"):
+            with self.assertRaises(RuntimeError):
+                loop.amp_table(text)
 
 
 class TibWindow(Supplies):
