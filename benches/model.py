@@ -1141,6 +1141,54 @@ def tones_dbc(x_ps, step=1e-9):
     return f, dbc
 
 
+def quiet_tones(fs, dbc, f_ref, f_res):
+    """(reference tone, bank-switching tone, (f, dBc) of the largest bin from F_LO) in a quiet run's
+    tones (tones_dbc), in dBc: the reference's and the bank's (f_ref / 2) each the largest bin within
+    2 f_res of its frequency. No bin there, or a NaN, raises."""
+    fs, dbc = np.asarray(fs, dtype=float), np.asarray(dbc, dtype=float)
+    if fs.shape != dbc.shape or np.any(np.isnan(dbc)) or np.any(np.isnan(fs)):
+        raise RuntimeError("the quiet run's tones: a NaN, or frequencies and levels of different lengths")
+
+    def at(freq):
+        near = abs(fs - freq) <= 2 * f_res
+        if not np.any(near):
+            raise RuntimeError(f"the quiet run's tones have no bin near {freq / 1e6:.3f} MHz")
+        return float(np.max(dbc[near]))
+    keep = fs >= F_LO
+    if not np.any(keep):
+        raise RuntimeError(f"the quiet run's tones have no bin from {F_LO / 1e3:.0f} kHz")
+    other = int(np.argmax(np.where(keep, dbc, -np.inf)))
+    return at(f_ref), at(f_ref / 2), (float(fs[other]), float(dbc[other]))
+
+
+def worst_tone(tones):
+    """spur_dbc: the largest of every reference's (reference, bank, largest bin) tones (quiet_tones's
+    levels). None, or a level that is not a number, raises."""
+    levels = [float(level) for run in tones for level in run]
+    if not levels or not all(math.isfinite(level) for level in levels):
+        raise RuntimeError(f"the spur figure from tones {levels}")
+    return max(levels)
+
+
+def refstop_figures(wave, t_stop, t_gap, t_after, tref):
+    """The reference stop and return (the refstop run): fb's lead on ref (v(lead), ps) at each ref edge
+    k tref; its lock point, the mean over the 0.5 us before the stop at t_stop; after the return at
+    t_stop + t_gap, the error from the lock point. Returns (the error at the first edge after the
+    return, the edges after it until the error stays within 10 ps, whether it slipped a cycle (an
+    error over 2000 ps), the edges after the return). A run shorter than its edges, a NaN, or no edge
+    before the stop raises."""
+    edges = np.arange(1, int((t_stop + t_gap + t_after) / tref)) * tref
+    lead = resample(wave, "v(lead)", edges)
+    before = lead[(edges > t_stop - 0.5e-6) & (edges < t_stop)]
+    back = edges >= t_stop + t_gap
+    if not len(before) or not np.any(back):
+        raise RuntimeError("the reference stop run has no edge before its stop or after its return")
+    err = lead[back] - float(np.mean(before))
+    inside = np.nonzero(abs(err) > 10.0)[0]
+    settled = int(inside[-1]) + 1 if len(inside) else 0
+    return float(err[0]), settled, bool(np.any(abs(err) > 2000.0)), len(err)
+
+
 def ref_floor_ps(f_ref):
     """The -150 dBc/Hz reference floor, multiplied to 4 GHz (20 log 16) and low-passed by nothing:
     its jitter over the band, beside the row (the row's reference is ideal)."""
@@ -1407,47 +1455,32 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
     else:
         print(f"jitter_ps = {jitter:.4f}")
 
-    worst_spur = -999.0
+    tones = []
     for f_ref in F_REFS:
         tag = f"{f_ref / 1e6:.2f}".replace(".", "p")
-        fs, dbc = spurs[f"quiet_{tag}"]
-        def at(freq):
-            near = abs(fs - freq) <= 2 * f_res
-            return float(np.max(dbc[near])), freq
-        ref_spur, _ = at(f_ref)
-        bank_spur, _ = at(f_ref / 2)
-        keep = fs >= F_LO
-        other = np.argmax(np.where(keep, dbc, -999))
+        ref_spur, bank_spur, (f_other, other) = quiet_tones(*spurs[f"quiet_{tag}"], f_ref, f_res)
         print(f"note: {f_ref / 1e6:.2f} MHz: reference tone {ref_spur:.1f} dBc, 125 MHz bank-switching tone "
-              f"{bank_spur:.1f} dBc, largest bin {dbc[other]:.1f} dBc at {fs[other] / 1e6:.3f} MHz (no noise source)")
-        worst_spur = max(worst_spur, ref_spur, bank_spur, float(dbc[other]))
+              f"{bank_spur:.1f} dBc, largest bin {other:.1f} dBc at {f_other / 1e6:.3f} MHz (no noise source)")
+        tones.append((ref_spur, bank_spur, other))
         alone_f, alone_dbc = disturbance_tone(results[f"quiet_{tag}"][0], stop)
         print(f"note: {f_ref / 1e6:.2f} MHz: the tank's disturbance alone (its time less the model DCO's, outside "
               f"the loop) has its largest tone at {alone_f / 1e6:.3f} MHz, {alone_dbc:.1f} dBc")
-    print(f"spur_dbc = {worst_spur:.2f}")
+    print(f"spur_dbc = {worst_tone(tones):.2f}")
     print(f"note: the spur runs (quiet, at each reference) carry the tank's reference-rate disturbance and the bank "
           f"drivers' switching, measured on the transistors at this corner (kick_*, drv_*); kickback also enters "
           f"the model as the sampler's hysteresis ({hyst_ps:.2f} ps), whose tone is in the limit cycle's")
 
     # reference stop and return
-    wave, _ = results["refstop_250p00"]
-    edges = np.arange(1, int((t_stop + T_GAP + T_AFTER) / 4e-9)) * 4e-9
-    lead = np.interp(edges, wave["time"], wave["v(lead)"])
-    before = lead[(edges > t_stop - 0.5e-6) & (edges < t_stop)]
-    centre = float(np.mean(before))
-    back = edges >= t_stop + T_GAP
-    err = lead[back] - centre
-    inside = np.nonzero(abs(err) > 10.0)[0]
-    if np.any(abs(err) > 2000.0):
+    err0, settled, slipped, cycles = refstop_figures(results["refstop_250p00"][0], t_stop, T_GAP, T_AFTER, 1 / 250e6)
+    if slipped:
         print("note: the reference stop slipped a cycle")
-    settled = int(inside[-1]) + 1 if len(inside) else 0
-    print(f"refstop_error_ps = {err[0]:.2f}")
+    print(f"refstop_error_ps = {err0:.2f}")
     print(f"refstop_recover_cycles = {settled}")
-    if settled >= len(err) - 40:
+    if settled >= cycles - 40:
         print(f"note: after the reference returned, fb did not hold within 10 ps of its lock point for 40 cycles in "
               f"{T_AFTER * 1e6:.0f} us")
     print(f"note: the reference stopped for {T_GAP * 1e6:.1f} us: the logic's clock stops with it and holds tib and "
-          f"tfb, so the DCO runs at its last code; fb returned {err[0]:+.1f} ps from its lock point and came "
+          f"tfb, so the DCO runs at its last code; fb returned {err0:+.1f} ps from its lock point and came "
           f"within 10 ps after {settled} reference cycles; {LOGIC['missing']}, so no watchdog or restart acts")
 
     # lock time: the lock runs, from en with every code at reset, band search included

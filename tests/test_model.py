@@ -1,7 +1,8 @@
 """Tests of the model bench's measurement code (benches/model.py; design review R24): the jitter over
-the band, the tones in dBc, the disturbance's tone, the resampling onto the record, the DCO's fit and
-the codes it gives, ngspice's transient time, the edge run's crossings, the reference floor, the
-DCO's time with the tank's disturbance, and the names read from the netlist.
+the band, the tones in dBc, the spur figure, the disturbance's tone, the reference stop's figures, the
+resampling onto the record, the DCO's fit and the codes it gives, ngspice's transient time, the edge
+run's crossings, the reference floor, the DCO's time with the tank's disturbance, and the names read
+from the netlist.
 
 Run from the project's root: python3 -m unittest discover -s tests. No simulator runs: every input
 is a synthetic wave or a hand-written case (tests/cases/model_cells*.spice). model.py (through the
@@ -142,6 +143,95 @@ class Tones(unittest.TestCase):
             model.tones_dbc(x)
         with self.assertRaises(RuntimeError):
             model.tones_dbc([])
+
+
+class QuietTones(unittest.TestCase):
+    """quiet_tones and worst_tone on a 10 us record at 1 ns: tones at 250 MHz (the reference), 125 MHz
+    (the banks' switching) and 31 MHz (the loop's own)."""
+    t = np.arange(10000) * NS
+
+    def tones(self, a250, a125, a31):
+        x = (a250 * np.sin(2 * np.pi * 250e6 * self.t) + a125 * np.cos(2 * np.pi * 125e6 * self.t)
+             + a31 * np.sin(2 * np.pi * 31e6 * self.t + 0.2))
+        return model.tones_dbc(x)
+
+    def test_each_tone_at_its_level(self):
+        # 0.01, 0.004 and 0.02 ps: -78.02, -85.98 and -72.00 dBc; the largest bin is the 31 MHz tone
+        ref, bank, (f, other) = model.quiet_tones(*self.tones(0.01, 0.004, 0.02), 250e6, 1e5)
+        self.assertAlmostEqual(ref, dbc_of(0.01), delta=0.02)
+        self.assertAlmostEqual(bank, dbc_of(0.004), delta=0.02)
+        self.assertAlmostEqual(f, 31e6)
+        self.assertAlmostEqual(other, dbc_of(0.02), delta=0.02)
+
+    def test_bins_by_hand(self):
+        # levels set by hand on 100 kHz bins: the DC bin (below 10 kHz) is never the largest bin; the
+        # reference's tone is the largest bin within 200 kHz of 250 MHz (250.2 MHz here, not 250.3)
+        fs = np.arange(5001) * 1e5
+        dbc = np.full(len(fs), -150.0)
+        for f, level in ((0.0, -60.0), (31e6, -70.0), (250e6, -80.0), (250.2e6, -75.0), (250.3e6, -65.0), (125e6, -85.0)):
+            dbc[int(round(f / 1e5))] = level
+        self.assertEqual(model.quiet_tones(fs, dbc, 250e6, 1e5), (-75.0, -85.0, (250.3e6, -65.0)))
+        dbc[int(round(250.3e6 / 1e5))] = -150.0
+        self.assertEqual(model.quiet_tones(fs, dbc, 250e6, 1e5), (-75.0, -85.0, (31e6, -70.0)))
+
+    def test_worst_in_both_orders(self):
+        # the worst over the references and the kinds of tone, the larger first and last
+        a = model.quiet_tones(*self.tones(0.03, 0.004, 0.02), 250e6, 1e5)
+        b = model.quiet_tones(*self.tones(0.01, 0.05, 0.02), 250e6, 1e5)
+        runs = [(a[0], a[1], a[2][1]), (b[0], b[1], b[2][1])]
+        self.assertAlmostEqual(model.worst_tone(runs), dbc_of(0.05), delta=0.02)
+        self.assertAlmostEqual(model.worst_tone(runs[::-1]), dbc_of(0.05), delta=0.02)
+        self.assertAlmostEqual(model.worst_tone([runs[0]]), dbc_of(0.03), delta=0.02)
+
+    def test_missing_or_garbled_fails(self):
+        # no bin near the reference (a record that stops below it), a NaN level, no tone at all
+        fs, dbc = self.tones(0.01, 0.004, 0.02)
+        with self.assertRaises(RuntimeError):
+            model.quiet_tones(fs[:2000], dbc[:2000], 250e6, 1e5)
+        bad = dbc.copy()
+        bad[300] = np.nan
+        with self.assertRaises(RuntimeError):
+            model.quiet_tones(fs, bad, 250e6, 1e5)
+        for runs in ([], [(-80.0, float("nan"), -70.0)]):
+            with self.assertRaises(RuntimeError):
+                model.worst_tone(runs)
+
+
+class ReferenceStop(unittest.TestCase):
+    """refstop_figures: ref edges each 4 ns; the reference stops at 3.001 us and returns at 3.501 us. fb
+    sits at -3 ps before the stop, wanders in the gap, and from 3.504 us decays from +20 ps back to -3."""
+    t = np.arange(0.0, 6.6e-6, 1e-9)
+
+    def wave(self, back=23.0):
+        lead = np.where(self.t < 3.001e-6, -3.0, 500.0)
+        after = self.t >= 3.502e-6
+        lead[after] = -3.0 + back * np.exp(-(self.t[after] - 3.504e-6) / 0.2e-6)
+        return {"time": self.t, "v(lead)": lead}
+
+    def test_known_answer(self):
+        # +23 ps from the lock point at the first edge after the return; within 10 ps from edge 42 on
+        # (23 exp(-4 ns k / 0.2 us) > 10 up to k = 41, 0.2 ln 2.3 = 0.1666 us); no slip; 749 edges, 3.504-6.496 us
+        err, settled, slipped, cycles = model.refstop_figures(self.wave(), 3.001e-6, 0.5e-6, 3e-6, 4e-9)
+        self.assertAlmostEqual(err, 23.0, delta=1e-6)
+        self.assertEqual(settled, 42)
+        self.assertFalse(slipped)
+        self.assertEqual(cycles, 749)
+        err, settled, _, _ = model.refstop_figures(self.wave(back=-23.0), 3.001e-6, 0.5e-6, 3e-6, 4e-9)
+        self.assertAlmostEqual(err, -23.0, delta=1e-6)
+        self.assertEqual(settled, 42)
+        _, _, slipped, _ = model.refstop_figures(self.wave(back=4000.0), 3.001e-6, 0.5e-6, 3e-6, 4e-9)
+        self.assertTrue(slipped)
+
+    def test_truncated_or_garbled_fails(self):
+        # a run that ended at 5 us, a NaN after the return, a stop with no edge before it
+        wave = self.wave()
+        with self.assertRaises(RuntimeError):
+            model.refstop_figures({key: value[:5000] for key, value in wave.items()}, 3.001e-6, 0.5e-6, 3e-6, 4e-9)
+        wave["v(lead)"][4000] = np.nan
+        with self.assertRaises(RuntimeError):
+            model.refstop_figures(wave, 3.001e-6, 0.5e-6, 3e-6, 4e-9)
+        with self.assertRaises(RuntimeError):
+            model.refstop_figures(self.wave(), 2e-9, 0.5e-6, 3e-6, 4e-9)
 
 
 def disturbance_wave(a250, a125, end=12e-6):
