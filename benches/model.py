@@ -468,8 +468,23 @@ def tank_disturbance(pvt, acq, tib):
     aligned edges, the DCO's frequency and the two runs' transient seconds."""
     (a, sec_a), (b, sec_b) = pool_map(dist_run, [("dist_switched", pvt, acq, tib, True),
                                                  ("dist_quiet", pvt, acq, tib, False)])
+    return {**disturbance_figures(a, b), "seconds": sec_a + sec_b}
+
+
+def disturbance_figures(a, b):
+    """tank_disturbance's figures from its switched run a and quiet run b (waves with time, v(xtop.tp),
+    v(xtop.tn), v(ref), v(xtop.fb), v(xtop.fbb), v(clk_log) and the bit's v(f<DIST_BIT>)): the same
+    dict but the transient seconds. Fewer than DIST_PERIODS aligned ref rises, other than one rise and
+    one fall of the bit, or a bit that falls after the first aligned ref rise, raises; so do runs whose
+    tanks did not run alike (disturb.tank_lag) and too few samples for a line (disturb.event_steps), a
+    vector not saved (KeyError) and a NaN in any (a NaN kick would read as none: max(0, NaN) is 0)."""
     T = loop.T_REF
     half = float(loop.VDD) / 2
+    for run, wave in (("switched", a), ("quiet", b)):
+        for key in ("time", "v(xtop.tp)", "v(xtop.tn)", "v(xtop.fb)", "v(xtop.fbb)",
+                    *(("v(ref)", "v(clk_log)", f"v(f{DIST_BIT})") if wave is a else ())):
+            if not np.all(np.isfinite(wave[key])):
+                raise RuntimeError(f"dist: the {run} run's {key} holds a NaN")
     cross = lambda w: np.sort(np.concatenate([ngspice.crossings(w["time"], w["v(xtop.tp)"] - w["v(xtop.tn)"], 0.0, rising=r)
                                               for r in (True, False)]))
     rises = ngspice.crossings(a["time"], a["v(ref)"], half)
@@ -498,6 +513,8 @@ def tank_disturbance(pvt, acq, tib):
                 "clk_first": bool(np.any((clk > rises[0]) & (clk < rises[0] + T)))})
     # fb's and fbb's move by the kick: the switched run against the quiet one moved by the tank's lag
     fb_edges = ngspice.crossings(a["time"], a["v(xtop.fb)"], half)
+    if not len(fb_edges):
+        raise RuntimeError("dist: fb has no rising edge in the switched run")
     fb_err = [float(fb_edges[np.argmin(abs(fb_edges - edge))] - edge) for edge in rises]
     kick = {}
     lag_at = lambda x: np.interp(x, t, lag)
@@ -509,7 +526,7 @@ def tank_disturbance(pvt, acq, tib):
             moved = abs(a[node][near] - np.interp(ta - lag_at(ta), b["time"], b[node]))
             kick[node] = max(kick[node], float(np.max(moved)))
     out.update({"kick_fb_v": kick["v(xtop.fb)"], "kick_fbb_v": kick["v(xtop.fbb)"], "fb_err_s": fb_err, "f0": f0,
-                "seconds": sec_a + sec_b, "stop_s": float(a["time"][-1])})
+                "stop_s": float(a["time"][-1])})
     return out
 
 

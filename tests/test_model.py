@@ -532,6 +532,95 @@ class ModelDisturbance(unittest.TestCase):
             model.model_disturbance({key: value for key, value in DIST.items() if key != "clk_first"}, 4e-9)
 
 
+class DisturbanceFigures(unittest.TestCase):
+    """disturbance_figures on two synthetic runs of 22.5 ns at 1 ps: the quiet run's tank at 8 GHz; the
+    switched run's the same, its DCO time d(t) ahead: the tfb bit high from 10 to 12 ns steps it by
+    +80 fs at its rise and -30 fs at its fall beyond a -240 kHz step while high; from 13.7 ns (0.3 ns
+    before the first aligned ref rise at 14 ns) a periodic part over the 8 ns clk_log period with a
+    drift of -0.1 fs; and throughout, the switched run's tank 1 ppm fast (8 kHz). fb moves 100 and 80 uV
+    within 300 ps of the two aligned ref rises, fbb 60 uV."""
+    t = np.arange(0.0, 22.5e-9, 1e-12)
+    F0, UP, DOWN, DF, DRIFT, FAST = 8e9, 80e-15, -30e-15, -240e3, -0.1e-15, 1e-6
+    COEF = [(0.1e-15, 0.2e-15), (0.05e-15, -0.1e-15), (0.0, 0.03e-15)]
+
+    def periodic(self, t):
+        u = (t - 13.7e-9) / 8e-9
+        part = self.DRIFT * u + sum(a * (np.cos(2 * np.pi * k * u) - 1) + b * np.sin(2 * np.pi * k * u)
+                                    for k, (a, b) in enumerate(self.COEF, start=1))
+        return np.where(t >= 13.7e-9, part, 0.0)
+
+    def ahead(self, t, up=UP, down=DOWN):
+        high = np.clip(t, 10e-9, 12e-9) - 10e-9
+        return (up * (t >= 10e-9) + self.DF / self.F0 * high + down * (t >= 12e-9)) + self.periodic(t) + self.FAST * t
+
+    def runs(self, up=UP, down=DOWN, kicks=(100e-6, 80e-6), clk_late=False, bit_fall=12e-9):
+        t = self.t
+        pulse = lambda rises, width: sum(np.clip((t - r) / 20e-12 + 0.5, 0, 1) * np.clip((r + width - t) / 20e-12 + 0.5, 0, 1)
+                                         for r in rises)
+        bump = lambda at, size: size * np.exp(-((t - at) / 20e-12) ** 2)
+        fb_b = 1.2 * pulse([14e-9 + 2e-12, 18e-9 + 2e-12], 2e-9)
+        quiet = {"time": t, "v(xtop.tp)": 1.25 + 0.4 * np.sin(2 * np.pi * self.F0 * t),
+                 "v(xtop.tn)": 1.25 - 0.4 * np.sin(2 * np.pi * self.F0 * t), "v(xtop.fb)": fb_b, "v(xtop.fbb)": 1.2 - fb_b}
+        d = self.ahead(t, up, down)
+        moved = t + d                                  # the switched run is where the quiet one is d later
+        fb_a = np.interp(moved, t, fb_b) + bump(14.1e-9, kicks[0]) + bump(18.1e-9, kicks[1])
+        switched = {"time": t, "v(xtop.tp)": 1.25 + 0.4 * np.sin(2 * np.pi * self.F0 * moved),
+                    "v(xtop.tn)": 1.25 - 0.4 * np.sin(2 * np.pi * self.F0 * moved),
+                    "v(xtop.fb)": fb_a, "v(xtop.fbb)": np.interp(moved, t, 1.2 - fb_b) + bump(14.15e-9, 60e-6),
+                    "v(ref)": 1.2 * pulse([2e-9, 6e-9, 14e-9, 18e-9], 2e-9),
+                    "v(clk_log)": 1.2 * pulse([(19e-9 if clk_late else 15e-9)], 4e-9),
+                    f"v(f{model.DIST_BIT})": 1.2 * pulse([10e-9], bit_fall - 10e-9)}
+        return switched, quiet
+
+    def test_known_answer(self):
+        # each step and the bit's own step to 1 %, the lines' residual under 0.05 fs, the periodic part's terms to 0.005 fs, the drift, the
+        # peak to peak, the kicks (the larger of the two edges), fb's 2 ps lead and the tank's 8 GHz
+        got = model.disturbance_figures(*self.runs())
+        self.assertAlmostEqual(got["bit_up"] / self.UP, 1.0, delta=0.01)
+        self.assertAlmostEqual(got["bit_down"] / self.DOWN, 1.0, delta=0.01)
+        self.assertAlmostEqual(got["bit_df_hz"] / self.DF, 1.0, delta=0.01)
+        self.assertLess(got["floor_s"], 0.05e-15)         # the periodic part's first 0.2 ns in the last line
+        self.assertAlmostEqual(got["drift"] / 1e-15, (self.DRIFT + self.FAST * 8e-9) / 1e-15, delta=0.005)
+        for (a, b), (ea, eb) in zip(got["coefficients"], self.COEF):
+            self.assertAlmostEqual(a / 1e-15, ea / 1e-15, delta=0.005)
+            self.assertAlmostEqual(b / 1e-15, eb / 1e-15, delta=0.005)
+        grid = np.linspace(13.7e-9, 21.7e-9, 8001)
+        shape = self.periodic(grid) - self.DRIFT * (grid - 13.7e-9) / 8e-9     # the 1 ppm is drift too
+        # (the drift's end lines straddle the part's start at 13.7 ns: the peak to peak within 0.02 fs)
+        self.assertAlmostEqual(got["pp"] / 1e-15, float(np.ptp(shape)) / 1e-15, delta=0.02)
+        self.assertTrue(got["clk_first"])
+        self.assertAlmostEqual(got["kick_fb_v"] / 1e-6, 100.0, delta=2.0)
+        self.assertAlmostEqual(got["kick_fbb_v"] / 1e-6, 60.0, delta=2.0)
+        np.testing.assert_allclose(np.array(got["fb_err_s"]) / PS, [2.0, 2.0], atol=0.05)   # 2 ps less the fs of d
+        self.assertAlmostEqual(got["f0"] / 8e9, 1.0, delta=1e-6)
+        self.assertAlmostEqual(got["stop_s"], self.t[-1])
+
+    def test_signs_and_order(self):
+        # the steps of the other sign give the other sign; the larger kick on the later edge is still
+        # the one taken; clk_log rising in the second reference period gives clk_first false
+        got = model.disturbance_figures(*self.runs(up=-50e-15, down=40e-15, kicks=(30e-6, 90e-6), clk_late=True))
+        self.assertAlmostEqual(got["bit_up"] / -50e-15, 1.0, delta=0.01)
+        self.assertAlmostEqual(got["bit_down"] / 40e-15, 1.0, delta=0.01)
+        self.assertAlmostEqual(got["kick_fb_v"] / 1e-6, 90.0, delta=2.0)
+        self.assertFalse(got["clk_first"])
+
+    def test_garbled_runs_fail(self):
+        # the bit falling after the first aligned ref rise, the bit never falling, a NaN in fb (a NaN
+        # kick read as none), a quiet run without fbb
+        with self.assertRaises(RuntimeError):
+            model.disturbance_figures(*self.runs(bit_fall=15e-9))
+        with self.assertRaises(RuntimeError):
+            model.disturbance_figures(*self.runs(bit_fall=30e-9))
+        switched, quiet = self.runs()
+        switched["v(xtop.fb)"][14100] = np.nan
+        with self.assertRaises(RuntimeError):
+            model.disturbance_figures(switched, quiet)
+        switched, quiet = self.runs()
+        del quiet["v(xtop.fbb)"]
+        with self.assertRaises(KeyError):
+            model.disturbance_figures(switched, quiet)
+
+
 class DcoTime(unittest.TestCase):
     """dco_time on a 250 MHz run of 200 ns: tib at 20 with a step to 21 at 100 ns, tfb toggling
     between 3 and 4 every 8 ns from 20 ns."""
