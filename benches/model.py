@@ -291,10 +291,8 @@ def isf_run(pvt, acq, tib):
     """The DCO's impulse sensitivity h(x) = dphi / dq (rad/C) at ISF_KICKS phases x of the cycle
     (0 = the rising zero crossing of tp - tn), from one transient with the kicks against one
     without; and the tank voltages at BIAS_POINTS phases of the cycle before the first kick.
-    Returns (x, h, f0, [(x_b, v_tp, v_tn)])."""
-    period = 1 / (N_DIV * 250e6)
-    kicks = [ISF_START + k * (ISF_SPACING * period + period / ISF_KICKS) for k in range(ISF_KICKS)]
-    stop = kicks[-1] + ISF_SPACING * period
+    Returns (x, h, f0, [(x_b, v_tp, v_tn, v_base1, v_base2)]) (isf_from_runs)."""
+    kicks, stop = isf_kicks()
     body, seed = dco_decks("isf", pvt, acq, tib)
     pwl = ["0 0"] + [f"{t - ISF_WIDTH / 2:.6e} 0 {t:.6e} {ISF_Q / (ISF_WIDTH / 2):.6e} {t + ISF_WIDTH / 2:.6e} 0"
                      for t in kicks]
@@ -307,6 +305,30 @@ def isf_run(pvt, acq, tib):
         return ngspice.read_raw(DIR / f"{name}.raw")
 
     ref, kicked = pool_map(run, [("isf_ref", []), ("isf_kick", kick_lines)])
+    return isf_from_runs(ref, kicked, kicks, stop)
+
+
+def isf_kicks():
+    """(the kicks' times, the ISF run's stop): ISF_KICKS kicks from ISF_START, each ISF_SPACING DCO
+    periods and 1 / ISF_KICKS of a period after the last, so that they walk once round the cycle."""
+    period = 1 / (N_DIV * 250e6)
+    kicks = [ISF_START + k * (ISF_SPACING * period + period / ISF_KICKS) for k in range(ISF_KICKS)]
+    return kicks, kicks[-1] + ISF_SPACING * period
+
+
+def isf_from_runs(ref, kicked, kicks, stop):
+    """The ISF from the run without kicks (ref) and the run with them (kicked): at each kick, its phase
+    x in the cycle (0 at ref's rising zero crossing of tp - tn before it) and h = -2 pi f0 step / ISF_Q,
+    step the kicked run's crossings' move against ref's over the three cycles before the next kick
+    less over the three before this one (+ = later: a kick that advances the crossings adds phase);
+    f0 from 18 of ref's cycles before ISF_START; and the tank's and the core's bases' voltages at
+    BIAS_POINTS phases of ref's last whole cycle before ISF_START. Runs that do not give the same
+    cycles within one, a NaN, or too few cycles round a kick raise."""
+    nodes = ("xtop.tp", "xtop.tn", *core_bases())
+    for run, wave in (("isf_ref", ref), ("isf_kick", kicked)):
+        for node in nodes[:2] if wave is kicked else nodes:
+            if not np.all(np.isfinite(wave[f"v({node})"])):
+                raise RuntimeError(f"isf: {run}'s v({node}) holds a NaN")
     t_r, v_r = ref["time"], ref["v(xtop.tp)"] - ref["v(xtop.tn)"]
     c_r = ngspice.crossings(t_r, v_r, 0.0)
     c_k = ngspice.crossings(kicked["time"], kicked["v(xtop.tp)"] - kicked["v(xtop.tn)"], 0.0)
@@ -315,6 +337,8 @@ def isf_run(pvt, acq, tib):
         raise RuntimeError(f"isf: {len(c_r)} and {len(c_k)} cycles in the two runs: the DCO did not run alike")
     c_r, c_k = c_r[:n], c_k[:n]
     shift = c_k - c_r                                     # + = the kicked run late
+    if np.sum(c_r < ISF_START) < ISF_SPACING * 3 + 1:
+        raise RuntimeError(f"isf: {np.sum(c_r < ISF_START)} cycles before the first kick")
     f0 = (ISF_SPACING * 3) / (c_r[c_r < ISF_START][-1] - c_r[c_r < ISF_START][-1 - ISF_SPACING * 3])
     x, h = [], []
     for k, t in enumerate(kicks):
@@ -332,8 +356,7 @@ def isf_run(pvt, acq, tib):
     points = []
     for b in range(BIAS_POINTS):
         tb = last[0] + b / BIAS_POINTS * (last[1] - last[0])
-        points.append((b / BIAS_POINTS, *(float(np.interp(tb, t_r, ref[f"v({node})"]))
-                                          for node in ("xtop.tp", "xtop.tn", *core_bases()))))
+        points.append((b / BIAS_POINTS, *(float(np.interp(tb, t_r, ref[f"v({node})"])) for node in nodes)))
     return np.array(x), np.array(h), f0, points
 
 
@@ -353,23 +376,49 @@ def noise_point(k, pvt, acq, tib, vtp, vtn, vbp, vbn):
             "* KLU breaks .noise (kit notes)", ".options sparse",
             ".control", "set num_threads=1", "op", f"noise v(nd) vhp lin 1 {F_NOISE:.4e} {F_NOISE:.4e}",
             "setplot noise1", "print onoise_spectrum", f"write {name}.raw onoise_spectrum", ".endc", ".end"]
-    text = ngspice.run("\n".join(deck) + "\n", DIR, name)
-    found = re.findall(r"^\s*onoise_spectrum\s*=\s*([\d.eE+-]+)\s*$", text, flags=re.M)
+    return noise_density(ngspice.run("\n".join(deck) + "\n", DIR, name), name)
+
+
+def noise_density(text, name):
+    """The density (A^2/Hz) from a noise run's log: the square of its one printed onoise_spectrum (the
+    held tank's current as a voltage, 1 V a A). None, two, or a value that is not a non-negative number
+    raises."""
+    found = re.findall(r"^\s*onoise_spectrum\s*=\s*(\S+)\s*$", text, flags=re.M)
     if len(found) != 1:
         raise RuntimeError(f"{name}: the noise density was not printed once ({len(found)} lines)")
-    return float(found[0]) ** 2
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RuntimeError(f"{name}: the noise density reads {found[0]!r}") from None
+    if not 0 <= value < math.inf:
+        raise RuntimeError(f"{name}: the noise density reads {found[0]!r}")
+    return value ** 2
 
 
 def dco_phase_noise(pvt, acq, tib):
     """L(1 MHz) in dBc/Hz at the DCO from the ISF and the cycle's noise: L = <h^2 S_i> / (2 (2 pi df)^2)."""
     x, h, f0, points = isf_run(pvt, acq, tib)
     densities = pool_map(noise_point, [(k, pvt, acq, tib, *volts) for k, (_, *volts) in enumerate(points)])
-    xb = np.array([p[0] for p in points])
+    l_1mhz = phase_noise_dbc(x, h, np.array([p[0] for p in points]), densities)
+    return l_1mhz, f0, x, h, np.array(densities)
+
+
+def phase_noise_dbc(x, h, xb, densities, df=1e6):
+    """L(df) in dBc/Hz = 10 log10(<h^2 S_i> / (2 (2 pi df)^2)): h (rad/C) at the kicks' phases x, the
+    density S_i (A^2/Hz, single-sided) at the bias points' phases xb, each taken round the cycle
+    (period 1) to the kicks' phases, and h^2 S_i averaged over the cycle on 1000 points. A NaN, a
+    negative density, or a mean that is not positive raises."""
+    x, h, xb, densities = (np.asarray(v, dtype=float) for v in (x, h, xb, densities))
+    if not all(np.all(np.isfinite(v)) for v in (x, h, xb, densities)) or np.any(densities < 0):
+        raise RuntimeError("the phase noise: a NaN in the ISF or the densities, or a negative density")
+    if len(x) != len(h) or len(xb) != len(densities) or len(x) < 2 or len(xb) < 1:
+        raise RuntimeError(f"the phase noise from {len(h)} ISF points at {len(x)} phases and {len(densities)} densities at {len(xb)}")
     s_at = np.interp(x, xb, densities, period=1.0)        # the cycle's density at each kick's phase
     grid = np.arange(1000) / 1000
     mean = float(np.mean(np.interp(grid, x, h ** 2 * s_at, period=1.0)))
-    l_1mhz = 10 * math.log10(mean / (2 * (2 * np.pi * 1e6) ** 2))
-    return l_1mhz, f0, x, h, np.array(densities)
+    if not mean > 0:
+        raise RuntimeError(f"the phase noise: <h^2 S_i> = {mean}")
+    return 10 * math.log10(mean / (2 * (2 * np.pi * df) ** 2))
 
 
 # ---------------------------------------------------------------------------------------------

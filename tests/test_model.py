@@ -1,8 +1,8 @@
 """Tests of the model bench's measurement code (benches/model.py; design review R24): the jitter over
 the band, the tones in dBc, the spur figure, the disturbance's tone, the reference stop's figures, the
 resampling onto the record, the DCO's fit and the codes it gives, ngspice's transient time, the edge
-run's crossings, the reference floor, the DCO's time with the tank's disturbance, and the names read
-from the netlist.
+run's crossings, the reference floor, the DCO's ISF, noise density and phase noise, the tank
+disturbance's figures, the DCO's time with it, and the names read from the netlist.
 
 Run from the project's root: python3 -m unittest discover -s tests. No simulator runs: every input
 is a synthetic wave or a hand-written case (tests/cases/model_cells*.spice). model.py (through the
@@ -530,6 +530,122 @@ class ModelDisturbance(unittest.TestCase):
                 model.model_disturbance(DIST, tref)
         with self.assertRaises(KeyError):
             model.model_disturbance({key: value for key, value in DIST.items() if key != "clk_first"}, 4e-9)
+
+
+class Isf(unittest.TestCase):
+    """isf_from_runs on two synthetic tanks at 8 GHz (tp - tn 0.8 V, rising through 0 at 0.1 of the
+    cycle past each 125 ps) sampled every 0.5 ps: at each of the bench's 24 kicks the kicked tank's
+    phase steps by ISF_Q h(x), h(x) = 1e11 (sin 2 pi x + 0.3) rad/C at the kick's phase x."""
+    t = np.arange(0.0, 31e-9, 0.5e-12)
+    BASES = ("xtop.xdco.xcore.b1", "xtop.xdco.xcore.b2")
+
+    @staticmethod
+    def h_true(x):
+        return 1e11 * (np.sin(2 * np.pi * x) + 0.3)
+
+    def runs(self, sign=1.0):
+        kicks, stop = model.isf_kicks()
+        phase = 2 * np.pi * (8e9 * self.t - 0.1)
+        x_k = [((k_t * 8e9 - 0.1) % 1.0) for k_t in kicks]
+        steps = sum(sign * model.ISF_Q * self.h_true(x) * (self.t >= k_t) for x, k_t in zip(x_k, kicks))
+        def wave(phi):
+            return {"time": self.t, "v(xtop.tp)": 1.25 + 0.4 * np.sin(phi), "v(xtop.tn)": 1.25 - 0.4 * np.sin(phi),
+                    f"v({self.BASES[0]})": 0.9 + 0.1 * np.sin(phi), f"v({self.BASES[1]})": 0.9 - 0.1 * np.sin(phi)}
+        return wave(phase), wave(phase + steps), kicks, stop, np.array(x_k)
+
+    def isf(self, ref, kicked, kicks, stop):
+        with mock.patch.object(model, "core_bases", return_value=self.BASES):
+            return model.isf_from_runs(ref, kicked, kicks, stop)
+
+    def test_kicks(self):
+        # 24 kicks from 12 ns, each 6 + 1/24 periods of 8 GHz (755.2 ps) after the last; the stop 6 periods after
+        kicks, stop = model.isf_kicks()
+        self.assertEqual(len(kicks), 24)
+        self.assertAlmostEqual(kicks[0], 12e-9, delta=1e-21)
+        self.assertAlmostEqual(kicks[1] - kicks[0], (6 + 1 / 24) / 8e9, delta=1e-21)
+        self.assertAlmostEqual(stop - kicks[-1], 6 / 8e9, delta=1e-21)
+
+    def test_known_isf(self):
+        # each kick's phase (0.9 past the crossing at the first, 1/24 more at each next), h(x) to 0.5 % of
+        # its peak, f0, and the tank's and bases' voltages at the eight bias points (a quarter cycle: +0.4 V)
+        ref, kicked, kicks, stop, x_k = self.runs()
+        x, h, f0, points = self.isf(ref, kicked, kicks, stop)
+        np.testing.assert_allclose(x, x_k, atol=1e-6)
+        self.assertAlmostEqual(x[0], 0.9, delta=1e-6)
+        np.testing.assert_allclose(h, self.h_true(x_k), atol=0.005 * 1.3e11)
+        self.assertAlmostEqual(f0 / 8e9, 1.0, delta=1e-7)
+        self.assertEqual(len(points), model.BIAS_POINTS)
+        self.assertAlmostEqual(points[2][0], 0.25)
+        np.testing.assert_allclose(points[2][1:], [1.65, 0.85, 1.0, 0.8], atol=1e-4)
+        np.testing.assert_allclose(points[6][1:], [0.85, 1.65, 0.8, 1.0], atol=1e-4)
+
+    def test_sign(self):
+        # kicks that retard the phase give h of the other sign
+        ref, kicked, kicks, stop, x_k = self.runs(sign=-1.0)
+        _, h, _, _ = self.isf(ref, kicked, kicks, stop)
+        np.testing.assert_allclose(h, -self.h_true(x_k), atol=0.005 * 1.3e11)
+
+    def test_garbled_runs_fail(self):
+        # a kicked run two cycles short, a NaN in it, a NaN on a base, no cycles before the kicks
+        ref, kicked, kicks, stop, _ = self.runs()
+        short = {key: value[self.t < stop - 0.25e-9] for key, value in kicked.items()}
+        with self.assertRaises(RuntimeError):
+            self.isf(ref, short, kicks, stop)
+        bad = {**kicked, "v(xtop.tp)": kicked["v(xtop.tp)"].copy()}
+        bad["v(xtop.tp)"][40000] = np.nan
+        with self.assertRaises(RuntimeError):
+            self.isf(ref, bad, kicks, stop)
+        bad = {**ref, f"v({self.BASES[1]})": np.full_like(self.t, np.nan)}
+        with self.assertRaises(RuntimeError):
+            self.isf(bad, kicked, kicks, stop)
+        late = {key: value[self.t > 10e-9] for key, value in ref.items()}
+        with self.assertRaises(RuntimeError):
+            self.isf(late, {key: value[self.t > 10e-9] for key, value in kicked.items()}, kicks, stop)
+
+
+class PhaseNoise(unittest.TestCase):
+    X = np.arange(24) / 24 + 0.01
+    XB = np.arange(8) / 8
+
+    def test_known_answer(self):
+        # h 1e11 rad/C and S_i 1e-22 A^2/Hz flat: h^2 S_i = 1, over 2 (2 pi 1 MHz)^2 = 7.896e13:
+        # L(1 MHz) = -138.97 dBc/Hz; h = 1e11 sqrt 2 cos 2 pi x gives the same (its mean square is 1e22);
+        # S_i twice as large, 3.01 dB more
+        flat = model.phase_noise_dbc(self.X, np.full(24, 1e11), self.XB, np.full(8, 1e-22))
+        self.assertAlmostEqual(flat, -138.97, delta=0.01)
+        wave = model.phase_noise_dbc(self.X, 1e11 * math.sqrt(2) * np.cos(2 * np.pi * self.X), self.XB, np.full(8, 1e-22))
+        self.assertAlmostEqual(wave, -138.97, delta=0.05)
+        self.assertAlmostEqual(model.phase_noise_dbc(self.X, np.full(24, 1e11), self.XB, np.full(8, 2e-22)) - flat,
+                               10 * math.log10(2), delta=1e-9)
+
+    def test_density_where_the_isf_is(self):
+        # the density counts where h is: S_i only in the half cycle where h is large gives more than where it is small
+        h = 1e11 * (1 + 0.9 * np.sin(2 * np.pi * self.X))
+        near = model.phase_noise_dbc(self.X, h, self.XB, 1e-22 * (1 + np.sin(2 * np.pi * self.XB)))
+        far = model.phase_noise_dbc(self.X, h, self.XB, 1e-22 * (1 - np.sin(2 * np.pi * self.XB)))
+        self.assertGreater(near - far, 3.0)
+
+    def test_garbled_fails(self):
+        for args in ((self.X, np.full(24, np.nan), self.XB, np.full(8, 1e-22)),
+                     (self.X, np.full(24, 1e11), self.XB, np.full(8, -1e-22)),
+                     (self.X, np.zeros(24), self.XB, np.full(8, 1e-22)),
+                     (self.X, np.full(23, 1e11), self.XB, np.full(8, 1e-22)),
+                     (self.X, np.full(24, 1e11), self.XB, [])):
+            with self.assertRaises(RuntimeError):
+                model.phase_noise_dbc(*args)
+
+
+class NoiseDensity(unittest.TestCase):
+    def test_known_answer(self):
+        # ngspice prints the onoise spectrum's root (V/rtHz, 1 V a A): its square
+        text = "Index   frequency\n onoise_spectrum = 3.000000e-11\n"
+        self.assertAlmostEqual(model.noise_density(text, "noise_0") / 9e-22, 1.0, delta=1e-12)
+
+    def test_missing_or_garbled_fails(self):
+        for text in ("", "onoise_spectrum = 3e-11\nonoise_spectrum = 3e-11\n", "onoise_spectrum = nan\n",
+                     "onoise_spectrum = -3e-11\n", "onoise_spectrum = 3e-11x\n"):
+            with self.assertRaises(RuntimeError):
+                model.noise_density(text, "noise_0")
 
 
 class DisturbanceFigures(unittest.TestCase):
