@@ -943,12 +943,31 @@ def jitter_sources(tank):
         runs.setdefault(item[0], []).append(f"edge_{k:02d}")
     print("note: the jitter sources' runs: the edge run edges, then "
           + "; ".join(f"{block} {' '.join(names)}" for block, names in runs.items()), flush=True)
+    return jitter_figures(items, [sigma for _, _, sigma in results])
+
+
+def jitter_figures(items, sigmas):
+    """{"sampler_ps", "dividers_ps", "qdiv_edge_ps", "qdiv_ps"} from edge_crossings' items and each
+    crossing's sigma (s): the sampler's and the dividers' each its nodes in power (edge_noise.path_sigma,
+    with their weights); qdiv's edge one of dco_buf's crossings and one of the phases', each kind the
+    mean power of its crossings, and its 10 kHz-100 MHz part at F_PHASE edges (edge_noise.in_band). A
+    block or a kind with no crossing, or other than one sigma a crossing, raises."""
+    if len(items) != len(sigmas):
+        raise RuntimeError(f"{len(items)} crossings and {len(sigmas)} sigmas")
+    by_block = {}
+    for item, sigma in zip(items, sigmas):
+        by_block.setdefault(item[0], []).append((item[1], sigma, item[5]))
+    missing = [block for block in ("sampler", "dividers", "qdiv") if block not in by_block]
+    if missing:
+        raise RuntimeError(f"the jitter sources: no crossing of {missing[0]}")
     out = {"sampler_ps": edge_noise.path_sigma([(s, w) for _, s, w in by_block["sampler"]]) * 1e12,
            "dividers_ps": edge_noise.path_sigma([(s, w) for _, s, w in by_block["dividers"]]) * 1e12}
     # qdiv: an edge of a 4 GHz phase is one of dco_buf's crossings and one of qdiv's outputs': the mean
     # power of each kind
     ck = [s ** 2 for label, s, _ in by_block["qdiv"] if label == node_label(QDIV_NODES[0])]
     phases = [s ** 2 for label, s, _ in by_block["qdiv"] if label != node_label(QDIV_NODES[0])]
+    if not ck or not phases:
+        raise RuntimeError(f"the jitter sources: {len(ck)} crossings of dco_buf's output and {len(phases)} of the phases")
     out["qdiv_edge_ps"] = edge_noise.path_sigma([(math.sqrt(np.mean(ck)), 1.0), (math.sqrt(np.mean(phases)), 1.0)]) * 1e12
     out["qdiv_ps"] = edge_noise.in_band(out["qdiv_edge_ps"], F_PHASE, F_LO, F_HI)
     return out

@@ -1,7 +1,7 @@
 """Tests of the model bench's measurement code (benches/model.py; design review R24): the jitter over
 the band, the tones in dBc, the spur figure, the disturbance's tone, the reference stop's figures, the
 resampling onto the record, the DCO's fit and the codes it gives, ngspice's transient time, the edge
-run's crossings, the reference floor, the DCO's ISF, noise density and phase noise, the tank
+run's crossings and the jitter sources from them, the reference floor, the DCO's ISF, noise density and phase noise, the tank
 disturbance's figures, the DCO's time with it, and the names read from the netlist.
 
 Run from the project's root: python3 -m unittest discover -s tests. No simulator runs: every input
@@ -487,6 +487,45 @@ class EdgeCrossings(unittest.TestCase):
             self.crossings({**w, "v(xbbpd.f2)": nan})
         with self.assertRaises(RuntimeError):                 # a node with no sample after EDGE_FROM
             model.node_wave({"time": self.t[:100], "v(fb)": w["v(fb)"][:100]}, "fb")
+
+
+class JitterFigures(unittest.TestCase):
+    """jitter_figures on the edge run's items (block, label, node, time, slew, weight) with sigmas set by hand."""
+    FS = 1e-15
+
+    def items(self):
+        out = [("dividers", f"d{k}", f"d{k}", 0.0, 1.0, 1.0) for k in range(12)]
+        out += [("sampler", f"s{k}", f"s{k}", 0.0, 1.0, 1.0) for k in range(8)]
+        out += [("qdiv", "ckp-ckn", ("ckp", "ckn"), 0.0, 1.0, 1.0)] * 2
+        out += [("qdiv", "ip-in", ("ip", "in"), 0.0, 1.0, 1.0)] * 2 + [("qdiv", "qp-qn", ("qp", "qn"), 0.0, 1.0, 1.0)] * 2
+        return out
+
+    def sigmas(self):
+        return [200 * self.FS] * 12 + [100 * self.FS] * 8 + [30 * self.FS, 50 * self.FS] + [20 * self.FS, 40 * self.FS] * 2
+
+    def test_known_answer(self):
+        # sampler: 8 nodes of 100 fs in power, 0.2828 ps; dividers: 12 of 200 fs, 0.6928 ps; qdiv: dco_buf's
+        # mean power (30^2 + 50^2) / 2 = 1700 fs^2 and the phases' (20^2 + 40^2) / 2 = 1000 fs^2, an edge
+        # sqrt(2700) = 51.96 fs, in band x sqrt(2 (100 MHz - 10 kHz) / 4 GHz) = 0.22358: 0.011618 ps
+        got = model.jitter_figures(self.items(), self.sigmas())
+        self.assertAlmostEqual(got["sampler_ps"], 0.28284, delta=1e-5)
+        self.assertAlmostEqual(got["dividers_ps"], 0.69282, delta=1e-5)
+        self.assertAlmostEqual(got["qdiv_edge_ps"], 0.051962, delta=1e-6)
+        self.assertAlmostEqual(got["qdiv_ps"], 0.011618, delta=1e-6)
+
+    def test_missing_or_garbled_fails(self):
+        # one sigma short, no sampler crossing, no phase crossing, a NaN sigma
+        items, sigmas = self.items(), self.sigmas()
+        with self.assertRaises(RuntimeError):
+            model.jitter_figures(items, sigmas[:-1])
+        keep = [k for k, item in enumerate(items) if item[0] != "sampler"]
+        with self.assertRaises(RuntimeError):
+            model.jitter_figures([items[k] for k in keep], [sigmas[k] for k in keep])
+        keep = [k for k, item in enumerate(items) if item[1] not in ("ip-in", "qp-qn")]
+        with self.assertRaises(RuntimeError):
+            model.jitter_figures([items[k] for k in keep], [sigmas[k] for k in keep])
+        with self.assertRaises((RuntimeError, ValueError)):
+            model.jitter_figures(items, sigmas[:3] + [float("nan")] + sigmas[4:])
 
 
 class ReferenceFloor(unittest.TestCase):
