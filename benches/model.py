@@ -207,8 +207,15 @@ def sampler_runs():
     decision fb early) and after a 0. Hysteresis is the after-1 point minus the after-0 point, the
     sign the sampler model reads (kick), and the resolution is the bisection's last bracket."""
     points, _ = sampler.decision_points()
-    after1, after0 = points
-    return (after1 + after0) / 2, after1 - after0, 2 * sampler.BRACKET_PS / 2 ** sampler.RUNS
+    return (*sampler_figures(*points), 2 * sampler.BRACKET_PS / 2 ** sampler.RUNS)
+
+
+def sampler_figures(after1, after0):
+    """(offset, hysteresis) from bbpd's decision points after a 1 and after a 0 (ps, fb minus ref): their
+    mean, and after-1 less after-0. A point that is missing or not a number raises."""
+    if after1 is None or after0 is None or not (math.isfinite(after1) and math.isfinite(after0)):
+        raise RuntimeError(f"the sampler's decision points after a 1 and a 0: {after1}, {after0}")
+    return (after1 + after0) / 2, after1 - after0
 
 
 def release_window():
@@ -236,12 +243,21 @@ def divider_run():
             f".tran {loop.TMAX:.3e} 14e-9 0 {loop.TMAX:.3e}",
             ".control", "set num_threads=1", "run", f"write {name}.raw", ".endc", ".end"]
     ngspice.run("\n".join(deck) + "\n", DIR, name)
-    wave = ngspice.read_raw(DIR / f"{name}.raw")
+    return divider_delay(ngspice.read_raw(DIR / f"{name}.raw"))
+
+
+def divider_delay(wave, name="dividers"):
+    """(mean, spread) in ps of the delay from a rising crossing of ip - in to each fb rising edge after
+    6 ns: each fb edge less the last rising clock crossing before it. Fewer than 2 fb or 10 clock edges,
+    or a NaN, raises."""
     t = wave["time"]
+    for key in ("v(ip)", "v(in)", "v(fb)"):
+        if not np.all(np.isfinite(wave[key])):
+            raise RuntimeError(f"{name}: {key} holds a NaN")
     ck = ngspice.crossings(t, wave["v(ip)"] - wave["v(in)"], 0.0)
     fb = ngspice.crossings(t, wave["v(fb)"], loop.VDD / 2)
     fb = fb[fb > 6e-9]
-    if len(fb) < 2 or len(ck) < 10:
+    if len(fb) < 2 or len(ck) < 10 or not ck[0] < fb[0]:
         raise RuntimeError(f"{name}: {len(fb)} fb and {len(ck)} clock edges: the divider chain did not run")
     delays = [edge - ck[ck < edge][-1] for edge in fb]
     return float(np.mean(delays)) * 1e12, float(np.ptp(delays)) * 1e12
@@ -255,8 +271,15 @@ def whole_top_speed():
             *body, *loop.dc_seed(name, body), *loop.tran(name, 1e-9, ["xtop.tp", "xtop.tn"])]
     text = ngspice.run("\n".join(deck) + "\n", DIR, name)
     seconds = tran_seconds(text, name)
-    points = int(re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)[1])
-    return 1e-3 / seconds, points / seconds
+    return 1e-3 / seconds, tran_points(text, name) / seconds
+
+
+def tran_points(text, name):
+    """The transient timepoints that ngspice's log gives (rusage tranpoints); none raises."""
+    found = re.search(r"(?i)transient timepoints\s*=\s*(\d+)\s*$", text, flags=re.M)
+    if not found:
+        raise RuntimeError(f"{name}: ngspice's log gives no transient timepoints")
+    return int(found[1])
 
 
 ISF_KICKS = 24              # charge kicks in one transient (the ISF at 24 phases of the cycle)
@@ -995,6 +1018,12 @@ def fit_dco(f, pvt, acq_hi):
     return {"lc0": lc0, "lc_pvt": lc_pvt, "lc_acq": lc_acq, "lc_tib": lc_tib, "lc_tfb": lc_tfb}
 
 
+def bank_steps(fit, target):
+    """Each bank's step (Hz a code, a code lowering the frequency) at target from the fit's slopes:
+    d(1/f^2) = -2 f^-3 df, so df = lc f^3 / 2."""
+    return {name: fit[f"lc_{name}"] * target ** 3 / 2 for name in ("pvt", "acq", "tib", "tfb")}
+
+
 def codes_for(fit, target):
     """pvt, acq (integers) and the tib integral word (tib + fraction, tfb at its mean 3 + fraction)
     that put the model DCO at target: pvt and acq leave tib nearest mid-range. The fraction is counted
@@ -1145,7 +1174,7 @@ def lock_run(name, f_ref, index, fit, offset_ps, hyst_ps, build, release_lo_ps):
             "pvt_span": (float(wave["v(npvt)"][search].min()), float(wave["v(npvt)"][search].max())),
             "acq_span": (float(wave["v(nacq)"][after].min()), float(wave["v(nacq)"][after].max())),
             "tib_span": (float(wave["v(ntib)"][after].min()), float(wave["v(ntib)"][after].max())),
-            "seconds": seconds, "points": int(re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)[1])}
+            "seconds": seconds, "points": tran_points(text, name)}
 
 
 def resample(wave, key, t):
@@ -1318,7 +1347,7 @@ def main():
           f"{(cpu_meas - cpu_banks) / 60:.2f} CPU-minutes with the sampler's decision runs")
 
     fit = fit_dco(f, pvt, 48)
-    step = {name: fit[f"lc_{name}"] * target ** 3 / 2 for name in ("pvt", "acq", "tib", "tfb")}
+    step = bank_steps(fit, target)
     print(f"pvt_step_mhz = {step['pvt'] / 1e6:.3f}")
     print(f"acq_step_mhz = {step['acq'] / 1e6:.4f}")
     print(f"tib_step_khz = {step['tib'] / 1e3:.2f}")

@@ -1,6 +1,7 @@
 """Tests of the model bench's measurement code (benches/model.py; design review R24): the jitter over
 the band, the tones in dBc, the spur figure, the disturbance's tone, the reference stop's figures, the
-resampling onto the record, the DCO's fit and the codes it gives, ngspice's transient time, the edge
+resampling onto the record, the DCO's fit, its steps and the codes it gives, the sampler's offset and
+hysteresis, the dividers' delay, ngspice's transient time and timepoints, the edge
 run's crossings and the jitter sources from them, the reference floor, the DCO's ISF, noise density and phase noise, the tank
 disturbance's figures, the DCO's time with it, and the names read from the netlist.
 
@@ -378,11 +379,67 @@ class FitAndCodes(unittest.TestCase):
             model.codes_for({**fit, "lc_tib": 0.0}, 8e9)
 
 
+class BankSteps(unittest.TestCase):
+    def test_known_answer(self):
+        # a tib slope of 9e-25 s^2 a code at 8 GHz: 9e-25 x 5.12e29 / 2 = 230.4 kHz a code; the law's
+        # pvt unit, 103 of them, 23.73 MHz
+        steps = model.bank_steps(model.fit_dco(fit_points(), 28, 48), 8e9)
+        self.assertAlmostEqual(steps["tib"] / 230.4e3, 1.0, delta=1e-6)
+        self.assertAlmostEqual(steps["pvt"] / (103 * 230.4e3), 1.0, delta=1e-6)
+        self.assertAlmostEqual(steps["acq"] / (10 * 230.4e3), 1.0, delta=1e-6)
+        self.assertAlmostEqual(steps["tfb"] / (1.2 * 230.4e3), 1.0, delta=1e-6)
+
+
+class SamplerFigures(unittest.TestCase):
+    def test_offset_and_hysteresis_sign(self):
+        # after a 1 at +3.5 ps and after a 0 at +2.5 ps: offset +3.0, hysteresis +1.0; the other way round -1.0
+        self.assertEqual(model.sampler_figures(3.5, 2.5), (3.0, 1.0))
+        self.assertEqual(model.sampler_figures(2.5, 3.5), (3.0, -1.0))
+
+    def test_missing_point_fails(self):
+        for args in ((None, 2.5), (3.5, float("nan")), (float("inf"), 2.5)):
+            with self.assertRaises(RuntimeError):
+                model.sampler_figures(*args)
+
+
+class DividerDelay(unittest.TestCase):
+    """divider_delay: the I phase at 4 GHz, rising through 0 at 0.05 + 0.25 k ns; fb rising at 7.10 and
+    11.105 ns (the last clock rises before them at 7.05 and 11.05 ns)."""
+    t = np.arange(0.0, 14e-9, 1e-12) + 0.2e-12
+
+    def wave(self, fb_rises=(7.10e-9, 11.105e-9)):
+        ip = clock(self.t, 4e9, 0.05e-9, 20e9)
+        fb = sum(trapezoid(self.t, r, r + 2e-9, 30e9) for r in fb_rises)
+        return {"time": self.t, "v(ip)": ip, "v(in)": 0.4 - ip, "v(fb)": fb}
+
+    def test_known_answer(self):
+        # 50 and 55 ps: their mean 52.5 ps, spread 5 ps
+        mean, spread = model.divider_delay(self.wave())
+        self.assertAlmostEqual(mean, 52.5, delta=1e-3)
+        self.assertAlmostEqual(spread, 5.0, delta=1e-3)
+
+    def test_too_few_edges_or_nan_fails(self):
+        with self.assertRaises(RuntimeError):              # one fb edge after 6 ns
+            model.divider_delay(self.wave(fb_rises=(7.10e-9,)))
+        wave = self.wave()
+        wave["v(fb)"][9000] = np.nan
+        with self.assertRaises(RuntimeError):
+            model.divider_delay(wave)
+        with self.assertRaises(KeyError):
+            model.divider_delay({key: value for key, value in self.wave().items() if key != "v(in)"})
+
+
 class TranSeconds(unittest.TestCase):
     def test_known_answer(self):
         # the line as ngspice's rusage prints it
         text = "Transient timepoints = 133116\nTransient analysis time = 17.0039\n"
         self.assertAlmostEqual(model.tran_seconds(text, "quiet"), 17.0039)
+
+    def test_timepoints(self):
+        self.assertEqual(model.tran_points("Transient timepoints = 133116\nTransient analysis time = 17.0039\n", "q"), 133116)
+        for text in ("", "Transient timepoints = many\n", "Transient timepoints = 12.5\n"):
+            with self.assertRaises(RuntimeError):
+                model.tran_points(text, "q")
 
     def test_missing_or_garbled_fails(self):
         for text in ("", "Transient timepoints = 133116\n", "Transient analysis time = n/a\n",
