@@ -1155,6 +1155,20 @@ def lock_run(name, f_ref, index, fit, offset_ps, hyst_ps, build, release_lo_ps):
     seconds = tran_seconds(text, name)
     wave = ngspice.read_raw(folder / f"{name}.raw")
     (folder / f"{name}.raw").unlink()                    # raw files are not kept
+    return {**lock_figures(wave, t_en, tref, name), "name": name, "f_ref": f_ref, "index": index, "phr": phr, "n0": n0,
+            "seconds": seconds, "points": tran_points(text, name)}
+
+
+def lock_figures(wave, t_en, tref, name="lock"):
+    """A lock run's figures from its wave (v(lock), v(run), v(lead), v(npvt), v(nacq), v(ntib)): the lock
+    time from en (s; None when lock never rose), the run's end from en, the codes and fb's lead (ps) at
+    lock or at the end, the pvt codes of the band search (from div8's first release after en to its
+    first hold after that), the acq and tib codes' span from en, and each release's landing
+    (ngspice.after_rises: fb's lead one reference period after each rise of run). div8 never released
+    after en, or a NaN, raises."""
+    for key in ("time", "v(lock)", "v(run)", "v(lead)", "v(npvt)", "v(nacq)", "v(ntib)"):
+        if not np.all(np.isfinite(wave[key])):
+            raise RuntimeError(f"{name}: {key} holds a NaN")
     t, lock = wave["time"], wave["v(lock)"]
     up = np.nonzero(lock > 0.5)[0]
     at = int(up[0]) if len(up) else len(t) - 1
@@ -1167,14 +1181,28 @@ def lock_run(name, f_ref, index, fit, offset_ps, hyst_ps, build, release_lo_ps):
     held = np.nonzero((t > t[started[0]]) & ~running)[0]
     search = (t >= t[started[0]]) & (t < (t[held[0]] if len(held) else t[-1]))
     landings = ngspice.after_rises(t, wave["v(run)"], 0.5, wave["v(lead)"], tref, t_en)   # each release's landing
-    return {"landings_ps": landings, "name": name, "f_ref": f_ref, "index": index, "phr": phr, "n0": n0,
+    return {"landings_ps": landings,
             "lock_s": float(t[at] - t_en) if len(up) else None, "end_s": float(t[-1] - t_en),
             "pvt": float(wave["v(npvt)"][at]), "acq": float(wave["v(nacq)"][at]), "tib": float(wave["v(ntib)"][at]),
             "lead_ps": float(wave["v(lead)"][at]),
             "pvt_span": (float(wave["v(npvt)"][search].min()), float(wave["v(npvt)"][search].max())),
             "acq_span": (float(wave["v(nacq)"][after].min()), float(wave["v(nacq)"][after].max())),
-            "tib_span": (float(wave["v(ntib)"][after].min()), float(wave["v(ntib)"][after].max())),
-            "seconds": seconds, "points": tran_points(text, name)}
+            "tib_span": (float(wave["v(ntib)"][after].min()), float(wave["v(ntib)"][after].max()))}
+
+
+def lock_worst(locks):
+    """(lock_us, {f_ref: each run's lock time in us, in the runs' order}) over the lock runs (lock_run's
+    dicts): a run that never locked counts as LOCK_STOP; lock_us is the largest of all. No run, or a lock
+    time that is not a number, raises."""
+    if not locks:
+        raise RuntimeError("no lock run")
+    by_ref = {}
+    for run in locks:
+        lock_s = run["lock_s"]
+        if lock_s is not None and not math.isfinite(lock_s):
+            raise RuntimeError(f"{run.get('name', 'a lock run')}: lock time {lock_s}")
+        by_ref.setdefault(run["f_ref"], []).append(lock_s * 1e6 if lock_s is not None else LOCK_STOP * 1e6)
+    return max(max(times) for times in by_ref.values()), by_ref
 
 
 def resample(wave, key, t):
@@ -1606,17 +1634,16 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
     cpu_lock0 = cpu_seconds()
     locks = pool_map(lock_run, lock_jobs)
     cpu_lock = cpu_seconds() - cpu_lock0
-    worst = 0.0
+    worst, by_ref = lock_worst(locks)
     misses = [run for run in locks if run["lock_s"] is None]
     for f_ref in F_REFS:
         runs = [run for run in locks if run["f_ref"] == f_ref]
-        times = [run["lock_s"] * 1e6 if run["lock_s"] is not None else LOCK_STOP * 1e6 for run in runs]
+        times = by_ref[f_ref]
         tag = f"{f_ref / 1e6:.2f}".replace(".", "p")
         print(f"lock_us_{tag} = {max(times):.3f}")
         print(f"note: {f_ref / 1e6:.2f} MHz: lock from en in {min(times):.3f}-{max(times):.3f} us over {len(runs)} start "
               f"phases (spread {max(times) - min(times):.3f} us, worst start phase {times.index(max(times))}), "
               f"{sum(run['lock_s'] is None for run in runs)} missed by {LOCK_STOP * 1e6:.0f} us")
-        worst = max(worst, max(times))
     for run in locks:
         state = (f"lock at {run['lock_s'] * 1e6:.3f} us" if run["lock_s"] is not None
                  else f"MISS: no lock by {run['end_s'] * 1e6:.3f} us from en")

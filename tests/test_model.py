@@ -3,7 +3,8 @@ the band, the tones in dBc, the spur figure, the disturbance's tone, the referen
 resampling onto the record, the DCO's fit, its steps and the codes it gives, the sampler's offset and
 hysteresis, the dividers' delay, ngspice's transient time and timepoints, the edge
 run's crossings and the jitter sources from them, the reference floor, the DCO's ISF, noise density and phase noise, the tank
-disturbance's figures, the DCO's time with it, and the names read from the netlist.
+disturbance's figures, the DCO's time with it, a lock run's figures and the worst of them, and the
+names read from the netlist.
 
 Run from the project's root: python3 -m unittest discover -s tests. No simulator runs: every input
 is a synthetic wave or a hand-written case (tests/cases/model_cells*.spice). model.py (through the
@@ -583,6 +584,74 @@ class JitterFigures(unittest.TestCase):
             model.jitter_figures([items[k] for k in keep], [sigmas[k] for k in keep])
         with self.assertRaises((RuntimeError, ValueError)):
             model.jitter_figures(items, sigmas[:3] + [float("nan")] + sigmas[4:])
+
+
+class LockFigures(unittest.TestCase):
+    """lock_figures on a synthetic lock run of 20 us at 10 ns: en at 1 us; div8 released at 1.5 us, held
+    at 5 us and released again at 5.2 us; pvt searched 32, 16, then 27 from 1.5 us (40 from 6 us); acq from 32 to 51 and
+    tib over 6-64 after en; lock rising at 15 us; fb's lead 10 ps a us."""
+    t = np.arange(2001) * 10e-9
+
+    def wave(self, lock_at=15e-6, release=True):
+        t = self.t
+        run = ((t >= 1.5e-6) & (t < 5e-6)) | (t >= 5.2e-6) if release else t < 0.5e-6
+        pvt = np.where(t < 2e-6, 32.0, np.where(t < 3e-6, 16.0, 27.0))
+        pvt = np.where(t >= 6e-6, 40.0, pvt)           # after the search's first hold: not in its span
+        acq = np.where(t < 1e-6, 0.0, np.clip(32 + 2 * (t - 2e-6) / 1e-6, 32, 51))
+        tib = np.where(t < 1e-6, 0.0, np.where(t < 8e-6, 6.0 + 58.0 * ((t * 1e6) % 2 < 1), 29.0))
+        return {"time": t, "v(lock)": np.where(t >= lock_at, 1.0, 0.0), "v(run)": run.astype(float),
+                "v(lead)": 10 * t / 1e-6, "v(npvt)": pvt, "v(nacq)": acq, "v(ntib)": tib}
+
+    def test_known_answer(self):
+        # lock 14 us after en; at lock pvt 40, acq 51, tib 29, fb 150 ps; the search's pvt 16-32; acq 32-51
+        # and tib 6-64 from en; the two releases (run crosses 0.5 at 1.495 and 5.195 us, between its
+        # samples) land fb at 14.99 and 51.99 ps, 4 ns after each
+        got = model.lock_figures(self.wave(), 1e-6, 4e-9)
+        self.assertAlmostEqual(got["lock_s"], 14e-6, delta=1e-15)
+        self.assertAlmostEqual(got["end_s"], 19e-6, delta=1e-15)
+        self.assertEqual((got["pvt"], got["acq"], got["tib"]), (40.0, 51.0, 29.0))
+        self.assertAlmostEqual(got["lead_ps"], 150.0, delta=1e-9)
+        self.assertEqual(got["pvt_span"], (16.0, 32.0))
+        self.assertEqual(got["acq_span"], (32.0, 51.0))
+        self.assertEqual(got["tib_span"], (6.0, 64.0))
+        np.testing.assert_allclose(got["landings_ps"], [14.99, 51.99], atol=1e-6)
+
+    def test_miss(self):
+        # lock never rises: no lock time, the codes at the end
+        got = model.lock_figures(self.wave(lock_at=1.0), 1e-6, 4e-9)
+        self.assertIsNone(got["lock_s"])
+        self.assertAlmostEqual(got["lead_ps"], 200.0, delta=1e-9)
+
+    def test_garbled_fails(self):
+        with self.assertRaises(RuntimeError):                 # div8 never released after en
+            model.lock_figures(self.wave(release=False), 1e-6, 4e-9)
+        wave = self.wave()
+        wave["v(ntib)"][700] = np.nan
+        with self.assertRaises(RuntimeError):
+            model.lock_figures(wave, 1e-6, 4e-9)
+        with self.assertRaises(KeyError):
+            model.lock_figures({k: v for k, v in self.wave().items() if k != "v(nacq)"}, 1e-6, 4e-9)
+
+
+class LockWorst(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        # 12 and 18.5 us at one reference, 15 us at another: 18.5 us whichever comes first; a miss counts 40 us
+        runs = [{"f_ref": 250e6, "lock_s": 12e-6}, {"f_ref": 250e6, "lock_s": 18.5e-6}, {"f_ref": 243.75e6, "lock_s": 15e-6}]
+        for order in (runs, runs[::-1]):
+            worst, by_ref = model.lock_worst(order)
+            self.assertAlmostEqual(worst, 18.5, delta=1e-9)
+            self.assertEqual(sorted(by_ref[250e6]), [12.0, 18.5])
+        worst, by_ref = model.lock_worst(runs + [{"f_ref": 256.25e6, "lock_s": None}])
+        self.assertAlmostEqual(worst, 40.0, delta=1e-9)
+        self.assertEqual(by_ref[256.25e6], [40.0])
+
+    def test_garbled_fails(self):
+        with self.assertRaises(RuntimeError):
+            model.lock_worst([])
+        with self.assertRaises(RuntimeError):
+            model.lock_worst([{"f_ref": 250e6, "lock_s": float("nan")}])
+        with self.assertRaises(KeyError):
+            model.lock_worst([{"f_ref": 250e6}])
 
 
 class ReferenceFloor(unittest.TestCase):
