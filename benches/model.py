@@ -1446,18 +1446,34 @@ def main():
               dist_model=dist_model, release_lo_ps=release[0])
 
 
+def dco_sigma_hz(l_1mhz, f_ref):
+    """The DCO source's size in the model: the rms (Hz) of a Gaussian frequency step held one reference
+    period T = 1 / f_ref. L(df) = h / df^2 with h = 10^(L1/10) (1 MHz)^2; white FM of single-sided
+    density S_f = 2 h (Hz^2/Hz); a Gaussian held for T of rms s has S_f = 2 s^2 T below 1/T (its sinc^2
+    is 0.76 at 100 MHz for 4 ns): s = sqrt(2 h / (2 T)). L not a number, or f_ref not positive, raises."""
+    if not (math.isfinite(l_1mhz) and 0 < f_ref < math.inf):
+        raise RuntimeError(f"the DCO source from L(1 MHz) = {l_1mhz} dBc/Hz at {f_ref} Hz")
+    h = 10 ** (l_1mhz / 10) * 1e12
+    return math.sqrt(2 * h / (2 / f_ref))
+
+
+def qdiv_sigma_ps(qdiv_ps):
+    """qdiv's source in the model: the rms (ps) of a Gaussian each 1 ns, white in time over the 500 MHz
+    Nyquist band of the record, whose 10 kHz-100 MHz part is qdiv_ps (qdiv's measured in-band jitter).
+    It is outside the loop: the bench adds it to the DCO's time on the record. Not a non-negative number
+    raises."""
+    if not 0 <= qdiv_ps < math.inf:
+        raise RuntimeError(f"qdiv's jitter of {qdiv_ps} ps")
+    return qdiv_ps / math.sqrt((F_HI - F_LO) / 500e6)
+
+
 def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l, noise,
               dist_model=None, release_lo_ps=None):
     """Steps 2 to 4: noise sizes, the model's runs and every figure. dco_l: the DCO's measured L(1 MHz);
     noise: the sampler's, dividers' and qdiv's measured jitter (jitter_sources)."""
-    # 2. noise sizes. DCO: L(df) = h / df^2 with h = 10^(L1/10) * (1 MHz)^2; white FM of single-sided
-    # density S_f = 2 h (Hz^2/Hz); a Gaussian held for one reference period T and of rms s has
-    # S_f = 2 s^2 T below 1/T (its sinc^2 is 0.76 at 100 MHz for 4 ns).
-    h = 10 ** (dco_l / 10) * 1e12
-    sig_f = {f_ref: math.sqrt(2 * h / (2 / f_ref)) for f_ref in F_REFS}
-    # qdiv: white in time over the 500 MHz Nyquist band of the 1 ns steps, its measured 10 kHz-100 MHz
-    # part in band. It is outside the loop, so the bench adds it to the DCO's time on the record.
-    sig_q = noise["qdiv_ps"] / math.sqrt((F_HI - F_LO) / 500e6)
+    # 2. noise sizes (dco_sigma_hz, qdiv_sigma_ps)
+    sig_f = {f_ref: dco_sigma_hz(dco_l, f_ref) for f_ref in F_REFS}
+    sig_q = qdiv_sigma_ps(noise["qdiv_ps"])
 
     def qdiv_ps(f_ref, n):
         """qdiv's jitter on the 4 GHz phases: one Gaussian of rms sig_q each 1 ns of the record (ps)."""

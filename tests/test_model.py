@@ -1,10 +1,10 @@
 """Tests of the model bench's measurement code (benches/model.py; design review R24): the jitter over
 the band, the tones in dBc, the spur figure, the disturbance's tone, the reference stop's figures, the
 resampling onto the record, the DCO's fit, its steps and the codes it gives, the sampler's offset and
-hysteresis, the dividers' delay, ngspice's transient time and timepoints, the edge
-run's crossings and the jitter sources from them, the reference floor, the DCO's ISF, noise density and phase noise, the tank
-disturbance's figures, the DCO's time with it, a lock run's figures and the worst of them, and the
-names read from the netlist.
+hysteresis, the dividers' delay, ngspice's transient time and timepoints, the edge run's crossings
+and the jitter sources from them, the reference floor, the DCO's ISF, noise density and phase noise,
+the tank disturbance's figures and its form in the model, the DCO's time with it, the model's noise
+sources' sizes, a lock run's figures and the worst of them, and the names read from the netlist.
 
 Run from the project's root: python3 -m unittest discover -s tests. No simulator runs: every input
 is a synthetic wave or a hand-written case (tests/cases/model_cells*.spice). model.py (through the
@@ -672,6 +672,70 @@ class ReferenceFloor(unittest.TestCase):
 # 250 MHz sine of 0.5 fs, a bit's step of 2 fs and a toggle's of 3 fs.
 DIST = {"coefficients": [(0.001, 0.0), (0.0, 0.0005), (0.0, 0.0)], "drift": 0.0, "clk_first": True,
         "bit_step": 0.002, "toggle_step": 0.003}
+
+
+class PrintDisturbance(unittest.TestCase):
+    """print_disturbance: the figures it prints and the disturbance's form in the model that it returns."""
+    DIST = {"coefficients": [(0.2e-15, -0.1e-15), (0.3e-15, 0.4e-15), (0.0, 0.05e-15)], "drift": -0.1e-15, "pp": 0.8e-15,
+            "clk_first": True, "bit_up": 80e-15, "bit_down": -30e-15, "bit_df_hz": -239e3, "floor_s": 0.06e-15,
+            "kick_fb_v": 73e-6, "kick_fbb_v": 59e-6, "fb_err_s": [2e-12, 2.1e-12], "f0": 8e9, "seconds": 100.0,
+            "stop_s": 22.5e-9}
+
+    def printed(self, isf_rms=None):
+        import contextlib
+        import io
+        text = io.StringIO()
+        with contextlib.redirect_stdout(text):
+            got = model.print_disturbance(self.DIST, -238e3, isf_rms)
+        figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.getvalue().splitlines()
+                   if " = " in line and not line.startswith("note")}
+        return got, figures
+
+    def test_known_answer(self):
+        # the model's form in ps: the bit's own step the half difference of its rise and fall, (80 + 30) / 2 =
+        # 55 fs, a toggle's the half sum, 25 fs; the terms' sizes printed in fs: 250 MHz |0.3 + 0.4j| = 0.5,
+        # 125 MHz 0.2236, 375 MHz 0.05; with the ISF's rms, 2 pi 8 GHz 0.8 fs / 1e12 rad/C = 0.0402 fC
+        got, figures = self.printed()
+        self.assertAlmostEqual(got["bit_step"], 0.055, delta=1e-12)
+        self.assertAlmostEqual(got["toggle_step"], 0.025, delta=1e-12)
+        np.testing.assert_allclose(got["coefficients"][1], (0.3e-3, 0.4e-3), rtol=1e-12)
+        self.assertAlmostEqual(got["drift"], -0.1e-3, delta=1e-15)
+        self.assertTrue(got["clk_first"])
+        self.assertAlmostEqual(figures["kick_phase_fs"], 0.5, delta=1e-4)
+        self.assertAlmostEqual(figures["kick_clk_log_fs"], 0.2236, delta=1e-4)
+        self.assertAlmostEqual(figures["kick_375_fs"], 0.05, delta=1e-4)
+        self.assertAlmostEqual(figures["drv_rise_fs"], 80.0, delta=1e-4)
+        self.assertAlmostEqual(figures["drv_fall_fs"], -30.0, delta=1e-4)
+        self.assertAlmostEqual(figures["drv_step_khz"], -239.0, delta=1e-2)
+        self.assertNotIn("kick_charge_fc", figures)
+        _, figures = self.printed(isf_rms=1e12)
+        self.assertAlmostEqual(figures["kick_charge_fc"], 2 * math.pi * 8e9 * 0.8e-15 / 1e12 * 1e15, delta=1e-6)
+        self.assertAlmostEqual(figures["kick_charge_fc"], 0.0402, delta=1e-4)
+
+    def test_missing_part_fails(self):
+        with self.assertRaises(KeyError):
+            model.print_disturbance({k: v for k, v in self.DIST.items() if k != "bit_down"}, -238e3)
+
+
+class NoiseSizes(unittest.TestCase):
+    def test_dco_source(self):
+        # L(1 MHz) = -110 dBc/Hz: h = 1e-11 x 1e12 = 10 Hz, held 4 ns: sqrt(2 x 10 / (2 x 4 ns)) = 50 kHz;
+        # 3 dB more noise is sqrt 2 more; a longer period, less
+        self.assertAlmostEqual(model.dco_sigma_hz(-110.0, 250e6), 50e3, delta=1e-6)
+        self.assertAlmostEqual(model.dco_sigma_hz(-110.0 + 10 * math.log10(2), 250e6) / 50e3, math.sqrt(2), delta=1e-9)
+        self.assertAlmostEqual(model.dco_sigma_hz(-110.0, 125e6) / 50e3, 1 / math.sqrt(2), delta=1e-9)
+
+    def test_qdiv_source(self):
+        # 0.02 ps in 10 kHz-100 MHz of a 500 MHz band: 0.02 / sqrt(99.99 / 500) = 0.044723 ps a 1 ns step
+        self.assertAlmostEqual(model.qdiv_sigma_ps(0.02), 0.044723, delta=1e-6)
+
+    def test_garbled_fails(self):
+        for args in ((float("nan"), 250e6), (-110.0, 0.0), (-110.0, float("nan"))):
+            with self.assertRaises(RuntimeError):
+                model.dco_sigma_hz(*args)
+        for bad in (float("nan"), -0.01):
+            with self.assertRaises(RuntimeError):
+                model.qdiv_sigma_ps(bad)
 
 
 class ModelDisturbance(unittest.TestCase):
