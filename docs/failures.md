@@ -409,6 +409,13 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   spectra raise on a NaN or a record under 8 points; each fit and check raises on a NaN, zero or flat
   input (tests/test_model.py). On the saved raw files of the clean-clone CI run of 3fa3c58 the model
   bench's functions give the same values to the last bit at tt, ss_hot and ff_cold.
+- **A NaN kick read as no kick in the tank's disturbance** (same tests). Cause: the kick on fb and fbb
+  was kept by max(0, ...), which drops a NaN; the ISF, the lock runs' figures and the dividers' delay
+  read their waves with no NaN check, and lock_us's worst and the spur's worst would skip a NaN the same
+  way. Fix: each measurement pulled out of its runs (disturbance_figures, isf_from_runs, lock_figures,
+  divider_delay, jitter_figures, quiet_tones, refstop_figures) raises on a NaN or a missing part.
+  run_model replayed on that CI run's saved model runs (the lock runs from its own notes, their raw
+  files not being kept) prints every figure as that run did at each corner, but the CPU figures.
 
 ## The tank's reference-rate disturbance (model bench, design review R22)
 
