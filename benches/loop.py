@@ -954,6 +954,21 @@ def stress_figures(wave, thin, hbts, trace):
     return (vmax, where), (vbc, at), vce_min, vce_max
 
 
+def tib_code(wave, half):
+    """tib's code at each timepoint: how many of its 64 bits t0..t63 stand above half. A bit not saved
+    (KeyError) or a NaN on one raises (a NaN bit would count as low)."""
+    bits = [wave[f"v(t{k})"] for k in range(64)]
+    if not all(np.all(np.isfinite(bit)) for bit in bits):
+        raise RuntimeError("a tib bit holds a NaN")
+    return sum((bit > half).astype(int) for bit in bits)
+
+
+def tib_at(t, codes, when):
+    """tib once a clk_log: the code 1 ns after every other decision time of when (bb1's and bb0's
+    decisions come two a clk_log edge; the bits have settled 1 ns after it), rounded."""
+    return np.interp(np.asarray(when)[::2] + 1e-9, t, codes).round().astype(int)
+
+
 def judge(wave, thin, hbts, live, tib_exact, tib_step_hz, trim_w, settling=None):
     t = wave["time"]
     check_window(wave, live)
@@ -987,9 +1002,9 @@ def judge(wave, thin, hbts, live, tib_exact, tib_step_hz, trim_w, settling=None)
     stepped = edges[BEFORE]                      # the first ref edge after the +10 ps step
     when, values = loopjudge.decisions(t, wave["v(clk_log)"], wave["v(bb1)"], wave["v(bb0)"], half)
     after = when > stepped
-    codes = sum((wave[f"v(t{k})"] > half).astype(int) for k in range(64))
+    codes = tib_code(wave, half)
     # tib once a clk_log, 1 ns after its edge (the bits have settled); its moves after the step
-    tib_after = np.interp(when[after][::2] + 1e-9, t, codes).round().astype(int)
+    tib_after = tib_at(t, codes, when[after])
     rises, falls = loopjudge.code_moves(tib_after)
     dco = ngspice.crossings(t, wave["v(xtop.tp)"] - wave["v(xtop.tn)"], 0.0)
     count_errs = loopjudge.count_errors(dco, fb, N_DIV)

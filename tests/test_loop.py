@@ -3,7 +3,7 @@ judge's (tests/test_loopjudge.py) and the settling run's (tests/test_settle.py):
 the code search's fit and choice, the tib runs' figures, the power (the supplies' and the trim loop's
 means, the locked window), the thin-oxide and HBT figures, fb's landing and phase errors, the
 reference's alignment (the control block's meas ref_delay and fb_first against the waves), the
-tib window check and the amp code table read from the RTL.
+tib window check, tib's code from its bits and the amp code table read from the RTL.
 
 Run from the project's root: python3 -m unittest discover -s tests. No simulator runs: every input
 is a synthetic wave or text. loop.py reads signoff's $SIGNOFF_* variables and rtl/band_search.sv
@@ -299,6 +299,36 @@ class Alignment(Supplies):
             loop.check_alignment(*alignment_waves(aligned=False), LOG)
         with self.assertRaises(RuntimeError):
             loop.check_alignment(*alignment_waves(shift=1e-12), LOG)
+
+
+class TibCode(unittest.TestCase):
+    """tib_code and tib_at: 64 bits over 40 ns at 0.1 ns; tib 20, then 21 from 10.5 ns, 19 from 18.5 ns."""
+    t = np.arange(400) * 0.1e-9
+
+    def wave(self):
+        code = np.where(self.t >= 18.5e-9, 19, np.where(self.t >= 10.5e-9, 21, 20))
+        return {"time": self.t, **{f"v(t{k})": np.where(code > k, 1.2, 0.0) for k in range(64)}}
+
+    def test_known_code(self):
+        # the code from the bits; once a clk_log, 1 ns after every other decision (decisions at 4 ns steps
+        # from 2 ns, two a clk_log edge): 20, 21 (from 10.5 ns: the one at 10 ns is read at 11 ns), 19
+        codes = loop.tib_code(self.wave(), 0.6)
+        self.assertEqual(int(codes[0]), 20)
+        self.assertEqual(int(codes[150]), 21)
+        self.assertEqual(int(codes[-1]), 19)
+        when = 2e-9 + np.arange(9) * 4e-9                # 2, 6, ..., 34 ns: read at 3, 11, 19, 27 and 35 ns
+        self.assertEqual(loop.tib_at(self.t, codes, when).tolist(), [20, 21, 19, 19, 19])
+
+    def test_missing_or_nan_bit_fails(self):
+        wave = self.wave()
+        wave["v(t19)"] = wave["v(t19)"].copy()
+        wave["v(t19)"][100] = np.nan
+        with self.assertRaises(RuntimeError):
+            loop.tib_code(wave, 0.6)
+        wave = self.wave()
+        del wave["v(t63)"]
+        with self.assertRaises(KeyError):
+            loop.tib_code(wave, 0.6)
 
 
 class AmpTable(unittest.TestCase):
