@@ -35,6 +35,15 @@ import loop   # noqa: E402
 NS, PS = 1e-9, 1e-12
 
 
+class AtTypical(unittest.TestCase):
+    """A test whose measurement reads vdd / 2 (loop.VDD, from $SIGNOFF_VDD): held at the typical 1.2 V,
+    whatever the variables were when the benches were imported."""
+    def setUp(self):
+        patcher = mock.patch.object(loop, "VDD", 1.2)
+        patcher.start()
+        self.addCleanup(patcher.stop)
+
+
 def dbc_of(amplitude_ps):
     """A time tone's sideband at the 4 GHz phases, written out: theta = 2 pi 4e9 A, 20 log10(theta / 2)."""
     return 20 * math.log10(2 * math.pi * 4e9 * amplitude_ps * PS / 2)
@@ -403,7 +412,7 @@ class SamplerFigures(unittest.TestCase):
                 model.sampler_figures(*args)
 
 
-class DividerDelay(unittest.TestCase):
+class DividerDelay(AtTypical):
     """divider_delay: the I phase at 4 GHz, rising through 0 at 0.05 + 0.25 k ns; fb rising at 7.10 and
     11.105 ns (the last clock rises before them at 7.05 and 11.05 ns)."""
     t = np.arange(0.0, 14e-9, 1e-12) + 0.2e-12
@@ -877,7 +886,7 @@ class NoiseDensity(unittest.TestCase):
                 model.noise_density(text, "noise_0")
 
 
-class DisturbanceFigures(unittest.TestCase):
+class DisturbanceFigures(AtTypical):
     """disturbance_figures on two synthetic runs of 22.5 ns at 1 ps: the quiet run's tank at 8 GHz; the
     switched run's the same, its DCO time d(t) ahead: the tfb bit high from 10 to 12 ns steps it by
     +80 fs at its rise and -30 fs at its fall beyond a -240 kHz step while high; from 13.7 ns (0.3 ns
