@@ -1352,8 +1352,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         first = {key: pool.submit(bank_run, *key) for key in ((24, 32, 32), (40, 32, 32))}
         f.update({key: job.result() for key, job in first.items()})
-        pvt_exact, _ = loop.fit_code([(24, f[(24, 32, 32)]), (40, f[(40, 32, 32)])], target)
-        pvt = int(min(63, max(0, round(pvt_exact))))
+        pvt, _ = loop.code_choice([(24, f[(24, 32, 32)]), (40, f[(40, 32, 32)])], target, 63)
         second = {key: pool.submit(bank_run, *key) for key in ((pvt, 16, 32), (pvt, 48, 32), (pvt, 48, 8))}
         second[(pvt, 48, 32, TFB_HI)] = pool.submit(tfb_run, pvt, 48, 32, TFB_HI)
         div_job = pool.submit(divider_run)
@@ -1465,6 +1464,22 @@ def qdiv_sigma_ps(qdiv_ps):
     if not 0 <= qdiv_ps < math.inf:
         raise RuntimeError(f"qdiv's jitter of {qdiv_ps} ps")
     return qdiv_ps / math.sqrt((F_HI - F_LO) / 500e6)
+
+
+def row_jitter(runs):
+    """(figure, jitter, lowest frequency) of the jitter row from the runs with every source, {f_ref:
+    (jitter over the band, the lowest frequency it integrated)}: the worst reference's jitter, named
+    jitter_ps only when every run's record reaches down to F_LO (within a part in 1e6), and otherwise
+    jitter_from_record_ps, so that the row reads as not measured rather than as met. No run, or a
+    figure that is not a number, raises."""
+    if not runs:
+        raise RuntimeError("the jitter row: no run with every source")
+    values = [value for pair in runs.values() for value in pair]
+    if not all(math.isfinite(value) for value in values):
+        raise RuntimeError(f"the jitter row from {runs}")
+    f_row = max(lowest for _, lowest in runs.values())
+    jitter = max(value for value, _ in runs.values())
+    return ("jitter_from_record_ps" if f_row > F_LO * (1 + 1e-6) else "jitter_ps"), jitter, f_row
 
 
 def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l, noise,
@@ -1603,11 +1618,10 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
           "beside the row, not in it (the row's reference is ideal)")
     print("note: the DCO source is white frequency noise (1/f^2 in phase) down to the record's lowest bin; the DCO's "
           "flicker upconversion (1/f^3) is not in the model (not measured)")
-    jitter = max(jit[f"all_{f_ref / 1e6:.2f}".replace(".", "p")] for f_ref in F_REFS)
-    if f_row > F_LO * (1 + 1e-6):
-        # The row asks for F_LO to F_HI; this record starts at f_row. Its figure is printed under its
-        # own name, and jitter_ps is left out, so the row reads as not measured rather than as met.
-        print(f"jitter_from_record_ps = {jitter:.4f}")
+    figure, jitter, f_row = row_jitter({f_ref: (jit[f"all_{f_ref / 1e6:.2f}".replace(".", "p")],
+                                                lowest[f"all_{f_ref / 1e6:.2f}".replace(".", "p")]) for f_ref in F_REFS})
+    if figure != "jitter_ps":
+        print(f"{figure} = {jitter:.4f}")
         print(f"note: jitter_ps is not printed: the record integrates {f_row / 1e3:.3f} kHz to {F_HI / 1e6:.0f} MHz, "
               f"and {F_LO / 1e3:.0f} kHz would need a record {1 / F_LO * 1e6:.0f} us long")
     else:

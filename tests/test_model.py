@@ -1,5 +1,5 @@
 """Tests of the model bench's measurement code (benches/model.py; design review R24): the jitter over
-the band, the tones in dBc, the spur figure, the disturbance's tone, the reference stop's figures, the
+the band and the row's figure, the tones in dBc, the spur figure, the disturbance's tone, the reference stop's figures, the
 resampling onto the record, the DCO's fit, its steps and the codes it gives, the sampler's offset and
 hysteresis, the dividers' delay, ngspice's transient time and timepoints, the edge run's crossings
 and the jitter sources from them, the reference floor, the DCO's ISF, noise density and phase noise,
@@ -154,6 +154,26 @@ class Tones(unittest.TestCase):
             model.tones_dbc(x)
         with self.assertRaises(RuntimeError):
             model.tones_dbc([])
+
+
+class RowJitter(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        # 0.30, 0.42 and 0.28 ps from 10 kHz: the row reads jitter_ps 0.42, whichever order
+        runs = {243.75e6: (0.30, 10e3), 250e6: (0.42, 10e3), 256.25e6: (0.28, 10e3)}
+        self.assertEqual(model.row_jitter(runs), ("jitter_ps", 0.42, 10e3))
+        self.assertEqual(model.row_jitter(dict(reversed(list(runs.items())))), ("jitter_ps", 0.42, 10e3))
+
+    def test_short_record_is_not_the_row(self):
+        # one record from 20 kHz: the figure is jitter_from_record_ps, and the row reads as not measured
+        # (the verdict printed)
+        figure, jitter, f_row = model.row_jitter({243.75e6: (0.30, 10e3), 250e6: (0.42, 20e3), 256.25e6: (0.28, 10e3)})
+        print(f"\n  row_jitter with a record from 20 kHz: {figure} = {jitter:.4f} (from {f_row / 1e3:.0f} kHz); no jitter_ps")
+        self.assertEqual((figure, f_row), ("jitter_from_record_ps", 20e3))
+
+    def test_garbled_fails(self):
+        for runs in ({}, {250e6: (float("nan"), 10e3)}, {250e6: (0.3, float("nan"))}):
+            with self.assertRaises(RuntimeError):
+                model.row_jitter(runs)
 
 
 class QuietTones(unittest.TestCase):
