@@ -765,6 +765,13 @@ it is not modelled.
 The phase noise at the 4 GHz phases by source (tt, def237f, every source from device noise; made by
 model/plot_jitter.py from that run's folder): docs/model_jitter_tt.png.
 
+Every figure the bench forms is a function of its runs' waves or logs, apart from the runs (design
+review R24): the banks' fit and steps, the ISF and the phase noise, the edges' crossings and jitter,
+the disturbance and its form in the model, the noise sources' sizes, the jitter over the band and the
+row's figure, the tones and the spur figure, the reference stop, a lock run's figures and lock_us.
+Each has known-answer tests in tests/test_model.py on synthetic waves (no simulator), with garbled
+inputs that must raise; the loop bench's own measurements are tested in tests/test_loop.py.
+
 ## 9. The loop bench's start near lock (design review R6)
 
 The whole transistor loop cannot pull in from where div8's release leaves fb: the wide gear slews
