@@ -207,7 +207,8 @@ def sampler_runs():
     decision fb early) and after a 0. Hysteresis is the after-1 point minus the after-0 point, the
     sign the sampler model reads (kick), and the resolution is the bisection's last bracket."""
     points, _ = sampler.decision_points()
-    return (*sampler_figures(*points), 2 * sampler.BRACKET_PS / 2 ** sampler.RUNS)
+    after1, after0 = points
+    return (*sampler_figures(after1, after0), 2 * sampler.BRACKET_PS / 2 ** sampler.RUNS)
 
 
 def sampler_figures(after1, after0):
