@@ -73,6 +73,7 @@ It exits non-zero when a simulation fails or a printed figure cannot be formed.
 """
 
 import concurrent.futures
+import functools
 import math
 import os
 import pathlib
@@ -155,10 +156,18 @@ def pool_map(function, jobs):
 
 
 def tran_seconds(text, name):
-    found = re.search(r"(?i)transient analysis time\s*=\s*([\d.]+)", text)
+    """The transient analysis time (s) that ngspice's log gives (rusage trantime); none, or a value
+    that is not a number, raises."""
+    found = re.search(r"(?i)transient analysis time\s*=\s*(\S+)", text)
     if not found:
         raise RuntimeError(f"{name}: ngspice's log gives no transient analysis time")
-    return float(found[1])
+    try:
+        seconds = float(found[1])
+    except ValueError:
+        raise RuntimeError(f"{name}: ngspice's transient analysis time reads {found[1]!r}") from None
+    if not 0 <= seconds < math.inf:
+        raise RuntimeError(f"{name}: ngspice's transient analysis time reads {found[1]!r}")
+    return seconds
 
 
 # ---------------------------------------------------------------------------------------------
@@ -199,7 +208,15 @@ def sampler_runs():
     sign the sampler model reads (kick), and the resolution is the bisection's last bracket."""
     points, _ = sampler.decision_points()
     after1, after0 = points
-    return (after1 + after0) / 2, after1 - after0, 2 * sampler.BRACKET_PS / 2 ** sampler.RUNS
+    return (*sampler_figures(after1, after0), 2 * sampler.BRACKET_PS / 2 ** sampler.RUNS)
+
+
+def sampler_figures(after1, after0):
+    """(offset, hysteresis) from bbpd's decision points after a 1 and after a 0 (ps, fb minus ref): their
+    mean, and after-1 less after-0. A point that is missing or not a number raises."""
+    if after1 is None or after0 is None or not (math.isfinite(after1) and math.isfinite(after0)):
+        raise RuntimeError(f"the sampler's decision points after a 1 and a 0: {after1}, {after0}")
+    return (after1 + after0) / 2, after1 - after0
 
 
 def release_window():
@@ -227,12 +244,21 @@ def divider_run():
             f".tran {loop.TMAX:.3e} 14e-9 0 {loop.TMAX:.3e}",
             ".control", "set num_threads=1", "run", f"write {name}.raw", ".endc", ".end"]
     ngspice.run("\n".join(deck) + "\n", DIR, name)
-    wave = ngspice.read_raw(DIR / f"{name}.raw")
+    return divider_delay(ngspice.read_raw(DIR / f"{name}.raw"))
+
+
+def divider_delay(wave, name="dividers"):
+    """(mean, spread) in ps of the delay from a rising crossing of ip - in to each fb rising edge after
+    6 ns: each fb edge less the last rising clock crossing before it. Fewer than 2 fb or 10 clock edges,
+    or a NaN, raises."""
     t = wave["time"]
+    for key in ("v(ip)", "v(in)", "v(fb)"):
+        if not np.all(np.isfinite(wave[key])):
+            raise RuntimeError(f"{name}: {key} holds a NaN")
     ck = ngspice.crossings(t, wave["v(ip)"] - wave["v(in)"], 0.0)
     fb = ngspice.crossings(t, wave["v(fb)"], loop.VDD / 2)
     fb = fb[fb > 6e-9]
-    if len(fb) < 2 or len(ck) < 10:
+    if len(fb) < 2 or len(ck) < 10 or not ck[0] < fb[0]:
         raise RuntimeError(f"{name}: {len(fb)} fb and {len(ck)} clock edges: the divider chain did not run")
     delays = [edge - ck[ck < edge][-1] for edge in fb]
     return float(np.mean(delays)) * 1e12, float(np.ptp(delays)) * 1e12
@@ -246,8 +272,15 @@ def whole_top_speed():
             *body, *loop.dc_seed(name, body), *loop.tran(name, 1e-9, ["xtop.tp", "xtop.tn"])]
     text = ngspice.run("\n".join(deck) + "\n", DIR, name)
     seconds = tran_seconds(text, name)
-    points = int(re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)[1])
-    return 1e-3 / seconds, points / seconds
+    return 1e-3 / seconds, tran_points(text, name) / seconds
+
+
+def tran_points(text, name):
+    """The transient timepoints that ngspice's log gives (rusage tranpoints); none raises."""
+    found = re.search(r"(?i)transient timepoints\s*=\s*(\d+)\s*$", text, flags=re.M)
+    if not found:
+        raise RuntimeError(f"{name}: ngspice's log gives no transient timepoints")
+    return int(found[1])
 
 
 ISF_KICKS = 24              # charge kicks in one transient (the ISF at 24 phases of the cycle)
@@ -259,17 +292,16 @@ BIAS_POINTS = 8             # .noise at this many points of the cycle
 F_NOISE = 8e9               # the noise density is read at the carrier (white, upconverted to the offset)
 
 
+@functools.cache
 def core_bases():
     """The core's bases (AC-coupled to the tank) as ngspice names them in the top: the base nodes of
-    dco_core's XQ1 and XQ2, read from its netlist (the schematic names them by wire, not by label)."""
+    dco_core's XQ1 and XQ2, read from its netlist (the schematic names them by wire, not by label),
+    once, when a run first needs them."""
     ports, body = ngspice.subcircuits(pathlib.Path(loop.NETLIST).read_text())["dco_core"]
     bases = {name: nodes[1] for name, nodes, _ in body if name in ("xq1", "xq2")}
     if len(bases) != 2:
         raise RuntimeError("dco_core has no XQ1 and XQ2: the core's bases cannot be found")
-    return [f"xtop.xdco.xcore.{bases[name]}" for name in ("xq1", "xq2")]
-
-
-BASES = core_bases()
+    return tuple(f"xtop.xdco.xcore.{bases[name]}" for name in ("xq1", "xq2"))
 
 
 def dco_decks(name, pvt, acq, tib):
@@ -283,10 +315,8 @@ def isf_run(pvt, acq, tib):
     """The DCO's impulse sensitivity h(x) = dphi / dq (rad/C) at ISF_KICKS phases x of the cycle
     (0 = the rising zero crossing of tp - tn), from one transient with the kicks against one
     without; and the tank voltages at BIAS_POINTS phases of the cycle before the first kick.
-    Returns (x, h, f0, [(x_b, v_tp, v_tn)])."""
-    period = 1 / (N_DIV * 250e6)
-    kicks = [ISF_START + k * (ISF_SPACING * period + period / ISF_KICKS) for k in range(ISF_KICKS)]
-    stop = kicks[-1] + ISF_SPACING * period
+    Returns (x, h, f0, [(x_b, v_tp, v_tn, v_base1, v_base2)]) (isf_from_runs)."""
+    kicks, stop = isf_kicks()
     body, seed = dco_decks("isf", pvt, acq, tib)
     pwl = ["0 0"] + [f"{t - ISF_WIDTH / 2:.6e} 0 {t:.6e} {ISF_Q / (ISF_WIDTH / 2):.6e} {t + ISF_WIDTH / 2:.6e} 0"
                      for t in kicks]
@@ -294,11 +324,35 @@ def isf_run(pvt, acq, tib):
 
     def run(name, extra):
         deck = [f"* BONIQ model bench: DCO ISF, {name}: pvt {pvt} acq {acq} tib {tib}", *body, *extra, *seed,
-                *loop.tran(name, stop, ["xtop.tp", "xtop.tn", *BASES])]
+                *loop.tran(name, stop, ["xtop.tp", "xtop.tn", *core_bases()])]
         ngspice.run("\n".join(deck) + "\n", DIR, name)
         return ngspice.read_raw(DIR / f"{name}.raw")
 
     ref, kicked = pool_map(run, [("isf_ref", []), ("isf_kick", kick_lines)])
+    return isf_from_runs(ref, kicked, kicks, stop)
+
+
+def isf_kicks():
+    """(the kicks' times, the ISF run's stop): ISF_KICKS kicks from ISF_START, each ISF_SPACING DCO
+    periods and 1 / ISF_KICKS of a period after the last, so that they walk once round the cycle."""
+    period = 1 / (N_DIV * 250e6)
+    kicks = [ISF_START + k * (ISF_SPACING * period + period / ISF_KICKS) for k in range(ISF_KICKS)]
+    return kicks, kicks[-1] + ISF_SPACING * period
+
+
+def isf_from_runs(ref, kicked, kicks, stop):
+    """The ISF from the run without kicks (ref) and the run with them (kicked): at each kick, its phase
+    x in the cycle (0 at ref's rising zero crossing of tp - tn before it) and h = -2 pi f0 step / ISF_Q,
+    step the kicked run's crossings' move against ref's over the three cycles before the next kick
+    less over the three before this one (+ = later: a kick that advances the crossings adds phase);
+    f0 from 18 of ref's cycles before ISF_START; and the tank's and the core's bases' voltages at
+    BIAS_POINTS phases of ref's last whole cycle before ISF_START. Runs that do not give the same
+    cycles within one, a NaN, or too few cycles round a kick raise."""
+    nodes = ("xtop.tp", "xtop.tn", *core_bases())
+    for run, wave in (("isf_ref", ref), ("isf_kick", kicked)):
+        for node in nodes[:2] if wave is kicked else nodes:
+            if not np.all(np.isfinite(wave[f"v({node})"])):
+                raise RuntimeError(f"isf: {run}'s v({node}) holds a NaN")
     t_r, v_r = ref["time"], ref["v(xtop.tp)"] - ref["v(xtop.tn)"]
     c_r = ngspice.crossings(t_r, v_r, 0.0)
     c_k = ngspice.crossings(kicked["time"], kicked["v(xtop.tp)"] - kicked["v(xtop.tn)"], 0.0)
@@ -307,6 +361,8 @@ def isf_run(pvt, acq, tib):
         raise RuntimeError(f"isf: {len(c_r)} and {len(c_k)} cycles in the two runs: the DCO did not run alike")
     c_r, c_k = c_r[:n], c_k[:n]
     shift = c_k - c_r                                     # + = the kicked run late
+    if np.sum(c_r < ISF_START) < ISF_SPACING * 3 + 1:
+        raise RuntimeError(f"isf: {np.sum(c_r < ISF_START)} cycles before the first kick")
     f0 = (ISF_SPACING * 3) / (c_r[c_r < ISF_START][-1] - c_r[c_r < ISF_START][-1 - ISF_SPACING * 3])
     x, h = [], []
     for k, t in enumerate(kicks):
@@ -324,8 +380,7 @@ def isf_run(pvt, acq, tib):
     points = []
     for b in range(BIAS_POINTS):
         tb = last[0] + b / BIAS_POINTS * (last[1] - last[0])
-        points.append((b / BIAS_POINTS, *(float(np.interp(tb, t_r, ref[f"v({node})"]))
-                                          for node in ("xtop.tp", "xtop.tn", *BASES))))
+        points.append((b / BIAS_POINTS, *(float(np.interp(tb, t_r, ref[f"v({node})"])) for node in nodes)))
     return np.array(x), np.array(h), f0, points
 
 
@@ -338,30 +393,56 @@ def noise_point(k, pvt, acq, tib, vtp, vtn, vbp, vbn):
     fixed = loop.grouped_banks(name, (acq, acq), (tib, tib), (loop.FIXED_TFB, loop.FIXED_TFB))
     body = [*loop.common(loop.spice_files(fixed, loop.search_top(name))), *loop.code_sources(pvt, acq, tib),
             f"Vhp xtop.tp 0 {vtp:.6f} ac 1", f"Vhn xtop.tn 0 {vtn:.6f}",
-            f"Vhbp hbp 0 {vbp:.6f}", f"Lhbp hbp {BASES[0]} 1", f"Vhbn hbn 0 {vbn:.6f}", f"Lhbn hbn {BASES[1]} 1",
+            f"Vhbp hbp 0 {vbp:.6f}", f"Lhbp hbp {core_bases()[0]} 1", f"Vhbn hbn 0 {vbn:.6f}", f"Lhbn hbn {core_bases()[1]} 1",
             "* the differential current into the held tank, (i(vhp) - i(vhn)) / 2, as a voltage",
             "Hd nd 0 poly(2) vhp vhn 0 0.5 -0.5"]
     deck = [f"* BONIQ model bench: DCO noise at the cycle's bias point {k}", *body, *loop.dc_seed(name, body),
             "* KLU breaks .noise (kit notes)", ".options sparse",
             ".control", "set num_threads=1", "op", f"noise v(nd) vhp lin 1 {F_NOISE:.4e} {F_NOISE:.4e}",
             "setplot noise1", "print onoise_spectrum", f"write {name}.raw onoise_spectrum", ".endc", ".end"]
-    text = ngspice.run("\n".join(deck) + "\n", DIR, name)
-    found = re.findall(r"^\s*onoise_spectrum\s*=\s*([\d.eE+-]+)\s*$", text, flags=re.M)
+    return noise_density(ngspice.run("\n".join(deck) + "\n", DIR, name), name)
+
+
+def noise_density(text, name):
+    """The density (A^2/Hz) from a noise run's log: the square of its one printed onoise_spectrum (the
+    held tank's current as a voltage, 1 V a A). None, two, or a value that is not a non-negative number
+    raises."""
+    found = re.findall(r"^\s*onoise_spectrum\s*=\s*(\S+)\s*$", text, flags=re.M)
     if len(found) != 1:
         raise RuntimeError(f"{name}: the noise density was not printed once ({len(found)} lines)")
-    return float(found[0]) ** 2
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RuntimeError(f"{name}: the noise density reads {found[0]!r}") from None
+    if not 0 <= value < math.inf:
+        raise RuntimeError(f"{name}: the noise density reads {found[0]!r}")
+    return value ** 2
 
 
 def dco_phase_noise(pvt, acq, tib):
     """L(1 MHz) in dBc/Hz at the DCO from the ISF and the cycle's noise: L = <h^2 S_i> / (2 (2 pi df)^2)."""
     x, h, f0, points = isf_run(pvt, acq, tib)
     densities = pool_map(noise_point, [(k, pvt, acq, tib, *volts) for k, (_, *volts) in enumerate(points)])
-    xb = np.array([p[0] for p in points])
+    l_1mhz = phase_noise_dbc(x, h, np.array([p[0] for p in points]), densities)
+    return l_1mhz, f0, x, h, np.array(densities)
+
+
+def phase_noise_dbc(x, h, xb, densities, df=1e6):
+    """L(df) in dBc/Hz = 10 log10(<h^2 S_i> / (2 (2 pi df)^2)): h (rad/C) at the kicks' phases x, the
+    density S_i (A^2/Hz, single-sided) at the bias points' phases xb, each taken round the cycle
+    (period 1) to the kicks' phases, and h^2 S_i averaged over the cycle on 1000 points. A NaN, a
+    negative density, or a mean that is not positive raises."""
+    x, h, xb, densities = (np.asarray(v, dtype=float) for v in (x, h, xb, densities))
+    if not all(np.all(np.isfinite(v)) for v in (x, h, xb, densities)) or np.any(densities < 0):
+        raise RuntimeError("the phase noise: a NaN in the ISF or the densities, or a negative density")
+    if len(x) != len(h) or len(xb) != len(densities) or len(x) < 2 or len(xb) < 1:
+        raise RuntimeError(f"the phase noise from {len(h)} ISF points at {len(x)} phases and {len(densities)} densities at {len(xb)}")
     s_at = np.interp(x, xb, densities, period=1.0)        # the cycle's density at each kick's phase
     grid = np.arange(1000) / 1000
     mean = float(np.mean(np.interp(grid, x, h ** 2 * s_at, period=1.0)))
-    l_1mhz = 10 * math.log10(mean / (2 * (2 * np.pi * 1e6) ** 2))
-    return l_1mhz, f0, x, h, np.array(densities)
+    if not mean > 0:
+        raise RuntimeError(f"the phase noise: <h^2 S_i> = {mean}")
+    return 10 * math.log10(mean / (2 * (2 * np.pi * df) ** 2))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -460,8 +541,23 @@ def tank_disturbance(pvt, acq, tib):
     aligned edges, the DCO's frequency and the two runs' transient seconds."""
     (a, sec_a), (b, sec_b) = pool_map(dist_run, [("dist_switched", pvt, acq, tib, True),
                                                  ("dist_quiet", pvt, acq, tib, False)])
+    return {**disturbance_figures(a, b), "seconds": sec_a + sec_b}
+
+
+def disturbance_figures(a, b):
+    """tank_disturbance's figures from its switched run a and quiet run b (waves with time, v(xtop.tp),
+    v(xtop.tn), v(ref), v(xtop.fb), v(xtop.fbb), v(clk_log) and the bit's v(f<DIST_BIT>)): the same
+    dict but the transient seconds. Fewer than DIST_PERIODS aligned ref rises, other than one rise and
+    one fall of the bit, or a bit that falls after the first aligned ref rise, raises; so do runs whose
+    tanks did not run alike (disturb.tank_lag) and too few samples for a line (disturb.event_steps), a
+    vector not saved (KeyError) and a NaN in any (a NaN kick would read as none: max(0, NaN) is 0)."""
     T = loop.T_REF
     half = float(loop.VDD) / 2
+    for run, wave in (("switched", a), ("quiet", b)):
+        for key in ("time", "v(xtop.tp)", "v(xtop.tn)", "v(xtop.fb)", "v(xtop.fbb)",
+                    *(("v(ref)", "v(clk_log)", f"v(f{DIST_BIT})") if wave is a else ())):
+            if not np.all(np.isfinite(wave[key])):
+                raise RuntimeError(f"dist: the {run} run's {key} holds a NaN")
     cross = lambda w: np.sort(np.concatenate([ngspice.crossings(w["time"], w["v(xtop.tp)"] - w["v(xtop.tn)"], 0.0, rising=r)
                                               for r in (True, False)]))
     rises = ngspice.crossings(a["time"], a["v(ref)"], half)
@@ -490,6 +586,8 @@ def tank_disturbance(pvt, acq, tib):
                 "clk_first": bool(np.any((clk > rises[0]) & (clk < rises[0] + T)))})
     # fb's and fbb's move by the kick: the switched run against the quiet one moved by the tank's lag
     fb_edges = ngspice.crossings(a["time"], a["v(xtop.fb)"], half)
+    if not len(fb_edges):
+        raise RuntimeError("dist: fb has no rising edge in the switched run")
     fb_err = [float(fb_edges[np.argmin(abs(fb_edges - edge))] - edge) for edge in rises]
     kick = {}
     lag_at = lambda x: np.interp(x, t, lag)
@@ -501,7 +599,7 @@ def tank_disturbance(pvt, acq, tib):
             moved = abs(a[node][near] - np.interp(ta - lag_at(ta), b["time"], b[node]))
             kick[node] = max(kick[node], float(np.max(moved)))
     out.update({"kick_fb_v": kick["v(xtop.fb)"], "kick_fbb_v": kick["v(xtop.fbb)"], "fb_err_s": fb_err, "f0": f0,
-                "seconds": sec_a + sec_b, "stop_s": float(a["time"][-1])})
+                "stop_s": float(a["time"][-1])})
     return out
 
 
@@ -555,6 +653,8 @@ def model_disturbance(dist_model, tref):
     model's ref rise after which clk_log rises, as it did on the transistors (model/sampler.sp's
     clk_log rises after the 1st, 3rd, ... ref rise, the first at tref). The drift is left out: a mean
     frequency offset (kick_drift_fs a clk_log period), which the loop's integral takes up."""
+    if not 0 < tref < math.inf:
+        raise RuntimeError(f"the disturbance at a reference period of {tref} s")
     scale = tref / loop.T_REF
     t0 = (1 if dist_model["clk_first"] else 2) * tref - DIST_LEAD * scale
     period = DIST_PERIODS * tref
@@ -574,7 +674,7 @@ def dco_time(wave, dist_model, tref, start, tstop=1.0, tgap=1.0):
     gate = np.interp(t, [0.0, tstop, tstop + 1e-12, tstop + tgap, tstop + tgap + 1e-12], [1.0, 1.0, 0.0, 0.0, 1.0])
     own = gate * disturb.fourier_offset(t, t0, period, 0.0, dist_model["coefficients"]) + dist_model["bit_step"] * bits
     error = float(np.max(abs(wave["v(advd)"] - wave["v(adv)"] - own)))
-    if error > 1e-6 + 1e-9 * float(np.max(abs(own))):
+    if not error <= 1e-6 + 1e-9 * float(np.max(abs(own))):      # a NaN fails too
         raise RuntimeError(f"the deck's disturbance differs from the bench's by {error:.3g} ps")
     toggled = disturb.detrend(t, disturb.toggles(wave["v(ntib)"], wave["v(ntfb)"]), start)
     return {**wave, "v(dco)": wave["v(adv)"] + own + dist_model["toggle_step"] * toggled}
@@ -631,9 +731,11 @@ DIVIDER_PATH = [("xdiv2.ckp", "xdiv2.ckn"), ("d2p", "d2n"), "xc2c.net2", "xc2c.n
 # and ni holds were drawn (the CI run at d7356d6 found no crossing on the old net11, now pi).
 
 
+@functools.cache
 def bbpd_chains():
     """(fb's chain, ref's chain): xbbpd's output node of each of the four stages, from the bbpd
-    subcircuit in $SIGNOFF_NETLIST. A stage that is not there raises."""
+    subcircuit in $SIGNOFF_NETLIST, read once, when a run first needs them. A stage that is not there
+    raises. The pair's two gates are the chains' last nodes (the chains' outputs it compares)."""
     body = ngspice.subcircuits(pathlib.Path(loop.NETLIST).read_text()).get("bbpd")
     if body is None:
         raise RuntimeError("$SIGNOFF_NETLIST has no bbpd: the sampler's jitter cannot be formed")
@@ -644,12 +746,9 @@ def bbpd_chains():
         missing = [name for name in names if name not in drains]
         if missing:
             raise RuntimeError(f"bbpd has no {missing[0]}: its chains are not the four stages this bench reads")
-        chains.append([f"xbbpd.{drains[name]}" for name in names])
-    return chains
+        chains.append(tuple(f"xbbpd.{drains[name]}" for name in names))
+    return tuple(chains)
 
-
-BBPD_FB, BBPD_REF = bbpd_chains()
-BBPD_PAIR = (BBPD_FB[-1], BBPD_REF[-1])    # the pair's two gates: the chains' outputs it compares
 QDIV_NODES = [("ckp", "ckn"), ("ip", "in"), ("qp", "qn")]   # dco_buf's output, then the 4 GHz phases
 
 
@@ -702,11 +801,19 @@ def edge_run(tank):
 
 
 def node_wave(wave, node):
-    """(v, level) of a node or a differential pair: a pair crosses 0, a node the middle of its swing."""
+    """(v, level) of a node or a differential pair: a pair crosses 0, a node the middle of its swing
+    after EDGE_FROM. A node that was not saved (KeyError), a NaN, or no sample after EDGE_FROM raises."""
     if isinstance(node, tuple):
-        return wave[f"v({node[0]})"] - wave[f"v({node[1]})"], 0.0
-    v = wave[f"v({node})"]
+        v = wave[f"v({node[0]})"] - wave[f"v({node[1]})"]
+    else:
+        v = wave[f"v({node})"]
+    if not np.all(np.isfinite(v)):
+        raise RuntimeError(f"edges: {node_label(node)} holds a NaN")
+    if isinstance(node, tuple):
+        return v, 0.0
     late = wave["time"] > EDGE_FROM
+    if not np.any(late):
+        raise RuntimeError(f"edges: {node} has no sample after {EDGE_FROM * 1e9:.2f} ns")
     return v, float((v[late].max() + v[late].min()) / 2)
 
 
@@ -745,7 +852,7 @@ def edge_crossings(wave):
     # (the pair's decision moves by each gate's own shift: the chains are added in power)
     ref_v, ref_level = node_wave(wave, "ref")
     t_ref = [tc for tc in ngspice.crossings(t, ref_v, ref_level, rising=True) if tc > EDGE_FROM][0]
-    for start, nodes in ((tf, BBPD_FB), (t_ref, BBPD_REF)):
+    for start, nodes in zip((tf, t_ref), bbpd_chains()):
         t_prev = start
         for node in nodes:
             tc, slew = at(node, t_prev, t_prev + STAGE_MAX)
@@ -767,7 +874,8 @@ OWNER = {"d2p": "xdiv2", "d2n": "xdiv2", "ck2g": "xc2c", "fb": "xdiv8", "ckp": "
 def path_nodes():
     """Every node on an edge's path."""
     found = set()
-    for node in [*DIVIDER_PATH, *BBPD_FB, *BBPD_REF, *QDIV_NODES]:
+    fb_chain, ref_chain = bbpd_chains()
+    for node in [*DIVIDER_PATH, *fb_chain, *ref_chain, *QDIV_NODES]:
         found.update(node if isinstance(node, tuple) else (node,))
     return found
 
@@ -846,11 +954,12 @@ def jitter_sources(tank):
               f"{edge_noise.BANDWIDTH_MULTIPLE} times its own bandwidth of {f_node / 1e9:.2f} GHz, slew "
               f"{slew / 1e9:+.2f} V/ns, sigma {sigma * 1e15:.1f} fs, weight {weight:.3f}")
     t_at = {item[1]: item[3] for item in items if item[0] == "sampler"}
-    fb_delay = t_at[BBPD_FB[-1]] - t_at[BBPD_FB[0]]
-    ref_delay = t_at[BBPD_REF[-1]] - t_at[BBPD_REF[0]]
-    gates = {label: sigma for label, sigma, _ in by_block["sampler"] if label in BBPD_PAIR}
-    print(f"note: bbpd's chains: {BBPD_FB[0]} to {BBPD_FB[-1]} {fb_delay * 1e12:.1f} ps on fb's edge, "
-          f"{BBPD_REF[0]} to {BBPD_REF[-1]} {ref_delay * 1e12:.1f} ps on ref's; the pair's gates each at its own "
+    fb_chain, ref_chain = bbpd_chains()
+    fb_delay = t_at[fb_chain[-1]] - t_at[fb_chain[0]]
+    ref_delay = t_at[ref_chain[-1]] - t_at[ref_chain[0]]
+    gates = {label: sigma for label, sigma, _ in by_block["sampler"] if label in (fb_chain[-1], ref_chain[-1])}
+    print(f"note: bbpd's chains: {fb_chain[0]} to {fb_chain[-1]} {fb_delay * 1e12:.1f} ps on fb's edge, "
+          f"{ref_chain[0]} to {ref_chain[-1]} {ref_delay * 1e12:.1f} ps on ref's; the pair's gates each at its own "
           f"crossing: " + ", ".join(f"{label} {sigma * 1e15:.1f} fs" for label, sigma in gates.items())
           + " (in the sampler's figure with the chains' other nodes, in power)")
     runs = {}
@@ -858,12 +967,31 @@ def jitter_sources(tank):
         runs.setdefault(item[0], []).append(f"edge_{k:02d}")
     print("note: the jitter sources' runs: the edge run edges, then "
           + "; ".join(f"{block} {' '.join(names)}" for block, names in runs.items()), flush=True)
+    return jitter_figures(items, [sigma for _, _, sigma in results])
+
+
+def jitter_figures(items, sigmas):
+    """{"sampler_ps", "dividers_ps", "qdiv_edge_ps", "qdiv_ps"} from edge_crossings' items and each
+    crossing's sigma (s): the sampler's and the dividers' each its nodes in power (edge_noise.path_sigma,
+    with their weights); qdiv's edge one of dco_buf's crossings and one of the phases', each kind the
+    mean power of its crossings, and its 10 kHz-100 MHz part at F_PHASE edges (edge_noise.in_band). A
+    block or a kind with no crossing, or other than one sigma a crossing, raises."""
+    if len(items) != len(sigmas):
+        raise RuntimeError(f"{len(items)} crossings and {len(sigmas)} sigmas")
+    by_block = {}
+    for item, sigma in zip(items, sigmas):
+        by_block.setdefault(item[0], []).append((item[1], sigma, item[5]))
+    missing = [block for block in ("sampler", "dividers", "qdiv") if block not in by_block]
+    if missing:
+        raise RuntimeError(f"the jitter sources: no crossing of {missing[0]}")
     out = {"sampler_ps": edge_noise.path_sigma([(s, w) for _, s, w in by_block["sampler"]]) * 1e12,
            "dividers_ps": edge_noise.path_sigma([(s, w) for _, s, w in by_block["dividers"]]) * 1e12}
     # qdiv: an edge of a 4 GHz phase is one of dco_buf's crossings and one of qdiv's outputs': the mean
     # power of each kind
     ck = [s ** 2 for label, s, _ in by_block["qdiv"] if label == node_label(QDIV_NODES[0])]
     phases = [s ** 2 for label, s, _ in by_block["qdiv"] if label != node_label(QDIV_NODES[0])]
+    if not ck or not phases:
+        raise RuntimeError(f"the jitter sources: {len(ck)} crossings of dco_buf's output and {len(phases)} of the phases")
     out["qdiv_edge_ps"] = edge_noise.path_sigma([(math.sqrt(np.mean(ck)), 1.0), (math.sqrt(np.mean(phases)), 1.0)]) * 1e12
     out["qdiv_ps"] = edge_noise.in_band(out["qdiv_edge_ps"], F_PHASE, F_LO, F_HI)
     return out
@@ -874,20 +1002,37 @@ def jitter_sources(tank):
 
 def fit_dco(f, pvt, acq_hi):
     """lc0 and the four slopes (s^2 a code) from the six open-loop frequencies (tfb at FIXED_TFB but in
-    the run (pvt, acq_hi, 32, TFB_HI), keyed with its tfb code)."""
+    the run (pvt, acq_hi, 32, TFB_HI), keyed with its tfb code). A frequency that is missing (KeyError),
+    not a positive number, or a bank whose two runs give the same frequency, raises."""
+    bad = {key: value for key, value in f.items() if not 0 < value < math.inf}
+    if bad:
+        raise RuntimeError(f"the DCO fit: open-loop frequencies {bad}")
     u = {key: value ** -2 for key, value in f.items()}
     lc_pvt = (u[(40, 32, 32)] - u[(24, 32, 32)]) / 16
     lc_acq = (u[(pvt, 48, 32)] - u[(pvt, 16, 32)]) / 32
     lc_tib = (u[(pvt, acq_hi, 32)] - u[(pvt, acq_hi, 8)]) / 24
     lc_tfb = (u[(pvt, acq_hi, 32, TFB_HI)] - u[(pvt, acq_hi, 32)]) / (TFB_HI - loop.FIXED_TFB)
     lc0 = u[(pvt, acq_hi, 32)] - lc_pvt * pvt - lc_acq * acq_hi - lc_tib * 32 - lc_tfb * loop.FIXED_TFB
+    flat = [name for name, value in (("pvt", lc_pvt), ("acq", lc_acq), ("tib", lc_tib), ("tfb", lc_tfb)) if value == 0]
+    if flat:
+        raise RuntimeError(f"the DCO fit: the {flat[0]} bank's two runs give the same frequency")
     return {"lc0": lc0, "lc_pvt": lc_pvt, "lc_acq": lc_acq, "lc_tib": lc_tib, "lc_tfb": lc_tfb}
+
+
+def bank_steps(fit, target):
+    """Each bank's step (Hz a code, a code lowering the frequency) at target from the fit's slopes:
+    d(1/f^2) = -2 f^-3 df, so df = lc f^3 / 2."""
+    return {name: fit[f"lc_{name}"] * target ** 3 / 2 for name in ("pvt", "acq", "tib", "tfb")}
 
 
 def codes_for(fit, target):
     """pvt, acq (integers) and the tib integral word (tib + fraction, tfb at its mean 3 + fraction)
     that put the model DCO at target: pvt and acq leave tib nearest mid-range. The fraction is counted
     in tib steps (the preset only: the loop settles it on the tfb bank's own step)."""
+    if not 0 < target < math.inf or not all(math.isfinite(fit[key]) for key in ("lc0", "lc_pvt", "lc_acq", "lc_tib", "lc_tfb")):
+        raise RuntimeError(f"the codes for {target} Hz on the fit {fit}")
+    if fit["lc_tib"] == 0:
+        raise RuntimeError("the codes: the fit's tib slope is 0")
     u = target ** -2
     best = None
     for pvt in range(64):
@@ -1011,6 +1156,20 @@ def lock_run(name, f_ref, index, fit, offset_ps, hyst_ps, build, release_lo_ps):
     seconds = tran_seconds(text, name)
     wave = ngspice.read_raw(folder / f"{name}.raw")
     (folder / f"{name}.raw").unlink()                    # raw files are not kept
+    return {**lock_figures(wave, t_en, tref, name), "name": name, "f_ref": f_ref, "index": index, "phr": phr, "n0": n0,
+            "seconds": seconds, "points": tran_points(text, name)}
+
+
+def lock_figures(wave, t_en, tref, name="lock"):
+    """A lock run's figures from its wave (v(lock), v(run), v(lead), v(npvt), v(nacq), v(ntib)): the lock
+    time from en (s; None when lock never rose), the run's end from en, the codes and fb's lead (ps) at
+    lock or at the end, the pvt codes of the band search (from div8's first release after en to its
+    first hold after that), the acq and tib codes' span from en, and each release's landing
+    (ngspice.after_rises: fb's lead one reference period after each rise of run). div8 never released
+    after en, or a NaN, raises."""
+    for key in ("time", "v(lock)", "v(run)", "v(lead)", "v(npvt)", "v(nacq)", "v(ntib)"):
+        if not np.all(np.isfinite(wave[key])):
+            raise RuntimeError(f"{name}: {key} holds a NaN")
     t, lock = wave["time"], wave["v(lock)"]
     up = np.nonzero(lock > 0.5)[0]
     at = int(up[0]) if len(up) else len(t) - 1
@@ -1023,34 +1182,84 @@ def lock_run(name, f_ref, index, fit, offset_ps, hyst_ps, build, release_lo_ps):
     held = np.nonzero((t > t[started[0]]) & ~running)[0]
     search = (t >= t[started[0]]) & (t < (t[held[0]] if len(held) else t[-1]))
     landings = ngspice.after_rises(t, wave["v(run)"], 0.5, wave["v(lead)"], tref, t_en)   # each release's landing
-    return {"landings_ps": landings, "name": name, "f_ref": f_ref, "index": index, "phr": phr, "n0": n0,
+    return {"landings_ps": landings,
             "lock_s": float(t[at] - t_en) if len(up) else None, "end_s": float(t[-1] - t_en),
             "pvt": float(wave["v(npvt)"][at]), "acq": float(wave["v(nacq)"][at]), "tib": float(wave["v(ntib)"][at]),
             "lead_ps": float(wave["v(lead)"][at]),
             "pvt_span": (float(wave["v(npvt)"][search].min()), float(wave["v(npvt)"][search].max())),
             "acq_span": (float(wave["v(nacq)"][after].min()), float(wave["v(nacq)"][after].max())),
-            "tib_span": (float(wave["v(ntib)"][after].min()), float(wave["v(ntib)"][after].max())),
-            "seconds": seconds, "points": int(re.search(r"(?i)transient timepoints\s*=\s*(\d+)", text)[1])}
+            "tib_span": (float(wave["v(ntib)"][after].min()), float(wave["v(ntib)"][after].max()))}
+
+
+def lock_worst(locks):
+    """(lock_us, {f_ref: each run's lock time in us, in the runs' order}) over the lock runs (lock_run's
+    dicts): a run that never locked counts as LOCK_STOP; lock_us is the largest of all. No run, or a lock
+    time that is not a number, raises."""
+    if not locks:
+        raise RuntimeError("no lock run")
+    by_ref = {}
+    for run in locks:
+        lock_s = run["lock_s"]
+        if lock_s is not None and not math.isfinite(lock_s):
+            raise RuntimeError(f"{run.get('name', 'a lock run')}: lock time {lock_s}")
+        by_ref.setdefault(run["f_ref"], []).append(lock_s * 1e6 if lock_s is not None else LOCK_STOP * 1e6)
+    return max(max(times) for times in by_ref.values()), by_ref
+
+
+def resample(wave, key, t):
+    """wave's key at the times t (linear interpolation). Times outside the run (beyond a part in 1e9 of
+    its length), a run whose time goes back, or a NaN in the key or the time raise: np.interp would
+    hold the end value instead."""
+    time, values = np.asarray(wave["time"], dtype=float), np.asarray(wave[key], dtype=float)
+    if len(time) < 2 or time.shape != values.shape:
+        raise RuntimeError(f"{key}: {len(values)} values on {len(time)} timepoints")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise RuntimeError(f"{key}: the run holds a NaN or an infinity")
+    if np.any(np.diff(time) < 0):
+        raise RuntimeError(f"{key}: the run's time goes back")
+    slack = 1e-9 * (time[-1] - time[0])      # rounding: ngspice may end a run an ulp before its stop
+    if not len(t) or t[0] < time[0] - slack or t[-1] > time[-1] + slack:
+        span = f"{t[0] * 1e6:.3f}-{t[-1] * 1e6:.3f} us" if len(t) else "no time"
+        raise RuntimeError(f"{key}: the record ({span}) is not inside the run ({time[0] * 1e6:.3f}-"
+                           f"{time[-1] * 1e6:.3f} us)")
+    return np.interp(t, time, values)
 
 
 def uniform(wave, key, start, stop, step=1e-9):
+    """(t, wave's key at t): t each step from start, below stop (np.arange)."""
     t = np.arange(start, stop, step)
-    return t, np.interp(t, wave["time"], wave[key])
+    return t, resample(wave, key, t)
 
 
 def record(wave, key, start, length, step=1e-9):
     """wave's key on exactly round(length / step) points each step from start: a record whose first
     bin is 1 / length (np.arange may add a point, and the first bin would then fall below it)."""
     t = start + step * np.arange(int(round(length / step)))
-    if t[-1] > wave["time"][-1]:
+    if not len(t) or t[-1] > wave["time"][-1]:
         raise RuntimeError(f"the run ended at {wave['time'][-1] * 1e6:.3f} us, before its record")
-    return np.interp(t, wave["time"], wave[key])
+    return resample(wave, key, t)
+
+
+def finite_record(x_ps, step):
+    """x as a float array of at least 8 points, every one finite, and step a positive time: else raises
+    (a NaN would make every bin NaN, and a NaN figure reads as no figure)."""
+    x = np.asarray(x_ps, dtype=float)
+    if x.ndim != 1 or len(x) < 8:
+        raise RuntimeError(f"a record of {x.size} points: too short for a spectrum")
+    if not np.all(np.isfinite(x)):
+        raise RuntimeError(f"the record holds {int(np.sum(~np.isfinite(x)))} NaN or infinite points")
+    if not 0 < step < math.inf:
+        raise RuntimeError(f"a record's step of {step} s")
+    return x
 
 
 def band_jitter_ps(x_ps, step=1e-9, f_lo=F_LO, f_hi=F_HI):
     """(rms of x (ps) over f_lo..f_hi, the lowest frequency integrated) from its periodogram (mean
     removed, Hann window); a bin within a part in 1e9 of f_lo counts as in the band."""
-    x = np.asarray(x_ps) - np.mean(x_ps)
+    x = finite_record(x_ps, step)
+    if not 0 <= f_lo < f_hi:
+        raise RuntimeError(f"a band of {f_lo:.4g}-{f_hi:.4g} Hz")
+    x = x - np.mean(x)
     window = np.hanning(len(x))
     spectrum = np.fft.rfft(x * window)
     f = np.fft.rfftfreq(len(x), step)
@@ -1065,7 +1274,8 @@ def band_jitter_ps(x_ps, step=1e-9, f_lo=F_LO, f_hi=F_HI):
 def tones_dbc(x_ps, step=1e-9):
     """(f, spur in dBc at the 4 GHz phases) of every bin of x (ps): a time tone of amplitude A
     is a phase tone of 2 pi F_PHASE A rad, whose sidebands are 20 log10(theta / 2) dBc."""
-    x = np.asarray(x_ps) - np.mean(x_ps)
+    x = finite_record(x_ps, step)
+    x = x - np.mean(x)
     window = np.hanning(len(x))
     amplitude = 2 * abs(np.fft.rfft(x * window)) / np.sum(window) * 1e-12     # s, a tone's amplitude
     f = np.fft.rfftfreq(len(x), step)
@@ -1074,9 +1284,59 @@ def tones_dbc(x_ps, step=1e-9):
     return f, dbc
 
 
+def quiet_tones(fs, dbc, f_ref, f_res):
+    """(reference tone, bank-switching tone, (f, dBc) of the largest bin from F_LO) in a quiet run's
+    tones (tones_dbc), in dBc: the reference's and the bank's (f_ref / 2) each the largest bin within
+    2 f_res of its frequency. No bin there, or a NaN, raises."""
+    fs, dbc = np.asarray(fs, dtype=float), np.asarray(dbc, dtype=float)
+    if fs.shape != dbc.shape or np.any(np.isnan(dbc)) or np.any(np.isnan(fs)):
+        raise RuntimeError("the quiet run's tones: a NaN, or frequencies and levels of different lengths")
+
+    def at(freq):
+        near = abs(fs - freq) <= 2 * f_res
+        if not np.any(near):
+            raise RuntimeError(f"the quiet run's tones have no bin near {freq / 1e6:.3f} MHz")
+        return float(np.max(dbc[near]))
+    keep = fs >= F_LO
+    if not np.any(keep):
+        raise RuntimeError(f"the quiet run's tones have no bin from {F_LO / 1e3:.0f} kHz")
+    other = int(np.argmax(np.where(keep, dbc, -np.inf)))
+    return at(f_ref), at(f_ref / 2), (float(fs[other]), float(dbc[other]))
+
+
+def worst_tone(tones):
+    """spur_dbc: the largest of every reference's (reference, bank, largest bin) tones (quiet_tones's
+    levels). None, or a level that is not a number, raises."""
+    levels = [float(level) for run in tones for level in run]
+    if not levels or not all(math.isfinite(level) for level in levels):
+        raise RuntimeError(f"the spur figure from tones {levels}")
+    return max(levels)
+
+
+def refstop_figures(wave, t_stop, t_gap, t_after, tref):
+    """The reference stop and return (the refstop run): fb's lead on ref (v(lead), ps) at each ref edge
+    k tref; its lock point, the mean over the 0.5 us before the stop at t_stop; after the return at
+    t_stop + t_gap, the error from the lock point. Returns (the error at the first edge after the
+    return, the edges after it until the error stays within 10 ps, whether it slipped a cycle (an
+    error over 2000 ps), the edges after the return). A run shorter than its edges, a NaN, or no edge
+    before the stop raises."""
+    edges = np.arange(1, int((t_stop + t_gap + t_after) / tref)) * tref
+    lead = resample(wave, "v(lead)", edges)
+    before = lead[(edges > t_stop - 0.5e-6) & (edges < t_stop)]
+    back = edges >= t_stop + t_gap
+    if not len(before) or not np.any(back):
+        raise RuntimeError("the reference stop run has no edge before its stop or after its return")
+    err = lead[back] - float(np.mean(before))
+    inside = np.nonzero(abs(err) > 10.0)[0]
+    settled = int(inside[-1]) + 1 if len(inside) else 0
+    return float(err[0]), settled, bool(np.any(abs(err) > 2000.0)), len(err)
+
+
 def ref_floor_ps(f_ref):
     """The -150 dBc/Hz reference floor, multiplied to 4 GHz (20 log 16) and low-passed by nothing:
     its jitter over the band, beside the row (the row's reference is ideal)."""
+    if not 0 < f_ref < math.inf:
+        raise RuntimeError(f"the reference floor at a reference of {f_ref} Hz")
     l_out = 10 ** ((REF_FLOOR_DBC + 20 * math.log10(F_PHASE / f_ref)) / 10)
     return math.sqrt(2 * l_out * (F_HI - F_LO)) / (2 * math.pi * F_PHASE) * 1e12
 
@@ -1093,8 +1353,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         first = {key: pool.submit(bank_run, *key) for key in ((24, 32, 32), (40, 32, 32))}
         f.update({key: job.result() for key, job in first.items()})
-        pvt_exact, _ = loop.fit_code([(24, f[(24, 32, 32)]), (40, f[(40, 32, 32)])], target)
-        pvt = int(min(63, max(0, round(pvt_exact))))
+        pvt, _ = loop.code_choice([(24, f[(24, 32, 32)]), (40, f[(40, 32, 32)])], target, 63)
         second = {key: pool.submit(bank_run, *key) for key in ((pvt, 16, 32), (pvt, 48, 32), (pvt, 48, 8))}
         second[(pvt, 48, 32, TFB_HI)] = pool.submit(tfb_run, pvt, 48, 32, TFB_HI)
         div_job = pool.submit(divider_run)
@@ -1116,7 +1375,7 @@ def main():
           f"{(cpu_meas - cpu_banks) / 60:.2f} CPU-minutes with the sampler's decision runs")
 
     fit = fit_dco(f, pvt, 48)
-    step = {name: fit[f"lc_{name}"] * target ** 3 / 2 for name in ("pvt", "acq", "tib", "tfb")}
+    step = bank_steps(fit, target)
     print(f"pvt_step_mhz = {step['pvt'] / 1e6:.3f}")
     print(f"acq_step_mhz = {step['acq'] / 1e6:.4f}")
     print(f"tib_step_khz = {step['tib'] / 1e3:.2f}")
@@ -1187,18 +1446,50 @@ def main():
               dist_model=dist_model, release_lo_ps=release[0])
 
 
+def dco_sigma_hz(l_1mhz, f_ref):
+    """The DCO source's size in the model: the rms (Hz) of a Gaussian frequency step held one reference
+    period T = 1 / f_ref. L(df) = h / df^2 with h = 10^(L1/10) (1 MHz)^2; white FM of single-sided
+    density S_f = 2 h (Hz^2/Hz); a Gaussian held for T of rms s has S_f = 2 s^2 T below 1/T (its sinc^2
+    is 0.76 at 100 MHz for 4 ns): s = sqrt(2 h / (2 T)). L not a number, or f_ref not positive, raises."""
+    if not (math.isfinite(l_1mhz) and 0 < f_ref < math.inf):
+        raise RuntimeError(f"the DCO source from L(1 MHz) = {l_1mhz} dBc/Hz at {f_ref} Hz")
+    h = 10 ** (l_1mhz / 10) * 1e12
+    return math.sqrt(2 * h / (2 / f_ref))
+
+
+def qdiv_sigma_ps(qdiv_ps):
+    """qdiv's source in the model: the rms (ps) of a Gaussian each 1 ns, white in time over the 500 MHz
+    Nyquist band of the record, whose 10 kHz-100 MHz part is qdiv_ps (qdiv's measured in-band jitter).
+    It is outside the loop: the bench adds it to the DCO's time on the record. Not a non-negative number
+    raises."""
+    if not 0 <= qdiv_ps < math.inf:
+        raise RuntimeError(f"qdiv's jitter of {qdiv_ps} ps")
+    return qdiv_ps / math.sqrt((F_HI - F_LO) / 500e6)
+
+
+def row_jitter(runs):
+    """(figure, jitter, lowest frequency) of the jitter row from the runs with every source, {f_ref:
+    (jitter over the band, the lowest frequency it integrated)}: the worst reference's jitter, named
+    jitter_ps only when every run's record reaches down to F_LO (within a part in 1e6), and otherwise
+    jitter_from_record_ps, so that the row reads as not measured rather than as met. No run, or a
+    figure that is not a number, raises."""
+    if not runs:
+        raise RuntimeError("the jitter row: no run with every source")
+    values = [value for pair in runs.values() for value in pair]
+    if not all(math.isfinite(value) for value in values):
+        raise RuntimeError(f"the jitter row from {runs}")
+    f_row = max(lowest for _, lowest in runs.values())
+    jitter = max(value for value, _ in runs.values())
+    return ("jitter_from_record_ps" if f_row > F_LO * (1 + 1e-6) else "jitter_ps"), jitter, f_row
+
+
 def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, whole_tp_s, cpu0, dco_l, noise,
               dist_model=None, release_lo_ps=None):
     """Steps 2 to 4: noise sizes, the model's runs and every figure. dco_l: the DCO's measured L(1 MHz);
     noise: the sampler's, dividers' and qdiv's measured jitter (jitter_sources)."""
-    # 2. noise sizes. DCO: L(df) = h / df^2 with h = 10^(L1/10) * (1 MHz)^2; white FM of single-sided
-    # density S_f = 2 h (Hz^2/Hz); a Gaussian held for one reference period T and of rms s has
-    # S_f = 2 s^2 T below 1/T (its sinc^2 is 0.76 at 100 MHz for 4 ns).
-    h = 10 ** (dco_l / 10) * 1e12
-    sig_f = {f_ref: math.sqrt(2 * h / (2 / f_ref)) for f_ref in F_REFS}
-    # qdiv: white in time over the 500 MHz Nyquist band of the 1 ns steps, its measured 10 kHz-100 MHz
-    # part in band. It is outside the loop, so the bench adds it to the DCO's time on the record.
-    sig_q = noise["qdiv_ps"] / math.sqrt((F_HI - F_LO) / 500e6)
+    # 2. noise sizes (dco_sigma_hz, qdiv_sigma_ps)
+    sig_f = {f_ref: dco_sigma_hz(dco_l, f_ref) for f_ref in F_REFS}
+    sig_q = qdiv_sigma_ps(noise["qdiv_ps"])
 
     def qdiv_ps(f_ref, n):
         """qdiv's jitter on the 4 GHz phases: one Gaussian of rms sig_q each 1 ns of the record (ps)."""
@@ -1328,57 +1619,41 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
           "beside the row, not in it (the row's reference is ideal)")
     print("note: the DCO source is white frequency noise (1/f^2 in phase) down to the record's lowest bin; the DCO's "
           "flicker upconversion (1/f^3) is not in the model (not measured)")
-    jitter = max(jit[f"all_{f_ref / 1e6:.2f}".replace(".", "p")] for f_ref in F_REFS)
-    if f_row > F_LO * (1 + 1e-6):
-        # The row asks for F_LO to F_HI; this record starts at f_row. Its figure is printed under its
-        # own name, and jitter_ps is left out, so the row reads as not measured rather than as met.
-        print(f"jitter_from_record_ps = {jitter:.4f}")
+    figure, jitter, f_row = row_jitter({f_ref: (jit[f"all_{f_ref / 1e6:.2f}".replace(".", "p")],
+                                                lowest[f"all_{f_ref / 1e6:.2f}".replace(".", "p")]) for f_ref in F_REFS})
+    if figure != "jitter_ps":
+        print(f"{figure} = {jitter:.4f}")
         print(f"note: jitter_ps is not printed: the record integrates {f_row / 1e3:.3f} kHz to {F_HI / 1e6:.0f} MHz, "
               f"and {F_LO / 1e3:.0f} kHz would need a record {1 / F_LO * 1e6:.0f} us long")
     else:
         print(f"jitter_ps = {jitter:.4f}")
 
-    worst_spur = -999.0
+    tones = []
     for f_ref in F_REFS:
         tag = f"{f_ref / 1e6:.2f}".replace(".", "p")
-        fs, dbc = spurs[f"quiet_{tag}"]
-        def at(freq):
-            near = abs(fs - freq) <= 2 * f_res
-            return float(np.max(dbc[near])), freq
-        ref_spur, _ = at(f_ref)
-        bank_spur, _ = at(f_ref / 2)
-        keep = fs >= F_LO
-        other = np.argmax(np.where(keep, dbc, -999))
+        ref_spur, bank_spur, (f_other, other) = quiet_tones(*spurs[f"quiet_{tag}"], f_ref, f_res)
         print(f"note: {f_ref / 1e6:.2f} MHz: reference tone {ref_spur:.1f} dBc, 125 MHz bank-switching tone "
-              f"{bank_spur:.1f} dBc, largest bin {dbc[other]:.1f} dBc at {fs[other] / 1e6:.3f} MHz (no noise source)")
-        worst_spur = max(worst_spur, ref_spur, bank_spur, float(dbc[other]))
+              f"{bank_spur:.1f} dBc, largest bin {other:.1f} dBc at {f_other / 1e6:.3f} MHz (no noise source)")
+        tones.append((ref_spur, bank_spur, other))
         alone_f, alone_dbc = disturbance_tone(results[f"quiet_{tag}"][0], stop)
         print(f"note: {f_ref / 1e6:.2f} MHz: the tank's disturbance alone (its time less the model DCO's, outside "
               f"the loop) has its largest tone at {alone_f / 1e6:.3f} MHz, {alone_dbc:.1f} dBc")
-    print(f"spur_dbc = {worst_spur:.2f}")
+    print(f"spur_dbc = {worst_tone(tones):.2f}")
     print(f"note: the spur runs (quiet, at each reference) carry the tank's reference-rate disturbance and the bank "
           f"drivers' switching, measured on the transistors at this corner (kick_*, drv_*); kickback also enters "
           f"the model as the sampler's hysteresis ({hyst_ps:.2f} ps), whose tone is in the limit cycle's")
 
     # reference stop and return
-    wave, _ = results["refstop_250p00"]
-    edges = np.arange(1, int((t_stop + T_GAP + T_AFTER) / 4e-9)) * 4e-9
-    lead = np.interp(edges, wave["time"], wave["v(lead)"])
-    before = lead[(edges > t_stop - 0.5e-6) & (edges < t_stop)]
-    centre = float(np.mean(before))
-    back = edges >= t_stop + T_GAP
-    err = lead[back] - centre
-    inside = np.nonzero(abs(err) > 10.0)[0]
-    if np.any(abs(err) > 2000.0):
+    err0, settled, slipped, cycles = refstop_figures(results["refstop_250p00"][0], t_stop, T_GAP, T_AFTER, 1 / 250e6)
+    if slipped:
         print("note: the reference stop slipped a cycle")
-    settled = int(inside[-1]) + 1 if len(inside) else 0
-    print(f"refstop_error_ps = {err[0]:.2f}")
+    print(f"refstop_error_ps = {err0:.2f}")
     print(f"refstop_recover_cycles = {settled}")
-    if settled >= len(err) - 40:
+    if settled >= cycles - 40:
         print(f"note: after the reference returned, fb did not hold within 10 ps of its lock point for 40 cycles in "
               f"{T_AFTER * 1e6:.0f} us")
     print(f"note: the reference stopped for {T_GAP * 1e6:.1f} us: the logic's clock stops with it and holds tib and "
-          f"tfb, so the DCO runs at its last code; fb returned {err[0]:+.1f} ps from its lock point and came "
+          f"tfb, so the DCO runs at its last code; fb returned {err0:+.1f} ps from its lock point and came "
           f"within 10 ps after {settled} reference cycles; {LOGIC['missing']}, so no watchdog or restart acts")
 
     # lock time: the lock runs, from en with every code at reset, band search included
@@ -1390,17 +1665,16 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
     cpu_lock0 = cpu_seconds()
     locks = pool_map(lock_run, lock_jobs)
     cpu_lock = cpu_seconds() - cpu_lock0
-    worst = 0.0
+    worst, by_ref = lock_worst(locks)
     misses = [run for run in locks if run["lock_s"] is None]
     for f_ref in F_REFS:
         runs = [run for run in locks if run["f_ref"] == f_ref]
-        times = [run["lock_s"] * 1e6 if run["lock_s"] is not None else LOCK_STOP * 1e6 for run in runs]
+        times = by_ref[f_ref]
         tag = f"{f_ref / 1e6:.2f}".replace(".", "p")
         print(f"lock_us_{tag} = {max(times):.3f}")
         print(f"note: {f_ref / 1e6:.2f} MHz: lock from en in {min(times):.3f}-{max(times):.3f} us over {len(runs)} start "
               f"phases (spread {max(times) - min(times):.3f} us, worst start phase {times.index(max(times))}), "
               f"{sum(run['lock_s'] is None for run in runs)} missed by {LOCK_STOP * 1e6:.0f} us")
-        worst = max(worst, max(times))
     for run in locks:
         state = (f"lock at {run['lock_s'] * 1e6:.3f} us" if run["lock_s"] is not None
                  else f"MISS: no lock by {run['end_s'] * 1e6:.3f} us from en")
