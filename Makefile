@@ -10,8 +10,9 @@
 #   make osc        the oscillator over its bank states at tt without mismatch, through signoff sim
 #   make varpair    the tib steps (varactor-pair capacitance times the oscillator's df/dC) at tt, through signoff sim
 #   make step_minus the whole transistor loop at tt with a -10 ps reference step in place of CI's +10 ps
-#   make unit       the measurement tests (tests/: the loop judge's and the model step's), with the
-#                   judge's verdict printed on its cases
+#   make unit       the measurement tests (tests/: known answers, both orders of a worst, garbled and
+#                   missing inputs), the judge's verdict printed on its cases, and the planted
+#                   measurement bugs (tests/planted/), each of which the tests must catch
 #   make test       the measurement tests, the behavioural loop, then signoff run (what .ci/run calls)
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
@@ -42,11 +43,13 @@ step_minus: netlists
 	BONIQ_LOOP_STEP_PS=-10 signoff sim signoff/boniq.toml loop --corner tt --out build/signoff/step_minus
 
 # The measurement tests: known answers, both orders, garbled inputs (python3 -m unittest); then the loop
-# judge's verdict on each of its cases, printed (a free-running fb and an fb that stops print 0).
+# judge's verdict on each of its cases, printed (a free-running fb and an fb that stops print 0); then
+# each planted measurement bug of tests/planted/ on a copy of the project, which the tests must fail.
 unit:
 	python3 -m unittest discover -s tests -v
 	python3 benches/loopjudge.py tests/cases/loop_locked.csv tests/cases/loop_free_running.csv \
 	        tests/cases/loop_fb_stops.csv tests/cases/loop_miscount.csv
+	python3 tests/planted.py
 
 # The sampler bench at the typical corner, one run without mismatch on one core (its rows take
 # 8 samples a corner: signoff sim signoff/boniq.toml sampler --corner C --samples 8 -j 3).

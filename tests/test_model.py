@@ -1051,37 +1051,5 @@ class DcoTime(unittest.TestCase):
             model.dco_time({key: value for key, value in wave.items() if key != "v(ntfb)"}, DIST, 4e-9, 50e-9)
 
 
-def apply_patch(text, patch):
-    """text with a one-hunk unified diff applied: the hunk's context and '-' lines, found once in text,
-    replaced by its context and '+' lines; a hunk that is not found once raises."""
-    body = patch.split("\n@@", 1)[1].split("\n", 1)[1].splitlines()
-    old = "\n".join(line[1:] for line in body if line[:1] in (" ", "-")) + "\n"
-    new = "\n".join(line[1:] for line in body if line[:1] in (" ", "+")) + "\n"
-    if text.count(old) != 1:
-        raise ValueError(f"the patch's hunk is found {text.count(old)} times")
-    return text.replace(old, new)
-
-
-class PlantedBug(unittest.TestCase):
-    def test_planted_measurement_bug_is_caught(self):
-        # tests/cases/model_planted_bug.patch (a deliberate test bug: the periodogram's factor 2 dropped)
-        # applied to a copy of benches/model.py: BandJitter's known answer fails on the copy, passes here
-        import importlib.util
-        patch = (CASES / "model_planted_bug.patch").read_text()
-        self.assertTrue(patch.startswith("This is a deliberate test bug"))
-        with tempfile.TemporaryDirectory() as folder:
-            copy = pathlib.Path(folder) / "model_planted.py"
-            copy.write_text(apply_patch((ROOT / "benches" / "model.py").read_text(), patch))
-            spec = importlib.util.spec_from_file_location("model_planted", copy)
-            planted = importlib.util.module_from_spec(spec)
-            spec.loader.exec_module(planted)
-        for module, fails in ((planted, True), (model, False)):
-            with mock.patch.object(sys.modules[__name__], "model", module):
-                result = unittest.TestResult()
-                BandJitter("test_tone_in_band_gives_its_rms").run(result)
-            self.assertEqual(not result.wasSuccessful(), fails, module.__name__)
-        self.assertAlmostEqual(planted.band_jitter_ps(BandJitter().tone(0.5, 1e6))[0], 0.25, delta=0.002)
-
-
 if __name__ == "__main__":
     unittest.main()
