@@ -199,15 +199,17 @@ def time_at(x):
                     np.where(x <= p_sweep, T_HOLD + s, T_HOLD + T_SWEEP + (x - p_sweep) / F_HI))
 
 
-def cml_sources():
+def cml_sources(f_lo=F_LO, f_hi=F_HI):
     """qdiv's four phases, as qdiv drives them: on each, qdiv's load (the kit's rppd, QDIV_LOAD) from
     vcc and its share of the tail current I_TAIL, steered by the chirp's phase: I_TAIL (1 - d) / 2 out
     of ip and I_TAIL (1 + d) / 2 out of in, d = ramp(t) tanh(SHARP sin(2 pi (phase - offset))) the
     steering (node dri for I, drq for Q a quarter cycle later), ramp rising from 0 to 1 in RAMP. ip - in then crosses 0 where the phase does,
     delayed by the load's RC alike on every edge; the swing is I_TAIL times the corner's rppd (0.3 V
-    at tt). A source without breakpoints keeps the run at the pinned step's 405 timepoints a ns."""
-    k = (F_HI - F_LO) / T_SWEEP
-    lines = [f".param th={T_HOLD:.6e} ts={T_SWEEP:.6e} flo={F_LO:.6e} fhi={F_HI:.6e} kch={k:.6e} phi0={PHI0}",
+    at tt). A source without breakpoints keeps the run at the pinned step's 405 timepoints a ns. f_lo and
+    f_hi (DCO/2, Hz) are the bench's sweep unless given (equal: a fixed frequency, the model bench's
+    divider run)."""
+    k = (f_hi - f_lo) / T_SWEEP
+    lines = [f".param th={T_HOLD:.6e} ts={T_SWEEP:.6e} flo={f_lo:.6e} fhi={f_hi:.6e} kch={k:.6e} phi0={PHI0}",
              "* the input phase in cycles: held at flo, swept linearly, held at fhi",
              ".func chirp(t) {phi0 + flo*min(t,th) + flo*min(max(t-th,0),ts) + 0.5*kch*min(max(t-th,0),ts)**2"
              " + fhi*max(t-th-ts,0)}",
@@ -233,13 +235,14 @@ def ref_source(stop):
     return sampler.ref_lines((CLEAR,), rises, ngspice.REF_SLOW)
 
 
-def deck_body(stop):
+def deck_body(stop, f_lo=F_LO, f_hi=F_HI):
+    """The bench's circuit for a run of stop seconds, the phases swept from f_lo to f_hi (DCO/2, Hz)."""
     return ["Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}",
             "* the chip's bias sinks 50 uA out of iref, as in spice/boniq.sp",
             "Iiref iref 0 50u",
             "Xbias iref ib_core ib_buf ib_qdiv ib_div2 ib_c2c ib_iq ib_ddi ib_ddq vg vcc vdd 0 bias",
             "* qdiv's outputs: I (ip, in) and Q (qp, qn) a quarter period later, as qdiv drives them",
-            *cml_sources(),
+            *cml_sources(f_lo, f_hi),
             "* what loads the phases in the IP: the port's 30 fF of serializer input and wire on each, div2 (below)",
             "* and the duty and I-Q detectors, chop held low",
             *[f"Cl{name} {name} 0 {PORT_LOAD:g}" for name in ("ip", "in", "qp", "qn")],

@@ -232,19 +232,26 @@ def release_window():
 
 
 def divider_run():
-    """The delay (ps) from a rising crossing of ip - in to fb's rising edge: div2, cml2cmos, div8."""
-    import speed  # noqa: E402  (its ideal sources of the divider chain's form)
+    """The delay (ps) from a rising crossing of ip - in to fb's rising edge: div2, cml2cmos, div8, from
+    qdiv's phases at a fixed 8 GHz of DCO as qdiv drives them (the divider-chain bench's sources: qdiv's
+    load as their source impedance, loaded by the port, div2 and the detectors as in the IP; ref through
+    the reference driver)."""
+    import divchain  # noqa: E402  (its sources and loads of the divider chain)
     name = "dividers"
-    body = speed.block_deck("divchain", [*speed.BIAS, *speed.CML, speed.REF,
-                                         "Xdiv2 ip in qp qn d2p d2n ib_div2 vcc 0 div2",
-                                         "Xc2c d2p d2n ck2g ib_c2c vcc vdd 0 cml2cmos", "Cw_ck2g ck2g 0 10f",
-                                         *speed.DIV8])
+    kit = ngspice.kit_cells(DIR, [ngspice.REF_BUFFER])
+    body = [f"* BONIQ model bench: the divider chain's delay at a DCO of {2 * F_DIV_HALF / 1e9:.1f} GHz",
+            f".include \"{loop.HEADER}\"", f".include \"{loop.NETLIST}\"", f".include \"{kit}\"",
+            *divchain.deck_body(DIV_STOP, F_DIV_HALF, F_DIV_HALF)]
     seed = loop.dc_seed(name, body)
     deck = [*body, *seed, ".options method=trap", ".save v(ip) v(in) v(fb)",
-            f".tran {loop.TMAX:.3e} 14e-9 0 {loop.TMAX:.3e}",
+            f".tran {loop.TMAX:.3e} {DIV_STOP:.3e} 0 {loop.TMAX:.3e}",
             ".control", "set num_threads=1", "run", f"write {name}.raw", ".endc", ".end"]
     ngspice.run("\n".join(deck) + "\n", DIR, name)
     return divider_delay(ngspice.read_raw(DIR / f"{name}.raw"))
+
+
+F_DIV_HALF = 4e9            # the divider run's phases: DCO/2 at the 8 GHz centre
+DIV_STOP = 14e-9            # div8 released at 3.2 ns (divchain's REL_AT); fb edges after 6 ns are read
 
 
 def divider_delay(wave, name="dividers"):
