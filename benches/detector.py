@@ -84,11 +84,19 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
 import ngspice  # noqa: E402
-import loop     # noqa: E402  (dc_seed: the DC sweep of vdd that seeds an operating point)
 
-HEADER, NETLIST, DIR, VDD, VCC = ngspice.signoff_env("detector", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-                                                     "SIGNOFF_VDD", "SIGNOFF_VCC")
-DIR, VDD, VCC = pathlib.Path(DIR), float(VDD), float(VCC)
+# signoff's corner and run folder, read by bench_env() when the bench runs (the measurement functions
+# below need none of them, so tests/test_detector.py imports this module without signoff)
+HEADER = NETLIST = DIR = None
+VDD = VCC = None
+
+
+def bench_env():
+    """Read signoff's $SIGNOFF_* variables into the module; a run outside signoff stops here."""
+    global HEADER, NETLIST, DIR, VDD, VCC
+    HEADER, NETLIST, DIR, VDD, VCC = ngspice.signoff_env("detector", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                                         "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCC")
+    DIR, VDD, VCC = pathlib.Path(DIR), float(VDD), float(VCC)
 
 F = 4e9                 # the phases: DCO/2
 PERIOD = 1 / F
@@ -212,15 +220,38 @@ def run_det(table):
     except ngspice.SimulationFailed as failed:
         print(f"note: from ngspice's own operating point the run failed ({str(failed)[:120]}); again from "
               "the DC sweep of vdd", flush=True)
+    import loop   # dc_seed: the DC sweep of vdd that seeds an operating point (reads $SIGNOFF_* itself)
     seed = loop.dc_seed("det", [f".include \"{HEADER}\"", f".include \"{NETLIST}\"", *body])
     return simulate("det", body + seed, stop, saves)
 
 
 class Waves:
-    """Window means over whole periods of the saved nodes, on a fine grid of each window."""
+    """Window means over whole periods of the saved nodes, on a fine grid of each window. The wave is
+    checked when it is read: a time axis that does not rise, a value that is not finite, or a window
+    outside the simulated time raises ValueError; a node that was not saved raises KeyError."""
 
     def __init__(self, wave):
-        self.t, self.w = wave["time"], wave
+        if "time" not in wave:
+            raise KeyError("the wave has no time axis")
+        self.t, self.w = np.asarray(wave["time"], dtype=float), wave
+        if len(self.t) < 2 or not np.all(np.isfinite(self.t)) or np.any(np.diff(self.t) <= 0):
+            raise ValueError("the wave's time axis is not finite and strictly rising")
+        for key, values in wave.items():
+            if len(values) != len(self.t):
+                raise ValueError(f"{key}: {len(values)} points against {len(self.t)} times (a truncated wave)")
+            if not np.all(np.isfinite(values)):
+                raise ValueError(f"{key}: a value that is not finite")
+
+    def node(self, node):
+        key = f"v({node})"
+        if key not in self.w:
+            raise KeyError(f"{key} is not in the wave")
+        return self.w[key]
+
+    def inside(self, a, b):
+        if a < self.t[0] - 1e-18 or b > self.t[-1] + 1e-18:
+            raise ValueError(f"{a * 1e9:.4f}-{b * 1e9:.4f} ns lies outside the wave's "
+                             f"{self.t[0] * 1e9:.4f}-{self.t[-1] * 1e9:.4f} ns")
 
     def windows(self, start, end):
         """Window starts in [start, end): whole windows only."""
@@ -228,19 +259,27 @@ class Waves:
         return start + WINDOW * np.arange(count)
 
     def mean(self, node, a):
+        self.inside(a, a + WINDOW)
         grid = np.linspace(a, a + WINDOW, 161)
-        return float(np.trapezoid(np.interp(grid, self.t, self.w[f"v({node})"]), grid) / WINDOW)
+        return float(np.trapezoid(np.interp(grid, self.t, self.node(node)), grid) / WINDOW)
 
     def at(self, node, when):
-        return float(np.interp(when, self.t, self.w[f"v({node})"]))
+        self.inside(when, when)
+        return float(np.interp(when, self.t, self.node(node)))
+
+
+MIN_WINDOWS = 2     # a span with fewer whole windows than this cannot be fitted (U and A need two)
 
 
 def fit_node(waves, node, spans):
     """Settled window mean of a load node in each state: U_k + A_k exp(-t/tau), one tau over all states.
-    spans: [(fit start, state end)]; returns (U list, tau, rms residual)."""
+    spans: [(fit start, state end)]; returns (U list, tau, rms residual). A span with fewer than
+    MIN_WINDOWS whole windows raises ValueError."""
     data = []
     for start, end in spans:
         starts = waves.windows(start, end)
+        if len(starts) < MIN_WINDOWS:
+            raise ValueError(f"{node}: {len(starts)} whole windows in {start * 1e9:.3f}-{end * 1e9:.3f} ns")
         data.append((starts + WINDOW / 2 - start, np.array([waves.mean(node, a) for a in starts])))
 
     def solve(tau):
@@ -271,60 +310,80 @@ def fit_node(waves, node, spans):
 
 def fit_follower(waves, out, node, spans):
     """op against its load node over every window: mean(op) = g mean(node) + c - tau2 d(op)/window.
-    Returns (g, c, tau2, rms residual)."""
+    Returns (g, c, tau2, rms residual). Fewer than MIN_WINDOWS windows in all raises ValueError."""
     rows, rhs = [], []
     for start, end in spans:
         for a in waves.windows(start, end):
             change = waves.at(out, a + WINDOW) - waves.at(out, a)
             rows.append([waves.mean(node, a), 1.0, -change / WINDOW])
             rhs.append(waves.mean(out, a))
+    if len(rows) < MIN_WINDOWS:
+        raise ValueError(f"{out}: {len(rows)} windows, too few for the follower's fit")
     rows, rhs = np.array(rows), np.array(rhs)
     coef, *_ = np.linalg.lstsq(rows, rhs, rcond=None)
     rms = float(np.sqrt(np.mean((rows @ coef - rhs) ** 2)))
     return float(coef[0]), float(coef[1]), float(coef[2]), rms
 
 
-def check_sources(waves, table):
-    """The simulated crossings against the states: Q's rising crossing 90 degrees plus skew after I's,
-    and the duty of both, within 0.05 degree and 0.01 % (linear interpolation between timepoints) (the bench's own bookkeeping)."""
-    t, w = waves.t, waves.w
-    di, dq = w["v(ip)"] - w["v(in)"], w["v(qp)"] - w["v(qn)"]
+def phase_errors(waves, table):
+    """The simulated crossings against the states: the largest distance (degree, %) of Q's rising
+    differential crossing from 90 degrees plus skew after I's, and of I's duty from 50 % plus duty,
+    over every I rising crossing in each state after its SKIP (linear interpolation between timepoints).
+    A state with no whole I period, or none with a Q crossing and an I falling crossing, raises ValueError."""
+    t = waves.t
+    di, dq = waves.node("ip") - waves.node("in"), waves.node("qp") - waves.node("qn")
     ir, iff = ngspice.crossings(t, di, 0.0), ngspice.crossings(t, di, 0.0, rising=False)
     qr = ngspice.crossings(t, dq, 0.0)
     worst_skew = worst_duty = 0.0
     for chop, skew, duty, start, end in table:
         rises = ir[(ir > start + SKIP) & (ir < end - PERIOD)]
+        seen_q = seen_f = 0
         for edge in rises:
             q = qr[(qr > edge) & (qr < edge + PERIOD)]
             f = iff[(iff > edge) & (iff < edge + PERIOD)]
             if len(q):
+                seen_q += 1
                 worst_skew = max(worst_skew, abs((q[0] - edge) / PERIOD * 360 - 90 - skew))
             if len(f):
+                seen_f += 1
                 worst_duty = max(worst_duty, abs((f[0] - edge) / PERIOD * 100 - 50 - duty))
+        if not seen_q or not seen_f:
+            raise ValueError(f"the state at {start * 1e9:.2f}-{end * 1e9:.2f} ns has no whole period of I with "
+                             f"Q's rising and I's falling crossing in it")
+    return worst_skew, worst_duty
+
+
+def check_sources(waves, table):
+    """The phases where the states put them: within 0.05 degree and 0.01 % (phase_errors); raises
+    RuntimeError with both figures where not (the bench's own bookkeeping)."""
+    worst_skew, worst_duty = phase_errors(waves, table)
     if worst_skew > 0.05 or worst_duty > 0.01:
         raise RuntimeError(f"the phases' crossings lie up to {worst_skew:.3f} degree and {worst_duty:.4f} % off the states")
     print(f"note: the phases' crossings lie within {worst_skew:.4f} degree and {worst_duty:.5f} % of the states", flush=True)
 
 
-def check_chop(waves, table):
-    """Every detector's chop level shifter where the state puts it at each state's fit start."""
+def check_chop(waves, table, vcc):
+    """Every detector's chop level shifter where the state puts it at each state's fit start: chb_h
+    below 0.1 vcc in chop 1, above 0.9 vcc in chop 0; raises RuntimeError where not."""
     for inst, *_ in DETECTORS.values():
         for k, (chop, _, _, start, end) in enumerate(table):
             fit_start = start + skip(table, k)
             level = waves.at(f"{inst}.chb_h", fit_start)
-            if (chop and level > 0.1 * VCC) or (not chop and level < 0.9 * VCC):
+            if (chop and level > 0.1 * vcc) or (not chop and level < 0.9 * vcc):
                 raise RuntimeError(f"{inst}: chb_h is {level:.3f} V at {fit_start * 1e9:.2f} ns with chop {chop}")
 
 
 def skip(table, k):
-    """How long after state k's start its fit starts."""
+    """How long after state k's start its fit starts: T_FIRST + SKIP for the first state, SKIP_CHOP after
+    a change of chop, SKIP otherwise."""
     if k == 0:
         return T_FIRST + SKIP
     return SKIP_CHOP if table[k][0] != table[k - 1][0] else SKIP
 
 
 def settled(waves, table):
-    """{detector: settled y = op - on of each state (V)}, with each fit's figures for the notes."""
+    """{detector: settled y = op - on of each state (V)}, with each fit's figures for the notes. A fit
+    beyond its limit (NODE_LIMIT_UV, FOLLOWER_LIMIT_UV, FOLLOWER_G) raises RuntimeError."""
     spans = [(start + skip(table, k), end) for k, (_, _, _, start, end) in enumerate(table)]
     found, notes = {}, []
     for key, (inst, p, n, lp, ln) in DETECTORS.items():
@@ -332,7 +391,7 @@ def settled(waves, table):
         for out, node in ((p, lp), (n, ln)):
             values, tau, rms = fit_node(waves, node, spans)
             g, c, tau2, rms2 = fit_follower(waves, out, node, spans)
-            if rms * 1e6 > NODE_LIMIT_UV or rms2 * 1e6 > FOLLOWER_LIMIT_UV or not FOLLOWER_G[0] < g < FOLLOWER_G[1]:
+            if not (rms * 1e6 <= NODE_LIMIT_UV and rms2 * 1e6 <= FOLLOWER_LIMIT_UV and FOLLOWER_G[0] < g < FOLLOWER_G[1]):
                 raise RuntimeError(f"{key} {out}: the load node's fit leaves {rms * 1e6:.2f} uV rms, the follower's "
                                    f"{rms2 * 1e6:.2f} uV with g {g:.4f}: the settled output cannot be formed")
             sides.append(np.array([g * u + c for u in values]))
@@ -348,14 +407,50 @@ def settled(waves, table):
 
 def lines(table, y, column, pick):
     """Per chop state: (a, G, largest residual in V) of y = a + G x over the states that pick keeps, x the
-    table's column (1 skew, 2 duty)."""
+    table's column (1 skew, 2 duty). Fewer than two distinct x in a chop state, or a y that is not
+    finite, raises ValueError."""
+    y = np.asarray(y, dtype=float)
+    if len(y) != len(table) or not np.all(np.isfinite(y)):
+        raise ValueError(f"{len(y)} settled outputs for {len(table)} states, or one not finite")
     fitted = {}
     for chop in (0, 1):
         keep = [k for k, state in enumerate(table) if state[0] == chop and pick(state)]
         x = np.array([table[k][column] for k in keep])
+        if len(set(x.tolist())) < 2:
+            raise ValueError(f"chop {chop}: {len(set(x.tolist()))} distinct states, a line needs two")
         gain, offset = np.polyfit(x, y[keep], 1)
         fitted[chop] = (offset, gain, float(np.max(abs(offset + gain * x - y[keep]))))
     return fitted
+
+
+def trips(fitted, flip):
+    """{chop: x where the chop state's line y = a + G x meets the comparator's flip point} (x in the
+    line's unit). A gain of 0 or not finite raises ValueError."""
+    found = {}
+    for chop, (a, gain, _) in fitted.items():
+        if not np.isfinite(gain) or gain == 0 or not np.isfinite(flip):
+            raise ValueError(f"chop {chop}: gain {gain}, flip {flip}: no trip point")
+        found[chop] = (flip - a) / gain
+    return found
+
+
+def parse_flips(text):
+    """{comparator: flip point (V)} from the cmp run's log lines 'flip_KEY = value'. A missing or
+    unreadable line, or a flip point at the end of the bisection's span, raises RuntimeError."""
+    flips = {}
+    for key in COMPARATORS:
+        got = re.search(rf"^flip_{key} = (\S+)\s*$", text, re.M)
+        if not got:
+            raise RuntimeError(f"cmp: no flip point for {key} in the log")
+        try:
+            flips[key] = float(got[1])
+        except ValueError:
+            raise RuntimeError(f"cmp: the flip point for {key} reads {got[1]!r}") from None
+        if not np.isfinite(flips[key]):
+            raise RuntimeError(f"cmp: the flip point for {key} is {flips[key]}")
+        if abs(flips[key]) > CMP_SPAN * (1 - 2.0 ** (1 - CMP_STEPS)):
+            raise RuntimeError(f"cmp {key}: the flip point lies at the end of the +-{CMP_SPAN * 1e3:.0f} mV span")
+    return flips
 
 
 def cmp_offsets(cms):
@@ -385,19 +480,70 @@ def cmp_offsets(cms):
         ctl += [f"let flip_{key} = ($lo_{key} + $hi_{key}) / 2", f"echo flip_{key} = $&flip_{key}"]
     deck = ["* BONIQ detector bench: cmp", f".include \"{HEADER}\"", f".include \"{NETLIST}\"", *body,
             ".options method=trap", ".control", "set num_threads=1", *ctl, ".endc", ".end", ""]
-    text = ngspice.run("\n".join(deck), DIR, "cmp")
-    flips = {}
+    return parse_flips(ngspice.run("\n".join(deck), DIR, "cmp"))
+
+
+def figures(table, y, flips):
+    """The bench's figures from the settled outputs y ({detector: y of each state}) and the comparators'
+    flip points: ([(name, value, format)] in the order printed, [notes]). Each chop state's trip point
+    is where its line meets the comparator's flip point; the chopped one is their mean."""
+    notes, results = [], {}
+    for key, unit, column, pick in (("iq", "degree", 1, lambda state: state[2] == 0),
+                                    ("di", "%", 2, lambda state: True), ("dq", "%", 2, lambda state: True)):
+        fitted = lines(table, y[key], column, pick)
+        found = trips(fitted, flips[key])
+        gain = fitted[0][1]
+        resid = max(r for _, _, r in fitted.values()) / abs(gain)
+        results[key] = (found, gain, resid)
+        for chop, (a, g, r) in fitted.items():
+            notes.append(f"{key} chop {chop}: y = {a * 1e3:+.4f} mV {g * 1e3:+.4f} mV a {unit}; the detector alone "
+                         f"trips at {-a / g:+.4f} {unit}; largest residual {r * 1e6:.2f} uV")
+    for k, state in enumerate(table):
+        notes.append(f"state {k}: chop {state[0]}, skew {state[1]:+.1f} degree, duty {50 + state[2]:.1f} %: y "
+                     + ", ".join(f"{key} {y[key][k] * 1e3:+.4f} mV" for key in DETECTORS))
+    # the I-Q detector against the common duty of I and Q (states at no skew, duty +-1 %, against 50 %)
+    duties = sorted({s[2] for s in table})
+    for chop in (0, 1):
+        base = [y["iq"][k] for k, s in enumerate(table) if s[0] == chop and s[1] == 0 and s[2] == 0]
+        for duty in (duties[0], duties[-1]):
+            moved = [y["iq"][k] for k, s in enumerate(table) if s[0] == chop and s[1] == 0 and s[2] == duty]
+            if base and moved:
+                shift = moved[0] - base[0]
+                notes.append(f"iq chop {chop}: I and Q both at {50 + duty:.1f} % duty move its output by {shift * 1e3:+.4f} mV "
+                             f"({shift / abs(results['iq'][1]):+.4f} degree)")
+    out = []
+    found, gain, resid = results["iq"]
+    out += [("iq_trip_chop0_deg", found[0], ".4f"), ("iq_trip_chop1_deg", found[1], ".4f"),
+            ("iq_trip_err_deg", (found[0] + found[1]) / 2, ".4f"),
+            ("iq_trip_worst_chop_deg", max(abs(found[0]), abs(found[1])), ".4f"),
+            ("iq_gain_mv_per_deg", gain * 1e3, ".4f"), ("iq_lin_resid_deg", resid, ".5f")]
+    errs = {}
+    for key, name in (("di", "duty_i"), ("dq", "duty_q")):
+        found, gain, resid = results[key]
+        errs[key] = (found[0] + found[1]) / 2
+        out += [(f"{name}_trip_chop0_pct", found[0], ".5f"), (f"{name}_trip_chop1_pct", found[1], ".5f"),
+                (f"{name}_trip_err_pct", errs[key], ".5f"),
+                (f"{name}_trip_worst_chop_pct", max(abs(found[0]), abs(found[1])), ".5f"),
+                (f"{name}_gain_mv_per_pct", gain * 1e3, ".4f"), (f"{name}_lin_resid_pct", resid, ".6f")]
+    out.append(("duty_trip_err_pct", max(errs.values(), key=abs), ".5f"))
     for key in COMPARATORS:
-        got = re.search(rf"^flip_{key} = (\S+)", text, re.M)
-        if not got:
-            raise RuntimeError(f"cmp: no flip point for {key} in the log")
-        flips[key] = float(got[1])
-        if abs(flips[key]) > CMP_SPAN * (1 - 2.0 ** (1 - CMP_STEPS)):
-            raise RuntimeError(f"cmp {key}: the flip point lies at the end of the +-{CMP_SPAN * 1e3:.0f} mV span")
-    return flips
+        out.append((f"cmp_{key}_offset_mv", flips[key] * 1e3, ".4f"))
+    out.append(("cmp_offset_mv", max(flips.values(), key=abs) * 1e3, ".4f"))
+    out += [("cmp_iq_offset_deg", flips["iq"] / results["iq"][1], ".4f"),
+            ("cmp_di_offset_pct", flips["di"] / results["di"][1], ".5f"),
+            ("cmp_dq_offset_pct", flips["dq"] / results["dq"][1], ".5f")]
+    return out, notes
+
+
+def common_modes(waves, table):
+    """{detector: the mean of op and on over the last window of the run} (the comparators' common mode)."""
+    end = table[-1][4]
+    return {key: 0.5 * (waves.mean(p, end - WINDOW) + waves.mean(n, end - WINDOW))
+            for key, (_, p, n, _, _) in DETECTORS.items()}
 
 
 def main():
+    bench_env()
     corner, seed = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_SEED")
     table = states()
     print(f"note: corner {corner}, seed {seed}, max step {TMAX * 1e12:.2f} ps; {len(table)} states of "
@@ -405,62 +551,19 @@ def main():
           f"{', '.join(f'{p:g}' for p in DUTIES)} % at no skew, in each chop state", flush=True)
     waves = Waves(run_det(table))
     check_sources(waves, table)
-    check_chop(waves, table)
+    check_chop(waves, table, VCC)
     y, notes = settled(waves, table)
     for note in notes:
         print(f"note: {note}")
-    end = table[-1][4]
-    cms = {key: 0.5 * (waves.mean(p, end - WINDOW) + waves.mean(n, end - WINDOW))
-           for key, (_, p, n, _, _) in DETECTORS.items()}
+    cms = common_modes(waves, table)
     print("note: the detectors' output common mode " + ", ".join(f"{k} {v:.4f} V" for k, v in cms.items()), flush=True)
     flips = cmp_offsets(cms)
-    results = {}
-    for key, unit, column, pick in (("iq", "degree", 1, lambda state: state[2] == 0),
-                                    ("di", "%", 2, lambda state: True), ("dq", "%", 2, lambda state: True)):
-        fitted = lines(table, y[key], column, pick)
-        trips = {chop: (flips[key] - a) / gain for chop, (a, gain, _) in fitted.items()}
-        gain = fitted[0][1]
-        resid = max(r for _, _, r in fitted.values()) / abs(gain)
-        results[key] = (trips, gain, resid)
-        for chop, (a, g, r) in fitted.items():
-            print(f"note: {key} chop {chop}: y = {a * 1e3:+.4f} mV {g * 1e3:+.4f} mV a {unit}; the detector alone "
-                  f"trips at {-a / g:+.4f} {unit}; largest residual {r * 1e6:.2f} uV")
-    for k, state in enumerate(table):
-        print(f"note: state {k}: chop {state[0]}, skew {state[1]:+.1f} degree, duty {50 + state[2]:.1f} %: y "
-              + ", ".join(f"{key} {y[key][k] * 1e3:+.4f} mV" for key in DETECTORS))
-    # the I-Q detector against the common duty of I and Q (states at no skew, duty +-1 %, against 50 %)
-    for chop in (0, 1):
-        base = [y["iq"][k] for k, s in enumerate(table) if s[0] == chop and s[1] == 0 and s[2] == 0]
-        for duty in (DUTIES.min(), DUTIES.max()):
-            moved = [y["iq"][k] for k, s in enumerate(table) if s[0] == chop and s[1] == 0 and s[2] == duty]
-            if base and moved:
-                shift = moved[0] - base[0]
-                print(f"note: iq chop {chop}: I and Q both at {50 + duty:.1f} % duty move its output by {shift * 1e3:+.4f} mV "
-                      f"({shift / abs(results['iq'][1]):+.4f} degree)")
-    trips, gain, resid = results["iq"]
-    print(f"iq_trip_chop0_deg = {trips[0]:.4f}")
-    print(f"iq_trip_chop1_deg = {trips[1]:.4f}")
-    print(f"iq_trip_err_deg = {(trips[0] + trips[1]) / 2:.4f}")
-    print(f"iq_trip_worst_chop_deg = {max(abs(trips[0]), abs(trips[1])):.4f}")
-    print(f"iq_gain_mv_per_deg = {gain * 1e3:.4f}")
-    print(f"iq_lin_resid_deg = {resid:.5f}")
-    errs = {}
-    for key, name in (("di", "duty_i"), ("dq", "duty_q")):
-        trips, gain, resid = results[key]
-        errs[key] = (trips[0] + trips[1]) / 2
-        print(f"{name}_trip_chop0_pct = {trips[0]:.5f}")
-        print(f"{name}_trip_chop1_pct = {trips[1]:.5f}")
-        print(f"{name}_trip_err_pct = {errs[key]:.5f}")
-        print(f"{name}_trip_worst_chop_pct = {max(abs(trips[0]), abs(trips[1])):.5f}")
-        print(f"{name}_gain_mv_per_pct = {gain * 1e3:.4f}")
-        print(f"{name}_lin_resid_pct = {resid:.6f}")
-    print(f"duty_trip_err_pct = {max(errs.values(), key=abs):.5f}")
-    for key in COMPARATORS:
-        print(f"cmp_{key}_offset_mv = {flips[key] * 1e3:.4f}")
-    print(f"cmp_offset_mv = {max(flips.values(), key=abs) * 1e3:.4f}")
-    print(f"cmp_iq_offset_deg = {flips['iq'] / results['iq'][1]:.4f}")
-    print(f"cmp_di_offset_pct = {flips['di'] / results['di'][1]:.5f}")
-    print(f"cmp_dq_offset_pct = {flips['dq'] / results['dq'][1]:.5f}")
+    found, notes = figures(table, y, flips)
+    for note in notes:
+        print(f"note: {note}")
+    for name, value, fmt in found:
+        print(f"{name} = {value:{fmt}}")
+    end = table[-1][4]
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"note: ngspice CPU {used.ru_utime + used.ru_stime:.1f} s in all ({len(waves.t)} timepoints in the "
           f"detector run, {end * 1e9:.1f} ns)")
