@@ -100,20 +100,50 @@ def bench_env():
 
 F = 4e9                 # the phases: DCO/2
 PERIOD = 1 / F
-SWING = 0.3             # qdiv's outputs: vcc to vcc - 0.3 V
-SHARP = 5.5             # tanh(SHARP sin): 10-90 % in 16 ps at 4 GHz (the divchain bench's edges)
+# The phases' source: each of qdiv's four outputs as the IP has it, its load resistor to vcc (the kit's
+# rppd of qdiv's XRa1, XRa2, XRb1, XRb2, so its value follows the corner and its mismatch) fed by the
+# current that qdiv's tail steers into it. qdiv's tail is XMat (m=22) mirroring the 50 uA of ib_qdiv
+# through XM0 (m=1): 1.1 mA, all of it in one load of a pair at a time (its sampling or its latching
+# pair), so the node swings 1.1 mA times the load, about 0.3 V. The tail steers as
+# tanh(STEER (sin + k)) / tanh(STEER): STEER = 1 makes the loaded node's differential 10-90 % edge about
+# qdiv's own on the tank, which is nearly a sine at 4 GHz (a sine's 10-90 % is 74 ps): 69.8, 69.8
+# and 68.7 ps at tt, ss_hot and ff_cold, single-ended swing 0.293, 0.290 and 0.289 V (qdiv with its
+# loads on the tank's own voltages: the model bench's edge run, clean-clone CI run of 3fa3c58, its
+# edges.raw at each corner). The bench measures its own nodes' edge and swing in every run
+# (phase_edge_ps, phase_swing_v) and stops where the edge lies outside EDGE_PS.
+LOAD_R = "rppd w=2e-6 l=1.8e-6 m=1 b=0"   # qdiv's load resistors, the phases' source impedance
+I_TAIL = 1.1e-3
+STEER = 1.0
+EDGE_PS = (55.0, 85.0)  # the loaded nodes' differential 10-90 % edge the bench accepts: qdiv's 69-70 ps +-15
+C_SERIALIZER = 30e-15   # each phase's load beyond the detectors and div2: the serializer's input and its wire,
+                        # as the model bench's edge run loads qdiv
 RAMP = 0.2e-9           # the phases' amplitude ramps up from the balanced operating point
 TMAX = 2.5e-12          # the pinned step of the tank benches (R6); at 5 ps the simulated crossings of the
                         # phases lay 0.19 degree off their states (tt), so the step stays
 SWEEP = os.environ.get("BONIQ_DETECTOR_SWEEP") == "1"
 HOLD = float(os.environ.get("BONIQ_DETECTOR_HOLD_NS", "0")) * 1e-9
+HALF = os.environ.get("BONIQ_DETECTOR_HALF") == "1"   # the bracketing pairs at half their width (the check
+                        # that the line between a pair's states is trusted: the trip points do not move)
 SKEWS = np.round(np.arange(-1.0, 1.0001, 0.1), 1) if SWEEP else np.array([-1.0, 0.0, 1.0])   # degree
 DUTIES = SKEWS.copy()   # % of duty
+# The bracketing runs: a pair of states at the trip point's estimate +- HALF_WIDTH of each detector and
+# chop state that the states so far do not bracket within WIDTH; at most BRACKET_RUNS runs, and a trip
+# point still not bracketed then stops the bench (it is never extrapolated).
+HALF_WIDTH = {"iq": 1.0, "di": 0.25, "dq": 0.25}   # degree, %, %
+if HALF:
+    HALF_WIDTH = {key: width / 2 for key, width in HALF_WIDTH.items()}
+WIDTH = {key: 2.5 * width for key, width in HALF_WIDTH.items()}
+BRACKET_RUNS = 2
+SAME_SAMPLE_V = 20e-6   # every saved node at t = 0 (the balanced operating point) within this in every run of
+                        # a sample: the same deck draws the same mismatch (a different draw moves mV)
 T_STATE = HOLD or 2.5e-9   # each state (2.5 ns and 20 ns gave the same trip points within 0.0006 degree)
 T_FIRST = 1.5e-9        # the first state is longer by this: the start from the operating point
 SKIP = 0.5e-9           # the start of a state left out of the fits: the skew or duty step through the
                         # level-shift followers and chop switches (a few tens of ps)
-SKIP_CHOP = 1.5e-9      # after the chop's change: its level shifter pulls chb_h down in about 0.4 ns
+SKIP_CHOP = 2.0e-9      # after the chop's change: its level shifter pulls chb_h down in about 1 ns, and while
+                        # it does iq_det's switches join I to Q: through qdiv's load resistors the phases move by
+                        # up to 1.2 degree and 0.5 % of duty, steady again 1.7 ns after the change (tt)
+T_CHOP = 1.0e-9         # the state after the chop's change is longer by this, for its fit
 WINDOW = 2 * PERIOD     # window of the means: two whole periods
 CHOP_EDGE = 20e-12
 CMP_SPAN = 0.06         # the comparators' bisection: flip points within +-60 mV (7.8 mV rms before)
@@ -136,20 +166,67 @@ DETECTORS = {"iq": ("xiq", "iq_p", "iq_n", "xiq.net1", "xiq.net2"),
              "di": ("xddi", "ddi_p", "ddi_n", "xddi.net4", "xddi.net3"),
              "dq": ("xddq", "ddq_p", "ddq_n", "xddq.net4", "xddq.net3")}
 COMPARATORS = {"iq": "xciq", "di": "xcdi", "dq": "xcdq"}
+UNITS = {"iq": "degree", "di": "%", "dq": "%"}
+
+
+def timed(plan):
+    """[(chop, skew, duty_i, duty_q)] in run order -> [(chop, skew, duty_i, duty_q, start, end)]: each
+    state T_STATE long, the first T_FIRST longer, the first after the chop's change T_CHOP longer. The chop may change once, from 0 to 1 (the other way
+    its level shifters take about 12 ns): a plan that returns to chop 0 raises ValueError."""
+    found, t = [], 0.0
+    for k, (chop, skew, duty_i, duty_q) in enumerate(plan):
+        if k and plan[k - 1][0] == 1 and chop == 0:
+            raise ValueError("a plan's chop returns from 1 to 0")
+        length = T_STATE + (T_FIRST if not found else 0.0) + (T_CHOP if k and plan[k - 1][0] != chop else 0.0)
+        found.append((int(chop), float(skew), float(duty_i), float(duty_q), t, t + length))
+        t += length
+    return found
 
 
 def states():
-    """(chop, skew, duty, start, end) of every state. The I-Q detector's states hold the duty at 50 % and
-    the duty detectors' hold the skew at 0: the I-Q detector's output moves with the duty of I and Q
-    even where both are equal (about -0.45 mV at +-1 % at tt, 0.2 degree), and the duty detectors do not
-    see a skew. Chop 0, then chop 1 in the reverse order."""
-    order = [(s, 0.0) for s in SKEWS] + [(0.0, d) for d in DUTIES if d != 0]
-    found, t = [], 0.0
-    for chop, seq in ((0, order), (1, order[::-1])):
-        for skew, duty in seq:
-            length = T_STATE + (T_FIRST if not found else 0.0)
-            found.append((chop, float(skew), float(duty), t, t + length))
-            t += length
+    """The first run's states: in chop 0 the skews SKEWS at 50 % duty and the duties DUTIES (I and Q
+    alike) at no skew, then the same in chop 1 in the reverse order. The I-Q detector's states hold the
+    duty at 50 % and the duty detectors' hold the skew at 0: the I-Q detector's output moves with the
+    duty of I and Q even where both are equal (about -0.45 mV at +-1 % at tt, 0.2 degree), and the duty
+    detectors do not see a skew."""
+    order = [(s, 0.0, 0.0) for s in SKEWS] + [(0.0, d, d) for d in DUTIES if d != 0]
+    return timed([(chop, *state) for chop, seq in ((0, order), (1, order[::-1])) for state in seq])
+
+
+def bracket_states(wanted, centres, mapping):
+    """A bracketing run's states: for each chop state, a pair at the I-Q detector's trip estimate
+    +- HALF_WIDTH["iq"] at 50 % duty where ("iq", chop) is wanted, and a pair with I's duty at the duty
+    detector on I's estimate and Q's at Q's (each +- its HALF_WIDTH) at no skew where ("di", chop) or
+    ("dq", chop) is wanted; centres holds every (key, chop)'s present estimate, in simulated skew or
+    duty. mapping {"iq": (a, b), "di": .., "dq": ..} is source_map's: a state's skew or duty for a
+    simulated x is (x - a) / b. Chop 0's pairs first."""
+    def state(key, x):
+        a, b = mapping[key]
+        return (x - a) / b
+    plan = []
+    for chop in (0, 1):
+        pairs = []
+        if ("iq", chop) in wanted:
+            pairs += [(chop, state("iq", centres["iq", chop] + side * HALF_WIDTH["iq"]), 0.0, 0.0) for side in (-1, 1)]
+        if ("di", chop) in wanted or ("dq", chop) in wanted:
+            pairs += [(chop, 0.0, state("di", centres["di", chop] + side * HALF_WIDTH["di"]),
+                       state("dq", centres["dq", chop] + side * HALF_WIDTH["dq"])) for side in (-1, 1)]
+        plan += pairs if chop == 0 else pairs[::-1]
+    return timed(plan)
+
+
+def source_map(table, measured):
+    """{"iq": (a, b), "di": (a, b), "dq": (a, b)}: the simulated skew against the states' skew over the
+    run's states at 50 % duty, and each phase's simulated duty against its state's over the states at
+    no skew, as straight lines x = a + b state (the phases' loads pass a duty's offset whole and
+    attenuate the fundamental, so b exceeds 1 for duty). A b outside 0.5-2 raises RuntimeError."""
+    found = {}
+    for key, column in (("iq", 0), ("di", 1), ("dq", 2)):
+        keep = [k for k, s in enumerate(table) if ((s[2] == 0 and s[3] == 0) if key == "iq" else s[1] == 0)]
+        a, b, _ = line([table[k][1 + column] for k in keep], [measured[k][column] for k in keep])
+        if not 0.5 < b < 2:
+            raise RuntimeError(f"the phases' {key} follows the states with a gain of {b:.4f}")
+        found[key] = (a, b)
     return found
 
 
@@ -157,39 +234,63 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def control_sources(table):
-    """The skew (degrees), the duty's threshold k = sin(pi duty / 100) and the chop, as PWL sources
-    stepping at each state's start (10 ps steps; the chop's edge CHOP_EDGE)."""
+def control_sources(table, vdd):
+    """The skew (degrees), each phase pair's duty threshold k = sin(pi duty / 100) and the chop, as PWL
+    sources stepping at each state's start (10 ps steps; the chop's edge CHOP_EDGE)."""
     def k(duty):
         return np.sin(np.pi * duty / 100)
-    skew, duty, chop = [(0.0, table[0][1])], [(0.0, k(table[0][2]))], [(0.0, 0.0)]
-    for (c0, s0, d0, _, _), (c1, s1, d1, start, _) in zip(table, table[1:]):
-        skew += [(start, s0), (start + 10e-12, s1)]
-        duty += [(start, k(d0)), (start + 10e-12, k(d1))]
-        if c1 != c0:
-            chop += [(start, 0.0), (start + CHOP_EDGE, VDD)]
-    return [f"Vsk sk 0 {pwl(skew)}", f"Vkd kd 0 {pwl(duty)}", f"Vchop chop 0 {pwl(chop)}"]
+    first = table[0]
+    skew, kdi, kdq, chop = [(0.0, first[1])], [(0.0, k(first[2]))], [(0.0, k(first[3]))], [(0.0, 0.0)]
+    for old, new in zip(table, table[1:]):
+        start = new[4]
+        skew += [(start, old[1]), (start + 10e-12, new[1])]
+        kdi += [(start, k(old[2])), (start + 10e-12, k(new[2]))]
+        kdq += [(start, k(old[3])), (start + 10e-12, k(new[3]))]
+        if new[0] != old[0]:
+            chop += [(start, 0.0), (start + CHOP_EDGE, vdd)]
+    return [f"Vsk sk 0 {pwl(skew)}", f"Vkdi kdi 0 {pwl(kdi)}", f"Vkdq kdq 0 {pwl(kdq)}", f"Vchop chop 0 {pwl(chop)}"]
 
 
 def phase_sources():
-    """qdiv's four phases: vcc - 0.15 V plus 0.15 V tanh(SHARP (sin + k)), the amplitude ramped from 0."""
-    lines = [f".func amp(t) {{min(t/{RAMP:.4e}, 1)}}"]
+    """qdiv's four outputs: each its load resistor (LOAD_R) from vcc, fed by the tail current steered
+    into it, I_TAIL / 2 (1 -+ amp steer(sin + k)); ip - in = R I_TAIL steer(sin + k) crosses 0 where
+    sin = -k, Q a quarter period plus the skew after I. The amplitude ramps from 0 (both loads at
+    I_TAIL / 2: the balanced operating point)."""
+    lines = [f".func amp(t) {{min(t/{RAMP:.4e}, 1)}}", f".func steer(x) {{tanh({STEER}*x)/tanh({STEER})}}"]
     for name, sign, q in (("ip", 1, False), ("in", -1, False), ("qp", 1, True), ("qn", -1, True)):
         arg = f"2*pi*({F:.6e}*time - 0.25 - v(sk)/360)" if q else f"2*pi*{F:.6e}*time"
-        lines.append(f"B{name} {name} 0 v = {{vcc}} - {SWING / 2} + {sign * SWING / 2}*amp(time)"
-                     f"*tanh({SHARP}*(sin({arg}) + v(kd)))")
+        k = "v(kdq)" if q else "v(kdi)"
+        lines += [f"XR{name} vcc {name} 0 {LOAD_R}",
+                  f"B{name} {name} 0 i = {I_TAIL / 2:.6e}*(1 - {sign}*amp(time)*steer(sin({arg}) + {k}))"]
     return lines
 
 
-def det_body(table):
-    return ["Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}",
+def div2_include(netlist):
+    """div2 loads the phases in the IP (its clock followers on I, the dummy ones on Q). Taken from
+    $SIGNOFF_NETLIST where the bench's cells list it, else from the project's own netlist of it
+    (build/netlists/div2.spice, made by `make netlists`; the bench's cells in signoff/boniq.toml do not
+    list div2 yet): [] or an .include line, and a note. A missing file raises RuntimeError."""
+    if re.search(r"(?im)^\.subckt\s+div2\s", pathlib.Path(netlist).read_text()):
+        return [], "div2 from the bench's cells"
+    own = pathlib.Path(__file__).resolve().parent.parent / "build" / "netlists" / "div2.spice"
+    if not own.is_file():
+        raise RuntimeError(f"div2 is neither in the bench's cells nor at {own} (make netlists)")
+    return [f".include \"{own}\""], f"div2 from {own} (not among the bench's cells)"
+
+
+def det_body(table, vdd, extra):
+    return ["Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", *extra,
             "* the chip's bias sinks 50 uA out of iref, as in spice/boniq.sp",
             "Iiref iref 0 50u",
             "Xbias iref ib_core ib_buf ib_qdiv ib_div2 ib_c2c ib_iq ib_ddi ib_ddq vg vcc vdd 0 bias",
-            *control_sources(table), *phase_sources(),
-            "Cli ip 0 30f", "Clin in 0 30f", "Clq qp 0 30f", "Clqn qn 0 30f",
-            "* the detectors as in spice/boniq.sp; chop_d and chop_q are one source here; the comparators are",
-            "* in the cmp run (clocked low they are a capacitive load on op and on, which moves no settled output)",
+            *control_sources(table, vdd), *phase_sources(),
+            f"Cli ip 0 {C_SERIALIZER:.3e}", f"Clin in 0 {C_SERIALIZER:.3e}",
+            f"Clq qp 0 {C_SERIALIZER:.3e}", f"Clqn qn 0 {C_SERIALIZER:.3e}",
+            "* the phases' loads as in spice/boniq.sp: div2 (its outputs with their 2 fF wire loads; cml2cmos,",
+            "* which they drive in the IP, is not here), both duty detectors and the I-Q detector. chop_d and",
+            "* chop_q are one source here; the comparators are in the cmp run (clocked low they are a capacitive",
+            "* load on op and on, which moves no settled output)",
+            "Xdiv2 ip in qp qn d2p d2n ib_div2 vcc 0 div2", "Cw_d2p d2p 0 2f", "Cw_d2n d2n 0 2f",
             "Xddi ip in chop ddi_p ddi_n ib_ddi vcc vdd 0 duty_det",
             "Xddq qp qn chop ddq_p ddq_n ib_ddq vcc vdd 0 duty_det",
             "Xiq ip in qp qn chop iq_p iq_n ib_iq vcc 0 iq_det"]
@@ -209,20 +310,20 @@ def simulate(name, body, stop, saves):
     return ngspice.read_raw(DIR / f"{name}.raw")
 
 
-def run_det(table):
-    stop = table[-1][4]
+def run_det(table, name, extra):
+    stop = table[-1][5]
     saves = ["ip", "in", "qp", "qn", "chop"]
     for inst, p, n, lp, ln in DETECTORS.values():
         saves += [p, n, lp, ln, f"{inst}.chb_h"]
-    body = det_body(table)
+    body = det_body(table, VDD, extra)
     try:
-        return simulate("det", body, stop, saves)
+        return simulate(name, body, stop, saves)
     except ngspice.SimulationFailed as failed:
         print(f"note: from ngspice's own operating point the run failed ({str(failed)[:120]}); again from "
               "the DC sweep of vdd", flush=True)
     import loop   # dc_seed: the DC sweep of vdd that seeds an operating point (reads $SIGNOFF_* itself)
-    seed = loop.dc_seed("det", [f".include \"{HEADER}\"", f".include \"{NETLIST}\"", *body])
-    return simulate("det", body + seed, stop, saves)
+    seed = loop.dc_seed(name, [f".include \"{HEADER}\"", f".include \"{NETLIST}\"", *body])
+    return simulate(name, body + seed, stop, saves)
 
 
 class Waves:
@@ -325,52 +426,106 @@ def fit_follower(waves, out, node, spans):
     return float(coef[0]), float(coef[1]), float(coef[2]), rms
 
 
-def phase_errors(waves, table):
-    """The simulated crossings against the states: the largest distance (degree, %) of Q's rising
-    differential crossing from 90 degrees plus skew after I's, and of I's duty from 50 % plus duty,
-    over every I rising crossing in each state after its SKIP (linear interpolation between timepoints).
-    A state with no whole I period, or none with a Q crossing and an I falling crossing, raises ValueError."""
+def phase_states(waves, table):
+    """The phases as simulated in each state, from the differential crossings of ip - in and qp - qn
+    (linear interpolation between timepoints), over every whole period of I from the state's fit start
+    (skip(): the chop's change kicks the phases through the detectors' switches for about 1 ns):
+    [(skew, duty_i, duty_q)] a state, each the mean over the state's periods (skew: Q's rising crossing
+    after I's less 90 degrees; duty: the phase's rising to falling crossing, less 50 %), and the largest
+    spread of any of them within a state (the phases steady). A state without a whole period of I
+    with both crossings of Q in it raises ValueError."""
     t = waves.t
     di, dq = waves.node("ip") - waves.node("in"), waves.node("qp") - waves.node("qn")
     ir, iff = ngspice.crossings(t, di, 0.0), ngspice.crossings(t, di, 0.0, rising=False)
-    qr = ngspice.crossings(t, dq, 0.0)
-    worst_skew = worst_duty = 0.0
-    for chop, skew, duty, start, end in table:
-        rises = ir[(ir > start + SKIP) & (ir < end - PERIOD)]
-        seen_q = seen_f = 0
-        for edge in rises:
-            q = qr[(qr > edge) & (qr < edge + PERIOD)]
+    qr, qf = ngspice.crossings(t, dq, 0.0), ngspice.crossings(t, dq, 0.0, rising=False)
+    found, spread = [], 0.0
+    for k, state in enumerate(table):
+        start, end = state[4], state[5]
+        skews, duty_i, duty_q = [], [], []
+        for edge in ir[(ir > start + skip(table, k)) & (ir < end - 2 * PERIOD)]:
             f = iff[(iff > edge) & (iff < edge + PERIOD)]
-            if len(q):
-                seen_q += 1
-                worst_skew = max(worst_skew, abs((q[0] - edge) / PERIOD * 360 - 90 - skew))
-            if len(f):
-                seen_f += 1
-                worst_duty = max(worst_duty, abs((f[0] - edge) / PERIOD * 100 - 50 - duty))
-        if not seen_q or not seen_f:
-            raise ValueError(f"the state at {start * 1e9:.2f}-{end * 1e9:.2f} ns has no whole period of I with "
-                             f"Q's rising and I's falling crossing in it")
+            q = qr[(qr > edge) & (qr < edge + PERIOD)]
+            if not len(f) or not len(q):
+                continue
+            g = qf[(qf > q[0]) & (qf < q[0] + PERIOD)]
+            if not len(g):
+                continue
+            skews.append((q[0] - edge) / PERIOD * 360 - 90)
+            duty_i.append((f[0] - edge) / PERIOD * 100 - 50)
+            duty_q.append((g[0] - q[0]) / PERIOD * 100 - 50)
+        if not skews:
+            raise ValueError(f"the state at {start * 1e9:.2f}-{end * 1e9:.2f} ns has no whole period of I with Q's "
+                             "crossings in it")
+        for values in (skews, duty_i, duty_q):
+            spread = max(spread, float(np.ptp(values)))
+        found.append((float(np.mean(skews)), float(np.mean(duty_i)), float(np.mean(duty_q))))
+    return found, spread
+
+
+def phase_edge(waves, start, end):
+    """(the differential 10-90 % edge of ip - in, rising and falling alike averaged (s), the single-ended
+    swing of ip (V)) over [start, end), between the extremes there. No whole edge raises ValueError."""
+    keep = (waves.t >= start) & (waves.t < end)
+    t, d, ip = waves.t[keep], (waves.node("ip") - waves.node("in"))[keep], waves.node("ip")[keep]
+    if len(t) < 3:
+        raise ValueError(f"no wave in {start * 1e9:.2f}-{end * 1e9:.2f} ns")
+    lo, hi = float(np.min(d)), float(np.max(d))
+    if not hi > lo:
+        raise ValueError("ip - in does not move")
+    unit = (d - lo) / (hi - lo)
+    edge = 0.5 * (ngspice.transition_time(t, unit, 1.0, True) + ngspice.transition_time(t, unit, 1.0, False))
+    return edge, float(np.max(ip) - np.min(ip))
+
+
+def check_phases(measured, spread, table):
+    """The phases where the states put them, to catch a source that is not what the bench says: each
+    state's simulated skew within 1 degree plus 5 % of the state's skew plus 1.8 degree a % of the two
+    phases' simulated duty difference (a phase's duty moves its rising crossing back by half its
+    change: 1.8 degree a %), each duty within 0.1 % plus 50 % of the state's (the phases' loads pass a
+    duty's offset whole and the fundamental at about 0.86 at tt, so a duty comes out about 1.16 times
+    the state's; the trip points are taken on the simulated values), and every figure steady within a
+    state to 0.05 (degree or %). Raises RuntimeError with the state where not; returns the largest
+    distances (degree, %) from the states."""
+    worst_skew = worst_duty = 0.0
+    for (skew, duty_i, duty_q), state in zip(measured, table):
+        expected = state[1] + 1.8 * (duty_i - duty_q)
+        bad = abs(skew - expected) > 1.0 + 0.05 * abs(state[1])
+        bad |= abs(duty_i - state[2]) > 0.1 + 0.5 * abs(state[2]) or abs(duty_q - state[3]) > 0.1 + 0.5 * abs(state[3])
+        if bad:
+            raise RuntimeError(f"the phases lie at skew {skew:+.3f} degree, duty {duty_i:+.3f} / {duty_q:+.3f} % in the "
+                               f"state at skew {state[1]:+.3f}, duty {state[2]:+.3f} / {state[3]:+.3f}")
+        worst_skew = max(worst_skew, abs(skew - expected))
+        worst_duty = max(worst_duty, abs(duty_i - state[2]), abs(duty_q - state[3]))
+    if spread > 0.05:
+        raise RuntimeError(f"the phases move by {spread:.3f} (degree or %) within a state")
     return worst_skew, worst_duty
-
-
-def check_sources(waves, table):
-    """The phases where the states put them: within 0.05 degree and 0.01 % (phase_errors); raises
-    RuntimeError with both figures where not (the bench's own bookkeeping)."""
-    worst_skew, worst_duty = phase_errors(waves, table)
-    if worst_skew > 0.05 or worst_duty > 0.01:
-        raise RuntimeError(f"the phases' crossings lie up to {worst_skew:.3f} degree and {worst_duty:.4f} % off the states")
-    print(f"note: the phases' crossings lie within {worst_skew:.4f} degree and {worst_duty:.5f} % of the states", flush=True)
 
 
 def check_chop(waves, table, vcc):
     """Every detector's chop level shifter where the state puts it at each state's fit start: chb_h
     below 0.1 vcc in chop 1, above 0.9 vcc in chop 0; raises RuntimeError where not."""
     for inst, *_ in DETECTORS.values():
-        for k, (chop, _, _, start, end) in enumerate(table):
-            fit_start = start + skip(table, k)
+        for k, state in enumerate(table):
+            chop, fit_start = state[0], state[4] + skip(table, k)
             level = waves.at(f"{inst}.chb_h", fit_start)
             if (chop and level > 0.1 * vcc) or (not chop and level < 0.9 * vcc):
                 raise RuntimeError(f"{inst}: chb_h is {level:.3f} V at {fit_start * 1e9:.2f} ns with chop {chop}")
+
+
+def same_sample(first, other):
+    """The largest difference (V) between two runs' saved nodes at t = 0, the balanced operating point
+    (the phases at their mid level whatever the states): the same mismatch draw gives the same point.
+    A run whose nodes differ beyond SAME_SAMPLE_V, or with a node the first lacks, raises RuntimeError."""
+    worst = 0.0
+    for key, values in other.w.items():
+        if key == "time":
+            continue
+        if key not in first.w:
+            raise RuntimeError(f"{key} is in one run of the sample and not in the other")
+        worst = max(worst, abs(float(values[0]) - float(first.w[key][0])))
+    if worst > SAME_SAMPLE_V:
+        raise RuntimeError(f"two runs of one sample start {worst * 1e3:.4f} mV apart: not the same mismatch draw")
+    return worst
 
 
 def skip(table, k):
@@ -384,7 +539,7 @@ def skip(table, k):
 def settled(waves, table):
     """{detector: settled y = op - on of each state (V)}, with each fit's figures for the notes. A fit
     beyond its limit (NODE_LIMIT_UV, FOLLOWER_LIMIT_UV, FOLLOWER_G) raises RuntimeError."""
-    spans = [(start + skip(table, k), end) for k, (_, _, _, start, end) in enumerate(table)]
+    spans = [(state[4] + skip(table, k), state[5]) for k, state in enumerate(table)]
     found, notes = {}, []
     for key, (inst, p, n, lp, ln) in DETECTORS.items():
         sides = []
@@ -398,40 +553,67 @@ def settled(waves, table):
             notes.append(f"{key} {out}: load node tau {tau * 1e9:.3f} ns (rms {rms * 1e6:.2f} uV); follower g {g:.5f}, "
                          f"tau2 {tau2 * 1e9:.3f} ns (rms {rms2 * 1e6:.2f} uV)")
         y = sides[0] - sides[1]
-        last = np.array([waves.mean(p, end - WINDOW) - waves.mean(n, end - WINDOW) for *_, end in table])
+        last = np.array([waves.mean(p, state[5] - WINDOW) - waves.mean(n, state[5] - WINDOW) for state in table])
         notes.append(f"{key}: settled output less the mean of each state's last window: up to "
                      f"{1e3 * np.max(abs(y - last)):.4f} mV")
         found[key] = y
     return found, notes
 
 
-def lines(table, y, column, pick):
-    """Per chop state: (a, G, largest residual in V) of y = a + G x over the states that pick keeps, x the
-    table's column (1 skew, 2 duty). Fewer than two distinct x in a chop state, or a y that is not
-    finite, raises ValueError."""
-    y = np.asarray(y, dtype=float)
-    if len(y) != len(table) or not np.all(np.isfinite(y)):
-        raise ValueError(f"{len(y)} settled outputs for {len(table)} states, or one not finite")
-    fitted = {}
-    for chop in (0, 1):
-        keep = [k for k, state in enumerate(table) if state[0] == chop and pick(state)]
-        x = np.array([table[k][column] for k in keep])
-        if len(set(x.tolist())) < 2:
-            raise ValueError(f"chop {chop}: {len(set(x.tolist()))} distinct states, a line needs two")
-        gain, offset = np.polyfit(x, y[keep], 1)
-        fitted[chop] = (offset, gain, float(np.max(abs(offset + gain * x - y[keep]))))
-    return fitted
+def line(x, y):
+    """(a, G, largest residual) of the straight line y = a + G x through the points. Fewer than two
+    distinct x, or an input that is not finite, raises ValueError."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if len(x) != len(y) or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise ValueError(f"{len(x)} x against {len(y)} y, or one not finite")
+    if len(set(x.tolist())) < 2:
+        raise ValueError(f"{len(set(x.tolist()))} distinct states, a line needs two")
+    gain, offset = np.polyfit(x, y, 1)
+    return float(offset), float(gain), float(np.max(abs(offset + gain * x - y)))
 
 
-def trips(fitted, flip):
-    """{chop: x where the chop state's line y = a + G x meets the comparator's flip point} (x in the
-    line's unit). A gain of 0 or not finite raises ValueError."""
-    found = {}
-    for chop, (a, gain, _) in fitted.items():
-        if not np.isfinite(gain) or gain == 0 or not np.isfinite(flip):
-            raise ValueError(f"chop {chop}: gain {gain}, flip {flip}: no trip point")
-        found[chop] = (flip - a) / gain
-    return found
+class Unbracketed(ValueError):
+    """No pair of states brackets a trip point closely enough; estimate is where the nearest states'
+    line meets the flip point (where the next pair goes)."""
+
+    def __init__(self, message, estimate):
+        super().__init__(message)
+        self.estimate = estimate
+
+
+def bracket_trip(x, y, flip, width):
+    """One chop state's trip point from its states (x simulated, y settled, any order): where the line
+    between the two states adjacent in x on either side of the flip point meets it. Returns (trip, x_lo,
+    x_hi). No state on one side, or the pair more than width apart, raises Unbracketed (with the
+    estimate for the next pair: the line through the two states whose y lies nearest the flip point);
+    y crossing the flip point more than once between neighbours, fewer than two states, or an input
+    that is not finite raises ValueError."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if len(x) != len(y) or len(x) < 2 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and np.isfinite(flip)):
+        raise ValueError(f"{len(x)} x against {len(y)} y (two at least), or one not finite")
+    order = np.argsort(x)
+    x, d = x[order], y[order] - flip
+    sides = [k for k in range(len(x) - 1) if d[k] == 0 or d[k] * d[k + 1] < 0]
+    if d[-1] == 0:
+        sides.append(len(x) - 1)
+    if len(sides) > 1:
+        raise ValueError(f"the output crosses the flip point {len(sides)} times between states "
+                         f"(at {', '.join(f'{x[k]:+.4f}' for k in sides)}): not monotonic")
+    if sides:
+        k = sides[0]
+        if d[k] == 0:
+            return float(x[k]), float(x[k]), float(x[k])
+        trip = float(x[k] - d[k] * (x[k + 1] - x[k]) / (d[k + 1] - d[k]))
+        if x[k + 1] - x[k] <= width:
+            return trip, float(x[k]), float(x[k + 1])
+        raise Unbracketed(f"bracketed at {x[k]:+.4f} and {x[k + 1]:+.4f}, wider than {width:g}", trip)
+    near = np.argsort(abs(d))[:2]
+    (x1, x2), (d1, d2) = x[near], d[near]
+    if x1 == x2 or d1 == d2:
+        raise ValueError("the two states nearest the flip point do not give a line")
+    estimate = float(x1 - d1 * (x2 - x1) / (d2 - d1))
+    raise Unbracketed(f"every state lies on one side (states {x[0]:+.4f} to {x[-1]:+.4f}; the nearest states' line "
+                      f"meets it at {estimate:+.4f})", estimate)
 
 
 def parse_flips(text):
@@ -483,90 +665,160 @@ def cmp_offsets(cms):
     return parse_flips(ngspice.run("\n".join(deck), DIR, "cmp"))
 
 
-def figures(table, y, flips):
-    """The bench's figures from the settled outputs y ({detector: y of each state}) and the comparators'
-    flip points: ([(name, value, format)] in the order printed, [notes]). Each chop state's trip point
-    is where its line meets the comparator's flip point; the chopped one is their mean."""
-    notes, results = [], {}
-    for key, unit, column, pick in (("iq", "degree", 1, lambda state: state[2] == 0),
-                                    ("di", "%", 2, lambda state: True), ("dq", "%", 2, lambda state: True)):
-        fitted = lines(table, y[key], column, pick)
-        found = trips(fitted, flips[key])
-        gain = fitted[0][1]
-        resid = max(r for _, _, r in fitted.values()) / abs(gain)
-        results[key] = (found, gain, resid)
-        for chop, (a, g, r) in fitted.items():
-            notes.append(f"{key} chop {chop}: y = {a * 1e3:+.4f} mV {g * 1e3:+.4f} mV a {unit}; the detector alone "
-                         f"trips at {-a / g:+.4f} {unit}; largest residual {r * 1e6:.2f} uV")
-    for k, state in enumerate(table):
-        notes.append(f"state {k}: chop {state[0]}, skew {state[1]:+.1f} degree, duty {50 + state[2]:.1f} %: y "
-                     + ", ".join(f"{key} {y[key][k] * 1e3:+.4f} mV" for key in DETECTORS))
-    # the I-Q detector against the common duty of I and Q (states at no skew, duty +-1 %, against 50 %)
-    duties = sorted({s[2] for s in table})
-    for chop in (0, 1):
-        base = [y["iq"][k] for k, s in enumerate(table) if s[0] == chop and s[1] == 0 and s[2] == 0]
-        for duty in (duties[0], duties[-1]):
-            moved = [y["iq"][k] for k, s in enumerate(table) if s[0] == chop and s[1] == 0 and s[2] == duty]
-            if base and moved:
-                shift = moved[0] - base[0]
-                notes.append(f"iq chop {chop}: I and Q both at {50 + duty:.1f} % duty move its output by {shift * 1e3:+.4f} mV "
-                             f"({shift / abs(results['iq'][1]):+.4f} degree)")
-    out = []
-    found, gain, resid = results["iq"]
-    out += [("iq_trip_chop0_deg", found[0], ".4f"), ("iq_trip_chop1_deg", found[1], ".4f"),
-            ("iq_trip_err_deg", (found[0] + found[1]) / 2, ".4f"),
-            ("iq_trip_worst_chop_deg", max(abs(found[0]), abs(found[1])), ".4f"),
-            ("iq_gain_mv_per_deg", gain * 1e3, ".4f"), ("iq_lin_resid_deg", resid, ".5f")]
-    errs = {}
-    for key, name in (("di", "duty_i"), ("dq", "duty_q")):
-        found, gain, resid = results[key]
-        errs[key] = (found[0] + found[1]) / 2
-        out += [(f"{name}_trip_chop0_pct", found[0], ".5f"), (f"{name}_trip_chop1_pct", found[1], ".5f"),
-                (f"{name}_trip_err_pct", errs[key], ".5f"),
-                (f"{name}_trip_worst_chop_pct", max(abs(found[0]), abs(found[1])), ".5f"),
-                (f"{name}_gain_mv_per_pct", gain * 1e3, ".4f"), (f"{name}_lin_resid_pct", resid, ".6f")]
-    out.append(("duty_trip_err_pct", max(errs.values(), key=abs), ".5f"))
+def trip_points(states, y, measured, flips):
+    """Each detector's trip point in each chop state from every state run so far: {(key, chop): (trip,
+    x_lo, x_hi)} for those bracketed, {(key, chop): Unbracketed} for the rest. states, measured, and
+    each y[key] run in step over all runs. The I-Q detector's states are those at 50 % duty (nominal),
+    x their simulated skew; each duty detector's, those at no skew, x its phase's simulated duty."""
+    found, missing = {}, {}
+    for key, column in (("iq", 0), ("di", 1), ("dq", 2)):
+        for chop in (0, 1):
+            keep = [k for k, s in enumerate(states) if s[0] == chop and
+                    ((s[2] == 0 and s[3] == 0) if key == "iq" else s[1] == 0)]
+            try:
+                found[key, chop] = bracket_trip([measured[k][column] for k in keep], [y[key][k] for k in keep],
+                                                flips[key], WIDTH[key])
+            except Unbracketed as gap:
+                missing[key, chop] = gap
+    return found, missing
+
+
+def first_lines(table, y, measured):
+    """The first run's straight lines, {(key, chop): (a, G, largest residual)}, over its states at 50 %
+    duty (I-Q detector, against the simulated skew) or at no skew (duty detectors, against their phase's
+    simulated duty): the gains near quadrature and 50 % that the figures quote, and the line's own check."""
+    fitted = {}
+    for key, column in (("iq", 0), ("di", 1), ("dq", 2)):
+        for chop in (0, 1):
+            keep = [k for k, s in enumerate(table) if s[0] == chop and
+                    ((s[2] == 0 and s[3] == 0) if key == "iq" else s[1] == 0)]
+            fitted[key, chop] = line([measured[k][column] for k in keep], [y[key][k] for k in keep])
+    return fitted
+
+
+def figures(found, fitted, flips):
+    """The bench's figures: [(name, value, format)] in the order printed. found: {(key, chop): (trip,
+    x_lo, x_hi)} for every detector and chop state (a missing one raises KeyError); fitted: the first
+    run's lines; flips: the comparators' flip points (V). The chopped trip point is the mean of the two
+    chop states', as trim_seq takes the mean of its two flip codes; the worst chop state is the larger
+    magnitude, duty_trip_err_pct the larger magnitude of I's and Q's."""
+    out, errs = [], {}
+    for key, name, unit, fmt in (("iq", "iq", "deg", ".4f"), ("di", "duty_i", "pct", ".5f"), ("dq", "duty_q", "pct", ".5f")):
+        t0, t1 = found[key, 0][0], found[key, 1][0]
+        errs[key] = (t0 + t1) / 2
+        gain = fitted[key, 0][1]
+        resid = max(fitted[key, 0][2], fitted[key, 1][2]) / abs(gain)
+        width = max(found[key, c][2] - found[key, c][1] for c in (0, 1))
+        out += [(f"{name}_trip_chop0_{unit}", t0, fmt), (f"{name}_trip_chop1_{unit}", t1, fmt),
+                (f"{name}_trip_err_{unit}", errs[key], fmt),
+                (f"{name}_trip_worst_chop_{unit}", max(abs(t0), abs(t1)), fmt),
+                (f"{name}_gain_mv_per_{unit}", gain * 1e3, ".4f"),
+                (f"{name}_lin_resid_{unit}", resid, ".5f" if key == "iq" else ".6f"),
+                (f"{name}_bracket_{unit}", width, fmt)]
+    out.append(("duty_trip_err_pct", max(errs["di"], errs["dq"], key=abs), ".5f"))
     for key in COMPARATORS:
         out.append((f"cmp_{key}_offset_mv", flips[key] * 1e3, ".4f"))
     out.append(("cmp_offset_mv", max(flips.values(), key=abs) * 1e3, ".4f"))
-    out += [("cmp_iq_offset_deg", flips["iq"] / results["iq"][1], ".4f"),
-            ("cmp_di_offset_pct", flips["di"] / results["di"][1], ".5f"),
-            ("cmp_dq_offset_pct", flips["dq"] / results["dq"][1], ".5f")]
-    return out, notes
+    out += [("cmp_iq_offset_deg", flips["iq"] / fitted["iq", 0][1], ".4f"),
+            ("cmp_di_offset_pct", flips["di"] / fitted["di", 0][1], ".5f"),
+            ("cmp_dq_offset_pct", flips["dq"] / fitted["dq", 0][1], ".5f")]
+    return out
 
 
 def common_modes(waves, table):
     """{detector: the mean of op and on over the last window of the run} (the comparators' common mode)."""
-    end = table[-1][4]
+    end = table[-1][5]
     return {key: 0.5 * (waves.mean(p, end - WINDOW) + waves.mean(n, end - WINDOW))
             for key, (_, p, n, _, _) in DETECTORS.items()}
+
+
+def one_run(table, name, extra, first=None):
+    """One detector run and its measurement: (waves, settled y, simulated phases). Every check stops it."""
+    waves = Waves(run_det(table, name, extra))
+    measured, spread = phase_states(waves, table)
+    skew_off, duty_off = check_phases(measured, spread, table)
+    check_chop(waves, table, VCC)
+    if first is not None:
+        print(f"note {name}: its operating point lies within {same_sample(first, waves) * 1e6:.3f} uV of the first "
+              "run's (the same mismatch draw)")
+    edge, swing = phase_edge(waves, table[0][4] + T_FIRST + SKIP, table[0][5])
+    print(f"note {name}: the phases within {skew_off:.4f} degree and {duty_off:.4f} % of the states, steady to "
+          f"{spread:.4f}; ip - in's 10-90 % edge {edge * 1e12:.2f} ps, ip's swing {swing:.4f} V", flush=True)
+    if not EDGE_PS[0] <= edge * 1e12 <= EDGE_PS[1]:
+        raise RuntimeError(f"{name}: the phases' edge is {edge * 1e12:.2f} ps, outside {EDGE_PS[0]:g}-{EDGE_PS[1]:g} ps")
+    y, notes = settled(waves, table)
+    for note in notes:
+        print(f"note {name}: {note}")
+    for k, state in enumerate(table):
+        print(f"note {name}: state {k}: chop {state[0]}, skew {measured[k][0]:+.4f} degree, duty I {50 + measured[k][1]:.4f} %, "
+              f"Q {50 + measured[k][2]:.4f} %: y " + ", ".join(f"{key} {y[key][k] * 1e3:+.4f} mV" for key in DETECTORS))
+    return waves, y, measured, edge, swing
 
 
 def main():
     bench_env()
     corner, seed = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_SEED")
+    extra, where = div2_include(NETLIST)
     table = states()
-    print(f"note: corner {corner}, seed {seed}, max step {TMAX * 1e12:.2f} ps; {len(table)} states of "
-          f"{T_STATE * 1e9:.2f} ns: skews {', '.join(f'{p:g}' for p in SKEWS)} degree at 50 % duty, duties "
-          f"{', '.join(f'{p:g}' for p in DUTIES)} % at no skew, in each chop state", flush=True)
-    waves = Waves(run_det(table))
-    check_sources(waves, table)
-    check_chop(waves, table, VCC)
-    y, notes = settled(waves, table)
-    for note in notes:
-        print(f"note: {note}")
-    cms = common_modes(waves, table)
+    print(f"note: corner {corner}, seed {seed}, max step {TMAX * 1e12:.2f} ps; {where}; first run: {len(table)} states "
+          f"of {T_STATE * 1e9:.2f} ns: skews {', '.join(f'{p:g}' for p in SKEWS)} degree at 50 % duty, duties "
+          f"{', '.join(f'{p:g}' for p in DUTIES)} % at no skew, in each chop state; bracketing pairs "
+          + ", ".join(f"+-{HALF_WIDTH[k]:g} {UNITS[k]}" for k in DETECTORS), flush=True)
+    first, y1, measured1, edge, swing = one_run(table, "det", extra)
+    cms = common_modes(first, table)
     print("note: the detectors' output common mode " + ", ".join(f"{k} {v:.4f} V" for k, v in cms.items()), flush=True)
     flips = cmp_offsets(cms)
-    found, notes = figures(table, y, flips)
-    for note in notes:
-        print(f"note: {note}")
-    for name, value, fmt in found:
+    fitted = first_lines(table, y1, measured1)
+    mapping = source_map(table, measured1)
+    print("note: the simulated phases against the states: " + ", ".join(
+        f"{key} {a:+.4f} + {b:.4f} x" for key, (a, b) in mapping.items()), flush=True)
+    for (key, chop), (a, g, r) in fitted.items():
+        print(f"note: {key} chop {chop}, first run's line: y = {a * 1e3:+.4f} mV {g * 1e3:+.4f} mV a {UNITS[key]}; the "
+              f"detector alone at {-a / g:+.4f} {UNITS[key]}, with its comparator at {(flips[key] - a) / g:+.4f}; "
+              f"largest residual {r * 1e6:.2f} uV")
+    # the I-Q detector against the common duty of I and Q (states at no skew, duty +-1 %, against 50 %)
+    for chop in (0, 1):
+        base = [y1["iq"][k] for k, s in enumerate(table) if s[0] == chop and s[1] == 0 and s[2] == 0]
+        for duty in (DUTIES.min(), DUTIES.max()):
+            moved = [y1["iq"][k] for k, s in enumerate(table) if s[0] == chop and s[1] == 0 and s[2] == duty]
+            if base and moved:
+                shift = moved[0] - base[0]
+                print(f"note: iq chop {chop}: I and Q both at {50 + duty:.1f} % duty move its output by {shift * 1e3:+.4f} mV "
+                      f"({shift / abs(fitted['iq', 0][1]):+.4f} degree)")
+    runs, y, measured = list(table), {key: list(v) for key, v in y1.items()}, list(measured1)
+    count = 1
+    for attempt in range(BRACKET_RUNS + 1):
+        found, missing = trip_points(runs, y, measured, flips)
+        if not missing:
+            break
+        for (key, chop), gap in missing.items():
+            print(f"note: {key} chop {chop}: not bracketed within {WIDTH[key]:g} {UNITS[key]} after {attempt + 1} "
+                  f"run(s): {gap}")
+        if attempt == BRACKET_RUNS:
+            raise RuntimeError(f"{len(missing)} trip point(s) not bracketed after {BRACKET_RUNS} bracketing runs: "
+                               + "; ".join(f"{key} chop {chop}: {gap}" for (key, chop), gap in missing.items()))
+        centres = {kc: (found[kc][0] if kc in found else missing[kc].estimate) for kc in [*found, *missing]}
+        extra_table = bracket_states(set(missing), centres, mapping)
+        name = f"det_b{attempt + 1}"
+        print(f"note {name}: {len(extra_table)} states: " + "; ".join(
+            f"chop {s[0]} skew {s[1]:+.4f} degree, duty I {s[2]:+.4f} Q {s[3]:+.4f} %" for s in extra_table), flush=True)
+        _, yb, mb, _, _ = one_run(extra_table, name, extra, first)
+        runs += extra_table
+        measured += mb
+        count += 1
+        for key in DETECTORS:
+            y[key] += list(yb[key])
+    for (key, chop), (trip, lo, hi) in sorted(found.items()):
+        a, g, _ = fitted[key, chop]
+        print(f"note: {key} chop {chop}: trips at {trip:+.4f} {UNITS[key]}, between states at {lo:+.4f} and {hi:+.4f} "
+              f"(the first run's line put it at {(flips[key] - a) / g:+.4f})")
+    for name, value, fmt in figures(found, fitted, flips):
         print(f"{name} = {value:{fmt}}")
-    end = table[-1][4]
+    print(f"phase_edge_ps = {edge * 1e12:.2f}")
+    print(f"phase_swing_v = {swing:.4f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"note: ngspice CPU {used.ru_utime + used.ru_stime:.1f} s in all ({len(waves.t)} timepoints in the "
-          f"detector run, {end * 1e9:.1f} ns)")
+    print(f"note: ngspice CPU {used.ru_utime + used.ru_stime:.1f} s in all ({len(runs)} detector states in {count} "
+          f"detector runs, {sum(s[5] - s[4] for s in runs) * 1e9:.1f} ns)")
 
 
 if __name__ == "__main__":
