@@ -134,16 +134,19 @@ if HALF:
     HALF_WIDTH = {key: width / 2 for key, width in HALF_WIDTH.items()}
 WIDTH = {key: 2.5 * width for key, width in HALF_WIDTH.items()}
 BRACKET_RUNS = 2
+DUTY_50 = 0.01          # % of duty: the I-Q detector's states have both phases this near 50 % (its output moves
+                        # with the phases' common duty by up to 2.6 degree a % at ss_hot, so 0.026 degree)
 SAME_SAMPLE_V = 20e-6   # every saved node at t = 0 (the balanced operating point) within this in every run of
                         # a sample: the same deck draws the same mismatch (a different draw moves mV)
 T_STATE = HOLD or 2.5e-9   # each state (2.5 ns and 20 ns gave the same trip points within 0.0006 degree)
 T_FIRST = 1.5e-9        # the first state is longer by this: the start from the operating point
 SKIP = 0.5e-9           # the start of a state left out of the fits: the skew or duty step through the
                         # level-shift followers and chop switches (a few tens of ps)
-SKIP_CHOP = 2.0e-9      # after the chop's change: its level shifter pulls chb_h down in about 1 ns, and while
-                        # it does iq_det's switches join I to Q: through qdiv's load resistors the phases move by
-                        # up to 1.2 degree and 0.5 % of duty, steady again 1.7 ns after the change (tt)
-T_CHOP = 1.0e-9         # the state after the chop's change is longer by this, for its fit
+SKIP_CHOP = 3.0e-9      # after the chop's change: its level shifter pulls chb_h down in about 1 ns (1.5 ns at
+                        # ss_hot), and while it does iq_det's switches join I to Q: through qdiv's load
+                        # resistors the phases move by up to 1.2 degree and 0.5 % of duty, steady again 1.7 ns
+                        # after the change at tt without mismatch and 2.8 ns at ss_hot in sample 1
+T_CHOP = 2.0e-9         # the state after the chop's change is longer by this, for its fit
 WINDOW = 2 * PERIOD     # window of the means: two whole periods
 CHOP_EDGE = 20e-12
 CMP_SPAN = 0.06         # the comparators' bisection: flip points within +-60 mV (7.8 mV rms before)
@@ -195,38 +198,47 @@ def states():
 
 def bracket_states(wanted, centres, mapping):
     """A bracketing run's states: for each chop state, a pair at the I-Q detector's trip estimate
-    +- HALF_WIDTH["iq"] at 50 % duty where ("iq", chop) is wanted, and a pair with I's duty at the duty
-    detector on I's estimate and Q's at Q's (each +- its HALF_WIDTH) at no skew where ("di", chop) or
-    ("dq", chop) is wanted; centres holds every (key, chop)'s present estimate, in simulated skew or
-    duty. mapping {"iq": (a, b), "di": .., "dq": ..} is source_map's: a state's skew or duty for a
-    simulated x is (x - a) / b. Chop 0's pairs first."""
-    def state(key, x):
-        a, b = mapping[key]
+    +- HALF_WIDTH["iq"] with both phases at 50 % simulated duty where ("iq", chop) is wanted, and a pair
+    with I's duty at the duty detector on I's estimate and Q's at Q's (each +- its HALF_WIDTH) at no
+    skew where ("di", chop) or ("dq", chop) is wanted; centres holds every (key, chop)'s present
+    estimate, in simulated skew or duty. mapping {(key, chop): (a, b)} is source_map's: a state's skew
+    or duty for a simulated x is (x - a) / b. Chop 0's pairs first."""
+    def state(key, chop, x):
+        a, b = mapping[key, chop]
         return (x - a) / b
     plan = []
     for chop in (0, 1):
         pairs = []
         if ("iq", chop) in wanted:
-            pairs += [(chop, state("iq", centres["iq", chop] + side * HALF_WIDTH["iq"]), 0.0, 0.0) for side in (-1, 1)]
+            pairs += [(chop, state("iq", chop, centres["iq", chop] + side * HALF_WIDTH["iq"]),
+                       state("di", chop, 0.0), state("dq", chop, 0.0)) for side in (-1, 1)]
         if ("di", chop) in wanted or ("dq", chop) in wanted:
-            pairs += [(chop, 0.0, state("di", centres["di", chop] + side * HALF_WIDTH["di"]),
-                       state("dq", centres["dq", chop] + side * HALF_WIDTH["dq"])) for side in (-1, 1)]
+            pairs += [(chop, 0.0, state("di", chop, centres["di", chop] + side * HALF_WIDTH["di"]),
+                       state("dq", chop, centres["dq", chop] + side * HALF_WIDTH["dq"])) for side in (-1, 1)]
         plan += pairs if chop == 0 else pairs[::-1]
     return timed(plan)
 
 
 def source_map(table, measured):
-    """{"iq": (a, b), "di": (a, b), "dq": (a, b)}: the simulated skew against the states' skew over the
-    run's states at 50 % duty, and each phase's simulated duty against its state's over the states at
-    no skew, as straight lines x = a + b state (the phases' loads pass a duty's offset whole and
-    attenuate the fundamental, so b exceeds 1 for duty). A b outside 0.5-2 raises RuntimeError."""
+    """{(key, chop): (a, b)}: in each chop state, the simulated skew less 1.8 degree a % of the two
+    phases' simulated duty difference (a phase's duty moves its rising crossing back by half its change)
+    against the states' skew over the run's states at nominal 50 % duty, and each phase's simulated duty
+    against its state's over the states at no skew, as straight lines x = a + b state. The phases' loads
+    pass a duty's offset whole and attenuate the fundamental, so b exceeds 1 for duty; the source's own
+    mismatch (qdiv's load resistors) and the chop state's loading give a. A b outside 0.5-2 raises
+    RuntimeError."""
     found = {}
     for key, column in (("iq", 0), ("di", 1), ("dq", 2)):
-        keep = [k for k, s in enumerate(table) if ((s[2] == 0 and s[3] == 0) if key == "iq" else s[1] == 0)]
-        a, b, _ = line([table[k][1 + column] for k in keep], [measured[k][column] for k in keep])
-        if not 0.5 < b < 2:
-            raise RuntimeError(f"the phases' {key} follows the states with a gain of {b:.4f}")
-        found[key] = (a, b)
+        for chop in (0, 1):
+            keep = [k for k, s in enumerate(table) if s[0] == chop and ((s[2] == 0 and s[3] == 0) if key == "iq" else s[1] == 0)]
+            if key == "iq":
+                x = [measured[k][0] - 1.8 * (measured[k][1] - measured[k][2]) for k in keep]
+            else:
+                x = [measured[k][column] for k in keep]
+            a, b, _ = line([table[k][1 + column] for k in keep], x)
+            if not 0.5 < b < 2:
+                raise RuntimeError(f"the phases' {key} follows the states with a gain of {b:.4f} in chop {chop}")
+            found[key, chop] = (a, b)
     return found
 
 
@@ -490,7 +502,7 @@ def check_phases(measured, spread, table):
     for (skew, duty_i, duty_q), state in zip(measured, table):
         expected = state[1] + 1.8 * (duty_i - duty_q)
         bad = abs(skew - expected) > 1.0 + 0.05 * abs(state[1])
-        bad |= abs(duty_i - state[2]) > 0.1 + 0.5 * abs(state[2]) or abs(duty_q - state[3]) > 0.1 + 0.5 * abs(state[3])
+        bad |= abs(duty_i - state[2]) > 1.0 + 0.5 * abs(state[2]) or abs(duty_q - state[3]) > 1.0 + 0.5 * abs(state[3])
         if bad:
             raise RuntimeError(f"the phases lie at skew {skew:+.3f} degree, duty {duty_i:+.3f} / {duty_q:+.3f} % in the "
                                f"state at skew {state[1]:+.3f}, duty {state[2]:+.3f} / {state[3]:+.3f}")
@@ -581,6 +593,19 @@ class Unbracketed(ValueError):
         self.estimate = estimate
 
 
+def nearest_line(x, y, flip):
+    """Where the line through the two states whose y lies nearest the flip point meets it (the next
+    pair's place; never a figure). States that give no line raise ValueError."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if len(x) < 2 or len(x) != len(y) or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError(f"{len(x)} x against {len(y)} y (two at least), or one not finite")
+    near = np.argsort(abs(y - flip))[:2]
+    (x1, x2), (d1, d2) = x[near], y[near] - flip
+    if x1 == x2 or d1 == d2:
+        raise ValueError("the two states nearest the flip point do not give a line")
+    return float(x1 - d1 * (x2 - x1) / (d2 - d1))
+
+
 def bracket_trip(x, y, flip, width):
     """One chop state's trip point from its states (x simulated, y settled, any order): where the line
     between the two states adjacent in x on either side of the flip point meets it. Returns (trip, x_lo,
@@ -607,11 +632,7 @@ def bracket_trip(x, y, flip, width):
         if x[k + 1] - x[k] <= width:
             return trip, float(x[k]), float(x[k + 1])
         raise Unbracketed(f"bracketed at {x[k]:+.4f} and {x[k + 1]:+.4f}, wider than {width:g}", trip)
-    near = np.argsort(abs(d))[:2]
-    (x1, x2), (d1, d2) = x[near], d[near]
-    if x1 == x2 or d1 == d2:
-        raise ValueError("the two states nearest the flip point do not give a line")
-    estimate = float(x1 - d1 * (x2 - x1) / (d2 - d1))
+    estimate = nearest_line(x, d + flip, flip)
     raise Unbracketed(f"every state lies on one side (states {x[0]:+.4f} to {x[-1]:+.4f}; the nearest states' line "
                       f"meets it at {estimate:+.4f})", estimate)
 
@@ -668,14 +689,24 @@ def cmp_offsets(cms):
 def trip_points(states, y, measured, flips):
     """Each detector's trip point in each chop state from every state run so far: {(key, chop): (trip,
     x_lo, x_hi)} for those bracketed, {(key, chop): Unbracketed} for the rest. states, measured, and
-    each y[key] run in step over all runs. The I-Q detector's states are those at 50 % duty (nominal),
-    x their simulated skew; each duty detector's, those at no skew, x its phase's simulated duty."""
+    each y[key] run in step over all runs. The I-Q detector's states are those whose phases both lie
+    within DUTY_50 of 50 % simulated duty (the row's ideal I and Q at 50 % duty), x their simulated
+    skew; where fewer than two are, the next pair's estimate comes from the states at nominal 50 % duty.
+    Each duty detector's states are those at no skew, x its phase's simulated duty."""
     found, missing = {}, {}
     for key, column in (("iq", 0), ("di", 1), ("dq", 2)):
         for chop in (0, 1):
-            keep = [k for k, s in enumerate(states) if s[0] == chop and
-                    ((s[2] == 0 and s[3] == 0) if key == "iq" else s[1] == 0)]
+            if key == "iq":
+                keep = [k for k, s in enumerate(states) if s[0] == chop and
+                        abs(measured[k][1]) <= DUTY_50 and abs(measured[k][2]) <= DUTY_50]
+            else:
+                keep = [k for k, s in enumerate(states) if s[0] == chop and s[1] == 0]
             try:
+                if len(keep) < 2:
+                    near = [k for k, s in enumerate(states) if s[0] == chop and s[2] == s[3] == 0]
+                    raise Unbracketed(f"{len(keep)} state(s) with both phases within {DUTY_50:g} % of 50 % duty",
+                                      nearest_line([measured[k][column] for k in near], [y[key][k] for k in near],
+                                                   flips[key]))
                 found[key, chop] = bracket_trip([measured[k][column] for k in keep], [y[key][k] for k in keep],
                                                 flips[key], WIDTH[key])
             except Unbracketed as gap:
@@ -771,7 +802,7 @@ def main():
     fitted = first_lines(table, y1, measured1)
     mapping = source_map(table, measured1)
     print("note: the simulated phases against the states: " + ", ".join(
-        f"{key} {a:+.4f} + {b:.4f} x" for key, (a, b) in mapping.items()), flush=True)
+        f"{key} chop {chop} {a:+.4f} + {b:.4f} x" for (key, chop), (a, b) in mapping.items()), flush=True)
     for (key, chop), (a, g, r) in fitted.items():
         print(f"note: {key} chop {chop}, first run's line: y = {a * 1e3:+.4f} mV {g * 1e3:+.4f} mV a {UNITS[key]}; the "
               f"detector alone at {-a / g:+.4f} {UNITS[key]}, with its comparator at {(flips[key] - a) / g:+.4f}; "

@@ -381,25 +381,51 @@ class TripPoints(unittest.TestCase):
         self.assertAlmostEqual(missing["iq", 1].estimate, 0.5, delta=1e-9)
 
     def test_bracket_states_through_the_source_map(self):
-        # the pairs sit at estimate +- HALF_WIDTH in simulated units, turned into states by (x - a) / b
-        mapping = {"iq": (0.1, 1.0), "di": (0.0, 1.25), "dq": (0.0, 1.0)}
+        # the pairs sit at estimate +- HALF_WIDTH in simulated units, turned into states by (x - a) / b of
+        # their chop state; the I-Q detector's pair at the duties that give 50 % simulated duty
+        mapping = {("iq", 0): (0.1, 1.0), ("iq", 1): (-0.1, 1.0), ("di", 0): (0.0, 1.25), ("di", 1): (0.2, 1.2),
+                   ("dq", 0): (0.0, 1.0), ("dq", 1): (-0.1, 1.1)}
         centres = {("iq", 0): 5.0, ("iq", 1): -4.0, ("di", 0): 1.0, ("di", 1): -1.0, ("dq", 0): 0.5, ("dq", 1): -0.5}
         table = detector.bracket_states({("iq", 1), ("di", 0)}, centres, mapping)
         h = detector.HALF_WIDTH
         self.assertEqual([s[0] for s in table], [0, 0, 1, 1])
         self.assertAlmostEqual(table[0][2], (1.0 - h["di"]) / 1.25, delta=1e-12)
         self.assertAlmostEqual(table[1][3], 0.5 + h["dq"], delta=1e-12)
-        self.assertEqual(sorted(round(s[1], 9) for s in table[2:]), [round(-4.0 - h["iq"] - 0.1, 9), round(-4.0 + h["iq"] - 0.1, 9)])
+        self.assertEqual(sorted(round(s[1], 9) for s in table[2:]), [round(-4.0 - h["iq"] + 0.1, 9), round(-4.0 + h["iq"] + 0.1, 9)])
+        for s in table[2:]:
+            self.assertAlmostEqual(s[2], -0.2 / 1.2, delta=1e-12)
+            self.assertAlmostEqual(s[3], 0.1 / 1.1, delta=1e-12)
 
     def test_source_map(self):
-        # simulated duty 1.16 times the state's and skew 0.1 degree late come back as the map's lines
+        # simulated duty 1.16 times the state's (+0.2 % in chop 1) and skew 0.1 degree late come back as
+        # the map's lines, the skew taken without the duty difference's 1.8 degree a %; a duty of the
+        # wrong sign fails
         table = detector.states()
-        measured = [(s[1] + 0.1, 1.16 * s[2], 1.16 * s[3]) for s in table]
+        measured = [(s[1] + 0.1 + 1.8 * (1.16 * s[2] - 1.16 * s[3]), 1.16 * s[2] + 0.2 * s[0], 1.16 * s[3]) for s in table]
+        measured = [(m[0] + 1.8 * 0.2 * s[0], m[1], m[2]) for m, s in zip(measured, table)]
         mapping = detector.source_map(table, measured)
-        self.assertAlmostEqual(mapping["iq"][0], 0.1, delta=1e-9)
-        self.assertAlmostEqual(mapping["di"][1], 1.16, delta=1e-9)
+        self.assertAlmostEqual(mapping["iq", 0][0], 0.1, delta=1e-9)
+        self.assertAlmostEqual(mapping["iq", 1][0], 0.1, delta=1e-9)
+        self.assertAlmostEqual(mapping["di", 0][1], 1.16, delta=1e-9)
+        self.assertAlmostEqual(mapping["di", 1][0], 0.2, delta=1e-9)
         with self.assertRaises(RuntimeError):
             detector.source_map(table, [(s[1], -s[2], s[3]) for s in table])
+
+    def test_iq_states_at_50_percent_only(self):
+        # the I-Q detector's trip comes only from states whose phases both lie within DUTY_50 of 50 %: with
+        # one phase 0.3 % off in every state there is none, and the estimate for the next pair is given
+        table = table_of([(0, -1, 0, 0), (0, 1, 0, 0), (0, 0, -0.2, -0.2), (0, 0, 0.2, 0.2),
+                          (1, 0, 0.2, 0.2), (1, 0, -0.2, -0.2), (1, 1, 0, 0), (1, -1, 0, 0)])
+        y = {"iq": [2e-3 * s[1] for s in table], "di": [1e-3 * s[2] for s in table], "dq": [1e-3 * s[3] for s in table]}
+        flips = {"iq": 1e-3, "di": 0.0, "dq": 0.0}
+        at50 = [(s[1], s[2], s[3] + (0.005 if s[1] else 0.0)) for s in table]
+        found, missing = detector.trip_points(table, y, at50, flips)
+        self.assertAlmostEqual(found["iq", 0][0], 0.5, delta=1e-12)
+        self.assertEqual(missing, {})
+        off = [(s[1], s[2] + 0.3, s[3]) for s in table]
+        found, missing = detector.trip_points(table, y, off, flips)
+        self.assertIn(("iq", 0), missing)
+        self.assertAlmostEqual(missing["iq", 0].estimate, 0.5, delta=1e-12)
 
 
 class Flips(unittest.TestCase):
