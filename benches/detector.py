@@ -129,7 +129,10 @@ DUTIES = SKEWS.copy()   # % of duty
 # The bracketing runs: a pair of states at the trip point's estimate +- HALF_WIDTH of each detector and
 # chop state that the states so far do not bracket within WIDTH; at most BRACKET_RUNS runs, and a trip
 # point still not bracketed then stops the bench (it is never extrapolated).
-HALF_WIDTH = {"iq": 1.0, "di": 0.25, "dq": 0.25}   # degree, %, %
+HALF_WIDTH = {"iq": 0.5, "di": 0.25, "dq": 0.25}   # degree, %, %: where the I-Q detector bends (a trip 27.6
+                        # degree out at ss_hot, sample 8) pairs +-1 degree wide left 0.083 degree against pairs
+                        # +-0.5 (the line's error goes as the pair's width squared); the duty detectors' lines
+                        # moved by at most 0.0006 % between +-0.25 and +-0.125 % (ss_hot, 8 samples)
 if HALF:
     HALF_WIDTH = {key: width / 2 for key, width in HALF_WIDTH.items()}
 WIDTH = {key: 2.5 * width for key, width in HALF_WIDTH.items()}
@@ -252,7 +255,8 @@ def control_sources(table, vdd):
     def k(duty):
         return np.sin(np.pi * duty / 100)
     first = table[0]
-    skew, kdi, kdq, chop = [(0.0, first[1])], [(0.0, k(first[2]))], [(0.0, k(first[3]))], [(0.0, 0.0)]
+    skew, kdi, kdq = [(0.0, first[1])], [(0.0, k(first[2]))], [(0.0, k(first[3]))]
+    chop = [(0.0, vdd if first[0] else 0.0)]     # a run may start in chop 1 (a bracketing run with no chop 0 pair)
     for old, new in zip(table, table[1:]):
         start = new[4]
         skew += [(start, old[1]), (start + 10e-12, new[1])]

@@ -368,7 +368,7 @@ class TripPoints(unittest.TestCase):
     def test_picks_each_detectors_states(self):
         # the I-Q detector from the states at 50 % duty against skew, each duty detector from the states at
         # no skew against its own phase's duty; what the states do not bracket comes back as Unbracketed
-        table = table_of([(0, -1, 0, 0), (0, 1, 0, 0), (0, 0, -1, 0.3), (0, 0, 1, 0.7),
+        table = table_of([(0, 0, 0, 0), (0, 0.8, 0, 0), (0, 0, -1, 0.3), (0, 0, 1, 0.7),
                           (1, 5, 0, 0), (1, 7, 0, 0), (1, 0, 2.3, 3), (1, 0, 2.7, 2)])
         measured = [(s[1], s[2], s[3]) for s in table]
         y = {"iq": [2e-3 * s[1] for s in table], "di": [1e-3 * s[2] for s in table], "dq": [-1e-3 * s[3] for s in table]}
@@ -414,8 +414,8 @@ class TripPoints(unittest.TestCase):
     def test_iq_states_at_50_percent_only(self):
         # the I-Q detector's trip comes only from states whose phases both lie within DUTY_50 of 50 %: with
         # one phase 0.3 % off in every state there is none, and the estimate for the next pair is given
-        table = table_of([(0, -1, 0, 0), (0, 1, 0, 0), (0, 0, -0.2, -0.2), (0, 0, 0.2, 0.2),
-                          (1, 0, 0.2, 0.2), (1, 0, -0.2, -0.2), (1, 1, 0, 0), (1, -1, 0, 0)])
+        table = table_of([(0, 0, 0, 0), (0, 0.8, 0, 0), (0, 0, -0.2, -0.2), (0, 0, 0.2, 0.2),
+                          (1, 0, 0.2, 0.2), (1, 0, -0.2, -0.2), (1, 0.8, 0, 0), (1, 0, 0, 0)])
         y = {"iq": [2e-3 * s[1] for s in table], "di": [1e-3 * s[2] for s in table], "dq": [1e-3 * s[3] for s in table]}
         flips = {"iq": 1e-3, "di": 0.0, "dq": 0.0}
         at50 = [(s[1], s[2], s[3] + (0.005 if s[1] else 0.0)) for s in table]
