@@ -177,13 +177,15 @@ UNITS = {"iq": "degree", "di": "%", "dq": "%"}
 
 def timed(plan):
     """[(chop, skew, duty_i, duty_q)] in run order -> [(chop, skew, duty_i, duty_q, start, end)]: each
-    state T_STATE long, the first T_FIRST longer, the first after the chop's change T_CHOP longer. The chop may change once, from 0 to 1 (the other way
+    state T_STATE long, the first T_FIRST longer, the first after the chop's change T_CHOP longer (a run
+    starts from its operating point in chop 0, so a first state in chop 1 is both). The chop may change once, from 0 to 1 (the other way
     its level shifters take about 12 ns): a plan that returns to chop 0 raises ValueError."""
     found, t = [], 0.0
     for k, (chop, skew, duty_i, duty_q) in enumerate(plan):
         if k and plan[k - 1][0] == 1 and chop == 0:
             raise ValueError("a plan's chop returns from 1 to 0")
-        length = T_STATE + (T_FIRST if not found else 0.0) + (T_CHOP if k and plan[k - 1][0] != chop else 0.0)
+        changed = plan[k - 1][0] != chop if k else chop == 1    # every run starts from its operating point in chop 0
+        length = T_STATE + (T_FIRST if not found else 0.0) + (T_CHOP if changed else 0.0)
         found.append((int(chop), float(skew), float(duty_i), float(duty_q), t, t + length))
         t += length
     return found
@@ -256,7 +258,9 @@ def control_sources(table, vdd):
         return np.sin(np.pi * duty / 100)
     first = table[0]
     skew, kdi, kdq = [(0.0, first[1])], [(0.0, k(first[2]))], [(0.0, k(first[3]))]
-    chop = [(0.0, vdd if first[0] else 0.0)]     # a run may start in chop 1 (a bracketing run with no chop 0 pair)
+    chop = [(0.0, 0.0)]
+    if first[0]:     # a bracketing run with no chop 0 pair: from the operating point in chop 0, as every run
+        chop += [(RAMP, 0.0), (RAMP + CHOP_EDGE, vdd)]   # starts (same_sample), then chop 1
     for old, new in zip(table, table[1:]):
         start = new[4]
         skew += [(start, old[1]), (start + 10e-12, new[1])]
@@ -545,10 +549,11 @@ def same_sample(first, other):
 
 
 def skip(table, k):
-    """How long after state k's start its fit starts: T_FIRST + SKIP for the first state, SKIP_CHOP after
-    a change of chop, SKIP otherwise."""
+    """How long after state k's start its fit starts: T_FIRST + SKIP for the first state (T_FIRST +
+    SKIP_CHOP where it is in chop 1: the run starts in chop 0), SKIP_CHOP after a change of chop, SKIP
+    otherwise."""
     if k == 0:
-        return T_FIRST + SKIP
+        return T_FIRST + (SKIP_CHOP if table[0][0] else SKIP)
     return SKIP_CHOP if table[k][0] != table[k - 1][0] else SKIP
 
 

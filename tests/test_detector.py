@@ -201,6 +201,16 @@ class Skip(unittest.TestCase):
         self.assertEqual(detector.skip(table, change), detector.SKIP_CHOP)
         self.assertEqual(detector.skip(table, change + 1), detector.SKIP)
 
+    def test_run_starting_in_chop_1(self):
+        # a run whose first state is in chop 1 starts from the operating point in chop 0: the chop rises
+        # after the ramp, the state is T_FIRST + T_CHOP longer and its fit starts T_FIRST + SKIP_CHOP in
+        table = detector.timed([(1, 0, 0, 0), (1, 1, 0, 0)])
+        self.assertAlmostEqual(table[0][5], detector.T_STATE + detector.T_FIRST + detector.T_CHOP)
+        self.assertAlmostEqual(detector.skip(table, 0), detector.T_FIRST + detector.SKIP_CHOP)
+        chop = next(line for line in detector.control_sources(table, 1.2) if line.startswith("Vchop"))
+        self.assertIn("0.000000e+00 0", chop)
+        self.assertTrue(chop.rstrip(")").endswith("1.2"))
+
     def test_chop_back_to_zero_fails(self):
         # a plan whose chop returns from 1 to 0 is refused (its level shifters take about 12 ns)
         with self.assertRaises(ValueError):
