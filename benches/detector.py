@@ -1,29 +1,43 @@
 #!/usr/bin/env python3
-"""Bench `detector`: where the I-Q detector and the duty detectors, with their comparators, trip on ideal
-4 GHz CML phases (a signoff command bench; design review R1, R11, R16). One run of it is one corner and
-one mismatch sample (signoff draws the sample through $SIGNOFF_HEADER's mismatch models and seed).
+"""Bench `detector`: where the I-Q detector and the duty detectors, with their comparators, trip on qdiv's
+4 GHz phases as the IP drives and loads them (a signoff command bench; design review R1, R11, R16, R25).
+One run of it is one corner and one mismatch sample (signoff draws the sample through $SIGNOFF_HEADER's
+mismatch models and seed).
 
-What is simulated: two ngspice runs on the cells of $SIGNOFF_NETLIST, at the pinned 2.5 ps maximum step.
- 1. `det`: bias, duty_det on I (xddi), duty_det on Q (xddq) and iq_det (xiq) as in spice/boniq.sp, from
-    ideal CML phases of qdiv's shape (vcc to vcc - 0.3 V, 16 ps edges, 30 fF each). The phases are
-    behavioural sources: I is vcc - 0.15 V + 0.15 V tanh(SHARP (sin(wt) + k)), Q the same a quarter
-    period plus `skew` later, so that Q's rising differential crossing lies 90 degrees plus skew after
-    I's and both phases' duty is 50 % + duty, k = sin(pi duty / 100) (the bench checks the simulated
-    crossings against that). The run starts from the operating point with every phase at its mid level
-    (the amplitude ramps up in 0.2 ns), so each detector starts near its settled output, and then
-    steps through 10 states of 2.5 ns (the first 1.5 ns longer): in chop 0 the skews -1, 0, +1 degree
+What is simulated: ngspice runs on the cells of $SIGNOFF_NETLIST (and div2, below), at the pinned 2.5 ps
+maximum step.
+ 1. `det`: bias, duty_det on I (xddi), duty_det on Q (xddq), iq_det (xiq) and div2 as in spice/boniq.sp.
+    The phases are qdiv's outputs as the IP has them: each its load resistor to vcc (the kit's rppd of
+    qdiv's loads, the source impedance) fed by the tail current steered into it (phase_sources; the
+    steering's edge and the reason beside STEER), loaded by div2, the three detectors and 30 fF of
+    serializer input and wire. ip - in = R I_TAIL steer(sin(wt) + k) crosses 0 where sin = -k; Q the same
+    a quarter period plus `skew` later, each pair with its own k. The nodes' RC passes k whole and the
+    fundamental at about 0.86, so a duty comes out about 1.16 times the state's, and the source's own
+    mismatch and the chop state's loading offset skew and duty: the bench measures every state's skew
+    and duties on the simulated nodes (phase_states) and takes every trip point on those. The run starts
+    from the operating point with every phase at its mid level (the amplitude ramps up in 0.2 ns), so
+    each detector starts near its settled output, and then steps through 10 states of 2.5 ns (the first
+    1.5 ns longer, the first after the chop's change 2 ns longer): in chop 0 the skews -1, 0, +1 degree
     at 50 % duty and the duties 49 and 51 % at no skew, then the same in chop 1 in the reverse order
     (chop_d and chop_q from one source). The chop moves once, from 0 to 1: the other way the chop level
-    shifters take about 12 ns (the weak pull-up MLS2). The I-Q detector's states hold the duty at 50 %:
-    its output moves with the duty of I and Q even where both are equal (about -0.49 mV, 0.21 degree,
-    at 49 and at 51 % at tt), which an ideal XOR would not. The duty detectors do not see a skew (I's
-    does not see Q; Q's sees both its edges move together). The comparators are not in this run:
-    clocked low they only load op and on with their gates, which moves no settled output.
+    shifters take about 12 ns (the weak pull-up MLS2). While it moves, iq_det's switches join I to Q and
+    the phases move by up to 1.2 degree and 0.5 %, steady again 1.7 ns (tt) to 2.8 ns (ss_hot) later, so
+    that state's fit starts SKIP_CHOP after the change. The duty detectors do not see a skew. The
+    comparators are not in this run: clocked low they only load op and on with their gates, which moves
+    no settled output.
  2. `cmp`: the three comparators alone, each input pair from ideal DC sources at the common mode of its
     detector's outputs in run 1; each finds its flip point by bisection, one short transient a step
     (the clock rises at 0.2 ns from the reset state and stays high, a and b read at 2.2 ns, the
     decision the way the latch regenerates), CMP_STEPS steps over +-CMP_SPAN: the input differential
     inp - inn at which out turns to 1, the comparator's own input-referred offset.
+ 3. `det_b1`, `det_b2` (as needed, at most BRACKET_RUNS): the deck of run 1 with other states: for each
+    detector and chop state whose trip point the states so far do not bracket within WIDTH, a pair at
+    its estimate +- HALF_WIDTH (1 degree; 0.25 % of duty), placed through the first run's map from the
+    states to the simulated phases (source_map, per chop state). The I-Q detector's pairs hold both
+    phases at 50 % simulated duty (its output moves with their common duty, up to 2.6 degree a % at
+    ss_hot), the duty detectors' pairs hold no skew. The same deck draws the same mismatch: each run's
+    operating point at t = 0 must equal the first's (same_sample). A trip point still not bracketed
+    after BRACKET_RUNS runs stops the bench: it is never extrapolated.
 
 What is computed. Each detector's RC is linear and passive: its first pole is the load node of the
 XOR or limiter stage (6 kohm with its cap_cmim), driven by collector currents, so over whole 4 GHz
@@ -32,46 +46,45 @@ second pole is the emitter follower and diode into a cap_cmim, which at DC shift
 two Vbe. The bench reads each load node and each output in windows of two whole periods and forms
 the settled output of every state from the last 2 ns of it:
   load node   the window means of each state fitted as U + A exp(-t/tau), one tau for the node over
-              all states (its rms residual is printed: below 0.2 uV at tt, the check of its form);
+              all states of a run (its rms residual is printed);
   output      op (and on) against its load node over every window: mean(op) = g mean(node) + c -
               tau2 (op's change over the window) / window (one linear fit a side), so that the settled
               op is g U + c (g is printed: the follower at DC, 0.99 to 1).
-Checked against states held 20 ns (BONIQ_DETECTOR_HOLD_NS=20, 200 ns of the detectors): at tt
-without mismatch each state's settled output within 0.006 mV, the I-Q detector's chopped trip point
-(itself alone) within 0.0006 degree and the duty detectors' within 0.0001 %; at tt in mismatch sample
-3, iq_trip_err_deg within 0.004 degree, each chop state's trip within 0.006 degree, duty within 0.001 %.
-The settled differential output y = op - on is linear in skew and in duty within each chop state;
-each chop state's trip point is where the straight line through its states meets the comparator's
-flip point (run 2). The chopped trip point is the mean of the two chop states' trip points, as
-trim_seq takes the mean of its two flip codes (rtl/trim_seq.sv). The line's largest residual over
-the gain is printed (iq_lin_resid_deg, ..._lin_resid_pct): BONIQ_DETECTOR_SWEEP=1 runs the skews and
-the duties -1 to +1 in 0.1 steps (design review R1's sweep) for that check on a nominal run (tt without
-mismatch at 31d8aad: 0.0016 degree and 0.0006 %, 82 states, 340 CPU-seconds).
-What it does not do: a chop state's trip point that lies outside the states (a comparator offset of
-8 mV rms is 3.4 degrees at tt) comes from the straight line through them. The duty detectors held
-their lines to +-4 % (tt, sample 8: 0.0035 %). The I-Q detector bends: at tt (sample 8) states over
-+-12 degrees put its chop trip points 0.21 and 0.05 degree from the line's and the chopped point
-0.08 degree; at ss_hot, where its gain is lowest near quadrature (sample 7: 0.21 mV a degree, about
-0.6 mV a degree at +-40 degrees), states over +-40 degrees put the chop trip points near +22.6 and
--21.1 degrees against the line's +28.7 and -33.1, the chopped point near +0.8 against -2.17 degrees.
-A second run with states round each chop state's trip point would remove that error (not built).
+Each chop state's trip point is where the straight line between the two states adjacent to it on either
+side (in the detector's simulated skew or duty) meets the comparator's flip point (run 2), the pair no
+more than WIDTH apart (bracket_trip); the I-Q detector's from the states whose phases both lie within
+DUTY_50 of 50 % duty, the duty detectors' from the states at no skew. The chopped trip point is the mean
+of the two chop states' trip points, as trim_seq takes the mean of its two flip codes
+(rtl/trim_seq.sv). BONIQ_DETECTOR_HALF=1 halves the pairs (the check that the line between a pair is
+trusted: `signoff sim --corner ss_hot --samples 8` with it against without at 25e02fb moved the chopped
+I-Q point by at most 0.027 degree, each chop state's by at most 0.061, the duty points by at most 0.001 %).
+The first run's straight lines over +-1 degree and +-1 % give the gains and their residuals
+(iq_lin_resid_deg, ..._lin_resid_pct), and each trip point's note gives where that line put it. BONIQ_DETECTOR_SWEEP=1 runs the first run's skews and duties -1 to +1 in 0.1 steps (design
+review R1's sweep); BONIQ_DETECTOR_HOLD_NS holds each state longer. Those two were last run on the
+ideal sources of the bench before its real drive (31d8aad: 0.0016 degree and 0.0006 % of residual;
+states held 20 ns gave the same trip points within 0.0006 degree) and not since.
 Prints, as "name = number" (degrees of the 4 GHz period; skew: Q's rising crossing after I's less
 90 degrees; duty: of the differential crossings, less 50 %):
   iq_trip_chop0_deg, iq_trip_chop1_deg   each chop state's trip skew, detector and comparator
   iq_trip_err_deg                        their mean less the true skew at which quadrature is exact (0)
   iq_trip_worst_chop_deg                 the larger magnitude of the two (design review R16's offset)
-  iq_gain_mv_per_deg                     the I-Q detector's gain at the comparator's input (chop 0)
+  iq_gain_mv_per_deg                     the I-Q detector's gain at the comparator's input (chop 0, +-1 degree)
+  iq_bracket_deg                         the wider of the two chop states' bracketing pairs
   duty_i_..., duty_q_...                 the same for the duty detectors on I and on Q, in % of duty
                                          (_trip_chop0_pct, _trip_chop1_pct, _trip_err_pct,
-                                         _trip_worst_chop_pct, _gain_mv_per_pct, _lin_resid_pct)
+                                         _trip_worst_chop_pct, _gain_mv_per_pct, _lin_resid_pct, _bracket_pct)
   duty_trip_err_pct                      the larger magnitude of duty_i_trip_err_pct and duty_q_trip_err_pct
   cmp_iq_offset_mv, cmp_di_offset_mv, cmp_dq_offset_mv   each comparator's flip point (run 2)
   cmp_offset_mv                          the largest magnitude of the three, signed
   cmp_iq_offset_deg, cmp_di_offset_pct, cmp_dq_offset_pct   each through its detector's gain
-CPU: the CPU table's line is 1 CPU-minute a run, 24 in CI (3 corners x 8 samples); 26.5 ns of the
-detectors (about 10700 timepoints) and 13 comparator decisions of 2.2 ns.
+  phase_edge_ps, phase_swing_v           ip - in's 10-90 % edge and ip's swing in run 1's first state
+CPU: 40-60 CPU-seconds a run at 25e02fb (signoff sim, 8 samples a corner: two or three detector runs of
+about 27, 22 and 12 ns, the comparators' 13 decisions), within the CPU table's line of 1 CPU-minute a run,
+24 in CI (3 corners x 8 samples); a sample whose trip points need a second bracketing run is the dearest.
 Exits non-zero when a simulation fails, a chop level shifter or a phase is not where the bench puts
-it, a fit leaves more than its limit, or a flip point lies at the end of the bisection's span.
+it, the phases' edge lies outside EDGE_PS, a fit leaves more than its limit, a flip point lies at the
+end of the bisection's span, a bracketing run's operating point is not the first's, or a trip point is
+not bracketed.
 """
 
 import os
@@ -106,14 +119,19 @@ PERIOD = 1 / F
 # through XM0 (m=1): 1.1 mA, all of it in one load of a pair at a time (its sampling or its latching
 # pair), so the node swings 1.1 mA times the load, about 0.3 V. The tail steers as
 # tanh(STEER (sin + k)) / tanh(STEER): STEER = 1 makes the loaded node's differential 10-90 % edge about
-# qdiv's own on the tank, which is nearly a sine at 4 GHz (a sine's 10-90 % is 74 ps): 69.8, 69.8
-# and 68.7 ps at tt, ss_hot and ff_cold, single-ended swing 0.293, 0.290 and 0.289 V (qdiv with its
-# loads on the tank's own voltages: the model bench's edge run, clean-clone CI run of 3fa3c58, its
-# edges.raw at each corner). The bench measures its own nodes' edge and swing in every run
-# (phase_edge_ps, phase_swing_v) and stops where the edge lies outside EDGE_PS.
-LOAD_R = "rppd w=2e-6 l=1.8e-6 m=1 b=0"   # qdiv's load resistors, the phases' source impedance
-I_TAIL = 1.1e-3
-STEER = 1.0
+# qdiv's own on the tank, which is nearly a sine at 4 GHz (a sine's 10-90 % is 74 ps): qdiv gives 69.87,
+# 69.88 and 68.77 ps and a single-ended swing of 0.2941, 0.2908 and 0.2898 V at tt, ss_hot and ff_cold
+# (qdiv with its loads on the tank's own voltages: the model bench's edge run, clean-clone CI run of
+# 3fa3c58, its edges.raw at each corner through tools/qdiv_edge.py); this source gives 67.4, 66.7 and
+# 67.8 ps with 0.247-0.252, 0.264-0.269 and 0.234-0.238 V (signoff sim, 8 samples a corner, 25e02fb).
+# The swing is 7-19 % under qdiv's: through these loads a steering that gives qdiv's edge does not
+# also give its flat top (qdiv's own node capacitance and its latch's regeneration are not here; a
+# sharp steering, STEER = 8, gave 51 ps and 0.277 V at tt in a deck by hand from the bench's, not
+# kept), so the detectors see a little less swing than in the IP. The bench measures its own nodes'
+# edge and swing in every run (phase_edge_ps, phase_swing_v) and stops where it lies outside EDGE_PS.
+LOAD_R = "rppd w=2e-6 l=1.8e-6 m=1 b=0"   # qdiv's load resistors (268 ohm at tt), the phases' source impedance
+I_TAIL = 1.1e-3         # qdiv's tail current
+STEER = 1.0             # the tail's steering: qdiv's edge at the loaded node (above)
 EDGE_PS = (55.0, 85.0)  # the loaded nodes' differential 10-90 % edge the bench accepts: qdiv's 69-70 ps +-15
 C_SERIALIZER = 30e-15   # each phase's load beyond the detectors and div2: the serializer's input and its wire,
                         # as the model bench's edge run loads qdiv
@@ -131,8 +149,8 @@ DUTIES = SKEWS.copy()   # % of duty
 # point still not bracketed then stops the bench (it is never extrapolated).
 HALF_WIDTH = {"iq": 0.5, "di": 0.25, "dq": 0.25}   # degree, %, %: where the I-Q detector bends (a trip 27.6
                         # degree out at ss_hot, sample 8) pairs +-1 degree wide left 0.083 degree against pairs
-                        # +-0.5 (the line's error goes as the pair's width squared); the duty detectors' lines
-                        # moved by at most 0.0006 % between +-0.25 and +-0.125 % (ss_hot, 8 samples)
+                        # +-0.5 (signoff sim at 1f3e009); +-0.25 moved the chopped points by at most 0.027 degree
+                        # and 0.001 % against +-0.5 (ss_hot, 8 samples, at 25e02fb)
 if HALF:
     HALF_WIDTH = {key: width / 2 for key, width in HALF_WIDTH.items()}
 WIDTH = {key: 2.5 * width for key, width in HALF_WIDTH.items()}
@@ -178,8 +196,9 @@ UNITS = {"iq": "degree", "di": "%", "dq": "%"}
 def timed(plan):
     """[(chop, skew, duty_i, duty_q)] in run order -> [(chop, skew, duty_i, duty_q, start, end)]: each
     state T_STATE long, the first T_FIRST longer, the first after the chop's change T_CHOP longer (a run
-    starts from its operating point in chop 0, so a first state in chop 1 is both). The chop may change once, from 0 to 1 (the other way
-    its level shifters take about 12 ns): a plan that returns to chop 0 raises ValueError."""
+    starts from its operating point in chop 0, so a first state in chop 1 is both). The chop may change
+    once, from 0 to 1 (the other way its level shifters take about 12 ns): a plan that returns to chop 0
+    raises ValueError."""
     found, t = [], 0.0
     for k, (chop, skew, duty_i, duty_q) in enumerate(plan):
         if k and plan[k - 1][0] == 1 and chop == 0:

@@ -143,6 +143,19 @@ cancels the delay as well as the offsets (swapping only q_p and q_n cancelled th
 The detector's sign against skew still turns over with the chop, as trim_seq's `cmp XOR chop`
 reads it (detector bench at 949e92f; design failures, I-Q detector's chop).
 
+**The detector bench on qdiv's drive (R25).** The detectors are judged on qdiv's outputs as the IP
+has them: each phase its rppd load to vcc fed by qdiv's 1.1 mA tail current, steered so that the
+node, loaded by div2, the three detectors and 30 fF, has qdiv's 67-68 ps edge (qdiv on the tank:
+68.8-69.9 ps; the bench's swing is 7-19 % under qdiv's). Every trip point is taken on the
+simulated skew or duty, between two states that bracket it at most 1.25 degree or 0.625 % apart,
+the I-Q detector's with both phases at 50.00 % duty; a trip point not bracketed after two
+bracketing runs stops the bench. On that drive the duty detectors' chopped trip stays within
+0.08 % at every corner and the I-Q detector's misses +-0.3 degree in 4 of 8 samples at every corner
+(detector bench at 25e02fb, 8 samples a corner; design failures, detector bench on qdiv's drive).
+
+![tt sample 3: the I-Q detector's states at 50 % duty, each chop state's trip (x) between its
+bracketing pair, and the first run's states at the source's own duty](detector_brackets_tt.png)
+
 **pi_filter** gained `hold_i`, `load_i` and `load_word_i` and exports its integral, its count
 step and its count error; boniq_cosim ties the new inputs off, and `make behavioural` still locks
 all four cases (see the commit of boniq_ctrl).

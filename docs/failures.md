@@ -709,6 +709,50 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   the nodes took iq_gain_mv_per_deg to -0.017..+0.69 and iq_trip_err_deg to -0.43..+56 (5 of 8
   outside). Not kept: the 4 um switches stay.
 
+## Detector bench on qdiv's drive, its trip points bracketed (design review R24, R25)
+
+- **The ideal phases hid the chop's disturbance of qdiv's outputs** (the detector bench with qdiv's
+  load resistors as the phases' source, signoff sim at tt without mismatch and at ss_hot with 8
+  samples while it was written). Cause: while a chop level shifter moves (about 1 ns, 1.5 ns at
+  ss_hot), iq_det's switches join I to Q, and through qdiv's 268 ohm loads the phases move by up to
+  1.2 degree and 0.5 % of duty; they are steady again 1.7 ns after the change at tt and 2.8 ns at
+  ss_hot (sample 1), so the bench's check of steady phases stopped every ss_hot sample. Fix: the
+  state after the change is 2 ns longer and its fit and its phases start 3 ns after it. trim_seq
+  waits 8 clk_log after a change.
+- **qdiv's own load mismatch moves the phases' duty, and the I-Q detector's null moves with it.**
+  Under mismatch the phases at a state's 50 % come out up to 0.5 % off at ss_hot (the rppd loads),
+  and with I and Q at different duties the XOR nulls the mean of the rising and falling spacings, so
+  the rising-edge skew is off by 1.8 degree a % (design review R3): tt sample 3, states with I at
+  50.32 % and Q at 49.99 % put the chopped point near -0.26 degree, states at 50.000 % at -0.86.
+  The bench's first check allowed 0.1 % and stopped 7 of 8 ss_hot samples. Fix: the I-Q detector's
+  trip points come only from states with both phases within 0.01 % of 50 % simulated duty, placed
+  through a map from the first run's states to the simulated phases in each chop state; every trip
+  point is taken on the simulated skew or duty.
+- **The straight line through the +-1 degree states is replaced by states that bracket each chop
+  state's trip point** (design review R25). The first run's line (phases at the source's own duty)
+  against the bracketed chopped point, tt: -0.31 against -0.50 (sample 1), -0.41 against +0.12
+  (4), -1.07 against -0.46 (6); ss_hot: -0.32 against -0.87 (3), +0.47 against +0.08 (8) degree.
+  Pairs +-1 degree wide still left 0.083 degree of the detector's bend where its trip lies 27.6
+  degrees out (ss_hot sample 8: BONIQ_DETECTOR_HALF=1 against without, signoff sim at 1f3e009),
+  so the pairs are +-0.5 degree (0.25 % of duty); halved again (+-0.25, at 25e02fb, 8 samples at
+  ss_hot) they moved the chopped I-Q points by at most 0.027 degree, each chop state's by up to 0.061
+  (not as the square of the width: what is left is the settled outputs' own error between runs, not
+  traced further), and the duty points by at most 0.001 %. Two runs first failed on their own bookkeeping: a
+  bracketing run with no chop 0 pair started with its chop source low (00458b8's halved runs), and
+  started in chop 1 its operating point was not the first run's (same_sample, ss_hot samples 3 and
+  5 at 00458b8): every run now starts from its operating point in chop 0 (25e02fb).
+- **detector_iq_trip is missed at every corner on qdiv's drive** (`signoff sim signoff/boniq.toml
+  detector --corner C --samples 8 -j 2` at 25e02fb: -0.86 to +0.73 degree at tt, -0.87 to +0.84 at
+  ss_hot, -0.70 to +0.61 at ff_cold, 4 of 8 outside +-0.3 at each; the same samples worst at every
+  corner, 3 low and 2 high). Cause not traced to a device. Not the source: in tt sample 3's first
+  run, with ideal 267.7 ohm resistors beside the rppd loads in place of them (the rppd kept,
+  unconnected, so the mismatch draws stay), the detector alone chopped -0.90 degree against -0.86,
+  and with the old bench's ideal voltage phases (16 ps, no source impedance) -0.53 (both decks by
+  hand from that run folder, not kept). So it is iq_det's own mismatch in this deck's draws, a third
+  larger on qdiv's 67 ps edges; the bench at 949e92f (fewer devices ahead of iq_det in its deck, so
+  other draws of the same devices) gave -0.10 to +0.26 at tt. Not fixed (pending
+  boniq:spec:detector_iq_trip).
+
 ## Divider chain repair (divchain bench; design review R8, R13, R14)
 
 - **A slow ckn opened div8's masters late** (divchain at ss_hot while div8 was resized, runs not
