@@ -59,10 +59,12 @@ of the two chop states' trip points, as trim_seq takes the mean of its two flip 
 trusted: `signoff sim --corner ss_hot --samples 8` with it against without at 25e02fb moved the chopped
 I-Q point by at most 0.027 degree, each chop state's by at most 0.061, the duty points by at most 0.001 %).
 The first run's straight lines over +-1 degree and +-1 % give the gains and their residuals
-(iq_lin_resid_deg, ..._lin_resid_pct), and each trip point's note gives where that line put it. BONIQ_DETECTOR_SWEEP=1 runs the first run's skews and duties -1 to +1 in 0.1 steps (design
-review R1's sweep); BONIQ_DETECTOR_HOLD_NS holds each state longer. Those two were last run on the
-ideal sources of the bench before its real drive (31d8aad: 0.0016 degree and 0.0006 % of residual;
-states held 20 ns gave the same trip points within 0.0006 degree) and not since.
+(iq_lin_resid_deg, ..._lin_resid_pct), and each trip point's note gives where that line put it.
+BONIQ_DETECTOR_SWEEP=1 runs the first run's skews and duties -1 to +1 in 0.1 steps (design review R1's
+sweep; last run on the bench's ideal sources before its real drive, 31d8aad: 0.0016 degree and 0.0006 %
+of residual, not run since); BONIQ_DETECTOR_HOLD_NS holds each state longer: states of 10 ns (tt,
+samples 1-3, signoff sim at 81eb75c) gave every trip point within 0.0022 degree and 0.0004 % of the
+2.5 ns states' (25e02fb), the chopped I-Q points within 0.0012 degree.
 Prints, as "name = number" (degrees of the 4 GHz period; skew: Q's rising crossing after I's less
 90 degrees; duty: of the differential crossings, less 50 %):
   iq_trip_chop0_deg, iq_trip_chop1_deg   each chop state's trip skew, detector and comparator

@@ -737,7 +737,9 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   so the pairs are +-0.5 degree (0.25 % of duty); halved again (+-0.25, at 25e02fb, 8 samples at
   ss_hot) they moved the chopped I-Q points by at most 0.027 degree, each chop state's by up to 0.061
   (not as the square of the width: what is left is the settled outputs' own error between runs, not
-  traced further), and the duty points by at most 0.001 %. Two runs first failed on their own bookkeeping: a
+  traced further), and the duty points by at most 0.001 %. States held 10 ns in place of 2.5
+  (BONIQ_DETECTOR_HOLD_NS=10, tt samples 1-3, at 81eb75c) gave every trip point within 0.0022
+  degree and 0.0004 % of the 2.5 ns states'. Two runs first failed on their own bookkeeping: a
   bracketing run with no chop 0 pair started with its chop source low (00458b8's halved runs), and
   started in chop 1 its operating point was not the first run's (same_sample, ss_hot samples 3 and
   5 at 00458b8): every run now starts from its operating point in chop 0 (25e02fb).
