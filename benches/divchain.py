@@ -79,6 +79,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
 import ngspice  # noqa: E402
+import detector  # noqa: E402  (STEER: qdiv's edge, one figure for both benches' phases)
 
 # signoff's environment is read by main() (setup), so that the measurement functions below can be
 # imported and tested without a run; main() imports loop (dc_seed: the DC sweep of vdd that seeds an
@@ -104,9 +105,10 @@ RUN_NS = (T_HOLD + T_SWEEP + T_TOP) * 1e9
 # and replaces only the steering pair by a current steered by the chirp's phase.
 QDIV_LOAD = "rppd w=2e-6 l=1.8e-6 m=1 b=0"
 I_TAIL = 1.1e-3
-SHARP = 5.5             # the steered current goes as tanh(SHARP sin): 10-90 % in 2.2 / (2 pi 4 GHz SHARP) =
-                        # 16 ps at 4 GHz, the speed bench's 20 ps ramps; the pins' edges are that, slowed
-                        # by the load's 270 ohm into the pins' capacitance
+STEER = detector.STEER  # the steered current goes as tanh(STEER sin) / tanh(STEER), as the detector
+                        # bench's phases: qdiv's own edge at the loaded node (67-68 ps 10-90 % differential,
+                        # against qdiv's 69-70 ps on the tank: tools/qdiv_edge.py); a sharper steering
+                        # (tanh(5.5 sin), 16 ps) gave about 51 ps at the pins, faster than qdiv's
 RAMP = 0.2e-9           # the steering's amplitude ramps up from 0 in this: the operating point is found with
                         # every phase at its mid level, as the detector bench's (with the detectors' HBTs on
                         # the phases, 4 of 8 ss_hot samples found none from a steered start, 63dc92c)
@@ -202,7 +204,7 @@ def time_at(x):
 def cml_sources(f_lo=F_LO, f_hi=F_HI):
     """qdiv's four phases, as qdiv drives them: on each, qdiv's load (the kit's rppd, QDIV_LOAD) from
     vcc and its share of the tail current I_TAIL, steered by the chirp's phase: I_TAIL (1 - d) / 2 out
-    of ip and I_TAIL (1 + d) / 2 out of in, d = ramp(t) tanh(SHARP sin(2 pi (phase - offset))) the
+    of ip and I_TAIL (1 + d) / 2 out of in, d = ramp(t) tanh(STEER sin(2 pi (phase - offset))) / tanh(STEER) the
     steering (node dri for I, drq for Q a quarter cycle later), ramp rising from 0 to 1 in RAMP. ip - in then crosses 0 where the phase does,
     delayed by the load's RC alike on every edge; the swing is I_TAIL times the corner's rppd (0.3 V
     at tt). A source without breakpoints keeps the run at the pinned step's 405 timepoints a ns. f_lo and
@@ -216,8 +218,8 @@ def cml_sources(f_lo=F_LO, f_hi=F_HI):
              "* the steering of qdiv's latch pairs (dimensionless, -1 to 1): I, and Q a quarter cycle later, its",
              "* amplitude ramped up from the balanced operating point",
              f".func ramp(t) {{min(t/{RAMP:.4e}, 1)}}",
-             f"Bdri dri 0 v = ramp(time)*tanh({SHARP}*sin(2*pi*chirp(time)))",
-             f"Bdrq drq 0 v = ramp(time)*tanh({SHARP}*sin(2*pi*(chirp(time) - 0.25)))",
+             f"Bdri dri 0 v = ramp(time)*tanh({STEER}*sin(2*pi*chirp(time)))/tanh({STEER})",
+             f"Bdrq drq 0 v = ramp(time)*tanh({STEER}*sin(2*pi*(chirp(time) - 0.25)))/tanh({STEER})",
              f"* each phase: qdiv's load from vcc, the source impedance the phases have in the IP (270 ohm at tt),",
              f"* and the pair's collector current of {I_TAIL * 1e3:.1f} mA steered by the phase, into the node"]
     for name, drive, sign in (("ip", "dri", -1), ("in", "dri", 1), ("qp", "drq", -1), ("qn", "drq", 1)):

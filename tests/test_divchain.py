@@ -88,7 +88,7 @@ class Source(unittest.TestCase):
         """a steering 5 ps late, inverted, or missing a cycle raises."""
         t, w = waves.wave()
         late = dict(w)
-        late["v(dri)"] = np.tanh(divchain.SHARP * np.sin(2 * np.pi * divchain.phase(np.maximum(t - 5 * PS, 0))))
+        late["v(dri)"] = np.tanh(divchain.STEER * np.sin(2 * np.pi * divchain.phase(np.maximum(t - 5 * PS, 0)))) / np.tanh(divchain.STEER)
         with self.assertRaises(RuntimeError):          # 5 ps off the phase function
             divchain.check_source(t, late)
         inverted = dict(w, **{"v(dri)": -w["v(dri)"]})

@@ -59,8 +59,8 @@ def wave(skip=None, late_fb=None, late_fbb=None, first=None):
     t = np.arange(0.0, stop + DT / 2, DT)
     steps, positions = step_times(skip, first)
     w = {"time": t}
-    dri = np.tanh(divchain.SHARP * np.sin(2 * np.pi * divchain.phase(t)))
-    late = np.tanh(divchain.SHARP * np.sin(2 * np.pi * divchain.phase(np.maximum(t - PIN_DELAY, 0.0))))
+    dri = np.tanh(divchain.STEER * np.sin(2 * np.pi * divchain.phase(t))) / np.tanh(divchain.STEER)
+    late = np.tanh(divchain.STEER * np.sin(2 * np.pi * divchain.phase(np.maximum(t - PIN_DELAY, 0.0)))) / np.tanh(divchain.STEER)
     w["v(dri)"] = dri
     w["v(ip)"] = VCC - SWING / 2 + SWING / 2 * late
     w["v(in)"] = VCC - SWING / 2 - SWING / 2 * late
