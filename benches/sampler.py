@@ -11,7 +11,15 @@ unsuffixed figure, which the rows read, is the worse of the two ends (the larger
 magnitude, sign kept, for offset_ps, fbb_skew_ps and the branch points; the lower and the higher
 end of the two release windows).
 
-The 2 GHz clock is an ideal 25 ps-edge source (cml2cmos gives a rail-to-rail edge of that order).
+The 2 GHz clock reaches div8's ck pin as the IP gives it (design review R25): cml2cmos's own output
+stage, its last two inverters copied device for device from cml2cmos's netlist (ck_driver), on vdd and
+loaded as in spice/boniq.sp (div8's ck and 10 fF of wire). Their input is a source of 25 ps linear edges
+(0-100 %), standing for cml2cmos's first inverter, which in the IP drives only that stage's gates; what
+div8 sees is the output stage's own edge and impedance, whose 10-90 % times at the pin are printed
+(ck_pin_rise_ps, ck_pin_fall_ps). The source's edges are placed earlier by the driver's delay, measured
+in the land run, so that the ck phases set are those at the pin; the release runs read each phase at the
+pin. The copy's devices are not walked for thin oxide (their input is the bench's source, not the IP's;
+the divider chain bench walks cml2cmos in the chain).
  1. `land_tNN`: div8, bbpd and retime as in spice/boniq.sp (10 fF on ref, fb and fbb, 2 fF on bb),
     with div8 released on the ref edge at 4.2 ns (a ref pulse with en low at 0.3 ns clears the
     release flops first). It gives where fb's first rising edge lands against ref, fb's and fbb's
@@ -30,8 +38,11 @@ The 2 GHz clock is an ideal 25 ps-edge source (cml2cmos gives a rail-to-rail edg
     magnitudes (the architecture asks for +-250 ps).
  3. `dec_tNN_k`: the decision point, bisected in six runs after a probe run. To keep within the budget these runs hold
     div8's last stage only: its flops A and B, its clock buffers, the inverter into B and the fb and
-    fbb drivers (every device as in div8's netlist), fed with an ideal s0 and the ideal clock, into
-    bbpd (no retime; its gate load on bb is a further 2 fF). Each run has four reference cycles:
+    fbb drivers, with s0 given as in the IP by a copy of flop 0 and loaded by a copy of flop 1 (every
+    device as in div8's netlist; design review R25), clocked through the same copy of cml2cmos's output
+    stage, into bbpd (no retime; its gate load on bb is a further 2 fF). Flop 0's D is a source whose
+    40 ps edges fall while its master is shut (ck high), so s0's edges are flop 0's own, one ck edge
+    later, 4 ck periods high and 4 low as the ring gives them. Each run has four reference cycles:
     fb 60 ps early (bb = 1), a test error for the branch after a 1, fb 60 ps late (bb = 0), a test
     error for the branch after a 0. Errors e = fb minus ref at their 50 % points at the pins, read
     from the waveforms; the source's edges are placed earlier by the driver's delay, measured in the
@@ -47,6 +58,11 @@ aperture_ps: the width of the fb-ref window in which bb's decision is not yet ce
 window in which ref-to-bb exceeds its value at the 60 ps preconditioning errors by more than 100 ps;
 from the test cycles, each branch fitted as t = a - tau * ln|e - e_branch|, the window is
 2 |e - e_branch| where that fit reaches the 60 ps delay plus 100 ps (the mean of the two branches).
+A fit that does not rest on its test points (a slope that does not grow towards the point, or a
+window beyond the farthest test error or under a tenth of the nearest: design review R24, 9.2e7 ps
+once printed at ss_hot) gives no figure: aperture_ps is then printed as not measured, in a note.
+BONIQ_SAMPLER_HALFSTEP=1 runs every deck at half the pinned step (the thin-oxide walk's convergence,
+design review R25; not in CI).
 Exits non-zero when a simulation fails or a figure cannot be formed.
 """
 
@@ -62,6 +78,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).parent))
 import ngspice  # noqa: E402
 
 TMAX = 2.5e-12          # the pinned maximum step that every bench shares (design review R6)
+HALFSTEP = os.environ.get("BONIQ_SAMPLER_HALFSTEP") == "1"
+if HALFSTEP:            # the walk's step shown converged by halving it (design review R25; once at tt)
+    TMAX /= 2
 T_REF = 4e-9            # 250 MHz reference
 T_CK = 0.5e-9           # 2 GHz: DCO/4 at 8 GHz
 PRE_PS = 60.0           # the preconditioning error of each branch
@@ -70,9 +89,17 @@ BRACKET_PS = 40.0       # each branch's first bracket: -40 to +40 ps (the driver
 RUNS = 6                # bisection runs: 1.25 ps brackets
 REL_STEPS = 6           # release runs: the two ends of a ck period, then four halvings (31 ps)
 APERTURE_EXTRA = 100e-12
+APERTURE_NEAR = 10.0    # a fitted half-window under a tenth of the nearest test error is an extrapolation
+CK_EDGE = 25e-12        # the clock source's 0-100 % edge into cml2cmos's output stage (cml2cmos's first
+                        # inverter, 2u/1u, into that stage's gates alone: an edge of that order)
+CK_WIRE = "10f"         # ck2g's wire (spice/boniq.sp: a long net)
+D0_EDGE = 40e-12        # flop 0's D source: 0-100 % edges, 0.4 ck period after the source's ck rise
+D0_AT = 0.4 * T_CK      # (the pin's ck rises tens of ps later; the master is shut from then to ck's fall)
 # div8's last stage, by device name in its netlist: flops A and B, the inverter into B, the clock
 # buffers and the fb and fbb drivers (see xschem/div8.sch)
 LAST_STAGE = re.compile(r"^xm(a|b)[a-z]{2}$|^xms0b[pn]$|^xmck[npt][pn]$|^xmf[pd][pn]$|^xmb[pd][pn]$")
+# flop 0, which gives s0, and flop 1, which loads it (its input gate and keeper), as in the IP
+S0_FLOPS = re.compile(r"^xm[01][tiksqh][np]$")
 
 HEADER, NETLIST, DIR, VDD = ngspice.signoff_env("sampler", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 DIR, VDD = pathlib.Path(DIR), float(VDD)
@@ -82,14 +109,33 @@ BLOCK_STRESS = {}       # top instance: (vmax, device) over every run
 CPU = {}                # run: ngspice CPU seconds
 # How the row figure is formed from the two ends' figures (ngspice.worse_end)
 WORSE = {"fb_rise_ps": "max", "fb_fall_ps": "max", "fbb_skew_ps": "magnitude", "kickback_mv": "max",
-         "ref_pin_rise_ps": "max", "ref_pin_fall_ps": "max",
+         "ref_pin_rise_ps": "max", "ref_pin_fall_ps": "max", "ck_pin_rise_ps": "max", "ck_pin_fall_ps": "max",
          "release_lo_ps": "min", "release_hi_ps": "max", "release_ps": "max",
          "decide_after1_ps": "magnitude", "decide_after0_ps": "magnitude", "offset_ps": "magnitude",
          "hysteresis_ps": "max", "decide_worst_ps": "max", "aperture_ps": "max", "thin_ox_vmax_v": "max"}
+# Figures that an end may give as not measured, with a note (no row reads them)
+NOT_MEASURED_OK = {"aperture_ps"}
+
+
+class Unreliable(ValueError):
+    """A fit that does not rest on its points: its figure is not measured (said in a note), never printed."""
+
+
+def finite(name, *values):
+    """Raise RuntimeError unless every value (numbers or arrays) is there and finite."""
+    for value in values:
+        a = np.asarray(value, dtype=float) if value is not None else None
+        if a is None or a.size == 0 or not np.all(np.isfinite(a)):
+            raise RuntimeError(f"{name}: a missing, empty or non-finite input ({value!r})")
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+    """An ngspice pwl(...) of (time, value) pairs; times must rise and every number be finite."""
+    pts = list(points)
+    finite("pwl", *[p for point in pts for p in point])
+    if len(pts) < 2 or any(b[0] <= a[0] for a, b in zip(pts, pts[1:])):
+        raise RuntimeError(f"pwl: {len(pts)} points, or times that do not rise")
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in pts) + ")"
 
 
 def tag(transition):
@@ -102,6 +148,7 @@ def ref_lines(pulses, rises, transition):
     take transition from 10 to 90 %, centred at the times given (pulses: (rise, fall) pairs; rises: a
     rising edge at each, falling T_REF / 2 later), then the project's reference driver
     (ngspice.reference_driver: 500 ohm, the kit's buffer on its own supply, the wire)."""
+    finite("ref's source", transition, *[x for p in pulses for x in p], *rises)
     ramp = ngspice.ref_ramp(transition)
     pts = [(0.0, 0.0)]
     for a, b in sorted([*pulses, *((c, c + T_REF / 2) for c in rises)]):
@@ -120,23 +167,92 @@ def ref_source(rises, transition):
 def pin_edge(edges, at, run):
     """The edge of ref at the pin (edges: its crossings of vdd/2) that the source's edge at at gives: the
     first within 0.5 ns after it."""
+    finite(f"{run}: ref's edges at the pin", at)
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)):
+        raise RuntimeError(f"{run}: a non-finite edge of ref at the pin")
     later = edges[(edges > at) & (edges < at + 0.5e-9)]
     if not len(later):
         raise RuntimeError(f"{run}: no edge of ref at the pin within 0.5 ns of its source's edge at {at * 1e9:.3f} ns")
     return float(later[0])
 
 
-def last_stage_subckt():
-    """div8's last stage as its own subcircuit div8_last (ck s0 fb fbb vdd vss): the devices' lines as in
-    the netlist, nets kept."""
-    text = re.sub(r"\n\+", " ", pathlib.Path(NETLIST).read_text())
-    body = re.search(r"^\.subckt div8 (.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+def subckt_lines(text, cell):
+    """(ports, device lines) of cell's .subckt in a netlist text (continuations joined, case kept)."""
+    text = re.sub(r"\n\+", " ", text)
+    body = re.search(rf"^\.subckt {cell} (.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not body:
-        raise RuntimeError("div8 is not in the netlist")
-    lines = [line for line in body[2].splitlines() if line.strip() and LAST_STAGE.match(line.split()[0].lower())]
-    if len(lines) != 2 * 12 + 2 + 6 + 8:
-        raise RuntimeError(f"div8's last stage: {len(lines)} devices found by name, 40 expected")
-    return [".subckt div8_last ck s0 fb fbb vdd vss", *lines, ".ends"]
+        raise RuntimeError(f"{cell} is not in the netlist")
+    ports = [w for w in body[1].split() if "=" not in w]
+    return ports, [line for line in body[2].splitlines() if line.strip() and line.strip()[0] not in "*."]
+
+
+def last_stage_subckt():
+    """div8's last stage as its own subcircuit div8_last (ck D0 s0 fb fbb vdd vss): flops A and B, the
+    inverter into B, the clock buffers and the fb and fbb drivers, with flop 0 (giving s0 from its D,
+    port D0: the net that div8's nand drives) and flop 1 (s0's other load); the devices' lines as in the
+    netlist, nets kept."""
+    _, body = subckt_lines(pathlib.Path(NETLIST).read_text(), "div8")
+    stage = [line for line in body if LAST_STAGE.match(line.split()[0].lower())]
+    flops = [line for line in body if S0_FLOPS.match(line.split()[0].lower())]
+    if len(stage) != 2 * 12 + 2 + 6 + 8 or len(flops) != 2 * 12:
+        raise RuntimeError(f"div8's last stage: {len(stage)} devices found by name, 40 expected, and "
+                           f"{len(flops)} of flops 0 and 1, 24 expected")
+    d0 = [line.split()[1] for line in flops if line.split()[0].lower() == "xm0tn"]   # flop 0's input gate's drain
+    if len(d0) != 1 or d0[0].lower() in ("s0", "ck", "fb", "fbb", "vdd", "vss"):
+        raise RuntimeError(f"div8: flop 0's D net not found ({d0})")
+    return [f".subckt div8_last ck {d0[0]} s0 fb fbb vdd vss", *stage, *flops, ".ends"]
+
+
+def cell_text(cell):
+    """The netlist text that holds cell: $SIGNOFF_NETLIST when signoff put it there, else the schematic
+    netlist that signoff/boniq.toml's [[cell]] names for it (built by make netlists)."""
+    text = pathlib.Path(NETLIST).read_text()
+    if cell in SUBCKTS:
+        return text
+    import tomllib
+    config = tomllib.loads(pathlib.Path("signoff/boniq.toml").read_text())
+    paths = [c["schematic"] for c in config.get("cell", []) if c.get("name") == cell]
+    if len(paths) != 1:
+        raise RuntimeError(f"signoff/boniq.toml names {len(paths)} schematics for {cell}")
+    return pathlib.Path(paths[0]).read_text()
+
+
+def output_stage(text, cell="cml2cmos", port="o"):
+    """cell's output stage as its own subcircuit ck_drv (IN o vdd vss): the pair driving port and the
+    pair driving its gates, device lines as in the netlist. Anything else than two inverters raises."""
+    ports, body = subckt_lines(text, cell)
+    if port not in ports or "vdd" not in ports or "vss" not in ports:
+        raise RuntimeError(f"{cell}: ports {ports} lack {port}, vdd or vss")
+
+    def driving(node):
+        found = [line for line in body if line.split()[1] == node]
+        gates = {line.split()[2] for line in found}
+        kinds = sorted(line.split()[5] for line in found)
+        if kinds != ["sg13_lv_nmos", "sg13_lv_pmos"] or len(gates) != 1:
+            raise RuntimeError(f"{cell}: {node} is not driven by one inverter ({found})")
+        return found, gates.pop()
+
+    last, mid = driving(port)
+    first, inp = driving(mid)
+    for line in first + last:
+        if not set(line.split()[1:5]) <= {inp, mid, port, "vdd", "vss"}:
+            raise RuntimeError(f"{cell}: the output stage's device {line.split()[0]} reaches another net")
+    return [f".subckt ck_drv {inp} {port} vdd vss", *first, *last, ".ends"]
+
+
+def ck_driver():
+    """ck_drv's lines: cml2cmos's output stage (design review R25)."""
+    return output_stage(cell_text("cml2cmos"))
+
+
+def clock_lines(ck_delay):
+    """The 2 GHz clock at div8's ck pin (node ck): a source of CK_EDGE edges at ck_src (its rising edge's
+    50 % point at ck_delay + CK_EDGE / 2 in each period) into cml2cmos's output stage on vdd, and ck2g's
+    wire. The pin's edge comes the stage's delay later (land: ck_lag)."""
+    return [f"Vck ck_src 0 pulse(0 {{vdd}} {ck_delay:.6e} {CK_EDGE:.3e} {CK_EDGE:.3e} "
+            f"{T_CK / 2 - CK_EDGE:.6e} {T_CK:.6e})",
+            *ck_driver(), "Xckdrv ck_src ck vdd 0 ck_drv", f"Cw_ck ck 0 {CK_WIRE}"]
 
 
 def thin_nodes(instances):
@@ -150,8 +266,8 @@ def thin_nodes(instances):
 
 def simulate(name, body, instances, stop, saves=()):
     """Run one deck of the bench at the pinned step; the thin-oxide walk covers the instances given (the
-    IP's blocks, not the reference driver's kit buffer). A deck with the reference driver includes the
-    kit's buffer (ngspice.kit_cells)."""
+    IP's blocks, not the reference driver's kit buffer nor the copy of cml2cmos's output stage). A deck
+    with the reference driver includes the kit's buffer (ngspice.kit_cells)."""
     thin = thin_nodes(instances)
     nodes = sorted({n for _, terms in thin for n in terms if n not in ("0", "gnd")} | set(saves))
     kit = ([f".include \"{ngspice.kit_cells(DIR, [ngspice.REF_BUFFER])}\""]
@@ -168,6 +284,8 @@ def simulate(name, body, instances, stop, saves=()):
     vmax, where = 0.0, ""
     for path, terms in thin:
         peak = float(ngspice.terminal_stress(wave, terms)[0].max())
+        if not np.isfinite(peak):
+            raise RuntimeError(f"{name}: a non-finite terminal voltage on {path}")
         if peak > vmax:
             vmax, where = peak, path
         block = path.split(".")[0]
@@ -178,8 +296,7 @@ def simulate(name, body, instances, stop, saves=()):
 
 
 def chain_body(ck_delay, ref, en_at):
-    return ["Vvdd vdd 0 {vdd}", *ref,
-            f"Vck ck 0 pulse(0 {{vdd}} {ck_delay:.6e} 25p 25p {T_CK / 2 - 25e-12:.6e} {T_CK:.6e})",
+    return ["Vvdd vdd 0 {vdd}", *ref, *clock_lines(ck_delay),
             f"Ven en 0 pwl(0 0 {en_at:.6e} 0 {en_at + 20e-12:.6e} {{vdd}})",
             "Cw_ref ref 0 10f", "Cw_fb fb 0 10f", "Cw_fbb fbb 0 10f"]
 
@@ -194,33 +311,46 @@ LAND_PULSES = ((CLEAR_AT, CLEAR_AT + 0.5e-9), (KICK_AT, KICK_AT + 0.5e-9))
 
 
 def edge_times(t, v, rising):
-    """The mean 10-90 % time of v's full-swing edges, each within 0.5 ns (ngspice.transition_time)."""
+    """The mean 10-90 % time of v's full-swing edges, each within 0.5 ns (ngspice.transition_time). A
+    missing, truncated (unequal lengths), non-rising time or non-finite input raises."""
+    finite("edge_times", t, v)
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if len(t) != len(v) or len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise RuntimeError(f"edge_times: {len(t)} times and {len(v)} values, or times that do not rise")
     try:
         return ngspice.transition_time(t, v, VDD, rising, within=0.5e-9)
     except ValueError:
         raise RuntimeError("no full-swing edge") from None
 
 
-def land(transition=ngspice.REF_SLOW):
-    """The chain with retime at one end of ref's transition: fb's landing after div8's release and the
-    count's start (both against ref's edges at the pin), fb's, fbb's and ref's own edges at the pins,
-    fbb's skew, the kickback, and the driver's delay from the source's 50 % point to the pin's."""
-    run = f"land_{tag(transition)}"
-    body = chain_body(0.0, ref_lines(LAND_PULSES, [REL_EDGE, REL_EDGE + T_REF], transition), EN_AT) + [
-        "Vrst rst_n 0 pwl(0 0 0.2n 0 0.22n {vdd})", "Cw_bb bb 0 2f",
-        "Xdiv8 ck ref en fb s3 s2 s1 s0 vdd 0 fbb div8",
-        "Xbbpd ref fb bb vdd 0 fbb bbpd",
-        "Xret ref fb bb rst_n bb1 bb0 clk_log refok vdd 0 retime"]
-    instances = [("xdiv8", "ck ref en fb s3 s2 s1 s0 vdd 0 fbb".split(), "div8"),
-                 ("xbbpd", "ref fb bb vdd 0 fbb".split(), "bbpd"),
-                 ("xret", "ref fb bb rst_n bb1 bb0 clk_log refok vdd 0".split(), "retime")]
-    stop = REL_EDGE + T_REF + 0.6e-9
-    w = simulate(run, body, instances, stop, ["ref", "ck", "fb", "fbb", "bb", "s0", "xdiv8.run"])
+def driver_lag(pin_up, source_at, period, after):
+    """The clock driver's delay: each rising edge of the pin (its vdd/2 crossings pin_up) after after,
+    less the source's latest rising 50 % point before it (source_at + k * period). Every lag must agree
+    within 2 ps and lie inside a period; returns their mean."""
+    finite("the clock's edges at the pin", source_at, period, after)
+    pin = np.asarray(pin_up, dtype=float)
+    finite("the clock's edges at the pin", pin)
+    pin = pin[pin > after]
+    if len(pin) < 2:
+        raise RuntimeError(f"the clock's pin rose {len(pin)} times after {after * 1e9:.3f} ns")
+    lags = (pin - source_at) % period
+    if np.ptp(lags) > 2e-12:
+        raise RuntimeError(f"the clock driver's delay varies from {lags.min() * 1e12:.1f} to "
+                           f"{lags.max() * 1e12:.1f} ps")
+    return float(np.mean(lags))
+
+
+def land_figures(w, run, released_at=REL_EDGE, kick_at=KICK_AT):
+    """The land run's measurements from its waveforms w (time, v(ref), v(fb), v(fbb), v(s0), v(ck),
+    v(xdiv8.run)): fb's landing against the ref edge a reference period after the releasing one (both at
+    the pin), the count's start after the release, fbb's crossing of fb against fb's 50 % point, every
+    10-90 % edge, the kickback into fb and fbb round ref's pulse at kick_at while div8 holds, ref's and
+    the clock's delays from their sources to the pins."""
     t = w["time"]
     ref_up = ngspice.crossings(t, w["v(ref)"], VDD / 2)
     ref_down = ngspice.crossings(t, w["v(ref)"], VDD / 2, rising=False)
-    released = pin_edge(ref_up, REL_EDGE, run)           # the releasing edge at the pin
-    after = pin_edge(ref_up, REL_EDGE + T_REF, run)      # the edge fb lands against
+    released = pin_edge(ref_up, released_at, run)           # the releasing edge at the pin
+    after = pin_edge(ref_up, released_at + T_REF, run)      # the edge fb lands against
     fb_up = ngspice.crossings(t, w["v(fb)"], VDD / 2)
     fb_up = fb_up[fb_up > released + T_REF / 2]
     if not len(fb_up):
@@ -242,56 +372,97 @@ def land(transition=ngspice.REF_SLOW):
     if not len(cross):
         raise RuntimeError(f"{run}: fb and fbb did not cross")
     kick = 0.0
-    for edge in (pin_edge(ref_up, KICK_AT, run), pin_edge(ref_down, KICK_AT + 0.5e-9, run)):
+    for edge in (pin_edge(ref_up, kick_at, run), pin_edge(ref_down, kick_at + 0.5e-9, run)):
         m = (t > edge - 0.05e-9) & (t < edge + 0.3e-9)
         kick = max(kick, float(np.max(abs(w["v(fb)"][m] - VDD))), float(np.max(abs(w["v(fbb)"][m]))))
-    hold = (t > KICK_AT - 0.2e-9) & (t < REL_EDGE - 0.4e-9)
+    hold = (t > kick_at - 0.2e-9) & (t < released_at - 0.4e-9)
     if np.any(w["v(fb)"][hold] < VDD / 2) or np.any(w["v(fbb)"][hold] > VDD / 2):
         raise RuntimeError(f"{run}: fb and fbb did not hold (fb high, fbb low) before the release")
     return {"landing": landing, "start": s0_down[0] - released, "skew": cross[0] - fb_up[0],
             "fb_rise": edge_times(t, w["v(fb)"], True), "fb_fall": edge_times(t, w["v(fb)"], False),
             "fbb_rise": edge_times(t, w["v(fbb)"], True), "fbb_fall": edge_times(t, w["v(fbb)"], False),
             "ref_rise": edge_times(t, w["v(ref)"], True), "ref_fall": edge_times(t, w["v(ref)"], False),
-            "kick": kick, "delay": released - REL_EDGE}
+            "ck_rise": edge_times(t, w["v(ck)"], True), "ck_fall": edge_times(t, w["v(ck)"], False),
+            "kick": kick, "delay": released - released_at,
+            "ck_lag": driver_lag(ngspice.crossings(t, w["v(ck)"], VDD / 2), CK_EDGE / 2, T_CK, 1e-9)}
+
+
+def land(transition=ngspice.REF_SLOW):
+    """The chain with retime at one end of ref's transition: fb's landing after div8's release and the
+    count's start (both against ref's edges at the pin), fb's, fbb's, ref's and ck's own edges at the
+    pins, fbb's skew, the kickback, and the drivers' delays (ref's from the source's 50 % point to the
+    pin's; ck's through cml2cmos's output stage)."""
+    run = f"land_{tag(transition)}"
+    body = chain_body(0.0, ref_lines(LAND_PULSES, [REL_EDGE, REL_EDGE + T_REF], transition), EN_AT) + [
+        "Vrst rst_n 0 pwl(0 0 0.2n 0 0.22n {vdd})", "Cw_bb bb 0 2f",
+        "Xdiv8 ck ref en fb s3 s2 s1 s0 vdd 0 fbb div8",
+        "Xbbpd ref fb bb vdd 0 fbb bbpd",
+        "Xret ref fb bb rst_n bb1 bb0 clk_log refok vdd 0 retime"]
+    instances = [("xdiv8", "ck ref en fb s3 s2 s1 s0 vdd 0 fbb".split(), "div8"),
+                 ("xbbpd", "ref fb bb vdd 0 fbb".split(), "bbpd"),
+                 ("xret", "ref fb bb rst_n bb1 bb0 clk_log refok vdd 0".split(), "retime")]
+    stop = REL_EDGE + T_REF + 0.6e-9
+    w = simulate(run, body, instances, stop, ["ref", "ck", "fb", "fbb", "bb", "s0", "xdiv8.run"])
+    return land_figures(w, run)
 
 
 REL_R = 2.8e-9          # the release runs: en low through a ref pulse at 0.1 ns (the count is held, 1111, four ck
                         # edges later), en up at 2.4 ns, released at 2.8 ns (at the pin)
 
 
-def count_start(phi, k, transition=ngspice.REF_SLOW, delay=0.0):
-    """One release run: the ck rising edge set at REL_R + phi, the source's releasing edge delay before
-    REL_R (delay: the driver's, from the land run), so that the pin's edge lies near REL_R. Returns s0's
-    first fall after the release (the count's first step) minus that ck edge, a whole number of ck
-    periods plus flop 0's clk-to-q, and the ck phase as run: the ck edge minus the pin's releasing edge."""
+def count_from_wave(t, v_ref, v_ck, v_s0, ref_at, ck_at, run):
+    """A release run's measurement: the releasing ref edge at the pin (the first within 0.5 ns after its
+    source's edge at ref_at), the clock's rising edge at the pin nearest ck_at (within a quarter
+    period), and s0's first fall after the release. Returns (s0's fall minus that ck edge, the ck edge
+    minus the releasing ref edge)."""
+    finite(f"{run}: the release run's waves", t, v_ref, v_ck, v_s0)
+    if not len(t) == len(v_ref) == len(v_ck) == len(v_s0):
+        raise RuntimeError(f"{run}: waves of unequal length")
+    edge = pin_edge(ngspice.crossings(t, v_ref, VDD / 2), ref_at, run)
+    ck_up = ngspice.crossings(t, v_ck, VDD / 2)
+    near = ck_up[abs(ck_up - ck_at) < T_CK / 4]
+    if len(near) != 1:
+        raise RuntimeError(f"{run}: {len(near)} rising edges of ck at the pin within {T_CK / 4 * 1e12:.0f} ps "
+                           f"of {ck_at * 1e9:.4f} ns")
+    down = ngspice.crossings(t, v_s0, VDD / 2, rising=False)
+    down = down[down > edge]
+    if not len(down):
+        raise RuntimeError(f"{run}: the count did not start within three ck periods of the release")
+    return float(down[0] - near[0]), float(near[0] - edge)
+
+
+def count_start(phi, k, transition=ngspice.REF_SLOW, delay=0.0, ck_lag=0.0):
+    """One release run: the ck rising edge at the pin set at REL_R + phi (the source's edge ck_lag
+    earlier: the driver's, from the land run), the source's releasing edge delay before REL_R (delay:
+    ref's driver's, from the land run), so that the pin's edge lies near REL_R. Returns s0's first fall
+    after the release (the count's first step) minus that ck edge at the pin, a whole number of ck
+    periods plus flop 0's clk-to-q, and the ck phase as run: that ck edge minus the pin's releasing edge."""
     run = f"rel_{tag(transition)}_{k}"
-    rise_delay = (REL_R + phi - 12.5e-12) % T_CK      # ck's rising edge crosses vdd/2 at REL_R + phi
+    rise_delay = (REL_R + phi - CK_EDGE / 2 - ck_lag) % T_CK    # ck's rising edge at the pin at REL_R + phi
     body = chain_body(rise_delay, ref_lines(((0.1e-9, 0.35e-9),), [REL_R - delay], transition), REL_R - 0.4e-9) + [
         "Xdiv8 ck ref en fb s3 s2 s1 s0 vdd 0 fbb div8"]
     w = simulate(run, body, [("xdiv8", "ck ref en fb s3 s2 s1 s0 vdd 0 fbb".split(), "div8")],
                  REL_R + phi + 3 * T_CK + 0.45e-9, ["ref", "ck", "s0"])
-    edge = pin_edge(ngspice.crossings(w["time"], w["v(ref)"], VDD / 2), REL_R - delay, run)
-    down = ngspice.crossings(w["time"], w["v(s0)"], VDD / 2, rising=False)
-    down = down[down > edge]
-    if not len(down):
-        raise RuntimeError(f"{run}: the count did not start within three ck periods of the release")
-    return down[0] - (REL_R + phi), REL_R + phi - edge
+    return count_from_wave(w["time"], w["v(ref)"], w["v(ck)"], w["v(s0)"], REL_R - delay, REL_R + phi, run)
 
 
-def release_boundary(transition=ngspice.REF_SLOW, delay=0.0):
-    """The ck phase phi* (of the rising edge after the releasing ref edge at the pin) at which the count's
-    start jumps by one ck period, bisected in REL_STEPS runs, and the count start just above it. Returns
-    (phi*, count start, bracket), bracket being what release_same needs: (phase set, count start) at the
-    last bracket's two ends, and the count starts at the two ends of the ck period."""
+def bisect_release(counter, steps=REL_STEPS):
+    """The ck phase phi* at which the count's start jumps by one ck period, bisected in steps calls of
+    counter(phi, k) -> (count start after the ck edge, phase as run): the two ends of a ck period, then
+    halvings. Returns (phi*, count start, bracket), phi* the mean of the last bracket's phases as run,
+    the count start that just above the jump, and bracket what same_bracket needs: the phases set at
+    the last bracket's ends and the count starts at the two ends of the ck period."""
     lo, hi = 1e-12, T_CK - 1e-12
-    (u_lo, p_lo), (u_hi, p_hi) = count_start(lo, 0, transition, delay), count_start(hi, 1, transition, delay)
+    (u_lo, p_lo), (u_hi, p_hi) = counter(lo, 0), counter(hi, 1)
+    finite("release", u_lo, p_lo, u_hi, p_hi)
     if abs(u_lo - u_hi - T_CK) > 0.2 * T_CK:
         raise RuntimeError(f"release: the count starts {u_lo * 1e12:.1f} and {u_hi * 1e12:.1f} ps after the "
                            "ck edge at the two ends of a ck period, not one period apart")
     ends = (u_lo, u_hi)
-    for k in range(REL_STEPS - 2):
+    for k in range(steps - 2):
         mid = (lo + hi) / 2
-        u, p = count_start(mid, k + 2, transition, delay)
+        u, p = counter(mid, k + 2)
+        finite("release", u, p)
         if abs(u - ends[0]) < abs(u - ends[1]):
             lo, p_lo = mid, p
         else:
@@ -299,14 +470,13 @@ def release_boundary(transition=ngspice.REF_SLOW, delay=0.0):
     return (p_lo + p_hi) / 2, u_hi, {"lo": lo, "hi": hi, "ends": ends}
 
 
-def release_same(transition, delay, bracket):
-    """At another end of ref's transition, two release runs at the ends of the bracket that the full
-    bisection ended in: when the count starts before the jump at its lower end and after it at its upper
-    end, as in the bisection, the jump lies in the same bracket, and (phi*, count start) at this end are
-    returned from these two runs; otherwise None (the full bisection must run at this end)."""
+def same_bracket(counter, bracket):
+    """Two calls of counter (as bisect_release's) at the ends of the bracket that a full bisection ended
+    in: when the count starts before the jump at its lower end and after it at its upper end, the jump
+    lies in the same bracket, and (phi*, count start) are returned from these two; otherwise None."""
     ends = bracket["ends"]
-    (u_a, p_a), (u_b, p_b) = (count_start(bracket[side], f"check{j}", transition, delay)
-                              for j, side in enumerate(("lo", "hi")))
+    (u_a, p_a), (u_b, p_b) = (counter(bracket[side], f"check{j}") for j, side in enumerate(("lo", "hi")))
+    finite("release", u_a, p_a, u_b, p_b)
     near = [min(abs(u - ends[0]), abs(u - ends[1])) for u in (u_a, u_b)]
     if max(near) > 0.2 * T_CK:
         raise RuntimeError(f"release: the count starts {u_a * 1e12:.1f} and {u_b * 1e12:.1f} ps after the ck edge, "
@@ -316,39 +486,50 @@ def release_same(transition, delay, bracket):
     return None
 
 
-S0_DELAY = 0.1e-9       # the ideal s0 moves 100 ps after a ck rising edge, as the ring's s0 does
+def release_boundary(transition=ngspice.REF_SLOW, delay=0.0, ck_lag=0.0):
+    """The release runs' bisection (bisect_release) at one end of ref's transition."""
+    return bisect_release(lambda phi, k: count_start(phi, k, transition, delay, ck_lag))
+
+
+def release_same(transition, delay, bracket, ck_lag=0.0):
+    """At another end of ref's transition, the two release runs of same_bracket."""
+    return same_bracket(lambda phi, k: count_start(phi, k, transition, delay, ck_lag), bracket)
 
 
 def decision_body(ref):
-    return ["Vvdd vdd 0 {vdd}", *ref,
-            f"Vck ck 0 pulse(0 {{vdd}} 0 25p 25p {T_CK / 2 - 25e-12:.6e} {T_CK:.6e})",
-            f"Vs0 s0 0 pulse({{vdd}} 0 {S0_DELAY:.6e} 40p 40p {T_REF / 2 - 40e-12:.6e} {T_REF:.6e})",
+    """The decision deck: ref at the pin, the clock through cml2cmos's output stage, flop 0's D (its 50 %
+    points D0_AT after the source's ck edge, so that s0 moves on the next ck edge, T_REF / 2 high and low
+    from 2 ns), div8's last stage with flops 0 and 1, and bbpd."""
+    ramp = D0_EDGE
+    at = T_REF / 2 - T_CK + D0_AT - ramp / 2
+    return ["Vvdd vdd 0 {vdd}", *ref, *clock_lines(0.0),
+            f"Vd0 d0 0 pulse(0 {{vdd}} {at:.6e} {ramp:.3e} {ramp:.3e} {T_REF / 2 - ramp:.6e} {T_REF:.6e})",
             "Cw_ref ref 0 10f", "Cw_fb fb 0 10f", "Cw_fbb fbb 0 10f", "Cw_bb bb 0 4f",
             *last_stage_subckt(),
-            "Xlast ck s0 fb fbb vdd 0 div8_last",
+            "Xlast ck d0 s0 fb fbb vdd 0 div8_last",
             "Xbbpd ref fb bb vdd 0 fbb bbpd"]
 
 
 def decision_instances():
-    ports = "ck s0 fb fbb vdd vss".split()
-    lines = last_stage_subckt()[1:-1]
+    lines = last_stage_subckt()
+    ports = lines[0].lower().split()[2:]
     body = []
-    for line in lines:
+    for line in lines[1:-1]:
         words = [w for w in line.lower().split() if "=" not in w]
         body.append((words[0], words[1:-1], words[-1]))
     SUBCKTS["div8_last"] = (ports, body)
-    return [("xlast", "ck s0 fb fbb vdd 0".split(), "div8_last"), ("xbbpd", "ref fb bb vdd 0 fbb".split(), "bbpd")]
+    return [("xlast", "ck d0 s0 fb fbb vdd 0".split(), "div8_last"), ("xbbpd", "ref fb bb vdd 0 fbb".split(), "bbpd")]
 
 
 PROBE_AT = 2.9e-9
 
 
 def fb_rises_probe(transition=ngspice.REF_SLOW):
-    """fb's rising edge with the ideal s0 (the decision runs' fb, before any test) and the driver's delay
+    """fb's rising edge from flop 0's s0 (the decision runs' fb, before any test) and the driver's delay
     in the decision deck: from the source's 50 % point to the pin's, on a rising edge."""
     run = f"dec_{tag(transition)}_probe"
     w = simulate(run, decision_body(ref_source([PROBE_AT], transition)), decision_instances(), 3.6e-9,
-                 ["ref", "fb", "fbb", "bb"])
+                 ["ref", "fb", "fbb", "bb", "s0", "ck"])
     up = ngspice.crossings(w["time"], w["v(fb)"], VDD / 2)
     up = up[up > 1e-9]
     if len(up) != 1:
@@ -357,59 +538,108 @@ def fb_rises_probe(transition=ngspice.REF_SLOW):
     return up[0], delay      # the decision runs check every later edge against first + k * 4 ns
 
 
+def decision_rows(t, v_ref, v_fb, v_bb, v_on, v_op, errors, run):
+    """A decision run's measurement: for each ref rising edge at the pin, (e, bb, regeneration): e = fb's
+    nearest rising edge minus ref's (ps, at the pins), bb read 1.5 ns after ref, and the time from ref to
+    bbpd's on and op lying vdd/2 apart (1.5 ns when still unresolved then). Every edge must lie within
+    1 ps of the error placed, and the preconditioning cycles (the first and third) give 1 and 0."""
+    finite(f"{run}: the decision run's waves", t, v_ref, v_fb, v_bb, v_on, v_op, errors)
+    if not len(t) == len(v_ref) == len(v_fb) == len(v_bb) == len(v_on) == len(v_op):
+        raise RuntimeError(f"{run}: waves of unequal length")
+    ref_up = ngspice.crossings(t, v_ref, VDD / 2)
+    fb_up = ngspice.crossings(t, v_fb, VDD / 2)
+    if len(ref_up) != len(errors) or not len(fb_up):
+        raise RuntimeError(f"{run}: {len(ref_up)} ref edges found, {len(errors)} placed; {len(fb_up)} of fb")
+    rows = []
+    for r in ref_up:
+        if r + 1.5e-9 > t[-1]:
+            raise RuntimeError(f"{run}: the run ends within 1.5 ns of ref's edge at {r * 1e9:.3f} ns")
+        near = fb_up[np.argmin(abs(fb_up - r))]
+        bb = float(np.interp(r + 1.5e-9, t, v_bb)) > VDD / 2
+        m = (t > r) & (t < r + 1.5e-9)
+        apart = ngspice.crossings(t[m], abs(v_on[m] - v_op[m]), VDD / 2)
+        # a decision still unresolved 1.5 ns after ref counts as 1.5 ns (the aperture's fit sees it as slow)
+        rows.append(((near - r) * 1e12, bb, apart[0] - r if len(apart) else 1.5e-9))
+    for (e_meas, bb, _), e_set in zip(rows, errors):
+        if abs(e_meas - e_set) > 1.0:
+            raise RuntimeError(f"{run}: error placed {e_set:+.2f} ps, measured {e_meas:+.2f} ps at the pins")
+    if len(rows) != 4 or not rows[0][1] or rows[2][1]:
+        raise RuntimeError(f"{run}: the preconditioning cycles did not give 1 and 0 ({rows})")
+    return rows
+
+
 def decide(k, first, errors, transition=ngspice.REF_SLOW, delay=0.0):
     """One decision run: ref's rising edges at the pin at fb's minus the errors (the source's edges delay
-    earlier); returns [(measured e, bb, delay)], e at the pins."""
+    earlier); returns [(measured e, bb, regeneration)], e at the pins (decision_rows)."""
     run = f"dec_{tag(transition)}_{k}"
     rises = [first + j * T_REF - e * 1e-12 - delay for j, e in enumerate(errors)]
     stop = rises[-1] + delay + 1.6e-9
     w = simulate(run, decision_body(ref_source(rises, transition)), decision_instances(), stop,
                  ["ref", "fb", "fbb", "bb", "xbbpd.on", "xbbpd.op"])
-    t = w["time"]
-    ref_up = ngspice.crossings(t, w["v(ref)"], VDD / 2)
-    fb_up = ngspice.crossings(t, w["v(fb)"], VDD / 2)
-    rows = []
-    for r in ref_up:
-        near = fb_up[np.argmin(abs(fb_up - r))]
-        bb = float(np.interp(r + 1.5e-9, t, w["v(bb)"])) > VDD / 2
-        m = (t > r) & (t < r + 1.5e-9)
-        apart = ngspice.crossings(t[m], abs(w["v(xbbpd.on)"][m] - w["v(xbbpd.op)"][m]), VDD / 2)
-        # a decision still unresolved 1.5 ns after ref counts as 1.5 ns (the aperture's fit sees it as slow)
-        rows.append(((near - r) * 1e12, bb, apart[0] - r if len(apart) else 1.5e-9))
-    if len(rows) != len(errors):
-        raise RuntimeError(f"{run}: {len(rows)} ref edges found, {len(errors)} placed")
-    for (e_meas, bb, _), e_set in zip(rows, errors):
-        if abs(e_meas - e_set) > 1.0:
-            raise RuntimeError(f"{run}: error placed {e_set:+.2f} ps, measured {e_meas:+.2f} ps at the pins")
-    if not rows[0][1] or rows[2][1]:
-        raise RuntimeError(f"{run}: the preconditioning cycles did not give 1 and 0 ({rows})")
-    return rows
+    return decision_rows(w["time"], w["v(ref)"], w["v(fb)"], w["v(bb)"], w["v(xbbpd.on)"], w["v(xbbpd.op)"],
+                         errors, run)
 
 
 def aperture(tests, points):
     """Window of e round each branch's decision point in which the regeneration time (ref's 50 % point
-    to on and op apart by vdd/2) exceeds its value at the PRE_PS preconditioning errors by 100 ps."""
+    to on and op apart by vdd/2) exceeds its value at the PRE_PS preconditioning errors by 100 ps: each
+    branch's test rows fitted as t = a - tau * ln|e - point|, the window twice |e - point| where the fit
+    reaches the target; the mean of the branches (ps). tests: (branch, e, regeneration s), branches 0
+    and 1 the tests after a 1 and after a 0, 2 and 3 the preconditioning cycles. A missing or
+    non-finite input raises RuntimeError; a fit that does not rest on its points (fewer than 3 tests in
+    a branch, a slope that does not grow towards the point, a half-window beyond the farthest test or
+    under a tenth of the nearest) raises Unreliable."""
+    finite("aperture", points, *[x for row in tests for x in row])
+    if len(points) != 2:
+        raise RuntimeError(f"aperture: {len(points)} decision points, 2 expected")
     far = [d for (br, e, d) in tests if br in (2, 3)]
+    if not far:
+        raise RuntimeError("aperture: no preconditioning cycle")
     target = float(np.median(far)) + APERTURE_EXTRA
     widths = []
     for branch in (0, 1):
         rows = [(e, d) for (br, e, d) in tests if br == branch]
-        x = np.log(np.array([max(abs(e - points[branch]), 1e-3) for e, _ in rows]))
+        if len(rows) < 3:
+            raise Unreliable(f"{len(rows)} test errors after a {1 - branch}, too few for the fit")
+        dist = np.array([max(abs(e - points[branch]), 1e-3) for e, _ in rows])
+        x = np.log(dist)
         y = np.array([d for _, d in rows])
         slope, icpt = np.polyfit(x, y, 1)
         if slope >= 0:
-            raise RuntimeError("aperture: the regeneration time does not grow towards the decision point")
-        widths.append(2 * float(np.exp((target - icpt) / slope)))
+            raise Unreliable(f"after a {1 - branch} the regeneration time does not grow towards the decision point")
+        half = float(np.exp((target - icpt) / slope))
+        if not dist.min() / APERTURE_NEAR <= half <= dist.max():
+            raise Unreliable(f"after a {1 - branch} the fit reaches the target {half:.3g} ps from the point, "
+                             f"outside the tests' {dist.min():.3g}-{dist.max():.3g} ps")
+        widths.append(2 * half)
     return float(np.mean(widths))
+
+
+def window_from(got, found):
+    """div8's release window (lo, hi) in s from the land run's figures got (landing, start) and the
+    release bisection's (phi*, count start) found, as ngspice.release_window forms it."""
+    phi, u_after = found[0], found[1]
+    return ngspice.release_window(got["landing"], got["start"], phi, u_after, T_CK)
 
 
 def window(transition=ngspice.REF_SLOW):
     """div8's release window (lo, hi) in s at this corner, ref at transition: the land run and the
-    release bisection, formed as one_end forms it (ngspice.release_window). For the benches that need
-    the window of their own corner in their own run (the model's lock runs, the loop's settling runs)."""
+    release bisection, formed as one_end forms it (window_from). For the benches that need the window
+    of their own corner in their own run (the model's lock runs, the loop's settling runs)."""
     got = land(transition)
-    phi, u_after, _ = release_boundary(transition, got["delay"])
-    return ngspice.release_window(got["landing"], got["start"], phi, u_after, T_CK)
+    return window_from(got, release_boundary(transition, got["delay"], got["ck_lag"]))
+
+
+def decision_figures(points):
+    """The sampler's figures from the two branches' decision points (ps; after a 1, after a 0): offset
+    (their mean), hysteresis (after-0 minus after-1, in magnitude), the farther from zero (with the
+    budget's sign dropped)."""
+    finite("decision points", points)
+    if len(points) != 2:
+        raise RuntimeError(f"{len(points)} decision points, 2 expected")
+    a1, a0 = float(points[0]), float(points[1])
+    return {"decide_after1_ps": a1, "decide_after0_ps": a0, "offset_ps": (a1 + a0) / 2,
+            "hysteresis_ps": abs(a0 - a1), "decide_worst_ps": max(abs(a1), abs(a0))}
 
 
 def one_end(transition, bracket):
@@ -418,15 +648,17 @@ def one_end(transition, bracket):
     name = tag(transition)
     got = land(transition)
     f = {"ref_pin_rise_ps": got["ref_rise"] * 1e12, "ref_pin_fall_ps": got["ref_fall"] * 1e12,
+         "ck_pin_rise_ps": got["ck_rise"] * 1e12, "ck_pin_fall_ps": got["ck_fall"] * 1e12,
          "fb_rise_ps": got["fb_rise"] * 1e12, "fb_fall_ps": got["fb_fall"] * 1e12,
          "fbb_skew_ps": got["skew"] * 1e12, "kickback_mv": got["kick"] * 1e3}
     print(f"note {name}: ref's source edges {transition * 1e12:.0f} ps (10-90 %); at the pin ref rises in "
           f"{f['ref_pin_rise_ps']:.1f} ps and falls in {f['ref_pin_fall_ps']:.1f} ps, "
           f"{got['delay'] * 1e12:.1f} ps after the source's 50 % point (land run); "
-          f"fbb rises in {got['fbb_rise'] * 1e12:.1f} ps and falls in {got['fbb_fall'] * 1e12:.1f} ps", flush=True)
-    found = release_same(transition, got["delay"], bracket) if bracket else None
+          f"fbb rises in {got['fbb_rise'] * 1e12:.1f} ps and falls in {got['fbb_fall'] * 1e12:.1f} ps; "
+          f"ck at div8's pin rises in {f['ck_pin_rise_ps']:.1f} ps and falls in {f['ck_pin_fall_ps']:.1f} ps, "
+          f"{got['ck_lag'] * 1e12:.1f} ps after its source's 50 % point (cml2cmos's output stage)", flush=True)
+    found = release_same(transition, got["delay"], bracket, got["ck_lag"]) if bracket else None
     if found:
-        phi, u_after = found
         print(f"note {name}: the count's start jumps in the same {(bracket['hi'] - bracket['lo']) * 1e12:.1f} ps "
               f"bracket of ck phase as at the {tag(ngspice.REF_SLOW)} end's bisection (two release runs); "
               "the release window is the same to the bisection's step", flush=True)
@@ -434,17 +666,19 @@ def one_end(transition, bracket):
         if bracket:
             print(f"note {name}: the count's start does not jump in the {tag(ngspice.REF_SLOW)} end's bracket; "
                   "bisected at this end", flush=True)
-        phi, u_after, bracket = release_boundary(transition, got["delay"])
+        *found, bracket = release_boundary(transition, got["delay"], got["ck_lag"])
     # fb lands where the count starts, plus a fixed time: from the land run at its own phase
-    lo, hi = ngspice.release_window(got["landing"], got["start"], phi, u_after, T_CK)
-    print(f"note {name}: at ck phase 0 fb lands {got['landing'] * 1e12:+.1f} ps from ref, its count starting "
-          f"{got['start'] * 1e12:.1f} ps after the releasing ref edge; the count's start jumps by one ck period "
-          f"at a ck phase of {phi * 1e12:.1f} ps after it", flush=True)
+    lo, hi = window_from(got, found)
+    print(f"note {name}: at the land run's ck phase fb lands {got['landing'] * 1e12:+.1f} ps from ref, its count "
+          f"starting {got['start'] * 1e12:.1f} ps after the releasing ref edge; the count's start jumps by one "
+          f"ck period at a ck phase of {found[0] * 1e12:.1f} ps after it", flush=True)
     f.update(release_lo_ps=lo * 1e12, release_hi_ps=hi * 1e12, release_ps=max(abs(lo), abs(hi)) * 1e12)
     points, tests = decision_points(transition)
-    f.update(decide_after1_ps=points[0], decide_after0_ps=points[1], offset_ps=(points[0] + points[1]) / 2,
-             hysteresis_ps=abs(points[1] - points[0]), decide_worst_ps=max(abs(points[0]), abs(points[1])),
-             aperture_ps=aperture(tests, points))
+    f.update(decision_figures(points))
+    try:
+        f["aperture_ps"] = aperture(tests, points)
+    except Unreliable as why:
+        print(f"note {name}: aperture_ps not measured: {why}", flush=True)
     runs = [s for s in STRESS if s[0].split("_")[1] == name]
     worst = max(runs, key=lambda s: s[1])
     f["thin_ox_vmax_v"] = worst[1]
@@ -453,29 +687,51 @@ def one_end(transition, bracket):
 
 
 DECIMALS = {"fb_rise_ps": 1, "fb_fall_ps": 1, "fbb_skew_ps": 2, "kickback_mv": 2, "ref_pin_rise_ps": 1,
-            "ref_pin_fall_ps": 1, "release_lo_ps": 1, "release_hi_ps": 1, "release_ps": 1, "aperture_ps": 3,
-            "thin_ox_vmax_v": 4}
+            "ref_pin_fall_ps": 1, "ck_pin_rise_ps": 1, "ck_pin_fall_ps": 1, "release_lo_ps": 1,
+            "release_hi_ps": 1, "release_ps": 1, "aperture_ps": 3, "thin_ox_vmax_v": 4}
+
+
+def figure_lines(figures):
+    """The printed lines from each end's figures {end: {name: value}}: every figure at each end
+    (NAME_END), then the worse of the ends (ngspice.worse_end by WORSE) with a note of its end. A
+    figure in NOT_MEASURED_OK that an end lacks is printed as not measured in a note, and has no worse;
+    any other missing figure raises KeyError."""
+    names = list(figures)
+    out = []
+    for key in WORSE:
+        for name in names:
+            if key in figures[name]:
+                out.append(f"{key}_{name} = {figures[name][key]:.{DECIMALS.get(key, 2)}f}")
+            elif key in NOT_MEASURED_OK:
+                out.append(f"note: {key}_{name} not measured")
+            else:
+                raise KeyError(f"{key} at the {name} end")
+    for key, rule in WORSE.items():
+        missing = [name for name in names if key not in figures[name]]
+        if missing:
+            out.append(f"note: {key} not measured (not measured at the {', '.join(missing)} end)")
+            continue
+        end, value = ngspice.worse_end({name: figures[name][key] for name in names}, rule)
+        out += [f"{key} = {value:.{DECIMALS.get(key, 2)}f}", f"note: {key} from the {end} end ({rule})"]
+    return out
 
 
 def main():
     corner = os.environ.get("SIGNOFF_CORNER")
-    print(f"note: corner {corner}, seed {os.environ.get('SIGNOFF_SEED')}, max step {TMAX * 1e12:.2f} ps; ref through "
+    print(f"note: corner {corner}, seed {os.environ.get('SIGNOFF_SEED')}, max step {TMAX * 1e12:.2f} ps"
+          f"{' (half the pinned step: BONIQ_SAMPLER_HALFSTEP)' if HALFSTEP else ''}; ref through "
           f"{ngspice.REF_SOURCE_OHM:.0f} ohm into the kit's {ngspice.REF_BUFFER} and {ngspice.REF_WIRE_OHM:.0f} ohm / "
           f"{ngspice.REF_WIRE_F * 1e15:.0f} fF of wire, source edges of "
-          + " and ".join(f"{t * 1e12:.0f}" for t in ngspice.REF_TRANSITIONS) + " ps (10-90 %)", flush=True)
+          + " and ".join(f"{t * 1e12:.0f}" for t in ngspice.REF_TRANSITIONS) + " ps (10-90 %); "
+          f"ck through cml2cmos's output stage from a {CK_EDGE * 1e12:.0f} ps edge, {CK_WIRE} of wire", flush=True)
     # the slower end first: its release bisection gives the bracket that the other end's two runs check
     ends = sorted(ngspice.REF_TRANSITIONS, key=lambda t: t != ngspice.REF_SLOW)
     figures, bracket = {}, None
     for transition in ends:
         figures[tag(transition)], bracket = one_end(transition, bracket)
     names = [tag(t) for t in ngspice.REF_TRANSITIONS]
-    for key in WORSE:
-        for name in names:
-            print(f"{key}_{name} = {figures[name][key]:.{DECIMALS.get(key, 2)}f}")
-    for key, rule in WORSE.items():
-        end, value = ngspice.worse_end({name: figures[name][key] for name in names}, rule)
-        print(f"{key} = {value:.{DECIMALS.get(key, 2)}f}")
-        print(f"note: {key} from the {end} end ({rule})")
+    for line in figure_lines({name: figures[name] for name in names}):
+        print(line)
     for block, (peak, path) in sorted(BLOCK_STRESS.items()):
         print(f"note: thin-oxide stress in {block}: {peak:.4f} V on {path}")
     for name in names:
@@ -487,16 +743,21 @@ def main():
     print(f"note: ngspice CPU {used.ru_utime + used.ru_stime:.1f} s over {len(STRESS)} runs")
 
 
-def decision_points(transition=ngspice.REF_SLOW):
-    """The decision point after a 1 and after a 0 (ps, fb minus ref at the pins), bisected in RUNS decision
-    runs at one end of ref's transition (the slower by default), and the test rows (branch, e,
-    regeneration delay) for the aperture. The model bench uses it too."""
-    first, delay = fb_rises_probe(transition)
-    brackets = [[-BRACKET_PS, BRACKET_PS], [-BRACKET_PS, BRACKET_PS]]   # after a 1, after a 0: bb = 1 at lo, 0 at hi
+def bisect_decisions(decider, runs=RUNS, bracket=BRACKET_PS, name=""):
+    """The decision point after a 1 and after a 0 (ps, fb minus ref), bisected in runs calls of
+    decider(k, errors) -> rows (e, bb, regeneration) for the four errors [-PRE_PS, test after a 1,
+    +PRE_PS, test after a 0]: bb = 1 (fb early) at a bracket's low end, 0 at its high end, each bracket
+    from -bracket to +bracket moved to the measured e. Returns the points (the last brackets' middles)
+    and the test rows (branch, e, regeneration) for the aperture; a point at the first bracket's edge
+    (no decision found inside it) raises."""
+    brackets = [[-bracket, bracket], [-bracket, bracket]]   # after a 1, after a 0: bb = 1 at lo, 0 at hi
     tests = []
-    for k in range(RUNS):
+    for k in range(runs):
         mids = [(b[0] + b[1]) / 2 for b in brackets]
-        rows = decide(k, first, [-PRE_PS, mids[0], PRE_PS, mids[1]], transition, delay)
+        rows = decider(k, [-PRE_PS, mids[0], PRE_PS, mids[1]])
+        if len(rows) != 4:
+            raise RuntimeError(f"decision run {k}: {len(rows)} rows, 4 expected")
+        finite(f"decision run {k}", [r[0] for r in rows], [r[2] for r in rows])
         for branch, row in ((0, rows[1]), (1, rows[3])):
             e, bb, regen = row
             tests.append((branch, e, regen))
@@ -506,12 +767,21 @@ def decision_points(transition=ngspice.REF_SLOW):
                 brackets[branch][1] = e
         tests.append((2, rows[0][0], rows[0][2]))
         tests.append((3, rows[2][0], rows[2][2]))
-        print(f"note dec_{tag(transition)}_{k}: after a 1, e {rows[1][0]:+.2f} ps gives {int(rows[1][1])}; "
+        print(f"note dec{name}_{k}: after a 1, e {rows[1][0]:+.2f} ps gives {int(rows[1][1])}; "
               f"after a 0, e {rows[3][0]:+.2f} ps gives {int(rows[3][1])}", flush=True)
     points = [(b[0] + b[1]) / 2 for b in brackets]
-    if any(abs(p) > BRACKET_PS - 1 for p in points):
-        raise RuntimeError(f"a decision point lies at the edge of the +-{BRACKET_PS} ps bracket: {points}")
+    if any(abs(p) > bracket - 1 for p in points):
+        raise RuntimeError(f"a decision point lies at the edge of the +-{bracket} ps bracket: {points}")
     return points, tests
+
+
+def decision_points(transition=ngspice.REF_SLOW):
+    """The decision point after a 1 and after a 0 (ps, fb minus ref at the pins), bisected in RUNS decision
+    runs at one end of ref's transition (the slower by default; bisect_decisions), and the test rows
+    (branch, e, regeneration delay) for the aperture. The model bench uses it too."""
+    first, delay = fb_rises_probe(transition)
+    return bisect_decisions(lambda k, errors: decide(k, first, errors, transition, delay),
+                            name=f"_{tag(transition)}")
 
 
 if __name__ == "__main__":
