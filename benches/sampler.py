@@ -174,7 +174,7 @@ def pin_edge(edges, at, run):
     later = edges[(edges > at) & (edges < at + 0.5e-9)]
     if not len(later):
         raise RuntimeError(f"{run}: no edge of ref at the pin within 0.5 ns of its source's edge at {at * 1e9:.3f} ns")
-    return float(later[0])
+    return float(later.min())
 
 
 def subckt_lines(text, cell):
@@ -346,6 +346,10 @@ def land_figures(w, run, released_at=REL_EDGE, kick_at=KICK_AT):
     the pin), the count's start after the release, fbb's crossing of fb against fb's 50 % point, every
     10-90 % edge, the kickback into fb and fbb round ref's pulse at kick_at while div8 holds, ref's and
     the clock's delays from their sources to the pins."""
+    names = ("time", "v(ref)", "v(fb)", "v(fbb)", "v(s0)", "v(ck)", "v(xdiv8.run)")
+    finite(f"{run}: the land run's waves", *(w[n] for n in names))
+    if len({len(w[n]) for n in names}) != 1:
+        raise RuntimeError(f"{run}: waves of unequal length")
     t = w["time"]
     ref_up = ngspice.crossings(t, w["v(ref)"], VDD / 2)
     ref_down = ngspice.crossings(t, w["v(ref)"], VDD / 2, rising=False)
