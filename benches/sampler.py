@@ -12,7 +12,9 @@ magnitude, sign kept, for offset_ps, fbb_skew_ps and the branch points; the lowe
 end of the two release windows).
 
 The 2 GHz clock reaches div8's ck pin as the IP gives it (design review R25): cml2cmos's own output
-stage, its last two inverters copied device for device from cml2cmos's netlist (ck_driver), on vdd and
+stage, its last two inverters copied device for device from cml2cmos's netlist (ck_driver: from
+$SIGNOFF_NETLIST when the bench's cells hold cml2cmos, else from the schematic netlist that
+signoff/boniq.toml names for it), on vdd and
 loaded as in spice/boniq.sp (div8's ck and 10 fF of wire). Their input is a source of 25 ps linear edges
 (0-100 %), standing for cml2cmos's first inverter, which in the IP drives only that stage's gates; what
 div8 sees is the output stage's own edge and impedance, whose 10-90 % times at the pin are printed
@@ -23,7 +25,9 @@ the divider chain bench walks cml2cmos in the chain).
  1. `land_tNN`: div8, bbpd and retime as in spice/boniq.sp (10 fF on ref, fb and fbb, 2 fF on bb),
     with div8 released on the ref edge at 4.2 ns (a ref pulse with en low at 0.3 ns clears the
     release flops first). It gives where fb's first rising edge lands against ref, fb's and fbb's
-    10-90 % edges, their crossing against fb's 50 % point (fbb_skew_ps), ref's own 10-90 % edges at
+    10-90 % edges, fbb's falling 50 % point against fb's rising one (fbb_edge_ps: about a ck period when
+    flop B takes the next ck edge), their crossing against fb's 50 % point (fbb_skew_ps; not measured,
+    with a note, where fbb_edge_ps exceeds half a ck period), ref's own 10-90 % edges at
     the pin (ref_pin_rise_ps, ref_pin_fall_ps), and the kickback: the largest move of fb and of fbb
     within 300 ps of ref's rising edge near 2.8 ns and its falling edge near 3.3 ns (at the pin),
     while div8 holds and fb and fbb stand still.
@@ -41,7 +45,7 @@ the divider chain bench walks cml2cmos in the chain).
     fbb drivers, with s0 given as in the IP by a copy of flop 0 and loaded by a copy of flop 1 (every
     device as in div8's netlist; design review R25), clocked through the same copy of cml2cmos's output
     stage, into bbpd (no retime; its gate load on bb is a further 2 fF). Flop 0's D is a source whose
-    40 ps edges fall while its master is shut (ck high), so s0's edges are flop 0's own, one ck edge
+    40 ps edges come while its master is shut (ck high), so s0's edges are flop 0's own, one ck edge
     later, 4 ck periods high and 4 low as the ring gives them. Each run has four reference cycles:
     fb 60 ps early (bb = 1), a test error for the branch after a 1, fb 60 ps late (bb = 0), a test
     error for the branch after a 0. Errors e = fb minus ref at their 50 % points at the pins, read
@@ -53,7 +57,8 @@ branches' decision points: the fb-ref error at which bb turns over), hysteresis_
 minus after-1 point, in magnitude), aperture_ps, kickback_mv, fb_rise_ps, fb_fall_ps, fbb_skew_ps,
 release_lo_ps, release_hi_ps, release_ps, thin_ox_vmax_v (every terminal pair of every thin-oxide
 device of div8, bbpd and retime in every run of that end; the kit's buffer is the chip's, not the
-IP's, and is not walked), ref_pin_rise_ps and ref_pin_fall_ps.
+IP's, and is not walked), ref_pin_rise_ps, ref_pin_fall_ps, ck_pin_rise_ps, ck_pin_fall_ps and
+fbb_edge_ps.
 aperture_ps: the width of the fb-ref window in which bb's decision is not yet certain, taken as the
 window in which ref-to-bb exceeds its value at the 60 ps preconditioning errors by more than 100 ps;
 from the test cycles, each branch fitted as t = a - tau * ln|e - e_branch|, the window is
@@ -109,12 +114,13 @@ BLOCK_STRESS = {}       # top instance: (vmax, device) over every run
 CPU = {}                # run: ngspice CPU seconds
 # How the row figure is formed from the two ends' figures (ngspice.worse_end)
 WORSE = {"fb_rise_ps": "max", "fb_fall_ps": "max", "fbb_skew_ps": "magnitude", "kickback_mv": "max",
+         "fbb_edge_ps": "magnitude",
          "ref_pin_rise_ps": "max", "ref_pin_fall_ps": "max", "ck_pin_rise_ps": "max", "ck_pin_fall_ps": "max",
          "release_lo_ps": "min", "release_hi_ps": "max", "release_ps": "max",
          "decide_after1_ps": "magnitude", "decide_after0_ps": "magnitude", "offset_ps": "magnitude",
          "hysteresis_ps": "max", "decide_worst_ps": "max", "aperture_ps": "max", "thin_ox_vmax_v": "max"}
 # Figures that an end may give as not measured, with a note (no row reads them)
-NOT_MEASURED_OK = {"aperture_ps"}
+NOT_MEASURED_OK = {"aperture_ps", "fbb_skew_ps"}
 
 
 class Unreliable(ValueError):
@@ -308,6 +314,8 @@ KICK_AT = 2.8e-9         # ref's pulse while div8 holds (fb and fbb still)
 REL_EDGE = 4.2e-9
 EN_AT = 3.6e-9
 LAND_PULSES = ((CLEAR_AT, CLEAR_AT + 0.5e-9), (KICK_AT, KICK_AT + 0.5e-9))
+LAND_TAIL = 1.6e-9       # the land run goes on past the ref edge that fb lands on: fb lands up to about 0.6 ns
+                         # after it (ss_hot), and fbb falls a ck period after that when flop B misses its edge
 
 
 def edge_times(t, v, rising):
@@ -370,11 +378,24 @@ def land_figures(w, run, released_at=REL_EDGE, kick_at=KICK_AT):
     s0_down = s0_down[s0_down > released]
     if not len(s0_down):
         raise RuntimeError(f"{run}: the count did not start after the release")
-    # the crossing of fb and fbb against fb's own 50 % point, on the landing edge
-    m = (t > fb_up[0] - T_CK) & (t < min(fb_up[0] + T_CK, t[-1]))
-    cross = ngspice.crossings(t[m], w["v(fb)"][m] - w["v(fbb)"][m], 0.0)
-    if not len(cross):
-        raise RuntimeError(f"{run}: fb and fbb did not cross")
+    # fbb's falling 50 % point against fb's rising one, on the landing edge: the twins' own delay, about
+    # a ck period when flop B takes the next ck edge (design failures, the sampler's sources)
+    if fb_up[0] + 2 * T_CK > t[-1]:
+        raise RuntimeError(f"{run}: the record ends {(t[-1] - fb_up[0]) * 1e12:.0f} ps after fb's landing edge, "
+                           f"short of two ck periods")
+    fbb_down = ngspice.crossings(t, w["v(fbb)"], VDD / 2, rising=False)
+    fbb_down = fbb_down[fbb_down > fb_up[0] - T_CK]
+    if not len(fbb_down):
+        raise RuntimeError(f"{run}: fbb did not fall after fb's landing edge")
+    fbb_edge = fbb_down[0] - fb_up[0]
+    # the crossing of fb and fbb against fb's own 50 % point, where both twins took the same ck edge
+    skew = None
+    if abs(fbb_edge) < T_CK / 2:
+        m = (t > fb_up[0] - T_CK) & (t < fb_up[0] + T_CK)
+        cross = ngspice.crossings(t[m], w["v(fb)"][m] - w["v(fbb)"][m], 0.0)
+        if not len(cross):
+            raise RuntimeError(f"{run}: fb and fbb did not cross")
+        skew = cross[0] - fb_up[0]
     kick = 0.0
     for edge in (pin_edge(ref_up, kick_at, run), pin_edge(ref_down, kick_at + 0.5e-9, run)):
         m = (t > edge - 0.05e-9) & (t < edge + 0.3e-9)
@@ -382,7 +403,7 @@ def land_figures(w, run, released_at=REL_EDGE, kick_at=KICK_AT):
     hold = (t > kick_at - 0.2e-9) & (t < released_at - 0.4e-9)
     if np.any(w["v(fb)"][hold] < VDD / 2) or np.any(w["v(fbb)"][hold] > VDD / 2):
         raise RuntimeError(f"{run}: fb and fbb did not hold (fb high, fbb low) before the release")
-    return {"landing": landing, "start": s0_down[0] - released, "skew": cross[0] - fb_up[0],
+    return {"landing": landing, "start": s0_down[0] - released, "skew": skew, "fbb_edge": fbb_edge,
             "fb_rise": edge_times(t, w["v(fb)"], True), "fb_fall": edge_times(t, w["v(fb)"], False),
             "fbb_rise": edge_times(t, w["v(fbb)"], True), "fbb_fall": edge_times(t, w["v(fbb)"], False),
             "ref_rise": edge_times(t, w["v(ref)"], True), "ref_fall": edge_times(t, w["v(ref)"], False),
@@ -405,7 +426,7 @@ def land(transition=ngspice.REF_SLOW):
     instances = [("xdiv8", "ck ref en fb s3 s2 s1 s0 vdd 0 fbb".split(), "div8"),
                  ("xbbpd", "ref fb bb vdd 0 fbb".split(), "bbpd"),
                  ("xret", "ref fb bb rst_n bb1 bb0 clk_log refok vdd 0".split(), "retime")]
-    stop = REL_EDGE + T_REF + 0.6e-9
+    stop = REL_EDGE + T_REF + LAND_TAIL
     w = simulate(run, body, instances, stop, ["ref", "ck", "fb", "fbb", "bb", "s0", "xdiv8.run"])
     return land_figures(w, run)
 
@@ -654,7 +675,12 @@ def one_end(transition, bracket):
     f = {"ref_pin_rise_ps": got["ref_rise"] * 1e12, "ref_pin_fall_ps": got["ref_fall"] * 1e12,
          "ck_pin_rise_ps": got["ck_rise"] * 1e12, "ck_pin_fall_ps": got["ck_fall"] * 1e12,
          "fb_rise_ps": got["fb_rise"] * 1e12, "fb_fall_ps": got["fb_fall"] * 1e12,
-         "fbb_skew_ps": got["skew"] * 1e12, "kickback_mv": got["kick"] * 1e3}
+         "fbb_edge_ps": got["fbb_edge"] * 1e12, "kickback_mv": got["kick"] * 1e3}
+    if got["skew"] is None:
+        print(f"note {name}: fbb_skew_ps not measured: fbb falls {got['fbb_edge'] * 1e12:+.1f} ps from fb's rise, "
+              "so flop B took another ck edge than flop A (fbb_edge_ps)", flush=True)
+    else:
+        f["fbb_skew_ps"] = got["skew"] * 1e12
     print(f"note {name}: ref's source edges {transition * 1e12:.0f} ps (10-90 %); at the pin ref rises in "
           f"{f['ref_pin_rise_ps']:.1f} ps and falls in {f['ref_pin_fall_ps']:.1f} ps, "
           f"{got['delay'] * 1e12:.1f} ps after the source's 50 % point (land run); "
@@ -690,7 +716,7 @@ def one_end(transition, bracket):
     return f, bracket
 
 
-DECIMALS = {"fb_rise_ps": 1, "fb_fall_ps": 1, "fbb_skew_ps": 2, "kickback_mv": 2, "ref_pin_rise_ps": 1,
+DECIMALS = {"fb_rise_ps": 1, "fb_fall_ps": 1, "fbb_skew_ps": 2, "fbb_edge_ps": 1, "kickback_mv": 2, "ref_pin_rise_ps": 1,
             "ref_pin_fall_ps": 1, "ck_pin_rise_ps": 1, "ck_pin_fall_ps": 1, "release_lo_ps": 1,
             "release_hi_ps": 1, "release_ps": 1, "aperture_ps": 3, "thin_ox_vmax_v": 4}
 

@@ -179,18 +179,19 @@ class DriverLag(unittest.TestCase):
                 sampler.driver_lag(edges, 12.5 * PS, 500 * PS, 1 * NS)
 
 
-def land_wave(kick_fb=3e-3, kick_fbb=1e-3, fb_rise_at=8.35 * NS, hold=True):
+def land_wave(kick_fb=3e-3, kick_fbb=1e-3, fb_rise_at=8.35 * NS, hold=True, fbb_late=10 * PS, stop=9.8 * NS):
     """A land run's waves: ref at the pin 100 ps after each source edge (clear pulse 0.3-0.8, kick pulse
     2.8-3.3, release 4.2, next 8.2 ns), fb high and falling at 6.5 ns, rising at fb_rise_at (60 ps
     ramps), fbb its complement 10 ps later, s0 falling 1.47 ns after the releasing edge at the pin, run
-    rising at 4.6 ns, ck 64.3 ps after its source (50 ps edges); kickback dips in fb and bumps in fbb."""
-    t = np.arange(0, 8.8 * NS, 0.5 * PS)
+    rising at 4.6 ns, ck 64.3 ps after its source (50 ps edges); kickback dips in fb and bumps in fbb;
+    fbb falling fbb_late after fb rises."""
+    t = np.arange(0, stop, 0.5 * PS)
     d = 100 * PS
     ref = ramp_wave(t, [(0.3 * NS + d, 80 * PS, True), (0.8 * NS + d, 80 * PS, False), (2.8 * NS + d, 80 * PS, True),
                         (3.3 * NS + d, 80 * PS, False), (4.2 * NS + d, 80 * PS, True), (6.2 * NS + d, 80 * PS, False),
                         (8.2 * NS + d, 80 * PS, True)])
     fb = ramp_wave(t, [(6.5 * NS, 60 * PS, False), (fb_rise_at, 60 * PS, True)], start=VDD)
-    fbb = ramp_wave(t, [(6.51 * NS, 60 * PS, True), (fb_rise_at + 10 * PS, 60 * PS, False)])
+    fbb = ramp_wave(t, [(6.51 * NS, 60 * PS, True), (fb_rise_at + fbb_late, 60 * PS, False)])
     fb -= kick_fb * np.exp(-((t - 2.95 * NS) / (20 * PS)) ** 2)
     fbb += kick_fbb * np.exp(-((t - 3.45 * NS) / (20 * PS)) ** 2)
     if not hold:
@@ -209,6 +210,7 @@ class LandFigures(unittest.TestCase):
         self.assertAlmostEqual(got["landing"] / PS, 50.0, delta=0.01)
         self.assertAlmostEqual(got["start"] / PS, 1470.0, delta=0.01)
         self.assertAlmostEqual(got["skew"] / PS, 5.0, delta=0.01)
+        self.assertAlmostEqual(got["fbb_edge"] / PS, 10.0, delta=0.01)
         self.assertAlmostEqual(got["kick"] * 1e3, 3.0, delta=0.01)
         self.assertAlmostEqual(got["delay"] / PS, 100.0, delta=0.01)
         self.assertAlmostEqual(got["ck_lag"] / PS, 64.3, delta=0.01)
@@ -222,8 +224,19 @@ class LandFigures(unittest.TestCase):
                                delta=0.01)
         self.assertAlmostEqual(sampler.land_figures(land_wave(1e-3, 4e-3), "t")["kick"] * 1e3, 4.0, delta=0.01)
 
+    def test_twin_on_another_ck_edge(self):
+        # fbb falling a ck period (500 ps) after fb rises: its delay measured, the crossing skew not measured;
+        # fbb 20 ps early: a negative delay and the crossing 10 ps before fb's 50 % point
+        got = sampler.land_figures(land_wave(fbb_late=500 * PS), "t")
+        self.assertAlmostEqual(got["fbb_edge"] / PS, 500.0, delta=0.01)
+        self.assertIsNone(got["skew"])
+        got = sampler.land_figures(land_wave(fbb_late=-20 * PS), "t")
+        self.assertAlmostEqual(got["fbb_edge"] / PS, -20.0, delta=0.01)
+        self.assertAlmostEqual(got["skew"] / PS, -10.0, delta=0.01)
+
     def test_missing_or_garbled_fails(self):
-        # fb that never rises after the release, fb that does not hold, a NaN, a truncated wave, a missing wave
+        # fb that never rises after the release, fb that does not hold, a NaN, a truncated wave, a missing wave,
+        # fbb that never falls, a record that ends within two ck periods of fb's landing edge
         with self.assertRaises(RuntimeError):
             sampler.land_figures(land_wave(fb_rise_at=9.5 * NS), "t")
         with self.assertRaises(RuntimeError):
@@ -240,6 +253,10 @@ class LandFigures(unittest.TestCase):
         del w["v(ck)"]
         with self.assertRaises(KeyError):
             sampler.land_figures(w, "t")
+        with self.assertRaises(RuntimeError):
+            sampler.land_figures(land_wave(fbb_late=2 * NS), "t")
+        with self.assertRaises(RuntimeError):
+            sampler.land_figures(land_wave(stop=9.2 * NS), "t")
 
 
 def release_wave(ck_at, u, ref_pin=2.9 * NS):
@@ -551,6 +568,15 @@ class FigureLines(unittest.TestCase):
             self.assertIn("release_lo_ps = -230.0", lines)
             self.assertIn("thin_ox_vmax_v = 1.3445", lines)
             self.assertIn(f"note: offset_ps from the {a} end (magnitude)", lines)
+
+    def test_skew_not_measured_is_said_not_printed(self):
+        # fbb_skew_ps missing at one end (flop B on another ck edge): a note, no figure; fbb_edge_ps stays
+        f = self.figures()
+        del f["t50"]["fbb_skew_ps"]
+        lines = sampler.figure_lines(f)
+        self.assertIn("note: fbb_skew_ps_t50 not measured", lines)
+        self.assertFalse(any(line.startswith("fbb_skew_ps =") for line in lines))
+        self.assertIn("fbb_edge_ps = 1.0", lines)
 
     def test_aperture_not_measured_is_said_not_printed(self):
         # an end without the aperture: a note, and no aperture_ps figure at all (never 0 or the other end's)
