@@ -254,6 +254,36 @@ tt, ss_hot and ff_cold. With them its rows stay met: jitter 0.2302 / 0.2487 / 0.
 -58.46 / -55.62 / -66.03 dBc, lock_time 16.841 / 18.223 / 17.567 us (model bench, signoff sim at
 each corner at commit 6d37ea3, the benches as at 7c6c7b6).
 
+The bench's clock and s0 (design review R25). div8's ck comes from cml2cmos's own output stage,
+its last two inverters (2/1 um each) copied from cml2cmos's netlist, on vdd with ck2g's 10 fF,
+from a 25 ps source edge that stands for cml2cmos's first inverter; in the decision runs s0 is flop
+0's own output (a copy of flop 0, loaded by a copy of flop 1, its D moved while its master is shut).
+At div8's pin ck rises in 63.2-67.7 / 87.8-93.0 / 44.4-48.0 ps and falls in 58.6-62.1 /
+84.6-90.0 / 44.8-47.2 ps at tt / ss_hot / ff_cold over 8 samples, against the 20 ps of the ideal
+source. Without mismatch at tt (signoff sim --samples 0 at a948b72) the decision point stays at
++3.13 ps, the hysteresis 0.01 ps, the largest thin-oxide pair 1.3445 V (1.3453 before), the aperture
+1.407 ps (1.263), and the release window moves to -208.4..+291.6 ps (-228.9..+271.1 at 58757e9):
+the stage's delay and slower edge move div8's latency. At ss_hot flop B takes the ck edge after
+flop A's, with or without mismatch (fbb_edge_ps 438.9 ps without; design failures, the sampler
+bench's sources). The rows at the three corners, 8 samples each (signoff sim --corner C --samples 8
+-j 3 at a948b72):
+
+| row (limit) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| sampler_offset (+-4 ps) | -3.15 to +8.75 (2 outside) | -3.13 to +13.16 (4 outside) | -3.14 to +5.66 (1 outside) |
+| sampler_hysteresis (8 ps) | 0 to 1.26 | 0 to 1.25 | 0.01 to 1.26 |
+| sampler_budget (4 ps) | 0.63 to 9.37 (3 outside) | 0.63 to 13.16 (5 outside) | 0.62 to 5.66 (2 outside) |
+| sampler_thin_oxide (1.32 V) | 1.3406 to 1.3468 | 1.2683 to 1.2801 | 1.5084 to 1.5187 |
+| div8_release (250 ps) | 285.9 to 306.8 | 552.8 to 593.0 | 846.2 to 861.2 |
+
+The thin-oxide walk's step is converged: at tt without mismatch the largest pair is 1.344457 /
+1.344418 V at the pinned 2.5 ps (land runs at the 50 / 150 ps ends) and 1.344476 / 1.344445 V at
+1.25 ps (BONIQ_SAMPLER_HALFSTEP=1), 0.02-0.03 mV apart, with the other figures within the
+bisections' steps (offset +3.12 ps, release -208.5..+291.5 ps, aperture 1.427 ps; signoff sim
+--samples 0 at a948b72, both). A sample now takes 236-261 ngspice CPU-seconds at tt on a shared
+machine (206-216 with fewer runs beside it), against 148.5-158.3 before: the decision runs carry
+flops 0 and 1 and the clock stage (decision 77-100 s an end at tt without mismatch).
+
 ## 7. retime of lean static flops, and its watchdog (design review R12, R14, R15, R18)
 
 retime keeps its ports, their order and their timing: clk_log = ref/2 toggles on ref's rising

@@ -1039,3 +1039,32 @@ figures each corner was fitted to).
   final form's pi and ni holds renumbered them, and net11 became pi, which does not cross there. The
   branch's own model runs were on the first form. Fix: the chains read from the netlist by the
   stages' device names (XMF1N..XMF4N, XMR1N..XMR4N: net1-net4 and net9, net10, refb, refi).
+
+## The sampler bench's sources and corners (sampler bench; design review R24, R25)
+- **At ss_hot div8's flop B takes the ck edge after flop A's once ck comes from cml2cmos's output
+  stage** (signoff sim --corner ss_hot --samples 8 at a948b72): fbb falls 422.0-450.9 ps after fb
+  rises in 7 of the 8 samples (fbb_edge_ps; 88.2 ps in sample 6), where the ideal 25 ps clock showed
+  it in 2 of 8 (pending item sampler_ss_hot, commit 288cee3). ck at div8's pin rises in 87.8-93.0 ps
+  and falls in 84.6-90.0 ps there. Cause: flop 0 takes about 300 ps from ck to s0 at ss_hot (s0
+  rises 307 ps after ck's edge in the land run of sample 2 at f8ed20e), and s0b, through the
+  0.6/0.3 um inverter, falls about 100 ps later still, inside flop B's setup before the next ck edge
+  500 ps on. Not repaired here (div8 is not the bench's to change); bbpd no longer decides on fbb,
+  whose late fall only moves its matched load.
+- **The land run stopped on it, or printed its record's end as fbb's skew** (signoff sim --corner
+  ss_hot --samples 8 at f8ed20e): five samples stopped at "fb and fbb did not cross" and two printed fbb_skew_ps 227.65 and
+  227.90 ps, the crossing of fb and fbb at the run's last points (it ended 0.6 ns after the ref edge
+  that fb lands on, before fbb fell). Fix (a948b72): the land run goes on 1.6 ns past that edge, a
+  record that ends within two ck periods of fb's landing edge fails, fbb's own edge against fb's is
+  printed (fbb_edge_ps), and where the twins took different ck edges fbb_skew_ps is said not
+  measured in a note, so the sample's rows keep their figures. The other figures are as before:
+  at tt 429 printed figures of 8 samples equal (60981ab, its samples 4-8 on f8ed20e's bench, against
+  a948b72), ck_pin_fall_ps 59.8 against 59.7 ps in one sample (the longer record's extra ck edges);
+  at ff_cold all 432 equal (f8ed20e against a948b72).
+- **Mismatch moves bbpd's decision point past the 4 ps budget at ss_hot too** (signoff sim --samples 8
+  at a948b72): offset_ps -3.13 to +13.16 ps at ss_hot (4 of 8 outside +-4 ps), -3.15 to +8.75 at tt
+  (2 outside), with the hysteresis at most 1.26 ps at every corner. Not repaired here.
+- **The aperture's runaway fit** (9.2e7 and 4.7e4 ps at ss_hot, commit 288cee3, above): the fit is
+  now refused where it does not rest on its test errors (a slope that does not grow towards the
+  point, a half-window beyond the farthest test or under a tenth of the nearest), and aperture_ps is
+  then said not measured (tests/test_sampler.py). In the runs at a948b72 every sample's fit rested on
+  its tests: 3.690-6.298 ps at ss_hot.
