@@ -157,17 +157,46 @@ def run(deck, folder, name, timeout_s=None):
     return text
 
 
-def read_raw(path):
-    """{vector name: numpy array} from an ngspice binary raw file of one real analysis."""
-    data = pathlib.Path(path).read_bytes()
-    head_end = data.index(b"Binary:\n") + len(b"Binary:\n")
+def raw_header(data, path, kind):
+    """(offset of the values, vector names, points) of an ngspice binary raw file's bytes data, holding
+    one analysis of kind "real" or "complex" (8 or 16 bytes a value). A file that is not such a raw
+    file (no header, no Binary: line, counts missing or not positive, fewer names than its count,
+    another kind) or whose values are not exactly points x variables long (truncated, or a second
+    analysis after the first) raises ValueError."""
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: not an ngspice binary raw file (no 'Binary:' line)")
+    head_end = marker + len(b"Binary:\n")
     head = data[:head_end].decode(errors="replace")
-    count = int(re.search(r"No\. Variables:\s*(\d+)", head)[1])
-    points = int(re.search(r"No\. Points:\s*(\d+)", head)[1])
+    flags = re.search(r"(?m)^Flags:\s*(\S+)", head)
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", head)
+    if not flags or not count or not points or "Variables:\n" not in head:
+        raise ValueError(f"{path}: a garbled raw header (Flags, No. Variables, No. Points or Variables: missing)")
+    if flags[1].lower() != kind:
+        raise ValueError(f"{path}: a {flags[1]} analysis, not {kind}")
+    count, points = int(count[1]), int(points[1])
+    if count < 1 or points < 1:
+        raise ValueError(f"{path}: {count} variables and {points} points")
     block = head.split("Variables:\n", 1)[1].split("Binary:", 1)[0]
-    names = [line.split()[1].lower() for line in block.strip().splitlines()[:count]]
-    values = np.frombuffer(data, dtype=np.float64, count=points * count, offset=head_end)
-    values = values.reshape(points, count)
+    rows = [line.split() for line in block.strip().splitlines()]
+    if len(rows) < count or any(len(row) < 2 or row[0] != str(k) for k, row in enumerate(rows[:count])):
+        raise ValueError(f"{path}: the header lists {len(rows)} variables, not the {count} it counts")
+    names = [row[1].lower() for row in rows[:count]]
+    width = {"real": 8, "complex": 16}[kind]
+    if len(data) - head_end != points * count * width:
+        raise ValueError(f"{path}: {len(data) - head_end} bytes of values, not {points} points x {count} "
+                         f"variables x {width} (truncated or garbled)")
+    return head_end, names, points
+
+
+def read_raw(path):
+    """{vector name: numpy array} from an ngspice binary raw file of one real analysis. A truncated or
+    garbled file raises ValueError (raw_header)."""
+    data = pathlib.Path(path).read_bytes()
+    head_end, names, points = raw_header(data, path, "real")
+    values = np.frombuffer(data, dtype=np.float64, count=points * len(names), offset=head_end)
+    values = values.reshape(points, len(names))
     return {name: values[:, k] for k, name in enumerate(names)}
 
 
@@ -216,12 +245,24 @@ def devices(subckts, name, nodes, cell, prefix=""):
 def terminal_stress(wave, terminals):
     """(stress, pair): |v(a) - v(b)| at each timepoint, the largest over every pair of a device's
     terminals (the thin-oxide figures' walk), and the pair (a, b) at its peak; node 0 or gnd is 0 V.
-    A terminal that was not saved raises KeyError."""
-    t = wave["time"]
-    volts = {node: np.zeros_like(t) if node in ("0", "gnd") else wave[f"v({node})"] for node in terminals}
+    A device whose terminals are all one node has no stress (zeros, and the pair (a, a)). A terminal
+    that was not saved raises KeyError; no terminal, or a voltage that is not finite (NaN, inf) or not
+    as long as time, raises ValueError: a stress that cannot be formed is never taken as none."""
+    t = np.asarray(wave["time"])
+    if not len(terminals):
+        raise ValueError("terminal_stress: a device with no terminals")
+    volts = {}
+    for node in terminals:
+        if node in ("0", "gnd"):
+            volts[node] = np.zeros_like(t)
+            continue
+        v = np.asarray(wave[f"v({node})"])
+        if len(v) != len(t) or not np.all(np.isfinite(v)):
+            raise ValueError(f"terminal_stress: v({node}) is not finite at every one of the {len(t)} timepoints")
+        volts[node] = v
     pairs = [(a, b) for a, b in itertools.combinations(terminals, 2) if a != b]
     if not pairs:
-        return np.zeros_like(t), None
+        return np.zeros_like(t), (terminals[0], terminals[0])
     diffs = np.array([abs(volts[a] - volts[b]) for a, b in pairs])
     return diffs.max(axis=0), pairs[int(np.unravel_index(np.argmax(diffs), diffs.shape)[0])]
 
@@ -246,7 +287,16 @@ def transition_time(t, v, vdd, rising=True, low=0.1, high=0.9, within=None, afte
 
 
 def crossings(t, v, level, rising=True):
-    """Times at which v crosses level (rising or falling), linearly interpolated."""
+    """Times at which v crosses level (rising or falling), linearly interpolated; an empty array when it
+    never does. Arrays of unequal length or of fewer than two points, a value or level that is not
+    finite, or a time that runs backwards raise ValueError."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape or len(t) < 2:
+        raise ValueError(f"crossings: {t.shape} times against {v.shape} values")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v)) and np.isfinite(level)):
+        raise ValueError("crossings: a time, value or level that is not finite")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("crossings: time runs backwards")
     above = v > level
     index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
     v0, v1 = v[index], v[index + 1]
@@ -280,5 +330,7 @@ def after_rises(t, gate, level, value, delay, start=-np.inf):
     t, gate, value = (np.asarray(x, dtype=float) for x in (t, gate, value))
     if len(t) < 2 or len(gate) != len(t) or len(value) != len(t):
         raise ValueError(f"after_rises: {len(t)} times, {len(gate)} gate and {len(value)} values")
+    if not np.all(np.isfinite(value)):
+        raise ValueError("after_rises: a value that is not finite")
     rises = crossings(t, gate, level)
     return [float(np.interp(r + delay, t, value)) for r in rises if r > start and r + delay <= t[-1]]
