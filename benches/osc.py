@@ -95,6 +95,21 @@ MEASURED_OVERLAPS = {15: (7, 11), 31: (3, 6), 62: (1, 2)}   # k: (top of band k+
 AC_STATES = {"off": (0, 0, 0, 0), "mid": (32, 32, BAND_TIB, BAND_TFB), "on": (63, 64, 64, 8)}
 AC_SWEEP = (161, 5.0e9, 13.0e9)     # points, from, to: 50 MHz apart, every state's resonance inside
 SENSED = {"acq_bank", "pvt_bank", "dco"}
+
+
+def step_scale(text):
+    """The maximum step's scale from $BONIQ_OSC_STEP_SCALE (text; None or empty: 1): the thin-oxide walk
+    shown converged by halving the step (design review R25; 0.5 halves loop.TMAX). A scale that is not a
+    number in (0, 1] raises ValueError: a garbled setting never runs the bench at another step."""
+    if text is None or not text.strip():
+        return 1.0
+    try:
+        scale = float(text)
+    except ValueError:
+        raise ValueError(f"BONIQ_OSC_STEP_SCALE = {text!r} is not a number") from None
+    if not 0 < scale <= 1:
+        raise ValueError(f"BONIQ_OSC_STEP_SCALE = {text!r}: the scale must lie in (0, 1]")
+    return scale
 B_RANGE, B_SCAN, B_REFINE = 2e19, 81, 12   # the model's b (Hz^2): scanned, then refined
 
 
@@ -196,18 +211,12 @@ def sense_vectors():
 
 
 def read_complex_raw(path):
-    """{vector name: complex numpy array} from an ngspice binary raw file of one complex (ac) analysis."""
+    """{vector name: complex numpy array} from an ngspice binary raw file of one complex (ac) analysis.
+    A real analysis, or a truncated or garbled file, raises ValueError (ngspice.raw_header)."""
     data = pathlib.Path(path).read_bytes()
-    head_end = data.index(b"Binary:\n") + len(b"Binary:\n")
-    head = data[:head_end].decode(errors="replace")
-    if "complex" not in head.lower():
-        raise RuntimeError(f"{path}: not a complex analysis")
-    count = int(re.search(r"No\. Variables:\s*(\d+)", head)[1])
-    points = int(re.search(r"No\. Points:\s*(\d+)", head)[1])
-    block = head.split("Variables:\n", 1)[1].split("Binary:", 1)[0]
-    names = [line.split()[1].lower() for line in block.strip().splitlines()[:count]]
-    values = np.frombuffer(data, dtype=np.float64, count=points * count * 2, offset=head_end)
-    values = values.reshape(points, count, 2)
+    head_end, names, points = ngspice.raw_header(data, path, "complex")
+    values = np.frombuffer(data, dtype=np.float64, count=points * len(names) * 2, offset=head_end)
+    values = values.reshape(points, len(names), 2)
     return {name: values[:, k, 0] + 1j * values[:, k, 1] for k, name in enumerate(names)}
 
 
@@ -240,10 +249,22 @@ def state_frequency(t, v, start, stop, least=10):
 
 
 def stress(wave, thin, hbts, windows):
-    """Thin-oxide and HBT figures over the whole run, and each state's own (for the amp table)."""
+    """Thin-oxide and HBT figures over the whole run, and each state's own (for the amp table): thin
+    [(path, terminals)], hbts [(path, (c, b, e))], windows [(start, end)] of the states. Returns
+    ((largest thin-oxide stress, where), (largest forward Vbc, least Vce, largest Vce, {figure: path}),
+    per-state table). No device of a kind, or a voltage that is not finite, raises ValueError."""
     t = wave["time"]
+    if not thin or not hbts:
+        raise ValueError(f"stress: {len(thin)} thin-oxide devices and {len(hbts)} HBTs to walk")
     zero = np.zeros_like(t)
-    volts = lambda node: zero if node in ("0", "gnd") else wave[f"v({node})"]
+
+    def volts(node):
+        if node in ("0", "gnd"):
+            return zero
+        v = wave[f"v({node})"]
+        if len(v) != len(t) or not np.all(np.isfinite(v)):
+            raise ValueError(f"stress: v({node}) is not finite at every timepoint")
+        return v
     masks = [(t >= s) & (t < e) for s, e in windows]
     # the code steps' own moments: each step's edge and STEP_GUARD after it (the kit inverters that drive
     # db overshoot vdd when their input steps in 20 ps)
@@ -285,6 +306,9 @@ def unit_capacitances(ac):
     """From each .ac: the differential capacitance of each acq unit (64) and pvt bit (6) at the sweep
     point nearest 8 GHz, in F: Im of the unit's differential-mode current over v(tp) - v(tn), over w."""
     f = ac["frequency"].real
+    if not len(f) or not f.min() <= 8e9 <= f.max():
+        raise ValueError(f".ac sweep {f.min() / 1e9 if len(f) else 0:.2f}-{f.max() / 1e9 if len(f) else 0:.2f} GHz "
+                         "does not hold 8 GHz")
     j = int(np.argmin(abs(f - 8e9)))
     w = 2 * np.pi * f[j]
     vd = ac["v(xtop.tp)"][j] - ac["v(xtop.tn)"][j]
@@ -292,6 +316,8 @@ def unit_capacitances(ac):
                     for k in range(64)])
     pvt = np.array([((ac[f"i(v.xtop.xdco.xpvt.vs{b}p)"][j] - ac[f"i(v.xtop.xdco.xpvt.vs{b}n)"][j]) / 2 / vd).imag / w
                     for b in range(6)])
+    if not (np.all(np.isfinite(acq)) and np.all(np.isfinite(pvt))):
+        raise ValueError(".ac: a unit capacitance that is not finite (a sense current or v(tp) - v(tn) is NaN or 0)")
     return acq, pvt
 
 
@@ -312,8 +338,9 @@ def tank_q(ac, label):
     f0 = f[i] + x * (f[i + 1] - f[i])
     g = y_rest.real[i] + x * (y_rest.real[i + 1] - y_rest.real[i])
     db_dw = (b[i + 1] - b[i]) / (2 * np.pi * (f[i + 1] - f[i]))
-    if g <= 0:
-        raise RuntimeError(f".ac {label}: the tank without the core has a conductance of {g:.3e} S at {f0 / 1e9:.3f} GHz")
+    if not g > 0 or not db_dw > 0:
+        raise RuntimeError(f".ac {label}: the tank without the core has a conductance of {g:.3e} S and dB/dw "
+                           f"{db_dw:.3e} at {f0 / 1e9:.3f} GHz")
     return 2 * np.pi * f0 / (2 * g) * db_dw, f0
 
 
@@ -321,8 +348,9 @@ def main():
     corner, seed = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_SEED")
     windows = state_times()
     stop = windows[-1][1]
+    step = loop.TMAX * step_scale(os.environ.get("BONIQ_OSC_STEP_SCALE"))
     print(f"note: corner {corner}, seed {seed}, sample {os.environ.get('SIGNOFF_SAMPLE', '-')}, max step "
-          f"{loop.TMAX * 1e12:.2f} ps; {len(STATES)} states, {stop * 1e9:.1f} ns; amp codes by pvt from "
+          f"{step * 1e12:.3f} ps; {len(STATES)} states, {stop * 1e9:.1f} ns; amp codes by pvt from "
           f"rtl/band_search.sv: {' '.join(str(AMP[8 * k]) for k in range(8))} (pvt 0-7, 8-15, ... 56-63)", flush=True)
     sensed = sensed_copies()
     files = [sensed.get(path.stem, path) for path in loop.spice_files(top=loop.search_top("osc"))]
@@ -339,7 +367,7 @@ def main():
     seed_lines = loop.dc_seed("osc", body)
     deck = [f"* BONIQ osc bench: {len(STATES)} bank states on the search top, every unit its own instance",
             *body, *seed_lines, ".save " + " ".join(sense_vectors())]
-    deck += loop.tran("osc", stop, saves, ["run", *ac_commands()])
+    deck += loop.tran("osc", stop, saves, ["run", *ac_commands()], step=step)
     text = ngspice.run("\n".join(deck) + "\n", DIR, "osc")
     loop.speed("osc", text)
     analyse(thin, hbts, windows, stop)
