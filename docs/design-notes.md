@@ -366,6 +366,23 @@ um), a series resistor on bb, longer pass gates and a long-channel ok stage were
 development decks (not kept): each moved the peak to another node or broke the toggle or the
 watchdog at a corner.
 
+Since design review R25 the retime bench drives fb and bb from the stages that drive them in the IP
+and loads retime's outputs with the logic's first stage: fb from a copy of div8's two output
+inverters, beside a copy of bbpd's first fb inverter; bb from a copy of bbpd's output latch with its
+set and reset drivers; bb1, bb0 and refok into kit flops (sg13g2_dfrbp_1) clocked by clk_log, and
+clk_log into a kit sg13g2_buf_4. fb rises in 82.9 / 44.9 ps and falls in 73.1 / 40.8 ps at the pin
+(10-90 %), bb in 130.2 / 65.6 and 55.8 / 31.5 ps at ss_hot / ff_cold (ngspice.transition_time on the
+run folders of the runs below). With them (signoff sim at each corner, step 12.5 ps, commit 2684db0;
+tt from the halving run at 12.5 ps, the same deck but its comments): refok falls 3.108 / 3.153 /
+3.075 fb cycles after ref stops and returns in 1.564 / 1.589 / 1.547 at tt / ss_hot / ff_cold, never
+drops in lock, no retiming error (margin 1.909 / 1.882 / 1.929 ns); thin_ox_vmax_v 1.3058 / 1.241 /
+1.3713 V, at every corner on xmxcp (q3 against q2), against 1.3141 / 1.2761 / 1.3851 V with the
+ideal fb and bb at the 200 ps step (commit 1b99992). The step is not shown converged: halving it at
+tt from 100 to 6.25 ps read 1.2987, 1.2987, 1.3084, 1.3058 and 1.3101 V (the deck's comments); from
+25 ps down the worst is one race 4.1 ns after ref stops, where q2 dips to -0.07 V as q3 rises. The
+planted fault (the watchdog on ref's clock, applied to a copy, the same run at tt) reads 250.503 fb
+cycles against watchdog_fall's 64.
+
 ## 8. The phase-domain model (bench model)
 
 The model reads as the loop's equations, one block a file under model/ (Kundert's phase-domain
@@ -842,3 +859,13 @@ states.
 
 Not in the bench yet: df/dC for the varpair bench, and the ISF phase noise (the architecture's
 Verification list); a tib span at other codes than pvt 32, acq 0.
+
+The thin-oxide walk at half the pinned step (design review R25; BONIQ_OSC_STEP_SCALE=0.5, signoff
+sim of the osc bench at tt without mismatch, commit 686529d, beside the same run at the pinned 2.5
+ps): thin_ox_vmax_v 1.4164 V at 2.5 ps (tib's xmb2, 6 ps before the code step at 15.6 ns) and
+1.3958 V at 1.25 ps (a tib driver's kit inverter, xdrv.xt9.xn0, 3 ps after the step at 8.4 ns), 134
+and 209 CPU-s. The figure moves 20.6 mV with the halving: it is set in the picoseconds round a
+code step (the bank drivers' 20 ps edges), which the pinned step does not resolve. Away from the code
+steps (100 ps after each) the largest stress, on tib's varpair devices, reads 1.3926 and 1.3937 V
+(+1.1 mV). The frequencies move as R6 predicts for trapezoidal steps: f_max 9.5749 to 9.5889 GHz,
+f_min 6.8077 to 6.8127 GHz.

@@ -1039,3 +1039,36 @@ figures each corner was fitted to).
   final form's pi and ni holds renumbered them, and net11 became pi, which does not cross there. The
   branch's own model runs were on the first form. Fix: the chains read from the netlist by the
   stages' device names (XMF1N..XMF4N, XMR1N..XMR4N: net1-net4 and net9, net10, refb, refi).
+
+## Measurement code and the retime bench's sources (design review R24, R25)
+
+- **A NaN read as no stress, and NaN capacitances and Q passed as figures.** ngspice.terminal_stress
+  returned NaN where a terminal's voltage was NaN, and retime_post's `stress.max() > worst` skipped
+  the device; osc.stress skipped an HBT whose Vbc or Vce was NaN the same way; a NaN unit
+  capacitance passed the osc bench's "every unit adds capacitance" check (NaN <= 0 is false), and
+  tank_q returned a NaN Q for a NaN conductance; crossings found false edges next to a NaN, and
+  after_rises returned NaN figures. Cause: every comparison with NaN is false. Fix: each of them
+  raises ValueError (RuntimeError in tank_q) on a value that is not finite; crossings also on unequal
+  lengths or time that runs backwards (tests/test_ngspice.py, tests/test_osc.py, which fail on the
+  functions as they were: 12 of 40 cases).
+- **A garbled raw file read as numbers.** read_raw stopped with a TypeError on a header without its
+  counts (not the bench's failure message) and read a file with a second analysis after the first as
+  the first alone; read_complex_raw likewise. Fix: ngspice.raw_header checks the header's flags,
+  counts and variable list and that the values are exactly points x variables long; every one of
+  the 2363 raw files of a clean clone's CI run folder passes it.
+- **The retime bench with the logic's kit flops stopped at its 200 ps step** (retime at tt, trap,
+  "Timestep too small; time = 9.86652e-08 ... trouble with node xrefbuf.net1", then "refdrv_in").
+  Cause: with sg13g2_dfrbp_1 on bb1, bb0 and refok clocked by clk_log (design review R25: each
+  output into its next stage), trap at a 200 ps maximum step loses its step (the cause inside the
+  flop was not found): a 110 ns cut of the deck (development decks, not kept) ran without the flops
+  and with the flop on bb0 or refok alone, stopped at 90.6 ns with the flop on bb1 alone, and ran
+  with it at 100 ps or under gear. Fix: the step of the halving study (the deck's comments), never
+  200 ps.
+- **Thin-oxide figures inside their own step error** (design review R25). retime at tt, its maximum
+  step halved from 100 to 6.25 ps (the retime deck's comments): 1.2987, 1.2987, 1.3084, 1.3058,
+  1.3101 V; from 25 ps down the worst is one race 4.1 ns after ref stops (xmxcp, q2 dipping to
+  -0.07 V as q3 rises), whose overlap moves with the step, and 100 and 50 ps missed it. The osc
+  bench at tt: 1.4164 V at its pinned 2.5 ps, 1.3958 V at 1.25 ps, at code steps; 1.3926 and
+  1.3937 V away from them. Not repaired: no step within the retime bench's 10-minute slot shows
+  1 mV (6.25 ps ran 712 CPU-s and timed out there); retime is pinned at 12.5 ps with the last
+  halving's 4.3 mV stated, and the osc bench keeps R6's pinned step.
