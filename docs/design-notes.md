@@ -378,10 +378,10 @@ tt from the halving run at 12.5 ps, the same deck but its comments): refok falls
 drops in lock, no retiming error (margin 1.909 / 1.882 / 1.929 ns); thin_ox_vmax_v 1.3058 / 1.241 /
 1.3713 V, at every corner on xmxcp (q3 against q2), against 1.3141 / 1.2761 / 1.3851 V with the
 ideal fb and bb at the 200 ps step (commit 1b99992). The step is not shown converged: halving it at
-tt from 100 to 6.25 ps read 1.2987, 1.2987, 1.3084, 1.3058 and 1.3101 V (the deck's comments); from
-25 ps down the worst is one race 4.1 ns after ref stops, where q2 dips to -0.07 V as q3 rises. The
-planted fault (the watchdog on ref's clock, applied to a copy, the same run at tt) reads 250.503 fb
-cycles against watchdog_fall's 64.
+tt from 100 to 3.125 ps read 1.2987, 1.2987, 1.3084, 1.3058, 1.3101 and 1.3116 V (the deck's
+comments); from 25 ps down the worst is one race 4.1 ns after ref stops, where q2 dips to -0.07 V as
+q3 rises. The planted fault (the watchdog on ref's clock, applied to a copy, the same run at tt)
+reads 250.503 fb cycles against watchdog_fall's 64.
 
 ## 8. The phase-domain model (bench model)
 

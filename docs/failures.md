@@ -1065,10 +1065,11 @@ figures each corner was fitted to).
   with it at 100 ps or under gear. Fix: the step of the halving study (the deck's comments), never
   200 ps.
 - **Thin-oxide figures inside their own step error** (design review R25). retime at tt, its maximum
-  step halved from 100 to 6.25 ps (the retime deck's comments): 1.2987, 1.2987, 1.3084, 1.3058,
-  1.3101 V; from 25 ps down the worst is one race 4.1 ns after ref stops (xmxcp, q2 dipping to
+  step halved from 100 to 3.125 ps (the retime deck's comments): 1.2987, 1.2987, 1.3084, 1.3058,
+  1.3101, 1.3116 V; from 25 ps down the worst is one race 4.1 ns after ref stops (xmxcp, q2 dipping to
   -0.07 V as q3 rises), whose overlap moves with the step, and 100 and 50 ps missed it. The osc
   bench at tt: 1.4164 V at its pinned 2.5 ps, 1.3958 V at 1.25 ps, at code steps; 1.3926 and
   1.3937 V away from them. Not repaired: no step within the retime bench's 10-minute slot shows
-  1 mV (6.25 ps ran 712 CPU-s and timed out there); retime is pinned at 12.5 ps with the last
-  halving's 4.3 mV stated, and the osc bench keeps R6's pinned step.
+  1 mV (6.25 ps ran 712 CPU-s and timed out there; 6.25 to 3.125 ps, 1350 CPU-s, still moved
+  +1.5 mV); retime is pinned at 12.5 ps with its halving's 4.3 mV stated, and the osc bench keeps
+  R6's pinned step.
