@@ -215,7 +215,7 @@ class Stress(unittest.TestCase):
             wave = self.wave()
             wave[node] = wave[node].copy()
             wave[node][50] = np.nan
-            with self.assertRaises(RuntimeError):
+            with self.assertRaises((RuntimeError, ValueError)):     # ngspice.terminal_stress raises ValueError
                 loop.stress_figures(wave, self.THIN, self.HBTS, self.trace)
         with self.assertRaises(KeyError):
             loop.stress_figures({k: v for k, v in self.wave().items() if k != "v(b2)"}, self.THIN, self.HBTS, self.trace)

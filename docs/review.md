@@ -7,7 +7,7 @@ that covers it, or the pending row or item (`signoff/pending`) that says it is n
 
 | finding | fix in the design | covered by | not covered yet (pending) |
 |---|---|---|---|
-| R1 I-Q detector asymmetry | built: iq_det has two Gilbert XORs with I and Q swapped between ports, summed; its chop (since 949e92f) sends Q through I's input path and -I through Q's, so the two states' mean cancels the paths' delay mismatch as well as DC offsets (swapping q_p/q_n alone left the path skew: design failures, detector bench) | the detector bench (`detector_iq_trip`, chopped trip point within 0.3 degree of the true skew, 8 samples a corner; signoff sim at 949e92f): -0.10..+0.26 degree at tt, -0.05..+0.17 at ff_cold (met), -0.59..+0.27 at ss_hot (sample 7 missed) | `boniq:spec:detector_iq_trip`; the qdiv bench's XOR load 2 % off (`qdiv_bench`) |
+| R1 I-Q detector asymmetry | built: iq_det has two Gilbert XORs with I and Q swapped between ports, summed; its chop (since 949e92f) sends Q through I's input path and -I through Q's, so the two states' mean cancels the paths' delay mismatch as well as DC offsets (swapping q_p/q_n alone left the path skew: design failures, detector bench) | the detector bench on qdiv's drive with each chop state's trip point bracketed (`detector_iq_trip`, chopped trip point within 0.3 degree of the true skew, 8 samples a corner; signoff sim on branch detector at 25e02fb): -0.86..+0.73 degree at tt, -0.87..+0.84 at ss_hot, -0.70..+0.61 at ff_cold, 4 of 8 outside at each corner (before, on ideal phases with a line extrapolated from +-1 degree, 949e92f: -0.10..+0.26 / -0.59..+0.27 / -0.05..+0.17) | `boniq:spec:detector_iq_trip` (iq_det's own mismatch); the qdiv bench's XOR load 2 % off (`qdiv_bench`) |
 | R2 cap_cmim loads cannot trim duty | built: qdiv has a differential current DAC across each output pair for duty and cap_cmim loads for skew, both held at mid code | nothing judged yet | `qdiv_bench` (every duty and skew code, planted duty error), `trim_seq`, `boniq:spec:duty_low`, `boniq:spec:duty_high` |
 | R3 duty error leaks into edge spacing | not built: needs trim_seq (duty first) and quad_err judged on both edges | nothing | `trim_seq`, `qdiv_bench`, `boniq:spec:quad_err` |
 | R4 bang-bang cannot pull in after band search | built: div8 releases on a ref edge (the first cut's window, 3750-4250 ps after the releasing edge at tt, came from a deck that was not kept; the second cut's div8 is measured by the sampler bench: pending `boniq:spec:div8_release`); pi_filter has count pull-in and wide and narrow gears | the behavioural loop test (`make behavioural`: count pull-in, release, bang-bang, four cases, all locked in the CI run of 3fd6186) and the loop bench (div8 released on a ref edge in the whole transistor loop: fb landed 1.0 ps early at tt, +249 ps late at ss_hot, CI run of 3fd6186; `loop_lock_tt` is not met yet) | `model` (lock_time over 3 references x 3 corners x 16 start phases), `band_search`, `seq`, `boniq:spec:lock_time` |
@@ -17,7 +17,7 @@ that covers it, or the pending row or item (`signoff/pending`) that says it is n
 | R8 band search trusts every count; divider chain untested where the search goes | built: band_search checks each count against the oscillator's range and each pvt step's direction; a failed check raises amp, retries and sets a status bit | the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: a dead DCO and one that drops edges at every amplitude are never locked onto (dco_fail); one that starts at a higher amplitude locks after retries; the divchain bench (commit ba0a685): divide by 32 and the count exact over 6.9-9.4 GHz at tt and ff_cold without mismatch, not at ss_hot (late fb edges from 8.65 GHz) nor under mismatch (cml2cmos's duty) | the range check's values wait for `osc_bench`; the chain at ss_hot and under mismatch (`boniq:spec:divchain_*`, `divchain_samples`) |
 | R9 losing the reference leaves lock high | built: retime's fb-clocked watchdog drives refok low (static flops since the second cut: the kit's at 5bb42bf, lean pass-gate flops with weak keepers since 7b9613e); lock_det drops lock on refok without a clk_log edge | the retime bench at every corner (commit 7b9613e): refok falls 3.06-3.13 fb cycles after ref's last edge, never while ref runs, returns 1.55-1.59 fb cycles after ref; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: lock fell 0.013 us after ref stopped and returned 7.35 us after it came back | the model's reference stop only holds the codes (`model`) |
 | R10 a cmim and rppd per unit swamps step, range and Q | built: one cap_cmim and one rppd per tib and tfb bank side; pvt as 6 scaled cells; acq bias resistors in the fixed capacitance and loss | the osc bench (signoff sim, 4 samples a corner, 655ecb2): every bank off 9.283-9.851 GHz (`osc_all_off` met at ss_hot and ff_cold), range and overlap met; tank Q 6.28-7.56 (`osc_tank_q`, missed); the varpair bench (8 samples a corner; e907cb8, 96d9f74, 1de5116): tib steps 187-287 kHz, `tib_step` and `tib_monotonic` met | `boniq:spec:osc_tank_q`, `tank_q` |
-| R11 averaging the CML waveform reads swing as duty | built: duty_det squares each phase in a limiter, chopped ahead of the limiter | the detector bench (`detector_duty_trip`, chopped duty trip within 0.1 %, 8 samples a corner; signoff sim at 949e92f): within 0.031 % at every corner (met) | `qdiv_bench` (one load 2.5 % high), `trim_seq` on transistors |
+| R11 averaging the CML waveform reads swing as duty | built: duty_det squares each phase in a limiter, chopped ahead of the limiter | the detector bench on qdiv's drive (`detector_duty_trip`, chopped duty trip within 0.1 %, 8 samples a corner; signoff sim on branch detector at 25e02fb): -0.044..+0.031 % at tt, -0.079..+0.077 % at ss_hot, -0.017..+0.012 % at ff_cold (met; within 0.031 % on ideal phases at 949e92f) | `qdiv_bench` (one load 2.5 % high), `trim_seq` on transistors |
 
 ## Cases of the second review of the plan
 
@@ -36,10 +36,10 @@ the run that covers it.
 | finding | fix in the design | covered by | not covered yet (pending) |
 |---|---|---|---|
 | R12 the leaf schematics cannot be read | built: every leaf is drawn with wires, supplies at the top, vss at the bottom, differential halves mirrored, labels for ports and nets that cross the sheet | netgen matched the old netlist against the redrawn one, uniquely, for dco_core, swcap, varpair, bias, dco_buf, div2, cml2cmos, cmp, duty_det, iq_det, qdiv and bbpd (each commit message gives its result); div8 and retime were replaced whole by R13 and R14, so no old-to-new match exists for them (retime's old and new circuits were compared in the retime bench instead) | none |
-| R13 the sampler decides at a threshold, on a slow edge, with memory | built: bbpd compares fb with fbb through matched chains and clears its nodes; div8 gives fb and fbb from twin flops through identical drivers | the sampler bench, 8 samples at every corner (commits 32aa0ec, 288cee3): hysteresis within the bisection's 1.25 ps; without mismatch at tt the decision is at -1.87 ps; the whole loop locks at tt and ff_cold with it (CI run of 6fa0e50) | offset under mismatch -10.6 to +8.1 ps at tt against +-4 ps (`boniq:spec:sampler_offset`, `bbpd_corners`); div8 at ss_hot (`sampler_ss_hot`); `boniq:spec:loop_lock` at ss_hot, where the loop walks fb early past -23 ps with every decision 'late' |
+| R13 the sampler decides at a threshold, on a slow edge, with memory | built: bbpd races fb against ref through identical four-inverter chains (design review R20), fbb a matched load; div8 gives fb and fbb from twin flops through identical drivers | the sampler bench with ck through cml2cmos's output stage, 8 samples at every corner (branch sampler at a948b72): hysteresis at most 1.26 ps at every corner (met); without mismatch the decision is at +3.13 / +4.38 / +1.90 ps; the whole loop locks at every corner on it (CI run of 3fa3c58) | offset under mismatch -3.15..+8.75 / -3.13..+13.16 / -3.14..+5.66 ps at tt / ss_hot / ff_cold against +-4 ps (`boniq:spec:sampler_offset`, `bbpd_corners`); div8's flop B at ss_hot (`sampler_ss_hot`) |
 | R14 dynamic nodes overstress thin oxide | built: retime of static pass-gate flops with weak keepers (127 devices, 7b9613e; the kit's static flops before it), div8 of static transmission-gate flops, bbpd's internal nodes no longer precharged | the retime bench at every corner, the sampler bench's thin-oxide figure | still over 1.32 V: fast edges past the rails (retime 1.4064 V at ff_cold, met at tt and ss_hot; bbpd and div8's nand in the sampler bench) (`boniq:spec:thin_oxide_loop`, `boniq:spec:retime_thin_oxide`, `boniq:spec:sampler_thin_oxide`) |
 | R15 one bench takes most of CI | the CPU table (CI time split, "CPU table") from each deck's speed (speed bench) | the CI time split, from the CI run of 6fa0e50 (94.4 minutes; the benches off the loop's path at a lowered priority, done within 42) | the table does not close for the benches as sketched; the loop bench takes 69 minutes at tt and 93 at ff_cold, against R15's 60 (`review_r15_ci_time`) |
-| R16 the trims cannot reach their targets | trim_seq takes the mean of each chop state's flip code (built) | the logic bench's planted-offset case (behavioural detectors); the detector bench measures each chop state's trip point and cmp's offset (6.8-11.5 mV rms a corner under mismatch, signoff sim at 591d9cf): each chop state's trip lies up to about 10 degrees (tt) from the skew, beyond qdiv's first-cut trim range | qdiv's trim ranges and cmp's offset (`review_r16_trim_ranges`, `cmp_offset`, `qdiv_trim_range`) |
+| R16 the trims cannot reach their targets | trim_seq takes the mean of each chop state's flip code (built) | the logic bench's planted-offset case (behavioural detectors); the detector bench measures each chop state's trip point, now bracketed, and cmp's offset (6.75-11.42 mV rms a corner under mismatch; signoff sim on branch detector at 25e02fb): each chop state's trip lies up to 6.43 degrees and 2.10 % out at tt, 27.60 degrees and 2.35 % at ss_hot, beyond qdiv's first-cut trim range | qdiv's trim ranges and cmp's offset (`review_r16_trim_ranges`, `cmp_offset`, `qdiv_trim_range`) |
 | R17 figures from decks that were not kept | the figures quoted in the sheets say "(first cut; deck not kept)"; new figures name their bench and run | the retime, sampler, model, speed, divchain, osc, varpair and detector benches | the qdiv bench (`review_r17_benches`) |
 | R18 the reference watchdog is never judged on transistors | built: the retime bench stops ref for 1 us | the retime bench at every corner (commit 7b9613e): watchdog_fall, watchdog_quiet, watchdog_return met; the planted fault watchdog_on_ref_clock (the samplers on ref's clock) fails watchdog_fall at tt (signoff sim of the retime bench on a patched copy: refok does not fall in the 1 us stop, 250.5 fb cycles printed against 64) | none |
 
