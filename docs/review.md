@@ -52,3 +52,10 @@ the run that covers it.
 | R21 lock_time is met only with an ideal div8 release | built: the model's lock runs land fb in div8's release window measured at the corner in the same run (sampler.window); boniq_ctrl's slew gear (seq's Slew state, pi_filter's KP_SLEW with the integral held, until the decisions first turn; lock_det resting) pulls the landing in before the wide gear | the model bench at each corner (CI run of 3fa3c58: 18.152 / 15.417 / 15.717 us; 7b00a0b, before the reference driver and bbpd's redesign: 18.152 / 14.445 / 15.741 us with no re-release, against 28.623 us at ff_cold on the old logic); the logic bench's release_early and release_late cases (0 failures of 26) | the slew gear's SLEW_MAX time-out is not exercised by a case |
 | R22 the spur row cannot see the reference spur or the kickback | built: the model's DCO carries a reference-rate disturbance measured on the transistors at the corner in the same run (the tank's lag to bbpd and retime clocked against not, and to a tfb bit's toggle; benches/disturb.py) | the model bench at each corner (CI run of 3fa3c58: -64.10 / -65.26 / -63.63 dBc; 6fc935d: -65.68 / -64.82 / -66.77 dBc); benches/disturb.py's tests | a circuit fault that moves spur_dbc; supply and substrate impedance in the disturbance runs (item `model`) |
 | R23 the jitter row rests on typed-in sources and a silent fallback | built: the DCO's ISF and `.noise` at every corner (no CPU gate, no fallback), the sampler's, the dividers' and qdiv's noise from `.noise` at their switching points over their slew (benches/edge_noise.py), the tfb step measured on its own bank | the model bench at each corner on the redesigned bbpd (CI run of 3fa3c58: 0.3513 / 0.4309 / 0.2781 ps; branch jitter2 at 648d2e6, before bbpd's redesign: 0.3401 / 0.8707 / 0.2754 ps); benches/edge_noise.py's tests | the StrongARM's own input-referred noise while it decides, the DCO's flicker upconversion (item `model`) |
+
+## Findings of the review of the corners (R24, R25, R31 to R33: measurements, corners, logic)
+
+| finding | fix in the design | covered by | not covered yet (pending) |
+|---|---|---|---|
+| R24 the project's measurement code has no test | built: every measurement the benches use is a function of its own with a test in tests/ (known answers tight enough for a factor of 2 or a swapped edge or sign, unequal values in both orders wherever a worst is picked, missing, truncated, NaN and garbled inputs that must raise): edges and crossings, transition times, the thin-oxide walk and terminal stress (a NaN stress no longer read as none), raw files (a truncated or garbled one refused), frequency, tank Q and the unit capacitances (osc), retime's watchdog and retiming counts, the sampler's decision-point and release bisections and its aperture fit (an unreliable fit reported as not measured, never printed), the detector's fits, bracketing and comparator offsets, the divider chain's count, fb and fbb checks and fmax, varpair's capacitance fundamental, code search and steps, the model's FFT jitter, tones, DCO fit and noise sizes, the loop bench's power, stress, code search and alignment; the loop judge, model step, settling, edge-noise and disturbance tests as before | `make unit` in CI (tests/test_*.py, about 380 tests in seconds, no ngspice), then `tests/planted.py`: two planted measurement bugs, each a patch applied to a copy of the project (ngspice.crossings mirrored within its step; the periodogram's factor 2 dropped), each caught by the tests, the unpatched copy passing | the measurement code of benches not built yet (qdiv bench) |
+| R25 rows judged at one corner, figures inside their own error | built: every project row names its corners (the five sampler rows draw 8 samples at tt, ss_hot and ff_cold); the benches' clocks through real source impedances with real edges: the detector and divider-chain benches and the model's divider run from qdiv's phases as qdiv drives them (its rppd loads fed by its steered tail at qdiv's own edge, loaded as in the IP), the sampler's ck through cml2cmos's output stage and its s0 from a copy of flop 0, retime's fb from div8's output stage and bb from bbpd's output latch with its outputs into the logic's first kit flops; the detector's trip points bracketed by states on both sides of each chop state's trip point (an unbracketed trip point fails the run); thin-oxide walks halved; `make test` with an empty pending list | the sampler bench, 8 samples at every corner (branch sampler at a948b72); the detector bench, 8 samples a corner (branch detector at 25e02fb; halved pairs move the chopped point by at most 0.027 degree); the divider-chain bench (half the step moves its walk less than 0.01 mV, c204d25); the sampler bench (half the step: 0.02-0.03 mV, a948b72); the retime bench at every corner (branch meas at 2684db0) | the retime and osc walks are not shown converged by halving (`boniq:spec:retime_thin_oxide`: 1.2987 to 1.3116 V at tt from 100 to 3.125 ps; `boniq:spec:thin_oxide`: -20.6 mV at half the step); the loop bench's walk is not halved (item `loop_halving`); the rows the corners newly judge are on the list with their figures (`boniq:spec:sampler_*`, `div8_release`, `detector_iq_trip`, `divchain_fbb`) |
