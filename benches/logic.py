@@ -7,7 +7,9 @@
 3. Icarus (iverilog -g2012): benches/logic/tb_boniq.sv runs boniq_ctrl against a behavioural
    macro (DCO and dividers in the phase domain, sampler, retime, qdiv, detectors, comparators),
    one case a run, directed and fixed-seed random (release_early_K and release_late_K land fb
-   where div8's release latency puts it at a corner, design review R21). Each case prints one
+   where div8's release latency puts it at a corner, design review R21; reset_x, trim_beyond,
+   trim_chop_end, the +-10 ps reference steps step_*, recentre_187 and recentre_287: design
+   review R31 to R33). Each case prints one
    RESULT line: pass or fail and why. A case that fails stays in and counts; a case that prints no RESULT line fails.
 It prints one line a check and a case, then `failures = N`, and exits non-zero when anything
 fails or cannot run (a missing tool, a compile error, an output it cannot parse).
@@ -35,7 +37,7 @@ RTL = [ROOT / "rtl" / f"{name}.sv" for name in (
     "boniq_ctrl")]
 TB = ROOT / "benches" / "logic" / "tb_boniq.sv"
 TOP = "boniq_ctrl"
-PARALLEL = 4            # simulations at once, one core each
+PARALLEL = int(os.environ.get("BONIQ_LOGIC_JOBS", "4"))   # simulations at once, one core each
 RANDOM_SEEDS = [11, 23, 37, 41, 53, 67]
 
 # name, seed, build ("" or "slow_trim": trim_seq's settling made longer than the acquisition)
@@ -55,6 +57,17 @@ CASES = [
     ("chop_deadzone", 10, ""),
     ("recentre", 12, ""),
     ("regs", 13, ""),
+    ("reset_x", 16, ""),
+    ("trim_beyond", 17, ""),
+    ("trim_chop_end", 18, ""),
+    *[(f"step_{sign}10_{khz}", seed, "") for (sign, khz), seed in zip(
+        (("p", 187), ("m", 187), ("p", 287), ("m", 287)), (19, 20, 21, 22))],
+    # the same steps at six more seeds each, and at 250 kHz: the spread of the recovery runs that
+    # the run bound's margin is set against (rtl/boniq_ctrl.sv, design review R31)
+    *[(f"step_{sign}10_{khz}_{seed}", seed, "") for khz in (187, 250, 287) for sign in ("p", "m")
+      for seed in range(101, 107)],
+    ("recentre_187", 24, ""),
+    ("recentre_287", 25, ""),
     *[(f"release_early_{k}", seed, "") for k, seed in enumerate((71, 73, 79))],
     *[(f"release_late_{k}", seed, "") for k, seed in enumerate((83, 89, 97))],
 ]

@@ -13,11 +13,15 @@
 // Tied or left open, each with its reason:
 //  - the register port is idle (no write): the registers keep their reset values (trim and
 //    re-centre on, GEAR 512, RUNMAX 80), as from enable after power-up;
-//  - cmp_di, cmp_dq, cmp_iq are 0: qdiv and its detectors are not in the model. trim_seq still
-//    runs (lock waits for it), and its time does not depend on its decisions: a fixed number of
-//    trials of a fixed number of clk_log; its codes drive nothing here;
-//  - amp, chop_d, chop_q, ck_cmp, si, sq, pi, ni, pq, nq and reg_rdata are left open: the model's
-//    DCO has no amplitude, and qdiv is outside the loop.
+//  - qdiv and its detectors are not in the model: cmp_di, cmp_dq and cmp_iq come from a divider
+//    with no duty or skew error and detectors with no offset, each comparator reading 1 when its
+//    trial code is above the null (ni > pi, nq > pq, sq > si), turned over by its chop. trim_seq
+//    runs as on the chip (lock waits for it), and its time does not depend on its decisions: a
+//    fixed number of trials of a fixed number of clk_log. Tied to 0, the comparators would read
+//    every trial as too low in chop 0 and too high in chop 1: each search would end on an end
+//    code, a trim that cannot succeed, which keeps lock low (design review R33);
+//  - amp, ck_cmp and reg_rdata are left open: the model's DCO has no amplitude, and qdiv is
+//    outside the loop.
 
 `timescale 1ps / 1ps
 
@@ -30,6 +34,8 @@ module ctrl_cosim (
   logic [7:0]  tfb_t;
   logic [5:0]  pvt;
   logic        lock, div8_en;
+  logic        chop_d, chop_q;
+  logic [5:0]  si, sq, pi, ni, pq, nq;
 
   boniq_ctrl u_ctrl (
     .clk_i       (in_i[9]),
@@ -43,24 +49,24 @@ module ctrl_cosim (
     .bb_i        (in_i[6:5]),
     .refok_i     (in_i[4]),
     .cnt_state_i (in_i[3:0]),
-    .cmp_di_i    (1'b0),
-    .cmp_dq_i    (1'b0),
-    .cmp_iq_i    (1'b0),
+    .cmp_di_i    (chop_d ^ (ni > pi)),
+    .cmp_dq_i    (chop_d ^ (nq > pq)),
+    .cmp_iq_i    (chop_q ^ (sq > si)),
     .div8_en_o   (div8_en),
     .amp_o       (),
     .pvt_o       (pvt),
     .acq_o       (acq_t),
     .tib_o       (tib_t),
     .tfb_o       (tfb_t),
-    .chop_d_o    (),
-    .chop_q_o    (),
+    .chop_d_o    (chop_d),
+    .chop_q_o    (chop_q),
     .ck_cmp_o    (),
-    .si_o        (),
-    .sq_o        (),
-    .pi_o        (),
-    .ni_o        (),
-    .pq_o        (),
-    .nq_o        ()
+    .si_o        (si),
+    .sq_o        (sq),
+    .pi_o        (pi),
+    .ni_o        (ni),
+    .pq_o        (pq),
+    .nq_o        (nq)
   );
 
   assign out_o = {lock, div8_en, pvt, 7'($countones(acq_t)), 7'($countones(tib_t)), 3'($countones(tfb_t))};

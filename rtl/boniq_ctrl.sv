@@ -15,13 +15,23 @@
 //    flag asynchronously in seq, since clk_log stops with the reference.
 // Bank outputs: pvt binary, acq, tib and tfb thermometer (bit k on = unit k on = more
 // capacitance). tib and tfb are decoded from pi_filter's and mash111's registers as in
-// boniq_cosim (the latency of the whole loop: decision to tank within 3 reference cycles); acq,
-// which never moves in the loop's own time, through a register.
-// qdiv trims: duty of I on pi/ni (magnitude on p lowers I's duty, on n raises it), duty of Q on
-// pq/nq, skew as si (load of I) and sq (load of Q), mid code 100 each; the signed skew code c
-// (Q later for c > 0) sets sq = (c+N+1)/2, si = (N-c+1)/2 with N = 2^SKEW_W - 1, so sq - si = c
-// and the two loads stay within one code of each other.
-
+// boniq_cosim (the latency of the whole loop: decision to tank within 3 reference cycles), and acq
+// from band_search's register in the same way: at a re-centre recentre steps acq and loads the
+// integral for the same clk_log edge, so both reach the banks from that one register stage
+// (design review R32; acq through one more register reached the bank a clk_log after tib, 1.8 MHz
+// for a clk_log, a 2 ps jump).
+// Loss of lock's run bound (design review R31): it follows the tib step through the measured
+// ratio (acq unit in tib codes, which grows as the tib step shrinks): bound = RUNMAX.slope x
+// RATIO + RUNMAX.offset decisions, reset to 9.75 x RATIO. A 10 ps reference step, which the loop
+// must ride through, took runs of up to 70 decisions at a 287 kHz tib step (ratio 8.77), 83 at
+// 250 kHz (9.95) and 110 at 187 kHz (13.4) over 12 seeded runs a step (logic bench's step cases,
+// +-10 ps, seeds 101-106 and the bench's own, at RUNCOMMIT): the proportional path alone takes
+// 10 ps / (tib step / f_DCO x T_ref), 70, 80 and 107, and the DCO's noise spreads each run by
+// about +-15 %. 9.75 x RATIO gives 85, 97 and 130: 1.21, 1.17 and 1.18 times the longest. More
+// margin cannot stand beside the run_bound case: after a 1 MHz step of the DCO lock falls
+// (bound - 24) reference cycles after fb passes 10 ps, 0.296 us at 97 against its 0.3 us; 1.3 x
+// would be 0.32 us. The bound is formed in a register (RUNBOUND) and never falls under
+// lock_det's floor (twice the lock criterion's run, the hysteresis).
 module boniq_ctrl #(
   parameter logic [15:0] ID_VALUE = 16'hB010,
   localparam int unsigned PvtW    = 6,
@@ -29,7 +39,8 @@ module boniq_ctrl #(
   localparam int unsigned AcqN    = 64,
   localparam int unsigned TibN    = 64,
   localparam int unsigned TfbN    = 8,
-  localparam int unsigned TrimW   = 3        // qdiv's trim bits a side (xschem qdiv)
+  localparam int unsigned DutyW   = 6,       // duty trim magnitude bits a side
+  localparam int unsigned SkewW   = 6        // skew trim load bits a phase
 ) (
   input  logic                clk_i,        // clk_log
   input  logic                rst_ni,       // rst_n
@@ -57,12 +68,12 @@ module boniq_ctrl #(
   output logic                chop_d_o,
   output logic                chop_q_o,
   output logic                ck_cmp_o,
-  output logic [TrimW-1:0]    si_o,
-  output logic [TrimW-1:0]    sq_o,
-  output logic [TrimW-1:0]    pi_o,
-  output logic [TrimW-1:0]    ni_o,
-  output logic [TrimW-1:0]    pq_o,
-  output logic [TrimW-1:0]    nq_o
+  output logic [SkewW-1:0]    si_o,
+  output logic [SkewW-1:0]    sq_o,
+  output logic [DutyW-1:0]    pi_o,
+  output logic [DutyW-1:0]    ni_o,
+  output logic [DutyW-1:0]    pq_o,
+  output logic [DutyW-1:0]    nq_o
 );
 
   localparam int unsigned TibW     = 7;
@@ -70,8 +81,10 @@ module boniq_ctrl #(
   localparam int unsigned WordW    = TibW + FracW;
   localparam int unsigned AcqW     = 7;
   localparam int unsigned TfbW     = 3;
-  localparam int unsigned CodeW    = TrimW + 1;            // signed trim code
-  localparam int unsigned SkewN    = (1 << TrimW) - 1;     // largest skew code
+  localparam int unsigned DutyCw   = DutyW + 1;            // signed duty code
+  localparam int unsigned SkewCw   = SkewW + 1;            // signed skew code
+  localparam int unsigned SkewN    = (1 << SkewW) - 1;     // largest skew code
+  localparam int unsigned RunW     = 10;                   // run bound, decisions
   localparam int unsigned TibPreset  = 32;
   localparam int unsigned FracPreset = 32768;              // mid code: 32.5 tib steps
   localparam int unsigned KpNarrowQ3 = 8;
@@ -112,12 +125,15 @@ module boniq_ctrl #(
   logic             rc_up, rc_dn, rc_load, rc_done, rc_err, rc_event, rc_guard;
   logic [WordW-1:0] rc_word, ratio;
   logic             trim_busy, trim_done;
-  logic signed [CodeW-1:0] duty_i, duty_q, skew;
+  logic [1:0]       trim_fail;
+  logic signed [DutyCw-1:0] duty_i, duty_q;
+  logic signed [SkewCw-1:0] skew;
   logic             trim_en, recentre_en, ovr_band, ovr_fine, ovr_trim, restart;
-  logic [15:0]      ovr_band_val, ovr_fine_val, ovr_trim_val;
+  logic [15:0]      ovr_band_val, ovr_fine_val, ovr_trim_val, ovr_skew_val;
   logic [11:0]      gear;
-  logic [7:0]       run_max;
-  logic [7:0]       err;
+  logic [15:0]      run_max;
+  logic [RunW-1:0]  run_bound_q;
+  logic [9:0]       err;
 
   seq u_seq (
     .clk_i        (clk_i),
@@ -147,6 +163,7 @@ module boniq_ctrl #(
     .lock_ok_i    (lock_ok),
     .lol_i        (lol),
     .trim_done_i  (trim_done),
+    .trim_fail_i  ((|trim_fail) && !ovr_trim),
     .meas_done_i  (rc_done),
     .ld_active_o  (ld_active),
     .meas_o       (meas),
@@ -216,7 +233,8 @@ module boniq_ctrl #(
     .bb_i       (bb_i),
     .cnt_step_i (cnt_step),
     .tib_i      (tib),
-    .run_max_i  (run_max),
+    .integ_i    (integ),
+    .run_max_i  (run_bound_q),
     .run_guard_i(rc_guard),
     .lock_ok_o  (lock_ok),
     .lol_o      (lol),
@@ -229,6 +247,7 @@ module boniq_ctrl #(
     .meas_i      (meas),
     .clear_i     (rc_clear),
     .track_i     (track && recentre_en),
+    .bb_i        (bb_i),
     .integ_i     (integ),
     .tib_i       (tib),
     .acq_i       (acq),
@@ -244,8 +263,8 @@ module boniq_ctrl #(
   );
 
   trim_seq #(
-    .DUTY_W (TrimW),
-    .SKEW_W (TrimW)
+    .DUTY_W (DutyW),
+    .SKEW_W (SkewW)
   ) u_trim_seq (
     .clk_i    (clk_i),
     .rst_ni   (rst_ni),
@@ -260,28 +279,48 @@ module boniq_ctrl #(
     .duty_q_o (duty_q),
     .skew_o   (skew),
     .busy_o   (trim_busy),
-    .done_o   (trim_done)
+    .done_o   (trim_done),
+    .fail_o   (trim_fail)
   );
 
   // ---------------------------------------------------------------------------------------------
   // Register views and events
-  logic [15:0] status, band, fine, ratio_r, trim_r;
-  logic [7:1]  err_set;
+  logic [15:0] status, band, fine, ratio_r, trim_r, skew_r;
+  logic [9:1]  err_set;
   logic        rc_err_q, retry_seen;
+  logic [1:0]  trim_fail_q;
 
-  assign status  = {7'd0, bs_fail, seq_state, rc_done, trim_done, refok_i, lock_o};
+  assign status  = {6'd0, |trim_fail, bs_fail, seq_state, rc_done, trim_done, refok_i, lock_o};
   assign band    = {1'b0, acq, 2'b00, pvt};
   assign fine    = {amp, 1'b0, tfb, 1'b0, tib};
   assign ratio_r = 16'(ratio >> 8);                        // Q8.8 of the Q.16 ratio
-  assign trim_r  = {4'd0, 4'(skew), 4'(duty_q), 4'(duty_i)};
+  assign trim_r  = {1'b0, 7'(duty_q), 1'b0, 7'(duty_i)};
+  assign skew_r  = {9'd0, 7'(skew)};
+
+  // run bound: RUNMAX's slope (Q4.4) x RATIO (Q8.8) plus its offset, in decisions, saturated; a
+  // register stage keeps the product off lock_det's path (RATIO changes once a lock, RUNMAX on
+  // a write)
+  logic [23:0] run_prod;
+  logic [12:0] run_sum;
+  assign run_prod = 24'(run_max[7:0]) * 24'(ratio_r);
+  assign run_sum  = 13'(run_prod[23:12]) + 13'(run_max[15:8]);
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      run_bound_q <= '1;
+    end else begin
+      run_bound_q <= (run_sum > 13'(2 ** RunW - 1)) ? '1 : run_sum[RunW-1:0];
+    end
+  end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      rc_err_q   <= 1'b0;
-      retry_seen <= 1'b0;
+      rc_err_q    <= 1'b0;
+      retry_seen  <= 1'b0;
+      trim_fail_q <= '0;
     end else begin
-      rc_err_q   <= rc_err;
-      retry_seen <= bs_retry;
+      rc_err_q    <= rc_err;
+      retry_seen  <= bs_retry;
+      trim_fail_q <= trim_fail;
     end
   end
 
@@ -289,6 +328,8 @@ module boniq_ctrl #(
   assign err_set[2]   = bs_fail;
   assign err_set[3]   = rc_err && !rc_err_q;
   assign err_set[7:4] = seq_evt[7:4];
+  assign err_set[8]   = trim_fail[0] && !trim_fail_q[0];
+  assign err_set[9]   = trim_fail[1] && !trim_fail_q[1];
 
   regs #(
     .ID_VALUE    (ID_VALUE),
@@ -307,6 +348,8 @@ module boniq_ctrl #(
     .ratio_i       (ratio_r),
     .trim_i        (trim_r),
     .boost_i       (16'(boost)),
+    .skew_i        (skew_r),
+    .runbound_i    (16'(run_bound_q)),
     .err_set_i     (err_set),
     .trim_en_o     (trim_en),
     .recentre_en_o (recentre_en),
@@ -317,6 +360,7 @@ module boniq_ctrl #(
     .ovr_band_val_o(ovr_band_val),
     .ovr_fine_val_o(ovr_fine_val),
     .ovr_trim_val_o(ovr_trim_val),
+    .ovr_skew_val_o(ovr_skew_val),
     .gear_o        (gear),
     .run_max_o     (run_max),
     .err_o         (err)
@@ -327,9 +371,9 @@ module boniq_ctrl #(
   logic [AcqW-1:0]  acq_out;
   logic [TibW-1:0]  tib_out;
   logic [TfbW-1:0]  tfb_out;
-  logic [AcqN-1:0]  acq_therm_q;
   logic             div8_en_q;
-  logic signed [CodeW-1:0] di_out, dq_out, sk_out;
+  logic signed [DutyCw-1:0] di_out, dq_out;
+  logic signed [SkewCw-1:0] sk_out;
 
   always_comb begin
     pvt_o   = ovr_band ? ovr_band_val[PvtW-1:0] : pvt;
@@ -337,24 +381,23 @@ module boniq_ctrl #(
     amp_o   = ovr_band ? ovr_fine_val[12 +: AmpW] : amp;
     tib_out = ovr_fine ? ovr_fine_val[TibW-1:0] : tib;
     tfb_out = ovr_fine ? ovr_fine_val[8 +: TfbW] : tfb;
-    di_out  = ovr_trim ? signed'(ovr_trim_val[0 +: CodeW]) : duty_i;
-    dq_out  = ovr_trim ? signed'(ovr_trim_val[4 +: CodeW]) : duty_q;
-    sk_out  = ovr_trim ? signed'(ovr_trim_val[8 +: CodeW]) : skew;
+    di_out  = ovr_trim ? signed'(ovr_trim_val[0 +: DutyCw]) : duty_i;
+    dq_out  = ovr_trim ? signed'(ovr_trim_val[8 +: DutyCw]) : duty_q;
+    sk_out  = ovr_trim ? signed'(ovr_skew_val[0 +: SkewCw]) : skew;
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      acq_therm_q <= '0;
-      div8_en_q   <= 1'b0;
+      div8_en_q <= 1'b0;
     end else begin
-      for (int unsigned k = 0; k < AcqN; k++) begin
-        acq_therm_q[k] <= (k < 32'(acq_out));
-      end
       div8_en_q <= div8_en;
     end
   end
 
   always_comb begin
+    for (int unsigned k = 0; k < AcqN; k++) begin
+      acq_o[k] = (k < 32'(acq_out));
+    end
     for (int unsigned k = 0; k < TibN; k++) begin
       tib_o[k] = (k < 32'(tib_out));
     end
@@ -364,31 +407,31 @@ module boniq_ctrl #(
   end
 
   // Duty: magnitude on the p side lowers the phase's duty, on the n side raises it.
-  function automatic logic [TrimW-1:0] mag_p(input logic signed [CodeW-1:0] c);
-    return (c < 0) ? TrimW'(-c) : '0;
+  function automatic logic [DutyW-1:0] mag_p(input logic signed [DutyCw-1:0] c);
+    return (c < 0) ? DutyW'(-c) : '0;
   endfunction
-  function automatic logic [TrimW-1:0] mag_n(input logic signed [CodeW-1:0] c);
-    return (c > 0) ? TrimW'(c) : '0;
+  function automatic logic [DutyW-1:0] mag_n(input logic signed [DutyCw-1:0] c);
+    return (c > 0) ? DutyW'(c) : '0;
   endfunction
 
-  logic [CodeW:0] sk_u;    // skew code + N: 0..2N
+  logic [SkewCw:0] sk_u;    // skew code + N: 0..2N
   always_comb begin
-    sk_u = (CodeW+1)'(signed'(sk_out)) + (CodeW+1)'(SkewN);
+    sk_u = (SkewCw+1)'(signed'(sk_out)) + (SkewCw+1)'(SkewN);
   end
 
   assign pi_o      = mag_p(di_out);
   assign ni_o      = mag_n(di_out);
   assign pq_o      = mag_p(dq_out);
   assign nq_o      = mag_n(dq_out);
-  assign sq_o      = TrimW'((sk_u + 1'b1) >> 1);
-  assign si_o      = TrimW'(((CodeW+1)'(2 * SkewN + 1) - sk_u) >> 1);
-  assign acq_o     = acq_therm_q;
+  assign sq_o      = SkewW'((sk_u + 1'b1) >> 1);
+  assign si_o      = SkewW'(((SkewCw+1)'(2 * SkewN + 1) - sk_u) >> 1);
   assign div8_en_o = div8_en_q;
   assign lock_o    = lock;
 
   // Parts read by nothing else (kept for the register view or the bench).
   logic unused;
   assign unused = ^{bs_busy, trim_busy, rc_event, lol_why, err, ovr_fine_val[11], ovr_fine_val[7],
-                    ovr_band_val[15], ovr_band_val[7:6], ovr_trim_val[15:12]};
+                    ovr_band_val[15], ovr_band_val[7:6], ovr_trim_val[15], ovr_trim_val[7],
+                    ovr_skew_val[15:7], run_prod[11:0]};
 
 endmodule

@@ -8,7 +8,10 @@
 //  - over each window of LOCK_WIN clk_log cycles: the longest run, the tib codes seen, and
 //    whether the count stayed within +-LOCK_CNT.
 // lock_ok_o: the last whole window, in the narrow gear, had runs of at most RUN_LOCK decisions,
-// a tib span of at most SETTLE_CODES (the integral settled) and the count within +-LOCK_CNT.
+// an integral span of at most SETTLE_Q16 (the integral settled) and the count within +-LOCK_CNT.
+// The integral's own span, not tib's: tib = integral + the proportional step (-1, 0 or +1 code)
+// spans 3 codes whenever the integral's fraction straddles an integer, however settled, and lock
+// then waited up to 9 us in the logic bench (case random_1).
 // The logic cannot see picoseconds: a run of n equal decisions at the narrow gear's proportional
 // step (one tib step, 250 kHz: 0.125 ps a reference cycle) walks the phase about n x 0.125 ps
 // plus the integral's ramp, so 24 decisions bound |phase| to a few ps, inside the 10 ps of lock.
@@ -16,16 +19,24 @@
 // run_max_i (narrow gear only, the wide gear runs long while it pulls in, and not while
 // run_guard_i: after a re-centre); tib within
 // EDGE_CODES of an end. The reference watchdog is seq's (refok).
+// The run bound (design review R31) comes from boniq_ctrl, scaled by the measured tib step: the
+// specification's 10 ps reference step, which the loop must ride through, takes a run of about
+// 10 ps / (the phase a decision moves) = 80 decisions at a 250 kHz tib step and 107 at 187 kHz.
+// Against the lock criterion (runs of at most RUN_LOCK) it keeps a hysteresis: a bound under
+// RUN_FLOOR (2 RUN_LOCK) is taken as RUN_FLOOR.
 
 module lock_det #(
   parameter int unsigned LOCK_WIN     = 128,   // clk_log cycles a lock window (1 us)
   parameter int unsigned RUN_LOCK     = 24,    // longest run of equal decisions in lock
-  parameter int unsigned SETTLE_CODES = 2,     // tib span over a window in lock
+  parameter int unsigned SETTLE_Q16   = 16384, // integral span over a window in lock: 0.25 code
+                                               // (64 net decisions of the 256 a window)
   parameter int unsigned LOCK_CNT     = 1,     // count within +-1 in lock
   parameter int unsigned LOL_CNT      = 2,     // loss of lock past +-2 counts
   parameter int unsigned EDGE_CODES   = 4,     // loss of lock within 4 codes of a tib end
+  parameter int unsigned RUN_FLOOR    = 2 * RUN_LOCK,  // the least run bound: hysteresis
   localparam int unsigned TibW        = 7,
-  localparam int unsigned RunW        = 8
+  localparam int unsigned WordW       = 23,    // integral word, Q.16 tib codes
+  localparam int unsigned RunW        = 10     // runs and bounds up to 1023 decisions
 ) (
   input  logic            clk_i,
   input  logic            rst_ni,
@@ -34,7 +45,8 @@ module lock_det #(
   input  logic [1:0]      bb_i,         // [1] earlier, [0] later; 1 = fb early
   input  logic [2:0]      cnt_step_i,   // synchronised Johnson state step mod 8
   input  logic [TibW-1:0] tib_i,
-  input  logic [RunW-1:0] run_max_i,    // run bound of loss of lock (register)
+  input  logic [WordW-1:0] integ_i,     // pi_filter's integral word
+  input  logic [RunW-1:0] run_max_i,    // run bound of loss of lock, decisions (boniq_ctrl)
   input  logic            run_guard_i,  // the run check rests (after a re-centre)
   output logic            lock_ok_o,
   output logic            lol_o,
@@ -64,7 +76,7 @@ module lock_det #(
   logic [RunW-1:0]        run_d, run_q, run_mid, wrun_d, wrun_q;
   logic                   last_d, last_q;
   logic [WinW-1:0]        win_d, win_q;
-  logic [TibW-1:0]        tmin_d, tmin_q, tmax_d, tmax_q;
+  logic [WordW-1:0]       tmin_d, tmin_q, tmax_d, tmax_q;   // the integral's span
   logic                   cnt_in_d, cnt_in_q;
   logic                   lock_ok_d, lock_ok_q;
 
@@ -100,26 +112,26 @@ module lock_det #(
     if (!active_i || !narrow_i) begin
       win_d     = '0;
       wrun_d    = '0;
-      tmin_d    = tib_i;
-      tmax_d    = tib_i;
+      tmin_d    = integ_i;
+      tmax_d    = integ_i;
       cnt_in_d  = 1'b1;
       lock_ok_d = 1'b0;
     end else if (win_q == WinW'(LOCK_WIN - 1)) begin
-      lock_ok_d = (wrun_q <= RunW'(RUN_LOCK)) && ((tmax_q - tmin_q) <= TibW'(SETTLE_CODES))
+      lock_ok_d = (wrun_q <= RunW'(RUN_LOCK)) && ((tmax_q - tmin_q) <= WordW'(SETTLE_Q16))
                   && cnt_in_q;
       win_d     = '0;
       wrun_d    = '0;
-      tmin_d    = tib_i;
-      tmax_d    = tib_i;
+      tmin_d    = integ_i;
+      tmax_d    = integ_i;
       cnt_in_d  = 1'b1;
     end else begin
       win_d  = win_q + 1'b1;
       wrun_d = (run_d > wrun_q) ? run_d : wrun_q;
-      if (tib_i < tmin_q) begin
-        tmin_d = tib_i;
+      if (integ_i < tmin_q) begin
+        tmin_d = integ_i;
       end
-      if (tib_i > tmax_q) begin
-        tmax_d = tib_i;
+      if (integ_i > tmax_q) begin
+        tmax_d = integ_i;
       end
       if ((acc_d > LockCnt) || (acc_d < -LockCnt)) begin
         cnt_in_d = 1'b0;
@@ -152,7 +164,9 @@ module lock_det #(
   end
 
   assign lol_why_o[0] = active_i && ((acc_q > LolCnt) || (acc_q < -LolCnt));
-  assign lol_why_o[1] = active_i && narrow_i && !run_guard_i && (run_q > run_max_i);
+  logic [RunW-1:0] run_bound;
+  assign run_bound    = (run_max_i < RunW'(RUN_FLOOR)) ? RunW'(RUN_FLOOR) : run_max_i;
+  assign lol_why_o[1] = active_i && narrow_i && !run_guard_i && (run_q > run_bound);
   assign lol_why_o[2] = active_i && ((tib_i < TibW'(EDGE_CODES))
                                      || (tib_i > TibW'(TibMax - EDGE_CODES)));
   assign lol_o        = |lol_why_o;

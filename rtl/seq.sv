@@ -22,9 +22,13 @@
 //           (a half fb period at the slowest slew, with margin) it goes on to Wide regardless.
 //  Wide     bang-bang in the wide gear for gear_i clk_log; the acq unit is measured here once
 //           after each band search (recentre).
-//  Narrow   bang-bang in the narrow gear until lock_det's window holds (lock_ok), trim is done
+//  Narrow   bang-bang in the narrow gear until lock_det's window holds (lock_ok), trim has ended
 //           and the acq measurement is done (case 3); past LOCK_MAX clk_log: back to Pullin.
 //  Locked   lock high; tracking re-centre. Loss of lock (lock_det): back to Pullin, codes held.
+//           A trim that ended on an end code (trim_seq's fail, design review R33) keeps lock low
+//           here while trim is enabled: the loop tracks and re-centres, but the phases are not
+//           trimmed, so lock is not claimed; ERR and STATUS say why (CTRL.trim_en low, or a
+//           trim override, and lock rises).
 //  RefWait  the reference was lost: codes held until refok has been high REFOK_WAIT clk_log,
 //           then Pullin (or Search, when the band search had not finished).
 //  Fail     band_search ran out of amplitude retries (R8): nothing is locked onto until en falls.
@@ -82,6 +86,7 @@ module seq #(
   input  logic              lock_ok_i,
   input  logic              lol_i,
   input  logic              trim_done_i,
+  input  logic              trim_fail_i,   // trim ended on an end code (trim_seq)
   input  logic              meas_done_i,
   output logic              ld_active_o,
   output logic              meas_o,
@@ -127,6 +132,10 @@ module seq #(
   logic              pull_step;            // an acq step of the pull-in this cycle
   logic              bb_last_q;            // the later decision of the last clk_log
   logic              turned;               // the decisions turned this clk_log
+  logic              trim_ended;           // trim off, or ended (trimmed or failed)
+  logic              trim_bad;             // trim on and ended on an end code
+  assign trim_ended = !trim_en_i || trim_done_i || trim_fail_i;
+  assign trim_bad   = trim_en_i && trim_fail_i;
 
   // Asynchronous capture of a reference loss (see the header).
   always_ff @(posedge clk_i or negedge refok_i) begin
@@ -255,15 +264,15 @@ module seq #(
         if (lol_i) begin
           evt_o[EvLol] = 1'b1;
           st_d         = SPullin;
-        end else if (lock_ok_i && (trim_done_i || !trim_en_i) && meas_done_i) begin
-          lock_d = 1'b1;
+        end else if (lock_ok_i && trim_ended && meas_done_i) begin
+          lock_d = !trim_bad;
           st_d   = SLocked;
         end else if (timer_q == TimerW'(LOCK_MAX)) begin
           st_d = SPullin;
         end
       end
       SLocked: begin
-        lock_d = 1'b1;
+        lock_d = !trim_bad;
         if (lol_i) begin
           lock_d       = 1'b0;
           evt_o[EvLol] = 1'b1;

@@ -15,14 +15,23 @@
 // Decisions: a comparator reads 1 when its detector's op is above on: duty above 50 % (duty_det)
 // or Q lagging more than 90 degrees (iq_det) with chop 0, the sign flipped with chop 1. So the
 // code is too high when cmp XOR chop; the trial bit is then cleared.
+// Range (design review R33): a search that ends on an end word in either chop state (every trial
+// too high: word 0, the lowest code still too high; none too high: the top word) found no flip
+// inside the range: the divider's error plus that chop state's offset lies beyond the trim. The
+// mean of the two would then still carry the offset, so the trim failed: fail_o[0] (duty of I or
+// Q) or fail_o[1] (skew) rises when the search ends, and done_o (trimmed) does not.
+// Word sizes (architecture, duty and quadrature budgets): duty at about 0.1 % a code over at
+// least +-4 %, 40 codes a side: DUTY_W = 6 (+-63 codes); skew at most 0.35 degree a code over at
+// least +-8 degrees: SKEW_W = 6 holds +-8 degrees down to 0.127 degree a code (the bench's qdiv
+// has 0.15), where 5 bits would need 0.26.
 // Timing: after a chop or code change SETTLE clk_log (the RC average settles in 20-27 ns, at
 // least 4 clk_log); then ck_cmp_o is high for one clk_log, and the comparator outputs are read
 // through two flops CMP_WAIT clk_log later. Each trial takes the majority of NVOTE decisions, so
 // that the comparator's noise moves a flip code less.
 
 module trim_seq #(
-  parameter int unsigned DUTY_W   = 3,    // duty DAC magnitude bits a side (qdiv: pi/ni/pq/nq 0..2)
-  parameter int unsigned SKEW_W   = 3,    // skew load bits a phase (qdiv: si/sq 0..2)
+  parameter int unsigned DUTY_W   = 6,    // duty DAC magnitude bits a side (pi/ni/pq/nq)
+  parameter int unsigned SKEW_W   = 6,    // skew load bits a phase (si/sq)
   parameter int unsigned SETTLE   = 8,    // clk_log after a change (64 ns)
   parameter int unsigned CMP_WAIT = 3,    // clk_log from ck_cmp rising to the read
   parameter int unsigned NVOTE    = 3,    // decisions a trial (odd)
@@ -42,7 +51,8 @@ module trim_seq #(
   output logic signed [DutyCw-1:0] duty_q_o,
   output logic signed [SkewCw-1:0] skew_o,
   output logic                     busy_o,
-  output logic                     done_o        // level: both trims done since the last start
+  output logic                     done_o,       // level: both trims done, each flip in range
+  output logic [1:0]               fail_o        // level: [0] duty, [1] skew ended on an end word
 );
 
   localparam int unsigned UW     = (DutyCw > SkewCw) ? DutyCw : SkewCw;  // search word
@@ -63,6 +73,7 @@ module trim_seq #(
   logic signed [DutyCw-1:0] di_d, di_q, dq_d, dq_q;
   logic signed [SkewCw-1:0] sk_d, sk_q;
   logic              done_d, done_q;
+  logic [1:0]        fail_d, fail_q;           // an end word found: [0] duty, [1] skew
   logic [1:0]        sdi_q, sdq_q, siq_q;      // comparator synchronisers
   logic              ck_q;                     // comparator clock, from a flop
   localparam int unsigned VoteW = $clog2(NVOTE + 1);
@@ -96,6 +107,13 @@ module trim_seq #(
     return (m > UMax) ? UW'(UMax) : UW'(m);
   endfunction
 
+  // A search word at either end of its width: no flip inside the range.
+  function automatic logic at_end(input logic [UW-1:0] u, input int unsigned w);
+    logic [UW-1:0] top;
+    top = UW'((1 << w) - 1);
+    return (u == '0) || ((u & top) == top);
+  endfunction
+
   logic [BitW-1:0] top_bit;
   assign top_bit = skew_ph_q ? BitW'(SkewCw - 1) : BitW'(DutyCw - 1);
 
@@ -117,6 +135,7 @@ module trim_seq #(
     dq_d      = dq_q;
     sk_d      = sk_q;
     done_d    = done_q;
+    fail_d    = fail_q;
     nv_d      = nv_q;
     vi_d      = vi_q;
     vq_d      = vq_q;
@@ -167,6 +186,11 @@ module trim_seq #(
           uq_d[bit_q - 1'b1] = 1'b1;
         end else if (!chop_q) begin
           // chop 0 done: keep its flip words, search again with chop 1
+          if (!skew_ph_q) begin
+            fail_d[0] = fail_q[0] || at_end(ui_d, DutyCw) || at_end(uq_d, DutyCw);
+          end else begin
+            fail_d[1] = fail_q[1] || at_end(ui_d, SkewCw);
+          end
           fi0_d  = ui_d;
           fq0_d  = uq_d;
           chop_d = 1'b1;
@@ -175,6 +199,7 @@ module trim_seq #(
           uq_d   = UW'(1) << top_bit;
         end else if (!skew_ph_q) begin
           // duty done: the mean of both chop states, then skew from chop 0
+          fail_d[0] = fail_q[0] || at_end(ui_d, DutyCw) || at_end(uq_d, DutyCw);
           di_d      = to_duty(mean(fi0_q, ui_d));
           dq_d      = to_duty(mean(fq0_q, uq_d));
           skew_ph_d = 1'b1;
@@ -183,9 +208,10 @@ module trim_seq #(
           ui_d      = UW'(1) << (SkewCw - 1);
           uq_d      = '0;
         end else begin
-          sk_d   = to_skew(mean(fi0_q, ui_d));
-          chop_d = 1'b0;
-          done_d = 1'b1;
+          sk_d      = to_skew(mean(fi0_q, ui_d));
+          fail_d[1] = fail_q[1] || at_end(ui_d, SkewCw);
+          chop_d    = 1'b0;
+          done_d    = !(fail_q[0] || fail_q[1] || at_end(ui_d, SkewCw));
           st_d   = TDone;
         end
       end
@@ -202,6 +228,7 @@ module trim_seq #(
       dq_d      = '0;
       sk_d      = '0;
       done_d    = 1'b0;
+      fail_d    = '0;
       nv_d      = '0;
       vi_d      = '0;
       vq_d      = '0;
@@ -225,6 +252,7 @@ module trim_seq #(
       dq_q      <= '0;
       sk_q      <= '0;
       done_q    <= 1'b0;
+      fail_q    <= '0;
       sdi_q     <= '0;
       sdq_q     <= '0;
       siq_q     <= '0;
@@ -246,6 +274,7 @@ module trim_seq #(
       dq_q      <= dq_d;
       sk_q      <= sk_d;
       done_q    <= done_d;
+      fail_q    <= fail_d;
       sdi_q     <= {sdi_q[0], cmp_di_i};
       sdq_q     <= {sdq_q[0], cmp_dq_i};
       siq_q     <= {siq_q[0], cmp_iq_i};
@@ -277,5 +306,6 @@ module trim_seq #(
   assign ck_cmp_o = ck_q;
   assign busy_o   = searching;
   assign done_o   = done_q;
+  assign fail_o   = fail_q;
 
 endmodule

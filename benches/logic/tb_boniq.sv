@@ -15,6 +15,8 @@
 //  - bbpd and retime: at each ref rise, d = fb early (the wrapped phase of fb against ref plus
 //    sampler noise); at ref fall bb1 <= bb0, bb0 <= d; clk_log = ref/2; refok falls when no ref
 //    edge came for REFOK_LOSS_PS and rises after three ref edges.
+//  - tib and tfb pairs: 41.4 aF each, 250 kHz at 8 GHz, scaled by the case (tib_khz) to the
+//    ends of the tib step the varpair bench measures (187 and 287 kHz over its 24 runs).
 //  - qdiv, duty_det, iq_det, cmp: duty of I and Q (0.1 % a code), Q lag (0.15 degree a code),
 //    detector gains 6 mV a % and 2.19 mV a degree, sign flipped by chop, a first-order average
 //    (6 ns), comparator offsets planted by the case, 0.3 mV rms comparator noise.
@@ -59,23 +61,34 @@ module tb_boniq;
   logic [63:0] acq_t, tib_t;
   logic [7:0]  tfb_t;
   logic        chop_d, chop_q, ck_cmp;
-  logic [2:0]  si, sq, pi, ni, pq, nq;
+  logic [5:0]  si, sq, pi, ni, pq, nq;
+  // the reset case drives X on every input but refok (low while rst_n is low, retime's watchdog)
+  bit          x_in;
+  wire         en_dut        = x_in ? 1'bx : en;
+  wire [4:0]   reg_addr_dut  = x_in ? 5'bx : reg_addr;
+  wire [15:0]  reg_wdata_dut = x_in ? 16'bx : reg_wdata;
+  wire         reg_we_dut    = x_in ? 1'bx : reg_we;
+  wire [1:0]   bb_dut        = x_in ? 2'bx : bb;
+  wire [3:0]   s_state_dut   = x_in ? 4'bx : s_state;
+  wire         cmp_di_dut    = x_in ? 1'bx : cmp_di;
+  wire         cmp_dq_dut    = x_in ? 1'bx : cmp_dq;
+  wire         cmp_iq_dut    = x_in ? 1'bx : cmp_iq;
 
   boniq_ctrl dut (
     .clk_i       (clk_log),
     .rst_ni      (rst_n),
-    .en_i        (en),
+    .en_i        (en_dut),
     .lock_o      (lock),
-    .reg_addr_i  (reg_addr),
-    .reg_wdata_i (reg_wdata),
-    .reg_we_i    (reg_we),
+    .reg_addr_i  (reg_addr_dut),
+    .reg_wdata_i (reg_wdata_dut),
+    .reg_we_i    (reg_we_dut),
     .reg_rdata_o (reg_rdata),
-    .bb_i        (bb),
+    .bb_i        (bb_dut),
     .refok_i     (refok),
-    .cnt_state_i (s_state),
-    .cmp_di_i    (cmp_di),
-    .cmp_dq_i    (cmp_dq),
-    .cmp_iq_i    (cmp_iq),
+    .cnt_state_i (s_state_dut),
+    .cmp_di_i    (cmp_di_dut),
+    .cmp_dq_i    (cmp_dq_dut),
+    .cmp_iq_i    (cmp_iq_dut),
     .div8_en_o   (div8_en),
     .amp_o       (amp),
     .pvt_o       (pvt),
@@ -100,7 +113,9 @@ module tb_boniq;
   localparam real L_TANK  = 1.0 / ((2.0 * PI * 9.6e9) ** 2 * C_ALL0);
   localparam real C_PVT   = 6.6e-15;
   localparam real C_ACQ   = 414.0e-18;
-  localparam real C_TIB   = 41.4e-18;
+  localparam real C_TIB   = 41.4e-18;          // 250 kHz at 8 GHz
+  real    c_tib;          // this case's tib and tfb pair (C_TIB x tib_khz / 250)
+  real    tib_khz;
   localparam real JIT_PS  = 0.05;              // white FM: rms time step a ns
   localparam real SAMP_RMS_PS = 0.3;
   localparam real REFOK_LOSS_PS = 12000.0;     // watchdog: 3 fb cycles without ref
@@ -127,7 +142,13 @@ module tb_boniq;
 
   function automatic real cap_now();
     return pvt * C_PVT + count_bits(acq_t) * C_ACQ
-           + (count_bits(tib_t) + count_bits({56'd0, tfb_t})) * C_TIB;
+           + (count_bits(tib_t) + count_bits({56'd0, tfb_t})) * c_tib;
+  endfunction
+
+  // The tank's frequency at given codes (the drift and injected steps left out).
+  function automatic real f_at(input integer p, input integer a, input integer t, input integer f);
+    return 1.0 / (2.0 * PI * $sqrt(L_TANK * (C_ALL0 * (1.0 + proc_ofs) + p * C_PVT + a * C_ACQ
+                                             + (t + f) * c_tib)));
   endfunction
 
   task automatic advance(input real t);
@@ -207,6 +228,7 @@ module tb_boniq;
   // ---------------------------------------------------------------------------------------------
   // Reference, retime, bbpd, div8
   bit     ref_run;
+  real    ref_shift_ps;        // the next ref edge comes this much later (a reference phase step)
   real    ref_last_edge;       // ps
   integer ref_edges_back;      // ref edges since a stop
   bit     d_now, bb0, bb1;
@@ -271,7 +293,8 @@ module tb_boniq;
     wait (ref_run);
     forever begin
       if (ref_run) begin
-        #(t_ref_ps / 2.0 - 1.0);
+        #(t_ref_ps / 2.0 - 1.0 + ref_shift_ps);   // a reference phase step moves this edge
+        ref_shift_ps = 0.0;
         ref_pre($realtime + 1.0);
         #1.0;
         ref_clk = 1;
@@ -383,6 +406,92 @@ module tb_boniq;
   end
 
   // ---------------------------------------------------------------------------------------------
+  // Observers of the reset, step and re-centre cases (design review R31, R32, R33)
+
+  // Every output of boniq_ctrl, checked for X or Z on every change and every 500 ps once reset
+  // has first been asserted (x_watch): a constant unknown shows no change.
+  wire [222:0] outs_all = {lock, reg_rdata, div8_en, amp, pvt, acq_t, tib_t, tfb_t, chop_d, chop_q,
+                           ck_cmp, si, sq, pi, ni, pq, nq};
+  bit     x_watch;
+  integer n_unknown;
+  real    t_unknown_first;
+  string  unknown_what;
+  initial begin n_unknown = 0; t_unknown_first = -1; unknown_what = ""; x_watch = 0; end
+  task automatic check_unknown();
+    if (x_watch && $isunknown(outs_all)) begin
+      n_unknown += 1;
+      if (t_unknown_first < 0) begin
+        t_unknown_first = $realtime;
+        $sformat(unknown_what, "lock %b div8_en %b amp %b pvt %b rdata %h ck_cmp %b chop %b%b tib %h acq %h tfb %b si %b sq %b pi %b ni %b pq %b nq %b rst_n %b",
+                 lock, div8_en, amp, pvt, reg_rdata, ck_cmp, chop_d, chop_q, tib_t, acq_t, tfb_t,
+                 si, sq, pi, ni, pq, nq, rst_n);
+      end
+    end
+  endtask
+  always @(outs_all) check_unknown();
+  initial forever begin #500; check_unknown(); end
+
+  // At a re-centre both banks must take the same clk_log edge: rc_event is high in the cycle
+  // before it, acq_o and tib_o change at it. The phase around it: the largest move of fb - ref
+  // over the four reference edges after the re-centre's edge, from its value at that edge.
+  real    t_acq_chg, t_tib_chg, rc_t_edge, rc_e0, rc_jump, rc_jump_worst;
+  integer rc_events, rc_same, rc_after;
+  bit     rc_pending;
+  string  rc_first_miss;
+  initial begin
+    t_acq_chg = -1; t_tib_chg = -1; rc_events = 0; rc_same = 0; rc_pending = 0; rc_after = 99;
+    rc_jump_worst = 0; rc_first_miss = "";
+  end
+  always @(acq_t) t_acq_chg = $realtime;
+  always @(tib_t) t_tib_chg = $realtime;
+  always @(posedge clk_log) begin
+    if (dut.rc_event) begin
+      rc_t_edge  = $realtime;
+      rc_e0      = e_ps;
+      rc_after   = 0;
+      rc_pending = 1;
+    end
+  end
+  always @(negedge clk_log) begin
+    if (rc_pending) begin
+      rc_pending = 0;
+      rc_events += 1;
+      if ((t_acq_chg == rc_t_edge) && (t_tib_chg == rc_t_edge)) begin
+        rc_same += 1;
+      end else if (rc_first_miss == "") begin
+        $sformat(rc_first_miss, "at %.3f us: acq changed at %.3f us, tib at %.3f us",
+                 rc_t_edge / 1e6, t_acq_chg / 1e6, t_tib_chg / 1e6);
+      end
+    end
+  end
+  always @(posedge ref_clk) begin
+    if (rc_after < 4 && e_valid) begin
+      rc_after += 1;
+      rc_jump = absr(e_ps - rc_e0);
+      if (rc_jump > rc_jump_worst) rc_jump_worst = rc_jump;
+    end
+  end
+
+  // The acq unit as measured against the bench's own DCO at the codes of the measurement.
+  real ratio_meas, ratio_true;
+  initial begin ratio_meas = 0; ratio_true = 0; end
+  always @(posedge dut.rc_done) begin
+    ratio_meas = dut.ratio / 65536.0;
+    ratio_true = (f_at(pvt, count_bits(acq_t), count_bits(tib_t), count_bits({56'd0, tfb_t}))
+                  - f_at(pvt, count_bits(acq_t) + 1, count_bits(tib_t), count_bits({56'd0, tfb_t})))
+                 / (f_at(pvt, count_bits(acq_t), count_bits(tib_t), count_bits({56'd0, tfb_t}))
+                    - f_at(pvt, count_bits(acq_t), count_bits(tib_t) + 1, count_bits({56'd0, tfb_t})));
+  end
+
+  // The longest run of equal decisions lock_det has counted since run_watch_from.
+  integer run_longest;
+  real    run_watch_from;
+  initial begin run_longest = 0; run_watch_from = 1.0e30; end
+  always @(posedge clk_log) begin
+    if ($realtime >= run_watch_from && dut.u_lock_det.run_q > run_longest) run_longest = dut.u_lock_det.run_q;
+  end
+
+  // ---------------------------------------------------------------------------------------------
   // Register port
   task automatic reg_write(input logic [4:0] a, input logic [15:0] d);
     @(negedge clk_log);
@@ -409,8 +518,16 @@ module tb_boniq;
   string  bad;             // the regs case's findings
   integer nbad;
 
+  // Every case fails on an unknown output seen since its reset (x_watch).
   task automatic result(input string name, input bit ok, input string text);
-    $display("RESULT %s %s %s", name, ok ? "pass" : "fail", text);
+    string full;
+    full = text;
+    if (n_unknown > 0) begin
+      ok = 1'b0;
+      full = $sformatf("%s | %0d unknown outputs, the first at %.4f us: %s", text, n_unknown,
+                       t_unknown_first / 1e6, unknown_what);
+    end
+    $display("RESULT %s %s %s", name, ok ? "pass" : "fail", full);
     if (!ok) fails += 1;
   endtask
 
@@ -462,9 +579,13 @@ module tb_boniq;
 
   task automatic start(input real ref_mhz);
     t_ref_ps = 1.0e6 / ref_mhz;
-    en = 0; rst_n = 0; reg_we = 0; reg_addr = 0; reg_wdata = 0;
+    en = 0; rst_n = 1; reg_we = 0; reg_addr = 0; reg_wdata = 0;
     ref_run = 1;
-    #20000.0;
+    #1.0;
+    rst_n = 0;                   // a clean falling edge, once every process waits on it
+    #1.0;
+    x_watch = 1;                 // every case: no unknown output from the reset on
+    #19998.0;
     rst_n = 1;
     #50000.0;
     en = 1;
@@ -498,7 +619,9 @@ module tb_boniq;
 
 
 `ifdef SLOW_TRIM
-  defparam dut.u_trim_seq.SETTLE = 200;   // case 3: a trim slower than the acquisition
+  // case 3: a trim slower than the acquisition, done within the run: 28 trials of 6-bit words
+  // at 110 + 12 clk_log each end about 32 us from en
+  defparam dut.u_trim_seq.SETTLE = 110;
 `endif
 
   // ---------------------------------------------------------------------------------------------
@@ -506,8 +629,8 @@ module tb_boniq;
     bit ok, ok2, ok3;
     string t1, t2, t3;
     logic [15:0] rd, rd2;
-    logic [15:0] reg_before [0:15];
-    logic [15:0] reg_after  [0:15];
+    logic [15:0] reg_before [0:18];
+    logic [15:0] reg_after  [0:18];
     fails = 0;
     if (!$value$plusargs("case=%s", case_name)) case_name = "handoff";
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
@@ -518,6 +641,7 @@ module tb_boniq;
     proc_ofs = 0.0; f_drift = 0.0; drift_rate = 0.0; amp_start = 0; f_self = 1.93e9;
     f_drop0 = 3.0e9; f_drop_step = 0.05e9; samp_off_ps = 0.0; rel_lo_ps = 0.0; rel_set = 0;
     duty_i0 = 0.25; duty_q0 = -0.18; skew0 = 0.31; off_di = 1.1; off_dq = -0.8; off_iq = 0.7;
+    tib_khz = 250.0; c_tib = C_TIB; ref_shift_ps = 0.0; x_in = 0;
     theta = 0; theta_true = 0; t_last = 0; rate_div = 0; rate_true = 0; f_dco = 8e9;
     reg_addr = 0; reg_wdata = 0; reg_we = 0; en = 0; rst_n = 0; ref_run = 0;
 
@@ -710,8 +834,8 @@ module tb_boniq;
       judge_lock("run_bound", 99.0, ok2, t2);
       result("run_bound", ok && ok2 && rd[4] && (lock_falls == 1) && (lock_rises == 2)
              && (late_us <= 0.3) && (back_us <= 20.0),
-             $sformatf("before: %s | DCO +1 MHz: lock fell %.3f us after the step and %.3f us after fb first left ref by 10 ps (limit 0.3), worst |fb-ref| while lock was high %.2f ps, ERR 0x%04h, lock back %.2f us after the step (limit 20) | %s",
-                       t1, (t_lock_fall - t_step) / 1e6, late_us, worst_before_fall, rd, back_us, t2));
+             $sformatf("before: %s | DCO +1 MHz: lock fell %.3f us after the step and %.3f us after fb first left ref by 10 ps (limit 0.3), worst |fb-ref| while lock was high %.2f ps, ERR 0x%04h, run bound %0d decisions, lock back %.2f us after the step (limit 20) | %s",
+                       t1, (t_lock_fall - t_step) / 1e6, late_us, worst_before_fall, rd, dut.run_bound_q, back_us, t2));
 
     end else if (case_name == "acq_window") begin
       // Case 4: the DCO stands 12 MHz fast when the band search ends (its short early windows
@@ -784,13 +908,24 @@ module tb_boniq;
       reg_write(5'h0B, 16'hFABC);  reg_read(5'h0B, rd);
       if (rd != 16'h0ABC) begin nbad += 1; bad = {bad, $sformatf(" GEAR 0x%04h;", rd)}; end
       reg_write(5'h0B, 16'd512);
+      reg_read(5'h0C, rd);
+      if (rd != 16'h009C) begin nbad += 1; bad = {bad, $sformatf(" RUNMAX reset 0x%04h;", rd)}; end
       reg_write(5'h0C, 16'h1234);  reg_read(5'h0C, rd);
-      if (rd != 16'h0034) begin nbad += 1; bad = {bad, $sformatf(" RUNMAX 0x%04h;", rd)}; end
-      reg_write(5'h0C, 16'd32);
+      if (rd != 16'h1234) begin nbad += 1; bad = {bad, $sformatf(" RUNMAX 0x%04h;", rd)}; end
+      reg_read(5'h12, rd);        // 0x34 = 3.25 x 10.0 + 0x12 = 18: 50 decisions
+      if (rd != 16'd50) begin nbad += 1; bad = {bad, $sformatf(" RUNBOUND %0d (3.25 x 10.0 + 18 = 50);", rd)}; end
+      reg_write(5'h0C, 16'h009C);
       reg_write(5'h08, 16'hFFFF);  reg_read(5'h08, rd);
       if (rd != 16'h7F3F) begin nbad += 1; bad = {bad, $sformatf(" OVR_BAND 0x%04h;", rd)}; end
+      reg_write(5'h0A, 16'hFFFF);  reg_read(5'h0A, rd);
+      if (rd != 16'h7F7F) begin nbad += 1; bad = {bad, $sformatf(" OVR_TRIM 0x%04h;", rd)}; end
       reg_write(5'h0A, 16'h0321);  reg_read(5'h0A, rd);
       if (rd != 16'h0321) begin nbad += 1; bad = {bad, $sformatf(" OVR_TRIM 0x%04h;", rd)}; end
+      reg_write(5'h11, 16'hFFFF);  reg_read(5'h11, rd);
+      if (rd != 16'h007F) begin nbad += 1; bad = {bad, $sformatf(" OVR_SKEW 0x%04h;", rd)}; end
+      reg_write(5'h11, 16'h0005);
+      reg_read(5'h12, rd);
+      if (rd != 16'd97) begin nbad += 1; bad = {bad, $sformatf(" RUNBOUND %0d (9.75 x 10.0 = 97);", rd)}; end
       // the override drives the port
       reg_write(5'h08, 16'h1505);
       reg_write(5'h00, 16'h0007);
@@ -802,16 +937,18 @@ module tb_boniq;
       reg_read(5'h02, rd);
       if (rd[0]) begin nbad += 1; bad = {bad, " ERR.bad_write set by valid writes;"}; end
       // bad writes: read-only and unknown addresses change nothing and set ERR.bad_write
-      for (int a = 0; a < 16; a++) begin
-        if (a != 1 && a != 2 && a != 3 && a != 4 && a != 5 && a != 6 && a != 7 && a != 14) reg_read(5'(a), reg_before[a]);
+      for (int a = 0; a < 19; a++) begin
+        if (a != 1 && a != 2 && a != 3 && a != 4 && a != 5 && a != 6 && a != 7 && a != 14 && a != 16 && a != 18) reg_read(5'(a), reg_before[a]);
       end
       reg_write(5'h01, 16'hFFFF);   // STATUS, read-only
       reg_write(5'h0F, 16'h0000);   // ID, read-only
       reg_write(5'h0D, 16'hFFFF);   // GAINS, read-only
-      reg_write(5'h10, 16'hFFFF);   // unknown
+      reg_write(5'h10, 16'hFFFF);   // SKEW, read-only
+      reg_write(5'h12, 16'hFFFF);   // RUNBOUND, read-only
+      reg_write(5'h13, 16'hFFFF);   // unknown
       reg_write(5'h1F, 16'hFFFF);   // unknown
-      for (int a = 0; a < 16; a++) begin
-        if (a != 1 && a != 2 && a != 3 && a != 4 && a != 5 && a != 6 && a != 7 && a != 14) begin
+      for (int a = 0; a < 19; a++) begin
+        if (a != 1 && a != 2 && a != 3 && a != 4 && a != 5 && a != 6 && a != 7 && a != 14 && a != 16 && a != 18) begin
           reg_read(5'(a), reg_after[a]);
           if (reg_after[a] != reg_before[a]) begin
             nbad += 1; bad = {bad, $sformatf(" 0x%02h changed 0x%04h -> 0x%04h;", a, reg_before[a], reg_after[a])};
@@ -820,7 +957,7 @@ module tb_boniq;
       end
       reg_read(5'h02, rd);
       if (!rd[0]) begin nbad += 1; bad = {bad, " ERR.bad_write not set;"}; end
-      reg_read(5'h10, rd2);
+      reg_read(5'h13, rd2);
       if (rd2 != 0) begin nbad += 1; bad = {bad, " unknown address reads non-zero;"}; end
       reg_write(5'h02, 16'h0001);   // write 1 clears
       reg_read(5'h02, rd2);
@@ -839,11 +976,184 @@ module tb_boniq;
         nbad += 1; bad = {bad, $sformatf(" after CTRL.restart: lock %0d, rises %0d;", lock, lock_rises)};
       end
       if (nbad == 0) begin
-        why = $sformatf("ID, RW fields, override to the port, bad writes to 0x01 0x0F 0x0D 0x10 0x1F (no register changed, ERR.bad_write set, then cleared by writing 1), en then lock (%s), CTRL.restart drops lock and it returns", t1);
+        why = $sformatf("ID, RW fields, override to the port, RUNBOUND from RUNMAX and RATIO, bad writes to 0x01 0x0F 0x0D 0x10 0x12 0x13 0x1F (no register changed, ERR.bad_write set, then cleared by writing 1), en then lock (%s), CTRL.restart drops lock and it returns", t1);
       end else begin
         why = bad;
       end
       result("regs", nbad == 0, why);
+
+    end else if (case_name == "reset_x") begin
+      // design review R33 and the specification's reset test: every output of boniq_ctrl known
+      // (no X, no Z) during and after reset, while every input but refok is X during reset (refok
+      // is low while rst_n is low, retime's watchdog); checked on every change and every 500 ps.
+      // Reset from power-up for 2 us with ref running, then en and lock; then a reset of 1 us
+      // while locked, and lock again. During each reset the outputs hold their reset values.
+      real t_rel2, back_us;
+      bit  vals1, vals2;
+      string v1, v2;
+      t_ref_ps = 4000.0;
+      x_in = 1; en = 0; rst_n = 1; ref_run = 1;
+      #1.0;
+      rst_n = 0;
+      #1.0;
+      x_watch = 1;
+      run_us(2.0);
+      vals1 = (lock === 1'b0) && (div8_en === 1'b0) && (count_bits(tib_t) == 32) && (pvt === 6'd32)
+              && (count_bits(acq_t) == 32) && (reg_rdata === 16'h0) && (ck_cmp === 1'b0);
+      $sformat(v1, "lock %b div8_en %b tib %0d pvt %0d acq %0d rdata %h ck_cmp %b", lock, div8_en,
+               count_bits(tib_t), pvt, count_bits(acq_t), reg_rdata, ck_cmp);
+      x_in = 0;
+      #1000.0;
+      rst_n = 1;
+      #50000.0;
+      en = 1;
+      t_en = $realtime;
+      run_us(25);
+      judge_lock("reset_x", 20.0, ok, t1);
+      // a reset while locked, inputs X again
+      x_in = 1;
+      rst_n = 0;
+      run_us(1.0);
+      vals2 = (lock === 1'b0) && (div8_en === 1'b0) && (count_bits(tib_t) == 32) && (pvt === 6'd32)
+              && (count_bits(acq_t) == 32) && (reg_rdata === 16'h0) && (ck_cmp === 1'b0);
+      $sformat(v2, "lock %b div8_en %b tib %0d pvt %0d acq %0d rdata %h ck_cmp %b", lock, div8_en,
+               count_bits(tib_t), pvt, count_bits(acq_t), reg_rdata, ck_cmp);
+      x_in = 0;
+      #1000.0;
+      rst_n = 1;
+      t_rel2 = $realtime;
+      wait (lock == 1 || ($realtime - t_rel2) > 25.0e6);
+      back_us = (lock == 1) ? ($realtime - t_rel2) / 1e6 : -1.0;
+      run_us(2);
+      result("reset_x", ok && vals1 && vals2 && (n_unknown == 0) && lock && (back_us > 0.0)
+             && (back_us <= 20.0),
+             $sformatf("unknown outputs %0d (X on every input but refok during reset) | in the reset from power-up: %s | %s | in a reset while locked: %s | lock back %.2f us after its release (limit 20), lock %0d",
+                       n_unknown, v1, t1, v2, back_us, lock));
+
+    end else if (case_name == "trim_beyond" || case_name == "trim_chop_end") begin
+      // design review R33: a calibration that cannot succeed. trim_beyond: duty errors of +7.5 %
+      // and -7.0 % and 11 degrees of skew, beyond the words' +-6.3 % and +-9.45 degrees.
+      // trim_chop_end: 5.0 % of duty on I with a comparator offset of 12 mV (2 %), so chop 0's
+      // flip lies at -70 codes (beyond -63) and chop 1's at -30: the mean of the clipped flip
+      // codes would still carry 0.35 % of the offset; Q and skew in range.
+      // Either: ERR.trim_duty_range (and trim_skew_range where planted) and STATUS.trim_fail set,
+      // STATUS.trim_done low, lock never rises while trim is on; the loop still holds the tank on
+      // target. Then CTRL.trim_en written 0: lock rises within 3 us.
+      logic [15:0] st, er, tr, sk;
+      real t_off, off_us, ferr;
+      bit  want_skew;
+      integer rises;
+      want_skew = (case_name == "trim_beyond");
+      if (want_skew) begin
+        duty_i0 = 7.5; duty_q0 = -7.0; skew0 = 11.0;
+      end else begin
+        duty_i0 = 5.0; off_di = 12.0;
+      end
+      start(250.0);
+      run_us(30);
+      reg_read(5'h01, st);
+      reg_read(5'h02, er);
+      reg_read(5'h07, tr);
+      reg_read(5'h10, sk);
+      ferr = f_avg - f_target();
+      rises = lock_rises;
+      ok = (lock_rises == 0) && !lock && st[9] && !st[2] && er[8] && (er[9] == want_skew)
+           && (absr(ferr) < 0.1e6);
+      reg_write(5'h00, 16'h0002);          // trim off, re-centre on
+      t_off = $realtime;
+      wait (lock == 1 || ($realtime - t_off) > 3.0e6);
+      off_us = (lock == 1) ? ($realtime - t_off) / 1e6 : -1.0;
+      if (off_us > 0.0) t2 = $sformatf("rose %.3f us later (limit 3)", off_us);
+      else t2 = "did not rise within 3 us";
+      result(case_name, ok && (off_us > 0.0),
+             $sformatf("planted duty I %.2f %%, Q %.2f %%, skew %.2f deg, comparator offsets %.1f, %.1f, %.1f mV | lock rises %0d, STATUS 0x%04h (trim_fail %0d, trim_done %0d), ERR 0x%04h (trim_duty_range %0d, trim_skew_range %0d, expected %0d), TRIM 0x%04h SKEW 0x%04h, mean f - target %.4f MHz | with CTRL.trim_en 0: lock %s",
+                       duty_i0, duty_q0, skew0, off_di, off_dq, off_iq, rises, st, st[9], st[2],
+                       er, er[8], er[9], want_skew, tr, sk, ferr / 1e6, t2));
+
+    end else if ((case_name.len() >= 12) && (case_name.substr(0, 4) == "step_")) begin
+      // design review R31: a +10 ps or -10 ps reference phase step (step_p10_K, step_m10_K: the
+      // reference edge 10 ps later or earlier; a suffix after K only names another seed) in lock,
+      // at a tib step of K kHz, the ends of the varpair bench's measured range (187 and 287 kHz)
+      // and the frequency plan's 250 kHz: lock holds (the specification's own
+      // step), no slip, no ERR.loss_of_lock; fb's error moves by the step at the first edge
+      // (within 2 ps: one reference cycle's own move is at most 0.9 ps with the tfb dither's
+      // -3..+4 pairs, and a missing or reversed step misses by 10 or 20 ps) and returns through
+      // zero.
+      real step, t_step, e0, e1, back_ns, t_back;
+      logic [15:0] rb;
+      string ks;
+      step = (case_name.substr(5, 5) == "p") ? 10.0 : -10.0;
+      ks = case_name.substr(9, 11);
+      tib_khz = ks.atoreal();
+      c_tib = C_TIB * tib_khz / 250.0;
+      start(250.0);
+      wait (lock == 1 || ($realtime - t_en) > 25.0e6);
+      run_us(3);
+      judge_lock(case_name, 20.0, ok, t1);
+      reg_read(5'h02, rd);
+      reg_write(5'h02, 16'hFFFF);          // clear ERR: only what follows counts
+      reg_read(5'h12, rb);
+      @(posedge ref_clk);
+      e0 = e_ps;
+      run_longest = 0;
+      run_watch_from = $realtime;
+      ref_shift_ps = step;
+      t_step = $realtime;
+      @(posedge ref_clk);          // the stepped edge: ref_pre has set e_ps for it
+      e1 = e_ps;
+      t_back = -1;
+      while (($realtime - t_step) < 2.0e6) begin
+        @(posedge ref_clk);
+        if (t_back < 0 && e_valid && ((step > 0) ? (e_ps < 0.0) : (e_ps > 0.0))) t_back = $realtime;
+      end
+      run_us(3);
+      back_ns = (t_back < 0) ? -1.0 : (t_back - t_step) / 1e3;
+      reg_read(5'h02, rd2);
+      ok2 = lock && (lock_falls == 0) && !slipped && !rd2[4] && (absr(e1 - e0 - step) < 2.0)
+            && (back_ns > 0.0);
+      result(case_name, ok && ok2,
+             $sformatf("tib step %.0f kHz, ratio %.3f (true %.3f) | %s | step %+.0f ps: fb - ref %+.2f ps before, %+.2f ps at the first edge after (moved %+.2f, limit step +-2), back through 0 after %.1f ns, longest run %0d decisions against the bound %0d (RUNBOUND), lock %0d, lock falls %0d, slip %0d, ERR after 0x%04h (loss_of_lock %0d)",
+                       tib_khz, ratio_meas, ratio_true, t1, step, e0, e1, e1 - e0, back_ns,
+                       run_longest, rb, lock, lock_falls, slipped, rd2, rd2[4]));
+
+    end else if ((case_name.len() == 12) && (case_name.substr(0, 8) == "recentre_")) begin
+      // design review R5 and R32 at the ends of the measured tib step (recentre_187,
+      // recentre_287): a drift ramp after lock (0.6 tib code a us, the recentre case's rate in
+      // codes) forces at least three re-centres each way; lock
+      // stays high with no slip and |fb - ref| under 10 ps through every re-centre (the whole
+      // ramp), acq and tib reach the banks at the same clk_log edge at every re-centre, and the
+      // acq unit is measured within 5 % of the bench DCO's own ratio at the codes of the
+      // measurement (a ratio error e leaves e codes for the narrow gear to take up, about
+      // 16 e^2 ps at 250 kHz: 4 ps at 0.5 code, 5 % of 10).
+      real rerr;
+      string ks;
+      ks = case_name.substr(9, 11);
+      tib_khz = ks.atoreal();
+      c_tib = C_TIB * tib_khz / 250.0;
+      start(250.0);
+      wait (lock == 1 || ($realtime - t_en) > 25.0e6);
+      run_us(2);
+      judge_lock(case_name, 20.0, ok, t1);
+      worst_after_lock = 0;
+      // 0.6 tib codes a us, as the recentre case's 0.15 MHz a us at 250 kHz: 61 % of what the
+      // narrow gear's integral follows (2^-8 code a decision, 0.98 codes a us); 0.15 MHz a us at
+      // 187 kHz is 82 % of it, and its runs (115 decisions) then pass the run bound
+      drift_rate = 0.6 * tib_khz * 1.0e3 / 1000.0;
+      run_us(90);
+      drift_rate = -0.6 * tib_khz * 1.0e3 / 1000.0;
+      run_us(180);
+      drift_rate = 0.0;
+      run_us(3);
+      rerr = (ratio_true > 0) ? (ratio_meas - ratio_true) / ratio_true : 1.0;
+      t2 = "";
+      if (rc_first_miss != "") t2 = {", the first other one ", rc_first_miss};
+      result(case_name, ok && (lock_falls == 0) && lock && !slipped && (recentres_up >= 3)
+             && (recentres_dn >= 3) && (worst_after_lock < 10.0) && (rc_events == recentres_up + recentres_dn)
+             && (rc_same == rc_events) && (absr(rerr) <= 0.05),
+             $sformatf("tib step %.0f kHz | %s | ratio %.3f against the DCO's %.3f (%+.2f %%, limit 5) | drift +-%.3f MHz/us (0.6 tib code a us): re-centres up %0d, down %0d, lock falls %0d, slip %0d, worst |fb-ref| through the ramp and its re-centres %.2f ps (limit 10), largest move of fb-ref over 4 ref edges after a re-centre %.2f ps | acq and tib at the same edge in %0d of %0d re-centres%s",
+                       tib_khz, t1, ratio_meas, ratio_true, rerr * 100, 0.6 * tib_khz / 1000.0,
+                       recentres_up, recentres_dn,
+                       lock_falls, slipped, worst_after_lock, rc_jump_worst, rc_same, rc_events, t2));
 
     end else begin
       $display("RESULT %s fail unknown case", case_name);
