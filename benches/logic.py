@@ -78,29 +78,31 @@ def need(tool):
         raise RuntimeError(f"{tool} is not on PATH")
 
 
+def lint_verdict(text, returncode):
+    """(issues, line) from verilator's output: each %Warning or %Error is an issue (not the closing
+    '%Error: Exiting'); a non-zero exit with no issue listed cannot be judged and raises."""
+    issues = [line for line in text.splitlines()
+              if re.match(r"%(Warning|Error)", line) and not line.startswith("%Error: Exiting")]
+    if returncode and not issues:
+        raise RuntimeError(f"verilator exited {returncode} with no warning listed")
+    summary = "clean" if not issues else "; ".join(i[:160] for i in issues[:5])
+    return len(issues), f"verilator --lint-only -Wall: {len(issues)} warnings or errors ({summary})"
+
+
 def lint(out):
     need("verilator")
     cmd = ["verilator", "--lint-only", "-Wall", "--top-module", TOP, *map(str, RTL)]
     done = subprocess.run(cmd, capture_output=True, text=True, cwd=out)
     (out / "lint.log").write_text(done.stdout + done.stderr)
-    issues = [line for line in (done.stdout + done.stderr).splitlines()
-              if re.match(r"%(Warning|Error)", line) and not line.startswith("%Error: Exiting")]
-    if done.returncode and not issues:
-        raise RuntimeError(f"verilator exited {done.returncode} with no warning listed")
-    text = "clean" if not issues else "; ".join(i[:160] for i in issues[:5])
-    return len(issues), f"verilator --lint-only -Wall: {len(issues)} warnings or errors ({text})"
+    return lint_verdict(done.stdout + done.stderr, done.returncode)
 
 
-def synth(out):
-    need("yosys")
-    script = (f"read_slang {' '.join(map(str, RTL))} --top {TOP}; synth -top {TOP}; "
-              f"check -assert; stat")
-    done = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, cwd=out)
-    log = done.stdout + done.stderr
-    (out / "yosys.log").write_text(log)
-    if done.returncode:
+def synth_verdict(log, returncode):
+    """(bad, line) from yosys's log: a failed run is one failure; otherwise each latch cell of the
+    last statistics and each 'Latch inferred' message is one. A log without a cell count raises."""
+    if returncode:
         tail = " | ".join(log.strip().splitlines()[-3:])
-        return 1, f"yosys synthesis: failed (exit {done.returncode}): {tail[:300]}"
+        return 1, f"yosys synthesis: failed (exit {returncode}): {tail[:300]}"
     stat = log[log.rfind("Printing statistics"):]
     cells = re.search(r"^\s*(\d+)\s+cells\s*$", stat, re.M)
     flops = sum(int(n) for n, kind in re.findall(r"^\s*(\d+)\s+\$_(S?DFF\w*)\s*$", stat, re.M))
@@ -112,6 +114,16 @@ def synth(out):
     bad = latches + inferred
     return bad, (f"yosys read_slang + synth -top {TOP}: {cells.group(1)} cells, {flops} flops, "
                  f"{latches} latch cells, {inferred} 'Latch inferred' messages")
+
+
+def synth(out):
+    need("yosys")
+    script = (f"read_slang {' '.join(map(str, RTL))} --top {TOP}; synth -top {TOP}; "
+              f"check -assert; stat")
+    done = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, cwd=out)
+    log = done.stdout + done.stderr
+    (out / "yosys.log").write_text(log)
+    return synth_verdict(log, done.returncode)
 
 
 def compile_tb(out, build):
@@ -126,6 +138,21 @@ def compile_tb(out, build):
     return vvp
 
 
+def case_verdict(stdout, returncode, name):
+    """(ok, why) from one case's vvp output: exactly one line 'RESULT name pass|fail why' for this
+    case and a zero exit, or it cannot be judged and raises."""
+    results = [m for m in re.finditer(r"^RESULT (\S+) (pass|fail) (.*)$", stdout, re.M)]
+    if returncode or len(results) != 1 or results[0].group(1) != name:
+        raise RuntimeError(f"vvp exit {returncode}, {len(results)} RESULT lines "
+                           f"(see {name}.log)")
+    return results[0].group(2) == "pass", results[0].group(3)
+
+
+def case_line(name, ok, why, wall):
+    """The bench's printed line of a case: its verdict, its time and why."""
+    return f"case {name}: {'pass' if ok else 'FAIL'} ({wall:.0f} s) {why}"
+
+
 def run_case(out, vvp, name, seed):
     need("vvp")
     start = time.monotonic()
@@ -133,12 +160,8 @@ def run_case(out, vvp, name, seed):
                           capture_output=True, text=True, cwd=out)
     wall = time.monotonic() - start
     (out / f"{name}.log").write_text(done.stdout + done.stderr)
-    results = [m for m in re.finditer(r"^RESULT (\S+) (pass|fail) (.*)$", done.stdout, re.M)]
-    if done.returncode or len(results) != 1 or results[0].group(1) != name:
-        raise RuntimeError(f"vvp exit {done.returncode}, {len(results)} RESULT lines "
-                           f"(see {name}.log)")
-    ok = results[0].group(2) == "pass"
-    return ok, results[0].group(3), wall
+    ok, why = case_verdict(done.stdout, done.returncode, name)
+    return ok, why, wall
 
 
 def main():
@@ -176,7 +199,7 @@ def main():
         for name, job in jobs:
             try:
                 ok, why, wall = job.result()
-                line = f"case {name}: {'pass' if ok else 'FAIL'} ({wall:.0f} s) {why}"
+                line = case_line(name, ok, why, wall)
             except Exception as fault:  # no result line, a crash: a failure and a broken run
                 ok, broken = False, True
                 line = f"case {name}: FAIL cannot judge: {fault}"

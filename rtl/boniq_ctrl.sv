@@ -23,15 +23,15 @@
 // Loss of lock's run bound (design review R31): it follows the tib step through the measured
 // ratio (acq unit in tib codes, which grows as the tib step shrinks): bound = RUNMAX.slope x
 // RATIO + RUNMAX.offset decisions, reset to 9.75 x RATIO. A 10 ps reference step, which the loop
-// must ride through, took runs of up to 70 decisions at a 287 kHz tib step (ratio 8.77), 83 at
-// 250 kHz (9.95) and 110 at 187 kHz (13.4) over 12 seeded runs a step (logic bench's step cases,
-// +-10 ps, seeds 101-106 and the bench's own, at RUNCOMMIT): the proportional path alone takes
-// 10 ps / (tib step / f_DCO x T_ref), 70, 80 and 107, and the DCO's noise spreads each run by
-// about +-15 %. 9.75 x RATIO gives 85, 97 and 130: 1.21, 1.17 and 1.18 times the longest. More
-// margin cannot stand beside the run_bound case: after a 1 MHz step of the DCO lock falls
-// (bound - 24) reference cycles after fb passes 10 ps, 0.296 us at 97 against its 0.3 us; 1.3 x
-// would be 0.32 us. The bound is formed in a register (RUNBOUND) and never falls under
-// lock_det's floor (twice the lock criterion's run, the hysteresis).
+// must ride through, took runs of 57-70 decisions at a 287 kHz tib step (ratio about 8.7), 67-83
+// at 250 kHz (10.0) and 73-110 at 187 kHz (13.4), over 14, 12 and 14 seeded runs (the logic
+// bench's step cases, signoff sim at 4b3661c): the proportional path alone takes 10 ps / (tib
+// step / f_DCO x T_ref), 70, 80 and 107, and the bench DCO's noise spreads the runs. 9.75 x RATIO
+// gives 83-86, 95-97 and 128-131: each run at least 1.21, 1.16 and 1.18 times under its bound.
+// More margin cannot stand beside the run_bound case: after a 1 MHz step of the DCO lock falls
+// about (bound - 24) reference cycles after fb passes 10 ps, 0.272 us at 95 against its 0.3 us,
+// and 1.3 x would pass 0.3 us. The bound is formed in a register (RUNBOUND) and never falls
+// under lock_det's floor (twice the lock criterion's run, the hysteresis).
 module boniq_ctrl #(
   parameter logic [15:0] ID_VALUE = 16'hB010,
   localparam int unsigned PvtW    = 6,

@@ -158,6 +158,40 @@ Run: `signoff sim signoff/boniq.toml logic` at commit 90b4a57 (run folder
 build/signoff/boniq.sim.logic): lint clean, synthesis 4761 cells with 631 flops and no latch,
 20 cases passed (`failures = 0`, row logic_bench met), 5.4 minutes wall and 11.7 CPU-minutes.
 
+**Run bound, acq measurement and trim range (design review R31 to R33).** These replace what the
+paragraphs above say of the run bound (80), the measurement's fixed 1 us settling and the 3-bit
+trim words.
+- Loss of lock's run bound follows the tib step through the measured ratio: RUNMAX holds a slope
+  (decisions a tib code of RATIO, 4.4 fixed point) and an offset, reset to 9.75 x RATIO, and the
+  bound in use reads as RUNBOUND: 83-86, 95-97 and 128-131 decisions at 287, 250 and 187 kHz
+  (the measured ratio differs a little from run to run). A 10 ps reference step took runs of 57-70,
+  67-83 and 73-110 decisions over 14, 12 and 14 seeded runs there, each run at least 1.21, 1.16
+  and 1.18 times under its bound (the logic bench's step cases, `signoff sim signoff/boniq.toml
+  logic` at 4b3661c: 71 cases, failures = 0); the run_bound case (a 1 MHz step of the
+  DCO) still drops lock within 0.3 us of fb passing 10 ps, which leaves no room for more margin
+  (design failures, the 10 ps recovery run). The bound never falls under twice the lock
+  criterion's run (48), the hysteresis between lock and its loss.
+- Lock's "integral settled" is the integral's own span over the 1 us window, at most 0.25 code
+  (tib's span, at most 2 codes, read 3 for a settled integral whose fraction straddled an
+  integer).
+- The acq unit is measured in the wide gear only once its decisions balance (a sliding window of
+  64 decisions within +-8, after at least 32 clk_log), over whole limit cycles (the integral
+  summed until the decisions since the start are back within +-2 of zero, at least 64 clk_log,
+  then divided by the count); at most 8.2 us, else the nominal ratio and ERR.ratio_err. Over the
+  bench's cases the ratio lands within 0.8 % of its DCO's own (13.33 against 13.36 at 187 kHz,
+  8.64 against 8.71 at 287 kHz), against 7.98 to 10.18 for 10.0 before.
+- acq reaches its bank from band_search's register as tib does from pi_filter's, so at a
+  re-centre both change at one clk_log edge (the re-centre cases check every one).
+- Trim words of 6 bits a side (+-63 codes: +-6.3 % of duty at 0.1 %, +-8 degrees of skew at any
+  step from 0.127 degree). A search that ends on an end code in either chop state sets
+  ERR.trim_duty_range or ERR.trim_skew_range and STATUS.trim_fail, leaves STATUS.trim_done low,
+  and keeps lock low while trim is on (the loop tracks and re-centres meanwhile; CTRL.trim_en
+  low or a trim override lets lock rise). The model's lock runs drive the comparators from a
+  divider with no error.
+- The reset case holds every input but refok at X through reset (from power-up, and for 1 us
+  while locked) and finds no X or Z on any output; every case checks the outputs for X or Z from
+  its reset on.
+
 ## 6. The sampler and the fb path (design review R13, R14)
 
 The first cut's bbpd compared fb, delayed by a skewed inverter pair, with a 0.75 V reference, so

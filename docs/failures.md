@@ -277,6 +277,47 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   variables (the run stopped with "Net arg not a signal"). Fix: if statements, other names,
   module-level strings.
 
+## Logic: the run bound, the acq measurement and the trim range (design review R31 to R33)
+
+- **The acq measurement waited out a window that never closed** (case random_3: lock 20.18 us,
+  the measurement 6.7 us long). Cause: the first form averaged until the decisions since the start
+  summed to exactly zero, and a slow wander of the integral kept them off zero for all 255 clk_log;
+  its balance test ran on whole windows, each failed one costing 64 clk_log. Fix: a window closes
+  within +-2 decisions (the integral within 1/8 code of its start) and the balance test is a
+  sliding 32-clk_log window, judged every clk_log (the case then locked at 17.39 us, logic bench
+  on the tree of 4b3661c before its seed cases).
+- **Lock waited 9 us in the narrow gear** (case random_1: lock 20.54 us). Cause: lock_det's
+  "integral settled" test was tib's span over a window, at most 2 codes; tib = integral +
+  the proportional step spans 3 codes whenever the integral's fraction straddles an integer,
+  however settled (its own span was 0.06-0.11 code). Fix: the integral's own span, at most
+  0.25 code (the case then locked at 12.48 us).
+- **The 10 ps recovery run is not one figure.** The first form of the run bound (10 x RATIO) was
+  set against one run a step (79-86 decisions at 187 kHz); 12 to 14 seeded runs a step ran 73-110
+  at 187 kHz, 67-83 at 250 and 57-70 at 287 (the logic bench's step cases, signoff sim at
+  4b3661c): the bench's DCO noise (0.1 ps rms a reference cycle) is as large as the narrow gear's
+  correction a cycle at 187 kHz (0.094 ps). Fix: 9.75 x RATIO, each run at least 1.16-1.21 times
+  under its bound; more
+  margin makes case run_bound miss (lock falls (bound - 24) reference cycles after fb passes
+  10 ps on a 1 MHz step, against 75 allowed), so the margin stays this small.
+- **Lock fell twice in the drift ramp at a 187 kHz tib step** (case recentre_187 at 0.15 MHz a
+  us: runs of 115 decisions against the bound's 111). Cause: 0.15 MHz a us is 0.8 tib codes a us
+  there, 82 % of what the narrow gear's integral can follow (2^-8 code a decision, 0.98 codes a
+  us). Not a design change: the ramp of the tib-step cases is 0.6 codes a us, the 250 kHz case's
+  rate in codes (0.112 MHz a us at 187 kHz).
+- **The step cases' own check failed a good step** (step_p10_287: moved 10.83 ps over two edges
+  against +-0.5). Cause: it read fb's error two reference edges after the step, and the tfb
+  dither (-3..+4 pairs) moves the phase up to 0.9 ps a cycle. Fix: read at the stepped edge
+  itself, within +-2 ps (a missing or reversed step misses by 10 or 20 ps).
+- **The slow-trim case ran out of time** (lock_after_trim: trim not done by 45 us). Cause: 6-bit
+  trim words take 28 trials, not 16, at the case's 200 clk_log a trial. Fix: 110 clk_log a trial
+  (trim done at 32.9 us, lock at 34.5 us, still after the acquisition).
+- **The lock runs' trim would have failed** (found reading model/ctrl_cosim.sv before a run): its
+  comparators were tied to 0, so each search ends on an end code, which now keeps lock low. Fix:
+  the wrapper's comparators read a divider with no error, turned over by the chop.
+- **Icarus 13 refused a method called on a method's result** (`case_name.substr(9, 11).atoreal()`)
+  and a conditional expression between a string and a formatted string. Fix: a string variable,
+  and if statements.
+
 ## Sampler and fb path, second cut (design review R13, R14)
 
 - **The StrongARM decided 33 ps after ref** with fb and fbb straight on its input pair (dev deck,
