@@ -79,8 +79,8 @@ def need(tool):
 
 
 def lint_verdict(text, returncode):
-    """(issues, line) from verilator's output: each %Warning or %Error is an issue (not the closing
-    '%Error: Exiting'); a non-zero exit with no issue listed cannot be judged and raises."""
+    """(count, line) from verilator's output: each %Warning or %Error line counts (not the closing
+    '%Error: Exiting'); a non-zero exit with none listed cannot be judged and raises."""
     issues = [line for line in text.splitlines()
               if re.match(r"%(Warning|Error)", line) and not line.startswith("%Error: Exiting")]
     if returncode and not issues:

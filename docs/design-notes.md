@@ -191,6 +191,12 @@ trim words.
 - The reset case holds every input but refok at X through reset (from power-up, and for 1 us
   while locked) and finds no X or Z on any output; every case checks the outputs for X or Z from
   its reset on.
+- The model bench's lock runs with this logic (`signoff sim signoff/boniq.toml model --corner C`,
+  one corner at a time): lock_time 17.510 us at tt (commit 4b3661c), 17.278 us at ss_hot and
+  17.380 us at ff_cold (commit 9fd05b6, whose RTL differs from 4b3661c in comments only), the
+  worst of 48 runs each, no run releasing div8 more than twice; the CI run of 3fa3c58 gave 18.152
+  / 15.417 / 15.717 us. Jitter and spurs (0.3513 / 0.4309 / 0.2781 ps, -64.10 / -65.26 / -63.63
+  dBc) are those of runs through boniq_cosim, which these changes do not touch.
 
 ## 6. The sampler and the fb path (design review R13, R14)
 
