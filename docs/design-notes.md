@@ -197,6 +197,10 @@ trim words.
   worst of 48 runs each, no run releasing div8 more than twice; the CI run of 3fa3c58 gave 18.152
   / 15.417 / 15.717 us. Jitter and spurs (0.3513 / 0.4309 / 0.2781 ps, -64.10 / -65.26 / -63.63
   dBc) are those of runs through boniq_cosim, which these changes do not touch.
+- Run: `signoff sim signoff/boniq.toml logic` at 374ac88 (two simulations at a time,
+  BONIQ_LOGIC_JOBS=2): lint clean, synthesis 6679 cells with 771 flops and no latch, 71 cases
+  passed (`failures = 0`, row logic_bench met), 342 s of bench wall time; every case line the same
+  as at 4b3661c but for its seconds.
 
 ## 6. The sampler and the fb path (design review R13, R14)
 
