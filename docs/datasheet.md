@@ -170,27 +170,30 @@ those after `rst_n`.
 
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x00 | CTRL | rw | 0x0003 | [0] trim_en: run trim after each band search, lock waits for it; [1] recentre_en: tracking re-centre in lock; [2] ovr_band: pvt, acq and amp ports from OVR_BAND and OVR_FINE; [3] ovr_fine: tib and tfb ports from OVR_FINE; [4] ovr_trim: qdiv trim ports from OVR_TRIM; [5] restart: writing 1 restarts acquisition from the band search (reads 0) |
-| 0x01 | STATUS | ro | | [0] lock; [1] refok; [2] trim_done; [3] meas_done (acq unit measured); [7:4] sequencer state (0 idle, 1 band search, 2 count pull-in, 3-4 div8 release, 10 slew gear (the release's landing pulled in), 5 wide gear, 6 narrow gear, 7 locked, 8 waiting for the reference, 9 failed); [8] dco_fail |
-| 0x02 | ERR | r/w1c | 0x0000 | sticky, writing 1 clears a bit: [0] bad_write; [1] amp_retry (a count failed the range or direction check, amp raised, R8); [2] dco_fail (retries exhausted: nothing is locked until en falls); [3] ratio_err (the acq measurement was implausible, the nominal ratio is used); [4] loss_of_lock; [5] pvt_restart (count pull-in could not reach, acquisition restarted from the pvt search); [6] ref_lost (refok fell); [7] acq_pull (count pull-in stepped acq) |
+| 0x00 | CTRL | rw | 0x0003 | [0] trim_en: run trim after each band search, lock waits for it; [1] recentre_en: tracking re-centre in lock; [2] ovr_band: pvt, acq and amp ports from OVR_BAND and OVR_FINE; [3] ovr_fine: tib and tfb ports from OVR_FINE; [4] ovr_trim: qdiv trim ports from OVR_TRIM and OVR_SKEW; [5] restart: writing 1 restarts acquisition from the band search (reads 0) |
+| 0x01 | STATUS | ro | | [0] lock; [1] refok; [2] trim_done (both trims ended inside their range); [3] meas_done (acq unit measured); [7:4] sequencer state (0 idle, 1 band search, 2 count pull-in, 3-4 div8 release, 10 slew gear (the release's landing pulled in), 5 wide gear, 6 narrow gear, 7 locked, 8 waiting for the reference, 9 failed); [8] dco_fail; [9] trim_fail (a trim search ended on an end code: lock is held low while CTRL.trim_en is set and CTRL.ovr_trim is not; the loop still tracks and re-centres) |
+| 0x02 | ERR | r/w1c | 0x0000 | sticky, writing 1 clears a bit: [0] bad_write; [1] amp_retry (a count failed the range or direction check, amp raised, R8); [2] dco_fail (retries exhausted: nothing is locked until en falls); [3] ratio_err (the acq measurement was implausible, the nominal ratio is used); [4] loss_of_lock; [5] pvt_restart (count pull-in could not reach, acquisition restarted from the pvt search); [6] ref_lost (refok fell); [7] acq_pull (count pull-in stepped acq); [8] trim_duty_range and [9] trim_skew_range (that trim's search ended on an end code in a chop state: the error lies beyond the trim's range, design review R33) |
 | 0x03 | BAND | ro | | [5:0] pvt code; [14:8] acq code (0-64) |
 | 0x04 | FINE | ro | | [6:0] tib code (0-64); [10:8] tfb code; [15:12] amp code |
 | 0x05 | FRAC | ro | | [15:0] fraction of the integral (1/65536 tib step) |
 | 0x06 | RATIO | ro | 0x0A00 | [15:0] acq unit in tib codes, 8.8 fixed point |
-| 0x07 | TRIM | ro | 0x0000 | [3:0] duty of I, [7:4] duty of Q (two's complement, 0.1 % a code nominal, + raises the duty), [11:8] skew (Q load minus I load, + delays Q) |
+| 0x07 | TRIM | ro | 0x0000 | [6:0] duty of I, [14:8] duty of Q (two's complement, -63..+63, + raises the duty) |
 | 0x08 | OVR_BAND | rw | 0x0000 | [5:0] pvt; [14:8] acq |
 | 0x09 | OVR_FINE | rw | 0x0000 | [6:0] tib; [10:8] tfb; [15:12] amp |
 | 0x0A | OVR_TRIM | rw | 0x0000 | as TRIM |
 | 0x0B | GEAR | rw | 0x0200 | [11:0] wide-gear clk_log cycles after div8's release (the wide gear also lasts until the acq unit is measured) |
-| 0x0C | RUNMAX | rw | 0x0050 | [7:0] run of equal bang-bang decisions that counts as loss of lock in the narrow gear (not checked for 2 us after a re-centre) |
+| 0x0C | RUNMAX | rw | 0x009C | the run of equal bang-bang decisions that counts as loss of lock in the narrow gear: [7:0] slope, decisions a tib code of RATIO (4.4 fixed point, 9.75), [15:8] offset, decisions; bound = slope x RATIO + offset, at least 48 (twice the lock criterion's 24: the hysteresis), so it grows as the tib step shrinks (design review R31; not checked for 2 us after a re-centre) |
 | 0x0D | GAINS | ro | 0x4808 | [7:0] narrow-gear proportional step in eighths of a tib step; [11:8] narrow-gear integral shift (2^-n tib steps a decision); [15:12] wide-gear integral shift |
 | 0x0E | BOOST | ro | | [2:0] amplitude codes added by retries since en rose |
 | 0x0F | ID | ro | 0xB010 | identification |
-| 0x10-0x1F | | | | unknown: read 0; a write sets ERR.bad_write |
+| 0x10 | SKEW | ro | 0x0000 | [6:0] skew (Q load minus I load, two's complement, + delays Q) |
+| 0x11 | OVR_SKEW | rw | 0x0000 | as SKEW (used while CTRL.ovr_trim) |
+| 0x12 | RUNBOUND | ro | | [9:0] the run bound in use, decisions |
+| 0x13-0x1F | | | | unknown: read 0; a write sets ERR.bad_write |
 
 The overrides drive the ports only; the sequencer does not see them (they serve bench and
 debug work with `en` low). `lock` falls with refok without a `clk_log` edge (the reference and
 `clk_log` stop together). The logic bench (bench `logic`, `signoff sim signoff/boniq.toml
-logic`) writes every read-write field, writes to 0x01, 0x0D, 0x0F, 0x10 and 0x1F and finds no
+logic`) writes every read-write field, writes to 0x01, 0x0D, 0x0F, 0x10, 0x12, 0x13 and 0x1F and finds no
 register changed and ERR.bad_write set; it runs boniq_ctrl against a behavioural macro, so its
 lock times are not the macro's (the model bench's `lock_time` row is).

@@ -59,3 +59,6 @@ the run that covers it.
 |---|---|---|---|
 | R24 the project's measurement code has no test | built: every measurement the benches use is a function of its own with a test in tests/ (known answers tight enough for a factor of 2 or a swapped edge or sign, unequal values in both orders wherever a worst is picked, missing, truncated, NaN and garbled inputs that must raise): edges and crossings, transition times, the thin-oxide walk and terminal stress (a NaN stress no longer read as none), raw files (a truncated or garbled one refused), frequency, tank Q and the unit capacitances (osc), retime's watchdog and retiming counts, the sampler's decision-point and release bisections and its aperture fit (an unreliable fit reported as not measured, never printed), the detector's fits, bracketing and comparator offsets, the divider chain's count, fb and fbb checks and fmax, varpair's capacitance fundamental, code search and steps, the model's FFT jitter, tones, DCO fit and noise sizes, the loop bench's power, stress, code search and alignment; the loop judge, model step, settling, edge-noise and disturbance tests as before | `make unit` in CI (tests/test_*.py, about 380 tests in seconds, no ngspice), then `tests/planted.py`: two planted measurement bugs, each a patch applied to a copy of the project (ngspice.crossings mirrored within its step; the periodogram's factor 2 dropped), each caught by the tests, the unpatched copy passing | the measurement code of benches not built yet (qdiv bench) |
 | R25 rows judged at one corner, figures inside their own error | built: every project row names its corners (the five sampler rows draw 8 samples at tt, ss_hot and ff_cold); the benches' clocks through real source impedances with real edges: the detector and divider-chain benches and the model's divider run from qdiv's phases as qdiv drives them (its rppd loads fed by its steered tail at qdiv's own edge, loaded as in the IP), the sampler's ck through cml2cmos's output stage and its s0 from a copy of flop 0, retime's fb from div8's output stage and bb from bbpd's output latch with its outputs into the logic's first kit flops; the detector's trip points bracketed by states on both sides of each chop state's trip point (an unbracketed trip point fails the run); thin-oxide walks halved; `make test` with an empty pending list | the sampler bench, 8 samples at every corner (branch sampler at a948b72); the detector bench, 8 samples a corner (branch detector at 25e02fb; halved pairs move the chopped point by at most 0.027 degree); the divider-chain bench (half the step moves its walk less than 0.01 mV, c204d25); the sampler bench (half the step: 0.02-0.03 mV, a948b72); the retime bench at every corner (branch meas at 2684db0) | the retime and osc walks are not shown converged by halving (`boniq:spec:retime_thin_oxide`: 1.2987 to 1.3116 V at tt from 100 to 3.125 ps; `boniq:spec:thin_oxide`: -20.6 mV at half the step); the loop bench's walk is not halved (item `loop_halving`); the rows the corners newly judge are on the list with their figures (`boniq:spec:sampler_*`, `div8_release`, `detector_iq_trip`, `divchain_fbb`) |
+| R31 loss of lock trips on the specification's own 10 ps step | built: the run bound is slope x RATIO + offset decisions (RUNMAX, reset 9.75 x RATIO), RATIO the measured acq unit in tib codes, so the bound grows as the tib step shrinks; at least 48 decisions, twice the lock criterion's 24 (the hysteresis); in a register of its own (RUNBOUND) | the logic bench (71 cases, 0 failures; signoff sim on branch logic at 374ac88): +10 and -10 ps reference steps at 187 and 287 kHz of tib step, with seeded repeats at 187, 250 and 287 kHz: the longest recovery 57-70, 67-83 and 73-110 decisions against bounds of 83-86, 95-97 and 128-131, lock held; `run_bound` (a 1 MHz DCO step) drops lock 0.272 us after fb passes 10 ps (limit 0.3) | the margin over the longest recovery is 16-21 %, under the 30 % aimed for: a larger one misses `run_bound`'s 0.3 us (design failures, the logic's run bound) |
+| R32 the acq unit is measured while the wide gear still slews | built: the measurement starts once the wide gear is balanced (the last 64 decisions within +-8, after 32 clk_log at least) and averages the integral over whole limit cycles (until the decisions since its start are back within +-2, 64 clk_log at least); no measurement within 8.2 us uses the nominal ratio and sets ERR.ratio_err; acq is decoded from band_search's register as tib from pi_filter's, so at a re-centre both reach the banks on one clk_log edge | the logic bench: measured ratio 13.33 against the bench DCO's 13.36 at 187 kHz and 8.64 against 8.71 at 287 kHz; `recentre_187` 9 of 9 and `recentre_287` 14 of 14 re-centres with acq and tib on the same edge, the phase within 1.96 and 1.79 ps through them; the model bench's lock runs with this boniq_ctrl: lock_time 17.510 / 17.278 / 17.380 us at tt / ss_hot / ff_cold (branch logic at 4b3661c and 9fd05b6) | the drift ramp at 187 kHz (0.15 MHz/us) takes the narrow gear to 82 % of what it follows and lock fell twice in `recentre_187`'s runs while it was tuned (design failures) |
+| R33 a trim that cannot succeed is silent, and the reset is never checked for unknowns | built: trim_seq raises fail_o (ERR.trim_duty_range, ERR.trim_skew_range, STATUS.trim_fail) where a search ends on an end code in either chop state, trim_done stays low and lock is held low while trim is enabled; trim words 6 bits a side (+-63 codes); every logic bench case fails on any X or Z output from its reset on | the logic bench: `reset_x` (every input but refok at X through reset from power-up and through a 1 us reset while locked: no unknown output), `trim_beyond` and `trim_chop_end` (the flag set, no claim of trim or lock); a failing verdict of each new case was shown once on a copy with a deliberate bug (not committed) | qdiv's trim ports still take 3-bit loads (`qdiv_trim_range`); the trim run on transistors (`qdiv_bench`) |
