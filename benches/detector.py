@@ -128,7 +128,7 @@ PERIOD = 1 / F
 # 67.8 ps with 0.247-0.252, 0.264-0.269 and 0.234-0.238 V (signoff sim, 8 samples a corner, 25e02fb).
 # The swing is 7-19 % under qdiv's: through these loads a steering that gives qdiv's edge does not
 # also give its flat top (qdiv's own node capacitance and its latch's regeneration are not here; a
-# sharp steering, STEER = 8, gave 51 ps and 0.277 V at tt in a deck by hand from the bench's, not
+# sharp steering, STEER = 8, gave 51 ps and 0.277 V at tt in a deck made from the bench's, not
 # kept), so the detectors see a little less swing than in the IP. The bench measures its own nodes'
 # edge and swing in every run (phase_edge_ps, phase_swing_v) and stops where it lies outside EDGE_PS.
 LOAD_R = "rppd w=2e-6 l=1.8e-6 m=1 b=0"   # qdiv's load resistors (268 ohm at tt), the phases' source impedance

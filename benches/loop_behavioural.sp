@@ -1,7 +1,7 @@
 * BONIQ loop_behavioural: the loop logic (pi_filter, mash111: the RTL, through XSPICE d_cosim)
 * closed around an ideal bang-bang PLL. Run by benches/loop_behavioural.py, which compiles the
 * RTL to boniq_cosim.vvp (GEAR_CYCLES=256) and sets dfe, tph, jofs, nrel and the stop time for each
-* case. Run by hand from a folder that holds boniq_cosim.vvp: ngspice -b loop_behavioural.sp
+* case. Run alone from a folder that holds boniq_cosim.vvp: ngspice -b loop_behavioural.sp
 *
 * Ideal blocks, each its equation:
 *   DCO      f = f0 - 40 MHz*pvt - 2.5 MHz*acq - 250 kHz*tib - 250 kHz*tfb   (tib, tfb: bank codes)

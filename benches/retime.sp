@@ -30,7 +30,7 @@
 *                           its rising edges lag fb's (tdrv set at tt; printed at every corner)
 * Run by `signoff sim signoff/boniq.toml retime --corner C` (signoff gives vdd, the models, the
 * temperature and the cells: retime's netlist and, as the deck instantiates it, the kit's
-* sg13g2_buf_4 and sg13g2_dfrbp_1); by hand, beside the kit's .spiceinit with PDK=ihp-sg13g2, after
+* sg13g2_buf_4 and sg13g2_dfrbp_1); outside signoff, beside the kit's .spiceinit with PDK=ihp-sg13g2, after
 * including the models, build/netlists/retime.spice and the kit's sg13g2_stdcell.spice.
 
 .param vdd   = 1.2
@@ -127,7 +127,7 @@ Cl_ok  refok 0 5f
 .options method=trap
 * The transient runs in the control block (a .tran card would run a second time in batch mode),
 * to tstop; its step follows the edges, at most 12.5 ps between them. The maximum step, halved at tt
-* from 100 ps (signoff sim of this deck, its step alone changed; 6.25 and 3.125 ps by hand on the
+* from 100 ps (signoff sim of this deck, its step alone changed; 6.25 and 3.125 ps by ngspice alone on the
 * same run.sp, as the bench's 10-minute slot stopped them), thin_ox_vmax_v, its device, timepoints,
 * CPU seconds:
 *   100 ps   1.2987 V  xmr2n (rp-0)     33227  130.2

@@ -2,7 +2,7 @@
 follower's fits, the settled outputs, the phases' crossings and edge, the chop and same-sample checks,
 the trip point from the states that bracket it, the comparators' flip points from the cmp run's log,
 and the figures. Synthetic waves are built here; the cmp logs are tests/cases/detector_cmp*.log,
-written by hand in the form the cmp run's ngspice log has. No ngspice run."""
+hand-written (not generated) in the form the cmp run's ngspice log has. No ngspice run."""
 
 import math
 import pathlib

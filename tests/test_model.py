@@ -195,7 +195,7 @@ class QuietTones(unittest.TestCase):
         self.assertAlmostEqual(other, dbc_of(0.02), delta=0.02)
 
     def test_bins_by_hand(self):
-        # levels set by hand on 100 kHz bins: the DC bin (below 10 kHz) is never the largest bin; the
+        # levels set in the test on 100 kHz bins: the DC bin (below 10 kHz) is never the largest bin; the
         # reference's tone is the largest bin within 200 kHz of 250 MHz (250.2 MHz here, not 250.3)
         fs = np.arange(5001) * 1e5
         dbc = np.full(len(fs), -150.0)
@@ -577,7 +577,7 @@ class EdgeCrossings(unittest.TestCase):
 
 
 class JitterFigures(unittest.TestCase):
-    """jitter_figures on the edge run's items (block, label, node, time, slew, weight) with sigmas set by hand."""
+    """jitter_figures on the edge run's items (block, label, node, time, slew, weight) with sigmas set in the test."""
     FS = 1e-15
 
     def items(self):
@@ -685,7 +685,7 @@ class LockWorst(unittest.TestCase):
 
 class ReferenceFloor(unittest.TestCase):
     def test_known_answer(self):
-        # by hand: -150 + 20 log10(16) = -125.92 dBc/Hz at 4 GHz, 10^-12.592 = 2.559e-13 /Hz; twice that
+        # worked out: -150 + 20 log10(16) = -125.92 dBc/Hz at 4 GHz, 10^-12.592 = 2.559e-13 /Hz; twice that
         # over 10 kHz-100 MHz is 5.117e-5 rad^2, 7.153e-3 rad rms, over 2 pi 4 GHz 0.2846 ps
         self.assertAlmostEqual(model.ref_floor_ps(250e6), 0.2846, delta=0.0005)
         # a lower reference is multiplied more: 0.2846 x 250 / 243.75 = 0.2919 ps

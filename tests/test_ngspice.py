@@ -1,7 +1,7 @@
 """Known-answer tests of the measurement code the benches share (benches/ngspice.py): crossings,
 transition_time, worse_end, after_rises, terminal_stress, the walk down a netlist to the kit's devices
 (subcircuits, devices) and read_raw. Synthetic waves are built here; the raw file is written at test
-time by tests/cases/raw_cases.py (rc_tran) and the netlist, tests/cases/thin_walk.sp, is written by hand.
+time by tests/cases/raw_cases.py (rc_tran) and the netlist, tests/cases/thin_walk.sp, is hand-written (not generated).
 No test runs ngspice."""
 
 import math
@@ -217,7 +217,7 @@ class TerminalStress(unittest.TestCase):
 
 
 class NetlistWalk(unittest.TestCase):
-    """tests/cases/thin_walk.sp, written by hand: cell blk holds two inverters (cell inv, each a thin
+    """tests/cases/thin_walk.sp, hand-written: cell blk holds two inverters (cell inv, each a thin
     nmos and pmos), a thick-oxide nmos, an HBT, a cap_cmim and an rppd, on a continuation line and with
     parameters; inv is defined twice (ngspice keeps the first)."""
 

@@ -1,6 +1,6 @@
 """Tests of the reference's helpers in benches/ngspice.py (design review R20): the worse of a figure
 over the two ends of ref's transition (the sampler bench's row figures), the ramp of a stated 10-90 %
-transition, and the retime deck's driver lines, which are written out by hand, against the
+transition, and the retime deck's driver lines, which are written out in the deck itself, against the
 project's driver. Run with `python3 -m unittest discover -s tests` (make unit)."""
 
 import math

@@ -2,7 +2,7 @@
 (pin_stop), its edges (edge_10_90) and lag (pin_lag), the watchdog's figures (watchdog, watchdog_lines),
 the retiming count (retiming) and the thin-oxide walk (thin_oxide); and the deck's sources (design review
 R25: no ideal source on fb or bb, and every output into the logic's first stage). Synthetic waves are
-built here; tests/cases/retime_walk.sp is a small retime written by hand. No test runs ngspice."""
+built here; tests/cases/retime_walk.sp is a small hand-written retime (not generated). No test runs ngspice."""
 
 import pathlib
 import re

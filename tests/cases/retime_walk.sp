@@ -1,4 +1,4 @@
-* A small retime, written by hand, for tests/test_retime.py's thin-oxide walk (retime_post.thin_oxide):
+* A small hand-written retime (not generated), for tests/test_retime.py's thin-oxide walk (retime_post.thin_oxide):
 * retime's own ports, two thin-oxide devices (xm1 on ref and net1, xm2 on bb1, net1 and vdd) and a
 * thick-oxide nmos that the walk leaves out.
 .subckt retime ref fb bb rst_n bb1 bb0 clk_log refok vdd vss

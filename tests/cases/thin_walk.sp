@@ -1,4 +1,4 @@
-* A small netlist, written by hand, for tests/test_ngspice.py's walk to the kit's devices
+* A small hand-written netlist (not generated), for tests/test_ngspice.py's walk to the kit's devices
 * (ngspice.subcircuits and ngspice.devices): cell blk with two inverters of thin-oxide devices, a
 * thick-oxide nmos, an HBT, a cap_cmim and an rppd; inv defined twice (ngspice keeps the first).
 .subckt inv a y vdd vss

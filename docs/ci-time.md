@@ -452,7 +452,7 @@ At ss_hot about 100 of those CPU-seconds are the .ac analyses' operating points:
 differ from the DC seed's (every bank off, mid codes) goes through ngspice's dynamic gmin stepping,
 about 33 s (ss_hot sample 1, file times), against about 2 s an .ac at tt and ff_cold; dropping the
 code nodes from the seed or source stepping in its place did not shorten it (a copy of that run's
-deck by hand, not kept).
+deck run alone, not kept).
 
 ### CI run of bf3dbaf
 

@@ -410,7 +410,7 @@ corner is printed. signoff sim at commit 7c6c7b6, one run a corner (the ideal-ed
 
 ref's edges at the pin read slower here than in the sampler bench (71-73 ps rising at tt) because
 this deck's step may grow to 200 ps between edges, so its 10-90 % points are interpolated more
-coarsely: the tt run's own deck, run by hand for its first 40 ns at a 2.5 ps maximum step, gives
+coarsely: the tt run's own deck, run alone for its first 40 ns at a 2.5 ps maximum step, gives
 65.4 ps rising and 52.0 ps falling, against 85.4 and 78.6 ps at its 200 ps step (ngspice at commit
 7b838f1, not kept); with retime's load alone the pin's edge is faster than in the sampler bench,
 whose ref also drives div8 and bbpd. The figures are printed, not judged. With the ideal edge the transient took 35.3 s at tt
@@ -843,7 +843,7 @@ cycles):
 
 The two transistor runs add 2.33-2.75 CPU-minutes a corner. The model's runs keep their
 timepoints: a 4 µs run of the same loop deck gave 42,887 timepoints with the disturbance and with
-its terms at zero (by hand, not kept), as the terms are smooth functions of time on a node
+its terms at zero (run alone, not kept), as the terms are smooth functions of time on a node
 without a capacitor. These runs saw a lighter machine than CI's (17.8-19.1 CPU-minutes a bench
 against 32.5-35.0 at bdd8da9 on a full one).
 
@@ -858,7 +858,7 @@ at bdd8da9; −65.68, −64.82, −66.77 here). The largest tone of the disturba
 ss_hot, is the bits' toggle count at 0.1 MHz added outside the loop, which the loop would take in
 part out. The steps are a few times the line fits' residual (0.06-0.10 fs), and ss_hot's and
 ff_cold's bit steps differ in sign and size from tt's: they are known to about that residual, no
-better. A check by hand at tt (not kept: the switched run of 6d50111 with a 0.1 fC differential
+better. A check run alone at tt (not kept: the switched run of 6d50111 with a 0.1 fC differential
 charge kick added into tp and out of tn at 12.5 ns, while the bit is high) read the kick as a
 2.90 fs step, against 3.02 fs from the ISF's rms (its h spans −2.04e12 to +2.21e12 rad/C over the
 cycle, 0 to 4.4 fs); with the bit's high time cut into two segments by it, the bit's own steps read

@@ -418,7 +418,7 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   deck (two runs of one deck then agree exactly). The runs without a noise source (quiet runs,
   spurs) were never affected.
 
-- **The lock runs ran at 0.64 simulated µs a CPU second** (first lock deck, by hand in build/proto
+- **The lock runs ran at 0.64 simulated µs a CPU second** (first lock deck, run alone in build/proto
   on a fit from the tt steps: 156,696 timepoints and 23 CPU-seconds for one lock at 14.3 µs; 48 runs
   would take 18-25 CPU-minutes a corner). Cause: each 1 ps corner of the reference and each XSPICE
   event restarts ngspice's step near 0.1 ps, and about 12 doublings climb back to the 1 ns maximum
@@ -461,7 +461,7 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
 ## The tank's reference-rate disturbance (model bench, design review R22)
 
 - **The tfb bit's fall read -1.48 fs beyond its step, then +0.03 fs** (the bench's disturbance
-  runs at tt, by hand on the model bench's deck before a3c33ec). Cause: the bit fell 1 ns after a
+  runs at tt, run alone on the model bench's deck before a3c33ec). Cause: the bit fell 1 ns after a
   reference rise, where retime's clk_log also switches, so its step took in clk_log's (the lag
   jumps by about 0.6 fs there). Fix: the bit rises and falls before the first aligned reference
   edge, the reference's part is taken over a whole clk_log period on its own.
@@ -544,7 +544,7 @@ Each failure met while building BONIQ, with its cause and its fix. Newest at the
   bench gave no figure). Fix (ba0a685): the bench tries ngspice's own operating point, then
   `noopiter` (sample 1), then `rshunt` = 1 Tohm, then the DC sweep in 24 and 120 steps (samples 4,
   6, 8); each failed try costs CPU (samples 4, 6 and 8 took 96-176 CPU-seconds against 53-67).
-  `rshunt` rescued none of the 24 samples at tt, ss_hot and ff_cold and was dropped. A ramp of every source from 0 instead was tried by hand
+  `rshunt` rescued none of the 24 samples at tt, ss_hot and ff_cold and was dropped. A ramp of every source from 0 instead was tried in decks run alone
   and dropped: cml2cmos's input coupling settles from zero for 6 to 8 ns (runs not kept).
 - **The first bench released div8 before it was full** (the bench while it was written, ss_hot:
   div2 gives its first ck2g edge 0.69 ns after t = 0, and the release at 0.8 ns came during the
@@ -651,7 +651,7 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   (the HBTs' self-heating node t, the resistors' and capacitors' inner nodes) still start from
   ngspice's guess, and the HBTs' self-heating at 125 °C did not converge from it. Fix (648d2e6):
   a .nodeset of those nodes from the edge run at the crossing: the 27 noise runs on that ss_hot
-  edge run, rerun by hand (/tmp, not kept), converged in a few seconds each with no singular-matrix
+  edge run, rerun alone (/tmp, not kept), converged in a few seconds each with no singular-matrix
   warning, and the bench at 648d2e6 ran through at ss_hot.
 - **The dividers' path took div2's edge a half period early** (the same dev run). Cause: the
   walk back from fb took each node's last crossing before the next node's, and cml2cmos's
@@ -723,7 +723,7 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   three states left 0.14 degree of residual at tt). Cause: the I-Q detector's output moves with the
   common duty (above). Fix: skew states at 50 % duty and duty states at no skew (ba56de7).
 - **The bench's far trip points are straight-line extrapolations, and the I-Q detector bends at
-  ss_hot** (runs of the bench by hand at 31d8aad with wider skew states, the same mismatch draws as
+  ss_hot** (runs of the bench outside signoff at 31d8aad with wider skew states, the same mismatch draws as
   the signoff runs): at tt sample 8 states over +-12 degrees moved its chop trip points by 0.21 and
   0.05 degree and the chopped point by 0.08 degree from the +-1 degree line's; at ss_hot sample 7
   the detector's gain grows from 0.21 mV a degree near quadrature to about 0.6 at +-40 degrees,
@@ -983,32 +983,6 @@ ss_hot at f251378 (the same figures code; only a note added). The bench changes 
   own to 0.1 ps, and checks that the source's first aligned edge lies on fb_first - ref_delay + T_REF
   (-41.9, -13.1 and +18.1 fs at tt, ss_hot and ff_cold on that CI run's closed loops).
 
-## Settling run (settle bench, design review R19)
-
-Runs of the development entry `settle` (signoff sim, one corner each; benches/settle.py names the
-figures each corner was fitted to).
-
-- **The loop settles 11-17 ps away from ref at tt and ss_hot** (tt: lock points -12.63 and -11.03 ps
-  from landings of -249.5 and +252.4 ps; ss_hot: -16.86 and -17.27 ps; ff_cold -6.91 and -6.50 ps;
-  commit f3086fd): with ref from the chip's driver (150 ps source transition into the kit's
-  sg13g2_buf_4 and its wire) and fb's 40-52 ps edge, bbpd turns over with fb 11-17 ps ahead of ref,
-  outside loop_lock's +-10 ps of ref, though every run holds within 1.1-2.4 ps of its own lock
-  point. Cause: bbpd's ref chain (two stages) and fb chain (four) differ, so the decision point
-  moves with ref's edge and the corner (design review R20). Not repaired here: R20's equal, equally
-  loaded chains in bbpd.
-- **From the far ends of the release window the pull-in rails tib and takes 1000-1900 cycles**
-  (commit f3086fd; ss_hot, landing +498.1 ps: tib from its preset 21.49 down to 0 for 50 cycles,
-  265-314, an overshoot to -257 ps, settled at cycle 1061, 423 CPU-s; ff_cold, landing -883.8 ps:
-  tib from 22.48 up to 53, an overshoot to +493.7 ps, tib at its floor 0 for 30 cycles on the way
-  back (1149-1178), a second overshoot to -228.7 ps, settled at cycle 1908, 938 CPU-s; against the 5
-  CPU-minutes a run aimed at). Cause: in the wide gear the integral moves 1/16 code a cycle for as
-  long as the decisions keep one sign, and a code moves fb by about 0.12 ps a cycle, so 500 ps take
-  about 300 cycles, by which the integral has gone some 18 codes and the proportional 4 more: at
-  ss_hot the preset's 21.5 codes below it run out, and the loop overshoots by about half the
-  landing; div8's release window reaches +496 ps at ss_hot and -886 ps at ff_cold (design review
-  R21). Not repaired here: R21's release within +-250 ps, or a count pull-in, would shorten it.
-
-
 ## Reference driver in the sampler and retime benches (design review R20)
 
 - **bbpd's decision point moved by about +19 ps once ref came through the kit's buffer** (sampler
@@ -1151,7 +1125,7 @@ figures each corner was fitted to).
   the window's runs (sampler.window, in the settling thread) and the closed loop's deck both write the
   run folder's kit_cells.sp, and the land run read it while the closed loop's deck rewrote it; in the
   run before (01:02) the two had not met. Fix: ngspice.kit_cells writes the file whole under a name
-  of its own writer and renames it over kit_cells.sp (200 writes from 8 threads by hand: one whole
+  of its own writer and renames it over kit_cells.sp (200 writes from 8 threads in a check run alone: one whole
   file).
 - **The model bench stopped at every corner in the clean-clone CI run of d7356d6** ("no crossing of
   0.6033 V between 6.3868 and 6.6868 ns"). Cause: the jitter sources named bbpd's ref chain by
