@@ -124,9 +124,12 @@ cml2cmos and div8 swept over the DCO range, tt, no mismatch), `make model` (the 
 phase-domain loop at tt), `make logic` (boniq_ctrl: lint, synthesis and the Icarus cases).
 
 `make netlists` builds the leaf netlists from the xschem schematics into `build/netlists/`. `make unit` runs the
-measurement code's tests (tests/: known answers, both orders of a worst, garbled and missing inputs)
-and prints the loop judge's verdict on its cases (a free-running fb and an fb that stops print
-`locked = 0`, with the reasons). `make step_minus` runs the whole loop at tt with a -10 ps reference
+measurement code's tests (tests/: every measurement the benches use, with known answers, both orders
+of a worst, garbled, truncated, NaN and missing inputs; inputs in tests/cases/), prints the loop
+judge's verdict on its cases (a free-running fb and an fb that stops print `locked = 0`, with the
+reasons), and runs tests/planted.py: each planted measurement bug of tests/planted/ (a patch whose
+first lines say it is a deliberate test bug) is applied to a copy of the project, where the tests
+must fail while the unpatched copy passes them. `make step_minus` runs the whole loop at tt with a -10 ps reference
 step in place of CI's +10 ps.
 
 ## Sign-off
@@ -146,6 +149,7 @@ means that everything that failed is on the pending list, and is not a sign-off.
 | `model/` | the phase-domain model: dco.va, sampler.sp, dividers.sp, div8.sp, loop.sp, lock.sp, ctrl_cosim.sv; dither_budget.py; plot_jitter.py (the generator of `docs/model_jitter_tt.png`: jitter by source at tt, 10 kHz-100 MHz, model bench at def237f, every source from device noise) |
 | `benches/` | loop.py (the whole transistor loop), osc.py (the oscillator), varpair.py (the tib steps), detector.py (the trim detectors), sampler.py, divchain.py (the divider chain), retime.sp with retime_post.py, model.py, logic.py with logic/ (the RTL bench), speed.py (each deck's speed, for the CPU table), loop_behavioural.sp and .py (the ideal loop around the real RTL), ngspice.py (shared helpers) |
 | `faults/` | the planted faults that signoff applies to a copy of the project (watchdog_on_ref_clock.patch: retime's watchdog on ref's clock, caught by row watchdog_fall) |
+| `tests/` | the measurement tests (test_*.py, one a bench or shared module), their inputs and generators (cases/), and the planted measurement bugs (planted/: ngspice.crossings mirrored within its step, the periodogram's factor 2 dropped) with tests/planted.py, which applies each to a copy and expects the tests to catch it |
 | `signoff/` | boniq.toml (cells, benches, the project's own rows), boniq.limits.toml and qdiv.limits.toml (locked), pending (open items) |
 | `docs/` | datasheet.md, design-notes.md, failures.md, review.md, ci-time.md, and the plots: lock transients, the model's jitter by source, the tuning curve, the tib steps, the detector's trip points |
-| `tools/` | the plots' generators: plot_lock.py (`docs/lock_*.png`), plot_osc.py (`docs/osc_tuning_tt.png`), plot_varpair.py (`docs/varpair_steps_tt.png`), plot_detector.py (`docs/detector_tt.png`), with plotting.py, their shared set-up |
+| `tools/` | the plots' generators: plot_lock.py (`docs/lock_*.png`), plot_osc.py (`docs/osc_tuning_tt.png`), plot_varpair.py (`docs/varpair_steps_tt.png`), plot_detector.py (`docs/detector_brackets_tt.png`, from the detector bench's run folder of tt sample 3 at 25e02fb; `docs/detector_tt.png` is the first cut's, on ideal phases, which it can no longer redraw), with plotting.py, their shared set-up |
