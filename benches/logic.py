@@ -81,12 +81,12 @@ def need(tool):
 def lint_verdict(text, returncode):
     """(count, line) from verilator's output: each %Warning or %Error line counts (not the closing
     '%Error: Exiting'); a non-zero exit with none listed cannot be judged and raises."""
-    issues = [line for line in text.splitlines()
-              if re.match(r"%(Warning|Error)", line) and not line.startswith("%Error: Exiting")]
-    if returncode and not issues:
+    findings = [line for line in text.splitlines()
+                if re.match(r"%(Warning|Error)", line) and not line.startswith("%Error: Exiting")]
+    if returncode and not findings:
         raise RuntimeError(f"verilator exited {returncode} with no warning listed")
-    summary = "clean" if not issues else "; ".join(i[:160] for i in issues[:5])
-    return len(issues), f"verilator --lint-only -Wall: {len(issues)} warnings or errors ({summary})"
+    summary = "clean" if not findings else "; ".join(i[:160] for i in findings[:5])
+    return len(findings), f"verilator --lint-only -Wall: {len(findings)} warnings or errors ({summary})"
 
 
 def lint(out):

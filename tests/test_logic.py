@@ -25,7 +25,7 @@ class LintVerdict(unittest.TestCase):
         self.assertIn("0 warnings or errors (clean)", text)
 
     def test_each_warning_and_error_counts_once(self):
-        # two warnings and an error are three issues; the closing "%Error: Exiting" is not one
+        # two warnings and an error are three findings; the closing "%Error: Exiting" is not one
         log = ("%Warning-UNUSED: rtl/seq.sv:10: Signal is not used: 'x'\n"
                "%Warning-WIDTH: rtl/regs.sv:20: Operator ASSIGN expects 16 bits\n"
                "%Error: rtl/recentre.sv:30: syntax error\n"
@@ -35,7 +35,7 @@ class LintVerdict(unittest.TestCase):
         self.assertIn("UNUSED", text)
 
     def test_failed_run_without_a_warning_raises(self):
-        # verilator stopped with no issue listed: cannot be judged, never a pass
+        # verilator stopped with no finding listed: cannot be judged, never a pass
         with self.assertRaises(RuntimeError):
             logic.lint_verdict("segmentation fault\n", 139)
 
