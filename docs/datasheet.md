@@ -51,6 +51,13 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | the same: kickback into fb and fbb; aperture | 0.02; 1.263 | 0.02; 4.033 | 0.03; 0.287 | mV; ps | same |
 | the same: div8's release window against ref at the pin (both ends) | -228.9 to +271.1 | +36.6 to +536.6 | -870.7 to -370.7 | ps | same |
 | the same: largest thin-oxide pair of div8, bbpd and retime (limit 1.32); bbpd's own | 1.3453 (div8 xmcqp); 1.3220 (xmlap) | 1.3130 (xlast xms0bn); 1.2652 (xmxn2) | 1.5127 (div8 xmg0c); 1.3724 (xmxn1) | V | same |
+| with div8's ck through cml2cmos's output stage and the decision runs' s0 from a copy of flop 0 (design review R25): decision point (offset_ps), 8 mismatch samples, the worse end | -3.15 to +8.75 | -3.13 to +13.16 | -3.14 to +5.66 | ps | sampler bench, 8 samples a corner, branch sampler at a948b72 |
+| the same without mismatch: decision point; hysteresis | +3.13; 0.01 | +4.38; 0.01 | +1.90; 0.00 | ps | sampler bench without mismatch, a948b72 |
+| the same, 8 samples: hysteresis (sampler_hysteresis <= 8: met) | 0 to 1.26 | 0 to 1.25 | 0 to 1.26 | ps | sampler bench, 8 samples a corner, a948b72 |
+| the same, 8 samples: div8's release window against ref at the pin | -214.1 to +306.8 | +52.8 to +593.0 | -861.2 to -346.2 | ps | same |
+| the same, 8 samples: largest thin-oxide pair of div8, bbpd and retime (limit 1.32) | 1.3406-1.3468 | 1.2683-1.2801 | 1.5084-1.5187 | V | same (half the step at tt moves it 0.02-0.03 mV) |
+| the same, 8 samples: aperture | 1.051-2.386 | 3.690-6.298 | 0.267-0.630 | ps | same |
+| the same: fbb's fall after fb's rise (flop B a ck edge late at ss_hot) | | 422.0-450.9 in 7 of 8 samples; 438.9 without mismatch | | ps | same |
 | with the ideal 20 ps ref edge: bbpd decision point, no mismatch | -1.87 | | | ps | sampler bench, commit e182764 |
 | with the ideal edge: bbpd decision point, 8 mismatch samples | -10.63 to +8.12 | -5.00 to +9.38 (7 samples) | -3.14 to +9.37 | ps | sampler bench, commits 32aa0ec, 288cee3 |
 | with the ideal edge: bbpd hysteresis, 8 samples | 0 to 1.25 | 0 to 1.25 (7 samples) | 0 to 0.01 | ps | same |
@@ -66,12 +73,14 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | integer tracking step, the largest / smallest of 64, no mismatch (tib_step <= 400 kHz, tib_monotonic >= 0) | 248.48 / 219.85 | 250.87 / 225.32 | 241.61 / 210.06 | kHz | varpair bench, commit 8cbc208 |
 | the same over 8 mismatch samples | 257.24-283.33 / 194.26-207.22 | 262.44-286.75 / 198.60-212.64 | 249.22-275.16 / 187.12-199.23 | kHz | varpair bench, 8 samples a corner, commits e907cb8, 96d9f74, 1de5116 |
 | oscillator df/dC near 8 GHz | 6.007 | 6.109 | 5.895 | kHz/aF | varpair bench, commit 8cbc208 |
-| iq_det's chopped trip point less the true skew, 8 samples (project row, within +-0.3) | -0.10 to +0.26 | -0.59 to +0.27 | -0.05 to +0.17 | degree | detector bench, 8 samples a corner, commit 949e92f |
-| duty_det's chopped trip point less 50 %, 8 samples (project row, within +-0.1) | -0.013 to +0.022 | -0.018 to +0.031 | -0.010 to +0.017 | % | detector bench, commit 591d9cf (duty_det unchanged since) |
-| cmp's own offset over its three instances, 8 samples (rms) | 8.0 | 11.5 | 6.8 | mV | same |
-| refok falls after ref's last edge at the pin, ref through the reference driver (150 ps) | 3.097 | 3.126 | 3.071 | fb cycles | retime bench, commit 7c6c7b6 (ideal edge, 7b9613e: 3.091, 3.127, 3.059) |
-| refok returns after ref's first edge at the pin | 1.559 | 1.574 | 1.548 | fb cycles | same (ideal edge: 1.562, 1.589, 1.546) |
-| retime's largest thin-oxide pair (retime_thin_oxide <= 1.32) | 1.3141 | 1.2761 | 1.3851 | V | same (ideal edge: 1.3174, 1.2866, 1.4064) |
+| iq_det's chopped trip point less the true skew, on qdiv's drive (its rppd loads fed by its steered tail, 67-68 ps edges, loaded as in the IP), each chop state's trip point between two states that bracket it, 8 samples (project row, within +-0.3: missed) | -0.86 to +0.73 | -0.87 to +0.84 | -0.70 to +0.61 | degree | detector bench, 8 samples a corner, branch detector at 25e02fb (ideal phases and a line from the +-1 degree states at 949e92f: -0.10 to +0.26 / -0.59 to +0.27 / -0.05 to +0.17) |
+| duty_det's chopped trip point less 50 %, the same (project row, within +-0.1) | -0.044 to +0.031 | -0.079 to +0.077 | -0.017 to +0.012 | % | same (ideal phases, 591d9cf: -0.013 to +0.022 / -0.018 to +0.031 / -0.010 to +0.017) |
+| each chop state's I-Q trip point, the farthest of 8 samples | 6.43 | 27.60 | 4.20 | degree | same |
+| cmp's own offset over its three instances, 8 samples (rms) | 7.95 | 11.42 | 6.75 | mV | same (591d9cf: 8.0, 11.5, 6.8) |
+| the phases at the detectors, differential 10-90 %; swing a side | 67.4; 0.247-0.252 | 66.7; 0.264-0.269 | 67.8; 0.234-0.238 | ps; V | same (qdiv on the tank: 69.87 / 69.88 / 68.77 ps, tools/qdiv_edge.py on the model bench's edge run of the CI run of 3fa3c58) |
+| refok falls after ref's last edge at the pin, ref through the reference driver (150 ps), fb from a copy of div8's output stage, bb from a copy of bbpd's output latch, retime's outputs into the logic's kit flops (design review R25), step 12.5 ps | 3.108 | 3.153 | 3.075 | fb cycles | retime bench, branch meas at 2684db0 (ideal fb and bb at 7c6c7b6: 3.097, 3.126, 3.071) |
+| refok returns after ref's first edge at the pin | 1.564 | 1.589 | 1.547 | fb cycles | same (7c6c7b6: 1.559, 1.574, 1.548) |
+| retime's largest thin-oxide pair (retime_thin_oxide <= 1.32) | 1.3058 | 1.241 | 1.3713 | V | same (7c6c7b6: 1.3141, 1.2761, 1.3851); the walk is not converged by halving: 1.2987, 1.2987, 1.3084, 1.3058, 1.3101, 1.3116 V at tt from 100 to 3.125 ps |
 | DCO phase noise at 1 MHz from 8 GHz (ISF and .noise, white part; measured at every corner in every run) | -108.63 | -106.73 | -109.72 | dBc/Hz | model bench at 7d85bd3 (the same at aa18cdf, 648d2e6) |
 | tib step near 8 GHz (fit) | 238.4 | 242.1 | 231.6 | kHz | model bench, commits 9c69f3e, 051737f (the same at 6fc935d: 238.42, 242.07, 231.60) |
 | tfb step near 8 GHz (its own bank, tfb 3 against 8) | 236.43 | 237.83 | 231.25 | kHz | same |
@@ -131,7 +140,7 @@ the settling runs and the whole transistor deck agree within 2.3 ps at every cor
 | vcc, vdd, vss | 2.5 V (HBT and CML), 1.2 V (CMOS, banks), ground |
 
 `lock` and the register port are boniq_ctrl's (rtl/boniq_ctrl.sv). The logic bench runs it against a
-behavioural macro (logic bench, `signoff sim signoff/boniq.toml logic` on 7b00a0b: 26 cases, failures = 0, six of them landing fb 400-900 ps early or 0-500 ps late after div8's release) and the model's lock runs
+behavioural macro (logic bench, `signoff sim signoff/boniq.toml logic` on branch logic at 374ac88: 71 cases, failures = 0: six landing fb 400-900 ps early or 0-500 ps late after div8's release; a reset case that fails on any X or Z output; trims beyond their range, flagged with no claim of trim or lock; +10 and -10 ps reference steps at 187 and 287 kHz of tib step, lock held (the longest recovery 110 decisions against a run bound of 128-131 at 187 kHz); re-centres with acq and tib on one clk_log edge, the phase within 1.96 ps) and the model's lock runs
 run it in the phase-domain loop (model/ctrl_cosim.sv); the transistor loop bench still closes the
 loop through pi_filter and mash111 alone (rtl/boniq_cosim.sv), from a preset.
 
