@@ -113,19 +113,17 @@ and in the turn's own clk_log the wide gear already acts, so that the slew's 32 
 in tib when lock_det starts (it would read tib at an end). `lock` rises when a 1 us window in the narrow gear had runs of
 at most 24 equal decisions, a tib span of at most 2 codes and the count within +-1, and trim and
 the acq measurement are done (case 3; trim runs during acquisition, from the start of count
-pull-in). Loss of lock: the count since the wide gear began leaves +-2, a run longer than RUNMAX (80
-decisions) in the narrow gear, tib within 4 codes of an end, or refok low: lock falls, the codes
+pull-in). Loss of lock: the count since the wide gear began leaves +-2, a run longer than the run bound
+(RUNBOUND: RUNMAX's slope x RATIO + offset, at least 48 decisions; below) in the narrow gear, tib within 4 codes of an end, or refok low: lock falls, the codes
 hold (pi_filter's hold puts out the integral alone) and acquisition restarts from count pull-in.
-The run bound sits between two runs of the logic bench: in its drift ramp (0.15 MHz a us) the
-narrow gear tracks with runs of up to 52 equal decisions and fb within 4.1 ps of ref, while after
-a 1 MHz step of the DCO fb first leaves ref by 10 ps 0.11 us (28 reference cycles) later; 80 decisions keep
-the ramp in lock and drop lock 0.22 us after the 10 ps are passed (the reference watchdog's
-0.3 us). After a re-centre the run check rests for 2 us: the narrow gear's integral then takes up
+The run bound must hold the specification's 10 ps reference step and still drop lock within 0.3 us of
+a 1 MHz step of the DCO (the first cut's fixed 80 decisions did the latter and tripped on the former:
+design review R31; below). After a re-centre the run check rests for 2 us: the narrow gear's integral then takes up
 the error of the measured ratio (2.8 % in the bench) in one run of up to 190 decisions, with fb
 within 4.1 ps of ref; the count and tib checks go on.
 
-**Re-centre (R5).** Once a lock, in the wide gear: settle 1 us, average the integral over
-64 clk_log, step acq one unit the way that moves tib toward its middle, settle, average; the
+**Re-centre (R5).** Once a lock, in the wide gear: once its decisions balance, average the integral over
+whole limit cycles (below), step acq one unit the way that moves tib toward its middle, settle, average; the
 difference is the acq unit in tib codes (4 to 24 accepted, else 10 and ERR.ratio_err). In lock,
 when tib comes within 12 codes of an end, acq steps one unit and pi_filter loads the integral
 moved by the ratio at the same clk_log edge, then 64 clk_log pass before the next.
@@ -171,9 +169,8 @@ Run: `signoff sim signoff/boniq.toml logic` at commit 90b4a57 (run folder
 build/signoff/boniq.sim.logic): lint clean, synthesis 4761 cells with 631 flops and no latch,
 20 cases passed (`failures = 0`, row logic_bench met), 5.4 minutes wall and 11.7 CPU-minutes.
 
-**Run bound, acq measurement and trim range (design review R31 to R33).** These replace what the
-paragraphs above say of the run bound (80), the measurement's fixed 1 us settling and the 3-bit
-trim words.
+**Run bound, acq measurement and trim range (design review R31 to R33).** The first cut had a fixed
+run bound of 80 decisions, a fixed 1 us of settling before the acq measurement and 3-bit trim words.
 - Loss of lock's run bound follows the tib step through the measured ratio: RUNMAX holds a slope
   (decisions a tib code of RATIO, 4.4 fixed point) and an offset, reset to 9.75 x RATIO, and the
   bound in use reads as RUNBOUND: 83-86, 95-97 and 128-131 decisions at 287, 250 and 187 kHz
