@@ -596,3 +596,38 @@ CI run of d7356d6 (1186, 1147, 1526 s) for the machine's load. The model bench n
 the faults: at the slower machine's speed (the CI run of bf3dbaf, about 2.4 times slower) the whole
 run would take about 130 minutes, past the 100 the project keeps to; the CPU table's shed plan (above)
 and R15's 60-minute loop are what bring it back (pending review_r15_ci_time).
+
+### CI run of f175f10
+
+`.ci/run` on a clean clone of f175f10 with ../shared beside it, `env -i` with PATH, PDK_ROOT and an
+empty HOME, this 8-core machine with nothing else running: 61.2 minutes (06:18:45 to 07:19:59), rc 0,
+SIGNOFF OPEN, 21 of 47 spec items passed (every failure on the pending list; loop_lock, loop_lock_tt,
+recovery_slope, power, jitter, spurs, lock_time, logic_bench, sampler_hysteresis at every corner,
+detector_duty_trip and the watchdog rows met), the planted watchdog fault caught. `make unit` (about
+380 tests and the two planted measurement bugs on copies of the project) and the behavioural loop
+took under 2 minutes before signoff. Each bench's span, first file to last in its run folders:
+
+| bench | from | to | minutes |
+|---|---|---|---|
+| osc | 06:19:42 | 06:28:16 | 9 |
+| loop (3 corners, the step and the settling runs) | 06:22:41 | 06:53:43 | 31 |
+| varpair | 06:23:03 | 06:43:52 | 21 |
+| model (3 corners; 25.4, 27.6, 23.8 CPU-minutes) | 06:41:22 | 07:05:12 | 24 |
+| logic (71 cases, 447 s) | 06:43:03 | 06:50:30 | 7 |
+| retime (12.5 ps step, 3 corners) | 06:43:52 | 06:54:17 | 10 |
+| sampler (8 samples at every corner, both ends; 205.7-232.9 CPU-s of ngspice a run, 87.7 CPU-minutes) | 06:50:30 | 07:11:48 | 21 |
+| divchain (3 corners and 8 samples at ss_hot; 27.6-34.6 CPU-s a run) | 07:08:40 | 07:10:39 | 2 |
+| detector (8 samples at every corner; 36.9-52.4 CPU-s a run, 17.1 CPU-minutes) | 07:10:09 | 07:13:22 | 3 |
+| faults (retime on the patched copy at 3 corners, at the 12.5 ps step) | 07:13:22 | 07:19:59 | 7 |
+
+Against the CI run of 3fa3c58 (54.8 minutes): the sampler's rows at every corner add about 66
+CPU-minutes (24 runs of 3.4-3.9 against 8 of 2.5), retime's finer step about 6 minutes of span in the
+spec and 6 more in the faults, which run after every bench; the loop bench ended sooner (31 against 40
+minutes) on a machine with nothing else beside it. The CPU table's lines change so: sampler 84 to
+88 (measured), detector 25 to 17 (measured), retime 7 to 20 and the watchdog fault 5 to 20 (375-418
+CPU-s a run on branch meas), divchain 40 as planned (6 today: samples at ss_hot only), logic 17 as
+before: 1129 to 1157 as sketched, 785 to 813 after the shed plan, over the 800. What sheds it is the
+plan above, with the retime step (12.5 ps, the finest that fits its slot, and still not converged:
+pending retime_thin_oxide) to be set by a walk that converges rather than by more CPU. The harness's
+machine ran the CI run of 3fa3c58 in 2800 s against 54.8 minutes here, so this run would take about
+52 minutes there.
