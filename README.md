@@ -44,15 +44,15 @@ phase-domain loop), `logic` (boniq_ctrl's RTL bench).
 | track_covers_acq | >= 1 | **met** | 4.343 at least | CI run of bf3dbaf |
 | thin_oxide | <= 1.32 V | missed | 1.3622-1.5303 V over the bank states, on tib's varactors at the top of the range (vg not centred) | CI run of bf3dbaf |
 | tib_step, tib_monotonic | <= 400 kHz, >= 0, 8 samples a corner | **met** | largest step 286.75 kHz, smallest 187.12 kHz over the 24 runs | CI run of bf3dbaf |
-| loop_lock_tt | locked at tt | **met** | 1: started in lock, the +10 ps step seen (-9.23 ps from the lock point), back at the lock point (+1.86 ps) after 20 cycles and held within 3.11 ps of ref; both settling runs (from -228.9 and +271.1 ps, div8's window) settled, at +0.72 and +1.12 ps | CI run of 3fa3c58 |
-| loop_lock | locked at every corner | **met** | 1 at tt, ss_hot (lock point +2.76 ps, within 3.95 ps of ref, settling runs from +36.6 and +536.6 ps settled at +1.51 / +1.62 ps) and ff_cold (+0.58 ps, within 2.06 ps; from -870.7 and -370.7 ps, -0.67 / -0.06 ps) | CI run of 3fa3c58 |
-| power | <= 40 mW at tt | **met** | 22.058 mW: the locked closed loop over its held cycles, both supplies, amp at the logic's code (21.256 mW), plus the trim loop from the tib runs (0.802 mW); the logic, in d_cosim, not counted | CI run of 3fa3c58 |
-| thin_oxide_loop | <= 1.32 V | missed | 1.3849 / 1.3472 / 1.5125 V at tt / ss_hot / ff_cold, on a tib driver's kit inverter (tt, ss_hot) and div8's xmg0c (ff_cold) | CI run of 3fa3c58 |
-| recovery_slope | <= 20 % | **met** | 15.92 / 11.67 / 14.52 %: after the +10 ps step, 0.648 / 0.641 / 0.618 ps a cycle on transistors against the model's 0.545 / 0.566 / 0.529 (the model's same step at the loop bench's tib step and preset, benches/model_step.py) | CI run of 3fa3c58 |
-| jitter | <= 1.5 ps | **met** | 0.3513 / 0.4309 / 0.2781 ps at tt / ss_hot / ff_cold, 10 kHz-100 MHz at the 4 GHz phases, every source from device noise at the corner (DCO's ISF and .noise, the sampler's, dividers' and qdiv's crossings from .noise over their slew, the tfb step on its own bank), worst of 243.75, 250 and 256.25 MHz (model) | CI run of 3fa3c58 |
-| spurs | <= -40 dBc | **met** | -64.10 / -65.26 / -63.63 dBc, with the tank's reference-rate disturbance measured on the transistors at the corner (model) | CI run of 3fa3c58 |
-| lock_time | <= 20 us | **met** | 18.152 / 15.417 / 15.717 us from en, band search included, the worst of 3 references x 16 start phases spread over div8's release window measured at the corner (boniq_ctrl with its slew gear in the model's loop) | CI run of 3fa3c58 |
-| logic_bench | 0 failures | **met** | 0 of 26 cases (six land fb 400-900 ps early or 0-500 ps late after div8's release); verilator clean; yosys without a latch | CI run of 3fa3c58 |
+| loop_lock_tt | locked at tt | **met** | 1: started in lock, the +10 ps step seen, back at the lock point (+1.86 ps) and held within 3.11 ps of ref; both settling runs (from -207.5 and +294.8 ps, div8's window with ck through cml2cmos's output stage) settled, at +0.43 and +1.04 ps | CI run of f175f10 |
+| loop_lock | locked at every corner | **met** | 1 at tt, ss_hot (lock point +2.76 ps, within 3.95 ps of ref; settling runs from +63.0 and +563.2 ps settled at +1.73 / +1.60 ps) and ff_cold (+0.58 ps, within 2.06 ps; from -354.0 and -853.8 ps, -0.13 / -0.59 ps) | CI run of f175f10 |
+| power | <= 40 mW at tt | **met** | 22.058 mW: the locked closed loop over its held cycles, both supplies, amp at the logic's code (21.256 mW), plus the trim loop from the tib runs (0.802 mW); the logic, in d_cosim, not counted | CI run of f175f10 |
+| thin_oxide_loop | <= 1.32 V | missed | 1.3849 / 1.3472 / 1.5125 V at tt / ss_hot / ff_cold, on a tib driver's kit inverter (tt, ss_hot) and div8's xmg0c (ff_cold); the walk not halved (item loop_halving) | CI run of f175f10 |
+| recovery_slope | <= 20 % | **met** | 15.92 / 11.67 / 14.52 %: after the +10 ps step, 0.648 / 0.641 / 0.618 ps a cycle on transistors against the model's 0.545 / 0.566 / 0.529 (the model's same step at the loop bench's tib step and preset, benches/model_step.py) | CI run of f175f10 |
+| jitter | <= 1.5 ps | **met** | 0.3459 / 0.4378 / 0.2802 ps at tt / ss_hot / ff_cold, 10 kHz-100 MHz at the 4 GHz phases, every source from device noise at the corner (DCO's ISF and .noise, the sampler's, dividers' and qdiv's crossings from .noise over their slew, the tfb step on its own bank), worst of 243.75, 250 and 256.25 MHz (model) | CI run of f175f10 |
+| spurs | <= -40 dBc | **met** | -63.76 / -64.31 / -65.63 dBc, with the tank's reference-rate disturbance measured on the transistors at the corner (model) | CI run of f175f10 |
+| lock_time | <= 20 us | **met** | 17.497 / 17.286 / 17.091 us from en, band search included, the worst of 3 references x 16 start phases spread over div8's release window measured at the corner (boniq_ctrl with its slew gear, the run bound scaled by the measured acq unit and the acq unit measured once the wide gear balances, in the model's loop) | CI run of f175f10 |
+| logic_bench | 0 failures | **met** | 0 of 71 cases: the release windows' six, a reset with X inputs failing on any X or Z output, trims beyond their range (flagged, no claim of trim or lock), +-10 ps reference steps at 187 and 287 kHz of tib step (lock held), re-centres judged through; verilator clean; yosys without a latch | CI run of f175f10 |
 | quad_err, duty_low, duty_high, thin_oxide_qdiv | limits 3, 4 | not built | the qdiv bench's trim run is pending | - |
 | flow_setup, flow_hold, flow_drc, flow_antenna | logic flow | not built | - | - |
 | qdiv: thin_oxide_qdiv_cell | <= 1.32 V, drawn qdiv alone | not built | qdiv is not drawn yet | - |
@@ -64,23 +64,26 @@ The project's own rows (signoff/boniq.toml):
 | osc_all_off | >= 9.02 GHz at ss_hot and ff_cold | **met** | 9.2833 GHz at least | CI run of bf3dbaf |
 | osc_tank_q | >= 8 | missed | 6.956-6.981 at tt (6.28-7.56 over every corner: osc bench, 655ecb2) | CI run of bf3dbaf |
 | osc_hbt_vbc, osc_hbt_vce | <= 0.4 V, <= 1.7 V | missed | forward Vbc up to 0.4314 V at tt and 0.5581 V at ff_cold (amp 6 at the top of the range); Vce up to 1.7106 V at ff_cold (osc bench, 655ecb2) | CI run of bf3dbaf (tt), osc bench |
-| detector_iq_trip | within +-0.3 degree, 8 samples | met at tt and ff_cold, missed at ss_hot | -0.10 to +0.26 degree at tt; -0.59 to +0.27 at ss_hot (sample 7); -0.05 to +0.17 at ff_cold | CI run of bf3dbaf (tt); detector bench at 949e92f and on the current commit (ss_hot) |
-| detector_duty_trip | within +-0.1 %, 8 samples | **met** | within 0.031 % at every corner | CI run of bf3dbaf (tt); detector bench, 591d9cf |
-| watchdog_fall, watchdog_quiet, watchdog_return, retime_pairs | 64 fb cycles; 0; 64 fb cycles; 0 | **met** at every corner | ref through the reference driver at 150 ps: refok falls 3.07-3.13 fb cycles after ref stops, never in lock, returns 1.55-1.57 fb cycles after ref; the planted fault (the watchdog on ref's clock) is caught | CI run of 3fa3c58 |
-| retime_thin_oxide | <= 1.32 V | missed at ff_cold | 1.3141 / 1.2761 / 1.3851 V | CI run of 3fa3c58 |
-| sampler_offset, sampler_budget | +-4 ps | missed | -3.15 to +6.27 ps (budget 0.63-6.90) at tt under mismatch (8 samples), the worse of ref's 50 and 150 ps ends (which agree within 0.01 ps); +3.13 / +4.38 / +1.87 ps at tt / ss_hot / ff_cold without mismatch (sampler bench at 58757e9) | CI run of 3fa3c58 (tt) |
-| sampler_hysteresis | <= 8 ps | **met** (judged at tt) | 0 to 1.26 ps (the bisection's step) at either end | CI run of 3fa3c58 |
-| sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed | 1.3428-1.3493 V; release 273.2-306.5 ps at tt, the same at both ends | CI run of 3fa3c58 |
-| divchain_exact, divchain_fmax, divchain_fbb | 0; >= 9.4 GHz; 0 | met at tt and ff_cold, missed at ss_hot | 6 events; fmax 8.648 GHz at ss_hot (div8's flops too slow there) | CI run of bf3dbaf |
-| the same under mismatch (8 samples at ss_hot) | the same | missed | 4 to 785 events, fmax 6.8 to 7.49 GHz: cml2cmos's duty leaves 50 % | CI run of bf3dbaf |
-| divchain_thin_oxide | <= 1.32 V | missed at tt and ff_cold | 1.3443 / 1.2711 / 1.4133 V | CI run of bf3dbaf |
+| detector_iq_trip | within +-0.3 degree, 8 samples | missed | on qdiv's drive, each chop state's trip point bracketed: -0.86 to +0.73 degree at tt, -0.87 to +0.84 at ss_hot, -0.70 to +0.61 at ff_cold, 12 of 24 outside (iq_det's own mismatch) | CI run of f175f10 |
+| detector_duty_trip | within +-0.1 %, 8 samples | **met** | -0.079 to +0.077 % over every corner (on qdiv's drive, bracketed) | CI run of f175f10 |
+| watchdog_fall, watchdog_quiet, watchdog_return, retime_pairs | 64 fb cycles; 0; 64 fb cycles; 0 | **met** at every corner | ref through the reference driver at 150 ps, fb from div8's output stage, bb from bbpd's latch: refok falls 3.075-3.153 fb cycles after ref stops, never in lock, returns 1.547-1.589 fb cycles after ref; the planted fault (the watchdog on ref's clock) is caught | CI run of f175f10 |
+| retime_thin_oxide | <= 1.32 V | missed at ff_cold | 1.3058 / 1.241 / 1.3713 V at a 12.5 ps step, not converged by halving (1.2987-1.3116 V at tt from 100 to 3.125 ps) | CI run of f175f10 |
+| sampler_offset, sampler_budget | +-4 ps, 8 samples a corner | missed | -3.15 to +8.75 / -3.13 to +13.16 / -3.14 to +5.66 ps at tt / ss_hot / ff_cold (budget up to 9.37 / 13.16 / 5.66), ck through cml2cmos's output stage; +3.13 / +4.38 / +1.90 ps without mismatch (sampler bench at a948b72) | CI run of f175f10 |
+| sampler_hysteresis | <= 8 ps, 8 samples a corner | **met** at every corner | 0 to 1.26 ps (the bisection's step) | CI run of f175f10 |
+| sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed | thin oxide 1.3406-1.3468 / 1.2683-1.2801 (met) / 1.5084-1.5187 V; release 285.9-306.8 / 552.8-593.0 / 846.2-861.2 ps at tt / ss_hot / ff_cold | CI run of f175f10 |
+| divchain_exact, divchain_fmax, divchain_fbb | 0; >= 9.4 GHz; 0 | met at tt and ff_cold, missed at ss_hot | from qdiv's phases as qdiv drives them: 5 events, fmax 8.669 GHz and 1 late fbb at ss_hot (div8's flops too slow there); fmax 9.628 / 9.600 GHz at tt / ff_cold | CI run of f175f10 |
+| the same under mismatch (8 samples at ss_hot) | the same | missed | 4 to 725 events, fmax 6.8 to 8.40 GHz, up to 3 late fbb edges: cml2cmos's duty leaves 50 % | CI run of f175f10 |
+| divchain_thin_oxide | <= 1.32 V | missed at tt and ff_cold | 1.3444 / 1.2717 / 1.4171 V | CI run of f175f10 |
 
-CI: the CI run of 3fa3c58 (`.ci/run` on a clean clone with ../shared beside it, `env -i` with an
-empty HOME, this 8-core machine) took 54.8 minutes (three model-bench runs of `signoff sim` shared the machine for its first 11) and ended SIGNOFF OPEN: every item that failed is
-on the pending list; loop_lock, loop_lock_tt, recovery_slope, power, jitter, spurs, lock_time and the
-logic bench met, the planted watchdog fault caught (CI time, the CI run of 3fa3c58). The loop bench,
-with its step and its settling runs, is still the long pole; on a machine as slow as the one of the CI
-run of bf3dbaf it would take about 75 minutes at ff_cold (R15 asks 60).
+CI: the CI run of f175f10 (`.ci/run` on a clean clone with ../shared beside it, `env -i` with an
+empty HOME, this 8-core machine with nothing else running) took 61.2 minutes and ended SIGNOFF OPEN:
+every item that failed is on the pending list; loop_lock, loop_lock_tt, recovery_slope, power,
+jitter, spurs, lock_time, the logic bench, sampler_hysteresis and detector_duty_trip at every corner
+and the watchdog rows met, the planted watchdog fault caught, and `make unit`'s two planted
+measurement bugs caught by the tests (CI time, the CI run of f175f10). The sampler rows at every
+corner and retime's finer step made it 6 minutes longer than the CI run of 3fa3c58; on a machine as
+slow as the one of the CI run of bf3dbaf the loop bench would take about 75 minutes at ff_cold (R15
+asks 60).
 
 A repair of div8 (faster clock path, a fourth flop for a release latency equal at every corner)
 made the divider chain exact at every corner, but moved bbpd's decision to -19.4 ps at tt and did
