@@ -871,18 +871,8 @@ def release_landing(fb, ref):
 
 def meas_value(log, name):
     """The value of a control block's `meas` named name in an ngspice log ("name = value ..."): a meas
-    that failed, printed no line, or printed twice or garbled raises (a failed meas leaves no vector,
-    or keeps an old one: kit notes)."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, flags=re.M | re.I)
-    if len(found) != 1:
-        raise RuntimeError(f"the closed loop's log gives {len(found)} values of meas {name}: it failed or ran twice")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise RuntimeError(f"the closed loop's meas {name} reads {found[0]!r}") from None
-    if not math.isfinite(value):
-        raise RuntimeError(f"the closed loop's meas {name} reads {found[0]!r}")
-    return value
+    that failed, printed no line, or printed twice or garbled raises (ngspice.log_number)."""
+    return ngspice.log_number(log, rf"^{re.escape(name)}\s*=\s*(\S+)", f"the closed loop's meas {name}")
 
 
 ALIGN_TOL = 0.1e-12     # the control block's meas and the saved waves interpolate the same timepoints

@@ -158,16 +158,8 @@ def pool_map(function, jobs):
 def tran_seconds(text, name):
     """The transient analysis time (s) that ngspice's log gives (rusage trantime); none, or a value
     that is not a number, raises."""
-    found = re.search(r"(?i)transient analysis time\s*=\s*(\S+)", text)
-    if not found:
-        raise RuntimeError(f"{name}: ngspice's log gives no transient analysis time")
-    try:
-        seconds = float(found[1])
-    except ValueError:
-        raise RuntimeError(f"{name}: ngspice's transient analysis time reads {found[1]!r}") from None
-    if not 0 <= seconds < math.inf:
-        raise RuntimeError(f"{name}: ngspice's transient analysis time reads {found[1]!r}")
-    return seconds
+    return ngspice.log_number(text, r"transient analysis time\s*=\s*(\S+)",
+                              f"{name}: ngspice's transient analysis time", least=0, first=True)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -414,16 +406,8 @@ def noise_density(text, name):
     """The density (A^2/Hz) from a noise run's log: the square of its one printed onoise_spectrum (the
     held tank's current as a voltage, 1 V a A). None, two, or a value that is not a non-negative number
     raises."""
-    found = re.findall(r"^\s*onoise_spectrum\s*=\s*(\S+)\s*$", text, flags=re.M)
-    if len(found) != 1:
-        raise RuntimeError(f"{name}: the noise density was not printed once ({len(found)} lines)")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise RuntimeError(f"{name}: the noise density reads {found[0]!r}") from None
-    if not 0 <= value < math.inf:
-        raise RuntimeError(f"{name}: the noise density reads {found[0]!r}")
-    return value ** 2
+    return ngspice.log_number(text, r"^\s*onoise_spectrum\s*=\s*(\S+)\s*$", f"{name}: the noise density",
+                              least=0) ** 2
 
 
 def dco_phase_noise(pvt, acq, tib):

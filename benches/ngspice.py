@@ -190,6 +190,23 @@ def raw_header(data, path, kind):
     return head_end, names, points
 
 
+
+def log_number(text, pattern, what, least=-np.inf, first=False):
+    """The number that pattern's first group picks out of an ngspice log (multi-line, any case): a meas,
+    print or rusage line. It must match once (first: the first of several is taken); no match, more
+    than one, a value that is not a number, not finite, or under least raises RuntimeError naming what
+    (a failed meas leaves no line, or an old one: kit notes)."""
+    found = re.findall(pattern, text, flags=re.M | re.I)
+    if not found or (len(found) > 1 and not first):
+        raise RuntimeError(f"{what}: the log gives {len(found)} values, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RuntimeError(f"{what} reads {found[0]!r}") from None
+    if not np.isfinite(value) or value < least:
+        raise RuntimeError(f"{what} reads {found[0]!r}")
+    return value
+
 def read_raw(path):
     """{vector name: numpy array} from an ngspice binary raw file of one real analysis. A truncated or
     garbled file raises ValueError (raw_header)."""

@@ -263,6 +263,32 @@ class NetlistWalk(unittest.TestCase):
             list(ngspice.devices(broken, "xtop", ["a", "y", "vdd", "0"], "blk"))
 
 
+class LogNumber(unittest.TestCase):
+    LOG = ("ref_delay           =  1.400000e-10 targ=  2.140000e-09 trig=  2.000000e-09\n"
+           "Transient analysis time = 16.2831\nonoise_spectrum = 3.000000e-11\n")
+
+    def test_known_answers(self):
+        # a meas line, an rusage line in another case, a print line: each its own number, not another's
+        self.assertEqual(ngspice.log_number(self.LOG, r"^ref_delay\s*=\s*(\S+)", "ref_delay"), 1.4e-10)
+        self.assertEqual(ngspice.log_number(self.LOG, r"transient analysis time\s*=\s*(\S+)", "t"), 16.2831)
+        self.assertEqual(ngspice.log_number(self.LOG, r"^\s*onoise_spectrum\s*=\s*(\S+)\s*$", "n", least=0), 3e-11)
+
+    def test_twice_takes_the_first_only_when_asked(self):
+        # two lines (a meas run twice) fail; first=True takes the first of them, in either order
+        for a, b in ((1.0, 2.0), (2.0, 1.0)):
+            log = f"x = {a}\nx = {b}\n"
+            with self.assertRaises(RuntimeError):
+                ngspice.log_number(log, r"^x\s*=\s*(\S+)", "x")
+            self.assertEqual(ngspice.log_number(log, r"^x\s*=\s*(\S+)", "x", first=True), a)
+
+    def test_missing_garbled_or_out_of_range_fails(self):
+        # a failed meas (no line, or "failed"), NaN, inf, and a value under least raise
+        for log, least in (("", -math.inf), ("x = failed\n", -math.inf), ("x = nan\n", -math.inf),
+                           ("x = inf\n", -math.inf), ("x = -1e-3\n", 0)):
+            with self.assertRaises(RuntimeError, msg=repr(log)):
+                ngspice.log_number(log, r"^x\s*=\s*(\S+)", "x", least=least)
+
+
 class ReadRaw(unittest.TestCase):
     def setUp(self):
         self.data = RC_RAW.read_bytes()
