@@ -14,10 +14,8 @@ the system's scratch folder and the hand-written netlist, which the benches only
 """
 
 import math
-import os
 import pathlib
 import sys
-import tempfile
 import unittest
 from unittest import mock
 
@@ -25,9 +23,9 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-for key, value in {"SIGNOFF_HEADER": str(CASES / "model_cells.spice"), "SIGNOFF_NETLIST": str(CASES / "model_cells.spice"),
-                   "SIGNOFF_DIR": tempfile.gettempdir(), "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "2.5"}.items():
-    os.environ.setdefault(key, value)
+sys.path.insert(0, str(ROOT / "tests"))
+import bench_env  # noqa: E402
+bench_env.set_placeholders()
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
 import loop   # noqa: E402

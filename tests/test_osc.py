@@ -10,7 +10,6 @@ reads rtl/band_search.sv from there)."""
 import io
 import contextlib
 import math
-import os
 import pathlib
 import sys
 import tempfile
@@ -21,9 +20,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
-for name, value in (("SIGNOFF_HEADER", "unused"), ("SIGNOFF_NETLIST", "unused"), ("SIGNOFF_DIR", tempfile.gettempdir()),
-                    ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_VCC", "2.5")):
-    os.environ.setdefault(name, value)
+sys.path.insert(0, str(ROOT / "tests"))
+import bench_env  # noqa: E402
+bench_env.set_placeholders()
 import osc  # noqa: E402
 sys.path.insert(0, str(CASES))
 import raw_cases  # noqa: E402
