@@ -98,16 +98,9 @@ def wave(skip=None, late_fb=None, late_fbb=None, first=None):
 
 
 def fb_rises(skip=None):
-    """fb's rising edges after the fill, as wave() makes them without a late edge."""
-    steps, positions = step_times(skip)
-    out, level = [], 1
-    for when, pos in zip(steps, positions):
-        bit = CODE[pos] >> 1 & 1
-        if bit != level:
-            if bit:
-                out.append(when + FB_DELAY)
-            level = bit
-    return np.array(out)
+    """fb's rising edges after the fill, as wave() makes them without a late edge: fb starts high after
+    the fill, so every second of its edges, from the second, rises."""
+    return fb_edges(skip)[1::2]
 
 
 def fb_edges(skip=None):
