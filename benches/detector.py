@@ -307,16 +307,12 @@ def phase_sources():
 
 
 def div2_include(netlist):
-    """div2 loads the phases in the IP (its clock followers on I, the dummy ones on Q). Taken from
-    $SIGNOFF_NETLIST where the bench's cells list it, else from the project's own netlist of it
-    (build/netlists/div2.spice, made by `make netlists`; the bench's cells in signoff/boniq.toml do not
-    list div2 yet): [] or an .include line, and a note. A missing file raises RuntimeError."""
+    """div2 loads the phases in the IP (its clock followers on I, the dummy ones on Q), from the bench's
+    cells in $SIGNOFF_NETLIST (signoff/boniq.toml lists it): ([], a note); a netlist without div2 raises
+    RuntimeError."""
     if re.search(r"(?im)^\.subckt\s+div2\s", pathlib.Path(netlist).read_text()):
         return [], "div2 from the bench's cells"
-    own = pathlib.Path(__file__).resolve().parent.parent / "build" / "netlists" / "div2.spice"
-    if not own.is_file():
-        raise RuntimeError(f"div2 is neither in the bench's cells nor at {own} (make netlists)")
-    return [f".include \"{own}\""], f"div2 from {own} (not among the bench's cells)"
+    raise RuntimeError("$SIGNOFF_NETLIST has no div2: the detector bench's cells in signoff/boniq.toml must list it")
 
 
 def det_body(table, vdd, extra):
