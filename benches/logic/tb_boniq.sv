@@ -142,12 +142,12 @@ module tb_boniq;
 
   // The outputs as a reset leaves them (lock and div8_en low, every code at mid range, the register
   // port and ck_cmp at 0): 1 if so, and the outputs as a line for the verdict.
-  function automatic bit in_reset_state(output string line);
+  task automatic in_reset_state(output bit ok, output string line);
     $sformat(line, "lock %b div8_en %b tib %0d pvt %0d acq %0d rdata %h ck_cmp %b", lock, div8_en,
              count_bits(tib_t), pvt, count_bits(acq_t), reg_rdata, ck_cmp);
-    return (lock === 1'b0) && (div8_en === 1'b0) && (count_bits(tib_t) == 32) && (pvt === 6'd32)
-           && (count_bits(acq_t) == 32) && (reg_rdata === 16'h0) && (ck_cmp === 1'b0);
-  endfunction
+    ok = (lock === 1'b0) && (div8_en === 1'b0) && (count_bits(tib_t) == 32) && (pvt === 6'd32)
+         && (count_bits(acq_t) == 32) && (reg_rdata === 16'h0) && (ck_cmp === 1'b0);
+  endtask
 
   function automatic real cap_now();
     return pvt * C_PVT + count_bits(acq_t) * C_ACQ
@@ -1007,7 +1007,7 @@ module tb_boniq;
       #1.0;
       x_watch = 1;
       run_us(2.0);
-      vals1 = in_reset_state(v1);
+      in_reset_state(vals1, v1);
       x_in = 0;
       #1000.0;
       rst_n = 1;
@@ -1020,7 +1020,7 @@ module tb_boniq;
       x_in = 1;
       rst_n = 0;
       run_us(1.0);
-      vals2 = in_reset_state(v2);
+      in_reset_state(vals2, v2);
       x_in = 0;
       #1000.0;
       rst_n = 1;
