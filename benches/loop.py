@@ -925,9 +925,7 @@ def stress_figures(wave, thin, hbts, trace):
         raise RuntimeError(f"{len(thin)} thin-oxide devices and {len(hbts)} HBTs: the stress figures cannot be formed")
     vmax, where = -math.inf, ""
     for path, terminals in thin:
-        stress = ngspice.terminal_stress(wave, terminals)[0]
-        if not np.all(np.isfinite(stress)):
-            raise RuntimeError(f"{path}: its terminal voltages hold a NaN")
+        stress = ngspice.terminal_stress(wave, terminals)[0]     # a NaN terminal raises ValueError there
         peak = float(stress.max())
         if peak > vmax:
             vmax, where = peak, path
