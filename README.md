@@ -84,6 +84,9 @@ measurement bugs caught by the tests (CI time, the CI run of f175f10). The sampl
 corner and retime's finer step made it 6 minutes longer than the CI run of 3fa3c58; on a machine as
 slow as the one of the CI run of bf3dbaf the loop bench would take about 75 minutes at ff_cold (R15
 asks 60).
+The CI run of 555e82b, after the review's mends (no circuit changed), took 60.3 minutes, rc 0,
+SIGNOFF OPEN, with the same verdicts and the same loop, model, sampler, divider-chain, detector and
+retime figures as quoted here (CI time, the CI run of 555e82b).
 
 A repair of div8 (faster clock path, a fourth flop for a release latency equal at every corner)
 made the divider chain exact at every corner, but moved bbpd's decision to -19.4 ps at tt and did

@@ -631,3 +631,31 @@ plan above, with the retime step (12.5 ps, the finest that fits its slot, and st
 pending retime_thin_oxide) to be set by a walk that converges rather than by more CPU. The harness's
 machine ran the CI run of 3fa3c58 in 2800 s against 54.8 minutes here, so this run would take about
 52 minutes there.
+
+### CI run of 555e82b
+
+The same `.ci/run` on a clean clone of 555e82b (the review's mends after f175f10: one reader for a
+number in an ngspice log, the tests' shared placeholders, the logic bench's reset check as one task,
+the detector's div2 from its cells only; no circuit changed), ../shared beside it,
+`env -i` with PATH, PDK_ROOT and an empty HOME, this 8-core machine with nothing else running: 60.3
+minutes (14:15:02 to 15:15:18), rc 0, SIGNOFF OPEN, 21 of 47 spec items passed in 3156 s, every
+failure on the pending list, the planted watchdog fault caught in 410 s. Read from its values.csv
+against the README's table from the CI run of f175f10, these came out the same: thin_oxide_loop,
+recovery_slope, power, jitter, spurs, lock_time, retime_thin_oxide, divchain_exact, divchain_fmax,
+divchain_fbb and divchain_thin_oxide at each corner, the osc bench's thin_oxide, osc_tank_q and
+osc_hbt_vbc by sample, the divider chain's mismatch rows by sample, and the ranges of sampler_offset, sampler_budget,
+sampler_hysteresis, sampler_thin_oxide, div8_release, detector_iq_trip, detector_duty_trip and
+at each corner (the other rows' figures were not compared). Each bench's span, first file to last in its run folders:
+
+| bench | from | to | minutes |
+|---|---|---|---|
+| osc | 14:15:51 | 14:22:45 | 7 |
+| loop (3 corners, the step and the settling runs) | 14:18:37 | 14:49:25 | 31 |
+| varpair | 14:18:52 | 14:38:56 | 20 |
+| model (3 corners) | 14:36:49 | 15:00:23 | 24 |
+| logic (71 cases) | 14:38:34 | 14:46:24 | 8 |
+| retime (12.5 ps step, 3 corners) | 14:38:57 | 14:49:18 | 10 |
+| sampler (8 samples at every corner, both ends) | 14:46:09 | 15:06:32 | 20 |
+| divchain (3 corners and 8 samples at ss_hot) | 15:03:08 | 15:05:29 | 2 |
+| detector (8 samples at every corner) | 15:04:59 | 15:08:28 | 3 |
+| faults (retime on the patched copy at 3 corners) | 15:08:28 | 15:15:18 | 7 |
