@@ -642,10 +642,10 @@ minutes (14:15:02 to 15:15:18), rc 0, SIGNOFF OPEN, 21 of 47 spec items passed i
 failure on the pending list, the planted watchdog fault caught in 410 s. Read from its values.csv
 against the README's table from the CI run of f175f10, these came out the same: thin_oxide_loop,
 recovery_slope, power, jitter, spurs, lock_time, retime_thin_oxide, divchain_exact, divchain_fmax,
-divchain_fbb and divchain_thin_oxide at each corner, the osc bench's thin_oxide, osc_tank_q and
-osc_hbt_vbc by sample, the divider chain's mismatch rows by sample, and the ranges of sampler_offset, sampler_budget,
-sampler_hysteresis, sampler_thin_oxide, div8_release, detector_iq_trip, detector_duty_trip and
-at each corner (the other rows' figures were not compared). Each bench's span, first file to last in its run folders:
+divchain_fbb and divchain_thin_oxide at each corner; the osc bench's thin_oxide, osc_tank_q and
+osc_hbt_vbc and the divider chain's mismatch rows by sample; and the ranges of sampler_offset,
+sampler_budget, sampler_hysteresis, sampler_thin_oxide, div8_release, detector_iq_trip and
+detector_duty_trip at each corner (the other rows' figures were not compared). Each bench's span, first file to last in its run folders:
 
 | bench | from | to | minutes |
 |---|---|---|---|
