@@ -496,9 +496,10 @@ def judge(t, w, vdd, stop):
 def ck2g_duty(t, w, vdd, start, stop):
     """ck2g's duty over [start, stop]: (least %, largest %, periods). Each period runs from a rising
     crossing of vdd/2 to the next; its duty is the time to the falling crossing between them over the
-    period. Where ck2g stops (no rising edge for more than two ck2g periods, 4 / f_in, at the end of
-    the window, or fewer than two rising edges in it), the stopped stretch counts as one more period
-    of the share of its timepoints above vdd/2 (0 % stopped low, 100 % high). A garbled run raises
+    period. Where ck2g stops (no edge for more than two ck2g periods, 4 / f_in, at the end of the
+    window: the stretch from its last edge; or fewer than two rising edges in it: the whole window),
+    the stopped stretch counts as one more period of the share of its timepoints above vdd/2 (0 %
+    stopped low, 100 % high). A garbled run raises
     ValueError."""
     t = checked(t, w, ("v(ck2g)",))
     start, stop = float(finite(start, "the duty's start")), float(finite(stop, "the duty's end"))
@@ -512,7 +513,8 @@ def ck2g_duty(t, w, vdd, start, stop):
     for a, b in zip(rises[:-1], rises[1:]):
         fall = falls[(falls > a) & (falls < b)]
         duties.append(100.0 * (fall[0] - a) / (b - a) if len(fall) else 100.0)
-    tail = rises[-1] if len(rises) > 1 else start
+    edges = np.concatenate([rises, falls[(falls >= start) & (falls <= stop)]])
+    tail = float(edges.max()) if len(rises) > 1 else start
     if len(rises) < 2 or stop - tail > 4 / float(f_in(tail)):
         inside = (t >= tail) & (t <= stop)
         duties.append(100.0 * float(np.mean(v[inside] > vdd / 2)))
