@@ -12,7 +12,8 @@ pair's gates (o to ip's gate, mid to in's), so a high time longer than the low t
 shortens it. The two averages also set the gates' common mode at vdd/2 (at DC the loop holds every stage
 at its switching point).
 Ports: ip, in (CML in, vcc - 0.15 V +- 0.15 V), o (CMOS out, ck2g), ib (50 uA in), vcc (not used here),
-vdd, vss.} -700 -640 0 0 0.3 0.3 {}
+vdd, vss. Figures beside the devices: estimates from the sizes, and decks of the chain run alone while
+it was sized (not kept); the chain's own: the divchain bench (docs, design notes, section 12).} -700 -680 0 0 0.3 0.3 {}
 N -700 -300 1700 -300 {lab=vdd}
 N -700 400 1700 400 {lab=vss}
 N -700 0 -530 0 {lab=ip}

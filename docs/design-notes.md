@@ -993,3 +993,47 @@ code step (the bank drivers' 20 ps edges), which the pinned step does not resolv
 steps (100 ps after each) the largest stress, on tib's varpair devices, reads 1.3926 and 1.3937 V
 (+1.1 mV). The frequencies move as R6 predicts for trapezoidal steps: f_max 9.5749 to 9.5889 GHz,
 f_min 6.8077 to 6.8127 GHz.
+
+## 12. cml2cmos from both halves, its duty held by its own average (design review R28)
+
+The first cut took div2's output from ip alone (in carried a dummy load) into an inverter biased at
+the trip point of a self-shorted replica; the replica's and the inverter's mismatch was a large part
+of div2's AC-coupled swing, so ck2g's duty spanned 0.3 to 97.5 % over the ss_hot samples (design
+failures, divider chain). Two repairs were set aside before (a self-biased first inverter, and a
+cross-coupled pair between two replica-biased halves): each inverter gains only about 2 at 2.4 GHz
+at ss_hot, so the later stages' offsets and their slew set the duty.
+
+The converter now takes both halves. ip and in are AC-coupled (cmim 4 x 4 um, about 24 fF, against
+the gate's 8 fF: 70 % of div2's 0.3 V a side reaches the gates) into an nmos pair (6/0.2 um, 1.2 um2 a
+side for its offset) with a pmos mirror load (12/0.13 um) and a tail of six times ib (0.3 mA). The
+gates swing +-0.1 V, which steers the whole tail: the mirror's output swings 0.13-1.0 V at ss_hot
+(these two from decks of the chain run alone while it was sized, not kept) and an inverter (2/1 um)
+squares it; the output stage is the first cut's two inverters (2/1 um each),
+which the sampler bench copies (its copy is the same four devices, renamed). The duty is held by the
+output's own average: o and its complement mid each pass an RC (rhigh 54 k, cmim 96 fF: 5 ns, 6 mV of
+ripple) and bias the pair's gates through 54 k (o to ip's gate, mid to in's), so a high time longer
+than the low time raises ip's gate and shortens it. The two averages sum to vdd, so they also set the
+gates' common mode at vdd/2, with no reference; at DC the loop holds every stage at its switching
+point, from which the bench's transient starts. By hand from the sizes (not measured): the loop
+gain is about 3 at div2's swing (a duty step of 1 % moves the averages 24 mV apart, which moves the
+crossing by about 3 %), and with its 5 ns and 1.7 ns poles it settles in about 3 ns.
+
+The divchain bench at 32c4eb2 (signoff sim divchain --corner C --samples 0 and --samples 8 -j 1;
+ck2g's least and largest duty from the release to the end of the run, 6.8 to 9.8 GHz of DCO):
+
+| run | errors | fmax_ghz | fbb_errors | ck2g duty, % | thin_ox_vmax_v (cml2cmos's own) |
+|---|---|---|---|---|---|
+| tt | 0 | 9.5918 | 0 | 46.74-51.65 | 1.3402 (1.2383) |
+| tt, 8 samples | 0 | 9.5915-9.6370 | 0 | 46.58-52.54 | 1.3379-1.4283 (1.2345-1.2399) |
+| ss_hot | 4 | 8.6643 | 2 | 49.04-53.59 | 1.2710 (1.1620) |
+| ss_hot, 8 samples | 4-27 | 6.8-8.7568 | 0-2 | 45.41-54.07 | 1.2685-1.3417 (1.1613-1.1718) |
+| ff_cold | 0 | 9.5636 | 0 | 47.20-51.23 | 1.4181 (1.3009) |
+| ff_cold, 8 samples | 0 | 9.5635-9.6091 | 0 | 48.64-51.91 | 1.4081-1.5180 (1.2974-1.3013) |
+
+Every sample is exact at tt and ff_cold, against 8 and 4 failing samples with the first cut. At
+ss_hot every run fails from 8.6-8.8 GHz, where div8's flops resolve late (design review R29), with
+ck2g's duty within 45-55 %; samples 5 and 6 also start with div8 not full at the release: the
+operating point there has div8's release flop C at run = 1, so div8 counts until the clearing ref
+edge reaches it through flop C (1.4 ns in sample 5), and the refill then misses the release at
+3.2 ns by one ck2g edge. The thin-oxide figure is div8's in every run (flop C's output pmos, and
+the nand's inner node under mismatch); cml2cmos's own devices stay within 1.3013 V.
