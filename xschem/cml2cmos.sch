@@ -126,8 +126,9 @@ offset; steers all of the tail at the
 gates' +-0.1 V} -250 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 1 {name=M2 l=0.2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 160 0 0 {name=M5 l=0.5u w=4u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
-T {tail 6 x ib: 0.3 mA slews x1's
-15 fF at 20 V/ns} 40 200 0 0 0.2 0.2 {}
+T {tail 6 x ib (0.3 mA saturated): with the gates
+at vdd/2 it sits at 0.09-0.14 V, in triode,
+0.16-0.25 mA at DC (ss_hot to ff_cold)} 40 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 160 0 1 {name=M6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {ib's diode, 4/0.5 um:
 Vov 0.2 V} -420 240 0 0 0.2 0.2 {}

@@ -1005,7 +1005,10 @@ at ss_hot, so the later stages' offsets and their slew set the duty.
 
 The converter now takes both halves. ip and in are AC-coupled (cmim 4 x 4 um, about 24 fF, against
 the gate's 8 fF: 70 % of div2's 0.3 V a side reaches the gates) into an nmos pair (6/0.2 um, 1.2 um2 a
-side for its offset) with a pmos mirror load (12/0.13 um) and a tail of six times ib (0.3 mA). The
+side for its offset) with a pmos mirror load (12/0.13 um) and a tail of six times ib (0.3 mA were
+it saturated; with the gates at vdd/2 its drain sits at 0.085 / 0.10 / 0.14 V at ss_hot / tt /
+ff_cold, in triode, and it draws 0.16 / 0.20 / 0.25 mA at the DC point, from a deck of cml2cmos
+alone at its operating point, not kept: its current is set by the pair's Vgs more than by ib). The
 gates swing +-0.1 V, which steers the whole tail: the mirror's output swings 0.13-1.0 V at ss_hot
 (these two from decks of the chain run alone while it was sized, not kept) and an inverter (2/1 um)
 squares it; the output stage is the first cut's two inverters (2/1 um each),
