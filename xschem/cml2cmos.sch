@@ -116,9 +116,9 @@ bias path, corner 0.1 GHz} -500 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 -60 0 0 {name=Rb2 w=0.5e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {Rb1's twin} 330 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 -200 0 1 {name=M3 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirror 12/0.13 um: 0.3 mA at
-Vsg 0.55-0.65 V, leaves the pair
-its Vds at 1.14 V} -330 -270 0 0 0.2 0.2 {}
+T {mirror 12/0.13 um: the tail's
+current at Vsg about 0.55 V, leaves
+the pair its Vds at 1.14 V} -330 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -200 0 0 {name=M4 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 0 {name=M1 l=0.2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {pair 6/0.2 um: 1.2 um2 a side for its
