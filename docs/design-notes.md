@@ -467,6 +467,40 @@ comments); from 25 ps down the worst is one race 4.1 ns after ref stops, where q
 q3 rises. The planted fault (the watchdog on ref's clock, applied to a copy, the same run at tt)
 reads 250.503 fb cycles against watchdog_fall's 64.
 
+Since commit de3fede no edge of retime drives a node more than a few tens of mV past the rails. The
+cause of the stress was the clock phases and the light held nodes, not a logic race: at ff_cold (the
+retime bench at 52d91bb) R2 and F2, at L 0.26 um, coupled rn's and fn's fast rising edges through
+their channel into rp and fp, which went 95 and 82 mV past vdd and then fell fast, and each pass gate
+closing on that fall kicked its held node (W3's master pulled q2 to -0.07 V as q3 rose, xmxcp 1.3713
+V; B's master node 97 mV under vss, K's master node 97 mV over vdd); bbpd's latch kicked bb 74 mV
+under vss, and rst_n's edge kicked rst 61 mV over vdd. Every one of those nodes held 1-2 fF, so a
+tenth of a femtocoulomb moved it 0.1 V. The repair gives the phase lines and the kicked nodes gate
+capacitance to vss (nmos gates, source, drain and bulk on vss): rn, rp, fn and fp 1 um2 each, with R2
+and F2 at L 0.13 um and twice as wide (0.6/0.3 um) to drive it at about the old edge; bb 1 um2 on
+each rail; Amo, ok and rst 0.5 um2; W2's and W3's slave nodes, K's master nodes km and kmo, and rsti
+0.25 um2. 141 devices (127). ref's and fb's loads are unchanged (R1 and F1 as before); bb's load grows
+by the two 1 um2 gates. signoff sim at de3fede, one run a corner (12.5 ps step):
+
+| figure | tt | ss_hot | ff_cold | row, limit |
+|---|---|---|---|---|
+| refok_fall_fb_cycles | 3.175 | 3.245 | 3.124 | watchdog_fall, at most 64 |
+| refok_drops_in_lock | 0 | 0 | 0 | watchdog_quiet, 0 |
+| refok_return_fb_cycles | 1.599 | 1.640 | 1.570 | watchdog_return, at most 64 |
+| retime_errors | 0 | 0 | 0 | retime_pairs, 0 |
+| retime_margin_ns | 1.861 | 1.817 | 1.885 | |
+| thin_ox_vmax_v | 1.2616 | 1.2033 | 1.3159 | retime_thin_oxide, at most 1.32 |
+| its device | xmw1in (W1's master inverter output, first fb edge after power-up) | xmw1in (the same) | xmcfn (fb against vss) | |
+| ngspice transient | 376.7 s | 408.6 s | 366.7 s | |
+
+Halved at ff_cold (6.25 ps, ngspice alone on the ff_cold run's run.sp, its step alone changed; 689.6
+CPU-s) the walk reads 1.3164 V (+0.5 mV), retime's own devices 1.3062 V (+2.2 mV against 1.3040),
+xmxcp 1.2969 V (1.2966), the other figures to the printed digit: the step is converged (the deck's
+comments). The worst at ff_cold is now fb itself: 56 mV past vdd at the start of each falling edge, from
+the copy of div8's output stage, the same 56 mV as before the redesign (52d91bb), since fb's load in
+retime did not change; retime's own nodes stay within 44 mV of the rails (W1's master inverter
+output at the first fb edge after power-up, 1.3040 V across xmw1in). rp and fp now stay within 11 mV
+of the rails, q2 and q3 within 27 mV.
+
 ## 8. The phase-domain model (bench model)
 
 The model reads as the loop's equations, one block a file under model/ (Kundert's phase-domain
