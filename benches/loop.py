@@ -96,7 +96,7 @@ SETTLE_CAP = 2400
 # in). Each unit kept live costs a varpair and its driver at every timepoint (six devices).
 LIVE = 18
 GROUPED = ["acq_bank", "tib_bank", "tfb_bank", "bank_drv"]   # spice/ files whose unit instances can be grouped
-UNIT_CELLS = {"swcap", "varpair", "sg13g2_inv_1"}           # the cells of those units
+UNIT_CELLS = {"swcap", "varpair", "bit_drv"}                # the cells of those units (bit_drv: spice/bank_drv.sp)
 # A kit cell that more than one leaf uses stands twice in $SIGNOFF_NETLIST (after each leaf), and
 # ngspice 45 then refuses m= on any instance that holds it ("Mismatch: 0 formal but 1 actual
 # params"; Design failures, tools and flow). A grouped driver is therefore an instance of a copy of

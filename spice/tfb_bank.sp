@@ -7,6 +7,10 @@ XCp tp gp cap_cmim w=3.5e-6 l=3.5e-6 m=1   ; coupling, 2.5x the side's gate capa
 XCn tn gn cap_cmim w=3.5e-6 l=3.5e-6 m=1
 XRp gp vg vss rppd w=0.5e-6 l=39e-6 b=0 m=1   ; gate bias from vg
 XRn gn vg vss rppd w=0.5e-6 l=39e-6 b=0 m=1
+* gate-node wire a side, shared by the 8 units: 10 um (8 units at a 1.2 um pitch) + 15 um to the cmim = 25 um of Metal5 at the kit's
+* 0.0857 fF/um (libs.tech/librelane config.tcl, LAYERS_RC) = 2.1f
+Cwgp gp vss 2.1f
+Cwgn gn vss 2.1f
 X0 gp gn d0 db0 vdd varpair
 X1 gp gn d1 db1 vdd varpair
 X2 gp gn d2 db2 vdd varpair

@@ -14,6 +14,10 @@ XCp tp gp cap_cmim w=8.6e-6 l=8.6e-6 m=1   ; coupling, 2.5x the side's gate capa
 XCn tn gn cap_cmim w=8.6e-6 l=8.6e-6 m=1
 XRp gp vg vss rppd w=0.5e-6 l=39e-6 b=0 m=1   ; gate bias from vg
 XRn gn vg vss rppd w=0.5e-6 l=39e-6 b=0 m=1
+* gate-node wire a side, shared by the 64 units: 77 um (64 units at a 1.2 um pitch) + 15 um to the cmim = 92 um of Metal5 at the kit's
+* 0.0857 fF/um (libs.tech/librelane config.tcl, LAYERS_RC) = 7.9f
+Cwgp gp vss 7.9f
+Cwgn gn vss 7.9f
 X0 gp gn d0 db0 vdd varpair
 X1 gp gn d1 db1 vdd varpair
 X2 gp gn d2 db2 vdd varpair
