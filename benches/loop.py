@@ -93,7 +93,7 @@ SETTLE_CAP = 2400
 # gear one decision pair moves tib by the proportional 4 codes and the integral by 1/8 code a clk_log,
 # so 50 reference cycles (25 clk_log) of one decision move it at most 4 + 25/8 = 7.1 codes: 9 a side
 # (the CI run of f959289 moved it 7 below and 4 above its preset at ss_hot, where the loop did not pull
-# in). Each unit kept live costs a varpair and its driver at every timepoint (six devices).
+# in). Each unit kept live costs a varpair and its driver at every timepoint (nine devices and an rppd).
 LIVE = 18
 GROUPED = ["acq_bank", "tib_bank", "tfb_bank", "bank_drv"]   # spice/ files whose unit instances can be grouped
 UNIT_CELLS = {"swcap", "varpair", "bit_drv"}                # the cells of those units (bit_drv: spice/bank_drv.sp)
