@@ -1,5 +1,5 @@
 """Known-answer tests of the oscillator bench's measurements (benches/osc.py): state_frequency, stress,
-unit_capacitances, tank_q, read_complex_raw and the step scale of its halving run. Synthetic waves and
+unit_capacitances, tank_q, read_complex_raw, swing_extremes, started and the step scale of its halving run. Synthetic waves and
 .ac vectors are built here; rlc_ac, written at test time by tests/cases/raw_cases.py, is a known RLC
 tank in the raw .ac form the bench reads. No test runs ngspice.
 
@@ -240,6 +240,61 @@ class ReadComplexRaw(unittest.TestCase):
                 path.write_bytes(bad)
                 with self.assertRaises(ValueError):
                     osc.read_complex_raw(path)
+
+
+class SwingExtremes(unittest.TestCase):
+    STATES = [(7, 64, 32, 3), (0, 0, 0, 0), (8, 0, 32, 3), (15, 64, 32, 3), (63, 64, 64, 8)]
+    SWING = [0.41, 0.47, 0.44, 0.36, 0.39]
+
+    def test_known_answer(self):
+        # checks: the least (0.36 V, state 3) and largest (0.47 V, state 1), and each table entry's
+        # least and largest: entry 0 holds states 0, 1 (0.41-0.47), entry 1 states 2, 3 (0.36-0.44),
+        # entry 7 state 4 alone
+        (low, k_low), (high, k_high), entries = osc.swing_extremes(self.STATES, self.SWING)
+        self.assertEqual((low, k_low, high, k_high), (0.36, 3, 0.47, 1))
+        self.assertEqual(entries, {0: (0.41, 0.47), 1: (0.36, 0.44), 7: (0.39, 0.39)})
+
+    def test_both_orders(self):
+        # checks: the same extremes with the states reversed, each at its own (reversed) index
+        (low, k_low), (high, k_high), entries = osc.swing_extremes(self.STATES[::-1], self.SWING[::-1])
+        self.assertEqual((low, k_low, high, k_high), (0.36, 1, 0.47, 3))
+        self.assertEqual(entries, {0: (0.41, 0.47), 1: (0.36, 0.44), 7: (0.39, 0.39)})
+
+    def test_missing_or_garbled_fails(self):
+        # checks: no state, lengths that differ, NaN, zero or a negative swing raise ValueError
+        for states, swing in (([], []), (self.STATES, self.SWING[:-1]), (self.STATES, [0.4, np.nan, 0.4, 0.4, 0.4]),
+                              (self.STATES, [0.4, 0.0, 0.4, 0.4, 0.4]), (self.STATES, [0.4, -0.4, 0.4, 0.4, 0.4])):
+            with self.assertRaises(ValueError):
+                osc.swing_extremes(states, swing)
+
+
+class Started(unittest.TestCase):
+    def halves(self, v):
+        t = np.arange(0, 3 * NS, 2.5e-12)
+        wave = v(t) * np.sin(2 * np.pi * 8e9 * t)
+        return (osc.state_frequency(t, wave, 1.9 * NS, 2.35 * NS, least=5)[1],
+                osc.state_frequency(t, wave, 2.35 * NS, 2.8 * NS, least=5)[1])
+
+    def test_held_and_grown_start_a_dying_ring_does_not(self):
+        # checks: a held 0.4 V a side oscillation and one still growing (tau 1 ns) have started; the
+        # start-up kick's ring dying with the tank's 0.3 ns (0.22 of the first half's swing in the
+        # second) and one dying with 3 ns (0.86: just under the 0.9 line) have not; a swapped order
+        # of the halves (a dying one read as growing) would pass the dying ring, so this catches it
+        held = self.halves(lambda t: 0.8 + 0 * t)
+        grown = self.halves(lambda t: 0.8 * (1 - np.exp(-t / 1e-9)))
+        dying = self.halves(lambda t: 0.8 * np.exp(-t / 0.3e-9))
+        slow = self.halves(lambda t: 0.8 * np.exp(-t / 3e-9))
+        self.assertTrue(osc.started(*held))
+        self.assertTrue(osc.started(*grown))
+        self.assertFalse(osc.started(*dying))
+        self.assertFalse(osc.started(*slow))
+        self.assertTrue(osc.started(*dying[::-1]))
+
+    def test_garbled_fails(self):
+        # checks: NaN, zero or a negative swing raises ValueError
+        for first, second in ((np.nan, 0.4), (0.4, 0.0), (-0.4, 0.4)):
+            with self.assertRaises(ValueError):
+                osc.started(first, second)
 
 
 class StepScale(unittest.TestCase):
