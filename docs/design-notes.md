@@ -23,6 +23,23 @@ sits at vcc = 2.5 V.
 - **Amplitude.** Computed: a current-switching pair puts (2/π) I Rp on the tank: 0.77 V
   differential, 0.38 V a side at 4 mA. The oscillator run gives 0.389 V a side at 4.09 mA with
   the banks' loss (tank Q 7.6 with the banks, AC run of the same set).
+- **Held amplitude (design review R26).** The coil's loss is a series R, so at one tail current the
+  swing grows with frequency, and the first cut's table (amp 6 at pvt 0-15) put 0.59 V a side at the
+  top of the range at ff_cold (forward Vbc 0.56 V). AMP_BY_PVT now gives each eighth of the pvt range
+  its own code, 1 at the top (pvt 0-7) up to 11 at the bottom (pvt 56-63), each the code whose
+  entry's top keeps the core inside 0.4 V forward Vbc and 1.7 V Vce at ff_cold on the osc bench,
+  which runs the top and bottom of every entry. With 4 samples a corner at 19afb65 (signoff sim of
+  the osc bench, --samples 4 -j 1) the swing a side over every entry is 0.304-0.428 V at ff_cold,
+  0.249-0.350 V at tt and 0.179-0.287 V at ss_hot, the core's forward Vbc at most 0.259 V and the
+  largest forward Vbc of any HBT 0.3286 V (qdiv's), Vce at most 1.6569 V (the core, ff_cold), and
+  the start-up from rest at amp 1 at the bottom of its entry (pvt 7, acq 64) holds 0.216-0.225 V a
+  side at ss_hot. A table by pvt code cannot hold 0.40-0.45 V over corners: at one code the
+  swing is 1.35 (top of the range, amp 6: 0.588 against 0.435 V) to 2.0 (every bank on, amp 8: 0.369
+  against 0.181 V) times higher at ff_cold than at ss_hot (osc bench without mismatch at 52d91bb; tank
+  Q 7.5 against 6.3, the range 3 to 5 % higher), against the window's 1.125. Holding the
+  window needs the swing measured on chip: a peak detector on the tank and an amplitude search in
+  boniq_ctrl (open). The base bias is re-set for equal forward-Vbc and Vce margins at the largest
+  swing the table leaves: 4.4 k over 18.7 k, vb = 0.811 vcc open.
 - **Noise.** The HBT's 1/f noise corner is far below a MOS pair's, so less flicker is
   up-converted; the tail is a thick-oxide sg13_hv_nmos of L = 0.5 um (long for low 1/f noise) that
   also stands the tail node's swing on a 2.5 V supply. The tail reference is filtered by 1 kohm
@@ -92,9 +109,8 @@ a third of the smallest step the frequency plan gives at the bottom of the range
 behind a free-running CML divider counts a plausible rate that does not move with the code; a
 divider that drops edges at the top reads low where the tank is fast. Either way amp rises one
 code and the search restarts (ERR.amp_retry); after four retries ERR.dco_fail and nothing is
-locked until en falls. The amplitude follows the pvt code by a table (amp 6 at the top eighth of
-the range up to 8 below the middle, a parameter; the values wait for the oscillator bench, pending
-`amp_by_pvt`). Count pull-in ends when the count has held within +-1 for 1 us and the integral is
+locked until en falls. The amplitude follows the pvt code by a table (a parameter, AMP_BY_PVT: amp 1 at the top eighth
+of the range up to 11 at the bottom, from the oscillator bench; section 1). Count pull-in ends when the count has held within +-1 for 1 us and the integral is
 more than 12 codes from either tib end; while the integral is within 12 codes of an end, acq
 steps one unit toward the target at most every 64 clk_log, and the count restarts with the step
 (case 4). When acq is at its end too, or pull-in passes 16 us, acquisition restarts from the pvt
@@ -906,15 +922,20 @@ dco_buf and qdiv as dco_buf's load), with every bank unit its own instance so th
 mismatch, at the pinned 2.5 ps step. One ngspice run is one corner and one sample, and one circuit,
 so everything below shares one mismatch draw:
 
-- **One transient through 12 code states**, each at the amp code the logic would use (the bench
-  reads AMP_BY_PVT from rtl/band_search.sv: 6 for pvt 0-15, 7 for 16-31, 8 above), ordered by amp
-  code (8, 7, 6) so that it changes twice; 1.4 ns a state (2.2 ns after an amp change, 2.8 ns for the
-  start-up), 19.8 ns in all. In each, the frequency is a line fitted to the rising and falling zero
+- **One transient through 22 code states**, each at the amp code the logic would use (the bench
+  reads AMP_BY_PVT from rtl/band_search.sv), the top (pvt 8e, acq 0) and the bottom (pvt 8e+7,
+  acq 64) of every table entry e = pvt[5:3], entry by entry from the top of the range, so that the
+  amp code changes at most seven times; the run starts from rest at entry 0's bottom, the table's
+  lowest amp code where its tank is weakest, and fails if that oscillation dies (its swing over the
+  second half of the measured window under 0.9 of the first half's). 1.4 ns a state (2.2 ns after an
+  amp change, 2.8 ns for the start-up), 37.8 ns in all. In each, the frequency is a line fitted to the rising and falling zero
   crossings of tp - tn over the state's last 0.9 ns, and the bench prints the frequency of each half
   of that window, as a check on settling.
 - **Measured** in it: f_min_ghz (every bank on), f_max_ghz and f_all_off_ghz (every bank off), the
-  tib span at pvt 32, acq 0 (tib 0 against 64), the acq band edges at the two amp-code changes and
-  at the range's bottom (overlap at k = 15, 31, 62), and the thin-oxide and HBT stress over the whole
+  tib span at pvt 32, acq 0 (tib 0 against 64), the acq band edges at every change of table entry
+  and at the range's bottom (overlap at k = 7, 15, 23, 31, 39, 47, 55, 62), the swing a side of every
+  state (swing_min_v, swing_max_v, and each entry's least and largest in a note), the start-up's
+  swing (startup_swing_v), and the thin-oxide and HBT stress over the whole
   run (every terminal pair of every thin-oxide device and every HBT as loop.stress_nodes walks them).
 - **Modelled**: the overlap at every other pvt code and the largest acq unit step. Three .ac analyses
   after the transient (codes all off, mid, all on, set by DC sources in series with the transient's
@@ -923,10 +944,11 @@ so everything below shares one mismatch draw:
   bias, mismatch included. The model is 1/(f^2 + b) = X0 + s_p Cp + s_a Ca + d(amp): capacitance
   linear in 1/f^2 (f = 1/(2 pi sqrt(L C))), b for the tank's series loss (w^2 = 1/(L C) - (R/L)^2;
   the coil alone gives 6.4e17 Hz^2, the fit 1.1e18 to 1.4e18), s_p and s_a converting the .ac's
-  capacitances (both fit to an L of 0.56-0.58 nH, against the coil's 0.6), d for amp codes 6 and 7.
-  It is fitted to 7 of the 8 band states and checked on the eighth (pvt 62, acq 64), which it was
-  not fitted on: -0.76, -1.23 and -0.72 MHz at tt, ss_hot and ff_cold (signoff sim of the osc bench
-  without mismatch, tt and ff_cold at commit 1c0a4c7, ss_hot at f251378). A first model, 1/f^2
+  capacitances (both fit to an L of 0.56-0.58 nH, against the coil's 0.6), d for each amp code but
+  the check state's. It is fitted to all but one of the band states (17 of 18 since the bench runs
+  every table entry; 7 of 8 before) and checked on the one left (pvt 62, acq 64), which it was not
+  fitted on: -0.76, -1.23 and -0.72 MHz at tt, ss_hot and ff_cold with 8 band states (signoff sim of
+  the osc bench without mismatch, tt and ff_cold at commit 1c0a4c7, ss_hot at f251378). A first model, 1/f^2
   without b, missed that state by 5.3 MHz at tt (design failures, oscillator bench).
 - **tank_q**: the .ac's tank without the core: Q = w0 / (2 G) dB/dw at the resonance w0 of the whole
   tank (B = 0, the core's susceptance included, since its capacitance is part of the tank), G the
@@ -941,6 +963,21 @@ bank off, 9.42 GHz). ss_hot: 6.448 to 9.286 GHz; ff_cold: 7.200 to 9.848 GHz. Wi
 9.283-9.851 GHz, the least overlap 66.97 MHz (ss_hot, k = 62), the tib span 4.34 to 6.80 acq steps,
 and the model misses its check state by -0.07 to -2.64 MHz; the acq units' .ac steps spread by
 about +-3 % (374.7 to 398.9 aF in tt sample 2).
+
+With every entry of the amplitude table run (22 states, AMP_BY_PVT 32'hBA98_7641; signoff sim
+--samples 4 -j 1 at 19afb65, one corner at a time): 6.793-6.812 to 9.563-9.571 GHz at tt, 6.441-6.459
+to 9.270-9.279 at ss_hot, 7.185-7.203 to 9.850-9.857 at ff_cold; the least overlap 66.24 MHz (ss_hot,
+k = 62); tank Q 6.932-6.957, 6.255-6.280, 7.495-7.522; thin oxide 1.4038-1.4082, 1.3605-1.3650,
+1.4266-1.4287 V, every one on a tib driver's kit inverter at the tib 0 to 64 code step (away from
+the code steps 1.2536-1.2683 V at tt, 1.18 V at ss_hot, 1.3539-1.3771 V at ff_cold on the tib
+varactors at the top of the range). The swing a side at the top of the range (every bank off) is
+0.329-0.350 V at tt, 0.276-0.287 V at ss_hot and 0.390-0.428 V at ff_cold; at the bottom (every bank
+on) 0.256-0.268, 0.179-0.189 and 0.324-0.346 V.
+
+A state right after an amp-code step reads its swing low: switching the tail's fingers dips the
+tail mirror's gate, and the swing comes back over some 10 ns (design failures, oscillator bench),
+against the bench's 1.3 ns wait. The frequency figures are not moved by it (under 1.5 MHz between
+the halves of a window); the stress figures of those states are slightly low.
 
 ![acq bands by pvt code at tt](osc_tuning_tt.png)
 
