@@ -979,7 +979,7 @@ tail mirror's gate, and the swing comes back over some 10 ns (design failures, o
 against the bench's 1.3 ns wait. The frequency moves with it: up to 1.54-1.84 MHz at ff_cold, 2.53-3.82
 MHz at tt and 4.40-4.64 MHz at ss_hot between the halves of a state's window, at pvt 32 right after
 the amp 7 to 8 step (pvt 15, acq 64 in two tt samples), against 3.45 MHz at pvt 32 in the bench's
-first form at tt; the stress figures of those states are slightly low.
+first form at tt (without mismatch, 52d91bb); the stress figures of those states are slightly low.
 
 ![acq bands by pvt code at tt](osc_tuning_tt.png)
 
