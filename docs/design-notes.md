@@ -473,8 +473,8 @@ retime bench at 52d91bb) R2 and F2, at L 0.26 um, coupled rn's and fn's fast ris
 their channel into rp and fp, which went 95 and 82 mV past vdd and then fell fast, and each pass gate
 closing on that fall kicked its held node (W3's master pulled q2 to -0.07 V as q3 rose, xmxcp 1.3713
 V; B's master node 97 mV under vss, K's master node 97 mV over vdd); bbpd's latch kicked bb 74 mV
-under vss, and rst_n's edge kicked rst 61 mV over vdd. Every one of those nodes held 1-2 fF, so a
-tenth of a femtocoulomb moved it 0.1 V. The repair gives the phase lines and the kicked nodes gate
+under vss, and rst_n's edge kicked rst 61 mV over vdd; 34 of retime's 41 inner nodes went 50 mV or
+more past a rail, and 110 of its 127 devices read over 1.32 V. The repair gives the phase lines and the kicked nodes gate
 capacitance to vss (nmos gates, source, drain and bulk on vss): rn, rp, fn and fp 1 um2 each, with R2
 and F2 at L 0.13 um and twice as wide (0.6/0.3 um) to drive it at about the old edge; bb 1 um2 on
 each rail; Amo, ok and rst 0.5 um2; W2's and W3's slave nodes, K's master nodes km and kmo, and rsti
