@@ -39,7 +39,12 @@ sits at vcc = 2.5 V.
   Q 7.5 against 6.3, the range 3 to 5 % higher), against the window's 1.125. Holding the
   window needs the swing measured on chip: a peak detector on the tank and an amplitude search in
   boniq_ctrl (open). The base bias is re-set for equal forward-Vbc and Vce margins at the largest
-  swing the table leaves: 4.4 k over 18.7 k, vb = 0.811 vcc open.
+  swing the table leaves: 4.4 k over 18.7 k, vb = 0.811 vcc open. At 0.793 vcc (19afb65) the core had
+  0.14 V of forward-Vbc margin and 0.043 V of Vce margin at ff_cold; at 0.811 vcc (signoff sim of the
+  osc bench without mismatch at 93eee2b) the core's forward Vbc is at most 0.281 V and its Vce 1.5935 V
+  at ff_cold (margins 0.119 and 0.107 V), 0.150 and 1.549 V at tt, 0.009 and 1.522 V at ss_hot; the
+  largest forward Vbc of any HBT is qdiv's, 0.3076-0.3149 V; the swing a side 0.323-0.416 V at ff_cold,
+  0.260-0.345 V at tt, 0.188-0.284 V at ss_hot.
 - **Noise.** The HBT's 1/f noise corner is far below a MOS pair's, so less flicker is
   up-converted; the tail is a thick-oxide sg13_hv_nmos of L = 0.5 um (long for low 1/f noise) that
   also stands the tail node's swing on a 2.5 V supply. The tail reference is filtered by 1 kohm
