@@ -4,8 +4,9 @@
 *   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/ && cd build && PDK=ihp-sg13g2 ngspice -b ../benches/bank_units.sp
 * Each block sits between two sources of +-0.5 V a.c. on 2.5 V d.c., so the differential voltage is 1 V:
 * Y = (i into tp - i into tn) / 2, C = Im(Y) / w, Q = Im(Y) / Re(Y) (the branch's own Q, not its share).
-* Printed rows: "NAME on|off C_fF G_uS Q", ngspice's own arithmetic on the .ac vectors.
-*   acq      one swcap unit (build/netlists/swcap.spice)
+* Printed rows: "NAME on|off C_fF G_uS Q", ngspice's own arithmetic on the .ac vectors; then a transient
+* of a bit's turn-off (the plates' mean after it, the plate switches' delay), ngspice's meas.
+*   acq      one swcap unit (build/netlists/swcap.spice; its plate x7.net1 and g x7.net3 as xschem names them)
 *   acq_se   the single-ended unit it replaced (cmim, 1.6 um switch and 20 k rppd a side), for comparison
 *   pvt_lsb  pvt_bank at code 1 less code 0 (the LSB's own step; its G the difference of the bank's)
 *   pvt_all  pvt_bank at code 63 (on) and code 0 (off)
@@ -57,6 +58,14 @@ Vp5 p5 0 dc 2.5 ac 0.5
 Vn5 n5 0 dc 2.5 ac 0.5 180
 Vp6 p6 0 dc 2.5 ac 0.5
 Vn6 n6 0 dc 2.5 ac 0.5 180
+* the turn-off: the tank swinging 0.3 V a side at 8 GHz, a bit falling at 1 ns in 20 ps (the osc bench's
+* code edge); the plates' mean over 2-3 ns after, and the delay of the plate switches' gate g
+Vbt bt 0 pwl(0 1.2 1n 1.2 1.02n 0)
+Vtpt tpt 0 dc 2.5 sin(2.5 0.3 8e9)
+Vtnt tnt 0 dc 2.5 sin(2.5 -0.3 8e9)
+X7 tpt tnt bt vdd 0 swcap
+X8 tpt tnt 0 0 0 0 0 bt vdd 0 pvt_bank
+X9 tpt tnt bt bt bt bt bt bt vdd 0 pvt_bank
 
 .control
 set num_threads=1
@@ -88,6 +97,20 @@ foreach b 0 1.2
     echo "row 4 step C_fF $&cf G_uS $&g"
   end
 end
+alterparam bit=0
+reset
+tran 1p 4n
+meas tran acq_plate avg v(x7.net1) from=3n to=4n
+meas tran pvt_lsb_plate avg v(x8.x0p) from=3n to=4n
+meas tran pvt_msb_plate avg v(x9.x5p) from=3n to=4n
+meas tran t_bit when v(bt)=0.6 fall=1
+meas tran t_g0 when v(x8.g0)=0.6 fall=1
+meas tran t_g5 when v(x9.g5)=0.6 fall=1
+meas tran t_ga when v(x7.net3)=0.6 fall=1
+let d0 = (t_g0 - t_bit) * 1e12
+let d5 = (t_g5 - t_bit) * 1e12
+let da = (t_ga - t_bit) * 1e12
+echo "turn-off: plates 2-3 ns after: acq $&acq_plate V, pvt bit 0 $&pvt_lsb_plate V, bit 5 $&pvt_msb_plate V; g after the bit: acq $&da ps, pvt bit 0 $&d0 ps, bit 5 $&d5 ps"
 echo "rows: 1 acq, 2 acq_se, 4 pvt_lsb (code 1 less code 0), 5 pvt_all (code 63 on, code 0 off), 6 pvt_se"
 .endc
 .end

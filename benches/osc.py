@@ -183,16 +183,22 @@ def sensed_copies():
     if len(senses["pvt"]) != 12:
         raise RuntimeError(f"spice/pvt_bank.sp: found {len(senses['pvt'])} bit cmims on tp/tn, not 12")
     out["pvt_bank"] = lines
-    lines, core = [], 0
+    lines, core, coil = [], 0, 0
     for line in (ROOT / "spice" / "dco.sp").read_text().splitlines():
         m = re.match(r"(?i)^xcore\s+tp\s+tn\s+(.*)$", line)
+        c = re.match(r"(?i)^xcoil\s+tp\s+tn\s+(.*)$", line)
         if m:
             lines += ["Vscp tp cp 0", "Vscn tn cn 0", f"Xcore cp cn {m[1]}"]
             core += 1
+        elif c:
+            lines += ["Vslp tp lp 0", "Vsln tn ln 0", f"Xcoil lp ln {c[1]}"]
+            coil += 1
         else:
             lines.append(line)
     if core != 1:
         raise RuntimeError("spice/dco.sp: no 'Xcore tp tn ...' line")
+    if coil != 1:
+        raise RuntimeError("spice/dco.sp: no 'Xcoil tp tn ...' line")
     out["dco"] = lines
     paths = {}
     for stem, body in out.items():
@@ -206,7 +212,7 @@ def sensed_copies():
 def sense_vectors():
     acq = [f"i(v.xtop.xdco.xacq.vs{side}{k})" for k in range(64) for side in "pn"]
     pvt = [f"i(v.xtop.xdco.xpvt.vs{b}{side})" for b in range(6) for side in "pn"]
-    core = ["i(v.xtop.xdco.vscp)", "i(v.xtop.xdco.vscn)"]
+    core = ["i(v.xtop.xdco.vscp)", "i(v.xtop.xdco.vscn)", "i(v.xtop.xdco.vslp)", "i(v.xtop.xdco.vsln)"]
     return acq + pvt + core
 
 
@@ -344,6 +350,43 @@ def tank_q(ac, label):
     return 2 * np.pi * f0 / (2 * g) * db_dw, f0
 
 
+BUDGET = ("coil", "pvt", "acq", "others")
+
+
+def q_budget(ac, label):
+    """The tank's Q without the core split by where its conductance goes, at the resonance tank_q finds:
+    {part: (share, branch Q, differential capacitance in F)}, and the core's differential capacitance.
+    A part's share is w0 (dB/dw) / (2 G_part), so that 1 / tank_q = the sum of 1 / share over BUDGET;
+    its branch Q is its own Im(Y) / Re(Y). coil from its own sense sources, pvt the six bits', acq the
+    64 units' (each bank's part of the rail's loss in it), others what is left of the conductance without
+    the core: tib, tfb, dco_buf, qdiv's inputs. A part whose conductance is not positive, or a missing
+    or NaN vector, raises RuntimeError or KeyError (never a share)."""
+    q, f0 = tank_q(ac, label)
+    f = ac["frequency"].real
+    vd = ac["v(xtop.tp)"] - ac["v(xtop.tn)"]
+
+    def diff(p, n):
+        return (ac[p] - ac[n]) / 2 / vd
+    core = diff("i(v.xtop.xdco.vscp)", "i(v.xtop.xdco.vscn)")
+    ys = {"coil": diff("i(v.xtop.xdco.vslp)", "i(v.xtop.xdco.vsln)"),
+          "pvt": sum(diff(f"i(v.xtop.xdco.xpvt.vs{b}p)", f"i(v.xtop.xdco.xpvt.vs{b}n)") for b in range(6)),
+          "acq": sum(diff(f"i(v.xtop.xdco.xacq.vsp{k})", f"i(v.xtop.xdco.xacq.vsn{k})") for k in range(64))}
+    rest = 1 / vd - core                  # the tank without the core, as tank_q takes it
+    ys["others"] = rest - ys["coil"] - ys["pvt"] - ys["acq"]
+
+    def at(y):
+        return complex(np.interp(f0, f, y.real), np.interp(f0, f, y.imag))
+    w0 = 2 * np.pi * f0
+    g_rest = at(rest).real
+    out = {}
+    for part in BUDGET:
+        y = at(ys[part])
+        if not y.real > 0:
+            raise RuntimeError(f".ac {label}: {part} has a conductance of {y.real:.3e} S at {f0 / 1e9:.3f} GHz")
+        out[part] = (q * g_rest / y.real, y.imag / y.real, y.imag / w0)
+    return out, at(core).imag / w0
+
+
 def main():
     corner, seed = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_SEED")
     windows = state_times()
@@ -412,11 +455,16 @@ def analyse(thin, hbts, windows, stop):
     print(f"note .ac: acq unit step {acq_step.mean() * 1e18:.1f} aF differential (mean; {acq_step.min() * 1e18:.1f}-"
           f"{acq_step.max() * 1e18:.1f}), pvt bits {' '.join(f'{c * 1e15:.2f}' for c in pvt_step)} fF "
           f"(ratios to bit 0: {' '.join(f'{c / pvt_step[0]:.3f}' for c in pvt_step)})")
-    qs = {}
+    qs, rests = {}, {}
     for label, ac in acs.items():
         qs[label] = tank_q(ac, label)
         print(f"note .ac {label} (pvt, acq, tib, tfb = {AC_STATES[label]}): tank Q without the core {qs[label][0]:.2f} "
               f"at its resonance {qs[label][1] / 1e9:.3f} GHz")
+        parts, c_core = q_budget(ac, label)
+        rests[label] = 1 / sum(1 / parts[p][0] for p in BUDGET if p != "coil")
+        print(f"note .ac {label} Q budget (share, branch Q, differential C): "
+              + "; ".join(f"{p} {parts[p][0]:.1f}, {parts[p][1]:.1f}, {parts[p][2] * 1e15:.1f} fF" for p in BUDGET)
+              + f"; the core's C {c_core * 1e15:.1f} fF; all but the coil {rests[label]:.1f}")
 
     # 3. the band model: 1/(f^2 + b) = X0 + s_p Cp + s_a Ca + d(amp)
     def regressors(state):
@@ -489,6 +537,7 @@ def analyse(thin, hbts, windows, stop):
     print(f"f_max_ghz = {freq[ALL_OFF] / 1e9:.4f}")
     print(f"f_all_off_ghz = {freq[ALL_OFF] / 1e9:.4f}")
     print(f"tank_q = {min(q for q, _ in qs.values()):.3f}")
+    print(f"tank_q_rest = {min(rests.values()):.2f}")
     print(f"thin_ox_vmax_v = {thin_max:.4f}")
     print(f"note: the largest thin-oxide stresses: {thin_at}; {len(thin)} thin-oxide devices and {len(hbts)} HBTs walked")
     print(f"hbt_vbc_max_v = {vbc_max:.4f}")
