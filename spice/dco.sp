@@ -6,6 +6,8 @@
 * all codes; 8.010 GHz at p=28, a=32, t=32, f=4; acq 2.3 MHz, tib 234 kHz a step there;
 * 0.39 V a side; passive tank Q 7.6 at 8 GHz. Not run: ss_hot, ff_cold, mismatch, noise.
 * At pvt 0 amp code 8 overstresses (thin 1.40 V, HBT Vbc 0.55 V); amp code 4 there meets both.
+* Since the differential banks and the wire loads below: the osc bench (design notes, section 2,
+* the tank's Q budget, and section 10).
 .subckt dco vcc vdd vss tp tn ib vg amp3 amp2 amp1 amp0 p5 p4 p3 p2 p1 p0 a0 a1 a2 a3 a4 a5 a6 a7 a8
 + a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 a32 a33
 + a34 a35 a36 a37 a38 a39 a40 a41 a42 a43 a44 a45 a46 a47 a48 a49 a50 a51 a52 a53 a54 a55 a56 a57

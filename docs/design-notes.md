@@ -35,8 +35,62 @@ vcc, series R for Q = 10 at 8 GHz (computed: R = ω L / Q = 3.0 ohm in all, 1.51
 20 fF with 100 ohm to vss at each end for the substrate. It stays outside every drawn cell
 because no electromagnetic solver is on this machine to extract a drawn spiral, and a drawn coil
 extracted as capacitance only would lose its inductance and loss. A Q of 10 is a conservative
-figure for a 0.6 nH coil at 8 GHz on the kit's thick top metals; the tank Q with the banks is 7.6
-(oscillator AC run, tt), under the architecture's target of 8 (open: the pending list).
+figure for a 0.6 nH coil at 8 GHz on the kit's thick top metals.
+
+### The tank's Q budget (design review R30)
+
+The tank's Q without the core is 1/Q = the sum of 1/Q_part over its parts, each part's share
+Q_part = w0 C / G_part, C the whole tank's capacitance and G_part that part's conductance at the
+resonance w0 (the osc bench prints it for the .ac's three states; benches/osc.py, q_budget). A
+part's share is its own branch Q (Im Y / Re Y) times C over its own capacitance. The coil's series
+R is fixed, so its Q grows with f (computed: Q_coil = w L / R, 10 at 8 GHz, 8.4 at 6.7 GHz; with
+its substrate branches the bench reads 8.2 at 6.66 GHz, 9.4 at 7.66 and 11.4 at 9.35).
+
+- **What the specification's 8 needs** (computed from the coil's shares below). 1/8 - 1/Q_coil is
+  what the rest of the tank may lose: at mid codes (7.66 GHz) the rest must reach 54, in the
+  7.8-8.2 GHz band 49 to 39; with every bank on (6.66 GHz at tt) 8 needs the rest at 330, and at
+  ss_hot, where every bank on lies near 6.45 GHz and the coil alone is 7.9, no rest of the tank
+  reaches 8. That state is out of reach with a Q = 10
+  coil and this range (computed from the coil model; the range's bottom is set by the frequency
+  plan, 7.8 GHz or less at ff_cold, 0.75 GHz above ss_hot's).
+- **Where the single-ended banks spent it.** The rest of the tank came to about 35 at mid codes
+  (design review, R30); the bank_units deck gives the single-ended forms' branch Q at 8 GHz: the
+  pvt LSB cell 39.4 on (the 31 um switch a side in series with the cmim) and 41.3 off (the 20 k / m
+  rppd bias), the acq unit 22.9 on and 9.7 off (its 20 k rppd against 2.1 fF).
+- **Differential units.** One switch across the two bottom plates: differentially its Ron is one
+  switch, where the single-ended pair put two in series, so the same width gives twice the on Q
+  at the same off capacitance. Each plate has a small switch to vss for its DC, on the bit delayed
+  by two least inverters, and no resistor: off, the plates float on the junctions and the plate
+  switches' leakage (off Q 9000 for a unit, 9100 for the pvt bank). The delay is needed: on the
+  bit itself the main switch's channel charge went onto the floating plates, which sat at -0.36 to -0.43 V with the main switch half on (osc bench at 72a4f92: every
+  bank off at 7.99 GHz, not 9.46); with the plate switches letting go 71-95 ps after the bit the
+  plates sit at -0.04 and +0.02 V (bank_units deck). Sizes and figures: bank_units deck at tt
+  (benches/bank_units.sp, at 55c4464): acq unit on Q 101, off 9000, its step 0.380 fF
+  differential against the single-ended unit's 0.384; pvt bank on Q 76.8 (39.4 single-ended),
+  off 378.7 fF differential against 382.4, its LSB step 6.92 fF.
+- **Now** (osc bench, signoff sim --corner tt --samples 0 -j 1 at 55c4464): every bank off 10.72
+  at 9.35 GHz (coil 11.4, pvt 252, acq 2160, others 774, all but the coil 175); mid codes 8.33 at
+  7.66 GHz (coil 9.4, pvt 84, acq 1070, others 905, all but the coil 72); every bank on 7.21 at
+  6.66 GHz (coil 8.2, pvt 67, acq 902, others 1035, all but the coil 58.7). The rest of the tank
+  is at 58.7 or more in every state, against the target of 40; the pvt bank's on switches are
+  what is left of it (branch Q 58-71 in the band's states), the core's capacitance 12-17 fF.
+- **Its cost.** A higher Q gives a larger swing at the same tail current: every bank off now
+  swings 591 mV a side at amp code 6 (520 before), so the amp codes by pvt (the logic's table)
+  must come down for the HBT and thin-oxide budgets (the oscillator bench's rows); and the main
+  switch's charge at a turn-off drives the plate 0.3 V below vss for about 20 ps while its plate
+  switch is still on (1.54 V gate to source on the pvt bank's plate switch at the code step).
+
+### Wire loads of the tank and the bank bit lines
+
+Estimated from the kit's extraction table (magic, ihp-sg13g2-extract.tech, typical), written in
+spice/dco.sp until the oscillator is drawn: the tank rails tp, tn as TopMetal2, 8 um wide, 4 um
+apart, 120 um from the coil's leads (the core and the tap to dco_buf there) past the pvt bank to
+the acq, tib and tfb banks: 0.165 ohm a rail (11 mohm a square), 10.6 fF to substrate (3.23 aF/um2
+of area and 31.2 aF/um of each edge), 4.6 fF between the rails (the sidewall term at 4 um), as two
+pi sections with the pvt bank at the middle, plus 1.8 fF for the stub to dco_buf. The bit lines:
+Metal3, 0.2 um at 0.5 um spacing in a bus, about 0.2 fF/um with the neighbours' coupling taken to
+ground; pvt bits 100 um (20 fF), acq bits 160 um on average (32 fF). The tib and tfb bit lines are
+not in this estimate.
 
 ## 3. The tfb dither at 125 MHz
 
