@@ -986,6 +986,11 @@ so everything below shares one mismatch draw:
   tank (B = 0, the core's susceptance included, since its capacitance is part of the tank), G the
   conductance of all but the core (the core's sensed current taken out): coil, banks, dco_buf, qdiv's
   inputs. The figure is the least of every bank off, mid codes and every bank on.
+- **The Q budget** (q_budget): in each .ac state, each part's share w0 C / G_part of that Q (the
+  coil through 0 V sources of its own, the pvt bits, the acq units, and the others: what is left
+  without the core), each part's own branch Q and capacitance, and the core's capacitance, printed
+  as notes; tank_q_rest is the least over the three states of the tank's Q without the coil (the
+  design review's "rest of the tank", target 40; printed, no row).
 
 At tt without mismatch (the same run): 6.808 to 9.575 GHz, the least acq overlap 68.7 MHz (at the
 range's bottom, k = 62, measured; the model's least 69.4 MHz there), the tib span 12.95 MHz or 5.77
