@@ -1001,6 +1001,15 @@ bank off, 9.42 GHz). ss_hot: 6.448 to 9.286 GHz; ff_cold: 7.200 to 9.848 GHz. Wi
 and the model misses its check state by -0.07 to -2.64 MHz; the acq units' .ac steps spread by
 about +-3 % (374.7 to 398.9 aF in tt sample 2).
 
+Those figures are the single-ended banks'. With the differential banks and the tank's wire loads
+(section 2), 4 samples a corner (signoff sim --corner tt, ss_hot, ff_cold --samples 4 -j 1 at
+3c8e83e, each corner its own run): the range 6.748-6.765 to 9.463-9.469 GHz at tt, 6.398-6.415 to
+9.171-9.177 at ss_hot, 7.136-7.151 to 9.727-9.740 at ff_cold; the least acq overlap 63.41 MHz
+(ss_hot, k = 62); the tib span 5.59 to 7.81 acq steps; tank_q 7.213-7.226, 6.701-6.712 and
+7.701-7.719 (every bank on), mid codes 8.34-8.36, 7.80-7.82 and 8.82-8.84, every bank off
+10.68-10.73, 10.37-10.40 and 11.01-11.03; the rest of the tank (tank_q_rest) 58.6-58.8, 46.1-46.2
+and 67.5-67.7.
+
 ![acq bands by pvt code at tt](osc_tuning_tt.png)
 
 The plot is drawn by tools/plot_osc.py from the bench's run folder (signoff sim of the osc bench at
