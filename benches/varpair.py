@@ -150,9 +150,10 @@ def step_figures(cdiff, fa, fb, tib_a=24, tib_b=40):
 
 
 def kit_cells():
-    """Writes kit_cells.sp to the run folder: the kit's sg13g2_inv_1 (bank_drv's driver), from the kit's
-    standard-cell netlist, which signoff adds to $SIGNOFF_NETLIST only after a listed leaf that uses it
-    (here none does). Returns its path."""
+    """Writes kit_cells.sp to the run folder: the kit's sg13g2_inv_1, from the kit's standard-cell
+    netlist, which signoff adds to $SIGNOFF_NETLIST only after a listed leaf that uses it (here none
+    does). bank_drv no longer uses it (its bit_drv is drawn of the kit's MOS); the search part needs
+    it (loop.kit_copies), and in the decks it is defined and unused. Returns its path."""
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     found = re.search(r"(?ims)^\.subckt\s+sg13g2_inv_1\s.*?^\.ends\b[^\n]*", kit.read_text())
     if not found:

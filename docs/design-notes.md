@@ -993,3 +993,71 @@ code step (the bank drivers' 20 ps edges), which the pinned step does not resolv
 steps (100 ps after each) the largest stress, on tib's varpair devices, reads 1.3926 and 1.3937 V
 (+1.1 mV). The frequencies move as R6 predicts for trapezoidal steps: f_max 9.5749 to 9.5889 GHz,
 f_min 6.8077 to 6.8127 GHz.
+
+
+## 12. The fine banks' gate bias, quiet supply and bit drivers (design review R27, R14)
+
+- **vg centred.** Each tib and tfb gate node is coupled to its tank side through one cap_cmim and
+  biased through 20 kohm to vg, so it swings +-s = k A round vg (A the tank's swing a side, k = Cc /
+  (Cc + Cg) about 0.70). Against it sit the n-well and d at vdd and db at 0: the worst terminal pairs
+  are vdd - vg + s and vg + s, equal when vg = vdd / 2, where both are vdd / 2 + s. The thin-oxide
+  limit then holds for s up to 1.32 - vdd / 2, 0.69 V at 1.26 V, against 0.32 V at the held 0.45 V a
+  side. vg comes from two equal 40 kohm rppd (the same shape, so their ratio holds over the corners
+  and under mismatch), 15 uA, filtered by the 2 pF already there (40 ns).
+- **The step re-picked there.** At vg = vdd / 2 the inverted A device is less deeply inverted, so
+  the pair's step fell from the first cut's to 31.75 aF differential a code, 182-199 kHz at tt
+  (varpair bench, signoff sim --corner tt --samples 0 -j 1 at 79e3913). A is widened from 0.40 to
+  0.46 um (dW 0.31 um over B's 0.15) and the tib and tfb cmims from 8.6 and 3.5 um to 9.0 and
+  3.8 um, which hold k at about 0.70 with the wider A and the gate-node wire: 37.66-41.78 aF a code,
+  225.38-250.03 kHz at tt (the same bench without mismatch, on the circuit of fe082e7). Driven at
+  361 mV a side instead of the oscillator's 395 mV the steps are the same to 0.3 kHz
+  (BONIQ_VARPAIR_AMP=0.361, fe082e7): at vg = vdd / 2 the step does not depend on the held swing.
+  With 8 samples a corner (signoff sim of the varpair bench --samples 8 -j 1 at fe082e7) the largest
+  step is 252.95-275.06 kHz at tt, 251.12-273.09 at ss_hot and 261.00-281.98 at ff_cold, the least
+  200.95-219.10, 195.38-216.20 and 207.58-223.22 kHz (tib_step, tib_monotonic); the gate nodes'
+  rectification offset at most 4.7 mV.
+- **vddq, the quiet bank supply.** The n-wells of the varactors, vg's divider and the bit drivers sit
+  on vddq, filtered from vdd inside the top by the kit's RC: 500 ohm (rppd, 2 um wide) and 20 pF
+  (cap_cmim 115 um square), a 16 MHz corner, -24 dB at the 250 MHz reference and its harmonics on
+  vdd. No pin is added: dco's vdd port is the quiet supply (in dco only tib, tfb and their drivers
+  use it), and the top feeds it, and bias's vdd (vg's divider alone), from vddq. vddq sits 8.1 mV
+  under vdd at tt (1.1919 V: v(xtop.vddq) at the last point of the osc bench's DC seed, tt, at fe082e7). A tib code step draws about 10 fC
+  a unit from it (the d line and the A pair), 0.5 mV on 20 pF, recovered in 10 ns; against the A
+  pairs' dependence on their d level (a pair's step is about 40 aF for 1.2 V of d), 0.5 mV moves the
+  tank by about 1 aF, a few per cent of a step. The osc bench, whose states move 32 or 64 codes at
+  once, 1.4 ns apart, leaves vddq no time to recover: down to 1.1408 V (the least of v(xtop.vddq) in the run), 51 mV under its DC level, in
+  its run at tt (fe082e7): its tib span (tib 0 against 64 at pvt 32, acq 0) reads 9.51 MHz, 149 kHz a
+  code at 7.89 GHz, where the varpair bench's settled steps at 8 GHz are 225-250 kHz. The gate nodes
+  also carry the 64 units' channel charge for their 3.5 ns (20 kohm and about 175 fF). The
+  varpair bench, each code from its own operating point, is the step's measurement; the span's row
+  (track_covers_acq, at least 1) holds at 4.29.
+- **Decoupling.** 20 pF of cap_cmim on vcc and on vdd in the top, beside the pins.
+- **Bit drivers with controlled edges.** The first cut drove d from the logic's bit itself and db
+  from a kit sg13g2_inv_1 on vdd: a 20 ps bit edge kicked that inverter's output past its rails
+  through its own Miller capacitance (1.3849 V at tt on xdrv.xt0_9.xn0 in the loop bench). Now each
+  bit (bit_drv in spice/bank_drv.sp) goes through 20 kohm (rppd) into a weak inverter (L 0.4 um),
+  which makes db, and db drives a minimum-length inverter, which makes d. The RC (about 70 ps) makes
+  the first gate's edge whatever the logic's; the weak inverter makes db's edge slow enough that the
+  d inverter is not kicked either. Both ends of every pair come from vddq, so the logic's supply
+  never reaches a varactor. The 8 GHz currents of the A pair (gp against gn) are equal and opposite
+  in d, so the driver's resistance costs the tank little Q.
+- **Wire loads** (until drawn), from the kit's capacitance per um of LAYERS_RC in libs.tech/librelane
+  config.tcl: the tib gate node a side, 92 um of Metal5 (64 units at a 1.2 um pitch and 15 um to
+  the cmim) at 0.0857 fF/um, 7.9 fF; tfb's, 25 um, 2.1 fF; each bit line from the logic's edge to
+  its driver, 60 um of Metal2 at 0.169 fF/um, 10 fF; each d and db line from the driver to its unit,
+  20 um of Metal2, 3.4 fF.
+- **Thin oxide** (osc bench, signoff sim --samples 0 -j 1 at fe082e7): the oscillator's largest
+  is 1.2442 V at tt, 1.1918 V at ss_hot and 1.2985 V at ff_cold, on qdiv's xmkqn2, xmkqp2, xmkin2
+  and xmkip2, no longer on a varactor or a bank driver (before: 1.41-1.53 V on tib's varpair
+  devices and 1.3529-1.387 V on bank_drv's kit inverters at the code steps). With 4 samples a
+  corner (signoff sim of the osc bench --samples 4 -j 1 at fe082e7): 1.2433-1.2460 V at tt,
+  1.1907-1.1936 V at ss_hot, 1.2980-1.3003 V at ff_cold (thin_oxide met). In one sample at tt and
+  one at ff_cold a bit driver's d inverter is the largest (xdrv.xt46, 1.2433 and 1.2980 V), at the
+  bench's 20 ps step of 32 tib codes: the falling g1 still pulls db a little below 0 through the weak
+  inverter's own gate-drain capacitance before its long nmos holds it; 22 mV from the limit at
+  ff_cold. A slower input RC or a wider holding nmos would widen that margin.
+
+![tib steps at tt, 8 samples](varpair_steps_tt.png)
+
+The plot is drawn by tools/plot_varpair.py from the run folders of the varpair bench at tt with 8
+samples (signoff sim --corner tt --samples 8 -j 1 at fe082e7).
