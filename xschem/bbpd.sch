@@ -48,7 +48,10 @@ N -40 480 120 480 {lab=vss}
 N 120 480 240 480 {lab=vss}
 N 240 480 360 480 {lab=vss}
 N 360 480 600 480 {lab=vss}
-N -100 -200 -20 -200 {lab=fb}
+N -100 -200 -80 -200 {lab=fb}
+N -80 -200 -20 -200 {lab=fb}
+N -80 -250 -80 -200 {lab=fb}
+N -80 -200 -80 -150 {lab=fb}
 N -20 -200 80 -200 {lab=fb}
 N 80 -250 80 -200 {lab=fb}
 N 80 -200 80 -150 {lab=fb}
@@ -80,7 +83,10 @@ N 720 -220 740 -220 {lab=vdd}
 N 740 -220 740 -280 {lab=vdd}
 N 720 -180 740 -180 {lab=vss}
 N 740 -180 740 -120 {lab=vss}
-N -100 100 -20 100 {lab=fbb}
+N -100 100 -80 100 {lab=fbb}
+N -80 100 -20 100 {lab=fbb}
+N -80 50 -80 100 {lab=fbb}
+N -80 100 -80 150 {lab=fbb}
 N -20 100 80 100 {lab=fbb}
 N -20 50 -20 100 {}
 N -20 100 -20 150 {}
@@ -250,15 +256,15 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=MF1P l=0.13u w=3.6u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -150 0 0 {name=MF1N l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -250 2 0 {name=c3 lab=vdd}
 C {lab_pin.sym} 120 -150 2 0 {name=c4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -250 0 0 {name=MF2P l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -250 0 0 {name=MF2P l=0.18u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -150 0 0 {name=MF2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 -250 2 0 {name=c5 lab=vdd}
 C {lab_pin.sym} 240 -150 2 0 {name=c6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -250 0 0 {name=MF3P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -150 0 0 {name=MF3N l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -150 0 0 {name=MF3N l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -250 2 0 {name=c7 lab=vdd}
 C {lab_pin.sym} 360 -150 2 0 {name=c8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -250 0 0 {name=MF4P l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -250 0 0 {name=MF4P l=0.18u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -150 0 0 {name=MF4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 -250 2 0 {name=c9 lab=vdd}
 C {lab_pin.sym} 600 -150 2 0 {name=c10 lab=vss}
@@ -278,22 +284,22 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 50 0 0 {name=MG1P l=0.13u w=3.6u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 150 0 0 {name=MG1N l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 50 2 0 {name=c18 lab=vdd}
 C {lab_pin.sym} 120 150 2 0 {name=c19 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 50 0 0 {name=MG2P l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 50 0 0 {name=MG2P l=0.18u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 150 0 0 {name=MG2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 50 2 0 {name=c20 lab=vdd}
 C {lab_pin.sym} 240 150 2 0 {name=c21 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 50 0 0 {name=MG3P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 150 0 0 {name=MG3N l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 150 0 0 {name=MG3N l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 50 2 0 {name=c22 lab=vdd}
 C {lab_pin.sym} 360 150 2 0 {name=c23 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 50 0 0 {name=MG4P l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 50 0 0 {name=MG4P l=0.18u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 150 0 0 {name=MG4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 50 2 0 {name=c24 lab=vdd}
 C {lab_pin.sym} 600 150 2 0 {name=c25 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 150 0 0 {name=MBG l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 150 2 0 {name=c26 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 50 0 0 {name=MDGP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 150 0 0 {name=MDGN l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 150 0 0 {name=MDGN l=0.13u w=5.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 50 2 0 {name=c27 lab=vdd}
 C {lab_pin.sym} 720 150 2 0 {name=c28 lab=vss}
 C {lab_pin.sym} -40 320 0 0 {name=c29 lab=vdd}
@@ -302,15 +308,15 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 350 0 0 {name=MR1P l=0.13u w=3.6u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 450 0 0 {name=MR1N l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 350 2 0 {name=c31 lab=vdd}
 C {lab_pin.sym} 120 450 2 0 {name=c32 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 350 0 0 {name=MR2P l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 350 0 0 {name=MR2P l=0.18u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 450 0 0 {name=MR2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 350 2 0 {name=c33 lab=vdd}
 C {lab_pin.sym} 240 450 2 0 {name=c34 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 350 0 0 {name=MR3P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 450 0 0 {name=MR3N l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 450 0 0 {name=MR3N l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 350 2 0 {name=c35 lab=vdd}
 C {lab_pin.sym} 360 450 2 0 {name=c36 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 350 0 0 {name=MR4P l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 350 0 0 {name=MR4P l=0.18u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 450 0 0 {name=MR4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 350 2 0 {name=c37 lab=vdd}
 C {lab_pin.sym} 600 450 2 0 {name=c38 lab=vss}
@@ -340,17 +346,17 @@ C {lab_pin.sym} 900 -300 2 0 {name=b21 lab=vdd}
 T {precharge 0.5 um: on and op back to vdd within 2 ns of ref low} 800 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -300 0 1 {name=MXP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -300 0 0 {name=b22 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -200 0 1 {name=MXN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -200 0 1 {name=MXN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -200 0 0 {name=b23 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MIP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MIP l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -100 2 0 {name=b24 lab=vss}
 T {input pair 1.5 um: fbi on the left, refi on the right, each edge through its own chain; the pair races the two edges} 800 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -300 0 0 {name=MXP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 -300 2 0 {name=b25 lab=vdd}
 T {cross-coupled pmos and nmos 1 um: full swing, no static current after the decision} 1080 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -200 0 0 {name=MXN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -200 0 0 {name=MXN2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -200 2 0 {name=b26 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -100 0 1 {name=MIN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -100 0 1 {name=MIN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -100 0 0 {name=b27 lab=vss}
 C {lab_pin.sym} 1300 -100 2 0 {name=l27 lab=refi}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -150 0 1 {name=MQ1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -393,3 +399,16 @@ C {lab_pin.sym} 2120 -260 0 0 {name=b38 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 -140 0 1 {name=MLBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -140 0 0 {name=b39 lab=vss}
 T {latch 0.4/0.3 um} 1940 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -250 0 0 {name=MCFP l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -40 -250 2 0 {name=c41 lab=vdd}
+C {lab_pin.sym} -40 -220 2 0 {name=c42 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -150 0 0 {name=MCFN l=0.5u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -40 -150 2 0 {name=c43 lab=vss}
+C {lab_pin.sym} -40 -180 2 0 {name=c44 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 50 0 0 {name=MCBP l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -40 50 2 0 {name=c45 lab=vdd}
+C {lab_pin.sym} -40 80 2 0 {name=c46 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 150 0 0 {name=MCBN l=0.5u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -40 150 2 0 {name=c47 lab=vss}
+C {lab_pin.sym} -40 120 2 0 {name=c48 lab=vss}
+T {on fb and on fbb 1.6/1.1 um of 0.5 um gate on the rails (MCFP/MCFN, MCBP/MCBN): it gives fb's edge at the pin ref's (the reference driver's), so that the first stages see equal edges; without it the fast fb edge put the decision point at +2.86 / +4.37 / +1.61 ps at tt / ss_hot / ff_cold, with it -0.12 / +0.37 ps at tt / ss_hot (dev decks of this sizing; the bench's figures in the design notes)} -60 -610 0 0 0.2 0.2 {}
