@@ -70,11 +70,14 @@ XMFPP fb_mid fb_src vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
 XMFPN fb_mid fb_src 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 XMFDP fb fb_mid vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=1 m=1
 XMFDN fb fb_mid 0 0 sg13_lv_nmos w=3.2u l=0.13u ng=1 m=1
-* fb's other load in the IP: bbpd's first fb inverter (MF1P/MF1N 3.6/2.4 um), into its second (0.45/0.3 um)
+* fb's other load in the IP: bbpd's first fb inverter (MF1P/MF1N 3.6/2.4 um), into its second (1.4/0.18 um
+* pmos, 0.3/0.13 um nmos), and bbpd's gate load on fb (MCFP/MCFN 1.6/1.1 um of 0.5 um gate on the rails)
 XMF1P fb_bbpd fb vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=1 m=1
 XMF1N fb_bbpd fb 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
-XMF2P fb_bbpd2 fb_bbpd vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+XMF2P fb_bbpd2 fb_bbpd vdd vdd sg13_lv_pmos w=1.4u l=0.18u ng=1 m=1
 XMF2N fb_bbpd2 fb_bbpd 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMCFP vdd fb vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=1 m=1
+XMCFN 0 fb 0 0 sg13_lv_nmos w=1.1u l=0.5u ng=1 m=1
 * bb as bbpd drives it (xschem bbpd: MO1/MO2 0.6/0.3 um inverters on the sense outputs on and op, set
 * and reset MS/MR 1 um, the latch MLA/MLB 0.4/0.3 um): bb's rising edge is the 0.4 um latch pmos, its
 * falling edge MR with the latch nmos, as in the IP. on and op stand for the sense stage's outputs:
