@@ -299,7 +299,7 @@ C {lab_pin.sym} 600 150 2 0 {name=c25 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 150 0 0 {name=MBG l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 150 2 0 {name=c26 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 50 0 0 {name=MDGP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 150 0 0 {name=MDGN l=0.13u w=5.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 150 0 0 {name=MDGN l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 50 2 0 {name=c27 lab=vdd}
 C {lab_pin.sym} 720 150 2 0 {name=c28 lab=vss}
 C {lab_pin.sym} -40 320 0 0 {name=c29 lab=vdd}
@@ -322,9 +322,9 @@ C {lab_pin.sym} 600 350 2 0 {name=c37 lab=vdd}
 C {lab_pin.sym} 600 450 2 0 {name=c38 lab=vss}
 C {lab_pin.sym} 400 400 0 0 {name=m39 lab=refb}
 C {lab_pin.sym} 880 20 0 0 {name=m40 lab=refi}
-T {fb chain, four inverters; pmos 1.5 times the nmos in the first three: that puts the DC trip point at vdd/2 at every corner (0.599 / 0.566 / 0.634 V against 0.600 / 0.570 / 0.630 V at tt / ss_hot / ff_cold)} -60 -570 0 0 0.2 0.2 {}
-T {3.6/2.4 um first, into 0.45/0.3 um (fanout 0.2): it switches within a few ps of the pin crossing vdd/2, so its delay follows the pin's edge as little as the kit allows} -60 -545 0 0 0.2 0.2 {}
-T {then 1.2/0.8 um (into 2.55 um of stage four and 1.2 um of the pi and ni holds, or their dummy) and 2.4/0.15 um: a sharp rise into the input pair and its dummies (fanout 1.3), and a slow fall, so the tail and the input pair turn off slowly and after the holds of pi and ni are on} -60 -520 0 0 0.2 0.2 {}
+T {fb chain, four inverters. The first: pmos 1.5 times the nmos, which puts its DC trip point at vdd/2 at every corner (0.599 / 0.566 / 0.634 V against 0.600 / 0.570 / 0.630 V at tt / ss_hot / ff_cold)} -60 -570 0 0 0.2 0.2 {}
+T {3.6/2.4 um first, into 1.4/0.18 um pmos and 0.3 um nmos (fanout 0.35): it switches within a few ps of the pin crossing vdd/2; the rising edge that decides passes stage one's nmos, stage two's pmos, stage three's nmos and stage four's pmos} -60 -545 0 0 0.2 0.2 {}
+T {sized for mismatch: the deciding pmos 0.18 um long (2 nm of length mismatch moved the point 1.26 and 1.02 ps at 0.13 um, 0.49 ps at 0.18 um), stage three 1.2/2.4 um so that its fall into stage four is sharp (10 mV on its nmos moved the point 1.25 ps at 1.2 um, 0.75 ps at 2.4 um), stage four 4.8/0.18 um pmos and 0.15 um nmos: a sharp rise into the input pair and its dummies, and a slow fall, so the tail and the input pair turn off slowly and after the holds of pi and ni are on (dev decks, not kept)} -60 -520 0 0 0.2 0.2 {}
 T {fbi dummies 2.0 um nmos and 1.0 um pmos, gates on the rails: refi's tail and its precharge gates} 640 -140 0 0 0.2 0.2 {}
 T {fbb chain: the fb chain's twin, device for device; the 1.2 um nmos on each third inverter is a dummy of refb's holds} -60 -30 0 0 0.2 0.2 {}
 T {on fbb 4.5/2.95 um of gate on the rails: retime's load on fb (its 4.2/2.8 um dummy and 0.3/0.15 um inverter), so div8's twin drivers see the same} -60 210 0 0 0.2 0.2 {}
@@ -346,17 +346,17 @@ C {lab_pin.sym} 900 -300 2 0 {name=b21 lab=vdd}
 T {precharge 0.5 um: on and op back to vdd within 2 ns of ref low} 800 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -300 0 1 {name=MXP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -300 0 0 {name=b22 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -200 0 1 {name=MXN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -200 0 1 {name=MXN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -200 0 0 {name=b23 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MIP l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MIP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -100 2 0 {name=b24 lab=vss}
 T {input pair 1.5 um: fbi on the left, refi on the right, each edge through its own chain; the pair races the two edges} 800 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -300 0 0 {name=MXP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 -300 2 0 {name=b25 lab=vdd}
 T {cross-coupled pmos and nmos 1 um: full swing, no static current after the decision} 1080 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -200 0 0 {name=MXN2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -200 0 0 {name=MXN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -200 2 0 {name=b26 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -100 0 1 {name=MIN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -100 0 1 {name=MIN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -100 0 0 {name=b27 lab=vss}
 C {lab_pin.sym} 1300 -100 2 0 {name=l27 lab=refi}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -150 0 1 {name=MQ1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
