@@ -338,6 +338,27 @@ bisections' steps (offset +3.12 ps, release -208.5..+291.5 ps, aperture 1.427 ps
 machine (206-216 with fewer runs beside it), against 148.5-158.3 before: the decision runs carry
 flops 0 and 1 and the clock stage (decision 77-100 s an end at tt without mismatch).
 
+Sized for the offset budget (design review R20, sampler_offset). Under mismatch the point spread
+-3.15 to +8.75 ps at tt and -3.13 to +13.16 ps at ss_hot (a948b72), round a point of +3.13 / +4.38 ps without
+mismatch. Dev decks of bbpd alone (ref through the reference driver, fb from a copy of div8's fb
+driver, mismatch on chosen groups of devices; not kept) split it: the chains carry most of it, and
+in them the devices that pass the deciding rising edge, stage two's and stage four's pmos (2 nm of
+length moved the point by 1.26 and 1.02 ps at 0.13 um) and stage three's nmos (10 mV at its gate,
+1.25 ps at 1.2 um). Those pmos are now 0.18 um long (1.4 and 4.8 um wide; 0.49 ps each for the
+same 2 nm) and stage three's nmos 2.4 um (0.75 ps for 10 mV), in all three chains alike. The
+nominal point came from the pins' edges: at tt ref rises in 88 ps and fb, with retime's load, in
+about 61 ps, and a first stage switches later on the slower edge. fb and fbb now each carry
+1.6/1.1 um of 0.5 um gate on the rails (MCFP/MCFN, MCBP/MCBN), which gives fb ref's edge at the
+pin (74.4 against 88.5 ps at tt, 102.2 against 120.5 ps at ss_hot); the sampler bench's decision
+runs now load fb with retime's gate load too (copied from its netlist), as the IP does. Without
+mismatch the point is +0.64 ps at tt and +0.63 ps at ss_hot (sampler bench, signoff sim --samples
+0 at 74413fe), against +3.13 and +4.38. A 3 um input pair and 3 um latch nmos (2695da0) left the
+spread about as it was (-4.37 to +2.50 ps over 8 samples at tt) and put 1.40-1.41 V across xmxn2,
+so they went back to 1.5 and 1 um. The stronger ref chain costs thin oxide: stage four's 4.8 um
+pmos couples refb's overshoot onto refi, which its 0.15 um nmos cannot hold, so refi dips to
+-0.16 V and xmr4p carries 1.3603 V at tt (1.2897 V at ss_hot) against 1.3220 V before. The 8-sample
+figures at each corner are in the pending list.
+
 ## 7. retime of lean static flops, and its watchdog (design review R12, R14, R15, R18)
 
 retime keeps its ports, their order and their timing: clk_log = ref/2 toggles on ref's rising
