@@ -351,12 +351,14 @@ about 61 ps, and a first stage switches later on the slower edge. fb and fbb now
 1.6/1.1 um of 0.5 um gate on the rails (MCFP/MCFN, MCBP/MCBN), which gives fb ref's edge at the
 pin (74.4 against 88.5 ps at tt, 102.2 against 120.5 ps at ss_hot); the sampler bench's decision
 runs now load fb with retime's gate load too (copied from its netlist), as the IP does. Without
-mismatch the point is +0.64 ps at tt and +0.63 ps at ss_hot (sampler bench, signoff sim --samples
-0 at 74413fe), against +3.13 and +4.38. A 3 um input pair and 3 um latch nmos (2695da0) left the
+mismatch the point is +0.64, +0.63 and -0.62 ps at tt, ss_hot and ff_cold, each within the
+bisection's 1.25 ps step of zero (sampler bench, signoff sim --samples 0 at 74413fe), against +3.13,
++4.38 and +1.90. A 3 um input pair and 3 um latch nmos (2695da0) left the
 spread about as it was (-4.37 to +2.50 ps over 8 samples at tt) and put 1.40-1.41 V across xmxn2,
 so they went back to 1.5 and 1 um. The stronger ref chain costs thin oxide: stage four's 4.8 um
 pmos couples refb's overshoot onto refi, which its 0.15 um nmos cannot hold, so refi dips to
--0.16 V and xmr4p carries 1.3603 V at tt (1.2897 V at ss_hot) against 1.3220 V before. The 8-sample
+-0.16 V and xmr4p carries 1.3603 / 1.2897 / 1.4244 V at tt / ss_hot / ff_cold against
+1.3220 / 1.2652 / 1.3724 V before. The 8-sample
 figures at each corner are in the pending list.
 
 ## 7. retime of lean static flops, and its watchdog (design review R12, R14, R15, R18)
