@@ -467,7 +467,8 @@ def dc_seed(name, body):
     sweep walks the CMOS supply up from off, each point starting from the last, and its last point
     seeds the run that follows.
     """
-    for steps in (24, 120):
+    tries = (24, 30, 60, 120)
+    for k, steps in enumerate(tries):
         deck = [f"* BONIQ loop bench, DC seed for {name}", *body, f".dc Vvdd 0 {VDD:.4f} {VDD / steps:.5f}",
                 ".control", "set num_threads=1", "run", f"write {name}_dc.raw", ".endc", ".end"]
         try:
@@ -475,10 +476,15 @@ def dc_seed(name, body):
             break
         except ngspice.SimulationFailed as failed:
             # the divider chain's static flops at ss_hot lose the sweep at its second point (model
-            # bench at cb7c4a4); a sweep five times finer walks through. A second failure stands.
-            if steps == 120:
+            # bench at cb7c4a4); a sweep five times finer walks through. The model's disturbance deck
+            # lost it at 24, 60 and 120 steps (at 0.86 V, on the core's HBTs) and walked through at 30
+            # (model bench at tt on the repaired blocks with div8's redesign too, a merge not landed;
+            # its dist_switched_dc deck run by ngspice alone at 30 and 60 steps). Every count failing
+            # stands.
+            if k == len(tries) - 1:
                 raise
-            print(f"note {name}: the DC sweep in {steps} steps failed ({str(failed)[:120]}); again in 120", flush=True)
+            print(f"note {name}: the DC sweep in {steps} steps failed ({str(failed)[:120]}); "
+                  f"again in {tries[k + 1]}", flush=True)
     sweep = ngspice.read_raw(DIR / f"{name}_dc.raw")
     last = {key[2:-1]: float(value[-1]) for key, value in sweep.items()
             if key.startswith("v(") and "#" not in key and key != "v(v-sweep)"}

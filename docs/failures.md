@@ -1234,8 +1234,10 @@ figures each corner was fitted to).
 ## Repairs on the loop's path and the oscillator (design review R20, R26 to R30, R14)
 
 Each block was redesigned on a branch of its own and judged there by its bench, with the other
-blocks as they were before; the figures name those runs (commits reachable from main through their
-merges). What the merged design gives is in the CI run named in the README and in the pending list.
+blocks as they were before; the figures name those runs. bbpd, cml2cmos, retime, the amplitude
+table, the varactor bias and the tank's banks are landed (their commits reachable from main through
+their merges); div8's redesign is not (below). What the landed design gives is in the CI run named
+in the README and in the pending list.
 
 ### bbpd (design review R20)
 
@@ -1280,6 +1282,17 @@ merges). What the merged design gives is in the CI run named in the README and i
 
 ### div8 (design review R29, R14, R21)
 
+- **div8's redesign is not landed.** Merged with the other repairs (a merge at 7f97260 on a branch
+  not landed), the whole transistor loop did not lock at tt and ss_hot (loop bench at each corner,
+  signoff sim): at ss_hot its lock point sat at -5.41 ps on the whole deck against +2.69 and +1.82 ps
+  in the settling runs (behavioural fb), 38 of 40 decisions 'fb early' and the +10 ps step seen as
+  -2.25 ps; at tt it recovered from the step at cycle 26 and held 14 of the 15 edges wanted
+  (recovery_slope 26.21 %). The divider chain there counted no event above 9.4 GHz at any corner but
+  26 at ss_hot's start (div8 not full at the bench's release at 3.2 ns). Cause, as far as read: the
+  new div8's fb edge differs from the one bbpd's fb load was matched to (bbpd was sized on the first
+  cut's div8), and the settling runs' behavioural fb does not carry it. The entries below are the
+  branch's record (branch div8, commits 6f978e5 to 9a23444); the design stays the first cut's until
+  the loop locks with it.
 - **div8's flops too slow at ss_hot** (first cut: about 300 ps from ck to output at 1.14 V, 125 C;
   divchain 8.6693 GHz, 5 events; fbb_edge_ps 438.9 ps). Cause: ckn through an always-on gate from a
   2.4/1.2 um inverter into every flop's clock gates, 0.4/2.0 um slave gates against keepers. Fix
