@@ -116,7 +116,9 @@ PORT_LOAD = 30e-15      # each phase into 30 fF of serializer input and wire (ar
 STEP_ENV = "BONIQ_DIVCHAIN_STEP_PS"   # a maximum step other than the pinned one (the thin-oxide walk's
                                       # convergence: the same run at half the step); signoff runs the pinned one
 T_REF = 4e-9
-CLEAR = (0.1e-9, 0.35e-9)   # a ref pulse with en low: the release flops take 0, and div8 fills with ones
+CLEAR = (0.1e-9, 0.6e-9)    # a ref pulse with en low: the release flops take 0, and div8 fills with ones
+                            # (0.25 ns of source pulse reached only 0.52 V at the pin at ss_hot, through
+                            # the reference driver, and cleared nothing)
 # The operating point: ngspice's own first; where it fails (the HBTs' self-heating reads NaN in gmin
 # stepping in some mismatch samples), again without the plain Newton start, then from the loop bench's
 # DC sweep of vdd (loop.dc_seed). (1 Tohm from every node to ground, rshunt, rescued none of 24

@@ -102,9 +102,9 @@ D0_EDGE = 40e-12        # flop 0's D source: 0-100 % edges, 0.4 ck period after 
 D0_AT = 0.4 * T_CK      # (the pin's ck rises tens of ps later; the master is shut from then to ck's fall)
 # div8's last stage, by device name in its netlist: flops A and B, the inverter into B, the clock
 # buffers and the fb and fbb drivers (see xschem/div8.sch)
-LAST_STAGE = re.compile(r"^xm(a|b)[a-z]{2}$|^xms0b[pn]$|^xmck[npt][pn]$|^xmf[pd][pn]$|^xmb[pd][pn]$")
-# flop 0, which gives s0, and flop 1, which loads it (its input gate and keeper), as in the IP
-S0_FLOPS = re.compile(r"^xm[01][tiksqh][np]$")
+LAST_STAGE = re.compile(r"^xm(a|b)[a-z]{2}$|^xms0b[pn]$|^xmck[a-z][pn]$|^xmf[pd][pn]$|^xmb[pd][pn]$")
+# flop 0, which gives s0, and flop 1, which loads it (its input gate and feedback), as in the IP
+S0_FLOPS = re.compile(r"^xm[01][tiksqhjg][np]$")
 
 HEADER, NETLIST, DIR, VDD = ngspice.signoff_env("sampler", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 DIR, VDD = pathlib.Path(DIR), float(VDD)
@@ -201,9 +201,9 @@ def last_stage_subckt():
     _, body = subckt_lines(pathlib.Path(NETLIST).read_text(), "div8")
     stage = [line for line in body if LAST_STAGE.match(line.split()[0].lower())]
     flops = [line for line in body if S0_FLOPS.match(line.split()[0].lower())]
-    if len(stage) != 2 * 12 + 2 + 6 + 8 or len(flops) != 2 * 12:
-        raise RuntimeError(f"div8's last stage: {len(stage)} devices found by name, 40 expected, and "
-                           f"{len(flops)} of flops 0 and 1, 24 expected")
+    if len(stage) != 2 * 16 + 2 + 8 + 8 or len(flops) != 2 * 16:
+        raise RuntimeError(f"div8's last stage: {len(stage)} devices found by name, 50 expected, and "
+                           f"{len(flops)} of flops 0 and 1, 32 expected")
     d0 = [line.split()[1] for line in flops if line.split()[0].lower() == "xm0tn"]   # flop 0's input gate's drain
     if len(d0) != 1 or d0[0].lower() in ("s0", "ck", "fb", "fbb", "vdd", "vss"):
         raise RuntimeError(f"div8: flop 0's D net not found ({d0})")

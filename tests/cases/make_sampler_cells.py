@@ -2,7 +2,7 @@
 """Writes sampler_cells.spice beside it: the netlist that tests/test_sampler.py gives the sampler bench
 (benches/sampler.py) as $SIGNOFF_NETLIST. Generated, not drawn: each cell carries the device names and
 nets that the bench looks for, with sizes that mean nothing.
-  div8       every device name of div8's schematic (xschem/div8.sch): flops 0-3, A, B, C and R of 12
+  div8       every device name of div8's schematic (xschem/div8.sch): flops 0-3, A, B, C, D and R of 16
              devices each, the nand, the s0 inverter into B, the clock buffers, ref's buffers and the fb
              and fbb drivers; flop 0's D is the nand's output, net d0n
   cml2cmos   an input inverter, then the two-inverter output stage onto port o (net3 -> net4 -> o)
@@ -14,9 +14,11 @@ Run: python3 tests/cases/make_sampler_cells.py"""
 import pathlib
 
 FLOP = [("tn", "{d} ckn {m}", "nmos"), ("tp", "{d} ckp {m}", "pmos"), ("ip", "{mi} {m} vdd", "pmos"),
-        ("in", "{mi} {m} vss", "nmos"), ("kp", "{m} {mi} vdd", "pmos"), ("kn", "{m} {mi} vss", "nmos"),
+        ("in", "{mi} {m} vss", "nmos"), ("kp", "{f} {mi} vdd", "pmos"), ("kn", "{f} {mi} vss", "nmos"),
+        ("jp", "{m} ckn {f}", "pmos"), ("jn", "{m} ckp {f}", "nmos"),
         ("sn", "{mi} ckp {s}", "nmos"), ("sp", "{mi} ckn {s}", "pmos"), ("qp", "{q} {s} vdd", "pmos"),
-        ("qn", "{q} {s} vss", "nmos"), ("hp", "{s} {q} vdd", "pmos"), ("hn", "{s} {q} vss", "nmos")]
+        ("qn", "{q} {s} vss", "nmos"), ("hp", "{h} {q} vdd", "pmos"), ("hn", "{h} {q} vss", "nmos"),
+        ("gp", "{s} ckp {h}", "pmos"), ("gn", "{s} ckn {h}", "nmos")]
 
 
 def device(name, nets, kind):
@@ -25,27 +27,31 @@ def device(name, nets, kind):
 
 
 def flop(tag, d, q):
-    nets = {"d": d, "q": q, "m": f"m{tag}", "mi": f"mi{tag}", "s": f"s{tag}x"}
+    nets = {"d": d, "q": q, "m": f"m{tag}", "mi": f"mi{tag}", "s": f"s{tag}x", "f": f"f{tag}", "h": f"h{tag}"}
     return [device(f"M{tag}{suffix.upper()}", form.format(**nets), kind) for suffix, form, kind in FLOP]
 
 
 def div8():
     lines = [".subckt div8 ck ref en fb s3 s2 s1 s0 vdd vss fbb",
              device("MG0a", "d0n s3 vdd", "pmos"), device("MG0b", "d0n run vdd", "pmos"),
-             device("MG0c", "d0n run g0", "nmos"), device("MG0d", "g0 s3 vss", "nmos"),
+             device("MG0c", "d0n s3 g0", "nmos"), device("MG0d", "g0 run vss", "nmos"),
              device("MS0BP", "s0b s0 vdd", "pmos"), device("MS0BN", "s0b s0 vss", "nmos")]
     for a, b, name in (("aq", "fbi", "F"), ("bq", "fbbi", "B")):
         lines += [device(f"M{name}PP", f"{b} {a} vdd", "pmos"), device(f"M{name}PN", f"{b} {a} vss", "nmos")]
     lines += [device("MFDP", "fb fbi vdd", "pmos"), device("MFDN", "fb fbi vss", "nmos"),
               device("MBDP", "fbb fbbi vdd", "pmos"), device("MBDN", "fbb fbbi vss", "nmos")]
-    lines += [device("MCKNP", "ckb ck vdd", "pmos"), device("MCKNN", "ckb ck vss", "nmos"),
-              "XMCKTN ckb vdd ckn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
-              "XMCKTP ckb vss ckn vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
-              device("MCKPP", "ckp ckb vdd", "pmos"), device("MCKPN", "ckp ckb vss", "nmos"),
-              device("MRFNP", "rfn ref vdd", "pmos"), device("MRFNN", "rfn ref vss", "nmos"),
-              device("MRFPP", "rfp rfn vdd", "pmos"), device("MRFPN", "rfp rfn vss", "nmos")]
+    lines += [device("MCKIP", "ckb ck vdd", "pmos"), device("MCKIN", "ckb ck vss", "nmos"),
+              device("MCKBP", "ck1 ckb vdd", "pmos"), device("MCKBN", "ck1 ckb vss", "nmos"),
+              "XMCKTN ck1 vdd ckp vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+              "XMCKTP ck1 vss ckp vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
+              device("MCKNP", "ckn ck1 vdd", "pmos"), device("MCKNN", "ckn ck1 vss", "nmos"),
+              device("MRFNP", "rf1 ref vdd", "pmos"), device("MRFNN", "rf1 ref vss", "nmos"),
+              device("MRFPP", "rfp rf1 vdd", "pmos"), device("MRFPN", "rfp rf1 vss", "nmos"),
+              "XMRFTN rf1 vdd rfn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+              "XMRFTP rf1 vss rfn vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1"]
     for tag, d, q in (("0", "d0n", "s0"), ("1", "s0", "s1"), ("2", "s1", "s2"), ("3", "s2", "s3"),
-                      ("A", "s0", "aq"), ("B", "s0b", "bq"), ("R", "en", "rq"), ("C", "rq", "run")):
+                      ("A", "s0", "aq"), ("B", "s0b", "bq"), ("R", "en", "rq"), ("C", "rq", "runa"),
+                      ("D", "runa", "run")):
         lines += flop(tag, d, q)
     return lines + [".ends"]
 
