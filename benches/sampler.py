@@ -433,6 +433,9 @@ def land(transition=ngspice.REF_SLOW):
 
 REL_R = 2.8e-9          # the release runs: en low through a ref pulse at 0.1 ns (the count is held, 1111, four ck
                         # edges later), en up at 2.4 ns, released at 2.8 ns (at the pin)
+REL_CLEAR = (0.1e-9, 0.6e-9)   # that pulse at ref's source: 0.25 ns of it reached only part of the swing at the
+                               # pin at ss_hot through the reference driver and cleared nothing, so a count
+                               # running from the operating point was bisected
 
 
 def count_from_wave(t, v_ref, v_ck, v_s0, ref_at, ck_at, run):
@@ -464,7 +467,7 @@ def count_start(phi, k, transition=ngspice.REF_SLOW, delay=0.0, ck_lag=0.0):
     periods plus flop 0's clk-to-q, and the ck phase as run: that ck edge minus the pin's releasing edge."""
     run = f"rel_{tag(transition)}_{k}"
     rise_delay = (REL_R + phi - CK_EDGE / 2 - ck_lag) % T_CK    # ck's rising edge at the pin at REL_R + phi
-    body = chain_body(rise_delay, ref_lines(((0.1e-9, 0.35e-9),), [REL_R - delay], transition), REL_R - 0.4e-9) + [
+    body = chain_body(rise_delay, ref_lines((REL_CLEAR,), [REL_R - delay], transition), REL_R - 0.4e-9) + [
         "Xdiv8 ck ref en fb s3 s2 s1 s0 vdd 0 fbb div8"]
     w = simulate(run, body, [("xdiv8", "ck ref en fb s3 s2 s1 s0 vdd 0 fbb".split(), "div8")],
                  REL_R + phi + 3 * T_CK + 0.45e-9, ["ref", "ck", "s0"])
