@@ -244,17 +244,38 @@ and the inverted outputs set and reset a cross-coupled inverter pair through 1 u
 latch has no series node to float. bb keeps its meaning: 1 when fb rose before ref, held until the
 next decision.
 
-div8 is a Johnson counter of static master-slave flops (a transmission gate into an inverter held
-by a 0.15/0.5 um keeper, no floating node) in place of TSPC. fb and fbb come from twin flops A and
-B, which take s0 and not s0 on the same ck edge as flop 1, then through identical two-stage
-drivers (2.4/1.2 then 6.4/3.2 um) into the top's 10 fF wire on each. Two things decide whether
-the twins really switch together. First, a flop's 1 and 0 must pass equally fast: the slave gate
-is 0.4/2.0 um and the output inverter 1.2/1.6 um, because a 1 passes through the gate's pmos and
-a falling output needs its nmos. Second, ckn and ckp must cross together: ckn comes from the
-first clock inverter through an always-on transmission gate whose delay stands for ckp's
-inverter. The release flop C takes the release on ck's falling edge. The strong drivers keep
-retime's gate load on fb from slowing fb much; bbpd gives fbb a dummy of that load, and what
-remains between the twins shows as fbb_skew_ps.
+div8 is a Johnson counter of static master-slave flops in place of TSPC (design review R14, R29).
+Each flop is two balanced transmission gates (0.6 um nmos, 1.2 um pmos: a 1 passes as fast as a 0)
+each into an inverter (master 1.2/0.6 um, output 2.4/1.2 um), and each stored node is held by a
+0.3/0.15 um inverter through a 0.6/0.4 um clocked gate that is on only while the node's input gate
+is shut, in place of the first cut's always-on 0.15/0.5 um keepers: gate and feedback never fight,
+so the gates need not overpower anything, and no held node floats. The feedback inverter is small
+and its gate larger because its output, loaded by nothing else, is kicked past a rail by its own
+input's edge otherwise; a stack of clocked and data devices (a clocked inverter) was tried first and
+left its inner node floating at vdd to be kicked by the clock (design failures, div8's flops). div8
+makes its own clock from ck: a 3/1.5 um input inverter (4.5 um of gate on ck2g), a 12/6 um buffer,
+then ckn from a 12/6 um inverter and ckp through a 6/12 um always-on gate whose delay stands for that
+inverter, so that ckn and ckp cross together; each drives the eight ck flops' 20 um of clock gates.
+fb and fbb come from twin flops A and B, which take s0 and not s0 (a 1.2/0.6 um inverter) on the
+same ck edge as flop 1, then through identical two-stage drivers (2.4/1.2 then 6.4/3.2 um) into the
+top's 10 fF wire on each; the strong drivers keep retime's gate load on fb from slowing fb much,
+bbpd gives fbb a dummy of that load, and what remains between the twins shows as fbb_skew_ps.
+
+The release: en is taken on ref's rising edge by flop R (rfp from a 1.2/0.6 um inverter, rfn through
+an always-on gate beside it, ref still seeing one 0.6/0.3 um inverter), then by flop C on ck's
+falling edge and flop D on its rising edge (a two-flop synchroniser); d0 = nand(s3, run), s3's nmos
+on top, and a 0.3 um pmos holds the node below it at vdd while run is low. Only C to D has half a
+ck period; D to the count has a whole one at every corner, so the latency no longer changes by a ck
+period with the corner. fb's landing window is still one ck period wide (500 ps at 2 GHz: every
+phase of ck against ref), so the row's +-250 ps is met only by a window centred to the
+bisection's step; what moves it between corners is the delay from ref's pin through flop R, C's
+set-up and flop A to fb, which grows with the corner (sampler bench without mismatch at 20e910b:
+-268.5..+231.5 ps at tt, -42.2..+457.9 ps at ss_hot, FFCOLD ps at ff_cold).
+
+With these flops the chain counts exactly to 9.76 GHz of DCO at ss_hot (divchain bench, figures in
+the table below and in the pending list), where the first cut lost its first step at 8.67 GHz:
+at 1.14 V and 125 C its flops took about 300 ps from ck to output against a 425 ps period, and flop
+B took the ck edge after flop A's (fbb_edge_ps 438.9 ps); now fbb falls 5.5 ps from fb's rise there.
 
 The sampler bench (benches/sampler.py) measures all of this at one corner and one mismatch
 sample a run: the chain with retime for fb's edges, the kickback and the landing; div8 alone to
