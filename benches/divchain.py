@@ -124,12 +124,8 @@ CLEAR = (0.1e-9, 0.6e-9)    # a ref pulse with en low: the release flops take 0,
 # DC sweep of vdd (loop.dc_seed). (1 Tohm from every node to ground, rshunt, rescued none of 24
 # samples at ba0a685 and was dropped.)
 STARTS = (("ngspice's own operating point", []), ("noopiter", [".options noopiter"]))
-EN_AT = 3.8e-9          # after div2 has started (0.7 ns at ss_hot from the DC seed) and six ck edges: the two
-                        # release flops' and the four of div8's fill (3.2 ns left the fill unfinished at tt and
-                        # ff_cold once the release passed two flops on ck)
-REL_AT = 4.1e-9         # the releasing ref rising edge (of ref's source); ref runs at 250 MHz from here; fb's
-                        # first counting edge comes about 2.7 ns later, before the sweep at 7 ns (at 4.0 ns a
-                        # ref edge fell at the run's last point, 22 ns, and ngspice stopped there: timestep too small)
+EN_AT = 2.9e-9          # after div2 has started (0.7 ns at ss_hot from the DC seed) and four ck edges
+REL_AT = 3.2e-9         # the releasing ref rising edge (of ref's source); ref runs at 250 MHz from here
 PHI0 = -0.3             # input phase at t = 0 (cycles), so that no edge sits at t = 0
 # clk_log at the two ends of the reference range, 243.75 and 256.25 MHz (ref/2)
 CLK_LOG = (2 / 243.75e6, 2 / 256.25e6)

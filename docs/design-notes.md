@@ -270,12 +270,17 @@ period with the corner. fb's landing window is still one ck period wide (500 ps 
 phase of ck against ref), so the row's +-250 ps is met only by a window centred to the
 bisection's step; what moves it between corners is the delay from ref's pin through flop R, C's
 set-up and flop A to fb, which grows with the corner (sampler bench without mismatch at 20e910b:
--268.5..+231.5 ps at tt, -42.2..+457.9 ps at ss_hot, FFCOLD ps at ff_cold).
+-268.5..+231.5 ps at tt, -42.2..+457.9 ps at ss_hot, -392.4..+107.6 ps at ff_cold).
 
-With these flops the chain counts exactly to 9.76 GHz of DCO at ss_hot (divchain bench, figures in
-the table below and in the pending list), where the first cut lost its first step at 8.67 GHz:
-at 1.14 V and 125 C its flops took about 300 ps from ck to output against a 425 ps period, and flop
-B took the ck edge after flop A's (fbb_edge_ps 438.9 ps); now fbb falls 5.5 ps from fb's rise there.
+With these flops the chain counts exactly to 9.7631 GHz of DCO at ss_hot (divchain bench, signoff sim
+--corner ss_hot --samples 0 at 20e910b: 0 events, fbb 0, thin oxide 1.2348 V), where the first cut
+lost its first step at 8.67 GHz: at 1.14 V and 125 C its flops took about 300 ps from ck to output
+against a 425 ps period, and flop B took the ck edge after flop A's (fbb_edge_ps 438.9 ps); now fbb
+falls 5.5 ps from fb's rise there (sampler bench at 20e910b). At tt and ff_cold the same run found
+20 and 9 events from 6.8 GHz: the bench releases div8 3.2 ns into the run, before the fill through
+the two release flops has ended (the count moved 27 and 490 ps after the releasing edge); a later
+release (4.0 and 4.1 ns) ended the ss_hot run at its last point (ngspice: timestep too small at
+22 ns), so the bench keeps 3.2 ns and those rows stay pending with these figures.
 
 The sampler bench (benches/sampler.py) measures all of this at one corner and one mismatch
 sample a run: the chain with retime for fb's edges, the kickback and the landing; div8 alone to
