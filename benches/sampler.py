@@ -103,9 +103,9 @@ D0_EDGE = 40e-12        # flop 0's D source: 0-100 % edges, 0.4 ck period after 
 D0_AT = 0.4 * T_CK      # (the pin's ck rises tens of ps later; the master is shut from then to ck's fall)
 # div8's last stage, by device name in its netlist: flops A and B, the inverter into B, the clock
 # buffers and the fb and fbb drivers (see xschem/div8.sch)
-LAST_STAGE = re.compile(r"^xm(a|b)[a-z]{2}$|^xms0b[pn]$|^xmck[npt][pn]$|^xmf[pd][pn]$|^xmb[pd][pn]$")
-# flop 0, which gives s0, and flop 1, which loads it (its input gate and keeper), as in the IP
-S0_FLOPS = re.compile(r"^xm[01][tiksqh][np]$")
+LAST_STAGE = re.compile(r"^xm(a|b)[a-z]{2}$|^xms0b[pn]$|^xmck[a-z][pn]$|^xmf[pd][pn]$|^xmb[pd][pn]$")
+# flop 0, which gives s0, and flop 1, which loads it (its input gate and feedback), as in the IP
+S0_FLOPS = re.compile(r"^xm[01][tiksqhjg][np]$")
 
 HEADER, NETLIST, DIR, VDD = ngspice.signoff_env("sampler", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 DIR, VDD = pathlib.Path(DIR), float(VDD)
@@ -202,9 +202,9 @@ def last_stage_subckt():
     _, body = subckt_lines(pathlib.Path(NETLIST).read_text(), "div8")
     stage = [line for line in body if LAST_STAGE.match(line.split()[0].lower())]
     flops = [line for line in body if S0_FLOPS.match(line.split()[0].lower())]
-    if len(stage) != 2 * 12 + 2 + 6 + 8 or len(flops) != 2 * 12:
-        raise RuntimeError(f"div8's last stage: {len(stage)} devices found by name, 40 expected, and "
-                           f"{len(flops)} of flops 0 and 1, 24 expected")
+    if len(stage) != 2 * 16 + 2 + 8 + 8 or len(flops) != 2 * 16:
+        raise RuntimeError(f"div8's last stage: {len(stage)} devices found by name, 50 expected, and "
+                           f"{len(flops)} of flops 0 and 1, 32 expected")
     d0 = [line.split()[1] for line in flops if line.split()[0].lower() == "xm0tn"]   # flop 0's input gate's drain
     if len(d0) != 1 or d0[0].lower() in ("s0", "ck", "fb", "fbb", "vdd", "vss"):
         raise RuntimeError(f"div8: flop 0's D net not found ({d0})")
@@ -450,6 +450,9 @@ def land(transition=ngspice.REF_SLOW):
 
 REL_R = 2.8e-9          # the release runs: en low through a ref pulse at 0.1 ns (the count is held, 1111, four ck
                         # edges later), en up at 2.4 ns, released at 2.8 ns (at the pin)
+REL_CLEAR = (0.1e-9, 0.6e-9)   # that pulse at ref's source: 0.25 ns of it reached only part of the swing at the
+                               # pin at ss_hot through the reference driver and cleared nothing, so a count
+                               # running from the operating point was bisected
 
 
 def count_from_wave(t, v_ref, v_ck, v_s0, ref_at, ck_at, run):
@@ -481,7 +484,7 @@ def count_start(phi, k, transition=ngspice.REF_SLOW, delay=0.0, ck_lag=0.0):
     periods plus flop 0's clk-to-q, and the ck phase as run: that ck edge minus the pin's releasing edge."""
     run = f"rel_{tag(transition)}_{k}"
     rise_delay = (REL_R + phi - CK_EDGE / 2 - ck_lag) % T_CK    # ck's rising edge at the pin at REL_R + phi
-    body = chain_body(rise_delay, ref_lines(((0.1e-9, 0.35e-9),), [REL_R - delay], transition), REL_R - 0.4e-9) + [
+    body = chain_body(rise_delay, ref_lines((REL_CLEAR,), [REL_R - delay], transition), REL_R - 0.4e-9) + [
         "Xdiv8 ck ref en fb s3 s2 s1 s0 vdd 0 fbb div8"]
     w = simulate(run, body, [("xdiv8", "ck ref en fb s3 s2 s1 s0 vdd 0 fbb".split(), "div8")],
                  REL_R + phi + 3 * T_CK + 0.45e-9, ["ref", "ck", "s0"])
