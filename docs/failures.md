@@ -1230,3 +1230,182 @@ figures each corner was fitted to).
   1 mV (6.25 ps ran 712 CPU-s and timed out there; 6.25 to 3.125 ps, 1350 CPU-s, still moved
   +1.5 mV); retime is pinned at 12.5 ps with its halving's 4.3 mV stated, and the osc bench keeps
   R6's pinned step.
+
+## Repairs on the loop's path and the oscillator (design review R20, R26 to R30, R14)
+
+Each block was redesigned on a branch of its own and judged there by its bench, with the other
+blocks as they were before; the figures name those runs (commits reachable from main through their
+merges). What the merged design gives is in the CI run named in the README and in the pending list.
+
+### bbpd (design review R20)
+
+- **Mismatch moved the point by -3 to +10 ps, mostly in the chains** (dev decks of bbpd alone, not
+  kept, tt, mismatch per device group). Cause: the devices that pass the deciding rising edge at minimum
+  length: 2 nm of length on stage two's and stage four's pmos moved the point 1.26 and 1.02 ps, 10 mV on
+  stage three's 1.2 um nmos 1.25 ps. Fix (2695da0, 74413fe): those pmos 0.18 um long (0.49 ps each for
+  2 nm), stage three's nmos 2.4 um (0.75 ps for 10 mV). The bench's spread did not visibly shrink:
+  -5.62..+3.75 ps over 8 samples at tt (sampler bench at 74413fe), against -3.15..+8.75 at a948b72. Not fixed.
+- **The nominal point sat where ref's slower pin edge put it** (+3.13 / +4.38 / +1.90 ps, a948b72). Cause:
+  ref rises in 88 ps at the pin, fb in about 61 ps, and a first stage switches later on a slower edge.
+  Fix (2695da0): 1.6/1.1 um of 0.5 um gate on fb and on fbb, so that fb's edge at the pin (74.4 ps) comes
+  near ref's (88.5 ps): +0.64 / +0.63 ps at tt / ss_hot (sampler bench at 74413fe). The sampler bench's
+  decision runs, which held no retime, now load fb with retime's gate load as the IP does.
+- **A 3 um input pair and 3 um latch nmos put 1.40-1.41 V across xmxn2** (sampler bench, tt, 8 samples at
+  2695da0; offset -4.37..+2.50 ps). Cause: refi's sharper rise couples through the larger devices onto ni,
+  which the 0.6 um holds have just released: ni reaches 1.40 V. Fix (74413fe): back to 1.5 and 1 um.
+- **Stage four's 4.8 um pmos kicks refi below vss** (1.3603 V across xmr4p at tt, sampler bench at
+  74413fe without mismatch; 1.3220 V for bbpd's worst pair before). Cause: refb overshoots to 1.28 V as
+  stage three's input rises, and the overshoot couples through the pmos's gate-drain overlap onto refi,
+  held low only by the 0.15 um nmos: refi dips to -0.16 V. Not fixed: a narrower stage-four pmos or a
+  wider nmos (its slow fall protects pi and ni; see above).
+
+### cml2cmos (design review R28)
+
+- **cml2cmos's duty under mismatch, repaired** (design review R28). The first cut (single-ended
+  from d2p, a replica-biased first inverter) gave ck2g 0.3-97.5 % duty over the ss_hot samples and
+  11-94 % at tt (ba0a685). Cause: the replica's and the inverter's mismatch against div2's
+  AC-coupled swing; each later inverter gains about 2 at 2.4 GHz at ss_hot. Fix (32c4eb2): both
+  halves AC-coupled into an nmos pair (6/0.2 um) with a pmos mirror, which steers its whole tail at
+  +-0.1 V on the gates, and the duty held by o's and mid's RC averages biasing the pair's gates.
+  divchain at 32c4eb2, 8 samples a corner: every tt and ff_cold sample exact (fmax 9.5915-9.6370
+  and 9.5635-9.6091 GHz), ck2g's duty 45.41-54.07 % over every run at every corner.
+- **Under ss_hot mismatch div8 is not full at the release in two samples** (divchain at 32c4eb2,
+  samples 5 and 6: fmax 6.8 GHz, 27 and 15 events). The operating point has div8's release flop C
+  at run = 1, so div8 counts until the clearing ref edge reaches run on the second falling ck2g
+  edge (1.4 ns in sample 5), and the refill reaches s3 one ck2g edge after the 3.2 ns release.
+  A .nodeset of xdiv8.run at 0 (a deck of sample 5 run by hand, not kept) left the operating point
+  at run = 1 and was dropped. Not fixed: the bench's clearing (one ref pulse at 0.1 ns, the release
+  at 3.2 ns) rests on the DC state of div8's latches and its ss_hot speed; en low for more ref
+  pulses, or a later release, would not.
+
+### div8 (design review R29, R14, R21)
+
+- **div8's flops too slow at ss_hot** (first cut: about 300 ps from ck to output at 1.14 V, 125 C;
+  divchain 8.6693 GHz, 5 events; fbb_edge_ps 438.9 ps). Cause: ckn through an always-on gate from a
+  2.4/1.2 um inverter into every flop's clock gates, 0.4/2.0 um slave gates against keepers. Fix
+  (6f978e5): div8's own 3/1.5 -> 12/6 um clock buffer with ckn's 12/6 um inverter beside ckp's 6/12 um
+  always-on gate, balanced 0.6/1.2 um gates, clocked feedback: 0 events to 9.7631 GHz at ss_hot,
+  fbb_edge_ps 5.5 ps (divchain and sampler benches at 20e910b).
+- **A clocked inverter's inner node kicked above vdd** (the first feedback form, a stack of data and
+  clocked devices: 1.3487 V at ss_hot on xm3jp, the node between the data pmos and the clocked pmos
+  at 1.35 V; divchain at ss_hot on a tree not committed). Cause: with the data device off the inner node
+  floats at vdd and the clock's edge couples into it. Fix: an inverter through a clocked
+  transmission gate (every node driven): 1.2459 V at ss_hot (same, not committed).
+- **The feedback inverter's output kicked past the rails** (0.4/0.3 um inverter into a 0.3/0.4 um gate:
+  1.3684 V at ff_cold on xm3jn; 1.0/0.5 um: 1.3669 V; divchain, trees not committed). Cause: its
+  input's fast edge couples through its own overlap into an output that loads nothing else (Miller);
+  a bigger inverter scales both. Fix: 0.3/0.15 um into a 0.6/0.4 um gate (the flops' feedback nodes
+  1.326-1.335 V at ff_cold; not committed); what is left at ff_cold is in the pending list.
+- **flop R's master node kicked to 1.371 V at ff_cold** (divchain, not committed). Cause: rfn from ref's
+  first inverter, rfp one inverter later, so R's gates did not cross together. Fix: rfn through an
+  always-on gate beside rfp's inverter; then en's 20 ps bench edge kicked rfn through R's input gate
+  (1.3783 V), so R's input gate is 0.3/0.6 um and the always-on gate 1.2/2.4 um.
+- **A nand3 (s3, runa, run) left its inner node floating** (1.4076 V at ff_cold on xmg0e, runa rising
+  while run was low; divchain, not committed). Fix: back to nand(s3, run) with run from flop D.
+- **The nand's node below s3 kicked below vss** (1.5143 V at tt on xmg0c at 6f978e5, 1.3992 V at 4bae2fc,
+  sampler bench): in the fill (run low) s3's falling edges pulled it to -0.19 V. Fix (20e910b): a 0.3 um
+  pmos on run holds it at vdd while run is low: div8's largest 1.2987 V at tt (sampler bench). Still
+  in divchain at tt: -0.168 V when run falls (1.3676 V on xmg0e).
+- **The release window one period late with both release flops on ck's rising edge** (+13.8..+513.8 ps at
+  tt, sampler bench at 6f978e5). Fix (4bae2fc): flop C on the falling edge: -268.5..+231.5 ps.
+- **The benches' clearing ref pulse did not reach the pin at ss_hot** (0.25 ns at the source peaked at
+  0.52 V through the reference driver; divchain: the count ran from the operating point and passed the
+  1111 check by chance; sampler: 'release window: inputs out of range' at 4bae2fc). Cause: the first
+  cut's flop R came up cleared from the operating point; the new one came up set. Fix: 0.5 ns pulses
+  (6f978e5 divchain, 20e910b sampler).
+- **The divchain bench releases before div8 has filled** (tt and ff_cold at 20e910b: 20 and 9 events,
+  s0..s3 1, 1, 0, 0 at 3.2 ns). A release at 4.0 / 4.1 ns ended the ss_hot run at its last point
+  (ngspice: timestep too small at 22 ns; e9be45a, c0c0b80), so 3.2 ns is kept (9a23444). Not fixed.
+
+### retime's phase lines and held nodes (design review R14, R25)
+
+phase lines and held nodes (design review R14, R25)")
+
+- **retime's thin oxide was not converged in its step, and missed at ff_cold (1.3713 V on xmxcp,
+  q3-q2).** Tried first (the pending row's reading): a race between q2 and q3 at 204.1 ns. Cause,
+  read from every node of the ff_cold run (retime bench at 52d91bb): not one race but 34 of 41 inner
+  nodes kicked 50-97 mV past a rail, 110 of 127 devices over 1.32 V. R2 and F2 at L 0.26 um coupled rn's and fn's fast edges through their channel
+  into rp and fp (95 and 82 mV past vdd), and the phases' fast fall then kicked every held node
+  as its pass gate closed (q2 to -0.07 V as q3 rose; B's master 97 mV under vss; K's master 97 mV
+  over vdd); bbpd's latch kicked bb 74 mV under vss; rst_n's edge kicked rst 61 mV. Whether q2's dip
+  met q3's peak depended on the step, hence no convergence. Fix (commit de3fede): gate capacitance on
+  vss on rn, rp, fn, fp (1 um2 each), R2 and F2 at L 0.13 um and 0.6/0.3 um; bb 1 um2 on each rail;
+  0.25-0.5 um2 on Amo, ok, rst, rsti, W2's and W3's slave nodes, km and kmo. Retime bench at de3fede:
+  1.2616 / 1.2033 / 1.3159 V at tt / ss_hot / ff_cold, 1.3164 V at ff_cold at half the step; every
+  watchdog and retiming row met.
+- **Development attempts on the way (ff_cold, the bench's deck with a 60 ns stop, 25 ps step, ngspice
+  alone; decks not kept).** The first inverters R1, F1 at L 0.39 with R2, F2 at L 0.13: 1.3933 V, rn
+  and fn 130 mV past the rails (a long first inverter takes the same Miller charge from ref's and
+  fb's fast edges). 0.25 um2 of gate on every one of 43 nodes, phases unchanged: 1.3349 V, bb now the
+  worst (bbpd's latch). 1 um2 on the four phase lines and on bb, R2 and F2 at L 0.13 alone: 1.3285 V
+  (rst, ok, Amo, W3's slave node left). bb's gates at 0.36 um2: 1.3238 V (bbn, IB's output, kicked by
+  bb's faster edge); kept at 1 um2.
+
+### The held amplitude (design review R26)
+
+- **The amp table by the first-order rule overstressed the top of the range at ff_cold.** Tried
+  AMP_BY_PVT 32'hBA98_7643: amp 3 at pvt 0-7, each code from swing proportional to the tail current. A
+  working run was made at ff_cold without mismatch, with the bench as at 19afb65 and that table; the table
+  was not committed. Result: 0.474-0.517 V a side in entry 0 and forward Vbc 0.446 V on the core every bank
+  off. Cause: the swing falls only about as the square root of the tail current at the top of the range
+  (amp 6 to 3, 3.5 to 2.75 mA: 0.588 to 0.517 V). Fix: amp 1 there, giving 0.390-0.428 V and core forward
+  Vbc at most 0.259 V (osc bench, ff_cold, 4 samples, 19afb65).
+- **The base bias was set for a swing the table did not give.** At 19afb65 vb was lowered 22 mV (0.793 vcc)
+  for equal margins at an expected 0.47 V a side at ff_cold. The table's amp 1 gave at most 0.428 V, which
+  left the core 0.14 V of forward-Vbc margin and 0.043 V of Vce margin (Vce 1.6569 V; osc bench, ff_cold,
+  4 samples, 19afb65). Cause: the margins were set before the table's figures. Fix: vb 0.811 vcc
+  (4.4 k over 18.7 k, 93eee2b): the core's forward Vbc at most 0.281 V and Vce 1.5935 V at ff_cold, margins
+  0.119 and 0.107 V (osc bench without mismatch at 93eee2b).
+- **A table by pvt code cannot hold 0.40-0.45 V a side over corners.** At one code the swing is 1.35 to
+  2.0 times higher at ff_cold than at ss_hot (osc bench without mismatch, 52d91bb), against the window's
+  1.125. Above about 4 mA the swing at the bottom of the range does not grow with the tail (working run,
+  not kept). With the table the swing spans 0.179 V (ss_hot, every bank on) to 0.428 V (ff_cold, every bank
+  off) (19afb65, 4 samples). Not fixed: a peak detector and an amplitude search (pending amp_by_pvt).
+- **A state right after an amp step reads low.** In a working run (ff_cold, every bank on, amp 10 to 11,
+  the bench's deck extended to 80 ns, not kept) the swing read 0.341 V in the bench's wait and 0.369 V
+  after 40 ns, with a time constant of about 8 ns. Cause: the tail's fingers switching dip the tail
+  mirror's gate, which a 50 uA diode drives into 2 pF plus 115 fingers' gates. Not fixed (pending
+  osc_amp_settle).
+
+### The varactor bias, the quiet supply and the bit drivers (design review R27)
+
+- **Thin oxide over 1.32 V on the tib varactors at the top of the range** (fixed). Was: 1.3926 V at
+  tt and 1.4846 V at ff_cold away from the code steps, vg about 0.19 V, gp from -0.19 to 0.58 V
+  against d, db and the n-well at 1.2 V (osc bench, 655ecb2). Cause: vg not centred between 0 and
+  vdd. Fix (79e3913): vg = vdd/2 from two equal rppd; the worst pair is then vdd/2 + k A, 0.69 V of
+  gate swing allowed at 1.26 V. Osc bench at fe082e7, no mismatch: 1.2442 / 1.1918 / 1.2985 V, on
+  qdiv's devices, none on a varactor.
+- **The pair's step fell at the centred vg** (79e3913): 181.86-199.28 kHz at tt, 31.75 aF a code
+  (varpair bench, tt, no mismatch), against the first cut's 234 kHz. Cause: at vg = vdd/2 the A
+  device with d at vdd is less deeply inverted, so each unit's on-off difference is smaller. Fix
+  (fe082e7): A 0.40 -> 0.46 um (dW 0.31 um) and the cmims 9.0 / 3.8 um for k 0.70: 225.38-250.03 kHz
+  without mismatch; 8 samples a corner 195.38-281.98 kHz.
+- **Thin oxide at the code steps** (fixed). Was: bank_drv's kit inverters, driven by a 20 ps bit,
+  overshot vdd (db of tib unit 7 1.387 V at tt in the osc bench; xdrv.xt0_9.xn0 1.3849 V in the loop
+  bench). Cause: the inverter's own Miller charge from a fast input edge into a small load. Fix
+  (79e3913): bit_drv: 20 k rppd into a weak inverter (L 0.4 um) making db, an inverter making d; the
+  bank's devices at most 1.2955 V at ff_cold at the bench's 20 ps step (osc bench, fe082e7, read from
+  the waveforms), 24 mV under the limit (22 mV in the 4-sample run), where db is still pulled below 0 by g1's falling edge.
+- **The osc bench's tib span reads low after the redesign** (not a design failure; a measurement
+  note): 9.511 MHz at tt (149 kHz a code at 7.89 GHz) against the varpair bench's 225-250 kHz at
+  8 GHz. Cause: its states step tib by 64 codes 1.4 ns apart, which pull vddq down by up to 51 mV
+  (10 ns to recover) and leave the gate nodes unsettled (3.5 ns). Not changed: track_covers_acq
+  holds (2.966 at ss_hot); a span state after a longer wait would read the settled step.
+
+### The tank's Q (design review R30)
+
+- Differential bank units with the plate switches on the bit itself (72a4f92). Tried: one switch across the two
+  bottom plates and a small switch from each plate to vss, all three gated by the bit, no bias resistor, so that the
+  off plates float. Figure: the .ac read Q 10.77 every bank off, 8.37 mid, 7.20 on at tt, but in the transient every
+  bank off ran at 7.99 GHz (9.46 expected), the swing fell to 23 mV a side, and the off plates sat at -0.36 to -0.43 V
+  (osc bench, tt, samples 0, at 72a4f92). Cause: at a turn-off the main switch's channel charge went onto the floating
+  plates, which the junctions clamped; nothing brought them back within nanoseconds, and the main switch, its gate at
+  0 V, was half on. Fix: the plate switches on the bit delayed by two least inverters (71-95 ps at tt), so they drain
+  the main switch's charge to vss before they let go: plates at -0.04 and +0.02 V after a turn-off (bank_units deck),
+  every bank off at 9.46 GHz (osc bench at 55c4464).
+- osc_tank_q out of reach with every bank on (three attempts: single-ended units with rppd 6.96-6.98 at tt at
+  655ecb2; differential units on the bit itself, above; differential units with delayed plate switches 7.21-7.23 at tt
+  at 3c8e83e). Cause: the coil's fixed series R; its Q alone is 8.2 at the range's bottom at tt and 7.9 at ss_hot.
+  Not fixed: a better coil or a narrower range (the frequency plan's corners) would be needed.
+- The code-step thin-oxide peak on the pvt plate switches (1.52-1.55 V at tt): the main switch's charge dips the
+  plate 0.3 V below vss for about 20 ps while g is high. Open.
