@@ -467,7 +467,7 @@ def dc_seed(name, body):
     sweep walks the CMOS supply up from off, each point starting from the last, and its last point
     seeds the run that follows.
     """
-    tries = (24, 30, 60, 120)
+    tries = (24, 30, 48, 60, 120)
     for k, steps in enumerate(tries):
         deck = [f"* BONIQ loop bench, DC seed for {name}", *body, f".dc Vvdd 0 {VDD:.4f} {VDD / steps:.5f}",
                 ".control", "set num_threads=1", "run", f"write {name}_dc.raw", ".endc", ".end"]
@@ -479,8 +479,10 @@ def dc_seed(name, body):
             # bench at cb7c4a4); a sweep five times finer walks through. The model's disturbance deck
             # lost it at 24, 60 and 120 steps (at 0.86 V, on the core's HBTs) and walked through at 30
             # (model bench at tt on the repaired blocks with div8's redesign too, a merge not landed;
-            # its dist_switched_dc deck run by ngspice alone at 30 and 60 steps). Every count failing
-            # stands.
+            # its dist_switched_dc deck run by ngspice alone at 30 and 60 steps). The loop bench's tib
+            # run open_p18_a40_t34 at ss_hot lost it at 24, 30, 60 and 120 steps (at 0.57 V; the CI run of
+            # 4e11728) and walked through at 48, 72 and 96 (its deck run by ngspice alone at 48, 72, 96,
+            # 160 and 240 steps). Every count failing stands.
             if k == len(tries) - 1:
                 raise
             print(f"note {name}: the DC sweep in {steps} steps failed ({str(failed)[:120]}); "
