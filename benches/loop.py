@@ -481,8 +481,8 @@ def dc_seed(name, body):
             # (model bench at tt on the repaired blocks with div8's redesign too, a merge not landed;
             # its dist_switched_dc deck run by ngspice alone at 30 and 60 steps). The loop bench's tib
             # run open_p18_a40_t34 at ss_hot lost it at 24, 30, 60 and 120 steps (at 0.57 V; the CI run of
-            # 4e11728) and walked through at 48, 72 and 96 (its deck run by ngspice alone at 48, 72, 96,
-            # 160 and 240 steps). Every count failing stands.
+            # 4e11728), and its deck run by ngspice alone walked through at 48, 72 and 96 steps and lost
+            # it at 160 and 240. Every count failing stands.
             if k == len(tries) - 1:
                 raise
             print(f"note {name}: the DC sweep in {steps} steps failed ({str(failed)[:120]}); "
