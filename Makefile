@@ -62,8 +62,8 @@ retime: netlists
 	signoff sim signoff/boniq.toml retime --corner tt
 
 # The divider chain from ideal CML phases swept from 6.8 to 9.8 GHz of DCO: fb = DCO/32, the count as
-# the logic reads it, fbb, thin oxide, ck2g's duty; at tt without mismatch (its mismatch rows take 8 samples:
-# signoff sim signoff/boniq.toml divchain --corner C --samples 8 -j 1 at each corner).
+# the logic reads it, fbb, thin oxide; at tt without mismatch (its ss_hot rows take 8 samples:
+# signoff sim signoff/boniq.toml divchain --corner ss_hot --samples 8 -j 2).
 divchain: netlists
 	signoff sim signoff/boniq.toml divchain --corner tt --samples 0
 

@@ -93,10 +93,10 @@ SETTLE_CAP = 2400
 # gear one decision pair moves tib by the proportional 4 codes and the integral by 1/8 code a clk_log,
 # so 50 reference cycles (25 clk_log) of one decision move it at most 4 + 25/8 = 7.1 codes: 9 a side
 # (the CI run of f959289 moved it 7 below and 4 above its preset at ss_hot, where the loop did not pull
-# in). Each unit kept live costs a varpair and its driver at every timepoint (nine devices and an rppd).
+# in). Each unit kept live costs a varpair and its driver at every timepoint (six devices).
 LIVE = 18
 GROUPED = ["acq_bank", "tib_bank", "tfb_bank", "bank_drv"]   # spice/ files whose unit instances can be grouped
-UNIT_CELLS = {"swcap", "varpair", "bit_drv"}                # the cells of those units (bit_drv: spice/bank_drv.sp)
+UNIT_CELLS = {"swcap", "varpair", "sg13g2_inv_1"}           # the cells of those units
 # A kit cell that more than one leaf uses stands twice in $SIGNOFF_NETLIST (after each leaf), and
 # ngspice 45 then refuses m= on any instance that holds it ("Mismatch: 0 formal but 1 actual
 # params"; Design failures, tools and flow). A grouped driver is therefore an instance of a copy of
@@ -467,8 +467,7 @@ def dc_seed(name, body):
     sweep walks the CMOS supply up from off, each point starting from the last, and its last point
     seeds the run that follows.
     """
-    tries = (24, 30, 48, 60, 120)
-    for k, steps in enumerate(tries):
+    for steps in (24, 120):
         deck = [f"* BONIQ loop bench, DC seed for {name}", *body, f".dc Vvdd 0 {VDD:.4f} {VDD / steps:.5f}",
                 ".control", "set num_threads=1", "run", f"write {name}_dc.raw", ".endc", ".end"]
         try:
@@ -476,17 +475,10 @@ def dc_seed(name, body):
             break
         except ngspice.SimulationFailed as failed:
             # the divider chain's static flops at ss_hot lose the sweep at its second point (model
-            # bench at cb7c4a4); a sweep five times finer walks through. The model's disturbance deck
-            # lost it at 24, 60 and 120 steps (at 0.86 V, on the core's HBTs) and walked through at 30
-            # (model bench at tt on the repaired blocks with div8's redesign too, a merge not landed;
-            # its dist_switched_dc deck run by ngspice alone at 30 and 60 steps). The loop bench's tib
-            # run open_p18_a40_t34 at ss_hot lost it at 24, 30, 60 and 120 steps (at 0.57 V; the CI run of
-            # 4e11728), and its deck run by ngspice alone walked through at 48, 72 and 96 steps and lost
-            # it at 160 and 240. Every count failing stands.
-            if k == len(tries) - 1:
+            # bench at cb7c4a4); a sweep five times finer walks through. A second failure stands.
+            if steps == 120:
                 raise
-            print(f"note {name}: the DC sweep in {steps} steps failed ({str(failed)[:120]}); "
-                  f"again in {tries[k + 1]}", flush=True)
+            print(f"note {name}: the DC sweep in {steps} steps failed ({str(failed)[:120]}); again in 120", flush=True)
     sweep = ngspice.read_raw(DIR / f"{name}_dc.raw")
     last = {key[2:-1]: float(value[-1]) for key, value in sweep.items()
             if key.startswith("v(") and "#" not in key and key != "v(v-sweep)"}

@@ -10,9 +10,8 @@ them changes), for the small-signal analyses below.
 
 One run of ngspice, one circuit, so one mismatch draw for all that follows:
  1. a transient at the pinned step (loop.TMAX) from the loop bench's DC seed (loop.dc_seed), whose
-    code and amplitude sources step through STATES (the top and bottom of every AMP_BY_PVT entry):
-    the first for T_FIRST (start-up from rest), each other for T_STATE, or T_AMP where the amp code
-    changes; in each the frequency is a line fitted to the rising and falling zero crossings of
+    code and amplitude sources step through STATES: the first for T_FIRST (start-up), each other
+    for T_STATE, or T_AMP where the amp code changes; in each the frequency is a line fitted to the rising and falling zero crossings of
     tp - tn over the state's last T_MEASURE. The amplitude code of every state is the one
     the logic would use: rtl/band_search.sv's AMP_BY_PVT by pvt code (read from the RTL).
  2. three .ac analyses (codes all off, mid, all on, set by DC sources in series with the code
@@ -22,10 +21,6 @@ One run of ngspice, one circuit, so one mismatch draw for all that follows:
 Figures (printed as "name = value"; signoff reads osc.NAME):
   measured in the transient:
     f_min_ghz, f_max_ghz     every bank on (pvt 63, acq 64, tib 64, tfb 8), every bank off
-    swing_min_v, swing_max_v the least and the largest swing a side over the states (each AMP_BY_PVT
-                             entry's top and bottom; a note gives each entry's)
-    startup_swing_v          the swing a side at the end of the start-up from rest (entry 0's bottom,
-                             the table's lowest amp code); an oscillation that dies fails the run
     f_all_off_ghz            the same all-off state (the frequency plan's >= 9.02 GHz, R10)
     thin_ox_vmax_v           every terminal pair of every thin-oxide device over the whole run
     hbt_vbc_max_v, hbt_vce_min_v, hbt_vce_max_v   every HBT over the whole run (R7)
@@ -37,10 +32,10 @@ Figures (printed as "name = value"; signoff reads osc.NAME):
                              the tank's capacitance, f = 1/(2 pi sqrt(L C))) = X0 + s_p Cp(k) +
                              s_a Ca(n) + d(amp), Cp and Ca the .ac's differential capacitance steps
                              of the pvt bits on and of acq units 0..n-1 (each unit and bit its own,
-                             so mismatch is in them), X0, s_p, s_a and an offset d for each amp
-                             code but the check state's, fitted to the measured band states (least squares) but CHECK, which is printed
-                             against the model (model_check_mhz). The eight band edges measured at
-                             the table's entry changes and the range's bottom (k = 7, 15, ... 55, 62) are
+                             so mismatch is in them), X0, s_p, s_a and the amp offsets d6, d7 fitted
+                             to the measured band states (least squares) but CHECK, which is printed
+                             against the model (model_check_mhz). The three band edges measured at
+                             the amp code changes and the range's bottom (k = 15, 31, 62) are
                              printed beside; the figure is the least of the model's and those.
     tib_span_acq_steps       tib_span_mhz over the largest acq unit step at pvt 32, acq 0 (each unit's
                              .ac step, scaled by the fitted s_a)
@@ -78,43 +73,25 @@ T_MEASURE = 0.9e-9      # (the tail mirror's gate, 1 kohm and 2 pF, moves when t
 EDGE = 20e-12           # code edges
 STEP_GUARD = 100e-12    # the thin-oxide stress is also printed without this much after each code step
 BAND_TIB, BAND_TFB = 32, 3   # tib and tfb during the band search (the logic's mid code; mash111's zero is tfb 3)
-# (pvt, acq, tib, tfb): the top (pvt 8e, acq 0) and the bottom (pvt 8e+7, acq 64) of each entry e of
-# AMP_BY_PVT (pvt[5:3]), entry by entry from e = 0 (the top of the range, the table's lowest amp code)
-# to e = 7, so that the amp code changes at most seven times, and the states right after a change
-# are the long ones. The run starts from rest at entry 0's bottom: the lowest amp code where its
-# tank's loss is largest (the start-up margin the table must keep).
+# (pvt, acq, tib, tfb), grouped by amp code (8, 7, 6 from AMP_BY_PVT), so that the amp code changes
+# twice, and the states right after a change are the long ones
 STATES = [
-    (7, 64, BAND_TIB, BAND_TFB),      # entry 0, bottom: the start-up; overlap k = 7 measured
-    (0, 0, 0, 0),                     # every bank off: f_max_ghz, f_all_off_ghz; entry 0's top
-    (0, 0, BAND_TIB, BAND_TFB),       # band 0, top
-    (0, 64, BAND_TIB, BAND_TFB),      # band 0, bottom
-    (8, 0, BAND_TIB, BAND_TFB),       # entry 1, top
-    (15, 64, BAND_TIB, BAND_TFB),     # entry 1, bottom: overlap k = 15 measured
-    (16, 0, BAND_TIB, BAND_TFB),      # entry 2, top
-    (23, 64, BAND_TIB, BAND_TFB),     # entry 2, bottom: overlap k = 23 measured
-    (24, 0, BAND_TIB, BAND_TFB),      # entry 3, top
-    (31, 64, BAND_TIB, BAND_TFB),     # entry 3, bottom: overlap k = 31 measured (the MSB carry)
-    (32, 0, BAND_TIB, BAND_TFB),      # entry 4, top (band 32)
-    (32, 0, 0, BAND_TFB),             # tib span at pvt 32, acq 0: tib 0 ...
-    (32, 0, 64, BAND_TFB),            # ... and tib 64
-    (39, 64, BAND_TIB, BAND_TFB),     # entry 4, bottom: overlap k = 39 measured
-    (40, 0, BAND_TIB, BAND_TFB),      # entry 5, top
-    (47, 64, BAND_TIB, BAND_TFB),     # entry 5, bottom: overlap k = 47 measured
-    (48, 0, BAND_TIB, BAND_TFB),      # entry 6, top
-    (55, 64, BAND_TIB, BAND_TFB),     # entry 6, bottom: overlap k = 55 measured
-    (56, 0, BAND_TIB, BAND_TFB),      # entry 7, top
+    (63, 64, 64, 8),                  # every bank on: f_min_ghz (the start-up)
     (63, 0, BAND_TIB, BAND_TFB),      # band 63, top ...
     (62, 64, BAND_TIB, BAND_TFB),     # ... band 62, bottom: overlap k = 62 measured; CHECK, not fitted
-    (63, 64, 64, 8),                  # every bank on: f_min_ghz; entry 7's bottom
+    (32, 0, BAND_TIB, BAND_TFB),      # band 32, top (amp 8)
+    (32, 0, 0, BAND_TFB),             # tib span at pvt 32, acq 0: tib 0 ...
+    (32, 0, 64, BAND_TFB),            # ... and tib 64
+    (31, 64, BAND_TIB, BAND_TFB),     # band 31, bottom (amp 7): overlap k = 31 measured (the MSB carry)
+    (16, 0, BAND_TIB, BAND_TFB),      # band 16, top (amp 7)
+    (0, 0, 0, 0),                     # every bank off (amp 6): f_max_ghz, f_all_off_ghz; the top of the range
+    (0, 0, BAND_TIB, BAND_TFB),       # band 0, top
+    (0, 64, BAND_TIB, BAND_TFB),      # band 0, bottom
+    (15, 64, BAND_TIB, BAND_TFB),     # band 15, bottom (amp 6): overlap k = 15 measured
 ]
-CHECK = STATES.index((62, 64, BAND_TIB, BAND_TFB))      # the band state the model is checked on
-ALL_ON, ALL_OFF = STATES.index((63, 64, 64, 8)), STATES.index((0, 0, 0, 0))
-TIB_MID, TIB_LO, TIB_HI = (STATES.index((32, 0, tib, BAND_TFB)) for tib in (BAND_TIB, 0, 64))
-BAND0_TOP, BAND0_BOTTOM = STATES.index((0, 0, BAND_TIB, BAND_TFB)), STATES.index((0, 64, BAND_TIB, BAND_TFB))
-# k: (top of band k+1, bottom of band k): every change of table entry, and the range's bottom
-MEASURED_OVERLAPS = {k: (STATES.index((k + 1, 0, BAND_TIB, BAND_TFB)), STATES.index((k, 64, BAND_TIB, BAND_TFB)))
-                     for k in (7, 15, 23, 31, 39, 47, 55)}
-MEASURED_OVERLAPS[62] = (STATES.index((63, 0, BAND_TIB, BAND_TFB)), CHECK)
+CHECK = 2               # the band state the model is checked on
+ALL_ON, ALL_OFF, TIB_MID, TIB_LO, TIB_HI = 0, 8, 3, 4, 5
+MEASURED_OVERLAPS = {15: (7, 11), 31: (3, 6), 62: (1, 2)}   # k: (top of band k+1, bottom of band k)
 AC_STATES = {"off": (0, 0, 0, 0), "mid": (32, 32, BAND_TIB, BAND_TFB), "on": (63, 64, 64, 8)}
 AC_SWEEP = (161, 5.0e9, 13.0e9)     # points, from, to: 50 MHz apart, every state's resonance inside
 SENSED = {"acq_bank", "pvt_bank", "dco"}
@@ -206,22 +183,16 @@ def sensed_copies():
     if len(senses["pvt"]) != 12:
         raise RuntimeError(f"spice/pvt_bank.sp: found {len(senses['pvt'])} bit cmims on tp/tn, not 12")
     out["pvt_bank"] = lines
-    lines, core, coil = [], 0, 0
+    lines, core = [], 0
     for line in (ROOT / "spice" / "dco.sp").read_text().splitlines():
         m = re.match(r"(?i)^xcore\s+tp\s+tn\s+(.*)$", line)
-        c = re.match(r"(?i)^xcoil\s+tp\s+tn\s+(.*)$", line)
         if m:
             lines += ["Vscp tp cp 0", "Vscn tn cn 0", f"Xcore cp cn {m[1]}"]
             core += 1
-        elif c:
-            lines += ["Vslp tp lp 0", "Vsln tn ln 0", f"Xcoil lp ln {c[1]}"]
-            coil += 1
         else:
             lines.append(line)
     if core != 1:
         raise RuntimeError("spice/dco.sp: no 'Xcore tp tn ...' line")
-    if coil != 1:
-        raise RuntimeError("spice/dco.sp: no 'Xcoil tp tn ...' line")
     out["dco"] = lines
     paths = {}
     for stem, body in out.items():
@@ -235,7 +206,7 @@ def sensed_copies():
 def sense_vectors():
     acq = [f"i(v.xtop.xdco.xacq.vs{side}{k})" for k in range(64) for side in "pn"]
     pvt = [f"i(v.xtop.xdco.xpvt.vs{b}{side})" for b in range(6) for side in "pn"]
-    core = ["i(v.xtop.xdco.vscp)", "i(v.xtop.xdco.vscn)", "i(v.xtop.xdco.vslp)", "i(v.xtop.xdco.vsln)"]
+    core = ["i(v.xtop.xdco.vscp)", "i(v.xtop.xdco.vscn)"]
     return acq + pvt + core
 
 
@@ -275,34 +246,6 @@ def state_frequency(t, v, start, stop, least=10):
     slope = np.polyfit(np.arange(len(edges)), edges, 1)[0]
     inside = (t > start) & (t < stop)
     return 1 / (2 * slope), float(np.ptp(v[inside]) / 4)
-
-
-def swing_extremes(states, swing):
-    """The least and the largest swing a side over the states, and each AMP_BY_PVT entry's (pvt >> 3):
-    ((least, its state), (largest, its state), {entry: (least, largest)}). states [(pvt, acq, tib, tfb)],
-    swing [V a side] in the same order. No state, lengths that differ, or a swing that is not finite and
-    positive raises ValueError."""
-    swing = np.asarray(swing, dtype=float)
-    if not len(states) or len(states) != len(swing):
-        raise ValueError(f"swing_extremes: {len(states)} states against {len(swing)} swings")
-    if not np.all(np.isfinite(swing)) or np.any(swing <= 0):
-        raise ValueError("swing_extremes: a swing that is not finite and positive")
-    low, high = int(np.argmin(swing)), int(np.argmax(swing))
-    entries = {}
-    for state, value in zip(states, swing):
-        lo, hi = entries.get(state[0] >> 3, (value, value))
-        entries[state[0] >> 3] = (min(lo, value), max(hi, value))
-    return (float(swing[low]), low), (float(swing[high]), high), entries
-
-
-def started(first, second, settled=0.9):
-    """Whether the start-up state's oscillation has grown and holds: the swing a side over the second
-    half of its measured window (second) is at least `settled` of the first half's (first); a ring
-    from the start-up kick that dies away shrinks by e^-1.5 over half a window (the tank's time
-    constant Q / (pi f) is about 0.3 ns). A swing that is not finite and positive raises ValueError."""
-    if not (np.isfinite(first) and np.isfinite(second) and first > 0 and second > 0):
-        raise ValueError(f"started: swings {first!r} and {second!r} V a side")
-    return second >= settled * first
 
 
 def stress(wave, thin, hbts, windows):
@@ -401,43 +344,6 @@ def tank_q(ac, label):
     return 2 * np.pi * f0 / (2 * g) * db_dw, f0
 
 
-BUDGET = ("coil", "pvt", "acq", "others")
-
-
-def q_budget(ac, label):
-    """The tank's Q without the core split by where its conductance goes, at the resonance tank_q finds:
-    {part: (share, branch Q, differential capacitance in F)}, and the core's differential capacitance.
-    A part's share is w0 (dB/dw) / (2 G_part), so that 1 / tank_q = the sum of 1 / share over BUDGET;
-    its branch Q is its own Im(Y) / Re(Y). coil from its own sense sources, pvt the six bits', acq the
-    64 units' (each bank's part of the rail's loss in it), others what is left of the conductance without
-    the core: tib, tfb, dco_buf, qdiv's inputs. A part whose conductance is not positive, or a missing
-    or NaN vector, raises RuntimeError or KeyError (never a share)."""
-    q, f0 = tank_q(ac, label)
-    f = ac["frequency"].real
-    vd = ac["v(xtop.tp)"] - ac["v(xtop.tn)"]
-
-    def diff(p, n):
-        return (ac[p] - ac[n]) / 2 / vd
-    core = diff("i(v.xtop.xdco.vscp)", "i(v.xtop.xdco.vscn)")
-    ys = {"coil": diff("i(v.xtop.xdco.vslp)", "i(v.xtop.xdco.vsln)"),
-          "pvt": sum(diff(f"i(v.xtop.xdco.xpvt.vs{b}p)", f"i(v.xtop.xdco.xpvt.vs{b}n)") for b in range(6)),
-          "acq": sum(diff(f"i(v.xtop.xdco.xacq.vsp{k})", f"i(v.xtop.xdco.xacq.vsn{k})") for k in range(64))}
-    rest = 1 / vd - core                  # the tank without the core, as tank_q takes it
-    ys["others"] = rest - ys["coil"] - ys["pvt"] - ys["acq"]
-
-    def at(y):
-        return complex(np.interp(f0, f, y.real), np.interp(f0, f, y.imag))
-    w0 = 2 * np.pi * f0
-    g_rest = at(rest).real
-    out = {}
-    for part in BUDGET:
-        y = at(ys[part])
-        if not y.real > 0:
-            raise RuntimeError(f".ac {label}: {part} has a conductance of {y.real:.3e} S at {f0 / 1e9:.3f} GHz")
-        out[part] = (q * g_rest / y.real, y.imag / y.real, y.imag / w0)
-    return out, at(core).imag / w0
-
-
 def main():
     corner, seed = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_SEED")
     windows = state_times()
@@ -476,17 +382,14 @@ def analyse(thin, hbts, windows, stop):
         raise RuntimeError(f"{unsaved[0]} and {len(unsaved) - 1} more devices: a terminal was not saved")
 
     # 1. each state's frequency, and its drift: the two halves of its window
-    freq, swing, drift, halves = [], [], [], []
+    freq, swing, drift = [], [], []
     for (start, end) in windows:
         a = end - T_MEASURE
         f, s = state_frequency(t, v, a, end)
-        f1, s1 = state_frequency(t, v, a, (a + end) / 2, least=5)
-        f2, s2 = state_frequency(t, v, (a + end) / 2, end, least=5)
-        freq.append(f), swing.append(s), drift.append(f2 - f1), halves.append((s1, s2))
+        f1, _ = state_frequency(t, v, a, (a + end) / 2, least=5)
+        f2, _ = state_frequency(t, v, (a + end) / 2, end, least=5)
+        freq.append(f), swing.append(s), drift.append(f2 - f1)
     freq, swing = np.array(freq), np.array(swing)
-    if not started(*halves[0]):
-        raise RuntimeError(f"the DCO did not start at pvt {STATES[0][0]}, amp {AMP[STATES[0][0]]}: {halves[0][0] * 1e3:.1f} "
-                           f"then {halves[0][1] * 1e3:.1f} mV a side over the halves of the start-up state's window")
     (thin_max, thin_at), (vbc_max, vce_min, vce_max, at), per_state = stress(wave, thin, hbts, windows)
     rows = []
     for k, (state, (start, end)) in enumerate(zip(STATES, windows)):
@@ -498,15 +401,6 @@ def analyse(thin, hbts, windows, stop):
     np.savetxt(DIR / "osc_states.csv", np.array(rows), delimiter=",", fmt="%.6g",
                header="state,pvt,acq,tib,tfb,amp,f_ghz,halves_mhz,swing_v,thin_v,vbc_v,vce_min_v,vce_max_v", comments="")
     print(f"note: the largest drift between the halves of a state's window: {max(abs(d) for d in drift) / 1e6:.2f} MHz")
-    (low, k_low), (high, k_high), entries = swing_extremes(STATES, swing)
-    print(f"note: swing a side by AMP_BY_PVT entry (pvt[5:3]: amp code, least-largest mV): "
-          + "; ".join(f"{e}: amp {AMP[8 * e]}, {lo * 1e3:.0f}-{hi * 1e3:.0f}" for e, (lo, hi) in sorted(entries.items())))
-    print(f"swing_min_v = {low:.4f}")
-    print(f"swing_max_v = {high:.4f}")
-    print(f"note: the least swing a side is at state {k_low} {STATES[k_low]}, the largest at state {k_high} {STATES[k_high]}")
-    print(f"startup_swing_v = {halves[0][1]:.4f}")
-    print(f"note: start-up from rest at pvt {STATES[0][0]}, acq {STATES[0][1]}, amp {AMP[STATES[0][0]]}: "
-          f"{halves[0][0] * 1e3:.1f} then {halves[0][1] * 1e3:.1f} mV a side over the halves of its last {T_MEASURE * 1e9:.1f} ns")
 
     # 2. the .ac analyses: unit capacitances and the tank's Q
     acs = {label: read_complex_raw(DIR / f"osc_ac_{label}.raw") for label in AC_STATES}
@@ -518,31 +412,22 @@ def analyse(thin, hbts, windows, stop):
     print(f"note .ac: acq unit step {acq_step.mean() * 1e18:.1f} aF differential (mean; {acq_step.min() * 1e18:.1f}-"
           f"{acq_step.max() * 1e18:.1f}), pvt bits {' '.join(f'{c * 1e15:.2f}' for c in pvt_step)} fF "
           f"(ratios to bit 0: {' '.join(f'{c / pvt_step[0]:.3f}' for c in pvt_step)})")
-    qs, rests = {}, {}
+    qs = {}
     for label, ac in acs.items():
         qs[label] = tank_q(ac, label)
         print(f"note .ac {label} (pvt, acq, tib, tfb = {AC_STATES[label]}): tank Q without the core {qs[label][0]:.2f} "
               f"at its resonance {qs[label][1] / 1e9:.3f} GHz")
-        parts, c_core = q_budget(ac, label)
-        rests[label] = 1 / sum(1 / parts[p][0] for p in BUDGET if p != "coil")
-        print(f"note .ac {label} Q budget (share, branch Q, differential C): "
-              + "; ".join(f"{p} {parts[p][0]:.1f}, {parts[p][1]:.1f}, {parts[p][2] * 1e15:.1f} fF" for p in BUDGET)
-              + f"; the core's C {c_core * 1e15:.1f} fF; all but the coil {rests[label]:.1f}")
 
     # 3. the band model: 1/(f^2 + b) = X0 + s_p Cp + s_a Ca + d(amp)
-    band = [k for k, s in enumerate(STATES) if s[2:] == (BAND_TIB, BAND_TFB)]
-    fit = [k for k in band if k != CHECK]
-    reference = AMP[STATES[CHECK][0]]           # the check state's amp code: the offsets are against it
-    offsets = sorted({AMP[STATES[k][0]] for k in fit} - {reference})
-    if reference not in {AMP[STATES[k][0]] for k in fit} or len(fit) < 4 + len(offsets):
-        raise RuntimeError(f"the fitted band states do not hold the check state's amp code {reference}, or are too "
-                           f"few ({len(fit)}) for 3 terms and {len(offsets)} amp offsets: the model cannot be fitted")
-
     def regressors(state):
         p, a, _, _ = state
         cp = sum(pvt_step[b] for b in range(6) if p >> b & 1)
         ca = acq_step[:a].sum()
-        return [1.0, cp * 1e12, ca * 1e12] + [float(AMP[p] == code) for code in offsets]
+        return [1.0, cp * 1e12, ca * 1e12, float(AMP[p] == 6), float(AMP[p] == 7)]
+    band = [k for k, s in enumerate(STATES) if s[2:] == (BAND_TIB, BAND_TFB)]
+    fit = [k for k in band if k != CHECK]
+    if sorted({AMP[STATES[k][0]] for k in fit}) != [6, 7, 8]:
+        raise RuntimeError("the band states do not hold amp codes 6, 7 and 8: the model's amp offsets cannot be fitted")
     matrix = np.array([regressors(STATES[k]) for k in fit])
 
     def fitted(b):
@@ -565,8 +450,7 @@ def analyse(thin, hbts, windows, stop):
     print(f"note model: 1/(f^2 + b), b = {b:.4e} Hz^2 ((R/L)^2 / 4 pi^2 of the coil alone: {(3.02 / 0.6e-9) ** 2 / (4 * np.pi ** 2):.2e}), "
           f"X0 {coef[0]:.5e} s^2, s_p {coef[1]:.5e}, s_a {coef[2]:.5e} s^2/pF "
           f"(L = s / 4 pi^2: {coef[1] / (4 * np.pi ** 2) * 1e21:.3f} and {coef[2] / (4 * np.pi ** 2) * 1e21:.3f} nH), "
-          f"amp {', '.join(str(c) for c in offsets)} against {reference}: "
-          f"{', '.join(f'{d / coef[0] * -0.5e2:+.3f}' for d in coef[3:])} % of f; "
+          f"amp 6 and 7 against 8: {coef[3] / coef[0] * -0.5e2:+.3f} and {coef[4] / coef[0] * -0.5e2:+.3f} % of f; "
           f"residuals on the {len(fit)} fitted states {' '.join(f'{r / 1e6:+.2f}' for r in resid)} MHz")
     print(f"model_check_mhz = {check / 1e6:.3f}")
     print(f"note: the model against the measured state {CHECK} (pvt {STATES[CHECK][0]}, acq {STATES[CHECK][1]}), "
@@ -597,7 +481,7 @@ def analyse(thin, hbts, windows, stop):
     print(f"acq_step_max_mhz = {steps.max() / 1e6:.4f}")
     print(f"note: acq unit steps at pvt 32, acq 0 (modelled): mean {steps.mean() / 1e6:.4f} MHz, largest "
           f"{steps.max() / 1e6:.4f} MHz (unit {int(np.argmax(steps))}); tib steps there {span / 64 / 1e3:.1f} kHz on average; "
-          f"acq at pvt 0 measured {(freq[BAND0_TOP] - freq[BAND0_BOTTOM]) / 64 / 1e6:.4f} MHz a unit on average")
+          f"acq at pvt 0 measured {(freq[9] - freq[10]) / 64 / 1e6:.4f} MHz a unit on average")
     print(f"tib_span_acq_steps = {span / steps.max():.3f}")
 
     # 5. measured figures
@@ -605,7 +489,6 @@ def analyse(thin, hbts, windows, stop):
     print(f"f_max_ghz = {freq[ALL_OFF] / 1e9:.4f}")
     print(f"f_all_off_ghz = {freq[ALL_OFF] / 1e9:.4f}")
     print(f"tank_q = {min(q for q, _ in qs.values()):.3f}")
-    print(f"tank_q_rest = {min(rests.values()):.2f}")
     print(f"thin_ox_vmax_v = {thin_max:.4f}")
     print(f"note: the largest thin-oxide stresses: {thin_at}; {len(thin)} thin-oxide devices and {len(hbts)} HBTs walked")
     print(f"hbt_vbc_max_v = {vbc_max:.4f}")

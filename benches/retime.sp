@@ -70,14 +70,11 @@ XMFPP fb_mid fb_src vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
 XMFPN fb_mid fb_src 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 XMFDP fb fb_mid vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=1 m=1
 XMFDN fb fb_mid 0 0 sg13_lv_nmos w=3.2u l=0.13u ng=1 m=1
-* fb's other load in the IP: bbpd's first fb inverter (MF1P/MF1N 3.6/2.4 um), into its second (1.4/0.18 um
-* pmos, 0.3/0.13 um nmos), and bbpd's gate load on fb (MCFP/MCFN 1.6/1.1 um of 0.5 um gate on the rails)
+* fb's other load in the IP: bbpd's first fb inverter (MF1P/MF1N 3.6/2.4 um), into its second (0.45/0.3 um)
 XMF1P fb_bbpd fb vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=1 m=1
 XMF1N fb_bbpd fb 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
-XMF2P fb_bbpd2 fb_bbpd vdd vdd sg13_lv_pmos w=1.4u l=0.18u ng=1 m=1
+XMF2P fb_bbpd2 fb_bbpd vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
 XMF2N fb_bbpd2 fb_bbpd 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMCFP vdd fb vdd vdd sg13_lv_pmos w=1.6u l=0.5u ng=1 m=1
-XMCFN 0 fb 0 0 sg13_lv_nmos w=1.1u l=0.5u ng=1 m=1
 * bb as bbpd drives it (xschem bbpd: MO1/MO2 0.6/0.3 um inverters on the sense outputs on and op, set
 * and reset MS/MR 1 um, the latch MLA/MLB 0.4/0.3 um): bb's rising edge is the 0.4 um latch pmos, its
 * falling edge MR with the latch nmos, as in the IP. on and op stand for the sense stage's outputs:
@@ -129,23 +126,25 @@ Cl_ok  refok 0 5f
 
 .options method=trap
 * The transient runs in the control block (a .tran card would run a second time in batch mode),
-* to tstop; its step follows the edges, at most 12.5 ps between them. The maximum step halved at
-* ff_cold, the worst corner, on retime as redrawn at de3fede (signoff sim of this deck at 12.5 ps;
-* 6.25 ps by ngspice alone on the same run.sp, its step alone changed), thin_ox_vmax_v, its device,
-* timepoints, CPU seconds:
-*   12.5 ps  1.3159 V  xmcfn (fb-0)   129147  366.7
-*   6.25 ps  1.3164 V  xmcfn (fb-0)   247966  689.6
-* The step is converged: +0.5 mV at half the step. The worst is fb itself, 56 mV past vdd at the start
-* of each falling edge, from the copy of div8's output stage; retime's own nodes read 1.3040 and
-* 1.3062 V (xmw1in, W1's master inverter output against vss, at the first fb edge after power-up),
-* and xmxcp (q3-q2), 1.3713 V at ff_cold before de3fede (52d91bb), 1.2966 and 1.2969 V. The
-* watchdog and retiming figures agree to the printed digit (3.124 and 1.570 fb cycles, margin
-* 1.8852-1.8853 ns).
-* On the sheet before de3fede the same halving at tt (100 to 3.125 ps) never moved by less than 1 mV
-* (1.2987, 1.2987, 1.3084, 1.3058, 1.3101, 1.3116 V): rp and fp overshot the rails (rp by 95 mV at
-* ff_cold at 52d91bb) and kicked held nodes as they fell, and the overlap of q2's dip with q3's
-* rise moved with the step.
-* At 200 ps the run stops (timestep too small) with the logic's flops on retime's outputs.
+* to tstop; its step follows the edges, at most 12.5 ps between them. The maximum step, halved at tt
+* from 100 ps (signoff sim of this deck, its step alone changed; 6.25 and 3.125 ps by ngspice alone on the
+* same run.sp, as the bench's 10-minute slot stopped them), thin_ox_vmax_v, its device, timepoints,
+* CPU seconds:
+*   100 ps   1.2987 V  xmr2n (rp-0)     33227  130.2
+*    50 ps   1.2987 V  xmr2n (rp-0)     43993  165.2
+*    25 ps   1.3084 V  xmxcp (q3-q2)    69875  213.0
+*    12.5 ps 1.3058 V  xmxcp (q3-q2)   129147  374.6
+*    6.25 ps 1.3101 V  xmxcp (q3-q2)   247966  712.3
+*   3.125 ps 1.3116 V  xmxcp (q3-q2)   484825 1350.3
+* From 25 ps down the worst is one event 4.1 ns after ref stops (204.12 ns at tt), where xmxcp's q2
+* dips to -0.07 V while q3 rises: a race whose overlap moves with the step (the same device's
+* repeated events read 1.3014 V at 6.25 ps). No halving down to 3.125 ps moved the figure by less
+* than 1 mV (25 to 12.5 ps: -2.6 mV; 12.5 to 6.25 ps: +4.3 mV; 6.25 to 3.125 ps: +1.5 mV):
+* the step is not shown converged.
+* 12.5 ps, the finest step that runs within the slot, is pinned, with its own halving's 4.3 mV as
+* its figure's step error. The watchdog and retiming figures agree from 25 ps down
+* (3.108 fb cycles, 1.564 fb cycles, margin 1.9091-1.9094 ns). At 200 ps the run stops (timestep too
+* small) with the logic's flops on retime's outputs.
 .control
 set num_threads=1
 tran 10p 1482n 0 12.5p

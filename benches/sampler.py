@@ -44,8 +44,7 @@ the divider chain bench walks cml2cmos in the chain).
     div8's last stage only: its flops A and B, its clock buffers, the inverter into B and the fb and
     fbb drivers, with s0 given as in the IP by a copy of flop 0 and loaded by a copy of flop 1 (every
     device as in div8's netlist; design review R25), clocked through the same copy of cml2cmos's output
-    stage, into bbpd (no retime: its gate load on bb is a further 2 fF, and its gate load on fb a copy of its
-    devices gated by fb, from retime's netlist). Flop 0's D is a source whose
+    stage, into bbpd (no retime; its gate load on bb is a further 2 fF). Flop 0's D is a source whose
     40 ps edges come while its master is shut (ck high), so s0's edges are flop 0's own, one ck edge
     later, 4 ck periods high and 4 low as the ring gives them. Each run has four reference cycles:
     fb 60 ps early (bb = 1), a test error for the branch after a 1, fb 60 ps late (bb = 0), a test
@@ -246,22 +245,6 @@ def output_stage(text, cell="cml2cmos", port="o"):
         if not set(line.split()[1:5]) <= {inp, mid, port, "vdd", "vss"}:
             raise RuntimeError(f"{cell}: the output stage's device {line.split()[0]} reaches another net")
     return [f".subckt ck_drv {inp} {port} vdd vss", *first, *last, ".ends"]
-
-
-def retime_fb_load(text):
-    """retime's gate load on fb as its own subcircuit retime_fb (fb vdd vss): every device of retime whose gate
-    is fb, its line as in the netlist (the decision runs hold no retime, but in the IP fb carries it, and bbpd
-    gives fbb a dummy of it). No such device, a port missing, or a device that is not a thin-oxide MOS raises."""
-    ports, body = subckt_lines(text, "retime")
-    if not {"fb", "vdd", "vss"} <= set(ports):
-        raise RuntimeError(f"retime: ports {ports} lack fb, vdd or vss")
-    gated = [line for line in body if len(line.split()) > 5 and line.split()[2] == "fb"]
-    if not gated:
-        raise RuntimeError("retime: no device with its gate on fb")
-    for line in gated:
-        if line.split()[5] not in ngspice.THIN:
-            raise RuntimeError(f"retime: {line.split()[0]} on fb is not a thin-oxide MOS")
-    return [".subckt retime_fb fb vdd vss", *gated, ".ends"]
 
 
 def ck_driver():
@@ -541,13 +524,12 @@ def release_same(transition, delay, bracket, ck_lag=0.0):
 def decision_body(ref):
     """The decision deck: ref at the pin, the clock through cml2cmos's output stage, flop 0's D (its 50 %
     points D0_AT after the source's ck edge, so that s0 moves on the next ck edge, T_REF / 2 high and low
-    from 2 ns), div8's last stage with flops 0 and 1, retime's gate load on fb, and bbpd."""
+    from 2 ns), div8's last stage with flops 0 and 1, and bbpd."""
     ramp = D0_EDGE
     at = T_REF / 2 - T_CK + D0_AT - ramp / 2
     return ["Vvdd vdd 0 {vdd}", *ref, *clock_lines(0.0),
             f"Vd0 d0 0 pulse(0 {{vdd}} {at:.6e} {ramp:.3e} {ramp:.3e} {T_REF / 2 - ramp:.6e} {T_REF:.6e})",
             "Cw_ref ref 0 10f", "Cw_fb fb 0 10f", "Cw_fbb fbb 0 10f", "Cw_bb bb 0 4f",
-            *retime_fb_load(cell_text("retime")), "Xretfb fb vdd 0 retime_fb",
             *last_stage_subckt(),
             "Xlast ck d0 s0 fb fbb vdd 0 div8_last",
             "Xbbpd ref fb bb vdd 0 fbb bbpd"]

@@ -11,12 +11,12 @@ sample for all its units):
         a side over the same window of both runs (OSC_WINDOW), so that the start-up's drift is common
         to both and falls out of their difference.
   bank  the tib bank (spice/tib_bank.sp: 64 varpair units, the coupling cap_cmim and gate rppd a side)
-        with its drivers (spice/bank_drv.sp: each bit's d and db from its own driver) on the top's quiet
-        bank supply (the kit RC filter of spice/boniq.sp) and the bias block that makes vg from it, driven from an ideal 8 GHz differential sine round vcc whose amplitude a side is the
+        with its drivers (spice/bank_drv.sp, the kit's inverter making each db) and the bias block that
+        makes vg, driven from an ideal 8 GHz differential sine round vcc whose amplitude a side is the
         oscillator's swing in that window (the sine stands for the oscillator's tank across the bank:
         a capacitance measurement at the swing the oscillator sets, in which the tank's impedance
         does not enter); one ngspice run, one transient at each code 0..64
-        (thermometer: the logic's bit t<i> into its driver, which makes d<i> and db<i>), each from the
+        (thermometer: the logic's bit t<i> on d<i>, its driver's inverse on db<i>), each from the
         code's own operating point (bank_run). The effective capacitance of a side at a code is the
         fundamental of the current the tank source drives into it, in phase with dV/dt, over the
         whole cycle(s) MEAS_FROM..MEAS_FROM + MEAS_CYCLES (fundamental_c); the tank sees the two
@@ -150,10 +150,9 @@ def step_figures(cdiff, fa, fb, tib_a=24, tib_b=40):
 
 
 def kit_cells():
-    """Writes kit_cells.sp to the run folder: the kit's sg13g2_inv_1, from the kit's standard-cell
-    netlist, which signoff adds to $SIGNOFF_NETLIST only after a listed leaf that uses it (here none
-    does). bank_drv no longer uses it (its bit_drv is drawn of the kit's MOS); the search part needs
-    it (loop.kit_copies), and in the decks it is defined and unused. Returns its path."""
+    """Writes kit_cells.sp to the run folder: the kit's sg13g2_inv_1 (bank_drv's driver), from the kit's
+    standard-cell netlist, which signoff adds to $SIGNOFF_NETLIST only after a listed leaf that uses it
+    (here none does). Returns its path."""
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     found = re.search(r"(?ims)^\.subckt\s+sg13g2_inv_1\s.*?^\.ends\b[^\n]*", kit.read_text())
     if not found:
@@ -197,17 +196,14 @@ def bank_run(amp):
     """
     name = "bank"
     t_bits = " ".join(f"t{k}" for k in range(64))
-    td_bits = " ".join(f"td{k}" for k in range(64))
     tb_bits = " ".join(f"tb{k}" for k in range(64))
     stop = (MEAS_FROM + MEAS_CYCLES) * T0
     deck = [f"* BONIQ varpair bench: the tib bank from an ideal tank, {amp * 1e3:.1f} mV a side, each code 0..64",
             f".include \"{HEADER}\"", f".include \"{NETLIST}\"",
             *(f".include \"{ROOT / 'spice' / f}.sp\"" for f in ("tib_bank", "bank_drv")), f".include \"{kit_cells()}\"",
             "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Iiref iref 0 50u",
-            "* the quiet bank supply vddq and the bias block that makes vg from it, as in spice/boniq.sp",
-            "* (the top's kit RC filter, and vg's 2 fF wire load)",
-            "XRq vdd vddq 0 rppd w=2e-6 l=3.9e-6 b=0 m=1", "XCq vddq 0 cap_cmim w=115e-6 l=115e-6 m=1",
-            "Xbias iref ib_core ib_buf ib_qdiv ib_div2 ib_c2c ib_iq ib_ddi ib_ddq vg vcc vddq 0 bias", "Cw_vg vg 0 2f",
+            "* the bias block makes vg, as in spice/boniq.sp (its 2 fF wire load too)",
+            "Xbias iref ib_core ib_buf ib_qdiv ib_div2 ib_c2c ib_iq ib_ddi ib_ddq vg vcc vdd 0 bias", "Cw_vg vg 0 2f",
             "* the tank: an ideal differential sine round vcc, from its zero crossing. It stands for the oscillator's",
             "* tank across the bank, whose swing the oscillator sets (measured in the osc runs, OSC_WINDOW): the bench",
             "* measures the bank's capacitance at that swing, the current the swing drives into it, so the tank's own",
@@ -216,9 +212,8 @@ def bank_run(amp):
             "* the logic's bits, a thermometer (set by the control block); tfb's bits held at 0"]
     deck += [f"Vt{k} t{k} 0 0" for k in range(64)]
     deck += [f"Vf{k} f{k} 0 0" for k in range(8)]
-    deck += [f"Xdrv vddq 0 {t_bits} f0 f1 f2 f3 f4 f5 f6 f7 {td_bits} {tb_bits} fd0 fd1 fd2 fd3 fd4 fd5 fd6 fd7 "
-             "fx0 fx1 fx2 fx3 fx4 fx5 fx6 fx7 bank_drv",
-             f"Xtib vddq 0 tp tn vg {td_bits} {tb_bits} tib_bank",
+    deck += [f"Xdrv vdd 0 {t_bits} f0 f1 f2 f3 f4 f5 f6 f7 {tb_bits} fx0 fx1 fx2 fx3 fx4 fx5 fx6 fx7 bank_drv",
+             f"Xtib vdd 0 tp tn vg {t_bits} {tb_bits} tib_bank",
              ".options method=trap",
              ".save i(vtp) i(vtn) v(vg) v(xtib.gp) v(xtib.gn)",
              ".control", "set num_threads=1"]

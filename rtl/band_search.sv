@@ -21,13 +21,10 @@
 //    with the code; a divider that drops edges at the top of the range reads low where it is fast.
 // A failed check raises amp one code (amp_boost), sets retry_o, and restarts the pvt search;
 // after MAX_RETRY retries fail_o rises and the search stops: no count is ever trusted after that.
-// Amplitude: AMP_BY_PVT gives the amp code of each eighth of the pvt range (index pvt[5:3]). The
-// coil's loss is a series R, so at one tail current the tank's swing grows with frequency: the
-// table falls from 11 at the bottom of the range (pvt 56-63) to 1 at the top (pvt 0-7), each entry
-// the code that keeps the core's forward Vbc and Vce inside their limits at ff_cold at the entry's
-// top, from the oscillator bench's swing by entry (which runs the top and bottom of every entry).
-// A table by pvt code cannot hold the swing over corners: at one code the bench reads it 1.35 to 2
-// times higher at ff_cold than at ss_hot. The retry boost adds to it, up to the largest amp code.
+// Amplitude: AMP_BY_PVT gives the amp code of each eighth of the pvt range (index pvt[5:3]), lower
+// at low pvt codes (the top of the range), where amp 8 overstressed in the first cut's oscillator
+// runs; the table's values wait for the oscillator bench (pending amp_by_pvt). The retry boost
+// adds to it, up to the largest amp code.
 // After the search, acq moves by acq_up_i / acq_dn_i (count pull-in toward the target, case 4 of
 // the second review, and the re-centre of recentre), saturating at 0 and AcqMax.
 
@@ -47,8 +44,8 @@ module band_search #(
   parameter int unsigned DIR_MIN_Q8      = 6,     // least count move: 0.023 edges a pvt code a clk_log
   parameter int unsigned MAX_RETRY       = 4,     // amplitude retries before fail_o
   parameter int unsigned AMP_MAX         = 15,    // largest amp code
-  // amp code by pvt[5:3], entry k at bits [4k+3:4k]: 1 at the top of the range up to 11
-  parameter logic [31:0] AMP_BY_PVT      = 32'hBA98_7641,
+  // amp code by pvt[5:3], entry k at bits [4k+3:4k]: 6 at the top of the range up to 8
+  parameter logic [31:0] AMP_BY_PVT      = 32'h8888_7766,
   localparam int unsigned PvtW           = 6,
   localparam int unsigned AcqW           = 7,     // acq code 0..64
   localparam int unsigned AmpW           = 4

@@ -16,24 +16,11 @@
 + t56 t57 t58 t59 t60 t61 t62 t63   f0 f1 f2 f3 f4 f5 f6 f7   chop_d chop_q ck_cmp cmp_di cmp_dq
 + cmp_iq rst_n
 
-* supply decoupling (kit MIM, 1.5 fF/um2): 20 pF on each supply beside the macro's pins, against
-* the core's and the dividers' current at 8 and 4 GHz (115 um square each)
-XCdcc vcc vss cap_cmim w=115e-6 l=115e-6 m=1
-XCddd vdd vss cap_cmim w=115e-6 l=115e-6 m=1
+* bias: iref in, 50 uA into each block's ib, vg for the varactor gates
+Xbias iref ib_core ib_buf ib_qdiv ib_div2 ib_c2c ib_iq ib_ddi ib_ddq vg vcc vdd vss bias
 
-* vddq, the quiet bank supply (design review R27): the varactors' n-wells, their bit drivers and vg,
-* filtered from vdd by the kit's RC inside the macro, so no new pin. 500 ohm (rppd 2 um wide) and
-* 20 pF (cap_cmim 115 um square): a 16 MHz corner, -24 dB at the 250 MHz reference and its
-* harmonics from the logic and the dividers on vdd; its load is vg's divider (15 uA) and the
-* drivers' charge at a code step (about 12 fC a unit), so vddq sits about 8 mV under vdd
-XRq vdd vddq vss rppd w=2e-6 l=3.9e-6 b=0 m=1
-XCq vddq vss cap_cmim w=115e-6 l=115e-6 m=1
-
-* bias: iref in, 50 uA into each block's ib, vg for the varactor gates (half of vddq)
-Xbias iref ib_core ib_buf ib_qdiv ib_div2 ib_c2c ib_iq ib_ddi ib_ddq vg vcc vddq vss bias
-
-* the oscillator: core, coil, banks and their drivers; dco's vdd is the quiet bank supply
-Xdco vcc vddq vss tp tn ib_core vg amp3 amp2 amp1 amp0 p5 p4 p3 p2 p1 p0 a0 a1 a2 a3 a4 a5 a6 a7 a8
+* the oscillator: core, coil, banks and their drivers
+Xdco vcc vdd vss tp tn ib_core vg amp3 amp2 amp1 amp0 p5 p4 p3 p2 p1 p0 a0 a1 a2 a3 a4 a5 a6 a7 a8
 + a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 a32 a33
 + a34 a35 a36 a37 a38 a39 a40 a41 a42 a43 a44 a45 a46 a47 a48 a49 a50 a51 a52 a53 a54 a55 a56 a57
 + a58 a59 a60 a61 a62 a63 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20

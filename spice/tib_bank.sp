@@ -1,14 +1,8 @@
-* tib_bank: 64 varpair units, thermometer; bit i at 1 puts d<i> at vdd (A inverted), db<i> at 0.
-* vdd here is the quiet bank supply (the top's vddq): the units' n-wells and the drivers' rail.
+* tib_bank: 64 varpair units, thermometer; bit i at 1 puts d<i> at 1.2 V (A inverted), db<i> at 0.
 * Gates of a side share one node: ONE cap_cmim to the tank, ONE rppd to vg (R10).
-* vg is half of vdd (bias): a gate swinging +-s round it sees vdd/2 + s to the n-well and d at vdd
-* and to db at 0, so s may reach 1.32 - vdd/2 (0.69 V at 1.26 V) against the 0.32 V that the held
-* 0.45 V a side gives at k = 0.71 (design review R27).
-* Gate node a side: the units (about 0.6 fF each at vg = vdd/2), the gate rppd's 1.8 fF and the
-* wire below: C_p 33.3 fF through the 8.6 um cmim at code 0 gave 47 fF (varpair bench, signoff sim
-* --corner tt --samples 0 -j 1 at 79e3913, the A width 0.40 um then).
-* cmim 9.0 um (124 fF) holds k = Cc / (Cc + Cg) near 0.70 with the wider A; the step reaches
-* the tank as dC k^2 a side. 20 k to vg: w R C = 160 at the gate node, small loss.
+* Gate node about 46 fF a side; cmim 8.6 um (113 fF) gives k = 0.71, so the 0.16 fF pair step
+* reaches the tank as 0.16*k^2 = 80 aF a side (250 kHz) and the gate swings 0.71 of the tank.
+* 20 k to vg: w R C = 160 at the gate node, small loss.
 .subckt tib_bank vdd vss tp tn vg d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18
 + d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 d40 d41 d42
 + d43 d44 d45 d46 d47 d48 d49 d50 d51 d52 d53 d54 d55 d56 d57 d58 d59 d60 d61 d62 d63 db0 db1 db2
@@ -16,14 +10,10 @@
 + db24 db25 db26 db27 db28 db29 db30 db31 db32 db33 db34 db35 db36 db37 db38 db39 db40 db41 db42
 + db43 db44 db45 db46 db47 db48 db49 db50 db51 db52 db53 db54 db55 db56 db57 db58 db59 db60 db61
 + db62 db63
-XCp tp gp cap_cmim w=9.0e-6 l=9.0e-6 m=1   ; coupling, 2.4x the side's gate capacitance (k 0.70)
-XCn tn gn cap_cmim w=9.0e-6 l=9.0e-6 m=1
+XCp tp gp cap_cmim w=8.6e-6 l=8.6e-6 m=1   ; coupling, 2.5x the side's gate capacitance
+XCn tn gn cap_cmim w=8.6e-6 l=8.6e-6 m=1
 XRp gp vg vss rppd w=0.5e-6 l=39e-6 b=0 m=1   ; gate bias from vg
 XRn gn vg vss rppd w=0.5e-6 l=39e-6 b=0 m=1
-* gate-node wire a side, shared by the 64 units: 77 um (64 units at a 1.2 um pitch) + 15 um to the cmim = 92 um of Metal5 at the kit's
-* 0.0857 fF/um (libs.tech/librelane config.tcl, LAYERS_RC) = 7.9f
-Cwgp gp vss 7.9f
-Cwgn gn vss 7.9f
 X0 gp gn d0 db0 vdd varpair
 X1 gp gn d1 db1 vdd varpair
 X2 gp gn d2 db2 vdd varpair

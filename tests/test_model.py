@@ -510,9 +510,8 @@ class EdgeCrossings(unittest.TestCase):
             tc = self.TF - (n - 1 - k) * 20e-12
             rising = (n - 1 - k) % 2 == 0                 # fb rises, the node before it falls, ...
             v = trapezoid(self.t, tc, None, self.SLEW) if rising else 1.2 - trapezoid(self.t, tc, None, self.SLEW)
-            if k == 0:                                    # div2's clock: 4 GHz, three crossings in its window, the last one
-                # taken, in the direction the path's length gives it (it rises at tc, or half a period before)
-                v = clock(self.t, 4e9, tc - (0.0 if rising else 125e-12), self.SLEW, vdd=1.2)
+            if k == 0:                                    # div2's clock: 4 GHz, three crossings in its window, the last one taken
+                v = clock(self.t, 4e9, tc - 125e-12, self.SLEW, vdd=1.2)
             if isinstance(node, tuple):
                 w[f"v({node[0]})"], w[f"v({node[1]})"] = v, 1.2 - v
                 expected.append(("dividers", model.node_label(node), tc, (1 if rising else -1) * 2 * self.SLEW))

@@ -1,5 +1,5 @@
 """Known-answer tests of the oscillator bench's measurements (benches/osc.py): state_frequency, stress,
-unit_capacitances, tank_q, q_budget, read_complex_raw, swing_extremes, started and the step scale of its halving run. Synthetic waves and
+unit_capacitances, tank_q, read_complex_raw and the step scale of its halving run. Synthetic waves and
 .ac vectors are built here; rlc_ac, written at test time by tests/cases/raw_cases.py, is a known RLC
 tank in the raw .ac form the bench reads. No test runs ngspice.
 
@@ -216,65 +216,6 @@ class TankQ(unittest.TestCase):
             osc.tank_q(ac, "nan")
 
 
-def budget_ac(g, c, l=1e-9, core=(2e-3, 20e-15)):
-    """.ac vectors of the bench's form for a tank of parts in parallel: g and c {part: S, F} for pvt (split
-    over six bits), acq (over 64 units) and others (no sense of its own), a coil of l with g["coil"] in
-    parallel behind the coil's senses, and a core of -core[0] S and core[1] F behind the core's."""
-    f = np.linspace(5e9, 13e9, 321)
-    w = 2 * np.pi * f
-    y = {"coil": g["coil"] + 1 / (1j * w * l), "core": -core[0] + 1j * w * core[1]}
-    for part in ("pvt", "acq", "others"):
-        y[part] = g[part] + 1j * w * c[part]
-    vd = 1 / sum(y.values())                   # 1 A into the tank
-    ac = {"frequency": f + 0j, "v(xtop.tp)": vd / 2, "v(xtop.tn)": -vd / 2}
-    for name, key in (("core", "vsc"), ("coil", "vsl")):
-        ac[f"i(v.xtop.xdco.{key}p)"] = y[name] * vd
-        ac[f"i(v.xtop.xdco.{key}n)"] = -y[name] * vd
-    for b in range(6):
-        ac[f"i(v.xtop.xdco.xpvt.vs{b}p)"] = y["pvt"] / 6 * vd
-        ac[f"i(v.xtop.xdco.xpvt.vs{b}n)"] = -y["pvt"] / 6 * vd
-    for k in range(64):
-        ac[f"i(v.xtop.xdco.xacq.vsp{k})"] = y["acq"] / 64 * vd
-        ac[f"i(v.xtop.xdco.xacq.vsn{k})"] = -y["acq"] / 64 * vd
-    return ac
-
-
-class QBudget(unittest.TestCase):
-    G = {"coil": 1 / 1000, "pvt": 1 / 4000, "acq": 1 / 20000, "others": 1 / 10000}
-    C = {"pvt": 250e-15, "acq": 50e-15, "others": 80e-15}
-
-    def test_known_shares(self):
-        # checks: 1 nH with 0.4 pF in all (the core's 20 fF in it) resonates at 7.958 GHz, where w0 C / G gives
-        # shares of 20, 80, 400 and 200 (within 0.5 %: a factor of 2 or a part read for another misses),
-        # the pvt bank's branch Q w0 250 fF / 0.25 mS = 50, and 1 / tank_q is the sum of 1 / share
-        parts, c_core = osc.q_budget(budget_ac(self.G, self.C), "known")
-        for part, want in (("coil", 20.0), ("pvt", 80.0), ("acq", 400.0), ("others", 200.0)):
-            self.assertAlmostEqual(parts[part][0] / want, 1.0, delta=5e-3, msg=part)
-        self.assertAlmostEqual(parts["pvt"][1] / 50.0, 1.0, delta=5e-3)
-        self.assertAlmostEqual(parts["acq"][2] / 50e-15, 1.0, delta=1e-6)
-        self.assertAlmostEqual(c_core / 20e-15, 1.0, delta=1e-6)
-        q = osc.tank_q(budget_ac(self.G, self.C), "known")[0]
-        self.assertAlmostEqual(q * sum(1 / parts[p][0] for p in osc.BUDGET), 1.0, delta=1e-9)
-
-    def test_parts_swapped_swap_their_shares(self):
-        # checks: the pvt and acq losses exchanged exchange their shares (80 and 400 become 400 and 80): each
-        # share is its own part's, not a position in a list
-        g = dict(self.G, pvt=self.G["acq"], acq=self.G["pvt"])
-        parts, _ = osc.q_budget(budget_ac(g, self.C), "swapped")
-        self.assertAlmostEqual(parts["pvt"][0] / 400.0, 1.0, delta=5e-3)
-        self.assertAlmostEqual(parts["acq"][0] / 80.0, 1.0, delta=5e-3)
-
-    def test_missing_or_lossless_part_fails(self):
-        # checks: no coil sense raises KeyError; a part with no loss (or a gain) raises RuntimeError, never an
-        # infinite or negative share
-        ac = budget_ac(self.G, self.C)
-        del ac["i(v.xtop.xdco.vslp)"]
-        with self.assertRaises(KeyError):
-            osc.q_budget(ac, "no coil")
-        with self.assertRaises(RuntimeError):
-            osc.q_budget(budget_ac(dict(self.G, others=-1e-5), self.C), "gain")
-
-
 class ReadComplexRaw(unittest.TestCase):
     def test_known_file(self):
         # checks: the RLC case reads back as written: 161 points from 5 to 13 GHz, and
@@ -299,61 +240,6 @@ class ReadComplexRaw(unittest.TestCase):
                 path.write_bytes(bad)
                 with self.assertRaises(ValueError):
                     osc.read_complex_raw(path)
-
-
-class SwingExtremes(unittest.TestCase):
-    STATES = [(7, 64, 32, 3), (0, 0, 0, 0), (8, 0, 32, 3), (15, 64, 32, 3), (63, 64, 64, 8)]
-    SWING = [0.41, 0.47, 0.44, 0.36, 0.39]
-
-    def test_known_answer(self):
-        # checks: the least (0.36 V, state 3) and largest (0.47 V, state 1), and each table entry's
-        # least and largest: entry 0 holds states 0, 1 (0.41-0.47), entry 1 states 2, 3 (0.36-0.44),
-        # entry 7 state 4 alone
-        (low, k_low), (high, k_high), entries = osc.swing_extremes(self.STATES, self.SWING)
-        self.assertEqual((low, k_low, high, k_high), (0.36, 3, 0.47, 1))
-        self.assertEqual(entries, {0: (0.41, 0.47), 1: (0.36, 0.44), 7: (0.39, 0.39)})
-
-    def test_both_orders(self):
-        # checks: the same extremes with the states reversed, each at its own (reversed) index
-        (low, k_low), (high, k_high), entries = osc.swing_extremes(self.STATES[::-1], self.SWING[::-1])
-        self.assertEqual((low, k_low, high, k_high), (0.36, 1, 0.47, 3))
-        self.assertEqual(entries, {0: (0.41, 0.47), 1: (0.36, 0.44), 7: (0.39, 0.39)})
-
-    def test_missing_or_garbled_fails(self):
-        # checks: no state, lengths that differ, NaN, zero or a negative swing raise ValueError
-        for states, swing in (([], []), (self.STATES, self.SWING[:-1]), (self.STATES, [0.4, np.nan, 0.4, 0.4, 0.4]),
-                              (self.STATES, [0.4, 0.0, 0.4, 0.4, 0.4]), (self.STATES, [0.4, -0.4, 0.4, 0.4, 0.4])):
-            with self.assertRaises(ValueError):
-                osc.swing_extremes(states, swing)
-
-
-class Started(unittest.TestCase):
-    def halves(self, v):
-        t = np.arange(0, 3 * NS, 2.5e-12)
-        wave = v(t) * np.sin(2 * np.pi * 8e9 * t)
-        return (osc.state_frequency(t, wave, 1.9 * NS, 2.35 * NS, least=5)[1],
-                osc.state_frequency(t, wave, 2.35 * NS, 2.8 * NS, least=5)[1])
-
-    def test_held_and_grown_start_a_dying_ring_does_not(self):
-        # checks: a held 0.4 V a side oscillation and one still growing (tau 1 ns) have started; the
-        # start-up kick's ring dying with the tank's 0.3 ns (0.22 of the first half's swing in the
-        # second) and one dying with 3 ns (0.86: just under the 0.9 line) have not; a swapped order
-        # of the halves (a dying one read as growing) would pass the dying ring, so this catches it
-        held = self.halves(lambda t: 0.8 + 0 * t)
-        grown = self.halves(lambda t: 0.8 * (1 - np.exp(-t / 1e-9)))
-        dying = self.halves(lambda t: 0.8 * np.exp(-t / 0.3e-9))
-        slow = self.halves(lambda t: 0.8 * np.exp(-t / 3e-9))
-        self.assertTrue(osc.started(*held))
-        self.assertTrue(osc.started(*grown))
-        self.assertFalse(osc.started(*dying))
-        self.assertFalse(osc.started(*slow))
-        self.assertTrue(osc.started(*dying[::-1]))
-
-    def test_garbled_fails(self):
-        # checks: NaN, zero or a negative swing raises ValueError
-        for first, second in ((np.nan, 0.4), (0.4, 0.0), (-0.4, 0.4)):
-            with self.assertRaises(ValueError):
-                osc.started(first, second)
 
 
 class StepScale(unittest.TestCase):

@@ -689,24 +689,6 @@ class Stages(unittest.TestCase):
             sampler.NETLIST = saved
             os.unlink(f.name)
 
-    def test_retime_fb_load_known_answer(self):
-        # the four devices gated by fb, in the netlist's order, and not the inverter behind them
-        text = (CASES / "sampler_retime_fb.spice").read_text()
-        lines = sampler.retime_fb_load(text)
-        self.assertEqual(lines[0], ".subckt retime_fb fb vdd vss")
-        self.assertEqual([line.split()[0] for line in lines[1:-1]], ["XMCFp", "XMCFn", "XMF1p", "XMF1n"])
-        self.assertEqual(lines[-1], ".ends")
-
-    def test_retime_fb_load_missing_or_garbled_fails(self):
-        # no device on fb, a resistor on fb, fb not a port, no retime at all: raise
-        text = (CASES / "sampler_retime_fb.spice").read_text()
-        no_fb = re.sub(r"^XM(CF|F1).*\n", "", text, flags=re.M)
-        resistor = text.replace("XMCFn vss fb vss vss sg13_lv_nmos", "XMCFn vss fb vss vss rppd")
-        no_port = text.replace(" fb bb rst_n", " bb rst_n")
-        for bad in (no_fb, resistor, no_port, text.replace("retime", "retim")):
-            with self.assertRaises(RuntimeError):
-                sampler.retime_fb_load(bad)
-
     def test_output_stage_known_answer(self):
         # cml2cmos's last two inverters, in order, from net3 to o
         text = (CASES / "sampler_cells.spice").read_text()

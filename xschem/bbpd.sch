@@ -48,10 +48,7 @@ N -40 480 120 480 {lab=vss}
 N 120 480 240 480 {lab=vss}
 N 240 480 360 480 {lab=vss}
 N 360 480 600 480 {lab=vss}
-N -100 -200 -80 -200 {lab=fb}
-N -80 -200 -20 -200 {lab=fb}
-N -80 -250 -80 -200 {lab=fb}
-N -80 -200 -80 -150 {lab=fb}
+N -100 -200 -20 -200 {lab=fb}
 N -20 -200 80 -200 {lab=fb}
 N 80 -250 80 -200 {lab=fb}
 N 80 -200 80 -150 {lab=fb}
@@ -83,10 +80,7 @@ N 720 -220 740 -220 {lab=vdd}
 N 740 -220 740 -280 {lab=vdd}
 N 720 -180 740 -180 {lab=vss}
 N 740 -180 740 -120 {lab=vss}
-N -100 100 -80 100 {lab=fbb}
-N -80 100 -20 100 {lab=fbb}
-N -80 50 -80 100 {lab=fbb}
-N -80 100 -80 150 {lab=fbb}
+N -100 100 -20 100 {lab=fbb}
 N -20 100 80 100 {lab=fbb}
 N -20 50 -20 100 {}
 N -20 100 -20 150 {}
@@ -256,15 +250,15 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=MF1P l=0.13u w=3.6u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -150 0 0 {name=MF1N l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -250 2 0 {name=c3 lab=vdd}
 C {lab_pin.sym} 120 -150 2 0 {name=c4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -250 0 0 {name=MF2P l=0.18u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -250 0 0 {name=MF2P l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -150 0 0 {name=MF2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 -250 2 0 {name=c5 lab=vdd}
 C {lab_pin.sym} 240 -150 2 0 {name=c6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -250 0 0 {name=MF3P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -150 0 0 {name=MF3N l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -150 0 0 {name=MF3N l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -250 2 0 {name=c7 lab=vdd}
 C {lab_pin.sym} 360 -150 2 0 {name=c8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -250 0 0 {name=MF4P l=0.18u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -250 0 0 {name=MF4P l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -150 0 0 {name=MF4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 -250 2 0 {name=c9 lab=vdd}
 C {lab_pin.sym} 600 -150 2 0 {name=c10 lab=vss}
@@ -284,15 +278,15 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 50 0 0 {name=MG1P l=0.13u w=3.6u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 150 0 0 {name=MG1N l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 50 2 0 {name=c18 lab=vdd}
 C {lab_pin.sym} 120 150 2 0 {name=c19 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 50 0 0 {name=MG2P l=0.18u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 50 0 0 {name=MG2P l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 150 0 0 {name=MG2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 50 2 0 {name=c20 lab=vdd}
 C {lab_pin.sym} 240 150 2 0 {name=c21 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 50 0 0 {name=MG3P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 150 0 0 {name=MG3N l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 150 0 0 {name=MG3N l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 50 2 0 {name=c22 lab=vdd}
 C {lab_pin.sym} 360 150 2 0 {name=c23 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 50 0 0 {name=MG4P l=0.18u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 50 0 0 {name=MG4P l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 150 0 0 {name=MG4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 50 2 0 {name=c24 lab=vdd}
 C {lab_pin.sym} 600 150 2 0 {name=c25 lab=vss}
@@ -308,23 +302,23 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 350 0 0 {name=MR1P l=0.13u w=3.6u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 450 0 0 {name=MR1N l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 350 2 0 {name=c31 lab=vdd}
 C {lab_pin.sym} 120 450 2 0 {name=c32 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 350 0 0 {name=MR2P l=0.18u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 350 0 0 {name=MR2P l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 450 0 0 {name=MR2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 350 2 0 {name=c33 lab=vdd}
 C {lab_pin.sym} 240 450 2 0 {name=c34 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 350 0 0 {name=MR3P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 450 0 0 {name=MR3N l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 450 0 0 {name=MR3N l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 350 2 0 {name=c35 lab=vdd}
 C {lab_pin.sym} 360 450 2 0 {name=c36 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 350 0 0 {name=MR4P l=0.18u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 350 0 0 {name=MR4P l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 450 0 0 {name=MR4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 350 2 0 {name=c37 lab=vdd}
 C {lab_pin.sym} 600 450 2 0 {name=c38 lab=vss}
 C {lab_pin.sym} 400 400 0 0 {name=m39 lab=refb}
 C {lab_pin.sym} 880 20 0 0 {name=m40 lab=refi}
-T {fb chain, four inverters. The first: pmos 1.5 times the nmos, which puts its DC trip point at vdd/2 at every corner (0.599 / 0.566 / 0.634 V against 0.600 / 0.570 / 0.630 V at tt / ss_hot / ff_cold)} -60 -570 0 0 0.2 0.2 {}
-T {3.6/2.4 um first, into 1.4/0.18 um pmos and 0.3 um nmos (fanout 0.35): it switches within a few ps of the pin crossing vdd/2; the rising edge that decides passes stage one's nmos, stage two's pmos, stage three's nmos and stage four's pmos} -60 -545 0 0 0.2 0.2 {}
-T {sized for mismatch: the deciding pmos 0.18 um long (2 nm of length mismatch moved the point 1.26 and 1.02 ps at 0.13 um, 0.49 ps at 0.18 um), stage three 1.2/2.4 um so that its fall into stage four is sharp (10 mV on its nmos moved the point 1.25 ps at 1.2 um, 0.75 ps at 2.4 um), stage four 4.8/0.18 um pmos and 0.15 um nmos: a sharp rise into the input pair and its dummies, and a slow fall, so the tail and the input pair turn off slowly and after the holds of pi and ni are on (dev decks, not kept)} -60 -520 0 0 0.2 0.2 {}
+T {fb chain, four inverters; pmos 1.5 times the nmos in the first three: that puts the DC trip point at vdd/2 at every corner (0.599 / 0.566 / 0.634 V against 0.600 / 0.570 / 0.630 V at tt / ss_hot / ff_cold)} -60 -570 0 0 0.2 0.2 {}
+T {3.6/2.4 um first, into 0.45/0.3 um (fanout 0.2): it switches within a few ps of the pin crossing vdd/2, so its delay follows the pin's edge as little as the kit allows} -60 -545 0 0 0.2 0.2 {}
+T {then 1.2/0.8 um (into 2.55 um of stage four and 1.2 um of the pi and ni holds, or their dummy) and 2.4/0.15 um: a sharp rise into the input pair and its dummies (fanout 1.3), and a slow fall, so the tail and the input pair turn off slowly and after the holds of pi and ni are on} -60 -520 0 0 0.2 0.2 {}
 T {fbi dummies 2.0 um nmos and 1.0 um pmos, gates on the rails: refi's tail and its precharge gates} 640 -140 0 0 0.2 0.2 {}
 T {fbb chain: the fb chain's twin, device for device; the 1.2 um nmos on each third inverter is a dummy of refb's holds} -60 -30 0 0 0.2 0.2 {}
 T {on fbb 4.5/2.95 um of gate on the rails: retime's load on fb (its 4.2/2.8 um dummy and 0.3/0.15 um inverter), so div8's twin drivers see the same} -60 210 0 0 0.2 0.2 {}
@@ -399,16 +393,3 @@ C {lab_pin.sym} 2120 -260 0 0 {name=b38 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 -140 0 1 {name=MLBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -140 0 0 {name=b39 lab=vss}
 T {latch 0.4/0.3 um} 1940 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -250 0 0 {name=MCFP l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -40 -250 2 0 {name=c41 lab=vdd}
-C {lab_pin.sym} -40 -220 2 0 {name=c42 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -150 0 0 {name=MCFN l=0.5u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -40 -150 2 0 {name=c43 lab=vss}
-C {lab_pin.sym} -40 -180 2 0 {name=c44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 50 0 0 {name=MCBP l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -40 50 2 0 {name=c45 lab=vdd}
-C {lab_pin.sym} -40 80 2 0 {name=c46 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 150 0 0 {name=MCBN l=0.5u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -40 150 2 0 {name=c47 lab=vss}
-C {lab_pin.sym} -40 120 2 0 {name=c48 lab=vss}
-T {on fb and on fbb 1.6/1.1 um of 0.5 um gate on the rails (MCFP/MCFN, MCBP/MCBN): it gives fb's edge at the pin ref's (the reference driver's), so that the first stages see equal edges; without it the fast fb edge put the decision point at +2.86 / +4.37 / +1.61 ps at tt / ss_hot / ff_cold, with it -0.12 / +0.37 ps at tt / ss_hot (dev decks of this sizing; the bench's figures in the design notes)} -60 -610 0 0 0.2 0.2 {}

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {bias: a 50 uA hv pmos diode mirrored 1:1 into the eight block currents, and the
-varactor gate bias vg, half of vdd (the top feeds vdd from vddq, the quiet bank supply).
+varactor gate bias vg divided down from vdd.
 Ports: iref (the chip sinks 50 uA), ib_core, ib_buf, ib_qdiv, ib_div2, ib_c2c, ib_iq,
-ib_ddi, ib_ddq (50 uA out each), vg, vcc, vdd (vg's divider only), vss.} -300 -380 0 0 0.3 0.3 {}
+ib_ddi, ib_ddq (50 uA out each), vg, vcc, vdd, vss.} -300 -380 0 0 0.3 0.3 {}
 N -300 -100 1540 -100 {lab=vcc}
 N -80 -30 -80 -100 {lab=vcc}
 N -80 0 -60 0 {lab=vcc}
@@ -104,14 +104,13 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=M5 l=1u w=20u ng=1 m=1 model=sg13
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 0 0 0 {name=M6 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=M7 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M8 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R1 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {40 k over 40 k, equal shapes:
-vg = vdd / 2, 15 uA} 1920 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 140 0 0 {name=R2 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {vg centred: a gate swinging +-s round vg sees
-vdd - vg + s to the n-well and d, vg + s to db at 0;
-both are vdd/2 + s, so s may reach 1.32 - vdd/2
-(0.69 V at 1.26 V) against 0.32 V (0.71 of 0.45 V)} 1600 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R1 w=0.5e-6 l=74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {38 k over 10 k:
+vg = 0.25 V, 25 uA} 1920 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 140 0 0 {name=R2 w=0.5e-6 l=19.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {vg 0.25 V: gate swing +-0.32 V stays in both
+flat regions; 1.2-(0.25-0.32) = 1.27 V worst pair
+(first cut; deck not kept)} 1600 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1960 140 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 T {2 pF: vg quiet
-(20 k source, 40 ns)} 1990 190 0 0 0.2 0.2 {}
+(8 k source, 16 ns)} 1990 190 0 0 0.2 0.2 {}

@@ -116,14 +116,12 @@ T {5 k base bias: 30x the
 150 ohm side of the tank} -340 25 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 220 -40 0 1 {name=R2 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {5 k base bias} 240 25 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 760 -60 0 0 {name=R3 w=0.5e-6 l=8.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {4.4 k over 18.7 k: vb = 0.811 vcc open (2.03 V at 2.5 V).
-At 0.793 vcc the amp table's largest swing (0.43 V a side,
-ff_cold) left the core 0.14 V of forward-Vbc margin (0.259 V)
-and 0.043 V of Vce (1.657 V) (osc bench, ff_cold, 4 samples,
-19afb65); vb 47 mV higher at ff_cold splits them equally} 880 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 760 80 0 0 {name=R4 w=0.5e-6 l=36.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {18.7 k, 100 uA divider
+C {sg13g2_pr/rppd.sym} 760 -60 0 0 {name=R3 w=0.5e-6 l=8.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {4.6 k over 18.5 k: the base bias is 2.0 V open;
+1.95 V with base current, Vce < 1.7 V at the crest,
+forward Vbc < 0.4 V at the trough (first cut; deck not kept)} 880 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 760 80 0 0 {name=R4 w=0.5e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {18.5 k, 100 uA divider
 (4 k source: base current
 moves the base bias 30 mV;
 first cut; deck not kept)} 780 150 0 0 0.2 0.2 {}

@@ -23,9 +23,9 @@ C {iopin.sym} -600 -1300 0 1 {name=p9 lab=vdd}
 C {iopin.sym} -600 1600 0 1 {name=p10 lab=vss}
 T {Every flop: pass gates 0.15/0.13 um (the least channel charge is left on the held node as a gate turns off), latch inverters 0.3/0.15 um, keepers 0.15/1.0 um} -600 -1420 0 0 0.3 0.3 {}
 T {(weak, so an open pass gate overrides them; their long gates load mo and q and slow those edges).} -600 -1380 0 0 0.3 0.3 {}
-T {ref phases: R1 the least inverter, so ref is lightly loaded; rn and rp each carry CPrn, CPrp (1 um2 of gate on vss):} -420 -1130 0 0 0.2 0.2 {}
-T {without them rp went 95 mV past vdd at ff_cold (retime bench at 52d91bb), kicked by R2's channel charge and the data under its pass gates,} -420 -1105 0 0 0.2 0.2 {}
-T {and its fast fall kicked the held nodes; R2 at L 0.13 (less channel charge from gate to drain) and twice as wide drives the load} -420 -1080 0 0 0.2 0.2 {}
+T {ref phases: R1 the least inverter, so ref's 20 ps edge kicks rn little and ref is lightly loaded;} -420 -1130 0 0 0.2 0.2 {}
+T {rn loaded by R2 and the latches is slowed; R2 at L 0.26 gives rp a slow edge, as the pass gates} -420 -1105 0 0 0.2 0.2 {}
+T {inject less of their channel into a held node when they turn off slowly} -420 -1080 0 0 0.2 0.2 {}
 N -600 -900 -320 -900 {lab=ref}
 N -320 -960 -320 -900 {lab=ref}
 N -320 -900 -320 -840 {lab=ref}
@@ -40,32 +40,20 @@ N -280 -900 -280 -870 {lab=rn}
 N -280 -900 -200 -900 {lab=rn}
 N -200 -900 -120 -900 {lab=rn}
 C {lab_pin.sym} -200 -900 3 0 {name=lr5 lab=rn}
-N -200 -900 -200 -760 {lab=rn}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 -760 0 0 {name=MCPrn l=1.0u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1 um2: rn's edge slow and stiff} -200 -700 0 0 0.2 0.2 {}
-C {lab_pin.sym} -160 -790 2 0 {name=lrc1 lab=vss}
-C {lab_pin.sym} -160 -760 2 0 {name=lrc2 lab=vss}
-C {lab_pin.sym} -160 -730 2 0 {name=lrc3 lab=vss}
 N -120 -960 -120 -900 {lab=rn}
 N -120 -900 -120 -840 {lab=rn}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -960 0 0 {name=MR2p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -960 0 0 {name=MR2p l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -990 2 0 {name=lr6 lab=vdd}
 C {lab_pin.sym} -80 -960 2 0 {name=lr7 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -840 0 0 {name=MR2n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -840 0 0 {name=MR2n l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -810 2 0 {name=lr8 lab=vss}
 C {lab_pin.sym} -80 -840 2 0 {name=lr9 lab=vss}
 N -80 -930 -80 -900 {lab=rp}
 N -80 -900 -80 -870 {lab=rp}
 N -80 -900 0 -900 {lab=rp}
 C {lab_pin.sym} 0 -900 2 0 {name=lr10 lab=rp}
-N 0 -900 0 -760 {lab=rp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 -760 0 0 {name=MCPrp l=1.0u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1 um2: rp's edge slow and stiff} 0 -700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 40 -790 2 0 {name=lrc4 lab=vss}
-C {lab_pin.sym} 40 -760 2 0 {name=lrc5 lab=vss}
-C {lab_pin.sym} 40 -730 2 0 {name=lrc6 lab=vss}
 T {fb's load: gate on the rails, 4.2 + 2.8 um, so fb carries about the first cut's inv_4 (7.4 um of gate)} -640 150 0 0 0.2 0.2 {}
-T {and the loop's fb edge and div8's landing stay as tuned; F1, F2, CPfn, CPfp as R1, R2, CPrn, CPrp (fn, fp)} -640 175 0 0 0.2 0.2 {}
+T {and the loop's fb edge and div8's landing stay as tuned; F1, F2 as R1, R2 (fn, fp)} -640 175 0 0 0.2 0.2 {}
 N -600 400 -470 400 {lab=fb}
 N -470 240 -470 400 {lab=fb}
 N -470 400 -470 560 {lab=fb}
@@ -91,30 +79,18 @@ N -280 400 -280 430 {lab=fn}
 N -280 400 -200 400 {lab=fn}
 N -200 400 -120 400 {lab=fn}
 C {lab_pin.sym} -200 400 3 0 {name=lf7 lab=fn}
-N -200 400 -200 540 {lab=fn}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 540 0 0 {name=MCPfn l=1.0u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1 um2: fn's edge slow and stiff} -200 600 0 0 0.2 0.2 {}
-C {lab_pin.sym} -160 510 2 0 {name=lfc1 lab=vss}
-C {lab_pin.sym} -160 540 2 0 {name=lfc2 lab=vss}
-C {lab_pin.sym} -160 570 2 0 {name=lfc3 lab=vss}
 N -120 340 -120 400 {lab=fn}
 N -120 400 -120 460 {lab=fn}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 340 0 0 {name=MF2p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 340 0 0 {name=MF2p l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 310 2 0 {name=lf8 lab=vdd}
 C {lab_pin.sym} -80 340 2 0 {name=lf9 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 460 0 0 {name=MF2n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 460 0 0 {name=MF2n l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 490 2 0 {name=lf10 lab=vss}
 C {lab_pin.sym} -80 460 2 0 {name=lf11 lab=vss}
 N -80 370 -80 400 {lab=fp}
 N -80 400 -80 430 {lab=fp}
 N -80 400 0 400 {lab=fp}
 C {lab_pin.sym} 0 400 2 0 {name=lf12 lab=fp}
-N 0 400 0 540 {lab=fp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 540 0 0 {name=MCPfp l=1.0u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1 um2: fp's edge slow and stiff} 0 600 0 0 0.2 0.2 {}
-C {lab_pin.sym} 40 510 2 0 {name=lfc4 lab=vss}
-C {lab_pin.sym} 40 540 2 0 {name=lfc5 lab=vss}
-C {lab_pin.sym} 40 570 2 0 {name=lfc6 lab=vss}
 T {T: the toggle (rp, rn swapped: open while ref is low, so it takes D on ref rising); output inverter 0.6/0.3 for clk_log's load} 200 -1300 0 0 0.2 0.2 {}
 T {td: clk_log inverted, a driven node for T's pass gate} 1000 -680 0 0 0.2 0.2 {}
 N 960 -1000 1040 -1000 {lab=clk_log}
@@ -138,20 +114,7 @@ N 150 -1250 150 -1030 {lab=td}
 N 150 -1030 200 -1030 {lab=td}
 T {A: the last decision (inverted, from bbn); B: the decision before (both take D on ref falling)} 200 -600 0 0 0.2 0.2 {}
 T {bbn: bb's fast edge meets the least inverter, not a held node} -420 -600 0 0 0.2 0.2 {}
-N -600 -430 -200 -430 {lab=bb}
-N -200 -430 40 -430 {lab=bb}
-T {bb's load, 1 um2 of gate on each rail: without it bbpd's latch kicked bb 74 mV under vss} -420 -660 0 0 0.2 0.2 {}
-T {(ff_cold, retime bench at 52d91bb); it also slows bb's edge into IB} -420 -635 0 0 0.2 0.2 {}
-N -200 -530 -200 -430 {lab=bb}
-N -200 -430 -200 -330 {lab=bb}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -530 0 0 {name=MCBp l=1.0u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -160 -560 2 0 {name=lbc1 lab=vdd}
-C {lab_pin.sym} -160 -530 2 0 {name=lbc2 lab=vdd}
-C {lab_pin.sym} -160 -500 2 0 {name=lbc3 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 -330 0 0 {name=MCBn l=1.0u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -160 -360 2 0 {name=lbc4 lab=vss}
-C {lab_pin.sym} -160 -330 2 0 {name=lbc5 lab=vss}
-C {lab_pin.sym} -160 -300 2 0 {name=lbc6 lab=vss}
+N -600 -430 40 -430 {lab=bb}
 N 40 -490 40 -430 {lab=bb}
 N 40 -430 40 -370 {lab=bb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -490 0 0 {name=MIBp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -287,12 +250,6 @@ N 520 -400 520 -370 {lab=Amo}
 N 520 -400 560 -400 {lab=Amo}
 N 560 -400 560 -140 {lab=Amo}
 N 560 -140 520 -140 {lab=Amo}
-N 560 -140 560 -40 {lab=Amo}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -40 0 0 {name=MCAmo l=0.7u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.5 um2: Amo went 85 mV past vdd at ff_cold (52d91bb)} 540 20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 -70 2 0 {name=lac1 lab=vss}
-C {lab_pin.sym} 600 -40 2 0 {name=lac2 lab=vss}
-C {lab_pin.sym} 600 -10 2 0 {name=lac3 lab=vss}
 N 520 -200 520 -140 {lab=Amo}
 N 520 -140 520 -80 {lab=Amo}
 N 560 -400 560 -430 {lab=Amo}
@@ -538,12 +495,6 @@ N 1680 530 1680 500 {lab=W2qb}
 N 1680 500 1720 500 {lab=W2qb}
 N 1680 760 1680 530 {lab=W2qb}
 N 1720 760 1680 760 {lab=W2qb}
-N 1680 760 1680 960 {lab=W2qb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 960 0 0 {name=MCW2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.25 um2: W2's held node went 93 mV past vdd at ff_cold (52d91bb)} 1600 1020 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1720 930 2 0 {name=lwc1 lab=vss}
-C {lab_pin.sym} 1720 960 2 0 {name=lwc2 lab=vss}
-C {lab_pin.sym} 1720 990 2 0 {name=lwc3 lab=vss}
 N 1720 730 1720 760 {lab=W2qb}
 N 1720 760 1720 790 {lab=W2qb}
 N 1720 440 1720 500 {lab=W2qb}
@@ -622,12 +573,6 @@ N 2580 530 2580 500 {lab=W3qb}
 N 2580 500 2620 500 {lab=W3qb}
 N 2580 760 2580 530 {lab=W3qb}
 N 2620 760 2580 760 {lab=W3qb}
-N 2580 760 2580 960 {lab=W3qb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 960 0 0 {name=MCW3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.25 um2: q3b went 62 mV past vdd at ff_cold (52d91bb)} 2500 1020 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2620 930 2 0 {name=lwc4 lab=vss}
-C {lab_pin.sym} 2620 960 2 0 {name=lwc5 lab=vss}
-C {lab_pin.sym} 2620 990 2 0 {name=lwc6 lab=vss}
 N 2620 730 2620 760 {lab=W3qb}
 N 2620 760 2620 790 {lab=W3qb}
 N 2620 440 2620 500 {lab=W3qb}
@@ -796,12 +741,6 @@ N 4020 1100 4020 1030 {lab=x23}
 T {K: refok = ok registered on fb falling. Master: pass gate, nand with rsti (clears it in reset), keeper;} 4300 200 0 0 0.2 0.2 {}
 T {slave: pass gate, nor with rst (refok low at once in reset), keeper. Pass gates and keepers as in the other flops} 4300 225 0 0 0.2 0.2 {}
 N 4200 850 4200 470 {lab=ok}
-N 4200 850 4200 960 {lab=ok}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4220 960 0 0 {name=MCok l=0.7u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.5 um2: ok, from pass gates, is kicked by x12's and x12b's edges} 4140 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4240 930 2 0 {name=lkc1 lab=vss}
-C {lab_pin.sym} 4240 960 2 0 {name=lkc2 lab=vss}
-C {lab_pin.sym} 4240 990 2 0 {name=lkc3 lab=vss}
 N 4200 470 4420 470 {lab=ok}
 N 4420 470 4460 470 {lab=ok}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 500 0 0 {name=MKmtn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -838,12 +777,6 @@ C {lab_pin.sym} 4620 690 2 0 {name=lk12 lab=vss}
 C {lab_pin.sym} 4620 660 2 0 {name=lk13 lab=vss}
 N 4500 530 4500 860 {lab=km}
 N 4500 860 4540 860 {lab=km}
-N 4500 860 4500 1060 {lab=km}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4520 1060 0 0 {name=MCkm l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4540 1030 2 0 {name=lkc4 lab=vss}
-C {lab_pin.sym} 4540 1060 2 0 {name=lkc5 lab=vss}
-C {lab_pin.sym} 4540 1090 2 0 {name=lkc6 lab=vss}
-T {0.25 um2 each on km and kmo: K's master went 97 mV past vdd at ff_cold (52d91bb)} 4440 1140 0 0 0.2 0.2 {}
 N 4540 830 4540 860 {lab=km}
 N 4540 860 4540 890 {lab=km}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4560 800 0 1 {name=MKmkp l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -856,11 +789,6 @@ N 4580 800 4580 860 {lab=kmo}
 N 4580 860 4580 920 {lab=kmo}
 N 4580 860 4660 860 {lab=kmo}
 N 4660 860 4660 500 {lab=kmo}
-N 4660 860 4660 1060 {lab=kmo}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4680 1060 0 0 {name=MCkmo l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4700 1030 2 0 {name=lkc7 lab=vss}
-C {lab_pin.sym} 4700 1060 2 0 {name=lkc8 lab=vss}
-C {lab_pin.sym} 4700 1090 2 0 {name=lkc9 lab=vss}
 N 4720 500 4760 500 {lab=kmo}
 N 4760 500 4760 470 {lab=kmo}
 N 4760 470 4820 470 {lab=kmo}
@@ -927,11 +855,6 @@ N 3120 1400 3120 1430 {lab=rst}
 N 3120 1400 3200 1400 {lab=rst}
 N 3200 1400 3280 1400 {lab=rst}
 C {lab_pin.sym} 3200 1400 3 0 {name=ls5 lab=rst}
-N 3200 1400 3200 1560 {lab=rst}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3220 1560 0 0 {name=MCrst l=0.7u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3240 1530 2 0 {name=lsc1 lab=vss}
-C {lab_pin.sym} 3240 1560 2 0 {name=lsc2 lab=vss}
-C {lab_pin.sym} 3240 1590 2 0 {name=lsc3 lab=vss}
 N 3280 1340 3280 1400 {lab=rst}
 N 3280 1400 3280 1460 {lab=rst}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1340 0 0 {name=MRIp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -943,10 +866,3 @@ C {lab_pin.sym} 3320 1460 2 0 {name=ls9 lab=vss}
 N 3320 1370 3320 1400 {lab=rsti}
 N 3320 1400 3320 1430 {lab=rsti}
 C {lab_pin.sym} 3320 1400 2 0 {name=ls10 lab=rsti}
-N 3320 1400 3420 1400 {lab=rsti}
-N 3420 1400 3420 1560 {lab=rsti}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3440 1560 0 0 {name=MCrsti l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3460 1530 2 0 {name=lsc4 lab=vss}
-C {lab_pin.sym} 3460 1560 2 0 {name=lsc5 lab=vss}
-C {lab_pin.sym} 3460 1590 2 0 {name=lsc6 lab=vss}
-T {rst 0.5 um2, rsti 0.25 um2 of gate on vss: rst_n's edge kicked rst 61 mV past vdd at ff_cold (52d91bb)} 3000 1640 0 0 0.2 0.2 {}

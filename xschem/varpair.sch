@@ -46,17 +46,14 @@ C {lab_pin.sym} -100 -60 2 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 100 -60 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} -100 100 2 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 100 100 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -60 0 0 {name=MA1 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {A 0.46 um, dW 0.31 um over B: at vg = vdd/2 the step fell
-to 31.75 aF differential a code with dW 0.25 (190 kHz mid;
-varpair bench, tt, no mismatch, at 79e3913); dW 0.31 with
-the 9 um cmim gives 39.67 aF, 225-250 kHz (at the commit
-that sets it), near the first cut's 234 kHz} -760 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -60 0 0 {name=MA1 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {A 0.40 um: 0.65 fF inverted (d=1.2 V),
+0.40 fF off (d=0) (first cut; deck not kept)} -700 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 100 0 0 {name=MB1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {B the kit's least width, 0.15 um: it takes
-the step's common part (the pair's C at d=0
-against d=1 cancels but for dW)} -700 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 1 {name=MA2 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {B least 0.15 um: 0.23 / 0.14 fF;
+A-B step 0.16 fF at the gate node
+(first cut; deck not kept)} -700 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 1 {name=MA2 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same on gn} 280 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 1 {name=MB2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same on gn} 280 110 0 0 0.2 0.2 {}

@@ -112,27 +112,6 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | lock from en, band search included, worst of 3 references x 16 start phases (model, boniq_ctrl in its loop, fb landing in div8's release window below) | 18.160 | 15.417 | 18.714 | us | model bench at 7d85bd3, each corner in its own run |
 | div8's release window against ref as the model bench measures it for its lock runs (the sampler bench's land and release runs, in the same run) | -228.9 to +271.1 | +36.6 to +536.6 | -870.7 to -370.7 | ps | same (-240.4 to +259.6, -10.1 to +489.9, -879.6 to -379.6 at 7b00a0b, before the reference driver and bbpd's redesign) |
 
-### The repairs on the loop's path and the oscillator (design review R20, R26 to R30)
-
-Each block's own bench on its branch (the others as before), or on the landed blocks where said; the
-whole design's figures are those of the CI run in the README's table.
-
-| characteristic | tt | ss_hot | ff_cold | unit | run |
-|---|---|---|---|---|---|
-| ck2g's duty (cml2cmos from both halves), from the release over 6.8-9.8 GHz of DCO, no mismatch | 46.74-51.65 | 49.04-53.59 | 47.20-51.23 | % | divchain bench at 32c4eb2 (branch c2c) |
-| the same over 8 mismatch samples a corner | 46.58-52.54 | 45.41-54.07 | 48.64-51.91 | % | same, --samples 8 |
-| bbpd's decision point without mismatch, fb's pin edge matched to ref's, both ref ends | +0.64 | +0.63 | -0.62 | ps | sampler bench at 74413fe (branch bbpd) |
-| the same over mismatch samples (tt 8, ss_hot 4) | -5.62 to +3.75 | -7.51 to +5.62 | | ps | same |
-| retime's largest thin-oxide pair (retime_thin_oxide <= 1.32); at half the step at ff_cold 1.3164 | 1.2616 | 1.2033 | 1.3159 | V | retime bench at de3fede (branch retime) |
-| oscillator range, every bank on / off, no mismatch | 6.7499 / 9.4358 | 6.4069 / 9.1407 | 7.1314 / 9.7166 | GHz | osc bench, --samples 0 on the landed tank at fb823e4 |
-| tank swing a side over the top and bottom of every amplitude table entry (AMP_BY_PVT 32'hBA98_7641) | 0.266-0.433 | 0.199-0.343 | 0.327-0.547 | V | same |
-| largest forward Vbc / Vce of any HBT (osc_hbt_vbc <= 0.4, osc_hbt_vce <= 1.7) | 0.3219 / 1.5756 | 0.3251 / 1.5463 | 0.5317 / 1.6111 | V | same |
-| tank Q with the banks, every bank on (osc_tank_q >= 8); the rest of the tank without the coil | 7.214; 59.09 | 6.654; 46.05 | 7.695; 68.05 | | same |
-| largest thin-oxide pair over the bank states, at a pvt code step (pvt plate switches) / away from the steps (qdiv) | 1.4558 / 1.2977 | 1.4271 / 1.1871 | 1.5736 / 1.2415 | V | same |
-| integer tracking step over 8 mismatch samples, largest / smallest (tib_step, tib_monotonic) | 252.95-275.06 / 200.95-219.10 | 251.12-273.09 / 195.38-216.20 | 261.00-281.98 / 207.58-223.22 | kHz | varpair bench, --samples 8 at fe082e7 (branch varbias) |
-| varactor gate bias vg = vdd/2 of the quiet bank supply vddq (rppd 500 ohm, cap_cmim 20 pF in the top) | 0.596 | | | V | osc bench's DC seed at fe082e7 |
-| acq unit on / off branch Q at 8 GHz (differential unit); pvt bank on / off | 101 / 9003; 76.8 / 9131 | | | | benches/bank_units.sp at 55c4464 (branch tankq), ngspice alone |
-
 ### The settling run
 
 The specification's settling run (design review R19), in the loop bench beside its closed loop: the

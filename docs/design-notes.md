@@ -23,28 +23,6 @@ sits at vcc = 2.5 V.
 - **Amplitude.** Computed: a current-switching pair puts (2/π) I Rp on the tank: 0.77 V
   differential, 0.38 V a side at 4 mA. The oscillator run gives 0.389 V a side at 4.09 mA with
   the banks' loss (tank Q 7.6 with the banks, AC run of the same set).
-- **Held amplitude (design review R26).** The coil's loss is a series R, so at one tail current the
-  swing grows with frequency, and the first cut's table (amp 6 at pvt 0-15) put 0.59 V a side at the
-  top of the range at ff_cold (forward Vbc 0.56 V). AMP_BY_PVT now gives each eighth of the pvt range
-  its own code, 1 at the top (pvt 0-7) up to 11 at the bottom (pvt 56-63), each the code whose
-  entry's top keeps the core inside 0.4 V forward Vbc and 1.7 V Vce at ff_cold on the osc bench,
-  which runs the top and bottom of every entry. With 4 samples a corner at 19afb65 (signoff sim of
-  the osc bench, --samples 4 -j 1) the swing a side over every entry is 0.304-0.428 V at ff_cold,
-  0.249-0.350 V at tt and 0.179-0.287 V at ss_hot, the core's forward Vbc at most 0.259 V and the
-  largest forward Vbc of any HBT 0.3286 V (qdiv's), Vce at most 1.6569 V (the core, ff_cold), and
-  the start-up from rest at amp 1 at the bottom of its entry (pvt 7, acq 64) holds 0.216-0.225 V a
-  side at ss_hot. A table by pvt code cannot hold 0.40-0.45 V over corners: at one code the
-  swing is 1.35 (top of the range, amp 6: 0.588 against 0.435 V) to 2.0 (every bank on, amp 8: 0.369
-  against 0.181 V) times higher at ff_cold than at ss_hot (osc bench without mismatch at 52d91bb; tank
-  Q 7.5 against 6.3, the range 3 to 5 % higher), against the window's 1.125. Holding the
-  window needs the swing measured on chip: a peak detector on the tank and an amplitude search in
-  boniq_ctrl (open). The base bias is re-set for equal forward-Vbc and Vce margins at the largest
-  swing the table leaves: 4.4 k over 18.7 k, vb = 0.811 vcc open. At 0.793 vcc (19afb65) the core had
-  0.14 V of forward-Vbc margin and 0.043 V of Vce margin at ff_cold; at 0.811 vcc (signoff sim of the
-  osc bench without mismatch at 93eee2b) the core's forward Vbc is at most 0.281 V and its Vce 1.5935 V
-  at ff_cold (margins 0.119 and 0.107 V), 0.150 and 1.549 V at tt, 0.009 and 1.522 V at ss_hot; the
-  largest forward Vbc of any HBT is qdiv's, 0.3076-0.3149 V; the swing a side 0.323-0.416 V at ff_cold,
-  0.260-0.345 V at tt, 0.188-0.284 V at ss_hot.
 - **Noise.** The HBT's 1/f noise corner is far below a MOS pair's, so less flicker is
   up-converted; the tail is a thick-oxide sg13_hv_nmos of L = 0.5 um (long for low 1/f noise) that
   also stands the tail node's swing on a 2.5 V supply. The tail reference is filtered by 1 kohm
@@ -57,62 +35,8 @@ vcc, series R for Q = 10 at 8 GHz (computed: R = ω L / Q = 3.0 ohm in all, 1.51
 20 fF with 100 ohm to vss at each end for the substrate. It stays outside every drawn cell
 because no electromagnetic solver is on this machine to extract a drawn spiral, and a drawn coil
 extracted as capacitance only would lose its inductance and loss. A Q of 10 is a conservative
-figure for a 0.6 nH coil at 8 GHz on the kit's thick top metals.
-
-### The tank's Q budget (design review R30)
-
-The tank's Q without the core is 1/Q = the sum of 1/Q_part over its parts, each part's share
-Q_part = w0 C / G_part, C the whole tank's capacitance and G_part that part's conductance at the
-resonance w0 (the osc bench prints it for the .ac's three states; benches/osc.py, q_budget). A
-part's share is its own branch Q (Im Y / Re Y) times C over its own capacitance. The coil's series
-R is fixed, so its Q grows with f (computed: Q_coil = w L / R, 10 at 8 GHz, 8.4 at 6.7 GHz; with
-its substrate branches the bench reads 8.2 at 6.66 GHz, 9.4 at 7.66 and 11.4 at 9.35).
-
-- **What the specification's 8 needs** (computed from the coil's shares below). 1/8 - 1/Q_coil is
-  what the rest of the tank may lose: at mid codes (7.66 GHz) the rest must reach 54, in the
-  7.8-8.2 GHz band 49 to 39; with every bank on (6.66 GHz at tt) 8 needs the rest at 330, and at
-  ss_hot, where every bank on lies near 6.45 GHz and the coil alone is 7.9, no rest of the tank
-  reaches 8. That state is out of reach with a Q = 10
-  coil and this range (computed from the coil model; the range's bottom is set by the frequency
-  plan, 7.8 GHz or less at ff_cold, 0.75 GHz above ss_hot's).
-- **Where the single-ended banks spent it.** The rest of the tank came to about 35 at mid codes
-  (design review, R30); the bank_units deck gives the single-ended forms' branch Q at 8 GHz: the
-  pvt LSB cell 39.4 on (the 31 um switch a side in series with the cmim) and 41.3 off (the 20 k / m
-  rppd bias), the acq unit 22.9 on and 9.7 off (its 20 k rppd against 2.1 fF).
-- **Differential units.** One switch across the two bottom plates: differentially its Ron is one
-  switch, where the single-ended pair put two in series, so the same width gives twice the on Q
-  at the same off capacitance. Each plate has a small switch to vss for its DC, on the bit delayed
-  by two least inverters, and no resistor: off, the plates float on the junctions and the plate
-  switches' leakage (off Q 9000 for a unit, 9100 for the pvt bank). The delay is needed: on the
-  bit itself the main switch's channel charge went onto the floating plates, which sat at -0.36 to -0.43 V with the main switch half on (osc bench at 72a4f92: every
-  bank off at 7.99 GHz, not 9.46); with the plate switches letting go 71-95 ps after the bit the
-  plates sit at -0.04 and +0.02 V (bank_units deck). Sizes and figures: bank_units deck at tt
-  (benches/bank_units.sp, at 55c4464): acq unit on Q 101, off 9000, its step 0.380 fF
-  differential against the single-ended unit's 0.384; pvt bank on Q 76.8 (39.4 single-ended),
-  off 378.7 fF differential against 382.4, its LSB step 6.92 fF.
-- **Now** (osc bench, signoff sim --corner tt --samples 0 -j 1 at 55c4464): every bank off 10.72
-  at 9.35 GHz (coil 11.4, pvt 252, acq 2160, others 774, all but the coil 175); mid codes 8.33 at
-  7.66 GHz (coil 9.4, pvt 84, acq 1070, others 905, all but the coil 72); every bank on 7.21 at
-  6.66 GHz (coil 8.2, pvt 67, acq 902, others 1035, all but the coil 58.7). The rest of the tank
-  is at 58.7 or more in every state, against the target of 40; the pvt bank's on switches are
-  what is left of it (branch Q 58-71 in the band's states), the core's capacitance 12-17 fF.
-- **Its cost.** A higher Q gives a larger swing at the same tail current: every bank off now
-  swings 591 mV a side at amp code 6 (520 before), so the amp codes by pvt (the logic's table)
-  must come down for the HBT and thin-oxide budgets (the oscillator bench's rows); and the main
-  switch's charge at a turn-off drives the plate 0.3 V below vss for about 20 ps while its plate
-  switch is still on (1.54 V gate to source on the pvt bank's plate switch at the code step).
-
-### Wire loads of the tank and the bank bit lines
-
-Estimated from the kit's extraction table (magic, ihp-sg13g2-extract.tech, typical), written in
-spice/dco.sp until the oscillator is drawn: the tank rails tp, tn as TopMetal2, 8 um wide, 4 um
-apart, 120 um from the coil's leads (the core and the tap to dco_buf there) past the pvt bank to
-the acq, tib and tfb banks: 0.165 ohm a rail (11 mohm a square), 10.6 fF to substrate (3.23 aF/um2
-of area and 31.2 aF/um of each edge), 4.6 fF between the rails (the sidewall term at 4 um), as two
-pi sections with the pvt bank at the middle, plus 1.8 fF for the stub to dco_buf. The bit lines:
-Metal3, 0.2 um at 0.5 um spacing in a bus, about 0.2 fF/um with the neighbours' coupling taken to
-ground; pvt bits 100 um (20 fF), acq bits 160 um on average (32 fF). The tib and tfb bit lines are
-not in this estimate.
+figure for a 0.6 nH coil at 8 GHz on the kit's thick top metals; the tank Q with the banks is 7.6
+(oscillator AC run, tt), under the architecture's target of 8 (open: the pending list).
 
 ## 3. The tfb dither at 125 MHz
 
@@ -168,8 +92,9 @@ a third of the smallest step the frequency plan gives at the bottom of the range
 behind a free-running CML divider counts a plausible rate that does not move with the code; a
 divider that drops edges at the top reads low where the tank is fast. Either way amp rises one
 code and the search restarts (ERR.amp_retry); after four retries ERR.dco_fail and nothing is
-locked until en falls. The amplitude follows the pvt code by a table (a parameter, AMP_BY_PVT: amp 1 at the top eighth
-of the range up to 11 at the bottom, from the oscillator bench; section 1). Count pull-in ends when the count has held within +-1 for 1 us and the integral is
+locked until en falls. The amplitude follows the pvt code by a table (amp 6 at the top eighth of
+the range up to 8 below the middle, a parameter; the values wait for the oscillator bench, pending
+`amp_by_pvt`). Count pull-in ends when the count has held within +-1 for 1 us and the integral is
 more than 12 codes from either tib end; while the integral is within 12 codes of an end, acq
 steps one unit toward the target at most every 64 clk_log, and the count restarts with the step
 (case 4). When acq is at its end too, or pull-in passes 16 us, acquisition restarts from the pvt
@@ -413,29 +338,6 @@ bisections' steps (offset +3.12 ps, release -208.5..+291.5 ps, aperture 1.427 ps
 machine (206-216 with fewer runs beside it), against 148.5-158.3 before: the decision runs carry
 flops 0 and 1 and the clock stage (decision 77-100 s an end at tt without mismatch).
 
-Sized for the offset budget (design review R20, sampler_offset). Under mismatch the point spread
--3.15 to +8.75 ps at tt and -3.13 to +13.16 ps at ss_hot (a948b72), round a point of +3.13 / +4.38 ps without
-mismatch. Dev decks of bbpd alone (ref through the reference driver, fb from a copy of div8's fb
-driver, mismatch on chosen groups of devices; not kept) split it: the chains carry most of it, and
-in them the devices that pass the deciding rising edge, stage two's and stage four's pmos (2 nm of
-length moved the point by 1.26 and 1.02 ps at 0.13 um) and stage three's nmos (10 mV at its gate,
-1.25 ps at 1.2 um). Those pmos are now 0.18 um long (1.4 and 4.8 um wide; 0.49 ps each for the
-same 2 nm) and stage three's nmos 2.4 um (0.75 ps for 10 mV), in all three chains alike. The
-nominal point came from the pins' edges: at tt ref rises in 88 ps and fb, with retime's load, in
-about 61 ps, and a first stage switches later on the slower edge. fb and fbb now each carry
-1.6/1.1 um of 0.5 um gate on the rails (MCFP/MCFN, MCBP/MCBN), which gives fb ref's edge at the
-pin (74.4 against 88.5 ps at tt, 102.2 against 120.5 ps at ss_hot); the sampler bench's decision
-runs now load fb with retime's gate load too (copied from its netlist), as the IP does. Without
-mismatch the point is +0.64, +0.63 and -0.62 ps at tt, ss_hot and ff_cold, each within the
-bisection's 1.25 ps step of zero (sampler bench, signoff sim --samples 0 at 74413fe), against +3.13,
-+4.38 and +1.90. A 3 um input pair and 3 um latch nmos (2695da0) left the
-spread about as it was (-4.37 to +2.50 ps over 8 samples at tt) and put 1.40-1.41 V across xmxn2,
-so they went back to 1.5 and 1 um. The stronger ref chain costs thin oxide: stage four's 4.8 um
-pmos couples refb's overshoot onto refi, which its 0.15 um nmos cannot hold, so refi dips to
--0.16 V and xmr4p carries 1.3603 / 1.2897 / 1.4244 V at tt / ss_hot / ff_cold against
-1.3220 / 1.2652 / 1.3724 V before. The 8-sample
-figures at each corner are in the pending list.
-
 ## 7. retime of lean static flops, and its watchdog (design review R12, R14, R15, R18)
 
 retime keeps its ports, their order and their timing: clk_log = ref/2 toggles on ref's rising
@@ -564,40 +466,6 @@ tt from 100 to 3.125 ps read 1.2987, 1.2987, 1.3084, 1.3058, 1.3101 and 1.3116 V
 comments); from 25 ps down the worst is one race 4.1 ns after ref stops, where q2 dips to -0.07 V as
 q3 rises. The planted fault (the watchdog on ref's clock, applied to a copy, the same run at tt)
 reads 250.503 fb cycles against watchdog_fall's 64.
-
-Since commit de3fede no edge of retime drives a node more than a few tens of mV past the rails. The
-cause of the stress was the clock phases and the light held nodes, not a logic race: at ff_cold (the
-retime bench at 52d91bb) R2 and F2, at L 0.26 um, coupled rn's and fn's fast rising edges through
-their channel into rp and fp, which went 95 and 82 mV past vdd and then fell fast, and each pass gate
-closing on that fall kicked its held node (W3's master pulled q2 to -0.07 V as q3 rose, xmxcp 1.3713
-V; B's master node 97 mV under vss, K's master node 97 mV over vdd); bbpd's latch kicked bb 74 mV
-under vss, and rst_n's edge kicked rst 61 mV over vdd; 34 of retime's 41 inner nodes went 50 mV or
-more past a rail, and 110 of its 127 devices read over 1.32 V. The repair gives the phase lines and the kicked nodes gate
-capacitance to vss (nmos gates, source, drain and bulk on vss): rn, rp, fn and fp 1 um2 each, with R2
-and F2 at L 0.13 um and twice as wide (0.6/0.3 um) to drive it at about the old edge; bb 1 um2 on
-each rail; Amo, ok and rst 0.5 um2; W2's and W3's slave nodes, K's master nodes km and kmo, and rsti
-0.25 um2. 141 devices (127). ref's and fb's loads are unchanged (R1 and F1 as before); bb's load grows
-by the two 1 um2 gates. signoff sim at de3fede, one run a corner (12.5 ps step):
-
-| figure | tt | ss_hot | ff_cold | row, limit |
-|---|---|---|---|---|
-| refok_fall_fb_cycles | 3.175 | 3.245 | 3.124 | watchdog_fall, at most 64 |
-| refok_drops_in_lock | 0 | 0 | 0 | watchdog_quiet, 0 |
-| refok_return_fb_cycles | 1.599 | 1.640 | 1.570 | watchdog_return, at most 64 |
-| retime_errors | 0 | 0 | 0 | retime_pairs, 0 |
-| retime_margin_ns | 1.861 | 1.817 | 1.885 | |
-| thin_ox_vmax_v | 1.2616 | 1.2033 | 1.3159 | retime_thin_oxide, at most 1.32 |
-| its device | xmw1in (W1's master inverter output, first fb edge after power-up) | xmw1in (the same) | xmcfn (fb against vss) | |
-| ngspice transient | 376.7 s | 408.6 s | 366.7 s | |
-
-Halved at ff_cold (6.25 ps, ngspice alone on the ff_cold run's run.sp, its step alone changed; 689.6
-CPU-s) the walk reads 1.3164 V (+0.5 mV), retime's own devices 1.3062 V (+2.2 mV against 1.3040),
-xmxcp 1.2969 V (1.2966), the other figures to the printed digit: the step is converged (the deck's
-comments). The worst at ff_cold is now fb itself: 56 mV past vdd at the start of each falling edge, from
-the copy of div8's output stage, the same 56 mV as before the redesign (52d91bb), since fb's load in
-retime did not change; retime's own nodes stay within 44 mV of the rails (W1's master inverter
-output at the first fb edge after power-up, 1.3040 V across xmw1in). rp and fp now stay within 11 mV
-of the rails, q2 and q3 within 27 mV.
 
 ## 8. The phase-domain model (bench model)
 
@@ -1038,20 +906,15 @@ dco_buf and qdiv as dco_buf's load), with every bank unit its own instance so th
 mismatch, at the pinned 2.5 ps step. One ngspice run is one corner and one sample, and one circuit,
 so everything below shares one mismatch draw:
 
-- **One transient through 22 code states**, each at the amp code the logic would use (the bench
-  reads AMP_BY_PVT from rtl/band_search.sv), the top (pvt 8e, acq 0) and the bottom (pvt 8e+7,
-  acq 64) of every table entry e = pvt[5:3], entry by entry from the top of the range, so that the
-  amp code changes at most seven times; the run starts from rest at entry 0's bottom, the table's
-  lowest amp code where its tank is weakest, and fails if that oscillation dies (its swing over the
-  second half of the measured window under 0.9 of the first half's). 1.4 ns a state (2.2 ns after an
-  amp change, 2.8 ns for the start-up), 37.8 ns in all. In each, the frequency is a line fitted to the rising and falling zero
+- **One transient through 12 code states**, each at the amp code the logic would use (the bench
+  reads AMP_BY_PVT from rtl/band_search.sv: 6 for pvt 0-15, 7 for 16-31, 8 above), ordered by amp
+  code (8, 7, 6) so that it changes twice; 1.4 ns a state (2.2 ns after an amp change, 2.8 ns for the
+  start-up), 19.8 ns in all. In each, the frequency is a line fitted to the rising and falling zero
   crossings of tp - tn over the state's last 0.9 ns, and the bench prints the frequency of each half
   of that window, as a check on settling.
 - **Measured** in it: f_min_ghz (every bank on), f_max_ghz and f_all_off_ghz (every bank off), the
-  tib span at pvt 32, acq 0 (tib 0 against 64), the acq band edges at every change of table entry
-  and at the range's bottom (overlap at k = 7, 15, 23, 31, 39, 47, 55, 62), the swing a side of every
-  state (swing_min_v, swing_max_v, and each entry's least and largest in a note), the start-up's
-  swing (startup_swing_v), and the thin-oxide and HBT stress over the whole
+  tib span at pvt 32, acq 0 (tib 0 against 64), the acq band edges at the two amp-code changes and
+  at the range's bottom (overlap at k = 15, 31, 62), and the thin-oxide and HBT stress over the whole
   run (every terminal pair of every thin-oxide device and every HBT as loop.stress_nodes walks them).
 - **Modelled**: the overlap at every other pvt code and the largest acq unit step. Three .ac analyses
   after the transient (codes all off, mid, all on, set by DC sources in series with the transient's
@@ -1060,21 +923,15 @@ so everything below shares one mismatch draw:
   bias, mismatch included. The model is 1/(f^2 + b) = X0 + s_p Cp + s_a Ca + d(amp): capacitance
   linear in 1/f^2 (f = 1/(2 pi sqrt(L C))), b for the tank's series loss (w^2 = 1/(L C) - (R/L)^2;
   the coil alone gives 6.4e17 Hz^2, the fit 1.1e18 to 1.4e18), s_p and s_a converting the .ac's
-  capacitances (both fit to an L of 0.56-0.58 nH, against the coil's 0.6), d for each amp code but
-  the check state's. It is fitted to all but one of the band states (17 of 18 since the bench runs
-  every table entry; 7 of 8 before) and checked on the one left (pvt 62, acq 64), which it was not
-  fitted on: -0.76, -1.23 and -0.72 MHz at tt, ss_hot and ff_cold with 8 band states (signoff sim of
-  the osc bench without mismatch, tt and ff_cold at commit 1c0a4c7, ss_hot at f251378). A first model, 1/f^2
+  capacitances (both fit to an L of 0.56-0.58 nH, against the coil's 0.6), d for amp codes 6 and 7.
+  It is fitted to 7 of the 8 band states and checked on the eighth (pvt 62, acq 64), which it was
+  not fitted on: -0.76, -1.23 and -0.72 MHz at tt, ss_hot and ff_cold (signoff sim of the osc bench
+  without mismatch, tt and ff_cold at commit 1c0a4c7, ss_hot at f251378). A first model, 1/f^2
   without b, missed that state by 5.3 MHz at tt (design failures, oscillator bench).
 - **tank_q**: the .ac's tank without the core: Q = w0 / (2 G) dB/dw at the resonance w0 of the whole
   tank (B = 0, the core's susceptance included, since its capacitance is part of the tank), G the
   conductance of all but the core (the core's sensed current taken out): coil, banks, dco_buf, qdiv's
   inputs. The figure is the least of every bank off, mid codes and every bank on.
-- **The Q budget** (q_budget): in each .ac state, each part's share w0 C / G_part of that Q (the
-  coil through 0 V sources of its own, the pvt bits, the acq units, and the others: what is left
-  without the core), each part's own branch Q and capacitance, and the core's capacitance, printed
-  as notes; tank_q_rest is the least over the three states of the tank's Q without the coil (the
-  design review's "rest of the tank", target 40; printed, no row).
 
 At tt without mismatch (the same run): 6.808 to 9.575 GHz, the least acq overlap 68.7 MHz (at the
 range's bottom, k = 62, measured; the model's least 69.4 MHz there), the tib span 12.95 MHz or 5.77
@@ -1084,32 +941,6 @@ bank off, 9.42 GHz). ss_hot: 6.448 to 9.286 GHz; ff_cold: 7.200 to 9.848 GHz. Wi
 9.283-9.851 GHz, the least overlap 66.97 MHz (ss_hot, k = 62), the tib span 4.34 to 6.80 acq steps,
 and the model misses its check state by -0.07 to -2.64 MHz; the acq units' .ac steps spread by
 about +-3 % (374.7 to 398.9 aF in tt sample 2).
-
-With every entry of the amplitude table run (22 states, AMP_BY_PVT 32'hBA98_7641; signoff sim
---samples 4 -j 1 at 19afb65, one corner at a time): 6.793-6.812 to 9.563-9.571 GHz at tt, 6.441-6.459
-to 9.270-9.279 at ss_hot, 7.185-7.203 to 9.850-9.857 at ff_cold; the least overlap 66.24 MHz (ss_hot,
-k = 62); tank Q 6.932-6.957, 6.255-6.280, 7.495-7.522; thin oxide 1.4038-1.4082, 1.3605-1.3650,
-1.4266-1.4287 V, every one on a tib driver's kit inverter at the tib 0 to 64 code step (away from
-the code steps 1.2536-1.2683 V at tt, 1.18 V at ss_hot, 1.3539-1.3771 V at ff_cold on the tib
-varactors at the top of the range). The swing a side at the top of the range (every bank off) is
-0.329-0.350 V at tt, 0.276-0.287 V at ss_hot and 0.390-0.428 V at ff_cold; at the bottom (every bank
-on) 0.256-0.268, 0.179-0.189 and 0.324-0.346 V.
-
-A state right after an amp-code step reads its swing low: switching the tail's fingers dips the
-tail mirror's gate, and the swing comes back over some 10 ns (design failures, oscillator bench),
-against the bench's 1.3 ns wait. The frequency moves with it: up to 1.54-1.84 MHz at ff_cold, 2.53-3.82
-MHz at tt and 4.40-4.64 MHz at ss_hot between the halves of a state's window, at pvt 32 right after
-the amp 7 to 8 step (pvt 15, acq 64 in two tt samples), against 3.45 MHz at pvt 32 in the bench's
-first form at tt (without mismatch, 52d91bb); the stress figures of those states are slightly low.
-
-The figures above are the single-ended banks' (on their own branch, with main's amplitude table). With the differential banks and the tank's wire loads
-(section 2), 4 samples a corner (signoff sim --corner tt, ss_hot, ff_cold --samples 4 -j 1 at
-3c8e83e, each corner its own run): the range 6.748-6.765 to 9.463-9.469 GHz at tt, 6.398-6.415 to
-9.171-9.177 at ss_hot, 7.136-7.151 to 9.727-9.740 at ff_cold; the least acq overlap 63.41 MHz
-(ss_hot, k = 62); the tib span 5.59 to 7.81 acq steps; tank_q 7.213-7.226, 6.701-6.712 and
-7.701-7.719 (every bank on), mid codes 8.34-8.36, 7.80-7.82 and 8.82-8.84, every bank off
-10.68-10.73, 10.37-10.40 and 11.01-11.03; the rest of the tank (tank_q_rest) 58.6-58.8, 46.1-46.2
-and 67.5-67.7.
 
 ![acq bands by pvt code at tt](osc_tuning_tt.png)
 
@@ -1162,117 +993,3 @@ code step (the bank drivers' 20 ps edges), which the pinned step does not resolv
 steps (100 ps after each) the largest stress, on tib's varpair devices, reads 1.3926 and 1.3937 V
 (+1.1 mV). The frequencies move as R6 predicts for trapezoidal steps: f_max 9.5749 to 9.5889 GHz,
 f_min 6.8077 to 6.8127 GHz.
-
-## 12. cml2cmos from both halves, its duty held by its own average (design review R28)
-
-The first cut took div2's output from ip alone (in carried a dummy load) into an inverter biased at
-the trip point of a self-shorted replica; the replica's and the inverter's mismatch was a large part
-of div2's AC-coupled swing, so ck2g's duty spanned 0.3 to 97.5 % over the ss_hot samples (design
-failures, divider chain). Two repairs were set aside before (a self-biased first inverter, and a
-cross-coupled pair between two replica-biased halves): each inverter gains only about 2 at 2.4 GHz
-at ss_hot, so the later stages' offsets and their slew set the duty.
-
-The converter now takes both halves. ip and in are AC-coupled (cmim 4 x 4 um, about 24 fF, against
-the gate's 8 fF: 70 % of div2's 0.3 V a side reaches the gates) into an nmos pair (6/0.2 um, 1.2 um2 a
-side for its offset) with a pmos mirror load (12/0.13 um) and a tail of six times ib (0.3 mA were
-it saturated; with the gates at vdd/2 its drain sits at 0.085 / 0.10 / 0.14 V at ss_hot / tt /
-ff_cold, in triode, and it draws 0.16 / 0.20 / 0.25 mA at the DC point, from a deck of cml2cmos
-alone at its operating point, not kept: its current is set by the pair's Vgs more than by ib). The
-gates swing +-0.1 V, which steers the whole tail: the mirror's output swings 0.13-1.0 V at ss_hot
-(these two from decks of the chain run alone while it was sized, not kept) and an inverter (2/1 um)
-squares it; the output stage is the first cut's two inverters (2/1 um each),
-which the sampler bench copies (its copy is the same four devices, renamed). The duty is held by the
-output's own average: o and its complement mid each pass an RC (rhigh 54 k, cmim 96 fF: 5 ns, 6 mV of
-ripple) and bias the pair's gates through 54 k (o to ip's gate, mid to in's), so a high time longer
-than the low time raises ip's gate and shortens it. The two averages sum to vdd, so they also set the
-gates' common mode at vdd/2, with no reference; at DC the loop holds every stage at its switching
-point, from which the bench's transient starts. By hand from the sizes (not measured): the loop
-gain is about 3 at div2's swing (a duty step of 1 % moves the averages 24 mV apart, which moves the
-crossing by about 3 %), and with its 5 ns and 1.7 ns poles it settles in about 3 ns.
-
-The divchain bench at 32c4eb2 (signoff sim divchain --corner C --samples 0 and --samples 8 -j 1;
-ck2g's least and largest duty from the release to the end of the run, 6.8 to 9.8 GHz of DCO):
-
-| run | errors | fmax_ghz | fbb_errors | ck2g duty, % | thin_ox_vmax_v (cml2cmos's own) |
-|---|---|---|---|---|---|
-| tt | 0 | 9.5918 | 0 | 46.74-51.65 | 1.3402 (1.2383) |
-| tt, 8 samples | 0 | 9.5915-9.6370 | 0 | 46.58-52.54 | 1.3379-1.4283 (1.2345-1.2399) |
-| ss_hot | 4 | 8.6643 | 2 | 49.04-53.59 | 1.2710 (1.1620) |
-| ss_hot, 8 samples | 4-27 | 6.8-8.7568 | 0-2 | 45.41-54.07 | 1.2685-1.3417 (1.1613-1.1718) |
-| ff_cold | 0 | 9.5636 | 0 | 47.20-51.23 | 1.4181 (1.3009) |
-| ff_cold, 8 samples | 0 | 9.5635-9.6091 | 0 | 48.64-51.91 | 1.4081-1.5180 (1.2974-1.3013) |
-
-Every sample is exact at tt and ff_cold, against 8 and 4 failing samples with the first cut. At
-ss_hot every run fails from 8.6-8.8 GHz, where div8's flops resolve late (design review R29), with
-ck2g's duty within 45-55 %; samples 5 and 6 also start with div8 not full at the release: the
-operating point there has div8's release flop C at run = 1, so div8 counts until the clearing ref
-edge reaches it through flop C (1.4 ns in sample 5), and the refill then misses the release at
-3.2 ns by one ck2g edge. The thin-oxide figure is div8's in every run (flop C's output pmos, and
-the nand's inner node under mismatch); cml2cmos's own devices stay within 1.3013 V.
-
-## 13. The fine banks' gate bias, quiet supply and bit drivers (design review R27, R14)
-
-- **vg centred.** Each tib and tfb gate node is coupled to its tank side through one cap_cmim and
-  biased through 20 kohm to vg, so it swings +-s = k A round vg (A the tank's swing a side, k = Cc /
-  (Cc + Cg) about 0.70). Against it sit the n-well and d at vdd and db at 0: the worst terminal pairs
-  are vdd - vg + s and vg + s, equal when vg = vdd / 2, where both are vdd / 2 + s. The thin-oxide
-  limit then holds for s up to 1.32 - vdd / 2, 0.69 V at 1.26 V, against 0.32 V at the held 0.45 V a
-  side. vg comes from two equal 40 kohm rppd (the same shape, so their ratio holds over the corners
-  and under mismatch), 15 uA, filtered by the 2 pF already there (40 ns).
-- **The step re-picked there.** At vg = vdd / 2 the inverted A device is less deeply inverted, so
-  the pair's step fell from the first cut's to 31.75 aF differential a code, 182-199 kHz at tt
-  (varpair bench, signoff sim --corner tt --samples 0 -j 1 at 79e3913). A is widened from 0.40 to
-  0.46 um (dW 0.31 um over B's 0.15) and the tib and tfb cmims from 8.6 and 3.5 um to 9.0 and
-  3.8 um, which hold k at about 0.70 with the wider A and the gate-node wire: 37.66-41.78 aF a code,
-  225.38-250.03 kHz at tt (the same bench without mismatch, on the circuit of fe082e7). Driven at
-  361 mV a side instead of the oscillator's 395 mV the steps are the same to 0.3 kHz
-  (BONIQ_VARPAIR_AMP=0.361, fe082e7): at vg = vdd / 2 the step does not depend on the held swing.
-  With 8 samples a corner (signoff sim of the varpair bench --samples 8 -j 1 at fe082e7) the largest
-  step is 252.95-275.06 kHz at tt, 251.12-273.09 at ss_hot and 261.00-281.98 at ff_cold, the least
-  200.95-219.10, 195.38-216.20 and 207.58-223.22 kHz (tib_step, tib_monotonic); the gate nodes'
-  rectification offset at most 4.7 mV.
-- **vddq, the quiet bank supply.** The n-wells of the varactors, vg's divider and the bit drivers sit
-  on vddq, filtered from vdd inside the top by the kit's RC: 500 ohm (rppd, 2 um wide) and 20 pF
-  (cap_cmim 115 um square), a 16 MHz corner, -24 dB at the 250 MHz reference and its harmonics on
-  vdd. No pin is added: dco's vdd port is the quiet supply (in dco only tib, tfb and their drivers
-  use it), and the top feeds it, and bias's vdd (vg's divider alone), from vddq. vddq sits 8.1 mV
-  under vdd at tt (1.1919 V: v(xtop.vddq) at the last point of the osc bench's DC seed, tt, at fe082e7). A tib code step draws about 10 fC
-  a unit from it (the d line and the A pair), 0.5 mV on 20 pF, recovered in 10 ns; against the A
-  pairs' dependence on their d level (a pair's step is about 40 aF for 1.2 V of d), 0.5 mV moves the
-  tank by about 1 aF, a few per cent of a step. The osc bench, whose states move 32 or 64 codes at
-  once, 1.4 ns apart, leaves vddq no time to recover: down to 1.1408 V (the least of v(xtop.vddq) in the run), 51 mV under its DC level, in
-  its run at tt (fe082e7): its tib span (tib 0 against 64 at pvt 32, acq 0) reads 9.51 MHz, 149 kHz a
-  code at 7.89 GHz, where the varpair bench's settled steps at 8 GHz are 225-250 kHz. The gate nodes
-  also carry the 64 units' channel charge for their 3.5 ns (20 kohm and about 175 fF). The
-  varpair bench, each code from its own operating point, is the step's measurement; the span's row
-  (track_covers_acq, at least 1) holds at 4.29.
-- **Decoupling.** 20 pF of cap_cmim on vcc and on vdd in the top, beside the pins.
-- **Bit drivers with controlled edges.** The first cut drove d from the logic's bit itself and db
-  from a kit sg13g2_inv_1 on vdd: a 20 ps bit edge kicked that inverter's output past its rails
-  through its own Miller capacitance (1.3849 V at tt on xdrv.xt0_9.xn0 in the loop bench). Now each
-  bit (bit_drv in spice/bank_drv.sp) goes through 20 kohm (rppd) into a weak inverter (L 0.4 um),
-  which makes db, and db drives a minimum-length inverter, which makes d. The RC (about 70 ps) makes
-  the first gate's edge whatever the logic's; the weak inverter makes db's edge slow enough that the
-  d inverter is not kicked either. Both ends of every pair come from vddq, so the logic's supply
-  never reaches a varactor. The 8 GHz currents of the A pair (gp against gn) are equal and opposite
-  in d, so the driver's resistance costs the tank little Q.
-- **Wire loads** (until drawn), from the kit's capacitance per um of LAYERS_RC in libs.tech/librelane
-  config.tcl: the tib gate node a side, 92 um of Metal5 (64 units at a 1.2 um pitch and 15 um to
-  the cmim) at 0.0857 fF/um, 7.9 fF; tfb's, 25 um, 2.1 fF; each bit line from the logic's edge to
-  its driver, 60 um of Metal2 at 0.169 fF/um, 10 fF; each d and db line from the driver to its unit,
-  20 um of Metal2, 3.4 fF.
-- **Thin oxide** (osc bench, signoff sim --samples 0 -j 1 at fe082e7): the oscillator's largest
-  is 1.2442 V at tt, 1.1918 V at ss_hot and 1.2985 V at ff_cold, on qdiv's xmkqn2, xmkqp2, xmkin2
-  and xmkip2, no longer on a varactor or a bank driver (before: 1.41-1.53 V on tib's varpair
-  devices and 1.3529-1.387 V on bank_drv's kit inverters at the code steps). With 4 samples a
-  corner (signoff sim of the osc bench --samples 4 -j 1 at fe082e7): 1.2433-1.2460 V at tt,
-  1.1907-1.1936 V at ss_hot, 1.2980-1.3003 V at ff_cold (thin_oxide met). In one sample at tt and
-  one at ff_cold a bit driver's d inverter is the largest (xdrv.xt46, 1.2433 and 1.2980 V), at the
-  bench's 20 ps step of 32 tib codes: the falling g1 still pulls db a little below 0 through the weak
-  inverter's own gate-drain capacitance before its long nmos holds it; 22 mV from the limit at
-  ff_cold. A slower input RC or a wider holding nmos would widen that margin.
-
-![tib steps at tt, 8 samples](varpair_steps_tt.png)
-
-The plot is drawn by tools/plot_varpair.py from the run folders of the varpair bench at tt with 8
-samples (signoff sim --corner tt --samples 8 -j 1 at fe082e7).

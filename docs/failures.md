@@ -1234,10 +1234,21 @@ figures each corner was fitted to).
 ## Repairs on the loop's path and the oscillator (design review R20, R26 to R30, R14)
 
 Each block was redesigned on a branch of its own and judged there by its bench, with the other
-blocks as they were before; the figures name those runs. bbpd, cml2cmos, retime, the amplitude
-table, the varactor bias and the tank's banks are landed (their commits reachable from main through
-their merges); div8's redesign is not (below). What the landed design gives is in the CI run named
-in the README and in the pending list.
+blocks as they were before; the figures name those runs. None of them is in main's design: the six
+that were merged without div8's (commit 4e11728) failed the CI run of 4e11728 (below), and main's
+circuits, benches and tests are back at those of 52d91bb. Every branch's commits stay reachable from
+main through the merges (4e11728's history and the merge that records the merge with div8).
+
+- **The six repairs together: the whole transistor loop did not lock at tt, and its ss_hot run had no
+  operating point** (the CI run of 4e11728, `.ci/run` on a clean clone). At tt the closed loop
+  started in lock (lock point +0.68 ps) and recovered from the +10 ps step but held its error for 14
+  edges where 15 are wanted (locked = 0; the same on the merge with div8 as well, recovery_slope
+  26.21 % there); so the cause lies in the six, not in div8's redesign, and was not found in this
+  session. At ss_hot the DC seed of the tib run open_p18_a40_t34 (the whole top, the first cut's div8)
+  lost the sweep at 24, 30, 60 and 120 steps (at 0.57 V of vdd, on the core's HBTs); the same deck
+  run by ngspice alone walked through at 48, 72 and 96 steps and lost it at 160 and 240. Not landed:
+  a loop that does not lock is not a repair. The next step is to merge the six one by one with the
+  loop bench at every corner after each (c2c alone locked at tt at 87f210c).
 
 ### bbpd (design review R20)
 

@@ -62,18 +62,3 @@ the run that covers it.
 | R31 loss of lock trips on the specification's own 10 ps step | built: the run bound is slope x RATIO + offset decisions (RUNMAX, reset 9.75 x RATIO), RATIO the measured acq unit in tib codes, so the bound grows as the tib step shrinks; at least 48 decisions, twice the lock criterion's 24 (the hysteresis); in a register of its own (RUNBOUND) | the logic bench (71 cases, 0 failures; signoff sim on branch logic at 374ac88): +10 and -10 ps reference steps at 187 and 287 kHz of tib step, with seeded repeats at 187, 250 and 287 kHz: the longest recovery 57-70, 67-83 and 73-110 decisions against bounds of 83-86, 95-97 and 128-131, lock held; `run_bound` (a 1 MHz DCO step) drops lock 0.272 us after fb passes 10 ps (limit 0.3) | the margin over the longest recovery is 16-21 %, under the 30 % aimed for: a larger one misses `run_bound`'s 0.3 us (design failures, the logic's run bound) |
 | R32 the acq unit is measured while the wide gear still slews | built: the measurement starts once the wide gear is balanced (the last 64 decisions within +-8, after 32 clk_log at least) and averages the integral over whole limit cycles (until the decisions since its start are back within +-2, 64 clk_log at least); no measurement within 8.2 us uses the nominal ratio and sets ERR.ratio_err; acq is decoded from band_search's register as tib from pi_filter's, so at a re-centre both reach the banks on one clk_log edge | the logic bench: measured ratio 13.33 against the bench DCO's 13.36 at 187 kHz and 8.64 against 8.71 at 287 kHz; `recentre_187` 9 of 9 and `recentre_287` 14 of 14 re-centres with acq and tib on the same edge, the phase within 1.96 and 1.79 ps through them; the model bench's lock runs with this boniq_ctrl: lock_time 17.510 / 17.278 / 17.380 us at tt / ss_hot / ff_cold (branch logic at 4b3661c and 9fd05b6) | the drift ramp at 187 kHz (0.15 MHz/us) takes the narrow gear to 82 % of what it follows and lock fell twice in `recentre_187`'s runs while it was tuned (design failures) |
 | R33 a trim that cannot succeed is silent, and the reset is never checked for unknowns | built: trim_seq raises fail_o (ERR.trim_duty_range, ERR.trim_skew_range, STATUS.trim_fail) where a search ends on an end code in either chop state, trim_done stays low and lock is held low while trim is enabled; trim words 6 bits a side (+-63 codes); every logic bench case fails on any X or Z output from its reset on | the logic bench: `reset_x` (every input but refok at X through reset from power-up and through a 1 us reset while locked: no unknown output), `trim_beyond` and `trim_chop_end` (the flag set, no claim of trim or lock); a failing verdict of each new case was shown once on a copy with a deliberate bug (not committed) | qdiv's trim ports still take 3-bit loads (`qdiv_trim_range`); the trim run on transistors (`qdiv_bench`) |
-
-## Findings of the review of the corners (R26 to R30: the circuits)
-
-Each repair was built on a branch of its own and judged there by its bench with the other blocks as
-they were; all but div8's are landed, and the landed design is judged by the CI run named in the README (its figures in the README's
-table and the pending list).
-
-| finding | fix in the design | covered by | not covered yet (pending) |
-|---|---|---|---|
-| R26 nothing holds the tank's amplitude | built: AMP_BY_PVT re-picked from the osc bench, which now runs the top and bottom of every table entry and starts from rest at the lowest code: 32'hBA98_7641 (amp 1 at the top of the range up to 11); the core's base bias re-set for equal Vbc and Vce margins (vb 0.811 vcc) | the osc bench, signoff sim --samples 4 -j 1 at 19afb65 (branch amp, the single-ended banks): osc_hbt_vbc 0.3038-0.3286 V and osc_hbt_vce 1.5733-1.6569 V at every corner (were 0.5581 and 1.7106 V); swing a side 0.249-0.350 V at tt, 0.179-0.287 at ss_hot, 0.304-0.428 at ff_cold; on the merge with the differential banks (osc bench, --samples 0 at fb823e4) Vce at most 1.5756 / 1.5463 / 1.6111 V, forward Vbc 0.3219 / 0.3251 / 0.5317 V | `amp_by_pvt` (the 0.40-0.45 V window needs a peak detector and an amplitude search), `boniq:spec:osc_hbt_vbc` at ff_cold (the table predates the differential banks' higher Q), `osc_amp_settle` |
-| R27 the varactor gate bias is not centred | built: vg = vdd/2 from two equal rppd; the pair's A 0.46 um (dW 0.31 um), cmims 9.0 / 3.8 um (k 0.70); vddq, a kit RC (rppd 500 ohm, cap_cmim 20 pF) in the top for the n-wells, vg and the bit drivers; 20 pF cap_cmim on vcc and vdd; bit_drv (20 k rppd into a weak inverter, an inverter) for both ends of each pair; gate-node and bit-line wire loads | the varpair bench, 8 samples a corner at fe082e7 (branch varbias): tib steps 195.38-281.98 kHz (`tib_step`, `tib_monotonic` met); the osc bench at fe082e7, 4 samples a corner: thin oxide 1.2433-1.2460 / 1.1907-1.1936 / 1.2980-1.3003 V, none on a varactor; on the merge away from the code steps 1.2977 / 1.1871 / 1.2415 V (qdiv) | `boniq:spec:thin_oxide` (now on R30's plate switches at pvt code steps) |
-| R28 cml2cmos is single-ended and replica-biased | built: both halves AC-coupled into an nmos pair (6/0.2 um) with a pmos mirror, the duty held by the output's RC averages on the pair's gates; the divchain bench prints ck2g's duty; the mismatch rows at every corner | the divchain bench, --samples 0 and 8 at every corner at 32c4eb2 (branch c2c, the first cut's div8): every tt and ff_cold sample exact, ck2g's duty 45.41-54.07 % over every run (was 0.3-97.5 %); the loop bench at tt at 87f210c: locked, its DC seed converged | ss_hot: div8's flops (`boniq:spec:divchain_exact` and the mismatch rows) |
-| R29 div8's flops too slow at ss_hot, held nodes kicked | designed, not landed: balanced transmission gates, stored nodes held by an inverter through a clocked gate, div8's own clock buffer with ckn and ckp one stage each, the release through flops R, C (ck's falling edge) and D (rising), the nand's node held while run is low (branch div8, 6f978e5 to 9a23444) | the divchain bench at 20e910b (branch div8): exact to 9.7631 GHz at ss_hot (8.6693 before); the sampler bench at 20e910b: fbb 6.9 / 5.5 / 3.4 ps from fb (438.9 ps at ss_hot before); merged with the other repairs the whole loop did not lock at tt and ss_hot (design failures, div8) | `boniq:spec:divchain_exact`, `divchain_fmax`, `divchain_fbb` at ss_hot, `divchain_thin_oxide`, `div8_release`, `sampler_thin_oxide`, `sampler_ss_hot`: main keeps the first cut's div8 |
-| R30 the tank's Q is spent in the banks | built: differential switched capacitors in swcap and pvt_bank (one switch across the bottom plates, plate switches to vss on the bit delayed by two least inverters, no bias resistor); estimated wire loads on the tank rails and the pvt and acq bit lines | the osc bench, 4 samples a corner at 3c8e83e (branch tankq): the rest of the tank 58.6 / 46.1 / 67.5 at tt / ss_hot / ff_cold (target 40; about 35 before), range, overlap and tib span still met; bank_units deck at 55c4464 (acq unit on Q 101, pvt bank on Q 76.8) | `boniq:spec:osc_tank_q` (every bank on: the Q = 10 coil, out of reach with three attempts), `boniq:spec:thin_oxide` (the plate switches at a pvt code step) |
-| R14, R25 retime's walk not converged | built: retime's phase lines and kicked nodes carry gate capacitance, R2 and F2 at L 0.13 um | the retime bench at de3fede (branch retime): 1.2616 / 1.2033 / 1.3159 V at tt / ss_hot / ff_cold, 1.3164 V at half the step at ff_cold | - |
