@@ -87,6 +87,14 @@ asks 60).
 The CI run of 555e82b, after the review's mends (no circuit changed), took 60.3 minutes, rc 0,
 SIGNOFF OPEN, with the same verdicts and the same loop, model, sampler, divider-chain, detector and
 retime figures as quoted here (CI time, the CI run of 555e82b).
+The repairs of design review R20 and R26 to R30 (bbpd, cml2cmos, retime, the amplitude table, the
+varactor bias and quiet bank supply, the differential banks) were built on branches, each judged by
+its own bench, and merged as 4e11728 without div8's redesign; in the CI run of 4e11728
+the whole transistor loop did not lock at tt (14 held edges of the 15 wanted after the step) and its
+ss_hot run found no operating point. main's circuits, benches and tests are therefore those of
+52d91bb, whose figures this table gives; the branches stay reachable through the merges, and their
+record is in the design failures (repairs on the loop's path and the oscillator) and CI time (the CI
+run of 4e11728).
 
 A repair of div8 (faster clock path, a fourth flop for a release latency equal at every corner)
 made the divider chain exact at every corner, but moved bbpd's decision to -19.4 ps at tt and did

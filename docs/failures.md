@@ -1246,7 +1246,10 @@ main through the merges (4e11728's history and the merge that records the merge 
   26.21 % there); so the cause lies in the six, not in div8's redesign, and was not found in this
   session. At ss_hot the DC seed of the tib run open_p18_a40_t34 (the whole top, the first cut's div8)
   lost the sweep at 24, 30, 60 and 120 steps (at 0.57 V of vdd, on the core's HBTs); the same deck
-  run by ngspice alone walked through at 48, 72 and 96 steps and lost it at 160 and 240. Not landed:
+  run by ngspice alone walked through at 48, 72 and 96 steps and lost it at 160 and 240. With a 48-step
+  sweep added to loop.dc_seed (f765158, reverted with the rest) the loop bench at ss_hot walked
+  through that seed and reached its closed loop, where it was stopped to give the CI run its cores
+  (not judged). Not landed:
   a loop that does not lock is not a repair. The next step is to merge the six one by one with the
   loop bench at every corner after each (c2c alone locked at tt at 87f210c).
 
