@@ -91,8 +91,8 @@ The repairs of design review R20 and R26 to R30 (bbpd, cml2cmos, retime, the amp
 varactor bias and quiet bank supply, the differential banks) were built on branches, each judged by
 its own bench, and merged as 4e11728 without div8's redesign; the CI run of 4e11728
 ended SIGNOFF FAIL (rc 2): the whole transistor loop did not lock at tt (14 held edges of the 15
-wanted after the step), and its ss_hot runs and the model's found no operating point. main's circuits, benches and tests are therefore those of
-52d91bb, whose figures this table gives; the branches stay reachable through the merges, and their
+wanted after the step), and its ss_hot runs and the model's found no operating point. main's
+circuits, benches and tests are therefore those of 52d91bb, whose figures this table gives; the branches stay reachable through the merges, and their
 record is in the design failures (repairs on the loop's path and the oscillator) and CI time (the CI
 run of 4e11728).
 

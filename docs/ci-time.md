@@ -665,19 +665,13 @@ detector_duty_trip at each corner (the other rows' figures were not compared). E
 The same `.ci/run` on a clean clone of 4e11728 (six of the repairs of design review R20 and R26 to
 R30 merged: bbpd, cml2cmos, retime, the amplitude table, the varactor bias with its quiet supply, the
 differential banks; div8's redesign held back), ../shared beside it, `env -i` with PATH, PDK_ROOT and
-an empty HOME, from 22:02:36. Its figures:
-the loop bench locked at ff_cold (lock point -0.02 ps, 25.481 mW) but not at tt (lock point
-+0.68 ps; after the +10 ps step 14 held edges of the 15 wanted; 22.421 mW) and stopped at ss_hot,
-where the DC seed of the tib run open_p18_a40_t34 lost its sweep at 24, 30, 60 and 120 steps; the
-model bench met jitter, spurs and lock_time at tt (0.3027 ps, -63.04 dBc, 18.948 us) and ff_cold
-(0.2169 ps, -47.65 dBc, 18.314 us) and was still seeking its ss_hot operating point (its whole_1ns
-deck's sweep lost at 24 and 30 steps); the osc bench's 12 runs gave osc_hbt_vce at most 1.6492 V
-(met), osc_hbt_vbc up to 0.5426 V at ff_cold, thin_oxide 1.4255-1.5781 V and osc_tank_q 6.660-7.699.
-loop_lock and recovery_slope are not on the pending list, so the run cannot end SIGNOFF OPEN; main's
-design went back to 52d91bb's (the design failures, repairs on the loop's path and the oscillator).
-The sampler bench began at about 22:49, beside a loop bench at ss_hot on two cores from 22:42 to 23:01
-(the 48-step seed, stopped once its tib run had walked through). The run ended at 23:24:15 (81.6
-minutes, that side run included), rc 2, SIGNOFF FAIL: spec 17 of 47 items passed in 4428 s, the
-planted watchdog fault caught in 428 s; the model bench at ss_hot also ended without an operating
-point (its whole_1ns deck's sweep lost at 24, 30, 60 and 120 steps), so jitter, spurs and lock_time
-gave no value there.
+an empty HOME: 22:02:36 to 23:24:15, 81.6 minutes (a loop bench at ss_hot ran beside it on two cores
+from 22:42 to 23:01), rc 2, SIGNOFF FAIL: spec 17 of 47 items passed in 4428 s, the planted watchdog
+fault caught in 428 s. The loop bench locked at ff_cold (lock point -0.02 ps, 25.481 mW) but not at
+tt (lock point +0.68 ps; after the +10 ps step 14 held edges of the 15 wanted; 22.421 mW); at ss_hot
+the loop bench (its tib run open_p18_a40_t34) and the model bench (its whole_1ns deck) found no
+operating point, their DC sweeps lost at 24, 30, 60 and 120 steps. The model met jitter, spurs and
+lock_time at tt (0.3027 ps, -63.04 dBc, 18.948 us) and ff_cold (0.2169 ps, -47.65 dBc, 18.314 us).
+The osc bench's 12 runs: osc_hbt_vce at most 1.6492 V (met), osc_hbt_vbc up to 0.5426 V at ff_cold,
+thin_oxide 1.4255-1.5781 V, osc_tank_q 6.660-7.699. main's design went back to 52d91bb's (the design
+failures, repairs on the loop's path and the oscillator).
