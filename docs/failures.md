@@ -1322,7 +1322,7 @@ main through the merges (4e11728's history and the merge that records the merge 
   1.3684 V at ff_cold on xm3jn; 1.0/0.5 um: 1.3669 V; divchain, trees not committed). Cause: its
   input's fast edge couples through its own overlap into an output that loads nothing else (Miller);
   a bigger inverter scales both. Fix: 0.3/0.15 um into a 0.6/0.4 um gate (the flops' feedback nodes
-  1.326-1.335 V at ff_cold; not committed); what is left at ff_cold is in the pending list.
+  1.326-1.335 V at ff_cold; not committed); what was left at ff_cold is in the release and thin-oxide figures of 20e910b above (main's pending list holds the first cut's).
 - **flop R's master node kicked to 1.371 V at ff_cold** (divchain, not committed). Cause: rfn from ref's
   first inverter, rfp one inverter later, so R's gates did not cross together. Fix: rfn through an
   always-on gate beside rfp's inverter; then en's 20 ps bench edge kicked rfn through R's input gate
