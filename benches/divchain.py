@@ -39,6 +39,9 @@ Prints, as "name = number":
   fb_errors, count_errors, fbb_errors   events attributed to at most F_RANGE (9.4 GHz); those above
                                         it are printed as notes and count in no figure
   errors                                fb_errors + count_errors: the divide-by-32 and the count
+  band_errors, band_fbb_errors          the same (fb and count; fbb) attributed to at most F_BAND (8.2
+                                        GHz, the DCO at the top reference, 256.25 MHz): the lock range,
+                                        from the release on, so a count that never starts counts here
   fmax_ghz                              the highest DCO frequency up to which the divide-by-32 and
                                         the count are exact: the first event's frequency, or, with
                                         none, the frequency two ck2g periods before the last fb edge
@@ -46,6 +49,10 @@ Prints, as "name = number":
   fb_periods, count_windows             how many were checked
   thin_ox_vmax_v                        every terminal pair of every thin-oxide device of div2,
                                         cml2cmos and div8 over the whole run
+  ck2g_duty_min_pct, ck2g_duty_max_pct  ck2g's least and largest duty (high time over the period,
+                                        at vdd/2) over its periods from the release to the end of
+                                        the run; a ck2g that stops counts its stopped stretch as a
+                                        period of 0 or 100 % (design review R28)
 The chirp rises 0.21 GHz a ns, 0.1 GHz a ck2g period: where a flop starts to resolve late, the
 first event's frequency moves by a few tenths of a GHz with the run's timing (8.65, 8.78 and 9.10
 GHz at ss_hot in three runs of this bench while it was written, with the release at other times
@@ -58,7 +65,7 @@ The deck is run and its thin-oxide stress walked by the sampler bench's own func
 as STARTS says. The walk's step is the pinned 2.5 ps; BONIQ_DIVCHAIN_STEP_PS=1.25 runs the same deck at
 half of it, the walk's convergence check (not in CI).
 The measurements (check_source, pin_delay, states, clocked, count_checks, fb_checks, fbb_checks,
-fmax_hz and judge, which forms every figure but the thin-oxide one) are tested in tests/test_divchain.py.
+fmax_hz, judge, which forms every figure but the thin-oxide one and the duty, and ck2g_duty) are tested in tests/test_divchain.py.
 CPU: designed to the CPU table's budget line (CI time split, "CPU table": 12 CPU-minutes in all CI,
 here 11 runs: three corners and 8 samples at ss_hot, about 1.1 CPU-minutes a run): 22.0 ns at the
 pinned 2.5 ps step, about 8900 timepoints, 47-60 s at the 150-190 timepoints a second this form
@@ -91,6 +98,8 @@ F_LO = 6.8e9 / 2        # DCO/2 at the start: below the range's 6.9 GHz
 F_HI = 9.8e9 / 2        # DCO/2 at the end: above the range's 9.4 GHz, so that 9.4 lies in a checked fb period
 F_RANGE_LO = 6.9e9      # the DCO range of the frequency plan (pvt span 6.9-9.4 GHz)
 F_RANGE = 9.4e9
+F_BAND = 8.2e9          # the lock range's top, 32 x 256.25 MHz: the band figures count every event from the
+                        # release (at F_LO's 6.8 GHz) up to it, so a count that never starts is one
 T_HOLD = 7.0e-9         # F_LO held until here: div8 filled, released, and fb's first counting edge (its
                         # first fall, at the count's second step) past: 5.8 ns at ss_hot, and a ck2g
                         # period more if the release latency moves by one (sampler bench, div8_release)
@@ -419,9 +428,9 @@ def fbb_checks(t, w, start, stop, vdd):
     return events
 
 
-def in_range(events):
-    """The events attributed to at most F_RANGE."""
-    return [e for e in events if 2 * f_in(e[0]) <= F_RANGE]
+def in_range(events, top=F_RANGE):
+    """The events attributed to at most top (F_RANGE unless given)."""
+    return [e for e in events if 2 * f_in(e[0]) <= top]
 
 
 def fmax_hz(failing, last_fb):
@@ -473,6 +482,8 @@ def judge(t, w, vdd, stop):
                "fb_errors": len(in_range(fb_events)), "count_errors": len(in_range(count_events)),
                "fbb_errors": len(in_range(fbb_events))}
     figures["errors"] = figures["fb_errors"] + figures["count_errors"]
+    figures["band_errors"] = len(in_range(fb_events, F_BAND)) + len(in_range(count_events, F_BAND))
+    figures["band_fbb_errors"] = len(in_range(fbb_events, F_BAND))
     above = len(fb_events) + len(count_events) - figures["errors"]
     failing = [when for when, _ in fb_events + count_events]
     if not failing and (2 * f_in(first_fb) > F_RANGE_LO or 2 * f_in(clocked(last_fb)) < F_RANGE):
@@ -481,12 +492,47 @@ def judge(t, w, vdd, stop):
         figures["fmin_ghz"] = round(float(2 * f_in(first_fb)) / 1e9, 4)
     figures["fmax_ghz"] = round(fmax_hz(failing, last_fb) / 1e9, 4)
     lines += [f"{name} = {figures[name]}" for name in ("fb_periods", "count_windows", "fb_errors", "count_errors",
-                                                     "fbb_errors", "errors")]
+                                                     "fbb_errors", "errors", "band_errors", "band_fbb_errors")]
     lines.append(f"note: above {F_RANGE / 1e9:.1f} GHz: {above} divide and count events, "
                  f"{len(fbb_events) - figures['fbb_errors']} fbb events")
     lines.append(f"fmin_ghz = {figures['fmin_ghz']:.4f}" if counting else "note: fb never moved after the release: no fmin_ghz")
     lines.append(f"fmax_ghz = {figures['fmax_ghz']:.4f}")
     return lines, figures
+
+
+def ck2g_duty(t, w, vdd, start, stop):
+    """ck2g's duty over [start, stop]: (least %, largest %, periods). Each period runs from a rising
+    crossing of vdd/2 to the next; its duty is the time to the falling crossing between them over the
+    period. Where ck2g stops (no edge for more than two ck2g periods, 4 / f_in, at the end of the
+    window: the stretch from its last edge; or fewer than two rising edges in it: the whole window),
+    the stopped stretch counts as one more period of the share of its timepoints above vdd/2 (0 %
+    stopped low, 100 % high). A garbled run raises
+    ValueError."""
+    t = checked(t, w, ("v(ck2g)",))
+    start, stop = float(finite(start, "the duty's start")), float(finite(stop, "the duty's end"))
+    if not t[0] <= start < stop <= t[-1] + 1e-12:
+        raise ValueError(f"the duty's window {start * 1e9:.3f}-{stop * 1e9:.3f} ns lies outside the run")
+    v = w["v(ck2g)"]
+    rises = ngspice.crossings(t, v, vdd / 2, True)
+    falls = ngspice.crossings(t, v, vdd / 2, False)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    duties = []
+    for a, b in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > a) & (falls < b)]
+        duties.append(100.0 * (fall[0] - a) / (b - a) if len(fall) else 100.0)
+    edges = np.concatenate([rises, falls[(falls >= start) & (falls <= stop)]])
+    tail = float(edges.max()) if len(rises) > 1 else start
+    if len(rises) < 2 or stop - tail > 4 / float(f_in(tail)):
+        inside = (t >= tail) & (t <= stop)
+        duties.append(100.0 * float(np.mean(v[inside] > vdd / 2)))
+    return float(min(duties)), float(max(duties)), max(len(rises) - 1, 0)
+
+
+def duty_lines(t, w, vdd, stop):
+    """The lines the bench prints on ck2g's duty, from the release (REL_AT) to the end of the run."""
+    lo, hi, periods = ck2g_duty(t, w, vdd, REL_AT, stop)
+    return [f"note: ck2g's duty over {periods} periods from the release to the end of the run",
+            f"ck2g_duty_min_pct = {lo:.2f}", f"ck2g_duty_max_pct = {hi:.2f}"]
 
 
 def setup():
@@ -536,7 +582,7 @@ def main():
     print(f"note: I at the pins crosses {lo * 1e12:.1f} to {hi * 1e12:.1f} ps after its steering (qdiv's load into the "
           f"pins); the phases swing {min(swing):.3f} to {max(swing):.3f} V")
     lines, _ = judge(t, w, VDD, stop)
-    print("\n".join(lines), flush=True)
+    print("\n".join(lines + duty_lines(t, w, VDD, stop)), flush=True)
     worst = max(sampler.STRESS, key=lambda s: s[1])
     print(f"thin_ox_vmax_v = {worst[1]:.4f}")
     for block, (peak, path) in sorted(sampler.BLOCK_STRESS.items()):

@@ -322,6 +322,37 @@ class Figures(unittest.TestCase):
         self.assertEqual(divchain.in_range(events), events[:1])
         self.assertEqual(divchain.in_range(events[::-1]), events[:1])
 
+    def test_band_figures(self):
+        """a late fb edge makes two period events: at 7.68 and 8.54 GHz one of them counts in band_errors
+        (8.2 GHz and below), at 8.54 and 9.31 GHz neither, while errors counts both; a late fbb edge below
+        8.2 GHz counts in band_fbb_errors; a chain that never counts counts in band_errors."""
+        rises = waves.fb_rises()
+        ghz = 2 * divchain.f_in(divchain.clocked(rises + 0.4 * NS)) / 1e9
+        low, high = 1, 2
+        self.assertTrue(7.6 < ghz[low] < 7.8 and 8.4 < ghz[high] < 8.6 and ghz[high + 1] < 9.4)
+        _, fig = run_judge(*waves.wave(late_fb=(low, 0.4 * NS)))
+        self.assertEqual((fig["errors"], fig["band_errors"], fig["band_fbb_errors"]), (2, 1, 0))
+        text, fig = run_judge(*waves.wave(late_fb=(high, 0.4 * NS)))
+        print(f"\n-- divchain verdict on a late fb edge at {ghz[high]:.2f} GHz (test_divchain):\n{text}", end="")
+        self.assertEqual((fig["errors"], fig["band_errors"]), (2, 0))
+        self.assertIn("band_errors = 0\n", text)
+        _, fig = run_judge(*waves.wave(late_fbb=(low, 0.3 * NS)))
+        self.assertEqual((fig["fbb_errors"], fig["band_fbb_errors"], fig["band_errors"]), (1, 1, 0))
+        t, w = waves.wave()
+        frozen = dict(w)
+        for name in ("v(s0)", "v(s1)", "v(s2)", "v(s3)", "v(fb)"):
+            frozen[name] = np.where(t > divchain.REL_AT, w[name][np.searchsorted(t, divchain.REL_AT)], w[name])
+        frozen["v(fbb)"] = VDD - frozen["v(fb)"]
+        self.assertGreaterEqual(run_judge(t, frozen)[1]["band_errors"], 1)
+
+    def test_band_edge_in_either_order(self):
+        """an event just below 8.2 GHz is in the band, one just above is not, in either order."""
+        at = divchain.T_HOLD + (divchain.F_BAND / 2 - divchain.F_LO) / (divchain.F_HI - divchain.F_LO) * divchain.T_SWEEP
+        self.assertAlmostEqual(2 * float(divchain.f_in(at)) / 1e9, 8.2, places=9)
+        events = [(at - 1 * PS, "below"), (at + 1 * PS, "above")]
+        self.assertEqual(divchain.in_range(events, divchain.F_BAND), events[:1])
+        self.assertEqual(divchain.in_range(events[::-1], divchain.F_BAND), events[:1])
+
     def test_garbled_or_truncated_run_fails(self):
         """a run stopped at 15 ns, without fbb, with a NaN or a short wave raises."""
         t, w = waves.wave()
@@ -334,6 +365,67 @@ class Figures(unittest.TestCase):
             divchain.judge(t, nan, VDD, STOP)
         with self.assertRaises(ValueError):            # a wave shorter than time
             divchain.judge(t, dict(w, **{"v(fb)": w["v(fb)"][:100]}), VDD, STOP)
+
+
+class Ck2gDuty(unittest.TestCase):
+    """ck2g's duty from the release to the end of the run (ck2g_duty, duty_lines)."""
+
+    def duty(self, t, w):
+        return divchain.ck2g_duty(t, w, VDD, divchain.REL_AT, STOP)
+
+    @staticmethod
+    def rises():
+        """The case's rising edges from the release on (waves.ck2g: every even input phase, the last
+        one before the end of the run left out)."""
+        rises = divchain.time_at(np.arange(2.0, divchain.phase(STOP), 2.0))[:-1]
+        return rises[rises >= divchain.REL_AT]
+
+    def test_known_answer(self):
+        # 30 % high: a swapped edge reads 70 %, a period taken as half of one 60 %
+        t, w = waves.ck2g(0.30)
+        lo, hi, periods = self.duty(t, w)
+        self.assertAlmostEqual(lo, 30.0, delta=0.05)
+        self.assertAlmostEqual(hi, 30.0, delta=0.05)
+        self.assertEqual(periods, len(self.rises()) - 1)
+        swapped = dict(w, **{"v(ck2g)": VDD - w["v(ck2g)"]})
+        lo, hi, _ = self.duty(t, swapped)      # about 70 % (the chirp shortens each period a little)
+        self.assertAlmostEqual(lo, 70.0, delta=0.5)
+        self.assertAlmostEqual(hi, 70.0, delta=0.5)
+
+    def test_worst_in_both_orders(self):
+        # the duty moving from 40 to 60 % over the run, and from 60 to 40 %: least and largest either way
+        for a, b in ((0.40, 0.60), (0.60, 0.40)):
+            t, w = waves.ck2g(lambda when: a + (b - a) * when / STOP)
+            lo, hi, _ = self.duty(t, w)
+            first, last = self.rises()[0], self.rises()[-2]   # the first and the last whole period
+            ends = sorted(100 * (a + (b - a) * x / STOP) for x in (first, last))
+            self.assertAlmostEqual(lo, ends[0], delta=0.05)
+            self.assertAlmostEqual(hi, ends[1], delta=0.05)
+
+    def test_stopped_ck2g_printed(self):
+        # ck2g stuck low from 15 ns counts 0 %, stuck high 100 %; never toggling after the release, its level
+        t, w = waves.ck2g(0.5, stop_at=15 * NS, level=0)
+        lines = divchain.duty_lines(t, w, VDD, STOP)
+        print("\n-- divchain duty lines on a ck2g stuck low from 15 ns (test_divchain):\n" + "\n".join(lines))
+        self.assertIn("ck2g_duty_min_pct = 0.00", lines)
+        self.assertAlmostEqual(float(lines[2].split("=")[1]), 50.0, delta=0.1)
+        t, w = waves.ck2g(0.5, stop_at=15 * NS, level=1)
+        lo, hi, _ = self.duty(t, w)
+        self.assertEqual(hi, 100.0)
+        self.assertAlmostEqual(lo, 50.0, delta=0.1)
+        t, w = waves.ck2g(0.5, stop_at=2 * NS, level=1)
+        self.assertEqual(self.duty(t, w)[:2], (100.0, 100.0))
+
+    def test_garbled_fails(self):
+        t, w = waves.ck2g(0.5)
+        with self.assertRaises(ValueError):            # no ck2g in the run
+            self.duty(t, {"time": t})
+        with self.assertRaises(ValueError):            # a NaN
+            self.duty(t, dict(w, **{"v(ck2g)": np.where(t > 10 * NS, np.nan, w["v(ck2g)"])}))
+        with self.assertRaises(ValueError):            # a run that stops at 15 ns
+            self.duty(t[t < 15 * NS], {"v(ck2g)": w["v(ck2g)"][t < 15 * NS]})
+        with self.assertRaises(ValueError):            # a wave shorter than time
+            self.duty(t, {"v(ck2g)": w["v(ck2g)"][:100]})
 
 
 if __name__ == "__main__":

@@ -11,6 +11,10 @@ EDGE. fb follows s1 and fbb its complement, FB_DELAY later. Faults:
   late_fb=(k, d)  fb's k-th rising edge, and fbb's falling edge with it, d late (both twin flops late)
   late_fbb=(k, d) fbb's k-th falling edge d late, fb's edge on time
 and first=phase starts the count at another phase than FIRST_PHASE.
+
+ck2g(duty, stop_at, level) returns (t, w) with v(ck2g) alone: a clock of two input cycles a period,
+rising at every even input phase and falling duty (a number, or a function of time) of a period later,
+each edge a linear ramp of EDGE; from stop_at on it is held at level (0 or 1).
 """
 
 import numpy as np
@@ -113,3 +117,18 @@ def fb_edges(skip=None):
             out.append(when + FB_DELAY)
             level = bit
     return np.array(out)
+
+
+def ck2g(duty=0.5, stop_at=None, level=0):
+    stop = divchain.RUN_NS * 1e-9
+    t = np.arange(0.0, stop + DT / 2, DT)
+    rises = divchain.time_at(np.arange(2.0, divchain.phase(stop), 2.0))
+    share = duty if callable(duty) else (lambda when: duty)
+    toggles = []
+    for a, b in zip(rises[:-1], rises[1:]):
+        toggles += [a, a + share(a) * (b - a)]
+    if stop_at is not None:
+        toggles = [x for x in toggles if x < stop_at - EDGE]
+        if (len(toggles) % 2 == 1) != bool(level):     # an odd count of toggles leaves it high
+            toggles.append(stop_at)
+    return t, {"time": t, "v(ck2g)": ramps(t, 0, toggles, VDD)}
