@@ -151,15 +151,17 @@ C {lab_pin.sym} -1050 80 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 480 300 0 0 {name=l3 lab=ib}
 C {sg13g2_pr/cap_cmim.sym} -950 -300 3 0 {name=C1 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 T {4x4 um, 24 fF against M1's
-8 fF of gate: 70 % of the swing} -1010 -260 0 0 0.2 0.2 {}
+8 fF of gate: about 70 % of
+the swing (from the sizes)} -1010 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -790 -430 3 0 {name=R1 w=0.5e-6 l=20e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {54 k: holds M1 at its switching
 point; with C1 a corner of 0.1 GHz} -900 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 -360 0 0 {name=M1P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 -240 0 0 {name=M1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {first inverter 4/2 um: gains about 2 at
-2 GHz at ss, 1.14 V, -40 C (0.22 V in,
-0.45 V out); a 2/1 um one stopped there} -760 -200 0 0 0.2 0.2 {}
+T {first inverter 4/2 um, fanout 1: its gain
+at 2 GHz carries ss, 1.14 V, -40 C, where the
+first cut's 2/1 um chain stopped (divchain at
+db5b219: exact to 8.66 GHz there)} -760 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -450 -360 0 0 {name=M3P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -450 -240 0 0 {name=M3N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {second and third 4/2 um, the first's
@@ -171,14 +173,15 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 80 -360 0 1 {name=MXP l=0.13u w=1u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 -240 0 1 {name=MXN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cross pair 1/0.5 um, a quarter of
 the third inverters: it pulls a3 and
-b3 apart without latching (a pair
-on the second outputs held them
-at ss, -40 C)} 120 -500 0 0 0.2 0.2 {}
+b3 apart without latching (on the
+second outputs it latched at ss,
+-40 C: design failures)} 120 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -360 0 0 {name=M7P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -240 0 0 {name=M7N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {output stage: 4/2 then
 8/4 um into ck2g's 10 fF
-and div8's 12 um of gate} 380 -500 0 0 0.2 0.2 {}
+and div8's 12 um of gate
+(the sampler bench copies it)} 380 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 550 -360 0 0 {name=M9P l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 -240 0 0 {name=M9N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -950 300 3 0 {name=C2 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}

@@ -993,3 +993,61 @@ code step (the bank drivers' 20 ps edges), which the pinned step does not resolv
 steps (100 ps after each) the largest stress, on tib's varpair devices, reads 1.3926 and 1.3937 V
 (+1.1 mV). The frequencies move as R6 predicts for trapezoidal steps: f_max 9.5749 to 9.5889 GHz,
 f_min 6.8077 to 6.8127 GHz.
+
+## 12. The divider chain at every crossing: cml2cmos and div8's clock (design review R28, R29)
+
+The specification runs the 1.2 V and 2.5 V parts each at +-5 % over -40 to 125 C, and the loop
+needs fb and the count over the lock range (7.8-8.2 GHz) at every crossing of those, not only at the
+three named corners. At 1.14 V the slow devices get slower as the temperature falls (their threshold
+rises), so a chain sized at ss_hot alone ran out of speed at ss and 27 C and stopped at ss and -40 C
+(design failures, the divider chain at the slow crossings). The divchain bench now runs each
+corner's process, res, cap and hbt at -40 and 125 C with vdd 1.14 and 1.26 V and vcc 2.375 and
+2.625 V, and ss at 27 C (rows divchain_cross_* and divchain_ss27_*, figure band_errors: every event
+from the release up to 8.2 GHz).
+
+**cml2cmos** takes both halves of div2's output. Each half is AC-coupled (4 x 4 um cap_cmim, 24 fF)
+into a 4/2 um inverter held at its own switching point by a 54 kohm rhigh from its output to its
+input: whatever the corner, the inverter sits where it gains most, and its output's average is
+its input's. Two more inverters of the same ratio follow; they switch at the same point, so the
+signal stays centred on each of them as it grows to the rails (the first cut set one inverter at a
+replica's point and left the later ones to drift: at ss, -40 C, 1.14 V its second inverter's input
+sat above its point and ck2g stopped). The two halves' third outputs are tied by a weak
+cross-coupled pair (1/0.5 um, a quarter of the inverters), so ck2g's edges are set by ip against in,
+not by one half against its own average; a pair on the second outputs latched at ss, -40 C. The ip
+half drives the output stage (4/2 then 8/4 um into ck2g); the in half's third output carries the
+same gates with their drains on the rails, so both are loaded alike. ck2g keeps the first cut's
+polarity (five inversions from ip).
+
+**div8's clock**: ck drives one 8/4 um inverter, whose output is ckn (17 um of flop gates) and the
+input of a 12/6 um inverter that gives ckp (11 um of flop gates). The first cut's ckn came through an
+always-on transmission gate from a 2.4/1.2 um inverter that also drove ckp's inverter; at ss, 27 C,
+1.14 V ckn then reached only 0.94-0.98 V with a 32-40 % duty at 1.7 GHz and the masters lost their
+data. ckn now leads ckp by one inverter: each master's nmos and each slave's pmos move first. The
+inverter into flop B is 1.2/0.6 um (at 0.6/0.3 um fbb fell a ck period late at 9.36 GHz at ss_hot).
+
+The divchain bench on this chain (`signoff sim signoff/boniq.toml divchain -j 2` at db5b219, every
+row's runs):
+
+| run | errors (band_errors) | fmax_ghz | fbb_errors | ck2g duty, % | thin_ox_vmax_v |
+|---|---|---|---|---|---|
+| tt | 0 (0) | 9.6204 | 0 | 49.65-50.80 | 1.4028 (div8's xmcqp) |
+| ss_hot | 0 (0) | 9.6986 | 0 | 50.12-51.59 | 1.3016 |
+| ff_cold | 0 (0) | 9.5926 | 0 | 49.90-50.36 | 1.4803 (div8's xmcqp) |
+| ss_hot, 8 samples | 0 or 1 (0) | 9.3632-9.7423 | 0 | 49.39-55.82 | 1.2999-1.3556 |
+| the 24 crossings and ss at 27 C (4) | 0 below 8.2 GHz in every run | | 0 below 8.2 GHz | | |
+| tt / ff_cold, 8 samples each (--samples 8 at 5268cb3) | 0 / 0 | 9.5746-9.6204 / 9.5469-9.5928 | 0 / 0 | 49.00-52.24 / 49.18-51.04 | 1.3763-1.4009 / 1.4511-1.4837 |
+
+Before it, on the first cut (7180931 with the rows, `signoff sim divchain -j 8`): at ss, -40 C,
+1.14 V div8 was not full at the release and never moved (5 events from 6.8 GHz, both vcc levels);
+at ss, 27 C, 1.14 V 540 and 424 events from 7.19 and 7.54 GHz; at tt, -40 C, 1.14 V fmax 8.80 GHz;
+at ss_hot fmax 8.669 GHz. The slowest crossing is now ss, -40 C, 1.14 V: exact to 8.66 GHz
+(db5b219, two fb events above it, none below 8.2 GHz). The chain's thin oxide is worse at tt and
+ff_cold than the first cut's (1.3444 and 1.4171 V), on the same device: flop C's slave node, kicked
+above vdd after the releasing ref edge (pending divchain_thin_oxide); ckn's one-inverter lead over
+ckp adds to that kick. cml2cmos's own largest pair is its output nmos, 1.3334 V at ff_cold.
+
+The whole transistor loop locks on this chain at every corner (loop bench, `signoff sim --corner C`
+at db5b219): lock points +1.50 / +2.53 / +0.58 ps at tt / ss_hot / ff_cold, held within 2.8 / 3.98 /
+2.05 ps of ref over 22 cycles after the +10 ps step, recovery_slope 17.28 / 12.39 / 14.47 %, power
+22.64 mW at tt. The model bench at tt on it (signoff sim at 5268cb3) keeps its rows: jitter 0.3323 ps,
+lock_time 17.52 us, spurs -64.03 dBc, with div8's release window measured at -706 to -206 ps.

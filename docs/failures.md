@@ -1436,3 +1436,38 @@ phase lines and held nodes (design review R14, R25)")
   Not fixed: a better coil or a narrower range (the frequency plan's corners) would be needed.
 - The code-step thin-oxide peak on the pvt plate switches (1.52-1.55 V at tt): the main switch's charge dips the
   plate 0.3 V below vss for about 20 ps while g is high. Open.
+
+## The divider chain at the slow crossings (divchain bench; design review R28, R29)
+
+- **The chain stopped counting at ss below 125 C at 1.14 V, so the loop could not lock there**
+  (divchain bench with rows at the crossings of each corner's process with -40 and 125 C and both
+  levels of each supply, and ss at 27 C: `signoff sim signoff/boniq.toml divchain -j 8` on 7180931
+  with the rows added, run folders not kept). At ss, -40 C, 1.14 V div8 was not full at the release
+  and its state never moved (5 events from 6.8 GHz); at ss, 27 C, 1.14 V 540 and 424 events from
+  7.19 and 7.54 GHz (vcc 2.375 and 2.625 V), 4 of them below 8.2 GHz; at tt, -40 C, 1.14 V fmax 8.80
+  GHz; every run at vdd 1.26 V and every ff run was exact. The benches had run the chain at tt,
+  ss_hot and ff_cold only. Causes, read from those runs' waveforms: at -40 C cml2cmos's ck2g stopped
+  high 3 ns into the run (its first inverter, set at a replica's switching point, put out a swing
+  its second inverter no longer centred on); at 27 C ck2g was rail to rail at 54-63 % duty, but
+  div8's ckn, through an always-on gate from a 2.4/1.2 um inverter that also drove ckp's inverter,
+  reached only 0.94-0.98 V at a 32-40 % duty at 1.7 GHz, and the masters lost their data. Fix
+  (db5b219): cml2cmos from both halves, each an AC-coupled inverter held at its own switching point
+  by a resistor from its output, two inverters of the same ratio, a weak cross-coupled pair on the
+  third outputs; div8's ckn from an 8/4 um inverter on ck and ckp from ckn (design notes, section 12).
+  Every crossing is exact up to 8.2 GHz, and the named corners to 9.59-9.70 GHz.
+- **Forms tried on the way** (the divchain bench's deck of the ss, -40 C run with the two cells
+  replaced, run by ngspice alone and judged by the bench's judge; decks not kept): the self-biased
+  halves with the cross-coupled pair on the second outputs latched at ss, -40 C (738 events from
+  6.8 GHz); without any pair, ck2g's duty rose to 54 % at 8 GHz and 64 % at 9.4 GHz there; div8's
+  clock of a 3/1.5 then 12/6 um buffer with ckp through an always-on gate (6/12 or 12/24 um) gave ckp
+  slow edges and failed at ss, 27 C from 7.74-7.83 GHz, and doubling the masters' gates did not mend
+  it; the redesigned div8 of branch div8 (9a23444) counted fast but was not full at the bench's
+  release at ss 27 C, ss 125 C and tt -40 C (1 to 11 events at 6.8 GHz).
+- **The new dummy load kicked past the rails** (divchain at ff_cold before db5b219, run not kept:
+  1.3543 V on xc2c.xm8n). The in half's output inverter drove nothing, so its drain followed its
+  input's edge past the rail. Fix (db5b219): that inverter's drains on the rails, its gates alone
+  b3's load.
+- **Left**: flop C's slave node is kicked harder with ckn leading ckp (divchain_thin_oxide 1.4028 /
+  1.4803 V at tt / ff_cold against 1.3444 / 1.4171 V; met at ss_hot, 1.3016 V); cml2cmos's output
+  nmos reaches 1.3334 V at ff_cold; under mismatch at ss_hot two of 8 samples have one fb event
+  between 9.36 and 9.4 GHz (divchain at db5b219).
