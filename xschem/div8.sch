@@ -34,14 +34,21 @@ N 4950 0 4950 250 {lab=s3}
 N -100 600 80 600 {lab=ck}
 N 80 550 80 600 {lab=ck}
 N 80 600 80 650 {lab=ck}
-N 120 580 120 600 {lab=ckn}
-N 120 600 120 620 {lab=ckn}
-N 120 600 160 600 {lab=ckn}
-N 160 600 160 820 {lab=ckn}
-N 160 820 300 820 {lab=ckn}
-N 160 600 200 600 {lab=ckn}
-N 200 550 200 600 {lab=ckn}
-N 200 600 200 650 {lab=ckn}
+N 120 580 120 600 {lab=#ck1}
+N 120 600 120 620 {lab=#ck1}
+N 120 600 160 600 {lab=#ck1}
+N 160 600 200 600 {lab=#ck1}
+N 160 600 160 700 {lab=#ck1}
+N 160 700 200 700 {lab=#ck1}
+N 200 700 240 700 {lab=#ck1}
+N 200 700 200 730 {lab=#ck1}
+N 240 700 240 730 {lab=#ck1}
+N 200 790 200 820 {lab=ckn}
+N 240 790 240 820 {lab=ckn}
+N 200 820 240 820 {lab=ckn}
+N 240 820 300 820 {lab=ckn}
+N 200 550 200 600 {lab=#ck1}
+N 200 600 200 650 {lab=#ck1}
 N 240 580 240 600 {lab=ckp}
 N 240 600 240 620 {lab=ckp}
 N 240 600 300 600 {lab=ckp}
@@ -123,13 +130,13 @@ C {lab_pin.sym} 400 160 0 0 {name=g9 lab=s3}
 C {lab_pin.sym} 440 190 2 0 {name=g10 lab=vss}
 C {lab_pin.sym} 440 160 2 0 {name=g11 lab=vss}
 T {d0 = nand(s3, run), 0.8 um each: s3 on the bottom nmos, so the inner node rides on d0 while counting} 200 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3760 1090 0 0 {name=MS0BP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3760 1090 0 0 {name=MS0BP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3780 1060 2 0 {name=i1 lab=vdd}
 C {lab_pin.sym} 3780 1090 2 0 {name=i2 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3760 1190 0 0 {name=MS0BN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3760 1190 0 0 {name=MS0BN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3780 1220 2 0 {name=i3 lab=vss}
 C {lab_pin.sym} 3780 1190 2 0 {name=i4 lab=vss}
-T {not s0 into flop B, 1.2/0.6 um: B's input settles well inside the ck period after s0 moves (at 0.6/0.3 um fbb fell a ck period late at 9.36 GHz at ss_hot)} 3560 1260 0 0 0.2 0.2 {}
+T {not s0 into flop B: settled long before the edge} 3560 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5100 550 0 0 {name=MFPP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5120 520 2 0 {name=i5 lab=vdd}
 C {lab_pin.sym} 5120 550 2 0 {name=i6 lab=vdd}
@@ -156,22 +163,28 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 5220 1250 0 0 {name=MBDN l=0.13u w=3.2u ng=1 m=1 
 C {lab_pin.sym} 5240 1280 2 0 {name=i23 lab=vss}
 C {lab_pin.sym} 5240 1250 2 0 {name=i24 lab=vss}
 T {fbb driver: the fb driver's twin, into its own 10 fF wire} 5000 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 550 0 0 {name=MCKNP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 550 0 0 {name=MCKNP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 520 2 0 {name=k1 lab=vdd}
 C {lab_pin.sym} 120 550 2 0 {name=k2 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 650 0 0 {name=MCKNN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 650 0 0 {name=MCKNN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 680 2 0 {name=k3 lab=vss}
 C {lab_pin.sym} 120 650 2 0 {name=k4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 760 0 0 {name=MCKTN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 160 760 0 0 {name=k21 lab=vdd}
+C {lab_pin.sym} 200 760 2 0 {name=k22 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 760 2 0 {name=MCKTP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 760 2 0 {name=k23 lab=vss}
+C {lab_pin.sym} 240 760 0 0 {name=k24 lab=vdd}
 C {lab_pin.sym} 300 820 2 0 {name=k25 lab=ckn}
-T {ckp from ckn: ckn leads by one inverter, so each master's nmos and each slave's pmos move first and its pmos and nmos a stage later; ckn and ckp stay full and steep (an always-on gate into ckn, which stood for ckp's inverter, left ckn at 0.94 V and 32 % duty at 1.7 GHz at ss, 1.14 V, 27 C)} 0 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 550 0 0 {name=MCKPP l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ckn through an always-on gate 1.2/2.4 um: its delay stands for ckp's inverter, so ckn and ckp cross together} 0 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 550 0 0 {name=MCKPP l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 520 2 0 {name=k6 lab=vdd}
 C {lab_pin.sym} 240 550 2 0 {name=k7 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 650 0 0 {name=MCKPN l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 650 0 0 {name=MCKPN l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 680 2 0 {name=k8 lab=vss}
 C {lab_pin.sym} 240 650 2 0 {name=k9 lab=vss}
 C {lab_pin.sym} 300 600 2 0 {name=k10 lab=ckp}
-T {clock buffers 8/4 um (ck2g, from cml2cmos's 8/4 um output, sees 12 um of gate) into ckn's 17 um of flop gates and ckp's 18 um inverter, then 12/6 um into ckp's 11 um of flop gates: both about fanout 2, steep at 2.35 GHz at ss} 0 680 0 0 0.2 0.2 {}
+T {clock buffers 2.4/1.2 and 4.8/2.4 um: ck sees one small gate; ckn and ckp clock every ck flop} 0 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1150 0 0 {name=MRFNP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1120 2 0 {name=k11 lab=vdd}
 C {lab_pin.sym} 120 1150 2 0 {name=k12 lab=vdd}

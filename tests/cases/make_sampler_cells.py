@@ -38,8 +38,10 @@ def div8():
         lines += [device(f"M{name}PP", f"{b} {a} vdd", "pmos"), device(f"M{name}PN", f"{b} {a} vss", "nmos")]
     lines += [device("MFDP", "fb fbi vdd", "pmos"), device("MFDN", "fb fbi vss", "nmos"),
               device("MBDP", "fbb fbbi vdd", "pmos"), device("MBDN", "fbb fbbi vss", "nmos")]
-    lines += [device("MCKNP", "ckn ck vdd", "pmos"), device("MCKNN", "ckn ck vss", "nmos"),
-              device("MCKPP", "ckp ckn vdd", "pmos"), device("MCKPN", "ckp ckn vss", "nmos"),
+    lines += [device("MCKNP", "ckb ck vdd", "pmos"), device("MCKNN", "ckb ck vss", "nmos"),
+              "XMCKTN ckb vdd ckn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+              "XMCKTP ckb vss ckn vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
+              device("MCKPP", "ckp ckb vdd", "pmos"), device("MCKPN", "ckp ckb vss", "nmos"),
               device("MRFNP", "rfn ref vdd", "pmos"), device("MRFNN", "rfn ref vss", "nmos"),
               device("MRFPP", "rfp rfn vdd", "pmos"), device("MRFPN", "rfp rfn vss", "nmos")]
     for tag, d, q in (("0", "d0n", "s0"), ("1", "s0", "s1"), ("2", "s1", "s2"), ("3", "s2", "s3"),

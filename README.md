@@ -44,11 +44,11 @@ phase-domain loop), `logic` (boniq_ctrl's RTL bench).
 | track_covers_acq | >= 1 | **met** | 4.343 at least | CI run of bf3dbaf |
 | thin_oxide | <= 1.32 V | missed | 1.3622-1.5303 V over the bank states, on tib's varactors at the top of the range (vg not centred) | CI run of bf3dbaf |
 | tib_step, tib_monotonic | <= 400 kHz, >= 0, 8 samples a corner | **met** | largest step 286.75 kHz, smallest 187.12 kHz over the 24 runs | CI run of bf3dbaf |
-| loop_lock_tt | locked at tt | **met** | 1: started in lock, the +10 ps step seen, back at the lock point (+1.50 ps) and held within 2.80 ps of ref; both settling runs (from -206.0 and -706.0 ps, div8's window) settled, at +0.73 and +0.81 ps; without mismatch | loop bench at db5b219, signoff sim at each corner |
-| loop_lock | locked at every corner | **met** | 1 at tt, ss_hot (lock point +2.53 ps, within 3.98 ps of ref; settling runs from -30.7 and +469.3 ps settled at +2.22 / +1.47 ps) and ff_cold (+0.58 ps, within 2.05 ps; from -377.4 and -877.4 ps, -0.07 / -0.83 ps); without mismatch | loop bench at db5b219, signoff sim at each corner |
-| power | <= 40 mW at tt | **met** | 22.640 mW: the locked closed loop over its held cycles, both supplies, amp at the logic's code (21.838 mW), plus the trim loop from the tib runs (0.802 mW); the logic, in d_cosim, not counted | loop bench at db5b219, signoff sim at each corner |
-| thin_oxide_loop | <= 1.32 V | missed | 1.4027 / 1.3472 / 1.4536 V at tt / ss_hot / ff_cold, on div8's flop C (tt, ff_cold) and a tib driver's kit inverter (ss_hot); the walk not halved (item loop_halving) | loop bench at db5b219, signoff sim at each corner |
-| recovery_slope | <= 20 % | **met** | 17.28 / 12.39 / 14.47 %: after the +10 ps step, 0.641 / 0.643 / 0.618 ps a cycle on transistors against the model's 0.531 / 0.563 / 0.529 (the model's same step at the loop bench's tib step and preset, benches/model_step.py) | loop bench at db5b219, signoff sim at each corner |
+| loop_lock_tt | locked at tt | **met** | 1: started in lock, the +10 ps step seen, back at the lock point (+1.86 ps) and held within 3.11 ps of ref; both settling runs (from -207.5 and +294.8 ps, div8's window with ck through cml2cmos's output stage) settled, at +0.43 and +1.04 ps | CI run of f175f10 |
+| loop_lock | locked at every corner | **met** | 1 at tt, ss_hot (lock point +2.76 ps, within 3.95 ps of ref; settling runs from +63.0 and +563.2 ps settled at +1.73 / +1.60 ps) and ff_cold (+0.58 ps, within 2.06 ps; from -354.0 and -853.8 ps, -0.13 / -0.59 ps) | CI run of f175f10 |
+| power | <= 40 mW at tt | **met** | 22.058 mW: the locked closed loop over its held cycles, both supplies, amp at the logic's code (21.256 mW), plus the trim loop from the tib runs (0.802 mW); the logic, in d_cosim, not counted | CI run of f175f10 |
+| thin_oxide_loop | <= 1.32 V | missed | 1.3849 / 1.3472 / 1.5125 V at tt / ss_hot / ff_cold, on a tib driver's kit inverter (tt, ss_hot) and div8's xmg0c (ff_cold); the walk not halved (item loop_halving) | CI run of f175f10 |
+| recovery_slope | <= 20 % | **met** | 15.92 / 11.67 / 14.52 %: after the +10 ps step, 0.648 / 0.641 / 0.618 ps a cycle on transistors against the model's 0.545 / 0.566 / 0.529 (the model's same step at the loop bench's tib step and preset, benches/model_step.py) | CI run of f175f10 |
 | jitter | <= 1.5 ps | **met** | 0.3459 / 0.4378 / 0.2802 ps at tt / ss_hot / ff_cold, 10 kHz-100 MHz at the 4 GHz phases, every source from device noise at the corner (DCO's ISF and .noise, the sampler's, dividers' and qdiv's crossings from .noise over their slew, the tfb step on its own bank), worst of 243.75, 250 and 256.25 MHz (model) | CI run of f175f10 |
 | spurs | <= -40 dBc | **met** | -63.76 / -64.31 / -65.63 dBc, with the tank's reference-rate disturbance measured on the transistors at the corner (model) | CI run of f175f10 |
 | lock_time | <= 20 us | **met** | 17.497 / 17.286 / 17.091 us from en, band search included, the worst of 3 references x 16 start phases spread over div8's release window measured at the corner (boniq_ctrl with its slew gear, the run bound scaled by the measured acq unit and the acq unit measured once the wide gear balances, in the model's loop) | CI run of f175f10 |
@@ -70,11 +70,11 @@ The project's own rows (signoff/boniq.toml):
 | retime_thin_oxide | <= 1.32 V | missed at ff_cold | 1.3058 / 1.241 / 1.3713 V at a 12.5 ps step, not converged by halving (1.2987-1.3116 V at tt from 100 to 3.125 ps) | CI run of f175f10 |
 | sampler_offset, sampler_budget | +-4 ps, 8 samples a corner | missed | -3.15 to +8.75 / -3.13 to +13.16 / -3.14 to +5.66 ps at tt / ss_hot / ff_cold (budget up to 9.37 / 13.16 / 5.66), ck through cml2cmos's output stage; +3.13 / +4.38 / +1.90 ps without mismatch (sampler bench at a948b72) | CI run of f175f10 |
 | sampler_hysteresis | <= 8 ps, 8 samples a corner | **met** at every corner | 0 to 1.26 ps (the bisection's step) | CI run of f175f10 |
-| sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed | without mismatch on the repaired chain: thin oxide 1.4516 / 1.3275 / 1.5326 V (ss_hot now missed too, on div8's flop C), release 706.0 / 469.3 / 877.4 ps at tt / ss_hot / ff_cold; its 8 samples a corner not run on it (on the first cut's chain: 1.3406-1.3468 / 1.2683-1.2801 / 1.5084-1.5187 V, 285.9-306.8 / 552.8-593.0 / 846.2-861.2 ps, CI run of f175f10) | sampler bench at 5268cb3 |
-| divchain_exact, divchain_fmax, divchain_fbb | 0; >= 9.4 GHz; 0 | **met** at every corner | from qdiv's phases as qdiv drives them: 0 events, 0 late fbb edges, fmax 9.620 / 9.699 / 9.593 GHz at tt / ss_hot / ff_cold; ck2g's duty 49.65-51.59 % | divchain bench at db5b219, signoff sim divchain -j 2 |
-| divchain_cross_exact, divchain_cross_fbb, divchain_ss27_exact, divchain_ss27_fbb | 0 up to 8.2 GHz at each corner's process at -40 and 125 C, vdd 1.14 and 1.26 V, vcc 2.375 and 2.625 V, and at ss at 27 C | **met** | 0 events and 0 late fbb edges up to 8.2 GHz in all 28 runs; the slowest, ss at -40 C and 1.14 V, exact to 8.66 GHz (on the first cut's chain it never counted there) | divchain bench at db5b219, signoff sim divchain -j 2 |
-| the same under mismatch (8 samples at ss_hot) | the same | exact and fmax missed, fbb **met** | one late fb edge at 9.37 and 9.36 GHz in samples 1 and 2 (fmax 9.370 / 9.363 GHz), none below 8.2 GHz; the other six exact to 9.698-9.742 GHz; no late fbb edge | divchain bench at db5b219, signoff sim divchain -j 2 |
-| divchain_thin_oxide | <= 1.32 V | missed at tt and ff_cold | 1.4028 / 1.3016 / 1.4803 V, on div8's flop C (its slave node kicked above vdd after the releasing ref edge) | divchain bench at db5b219, signoff sim divchain -j 2 |
+| sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed | thin oxide 1.3406-1.3468 / 1.2683-1.2801 (met) / 1.5084-1.5187 V; release 285.9-306.8 / 552.8-593.0 / 846.2-861.2 ps at tt / ss_hot / ff_cold | CI run of f175f10 |
+| divchain_exact, divchain_fmax, divchain_fbb | 0; >= 9.4 GHz; 0 | met at tt and ff_cold, missed at ss_hot | from qdiv's phases as qdiv drives them: 5 events, fmax 8.669 GHz and 1 late fbb at ss_hot (div8's flops too slow there); fmax 9.628 / 9.600 GHz at tt / ff_cold | CI run of f175f10 |
+| the same under mismatch (8 samples at ss_hot) | the same | missed | 4 to 725 events, fmax 6.8 to 8.40 GHz, up to 3 late fbb edges: cml2cmos's duty leaves 50 % | CI run of f175f10 |
+| divchain_thin_oxide | <= 1.32 V | missed at tt and ff_cold | 1.3444 / 1.2717 / 1.4171 V | CI run of f175f10 |
+| divchain_cross_exact, divchain_cross_fbb, divchain_ss27_exact, divchain_ss27_fbb | 0 up to 8.2 GHz at each corner's process at -40 and 125 C, vdd 1.14 and 1.26 V, vcc 2.375 and 2.625 V, and at ss at 27 C | missed at ss below 125 C at 1.14 V | ss, -40 C: never counts (5 events from the release); ss, 27 C: 4 events and 2 late fbb edges below 8.2 GHz; cross_fbb met in all 24 runs | divchain bench on 7180931 with the rows (signoff sim divchain -j 8) |
 
 CI: the CI run of f175f10 (`.ci/run` on a clean clone with ../shared beside it, `env -i` with an
 empty HOME, this 8-core machine with nothing else running) took 61.2 minutes and ended SIGNOFF OPEN:
@@ -92,14 +92,16 @@ The repairs of design review R20 and R26 to R30 (bbpd, cml2cmos, retime, the amp
 varactor bias and quiet bank supply, the differential banks) were built on branches, each judged by
 its own bench, and merged as 4e11728 without div8's redesign; the CI run of 4e11728
 ended SIGNOFF FAIL (rc 2): the whole transistor loop did not lock at tt (14 held edges of the 15
-wanted after the step), and its ss_hot runs and the model's found no operating point. main went
-back to 52d91bb's circuits; the branches stay reachable through the merges, and their record is in
-the design failures (repairs on the loop's path and the oscillator) and CI time (the CI run of
-4e11728).
-Since then cml2cmos and div8's clock are redesigned (db5b219, design notes, section 12): the divider
-chain stopped counting at ss below 125 C at 1.14 V, which the divider-chain bench now runs at every
-crossing of process, temperature and supply. The loop, divider-chain and sampler rows of the table
-give the runs on that chain, each naming its run; the other rows' circuits are unchanged.
+wanted after the step), and its ss_hot runs and the model's found no operating point. main's
+circuits, benches and tests are therefore those of 52d91bb, whose figures this table gives; the branches stay reachable through the merges, and their
+record is in the design failures (repairs on the loop's path and the oscillator) and CI time (the CI
+run of 4e11728).
+The divider-chain bench also runs every crossing of process, temperature and supply: the chain stops
+counting at ss below 125 C at 1.14 V (rows divchain_cross_exact, divchain_ss27_*, pending). A repair
+of cml2cmos and div8's clock (db5b219) met those rows and locked the whole loop at every corner, but
+failed the sampler bench's release bisection in two tt samples in the CI run of 5a199cc; main's
+circuits stay 7180931's, with the repair's record in the design failures (the divider chain at the
+slow crossings).
 
 A repair of div8 (faster clock path, a fourth flop for a release latency equal at every corner)
 made the divider chain exact at every corner, but moved bbpd's decision to -19.4 ps at tt and did

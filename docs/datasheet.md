@@ -57,10 +57,6 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | the same, 8 samples: div8's release window against ref at the pin | -214.1 to +306.8 | +52.8 to +593.0 | -861.2 to -346.2 | ps | same |
 | the same, 8 samples: largest thin-oxide pair of div8, bbpd and retime (limit 1.32) | 1.3406-1.3468 | 1.2683-1.2801 | 1.5084-1.5187 | V | same (half the step at tt moves it 0.02-0.03 mV) |
 | the same, 8 samples: aperture | 1.051-2.386 | 3.690-6.298 | 0.267-0.630 | ps | same |
-| the divider chain repaired (design notes, section 12), no mismatch: fmax (divchain_fmax >= 9.4); ck2g's duty; thin oxide of div2, cml2cmos and div8 (limit 1.32) | 9.620; 49.65-50.80; 1.4028 | 9.699; 50.12-51.59; 1.3016 | 9.593; 49.90-50.36; 1.4803 | GHz; %; V | divchain bench at db5b219, signoff sim divchain -j 2 |
-| the same at the corner's process at -40 and 125 C, vdd 1.14 and 1.26 V, vcc 2.375 and 2.625 V (and ss at 27 C): fb, count and fbb events up to 8.2 GHz | 0 in 8 runs | 0 in 12 runs | 0 in 8 runs | events | same |
-| the same, 8 samples at ss_hot: fmax; ck2g's duty | | 9.363-9.742; 49.39-55.82 | | GHz; % | same |
-| sampler bench on the repaired chain, no mismatch: decision point; div8's release window; largest thin-oxide pair of div8, bbpd and retime | +3.13; -706.0 to -206.0; 1.4516 | +4.38; -30.7 to +469.3; 1.3275 | +1.90; -877.4 to -377.4; 1.5326 | ps; ps; V | sampler bench at 5268cb3 (the chain of db5b219) |
 | the same: fbb's fall after fb's rise (flop B a ck edge late at ss_hot) | | 422.0-450.9 in 7 of 8 samples; 438.9 without mismatch | | ps | same |
 | with the ideal 20 ps ref edge: bbpd decision point, no mismatch | -1.87 | | | ps | sampler bench, commit e182764 |
 | with the ideal edge: bbpd decision point, 8 mismatch samples | -10.63 to +8.12 | -5.00 to +9.38 (7 samples) | -3.14 to +9.37 | ps | sampler bench, commits 32aa0ec, 288cee3 |
@@ -105,14 +101,14 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | dividers, rms an fb edge (div2's clock followers to div8's fb driver) | 0.9032 | 1.4656 | 0.5889 | ps | same |
 | qdiv, rms a 4 GHz edge (dco_buf's and qdiv's crossings) | 0.0856 | 0.1132 | 0.0741 | ps | same |
 | reference floor beside the row (−150 dBc/Hz, unfiltered; the row's reference is ideal) | 0.292 | 0.278 | 0.278 | ps | model bench, tt at aa18cdf, ss_hot and ff_cold at 648d2e6 |
-| whole transistor loop, started in lock, after the +10 ps reference step: lock point (the level held at the end) / largest fb minus ref once back at it; without mismatch | +1.50 / 2.80 (locked) | +2.53 / 3.98 (locked) | +0.58 / 2.05 (locked) | ps | loop bench at db5b219 (the divider chain repaired), signoff sim at each corner (closed loop without the trim loop; ref through the reference driver at 150 ps) |
-| fb landing after div8's release, against the reference edge after it (before the bench sets its reference to it) | -364.62 | +182.83 | -868.65 | ps | same |
+| whole transistor loop, started in lock, after the +10 ps reference step: lock point (the level held at the end) / largest fb minus ref once back at it | +1.86 / 3.11 (locked) | +2.76 / 3.95 (locked) | +0.58 / 2.06 (locked) | ps | loop bench in the CI run of 3fa3c58 (closed loop without the trim loop; ref through the reference driver at 150 ps) |
+| fb landing after div8's release, against the reference edge after it (before the bench sets its reference to it) | -96.96 | +444.32 | -597.42 | ps | same |
 | tib code after the release (preset 19.014 / 28.962 / 22.490) | 14 to 23 | 24 to 33 | 18 to 27 | | same |
-| power, both supplies: the locked closed loop over its held cycles (amp at the logic's code) plus the trim loop from the tib runs (the row is at tt only; the logic not counted) | 22.640 | 20.460 | 25.761 | mW | same |
-| largest voltage on a thin-oxide terminal pair, closed loop (limit 1.32: missed) | 1.4027 (div8's flop C) | 1.3472 (a tib driver) | 1.4536 (div8's flop C) | V | same |
-| recovery slope after the +10 ps step, transistors / model (from the step back to the lock point) | 0.641 / 0.531 | 0.643 / 0.563 | 0.618 / 0.529 | ps a cycle | same |
-| their difference, recovery_slope (<= 20 %) | 17.28 | 12.39 | 14.47 | % | same |
-| the settling runs (behavioural DCO and dividers, transistor bbpd and retime): from the ends of div8's release window, settled from cycle / lock point | -706.0 ps: 1508 / +0.81; -206.0 ps: 406 / +0.73 | -30.7 ps: 35 / +2.22; +469.3 ps: 977 / +1.47 | -877.4 ps: 1913 / -0.83; -377.4 ps: 821 / -0.07 | cycle / ps | same |
+| power, both supplies: the locked closed loop over its held cycles (amp at the logic's code) plus the trim loop from the tib runs (the row is at tt only; the logic not counted) | 22.058 | 19.943 | 25.067 | mW | same |
+| largest voltage on a thin-oxide terminal pair, closed loop (limit 1.32: missed) | 1.3849 | 1.3472 | 1.5125 | V | same |
+| recovery slope after the +10 ps step, transistors / model (from the step back to the lock point) | 0.648 / 0.545 | 0.641 / 0.566 | 0.618 / 0.529 | ps a cycle | same |
+| their difference, recovery_slope (<= 20 %) | 15.92 | 11.67 | 14.52 | % | same |
+| the settling runs (behavioural DCO and dividers, transistor bbpd and retime): from the ends of div8's release window, settled from cycle / lock point | -228.9 ps: 447 / +0.72; +271.1 ps: 516 / +1.12 | +36.6 ps: 45 / +1.51; +536.6 ps: 1099 / +1.62 | -870.7 ps: 1898 / -0.67; -370.7 ps: 807 / -0.06 | cycle / ps | same |
 | lock from en, band search included, worst of 3 references x 16 start phases (model, boniq_ctrl in its loop, fb landing in div8's release window below) | 18.160 | 15.417 | 18.714 | us | model bench at 7d85bd3, each corner in its own run |
 | div8's release window against ref as the model bench measures it for its lock runs (the sampler bench's land and release runs, in the same run) | -228.9 to +271.1 | +36.6 to +536.6 | -870.7 to -370.7 | ps | same (-240.4 to +259.6, -10.1 to +489.9, -879.6 to -379.6 at 7b00a0b, before the reference driver and bbpd's redesign) |
 

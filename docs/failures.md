@@ -1450,11 +1450,20 @@ phase lines and held nodes (design review R14, R25)")
   high 3 ns into the run (its first inverter, set at a replica's switching point, put out a swing
   its second inverter no longer centred on); at 27 C ck2g was rail to rail at 54-63 % duty, but
   div8's ckn, through an always-on gate from a 2.4/1.2 um inverter that also drove ckp's inverter,
-  reached only 0.94-0.98 V at a 32-40 % duty at 1.7 GHz, and the masters lost their data. Fix
-  (db5b219): cml2cmos from both halves, each an AC-coupled inverter held at its own switching point
-  by a resistor from its output, two inverters of the same ratio, a weak cross-coupled pair on the
-  third outputs; div8's ckn from an 8/4 um inverter on ck and ckp from ckn (design notes, section 12).
-  Every crossing is exact up to 8.2 GHz, and the named corners to 9.59-9.70 GHz.
+  reached only 0.94-0.98 V at a 32-40 % duty at 1.7 GHz, and the masters lost their data. The rows
+  stay, pending (divchain_cross_exact, divchain_ss27_exact, divchain_ss27_fbb). Repair built at
+  db5b219 and not in main's design (the last item): cml2cmos from both halves, each AC-coupled
+  (4 x 4 um cap_cmim) into a 4/2 um inverter held at its own switching point by a 54 kohm rhigh from
+  its output, two inverters of the same ratio, a weak 1/0.5 um cross-coupled pair on the third
+  outputs, output stage 4/2 then 8/4 um, the in half's output inverter a gate-only load; div8's ckn
+  from an 8/4 um inverter on ck and ckp from a 12/6 um inverter on ckn, the inverter into flop B
+  1.2/0.6 um. On it (divchain at db5b219, every row's runs) every crossing was exact up to 8.2 GHz
+  (ss, -40 C, 1.14 V to 8.66 GHz), the named corners exact to 9.620 / 9.699 / 9.593 GHz with no late
+  fbb edge, ck2g's duty 49.65-51.59 %; 8 samples at tt and ff_cold every one exact, at ss_hot two
+  with one late fb edge at 9.36-9.37 GHz (5268cb3). The whole loop locked at every corner (loop bench
+  at db5b219: lock points +1.50 / +2.53 / +0.58 ps, recovery_slope 17.28 / 12.39 / 14.47 %, power
+  22.640 mW), the model at tt kept its rows (jitter 0.3323 ps, lock_time 17.52 us, spurs -64.03 dBc,
+  5268cb3), retime's figures did not move.
 - **Forms tried on the way** (the divchain bench's deck of the ss, -40 C run with the two cells
   replaced, run by ngspice alone and judged by the bench's judge; decks not kept): the self-biased
   halves with the cross-coupled pair on the second outputs latched at ss, -40 C (738 events from
@@ -1467,7 +1476,22 @@ phase lines and held nodes (design review R14, R25)")
   1.3543 V on xc2c.xm8n). The in half's output inverter drove nothing, so its drain followed its
   input's edge past the rail. Fix (db5b219): that inverter's drains on the rails, its gates alone
   b3's load.
-- **Left**: flop C's slave node is kicked harder with ckn leading ckp (divchain_thin_oxide 1.4028 /
+- **Left on the repair**: flop C's slave node is kicked harder with ckn leading ckp (divchain_thin_oxide 1.4028 /
   1.4803 V at tt / ff_cold against 1.3444 / 1.4171 V; met at ss_hot, 1.3016 V); cml2cmos's output
   nmos reaches 1.3334 V at ff_cold; under mismatch at ss_hot two of 8 samples have one fb event
   between 9.36 and 9.4 GHz (divchain at db5b219).
+- **The repair failed the sampler bench's release bisection, so it is not in main's design** (the CI
+  run of 5a199cc, `.ci/run` on a clean clone, 63.8 minutes, SIGNOFF FAIL: sampler_hysteresis,
+  sampler_offset, sampler_budget, sampler_thin_oxide and div8_release gave no value in tt samples 1
+  and 2: "the count starts 796.1 and 647.3 ps after the ck edge at the two ends of a ck period, not one
+  period apart"). Cause, by reading the schematic: with ckn a whole inverter ahead of ckp every flop
+  is transparent master to slave for that inverter's delay at each ck edge; for the counting flops
+  that is hold margin, but flop C takes the ref-domain release at any ck phase, and a release inside
+  that overlap passes part of the way at once, so the count's start no longer jumps by a whole ck
+  period at the boundary, and in those two samples the boundary lay at the bisection's ends. The same
+  overlap kicked flop C's slave node (thin oxide above). Without mismatch the sampler bench had run at
+  every corner (5268cb3: offset +3.13 / +4.38 / +1.90 ps as before, flop B on fb's edge at ss_hot,
+  sampler_thin_oxide 1.3275 V at ss_hot, which the first cut's chain met). Fix needed: flop C shut
+  before it opens at both ck edges (its own clock pair crossing together), then the sampler bench at
+  8 samples a corner before the loop; main's cml2cmos, div8, sampler bench and its test cells are
+  back at 7180931's.
