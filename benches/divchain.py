@@ -67,7 +67,8 @@ half of it, the walk's convergence check (not in CI).
 The measurements (check_source, pin_delay, states, clocked, count_checks, fb_checks, fbb_checks,
 fmax_hz, judge, which forms every figure but the thin-oxide one and the duty, and ck2g_duty) are tested in tests/test_divchain.py.
 CPU: designed to the CPU table's budget line (CI time split, "CPU table": 12 CPU-minutes in all CI,
-here 11 runs: three corners and 8 samples at ss_hot, about 1.1 CPU-minutes a run): 22.0 ns at the
+then 11 runs: three corners and 8 samples at ss_hot, about 1.1 CPU-minutes a run; the crossing rows add 28
+runs of about 40 CPU-seconds): 22.0 ns at the
 pinned 2.5 ps step, about 8900 timepoints, 47-60 s at the 150-190 timepoints a second this form
 runs at. Measured: signoff sim at each corner (docs/ci-time.md, "Benches written after
 the table"); with the detectors on the phases, 29.6-35.7 s of ngspice a run at the three corners

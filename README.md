@@ -74,7 +74,7 @@ The project's own rows (signoff/boniq.toml):
 | divchain_exact, divchain_fmax, divchain_fbb | 0; >= 9.4 GHz; 0 | met at tt and ff_cold, missed at ss_hot | from qdiv's phases as qdiv drives them: 5 events, fmax 8.669 GHz and 1 late fbb at ss_hot (div8's flops too slow there); fmax 9.628 / 9.600 GHz at tt / ff_cold | CI run of f175f10 |
 | the same under mismatch (8 samples at ss_hot) | the same | missed | 4 to 725 events, fmax 6.8 to 8.40 GHz, up to 3 late fbb edges: cml2cmos's duty leaves 50 % | CI run of f175f10 |
 | divchain_thin_oxide | <= 1.32 V | missed at tt and ff_cold | 1.3444 / 1.2717 / 1.4171 V | CI run of f175f10 |
-| divchain_cross_exact, divchain_cross_fbb, divchain_ss27_exact, divchain_ss27_fbb | 0 up to 8.2 GHz at each corner's process at -40 and 125 C, vdd 1.14 and 1.26 V, vcc 2.375 and 2.625 V, and at ss at 27 C | missed at ss below 125 C at 1.14 V | ss, -40 C: never counts (5 events from the release); ss, 27 C: 4 events and 2 late fbb edges below 8.2 GHz; cross_fbb met in all 24 runs | divchain bench on 7180931 with the rows (signoff sim divchain -j 8) |
+| divchain_cross_exact, divchain_cross_fbb, divchain_ss27_exact, divchain_ss27_fbb | 0 up to 8.2 GHz at each corner's process at -40 and 125 C, vdd 1.14 and 1.26 V, vcc 2.375 and 2.625 V, and at ss at 27 C | missed at ss below 125 C at 1.14 V (cross_exact, ss27_exact, ss27_fbb); cross_fbb **met** | ss, -40 C: never counts (5 events from the release); ss, 27 C: 4 events and 2 late fbb edges below 8.2 GHz; cross_fbb met in all 24 runs | divchain bench on 7180931 with the rows (signoff sim divchain -j 8) |
 
 CI: the CI run of f175f10 (`.ci/run` on a clean clone with ../shared beside it, `env -i` with an
 empty HOME, this 8-core machine with nothing else running) took 61.2 minutes and ended SIGNOFF OPEN:
