@@ -708,10 +708,11 @@ STAGE_LEAD = 25e-12         # ... or up to this after it: an AC-coupled input cr
                             # a little before its driver's pair crosses 0 (cml2cmos's input at tt: 8 ps)
 EDGE_SOURCES = ("tp", "tn", "refsrc", "en", "rst_n", "vcc", "vdd", "vdd_refbuf", "chop_d", "chop_q")
 # The path of fb's rising edge through the dividers, in order: div2's clock followers (from ip, in),
-# div2's output, cml2cmos's coupled input, its three inverters (the last is ck2g), div8's clock
-# inverters, flop A's slave node and the two fb drivers. A pair is a differential node.
-DIVIDER_PATH = [("xdiv2.ckp", "xdiv2.ckn"), ("d2p", "d2n"), "xc2c.net2", "xc2c.net3", "xc2c.net4", "ck2g",
-                "xdiv8.net3", "xdiv8.ckp", "xdiv8.net24", "xdiv8.net6", "xdiv8.net7", "fb"]
+# div2's output, cml2cmos's coupled input on the ip half and that half's five inverters (the last is
+# ck2g), div8's ckn and ckp inverters, flop A's slave node and output and the two fb drivers. A pair is
+# a differential node.
+DIVIDER_PATH = [("xdiv2.ckp", "xdiv2.ckn"), ("d2p", "d2n"), "xc2c.net1", "xc2c.net2", "xc2c.net3", "xc2c.net4",
+                "xc2c.net6", "ck2g", "xdiv8.ckn", "xdiv8.ckp", "xdiv8.net23", "xdiv8.net5", "xdiv8.net6", "fb"]
 # bbpd's decision (xschem/bbpd.sch): fb and ref each pass four identical inverters, and the StrongARM's
 # input pair races the chains' outputs, fbi (net4) on the left gate against refi on the right (and the
 # tail): it decides where the two chains' outputs cross. Each chain's nodes are taken at their own

@@ -95,14 +95,15 @@ RUNS = 6                # bisection runs: 1.25 ps brackets
 REL_STEPS = 6           # release runs: the two ends of a ck period, then four halvings (31 ps)
 APERTURE_EXTRA = 100e-12
 APERTURE_NEAR = 10.0    # a fitted half-window under a tenth of the nearest test error is an extrapolation
-CK_EDGE = 25e-12        # the clock source's 0-100 % edge into cml2cmos's output stage (cml2cmos's first
-                        # inverter, 2u/1u, into that stage's gates alone: an edge of that order)
+CK_EDGE = 25e-12        # the clock source's 0-100 % edge into cml2cmos's output stage (cml2cmos's third
+                        # inverter of the ip half, 4u/2u, into that stage's gates and the cross pair's: an
+                        # edge of that order)
 CK_WIRE = "10f"         # ck2g's wire (spice/boniq.sp: a long net)
 D0_EDGE = 40e-12        # flop 0's D source: 0-100 % edges, 0.4 ck period after the source's ck rise
 D0_AT = 0.4 * T_CK      # (the pin's ck rises tens of ps later; the master is shut from then to ck's fall)
 # div8's last stage, by device name in its netlist: flops A and B, the inverter into B, the clock
 # buffers and the fb and fbb drivers (see xschem/div8.sch)
-LAST_STAGE = re.compile(r"^xm(a|b)[a-z]{2}$|^xms0b[pn]$|^xmck[npt][pn]$|^xmf[pd][pn]$|^xmb[pd][pn]$")
+LAST_STAGE = re.compile(r"^xm(a|b)[a-z]{2}$|^xms0b[pn]$|^xmck[np][pn]$|^xmf[pd][pn]$|^xmb[pd][pn]$")
 # flop 0, which gives s0, and flop 1, which loads it (its input gate and keeper), as in the IP
 S0_FLOPS = re.compile(r"^xm[01][tiksqh][np]$")
 
@@ -201,8 +202,8 @@ def last_stage_subckt():
     _, body = subckt_lines(pathlib.Path(NETLIST).read_text(), "div8")
     stage = [line for line in body if LAST_STAGE.match(line.split()[0].lower())]
     flops = [line for line in body if S0_FLOPS.match(line.split()[0].lower())]
-    if len(stage) != 2 * 12 + 2 + 6 + 8 or len(flops) != 2 * 12:
-        raise RuntimeError(f"div8's last stage: {len(stage)} devices found by name, 40 expected, and "
+    if len(stage) != 2 * 12 + 2 + 4 + 8 or len(flops) != 2 * 12:
+        raise RuntimeError(f"div8's last stage: {len(stage)} devices found by name, 38 expected, and "
                            f"{len(flops)} of flops 0 and 1, 24 expected")
     d0 = [line.split()[1] for line in flops if line.split()[0].lower() == "xm0tn"]   # flop 0's input gate's drain
     if len(d0) != 1 or d0[0].lower() in ("s0", "ck", "fb", "fbb", "vdd", "vss"):

@@ -665,10 +665,10 @@ class ThinNodes(unittest.TestCase):
 
 class Stages(unittest.TestCase):
     def test_last_stage_with_flops_0_and_1(self):
-        # div8's last stage (40 devices) and flops 0 and 1 (24), flop 0's D (the nand's net) a port
+        # div8's last stage (38 devices) and flops 0 and 1 (24), flop 0's D (the nand's net) a port
         lines = sampler.last_stage_subckt()
         self.assertEqual(lines[0], ".subckt div8_last ck d0n s0 fb fbb vdd vss")
-        self.assertEqual(len(lines), 2 + 64)
+        self.assertEqual(len(lines), 2 + 62)
         names = {line.split()[0].lower() for line in lines[1:-1]}
         self.assertIn("xm0qn", names)
         self.assertIn("xm1tn", names)

@@ -8,7 +8,7 @@ T {div8: CMOS divide-by-8 of ck (DCO/4, up to 2.35 GHz at ss_hot) to fb and its 
 T {Each flop is master-slave: a transmission gate into an inverter held by a weak (0.15/0.5 um) keeper; no node is left floating. Flop k holds s_k.} -100 -520 0 0 0.3 0.3 {}
 T {d0 = nand(s3, run): held (run = 0) at s3..s0 = 1111; counting, s3..s0 = 1110 1100 1000 0000 0001 0011 0111 1111, one bit a ck edge.} -100 -480 0 0 0.3 0.3 {}
 T {fb = s1 and fbb = not s1, made by twin flops A and B from s0 and not s0 on the same ck edge as flop 1, then identical drivers into equal loads (design review R13).} -100 -440 0 0 0.3 0.3 {}
-T {Release: en sampled on ref's rising edge (flop R), retimed into ck (flop C). Figures: the sampler bench (benches/sampler.py).} -100 -400 0 0 0.3 0.3 {}
+T {Release: en sampled on ref's rising edge (flop R), retimed into ck (latch C, shut on ck's falling edge). Figures: the sampler bench (benches/sampler.py).} -100 -400 0 0 0.3 0.3 {}
 N 320 -70 320 -40 {lab=d0}
 N 320 -40 440 -40 {lab=d0}
 N 440 -70 440 -40 {lab=d0}
@@ -16,7 +16,9 @@ N 440 -40 440 30 {lab=d0}
 N 440 -40 520 -40 {lab=d0}
 N 520 -40 520 -60 {lab=d0}
 N 520 -60 600 -60 {lab=d0}
-N 440 90 440 130 {lab=#g0}
+N 440 90 440 110 {lab=#g0}
+N 440 110 440 130 {lab=#g0}
+N 440 110 540 110 {lab=#g0}
 N 1600 0 1650 0 {lab=s0}
 N 1650 0 1650 -60 {lab=s0}
 N 1650 -60 1700 -60 {lab=s0}
@@ -34,21 +36,14 @@ N 4950 0 4950 250 {lab=s3}
 N -100 600 80 600 {lab=ck}
 N 80 550 80 600 {lab=ck}
 N 80 600 80 650 {lab=ck}
-N 120 580 120 600 {lab=#ck1}
-N 120 600 120 620 {lab=#ck1}
-N 120 600 160 600 {lab=#ck1}
-N 160 600 200 600 {lab=#ck1}
-N 160 600 160 700 {lab=#ck1}
-N 160 700 200 700 {lab=#ck1}
-N 200 700 240 700 {lab=#ck1}
-N 200 700 200 730 {lab=#ck1}
-N 240 700 240 730 {lab=#ck1}
-N 200 790 200 820 {lab=ckn}
-N 240 790 240 820 {lab=ckn}
-N 200 820 240 820 {lab=ckn}
-N 240 820 300 820 {lab=ckn}
-N 200 550 200 600 {lab=#ck1}
-N 200 600 200 650 {lab=#ck1}
+N 120 580 120 600 {lab=ckn}
+N 120 600 120 620 {lab=ckn}
+N 120 600 160 600 {lab=ckn}
+N 160 600 160 820 {lab=ckn}
+N 160 820 300 820 {lab=ckn}
+N 160 600 200 600 {lab=ckn}
+N 200 550 200 600 {lab=ckn}
+N 200 600 200 650 {lab=ckn}
 N 240 580 240 600 {lab=ckp}
 N 240 600 240 620 {lab=ckp}
 N 240 600 300 600 {lab=ckp}
@@ -130,13 +125,18 @@ C {lab_pin.sym} 400 160 0 0 {name=g9 lab=s3}
 C {lab_pin.sym} 440 190 2 0 {name=g10 lab=vss}
 C {lab_pin.sym} 440 160 2 0 {name=g11 lab=vss}
 T {d0 = nand(s3, run), 0.8 um each: s3 on the bottom nmos, so the inner node rides on d0 while counting} 200 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3760 1090 0 0 {name=MS0BP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 140 0 1 {name=MG0e l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 140 2 0 {name=g12 lab=runb}
+C {lab_pin.sym} 540 140 0 0 {name=g13 lab=vss}
+C {lab_pin.sym} 540 170 0 0 {name=g14 lab=vss}
+T {0.3 um: holds the inner node at vss while run is low; left floating there, s3's fall as the ring fills drew it 0.24 V below vss against d0 at vdd} 200 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3760 1090 0 0 {name=MS0BP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3780 1060 2 0 {name=i1 lab=vdd}
 C {lab_pin.sym} 3780 1090 2 0 {name=i2 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3760 1190 0 0 {name=MS0BN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3760 1190 0 0 {name=MS0BN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3780 1220 2 0 {name=i3 lab=vss}
 C {lab_pin.sym} 3780 1190 2 0 {name=i4 lab=vss}
-T {not s0 into flop B: settled long before the edge} 3560 1260 0 0 0.2 0.2 {}
+T {not s0 into flop B, 1.2/0.6 um: B's input settles well inside the ck period after s0 moves (at 0.6/0.3 um fbb fell a ck period late at 9.36 GHz at ss_hot)} 3560 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5100 550 0 0 {name=MFPP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5120 520 2 0 {name=i5 lab=vdd}
 C {lab_pin.sym} 5120 550 2 0 {name=i6 lab=vdd}
@@ -163,28 +163,22 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 5220 1250 0 0 {name=MBDN l=0.13u w=3.2u ng=1 m=1 
 C {lab_pin.sym} 5240 1280 2 0 {name=i23 lab=vss}
 C {lab_pin.sym} 5240 1250 2 0 {name=i24 lab=vss}
 T {fbb driver: the fb driver's twin, into its own 10 fF wire} 5000 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 550 0 0 {name=MCKNP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 550 0 0 {name=MCKNP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 520 2 0 {name=k1 lab=vdd}
 C {lab_pin.sym} 120 550 2 0 {name=k2 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 650 0 0 {name=MCKNN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 650 0 0 {name=MCKNN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 680 2 0 {name=k3 lab=vss}
 C {lab_pin.sym} 120 650 2 0 {name=k4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 760 0 0 {name=MCKTN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 160 760 0 0 {name=k21 lab=vdd}
-C {lab_pin.sym} 200 760 2 0 {name=k22 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 760 2 0 {name=MCKTP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 760 2 0 {name=k23 lab=vss}
-C {lab_pin.sym} 240 760 0 0 {name=k24 lab=vdd}
 C {lab_pin.sym} 300 820 2 0 {name=k25 lab=ckn}
-T {ckn through an always-on gate 1.2/2.4 um: its delay stands for ckp's inverter, so ckn and ckp cross together} 0 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 550 0 0 {name=MCKPP l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ckp from ckn: ckn leads by one inverter, so each master's nmos and each slave's pmos move first and its pmos and nmos a stage later; ckn and ckp stay full and steep (an always-on gate into ckn, which stood for ckp's inverter, left ckn at 0.94 V and 32 % duty at 1.7 GHz at ss, 1.14 V, 27 C)} 0 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 550 0 0 {name=MCKPP l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 520 2 0 {name=k6 lab=vdd}
 C {lab_pin.sym} 240 550 2 0 {name=k7 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 650 0 0 {name=MCKPN l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 650 0 0 {name=MCKPN l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 680 2 0 {name=k8 lab=vss}
 C {lab_pin.sym} 240 650 2 0 {name=k9 lab=vss}
 C {lab_pin.sym} 300 600 2 0 {name=k10 lab=ckp}
-T {clock buffers 2.4/1.2 and 4.8/2.4 um: ck sees one small gate; ckn and ckp clock every ck flop} 0 680 0 0 0.2 0.2 {}
+T {clock buffers 8/4 um (ck2g, from cml2cmos's 8/4 um output, sees 12 um of gate) into ckn's 17 um of flop and latch gates and ckp's 18 um inverter, then 12/6 um into ckp's 10 um of flop and latch gates: both about fanout 2, steep at 2.35 GHz at ss} 0 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1150 0 0 {name=MRFNP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1120 2 0 {name=k11 lab=vdd}
 C {lab_pin.sym} 120 1150 2 0 {name=k12 lab=vdd}
@@ -729,40 +723,39 @@ N 1860 1260 1980 1260 {lab=#Cm}
 N 1980 1100 1980 1240 {lab=#Cm}
 N 1980 1240 1980 1260 {lab=#Cm}
 N 1980 1260 1980 1300 {lab=#Cm}
-N 2120 1130 2120 1240 {lab=#Cm}
-N 2120 1240 2120 1270 {lab=#Cm}
 N 1980 1240 2120 1240 {lab=#Cm}
-N 2020 1130 2020 1200 {lab=#Cmb}
-N 2020 1200 2020 1270 {lab=#Cmb}
-N 2020 1200 2160 1200 {lab=#Cmb}
-N 2160 1100 2160 1200 {lab=#Cmb}
-N 2160 1200 2160 1300 {lab=#Cmb}
-N 2160 1200 2280 1200 {lab=#Cmb}
-N 2280 1200 2320 1200 {lab=#Cmb}
-N 2280 1260 2320 1260 {lab=#Cs}
-N 2320 1260 2440 1260 {lab=#Cs}
-N 2440 1100 2440 1240 {lab=#Cs}
-N 2440 1240 2440 1260 {lab=#Cs}
-N 2440 1260 2440 1300 {lab=#Cs}
-N 2580 1130 2580 1240 {lab=#Cs}
-N 2580 1240 2580 1270 {lab=#Cs}
-N 2440 1240 2580 1240 {lab=#Cs}
+N 2120 1190 2120 1240 {lab=#Cm}
+N 2120 1240 2120 1250 {lab=#Cm}
+N 2080 1130 2120 1130 {lab=#Cf}
+N 2080 1130 2080 1310 {lab=#Cf}
+N 2080 1310 2120 1310 {lab=#Cf}
+N 2020 1130 2020 1200 {lab=runb}
+N 2020 1200 2020 1270 {lab=runb}
+N 2020 1200 2240 1200 {lab=runb}
+N 2160 1100 2240 1100 {lab=runb}
+N 2240 1100 2240 1200 {lab=runb}
+N 2240 1200 2240 1340 {lab=runb}
+N 2160 1340 2240 1340 {lab=runb}
+N 2240 1200 2340 1200 {lab=runb}
+N 2340 1200 2440 1200 {lab=runb}
+N 2340 1160 2340 1200 {lab=runb}
+C {lab_pin.sym} 2340 1160 3 0 {name=lrunb lab=runb}
+N 2440 1100 2440 1200 {lab=runb}
+N 2440 1200 2440 1300 {lab=runb}
 N 2480 1130 2480 1200 {lab=run}
 N 2480 1200 2480 1270 {lab=run}
-N 2480 1200 2620 1200 {lab=run}
-N 2620 1100 2620 1200 {lab=run}
-N 2620 1200 2620 1300 {lab=run}
-N 2620 1200 2700 1200 {lab=run}
+N 2480 1200 2700 1200 {lab=run}
 N 1960 1070 2020 1070 {lab=vdd}
 N 2020 1070 2120 1070 {lab=vdd}
 N 2120 1070 2480 1070 {lab=vdd}
-N 2480 1070 2580 1070 {lab=vdd}
-N 1960 1330 2020 1330 {lab=vss}
-N 2020 1330 2120 1330 {lab=vss}
-N 2120 1330 2480 1330 {lab=vss}
-N 2480 1330 2580 1330 {lab=vss}
+N 2020 1330 2020 1400 {lab=vss}
+N 2120 1370 2120 1400 {lab=vss}
+N 2480 1330 2480 1400 {lab=vss}
+N 1960 1400 2020 1400 {lab=vss}
+N 2020 1400 2120 1400 {lab=vss}
+N 2120 1400 2480 1400 {lab=vss}
 C {lab_pin.sym} 1960 1070 0 0 {name=rCa lab=vdd}
-C {lab_pin.sym} 1960 1330 0 0 {name=rCb lab=vss}
+C {lab_pin.sym} 1960 1400 0 0 {name=rCb lab=vss}
 C {lab_pin.sym} 2700 1200 2 0 {name=lrun lab=run}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MCTN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1200 0 0 {name=cCa lab=ckp}
@@ -770,26 +763,25 @@ C {lab_pin.sym} 1820 1200 2 0 {name=bCa lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1200 2 0 {name=MCTP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 1200 2 0 {name=cCb lab=ckn}
 C {lab_pin.sym} 1860 1200 0 0 {name=bCb lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1100 0 0 {name=MCIP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1100 0 0 {name=MCIP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1100 2 0 {name=bCc lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=MCIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=MCIN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1300 2 0 {name=bCd lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2140 1100 0 1 {name=MCKP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.2/0.8 um: pulls the latch's inverted node down fast on the releasing edge} 1940 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 1100 0 1 {name=MCFP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1100 0 0 {name=bCe lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 1300 0 1 {name=MCKN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1300 0 0 {name=bCf lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2260 1230 0 0 {name=MCSN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2240 1230 0 0 {name=cCc lab=ckn}
-C {lab_pin.sym} 2280 1230 2 0 {name=bCg lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 1230 2 0 {name=MCSP l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2360 1230 2 0 {name=cCd lab=ckp}
-C {lab_pin.sym} 2320 1230 0 0 {name=bCh lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2460 1100 0 0 {name=MCQP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 1160 0 1 {name=MCGP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1160 0 0 {name=bCf lab=vdd}
+C {lab_pin.sym} 2160 1160 2 0 {name=cCc lab=ckp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 1280 0 1 {name=MCGN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1280 0 0 {name=bCg lab=vss}
+C {lab_pin.sym} 2160 1280 2 0 {name=cCd lab=ckn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 1340 0 1 {name=MCFN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1340 0 0 {name=bCh lab=vss}
+T {feedback: an inverter (1.0/0.6 um) back through a transmission gate (1.0/0.6 um) that conducts only while ck is low (the input gate shut): nothing to overpower while the latch follows, and a full-strength loop that resolves a capture at the closing edge within a few tens of ps; the gate's far side is always driven, so no node of the loop floats (a clocked inverter's stacked inner node, kicked by its gates, reached 1.41 V at tt)} 1800 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2460 1100 0 0 {name=MCQP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2480 1100 2 0 {name=bCi lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2460 1300 0 0 {name=MCQN l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2460 1300 0 0 {name=MCQN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 1300 2 0 {name=bCj lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1100 0 1 {name=MCHP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 1100 0 0 {name=bCk lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1300 0 1 {name=MCHN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 1300 0 0 {name=bCl lab=vss}
-T {flop C: the ref-domain release retimed into ck on its falling edge (ckp and ckn swapped), so the count starts half a ck period after the capture: this centres fb's landing on ref} 1800 1380 0 0 0.2 0.2 {}
+T {run driver 1.6/0.8 um into the nand's two 0.8 um gates} 2400 1020 0 0 0.2 0.2 {}
+T {latch C: the ref-domain release into ck, open while ck is high and shut on its falling edge (ckp on the gate's nmos, ckn on its pmos), so that the count starts half a ck period after the capture, which centres fb's landing on ref. A latch, not a flop: run reaches flop 0's master, open while ck is low, through one gate and two inverters, well inside that half period} 1800 1450 0 0 0.2 0.2 {}

@@ -2,8 +2,8 @@
 """Writes sampler_cells.spice beside it: the netlist that tests/test_sampler.py gives the sampler bench
 (benches/sampler.py) as $SIGNOFF_NETLIST. Generated, not drawn: each cell carries the device names and
 nets that the bench looks for, with sizes that mean nothing.
-  div8       every device name of div8's schematic (xschem/div8.sch): flops 0-3, A, B, C and R of 12
-             devices each, the nand, the s0 inverter into B, the clock buffers, ref's buffers and the fb
+  div8       every device name of div8's schematic (xschem/div8.sch): flops 0-3, A, B and R of 12
+             devices each, latch C of 10, the nand, the s0 inverter into B, the clock buffers, ref's buffers and the fb
              and fbb drivers; flop 0's D is the nand's output, net d0n
   cml2cmos   an input inverter, then the two-inverter output stage onto port o (net3 -> net4 -> o)
   c2c_nand   o driven by a nand: not an inverter, which the bench must refuse
@@ -19,6 +19,12 @@ FLOP = [("tn", "{d} ckn {m}", "nmos"), ("tp", "{d} ckp {m}", "pmos"), ("ip", "{m
         ("qn", "{q} {s} vss", "nmos"), ("hp", "{s} {q} vdd", "pmos"), ("hn", "{s} {q} vss", "nmos")]
 
 
+LATCH = [("tn", "{d} ckp {m}", "nmos"), ("tp", "{d} ckn {m}", "pmos"), ("ip", "{mi} {m} vdd", "pmos"),
+         ("in", "{mi} {m} vss", "nmos"), ("fp", "{f} {mi} vdd", "pmos"), ("gp", "{m} ckp {f}", "pmos"),
+         ("gn", "{m} ckn {f}", "nmos"), ("fn", "{f} {mi} vss", "nmos"), ("qp", "{q} {mi} vdd", "pmos"),
+         ("qn", "{q} {mi} vss", "nmos")]
+
+
 def device(name, nets, kind):
     bulk = "vdd" if kind == "pmos" else "vss"
     return f"X{name} {nets} {bulk} sg13_lv_{kind} w=1u l=0.13u ng=1 m=1"
@@ -29,25 +35,29 @@ def flop(tag, d, q):
     return [device(f"M{tag}{suffix.upper()}", form.format(**nets), kind) for suffix, form, kind in FLOP]
 
 
+def latch(tag, d, q):
+    nets = {"d": d, "q": q, "m": f"m{tag}", "mi": f"mi{tag}", "f": f"f{tag}"}
+    return [device(f"M{tag}{suffix.upper()}", form.format(**nets), kind) for suffix, form, kind in LATCH]
+
+
 def div8():
     lines = [".subckt div8 ck ref en fb s3 s2 s1 s0 vdd vss fbb",
              device("MG0a", "d0n s3 vdd", "pmos"), device("MG0b", "d0n run vdd", "pmos"),
              device("MG0c", "d0n run g0", "nmos"), device("MG0d", "g0 s3 vss", "nmos"),
+             device("MG0e", "g0 miC vss", "nmos"),
              device("MS0BP", "s0b s0 vdd", "pmos"), device("MS0BN", "s0b s0 vss", "nmos")]
     for a, b, name in (("aq", "fbi", "F"), ("bq", "fbbi", "B")):
         lines += [device(f"M{name}PP", f"{b} {a} vdd", "pmos"), device(f"M{name}PN", f"{b} {a} vss", "nmos")]
     lines += [device("MFDP", "fb fbi vdd", "pmos"), device("MFDN", "fb fbi vss", "nmos"),
               device("MBDP", "fbb fbbi vdd", "pmos"), device("MBDN", "fbb fbbi vss", "nmos")]
-    lines += [device("MCKNP", "ckb ck vdd", "pmos"), device("MCKNN", "ckb ck vss", "nmos"),
-              "XMCKTN ckb vdd ckn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
-              "XMCKTP ckb vss ckn vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
-              device("MCKPP", "ckp ckb vdd", "pmos"), device("MCKPN", "ckp ckb vss", "nmos"),
+    lines += [device("MCKNP", "ckn ck vdd", "pmos"), device("MCKNN", "ckn ck vss", "nmos"),
+              device("MCKPP", "ckp ckn vdd", "pmos"), device("MCKPN", "ckp ckn vss", "nmos"),
               device("MRFNP", "rfn ref vdd", "pmos"), device("MRFNN", "rfn ref vss", "nmos"),
               device("MRFPP", "rfp rfn vdd", "pmos"), device("MRFPN", "rfp rfn vss", "nmos")]
     for tag, d, q in (("0", "d0n", "s0"), ("1", "s0", "s1"), ("2", "s1", "s2"), ("3", "s2", "s3"),
-                      ("A", "s0", "aq"), ("B", "s0b", "bq"), ("R", "en", "rq"), ("C", "rq", "run")):
+                      ("A", "s0", "aq"), ("B", "s0b", "bq"), ("R", "en", "rq")):
         lines += flop(tag, d, q)
-    return lines + [".ends"]
+    return lines + latch("C", "rq", "run") + [".ends"]
 
 
 def cml2cmos(name, last_gate="net4", first_reach="vdd", nand=False):
