@@ -459,6 +459,9 @@ def tran(name, stop, saves, run=("run",), step=None, currents=()):
             ".endc", ".end"]
 
 
+SWEEP_STEPS = (24, 120, 240)   # dc_seed's sweeps of vdd, each tried when the one before fails
+
+
 def dc_seed(name, body):
     """.nodeset lines for every node of the deck body, from a DC sweep of vdd from 0 to the corner's vdd.
 
@@ -467,7 +470,7 @@ def dc_seed(name, body):
     sweep walks the CMOS supply up from off, each point starting from the last, and its last point
     seeds the run that follows.
     """
-    for steps in (24, 120):
+    for steps in SWEEP_STEPS:
         deck = [f"* BONIQ loop bench, DC seed for {name}", *body, f".dc Vvdd 0 {VDD:.4f} {VDD / steps:.5f}",
                 ".control", "set num_threads=1", "run", f"write {name}_dc.raw", ".endc", ".end"]
         try:
@@ -475,10 +478,14 @@ def dc_seed(name, body):
             break
         except ngspice.SimulationFailed as failed:
             # the divider chain's static flops at ss_hot lose the sweep at its second point (model
-            # bench at cb7c4a4); a sweep five times finer walks through. A second failure stands.
-            if steps == 120:
+            # bench at cb7c4a4); a sweep five times finer walks through. The disturbance runs' top at
+            # tt loses both near vdd = 0.53 V with div8's release latch (model bench at 5ad6451: 24, 50,
+            # 97 and 120 steps fail there, 240 walk through, the deck run by ngspice alone). A failure
+            # of the finest stands.
+            if steps == SWEEP_STEPS[-1]:
                 raise
-            print(f"note {name}: the DC sweep in {steps} steps failed ({str(failed)[:120]}); again in 120", flush=True)
+            finer = SWEEP_STEPS[SWEEP_STEPS.index(steps) + 1]
+            print(f"note {name}: the DC sweep in {steps} steps failed ({str(failed)[:120]}); again in {finer}", flush=True)
     sweep = ngspice.read_raw(DIR / f"{name}_dc.raw")
     last = {key[2:-1]: float(value[-1]) for key, value in sweep.items()
             if key.startswith("v(") and "#" not in key and key != "v(v-sweep)"}
