@@ -161,7 +161,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -700 -240 0 0 {name=M1N l=0.13u w=2u ng=1 m=1 mod
 T {first inverter 4/2 um, fanout 1: its gain
 at 2 GHz carries ss, 1.14 V, -40 C, where the
 first cut's 2/1 um chain stopped (divchain at
-db5b219: exact to 8.66 GHz there)} -760 -200 0 0 0.2 0.2 {}
+5ad6451: exact to 8.55 GHz there)} -760 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -450 -360 0 0 {name=M3P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -450 -240 0 0 {name=M3N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {second and third 4/2 um, the first's

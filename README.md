@@ -44,14 +44,14 @@ phase-domain loop), `logic` (boniq_ctrl's RTL bench).
 | track_covers_acq | >= 1 | **met** | 4.343 at least | CI run of bf3dbaf |
 | thin_oxide | <= 1.32 V | missed | 1.3622-1.5303 V over the bank states, on tib's varactors at the top of the range (vg not centred) | CI run of bf3dbaf |
 | tib_step, tib_monotonic | <= 400 kHz, >= 0, 8 samples a corner | **met** | largest step 286.75 kHz, smallest 187.12 kHz over the 24 runs | CI run of bf3dbaf |
-| loop_lock_tt | locked at tt | **met** | 1: started in lock, the +10 ps step seen, back at the lock point (+1.86 ps) and held within 3.11 ps of ref; both settling runs (from -207.5 and +294.8 ps, div8's window with ck through cml2cmos's output stage) settled, at +0.43 and +1.04 ps | CI run of f175f10 |
-| loop_lock | locked at every corner | **met** | 1 at tt, ss_hot (lock point +2.76 ps, within 3.95 ps of ref; settling runs from +63.0 and +563.2 ps settled at +1.73 / +1.60 ps) and ff_cold (+0.58 ps, within 2.06 ps; from -354.0 and -853.8 ps, -0.13 / -0.59 ps) | CI run of f175f10 |
-| power | <= 40 mW at tt | **met** | 22.058 mW: the locked closed loop over its held cycles, both supplies, amp at the logic's code (21.256 mW), plus the trim loop from the tib runs (0.802 mW); the logic, in d_cosim, not counted | CI run of f175f10 |
-| thin_oxide_loop | <= 1.32 V | missed | 1.3849 / 1.3472 / 1.5125 V at tt / ss_hot / ff_cold, on a tib driver's kit inverter (tt, ss_hot) and div8's xmg0c (ff_cold); the walk not halved (item loop_halving) | CI run of f175f10 |
-| recovery_slope | <= 20 % | **met** | 15.92 / 11.67 / 14.52 %: after the +10 ps step, 0.648 / 0.641 / 0.618 ps a cycle on transistors against the model's 0.545 / 0.566 / 0.529 (the model's same step at the loop bench's tib step and preset, benches/model_step.py) | CI run of f175f10 |
-| jitter | <= 1.5 ps | **met** | 0.3459 / 0.4378 / 0.2802 ps at tt / ss_hot / ff_cold, 10 kHz-100 MHz at the 4 GHz phases, every source from device noise at the corner (DCO's ISF and .noise, the sampler's, dividers' and qdiv's crossings from .noise over their slew, the tfb step on its own bank), worst of 243.75, 250 and 256.25 MHz (model) | CI run of f175f10 |
-| spurs | <= -40 dBc | **met** | -63.76 / -64.31 / -65.63 dBc, with the tank's reference-rate disturbance measured on the transistors at the corner (model) | CI run of f175f10 |
-| lock_time | <= 20 us | **met** | 17.497 / 17.286 / 17.091 us from en, band search included, the worst of 3 references x 16 start phases spread over div8's release window measured at the corner (boniq_ctrl with its slew gear, the run bound scaled by the measured acq unit and the acq unit measured once the wide gear balances, in the model's loop) | CI run of f175f10 |
+| loop_lock_tt | locked at tt | **met** | 1: started in lock, the +10 ps step seen, back at the lock point (+1.90 ps) and held within 2.99 ps of ref; both settling runs (from -769.9 and -271.7 ps, div8's window) settled, at +0.54 and +0.63 ps; without mismatch | loop bench at 5ad6451, signoff sim at each corner |
+| loop_lock | locked at every corner | **met** | 1 at tt, ss_hot (lock point +2.76 ps, within 4.07 ps of ref; settling runs from -548.1 and -46.6 ps settled at +2.20 / +2.38 ps) and ff_cold (+0.58 ps, within 2.06 ps; from -905.3 and -405.6 ps, -0.59 / +0.03 ps); without mismatch | loop bench at 5ad6451, signoff sim at each corner |
+| power | <= 40 mW at tt | **met** | 22.639 mW: the locked closed loop over its held cycles, both supplies, amp at the logic's code (21.837 mW), plus the trim loop from the tib runs (0.802 mW); the logic, in d_cosim, not counted | loop bench at 5ad6451, signoff sim at each corner |
+| thin_oxide_loop | <= 1.32 V | missed | 1.3849 / 1.3472 / 1.4280 V at tt / ss_hot / ff_cold, on a tib driver's kit inverter (tt, ss_hot) and div8's flop B input gate, xmbtn (ff_cold); the walk not halved (item loop_halving) | loop bench at 5ad6451, signoff sim at each corner |
+| recovery_slope | <= 20 % | **met** | 15.61 / 11.59 / 14.50 %: after the +10 ps step, 0.646 / 0.640 / 0.618 ps a cycle on transistors against the model's 0.545 / 0.566 / 0.529 (the model's same step at the loop bench's tib step and preset, benches/model_step.py) | loop bench at 5ad6451, signoff sim at each corner |
+| jitter | <= 1.5 ps | **met** | 0.3302 / 0.5564 / 0.4621 ps at tt / ss_hot / ff_cold, 10 kHz-100 MHz at the 4 GHz phases, every source from device noise at the corner (DCO's ISF and .noise, the sampler's, dividers' and qdiv's crossings from .noise over their slew, the tfb step on its own bank), worst of 243.75, 250 and 256.25 MHz (model); the dividers' part at ss_hot and ff_cold mostly from one node of cml2cmos whose reading is not examined yet (pending, model) | model bench, each corner in its own run (tt at f13d164, ss_hot and ff_cold at 5ad6451) |
+| spurs | <= -40 dBc | **met** | -63.99 / -64.48 / -65.05 dBc, with the tank's reference-rate disturbance measured on the transistors at the corner (model) | model bench, each corner in its own run (tt at f13d164, ss_hot and ff_cold at 5ad6451) |
+| lock_time | <= 20 us | **met** | 18.137 / 18.399 / 17.255 us from en, band search included, the worst of 3 references x 16 start phases spread over div8's release window measured at the corner (boniq_ctrl with its slew gear, the run bound scaled by the measured acq unit and the acq unit measured once the wide gear balances, in the model's loop) | model bench, each corner in its own run (tt at f13d164, ss_hot and ff_cold at 5ad6451) |
 | logic_bench | 0 failures | **met** | 0 of 71 cases: the release windows' six, a reset with X inputs failing on any X or Z output, trims beyond their range (flagged, no claim of trim or lock), +-10 ps reference steps at 187 and 287 kHz of tib step (lock held), re-centres judged through; verilator clean; yosys without a latch | CI run of f175f10 |
 | quad_err, duty_low, duty_high, thin_oxide_qdiv | limits 3, 4 | not built | the qdiv bench's trim run is pending | - |
 | flow_setup, flow_hold, flow_drc, flow_antenna | logic flow | not built | - | - |
@@ -68,13 +68,13 @@ The project's own rows (signoff/boniq.toml):
 | detector_duty_trip | within +-0.1 %, 8 samples | **met** | -0.079 to +0.077 % over every corner (on qdiv's drive, bracketed) | CI run of f175f10 |
 | watchdog_fall, watchdog_quiet, watchdog_return, retime_pairs | 64 fb cycles; 0; 64 fb cycles; 0 | **met** at every corner | ref through the reference driver at 150 ps, fb from div8's output stage, bb from bbpd's latch: refok falls 3.075-3.153 fb cycles after ref stops, never in lock, returns 1.547-1.589 fb cycles after ref; the planted fault (the watchdog on ref's clock) is caught | CI run of f175f10 |
 | retime_thin_oxide | <= 1.32 V | missed at ff_cold | 1.3058 / 1.241 / 1.3713 V at a 12.5 ps step, not converged by halving (1.2987-1.3116 V at tt from 100 to 3.125 ps) | CI run of f175f10 |
-| sampler_offset, sampler_budget | +-4 ps, 8 samples a corner | missed | -3.15 to +8.75 / -3.13 to +13.16 / -3.14 to +5.66 ps at tt / ss_hot / ff_cold (budget up to 9.37 / 13.16 / 5.66), ck through cml2cmos's output stage; +3.13 / +4.38 / +1.90 ps without mismatch (sampler bench at a948b72) | CI run of f175f10 |
-| sampler_hysteresis | <= 8 ps, 8 samples a corner | **met** at every corner | 0 to 1.26 ps (the bisection's step) | CI run of f175f10 |
-| sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed | thin oxide 1.3406-1.3468 / 1.2683-1.2801 (met) / 1.5084-1.5187 V; release 285.9-306.8 / 552.8-593.0 / 846.2-861.2 ps at tt / ss_hot / ff_cold | CI run of f175f10 |
-| divchain_exact, divchain_fmax, divchain_fbb | 0; >= 9.4 GHz; 0 | met at tt and ff_cold, missed at ss_hot | from qdiv's phases as qdiv drives them: 5 events, fmax 8.669 GHz and 1 late fbb at ss_hot (div8's flops too slow there); fmax 9.628 / 9.600 GHz at tt / ff_cold | CI run of f175f10 |
-| the same under mismatch (8 samples at ss_hot) | the same | missed | 4 to 725 events, fmax 6.8 to 8.40 GHz, up to 3 late fbb edges: cml2cmos's duty leaves 50 % | CI run of f175f10 |
-| divchain_thin_oxide | <= 1.32 V | missed at tt and ff_cold | 1.3444 / 1.2717 / 1.4171 V | CI run of f175f10 |
-| divchain_cross_exact, divchain_cross_fbb, divchain_ss27_exact, divchain_ss27_fbb | 0 up to 8.2 GHz at each corner's process at -40 and 125 C, vdd 1.14 and 1.26 V, vcc 2.375 and 2.625 V, and at ss at 27 C | missed at ss below 125 C at 1.14 V (cross_exact, ss27_exact, ss27_fbb); cross_fbb **met** | ss, -40 C: never counts (5 events from the release); ss, 27 C: 4 events and 2 late fbb edges below 8.2 GHz; cross_fbb met in all 24 runs | divchain bench on 7180931 with the rows (signoff sim divchain -j 8) |
+| sampler_offset, sampler_budget | +-4 ps, 8 samples a corner | missed | -5.66 to +8.11 / -8.12 to +10.62 / -5.63 to +5.02 ps at tt / ss_hot / ff_cold (budget up to 8.12 / 10.62 / 5.64), ck through cml2cmos's output stage | sampler bench, signoff sim --samples 8 at each corner at 5ad6451 |
+| sampler_hysteresis | <= 8 ps, 8 samples a corner | **met** at every corner | 0 to 1.26 ps (the bisection's step) | sampler bench, signoff sim --samples 8 at each corner at 5ad6451 |
+| sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed (thin oxide met at ss_hot) | thin oxide 1.3539-1.3635 / 1.2756-1.2829 / 1.4326-1.4433 V, on flop B's input gate; release 740.8-776.9 / 526.0-560.7 / 877.1-911.5 ps at tt / ss_hot / ff_cold (windows one ck period wide, the count half a ck period after latch C's capture) | sampler bench, signoff sim --samples 8 at each corner at 5ad6451 |
+| divchain_exact, divchain_fmax, divchain_fbb | 0; >= 9.4 GHz; 0 | **met** at every corner | from qdiv's phases as qdiv drives them: 0 events, 0 late fbb edges, fmax 9.621 / 9.610 / 9.593 GHz at tt / ss_hot / ff_cold; ck2g's duty 49.65-51.59 % | divchain bench at 5ad6451, signoff sim divchain -j 2 |
+| the same under mismatch (8 samples at ss_hot) | the same | exact and fmax missed, fbb **met** | one late fb edge in samples 5 and 6 (fmax 9.318 / 9.274 GHz), none below 8.2 GHz; the other six exact to 9.608-9.654 GHz; no late fbb edge | divchain bench at 5ad6451, signoff sim divchain -j 2 |
+| divchain_thin_oxide | <= 1.32 V | missed at tt and ff_cold | 1.3509 / 1.2747 / 1.4283 V, on div8's flop B input gate (xmbtn) | divchain bench at 5ad6451, signoff sim divchain -j 2 |
+| divchain_cross_exact, divchain_cross_fbb, divchain_ss27_exact, divchain_ss27_fbb | 0 up to 8.2 GHz at each corner's process at -40 and 125 C, vdd 1.14 and 1.26 V, vcc 2.375 and 2.625 V, and at ss at 27 C | **met** | 0 events and 0 late fbb edges up to 8.2 GHz in all 28 runs; the slowest, ss at -40 C and 1.14 V, exact to 8.55 GHz (on the first cut's chain it never counted there) | divchain bench at 5ad6451, signoff sim divchain -j 2 |
 
 CI: the CI run of f175f10 (`.ci/run` on a clean clone with ../shared beside it, `env -i` with an
 empty HOME, this 8-core machine with nothing else running) took 61.2 minutes and ended SIGNOFF OPEN:
@@ -92,16 +92,15 @@ The repairs of design review R20 and R26 to R30 (bbpd, cml2cmos, retime, the amp
 varactor bias and quiet bank supply, the differential banks) were built on branches, each judged by
 its own bench, and merged as 4e11728 without div8's redesign; the CI run of 4e11728
 ended SIGNOFF FAIL (rc 2): the whole transistor loop did not lock at tt (14 held edges of the 15
-wanted after the step), and its ss_hot runs and the model's found no operating point. main's
-circuits, benches and tests are therefore those of 52d91bb, whose figures this table gives; the branches stay reachable through the merges, and their
-record is in the design failures (repairs on the loop's path and the oscillator) and CI time (the CI
-run of 4e11728).
-The divider-chain bench also runs every crossing of process, temperature and supply: the chain stops
-counting at ss below 125 C at 1.14 V (rows divchain_cross_exact, divchain_ss27_*, pending). A repair
-of cml2cmos and div8's clock (db5b219) met those rows and locked the whole loop at every corner, but
-failed the sampler bench's release bisection in two tt samples in the CI run of 5a199cc; main's
-circuits stay 7180931's, with the repair's record in the design failures (the divider chain at the
-slow crossings).
+wanted after the step), and its ss_hot runs and the model's found no operating point. main went
+back to 52d91bb's circuits; the branches stay reachable through the merges, and their record is in
+the design failures (repairs on the loop's path and the oscillator) and CI time (the CI run of
+4e11728).
+Since then cml2cmos, div8's clock and div8's release latch are redesigned (5ad6451, design notes,
+section 12): the divider chain stopped counting at ss below 125 C at 1.14 V, which the divider-chain
+bench now runs at every crossing of process, temperature and supply. The loop, model, divider-chain
+and sampler rows of the table give the runs on that chain, each naming its run; the other rows'
+circuits are unchanged.
 
 A repair of div8 (faster clock path, a fourth flop for a release latency equal at every corner)
 made the divider chain exact at every corner, but moved bbpd's decision to -19.4 ps at tt and did

@@ -58,6 +58,10 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | the same, 8 samples: largest thin-oxide pair of div8, bbpd and retime (limit 1.32) | 1.3406-1.3468 | 1.2683-1.2801 | 1.5084-1.5187 | V | same (half the step at tt moves it 0.02-0.03 mV) |
 | the same, 8 samples: aperture | 1.051-2.386 | 3.690-6.298 | 0.267-0.630 | ps | same |
 | the same: fbb's fall after fb's rise (flop B a ck edge late at ss_hot) | | 422.0-450.9 in 7 of 8 samples; 438.9 without mismatch | | ps | same |
+| the divider chain of the design notes, section 12, no mismatch: fmax (divchain_fmax >= 9.4); ck2g's duty; thin oxide of div2, cml2cmos and div8 (limit 1.32) | 9.621; 49.65-50.80; 1.3509 | 9.610; 50.12-51.59; 1.2747 | 9.593; 49.90-50.36; 1.4283 | GHz; %; V | divchain bench at 5ad6451, signoff sim divchain -j 2 |
+| the same at the corner's process at -40 and 125 C, vdd 1.14 and 1.26 V, vcc 2.375 and 2.625 V (and ss at 27 C): fb, count and fbb events up to 8.2 GHz; least fmax | 0 in 8 runs; 9.591 | 0 in 12 runs; 8.551 (-40 C, 1.14 V) | 0 in 8 runs; 9.592 | events; GHz | same |
+| the same, 8 samples at ss_hot: fmax; ck2g's duty | | 9.274-9.654; 49.35-55.82 | | GHz; % | same |
+| sampler bench on that chain, 8 samples: decision point; hysteresis; div8's release window; largest thin-oxide pair of div8, bbpd and retime; fbb's fall after fb's rise | -5.66 to +8.11; 0 to 1.26; -776.9 to -240.8; 1.3539-1.3635; -45.0 to -32.2 | -8.12 to +10.62; 0 to 1.25; -560.7 to -25.9; 1.2756-1.2829; -76.5 to -62.0 | -5.63 to +5.02; 0 to 1.26; -911.5 to -377.1; 1.4326-1.4433; -34.0 to -24.5 | ps; ps; ps; V; ps | sampler bench, signoff sim --samples 8 at each corner at 5ad6451 |
 | with the ideal 20 ps ref edge: bbpd decision point, no mismatch | -1.87 | | | ps | sampler bench, commit e182764 |
 | with the ideal edge: bbpd decision point, 8 mismatch samples | -10.63 to +8.12 | -5.00 to +9.38 (7 samples) | -3.14 to +9.37 | ps | sampler bench, commits 32aa0ec, 288cee3 |
 | with the ideal edge: bbpd hysteresis, 8 samples | 0 to 1.25 | 0 to 1.25 (7 samples) | 0 to 0.01 | ps | same |
@@ -101,16 +105,17 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | dividers, rms an fb edge (div2's clock followers to div8's fb driver) | 0.9032 | 1.4656 | 0.5889 | ps | same |
 | qdiv, rms a 4 GHz edge (dco_buf's and qdiv's crossings) | 0.0856 | 0.1132 | 0.0741 | ps | same |
 | reference floor beside the row (−150 dBc/Hz, unfiltered; the row's reference is ideal) | 0.292 | 0.278 | 0.278 | ps | model bench, tt at aa18cdf, ss_hot and ff_cold at 648d2e6 |
-| whole transistor loop, started in lock, after the +10 ps reference step: lock point (the level held at the end) / largest fb minus ref once back at it | +1.86 / 3.11 (locked) | +2.76 / 3.95 (locked) | +0.58 / 2.06 (locked) | ps | loop bench in the CI run of 3fa3c58 (closed loop without the trim loop; ref through the reference driver at 150 ps) |
-| fb landing after div8's release, against the reference edge after it (before the bench sets its reference to it) | -96.96 | +444.32 | -597.42 | ps | same |
+| on the divider chain of the design notes, section 12: jitter as above (every source) / spurs / the dividers, rms an fb edge | 0.3302 / -63.99 / 0.7747 | 0.5564 / -64.48 / 2.5704 | 0.4621 / -65.05 / 1.9601 | ps / dBc / ps | model bench, each corner in its own run: tt at f13d164, ss_hot and ff_cold at 5ad6451; the dividers' figure at ss_hot and ff_cold mostly from cml2cmos's a3, whose reading by the per-node method is not examined yet |
+| whole transistor loop, started in lock, after the +10 ps reference step: lock point (the level held at the end) / largest fb minus ref once back at it; without mismatch | +1.90 / 2.99 (locked) | +2.76 / 4.07 (locked) | +0.58 / 2.06 (locked) | ps | loop bench at 5ad6451 (the divider chain of the design notes, section 12), signoff sim at each corner (closed loop without the trim loop; ref through the reference driver at 150 ps) |
+| fb landing after div8's release, against the reference edge after it (before the bench sets its reference to it) | -364.77 | -317.35 | -868.75 | ps | same |
 | tib code after the release (preset 19.014 / 28.962 / 22.490) | 14 to 23 | 24 to 33 | 18 to 27 | | same |
-| power, both supplies: the locked closed loop over its held cycles (amp at the logic's code) plus the trim loop from the tib runs (the row is at tt only; the logic not counted) | 22.058 | 19.943 | 25.067 | mW | same |
-| largest voltage on a thin-oxide terminal pair, closed loop (limit 1.32: missed) | 1.3849 | 1.3472 | 1.5125 | V | same |
-| recovery slope after the +10 ps step, transistors / model (from the step back to the lock point) | 0.648 / 0.545 | 0.641 / 0.566 | 0.618 / 0.529 | ps a cycle | same |
-| their difference, recovery_slope (<= 20 %) | 15.92 | 11.67 | 14.52 | % | same |
-| the settling runs (behavioural DCO and dividers, transistor bbpd and retime): from the ends of div8's release window, settled from cycle / lock point | -228.9 ps: 447 / +0.72; +271.1 ps: 516 / +1.12 | +36.6 ps: 45 / +1.51; +536.6 ps: 1099 / +1.62 | -870.7 ps: 1898 / -0.67; -370.7 ps: 807 / -0.06 | cycle / ps | same |
-| lock from en, band search included, worst of 3 references x 16 start phases (model, boniq_ctrl in its loop, fb landing in div8's release window below) | 18.160 | 15.417 | 18.714 | us | model bench at 7d85bd3, each corner in its own run |
-| div8's release window against ref as the model bench measures it for its lock runs (the sampler bench's land and release runs, in the same run) | -228.9 to +271.1 | +36.6 to +536.6 | -870.7 to -370.7 | ps | same (-240.4 to +259.6, -10.1 to +489.9, -879.6 to -379.6 at 7b00a0b, before the reference driver and bbpd's redesign) |
+| power, both supplies: the locked closed loop over its held cycles (amp at the logic's code) plus the trim loop from the tib runs (the row is at tt only; the logic not counted) | 22.639 | 20.459 | 25.760 | mW | same |
+| largest voltage on a thin-oxide terminal pair, closed loop (limit 1.32: missed) | 1.3849 (a tib driver) | 1.3472 (a tib driver) | 1.4280 (div8's xmbtn) | V | same |
+| recovery slope after the +10 ps step, transistors / model (from the step back to the lock point) | 0.646 / 0.545 | 0.640 / 0.566 | 0.618 / 0.529 | ps a cycle | same |
+| their difference, recovery_slope (<= 20 %) | 15.61 | 11.59 | 14.50 | % | same |
+| the settling runs (behavioural DCO and dividers, transistor bbpd and retime): from the ends of div8's release window, settled from cycle / lock point | -769.9 ps: 1655 / +0.54; -271.7 ps: 514 / +0.63 | -548.1 ps: 1116 / +2.20; -46.6 ps: 59 / +2.38 | -905.3 ps: 1973 / -0.59; -405.6 ps: 890 / +0.03 | cycle / ps | same |
+| lock from en, band search included, worst of 3 references x 16 start phases (model, boniq_ctrl in its loop, fb landing in div8's release window below) | 18.137 | 18.399 | 17.255 | us | model bench, each corner in its own run: tt at f13d164, ss_hot and ff_cold at 5ad6451 (the divider chain of the design notes, section 12) |
+| div8's release window against ref as the model bench measures it for its lock runs (the sampler bench's land and release runs, in the same run) | -773.0 to -273.0 | -550.3 to -50.3 | -908.6 to -408.6 | ps | same (-228.9 to +271.1, +36.6 to +536.6, -870.7 to -370.7 on the first cut's chain at 7d85bd3) |
 
 ### The settling run
 

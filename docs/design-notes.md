@@ -250,9 +250,10 @@ B, which take s0 and not s0 on the same ck edge as flop 1, then through identica
 drivers (2.4/1.2 then 6.4/3.2 um) into the top's 10 fF wire on each. Two things decide whether
 the twins really switch together. First, a flop's 1 and 0 must pass equally fast: the slave gate
 is 0.4/2.0 um and the output inverter 1.2/1.6 um, because a 1 passes through the gate's pmos and
-a falling output needs its nmos. Second, ckn and ckp must cross together: ckn comes from the
-first clock inverter through an always-on transmission gate whose delay stands for ckp's
-inverter. The release flop C takes the release on ck's falling edge. The strong drivers keep
+a falling output needs its nmos. Second, the clock: ck drives one 8/4 um inverter into ckn, and
+ckp comes from ckn through a 12/6 um inverter, so ckn leads ckp by an inverter at each edge, which
+for the counting flops is hold margin (section 12). The release latch C, open while ck is high,
+takes the release on ck's falling edge (section 12). The strong drivers keep
 retime's gate load on fb from slowing fb much; bbpd gives fbb a dummy of that load, and what
 remains between the twins shows as fbb_skew_ps.
 
@@ -993,3 +994,92 @@ code step (the bank drivers' 20 ps edges), which the pinned step does not resolv
 steps (100 ps after each) the largest stress, on tib's varpair devices, reads 1.3926 and 1.3937 V
 (+1.1 mV). The frequencies move as R6 predicts for trapezoidal steps: f_max 9.5749 to 9.5889 GHz,
 f_min 6.8077 to 6.8127 GHz.
+
+## 12. The divider chain at every crossing: cml2cmos, div8's clock and its release latch (design review R28, R29)
+
+The specification runs the 1.2 V and 2.5 V parts each at +-5 % over -40 to 125 C, and the loop
+needs fb and the count over the lock range (7.8-8.2 GHz) at every crossing of those, not only at the
+three named corners. At 1.14 V the slow devices get slower as the temperature falls (their threshold
+rises), so a chain sized at ss_hot alone ran out of speed at ss and 27 C and stopped at ss and -40 C
+(design failures, the divider chain at the slow crossings). The divchain bench runs each corner's
+process, res, cap and hbt at -40 and 125 C with vdd 1.14 and 1.26 V and vcc 2.375 and 2.625 V, and
+ss at 27 C (rows divchain_cross_* and divchain_ss27_*, figure band_errors: every event from the
+release up to 8.2 GHz).
+
+**cml2cmos** takes both halves of div2's output. Each half is AC-coupled (4 x 4 um cap_cmim, 24 fF)
+into a 4/2 um inverter held at its own switching point by a 54 kohm rhigh from its output to its
+input: whatever the corner, the inverter sits where it gains most, and its output's average is
+its input's. Two more inverters of the same ratio follow; they switch at the same point, so the
+signal stays centred on each of them as it grows to the rails (the first cut set one inverter at a
+replica's point and left the later ones to drift: at ss, -40 C, 1.14 V its second inverter's input
+sat above its point and ck2g stopped). The two halves' third outputs are tied by a weak
+cross-coupled pair (1/0.5 um, a quarter of the inverters), so ck2g's edges are set by ip against in,
+not by one half against its own average; a pair on the second outputs latched at ss, -40 C. The ip
+half drives the output stage (4/2 then 8/4 um into ck2g); the in half's third output carries the
+same gates with their drains on the rails, so both are loaded alike. ck2g keeps the first cut's
+polarity (five inversions from ip).
+
+**div8's clock**: ck drives one 8/4 um inverter, whose output is ckn (17 um of flop and latch gates)
+and the input of a 12/6 um inverter that gives ckp (10 um). The first cut's ckn came through an
+always-on transmission gate from a 2.4/1.2 um inverter that also drove ckp's inverter; at ss, 27 C,
+1.14 V ckn then reached only 0.94-0.98 V with a 32-40 % duty at 1.7 GHz and the masters lost their
+data. ckn now leads ckp by one inverter: each master's nmos and each slave's pmos move first, which
+for the counting flops is hold margin. The inverter into flop B is 1.2/0.6 um (at 0.6/0.3 um fbb
+fell a ck period late at 9.36 GHz at ss_hot).
+
+**The release latch C** takes en_r (flop R's output, in ref's domain) into ck's domain. It is open
+while ck is high and shut on ck's falling edge: a 0.6/1.0 um transmission gate into a 1.2/0.8 um
+inverter (runb), fed back through a 1.0/0.6 um inverter and a 1.0/0.6 um transmission gate that
+conducts only while ck is low, and run comes from a 1.6/0.8 um inverter on runb. Flop 0's master is
+open while ck is low, so run has the half period of ck low to reach it through the nand, and the
+count starts half a ck period after the capture. A master-slave flop C did the same on paper, but its
+slave gate, output inverter and the nand took 232 of those 250 ps at tt (sampler bench, tt sample 1,
+on the chain of db5b219): flop 0 then caught d0 19 ps before its edge and went metastable, and the
+count's start no longer jumped by a whole ck period (the CI failure of 5a199cc). Through the latch d0
+falls 165 ps before flop 0's edge in the same sample. The feedback gate's far side is always driven,
+so no node of the loop floats (a clocked inverter there had its stacked inner node kicked to 1.41 V
+at tt). The nand's node between its run and s3 devices is held at vss by a 0.3 um nmos on runb while
+run is low: floating there, s3's fall as the ring fills drew it 0.24 V below vss against d0 at vdd
+(1.4577 V on xmg0c at tt).
+
+The divchain bench on this chain (`signoff sim signoff/boniq.toml divchain -j 2` at 5ad6451, every
+row's runs):
+
+| run | errors (band_errors) | fmax_ghz | fbb_errors | ck2g duty, % | thin_ox_vmax_v |
+|---|---|---|---|---|---|
+| tt | 0 | 9.6205 | 0 | 49.65-50.80 | 1.3509 (div8's xmbtn) |
+| ss_hot | 0 | 9.6100 | 0 | 50.12-51.59 | 1.2747 |
+| ff_cold | 0 | 9.5926 | 0 | 49.90-50.36 | 1.4283 (div8's xmbtn) |
+| ss_hot, 8 samples | 0 or 1 | 9.2738-9.6538 | 0 | 49.35-55.82 | 1.2727-1.2773 |
+| the 24 crossings and ss at 27 C (4) | 0 below 8.2 GHz in every run | 8.5506-9.6329 | 0 below 8.2 GHz | | |
+
+The slowest crossing is ss, -40 C, 1.14 V: exact to 8.55 GHz (two fb events above it, none below
+8.2 GHz); ss at 27 C and 1.14 V is exact to 9.31 GHz. Before it, on the first cut (7180931 with the
+rows, `signoff sim divchain -j 8`): at ss, -40 C, 1.14 V div8 was not full at the release and never
+moved (5 events from 6.8 GHz, both vcc levels); at ss, 27 C, 1.14 V 540 and 424 events from 7.19 and
+7.54 GHz; at tt, -40 C, 1.14 V fmax 8.80 GHz; at ss_hot fmax 8.669 GHz. The chain's largest
+thin-oxide pair is now flop B's input gate nmos (the first cut's was flop C's slave node, 1.3444 and
+1.4171 V at tt and ff_cold; pending divchain_thin_oxide); cml2cmos's own largest is its output nmos,
+1.3334 V at ff_cold.
+
+The sampler bench on this chain (`signoff sim --samples 8` at each corner at 5ad6451): hysteresis
+0 to 1.26 ps at every corner (sampler_hysteresis met); fbb falls 24.5-45.0 ps before fb rises at tt
+and ff_cold and 62.0-76.5 ps at ss_hot, so flop B takes fb's ck edge at every corner (on the first
+cut's chain it took the next one at ss_hot in 7 of 8 samples); div8's release window -776.9 to
+-240.8 / -560.7 to -25.9 / -911.5 to -377.1 ps at tt / ss_hot / ff_cold: the count now starts half a
+ck period after the capture at every corner, where the first cut's slow flop C had it a period later
+at tt and ss_hot; sampler_thin_oxide 1.2756-1.2829 V at ss_hot (met), 1.3539-1.3635 and
+1.4326-1.4433 V at tt and ff_cold, on flop B's input gate nmos in the decision runs' copy.
+
+The whole transistor loop locks on this chain at every corner (loop bench, `signoff sim --corner C`
+at 5ad6451): lock points +1.90 / +2.76 / +0.58 ps at tt / ss_hot / ff_cold, held within 2.99 / 4.07 /
+2.06 ps of ref after the +10 ps step, recovery_slope 15.61 / 11.59 / 14.50 %, power 22.639 mW at tt;
+both settling runs settle at every corner, from div8's window at the corner.
+The model bench on it (`signoff sim signoff/boniq.toml model --corner C`, each corner in its own run:
+tt at f13d164, ss_hot and ff_cold at 5ad6451) keeps its rows: jitter 0.3302 / 0.5564 / 0.4621 ps,
+lock_time 18.137 / 18.399 / 17.255 us, spurs -63.99 / -64.48 / -65.05 dBc at tt / ss_hot / ff_cold,
+with div8's release window measured in the same runs at -773.0 to -273.0 / -550.3 to -50.3 /
+-908.6 to -408.6 ps. The dividers' jitter an fb edge is 0.7747 / 2.5704 / 1.9601 ps, most of it at
+ss_hot and ff_cold from cml2cmos's a3, the node of the weak cross-coupled pair, where .noise at the
+crossing spreads over a bandwidth of 0.02 GHz; the per-node method's reading of that node is not
+examined yet (pending, model).

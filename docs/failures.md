@@ -1450,9 +1450,8 @@ phase lines and held nodes (design review R14, R25)")
   high 3 ns into the run (its first inverter, set at a replica's switching point, put out a swing
   its second inverter no longer centred on); at 27 C ck2g was rail to rail at 54-63 % duty, but
   div8's ckn, through an always-on gate from a 2.4/1.2 um inverter that also drove ckp's inverter,
-  reached only 0.94-0.98 V at a 32-40 % duty at 1.7 GHz, and the masters lost their data. The rows
-  stay, pending (divchain_cross_exact, divchain_ss27_exact, divchain_ss27_fbb). Repair built at
-  db5b219 and not in main's design (the last item): cml2cmos from both halves, each AC-coupled
+  reached only 0.94-0.98 V at a 32-40 % duty at 1.7 GHz, and the masters lost their data. Repair
+  (db5b219, landed with the release latch of the last item): cml2cmos from both halves, each AC-coupled
   (4 x 4 um cap_cmim) into a 4/2 um inverter held at its own switching point by a 54 kohm rhigh from
   its output, two inverters of the same ratio, a weak 1/0.5 um cross-coupled pair on the third
   outputs, output stage 4/2 then 8/4 um, the in half's output inverter a gate-only load; div8's ckn
@@ -1463,7 +1462,8 @@ phase lines and held nodes (design review R14, R25)")
   with one late fb edge at 9.36-9.37 GHz (5268cb3). The whole loop locked at every corner (loop bench
   at db5b219: lock points +1.50 / +2.53 / +0.58 ps, recovery_slope 17.28 / 12.39 / 14.47 %, power
   22.640 mW), the model at tt kept its rows (jitter 0.3323 ps, lock_time 17.52 us, spurs -64.03 dBc,
-  5268cb3), retime's figures did not move.
+  5268cb3), retime's figures did not move. With latch C (5ad6451, the last items) the chain's, the
+  sampler's, the loop's and the model's figures are those of the design notes, section 12.
 - **Forms tried on the way** (the divchain bench's deck of the ss, -40 C run with the two cells
   replaced, run by ngspice alone and judged by the bench's judge; decks not kept): the self-biased
   halves with the cross-coupled pair on the second outputs latched at ss, -40 C (738 events from
@@ -1480,7 +1480,7 @@ phase lines and held nodes (design review R14, R25)")
   1.4803 V at tt / ff_cold against 1.3444 / 1.4171 V; met at ss_hot, 1.3016 V); cml2cmos's output
   nmos reaches 1.3334 V at ff_cold; under mismatch at ss_hot two of 8 samples have one fb event
   between 9.36 and 9.4 GHz (divchain at db5b219).
-- **The repair failed the sampler bench's release bisection, so it is not in main's design** (the CI
+- **The repair failed the sampler bench's release bisection**  (the CI
   run of 5a199cc, `.ci/run` on a clean clone, 63.8 minutes, SIGNOFF FAIL: sampler_hysteresis,
   sampler_offset, sampler_budget, sampler_thin_oxide and div8_release gave no value in tt samples 1
   and 2: "the count starts 796.1 and 647.3 ps after the ck edge at the two ends of a ck period, not one
@@ -1491,7 +1491,32 @@ phase lines and held nodes (design review R14, R25)")
   period at the boundary, and in those two samples the boundary lay at the bisection's ends. The same
   overlap kicked flop C's slave node (thin oxide above). Without mismatch the sampler bench had run at
   every corner (5268cb3: offset +3.13 / +4.38 / +1.90 ps as before, flop B on fb's edge at ss_hot,
-  sampler_thin_oxide 1.3275 V at ss_hot, which the first cut's chain met). Fix needed: flop C shut
-  before it opens at both ck edges (its own clock pair crossing together), then the sampler bench at
-  8 samples a corner before the loop; main's cml2cmos, div8, sampler bench and its test cells are
-  back at 7180931's.
+  sampler_thin_oxide 1.3275 V at ss_hot, which the first cut's chain met). main's cml2cmos, div8,
+  sampler bench and its test cells went back to 7180931's (933bc7f) until the item below.
+- **The release bisection's failure was flop 0 going metastable, not flop C's overlap** (the reading
+  above was wrong). The release runs of tt sample 1 on the chain of db5b219 (signoff sim sampler
+  --samples 2, run folders not kept) show flop C capturing en_r cleanly on ck's falling edge, then
+  its slave gate, output inverter and the nand taking 232 of the 250 ps to flop 0's next rising edge:
+  d0 fell 19 ps before it, flop 0's clk-to-s0 stretched to 296 ps in one run and past the next edge
+  in the other, so the count's start moved by 149 ps instead of a ck period, at either end of the
+  bisection. The first cut's flop C path was as slow; there flop 0 took the next edge at tt and
+  ss_hot, which is why its release window sat a ck period later than at ff_cold. Fix (5ad6451): latch
+  C, open while ck is high and shut on its falling edge (a gate into an inverter, fed back through an
+  inverter and a gate that conducts while ck is low, run from an inverter): d0 falls 165 ps before
+  flop 0's edge in the same sample; 8 samples at every corner pass the bisection (design notes,
+  section 12).
+- **A clocked-inverter feedback in latch C kicked its stacked inner node to 1.41-1.47 V** (sampler
+  bench, 2 samples a corner, not committed: 1.4796 V at tt with the clocked devices at the rails,
+  1.4128 V with them at the latch node; xmcfp and xmcgp). Cause: the node between the two pmos floats
+  whenever either is off, and the gates' edges couple into it. Fix (5ad6451): an inverter driving a
+  transmission gate, whose far side is always driven.
+- **The nand's inner node floated below vss while run was low** (sampler bench, 2 samples a corner,
+  not committed: 1.4577 V at tt and 1.5393 V at ff_cold on xmg0c, -0.24 V against d0 at vdd, after
+  s3 fell as the ring filled). Fix (5ad6451): a 0.3 um nmos on runb holds it at vss while run is low.
+  The sampler bench's largest pair is now flop B's input gate nmos (1.3539-1.3635 / 1.2756-1.2829 /
+  1.4326-1.4433 V at tt / ss_hot / ff_cold, 8 samples, pending sampler_thin_oxide).
+- **The model bench's disturbance runs at tt lost their DC sweeps** (model bench at 5ad6451, tt: the
+  sweeps of vdd in 24 and 120 steps stopped at 0.53 V, 'Timestep too small', reported on the
+  DCO's HBT; the deck by ngspice alone: 50 and 97 steps stop there too, 240 walk through, as do 120
+  steps with latch C's feedback gate held off or the nand's clamp's gate tied to vss). Fix
+  (f13d164): the loop bench's DC seed tries 240 steps after 120; the model at tt then ran whole.

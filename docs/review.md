@@ -36,7 +36,7 @@ the run that covers it.
 | finding | fix in the design | covered by | not covered yet (pending) |
 |---|---|---|---|
 | R12 the leaf schematics cannot be read | built: every leaf is drawn with wires, supplies at the top, vss at the bottom, differential halves mirrored, labels for ports and nets that cross the sheet | netgen matched the old netlist against the redrawn one, uniquely, for dco_core, swcap, varpair, bias, dco_buf, div2, cml2cmos, cmp, duty_det, iq_det, qdiv and bbpd (each commit message gives its result); div8 and retime were replaced whole by R13 and R14, so no old-to-new match exists for them (retime's old and new circuits were compared in the retime bench instead) | none |
-| R13 the sampler decides at a threshold, on a slow edge, with memory | built: bbpd races fb against ref through identical four-inverter chains (design review R20), fbb a matched load; div8 gives fb and fbb from twin flops through identical drivers | the sampler bench with ck through cml2cmos's output stage, 8 samples at every corner (branch sampler at a948b72): hysteresis at most 1.26 ps at every corner (met); without mismatch the decision is at +3.13 / +4.38 / +1.90 ps; the whole loop locks at every corner on it (CI run of 3fa3c58) | offset under mismatch -3.15..+8.75 / -3.13..+13.16 / -3.14..+5.66 ps at tt / ss_hot / ff_cold against +-4 ps (`boniq:spec:sampler_offset`, `bbpd_corners`); div8's flop B at ss_hot (`sampler_ss_hot`) |
+| R13 the sampler decides at a threshold, on a slow edge, with memory | built: bbpd races fb against ref through identical four-inverter chains (design review R20), fbb a matched load; div8 gives fb and fbb from twin flops through identical drivers | the sampler bench with ck through cml2cmos's output stage, 8 samples at every corner (branch sampler at a948b72): hysteresis at most 1.26 ps at every corner (met); without mismatch the decision is at +3.13 / +4.38 / +1.90 ps; the whole loop locks at every corner on it (CI run of 3fa3c58) | offset under mismatch -3.15..+8.75 / -3.13..+13.16 / -3.14..+5.66 ps at tt / ss_hot / ff_cold against +-4 ps (`boniq:spec:sampler_offset`, `bbpd_corners`) |
 | R14 dynamic nodes overstress thin oxide | built: retime of static pass-gate flops with weak keepers (127 devices, 7b9613e; the kit's static flops before it), div8 of static transmission-gate flops, bbpd's internal nodes no longer precharged | the retime bench at every corner, the sampler bench's thin-oxide figure | still over 1.32 V: fast edges past the rails (retime 1.4064 V at ff_cold, met at tt and ss_hot; bbpd and div8's nand in the sampler bench) (`boniq:spec:thin_oxide_loop`, `boniq:spec:retime_thin_oxide`, `boniq:spec:sampler_thin_oxide`) |
 | R15 one bench takes most of CI | the CPU table (CI time split, "CPU table") from each deck's speed (speed bench) | the CI time split, from the CI run of 6fa0e50 (94.4 minutes; the benches off the loop's path at a lowered priority, done within 42) | the table does not close for the benches as sketched; the loop bench takes 69 minutes at tt and 93 at ff_cold, against R15's 60 (`review_r15_ci_time`) |
 | R16 the trims cannot reach their targets | trim_seq takes the mean of each chop state's flip code (built) | the logic bench's planted-offset case (behavioural detectors); the detector bench measures each chop state's trip point, now bracketed, and cmp's offset (6.75-11.42 mV rms a corner under mismatch; signoff sim on branch detector at 25e02fb): each chop state's trip lies up to 6.43 degrees and 2.10 % out at tt, 27.60 degrees and 2.35 % at ss_hot, beyond qdiv's first-cut trim range | qdiv's trim ranges and cmp's offset (`review_r16_trim_ranges`, `cmp_offset`, `qdiv_trim_range`) |
@@ -62,3 +62,4 @@ the run that covers it.
 | R31 loss of lock trips on the specification's own 10 ps step | built: the run bound is slope x RATIO + offset decisions (RUNMAX, reset 9.75 x RATIO), RATIO the measured acq unit in tib codes, so the bound grows as the tib step shrinks; at least 48 decisions, twice the lock criterion's 24 (the hysteresis); in a register of its own (RUNBOUND) | the logic bench (71 cases, 0 failures; signoff sim on branch logic at 374ac88): +10 and -10 ps reference steps at 187 and 287 kHz of tib step, with seeded repeats at 187, 250 and 287 kHz: the longest recovery 57-70, 67-83 and 73-110 decisions against bounds of 83-86, 95-97 and 128-131, lock held; `run_bound` (a 1 MHz DCO step) drops lock 0.272 us after fb passes 10 ps (limit 0.3) | the margin over the longest recovery is 16-21 %, under the 30 % aimed for: a larger one misses `run_bound`'s 0.3 us (design failures, the logic's run bound) |
 | R32 the acq unit is measured while the wide gear still slews | built: the measurement starts once the wide gear is balanced (the last 64 decisions within +-8, after 32 clk_log at least) and averages the integral over whole limit cycles (until the decisions since its start are back within +-2, 64 clk_log at least); no measurement within 8.2 us uses the nominal ratio and sets ERR.ratio_err; acq is decoded from band_search's register as tib from pi_filter's, so at a re-centre both reach the banks on one clk_log edge | the logic bench: measured ratio 13.33 against the bench DCO's 13.36 at 187 kHz and 8.64 against 8.71 at 287 kHz; `recentre_187` 9 of 9 and `recentre_287` 14 of 14 re-centres with acq and tib on the same edge, the phase within 1.96 and 1.79 ps through them; the model bench's lock runs with this boniq_ctrl: lock_time 17.510 / 17.278 / 17.380 us at tt / ss_hot / ff_cold (branch logic at 4b3661c and 9fd05b6) | the drift ramp at 187 kHz (0.15 MHz/us) takes the narrow gear to 82 % of what it follows and lock fell twice in `recentre_187`'s runs while it was tuned (design failures) |
 | R33 a trim that cannot succeed is silent, and the reset is never checked for unknowns | built: trim_seq raises fail_o (ERR.trim_duty_range, ERR.trim_skew_range, STATUS.trim_fail) where a search ends on an end code in either chop state, trim_done stays low and lock is held low while trim is enabled; trim words 6 bits a side (+-63 codes); every logic bench case fails on any X or Z output from its reset on | the logic bench: `reset_x` (every input but refok at X through reset from power-up and through a 1 us reset while locked: no unknown output), `trim_beyond` and `trim_chop_end` (the flag set, no claim of trim or lock); a failing verdict of each new case was shown once on a copy with a deliberate bug (not committed) | qdiv's trim ports still take 3-bit loads (`qdiv_trim_range`); the trim run on transistors (`qdiv_bench`) |
+| R28, R29 slow crossings: the chain stopped at ss below 125 C, 1.14 V | built: self-biased cml2cmos halves, cross pair; div8's ckp from ckn; release latch C | divchain_cross_*, divchain_ss27_* at 5ad6451; sampler, loop at each corner | `boniq:spec:divchain_thin_oxide` |
