@@ -778,10 +778,10 @@ C {lab_pin.sym} 2120 1280 0 0 {name=bCg lab=vss}
 C {lab_pin.sym} 2160 1280 2 0 {name=cCd lab=ckn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 1340 0 1 {name=MCFN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1340 0 0 {name=bCh lab=vss}
-T {feedback: an inverter (1.0/0.6 um) back through a transmission gate (1.0/0.6 um) that conducts only while ck is low (the input gate shut): nothing to overpower while the latch follows, and a full-strength loop that resolves a capture at the closing edge within a few tens of ps; the gate's far side is always driven, so no node of the loop floats (a clocked inverter's stacked inner node, kicked by its gates, reached 1.41 V at tt)} 1800 1490 0 0 0.2 0.2 {}
+T {feedback: an inverter (1.0/0.6 um) back through a transmission gate (1.0/0.6 um) that conducts only while ck is low (the input gate shut): nothing to overpower while the latch follows, and a full-strength loop while it holds; the gate's far side is always driven, so no node of the loop floats (a clocked inverter's stacked inner node, kicked by its gates, reached 1.41 V at tt)} 1800 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2460 1100 0 0 {name=MCQP l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2480 1100 2 0 {name=bCi lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2460 1300 0 0 {name=MCQN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 1300 2 0 {name=bCj lab=vss}
 T {run driver 1.6/0.8 um into the nand's two 0.8 um gates} 2400 1020 0 0 0.2 0.2 {}
-T {latch C: the ref-domain release into ck, open while ck is high and shut on its falling edge (ckp on the gate's nmos, ckn on its pmos), so that the count starts half a ck period after the capture, which centres fb's landing on ref. A latch, not a flop: run reaches flop 0's master, open while ck is low, through one gate and two inverters, well inside that half period} 1800 1450 0 0 0.2 0.2 {}
+T {latch C: the ref-domain release into ck, open while ck is high and shut on its falling edge (ckp on the gate's nmos, ckn on its pmos), so that the count starts half a ck period after the capture. A latch, not a flop: run reaches flop 0's master, open while ck is low, through one gate and two inverters, well inside that half period} 1800 1450 0 0 0.2 0.2 {}

@@ -1036,7 +1036,7 @@ count starts half a ck period after the capture. A master-slave flop C did the s
 slave gate, output inverter and the nand took 232 of those 250 ps at tt (sampler bench, tt sample 1,
 on the chain of db5b219): flop 0 then caught d0 19 ps before its edge and went metastable, and the
 count's start no longer jumped by a whole ck period (the CI failure of 5a199cc). Through the latch d0
-falls 165 ps before flop 0's edge in the same sample. The feedback gate's far side is always driven,
+falls 184 ps before flop 0's edge in tt sample 1 at 5ad6451. The feedback gate's far side is always driven,
 so no node of the loop floats (a clocked inverter there had its stacked inner node kicked to 1.41 V
 at tt). The nand's node between its run and s3 devices is held at vss by a 0.3 um nmos on runb while
 run is low: floating there, s3's fall as the ring fills drew it 0.24 V below vss against d0 at vdd

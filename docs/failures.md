@@ -1502,8 +1502,8 @@ phase lines and held nodes (design review R14, R25)")
   bisection. The first cut's flop C path was as slow; there flop 0 took the next edge at tt and
   ss_hot, which is why its release window sat a ck period later than at ff_cold. Fix (5ad6451): latch
   C, open while ck is high and shut on its falling edge (a gate into an inverter, fed back through an
-  inverter and a gate that conducts while ck is low, run from an inverter): d0 falls 165 ps before
-  flop 0's edge in the same sample; 8 samples at every corner pass the bisection (design notes,
+  inverter and a gate that conducts while ck is low, run from an inverter): d0 falls 184 ps before
+  flop 0's edge in tt sample 1 at 5ad6451; 8 samples at every corner pass the bisection (design notes,
   section 12).
 - **A clocked-inverter feedback in latch C kicked its stacked inner node to 1.41-1.47 V** (sampler
   bench, 2 samples a corner, not committed: 1.4796 V at tt with the clocked devices at the rails,
