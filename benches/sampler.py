@@ -16,7 +16,8 @@ stage, its last two inverters copied device for device from cml2cmos's netlist (
 $SIGNOFF_NETLIST when the bench's cells hold cml2cmos, else from the schematic netlist that
 signoff/boniq.toml names for it), on vdd and
 loaded as in spice/boniq.sp (div8's ck and 10 fF of wire). Their input is a source of 25 ps linear edges
-(0-100 %), standing for cml2cmos's first inverter, which in the IP drives only that stage's gates; what
+(0-100 %), standing for the ip half's third inverter, which in the IP drives that stage's gates and
+the cross pair's (CK_EDGE); what
 div8 sees is the output stage's own edge and impedance, whose 10-90 % times at the pin are printed
 (ck_pin_rise_ps, ck_pin_fall_ps). The source's edges are placed earlier by the driver's delay, measured
 in the land run, so that the ck phases set are those at the pin; the release runs read each phase at the
