@@ -58,7 +58,9 @@ At the corner that $SIGNOFF_HEADER gives, on the cells of $SIGNOFF_NETLIST, in o
 lock_us comes from the lock runs (model/lock.sp): the product logic, rtl/boniq_ctrl.sv unchanged,
 through the wrapper model/ctrl_cosim.sv (LOCK_LOGIC below), with div8's hold and release
 (model/div8.sp: each release lands fb in the measured window, release_lo_ps..release_hi_ps, where
-the DCO/4 phase puts it), from enable with every code at its reset value: at 243.75, 250 and 256.25 MHz,
+the DCO/4 phase puts it), from enable with every code at its reset value: at LOCK_REFS, 49
+references 0.26 MHz apart from 243.75 to 256.25 MHz (8.3 MHz of DCO, a quarter of a pvt step or
+less, so that the DCO's offset from target after the pvt search takes every part of a pvt step),
 LOCK_PHASES seeded start phases each (the reference's phase and the DCO's), each run stopped when
 lock rises or at LOCK_STOP; lock_us is the worst of them, from en to lock. The jitter, spur and
 reference-stop runs still start from the fitted integral preset in bang-bang through
@@ -119,8 +121,12 @@ LOCK_LOGIC = {
     "rtl": ["seq.sv", "band_search.sv", "pi_filter.sv", "mash111.sv", "lock_det.sv", "recentre.sv",
             "trim_seq.sv", "regs.sv", "boniq_ctrl.sv"],
 }
-LOCK_PHASES = 16             # seeded start phases a reference
-LOCK_SEED = 100              # the start phases of run k at reference r: numpy's default_rng(LOCK_SEED + 16 r + k)
+# The lock runs' references: 49 from 243.75 to 256.25 MHz, 0.26 MHz apart. The pvt search leaves the
+# DCO at acq 32 anywhere within a pvt step (34-47 MHz near 8 GHz) of target, by the reference; a step
+# of 8.3 MHz of DCO puts at least four references into every pvt step, so every part of it is run.
+LOCK_REFS = tuple(243.75e6 + k * 12.5e6 / 48 for k in range(49))
+LOCK_PHASES = 4              # seeded start phases a reference
+LOCK_SEED = 100              # the start phases of run k at reference r: numpy's default_rng(LOCK_SEED + 4 r + k)
 LOCK_STOP = 40e-6            # a lock run stops here if lock has not risen: a miss, its figure this time
 LOCK_LIMIT_US = 20.0         # the row's limit, for the notes only (signoff judges the row)
 T_EN = 30e-9                 # en rises this long after rst_n
@@ -1109,7 +1115,7 @@ def lock_phases(f_ref, index):
     """(phr, c0) of lock run index at f_ref: the reference's first edge phr into its period and the
     DCO's phase n0 (cycles at t = 0), drawn from a fixed seed; they enter the model as phr and
     c0 = frac((fnom t0 + n0) / 4), the DCO/4 phase on every ref edge (model/lock.sp)."""
-    r = F_REFS.index(f_ref)
+    r = LOCK_REFS.index(f_ref)
     rng = np.random.default_rng(LOCK_SEED + LOCK_PHASES * r + index)
     tref = 1 / f_ref
     phr = float(rng.uniform(0.0, tref))
@@ -1140,7 +1146,7 @@ def lock_run(name, f_ref, index, fit, offset_ps, hyst_ps, build, release_lo_ps):
     deck = (MODEL / "lock.sp").read_text()
     for key, value in params.items():
         deck = set_param(deck, key, value)
-    saves = "v(lock) v(lead) v(npvt) v(nacq) v(ntib) v(run)"
+    saves = "v(lock) v(lead) v(npvt) v(nacq) v(ntib) v(run) v(nst)"
     tran = (f"stop when v(lock) > 0.5\ntran {T_STEP:.3e} {LOCK_STOP:.6e} 0 {T_STEP:.3e} uic\n"
             f"write {name}.raw {saves}\nrusage trantime tranpoints")
     deck = deck.replace("TRAN_LINES", tran)
@@ -1152,14 +1158,20 @@ def lock_run(name, f_ref, index, fit, offset_ps, hyst_ps, build, release_lo_ps):
             "seconds": seconds, "points": tran_points(text, name)}
 
 
+SEQ_SEARCH, SEQ_PULLIN = 1, 2     # the sequencer's states (rtl/seq.sv): band search, count pull-in
+
+
 def lock_figures(wave, t_en, tref, name="lock"):
-    """A lock run's figures from its wave (v(lock), v(run), v(lead), v(npvt), v(nacq), v(ntib)): the lock
-    time from en (s; None when lock never rose), the run's end from en, the codes and fb's lead (ps) at
-    lock or at the end, the pvt codes of the band search (from div8's first release after en to its
-    first hold after that), the acq and tib codes' span from en, and each release's landing
-    (ngspice.after_rises: fb's lead one reference period after each rise of run). div8 never released
-    after en, or a NaN, raises."""
-    for key in ("time", "v(lock)", "v(run)", "v(lead)", "v(npvt)", "v(nacq)", "v(ntib)"):
+    """A lock run's figures from its wave (v(lock), v(run), v(lead), v(npvt), v(nacq), v(ntib), v(nst)):
+    the lock time from en (s; None when lock never rose), the run's end from en, the codes and fb's
+    lead (ps) at lock or at the end, the pvt codes of the band search (from div8's first release after
+    en to its first hold after that), the acq and tib codes' span from en, each release's landing
+    (ngspice.after_rises: fb's lead one reference period after each rise of run); from the sequencer's
+    state (v(nst), rounded): the first band search's end from en (its first point in count pull-in;
+    None if it never ended) with pvt, acq and tib there, the acq steps of count pull-in up and down
+    (changes of the rounded acq code while in count pull-in) and the band searches begun after the
+    first (a pvt restart). div8 never released after en, or a NaN, raises."""
+    for key in ("time", "v(lock)", "v(run)", "v(lead)", "v(npvt)", "v(nacq)", "v(ntib)", "v(nst)"):
         if not np.all(np.isfinite(wave[key])):
             raise RuntimeError(f"{name}: {key} holds a NaN")
     t, lock = wave["time"], wave["v(lock)"]
@@ -1174,7 +1186,21 @@ def lock_figures(wave, t_en, tref, name="lock"):
     held = np.nonzero((t > t[started[0]]) & ~running)[0]
     search = (t >= t[started[0]]) & (t < (t[held[0]] if len(held) else t[-1]))
     landings = ngspice.after_rises(t, wave["v(run)"], 0.5, wave["v(lead)"], tref, t_en)   # each release's landing
+    # the sequencer: the first band search's end, count pull-in's acq steps, later band searches
+    state = np.rint(wave["v(nst)"]).astype(int)
+    acq_code = np.rint(wave["v(nacq)"]).astype(int)
+    searching = after & (state == SEQ_SEARCH)
+    begun = np.nonzero(searching[1:] & ~searching[:-1])[0] + 1
+    ended = np.nonzero(after & (state == SEQ_PULLIN))[0]
+    end = int(ended[0]) if len(ended) else None
+    moved = np.diff(acq_code)
+    pulling = (state[1:] == SEQ_PULLIN) & (state[:-1] == SEQ_PULLIN)
     return {"landings_ps": landings,
+            "search_end_s": float(t[end] - t_en) if end is not None else None,
+            "search_codes": ((float(wave["v(npvt)"][end]), float(wave["v(nacq)"][end]), float(wave["v(ntib)"][end]))
+                             if end is not None else None),
+            "pull_up": int(np.sum(pulling & (moved > 0))), "pull_dn": int(np.sum(pulling & (moved < 0))),
+            "restarts": max(0, len(begun) - 1),
             "lock_s": float(t[at] - t_en) if len(up) else None, "end_s": float(t[-1] - t_en),
             "pvt": float(wave["v(npvt)"][at]), "acq": float(wave["v(nacq)"][at]), "tib": float(wave["v(ntib)"][at]),
             "lead_ps": float(wave["v(lead)"][at]),
@@ -1653,33 +1679,43 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
     if release_lo_ps is None:
         raise RuntimeError("the lock runs need div8's release window measured at the corner")
     lock_jobs = [(f"lock_{f_ref / 1e6:.2f}".replace(".", "p") + f"_{k:02d}", f_ref, k, fit, offset_ps, hyst_ps, build,
-                  release_lo_ps) for f_ref in F_REFS for k in range(LOCK_PHASES)]
+                  release_lo_ps) for f_ref in LOCK_REFS for k in range(LOCK_PHASES)]
     cpu_lock0 = cpu_seconds()
     locks = pool_map(lock_run, lock_jobs)
     cpu_lock = cpu_seconds() - cpu_lock0
     worst, by_ref = lock_worst(locks)
     misses = [run for run in locks if run["lock_s"] is None]
-    for f_ref in F_REFS:
+    def f_at(pvt, acq, tib):
+        return 1 / math.sqrt(fit["lc0"] + fit["lc_pvt"] * pvt + fit["lc_acq"] * acq + fit["lc_tib"] * tib
+                             + fit["lc_tfb"] * loop.FIXED_TFB)
+    for f_ref in LOCK_REFS:
         runs = [run for run in locks if run["f_ref"] == f_ref]
         times = by_ref[f_ref]
         tag = f"{f_ref / 1e6:.2f}".replace(".", "p")
         print(f"lock_us_{tag} = {max(times):.3f}")
-        print(f"note: {f_ref / 1e6:.2f} MHz: lock from en in {min(times):.3f}-{max(times):.3f} us over {len(runs)} start "
-              f"phases (spread {max(times) - min(times):.3f} us, worst start phase {times.index(max(times))}), "
+        print(f"note: {f_ref / 1e6:.3f} MHz: lock from en in {min(times):.3f}-{max(times):.3f} us over {len(runs)} start "
+              f"phases (worst start phase {times.index(max(times))}), "
               f"{sum(run['lock_s'] is None for run in runs)} missed by {LOCK_STOP * 1e6:.0f} us")
     for run in locks:
         state = (f"lock at {run['lock_s'] * 1e6:.3f} us" if run["lock_s"] is not None
                  else f"MISS: no lock by {run['end_s'] * 1e6:.3f} us from en")
-        print(f"note: {run['name']}: {len(run['landings_ps'])} releases, fb landing "
-              f"{', '.join(f'{v:+.0f}' for v in run['landings_ps'])} ps early")
+        if run["search_codes"] is not None:
+            pvt_s, acq_s, tib_s = run["search_codes"]
+            search = (f"band search ended at {run['search_end_s'] * 1e6:.3f} us on pvt {pvt_s:.0f} acq {acq_s:.0f}, "
+                      f"the DCO at that pvt and acq 32 {(f_at(pvt_s, 32, tib_s) - N_DIV * run['f_ref']) / 1e6:+.1f} MHz "
+                      f"from target, at that acq {(f_at(pvt_s, acq_s, tib_s) - N_DIV * run['f_ref']) / 1e6:+.1f} MHz")
+        else:
+            search = "the band search never ended"
         print(f"note: {run['name']}: ref phase {run['phr'] * 1e12:.0f} ps, DCO phase {run['n0']:.3f} cycles: {state}; "
-              f"pvt {run['pvt']:.0f} acq {run['acq']:.0f} tib {run['tib']:.0f}, fb {run['lead_ps']:+.2f} ps from ref; "
-              f"pvt {run['pvt_span'][0]:.0f}-{run['pvt_span'][1]:.0f} in the search, from en acq {run['acq_span'][0]:.0f}-"
-              f"{run['acq_span'][1]:.0f} and tib {run['tib_span'][0]:.0f}-{run['tib_span'][1]:.0f}")
+              f"{search}; count pull-in stepped acq {run['pull_up']} up and {run['pull_dn']} down; "
+              f"{run['restarts']} band searches after the first; at the end pvt {run['pvt']:.0f} acq {run['acq']:.0f} "
+              f"tib {run['tib']:.0f}, fb {run['lead_ps']:+.2f} ps from ref; from en acq {run['acq_span'][0]:.0f}-"
+              f"{run['acq_span'][1]:.0f} and tib {run['tib_span'][0]:.0f}-{run['tib_span'][1]:.0f}; "
+              f"{len(run['landings_ps'])} releases, fb landing {', '.join(f'{v:+.0f}' for v in run['landings_ps'])} ps early")
     lands = [v for run in locks for v in run["landings_ps"]]
     print(f"note: div8 was released {len(lands)} times over the {len(locks)} lock runs (the first release of each "
           f"run starts the band search's count, each later one follows a pull-in), fb landing {min(lands):+.0f} to "
-          f"{max(lands):+.0f} ps early (the window: {-release_lo_ps - 4e12 / (N_DIV * max(F_REFS)):+.0f} to "
+          f"{max(lands):+.0f} ps early (the window: {-release_lo_ps - 4e12 / (N_DIV * max(LOCK_REFS)):+.0f} to "
           f"{-release_lo_ps:+.0f} ps early at the highest reference); {sum(len(run['landings_ps']) > 2 for run in locks)} "
           f"runs released div8 more than twice (a loss of lock or a pull-in restart)")
     print(f"lock_us = {worst:.3f}")
@@ -1695,9 +1731,6 @@ def run_model(fit, offset_ps, hyst_ps, tdiv_ps, dither_ps, transistor_us_per_s, 
     pvts = [v for run in locks for v in run["pvt_span"]]
     acqs = [v for run in locks for v in run["acq_span"]]
     tibs = [v for run in locks for v in run["tib_span"]]
-    def f_at(pvt, acq, tib):
-        return 1 / math.sqrt(fit["lc0"] + fit["lc_pvt"] * pvt + fit["lc_acq"] * acq + fit["lc_tib"] * tib
-                             + fit["lc_tfb"] * loop.FIXED_TFB)
     print(f"note: the band search and pull-in visited pvt {min(pvts):.0f}-{max(pvts):.0f}, acq {min(acqs):.0f}-{max(acqs):.0f}, "
           f"tib {min(tibs):.0f}-{max(tibs):.0f}; the fit's points are pvt 24 and 40, acq 16 and 48, tib 8 and 32 "
           f"(near 8 GHz): elsewhere the fit extends each code's linear 1/f^2, which the transistors are not shown to follow "

@@ -4,10 +4,11 @@
 //
 //  in_i  [9] clk_log, [8] rst_n, [7] en, [6] bb1 (earlier), [5] bb0 (later),
 //        [4] refok, [3:0] div8's Johnson state s3..s0 (from the model's div8, model/div8.sp)
-//  out_o [24] lock, [23] div8_en, [22:17] pvt (binary), [16:10] acq units, [9:3] tib units,
-//        [2:0] tfb units
+//  out_o [28:25] the sequencer's state (STATUS[7:4], read inside boniq_ctrl: the lock runs time
+//        the band search and count pull-in by it), [24] lock, [23] div8_en, [22:17] pvt (binary),
+//        [16:10] acq units, [9:3] tib units, [2:0] tfb units
 // ngspice's Icarus shim keeps one 32-bit word a port (rtl/boniq_cosim.sv's header): both ports fit
-// one word. Ports are read MSB first, so the instance line lists in_i and out_o from bit 9 and bit 24.
+// one word. Ports are read MSB first, so the instance line lists in_i and out_o from bit 9 and bit 28.
 // The banks' thermometer outputs are given as their unit counts: the model's DCO reads a code as a
 // number of units (model/dco.va), and a count is what the thermometer's units add up to.
 // Tied or left open, each with its reason:
@@ -27,7 +28,7 @@
 
 module ctrl_cosim (
   input  logic [9:0]  in_i,
-  output logic [24:0] out_o
+  output logic [28:0] out_o
 );
 
   logic [63:0] acq_t, tib_t;
@@ -69,6 +70,6 @@ module ctrl_cosim (
     .nq_o        (nq)
   );
 
-  assign out_o = {lock, div8_en, pvt, 7'($countones(acq_t)), 7'($countones(tib_t)), 3'($countones(tfb_t))};
+  assign out_o = {u_ctrl.seq_state, lock, div8_en, pvt, 7'($countones(acq_t)), 7'($countones(tib_t)), 3'($countones(tfb_t))};
 
 endmodule

@@ -7,7 +7,8 @@
 *                          edges since, and lead = adv - h + (u - 1) P - rello (ps; + = fb early),
 *                          fb landing in the release window rello .. rello + P (fb minus ref)
 *   sampler   sampler.sp:  bb = [lead + offset + n_ap + kick/2 (2 bb_prev - 1) > 0] at ref
-*   logic     boniq_ctrl:  pvt, acq, tib and tfb as unit counts, lock and div8's enable
+*   logic     boniq_ctrl:  pvt, acq, tib and tfb as unit counts, lock, div8's enable and the
+*                          sequencer's state
 * The start phases: the reference's first edge t0 = tref + phr, the DCO's phase n0 (cycles at
 * t = 0); with fnom = 32 f_ref they enter only as c0 = frac((fnom t0 + n0)/4), the DCO/4 phase
 * on every ref edge. rst_n rises at trst, en at ten; div8's state is sampled on each ref edge
@@ -60,14 +61,15 @@ Arun  d8en ref_d null null runq null ffs        ; div8 restarts (or holds) on a 
 * ---- the logic, and its codes back to numbers
 .model logic d_cosim simulation="ivlng" sim_args=["./ctrl_cosim.vvp"] delay=10p
 Alogic [clk_log rst_n en_d bb1 bb0 rst_n q3 q2 q1 q0]
-+ [lk d8en p5 p4 p3 p2 p1 p0 a6 a5 a4 a3 a2 a1 a0 t6 t5 t4 t3 t2 t1 t0 f2 f1 f0] logic
++ [st3 st2 st1 st0 lk d8en p5 p4 p3 p2 p1 p0 a6 a5 a4 a3 a2 a1 a0 t6 t5 t4 t3 t2 t1 t0 f2 f1 f0] logic
 .model toa dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p)
-Adac  [lk runq p5 p4 p3 p2 p1 p0 a6 a5 a4 a3 a2 a1 a0 t6 t5 t4 t3 t2 t1 t0 f2 f1 f0]
-+ [lock run vp5 vp4 vp3 vp2 vp1 vp0 va6 va5 va4 va3 va2 va1 va0 vt6 vt5 vt4 vt3 vt2 vt1 vt0 vf2 vf1 vf0] toa
+Adac  [st3 st2 st1 st0 lk runq p5 p4 p3 p2 p1 p0 a6 a5 a4 a3 a2 a1 a0 t6 t5 t4 t3 t2 t1 t0 f2 f1 f0]
++ [vs3 vs2 vs1 vs0 lock run vp5 vp4 vp3 vp2 vp1 vp0 va6 va5 va4 va3 va2 va1 va0 vt6 vt5 vt4 vt3 vt2 vt1 vt0 vf2 vf1 vf0] toa
 Bpvt  npvt 0 V = 32*v(vp5) + 16*v(vp4) + 8*v(vp3) + 4*v(vp2) + 2*v(vp1) + v(vp0)
 Bacq  nacq 0 V = 64*v(va6) + 32*v(va5) + 16*v(va4) + 8*v(va3) + 4*v(va2) + 2*v(va1) + v(va0)
 Btib  ntib 0 V = 64*v(vt6) + 32*v(vt5) + 16*v(vt4) + 8*v(vt3) + 4*v(vt2) + 2*v(vt1) + v(vt0)
 Btfb  ntfb 0 V = 4*v(vf2) + 2*v(vf1) + v(vf0)
+Bst   nst 0 V = 8*v(vs3) + 4*v(vs2) + 2*v(vs1) + v(vs0)     ; the sequencer's state (STATUS[7:4])
 
 .include sampler.sp
 .include div8.sp

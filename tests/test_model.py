@@ -626,8 +626,12 @@ class LockFigures(unittest.TestCase):
         pvt = np.where(t >= 6e-6, 40.0, pvt)           # after the search's first hold: not in its span
         acq = np.where(t < 1e-6, 0.0, np.clip(32 + 2 * (t - 2e-6) / 1e-6, 32, 51))
         tib = np.where(t < 1e-6, 0.0, np.where(t < 8e-6, 6.0 + 58.0 * ((t * 1e6) % 2 < 1), 29.0))
+        # the sequencer: idle, band search from 1.2 us, count pull-in from 4 us (acq 36 to 38: two steps
+        # up), a second band search from 5 us, pull-in from 5.8 us (acq 39.6 to 40.98, rounded 40 to 41:
+        # one more up), release and gears from 6.5 us
+        st = np.select([t < 1.2e-6, t < 4e-6, t < 5e-6, t < 5.8e-6, t < 6.5e-6], [0.0, 1.0, 2.0, 1.0, 2.0], 5.0)
         return {"time": t, "v(lock)": np.where(t >= lock_at, 1.0, 0.0), "v(run)": run.astype(float),
-                "v(lead)": 10 * t / 1e-6, "v(npvt)": pvt, "v(nacq)": acq, "v(ntib)": tib}
+                "v(lead)": 10 * t / 1e-6, "v(npvt)": pvt, "v(nacq)": acq, "v(ntib)": tib, "v(nst)": st}
 
     def test_known_answer(self):
         # lock 14 us after en; at lock pvt 40, acq 51, tib 29, fb 150 ps; the search's pvt 16-32; acq 32-51
@@ -642,6 +646,23 @@ class LockFigures(unittest.TestCase):
         self.assertEqual(got["acq_span"], (32.0, 51.0))
         self.assertEqual(got["tib_span"], (6.0, 64.0))
         np.testing.assert_allclose(got["landings_ps"], [14.99, 51.99], atol=1e-6)
+        # the first band search ends at 4 us (3 us from en) on pvt 27, acq 36, tib 64; count pull-in steps
+        # acq up twice and then once in its two spells, never down; one band search after the first
+        self.assertAlmostEqual(got["search_end_s"], 3e-6, delta=1e-15)
+        self.assertEqual(got["search_codes"], (27.0, 36.0, 64.0))
+        self.assertEqual((got["pull_up"], got["pull_dn"], got["restarts"]), (3, 0, 1))
+
+    def test_pull_down_and_no_search_end(self):
+        # acq falling through pull-in counts down, not up; a run whose search never ends has no search figures
+        wave = self.wave()
+        wave["v(nacq)"] = 80.0 - wave["v(nacq)"]
+        got = model.lock_figures(wave, 1e-6, 4e-9)
+        self.assertEqual((got["pull_up"], got["pull_dn"]), (0, 3))
+        wave["v(nst)"] = np.where(self.t < 1.2e-6, 0.0, 1.0)
+        got = model.lock_figures(wave, 1e-6, 4e-9)
+        self.assertIsNone(got["search_end_s"])
+        self.assertIsNone(got["search_codes"])
+        self.assertEqual((got["pull_up"], got["pull_dn"], got["restarts"]), (0, 0, 0))
 
     def test_miss(self):
         # lock never rises: no lock time, the codes at the end
@@ -658,6 +679,12 @@ class LockFigures(unittest.TestCase):
             model.lock_figures(wave, 1e-6, 4e-9)
         with self.assertRaises(KeyError):
             model.lock_figures({k: v for k, v in self.wave().items() if k != "v(nacq)"}, 1e-6, 4e-9)
+        with self.assertRaises(KeyError):
+            model.lock_figures({k: v for k, v in self.wave().items() if k != "v(nst)"}, 1e-6, 4e-9)
+        wave = self.wave()
+        wave["v(nst)"][300] = np.nan
+        with self.assertRaises(RuntimeError):
+            model.lock_figures(wave, 1e-6, 4e-9)
 
 
 class LockWorst(unittest.TestCase):
