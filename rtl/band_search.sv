@@ -10,6 +10,16 @@
 // Order: pvt binary search (6 trials, MSB first, PVT_WIN clk_log each), then acq binary search
 // (6 trials, windows ACQ_WIN0..5: 0.13, 0.25, 0.5, 1, 1, 1 us). A bank bit at 1 adds capacitance
 // (lowers the frequency), so a trial bit is kept when the count is high (the DCO fast).
+// A window's count, the DCO/4 edges it held less 16 a clk_log, is the true error rounded up or
+// down by the DCO/4 phase at the window's ends: a count that is not 0 has the error's sign, and a
+// count of 0 says only that the DCO lies within one count of target, either side (500 MHz over the
+// window's clk_log at 250 MHz: 31 MHz over 16). The pvt search leaves the DCO at acq 32 up to a pvt
+// step (34-47 MHz near 8 GHz) above target, inside that band of the first acq windows, so an acq
+// trial whose count ends at 0 counts on, seamlessly, as long again, until its count is not 0 or
+// its window has reached ACQ_WIN_MAX. The pvt trials keep PVT_WIN: their counts are compared trial
+// to trial for direction. A pvt trial that reads 0 while the DCO is fast leaves the DCO at acq 32
+// up to a pvt step and a count fast: 30-34 acq units on the model bench's fits at tt, ss_hot and
+// ff_cold, at the top of what acq (32 units up) and tib (about 2 units clear of its ends) hold.
 // Checks, on every count (R8):
 //  - range: the count lies within RANGE_LO_Q4..RANGE_HI_Q4 edges a clk_log (a parameter for the
 //    range the oscillator bench measures; until that bench exists, the frequency plan's
@@ -38,6 +48,7 @@ module band_search #(
   parameter int unsigned ACQ_WIN3        = 128,
   parameter int unsigned ACQ_WIN4        = 128,
   parameter int unsigned ACQ_WIN5        = 128,
+  parameter int unsigned ACQ_WIN_MAX     = 128,   // an acq trial whose count reads 0 counts on to here
   parameter int unsigned RANGE_LO_Q4     = 213,   // 13.3 edges a clk_log: below 6.9 GHz at 256.25 MHz
   parameter int unsigned RANGE_HI_Q4     = 312,   // 19.5 edges a clk_log: above 9.4 GHz at 243.75 MHz
   parameter int unsigned DIR_CHECK_CODES = 4,     // pvt code steps checked for direction
@@ -89,6 +100,7 @@ module band_search #(
   logic [AcqW-1:0]     acq_d, acq_q;
   logic [2:0]          boost_d, boost_q;
   logic [TimerW-1:0]   timer_d, timer_q;
+  logic [TimerW-1:0]   len_d, len_q;                    // clk_log in the running trial's count so far
   logic signed [CntW-1:0] cnt_d, cnt_q;                 // sum of count errors over the window
   logic signed [CntW-1:0] prev_cnt_d, prev_cnt_q;       // the previous pvt trial's count
   logic [PvtW-1:0]     prev_pvt_d, prev_pvt_q;
@@ -120,7 +132,7 @@ module band_search #(
     end
   end
 
-  // Checks of a finished count (cnt_q over win clk_log cycles), in 1/16 edges.
+  // Checks of a finished count (cnt_q over len_q clk_log cycles), in 1/16 edges.
   localparam int unsigned ChkW = CntW + 9;
   logic signed [ChkW-1:0] win_s, cnt_s, prev_s, lim_lo, lim_hi, cnt_q4, dir_need, dir_move;
   logic                   range_ok, dir_ok, dir_checked;
@@ -128,7 +140,7 @@ module band_search #(
   logic [PvtW-1:0]        dpvt_abs;
 
   always_comb begin
-    win_s    = $signed(ChkW'(win));
+    win_s    = $signed(ChkW'(len_q));
     cnt_s    = ChkW'(cnt_q);
     prev_s   = ChkW'(prev_cnt_q);
     cnt_q4   = win_s * $signed(ChkW'(EdgesQ4)) + (cnt_s <<< Q4Shift);
@@ -155,6 +167,7 @@ module band_search #(
     acq_d       = acq_q;
     boost_d     = boost_q;
     timer_d     = timer_q;
+    len_d       = len_q;
     cnt_d       = cnt_q;
     prev_cnt_d  = prev_cnt_q;
     prev_pvt_d  = prev_pvt_q;
@@ -178,6 +191,7 @@ module band_search #(
         cnt_d = '0;
         if (timer_q == '0) begin
           timer_d = win - 1'b1;
+          len_d   = win;
           state_d = StCount;
         end else begin
           timer_d = timer_q - 1'b1;
@@ -186,7 +200,12 @@ module band_search #(
       StCount: begin
         cnt_d = cnt_q + step_err;
         if (timer_q == '0) begin
-          state_d = StJudge;
+          if (acq_phase_q && (cnt_d == '0) && (32'(len_q) < ACQ_WIN_MAX)) begin
+            timer_d = len_q - 1'b1;          // a count of 0 has no sign: count on, as long again
+            len_d   = len_q << 1;
+          end else begin
+            state_d = StJudge;
+          end
         end else begin
           timer_d = timer_q - 1'b1;
         end
@@ -268,6 +287,7 @@ module band_search #(
       acq_q       <= AcqW'(AcqMid);
       boost_q     <= '0;
       timer_q     <= '0;
+      len_q       <= '0;
       cnt_q       <= '0;
       prev_cnt_q  <= '0;
       prev_pvt_q  <= '0;
@@ -280,6 +300,7 @@ module band_search #(
       acq_q       <= acq_d;
       boost_q     <= boost_d;
       timer_q     <= timer_d;
+      len_q       <= len_d;
       cnt_q       <= cnt_d;
       prev_cnt_q  <= prev_cnt_d;
       prev_pvt_q  <= prev_pvt_d;
