@@ -51,7 +51,7 @@ phase-domain loop), `logic` (boniq_ctrl's RTL bench).
 | recovery_slope | <= 20 % | **met** | 15.61 / 11.59 / 14.50 %: after the +10 ps step, 0.646 / 0.640 / 0.618 ps a cycle on transistors against the model's 0.545 / 0.566 / 0.529 (the model's same step at the loop bench's tib step and preset, benches/model_step.py) | loop bench at 5ad6451, signoff sim at each corner |
 | jitter | <= 1.5 ps | **met** | 0.3302 / 0.5564 / 0.4621 ps at tt / ss_hot / ff_cold, 10 kHz-100 MHz at the 4 GHz phases, every source from device noise at the corner (DCO's ISF and .noise, the sampler's, dividers' and qdiv's crossings from .noise over their slew, the tfb step on its own bank), worst of 243.75, 250 and 256.25 MHz (model); the dividers' part at ss_hot and ff_cold mostly from one node of cml2cmos whose reading is not examined yet (pending, model) | model bench, each corner in its own run (tt at f13d164, ss_hot and ff_cold at 5ad6451) |
 | spurs | <= -40 dBc | **met** | -63.99 / -64.48 / -65.05 dBc, with the tank's reference-rate disturbance measured on the transistors at the corner (model) | model bench, each corner in its own run (tt at f13d164, ss_hot and ff_cold at 5ad6451) |
-| lock_time | <= 20 us | **met** | 18.137 / 18.399 / 17.255 us from en, band search included, the worst of 3 references x 16 start phases spread over div8's release window measured at the corner (boniq_ctrl with its slew gear, the run bound scaled by the measured acq unit and the acq unit measured once the wide gear balances, in the model's loop) | model bench, each corner in its own run (tt at f13d164, ss_hot and ff_cold at 5ad6451) |
+| lock_time | <= 20 us | **met** | 18.185 / 17.588 / 17.572 us from en, band search included, the worst of 49 references from 243.75 to 256.25 MHz x 4 start phases, landing over div8's release window measured at the corner (boniq_ctrl in the model's loop) | model bench, each corner in its own run, at 181f3c1 |
 | logic_bench | 0 failures | **met** | 0 of 71 cases: the release windows' six, a reset with X inputs failing on any X or Z output, trims beyond their range (flagged, no claim of trim or lock), +-10 ps reference steps at 187 and 287 kHz of tib step (lock held), re-centres judged through; verilator clean; yosys without a latch | CI run of f175f10 |
 | quad_err, duty_low, duty_high, thin_oxide_qdiv | limits 3, 4 | not built | the qdiv bench's trim run is pending | - |
 | flow_setup, flow_hold, flow_drc, flow_antenna | logic flow | not built | - | - |

@@ -400,7 +400,7 @@ loop bench's runs, the longest path, are served first and the others take the co
 The retime bench is a deck that signoff runs itself, at the normal priority; it takes about 2
 minutes a corner. The slots of the lowered benches were raised to hold their waiting (model 50,
 sampler 30, logic 40, divchain 20 minutes; the model's to 75 after the CI run of 6fa0e50, where it
-ended at 39.3 minutes: about twice that, for a slower machine).
+ended at 39.3 minutes: about twice that, for a slower machine; to 95 with the 196 lock runs a corner of 181f3c1, 21-23 minutes a corner alone).
 
 ### CI run of 6fa0e50
 

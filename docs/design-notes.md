@@ -85,7 +85,13 @@ en and the comparators pass two flops. refok sets a flag asynchronously: when re
 clk_log stops too, so no clocked logic could see it; `lock` is the lock flop and not that flag.
 
 **Acquisition.** pvt: six trials, MSB first, 0.13 us each; acq: six trials with windows 0.13,
-0.25, 0.5, 1, 1, 1 us. Every count is checked against the range (13.3 to 19.5 edges a clk_log,
+0.25, 0.5, 1, 1, 1 us. A window's count is the true error rounded up or down by the DCO/4 phase at
+its ends, so a count of 0 says only that the DCO lies within one count of target, either side (31
+MHz over the first acq window). The pvt search leaves the DCO at acq 32 up to a pvt step (34-47 MHz)
+above target, inside that band, so an acq trial whose count ends at 0 counts on, seamlessly,
+doubling its window, until its count is not 0 or it has counted 1 us (ACQ_WIN_MAX); the pvt trials
+keep their 0.13 us, since their counts are compared trial to trial for direction. The band search
+then ends 5.20 to 6.39 us after en (model bench's lock runs at 181f3c1, 196 a corner). Every count is checked against the range (13.3 to 19.5 edges a clk_log,
 parameters to be set from the oscillator bench) and, between pvt trials four or more codes apart,
 for its direction: the count must move against the code by at least 0.023 edges a code a clk_log,
 a third of the smallest step the frequency plan gives at the bottom of the range. A dead tank
@@ -714,10 +720,13 @@ DCO/4 phase at that edge puts it, within ±250 ps of ref (lead = adv − h + (u 
 DCO's time held at the release by a capacitor that tracks it while div8 is held). Every ref edge
 lies at the same phase of the ideal DCO/4 grid (fnom = 32 f_ref), so the two seeded start phases
 (the reference's and the DCO's) enter as that one phase. The sampler is the jitter runs' block,
-with the corner's offset and hysteresis; no noise source runs. The bench runs 16 start phases at
-each of 243.75, 250 and 256.25 MHz, each stopped when lock rises or at 40 µs (a miss, whose figure
-is then the stop time), and prints each reference's worst and spread and `lock_us`, the worst of
-the 48, from en to lock. The jitter, spur and reference-stop runs still start from the fitted
+with the corner's offset and hysteresis; no noise source runs. The bench runs 4 start phases at
+each of 49 references 0.26 MHz apart from 243.75 to 256.25 MHz (8.3 MHz of DCO between references,
+so that the DCO's offset from target after the pvt search takes every part of a pvt step), each
+stopped when lock rises or at 40 µs (a miss, whose figure is then the stop time), and prints each
+reference's worst, each run's band search (where it ended, the DCO's offset there, count pull-in's
+acq steps) and `lock_us`, the worst of the 196, from en to lock. The tables below that name 48 runs
+are of the earlier set, 16 start phases at each of 243.75, 250 and 256.25 MHz. The jitter, spur and reference-stop runs still start from the fitted
 preset through rtl/boniq_cosim.sv (the same pi_filter and mash111 with the same gains).
 
 The band search goes past the fit's points. The fit takes pvt 24 and 40, acq 16 and 48 and tib 8
@@ -747,7 +756,7 @@ jitter, spur and reference-stop runs unchanged from the table above:
 
 lock_time (20 µs) is met at every corner, with 1.8 µs to spare at the worst. The shortest lock at
 each reference is the same at every corner: the sequence's fixed windows set it (from seq's and
-band_search's parameters: search 664 clk_log, pull-in held 128, wide gear 512, one narrow window
+band_search's parameters: search 664 clk_log (more since 181f3c1, when an acq trial's count reads 0), pull-in held 128, wide gear 512, one narrow window
 of 128, about 1,440 clk_log or 11.5 µs at 250 MHz). The lock runs carry no noise source, so they
 repeat exactly: tt again at 6a13246 gave every lock time above, with 27.96 CPU-minutes for the
 bench and 15.88 for the lock runs.
@@ -762,7 +771,7 @@ where the transistor div8 lands it at the bench's corner: the bench runs the sam
 land run (div8, bbpd and retime with their loads) and its bisection of the release boundary
 (benches/sampler.py, imported), forms the window as that bench does (ngspice.release_window),
 prints it as release_lo_ps and release_hi_ps, and model/div8.sp lands fb at
-lo + (1 − u) P after ref at each release, u being the DCO/4 phase there, so the 16 start phases of
+lo + (1 − u) P after ref at each release, u being the DCO/4 phase there, so the start phases of
 each reference spread the landings over the window. Each release's landing is printed. On the
 logic before the slew gear the landings at ff_cold, 380 to 880 ps early, cost losses of lock in
 the wide gear; with it none (runs `signoff sim signoff/boniq.toml model --corner C`, one corner at
@@ -1077,7 +1086,8 @@ at 5ad6451): lock points +1.90 / +2.76 / +0.58 ps at tt / ss_hot / ff_cold, held
 both settling runs settle at every corner, from div8's window at the corner.
 The model bench on it (`signoff sim signoff/boniq.toml model --corner C`, each corner in its own run:
 tt at f13d164, ss_hot and ff_cold at 5ad6451) keeps its rows: jitter 0.3302 / 0.5564 / 0.4621 ps,
-lock_time 18.137 / 18.399 / 17.255 us, spurs -63.99 / -64.48 / -65.05 dBc at tt / ss_hot / ff_cold,
+lock_time 18.137 / 18.399 / 17.255 us over the 48 lock runs of the set then (18.185 / 17.588 /
+17.572 us over the present 196, model bench at 181f3c1), spurs -63.99 / -64.48 / -65.05 dBc at tt / ss_hot / ff_cold,
 with div8's release window measured in the same runs at -773.0 to -273.0 / -550.3 to -50.3 /
 -908.6 to -408.6 ps. The dividers' jitter an fb edge is 0.7747 / 2.5704 / 1.9601 ps, most of it at
 ss_hot and ff_cold from cml2cmos's a3, the node of the weak cross-coupled pair, where .noise at the

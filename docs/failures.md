@@ -1520,3 +1520,25 @@ phase lines and held nodes (design review R14, R25)")
   DCO's HBT; the deck by ngspice alone: 50 and 97 steps stop there too, 240 walk through, as do 120
   steps with latch C's feedback gate held off or the nand's clamp's gate tied to vss). Fix
   (f13d164): the loop bench's DC seed tries 240 steps after 120; the model at tt then ran whole.
+
+## Lock from enable when an acq trial's count reads 0 (model bench, lock_time)
+
+- **Lock took 20.25 us at ff_cold** (model bench at 05ab2d3, `signoff sim signoff/boniq.toml model
+  --corner ff_cold`: lock_time missed, 1 of 196 lock runs over 20 us; 49 references 0.26 MHz apart
+  with 4 start phases each). The lock runs had used 3 references a corner: the DCO's offset from
+  target after the pvt search then takes three values a corner, none in the band where the early
+  acq windows misread, and lock_time read met (17.255 us at ff_cold, 5ad6451). Cause, read from
+  the runs' printed band searches: a window's count is the error rounded up or down by the DCO/4
+  phase at its ends, and a trial keeps its bit only on a count above 0. The pvt search leaves the
+  DCO at acq 32 up to a pvt step (34-47 MHz) above target, and the first acq window (16 clk_log,
+  31 MHz a count) then reads 0 or 1 by the phase; read 0, bit 5 was dropped with the DCO fast, the
+  search ended on acq 31 (31 of 196 runs) and count pull-in walked acq up one unit each 64 clk_log,
+  up to 13 steps. The worst run (247.40 MHz, start phase 0) misread the second trial the same way
+  (32 clk_log): the search ended 16.7 MHz fast, 9 pull-in steps.
+- **Fix** (181f3c1, band_search): an acq trial whose count ends at 0 counts on, seamlessly, as long
+  again, until its count is not 0 or its window reaches 128 clk_log; a count that is not 0 has the
+  error's sign. The pvt trials keep their window (their counts are compared for direction). On it
+  (model bench at 181f3c1, each corner in its own run): lock_time 18.185 / 17.588 / 17.572 us at tt
+  / ss_hot / ff_cold, at most 3 pull-in steps, the band search 5.20-6.39 us from en (5.20-5.47
+  at ff_cold before), jitter and spurs unchanged; the logic bench 71 cases, failures = 0 (`signoff sim
+  signoff/boniq.toml logic` at 181f3c1).

@@ -30,6 +30,7 @@ the run that covers it.
 | 2 chopped one-bit decisions leave a dead zone as wide as the offset | summing equal counts of sign(x + o) and sign(-x + o) ties for every \|x\| < \|o\|; the detectors' first-cut runs (decks that were not kept) measured the comparator's offset at 7.8 mV rms under the kit's mismatch models, 3.6 degrees of skew | search the code where the comparator flips in each chop state separately and take the mean of the two codes; hold each chop state long enough for the RC average to settle (20-27 ns measured, 4 clk_log cycles or more) | built in trim_seq (flip code in each chop state, the mean; majority of three decisions a trial); the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: with planted offsets of 0.40 % duty and 0.55 degrees of skew the residuals were 0.12 %, 0.05 % and 0.05 degrees; the transistor trim run and the comparator's own offset (`cmp_offset`) are not covered (`qdiv_bench`) |
 | 3 lock rises before trim and the acq measurement | nothing in the plan orders trim before `lock`; trim and the deliberate acq step would then disturb live data | raise `lock` only after trim and the acq measurement are done and the loop has settled again; run trim during acquisition; time lock_us to the `lock` port | built in seq; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: with a slow trim, lock rose at 34.1 us, after trim ended at 32.6 us |
 | 4 short early windows send the acq search the wrong way | a 0.13 us first window counts in 31 MHz steps, so a DCO 15 MHz from target can take the wrong half and end beyond tib's +-8 MHz | during count pull-in, step acq one unit toward the target whenever tib comes within 12 codes of an end, until tib is clear | built in band_search; the logic bench (`make logic`, commit 90b4a57: 20 cases, failures = 0), against its behavioural macro: count pull-in stepped acq 6 times with no pvt restart |
+| 4a a count of 0 has no sign | the first acq trial read 0, DCO 20-30 MHz fast | acq trials reading 0 count on to 128 clk_log | built in band_search; model bench at 181f3c1, 196 lock runs a corner: met |
 
 ## Findings of the review of the first cut (R12 to R18)
 
