@@ -44,14 +44,14 @@ phase-domain loop), `logic` (boniq_ctrl's RTL bench).
 | track_covers_acq | >= 1 | **met** | 4.343 at least | CI run of bf3dbaf |
 | thin_oxide | <= 1.32 V | missed | 1.3622-1.5303 V over the bank states, on tib's varactors at the top of the range (vg not centred) | CI run of bf3dbaf |
 | tib_step, tib_monotonic | <= 400 kHz, >= 0, 8 samples a corner | **met** | largest step 286.75 kHz, smallest 187.12 kHz over the 24 runs | CI run of bf3dbaf |
-| loop_lock_tt | locked at tt | **met** | 1: started in lock, the +10 ps step seen, back at the lock point (+1.90 ps) and held within 2.99 ps of ref; both settling runs (from -769.9 and -271.7 ps, div8's window) settled, at +0.54 and +0.63 ps; without mismatch | loop bench at 5ad6451, signoff sim at each corner |
-| loop_lock | locked at every corner | **met** | 1 at tt, ss_hot (lock point +2.76 ps, within 4.07 ps of ref; settling runs from -548.1 and -46.6 ps settled at +2.20 / +2.38 ps) and ff_cold (+0.58 ps, within 2.06 ps; from -905.3 and -405.6 ps, -0.59 / +0.03 ps); without mismatch | loop bench at 5ad6451, signoff sim at each corner |
+| loop_lock_tt | locked at tt | **met** without mismatch | 1: started in lock, the +10 ps step seen, back at the lock point (+1.90 ps) and held within 2.99 ps of ref; both settling runs (from -769.9 and -271.7 ps, div8's window) settled, at +0.54 and +0.63 ps; without mismatch | loop bench at 5ad6451, signoff sim at each corner |
+| loop_lock | locked at every corner | **met** at every corner without mismatch | 1 at tt, ss_hot (lock point +2.76 ps, within 4.07 ps of ref; settling runs from -548.1 and -46.6 ps settled at +2.20 / +2.38 ps) and ff_cold (+0.58 ps, within 2.06 ps; from -905.3 and -405.6 ps, -0.59 / +0.03 ps); without mismatch | loop bench at 5ad6451, signoff sim at each corner |
 | power | <= 40 mW at tt | **met** | 22.639 mW: the locked closed loop over its held cycles, both supplies, amp at the logic's code (21.837 mW), plus the trim loop from the tib runs (0.802 mW); the logic, in d_cosim, not counted | loop bench at 5ad6451, signoff sim at each corner |
 | thin_oxide_loop | <= 1.32 V | missed | 1.3849 / 1.3472 / 1.4280 V at tt / ss_hot / ff_cold, on a tib driver's kit inverter (tt, ss_hot) and div8's flop B input gate, xmbtn (ff_cold); the walk not halved (item loop_halving) | loop bench at 5ad6451, signoff sim at each corner |
-| recovery_slope | <= 20 % | **met** | 15.61 / 11.59 / 14.50 %: after the +10 ps step, 0.646 / 0.640 / 0.618 ps a cycle on transistors against the model's 0.545 / 0.566 / 0.529 (the model's same step at the loop bench's tib step and preset, benches/model_step.py) | loop bench at 5ad6451, signoff sim at each corner |
+| recovery_slope | <= 20 % | **met** (wide gear) | 15.61 / 11.59 / 14.50 %: after the +10 ps step, 0.646 / 0.640 / 0.618 ps a cycle on transistors against the model's 0.545 / 0.566 / 0.529 (the model's same step at the loop bench's tib step and preset, benches/model_step.py). These are the wide gear's: both close the loop through pi_filter and mash111 in the bench's wrapper (rtl/boniq_cosim.sv, GEAR_CYCLES 0). The narrow gear, which holds lock (GAINS 0x4808: a quarter of the wide gear's proportional step), recovers several times more slowly; its recovery and its agreement with the model are not measured | loop bench at 5ad6451, signoff sim at each corner |
 | jitter | <= 1.5 ps | **met** | 0.3302 / 0.5564 / 0.4621 ps at tt / ss_hot / ff_cold, 10 kHz-100 MHz at the 4 GHz phases, every source from device noise at the corner (DCO's ISF and .noise, the sampler's, dividers' and qdiv's crossings from .noise over their slew, the tfb step on its own bank), worst of 243.75, 250 and 256.25 MHz (model); the dividers' part at ss_hot and ff_cold mostly from one node of cml2cmos whose reading is not examined yet (pending, model) | model bench, each corner in its own run (tt at f13d164, ss_hot and ff_cold at 5ad6451) |
 | spurs | <= -40 dBc | **met** | -63.99 / -64.48 / -65.05 dBc, with the tank's reference-rate disturbance measured on the transistors at the corner (model) | model bench, each corner in its own run (tt at f13d164, ss_hot and ff_cold at 5ad6451) |
-| lock_time | <= 20 us | **met** | 18.185 / 17.588 / 17.572 us from en, band search included, the worst of 49 references from 243.75 to 256.25 MHz x 4 start phases, landing over div8's release window measured at the corner (boniq_ctrl in the model's loop) | model bench, each corner in its own run, at 181f3c1 |
+| lock_time | <= 20 us | **met** | 18.185 / 17.588 / 17.572 us from en, band search included, the worst of 49 references from 243.75 to 256.25 MHz x 4 start phases, landing over div8's release window measured at the corner (boniq_ctrl in the model's loop, CTRL at reset, its comparators read from a divider without duty or skew error). The figures assume a trim that converges: in the top as built qdiv's trim ports are tied, every trim search ends on an end code, and lock rises only with CTRL.trim_en cleared (or CTRL.ovr_trim set) after reset | model bench, each corner in its own run, at 181f3c1 |
 | logic_bench | 0 failures | **met** | 0 of 71 cases: the release windows' six, a reset with X inputs failing on any X or Z output, trims beyond their range (flagged, no claim of trim or lock), +-10 ps reference steps at 187 and 287 kHz of tib step (lock held), re-centres judged through; verilator clean; yosys without a latch | CI run of f175f10 |
 | quad_err, duty_low, duty_high, thin_oxide_qdiv | limits 3, 4 | not built | the qdiv bench's trim run is pending | - |
 | flow_setup, flow_hold, flow_drc, flow_antenna | logic flow | not built | - | - |
@@ -72,7 +72,7 @@ The project's own rows (signoff/boniq.toml):
 | sampler_hysteresis | <= 8 ps, 8 samples a corner | **met** at every corner | 0 to 1.26 ps (the bisection's step) | sampler bench, signoff sim --samples 8 at each corner at 5ad6451 |
 | sampler_thin_oxide, div8_release | 1.32 V; +-250 ps | missed (thin oxide met at ss_hot) | thin oxide 1.3539-1.3635 / 1.2756-1.2829 / 1.4326-1.4433 V, on flop B's input gate; release 740.8-776.9 / 526.0-560.7 / 877.1-911.5 ps at tt / ss_hot / ff_cold (windows one ck period wide, the count half a ck period after latch C's capture) | sampler bench, signoff sim --samples 8 at each corner at 5ad6451 |
 | divchain_exact, divchain_fmax, divchain_fbb | 0; >= 9.4 GHz; 0 | **met** at every corner | from qdiv's phases as qdiv drives them: 0 events, 0 late fbb edges, fmax 9.621 / 9.610 / 9.593 GHz at tt / ss_hot / ff_cold; ck2g's duty 49.65-51.59 % | divchain bench at 5ad6451, signoff sim divchain -j 2 |
-| the same under mismatch (8 samples at ss_hot) | the same | exact and fmax missed, fbb **met** | one late fb edge in samples 5 and 6 (fmax 9.318 / 9.274 GHz), none below 8.2 GHz; the other six exact to 9.608-9.654 GHz; no late fbb edge | divchain bench at 5ad6451, signoff sim divchain -j 2 |
+| the same under mismatch (8 samples at ss_hot; at tt and ff_cold not run on this chain) | the same | exact and fmax missed at ss_hot, fbb **met**; tt and ff_cold not judged | ss_hot: one late fb edge in samples 5 and 6 (fmax 9.318 / 9.274 GHz), none below 8.2 GHz; the other six exact to 9.608-9.654 GHz; no late fbb edge. tt and ff_cold: on this chain with flop C before latch C (db5b219), 8 samples each, every sample exact, fmax 9.5746-9.6204 / 9.5469-9.5928 GHz; on the first cut's chain (ba0a685) every sample at tt and 4 of 8 at ff_cold miscounted | ss_hot: divchain bench at 5ad6451, signoff sim divchain -j 2; tt and ff_cold: signoff sim divchain --samples 8 at 5268cb3 and at ba0a685 |
 | divchain_thin_oxide | <= 1.32 V | missed at tt and ff_cold | 1.3509 / 1.2747 / 1.4283 V, on div8's flop B input gate (xmbtn) | divchain bench at 5ad6451, signoff sim divchain -j 2 |
 | divchain_cross_exact, divchain_cross_fbb, divchain_ss27_exact, divchain_ss27_fbb | 0 up to 8.2 GHz at each corner's process at -40 and 125 C, vdd 1.14 and 1.26 V, vcc 2.375 and 2.625 V, and at ss at 27 C | **met** | 0 events and 0 late fbb edges up to 8.2 GHz in all 28 runs; the slowest, ss at -40 C and 1.14 V, exact to 8.55 GHz (on the first cut's chain it never counted there) | divchain bench at 5ad6451, signoff sim divchain -j 2 |
 

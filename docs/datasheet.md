@@ -111,10 +111,10 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | tib code after the release (preset 19.014 / 28.962 / 22.490) | 14 to 23 | 24 to 33 | 18 to 27 | | same |
 | power, both supplies: the locked closed loop over its held cycles (amp at the logic's code) plus the trim loop from the tib runs (the row is at tt only; the logic not counted) | 22.639 | 20.459 | 25.760 | mW | same |
 | largest voltage on a thin-oxide terminal pair, closed loop (limit 1.32: missed) | 1.3849 (a tib driver) | 1.3472 (a tib driver) | 1.4280 (div8's xmbtn) | V | same |
-| recovery slope after the +10 ps step, transistors / model (from the step back to the lock point) | 0.646 / 0.545 | 0.640 / 0.566 | 0.618 / 0.529 | ps a cycle | same |
-| their difference, recovery_slope (<= 20 %) | 15.61 | 11.59 | 14.50 | % | same |
+| recovery slope after the +10 ps step, transistors / model (from the step back to the lock point), the wide gear's: both close the loop through pi_filter and mash111 in the bench's wrapper (rtl/boniq_cosim.sv, GEAR_CYCLES 0, wide gear only). The narrow gear, which holds lock (GAINS 0x4808: a quarter of the wide gear's proportional step, a sixteenth of its integral gain), recovers several times more slowly; its recovery and its agreement with the model are not measured | 0.646 / 0.545 | 0.640 / 0.566 | 0.618 / 0.529 | ps a cycle | same |
+| their difference, recovery_slope (<= 20 %), the wide gear's in the bench's wrapper (the row above) | 15.61 | 11.59 | 14.50 | % | same |
 | the settling runs (behavioural DCO and dividers, transistor bbpd and retime): from the ends of div8's release window, settled from cycle / lock point | -769.9 ps: 1655 / +0.54; -271.7 ps: 514 / +0.63 | -548.1 ps: 1116 / +2.20; -46.6 ps: 59 / +2.38 | -905.3 ps: 1973 / -0.59; -405.6 ps: 890 / +0.03 | cycle / ps | same |
-| lock from en, band search included, worst of 49 references from 243.75 to 256.25 MHz x 4 start phases (model, boniq_ctrl in its loop, fb landing in div8's release window below; none missed) | 18.185 | 17.588 | 17.572 | us | model bench, each corner in its own run, at 181f3c1 |
+| lock from en, band search included, worst of 49 references from 243.75 to 256.25 MHz x 4 start phases (model, boniq_ctrl in its loop with CTRL at reset and comparators read from a divider without duty or skew error, so trim converges; fb landing in div8's release window below; none missed). The figure assumes a trim that converges: in the top as built, with qdiv's trim ports tied, lock rises only with CTRL.trim_en cleared or CTRL.ovr_trim set | 18.185 | 17.588 | 17.572 | us | model bench, each corner in its own run, at 181f3c1 |
 | the same runs: the band search's end from en; runs in which count pull-in stepped acq (ERR.acq_pull), and their steps | 5.209-6.392; 26 of 196, 1-3 | 5.204-6.257; 27 of 196, 1-3 | 5.215-6.317; 9 of 196, 1-3 | us; runs, steps | same |
 | div8's release window against ref as the model bench measures it for its lock runs (the sampler bench's land and release runs, in the same run) | -773.0 to -273.0 | -550.3 to -50.3 | -908.6 to -408.6 | ps | same (-228.9 to +271.1, +36.6 to +536.6, -870.7 to -370.7 on the first cut's chain at 7d85bd3) |
 
@@ -141,7 +141,7 @@ the settling runs and the whole transistor deck agree within 2.3 ps at every cor
 | iref | 50 uA drawn out of the pin by the chip's bias |
 | ip in qp qn | the four 4 GHz CML phases, each into 30 fF |
 | clk_log | ref/2, the logic's clock |
-| lock | high once the loop holds lock, after trim and the acq measurement have settled (boniq_ctrl) |
+| lock | high once the loop holds lock, after trim and the acq measurement have settled (boniq_ctrl). While qdiv's trim ports are tied in the top (spice/boniq.sp: no trim code reaches a load), every trim search ends on an end code and sets STATUS.trim_fail, so lock rises only with CTRL.trim_en cleared (or CTRL.ovr_trim set) after reset; with CTRL at its reset value lock never rises |
 | reg_addr[4:0] reg_wdata[15:0] reg_we reg_rdata[15:0] | register port, synchronous to clk_log (Register map, below) |
 | vcc, vdd, vss | 2.5 V (HBT and CML), 1.2 V (CMOS, banks), ground |
 
@@ -185,7 +185,7 @@ those after `rst_n`.
 
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x00 | CTRL | rw | 0x0003 | [0] trim_en: run trim after each band search, lock waits for it; [1] recentre_en: tracking re-centre in lock; [2] ovr_band: pvt, acq and amp ports from OVR_BAND and OVR_FINE; [3] ovr_fine: tib and tfb ports from OVR_FINE; [4] ovr_trim: qdiv trim ports from OVR_TRIM and OVR_SKEW; [5] restart: writing 1 restarts acquisition from the band search (reads 0) |
+| 0x00 | CTRL | rw | 0x0003 | [0] trim_en: run trim after each band search, lock waits for it (while qdiv's trim ports are tied in the top no trim converges and lock stays low with this bit set: clear it, or set ovr_trim, after reset); [1] recentre_en: tracking re-centre in lock; [2] ovr_band: pvt, acq and amp ports from OVR_BAND and OVR_FINE; [3] ovr_fine: tib and tfb ports from OVR_FINE; [4] ovr_trim: qdiv trim ports from OVR_TRIM and OVR_SKEW; [5] restart: writing 1 restarts acquisition from the band search (reads 0) |
 | 0x01 | STATUS | ro | | [0] lock; [1] refok; [2] trim_done (both trims ended inside their range); [3] meas_done (acq unit measured); [7:4] sequencer state (0 idle, 1 band search, 2 count pull-in, 3-4 div8 release, 10 slew gear (the release's landing pulled in), 5 wide gear, 6 narrow gear, 7 locked, 8 waiting for the reference, 9 failed); [8] dco_fail; [9] trim_fail (a trim search ended on an end code: lock is held low while CTRL.trim_en is set and CTRL.ovr_trim is not; the loop still tracks and re-centres) |
 | 0x02 | ERR | r/w1c | 0x0000 | sticky, writing 1 clears a bit: [0] bad_write; [1] amp_retry (a count failed the range or direction check, amp raised, R8); [2] dco_fail (retries exhausted: nothing is locked until en falls); [3] ratio_err (the acq measurement was implausible, the nominal ratio is used); [4] loss_of_lock; [5] pvt_restart (count pull-in could not reach, acquisition restarted from the pvt search); [6] ref_lost (refok fell); [7] acq_pull (count pull-in stepped acq: the acq search left the DCO farther from target than tib holds clear of its ends, 4.5 to 6.3 MHz fast in the model's lock runs; the acq windows are 16, 32, 64, 128, 128 and 128 clk_log, and a trial whose count reads 0 counts on, doubling, to 128; set in 9 to 27 of the model's 196 lock runs a corner, with 1 to 3 steps, within the lock time above); [8] trim_duty_range and [9] trim_skew_range (that trim's search ended on an end code in a chop state: the error lies beyond the trim's range, design review R33) |
 | 0x03 | BAND | ro | | [5:0] pvt code; [14:8] acq code (0-64) |
