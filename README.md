@@ -91,6 +91,10 @@ retime figures as quoted here (CI time, the CI run of 555e82b).
 The CI run of 1887f61, on the divider chain of the design notes, section 12, took 55.7 minutes,
 rc 0, SIGNOFF OPEN: 29 of 51 spec items passed and every item that failed is on the pending list,
 with the same loop, model, sampler, divider-chain and retime figures as the runs the table names.
+The CI run of 849079a, with the acq trial's count-on in band_search and 196 lock runs a corner in
+the model bench, took 67 minutes (the model bench ending at 55-57), rc 0, SIGNOFF OPEN: 29 of 51
+spec items passed, every failed item on the pending list, lock_time 18.185 / 17.588 / 17.572 us and
+the other figures as the runs the table names.
 The repairs of design review R20 and R26 to R30 (bbpd, cml2cmos, retime, the amplitude table, the
 varactor bias and quiet bank supply, the differential banks) were built on branches, each judged by
 its own bench, and merged as 4e11728 without div8's redesign; the CI run of 4e11728
