@@ -16,7 +16,7 @@
 // window's clk_log at 250 MHz: 31 MHz over 16). The pvt search leaves the DCO at acq 32 up to a pvt
 // step (34-47 MHz near 8 GHz) above target, inside that band of the first acq windows, so an acq
 // trial whose count ends at 0 counts on, seamlessly, as long again, until its count is not 0 or
-// its window has reached ACQ_WIN_MAX. The pvt trials keep PVT_WIN: their counts are compared trial
+// a doubling would pass ACQ_WIN_MAX (at most 255: TimerW). The pvt trials keep PVT_WIN: their counts are compared trial
 // to trial for direction. A pvt trial that reads 0 while the DCO is fast leaves the DCO at acq 32
 // up to a pvt step and a count fast: 30-34 acq units on the model bench's fits at tt, ss_hot and
 // ff_cold, at the top of what acq (32 units up) and tib (about 2 units clear of its ends) hold.
@@ -48,7 +48,7 @@ module band_search #(
   parameter int unsigned ACQ_WIN3        = 128,
   parameter int unsigned ACQ_WIN4        = 128,
   parameter int unsigned ACQ_WIN5        = 128,
-  parameter int unsigned ACQ_WIN_MAX     = 128,   // an acq trial whose count reads 0 counts on to here
+  parameter int unsigned ACQ_WIN_MAX     = 128,   // an acq trial whose count reads 0 doubles, to at most this
   parameter int unsigned RANGE_LO_Q4     = 213,   // 13.3 edges a clk_log: below 6.9 GHz at 256.25 MHz
   parameter int unsigned RANGE_HI_Q4     = 312,   // 19.5 edges a clk_log: above 9.4 GHz at 243.75 MHz
   parameter int unsigned DIR_CHECK_CODES = 4,     // pvt code steps checked for direction
@@ -200,7 +200,7 @@ module band_search #(
       StCount: begin
         cnt_d = cnt_q + step_err;
         if (timer_q == '0) begin
-          if (acq_phase_q && (cnt_d == '0) && (32'(len_q) < ACQ_WIN_MAX)) begin
+          if (acq_phase_q && (cnt_d == '0) && (32'(len_q) * 2 <= ACQ_WIN_MAX)) begin
             timer_d = len_q - 1'b1;          // a count of 0 has no sign: count on, as long again
             len_d   = len_q << 1;
           end else begin

@@ -114,7 +114,7 @@ Conditions as above, at each corner named; mismatch samples where the row has th
 | recovery slope after the +10 ps step, transistors / model (from the step back to the lock point), the wide gear's: both close the loop through pi_filter and mash111 in the bench's wrapper (rtl/boniq_cosim.sv, GEAR_CYCLES 0, wide gear only). The narrow gear, which holds lock (GAINS 0x4808: a quarter of the wide gear's proportional step, a sixteenth of its integral gain), recovers several times more slowly; its recovery and its agreement with the model are not measured | 0.646 / 0.545 | 0.640 / 0.566 | 0.618 / 0.529 | ps a cycle | same |
 | their difference, recovery_slope (<= 20 %), the wide gear's in the bench's wrapper (the row above) | 15.61 | 11.59 | 14.50 | % | same |
 | the settling runs (behavioural DCO and dividers, transistor bbpd and retime): from the ends of div8's release window, settled from cycle / lock point | -769.9 ps: 1655 / +0.54; -271.7 ps: 514 / +0.63 | -548.1 ps: 1116 / +2.20; -46.6 ps: 59 / +2.38 | -905.3 ps: 1973 / -0.59; -405.6 ps: 890 / +0.03 | cycle / ps | same |
-| lock from en, band search included, worst of 49 references from 243.75 to 256.25 MHz x 4 start phases (model, boniq_ctrl in its loop with CTRL at reset and comparators read from a divider without duty or skew error, so trim converges; fb landing in div8's release window below; none missed). The figure assumes a trim that converges: in the top as built, with qdiv's trim ports tied, lock rises only with CTRL.trim_en cleared or CTRL.ovr_trim set | 18.185 | 17.588 | 17.572 | us | model bench, each corner in its own run, at 181f3c1 |
+| lock from en, band search included, worst of 49 references from 243.75 to 256.25 MHz x 4 start phases (model, boniq_ctrl in its loop with CTRL at reset and comparators read from a divider without duty or skew error; fb landing in div8's release window below; none missed). The figure assumes a trim that converges: in the top as built, with qdiv's trim ports tied, lock rises only with CTRL.trim_en cleared or CTRL.ovr_trim set | 18.185 | 17.588 | 17.572 | us | model bench, each corner in its own run, at 181f3c1 |
 | the same runs: the band search's end from en; runs in which count pull-in stepped acq (ERR.acq_pull), and their steps | 5.209-6.392; 26 of 196, 1-3 | 5.204-6.257; 27 of 196, 1-3 | 5.215-6.317; 9 of 196, 1-3 | us; runs, steps | same |
 | div8's release window against ref as the model bench measures it for its lock runs (the sampler bench's land and release runs, in the same run) | -773.0 to -273.0 | -550.3 to -50.3 | -908.6 to -408.6 | ps | same (-228.9 to +271.1, +36.6 to +536.6, -870.7 to -370.7 on the first cut's chain at 7d85bd3) |
 
